@@ -1,0 +1,37 @@
+# Rakkel build and benches
+
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export PDK := ihp-sg13g2
+PYTHON ?= python3
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+SCHEMATICS := $(wildcard xschem/*.sch)
+NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
+
+.PHONY: all netlists cosim test signoff loop clean
+
+all: netlists cosim
+
+netlists: $(NETLISTS)
+
+# xschem needs its user folder even with an empty HOME
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
+	  -o $(CURDIR)/build/xschem $< > build/xschem/$*.log 2>&1
+	@test -s $@ || { cat build/xschem/$*.log; echo "no netlist for $<"; exit 1; }
+
+cosim:
+	$(MAKE) -C cosim
+
+test: all
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	signoff run signoff/rakkel.toml
+
+loop: all
+	signoff sim signoff/rakkel.toml loop --corner typ
+
+clean:
+	rm -rf build

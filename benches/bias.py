@@ -1,0 +1,103 @@
+#!/usr/bin/env python3
+"""Bias start-up bench: supply ramp with the real loads, settling of the three currents."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from rakkel.spice import Context, SimulationError, emit, read_wrdata  # noqa: E402
+
+CELLS = ["bias_core", "dac_band", "dac_fine", "dac_tail"]
+REFERENCE_PERIOD = 20e-9
+NOMINAL = {"iref_dac": 20e-6, "iref_sw": 20e-6, "iref_mod": 10e-6}
+OUTPUTS = list(NOMINAL)
+TOLERANCE = 0.02
+RAMPS = (1e-6, 10e-6)
+AFTER_RAMP = 3e-6
+
+
+def deck(ctx, ramp, wave):
+    stop = ramp + AFTER_RAMP
+    lines = ["* bias start-up", ctx.includes("bias", "dac"),
+             f"vdd vdd 0 pwl(0 0 {ramp:g} {ctx.vdd:g})",
+             "xbias out_dac out_sw out_mod vdd 0 bias",
+             "",
+             "* current probes",
+             "vprobe_dac out_dac iref_dac 0",
+             "vprobe_sw out_sw iref_sw 0",
+             "vprobe_mod out_mod iref_mod 0",
+             "",
+             "* loads: dac input, ring and detector input diodes",
+             "xdac iref_dac band2 band1 band0 code5 code4 code3 code2 code1 code0 up dn vtail vdd 0 dac",
+             "xload_sw iref_sw iref_sw 0 0 sg13_lv_nmos w=4u l=1u",
+             "xload_mod iref_mod iref_mod 0 0 sg13_lv_nmos w=4u l=1u",
+             "xring1 0 vtail 0 0 sg13_lv_nmos w=30u l=0.5u",
+             "xring2 0 vtail 0 0 sg13_lv_nmos w=30u l=0.5u",
+             "xring3 0 vtail 0 0 sg13_lv_nmos w=30u l=0.5u",
+             "",
+             "* dac controls held low through kit buffers",
+             "vlow low 0 0"]
+    for bit in ["band2", "band1", "band0", "code5", "code4", "code3", "code2", "code1", "code0", "up", "dn"]:
+        lines.append(f"xbuf_{bit} {bit} low vdd 0 sg13g2_buf_1")
+    lines += ["",
+              ".control",
+              "set noaskquit",
+              f"tran 1n {stop:g} 0 {ramp / 500:g}",
+              "let i_dac = i(vprobe_dac)",
+              "let i_sw = i(vprobe_sw)",
+              "let i_mod = i(vprobe_mod)",
+              f"wrdata {wave} i_dac i_sw i_mod v(vdd)",
+              "quit",
+              ".endc",
+              ".end",
+              ""]
+    return "\n".join(lines)
+
+
+def settle_time(time, currents, supply, vdd, nominals, tolerance=TOLERANCE):
+    """Time from VDD at 95 % until every current stays within tolerance of its final value."""
+    above = np.nonzero(supply >= 0.95 * vdd)[0]
+    if above.size == 0:
+        raise SimulationError("VDD never reached 95 %")
+    t95 = time[above[0]]
+    tail = time > time[-1] - 100e-9
+    last_out = t95
+    finals = []
+    for current, nominal in zip(currents, nominals):
+        final = current[tail].mean()
+        finals.append(final)
+        if final < 0.25 * nominal:
+            raise SimulationError(f"bias did not start: {final * 1e6:.3g} uA against {nominal * 1e6:.3g} uA")
+        outside = np.nonzero(np.abs(current - final) > tolerance * final)[0]
+        if outside.size:
+            last_out = max(last_out, time[outside[-1]])
+    if last_out > time[-1] - 150e-9:
+        raise SimulationError("bias currents still moving at the end of the run")
+    return last_out - t95, finals
+
+
+def main():
+    ctx = Context("bias", CELLS)
+    for ramp in RAMPS:
+        tag = f"{round(ramp * 1e6)}us"
+        wave = f"ramp_{tag}.txt"
+        ctx.run(f"bias_{tag}", deck(ctx, ramp, wave))
+        time, (i_dac, i_sw, i_mod, supply) = read_wrdata(ctx.dir / wave, 4)
+        currents = [i_dac, i_sw, i_mod]
+        settle, finals = settle_time(time, currents, supply, ctx.vdd, [NOMINAL[name] for name in OUTPUTS])
+        suffix = "" if ramp == RAMPS[0] else f"_{tag}"
+        emit(f"settle_cycles{suffix}", settle / REFERENCE_PERIOD)
+        if ramp == RAMPS[0]:
+            for name, final in zip(OUTPUTS, finals):
+                emit(f"{name}_ua", final * 1e6)
+    emit("cpu_s", ctx.cpu_s)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except SimulationError as err:
+        print(f"bias bench: {err}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,208 @@
+#!/usr/bin/env python3
+"""Ring on the DAC: tuning curves, range, band overlap, pushing at the operating points."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from rakkel.spice import Context, SimulationError, emit  # noqa: E402
+
+CELLS = ["bias_core", "dac_band", "dac_fine", "dac_tail", "ring_stage", "ring_replica", "ring_buffer"]
+BITS = ["band2", "band1", "band0", "code5", "code4", "code3", "code2", "code1", "code0"]
+CODES = (0, 32, 63)
+TARGETS_MHZ = (400, 500, 600, 700, 800)
+SUPPLY_STEP = 0.02
+RELEASE = 2e-9
+
+# rough schematic gain, only to size the time step and the run length of the first two runs
+MHZ_PER_UA = 15.5
+STEPS_PER_CYCLE = 50
+ENDS = ((0, 0), (7, 63))
+
+
+def circuit(ctx):
+    lines = ["* ringdac bench", ctx.includes("bias", "dac", "ring"),
+             ".options method=trap",
+             f"vdd vdd 0 {ctx.vdd:g}",
+             f"vlogic logic 0 {ctx.vdd:g}",
+             f"vtile tile 0 {ctx.vdd:g}",
+             "xbias iref_dac iref_sw iref_mod vdd 0 bias",
+             "xdac iref_dac band2 band1 band0 code5 code4 code3 code2 code1 code0 up dn vtail vdd 0 dac",
+             "xring vtail iref_sw ring_rst ck vdd 0 ring",
+             "",
+             "* detector reference on the third bias output",
+             "xload_mod iref_mod iref_mod 0 0 sg13_lv_nmos w=4u l=1u",
+             "",
+             "* master current copy for the gain per uA",
+             "vread read 0 0.6",
+             "xread read vtail 0 0 sg13_lv_nmos w=5u l=0.5u",
+             "",
+             "* ck load: tile buffer and wire, divider input",
+             "xtile_buffer tile_out ck tile 0 sg13g2_buf_8",
+             "ctile ck 0 100f",
+             "xdivider_in divider_out ck tile 0 sg13g2_inv_1",
+             "",
+             "* control bits and reset through kit buffers"]
+    for bit in BITS + ["up", "dn"]:
+        lines += [f"v{bit} {bit}_level 0 dc 0",
+                  f"xbuf_{bit} {bit} {bit}_level logic 0 sg13g2_buf_1"]
+    lines += [f"vrst rst_level 0 pwl(0 {ctx.vdd:g} {RELEASE:g} {ctx.vdd:g} {RELEASE + 50e-12:g} 0)",
+              "xbuf_rst ring_rst rst_level logic 0 sg13g2_buf_1",
+              ".save v(ck) i(vdd) i(vread)",
+              ""]
+    return "\n".join(lines)
+
+
+def nominal_ua(band, code):
+    return 20 * 1.14 ** band * (1 + 0.2 * code / 63)
+
+
+def guess_mhz(ends, band, code):
+    """Frequency guess from the two measured ends, log-linear in the nominal master current."""
+    low, high = ends
+    x = np.log(nominal_ua(band, code) / nominal_ua(0, 0)) / np.log(nominal_ua(7, 63) / nominal_ua(0, 0))
+    return low * (high / low) ** x
+
+
+def set_code(vdd, band, code):
+    levels = {"band2": band >> 2 & 1, "band1": band >> 1 & 1, "band0": band & 1}
+    for k in range(6):
+        levels[f"code{k}"] = code >> k & 1
+    return [f"alter v{bit} dc = {level * vdd:g}" for bit, level in levels.items()]
+
+
+def measure(name, vdd, f_guess_mhz, first, cycles, spread, power=False):
+    """One transient from reset release; frequency from rising ck edges."""
+    f_fast = (1 + spread) * 1e6 * f_guess_mhz
+    f_slow = (1 - spread) * 1e6 * f_guess_mhz
+    step = 1 / (STEPS_PER_CYCLE * f_fast)
+    stop = RELEASE + (first + cycles + 2) / f_slow
+    half = vdd / 2
+    lines = [f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
+             f"meas tran {name}_ta when v(ck)={half:g} rise={first}",
+             f"meas tran {name}_tb when v(ck)={half:g} rise={first + cycles}",
+             f"let {name} = {cycles}/({name}_tb - {name}_ta)",
+             f"print {name}"]
+    if power:
+        lines += [f"meas tran {name}_idd avg i(vdd) from=$&{name}_ta to=$&{name}_tb",
+                  f"let {name}_power = -{name}_idd * {vdd:g}",
+                  f"print {name}_power"]
+    return lines + ["destroy all"]
+
+
+def control(lines):
+    return "\n".join([".control", "set noaskquit"] + lines + ["quit", ".endc", ".end", ""])
+
+
+def need(results, name):
+    if name not in results:
+        raise SimulationError(f"no value for {name}")
+    value = results[name]
+    if not np.isfinite(value) or value <= 0:
+        raise SimulationError(f"{name} = {value} is not a frequency")
+    return value
+
+
+def overlap_pct(curves):
+    """Smallest (f(b, 63) - f(b+1, 0)) / f(b+1, 0) over adjacent bands, in %."""
+    bands = sorted(curves)
+    if len(bands) < 2:
+        raise SimulationError("need at least two bands for an overlap")
+    return min(100 * (curves[b][63] / curves[b + 1][0] - 1) for b in bands[:-1])
+
+
+def pick_point(curves, target):
+    """Band with its code-32 point nearest the target, and the code that gives the target."""
+    band = min(curves, key=lambda b: abs(curves[b][32] - target))
+    codes = np.array(CODES, dtype=float)
+    freqs = np.array([curves[band][c] for c in CODES])
+    if np.any(np.diff(freqs) <= 0):
+        raise SimulationError(f"band {band} does not rise with code")
+    code = float(np.interp(target, freqs, codes, left=0.0, right=63.0))
+    slope = float(np.interp(code, codes[1:], np.diff(freqs) / np.diff(codes)))
+    return band, int(round(code)), slope
+
+
+def main():
+    ctx = Context("ringdac", CELLS)
+    vdd = ctx.vdd
+    base = circuit(ctx)
+
+    # ends of the range first, with a loose guess, then the curves sized from them
+    steps = []
+    for band, code in ENDS:
+        steps += set_code(vdd, band, code)
+        steps += measure(f"f_b{band}_c{code}", vdd, MHZ_PER_UA * nominal_ua(band, code), 4, 8, 0.5)
+    results = ctx.run("ringdac_ends", base + control(steps))
+    ends = [need(results, f"f_b{band}_c{code}") / 1e6 for band, code in ENDS]
+
+    steps = []
+    for band in range(8):
+        for code in CODES:
+            if (band, code) not in ENDS:
+                steps += set_code(vdd, band, code)
+                steps += measure(f"f_b{band}_c{code}", vdd, guess_mhz(ends, band, code), 4, 8, 0.15)
+    results.update(ctx.run("ringdac_curves", base + control(steps)))
+    curves = {band: {code: need(results, f"f_b{band}_c{code}") / 1e6 for code in CODES}
+              for band in range(8)}
+    with open(ctx.dir / "tuning.csv", "w") as table:
+        table.write("band,code,f_mhz\n")
+        for band in range(8):
+            for code in CODES:
+                table.write(f"{band},{code},{curves[band][code]:.3f}\n")
+                print(f"band {band} code {code:2d}: {curves[band][code]:8.2f} MHz")
+
+    # operating points at nominal, low and high supply
+    points = [(target,) + pick_point(curves, target) for target in TARGETS_MHZ]
+    steps = []
+    for k, (target, band, code, _) in enumerate(points):
+        guess = target
+        steps += set_code(vdd, band, code)
+        steps += measure(f"p{k}_nominal", vdd, guess, 4, 10, 0.1, power=(target == 800))
+        if target == 800:
+            for side, offset in (("below", -4), ("above", 4)):
+                steps += set_code(vdd, band, min(63, max(0, code + offset)))
+                steps += ["op", f"let p{k}_im_{side} = -i(vread)", f"print p{k}_im_{side}", "destroy all"]
+        for side, scale in (("low", 1 - SUPPLY_STEP), ("high", 1 + SUPPLY_STEP)):
+            supply = vdd * scale
+            steps += [f"alter vdd dc = {supply:g}"]
+            steps += set_code(vdd, band, code)
+            steps += measure(f"p{k}_{side}", supply, guess, 4, 10, 0.1)
+        steps += [f"alter vdd dc = {vdd:g}"]
+    results = ctx.run("ringdac_points", base + control(steps))
+
+    pushing = []
+    for k, (target, band, code, slope) in enumerate(points):
+        nominal = need(results, f"p{k}_nominal")
+        low = need(results, f"p{k}_low")
+        high = need(results, f"p{k}_high")
+        push = max(abs(high / nominal - 1), abs(low / nominal - 1)) / SUPPLY_STEP
+        pushing.append(push)
+        print(f"target {target} MHz: band {band} code {code} gives {nominal / 1e6:.2f} MHz, "
+              f"{low / 1e6:.2f} / {high / 1e6:.2f} MHz at -/+2 % supply")
+        if abs(nominal / 1e6 / target - 1) > 0.05:
+            raise SimulationError(f"code {code} of band {band} misses {target} MHz: {nominal / 1e6:.1f}")
+
+    emit("f_low_mhz", curves[0][0])
+    emit("f_high_mhz", curves[7][63])
+    emit("overlap_min_pct", overlap_pct(curves))
+    emit("pushing_pct_per_pct", max(pushing))
+
+    k = TARGETS_MHZ.index(800)
+    _, band, code, slope = points[k]
+    emit("gain_mhz_per_code", slope)
+    span = min(63, code + 4) - max(0, code - 4)
+    im_step = (need(results, f"p{k}_im_above") - need(results, f"p{k}_im_below")) / span
+    emit("gain_mhz_per_ua", slope / (1e6 * im_step))
+    emit("power_mw", 1e3 * need(results, f"p{k}_nominal_power"))
+    emit("cpu_s", ctx.cpu_s)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except SimulationError as err:
+        print(f"ringdac bench: {err}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,169 @@
+"""ngspice runs for the benches, under signoff or on their own."""
+
+import os
+import re
+import subprocess
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+MODELS = PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/models"
+OSDI = PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/osdi"
+STDCELLS = PDK_ROOT / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+NETLISTS = ROOT / "build/xschem"
+
+# corners of the limits file, for runs outside signoff
+CORNERS = {
+    "typ": dict(process="tt", vdd=1.2, temp=25, res="typ", cap="typ", hbt="typ"),
+    "slow": dict(process="ss", vdd=1.14, temp=125, res="wcs", cap="wcs", hbt="wcs"),
+    "fast": dict(process="ff", vdd=1.26, temp=-40, res="bcs", cap="bcs", hbt="bcs"),
+}
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+RESULT = re.compile(rf"^\s*([A-Za-z_][\w.]*)\s*=\s*({NUMBER})\b")
+FAILURE = re.compile(r"(?i)(^error|\berror:|fatal|timestep too small|"
+                     r"could not find|no such|singular matrix|simulation interrupted|"
+                     r"measure .* failed|failed)")
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+class Context:
+    """Corner, header, cell netlist and run folder of one bench run."""
+
+    def __init__(self, bench, cells):
+        self.bench = bench
+        if os.environ.get("SIGNOFF_HEADER"):
+            self.corner = os.environ["SIGNOFF_CORNER"]
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+            self.temp = float(os.environ["SIGNOFF_TEMP"])
+            self.process = os.environ.get("SIGNOFF_PROCESS", "tt")
+            self.seed = os.environ.get("SIGNOFF_SEED") or ""
+            self.dir = Path(os.environ["SIGNOFF_DIR"])
+            self.header = Path(os.environ["SIGNOFF_HEADER"])
+            self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        else:
+            self.corner = os.environ.get("RAKKEL_CORNER", "typ")
+            spec = CORNERS[self.corner]
+            self.vdd, self.temp, self.process = spec["vdd"], spec["temp"], spec["process"]
+            self.seed = ""
+            self.dir = Path(os.environ.get("RAKKEL_RUN", f"/tmp/rakkel/{bench}_{self.corner}"))
+            self.dir.mkdir(parents=True, exist_ok=True)
+            self.header = self.dir / "header.spice"
+            self.header.write_text(own_header(self.corner))
+            self.netlist = self.dir / "cells.spice"
+            lines = [f"* cells of bench {bench}"]
+            for cell in cells:
+                path = NETLISTS / f"{cell}.spice"
+                if not path.exists():
+                    raise SimulationError(f"no netlist for cell {cell}: run make netlists")
+                lines.append(f'.include "{path}"')
+            self.netlist.write_text("\n".join(lines) + "\n")
+        self.dir.mkdir(parents=True, exist_ok=True)
+        write_spiceinit(self.dir)
+        self.cpu_s = 0.0
+
+    def includes(self, *blocks):
+        """Header, cells and the hand-written blocks above them."""
+        lines = [f'.include "{self.header}"', f'.include "{self.netlist}"']
+        if not os.environ.get("SIGNOFF_HEADER"):
+            lines.append(f'.include "{STDCELLS}"')
+        elif STDCELLS.name not in self.header.read_text():
+            lines.append(f'.include "{STDCELLS}"')
+        for block in blocks:
+            lines.append(f'.include "{ROOT / "spice" / (block + ".spice")}"')
+        return "\n".join(lines) + "\n"
+
+    def run(self, name, deck, timeout_s=3600):
+        """Run one deck, fail on any ngspice error, return its printed results."""
+        path = self.dir / f"{name}.sp"
+        path.write_text(deck)
+        start = time.process_time()
+        began = os.times()
+        try:
+            proc = subprocess.run(["ngspice", "-b", path.name], cwd=self.dir,
+                                  capture_output=True, text=True, timeout=timeout_s)
+        except subprocess.TimeoutExpired as err:
+            raise SimulationError(f"{name}: ngspice ran past {timeout_s} s") from err
+        ended = os.times()
+        self.cpu_s += (ended.children_user - began.children_user
+                       + ended.children_system - began.children_system)
+        del start
+        log = proc.stdout + proc.stderr
+        (self.dir / f"{name}.log").write_text(log)
+        if proc.returncode != 0:
+            raise SimulationError(f"{name}: ngspice exit {proc.returncode}; see {self.dir / (name + '.log')}")
+        for line in log.splitlines():
+            if FAILURE.search(line) and "warning" not in line.lower():
+                raise SimulationError(f"{name}: {line.strip()}")
+        return parse_results(log)
+
+
+def own_header(corner):
+    spec = CORNERS[corner]
+    mos = f"mos_{spec['process']}"
+    return "\n".join([
+        f"* {corner}",
+        f".lib {MODELS}/cornerMOSlv.lib {mos}",
+        f".lib {MODELS}/cornerRES.lib res_{spec['res']}",
+        f".lib {MODELS}/cornerCAP.lib cap_{spec['cap']}",
+        f".temp {spec['temp']}",
+        f".param vdd={spec['vdd']}",
+    ]) + "\n"
+
+
+def write_spiceinit(folder):
+    (Path(folder) / ".spiceinit").write_text(
+        "set ngbehavior=hsa\n"
+        "set num_threads=1\n"
+        f"osdi '{OSDI}/psp103.osdi'\n"
+        f"osdi '{OSDI}/r3_cmc.osdi'\n"
+    )
+
+
+def parse_results(log):
+    """'name = value' lines of a run; a later value replaces an earlier one."""
+    results = {}
+    for line in log.splitlines():
+        match = RESULT.match(line)
+        if match:
+            results[match.group(1).lower()] = float(match.group(2))
+    return results
+
+
+def read_wrdata(path, columns):
+    """Columns of an ngspice wrdata file, which repeats the time column before each vector."""
+    import numpy as np
+    path = Path(path)
+    if not path.exists() or path.stat().st_size == 0:
+        raise SimulationError(f"no waveform file {path}")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as err:
+        raise SimulationError(f"{path}: unreadable waveform file ({err})") from err
+    if data.shape[1] != 2 * columns:
+        raise SimulationError(f"{path}: {data.shape[1]} columns, expected {2 * columns}")
+    if not np.all(np.isfinite(data)):
+        raise SimulationError(f"{path}: NaN or infinite values")
+    if np.any(data[:, 2::2] != data[:, :1]):
+        raise SimulationError(f"{path}: the time columns disagree")
+    return data[:, 0], [data[:, 2 * k + 1] for k in range(columns)]
+
+
+NAME = re.compile(r"[A-Za-z_][\w.]*")
+
+
+def emit(name, value, digits=6):
+    """Print one figure as signoff reads it."""
+    if not isinstance(name, str) or not NAME.fullmatch(name):
+        raise SimulationError(f"figure name {name!r} can't be read back")
+    try:
+        number = float(value)
+    except (TypeError, ValueError) as err:
+        raise SimulationError(f"figure {name} has no value") from err
+    if number != number or number in (float("inf"), float("-inf")):
+        raise SimulationError(f"figure {name} has no value")
+    print(f"{name} = {number:.{digits}g}", flush=True)

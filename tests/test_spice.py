@@ -1,0 +1,150 @@
+import math
+
+import numpy as np
+import pytest
+
+from rakkel.spice import SimulationError, emit, parse_results, read_wrdata
+
+# ngspice batch log tail
+LOG = """
+No. of Data Rows : 10098
+
+  Measurements for Transient Analysis
+
+
+Error: measure  tbad  when(WHEN) : out of interval
+ .meas tran tbad when v(b)=5 rise=1 failed!
+
+trise               =   2.26842e-09
+
+tfall               =  2.809814e-09
+x = 1.500000e-09
+dead_zone_ps = 41.5
+Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+
+Total analysis time (seconds) = 0.152753
+"""
+
+
+# parse_results
+
+def test_parse_results_reads_measures_print_and_echo():
+    results = parse_results(LOG)
+
+    assert results["trise"] == 2.26842e-09
+    assert results["tfall"] == 2.809814e-09
+    assert results["x"] == 1.5e-09
+    assert results["dead_zone_ps"] == 41.5
+    assert "tbad" not in results
+    assert "total" not in results and "doing" not in results
+
+
+@pytest.mark.parametrize("line, name, value", [
+    ("a = -1.5e-9", "a", -1.5e-9),
+    ("a = +.5", "a", 0.5),
+    ("a = 3", "a", 3.0),
+    ("a = 2.E3", "a", 2000.0),
+    ("   a=7e+02", "a", 700.0),
+    ("Ring.F_MHz = 512.25", "ring.f_mhz", 512.25),
+    ("tdelay = 1.234e-10 targ= 2.0e-09 trig= 1.9e-09", "tdelay", 1.234e-10),
+])
+def test_parse_results_number_forms(line, name, value):
+    assert parse_results(line) == {name: value}
+
+
+@pytest.mark.parametrize("line", [
+    "v(out) = 1.2",
+    "Warning: x = 1",
+    "x = failed",
+    "x = nan",
+    "x = 12abc",
+    "",
+])
+def test_parse_results_skips_other_lines(line):
+    assert parse_results(line) == {}
+
+
+def test_parse_results_later_value_wins():
+    assert parse_results("f = 1\ng = 2\nf = 3\n") == {"f": 3.0, "g": 2.0}
+
+
+# read_wrdata
+
+def write_wave(path, rows):
+    path.write_text("".join(" ".join(f"{x: .8e}" for x in row) + " \n" for row in rows))
+    return path
+
+
+def test_read_wrdata_splits_time_and_vectors(tmp_path):
+    t = np.array([0.0, 1e-12, 3e-12, 7e-12])
+    a = np.array([0.0, 0.1, 0.2, 0.3])
+    b = np.array([1.2, 1.1, 1.0, 0.9])
+    path = write_wave(tmp_path / "wave.txt", np.column_stack([t, a, t, b]))
+
+    time, (first, second) = read_wrdata(path, 2)
+    assert time == pytest.approx(t, abs=0)
+    assert first == pytest.approx(a, abs=0)
+    assert second == pytest.approx(b, abs=0)
+
+
+def test_read_wrdata_one_row_one_vector(tmp_path):
+    path = write_wave(tmp_path / "wave.txt", [[0.0, 0.6]])
+
+    time, (value,) = read_wrdata(path, 1)
+    assert time.tolist() == [0.0] and value.tolist() == [0.6]
+
+
+@pytest.mark.parametrize("text, columns", [
+    (None, 1),
+    ("", 1),
+    (" 0 1 0 2\n 1 1 1 2\n", 1),
+    (" 0 1 0 2\n 1 1 1 2\n", 3),
+    (" 0 1 0 2\n 1 1 1\n", 2),
+    ("time v(a) time v(b)\n 0 1 0 2\n", 2),
+    (" 0 1 0 nan\n 1 1 1 2\n", 2),
+    (" 0 1 0 2\n 1 inf 1 2\n", 2),
+    (" 0 1 0 2\n 1 1 2 2\n", 2),
+], ids=["missing", "empty", "too many columns", "too few columns", "truncated row",
+        "header", "nan", "infinite", "time columns disagree"])
+def test_read_wrdata_garbled_file_raises(tmp_path, text, columns):
+    path = tmp_path / "wave.txt"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(SimulationError):
+        read_wrdata(path, columns)
+
+
+# emit
+
+def test_emit_prints_name_and_value(capsys):
+    emit("dead_zone_ps", 41.234567)
+    emit("cpu_s", 12, digits=3)
+
+    assert capsys.readouterr().out == "dead_zone_ps = 41.2346\ncpu_s = 12\n"
+
+
+@pytest.mark.parametrize("value", [41.5, -3.25e-9, 1e-12, 0.0, 6.02e23, np.float64(8.8e-12), True])
+def test_emit_reads_back(capsys, value):
+    emit("loop.period_jitter", value)
+
+    printed = parse_results(capsys.readouterr().out)
+    assert printed == {"loop.period_jitter": pytest.approx(float(value), rel=1e-6)}
+
+
+@pytest.mark.parametrize("name, value", [
+    ("jitter_ps", None),
+    ("jitter_ps", math.nan),
+    ("jitter_ps", np.nan),
+    ("jitter_ps", math.inf),
+    ("jitter_ps", -math.inf),
+    ("jitter_ps", "fast"),
+    ("dead zone", 1.0),
+    ("dead-zone", 1.0),
+    ("1st", 1.0),
+    ("", 1.0),
+    (None, 1.0),
+])
+def test_emit_refuses_unreadable_figure(capsys, name, value):
+    with pytest.raises(SimulationError):
+        emit(name, value)
+    assert capsys.readouterr().out == ""

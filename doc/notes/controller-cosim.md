@@ -1,0 +1,130 @@
+# Controller in ngspice through d_cosim
+
+The controller joins an ngspice transient as an XSPICE `d_cosim` instance running a Verilator model of `rtl/rakkel_ctrl.sv`. vlnggen reorders the ports of the top module, so the wrapper `rtl/rakkel_ctrl_cosim.sv` packs every input into `din[26:0]` and every output into `dout[25:0]`.
+
+## Bit order
+
+d_cosim maps the first node of each XSPICE vector to the most significant bit, so the instance lists the nodes from bit 26 (or 25) down to bit 0. Multi-bit fields are listed most significant bit first.
+
+| positions | din bits | signal |
+|---|---|---|
+| 1 | 26 | ref_clock (REF) |
+| 2 | 25 | rst_n |
+| 3 | 24 | fb |
+| 4 | 23 | sat_hi |
+| 5 | 22 | sat_lo |
+| 6 to 11 | 21:16 | code[5:0] |
+| 12 to 14 | 15:13 | op_n[2:0] |
+| 15 to 17 | 12:10 | op_band[2:0] |
+| 18 to 23 | 9:4 | op_preset[5:0] |
+| 24 to 25 | 3:2 | p_acq[1:0] |
+| 26 to 27 | 1:0 | p_lock[1:0] |
+
+| positions | dout bits | signal |
+|---|---|---|
+| 1 | 25 | ring_rst |
+| 2 | 24 | div_rst |
+| 3 | 23 | load |
+| 4 | 22 | hold |
+| 5 to 6 | 21:20 | psel[1:0] |
+| 7 to 9 | 19:17 | msel[2:0] |
+| 10 to 12 | 16:14 | band[2:0] |
+| 13 to 18 | 13:8 | preset[5:0] |
+| 19 | 7 | locked |
+| 20 | 6 | fb_active |
+| 21 to 26 | 5:0 | code_seen[5:0] |
+
+Neither vector may pass 32 bits, because the shim moves each through a 32-bit word; `dout` has six bits to spare.
+
+## Build
+
+`make cosim` in the repository runs `cosim/Makefile`, which does the following in `build/cosim/vlnggen`:
+
+```
+ln -s /work/main/rtl/rakkel_ctrl_cosim.sv rakkel_ctrl_cosim.v
+ngspice vlnggen -- --top-module rakkel_ctrl_cosim -Wall /work/main/rtl/rakkel_ctrl.sv rakkel_ctrl_cosim.v
+mv rakkel_ctrl_cosim.so ..
+```
+
+The library is `build/cosim/rakkel_ctrl_cosim.so`. A clean build took 17 s of wall time on an idle machine and 45 s with the other workers running. Verilator compiles with its default `-Os` and no machine-specific flags. `-Wall` makes any lint warning stop the build.
+
+## Instance
+
+The model path must be absolute, because `dlopen` does not search the deck's folder; the benches fill it in from the repository root. The `delay` of 100 ps stands in for the clock-to-output time of the flops, and the bridges get explicit edges and delays because their defaults are 1 ns. Every output that drives a block passes through an `sg13g2_buf_1` on the PLL supply. `op_*`, `p_acq` and `p_lock` are constant inputs here, until the register block moves them into the Verilog. The status outputs stay digital.
+
+```
+* Controller inputs to digital
+ACTRLIN [ref rst_n fb sat_hi sat_lo code5 code4 code3 code2 code1 code0
++ op_n2 op_n1 op_n0 op_band2 op_band1 op_band0
++ op_preset5 op_preset4 op_preset3 op_preset2 op_preset1 op_preset0
++ p_acq1 p_acq0 p_lock1 p_lock0]
++ [ref_d rst_n_d fb_d sat_hi_d sat_lo_d code5_d code4_d code3_d code2_d code1_d code0_d
++ op_n2_d op_n1_d op_n0_d op_band2_d op_band1_d op_band0_d
++ op_preset5_d op_preset4_d op_preset3_d op_preset2_d op_preset1_d op_preset0_d
++ p_acq1_d p_acq0_d p_lock1_d p_lock0_d] controller_in
+.model controller_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
+
+* Controller
+ACTRL [ref_d rst_n_d fb_d sat_hi_d sat_lo_d code5_d code4_d code3_d code2_d code1_d code0_d
++ op_n2_d op_n1_d op_n0_d op_band2_d op_band1_d op_band0_d
++ op_preset5_d op_preset4_d op_preset3_d op_preset2_d op_preset1_d op_preset0_d
++ p_acq1_d p_acq0_d p_lock1_d p_lock0_d]
++ [ring_rst_d div_rst_d load_d hold_d psel1_d psel0_d msel2_d msel1_d msel0_d
++ band2_d band1_d band0_d preset5_d preset4_d preset3_d preset2_d preset1_d preset0_d
++ locked_d fb_active_d code_seen5_d code_seen4_d code_seen3_d code_seen2_d code_seen1_d code_seen0_d]
++ null controller
+.model controller d_cosim simulation="/work/main/build/cosim/rakkel_ctrl_cosim.so" delay=100p
+
+* Controller outputs to analog
+ACTRLOUT [ring_rst_d div_rst_d load_d hold_d psel1_d psel0_d msel2_d msel1_d msel0_d
++ band2_d band1_d band0_d preset5_d preset4_d preset3_d preset2_d preset1_d preset0_d]
++ [ring_rst_bridge div_rst_bridge load_bridge hold_bridge psel1_bridge psel0_bridge
++ msel2_bridge msel1_bridge msel0_bridge band2_bridge band1_bridge band0_bridge
++ preset5_bridge preset4_bridge preset3_bridge preset2_bridge preset1_bridge preset0_bridge]
++ controller_out
+.model controller_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p t_fall=50p
+
+* Output buffers
+XBRING ring_rst ring_rst_bridge VDD VSS sg13g2_buf_1
+XBDIV div_rst div_rst_bridge VDD VSS sg13g2_buf_1
+XBLOAD load load_bridge VDD VSS sg13g2_buf_1
+XBHOLD hold hold_bridge VDD VSS sg13g2_buf_1
+XBPS1 psel1 psel1_bridge VDD VSS sg13g2_buf_1
+XBPS0 psel0 psel0_bridge VDD VSS sg13g2_buf_1
+XBM2 msel2 msel2_bridge VDD VSS sg13g2_buf_1
+XBM1 msel1 msel1_bridge VDD VSS sg13g2_buf_1
+XBM0 msel0 msel0_bridge VDD VSS sg13g2_buf_1
+XBB2 band2 band2_bridge VDD VSS sg13g2_buf_1
+XBB1 band1 band1_bridge VDD VSS sg13g2_buf_1
+XBB0 band0 band0_bridge VDD VSS sg13g2_buf_1
+XBP5 preset5 preset5_bridge VDD VSS sg13g2_buf_1
+XBP4 preset4 preset4_bridge VDD VSS sg13g2_buf_1
+XBP3 preset3 preset3_bridge VDD VSS sg13g2_buf_1
+XBP2 preset2 preset2_bridge VDD VSS sg13g2_buf_1
+XBP1 preset1 preset1_bridge VDD VSS sg13g2_buf_1
+XBP0 preset0 preset0_bridge VDD VSS sg13g2_buf_1
+```
+
+`ref`, `fb`, `code*`, `sat_hi` and `sat_lo` are the analog nodes of the reference buffer, the divider and the counter. d_cosim starts its outputs low. With `rst_n` low from time 0, the reset levels were in place at 30 ns in the smoke run.
+
+## Smoke run
+
+`benches/ctrl_smoke.py` fills `cosim/smoke.sp` with the corner header and the library path, runs it once and prints `failures`, `checks` and `cpu_s`. The deck drives REF at 50 MHz, releases `rst_n` at 47 ns, holds code 40 with no saturation, and starts a stand-in FB at 2 us; it runs 3.5 us with `set num_threads=1`. REF, `rst_n`, FB, code and the saturation flags pass through `sg13g2_buf_1` cells, and each output that drives a block passes through one and a 5 fF wire estimate.
+
+| check | expected | typ | slow | fast |
+|---|---|---|---|---|
+| ring_rst, div_rst, load, hold in reset | high | high | high | high |
+| locked in reset | low | low | low | low |
+| ring_rst falls | after REF edge 128 | 206 ps after | 233 ps after | 191 ps after |
+| load and div_rst fall | after REF edge 132 | 206 ps after | 233 ps after | 191 ps after |
+| hold falls | after REF edge 133 | 212 ps after | 233 ps after | 189 ps after |
+| psel becomes p_lock | after REF edge 165 | 206 to 209 ps after | 230 to 233 ps after | 188 to 190 ps after |
+| locked rises | after REF edge 165 | 140 ps after | 142 ps after | 140 ps after |
+| psel while acquiring, in lock | 01, 10 | 01, 10 | 01, 10 | 01, 10 |
+| msel, band, preset, code_seen at the end | 3, 5, 38, 40 | 3, 5, 38, 40 | 3, 5, 38, 40 | 3, 5, 38, 40 |
+| fb_active before FB | low | low | low | low |
+| fb_active rises | within 4 cycles of FB | 57 ns | 57 ns | 57 ns |
+| failures of 27 checks | 0 | 0 | 0 | 0 |
+| CPU time | | 60 s | 52 s | 50 s |
+
+`locked` has no output buffer, which is why its edge comes 50 to 90 ps before the others. With `START_CYCLES` set to 5 in a scratch copy, the bench reported 6 failures, on the load, div_rst, hold, locked and psel edges.

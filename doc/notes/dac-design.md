@@ -1,0 +1,44 @@
+# DAC
+
+The dac turns band[2:0], code[5:0], up and dn into the tail master current I_m, which the ring's tail devices mirror from vtail. It has three leaf cells and no logic beyond one inverter for each switched bit.
+
+| port | direction | meaning |
+|---|---|---|
+| iref_dac | in | 20 uA from the bias into the input diode |
+| band2..band0 | in | band, 0 to 7 |
+| code5..code0 | in | fine code from the counter, 0 to 63 |
+| up, dn | in | proportional step, high for the detector's pulse |
+| vtail | out | gate and drain of the tail master (5u by 0.5u) with its cap_cmim |
+| VDD, VSS | supply | 1.2 V |
+
+`dac_band` multiplies the 20 uA by the band factor in three mirror stages in a row. Each stage has a base leg and an extra leg that band0, band1 or band2 steers into the next diode or into a dump at the supply, so every mirror stays on. The extras give 15/13, 70/52 and 111/62, which are 15/13 and its square and fourth power with about 1 % added for the compression further down, so the eight bands form one geometric series of finger ratios. The output, 20 uA at band 0, goes into the fine DAC's reference diode.
+
+`dac_fine` mirrors the band current into a main leg of 268 units and six binary legs of 1 to 32 units, all cascoded PMOS of 0.5u by 10u fingers. Each binary leg is steered by NMOS switches into the sum node or to VSS. One unit is therefore 1/268 of the band current at every band, and the binary weights are finger counts of one device each.
+
+`dac_tail` takes the sum into a weak-inversion NMOS diode of 21 fingers. Seventeen fingers always feed the PMOS mirror into the master, four more are added while up is high, and four are removed while dn is high, so the step is 4/21 of the sum. The PMOS mirror into the master is cascoded from the fine DAC's cascode bias, so vtail does not reach the mirror's drain. The master's cap_cmim is 68u by 68u (about 7 pF).
+
+The device ratios sit about 10 % above the loop values because the master's own DIBL compresses every step in a copy at a fixed drain voltage, see the dac-master-compression note.
+
+## Results
+
+`benches/dac.py` drives the dac from the real bias, sets the bits through sg13g2_buf_1, loads vtail with three ring tail gates (30u by 0.5u) and reads I_m with a copy of the master at 0.6 V. All figures are from that copy except imaster, which is the master itself. DNL uses LSB = (I(63) - I(0))/63 and is the worst of bands 0 and 7. Tau is the time to 63 % after a step of up, at band 0 code 0 and at band 7 code 63.
+
+| figure | typ | slow | fast |
+|---|---|---|---|
+| dnl_min_lsb | -0.008 | -0.016 | -0.009 |
+| dnl_max_lsb | 0.011 | 0.014 | 0.011 |
+| fine span, band 0 / band 7 | 20.1 / 21.1 % | 20.2 / 21.0 % | 20.2 / 21.0 % |
+| band ratio, min / max | 1.134 / 1.141 | 1.130 / 1.141 | 1.135 / 1.139 |
+| alpha_up / alpha_dn, band 0 | 0.171 / 0.173 | 0.173 / 0.174 | 0.171 / 0.174 |
+| alpha_up / alpha_dn, band 7 code 63 | 0.178 / 0.179 | 0.178 / 0.180 | 0.177 / 0.178 |
+| tau, band 0 / band 7 | 27.5 / 13.5 ns | 31.0 / 16.5 ns | 23.7 / 11.6 ns |
+| read copy, b0 c0 / b7 c63 | 22.9 / 68.1 uA | 30.8 / 91.4 uA | 19.8 / 58.6 uA |
+| imaster, b0 c0 / b7 c63 | 20.0 / 64.9 uA | 28.2 / 90.1 uA | 16.6 / 54.1 uA |
+| vtail, b0 c0 / b7 c63 | 0.367 / 0.467 V | 0.400 / 0.548 V | 0.340 / 0.418 V |
+| power, bias and dac at b7 c63 | 0.44 mW | 0.57 mW | 0.38 mW |
+| I_m change for 1 % of VDD, b0 / b7 | 0.10 / 0.10 % | 0.12 / 0.22 % | 0.09 / 0.09 % |
+| CPU | 123 s | 110 s | 125 s |
+
+Three fixed-seed mismatch samples with the kit's mos_tt_mismatch library were run by hand over the 128 fine points. The worst steps were -0.116 and +0.077 LSB, and the fine span stayed between 19.9 and 21.3 %.
+
+The master current follows the bias current, so it spans 17 to 28 uA at band 0 code 0 over the corners. The supply sensitivity is still above its budget at the slow corner, see the dac-supply-sensitivity note.

@@ -1,0 +1,66 @@
+# Ring
+
+The ring is three source-coupled NMOS stages in a loop, with the wrap crossed so that the loop inverts. Each stage has a tail of six copies of the DAC's master (5u by 0.5u) under a cascode, a 60u pair and a symmetric load on each side: a diode-connected PMOS in parallel with a PMOS whose gate is vbp. A cap_cmim of 6u by 6u on every output makes a linear part of the node load, so the frequency follows the tail current rather than the device capacitances.
+
+The replica sets vbp. It is half a stage (three master copies, half the cascode, one pair device with its gate at VDD) driving one full-size load, so its load carries the current that each load of the ring carries at the crossing point. An amplifier holds that load's drop equal to the drop of iref_sw mirrored into an rppd resistor hung from VDD, about 0.17 V at typ. The load's conductance at the crossing point is then proportional to the tail current, and so is the frequency. Both inputs of the amplifier sit near VDD, so two NMOS followers shift them down into the range of its NMOS pair. The cascode bias comes from iref_sw through a PMOS mirror into a 4u by 4u diode at 80 uA, decoupled by 1 pF.
+
+ring_rst drives a 2u NMOS that pulls stage 1's outn towards VSS, which stops the ring with stage 1 low on outn and the other stages following. The buffer is an NMOS pair with a PMOS mirror load, tailed by two master copies, followed by a small inverter, sg13g2_inv_2 and sg13g2_inv_8.
+
+## Ports
+
+| cell | port order |
+|---|---|
+| ring | vtail iref_sw ring_rst ck VDD VSS |
+| ring_stage | inp inn vtail vcas vbp rst outp outn VDD VSS |
+| ring_replica | vtail iref_sw vbp vcas VDD VSS |
+| ring_buffer | inp inn vtail ck VDD VSS |
+
+## Stage devices
+
+| device | W / L | fingers, copies | why |
+|---|---|---|---|
+| tail | 5u / 0.5u | m = 6 | six master copies |
+| cascode | 40u / 0.5u | ng = 4 | holds the tail's drain off the supply |
+| pair | 60u / 0.26u | ng = 8 | near weak inversion for gain, twice minimum length |
+| diode load | 8u / 0.26u | ng = 2 | clamps the swing |
+| biased load | 12u / 0.26u | ng = 2 | vbp stays above 0.3 V at full current |
+| reset, dummy | 2u / 0.13u | | reset on outn, matching drain on outp |
+| output cap | 6u x 6u cap_cmim | | about 55 fF per output |
+
+## Results
+
+`benches/ringdac.py` runs the ring on the real bias and dac, with ck loaded by an sg13g2_buf_8, 100 fF and an sg13g2_inv_1 on a separate supply, and the bits and ring_rst through sg13g2_buf_1. Each point starts from the reset operating point and takes the frequency of ck over eight cycles from the fourth rising edge, with trap and about 50 steps a cycle. Pushing is the worst of the five operating points at the chosen code with the whole supply at ±2 %. Power is that of the bias, dac and ring with its buffer at the 800 MHz point. `benches/ring_step.py` drives vtail from the levels of a master diode at 52 uA and at 17 % more, because the DAC's 25 ns master node would hide the replica, and takes the replica pole from an AC run of vbp against vtail.
+
+| figure | typ | slow | fast |
+|---|---|---|---|
+| f_low_mhz (band 0, code 0) | 310.5 | 364.5 | 332.3 |
+| f_high_mhz (band 7, code 63) | 956.7 | 849.9 | 1085.8 |
+| overlap_min_pct | 5.54 | 4.53 (fails) | 6.02 |
+| pushing_pct_per_pct | 0.254 | 0.494 (fails) | 0.192 |
+| gain_mhz_per_code at 800 MHz | 2.44 | 1.83 | 2.43 |
+| gain at 800 MHz, MHz per uA of master current | 14.9 | 7.3 | 19.8 |
+| power_mw at 800 MHz | 2.29 | 2.92 | 1.90 |
+| ringdac CPU | 415 s | 368 s | 419 s |
+| replica_pole_mhz | 88 | 98 | 89 |
+| replica_settle_ns | 8.4 | 9.5 | 8.6 |
+| freq_rise_ns | 7.9 | 6.2 | 8.1 |
+| ring_step start frequency, MHz | 792 | 758 | 821 |
+
+ring_step takes a master current near 800 MHz for each corner (54, 78 and 40 uA). Settling and rise times are read on per-period averages, so they carry about one output period of resolution.
+
+| band | typ, codes 0 / 32 / 63 (MHz) | slow | fast |
+|---|---|---|---|
+| 0 | 310.5 / 340.8 / 370.2 | 364.5 / 394.3 / 422.4 | 332.3 / 371.2 / 409.6 |
+| 1 | 350.8 / 386.0 / 420.4 | 403.9 / 437.1 / 468.3 | 383.9 / 429.8 / 474.9 |
+| 2 | 396.7 / 438.0 / 478.6 | 445.4 / 482.1 / 516.5 | 444.1 / 497.7 / 550.0 |
+| 3 | 451.6 / 500.5 / 548.6 | 493.3 / 534.6 / 572.6 | 515.0 / 577.3 / 637.0 |
+| 4 | 514.5 / 572.5 / 629.5 | 547.8 / 592.8 / 634.8 | 595.5 / 666.4 / 733.5 |
+| 5 | 591.1 / 659.3 / 725.5 | 606.5 / 655.9 / 702.2 | 688.2 / 767.2 / 841.1 |
+| 6 | 680.0 / 758.8 / 834.1 | 667.7 / 721.8 / 771.8 | 791.0 / 877.8 / 958.4 |
+| 7 | 783.4 / 872.5 / 956.7 | 736.7 / 795.5 / 849.9 | 904.0 / 998.3 / 1085.8 |
+
+The slow corner misses overlap and pushing. There the bias delivers about 40 % more current than at typ, so iref_sw raises the replica's drop to about 0.26 V, and the ring moves towards the regime in which the on device of the pair leaves saturation (see the ring-swing-clipping note). The frequency then rises less than the current across each band and grows with the supply.
+
+## Use in the loop
+
+After ring_rst falls, the first ck period is about 15 % long and the second is within 1 % of the final period, so the ring starts in a defined phase. ck is sized for an sg13g2_buf_8 input, 100 fF of wire and one sg13g2_inv_1 input. vtail carries the gates of 23 master copies (three stages, the replica and the buffer) and three cascoded stages, about 0.5 pF, which the DAC's master capacitor absorbs.
