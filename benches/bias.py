@@ -58,6 +58,13 @@ def deck(ctx, ramp, wave):
 
 def settle_time(time, currents, supply, vdd, nominals, tolerance=TOLERANCE):
     """Time from VDD at 95 % until every current stays within tolerance of its final value."""
+    time, supply = np.asarray(time, dtype=float), np.asarray(supply, dtype=float)
+    currents = [np.asarray(current, dtype=float) for current in currents]
+    if len(currents) != len(nominals):
+        raise SimulationError(f"{len(currents)} currents but {len(nominals)} nominal values")
+    for wave in [time, supply] + currents:
+        if wave.shape != time.shape or not np.all(np.isfinite(wave)):
+            raise SimulationError("start-up waveforms are garbled")
     above = np.nonzero(supply >= 0.95 * vdd)[0]
     if above.size == 0:
         raise SimulationError("VDD never reached 95 %")

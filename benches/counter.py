@@ -237,7 +237,7 @@ def settle_delays(time, wave, vdd):
         last = None
         for bit in range(6):
             signal = wave[f"code{bit}"]
-            cross = np.nonzero(((signal[:-1] - half) * (signal[1:] - half) < 0)
+            cross = np.nonzero(((signal[:-1] < half) != (signal[1:] < half))
                                & (time[1:] > edge) & (time[1:] < end))[0]
             if len(cross):
                 last = max(last or 0.0, time[cross[-1] + 1])

@@ -124,6 +124,8 @@ def fine_figures(currents):
     currents = np.asarray(currents, dtype=float)
     if currents.shape != (64,):
         raise SimulationError(f"expected 64 codes, got {currents.shape}")
+    if not np.all(np.isfinite(currents)):
+        raise SimulationError("fine DAC currents hold NaN or infinite values")
     lsb = (currents[63] - currents[0]) / 63
     if lsb <= 0:
         raise SimulationError("fine DAC does not rise with code")
@@ -133,6 +135,9 @@ def fine_figures(currents):
 
 def time_constant(time, current, step_at):
     """Time from the step to 63.2 % of the settled change."""
+    time, current = np.asarray(time, dtype=float), np.asarray(current, dtype=float)
+    if time.shape != current.shape or not np.all(np.isfinite(time)) or not np.all(np.isfinite(current)):
+        raise SimulationError("step waveform is garbled")
     before = current[(time > step_at - 10e-9) & (time < step_at)]
     after = current[time > time[-1] - 10e-9]
     if before.size == 0 or after.size == 0:

@@ -71,9 +71,6 @@ xload_dn4 nc_dn4 dn VDD 0 sg13g2_inv_1
 xload_count1 nc_q1 nc_qb1 modify dir VDD VDD 0 sg13g2_dfrbp_1
 xload_count2 nc_q2 nc_qb2 modify dir VDD VDD 0 sg13g2_dfrbp_1
 
-* idle MODIFY ring, the one state its gate latch may not find alone
-.nodeset v(xdet.xring.ring)={vdd} v(xdet.xring.pulse)=0
-
 .options method=trap trtol=1 abstol=1e-11 rshunt=1e12
 .control
 tran 100p {stop:.6e} 0 {TMAX}

@@ -64,9 +64,6 @@ xload_dn4 nc_dn4 dn VDD 0 sg13g2_inv_1
 xload_sat_hi nc_hi sat_hi VDD 0 sg13g2_buf_1
 xload_sat_lo nc_lo sat_lo VDD 0 sg13g2_buf_1
 
-* idle MODIFY ring, the one state its gate latch may not find alone
-.nodeset v(xdet.xring.ring)={vdd} v(xdet.xring.pulse)=0
-
 .options method=trap trtol=1 abstol=1e-11 rshunt=1e12
 .control
 tran 100p {stop:.6e} 0 {detector.TMAX}

@@ -1,6 +1,7 @@
 """Closed loop at 800 MHz: block fits, settling run, transistor run."""
 
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -37,8 +38,8 @@ FIT_CODES = (0, 16, 32, 48, 63)
 
 # start-up of the settling run: reset, 128 settle cycles, 4 start cycles
 RESET_END = 50e-9
-SETTLE_STOP = 7.0e-6
-TRANSISTOR_CYCLES = 12
+SETTLE_STOP = 5.5e-6
+TRANSISTOR_CYCLES = 10
 STEPS_PER_CYCLE = 200
 
 
@@ -55,22 +56,38 @@ class Fit:
 def main():
     ctx = Context("loop", CELLS)
     fit = fit_blocks(ctx)
-    settle = settling_run(ctx, fit)
-    transistor = transistor_run(ctx, fit, settle)
+
+    # both runs start from the fit, so they go side by side
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        settling = pool.submit(settling_run, ctx, fit)
+        transistors = pool.submit(transistor_run, ctx, fit)
+        settle = settling.result()
+        transistor = transistors.result()
     locked = settle["locked"] and transistor["locked"]
 
+    emit("band", fit.band)
+    emit("fit_lock_code", fit.lock_code)
+    emit("divider_delay_ps", fit.divider_delay * 1e12)
     emit("settle_locked", int(settle["locked"]))
     emit("settle_phase_worst_ps", settle["phase_worst"] * 1e12)
     emit("settle_freq_error_ppm", settle["freq_error"] * 1e6)
     emit("settle_code", settle["code"])
+    emit("settle_code_span", settle["code_max"] - settle["code_min"])
+    emit("settle_controller_locked", int(settle["controller_locked"]))
+    emit("settle_lock_time_us", settle["lock_time"] * 1e6)
     emit("transistor_locked", int(transistor["locked"]))
+    emit("transistor_phase_worst_ps", transistor["phase_worst"] * 1e12)
+    emit("transistor_freq_error_ppm", transistor["freq_error"] * 1e6)
+    emit("transistor_preset", transistor["preset"])
     emit("transistor_code_steps", transistor["code_steps"])
+    emit("transistor_pulses", transistor["pulses"])
     emit("transistor_correction_ok", int(transistor["correction_ok"]))
     emit("period_jitter_pp_ps", transistor["jitter_pp"] * 1e12)
     emit("power_mw", transistor["power"] * 1e3)
     emit("locked", int(locked))
-    emit("settle_cpu_s", settle["cpu_s"])
-    emit("transistor_cpu_s", transistor["cpu_s"])
+    emit("fit_cpu_s", sum(ctx.cpu_by_run[name] for name in ("fit_bands", "fit_codes", "fit_divider")))
+    emit("settle_cpu_s", ctx.cpu_by_run["settle"])
+    emit("transistor_cpu_s", ctx.cpu_by_run["transistor"])
     emit("cpu_s", ctx.cpu_s)
 
 
@@ -213,11 +230,10 @@ wrdata settle.dat {' '.join(f'v({p})' for p in probes)}
 .endc
 .end
 """
-    begun = ctx.cpu_s
-    ctx.run("settle", deck, timeout_s=3600)
+    ctx.run("settle", deck, timeout_s=3 * 3600)
     data = read_table(ctx.dir / "settle.dat", probes)
     data["_vdd"] = vdd
-    return judge_settling(data, vdd, begun, ctx)
+    return judge_settling(data, vdd)
 
 
 def read_table(path, names):
@@ -234,7 +250,7 @@ def read_table(path, names):
     return columns
 
 
-def judge_settling(data, vdd, begun, ctx):
+def judge_settling(data, vdd):
     t = data["time"]
     half = vdd / 2
     ref_edges = meas.crossings(t, data["ref"], half, "rise")
@@ -247,24 +263,32 @@ def judge_settling(data, vdd, begun, ctx):
     samples = np.interp(window + T_REF / 2, t, code)
     locked_flag = np.interp(window[-1], t, data["ca_locked"]) > half
     tail = float(np.interp(window[-1], t, data["vtail"]))
-    phase = meas.match_edges(ref_edges, fb_edges, T_REF / 2)[1]
+    phase = meas.match_edges(ref_edges, fb_edges, (t[0], t[-1]))[1]
     return dict(
         locked=bool(verdict.locked), phase_worst=verdict.worst_phase_error,
         freq_error=verdict.frequency_error, code=float(np.median(samples)),
         code_min=int(samples.min()), code_max=int(samples.max()),
         controller_locked=bool(locked_flag), vtail=tail,
         static_phase=float(np.mean(phase[-LOCK_CYCLES:])),
-        cpu_s=ctx.cpu_s - begun, data=data,
+        lock_time=lock_time(t, data["ca_locked"], half, data["hold"]),
     )
 
 
-def transistor_run(ctx, fit, settle):
-    """Whole PLL on transistors, started in lock from the settling run's state."""
+def lock_time(t, locked, half, hold):
+    """From hold falling to the controller's lock flag, or the run's length if it never rose."""
+    released = meas.crossings(t, hold, half, "fall")[-1]
+    rises = meas.crossings(t, locked, half, "rise") if np.ptp(locked) > half else np.array([])
+    rises = rises[rises > released]
+    return float((rises[0] if rises.size else t[-1]) - released)
+
+
+def transistor_run(ctx, fit):
+    """Whole PLL on transistors, started in lock on the upper code of the limit cycle."""
     vdd = ctx.vdd
-    code = int(np.ceil(settle["code"]))
+    code = min(63, int(np.ceil(fit.lock_code)))
     ring_start = 1e-9
     first_ref = 6e-9
-    release = first_ref + settle["static_phase"] - fit.divider_delay
+    release = first_ref - fit.divider_delay
     stop = first_ref + (TRANSISTOR_CYCLES + 1) * T_REF + 0.5e-9
 
     def step(at, before, after):
@@ -302,21 +326,22 @@ xfb_seen fb_seen fb bench 0 sg13g2_buf_1
 xsat_hi_seen sat_hi_seen sat_hi bench 0 sg13g2_buf_1
 xsat_lo_seen sat_lo_seen sat_lo bench 0 sg13g2_buf_1
 .options method=trap reltol=1e-3 abstol=1e-12 vntol=1e-5
-.option optran 0 0 0 100p 5n 0
+* ring held in reset: ck low, stage 1 pulled apart
+.nodeset v(ck)=0 v(xpll.xring.stage1_n)=0.28 v(xpll.xring.stage1_p)=0.53 v(xpll.xring.stage3_p)={vdd}
 .control
+set wr_singlescale
+set wr_vecnames
 save {' '.join(f'v({p})' for p in probes if p not in ('modify', 'dir'))} v(xpll.xcore.modify) v(xpll.xcore.dir) i(vsupply)
 tran {1 / (fit.freq[3] * STEPS_PER_CYCLE):.4g} {stop:.6g}
 wrdata transistor.dat {' '.join(f'v({p})' for p in probes if p not in ('modify', 'dir'))} v(xpll.xcore.modify) v(xpll.xcore.dir) i(vsupply)
 .endc
 .end
 """
-    begun = ctx.cpu_s
     ctx.run("transistor", deck, timeout_s=3 * 3600)
     names = [p for p in probes if p not in ("modify", "dir")] + ["modify", "dir", "supply"]
     data = read_table(ctx.dir / "transistor.dat", names)
     data["_vdd"] = vdd
     result = judge_transistor(data, vdd, first_ref)
-    result["cpu_s"] = ctx.cpu_s - begun
     result["preset"] = code
     return result
 
@@ -334,10 +359,11 @@ def judge_transistor(data, vdd, first_ref):
     window = (ref_edges[1], ref_edges[-1])
     jitter = meas.period_jitter_pp(t, data["ck"], half, window=window)
     inside = (t >= window[0]) & (t <= window[1])
-    power = -float(np.trapezoid(data["supply"][inside], t[inside]) / (window[1] - window[0])) * vdd
+    span = t[inside][-1] - t[inside][0]
+    power = -float(np.trapezoid(data["supply"][inside], t[inside]) / span) * vdd
 
     # each counted pulse must point the way the phase error says
-    kept, errors = meas.match_edges(ref_edges, fb_edges, T_REF / 2)
+    kept, errors = meas.match_edges(ref_edges, fb_edges, (t[0], t[-1]))
     counts = meas.crossings(t, data["modify"], half, "fall") if np.ptp(data["modify"]) > half else []
     wrong = 0
     for when in counts:

@@ -100,6 +100,8 @@ def instantaneous_frequency(time, ck, level):
 
 def settle_time(time, wave, start, end, fraction):
     """Last time after start at which wave is outside fraction of its step, from start."""
+    if time.shape != wave.shape or not np.all(np.isfinite(time)) or not np.all(np.isfinite(wave)):
+        raise SimulationError("garbled waveform for a settling time")
     before = wave[(time > start - 5e-9) & (time < start)]
     during = wave[(time > end - 3e-9) & (time < end)]
     if before.size == 0 or during.size == 0:
@@ -116,6 +118,8 @@ def settle_time(time, wave, start, end, fraction):
 
 def rise_time(time, wave, start, end, fraction):
     """First time after start at which wave has made fraction of its step, from start."""
+    if time.shape != wave.shape or not np.all(np.isfinite(time)) or not np.all(np.isfinite(wave)):
+        raise SimulationError("garbled waveform for a rise time")
     before = wave[(time > start - 5e-9) & (time < start)]
     during = wave[(time > end - 4e-9) & (time < end)]
     if before.size == 0 or during.size == 0:

@@ -105,8 +105,17 @@ def need(results, name):
     return value
 
 
+def check_curves(curves):
+    for band, curve in curves.items():
+        for code in CODES:
+            value = curve.get(code)
+            if value is None or not np.isfinite(value) or value <= 0:
+                raise SimulationError(f"band {band} code {code}: {value} is not a frequency")
+
+
 def overlap_pct(curves):
     """Smallest (f(b, 63) - f(b+1, 0)) / f(b+1, 0) over adjacent bands, in %."""
+    check_curves(curves)
     bands = sorted(curves)
     if len(bands) < 2:
         raise SimulationError("need at least two bands for an overlap")
@@ -115,13 +124,15 @@ def overlap_pct(curves):
 
 def pick_point(curves, target):
     """Band with its code-32 point nearest the target, and the code that gives the target."""
+    check_curves(curves)
     band = min(curves, key=lambda b: abs(curves[b][32] - target))
     codes = np.array(CODES, dtype=float)
     freqs = np.array([curves[band][c] for c in CODES])
     if np.any(np.diff(freqs) <= 0):
         raise SimulationError(f"band {band} does not rise with code")
     code = float(np.interp(target, freqs, codes, left=0.0, right=63.0))
-    slope = float(np.interp(code, codes[1:], np.diff(freqs) / np.diff(codes)))
+    # each chord slope belongs at the middle of its span
+    slope = float(np.interp(code, (codes[1:] + codes[:-1]) / 2, np.diff(freqs) / np.diff(codes)))
     return band, int(round(code)), slope
 
 

@@ -1,5 +1,11 @@
 """Deck pieces shared by the loop benches."""
 
+import numbers
+
+import math
+
+import numpy as np
+
 from .spice import ROOT
 
 CONTROLLER_LIBRARY = ROOT / "build/cosim/rakkel_ctrl_cosim.so"
@@ -25,6 +31,8 @@ BRIDGES = """\
 
 
 def bits(value, width):
+    if not isinstance(value, numbers.Integral) or not 0 <= value < 1 << width:
+        raise ValueError(f"{value!r} does not fit in {width} bits")
     return [(value >> k) & 1 for k in reversed(range(width))]
 
 
@@ -70,31 +78,33 @@ def static_control(vdd, values):
 def oscillator_fit(vtail_points, freq_points, delay_s, vdd, start_error=0.0, ratio=16):
     """Ring and divider fitted to their benches, as one quadrature oscillator at f/N.
 
-    The state (x, y) turns at 2*pi*f(vtail)/N and sits at a small positive
-    angle while the divider is held, so fb is high in reset and its first rising
-    edge comes N ring cycles after release, as in the divider. Counting at f/N
-    keeps the phase accurate over microseconds, which an 800 MHz behavioural
-    source with 16 counts a cycle does not.
+    The state (x, y) turns at 2*pi*f(vtail)/N and fb is high while y > 0. While
+    div_rst is high the state is held at the angle that puts the first rising
+    edge N ring cycles, the divider's delay and the start error after release,
+    and every later edge keeps that offset. Counting at f/N keeps the phase
+    accurate over microseconds. Delay lines and hard switches in this model
+    made trap ring and the time step collapse, so every switch here is smooth.
     """
     table = ", ".join(f"{v:.6g}, {f / ratio:.6g}" for v, f in zip(vtail_points, freq_points))
-    steep = 2000
+    nominal = 2 * math.pi * float(np.median(freq_points)) / ratio
+    angle = -nominal * (delay_s + start_error)
+    if not -math.pi < angle < 0:
+        raise ValueError(f"divider delay and start error of {delay_s + start_error:.3g} s "
+                         "exceed half an fb period")
+    half = vdd / 2
     return f"""\
 * fitted oscillator and divider by {ratio}
 bfrequency fb_rate 0 v = {{pwl(v(vtail), {table})}}
-brun run 0 v = {{v(ring_rst) < {vdd / 2} ? 1 : 0}}
-brelease release_early 0 v = {{v(div_rst)}}
-trelease release_early 0 release_late 0 z0=50 td={max(start_error, 1e-12):.4g}
-rrelease release_late 0 50
-bquadrature_x 0 osc_x i = {{-6.283185307 * v(fb_rate) * v(run) * v(osc_y)
-+ + (v(release_late) > {vdd / 2} ? 1e10 * (0.9999995 - v(osc_x)) : 0)}}
-bquadrature_y 0 osc_y i = {{6.283185307 * v(fb_rate) * v(run) * v(osc_x)
-+ + (v(release_late) > {vdd / 2} ? 1e10 * (0.001 - v(osc_y)) : 0)}}
+brun run 0 v = {{0.5 * (1 - tanh(40 * (v(ring_rst) - {half})))}}
+bheld held 0 v = {{0.5 * (1 + tanh(40 * (v(div_rst) - {half})))}}
+bquadrature_x 0 osc_x i = {{-6.283185307 * v(fb_rate) * v(run) * (1 - v(held)) * v(osc_y)
++ + 1e9 * v(held) * ({math.cos(angle):.9f} - v(osc_x))}}
+bquadrature_y 0 osc_y i = {{6.283185307 * v(fb_rate) * v(run) * (1 - v(held)) * v(osc_x)
++ + 1e9 * v(held) * ({math.sin(angle):.9f} - v(osc_y))}}
 cquadrature_x osc_x 0 1
 cquadrature_y osc_y 0 1
 rquadrature_x osc_x 0 1e12
 rquadrature_y osc_y 0 1e12
-bedge fb_early 0 v = {{{vdd / 2} * (1 + tanh({steep} * v(osc_y)))}}
-tdivider_delay fb_early 0 fb_late 0 z0=50 td={delay_s:.4g}
-rdivider_delay fb_late 0 50
-xfb_driver fb fb_late VDD VSS sg13g2_buf_2
+bedge fb_raw 0 v = {{{half} * (1 + tanh(2000 * v(osc_y)))}}
+xfb_driver fb fb_raw VDD VSS sg13g2_buf_2
 """

@@ -3,7 +3,7 @@
 import os
 import re
 import subprocess
-import time
+import threading
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -65,6 +65,8 @@ class Context:
         self.dir.mkdir(parents=True, exist_ok=True)
         write_spiceinit(self.dir)
         self.cpu_s = 0.0
+        self.cpu_by_run = {}
+        self.lock = threading.Lock()
 
     def includes(self, *blocks):
         """Header, cells and the hand-written blocks above them."""
@@ -81,21 +83,27 @@ class Context:
         """Run one deck, fail on any ngspice error, return its printed results."""
         path = self.dir / f"{name}.sp"
         path.write_text(deck)
-        start = time.process_time()
-        began = os.times()
-        try:
-            proc = subprocess.run(["ngspice", "-b", path.name], cwd=self.dir,
-                                  capture_output=True, text=True, timeout=timeout_s)
-        except subprocess.TimeoutExpired as err:
-            raise SimulationError(f"{name}: ngspice ran past {timeout_s} s") from err
-        ended = os.times()
-        self.cpu_s += (ended.children_user - began.children_user
-                       + ended.children_system - began.children_system)
-        del start
-        log = proc.stdout + proc.stderr
-        (self.dir / f"{name}.log").write_text(log)
+        log_path = self.dir / f"{name}.log"
+        with open(log_path, "w") as log_file:
+            proc = subprocess.Popen(["ngspice", "-b", path.name], cwd=self.dir,
+                                    stdout=log_file, stderr=subprocess.STDOUT)
+            # wait4 gives this child's own CPU time, also when runs overlap in threads
+            timer = threading.Timer(timeout_s, proc.kill)
+            timer.start()
+            try:
+                _, status, usage = os.wait4(proc.pid, 0)
+            finally:
+                timer.cancel()
+        proc.returncode = os.waitstatus_to_exitcode(status)
+        cpu = usage.ru_utime + usage.ru_stime
+        with self.lock:
+            self.cpu_s += cpu
+            self.cpu_by_run[name] = cpu
+        log = log_path.read_text(errors="replace")
+        if proc.returncode == -9:
+            raise SimulationError(f"{name}: ngspice ran past {timeout_s} s")
         if proc.returncode != 0:
-            raise SimulationError(f"{name}: ngspice exit {proc.returncode}; see {self.dir / (name + '.log')}")
+            raise SimulationError(f"{name}: ngspice exit {proc.returncode}; see {log_path}")
         for line in log.splitlines():
             if FAILURE.search(line) and "warning" not in line.lower():
                 raise SimulationError(f"{name}: {line.strip()}")

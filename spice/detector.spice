@@ -3,7 +3,7 @@
 .subckt detector ref fb hold iref_mod up dn modify dir VDD VSS
 xpfd ref fb hold up dn qup qdn qup_b qdn_b rst_b VDD VSS det_pfd
 xlatch qup qdn qup_b qdn_b rst_b hold start dir VDD VSS det_dirlatch
-xring start iref_mod modify VDD VSS det_modosc
+xring start hold iref_mod modify VDD VSS det_modosc
 
 * wire estimates
 Cqup qup VSS 3f

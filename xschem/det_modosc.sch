@@ -36,10 +36,11 @@ C {lab_pin.sym} 1920 -40 0 0 {name=l17 lab=start}
 C {lab_pin.sym} 1920 0 0 0 {name=l18 lab=pulse}
 C {lab_pin.sym} 1920 40 0 0 {name=l19 lab=back}
 C {lab_pin.sym} 2080 0 0 0 {name=l20 lab=ring}
-T {pulse in progress} -40 350 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 0 300 0 0 {name=xkeep VDD=VDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} -40 300 0 0 {name=l21 lab=ring}
-C {lab_pin.sym} 40 300 0 0 {name=l22 lab=pulse}
+T {pulse in progress; hold clears it, so a latch that powers up set cannot run a pulse} -40 350 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_nor2_1.sym} 0 300 0 0 {name=xkeep VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} -60 280 0 0 {name=l21 lab=ring}
+C {lab_pin.sym} -60 320 0 0 {name=l57 lab=hold}
+C {lab_pin.sym} 60 300 0 0 {name=l22 lab=pulse}
 T {drives the counter clocks} 360 350 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_2.sym} 400 300 0 0 {name=xout VDD=VDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} 360 300 0 0 {name=l23 lab=ring}
@@ -97,6 +98,7 @@ C {sg13g2_stdcells/sg13g2_inv_1.sym} 2000 600 0 0 {name=xsharp2 VDD=VDD VSS=VSS 
 C {lab_pin.sym} 1960 600 0 0 {name=l55 lab=slow2}
 C {lab_pin.sym} 2040 600 0 0 {name=l56 lab=back}
 C {ipin.sym} -400 -400 0 0 {name=p1 lab=start}
+C {ipin.sym} -400 -550 0 0 {name=p6 lab=hold}
 C {ipin.sym} -400 -430 0 0 {name=p2 lab=iref_mod}
 C {opin.sym} -400 -460 0 0 {name=p3 lab=modify}
 C {iopin.sym} -400 -490 0 0 {name=p4 lab=VDD}

@@ -1,0 +1,110 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, and then again for four cases that a second reading found. Each row gives the failing case in short, how severe it is, what the design does about it, and the run or part that covers it. Runs named here are benches in ``benches/``; those that signoff runs print their figures under the bench's name. Where the part that covers a finding is not built yet, the row says so and the item stands in ``signoff/pending``.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+   * - R1
+     - With alpha 0.19, epsilon 0.35 % and one count a cycle, the limit cycle walked over codes 31 to 34 and the period jitter reached 18 to 22 ps.
+     - high
+     - Up/down pre-counter ahead of the code (P = 4 while acquiring, 16 in lock), about 25 ns on the tail master node, alpha 0.17 and an LSB of about 0.33 %.
+     - ``loop`` transistor run: it starts on the upper code of the limit cycle with a cleared pre-counter, so the first down pulse changes the code, and prints ``period_jitter_pp_ps``. The model's sweep of the limit cycle is not built yet (pending: model).
+   * - R2
+     - A linear model and the count law differed by 62 % of a 1 ns phase step.
+     - high
+     - The model is to be the sampled count law, with the linear part used only for bandwidth and phase margin.
+     - Not built yet: the model and the ``model_agreement`` row are pending.
+   * - R3
+     - FB sampled on REF aliases (53 MHz reads as 3 MHz), and the code moves just after the REF edge that samples it.
+     - high
+     - FB clocks a Gray counter that REF reads through two flops. Code and saturation are sampled on REF's falling edge and used only when two samples agree.
+     - ``rtl/rakkel_ctrl.sv``; ``ctrl_smoke`` (27 checks at typ, slow and fast) and the ``loop`` settling run, where the controller runs through d_cosim. The cocotb cases with FB near REF are not built yet (pending: cocotb bench).
+   * - R4
+     - Band search at code 32 put a third of the targets beyond code 63.
+     - medium
+     - Nearest code-32 count, then a move of one band when the locked code is outside 9 to 54.
+     - Not built yet (pending: band search).
+   * - R5
+     - The divider held in reset missed FB edges and tripped loss of lock on every mode change.
+     - medium
+     - Loss of lock is blanked from hold until lock is declared.
+     - Not built yet (pending: loss of lock, registers).
+   * - R6
+     - Band stepping wrapped from 7 to 0 and cal_fail had a blind zone.
+     - medium
+     - Bands stop at 0 and 7; a move past either end or two failed moves set cal_fail.
+     - Not built yet (pending: band search, cocotb bench).
+   * - R7
+     - The replica loop sits in the frequency path; a 5 MHz replica pole cut the phase margin to 44 degrees.
+     - medium
+     - Replica pole above 30 MHz at every corner, 0.5 pF on vbp against peaking at slow.
+     - ``ring_step``: a 2 ns alpha pulse and a 20 ns tail step give a replica pole of 88, 98 and 89 MHz and a settling of 8.4, 9.5 and 8.6 ns at typ, slow and fast.
+   * - R8
+     - DIR and the first MODIFY edge raced, so the first count could take a stale direction.
+     - medium
+     - The catch flip-flop that sees the leading edge both sets DIR and starts the MODIFY ring, and the counter counts on MODIFY's falling edge.
+     - ``detector_counter`` at slow: errors of alternating sign at t_dz + 10 ps and t_dz + 100 ps with P = 1 moved the code 32 to 33 and back on every cycle.
+   * - R9
+     - The band plan had no allowance for extraction.
+     - medium
+     - Coverage is to be budgeted on the extracted ring.
+     - Not built yet: the ring is not drawn (pending: ring layout). The ``ringdac`` rows are judged on the schematic until then.
+   * - R10
+     - Kit gates are 1.4 to 1.5 times slower at slow, so 40 ps at typ becomes 56 to 60 ps.
+     - medium
+     - The leading error edge is caught by a flip-flop clocked from its own side, so the dead zone is about 31 ps at typ and 43 ps at slow.
+     - ``detector`` at typ, slow and fast for both signs, and on eight fixed-seed mismatch samples at typ.
+   * - R11
+     - CI time did not close, and ten reference cycles are shorter than a limit cycle.
+     - medium
+     - CPU time is measured for every bench, and the transistor run starts where a code change comes first.
+     - Each bench prints ``cpu_s``; the datasheet records them by corner, and ``.ci/run`` prints its wall time.
+   * - R12
+     - The ring's phase noise was optimistic for the 10 ps stretch row.
+     - low
+     - Twice minimum length in the pair and loads, light starving.
+     - Not built yet: the jitter estimate from .noise and the impulse sensitivity function belongs to the model (pending).
+
+Cases of the second review
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+   * - C1
+     - A stored point at code 54 reloads after the supply fell from 1.26 to 1.14 V. The code runs to 63 and stays saturated, lock is never declared and loss of lock is still blanked, so the controller stays busy with no cal_fail.
+     - medium
+     - The controller must blank only the FB-count test before lock, and must treat saturation that lasts a set number of cycles, or an acquisition timeout, as a failed lock that moves the band in the saturated direction.
+     - Not built yet (pending: loss of lock). The rule is part of that item.
+   * - C2
+     - At the fast corner the loop locks at 400 MHz in band 0 near code 6. The centring move has no band below, so the move past the end sets cal_fail although the loop had locked.
+     - medium
+     - The centring move is skipped, and the lock kept, when no band exists in that direction.
+     - Not built yet (pending: band search). The logic case with band 0, code 0 at 392 MHz and N = 8 comes with it.
+   * - C3
+     - A transistor run of ten cycles sees one code change and prints about half of the limit cycle's peak-to-peak period jitter.
+     - medium
+     - A second short run that starts just before the opposite code change, with the figure taken over both runs.
+     - Still open: the counter clears its pre-counter on load, so a run cannot start just before an upward change; the loop bench prints the jitter of its one run and the item is pending.
+   * - C4
+     - No bench showed that the constant-gm bias starts, or that it settles within the 128-cycle reset.
+     - medium
+     - A start-up circuit that releases once the loop runs; the bias settles in 18, 22 and 13 reference cycles at typ, slow and fast, and 19 at slow and cold.
+     - ``bias``: VDD ramps from zero in 1 us with the real DAC input and diode loads, and the bench fails unless all three currents settle.

@@ -1,0 +1,112 @@
+import math
+
+import numpy as np
+import pytest
+
+import bias
+from rakkel.spice import SimulationError
+
+US = 1e-6
+NS = 1e-9
+VDD = 1.2
+NOMINALS = [bias.NOMINAL[name] for name in bias.OUTPUTS]
+STEP = 1 * NS
+TIME = np.arange(0, 4 * US + STEP / 2, STEP)
+# supply reaches 95 % at 0.95 us
+SUPPLY = np.clip(TIME / US, 0, 1) * VDD
+
+
+def start(nominal, begin, tau, time=TIME):
+    return nominal * (1 - np.exp(-np.clip(time - begin, 0, None) / tau))
+
+
+def expected(begin, tau):
+    # a first-order rise leaves the 2 % band at tau ln 50
+    return begin + tau * math.log(50) - 0.95 * US
+
+
+def test_settle_time_of_one_slow_current():
+    currents = [start(NOMINALS[0], 0.9 * US, 100 * NS),
+                start(NOMINALS[1], 0.9 * US, 30 * NS),
+                start(NOMINALS[2], 0.9 * US, 30 * NS)]
+    settle, finals = bias.settle_time(TIME, currents, SUPPLY, VDD, NOMINALS)
+
+    assert settle == pytest.approx(expected(0.9 * US, 100 * NS), abs=STEP)
+    assert finals == pytest.approx(NOMINALS, rel=1e-9)
+
+
+@pytest.mark.parametrize("slow", [0, 2])
+@pytest.mark.parametrize("late", [0, 2])
+def test_settle_time_takes_the_slowest_in_any_position(slow, late):
+    taus = [40 * NS] * 3
+    taus[slow] = 150 * NS
+    begins = [0.9 * US] * 3
+    begins[late] = 1.3 * US
+    currents = [start(nominal, begin, tau) for nominal, begin, tau in zip(NOMINALS, begins, taus)]
+    worst = max(expected(begin, tau) for begin, tau in zip(begins, taus))
+
+    assert bias.settle_time(TIME, currents, SUPPLY, VDD, NOMINALS)[0] == pytest.approx(worst, abs=STEP)
+
+
+def test_settle_time_counts_from_supply_at_95_percent():
+    # the same currents under a 1.5 us ramp settle 0.475 us sooner after 95 %
+    currents = [start(nominal, 1.5 * US, 50 * NS) for nominal in NOMINALS]
+    slow_supply = np.clip(TIME / (1.5 * US), 0, 1) * VDD
+
+    fast = bias.settle_time(TIME, currents, SUPPLY, VDD, NOMINALS)[0]
+    slow = bias.settle_time(TIME, currents, slow_supply, VDD, NOMINALS)[0]
+    assert fast - slow == pytest.approx(0.475 * US, abs=STEP)
+
+
+def test_settle_time_zero_when_settled_before_supply():
+    currents = [start(nominal, 0.1 * US, 10 * NS) for nominal in NOMINALS]
+
+    assert bias.settle_time(TIME, currents, SUPPLY, VDD, NOMINALS)[0] == 0.0
+
+
+def test_settle_time_tolerance_is_relative():
+    currents = [start(nominal, 0.9 * US, 60 * NS) for nominal in NOMINALS]
+
+    settle = bias.settle_time(TIME, currents, SUPPLY, VDD, NOMINALS, tolerance=0.1)[0]
+    assert settle == pytest.approx(0.9 * US + 60 * NS * math.log(10) - 0.95 * US, abs=STEP)
+
+
+def good():
+    return [start(nominal, 0.9 * US, 40 * NS) for nominal in NOMINALS]
+
+
+def inputs(name):
+    time, supply, currents, nominals = TIME, SUPPLY, good(), NOMINALS
+    if name == "supply low":
+        supply = SUPPLY * 0.9
+    elif name == "no start":
+        currents[1] = 0.1 * currents[1]
+    elif name == "wrong sign":
+        currents[2] = -currents[2]
+    elif name == "still moving":
+        currents[0] = start(NOMINALS[0], TIME[-1] - 300 * NS, 50 * NS)
+    elif name == "late glitch":
+        currents[0] = np.where(TIME > TIME[-1] - 120 * NS, 1.5 * currents[0], currents[0])
+    elif name == "nan current":
+        currents[1] = np.where(np.arange(TIME.size) == 2000, np.nan, currents[1])
+    elif name == "nan supply":
+        supply = np.where(np.arange(TIME.size) == 10, np.nan, SUPPLY)
+    elif name == "short current":
+        currents[0] = currents[0][:-1]
+    elif name == "current missing":
+        currents = currents[:2]
+    elif name == "nominal missing":
+        nominals = NOMINALS[:2]
+    return time, currents, supply, VDD, nominals
+
+
+@pytest.mark.parametrize("name", ["supply low", "no start", "wrong sign", "still moving",
+                                  "late glitch", "nan current", "nan supply", "short current",
+                                  "current missing", "nominal missing"])
+def test_settle_time_garbled_input_raises(name):
+    with pytest.raises(SimulationError):
+        bias.settle_time(*inputs(name))
+
+
+def test_good_input_passes():
+    bias.settle_time(*inputs("good"))

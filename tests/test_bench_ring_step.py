@@ -1,0 +1,181 @@
+import math
+
+import numpy as np
+import pytest
+
+import ring_step
+from rakkel.spice import SimulationError
+
+PS = 1e-12
+NS = 1e-9
+MHZ = 1e6
+HALF = 0.6
+
+
+def clock(rises, stop, high=0.4 * NS, ramp=30 * PS, points=20000):
+    corners_t, corners_v = [0.0], [0.0]
+    for rise in rises:
+        corners_t += [rise - ramp / 2, rise + ramp / 2, rise + high - ramp / 2, rise + high + ramp / 2]
+        corners_v += [0.0, 1.2, 1.2, 0.0]
+    corners_t.append(stop)
+    corners_v.append(0.0)
+    grid = np.random.default_rng(4).uniform(0, stop, points)
+    time = np.unique(np.concatenate([corners_t, grid]))
+    return time, np.interp(time, corners_t, corners_v)
+
+
+# edges and frequency
+
+def test_rising_edges_of_clock():
+    rises = 1 * NS + 1.25 * NS * np.arange(20)
+    time, ck = clock(rises, 28 * NS)
+
+    assert ring_step.rising_edges(time, ck, HALF) == pytest.approx(rises, abs=1e-18)
+
+
+def test_rising_edges_skip_falling_edges():
+    rises = 1 * NS + 1.25 * NS * np.arange(20)
+    time, ck = clock(rises, 28 * NS)
+
+    edges = ring_step.rising_edges(time, 1.2 - ck, HALF)
+    assert edges == pytest.approx(rises + 0.4 * NS, abs=1e-18)
+
+
+def test_instantaneous_frequency_follows_a_step():
+    spans = [1.25 * NS] * 15 + [1.0 * NS] * 15
+    rises = 1 * NS + np.concatenate([[0.0], np.cumsum(spans)])
+    time, ck = clock(rises, rises[-1] + 2 * NS)
+
+    middle, frequency = ring_step.instantaneous_frequency(time, ck, HALF)
+    assert frequency == pytest.approx(1 / np.array(spans), rel=1e-9)
+    assert middle == pytest.approx(0.5 * (rises[1:] + rises[:-1]), abs=1e-18)
+
+
+def test_instantaneous_frequency_needs_edges():
+    time, ck = clock(1 * NS + 1.25 * NS * np.arange(5), 10 * NS)
+
+    with pytest.raises(SimulationError):
+        ring_step.instantaneous_frequency(time, ck, HALF)
+
+
+# settling and rise
+
+START, END = 40 * NS, 60 * NS
+TIME = np.linspace(0, 75 * NS, 7501)
+
+
+def first_order(tau, low=0.5, high=0.6, time=TIME):
+    return high + (low - high) * np.exp(-np.clip(time - START, 0, None) / tau)
+
+
+@pytest.mark.parametrize("low, high", [(0.5, 0.6), (0.6, 0.5)])
+def test_settle_time_of_first_order_step(low, high):
+    wave = first_order(2 * NS, low, high)
+
+    # the settled level is the mean just before END, here 2e-4 of the step short
+    settle = ring_step.settle_time(TIME, wave, START, END, 0.02)
+    assert settle == pytest.approx(2 * NS * math.log(50), abs=0.03 * NS)
+
+
+def test_settle_time_takes_last_exit_from_band():
+    wave = first_order(1 * NS)
+    wave[(TIME > 50 * NS) & (TIME < 50.5 * NS)] += 0.01
+
+    settle = ring_step.settle_time(TIME, wave, START, END, 0.02)
+    assert settle == pytest.approx(10.5 * NS, abs=0.01 * NS)
+
+
+def test_settle_time_zero_for_clean_step():
+    wave = np.where(TIME > START, 0.6, 0.5)
+
+    assert ring_step.settle_time(TIME, wave, START, END, 0.02) == 0.0
+
+
+@pytest.mark.parametrize("time, wave", [
+    (TIME, np.full(TIME.size, 0.5)),
+    (TIME[TIME < 50 * NS], first_order(2 * NS)[TIME < 50 * NS]),
+    (TIME, np.where(np.arange(TIME.size) == 4500, np.nan, first_order(2 * NS))),
+    (TIME, np.where(np.arange(TIME.size) == 3900, np.nan, first_order(2 * NS))),
+    (TIME, first_order(2 * NS)[:-1]),
+])
+def test_settle_time_garbled_input_raises(time, wave):
+    with pytest.raises(SimulationError):
+        ring_step.settle_time(time, wave, START, END, 0.02)
+
+
+def test_rise_time_of_first_order_step():
+    wave = first_order(1.5 * NS)
+
+    rise = ring_step.rise_time(TIME, wave, START, END, 0.9)
+    assert rise == pytest.approx(1.5 * NS * math.log(10), rel=1e-3)
+
+
+def test_rise_time_counts_delay():
+    wave = first_order(1 * NS, time=TIME - 2 * NS)
+
+    assert ring_step.rise_time(TIME, wave, START, END, 0.5) == pytest.approx(
+        2 * NS + math.log(2) * NS, rel=1e-3)
+
+
+@pytest.mark.parametrize("time, wave", [
+    (TIME, first_order(2 * NS, 0.6, 0.5)),
+    (TIME, np.full(TIME.size, 0.5)),
+    (TIME[TIME < 50 * NS], first_order(2 * NS)[TIME < 50 * NS]),
+    (TIME, np.where(np.arange(TIME.size) == 5500, np.nan, first_order(2 * NS))),
+])
+def test_rise_time_garbled_input_raises(time, wave):
+    with pytest.raises(SimulationError):
+        ring_step.rise_time(time, wave, START, END, 0.9)
+
+
+# period average
+
+def test_period_average_removes_ripple():
+    edges = 1 * NS + 1.25 * NS * np.arange(40)
+    time = np.linspace(0, 52 * NS, 20001)
+    wave = 0.7 + 0.1 * np.sin(2 * np.pi * (time - 1 * NS) / (1.25 * NS))
+
+    middle, average = ring_step.period_average(time, wave, edges)
+    assert middle == pytest.approx(0.5 * (edges[1:] + edges[:-1]), abs=1e-18)
+    assert average == pytest.approx(np.full(39, 0.7), abs=1e-5)
+
+
+def test_period_average_of_ramp_is_its_middle_value():
+    edges = np.cumsum(np.linspace(0.8, 1.4, 30)) * NS
+    time = np.linspace(0, 40 * NS, 4001)
+    wave = 1e7 * time
+
+    middle, average = ring_step.period_average(time, wave, edges)
+    assert average == pytest.approx(1e7 * middle, rel=1e-6)
+
+
+# replica pole
+
+FREQ = np.logspace(5, 10, 101)
+
+
+@pytest.mark.parametrize("pole", [30 * MHZ, 200 * MHZ, 1.3e9])
+def test_pole_of_first_order_transfer(pole):
+    gain = 0.8 / np.sqrt(1 + (FREQ / pole) ** 2)
+
+    assert ring_step.pole_mhz(FREQ, gain) == pytest.approx(pole / MHZ, rel=5e-3)
+
+
+def test_pole_is_first_fall_below_3_db():
+    gain = 0.8 / np.sqrt(1 + (FREQ / (200 * MHZ)) ** 2) + 0.8 / np.sqrt(1 + (FREQ / (5 * MHZ)) ** 2)
+
+    expected = 1.6 / np.sqrt(2)
+    pole = ring_step.pole_mhz(FREQ, gain)
+    assert np.interp(pole * MHZ, FREQ, gain) == pytest.approx(expected, rel=1e-2)
+    assert pole < 30
+
+
+@pytest.mark.parametrize("gain", [
+    np.full(FREQ.size, 0.8),
+    -0.8 / np.sqrt(1 + (FREQ / (200 * MHZ)) ** 2),
+    np.zeros(FREQ.size),
+    np.full(FREQ.size, np.nan),
+])
+def test_pole_garbled_transfer_raises(gain):
+    with pytest.raises(SimulationError):
+        ring_step.pole_mhz(FREQ, gain)

@@ -1,0 +1,157 @@
+import math
+
+import numpy as np
+import pytest
+
+import ringdac
+from rakkel.spice import SimulationError
+
+
+def curves_of(frequency, bands=range(8)):
+    return {band: {code: frequency(band, code) for code in ringdac.CODES} for band in bands}
+
+
+def geometric(band, code):
+    return 400 * 1.14 ** band * (1 + 0.2 * code / 63)
+
+
+def linear(band, code):
+    return 400 + 60 * band + 2 * code
+
+
+# band overlap
+
+def test_overlap_of_geometric_bands():
+    # f(b, 63) / f(b + 1, 0) is 1.2 / 1.14 in every band
+    assert ringdac.overlap_pct(curves_of(geometric)) == pytest.approx(100 * (1.2 / 1.14 - 1), rel=1e-12)
+
+
+@pytest.mark.parametrize("first, second", [(1.0, 3.0), (3.0, 1.0), (-2.0, 4.0), (4.0, -2.0)])
+def test_overlap_smallest_in_either_band(first, second):
+    curves = curves_of(geometric)
+    curves[1][63] = curves[2][0] * (1 + first / 100)
+    curves[5][63] = curves[6][0] * (1 + second / 100)
+
+    assert ringdac.overlap_pct(curves) == pytest.approx(min(first, second), rel=1e-12)
+
+
+def test_overlap_uses_top_of_lower_band_against_bottom_of_upper():
+    # a gap shows as a negative overlap
+    curves = curves_of(lambda band, code: 100 * (band + 1) + code / 63 * 50)
+
+    assert ringdac.overlap_pct(curves) == pytest.approx(100 * (150 / 200 - 1), rel=1e-12)
+
+
+@pytest.mark.parametrize("curves", [
+    curves_of(geometric, bands=[3]),
+    curves_of(geometric, bands=[0, 2]),
+    {**curves_of(geometric), 4: {0: 500.0, 32: 520.0}},
+    {**curves_of(geometric), 4: {0: 500.0, 32: 520.0, 63: math.nan}},
+    {**curves_of(geometric), 2: {0: -500.0, 32: 520.0, 63: 540.0}},
+    {},
+])
+def test_overlap_garbled_curves_raise(curves):
+    with pytest.raises((SimulationError, KeyError)):
+        ringdac.overlap_pct(curves)
+
+
+# operating point
+
+def test_pick_point_on_linear_band():
+    # code-32 points are 464 + 60 b, so 600 MHz falls in band 2 at code 40
+    band, code, slope = ringdac.pick_point(curves_of(linear), 600)
+
+    assert (band, code) == (2, 40)
+    assert slope == pytest.approx(2.0, rel=1e-12)
+
+
+@pytest.mark.parametrize("target, band", [(583.0, 2), (613.0, 2), (615.0, 3), (700.0, 4)])
+def test_pick_point_nearest_band_either_side(target, band):
+    assert ringdac.pick_point(curves_of(linear), target)[0] == band
+
+
+def test_pick_point_slope_of_curved_band():
+    # chord slopes of a quadratic are its exact slope at each chord middle
+    def quadratic(band, code):
+        return 500 + 100 * band + 1.0 * code + 0.02 * code ** 2
+
+    band, code, slope = ringdac.pick_point(curves_of(quadratic), 757)
+    low, high = quadratic(2, 32), quadratic(2, 63)
+    between = 32 + (757 - low) / ((high - low) / 31)
+
+    assert (band, code) == (2, round(between))
+    assert slope == pytest.approx(1.0 + 0.04 * between, rel=1e-9)
+
+
+def test_pick_point_clamps_code_at_band_ends():
+    curves = curves_of(linear, bands=[0])
+
+    assert ringdac.pick_point(curves, 300)[:2] == (0, 0)
+    assert ringdac.pick_point(curves, 900)[:2] == (0, 63)
+
+
+@pytest.mark.parametrize("curves", [
+    {0: {0: 500.0, 32: 500.0, 63: 560.0}},
+    {0: {0: 560.0, 32: 530.0, 63: 500.0}},
+    {0: {0: 500.0, 32: math.nan, 63: 560.0}, 1: {0: 560.0, 32: 590.0, 63: 620.0}},
+    {0: {0: 500.0, 32: 530.0, 63: 560.0}, 1: {0: 560.0, 32: math.nan, 63: 620.0}},
+    {0: {0: 500.0, 63: 560.0}},
+])
+def test_pick_point_garbled_curves_raise(curves):
+    with pytest.raises(SimulationError):
+        ringdac.pick_point(curves, 530)
+
+
+# frequency guess
+
+def test_guess_matches_measured_ends():
+    ends = (380.0, 950.0)
+
+    assert ringdac.guess_mhz(ends, 0, 0) == pytest.approx(380.0, rel=1e-12)
+    assert ringdac.guess_mhz(ends, 7, 63) == pytest.approx(950.0, rel=1e-12)
+
+
+def test_guess_scales_with_nominal_current():
+    # frequency is taken to follow a power of the master current through both ends
+    ends = (400.0, 400.0 * ringdac.nominal_ua(7, 63) / ringdac.nominal_ua(0, 0))
+
+    for band, code in [(3, 0), (5, 32), (6, 63)]:
+        assert ringdac.guess_mhz(ends, band, code) == pytest.approx(
+            400.0 * ringdac.nominal_ua(band, code) / ringdac.nominal_ua(0, 0), rel=1e-12)
+
+
+def test_nominal_current_of_band_and_code():
+    assert ringdac.nominal_ua(0, 0) == pytest.approx(20.0)
+    assert ringdac.nominal_ua(1, 63) == pytest.approx(20 * 1.14 * 1.2)
+
+
+# deck pieces
+
+def test_set_code_weights():
+    lines = ringdac.set_code(1.2, 6, 5)
+    levels = {line.split()[1]: float(line.split()[-1]) for line in lines}
+
+    assert [levels[f"vband{k}"] for k in range(3)] == [0, 1.2, 1.2]
+    assert [levels[f"vcode{k}"] for k in range(6)] == [1.2, 0, 1.2, 0, 0, 0]
+
+
+def test_measure_counts_whole_cycles_and_runs_long_enough():
+    lines = ringdac.measure("f_x", 1.2, 800, 4, 8, 0.2)
+    text = "\n".join(lines)
+    stop = float(lines[0].split()[2])
+
+    assert "rise=4\n" in text and "rise=12\n" in text
+    assert "let f_x = 8/(f_x_tb - f_x_ta)" in text
+    assert stop >= ringdac.RELEASE + 12 / (0.8 * 800e6)
+
+
+@pytest.mark.parametrize("value", [math.nan, 0.0, -5e8, math.inf])
+def test_need_rejects_what_is_not_a_frequency(value):
+    with pytest.raises(SimulationError):
+        ringdac.need({"f": value}, "f")
+
+
+def test_need_missing_value_raises():
+    assert ringdac.need({"f": 8e8}, "f") == 8e8
+    with pytest.raises(SimulationError):
+        ringdac.need({"f": 8e8}, "g")

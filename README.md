@@ -1,0 +1,63 @@
+# Rakkel
+
+Rakkel is a per-tile clock generator for IHP SG13G2 with 1.2 V sg13_lv devices. It takes a shared 50 MHz reference and gives the tile 400 to 800 MHz (N = 8 to 16 in steps of 2). The loop is a pulse-stream coded PLL: a single phase-frequency detector gates a small ring oscillator, which sends MODIFY pulses with a DIRECTION while a phase error lasts. A 6-bit saturating up/down counter with a Manchester carry chain counts them through an up/down pre-counter, and its code sets a cascoded fine current DAC on top of a 3-bit geometric band DAC. The detector's UP and DN pulses also switch 17 % of that current into the ring, which gives the stabilising zero without a charge pump or a loop-filter resistor. The ring is three source-coupled differential stages with symmetric loads, whose swing a replica bias hangs from VDD. A TSPC divide-by-two and a programmable down-counter close the loop, and a SystemVerilog controller sequences start-up and declares lock.
+
+```
+ REF ─► detector ─ MODIFY, DIR ─► counter (÷P, 6 bit) ─ code ─► dac ─ vtail ─► ring ─► ck (tile)
+   ▲        │ UP, DN ──────────────────────────────────────────►│ (±α)             │
+   │        └─────────────────── FB ◄── divider (÷2, ÷M) ◄───────────────────────┘
+ controller: band, preset, load, psel, hold, msel, ring_rst, div_rst; reads code, sat, FB
+ bias: reference currents for dac, ring replica and the MODIFY oscillator
+```
+
+## Results
+
+Every figure below comes from the schematic (transistors with junction areas and estimated wire loads); nothing is drawn or extracted yet, and the model is not built yet. Each figure names the bench that made it; `signoff run signoff/rakkel.toml` repeats all of them. The full tables, with every corner and the CPU time of each run, are in the [datasheet](doc/datasheet.md).
+
+RESULTS_TABLE
+
+Rows that are not met or not built yet are listed, with their reasons, in [signoff/pending](signoff/pending), which CI prints.
+
+## Using it
+
+Two commands do all the set-up and work. The first builds everything from source (xschem netlists of the leaf cells and the controller's Verilator library) and runs the closed loop at the typical corner; the second runs the test suite, the project's own benches included.
+
+```
+make loop      # the loop bench at typ: block fits, settling run, transistor run
+make test      # pytest: measurement code, decks, controller and block benches
+```
+
+CI (`.ci/run`) installs what it uses, runs `make test`, then runs `signoff run signoff/rakkel.toml` whole.
+
+### Sign-off
+
+The project needs the `signoff` command, the tool that judges it. Its last line decides: only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, which is what this first loop gives. CI fails on anything else. `signoff sim signoff/rakkel.toml BENCH --corner typ` runs one bench at one corner while designing.
+
+## Layout
+
+| folder | content |
+|---|---|
+| xschem/ | leaf cells (bias_core, dac_band, dac_fine, dac_tail, ring_stage, ring_replica, ring_buffer, det_pfd, det_dirlatch, det_modosc, cnt_bit, cnt_carry, div_tspc2, div_count) |
+| spice/ | hand-written blocks (bias, dac, ring, detector, counter, divider) and the top level `rakkel` |
+| rtl/ | controller, and the one-vector wrapper that d_cosim loads |
+| cosim/ | Verilator build of the controller for ngspice (vlnggen) |
+| benches/ | bench scripts: detector, dac, ringdac, loop for signoff; bias, counter, divider, ring_step, detector_counter, ctrl_smoke of our own |
+| rakkel/ | Python package: ngspice runner, measurement code, shared deck pieces |
+| tests/ | pytest; tests/cases holds inputs written here, tests/fixtures files from elsewhere |
+| signoff/ | configuration, the copied limits and the pending list |
+| doc/ | datasheet, design review, design notes and failure notes |
+
+## Blocks
+
+| block | leaf cells | transistors | notes |
+|---|---|---|---|
+| bias | bias_core | see the datasheet | constant-gm with rppd and start-up, cascoded outputs of 20, 20 and 10 uA |
+| dac | dac_band, dac_fine, dac_tail | | three cascaded band mirrors (about 1.135 a band), 6-bit fine DAC with about 21 % span, alpha branch of 4/21, master diode with a 68u x 68u cap_cmim |
+| ring | ring_stage, ring_replica, ring_buffer | | three stages with symmetric loads, replica-set swing, reset, differential-to-CMOS buffer |
+| detector | det_pfd, det_dirlatch, det_modosc | 217 | PFD of sg13g2_dfrbp_1 with delayed reset, latched direction, gated MODIFY ring of about 10 ns |
+| counter | cnt_bit, cnt_carry | 390 | one 10-bit synchronous up/down count (4-bit pre-counter and 6-bit code) with a static Manchester chain |
+| divider | div_tspc2, div_count | 249 | TSPC divide-by-two, down-counter of kit flip-flops |
+
+## Packages
+
+Python 3 with numpy, scipy, matplotlib, pytest and cocotb (requirements.txt), ngspice 45 with its XSPICE code models and vlnggen, Verilator, xschem, and the ihp-sg13g2 kit under `$PDK_ROOT`. Every one of them is served as named.
