@@ -8,7 +8,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists cosim test signoff loop clean
+.PHONY: all netlists cosim test signoff loop blocks plots clean
 
 all: netlists cosim
 
@@ -32,6 +32,19 @@ signoff: all
 
 loop: all
 	signoff sim signoff/rakkel.toml loop --corner typ
+
+# own block benches, run by hand at one corner each (CORNER=typ|slow|fast)
+CORNER ?= typ
+BLOCK_BENCHES := bias counter divider ring_step detector_counter ctrl_smoke
+blocks: all
+	@for bench in $(BLOCK_BENCHES); do \
+	  echo "== $$bench at $(CORNER)"; \
+	  RAKKEL_CORNER=$(CORNER) RAKKEL_RUN=build/blocks/$$bench-$(CORNER) $(PYTHON) benches/$$bench.py || exit 1; \
+	done
+
+# datasheet plots from a whole signoff run
+plots:
+	$(PYTHON) doc/plots/make_plots.py build/signoff/rakkel/spec
 
 clean:
 	rm -rf build

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from rakkel.spice import Context, SimulationError, emit, read_wrdata  # noqa: E402
+from rakkel.spice import Context, SimulationError, bench_main, emit, read_wrdata  # noqa: E402
 
 CELLS = ["cnt_bit", "cnt_carry"]
 PERIOD = 10e-9
@@ -280,4 +280,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    bench_main(main, "counter")

@@ -6,7 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from rakkel.spice import ROOT, Context, SimulationError, emit  # noqa: E402
+from rakkel.spice import Context, ROOT, SimulationError, bench_main, emit  # noqa: E402
 
 DECK = ROOT / "cosim/smoke.sp"
 LIBRARY = ROOT / "build/cosim/rakkel_ctrl_cosim.so"
@@ -120,8 +120,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (SimulationError, KeyError) as err:
-        print(f"ctrl_smoke: {err}", file=sys.stderr)
-        sys.exit(2)
+    bench_main(main, "ctrl_smoke")

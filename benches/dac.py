@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from rakkel.spice import Context, SimulationError, emit, read_wrdata  # noqa: E402
+from rakkel.spice import Context, SimulationError, bench_main, emit, read_wrdata  # noqa: E402
 
 CELLS = ["bias_core", "dac_band", "dac_fine", "dac_tail"]
 BITS = ["band2", "band1", "band0", "code5", "code4", "code3", "code2", "code1", "code0", "up", "dn"]
@@ -205,8 +205,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except SimulationError as err:
-        print(f"dac bench: {err}", file=sys.stderr)
-        sys.exit(1)
+    bench_main(main, "dac")

@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from rakkel.spice import Context, SimulationError, emit, read_wrdata  # noqa: E402
+from rakkel.spice import Context, SimulationError, bench_main, emit, read_wrdata  # noqa: E402
 
 CELLS = ["det_pfd", "det_dirlatch", "det_modosc"]
 BIAS = Path(__file__).resolve().parent.parent / "spice" / "bias.spice"
@@ -218,8 +218,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except SimulationError as err:
-        print(f"error: {err}", file=sys.stderr)
-        sys.exit(1)
+    bench_main(main, "detector")

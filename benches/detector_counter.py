@@ -9,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 if not os.environ.get("SIGNOFF_HEADER"):
     os.environ.setdefault("RAKKEL_CORNER", "slow")
 import detector  # noqa: E402
-from rakkel.spice import Context, SimulationError, emit, read_wrdata  # noqa: E402
+from rakkel.spice import Context, SimulationError, bench_main, emit, read_wrdata  # noqa: E402
 
 CELLS = detector.CELLS + ["cnt_bit", "cnt_carry"]
 PRESET = 32
@@ -115,8 +115,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except SimulationError as err:
-        print(f"error: {err}", file=sys.stderr)
-        sys.exit(1)
+    bench_main(main, "detector_counter")

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from rakkel.spice import Context, SimulationError, emit, read_wrdata  # noqa: E402
+from rakkel.spice import Context, SimulationError, bench_main, emit, read_wrdata  # noqa: E402
 
 CELLS = ["div_tspc2", "div_count"]
 MSEL_CODES = range(5)
@@ -228,8 +228,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except SimulationError as err:
-        print(f"error: {err}", file=sys.stderr)
-        sys.exit(1)
+    bench_main(main, "divider")

@@ -13,7 +13,7 @@ sys.path.insert(0, str(HERE))
 
 import ringdac  # noqa: E402
 from rakkel import decks, meas  # noqa: E402
-from rakkel.spice import Context, SimulationError, emit, read_wrdata  # noqa: E402
+from rakkel.spice import Context, SimulationError, bench_main, emit, read_wrdata  # noqa: E402
 
 CELLS = [
     "bias_core", "dac_band", "dac_fine", "dac_tail",
@@ -384,8 +384,4 @@ def judge_transistor(data, vdd, first_ref):
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, ValueError, FileNotFoundError) as err:
-        print(f"loop bench failed: {err}", file=sys.stderr)
-        sys.exit(1)
+    bench_main(main, "loop")

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from rakkel.spice import Context, SimulationError, emit, read_wrdata  # noqa: E402
+from rakkel.spice import Context, SimulationError, bench_main, emit, read_wrdata  # noqa: E402
 
 CELLS = ["bias_core", "ring_stage", "ring_replica", "ring_buffer"]
 # master current near 800 MHz at each corner, from the ringdac tuning curves
@@ -192,8 +192,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except SimulationError as err:
-        print(f"ring_step bench: {err}", file=sys.stderr)
-        sys.exit(1)
+    bench_main(main, "ring_step")

@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import sys
 import threading
 from pathlib import Path
 
@@ -175,3 +176,13 @@ def emit(name, value, digits=6):
     if number != number or number in (float("inf"), float("-inf")):
         raise SimulationError(f"figure {name} has no value")
     print(f"{name} = {number:.{digits}g}", flush=True)
+
+
+def bench_main(main, name):
+    """Run a bench; a failed simulation or measurement ends it with a non-zero exit."""
+    try:
+        status = main()
+    except (SimulationError, ValueError, KeyError, FileNotFoundError) as err:
+        print(f"{name} bench: {err}", file=sys.stderr)
+        sys.exit(1)
+    sys.exit(status or 0)
