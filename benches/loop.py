@@ -38,9 +38,10 @@ FIT_CODES = (0, 16, 32, 48, 63)
 
 # start-up of the settling run: reset, 128 settle cycles, 4 start cycles
 RESET_END = 50e-9
-SETTLE_STOP = 5.5e-6
+SETTLE_STOP = 6.0e-6
 TRANSISTOR_CYCLES = 10
 STEPS_PER_CYCLE = 200
+DEAD_ZONE_LIMIT = 60e-12
 
 
 @dataclass
@@ -219,7 +220,8 @@ xsat_lo_load sat_lo_seen sat_lo VDD 0 sg13g2_buf_1
     deck += ring_tail_load()
     deck += decks.oscillator_fit(fit.vtail, fit.freq, fit.divider_delay, vdd, PHASE_ERROR)
     deck += f"""\
-.options method=trap reltol=1e-3 abstol=1e-12 vntol=1e-5 xtrtol=7
+* gear: with trap the step collapsed where a MODIFY ramp crossed its threshold
+.options method=gear reltol=1e-3 abstol=1e-12 vntol=1e-5 xtrtol=7
 .option optran 0 0 0 100p 5n 0
 .control
 set wr_singlescale
@@ -289,7 +291,8 @@ def transistor_run(ctx, fit):
     ring_start = 1e-9
     first_ref = 6e-9
     release = first_ref - fit.divider_delay
-    stop = first_ref + (TRANSISTOR_CYCLES + 1) * T_REF + 0.5e-9
+    # past the last REF edge by more than the lock tolerance, so its FB edge is in
+    stop = first_ref + (TRANSISTOR_CYCLES + 1) * T_REF + 2e-9
 
     def step(at, before, after):
         return f"pwl(0 {before} {at:.6g} {before} {at + 50e-12:.6g} {after})"
@@ -351,9 +354,9 @@ def judge_transistor(data, vdd, first_ref):
     half = vdd / 2
     ref_edges = meas.crossings(t, data["ref"], half, "rise")
     fb_edges = meas.crossings(t, data["fb"], half, "rise")
-    cycles = len(ref_edges) - 2
-    verdict = meas.lock_verdict(ref_edges, fb_edges, t, data["ck"], half,
-                                n_ratio=N_RATIO, f_ref=F_REF, cycles=cycles)
+    # the first REF edge comes before the divider's first FB edge
+    verdict = meas.lock_verdict(ref_edges[1:], fb_edges, t, data["ck"], half,
+                                n_ratio=N_RATIO, f_ref=F_REF, cycles=len(ref_edges) - 2)
 
     # window from the second REF edge after release
     window = (ref_edges[1], ref_edges[-1])
@@ -369,6 +372,9 @@ def judge_transistor(data, vdd, first_ref):
     for when in counts:
         k = np.searchsorted(kept, when) - 1
         if k < 0:
+            continue
+        # inside the dead zone the sign seen at these nodes can differ from the detector's
+        if abs(errors[k]) < DEAD_ZONE_LIMIT:
             continue
         direction = np.interp(when - 0.5e-9, t, data["dir"]) > half
         if direction != (errors[k] > 0):

@@ -19,7 +19,7 @@ Findings of the first review
      - With alpha 0.19, epsilon 0.35 % and one count a cycle, the limit cycle walked over codes 31 to 34 and the period jitter reached 18 to 22 ps.
      - high
      - Up/down pre-counter ahead of the code (P = 4 while acquiring, 16 in lock), about 25 ns on the tail master node, alpha 0.17 and an LSB of about 0.33 %.
-     - ``loop`` transistor run: it starts on the upper code of the limit cycle with a cleared pre-counter, so the first down pulse changes the code, and prints ``period_jitter_pp_ps``. The model's sweep of the limit cycle is not built yet (pending: model).
+     - ``loop`` transistor run: it starts on the upper code of the limit cycle with a cleared pre-counter, so the first down pulse changes the code (49 to 48 at typ), and prints ``period_jitter_pp_ps`` (27.7 ps at typ, which still includes pull-in; pending). The model's sweep of the limit cycle is not built yet (pending: model).
    * - R2
      - A linear model and the count law differed by 62 % of a 1 ns phase step.
      - high
@@ -69,7 +69,7 @@ Findings of the first review
      - CI time did not close, and ten reference cycles are shorter than a limit cycle.
      - medium
      - CPU time is measured for every bench, and the transistor run starts where a code change comes first.
-     - Each bench prints ``cpu_s``; the datasheet records them by corner, and ``.ci/run`` prints its wall time.
+     - Each bench prints ``cpu_s``; the datasheet records them by corner. The first whole CI run took 2,332 s on 8 cores; the loop bench's two runs at one corner take about 1,700 to 1,800 CPU seconds each.
    * - R12
      - The ring's phase noise was optimistic for the 10 ps stretch row.
      - low

@@ -70,21 +70,23 @@ def lock(spec, out, vdd=1.2):
     code = np.zeros_like(t, dtype=int)
     for name in CODES:
         code = code * 2 + (settle[name] > half)
-    phase_axis.plot(kept * 1e6, errors * 1e9, ".", markersize=3, color="C0")
+    # while the divider is held the nearest FB edge is far away; show closed-loop errors only
+    near = np.abs(errors) < 5e-9
+    phase_axis.plot(kept[near] * 1e6, errors[near] * 1e9, ".", markersize=3, color="C0")
     phase_axis.set_ylabel("FB - REF (ns)", color="C0")
     phase_axis.set_xlabel("time (us)")
     code_axis = phase_axis.twinx()
     code_axis.plot(t * 1e6, code, color="C1", linewidth=0.8)
     code_axis.set_ylabel("code", color="C1")
     phase_axis.set_title("Settling run, typ: transistor detector, counter, DAC and bias, "
-                         "fitted ring and divider", fontsize=8)
+                         f"fitted ring and divider, to {t[-1] * 1e6:.2f} us", fontsize=8)
 
     t = transistor["time"]
     edges = meas.crossings(t, transistor["ck"], half, "rise")
     period_axis.plot(edges[1:] * 1e9, np.diff(edges) * 1e12, ".", markersize=2, color="C2")
     period_axis.set_xlabel("time (ns)")
     period_axis.set_ylabel("ck period (ps)")
-    period_axis.set_title("Transistor run, typ: whole PLL on transistors, started in lock", fontsize=8)
+    period_axis.set_title("Transistor run, typ: whole PLL on transistors, started on the fitted lock code", fontsize=8)
     figure.tight_layout()
     figure.savefig(out, dpi=110)
 

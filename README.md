@@ -14,7 +14,23 @@ Rakkel is a per-tile clock generator for IHP SG13G2 with 1.2 V sg13_lv devices. 
 
 Every figure below comes from the schematic (transistors with junction areas and estimated wire loads); nothing is drawn or extracted yet, and the model is not built yet. Each figure names the bench that made it; `signoff run signoff/rakkel.toml` repeats all of them. The full tables, with every corner and the CPU time of each run, are in the [datasheet](doc/datasheet.md).
 
-RESULTS_TABLE
+| row | limit | typ | slow | fast | source, run | status |
+|---|---|---|---|---|---|---|
+| lowest frequency, band 0 code 0 | at most 400 MHz | 310.5 | 364.5 | 332.3 | schematic, ringdac, signoff run of commit 0f83d33 in a clean clone | met |
+| highest frequency, band 7 code 63 | at least 800 MHz | 956.7 | 849.9 | 1085.8 | schematic, ringdac, same run | met |
+| band overlap | at least 5 % | 5.54 | 4.53 | 6.02 | schematic, ringdac, same run | pending at slow |
+| pushing at a fixed code | at most 0.3 %/% | 0.254 | 0.494 | 0.192 | schematic, ringdac, same run | pending at slow |
+| dead zone, worse sign | at most 60 ps | 30 | 41 | 22 | schematic, detector, same run | met |
+| dead zone, 8 mismatch samples | at most 60 ps | 33 to 42 | | | schematic, detector, same run | met |
+| fine DAC step less one LSB, 8 mismatch samples | at least -0.5 LSB | -0.206 worst | | | schematic, dac, same run | met |
+| lock at 800 MHz | locked = 1 | not shown | not shown | 0 | schematic, loop, same run | pending |
+| period jitter, noiseless transistor run | at most 12 ps | 27.7 | 18.9 | 20.9 | schematic, loop transistor run, same run | pending |
+| power at 800 MHz | at most 10 mW | 2.50 | 3.10 | 2.14 | schematic, loop transistor run, same run | see below |
+| bandwidth, phase margin, relock, random jitter | | | | | model, not built yet | pending |
+| model agreement | at most 20 % | | | | model, not built yet | pending |
+| controller bench and flow | | | | | not built yet | pending |
+
+In that run the loop bench's settling run stopped on a collapsed time step at typ (4.02 us) and at slow (2.80 us), so signoff recorded no loop figure there. The typ and slow figures of the transistor run in this table were taken from that run's transistor.dat with the bench's own functions. At fast the settling run locked (worst FB error 405 ps over the last 20 cycles, frequency within 0.2 ppm, lock declared 1.0 us after hold fell), but the transistor run, which starts on the fitted code rather than the settled one, ended 0.5 % slow with FB drifting late, so the loop is not shown locked at any corner yet. The settling run now uses gear, which ran past the slow failure point; its figures are in the datasheet once a whole run has them.
 
 Rows that are not met or not built yet are listed, with their reasons, in [signoff/pending](signoff/pending), which CI prints.
 
