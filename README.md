@@ -36,11 +36,11 @@ Rows that are not met or not built yet are listed, with their reasons, in [signo
 
 ## Using it
 
-Two commands do all the set-up and work. The first builds everything from source (xschem netlists of the leaf cells and the controller's Verilator library) and runs the closed loop at the typical corner; the second runs the test suite, the project's own benches included.
+Two commands do all the set-up and work. The first builds everything from source (xschem netlists of the leaf cells and the controller's Verilator library) and runs the closed loop at the typical corner; the second builds the same and runs the test suite. The block benches of our own (bias, counter, divider, ring_step, detector_counter, ctrl_smoke) take about 20 CPU minutes a corner and run by hand with `make blocks CORNER=typ`; their last results are in the datasheet.
 
 ```
 make loop      # the loop bench at typ: block fits, settling run, transistor run
-make test      # pytest: measurement code, decks, controller and block benches
+make test      # pytest: measurement code, deck pieces and each bench's measurement functions
 ```
 
 CI (`.ci/run`) installs what it uses, runs `make test`, then runs `signoff run signoff/rakkel.toml` whole.

@@ -106,7 +106,7 @@ CPU seconds of each bench run in the signoff run of commit 0f83d33 on 8 cores (w
 
 ## Plots
 
-`doc/plots/make_plots.py` makes both plots from the folders of a whole signoff run (`make plots`).
+`doc/plots/make_plots.py` makes both plots from the folders of a whole signoff run (`make plots`); the two below were made from the signoff run of commit 0f83d33 and are schematic figures. The tuning curves are the ringdac bench's at codes 0, 32 and 63 of every band. The lock transient shows that run's typ settling run, which stopped at 4.02 us, and its typ transistor run.
 
 ![Tuning curves](plots/tuning_curves.png)
 
