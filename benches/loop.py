@@ -13,7 +13,7 @@ sys.path.insert(0, str(HERE))
 
 import ringdac  # noqa: E402
 from rakkel import decks, meas  # noqa: E402
-from rakkel.spice import Context, SimulationError, bench_main, emit, read_wrdata  # noqa: E402
+from rakkel.spice import Context, SimulationError, bench_main, emit  # noqa: E402
 
 CELLS = [
     "bias_core", "dac_band", "dac_fine", "dac_tail",
