@@ -38,7 +38,7 @@ FIT_CODES = (0, 16, 32, 48, 63)
 
 # start-up of the settling run: reset, 128 settle cycles, 4 start cycles
 RESET_END = 50e-9
-SETTLE_STOP = 6.0e-6
+SETTLE_STOP = 5.5e-6
 TRANSISTOR_CYCLES = 10
 STEPS_PER_CYCLE = 200
 DEAD_ZONE_LIMIT = 60e-12
@@ -220,8 +220,7 @@ xsat_lo_load sat_lo_seen sat_lo VDD 0 sg13g2_buf_1
     deck += ring_tail_load()
     deck += decks.oscillator_fit(fit.vtail, fit.freq, fit.divider_delay, vdd, PHASE_ERROR)
     deck += f"""\
-* gear: with trap the step collapsed where a MODIFY ramp crossed its threshold
-.options method=gear reltol=1e-3 abstol=1e-12 vntol=1e-5 xtrtol=7
+.options method=trap reltol=1e-3 abstol=1e-12 vntol=1e-5 xtrtol=7
 .option optran 0 0 0 100p 5n 0
 .control
 set wr_singlescale

@@ -25,12 +25,12 @@ Every figure below comes from the schematic (transistors with junction areas and
 | fine DAC step less one LSB, 8 mismatch samples | at least -0.5 LSB | -0.206 worst | | | schematic, dac, same run | met |
 | lock at 800 MHz | locked = 1 | not shown | not shown | 0 | schematic, loop, same run | pending |
 | period jitter, noiseless transistor run | at most 12 ps | 27.7 | 18.9 | 20.9 | schematic, loop transistor run, same run | pending |
-| power at 800 MHz | at most 10 mW | 2.50 | 3.10 | 2.14 | schematic, loop transistor run, same run | see below |
+| power at 800 MHz | at most 10 mW | 2.50 | 3.10 | 2.14 | schematic, loop transistor run, same run | pending: not recorded by signoff at typ |
 | bandwidth, phase margin, relock, random jitter | | | | | model, not built yet | pending |
 | model agreement | at most 20 % | | | | model, not built yet | pending |
 | controller bench and flow | | | | | not built yet | pending |
 
-In that run the loop bench's settling run stopped on a collapsed time step at typ (4.02 us) and at slow (2.80 us), so signoff recorded no loop figure there. The typ and slow figures of the transistor run in this table were taken from that run's transistor.dat with the bench's own functions. At fast the settling run locked (worst FB error 405 ps over the last 20 cycles, frequency within 0.2 ppm, lock declared 1.0 us after hold fell), but the transistor run, which starts on the fitted code rather than the settled one, ended 0.5 % slow with FB drifting late, so the loop is not shown locked at any corner yet. The settling run now uses gear, which ran past the slow failure point; its figures are in the datasheet once a whole run has them.
+In that run the loop bench's settling run stopped on a collapsed time step at typ (4.02 us) and at slow (2.80 us), so signoff recorded no loop figure there. The typ and slow figures of the transistor run in this table were taken from that run's transistor.dat with the bench's own functions. At fast the settling run locked (worst FB error 405 ps over the last 20 cycles, frequency within 0.2 ppm, lock declared 1.0 us after hold fell), but the transistor run, which starts on the fitted code rather than the settled one, ended 0.5 % slow with FB drifting late, so the loop is not shown locked at any corner yet. A rerun of the settling run with gear stopped at 2.87 us at typ, and one with trtol 1 passed the slow failure point but was ended before its end, so neither was adopted (see the loop-settle-time-step note).
 
 Rows that are not met or not built yet are listed, with their reasons, in [signoff/pending](signoff/pending), which CI prints.
 

@@ -41,7 +41,7 @@ The table of every specification row, with the run that made each figure, is at 
 
 ## Loop runs
 
-The loop bench (`benches/loop.py`) makes three runs at each corner. First it fits the blocks: the ring on its DAC at codes 0, 16, 32, 48 and 63 of the band whose code-32 point is nearest 800 MHz, and the divider's ck-to-fb delay. The settling run then has the detector, counter, DAC and bias on transistors, the controller in Verilog through d_cosim, and the ring and divider replaced by an oscillator fitted to those runs; it starts four codes away from the fitted lock code with a 3 ns phase error and runs 5.5 us, of which the controller's start-up takes the first 2.7 us. The transistor run has the whole PLL on transistors with the controller's outputs held as they are in lock; it starts on the upper code of the limit cycle with a cleared pre-counter, so the first DN pulse changes the code, and lasts ten reference cycles after the first FB edge. Lock means that over the last cycles (20 in the settling run, 10 in the transistor run) every FB edge lies within 1 ns of its REF edge and the mean output frequency is within 0.05 % of N times 50 MHz; `loop.locked` is 1 only when both runs show it.
+The loop bench (`benches/loop.py`) makes three runs at each corner. First it fits the blocks: the ring on its DAC at codes 0, 16, 32, 48 and 63 of the band whose code-32 point is nearest 800 MHz, and the divider's ck-to-fb delay. The settling run then has the detector, counter, DAC and bias on transistors, the controller in Verilog through d_cosim, and the ring and divider replaced by an oscillator fitted to those runs; it starts four codes away from the fitted lock code with a 3 ns phase error and runs 5.5 us with trap, of which the controller's start-up takes the first 2.7 us. The transistor run has the whole PLL on transistors with the controller's outputs held as they are in lock; it starts on the upper code of the limit cycle with a cleared pre-counter, so the first DN pulse changes the code, and lasts ten reference cycles after the first FB edge. Lock means that over the last cycles (20 in the settling run, 10 in the transistor run) every FB edge lies within 1 ns of its REF edge and the mean output frequency is within 0.05 % of N times 50 MHz; `loop.locked` is 1 only when both runs show it.
 
 Signoff run of commit 0f83d33 in a clean clone (schematic). A dash marks a figure the run did not reach.
 
