@@ -76,6 +76,8 @@ def main():
     emit("settle_code_span", settle["code_max"] - settle["code_min"])
     emit("settle_controller_locked", int(settle["controller_locked"]))
     emit("settle_lock_time_us", settle["lock_time"] * 1e6)
+    emit("settle_static_phase_ps", settle["static_phase"] * 1e12)
+    emit("settle_vtail_v", settle["vtail"])
     emit("transistor_locked", int(transistor["locked"]))
     emit("transistor_phase_worst_ps", transistor["phase_worst"] * 1e12)
     emit("transistor_freq_error_ppm", transistor["freq_error"] * 1e6)
