@@ -85,6 +85,9 @@ def settle_time(time, currents, supply, vdd, nominals, tolerance=TOLERANCE):
     return last_out - t95, finals
 
 
+SETTLE_LIMIT_CYCLES = 64
+
+
 def main():
     ctx = Context("bias", CELLS)
     for ramp in RAMPS:
@@ -96,6 +99,10 @@ def main():
         settle, finals = settle_time(time, currents, supply, ctx.vdd, [NOMINAL[name] for name in OUTPUTS])
         suffix = "" if ramp == RAMPS[0] else f"_{tag}"
         emit(f"settle_cycles{suffix}", settle / REFERENCE_PERIOD)
+        # the controller holds the ring for 128 cycles, twice this limit
+        if settle / REFERENCE_PERIOD > SETTLE_LIMIT_CYCLES:
+            raise SimulationError(f"bias settles in {settle / REFERENCE_PERIOD:.1f} cycles, "
+                                  f"over {SETTLE_LIMIT_CYCLES}")
         if ramp == RAMPS[0]:
             for name, final in zip(OUTPUTS, finals):
                 emit(f"{name}_ua", final * 1e6)
