@@ -13,9 +13,9 @@ LIBRARY = ROOT / "build/cosim/rakkel_ctrl_cosim.so"
 
 REF_PERIOD = 20e-9
 SETTLE_EDGE = 128
+# load, div_rst and hold fall together
 RELEASE_EDGE = SETTLE_EDGE + 4
-HOLD_EDGE = RELEASE_EDGE + 1
-LOCK_EDGE = HOLD_EDGE + 32
+LOCK_EDGE = RELEASE_EDGE + 32
 # d_cosim delay, bridge edge and one output buffer
 EDGE_DELAY_MAX = 1e-9
 
@@ -43,6 +43,15 @@ def edge_after(ref_first, rst_rise, number):
     """Time of the given REF rising edge after the reset release, counted from 1."""
     first = math.ceil((rst_rise - ref_first) / REF_PERIOD)
     return ref_first + (first + number - 1) * REF_PERIOD
+
+
+def edge_delay(results, measured, number):
+    """Time from the given REF edge to a measured output edge."""
+    return results[measured] - edge_after(results["ref_first"], results["rst_rise"], number)
+
+
+def follows_edge(delay):
+    return 0 < delay < EDGE_DELAY_MAX
 
 
 def word(results, prefix, bits, half):
@@ -74,15 +83,13 @@ def main():
 
     # Sequence edges against their REF edges
     def edge_check(name, measured, number):
-        edge = edge_after(results["ref_first"], results["rst_rise"], number)
-        delay = results[measured] - edge
-        checks.check(name, 0 < delay < EDGE_DELAY_MAX,
-                     f"{delay * 1e12:.0f} ps after REF edge {number}")
+        delay = edge_delay(results, measured, number)
+        checks.check(name, follows_edge(delay), f"{delay * 1e12:.0f} ps after REF edge {number}")
 
     edge_check("ring_rst_fall", "ring_rst_fall", SETTLE_EDGE)
     edge_check("load_fall", "load_fall", RELEASE_EDGE)
     edge_check("div_rst_fall", "div_rst_fall", RELEASE_EDGE)
-    edge_check("hold_fall", "hold_fall", HOLD_EDGE)
+    edge_check("hold_fall", "hold_fall", RELEASE_EDGE)
     edge_check("locked_rise", "locked_rise", LOCK_EDGE)
     edge_check("psel1_rise", "psel1_rise", LOCK_EDGE)
     edge_check("psel0_fall", "psel0_fall", LOCK_EDGE)

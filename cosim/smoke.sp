@@ -166,9 +166,10 @@ meas tran reset_load find v(load) at=30n
 meas tran reset_hold find v(hold) at=30n
 meas tran reset_locked find v(locked) at=30n
 
-* Levels while acquiring
-meas tran acquire_psel1 find v(psel1) at=3u
-meas tran acquire_psel0 find v(psel0) at=3u
+* Levels while acquiring, 100 ns after hold falls
+let acquire_time = hold_fall + 100e-9
+meas tran acquire_psel1 find v(psel1) at=$&acquire_time
+meas tran acquire_psel0 find v(psel0) at=$&acquire_time
 
 * Levels before FB starts
 meas tran before_fb_active find v(fb_active) at=1.5u

@@ -1,11 +1,11 @@
 // Rakkel loop controller, start-up and lock detection
 //
 // After reset the controller holds the ring and the loop for 128 REF cycles
-// while the bias settles, starts the ring, releases the divider on a REF edge
-// and closes the loop with the acquisition prescale. Code and saturation
-// flags are sampled on the falling edge of REF and used only when two
-// successive samples agree. Lock is declared when the agreed code stays
-// within two counts of its window start for 32 cycles.
+// while the bias settles and starts the ring. Four cycles later it releases
+// the divider and closes the loop with the acquisition prescale on the same
+// REF edge. Code and saturation flags are sampled on the falling edge of REF
+// and used only when two successive samples agree. Lock is declared when the
+// agreed code stays within two counts of its window start for 32 cycles.
 
 module rakkel_ctrl #(
     parameter int SETTLE_CYCLES = 128,
@@ -43,9 +43,8 @@ module rakkel_ctrl #(
     typedef enum logic [2:0] {
         SETTLE  = 3'd0,
         START   = 3'd1,
-        RELEASE = 3'd2,
-        ACQUIRE = 3'd3,
-        LOCKED  = 3'd4
+        ACQUIRE = 3'd2,
+        LOCKED  = 3'd3
     } state_type;
 
     // The reset synchroniser uses two of the settle edges and the first
@@ -136,21 +135,18 @@ module rakkel_ctrl #(
                 START: begin
                     psel       <= p_acq;
                     step_count <= step_count + 8'd1;
+                    // Hold falls with the divider release, so the next REF
+                    // edge is the first one the detector sees and it pairs
+                    // with the first FB edge, N output cycles later.
                     if (step_count == START_LAST[7:0]) begin
-                        load       <= 1'b0;
-                        div_rst    <= 1'b0;
-                        step_count <= '0;
-                        state      <= RELEASE;
+                        load         <= 1'b0;
+                        div_rst      <= 1'b0;
+                        hold         <= 1'b0;
+                        window_base  <= code_seen;
+                        window_count <= '0;
+                        step_count   <= '0;
+                        state        <= ACQUIRE;
                     end
-                end
-                // Hold falls one cycle after the divider release so that the
-                // first FB edge meets a REF edge.
-                RELEASE: begin
-                    psel         <= p_acq;
-                    hold         <= 1'b0;
-                    window_base  <= code_seen;
-                    window_count <= '0;
-                    state        <= ACQUIRE;
                 end
                 // Cycles whose samples disagree neither count nor restart
                 // the window, since the code was moving at the sample.

@@ -1,11 +1,16 @@
 // Controller with one input and one output vector for d_cosim
 
-module rakkel_ctrl_cosim (
+// -G reaches only the top module, so the settle count is passed down here.
+module rakkel_ctrl_cosim #(
+    parameter int SETTLE_CYCLES = 128
+) (
     input  logic [26:0] din,
     output logic [25:0] dout
 );
 
-    rakkel_ctrl controller (
+    rakkel_ctrl #(
+        .SETTLE_CYCLES (SETTLE_CYCLES)
+    ) controller (
         .ref_clock (din[26]),
         .rst_n     (din[25]),
         .fb        (din[24]),

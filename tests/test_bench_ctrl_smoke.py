@@ -19,6 +19,52 @@ def test_edge_after_release_on_an_edge_counts_that_edge():
     assert ctrl_smoke.edge_after(10 * NS, 50 * NS, 1) == pytest.approx(50 * NS, abs=1e-18)
 
 
+# sequence edges
+
+def test_release_and_hold_share_an_edge():
+    assert (ctrl_smoke.SETTLE_EDGE, ctrl_smoke.RELEASE_EDGE, ctrl_smoke.LOCK_EDGE) == (128, 132, 164)
+
+
+def smoke_results(measured, edge, after):
+    # rst_n rises at 47 ns, so edge 1 is at 50 ns
+    results = {"ref_first": 10 * NS, "rst_rise": 47 * NS}
+    results[measured] = 50 * NS + (edge - 1) * T + after
+    return results
+
+
+def test_edge_delay_known_answer():
+    results = smoke_results("hold_fall", 132, 212e-12)
+
+    assert ctrl_smoke.edge_delay(results, "hold_fall", 132) == pytest.approx(212e-12, abs=1e-15)
+    assert ctrl_smoke.follows_edge(ctrl_smoke.edge_delay(results, "hold_fall", 132))
+
+
+def test_hold_one_edge_late_fails():
+    results = smoke_results("hold_fall", 133, 212e-12)
+
+    assert ctrl_smoke.edge_delay(results, "hold_fall", 132) == pytest.approx(T + 212e-12, abs=1e-15)
+    assert not ctrl_smoke.follows_edge(ctrl_smoke.edge_delay(results, "hold_fall", 132))
+
+
+def test_hold_one_edge_early_fails():
+    results = smoke_results("hold_fall", 132, 212e-12)
+
+    assert not ctrl_smoke.follows_edge(ctrl_smoke.edge_delay(results, "hold_fall", 133))
+
+
+@pytest.mark.parametrize("delay, passed", [(-1e-12, False), (0.0, False), (212e-12, True),
+                                           (0.999 * NS, True), (1.001 * NS, False)])
+def test_follows_edge_window(delay, passed):
+    assert ctrl_smoke.follows_edge(delay) == passed
+
+
+def test_edge_delay_missing_measure_raises():
+    results = smoke_results("hold_fall", 132, 212e-12)
+
+    with pytest.raises(KeyError):
+        ctrl_smoke.edge_delay(results, "div_rst_fall", 132)
+
+
 # words from bit levels
 
 def levels(prefix, value, bits, high=1.2):

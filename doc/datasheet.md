@@ -27,8 +27,7 @@ The controller runs on REF. Edges below are REF rising edges counted from the fi
 | reset | rst_n low | 1 | 1 | 1 | 1 | 01 |
 | bias settles, band and preset loaded | 3 to 127 | 1 | 1 | 1 | 1 | p_acq |
 | ring starts | 128 | 0 | 1 | 1 | 1 | p_acq |
-| divider released on a REF edge | 132 | 0 | 1 | 0 | 0 | p_acq |
-| loop closed | 133 | 0 | 0 | 0 | 0 | p_acq |
+| divider released and loop closed on one REF edge | 132 | 0 | 0 | 0 | 0 | p_acq |
 | lock declared | 32 agreed cycles within two codes, no saturation | 0 | 0 | 0 | 0 | p_lock |
 
 The 128 cycles are 2.56 us. The bias bench ramps VDD from zero in 1 us with its real loads, and its three currents settle within 2 % in 18, 22 and 13 reference cycles at typ, slow and fast, and in 19 at slow process and -40 C (schematic, `benches/bias.py` run at each corner by hand).

@@ -38,15 +38,26 @@ Neither vector may pass 32 bits, because the shim moves each through a 32-bit wo
 
 ## Build
 
-`make cosim` in the repository runs `cosim/Makefile`, which does the following in `build/cosim/vlnggen`:
+`make cosim` in the repository runs `cosim/Makefile`, which builds two libraries from the same sources, each in its own scratch folder `build/cosim/vlnggen-<name>`:
+
+| library | SETTLE_CYCLES | used by |
+|---|---|---|
+| `build/cosim/rakkel_ctrl_cosim.so` | 128, as in the product | ctrl_smoke bench |
+| `build/cosim/rakkel_ctrl_loop.so` | 8 | loop bench |
+
+For the product library the steps are:
 
 ```
 ln -s /work/main/rtl/rakkel_ctrl_cosim.sv rakkel_ctrl_cosim.v
 ngspice vlnggen -- --top-module rakkel_ctrl_cosim -Wall /work/main/rtl/rakkel_ctrl.sv rakkel_ctrl_cosim.v
-mv rakkel_ctrl_cosim.so ..
+mv rakkel_ctrl_cosim.so ../rakkel_ctrl_cosim.so
 ```
 
-The library is `build/cosim/rakkel_ctrl_cosim.so`. A clean build took 17 s of wall time on an idle machine and 45 s with the other workers running. Verilator compiles with its default `-Os` and no machine-specific flags. `-Wall` makes any lint warning stop the build.
+The loop library adds `-GSETTLE_CYCLES=8` and is moved to `rakkel_ctrl_loop.so`. Verilator's `-G` sets only parameters of the top module, so the wrapper has its own `SETTLE_CYCLES` (128 by default) and passes it to the controller. A clean build of both took 12.5 s of wall time, one after the other. Verilator compiles with its default `-Os` and no machine-specific flags. `-Wall` makes any lint warning stop the build. Note that a `//` comment whose first word is "Verilator" is read as a pragma and stops the build too.
+
+### Short settle for the loop bench
+
+The loop bench's settling run starts with the bias already at its operating point, so the 128 settle cycles only wait, and they took about half of the run's time points. The loop bench therefore loads `rakkel_ctrl_loop.so`. In it the ring starts on edge 8, the divider is released and the loop closed on edge 12, and lock is declared on edge 44 with a steady code. `START_CYCLES` stays at 4 in both builds, so the ring runs 80 ns (64 cycles at 800 MHz) before the release, more than the 40 cycles over which its frequency still moves after reset. The bias start-up is covered by the bias bench and the full 128-cycle sequence by the ctrl_smoke bench, which both keep the product count.
 
 ## Instance
 
@@ -109,22 +120,23 @@ XBP0 preset0 preset0_bridge VDD VSS sg13g2_buf_1
 
 ## Smoke run
 
-`benches/ctrl_smoke.py` fills `cosim/smoke.sp` with the corner header and the library path, runs it once and prints `failures`, `checks` and `cpu_s`. The deck drives REF at 50 MHz, releases `rst_n` at 47 ns, holds code 40 with no saturation, and starts a stand-in FB at 2 us; it runs 3.5 us with `set num_threads=1`. REF, `rst_n`, FB, code and the saturation flags pass through `sg13g2_buf_1` cells, and each output that drives a block passes through one and a 5 fF wire estimate.
+`benches/ctrl_smoke.py` fills `cosim/smoke.sp` with the corner header and the library path, runs it once and prints `failures`, `checks` and `cpu_s`. The deck drives REF at 50 MHz, releases `rst_n` at 47 ns, holds code 40 with no saturation, and starts a stand-in FB at 2 us; it runs 3.5 us with `set num_threads=1`. REF, `rst_n`, FB, code and the saturation flags pass through `sg13g2_buf_1` cells, and each output that drives a block passes through one and a 5 fF wire estimate. psel while acquiring is read 100 ns after hold falls, so the deck serves both builds.
 
 | check | expected | typ | slow | fast |
 |---|---|---|---|---|
 | ring_rst, div_rst, load, hold in reset | high | high | high | high |
 | locked in reset | low | low | low | low |
 | ring_rst falls | after REF edge 128 | 206 ps after | 233 ps after | 191 ps after |
-| load and div_rst fall | after REF edge 132 | 206 ps after | 233 ps after | 191 ps after |
-| hold falls | after REF edge 133 | 212 ps after | 233 ps after | 189 ps after |
-| psel becomes p_lock | after REF edge 165 | 206 to 209 ps after | 230 to 233 ps after | 188 to 190 ps after |
-| locked rises | after REF edge 165 | 140 ps after | 142 ps after | 140 ps after |
+| load, div_rst and hold fall | after REF edge 132 | 206 ps after | 233 ps after | 191 ps after |
+| psel becomes p_lock | after REF edge 164 | 208 to 211 ps after | 230 to 233 ps after | 189 to 191 ps after |
+| locked rises | after REF edge 164 | 143 ps after | 142 ps after | 139 ps after |
 | psel while acquiring, in lock | 01, 10 | 01, 10 | 01, 10 | 01, 10 |
 | msel, band, preset, code_seen at the end | 3, 5, 38, 40 | 3, 5, 38, 40 | 3, 5, 38, 40 | 3, 5, 38, 40 |
 | fb_active before FB | low | low | low | low |
 | fb_active rises | within 4 cycles of FB | 57 ns | 57 ns | 57 ns |
 | failures of 27 checks | 0 | 0 | 0 | 0 |
-| CPU time | | 60 s | 52 s | 50 s |
+| CPU time | | 17 s | 16 s | 16 s |
 
-`locked` has no output buffer, which is why its edge comes 50 to 90 ps before the others. With `START_CYCLES` set to 5 in a scratch copy, the bench reported 6 failures, on the load, div_rst, hold, locked and psel edges.
+`locked` has no output buffer, which is why its edge comes 50 to 90 ps before the others. The edge checks were also run against two scratch copies of the controller at typ. With `START_CYCLES` set to 5 the bench reported 6 failures (the load, div_rst, hold, locked and both psel edges), and with hold falling one edge after the release it reported 4 (hold, locked and both psel edges).
+
+The same deck with `rakkel_ctrl_loop.so` and the bench's edges moved to 8, 12 and 44 passed all 27 checks at typ (ring_rst 209 ps after edge 8, load, div_rst and hold 209 ps after edge 12, locked 143 ps after edge 44). That run was made from a scratch script, and the bench itself runs only the product library.

@@ -11,11 +11,12 @@ Edges are REF rising edges counted from the first one after `rst_n` rises. Every
 | reset | `rst_n` low | 1 | 1 | 1 | 1 | 01 | 0 |
 | SETTLE | 3 | 1 | 1 | 1 | 1 | p_acq | follow `op_*` |
 | START | 128 | 0 | 1 | 1 | 1 | p_acq | follow `op_*` |
-| RELEASE | 132 | 0 | 1 | 0 | 0 | p_acq | frozen |
-| ACQUIRE | 133 | 0 | 0 | 0 | 0 | p_acq | frozen |
+| ACQUIRE | 132 | 0 | 0 | 0 | 0 | p_acq | frozen |
 | LOCKED | lock | 0 | 0 | 0 | 0 | p_lock | frozen |
 
-A two-flop synchroniser releases the internal reset after edge 2, so these two edges count towards the 128. With a steady code, lock is declared on edge 165, 32 cycles after hold falls.
+A two-flop synchroniser releases the internal reset after edge 2, so these two edges count towards the 128. With a steady code, lock is declared on edge 164, 32 cycles after hold falls.
+
+The divider is released and the loop closed on the same edge. The first FB edge comes N output cycles after the release, next to edge 133, and edge 133 is also the first REF edge that the detector sees, so the first comparison pairs the right edges and has the sign and size of the real start error. If hold fell one edge after the release, the detector would miss REF edge 133, take the first FB edge as leading and pull the ring the wrong way for most of a REF cycle.
 
 ## Code sampling and lock
 
