@@ -2,6 +2,7 @@
 """Ring on the DAC: tuning curves, range, band overlap, pushing at the operating points."""
 
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -12,9 +13,14 @@ from rakkel.spice import Context, SimulationError, bench_main, emit  # noqa: E40
 CELLS = ["bias_core", "dac_band", "dac_fine", "dac_tail", "ring_stage", "ring_replica", "ring_buffer"]
 BITS = ["band2", "band1", "band0", "code5", "code4", "code3", "code2", "code1", "code0"]
 CODES = (0, 32, 63)
+TOP_CODES = (48, 54)
 TARGETS_MHZ = (400, 500, 600, 700, 800)
 SUPPLY_STEP = 0.02
 RELEASE = 2e-9
+
+# the ring's frequency still moves by about 1 % over the first 40 cycles after reset release
+FIRST_EDGE = 40
+WORKERS = 3
 
 # rough schematic gain, only to size the time step and the run length of the first two runs
 MHZ_PER_UA = 15.5
@@ -105,6 +111,17 @@ def need(results, name):
     return value
 
 
+def run_side_by_side(ctx, base, name, jobs):
+    """Deal the jobs out to at most WORKERS decks that run at once; their merged results."""
+    decks = [sum(jobs[k::WORKERS], []) for k in range(min(WORKERS, len(jobs)))]
+    results = {}
+    with ThreadPoolExecutor(max_workers=len(decks)) as pool:
+        runs = [pool.submit(ctx.run, f"{name}_{k}", base + control(steps)) for k, steps in enumerate(decks)]
+        for run in runs:
+            results.update(run.result())
+    return results
+
+
 def check_curves(curves):
     for band, curve in curves.items():
         for code in CODES:
@@ -136,53 +153,71 @@ def pick_point(curves, target):
     return band, int(round(code)), slope
 
 
+def code_at(curve, target):
+    """Fractional code at which one band reaches the target, held to codes 0 to 63.
+
+    Returns the code and "below" or "above" when the target lies outside the band, else None.
+    """
+    codes = sorted(curve)
+    if len(codes) < 2 or codes[0] != 0 or codes[-1] != 63:
+        raise SimulationError(f"band measured at codes {codes}, which do not span 0 to 63")
+    freqs = np.array([curve[code] for code in codes], dtype=float)
+    if not np.all(np.isfinite(freqs)) or np.any(freqs <= 0):
+        raise SimulationError(f"band has no frequency at some of codes {codes}: {freqs}")
+    if np.any(np.diff(freqs) <= 0):
+        raise SimulationError(f"band does not rise with code: {freqs}")
+    if target < freqs[0]:
+        return 0.0, "below"
+    if target > freqs[-1]:
+        return 63.0, "above"
+    return float(np.interp(target, freqs, codes)), None
+
+
 def main():
     ctx = Context("ringdac", CELLS)
     vdd = ctx.vdd
     base = circuit(ctx)
 
     # ends of the range first, with a loose guess, then the curves sized from them
-    steps = []
-    for band, code in ENDS:
-        steps += set_code(vdd, band, code)
-        steps += measure(f"f_b{band}_c{code}", vdd, MHZ_PER_UA * nominal_ua(band, code), 4, 8, 0.5)
-    results = ctx.run("ringdac_ends", base + control(steps))
+    jobs = [set_code(vdd, band, code)
+            + measure(f"f_b{band}_c{code}", vdd, MHZ_PER_UA * nominal_ua(band, code), FIRST_EDGE, 8, 0.5)
+            for band, code in ENDS]
+    results = run_side_by_side(ctx, base, "ringdac_ends", jobs)
     ends = [need(results, f"f_b{band}_c{code}") / 1e6 for band, code in ENDS]
 
-    steps = []
-    for band in range(8):
-        for code in CODES:
-            if (band, code) not in ENDS:
-                steps += set_code(vdd, band, code)
-                steps += measure(f"f_b{band}_c{code}", vdd, guess_mhz(ends, band, code), 4, 8, 0.15)
-    results.update(ctx.run("ringdac_curves", base + control(steps)))
-    curves = {band: {code: need(results, f"f_b{band}_c{code}") / 1e6 for code in CODES}
-              for band in range(8)}
+    # band 7 also near its top, where the counter's saturation rule needs the 800 MHz code
+    measured = {band: list(CODES) for band in range(8)}
+    measured[7] = sorted(CODES + TOP_CODES)
+    jobs = [set_code(vdd, band, code)
+            + measure(f"f_b{band}_c{code}", vdd, guess_mhz(ends, band, code), FIRST_EDGE, 8, 0.15)
+            for band in range(8) for code in measured[band] if (band, code) not in ENDS]
+    results.update(run_side_by_side(ctx, base, "ringdac_curves", jobs))
+    bands = {band: {code: need(results, f"f_b{band}_c{code}") / 1e6 for code in measured[band]}
+             for band in range(8)}
+    curves = {band: {code: bands[band][code] for code in CODES} for band in range(8)}
     with open(ctx.dir / "tuning.csv", "w") as table:
         table.write("band,code,f_mhz\n")
         for band in range(8):
-            for code in CODES:
-                table.write(f"{band},{code},{curves[band][code]:.3f}\n")
-                print(f"band {band} code {code:2d}: {curves[band][code]:8.2f} MHz")
+            for code in measured[band]:
+                table.write(f"{band},{code},{bands[band][code]:.3f}\n")
+                print(f"band {band} code {code:2d}: {bands[band][code]:8.2f} MHz")
 
     # operating points at nominal, low and high supply
     points = [(target,) + pick_point(curves, target) for target in TARGETS_MHZ]
-    steps = []
+    jobs = []
     for k, (target, band, code, _) in enumerate(points):
-        guess = target
-        steps += set_code(vdd, band, code)
-        steps += measure(f"p{k}_nominal", vdd, guess, 4, 10, 0.1, power=(target == 800))
+        nominal = [f"alter vdd dc = {vdd:g}"] + set_code(vdd, band, code)
+        nominal += measure(f"p{k}_nominal", vdd, target, FIRST_EDGE, 10, 0.1, power=(target == 800))
         if target == 800:
             for side, offset in (("below", -4), ("above", 4)):
-                steps += set_code(vdd, band, min(63, max(0, code + offset)))
-                steps += ["op", f"let p{k}_im_{side} = -i(vread)", f"print p{k}_im_{side}", "destroy all"]
+                nominal += set_code(vdd, band, min(63, max(0, code + offset)))
+                nominal += ["op", f"let p{k}_im_{side} = -i(vread)", f"print p{k}_im_{side}", "destroy all"]
+        jobs.append(nominal)
         for side, scale in (("low", 1 - SUPPLY_STEP), ("high", 1 + SUPPLY_STEP)):
             supply = vdd * scale
-            steps += [f"alter vdd dc = {supply:g}"]
-            steps += set_code(vdd, band, code)
-            steps += measure(f"p{k}_{side}", supply, guess, 4, 10, 0.1)
-        steps += [f"alter vdd dc = {vdd:g}"]
-    results = ctx.run("ringdac_points", base + control(steps))
+            jobs.append([f"alter vdd dc = {supply:g}"] + set_code(vdd, band, code)
+                        + measure(f"p{k}_{side}", supply, target, FIRST_EDGE, 10, 0.1))
+    results = run_side_by_side(ctx, base, "ringdac_points", jobs)
 
     pushing = []
     for k, (target, band, code, slope) in enumerate(points):
@@ -208,6 +243,17 @@ def main():
     im_step = (need(results, f"p{k}_im_above") - need(results, f"p{k}_im_below")) / span
     emit("gain_mhz_per_ua", slope / (1e6 * im_step))
     emit("power_mw", 1e3 * need(results, f"p{k}_nominal_power"))
+
+    # band plan against the saturation rule, not gated yet
+    for figure, band, target in (("code_800_band7", 7, 800), ("code_400_band0", 0, 400)):
+        code, side = code_at(bands[band], target)
+        if side:
+            print(f"ringdac bench: {target} MHz lies {side} band {band}, "
+                  f"so {figure} is printed as code {code:.0f}", file=sys.stderr)
+        emit(figure, code)
+
+    for name, cpu in sorted(ctx.cpu_by_run.items()):
+        print(f"run {name}: {cpu:.1f} s CPU")
     emit("cpu_s", ctx.cpu_s)
 
 

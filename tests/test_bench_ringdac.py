@@ -145,6 +145,18 @@ def test_measure_counts_whole_cycles_and_runs_long_enough():
     assert stop >= ringdac.RELEASE + 12 / (0.8 * 800e6)
 
 
+def test_measure_from_first_edge_covers_later_edges():
+    lines = ringdac.measure("f_x", 1.2, 400, ringdac.FIRST_EDGE, 8, 0.15)
+    text = "\n".join(lines)
+    stop = float(lines[0].split()[2])
+    step = float(lines[0].split()[1])
+
+    assert ringdac.FIRST_EDGE == 40
+    assert "rise=40\n" in text and "rise=48\n" in text
+    assert stop >= ringdac.RELEASE + 48 / (0.85 * 400e6)
+    assert step == pytest.approx(1 / (50 * 1.15 * 400e6), rel=1e-3)
+
+
 @pytest.mark.parametrize("value", [math.nan, 0.0, -5e8, math.inf])
 def test_need_rejects_what_is_not_a_frequency(value):
     with pytest.raises(SimulationError):
@@ -155,3 +167,106 @@ def test_need_missing_value_raises():
     assert ringdac.need({"f": 8e8}, "f") == 8e8
     with pytest.raises(SimulationError):
         ringdac.need({"f": 8e8}, "g")
+
+
+# code of a target frequency within one band
+
+def test_code_at_on_linear_band():
+    # 400 + 2 code MHz reaches 509 MHz at code 54.5
+    curve = {code: 400 + 2.0 * code for code in (0, 32, 48, 54, 63)}
+
+    assert ringdac.code_at(curve, 509) == (pytest.approx(54.5, rel=1e-12), None)
+    assert ringdac.code_at(curve, 400) == (0.0, None)
+
+
+def test_code_at_uses_nearest_codes_of_a_curved_band():
+    # extra codes near the top give the exact code where three codes only give the chord
+    def quadratic(code):
+        return 700 + 1.0 * code + 0.02 * code ** 2
+
+    coarse = {code: quadratic(code) for code in (0, 32, 63)}
+    fine = {code: quadratic(code) for code in (0, 32, 48, 54, 63)}
+
+    assert ringdac.code_at(fine, quadratic(54))[0] == pytest.approx(54.0, rel=1e-12)
+    assert ringdac.code_at(coarse, quadratic(54))[0] == pytest.approx(
+        32 + (quadratic(54) - quadratic(32)) / (quadratic(63) - quadratic(32)) * 31, rel=1e-12)
+
+
+@pytest.mark.parametrize("codes", [(0, 32, 63), (63, 32, 0), (32, 63, 0)])
+def test_code_at_ignores_order_of_the_codes(codes):
+    curve = {code: 400 + 2.0 * code for code in codes}
+
+    assert ringdac.code_at(curve, 480)[0] == pytest.approx(40.0, rel=1e-12)
+
+
+@pytest.mark.parametrize("target, result", [(390.0, (0.0, "below")), (540.0, (63.0, "above"))])
+def test_code_at_clamps_either_side(target, result):
+    curve = {code: 400 + 2.0 * code for code in (0, 32, 63)}
+
+    assert ringdac.code_at(curve, target) == result
+
+
+@pytest.mark.parametrize("curve", [
+    {0: 400.0, 32: 464.0},
+    {32: 464.0, 63: 526.0},
+    {0: 400.0},
+    {},
+    {0: 400.0, 32: math.nan, 63: 526.0},
+    {0: -400.0, 32: 464.0, 63: 526.0},
+    {0: 400.0, 32: 400.0, 63: 526.0},
+    {0: 526.0, 32: 464.0, 63: 400.0},
+])
+def test_code_at_garbled_band_raises(curve):
+    with pytest.raises(SimulationError):
+        ringdac.code_at(curve, 450)
+
+
+# runs side by side
+
+class Recorder:
+    """Stands in for the Context: each 'print name' line of a deck returns one result."""
+
+    def __init__(self, fail=None):
+        self.decks = {}
+        self.fail = fail
+
+    def run(self, name, deck):
+        self.decks[name] = deck
+        if self.fail and self.fail in deck:
+            raise SimulationError(f"{name}: measure failed")
+        return {line.split()[1]: 1.0 for line in deck.splitlines() if line.startswith("print ")}
+
+
+@pytest.mark.parametrize("count", [1, 2, 3, 7, 24])
+def test_side_by_side_runs_every_job_once(count):
+    ctx = Recorder()
+    jobs = [[f"print f{k}"] for k in range(count)]
+
+    results = ringdac.run_side_by_side(ctx, "* base\n", "sweep", jobs)
+
+    assert set(results) == {f"f{k}" for k in range(count)}
+    assert sorted(ctx.decks) == [f"sweep_{k}" for k in range(min(3, count))]
+    printed = [line for deck in ctx.decks.values() for line in deck.splitlines() if line.startswith("print")]
+    assert len(printed) == count
+    sizes = [deck.count("print") for deck in ctx.decks.values()]
+    assert max(sizes) - min(sizes) <= 1
+    assert all(deck.startswith("* base\n.control") and deck.rstrip().endswith(".end")
+               for deck in ctx.decks.values())
+
+
+def test_side_by_side_keeps_each_job_whole():
+    ctx = Recorder()
+    jobs = [[f"alter vdd dc = {k}", f"print f{k}"] for k in range(5)]
+
+    ringdac.run_side_by_side(ctx, "", "sweep", jobs)
+
+    for deck in ctx.decks.values():
+        lines = deck.splitlines()
+        for k in range(5):
+            if f"print f{k}" in lines:
+                assert lines[lines.index(f"print f{k}") - 1] == f"alter vdd dc = {k}"
+
+
+def test_side_by_side_failed_run_raises():
+    with pytest.raises(SimulationError):
+        ringdac.run_side_by_side(Recorder(fail="print f4"), "", "sweep", [[f"print f{k}"] for k in range(6)])
