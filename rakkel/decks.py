@@ -1,14 +1,20 @@
 """Deck pieces shared by the loop benches."""
 
-import numbers
-
 import math
+import numbers
 
 import numpy as np
 
 from .spice import ROOT
 
 CONTROLLER_LIBRARY = ROOT / "build/cosim/rakkel_ctrl_cosim.so"
+# fitted divider's output: bridge ramp, and the kit buffer's delay into the detector (typ)
+FB_RAMP = 10e-12
+FB_SEGMENTS = 16
+FB_BUFFER_DELAY = 40e-12
+
+# same controller with an 8-cycle settle, for decks that start with the bias settled
+CONTROLLER_LOOP_LIBRARY = ROOT / "build/cosim/rakkel_ctrl_loop.so"
 
 # d_cosim takes each vector most significant bit first
 CONTROLLER_INPUTS = ["ref", "rst_n", "fb", "sat_hi", "sat_lo",
@@ -36,17 +42,17 @@ def bits(value, width):
     return [(value >> k) & 1 for k in reversed(range(width))]
 
 
-def controller(vdd, op_n, op_band, op_preset, p_acq, p_lock):
+def controller(vdd, op_n, op_band, op_preset, p_acq, p_lock, library=CONTROLLER_LIBRARY):
     """d_cosim controller with its bridges and output drivers."""
-    if not CONTROLLER_LIBRARY.exists():
-        raise FileNotFoundError(f"{CONTROLLER_LIBRARY} is not built: run make cosim")
+    if not library.exists():
+        raise FileNotFoundError(f"{library} is not built: run make cosim")
     config = (bits(op_n, 3) + bits(op_band, 3) + bits(op_preset, 6)
               + bits(p_acq, 2) + bits(p_lock, 2))
     ties = [f"tie{k}" for k in range(len(config))]
     lines = [
         "* controller through d_cosim",
         BRIDGES.format(low=0.4 * vdd, high=0.6 * vdd, vdd=vdd),
-        f".model controller_model d_cosim simulation=\"{CONTROLLER_LIBRARY}\"",
+        f".model controller_model d_cosim simulation=\"{library}\"",
     ]
     for tie, level in zip(ties, config):
         lines.append(f"a{tie} {tie} {'tie_high' if level else 'tie_low'}")
@@ -75,36 +81,55 @@ def static_control(vdd, values):
     return "\n".join(lines) + "\n"
 
 
-def oscillator_fit(vtail_points, freq_points, delay_s, vdd, start_error=0.0, ratio=16):
-    """Ring and divider fitted to their benches, as one quadrature oscillator at f/N.
+def oscillator_fit(vtail_points, freq_points, delay_s, vdd, release_delay, ratio=16):
+    """Ring and divider fitted to their benches, for the settling run.
 
-    The state (x, y) turns at 2*pi*f(vtail)/N and fb is high while y > 0. While
-    div_rst is high the state is held at the angle that puts the first rising
-    edge N ring cycles, the divider's delay and the start error after release,
-    and every later edge keeps that offset. Counting at f/N keeps the phase
-    accurate over microseconds. Delay lines and hard switches in this model
-    made trap ring and the time step collapse, so every switch here is smooth.
+    An XSPICE oscillator runs at the fitted f(vtail) and a ripple counter of T
+    flip-flops divides it by 16. XSPICE schedules both as events, so every fb edge
+    falls at its own time, where a behavioural-source oscillator put its edges on
+    the solver's grid. The counter is held at 8 while div_rst is high, so its
+    first rising edge comes 16 ck edges after release, and the release reaches it
+    later by release_delay, which sets the start's phase error.
     """
-    table = ", ".join(f"{v:.6g}, {f / ratio:.6g}" for v, f in zip(vtail_points, freq_points))
-    nominal = 2 * math.pi * float(np.median(freq_points)) / ratio
-    angle = -nominal * (delay_s + start_error)
-    if not -math.pi < angle < 0:
-        raise ValueError(f"divider delay and start error of {delay_s + start_error:.3g} s "
-                         "exceed half an fb period")
-    half = vdd / 2
+    if ratio != 16:
+        raise ValueError("the fitted divider is a four-stage ripple counter, N = 16 only")
+    if release_delay < 1e-12:
+        raise ValueError(f"release delay {release_delay:.3g} s is not positive")
+    # ck to fb through the last flop, the bridge's half ramp and the kit buffer
+    last_delay = delay_s - 5e-12 - FB_SEGMENTS * FB_RAMP / 2 - FB_BUFFER_DELAY
+    if last_delay < 1e-12:
+        raise ValueError(f"divider delay {delay_s:.3g} s is shorter than the model's own path")
+    taps = " ".join(f"fit_q4_{k}" for k in range(FB_SEGMENTS))
+    segments = [f"fit_segment{k}" for k in range(FB_SEGMENTS)]
+    staggers = "".join(
+        f"afit_stagger{k} fit_q4 fit_q4_{k} fit_stagger{k}\n"
+        f".model fit_stagger{k} d_buffer(rise_delay={1e-12 + k * FB_RAMP:.6g}"
+        f" fall_delay={1e-12 + k * FB_RAMP:.6g})\n" for k in range(FB_SEGMENTS))
+    controls = " ".join(f"{v:.6g}" for v in vtail_points)
+    frequencies = " ".join(f"{f:.6g}" for f in freq_points)
     return f"""\
-* fitted oscillator and divider by {ratio}
-bfrequency fb_rate 0 v = {{pwl(v(vtail), {table})}}
-brun run 0 v = {{0.5 * (1 - tanh(40 * (v(ring_rst) - {half})))}}
-bheld held 0 v = {{0.5 * (1 + tanh(40 * (v(div_rst) - {half})))}}
-bquadrature_x 0 osc_x i = {{-6.283185307 * v(fb_rate) * v(run) * (1 - v(held)) * v(osc_y)
-+ + 1e9 * v(held) * ({math.cos(angle):.9f} - v(osc_x))}}
-bquadrature_y 0 osc_y i = {{6.283185307 * v(fb_rate) * v(run) * (1 - v(held)) * v(osc_x)
-+ + 1e9 * v(held) * ({math.sin(angle):.9f} - v(osc_y))}}
-cquadrature_x osc_x 0 1
-cquadrature_y osc_y 0 1
-rquadrature_x osc_x 0 1e12
-rquadrature_y osc_y 0 1e12
-bedge fb_raw 0 v = {{{half} * (1 + tanh(2000 * v(osc_y)))}}
+* fitted ring and divider by {ratio}
+aring_fit vtail ck_fit ring_fit
+.model ring_fit d_osc(cntl_array=[{controls}] freq_array=[{frequencies}]
++ duty_cycle=0.5 init_phase=0 rise_delay=1e-12 fall_delay=1e-12)
+afit_rst_in [div_rst] [fit_rst_now] fit_in
+afit_rst fit_rst_now fit_rst fit_release
+afit_high fit_high fit_tie_high
+afit_low fit_low fit_tie_low
+afit_div1 fit_high ck_fit fit_low fit_rst fit_q1 fit_q1_n fit_flop
+afit_div2 fit_high fit_q1_n fit_low fit_rst fit_q2 fit_q2_n fit_flop
+afit_div3 fit_high fit_q2_n fit_low fit_rst fit_q3 fit_q3_n fit_flop
+afit_div4 fit_high fit_q3_n fit_rst fit_low fit_q4 fit_q4_n fit_last
+* fb_raw rises in 10 segments of {FB_RAMP * 1e12:g} ps, each ending on a breakpoint, so the solver follows it
+{staggers}afit_out [{taps}] [{' '.join(segments)}] fit_out
+bfit_raw fb_raw 0 v = {{({' + '.join(f'v({n})' for n in segments)}) / {FB_SEGMENTS}}}
+.model fit_in adc_bridge(in_low={0.4 * vdd:.4g} in_high={0.6 * vdd:.4g} rise_delay=1e-12 fall_delay=1e-12)
+.model fit_release d_buffer(rise_delay=1e-12 fall_delay={release_delay:.6g})
+.model fit_tie_high d_pullup
+.model fit_tie_low d_pulldown
+.model fit_flop d_tff(clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12)
+.model fit_last d_tff(clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12
++ rise_delay={last_delay:.6g} fall_delay={last_delay:.6g})
+.model fit_out dac_bridge(out_low=0 out_high={vdd:g} out_undef=0 t_rise={FB_RAMP:g} t_fall={FB_RAMP:g})
 xfb_driver fb fb_raw VDD VSS sg13g2_buf_2
 """

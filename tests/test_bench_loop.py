@@ -78,18 +78,25 @@ def sampled(waves, stop, step):
     return time, {name: np.interp(time, times, levels) for name, (times, levels) in waves.items()}
 
 
-def settling_data(cycles=40, lag=0.3 * NS, code=40):
+def settling_data(cycles=60, lag=0.3 * NS, code=40, first_lag=None):
     first = 10 * NS
     stop = first + cycles * T_REF + 5 * NS
     ref_rises = first + T_REF * np.arange(cycles + 1)
-    waves = {"ref": trapezoid(ref_rises, T_REF / 2, stop),
-             "fb": trapezoid(ref_rises + lag, T_REF / 2, stop)}
+    fb_rises = ref_rises + lag
     hold = first + 4 * T_REF + 1 * NS
+    if first_lag is not None:
+        fb_rises[5] = ref_rises[5] + first_lag
+    waves = {"ref": trapezoid(ref_rises, T_REF / 2, stop),
+             "fb": trapezoid(fb_rises, T_REF / 2, stop)}
     waves["hold"] = (np.array([0, hold - 20 * PS, hold + 20 * PS, stop]), np.array([VDD, VDD, 0, 0]))
+    # one MODIFY pulse after the first REF edge that the detector sees, DIR set for FB late
+    modify = ref_rises[5] + abs(first_lag if first_lag is not None else lag) + 0.3 * NS
+    waves["modify"] = trapezoid([modify], 5 * NS, stop)
     time, data = sampled(waves, stop, 0.5 * NS)
     data.update(bit_waves(np.full(time.size, code)))
     data["ca_locked"] = np.where(time > first + 10 * T_REF, VDD, 0.0)
     data["vtail"] = np.full(time.size, 0.55)
+    data["dir"] = np.full(time.size, VDD)
     data["time"] = time
     return data
 
@@ -105,6 +112,8 @@ def test_judge_settling_of_locked_run():
     assert result["vtail"] == pytest.approx(0.55)
     assert result["static_phase"] == pytest.approx(0.3 * NS, abs=1e-15)
     assert result["lock_time"] == pytest.approx(6 * T_REF - 1 * NS, abs=25 * PS)
+    assert result["first_error"] == pytest.approx(0.3 * NS, abs=1e-15)
+    assert result["first_direction_ok"] is True
 
 
 def test_judge_settling_of_run_with_late_edge():
@@ -113,43 +122,178 @@ def test_judge_settling_of_run_with_late_edge():
     assert loop.judge_settling(data, VDD)["locked"] is False
 
 
-def transistor_data(cycles=12, lag=0.2 * NS, current=2e-3, pulses=(), step_at=None):
-    first = 6 * NS
-    stop = first + (cycles + 1) * T_REF + 0.5 * NS
-    ref_rises = first + T_REF * np.arange(cycles + 1)
-    ck_period = T_REF / loop.N_RATIO
-    ck_rises = np.arange(1 * NS, stop - ck_period, ck_period)
-    modify_rises = np.array([ref_rises[k] + lag + 1 * NS for k in pulses])
+def test_judge_settling_first_comparison_sign():
+    late = loop.judge_settling(settling_data(first_lag=3 * NS), VDD)
+    assert late["first_error"] == pytest.approx(3 * NS, abs=1e-15)
+    assert late["first_direction_ok"] is True
+
+    early = loop.judge_settling(settling_data(first_lag=-3 * NS), VDD)
+    assert early["first_error"] == pytest.approx(-3 * NS, abs=1e-15)
+    assert early["first_direction_ok"] is False
+
+
+def test_judge_settling_refuses_a_window_before_hold_falls():
+    with pytest.raises(loop.SimulationError):
+        loop.judge_settling(settling_data(cycles=40), VDD)
+
+
+def test_settling_stop_counts_cycles_after_the_closing_edge():
+    # first REF edge after reset at 50 ns, the loop closes on edge 12 (270 ns)
+    assert loop.settling_stop() == pytest.approx(270 * NS + loop.AFTER_HOLD_CYCLES * T_REF + 2 * NS)
+
+
+class FlatFit:
+    def __init__(self, frequency):
+        self.frequency = frequency
+
+    def frequency_at(self, vtail):
+        return self.frequency
+
+
+def transistor_data(cycles=10, lag=0.2 * NS, current=2e-3, pulses=(), step_at=None,
+                    ring_mhz=800.0, skip=None):
+    first = 30 * NS
+    stop = first + cycles * T_REF + 1.5 * NS
+    ref_rises = first + T_REF * np.arange(-1, cycles + 1)
+    fb_rises = first + T_REF * np.arange(cycles + 1) + lag
+    ck_period = 1 / (ring_mhz * 1e6)
+    held = np.arange(0.4 * NS, first - 10 * NS, ck_period)
+    running = fb_rises[0] - 0.3 * NS + T_REF / 16 * np.arange(-7, 16 * cycles + 1)
+    ck_rises = np.concatenate([held, running[running < stop - 1 * NS]])
+    if skip is not None:
+        ck_rises = ck_rises[np.abs(ck_rises - (fb_rises[skip] - 5 * NS)) > 0.3 * ck_period]
+    modify_rises = np.array([first + T_REF * k + lag + 1 * NS for k in pulses])
     waves = {"ref": trapezoid(ref_rises, T_REF / 2, stop),
-             "fb": trapezoid(ref_rises + lag, T_REF / 2, stop),
-             "ck": trapezoid(ck_rises, ck_period / 2, stop),
+             "fb": trapezoid(fb_rises, T_REF / 2, stop),
+             "ck": trapezoid(ck_rises, ck_period / 2, stop, ramp=20 * PS),
              "modify": trapezoid(modify_rises, 0.5 * NS, stop)}
-    time, data = sampled(waves, stop, 25 * PS)
+    time, data = sampled(waves, stop, 20 * PS)
     codes = np.full(time.size, 40)
     if step_at is not None:
-        codes[time > ref_rises[step_at] + 3 * NS] = 41
+        codes[time > first + T_REF * step_at + 3 * NS] = 41
     data.update(bit_waves(codes))
     data["dir"] = np.full(time.size, VDD if lag > 0 else 0.0)
     data["supply"] = np.full(time.size, -current)
+    data["vtail"] = np.full(time.size, 0.5)
     data["time"] = time
-    return data, first
+    plan = dict(release=first - 10 * NS, first_ref=first, planned=0.25 * NS)
+    return data, plan
 
 
 def test_judge_transistor_of_locked_run():
-    data, first = transistor_data(pulses=(4, 8), step_at=8)
-    result = loop.judge_transistor(data, VDD, first)
+    data, plan = transistor_data(pulses=(4, 8), step_at=8)
+    result = loop.judge_transistor(data, VDD, plan, FlatFit(800e6))
 
     assert result["locked"] is True
+    assert result["count_ok"] is True
     assert result["phase_worst"] == pytest.approx(0.2 * NS, abs=1e-15)
-    assert result["jitter_pp"] == pytest.approx(0, abs=1e-15)
+    assert result["jitter_pp"] == pytest.approx(0, abs=0.05 * PS)
     assert result["power"] == pytest.approx(2e-3 * VDD, rel=1e-3)
     assert result["pulses"] == 2
     assert result["correction_ok"] is True
-    assert result["code_steps"] == 1
+    assert result["code_up"] == 1 and result["code_down"] == 0
+    assert result["first_error"] == pytest.approx(0.2 * NS, abs=1e-15)
+    assert result["first_error_planned"] == pytest.approx(0.25 * NS)
+    assert result["fit_error"] == pytest.approx(0, abs=1e-6)
+
+
+def test_judge_transistor_fit_error_sign():
+    data, plan = transistor_data(ring_mhz=804.0)
+    assert loop.judge_transistor(data, VDD, plan, FlatFit(800e6))["fit_error"] \
+        == pytest.approx(0.005, rel=1e-3)
+    assert loop.judge_transistor(data, VDD, plan, FlatFit(808.04e6))["fit_error"] \
+        == pytest.approx(-0.005, rel=1e-2)
+
+
+def test_judge_transistor_late_edge_is_not_locked():
+    data, plan = transistor_data(lag=1.2 * NS)
+    assert loop.judge_transistor(data, VDD, plan, FlatFit(800e6))["locked"] is False
+
+
+def test_judge_transistor_wrong_count_is_not_locked():
+    data, plan = transistor_data(skip=5)
+    result = loop.judge_transistor(data, VDD, plan, FlatFit(800e6))
+    assert result["count_ok"] is False and result["locked"] is False
 
 
 def test_judge_transistor_wrong_direction():
-    data, first = transistor_data(pulses=(4,))
+    data, plan = transistor_data(pulses=(4,))
     data["dir"] = VDD - data["dir"]
 
-    assert loop.judge_transistor(data, VDD, first)["correction_ok"] is False
+    assert loop.judge_transistor(data, VDD, plan, FlatFit(800e6))["correction_ok"] is False
+
+
+def test_judge_transistor_short_run_raises():
+    data, plan = transistor_data(cycles=6)
+    with pytest.raises(loop.SimulationError):
+        loop.judge_transistor(data, VDD, plan, FlatFit(800e6))
+
+
+def test_static_phase_error_sign():
+    # a ring above 800 MHz is held by DN kicks, so FB leads
+    assert loop.static_phase_error(801.6e6) == pytest.approx(-0.002 * T_REF / loop.ALPHA)
+    assert loop.static_phase_error(798.4e6) == pytest.approx(0.002 * T_REF / loop.ALPHA)
+
+
+# known answer of the settling deck's oscillator
+
+def fitted_oscillator_deck(tmp_path, vtail, release, delay, release_delay, stop):
+    from rakkel.spice import STDCELLS, own_header, write_spiceinit
+    write_spiceinit(tmp_path)
+    (tmp_path / "header.spice").write_text(own_header("typ"))
+    deck = "* fitted oscillator, code held\n"
+    deck += f'.include "{tmp_path / "header.spice"}"\n.include "{STDCELLS}"\n'
+    deck += loop.supply_and_reference(VDD, 10 * NS)
+    deck += f"""\
+vtail_fixed vtail 0 {vtail}
+vring_rst ring_rst 0 0
+vdiv_rst div_rst 0 pwl(0 {VDD} {release} {VDD} {release + 50 * PS} 0)
+"""
+    deck += decks.oscillator_fit([0.4, 0.5, 0.6], [700e6, 800e6, 900e6], delay, VDD, release_delay)
+    deck += loop.SETTLE_OPTIONS + f"""\
+.control
+set wr_singlescale
+set wr_vecnames
+save v(ref) v(fb)
+tran {loop.SETTLE_STEP} {stop}
+wrdata oscillator.dat v(ref) v(fb)
+.endc
+.end
+"""
+    (tmp_path / "oscillator.sp").write_text(deck)
+    import subprocess
+    subprocess.run(["ngspice", "-b", "oscillator.sp"], cwd=tmp_path, check=True,
+                   capture_output=True, timeout=600)
+    return loop.read_table(tmp_path / "oscillator.dat", ["ref", "fb"])
+
+
+def test_fitted_oscillator_follows_its_table(tmp_path):
+    # 0.498 V gives 798 MHz, so FB beats slowly against REF's time steps
+    release, delay, release_delay = 105 * NS, 300 * PS, 4 * NS
+    data = fitted_oscillator_deck(tmp_path, 0.498, release, delay, release_delay, 2.2e-6)
+    fb = loop.meas.crossings(data["time"], data["fb"], VDD / 2, "rise")
+    fb = fb[fb > release]
+    ck = 1 / 798e6
+
+    # each FB period within half a picosecond of N / f(vtail)
+    assert np.max(np.abs(np.diff(fb) - 16 * ck)) < 0.5 * PS
+
+    # first edge 16 ck edges, the delay and the release delay after release, within one ck period
+    earliest = release + release_delay + 15 * ck + delay
+    assert earliest - 60 * PS < fb[0] < earliest + ck + 60 * PS
+
+
+def test_fitted_oscillator_refuses_a_negative_release_delay():
+    with pytest.raises(ValueError):
+        decks.oscillator_fit([0.4, 0.6], [700e6, 900e6], 300 * PS, VDD, -1 * PS)
+    with pytest.raises(ValueError):
+        decks.oscillator_fit([0.4, 0.6], [700e6, 900e6], 50 * PS, VDD, 3 * NS)
+
+
+def test_start_release_delay_known_answer():
+    fit = loop.make_fit(6, np.array([780e6, 800e6, 820e6, 840e6, 850e6, 860e6, 870e6, 880e6, 890e6]),
+                        np.linspace(0.40, 0.48, 9), 18, 300 * PS)
+    # preset code 8 is 800 MHz on the table: 3 + 20 - 0.2 - 15.5 * 1.25 - 0.3 ns
+    assert loop.start_release_delay(fit, 8) == pytest.approx(3.125 * NS, abs=1 * PS)
+    # a faster ring needs a longer delay for the same error
+    assert loop.start_release_delay(fit, 16) > loop.start_release_delay(fit, 8)
