@@ -14,7 +14,9 @@ FIRST_EDGE = 3e-9
 EDGE = 50e-12
 CONDITION = 300e-12
 BRACKET = 128.0
-TMAX = "1n"
+# With a 1 ns limit trap grew its step across the onset of a MODIFY threshold crossing
+# and then collapsed, mostly at fast.
+TMAX = "0.2n"
 PROBES = ["modify", "dir", "up", "dn"]
 
 
@@ -80,18 +82,6 @@ wrdata waves.txt {probes}
 """
 
 
-def run(ctx, name, text):
-    """One run; a collapsed time step is retried once with a looser truncation limit."""
-    try:
-        return ctx.run(name, text)
-    except SimulationError as err:
-        log = ctx.dir / f"{name}.log"
-        if not log.exists() or "timestep too small" not in log.read_text().lower():
-            raise
-        print(f"{name}: time step collapsed ({err}); retried with trtol=2", file=sys.stderr)
-        return ctx.run(name, text.replace("method=trap trtol=1 ", "method=trap trtol=2 "))
-
-
 def waves(ctx):
     time, columns = read_wrdata(ctx.dir / "waves.txt", len(PROBES))
     return time, dict(zip(PROBES, columns))
@@ -133,7 +123,7 @@ def trial(ctx, name, error_up, error_dn):
     shifts = [error_up, CONDITION, -error_dn]
     fb = [t + s for t, s in zip(ref, shifts)]
     stop = ref[2] + 8e-9
-    run(ctx, name, deck(ctx, ref, fb, REF_PERIOD / 2, stop))
+    ctx.run(name, deck(ctx, ref, fb, REF_PERIOD / 2, stop))
     time, wave = waves(ctx)
     if time[-1] < stop * 0.999:
         raise SimulationError(f"{name}: transient ended at {time[-1]:.3e}")
@@ -179,7 +169,7 @@ def gain(ctx, error, check_up, check_dn):
               (third, third + check_up, True),
               (held, held + 2e-9, True)]
     stop = held + 10e-9
-    run(ctx, "gain", deck(ctx, [e[0] for e in errors], [e[1] for e in errors], 5e-9, stop,
+    ctx.run("gain", deck(ctx, [e[0] for e in errors], [e[1] for e in errors], 5e-9, stop,
                          hold_from=held - 3e-9))
     time, wave = waves(ctx)
     if time[-1] < stop * 0.999:

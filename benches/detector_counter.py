@@ -90,7 +90,7 @@ def main():
         fb.append(edge + error if up else edge - error)
         signs.append(1 if up else -1)
     stop = detector.FIRST_EDGE + len(MARGINS_PS) * detector.REF_PERIOD
-    detector.run(ctx, "alternation", deck(ctx, ref, fb, stop))
+    ctx.run("alternation", deck(ctx, ref, fb, stop))
     time, columns = read_wrdata(ctx.dir / "waves.txt", len(PROBES))
     wave = dict(zip(PROBES, columns))
     if time[-1] < stop * 0.999:

@@ -24,7 +24,7 @@ class Detector:
         self.setup = (list(ref_edges), list(fb_edges), stop, hold_from)
         return "deck"
 
-    def run(self, ctx, name, text):
+    def run(self, name, text):
         self.runs += 1
         return {}
 
@@ -55,10 +55,10 @@ def context(tmp_path):
     return SimpleNamespace(vdd=VDD, dir=tmp_path, includes=lambda *blocks: "")
 
 
-def install(monkeypatch, model):
+def install(monkeypatch, context, model):
     monkeypatch.setattr(detector, "deck", model.deck)
-    monkeypatch.setattr(detector, "run", model.run)
     monkeypatch.setattr(detector, "waves", model.waves)
+    context.run = model.run
     return model
 
 
@@ -111,6 +111,16 @@ def test_waves_reject_a_garbled_file(context):
         detector.waves(context)
 
 
+# runs
+
+def test_deck_keeps_trap_at_trtol_1(context):
+    edge = detector.FIRST_EDGE
+    text = detector.deck(context, [edge], [edge + 50 * PS], 10 * NS, 20 * NS)
+
+    assert "method=trap trtol=1 " in text
+    assert "trtol=2" not in text
+
+
 # sources
 
 def test_pwl_edges_and_width():
@@ -124,7 +134,7 @@ def test_pwl_edges_and_width():
 # one reference cycle
 
 def test_cycle_result_counts_pulses_and_checks_dir(context, monkeypatch):
-    model = install(monkeypatch, Detector())
+    model = install(monkeypatch, context, Detector())
     ref = [detector.FIRST_EDGE + k * detector.REF_PERIOD for k in range(2)]
     # FB leads by 1 ns, so its one pulse ends after the second REF edge
     model.deck(context, ref, [ref[0] + 9 * NS, ref[1] - 1 * NS], 10 * NS, 45 * NS)
@@ -141,7 +151,7 @@ def test_cycle_result_counts_pulses_and_checks_dir(context, monkeypatch):
 @pytest.mark.parametrize("dead_up, dead_dn", [(23.4 * PS, 61.7 * PS), (61.7 * PS, 23.4 * PS),
                                               (0.2 * PS, 100.5 * PS)])
 def test_bisect_finds_each_dead_zone(context, monkeypatch, dead_up, dead_dn):
-    model = install(monkeypatch, Detector(dead_up, dead_dn))
+    model = install(monkeypatch, context, Detector(dead_up, dead_dn))
 
     found_up, found_dn = detector.bisect(context)
     assert dead_up / PS <= found_up <= dead_up / PS + 1.0
@@ -154,35 +164,35 @@ def test_bisect_finds_each_dead_zone(context, monkeypatch, dead_up, dead_dn):
     Detector(dead_dn=200 * PS),
 ])
 def test_bisect_dead_zone_beyond_bracket_raises(context, monkeypatch, model):
-    install(monkeypatch, model)
+    install(monkeypatch, context, model)
 
     with pytest.raises(SimulationError, match="no MODIFY pulse"):
         detector.bisect(context)
 
 
 def test_trial_with_swapped_dir_raises(context, monkeypatch):
-    install(monkeypatch, Detector(swapped=True))
+    install(monkeypatch, context, Detector(swapped=True))
 
     with pytest.raises(SimulationError):
         detector.trial(context, "swapped", 60 * PS, 60 * PS)
 
 
 def test_trial_with_dead_zone_at_condition_raises(context, monkeypatch):
-    install(monkeypatch, Detector(dead_up=400 * PS))
+    install(monkeypatch, context, Detector(dead_up=400 * PS))
 
     with pytest.raises(SimulationError, match="setting cycle"):
         detector.trial(context, "blind", 60 * PS, 60 * PS)
 
 
 def test_trial_answers_each_sign(context, monkeypatch):
-    install(monkeypatch, Detector(30 * PS, 45 * PS))
+    install(monkeypatch, context, Detector(30 * PS, 45 * PS))
 
     assert detector.trial(context, "t", 40 * PS, 40 * PS) == [True, False]
     assert detector.trial(context, "t", 20 * PS, 50 * PS) == [False, True]
 
 
 def test_trial_short_run_raises(context, monkeypatch):
-    model = install(monkeypatch, Detector())
+    model = install(monkeypatch, context, Detector())
     full = model.waves
     monkeypatch.setattr(detector, "waves", lambda ctx: tuple(
         part[:-400] if k == 0 else {name: wave[:-400] for name, wave in part.items()}
@@ -196,7 +206,7 @@ def test_trial_short_run_raises(context, monkeypatch):
 
 @pytest.mark.parametrize("period, count", [(4 * NS, 12), (2.5 * NS, 18)])
 def test_gain_counts_pulses_and_period(context, monkeypatch, period, count):
-    install(monkeypatch, Detector(period=period))
+    install(monkeypatch, context, Detector(period=period))
 
     pulses, measured, dir_right, blocked = detector.gain(context, 45 * NS, 60 * PS, 90 * PS)
     assert pulses == count
@@ -206,26 +216,26 @@ def test_gain_counts_pulses_and_period(context, monkeypatch, period, count):
 
 
 def test_gain_sees_hold_that_does_not_block(context, monkeypatch):
-    install(monkeypatch, Detector(holds=False))
+    install(monkeypatch, context, Detector(holds=False))
 
     assert not detector.gain(context, 45 * NS, 60 * PS, 90 * PS)[3]
 
 
 def test_gain_sees_check_inside_dead_zone(context, monkeypatch):
-    install(monkeypatch, Detector(dead_dn=100 * PS))
+    install(monkeypatch, context, Detector(dead_dn=100 * PS))
 
     assert not detector.gain(context, 45 * NS, 60 * PS, 90 * PS)[2]
 
 
 def test_gain_with_swapped_dir_raises(context, monkeypatch):
-    install(monkeypatch, Detector(swapped=True))
+    install(monkeypatch, context, Detector(swapped=True))
 
     with pytest.raises(SimulationError):
         detector.gain(context, 45 * NS, 60 * PS, 90 * PS)
 
 
 def test_gain_single_pulse_raises(context, monkeypatch):
-    install(monkeypatch, Detector(period=50 * NS))
+    install(monkeypatch, context, Detector(period=50 * NS))
 
     with pytest.raises(SimulationError):
         detector.gain(context, 45 * NS, 60 * PS, 90 * PS)

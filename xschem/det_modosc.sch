@@ -63,14 +63,10 @@ C {lab_pin.sym} 1620 270 0 0 {name=l33 lab=slow1}
 C {lab_pin.sym} 1580 300 0 0 {name=l34 lab=ring}
 C {lab_pin.sym} 1620 330 0 0 {name=l35 lab=VSS}
 C {lab_pin.sym} 1620 300 0 0 {name=l36 lab=VSS}
-T {with 10 uA sets the high phase, half of T_g} 1960 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2000 300 0 0 {name=Cslow1 model=cap_cmim w=7.3u l=7.3u m=1 spiceprefix=X}
+T {with 10 uA up to the Schmitt's rising threshold sets the high phase, half of T_g} 1960 350 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2000 300 0 0 {name=Cslow1 model=cap_cmim w=6.35u l=6.35u m=1 spiceprefix=X}
 C {lab_pin.sym} 2000 270 0 0 {name=l37 lab=slow1}
 C {lab_pin.sym} 2000 330 0 0 {name=l38 lab=VSS}
-T {restores the slow edge} -40 650 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 0 600 0 0 {name=xsharp1 VDD=VDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} -40 600 0 0 {name=l39 lab=slow1}
-C {lab_pin.sym} 40 600 0 0 {name=l40 lab=fast1}
 T {resets the ramp within half a nanosecond} 360 650 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 600 0 0 {name=MPreset2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 570 0 0 {name=l41 lab=VDD}
@@ -89,17 +85,85 @@ C {lab_pin.sym} 1220 570 0 0 {name=l49 lab=foot2}
 C {lab_pin.sym} 1180 600 0 0 {name=l50 lab=iref_mod}
 C {lab_pin.sym} 1220 630 0 0 {name=l51 lab=VSS}
 C {lab_pin.sym} 1220 600 0 0 {name=l52 lab=VSS}
-T {with 10 uA sets the low phase, half of T_g} 1560 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 600 0 0 {name=Cslow2 model=cap_cmim w=7.3u l=7.3u m=1 spiceprefix=X}
+T {with 10 uA down to the Schmitt's falling threshold sets the low phase, half of T_g} 1560 650 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1600 600 0 0 {name=Cslow2 model=cap_cmim w=6.4u l=6.4u m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 570 0 0 {name=l53 lab=slow2}
 C {lab_pin.sym} 1600 630 0 0 {name=l54 lab=VSS}
-T {restores the slow edge} 1960 650 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 2000 600 0 0 {name=xsharp2 VDD=VDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} 1960 600 0 0 {name=l55 lab=slow2}
-C {lab_pin.sym} 2040 600 0 0 {name=l56 lab=back}
 C {ipin.sym} -400 -400 0 0 {name=p1 lab=start}
 C {ipin.sym} -400 -550 0 0 {name=p6 lab=hold}
 C {ipin.sym} -400 -430 0 0 {name=p2 lab=iref_mod}
 C {opin.sym} -400 -460 0 0 {name=p3 lab=modify}
 C {iopin.sym} -400 -490 0 0 {name=p4 lab=VDD}
 C {iopin.sym} -400 -520 0 0 {name=p5 lab=VSS}
+T {slow1 Schmitt: lower input device, 0.5 um is ample for the two gates on fast1} -40 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 900 0 0 {name=MNlow1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 870 0 0 {name=l101 lab=nmid1}
+C {lab_pin.sym} -20 900 0 0 {name=l102 lab=slow1}
+C {lab_pin.sym} 20 930 0 0 {name=l103 lab=VSS}
+C {lab_pin.sym} 20 900 0 0 {name=l104 lab=VSS}
+T {same size; conducts once slow1 is a threshold above nmid1} 360 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 900 0 0 {name=MNhigh1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 870 0 0 {name=l105 lab=fast1}
+C {lab_pin.sym} 380 900 0 0 {name=l106 lab=slow1}
+C {lab_pin.sym} 420 930 0 0 {name=l107 lab=nmid1}
+C {lab_pin.sym} 420 900 0 0 {name=l108 lab=VSS}
+T {holds nmid1 up while fast1 is high, so the rising threshold is about 0.77 V; minimum width, 1 um long to keep the current below the threshold near 10 uA} 760 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 900 0 0 {name=MNfeed1 l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 870 0 0 {name=l109 lab=VDD}
+C {lab_pin.sym} 780 900 0 0 {name=l110 lab=fast1}
+C {lab_pin.sym} 820 930 0 0 {name=l111 lab=nmid1}
+C {lab_pin.sym} 820 900 0 0 {name=l112 lab=VSS}
+T {pull-up at twice the NMOS width, as in a kit inverter} 1160 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 900 0 0 {name=MPhigh1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 870 0 0 {name=l113 lab=VDD}
+C {lab_pin.sym} 1180 900 0 0 {name=l114 lab=slow1}
+C {lab_pin.sym} 1220 930 0 0 {name=l115 lab=pmid1}
+C {lab_pin.sym} 1220 900 0 0 {name=l116 lab=VDD}
+T {same size; it only follows the fast reset of slow1} 1560 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 900 0 0 {name=MPlow1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 870 0 0 {name=l117 lab=pmid1}
+C {lab_pin.sym} 1580 900 0 0 {name=l118 lab=slow1}
+C {lab_pin.sym} 1620 930 0 0 {name=l119 lab=fast1}
+C {lab_pin.sym} 1620 900 0 0 {name=l120 lab=VDD}
+T {falling threshold, crossed only by the fast reset; sized like MNfeed1} 1960 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 900 0 0 {name=MPfeed1 l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 870 0 0 {name=l121 lab=VSS}
+C {lab_pin.sym} 1980 900 0 0 {name=l122 lab=fast1}
+C {lab_pin.sym} 2020 930 0 0 {name=l123 lab=pmid1}
+C {lab_pin.sym} 2020 900 0 0 {name=l124 lab=VDD}
+T {slow2 Schmitt: pull-down stack, 0.5 um, it only follows the fast reset of slow2 to VDD} -40 1300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1250 0 0 {name=MNlow2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1220 0 0 {name=l125 lab=nmid2}
+C {lab_pin.sym} -20 1250 0 0 {name=l126 lab=slow2}
+C {lab_pin.sym} 20 1280 0 0 {name=l127 lab=VSS}
+C {lab_pin.sym} 20 1250 0 0 {name=l128 lab=VSS}
+T {same size} 360 1300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1250 0 0 {name=MNhigh2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 1220 0 0 {name=l129 lab=back}
+C {lab_pin.sym} 380 1250 0 0 {name=l130 lab=slow2}
+C {lab_pin.sym} 420 1280 0 0 {name=l131 lab=nmid2}
+C {lab_pin.sym} 420 1250 0 0 {name=l132 lab=VSS}
+T {rising threshold, crossed only by the fast reset; sized like MPfeed2} 760 1300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1250 0 0 {name=MNfeed2 l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 1220 0 0 {name=l133 lab=VDD}
+C {lab_pin.sym} 780 1250 0 0 {name=l134 lab=back}
+C {lab_pin.sym} 820 1280 0 0 {name=l135 lab=nmid2}
+C {lab_pin.sym} 820 1250 0 0 {name=l136 lab=VSS}
+T {upper input device at twice the NMOS width, for the o21ai input on back} 1160 1300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1250 0 0 {name=MPhigh2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 1220 0 0 {name=l137 lab=VDD}
+C {lab_pin.sym} 1180 1250 0 0 {name=l138 lab=slow2}
+C {lab_pin.sym} 1220 1280 0 0 {name=l139 lab=pmid2}
+C {lab_pin.sym} 1220 1250 0 0 {name=l140 lab=VDD}
+T {same size; conducts once slow2 is a threshold below pmid2} 1560 1300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1250 0 0 {name=MPlow2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 1220 0 0 {name=l141 lab=pmid2}
+C {lab_pin.sym} 1580 1250 0 0 {name=l142 lab=slow2}
+C {lab_pin.sym} 1620 1280 0 0 {name=l143 lab=back}
+C {lab_pin.sym} 1620 1250 0 0 {name=l144 lab=VDD}
+T {holds pmid2 down while back is low, so the falling threshold is about 0.5 V; minimum width, 1 um long to keep the current below the threshold near 10 uA} 1960 1300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1250 0 0 {name=MPfeed2 l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 1220 0 0 {name=l145 lab=VSS}
+C {lab_pin.sym} 1980 1250 0 0 {name=l146 lab=back}
+C {lab_pin.sym} 2020 1280 0 0 {name=l147 lab=pmid2}
+C {lab_pin.sym} 2020 1250 0 0 {name=l148 lab=VDD}

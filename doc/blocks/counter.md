@@ -34,6 +34,18 @@ The latches take data while MODIFY is high and show it after MODIFY falls. The f
 
 In the loop, DIR must be settled about 1.5 ns (typ) to 2.2 ns (slow) before MODIFY falls for the longest path, which a 5 ns MODIFY pulse with DIR latched ahead of it covers with margin. The preset inputs drive pass gates rather than gate inputs, so they need a CMOS driver such as a kit buffer. The latches power up in an unknown state, so every run must start with a load pulse.
 
+## MODIFY source
+
+The counter is clocked by the detector's MODIFY ring (`det_modosc`), which has no page of its own. Each half period is a 10 uA ramp on a cap_cmim (6.35 um square for the high phase, 6.4 um square for the low phase), reset from a rail by an unstarved device. Each ramp ends at a 6-transistor Schmitt trigger drawn in the cell, not at a kit inverter, so the output switches by its own feedback once the ramp reaches about 0.77 V (rising, high phase) or 0.51 V (falling, low phase) at typ. The detector bench gives these periods:
+
+| corner | T_g | high / low phase |
+|---|---|---|
+| typ | 10.10 ns | 5.0 / 5.1 ns |
+| slow | 9.18 ns | 4.65 / 4.5 ns |
+| fast | 9.98 ns | 4.9 / 5.1 ns |
+
+The thresholds and the supply still set T_g, as they did with the inverters. How the triggers were sized, and what they did and did not change in the simulator's time step, is in the note "Regenerative threshold on the MODIFY ramps".
+
 ## Device count
 
 | part | instances | devices |
