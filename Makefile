@@ -24,13 +24,19 @@ build/xschem/%.spice: xschem/%.sch
 cosim:
 	$(MAKE) -C cosim
 
-test: all
+# Python packages behind a stamp, so that make test and make loop set up a fresh machine
+PYTHON_STAMP := build/python-packages.stamp
+$(PYTHON_STAMP): requirements.txt
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	@mkdir -p build && touch $@
+
+test: all $(PYTHON_STAMP)
 	$(PYTHON) -m pytest -q tests
 
-signoff: all
+signoff: all $(PYTHON_STAMP)
 	signoff run signoff/rakkel.toml
 
-loop: all
+loop: all $(PYTHON_STAMP)
 	signoff sim signoff/rakkel.toml loop --corner typ
 
 # own block benches, run by hand at one corner each (CORNER=typ|slow|fast)
