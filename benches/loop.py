@@ -40,13 +40,11 @@ CODE_BITS = ["code5", "code4", "code3", "code2", "code1", "code0"]
 FIRST_EDGE = 40
 FIT_EDGES = 12
 SNAPSHOT_EDGE = 48
-# proportional step of the DAC's alpha branch (4/21 of the fine sum)
-ALPHA = 4 / 21
 
-# settling run: controller built with an 8-cycle settle, then a fixed count after hold falls
+# settling run: controller built with a 32-cycle settle, then a fixed count after hold falls
 FIRST_REF = 10e-9
 RESET_END = 41e-9
-SETTLE_EDGES = 8
+SETTLE_EDGES = 32
 START_EDGES = 4
 AFTER_HOLD_CYCLES = 120
 SETTLE_JUDGED = 40
@@ -63,6 +61,9 @@ HOLD_EDGES = 16
 TRANSISTOR_CYCLES = 10
 STEPS_PER_CYCLE = 200
 CONTROL_DELAY = 0.5e-9
+# The limit cycle's mean phase error is near zero. The run starts just past the dead zone on
+# the DN side, so the first comparison borrows from the cleared pre-counter at once.
+START_ERROR = -60e-12
 # REF edge to div_rst at the PLL through d_cosim, bridge and kit buffer (ctrl_smoke, typ)
 RELEASE_DELAY = 0.2e-9
 DEAD_ZONE_LIMIT = 60e-12
@@ -185,39 +186,55 @@ def fit_blocks(ctx):
         found = {band: ringdac.need(results, f"f_b{band}") / 1e6 for band in SEARCH_BANDS}
         band = min(found, key=lambda b: abs(found[b] - TARGET_MHZ))
 
-        # codes in three runs side by side
-        groups = [FIT_CODES[k::3] for k in range(3)]
-
-        def sweep(index):
+        # coarse codes in three runs side by side, then the codes around the lock
+        def sweep(name, codes):
             steps = []
-            for code in groups[index]:
-                name = f"f_c{code}"
+            for code in codes:
                 steps += ringdac.set_code(vdd, band, code)
-                steps += measure_with_vtail(name, vdd, found[band] * (0.9 + 0.2 * code / 63), 0.2)
-            return ctx.run(f"fit_codes{index}", base + ringdac.control(steps))
+                steps += measure_with_vtail(f"f_c{code}", vdd,
+                                            found[band] * (0.9 + 0.2 * code / 63), 0.2)
+            return ctx.run(name, base + ringdac.control(steps))
 
         with ThreadPoolExecutor(max_workers=3) as sweeps:
-            for part in sweeps.map(sweep, range(3)):
+            for part in sweeps.map(sweep, [f"fit_codes{k}" for k in range(3)],
+                                   [FIT_CODES[k::3] for k in range(3)]):
+                results.update(part)
+        coarse = table(results, FIT_CODES)
+        fine = fine_codes(float(np.interp(TARGET_MHZ * 1e6, coarse[0], FIT_CODES)))
+        with ThreadPoolExecutor(max_workers=2) as sweeps:
+            for part in sweeps.map(sweep, ["fit_fine0", "fit_fine1"], [fine[0::2], fine[1::2]]):
                 results.update(part)
         count, delay = divider.result()
 
-    freq = np.array([ringdac.need(results, f"f_c{code}") for code in FIT_CODES])
-    vtail = np.array([ringdac.need(results, f"f_c{code}_vtail") for code in FIT_CODES])
-    return make_fit(band, freq, vtail, count, delay)
+    codes = sorted(FIT_CODES + tuple(fine))
+    freq, vtail = table(results, codes)
+    return make_fit(band, codes, freq, vtail, count, delay)
 
 
-def make_fit(band, freq, vtail, count, delay):
+def table(results, codes):
+    freq = np.array([ringdac.need(results, f"f_c{code}") for code in codes])
+    vtail = np.array([ringdac.need(results, f"f_c{code}_vtail") for code in codes])
+    return freq, vtail
+
+
+def fine_codes(lock_code):
+    """Codes next to the lock, where an 8-code chord is 0.06 % off the ring at typ."""
+    low = int(np.floor(lock_code))
+    return [code for code in range(low - 1, low + 3) if 0 <= code <= 63 and code not in FIT_CODES]
+
+
+def make_fit(band, codes, freq, vtail, count, delay):
     if np.any(np.diff(freq) <= 0) or np.any(np.diff(vtail) <= 0):
         raise SimulationError(f"band {band} does not rise with code: {freq} {vtail}")
     if not freq[0] <= TARGET_MHZ * 1e6 <= freq[-1]:
         raise SimulationError(f"band {band} spans {freq[0]/1e6:.1f} to {freq[-1]/1e6:.1f} MHz")
-    lock_code = float(np.interp(TARGET_MHZ * 1e6, freq, FIT_CODES))
+    lock_code = float(np.interp(TARGET_MHZ * 1e6, freq, codes))
 
     # table edges held flat beyond the measured span
     span = vtail[-1] - vtail[0]
     vtail_points = np.concatenate([[vtail[0] - span], vtail, [vtail[-1] + span]])
     freq_points = np.concatenate([[freq[0]], freq, [freq[-1]]])
-    return Fit(band=band, codes=np.array(FIT_CODES), vtail=vtail_points, freq=freq_points,
+    return Fit(band=band, codes=np.array(codes), vtail=vtail_points, freq=freq_points,
                lock_code=lock_code, divider_count=count, divider_delay=delay)
 
 
@@ -427,11 +444,6 @@ def lock_time(t, locked, half, released):
 
 # transistor run
 
-def static_phase_error(frequency):
-    """FB minus REF at which the proportional kicks hold a ring at this frequency on 800 MHz."""
-    return -(frequency / (TARGET_MHZ * 1e6) - 1) * T_REF / ALPHA
-
-
 def snapshot(ctx, fit):
     """Ring on its DAC at the upper code of the limit cycle, every ring node at a ck edge."""
     vdd = ctx.vdd
@@ -481,7 +493,7 @@ def transistor_plan(fit, snap):
     period = 1 / snap.frequency
     release = (HOLD_EDGES + 0.5) * period
     first_fb = (HOLD_EDGES + fit.divider_count) * period + fit.divider_delay
-    planned = static_phase_error(snap.frequency)
+    planned = START_ERROR
     first_ref = first_fb - planned
     hold_fall = first_ref - T_REF + CONTROL_DELAY
     if not 0 < first_ref - T_REF < release:

@@ -6,7 +6,7 @@ SOURCES := $(ROOT)/rtl/rakkel_ctrl.sv $(ROOT)/rtl/rakkel_ctrl_cosim.sv
 
 # product build and the loop bench's short-settle build
 PARAMETERS_cosim :=
-PARAMETERS_loop := -GSETTLE_CYCLES=8
+PARAMETERS_loop := -GSETTLE_CYCLES=32
 
 .PHONY: all clean
 
@@ -16,7 +16,7 @@ all: $(BUILD)/rakkel_ctrl_cosim.so $(BUILD)/rakkel_ctrl_loop.so
 # it to the current folder, so the wrapper is linked in as a .v file and each
 # build runs in its own scratch folder. ngspice exits 0 even when the script
 # fails, hence the test on the library.
-$(BUILD)/rakkel_ctrl_%.so: $(SOURCES)
+$(BUILD)/rakkel_ctrl_%.so: $(SOURCES) Makefile
 	rm -rf $(BUILD)/vlnggen-$*
 	mkdir -p $(BUILD)/vlnggen-$*
 	ln -s $(ROOT)/rtl/rakkel_ctrl_cosim.sv $(BUILD)/vlnggen-$*/rakkel_ctrl_cosim.v

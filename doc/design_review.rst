@@ -108,3 +108,73 @@ Cases of the second review
      - medium
      - A start-up circuit that releases once the loop runs; the bias settles in 18, 22 and 13 reference cycles at typ, slow and fast, and 19 at slow and cold.
      - ``bias``: VDD ramps from zero in 1 us with the real DAC input and diode loads, and the bench fails unless all three currents settle.
+
+Findings of the review of the first loop
+----------------------------------------
+
+The landed first loop was read and run again in a clean clone. Its findings are repairs to the loop bench, the controller's sequence and the set-up. Figures named here come from the ``loop`` bench at typ on the schematic, in the run recorded in the datasheet's loop table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+   * - L1
+     - The fit timed ring edges 4 to 12 after reset, while the ring's frequency still moved by 1 % for about 40 cycles, so the fit ran 1.0 % fast and the transistor run ended 0.9 % slow.
+     - high
+     - Every ring frequency in ``ringdac`` and in the loop's fit comes from rising edges 40 and later, and the fit averages vtail over the same edges. The fit's circuit carries the PLL's own ck load (tile buffer, 100 fF, wire and the divider held in reset), and codes next to the lock are measured as well, because an 8-code chord was 0.06 % off. The settling run's loads on vtail and iref_sw are the real ring, held in reset.
+     - ``loop`` prints ``fit_error_pct``, the transistor run's own ring with hold high against the fit at the same vtail: 0.091 % at typ with the coarse table, before the codes next to the lock were added.
+   * - L2
+     - The transistor run judged a ring just out of reset, whose first FB edge could fall anywhere in an output period.
+     - high
+     - The run starts from a snapshot of the ring on its DAC at the start code (every ring node and vtail at a rising ck edge after edge 48, as .ic), the ring runs 16 cycles with hold high, and the divider is released halfway between two known ck edges. REF is placed so that the first FB edge lands on the planned error.
+     - ``loop`` prints ``transistor_first_error_ps`` against ``transistor_first_error_planned_ps``: -366.0 against -348.5 ps at typ in the first run of this bench.
+   * - L3
+     - The settling run stopped on a collapsed time step at the MODIFY ring's slow threshold crossings.
+     - high
+     - A regenerative threshold on both ramps of the MODIFY ring.
+     - In progress: see the detector's note on the regenerative threshold. The settling run reached its end at typ in the runs above with the earlier ring.
+   * - L4
+     - A healthy limit cycle missed the 0.05 % frequency window over 20 cycles.
+     - medium
+     - The settling run is judged over its last 40 cycles (every FB edge within 1 ns, mean frequency within 0.05 %). The ten-cycle transistor run is judged on every FB edge within 1 ns, N ck edges between FB edges and the direction of every counted pulse.
+     - ``loop``: ``settle_locked``, ``transistor_locked``, ``transistor_count_ok`` and ``transistor_correction_ok``.
+   * - L5
+     - The period jitter of the first loop included the ring's start and a two-code pull-in.
+     - medium
+     - The run starts on the upper code with a cleared pre-counter, 60 ps past the dead zone on the DN side, and prints its code steps in each direction. Period jitter is taken over the whole judged window.
+     - ``loop`` prints ``transistor_code_up`` and ``transistor_code_down``. Until both are seen in the ten cycles, ``jitter_second_run`` stays pending.
+   * - L6
+     - Chaining the runs took the loop bench to about an hour a corner.
+     - medium
+     - The transistor run goes beside the settling run. The loop bench's controller settles in 32 cycles, and the settling run stops 120 REF cycles after the loop closes. KLU is used in both transients.
+     - ``loop`` prints the CPU time of each run (``fit_cpu_s``, ``settle_cpu_s``, ``snapshot_cpu_s``, ``transistor_cpu_s``): 1,514 CPU seconds at typ in the first run of this bench, against about 3,500 before.
+   * - L7
+     - At slow the ring's f_high is 6 % above 800 MHz, and overlap and pushing miss because the replica amplifier runs out of headroom.
+     - medium
+     - Belongs to the ring's layout: the ring is resized from its extracted gain with replica headroom at slow as a sizing condition.
+     - Not built yet (pending: ring layout, band overlap, pushing).
+   * - L8
+     - A code at 63 or 0 counted as saturation in a healthy lock at slow, so lock was never declared.
+     - medium
+     - Saturation only after 16 agreed cycles at either end, and a band plan that puts 800 MHz at code 54 or below in band 7 and 400 MHz at code 9 or above in band 0.
+     - ``ringdac`` prints ``code_800_band7`` and ``code_400_band0``. The controller's part is not built yet (pending: loss of lock, band search).
+   * - L9
+     - The fitted oscillator's FB edge fell on the solver's grid, so phase errors below about 40 ps were not resolved.
+     - high
+     - The fitted ring is an XSPICE oscillator with a ripple counter of T flip-flops, and fb_raw rises in 16 segments of 10 ps, each ending on a breakpoint, into the kit buffer.
+     - ``test_fitted_oscillator_follows_its_table`` runs the settling deck's oscillator with vtail fixed and REF beating against it: FB periods within 0.5 ps of N/f (0.08 ps when written).
+   * - L10
+     - The loop closed one REF edge after the divider's release, so the detector's first comparison had the wrong sign.
+     - high
+     - The controller drops div_rst, load and hold on the same REF edge.
+     - ``ctrl_smoke`` checks the three edges at 132. ``loop`` prints ``settle_first_error_ps`` and ``settle_first_direction_ok``: +6.1 ns with the right direction at typ.
+   * - L11
+     - ``make test`` stopped on a fresh machine for want of pytest and scipy.
+     - low
+     - ``make test`` and ``make loop`` install requirements.txt behind a stamp, and .ci/run calls ``make test``.
+     - .ci/run in a clean clone with an empty HOME.

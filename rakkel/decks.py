@@ -13,7 +13,7 @@ FB_RAMP = 10e-12
 FB_SEGMENTS = 16
 FB_BUFFER_DELAY = 40e-12
 
-# same controller with an 8-cycle settle, for decks that start with the bias settled
+# same controller with a 32-cycle settle, for decks that start with the bias settled
 CONTROLLER_LOOP_LIBRARY = ROOT / "build/cosim/rakkel_ctrl_loop.so"
 
 # d_cosim takes each vector most significant bit first

@@ -138,8 +138,8 @@ def test_judge_settling_refuses_a_window_before_hold_falls():
 
 
 def test_settling_stop_counts_cycles_after_the_closing_edge():
-    # first REF edge after reset at 50 ns, the loop closes on edge 12 (270 ns)
-    assert loop.settling_stop() == pytest.approx(270 * NS + loop.AFTER_HOLD_CYCLES * T_REF + 2 * NS)
+    # first REF edge after reset at 50 ns, the loop closes on edge 36 (750 ns)
+    assert loop.settling_stop() == pytest.approx(750 * NS + loop.AFTER_HOLD_CYCLES * T_REF + 2 * NS)
 
 
 class FlatFit:
@@ -229,10 +229,11 @@ def test_judge_transistor_short_run_raises():
         loop.judge_transistor(data, VDD, plan, FlatFit(800e6))
 
 
-def test_static_phase_error_sign():
-    # a ring above 800 MHz is held by DN kicks, so FB leads
-    assert loop.static_phase_error(801.6e6) == pytest.approx(-0.002 * T_REF / loop.ALPHA)
-    assert loop.static_phase_error(798.4e6) == pytest.approx(0.002 * T_REF / loop.ALPHA)
+def test_fine_codes_round_the_lock():
+    assert loop.fine_codes(52.13) == [51, 52, 53, 54]
+    assert loop.fine_codes(47.5) == [46, 47, 49]
+    assert loop.fine_codes(62.4) == [61, 62]
+    assert loop.fine_codes(0.2) == [1, 2]
 
 
 # known answer of the settling deck's oscillator
@@ -291,7 +292,7 @@ def test_fitted_oscillator_refuses_a_negative_release_delay():
 
 
 def test_start_release_delay_known_answer():
-    fit = loop.make_fit(6, np.array([780e6, 800e6, 820e6, 840e6, 850e6, 860e6, 870e6, 880e6, 890e6]),
+    fit = loop.make_fit(6, loop.FIT_CODES, np.array([780e6, 800e6, 820e6, 840e6, 850e6, 860e6, 870e6, 880e6, 890e6]),
                         np.linspace(0.40, 0.48, 9), 18, 300 * PS)
     # preset code 8 is 800 MHz on the table: 3 + 20 - 0.2 - 15.5 * 1.25 - 0.3 ns
     assert loop.start_release_delay(fit, 8) == pytest.approx(3.125 * NS, abs=1 * PS)
