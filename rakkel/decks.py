@@ -52,7 +52,8 @@ def controller(vdd, op_n, op_band, op_preset, p_acq, p_lock, library=CONTROLLER_
     lines = [
         "* controller through d_cosim",
         BRIDGES.format(low=0.4 * vdd, high=0.6 * vdd, vdd=vdd),
-        f".model controller_model d_cosim simulation=\"{library}\"",
+        # 100 ps from REF to the outputs, as a flop's clock to Q; XSPICE's default is 1 ns
+        f".model controller_model d_cosim simulation=\"{library}\" delay=100p",
     ]
     for tie, level in zip(ties, config):
         lines.append(f"a{tie} {tie} {'tie_high' if level else 'tie_low'}")

@@ -1,0 +1,7 @@
+# Loop closed before vtail reached the preset
+
+The loop bench's controller was first built with a settle count of 8, so that the settling run would not spend half its time points waiting. In the typ settling run the first FB edge then came 6.1 ns after its REF edge instead of the planned 3 ns, and the first FB period was 20.6 ns, longer than the preset code gives. vtail read 0.414 V at 200 ns and 0.437 V at 270 ns, when the loop closed, against 0.451 V for the preset code.
+
+The controller's band and preset registers leave reset at 0 and take the operating point only on the first edges of its sequence, about 100 ns into the run. vtail then has to move from the band-0, code-0 level (0.367 V) to the preset through the tail master's capacitor, which takes about 250 ns at typ. An .ic on vtail did not help, because the DAC then pulled vtail down to the code-0 level until the registers were loaded.
+
+The loop bench's controller is now built with a settle count of 32, so the loop closes on edge 36 (750 ns) with vtail at the preset. The product keeps 128.
