@@ -35,6 +35,10 @@ TARGET_MHZ = 800
 SEARCH_BANDS = (4, 5, 6, 7)
 FIT_CODES = (0, 8, 16, 24, 32, 40, 48, 56, 63)
 CODE_BITS = ["code5", "code4", "code3", "code2", "code1", "code0"]
+SETTLE_PROBES = ["ref", "fb", "vtail", "ca_locked", "hold", "psel1", "psel0",
+                 *CODE_BITS, "sat_hi", "sat_lo", "xcore.dir", "xcore.modify"]
+TRANSISTOR_PROBES = ["ref", "fb", "ck", *CODE_BITS]
+TRANSISTOR_INNER = {"modify": "xpll.xcore.modify", "dir": "xpll.xcore.dir", "vtail": "xpll.vtail"}
 
 # ring edges: frequencies are taken from edge 40 on, after the ring's own settling
 FIRST_EDGE = 40
@@ -330,8 +334,7 @@ def settling_run(ctx, fit):
     preset = int(round(fit.lock_code)) + PRESET_OFFSET
     if preset > 63:
         preset = int(round(fit.lock_code)) - PRESET_OFFSET
-    probes = ["ref", "fb", "vtail", "ca_locked", "hold", "psel1", "psel0",
-              *CODE_BITS, "sat_hi", "sat_lo", "xcore.dir", "xcore.modify"]
+    probes = SETTLE_PROBES
     deck = "* loop settling run, fitted oscillator and divider\n" + ctx.includes(
         "bias", "dac", "ring", "detector", "counter", "rakkel")
     deck += supply_and_reference(vdd, FIRST_REF)
@@ -367,8 +370,7 @@ wrdata settle.dat {' '.join(f'v({p})' for p in probes)}
 .end
 """
     ctx.run("settle", deck, timeout_s=3 * 3600)
-    names = [p.replace("xcore.", "") for p in probes]
-    data = read_table(ctx.dir / "settle.dat", names)
+    data = read_table(ctx.dir / "settle.dat", settle_columns())
     data["_vdd"] = vdd
     return judge_settling(data, vdd)
 
@@ -382,6 +384,14 @@ def start_release_delay(fit, preset):
     """
     ring = fit.frequency_at(np.interp(preset, fit.codes, fit.vtail[1:-1]))
     return PHASE_ERROR + T_REF - RELEASE_DELAY - 15.5 / ring - fit.divider_delay
+
+
+def settle_columns():
+    return [p.replace("xcore.", "") for p in SETTLE_PROBES]
+
+
+def transistor_columns():
+    return TRANSISTOR_PROBES + list(TRANSISTOR_INNER) + ["supply"]
 
 
 def settling_stop():
@@ -519,8 +529,7 @@ def transistor_run(ctx, fit, snap):
     levels["div_rst"] = step(plan["release"] - 25e-12, vdd, 0)
     levels["hold"] = step(plan["hold_fall"], vdd, 0)
 
-    probes = ["ref", "fb", "ck", *CODE_BITS]
-    inner = {"modify": "xpll.xcore.modify", "dir": "xpll.xcore.dir", "vtail": "xpll.vtail"}
+    probes, inner = TRANSISTOR_PROBES, TRANSISTOR_INNER
     deck = "* loop transistor run\n" + ctx.includes("bias", "dac", "ring", "detector", "counter",
                                                     "divider", "rakkel")
     deck += f"""\
@@ -558,7 +567,7 @@ wrdata transistor.dat {' '.join(saved)}
 .end
 """
     ctx.run("transistor", deck, timeout_s=3 * 3600)
-    data = read_table(ctx.dir / "transistor.dat", probes + list(inner) + ["supply"])
+    data = read_table(ctx.dir / "transistor.dat", transistor_columns())
     data["_vdd"] = vdd
     result = judge_transistor(data, vdd, plan, fit)
     result["start_code"] = snap.code

@@ -17,10 +17,10 @@ HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent.parent))
 sys.path.insert(0, str(HERE.parent.parent / "benches"))
 
+import loop  # noqa: E402
 from rakkel import meas  # noqa: E402
 
 STYLES = {"typ": "-", "slow": "--", "fast": ":"}
-CODES = ["code5", "code4", "code3", "code2", "code1", "code0"]
 
 
 def tuning(spec, out):
@@ -44,22 +44,10 @@ def tuning(spec, out):
     figure.savefig(out, dpi=110)
 
 
-def columns(path, names):
-    table = np.loadtxt(path, skiprows=1, ndmin=2)
-    time = table[:, 0]
-    keep = np.concatenate([[True], np.diff(time) > 0])
-    data = {"time": time[keep]}
-    for k, name in enumerate(names):
-        data[name] = table[keep, 2 * k + 1] if table.shape[1] == 2 * len(names) else table[keep, k + 1]
-    return data
-
-
 def lock(spec, out, vdd=1.2):
     folder = spec / "loop" / "typ"
-    settle = columns(folder / "settle.dat", ["ref", "fb", "vtail", "ca_locked", "hold", "psel1", "psel0"]
-                     + CODES + ["sat_hi", "sat_lo"])
-    transistor = columns(folder / "transistor.dat", ["ref", "fb", "ck"] + CODES
-                         + ["modify", "dir", "supply"])
+    settle = loop.read_table(folder / "settle.dat", loop.settle_columns())
+    transistor = loop.read_table(folder / "transistor.dat", loop.transistor_columns())
     half = vdd / 2
 
     figure, (phase_axis, period_axis) = plt.subplots(2, 1, figsize=(6.4, 6.0))
@@ -67,9 +55,8 @@ def lock(spec, out, vdd=1.2):
     ref_edges = meas.crossings(t, settle["ref"], half, "rise")
     fb_edges = meas.crossings(t, settle["fb"], half, "rise")
     kept, errors = meas.match_edges(ref_edges, fb_edges, (t[0], t[-1]))
-    code = np.zeros_like(t, dtype=int)
-    for name in CODES:
-        code = code * 2 + (settle[name] > half)
+    settle["_vdd"] = vdd
+    code = loop.code_of(settle, loop.CODE_BITS)
     # while the divider is held the nearest FB edge is far away; show closed-loop errors only
     near = np.abs(errors) < 5e-9
     phase_axis.plot(kept[near] * 1e6, errors[near] * 1e9, ".", markersize=3, color="C0")
@@ -86,7 +73,7 @@ def lock(spec, out, vdd=1.2):
     period_axis.plot(edges[1:] * 1e9, np.diff(edges) * 1e12, ".", markersize=2, color="C2")
     period_axis.set_xlabel("time (ns)")
     period_axis.set_ylabel("ck period (ps)")
-    period_axis.set_title("Transistor run, typ: whole PLL on transistors, started on the fitted lock code", fontsize=8)
+    period_axis.set_title("Transistor run, typ: whole PLL on transistors, from a ring snapshot on the upper code", fontsize=8)
     figure.tight_layout()
     figure.savefig(out, dpi=110)
 
