@@ -52,7 +52,9 @@ SETTLE_EDGES = 32
 START_EDGES = 4
 AFTER_HOLD_CYCLES = 120
 SETTLE_JUDGED = 40
-SETTLE_STEP = 200e-12
+# Print step and step limit. With 200 ps the fast settling run collapsed at 3.04 us on nodes
+# that trap had let ring while they were static; with 100 ps it runs to the end.
+SETTLE_STEP = 100e-12
 # Trap keeps the XSPICE trtol at 7, because the bridges carry no picosecond timing.
 # optran finds the operating point by a 5 ns transient instead of gmin and source stepping.
 SETTLE_OPTIONS = """\
