@@ -52,13 +52,15 @@ SETTLE_EDGES = 32
 START_EDGES = 4
 AFTER_HOLD_CYCLES = 120
 SETTLE_JUDGED = 40
-# Print step and step limit. With 200 ps the fast settling run collapsed at 3.04 us on nodes
-# that trap had let ring while they were static; with 100 ps it runs to the end.
+# Print step and step limit. With 200 ps the fast settling run collapsed (at 3.04 us, and at
+# 1.67 us with rshunt); with 100 ps it runs to the end at every corner.
 SETTLE_STEP = 100e-12
 # Trap keeps the XSPICE trtol at 7, because the bridges carry no picosecond timing.
+# rshunt ties every node to ground through 1 Tohm: without it the time step collapsed at
+# typ and fast in runs that other small changes let through (settling-run time-step note).
 # optran finds the operating point by a 5 ns transient instead of gmin and source stepping.
 SETTLE_OPTIONS = """\
-.options method=trap reltol=1e-3 abstol=1e-12 vntol=1e-5 xtrtol=7 klu
+.options method=trap reltol=1e-3 abstol=1e-12 vntol=1e-5 xtrtol=7 rshunt=1e12 klu
 .option optran 0 0 0 100p 5n 0
 """
 

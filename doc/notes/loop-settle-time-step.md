@@ -4,6 +4,26 @@ In the first whole signoff run the settling run stopped with "timestep too small
 
 Two reruns were made. With gear the slow deck ran past 2.8 us, but the typ deck then stopped at 2.87 us (node sat_hi). With trap at trtol 1 instead of the xtrtol=7 that the loop decks set, the slow deck ran past 2.8 us; that rerun was ended at 2.83 us, before its end, so it is not known whether it would finish. Neither change is adopted: the settling run keeps trap with xtrtol=7, the form in which the whole run was made, and the loop rows at typ stay pending. The next attempt is a regenerative threshold on the MODIFY ramps and a settling run at trtol 1 to its end.
 
-## Outcome
+## Later attempts
 
-The settling run now reaches its end at typ. Three things changed together, so the share of each is not known: the MODIFY ramps end at Schmitt triggers (see "Regenerative threshold on the MODIFY ramps"), the fitted ring and divider are XSPICE events instead of behavioural sources (see "Fitted oscillator in the settling run"), and the run is 2.5 us shorter. The detector's own decks needed a 0.2 ns step limit to stop collapsing, and the settling run already steps at most 200 ps, since that is its print step. The run keeps trap at xtrtol=7.
+After the repairs of the first loop's review (Schmitt triggers on the MODIFY ramps, the fitted ring and divider as XSPICE events, a controller that closes the loop on edge 36, a run that stops 2.4 us later), the settling deck was run again with trap at xtrtol=7. Each line is one run of the same deck with one change, schematic, loop bench of this session.
+
+| corner | change | result |
+|---|---|---|
+| typ | step limit 200 ps, controller answering after 1 ns | reached its end (3.15 us) |
+| slow | step limit 200 ps | reached its end |
+| fast | step limit 200 ps | stopped at 3.036 us, cause unrecorded |
+| fast | 200 ps, xmu=0.45 (damped trap) | stopped at 0.994 us |
+| fast | 200 ps, gear | stopped at 2.675 us |
+| fast | 200 ps, itl4=100 | stopped at 3.035 us |
+| fast | step limit 100 ps | reached its end |
+| typ | 100 ps, controller answering after 100 ps | stopped at 1.110 us, "trouble with node ref" |
+| typ | same, itl4=100 | stopped at 1.110 us |
+| typ | same, REF edges of 41 ps instead of 40 ps | passed 1.3 us, where the run was ended |
+| typ | same, fb from one 160 ps bridge ramp | passed 1.3 us, where the run was ended |
+| typ | same, rshunt=1e12 | passed 1.3 us, then reached its end in a full run |
+| fast | 100 ps, rshunt=1e12 | reached its end |
+| slow | 100 ps, rshunt=1e12 | reached its end |
+| fast | 200 ps, rshunt=1e12 | stopped at 1.672 us |
+
+A 1 ps change in REF's edge moved the failure away, so where the step collapses is close to chaotic, and a single clean run at one corner proves little. The settling run now steps at most 100 ps and sets rshunt=1e12, the only form of those tried that reached its end at all three corners. The detector's own decks use the same rshunt and a 0.2 ns step limit. The kit's PSP devices leave internal noise nodes that ngspice reports as singular at the operating point (n.xcore.xcounter.xcode0.xm3.nsg13_lv_nmos#NOI), which rshunt ties down. That this is the cause has not been shown.
