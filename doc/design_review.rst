@@ -19,7 +19,7 @@ Findings of the first review
      - With alpha 0.19, epsilon 0.35 % and one count a cycle, the limit cycle walked over codes 31 to 34 and the period jitter reached 18 to 22 ps.
      - high
      - Up/down pre-counter ahead of the code (P = 4 while acquiring, 16 in lock), about 25 ns on the tail master node, alpha 0.17 and an LSB of about 0.33 %.
-     - ``loop`` transistor run: it starts on the upper code of the limit cycle with a cleared pre-counter, so the first down pulse changes the code (49 to 48 at typ), and prints ``period_jitter_pp_ps`` (27.7 ps at typ, which still includes pull-in; pending). The model's sweep of the limit cycle is not built yet (pending: model).
+     - ``loop`` transistor run: it starts from a steady state of the ring on the upper code of the limit cycle with a cleared pre-counter, so the first down pulse changes the code, and prints ``period_jitter_pp_ps`` over its ten cycles: 9.9, 6.0 and 30.6 ps at typ, slow and fast (pending at fast). The model's sweep of the limit cycle is not built yet (pending: model).
    * - R2
      - A linear model and the count law differed by 62 % of a 1 ns phase step.
      - high
@@ -69,7 +69,7 @@ Findings of the first review
      - CI time did not close, and ten reference cycles are shorter than a limit cycle.
      - medium
      - CPU time is measured for every bench, and the transistor run starts where a code change comes first.
-     - Each bench prints ``cpu_s``; the datasheet records them by corner. The first whole CI run took 2,332 s on 8 cores; the loop bench's two runs at one corner take about 1,700 to 1,800 CPU seconds each.
+     - Each bench prints ``cpu_s``, and the datasheet records them by corner. The first whole CI run took 2,332 s on 8 cores. After the repairs of the first loop's review it took 840 s, with 5,123 CPU seconds in the benches and about 1,200 in the loop bench at each corner.
    * - R12
      - The ring's phase noise was optimistic for the 10 ps stretch row.
      - low
@@ -127,17 +127,17 @@ The landed first loop was read and run again in a clean clone. Its findings are 
      - The fit timed ring edges 4 to 12 after reset, while the ring's frequency still moved by 1 % for about 40 cycles, so the fit ran 1.0 % fast and the transistor run ended 0.9 % slow.
      - high
      - Every ring frequency in ``ringdac`` and in the loop's fit comes from rising edges 40 and later, and the fit averages vtail over the same edges. The fit's circuit carries the PLL's own ck load (tile buffer, 100 fF, wire and the divider held in reset), and codes next to the lock are measured as well, because an 8-code chord was 0.06 % off. The settling run's loads on vtail and iref_sw are the real ring, held in reset.
-     - ``loop`` prints ``fit_error_pct``, the transistor run's own ring with hold high against the fit at the same vtail: 0.091 % at typ with the coarse table, before the codes next to the lock were added.
+     - ``loop`` prints ``fit_error_pct``, the transistor run's own ring with hold high against the fit at the same vtail: 0.092, 0.082 and 0.141 % at typ, slow and fast, so fast still misses 0.1 % (pending: loop_fit). ``ringdac`` times edges 40 to 48.
    * - L2
      - The transistor run judged a ring just out of reset, whose first FB edge could fall anywhere in an output period.
      - high
      - The run starts from a snapshot of the ring on its DAC at the start code (every ring node and vtail at a rising ck edge after edge 48, as .ic), the ring runs 16 cycles with hold high, and the divider is released halfway between two known ck edges. REF is placed so that the first FB edge lands on the planned error.
-     - ``loop`` prints ``transistor_first_error_ps`` against ``transistor_first_error_planned_ps``: -366.0 against -348.5 ps at typ in the first run of this bench.
+     - ``loop`` prints ``transistor_first_error_ps`` against ``transistor_first_error_planned_ps`` (-60 ps).
    * - L3
      - The settling run stopped on a collapsed time step at the MODIFY ring's slow threshold crossings.
      - high
-     - A regenerative threshold on both ramps of the MODIFY ring.
-     - In progress: see the detector's note on the regenerative threshold. The settling run reached its end at typ in the runs above with the earlier ring.
+     - Schmitt triggers of kit-sized transistors end both ramps of the MODIFY ring. They did not by themselves stop the collapses: the detector's decks step at most 0.2 ns, and the settling run steps at most 100 ps with rshunt=1e12, the only form of those tried (gear, damped trap, more iterations, 200 ps) that reached its end at every corner.
+     - ``detector`` runs at trtol=1 with no retry. The ``loop`` bench fails when the settling run does not reach its end. The attempts are in the settling-run time-step note.
    * - L4
      - A healthy limit cycle missed the 0.05 % frequency window over 20 cycles.
      - medium
@@ -147,12 +147,12 @@ The landed first loop was read and run again in a clean clone. Its findings are 
      - The period jitter of the first loop included the ring's start and a two-code pull-in.
      - medium
      - The run starts on the upper code with a cleared pre-counter, 60 ps past the dead zone on the DN side, and prints its code steps in each direction. Period jitter is taken over the whole judged window.
-     - ``loop`` prints ``transistor_code_up`` and ``transistor_code_down``. Until both are seen in the ten cycles, ``jitter_second_run`` stays pending.
+     - ``loop`` prints ``transistor_code_up`` and ``transistor_code_down``. Both directions come inside the ten cycles at typ and fast but not at slow, so ``jitter_second_run`` stays pending.
    * - L6
      - Chaining the runs took the loop bench to about an hour a corner.
      - medium
      - The transistor run goes beside the settling run. The loop bench's controller settles in 32 cycles, and the settling run stops 120 REF cycles after the loop closes. KLU is used in both transients.
-     - ``loop`` prints the CPU time of each run (``fit_cpu_s``, ``settle_cpu_s``, ``snapshot_cpu_s``, ``transistor_cpu_s``): 1,514 CPU seconds at typ in the first run of this bench, against about 3,500 before.
+     - ``loop`` prints the CPU time of each run (``fit_cpu_s``, ``settle_cpu_s``, ``snapshot_cpu_s``, ``transistor_cpu_s``). The datasheet records them by corner.
    * - L7
      - At slow the ring's f_high is 6 % above 800 MHz, and overlap and pushing miss because the replica amplifier runs out of headroom.
      - medium
@@ -172,7 +172,7 @@ The landed first loop was read and run again in a clean clone. Its findings are 
      - The loop closed one REF edge after the divider's release, so the detector's first comparison had the wrong sign.
      - high
      - The controller drops div_rst, load and hold on the same REF edge.
-     - ``ctrl_smoke`` checks the three edges at 132. ``loop`` prints ``settle_first_error_ps`` and ``settle_first_direction_ok``: +6.1 ns with the right direction at typ.
+     - ``ctrl_smoke`` checks the three edges at 132. ``loop`` prints ``settle_first_error_ps`` and ``settle_first_direction_ok``, the error of the first REF edge that the detector sees (planned 3 ns late) and whether DIR took its sign.
    * - L11
      - ``make test`` stopped on a fresh machine for want of pytest and scipy.
      - low

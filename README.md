@@ -12,42 +12,43 @@ Rakkel is a per-tile clock generator for IHP SG13G2 with 1.2 V sg13_lv devices. 
 
 ## Results
 
-Every figure below comes from the schematic (transistors with junction areas and estimated wire loads); nothing is drawn or extracted yet, and the model is not built yet. Each figure names the bench that made it; `signoff run signoff/rakkel.toml` repeats all of them. The full tables, with every corner and the CPU time of each run, are in the [datasheet](doc/datasheet.md).
+Every figure below comes from the schematic (transistors with junction areas and estimated wire loads). Nothing is drawn or extracted yet, and the model is not built yet. All figures come from one `.ci/run` of commit 5b492e9 in a clean clone on 8 cores (840 s of wall time), whose `signoff run signoff/rakkel.toml` ended SIGNOFF OPEN with 8 of 22 rows met. The full tables, with every corner and the CPU time of each run, are in the [datasheet](doc/datasheet.md).
 
-| row | limit | typ | slow | fast | source, run | status |
+| row | limit | typ | slow | fast | source, bench | status |
 |---|---|---|---|---|---|---|
-| lowest frequency, band 0 code 0 | at most 400 MHz | 310.5 | 364.5 | 332.3 | schematic, ringdac, signoff run of commit 0f83d33 in a clean clone | met |
-| highest frequency, band 7 code 63 | at least 800 MHz | 956.7 | 849.9 | 1085.8 | schematic, ringdac, same run | met |
-| band overlap | at least 5 % | 5.54 | 4.53 | 6.02 | schematic, ringdac, same run | pending at slow |
-| pushing at a fixed code | at most 0.3 %/% | 0.254 | 0.494 | 0.192 | schematic, ringdac, same run | pending at slow |
-| dead zone, worse sign | at most 60 ps | 30 | 41 | 22 | schematic, detector, same run | met |
-| dead zone, 8 mismatch samples | at most 60 ps | 33 to 42 | | | schematic, detector, same run | met |
-| fine DAC step less one LSB, 8 mismatch samples | at least -0.5 LSB | -0.206 worst | | | schematic, dac, same run | met |
-| lock at 800 MHz | locked = 1 | not shown | not shown | 0 | schematic, loop, same run | pending |
-| period jitter, noiseless transistor run | at most 12 ps | 27.7 | 18.9 | 20.9 | schematic, loop transistor run, same run | pending |
-| power at 800 MHz | at most 10 mW | 2.50 | 3.10 | 2.14 | schematic, loop transistor run, same run | pending: not recorded by signoff at typ |
+| lowest frequency, band 0 code 0 | at most 400 MHz | 309.1 | 362.1 | 330.3 | schematic, ringdac | met |
+| highest frequency, band 7 code 63 | at least 800 MHz | 952.0 | 839.0 | 1094.9 | schematic, ringdac | met |
+| band overlap | at least 5 % | 5.51 | 4.50 | 6.33 | schematic, ringdac | pending at slow |
+| pushing at a fixed code | at most 0.3 %/% | 0.263 | 0.518 | 0.169 | schematic, ringdac | pending at slow |
+| dead zone, worse sign | at most 60 ps | 31 | 41 | 22 | schematic, detector | met |
+| dead zone, 8 mismatch samples | at most 60 ps | 32 to 42 | | | schematic, detector | met |
+| fine DAC step less one LSB, 8 mismatch samples | at least -0.5 LSB | -0.206 worst | | | schematic, dac | met |
+| lock at 800 MHz, typ | locked = 1 | 1 | | | schematic, loop (settling and transistor runs) | met |
+| lock at 800 MHz, every corner | locked = 1 | 1 | 1 | 1 | schematic, loop | met |
+| period jitter, noiseless ten-cycle transistor run | at most 12 ps | 9.9 | 6.0 | 30.6 | schematic, loop transistor run | pending at fast |
+| power at 800 MHz | at most 10 mW | 2.51 | | | schematic, loop transistor run | met |
 | bandwidth, phase margin, relock, random jitter | | | | | model, not built yet | pending |
 | model agreement | at most 20 % | | | | model, not built yet | pending |
 | controller bench and flow | | | | | not built yet | pending |
 
-In that run the loop bench's settling run stopped on a collapsed time step at typ (4.02 us) and at slow (2.80 us), so signoff recorded no loop figure there. The typ and slow figures of the transistor run in this table were taken from that run's transistor.dat with the bench's own functions. At fast the settling run locked (worst FB error 405 ps over the last 20 cycles, frequency within 0.2 ppm, lock declared 1.0 us after hold fell), but the transistor run, which starts on the fitted code rather than the settled one, ended 0.5 % slow with FB drifting late, so the loop is not shown locked at any corner yet. A rerun of the settling run with gear stopped at 2.87 us at typ, and one with trtol 1 passed the slow failure point but was ended before its end, so neither was adopted (see the loop-settle-time-step note).
+The loop bench makes two runs at each corner (see the datasheet's loop section). The settling run has the detector, counter, DAC, bias and controller as built, with the ring and divider replaced by a fitted XSPICE oscillator, and locks from four codes away and a 3 ns error in 1.32, 1.46 and 1.36 us after the loop closes (typ, slow, fast). The transistor run has the whole PLL on transistors for ten reference cycles, started from a snapshot of the ring in steady state. At fast its FB error grew to 607 ps after the first code step, which is where the 30.6 ps of period jitter comes from, and the cause is not found yet.
 
 Rows that are not met or not built yet are listed, with their reasons, in [signoff/pending](signoff/pending), which CI prints.
 
 ## Using it
 
-Two commands do all the set-up and work. The first builds everything from source (xschem netlists of the leaf cells and the controller's Verilator library) and runs the closed loop at the typical corner; the second builds the same and runs the test suite. The block benches of our own (bias, counter, divider, ring_step, detector_counter, ctrl_smoke) take about 20 CPU minutes a corner and run by hand with `make blocks CORNER=typ`; their last results are in the datasheet.
+Two commands do all the set-up and work. Each installs the Python packages of requirements.txt first (behind a stamp in build/) and builds everything from source (xschem netlists of the leaf cells and the controller's two Verilator libraries). The first then runs the closed loop at the typical corner, and the second runs the test suite. The block benches of our own (bias, counter, divider, ring_step, detector_counter, ctrl_smoke) take about 20 CPU minutes a corner and run by hand with `make blocks CORNER=typ`; their last results are in the datasheet.
 
 ```
 make loop      # the loop bench at typ: block fits, settling run, transistor run
 make test      # pytest: measurement code, deck pieces and each bench's measurement functions
 ```
 
-CI (`.ci/run`) installs what it uses, runs `make test`, then runs `signoff run signoff/rakkel.toml` whole.
+CI (`.ci/run`) checks for the tools of the machine image, runs `make test`, then runs `signoff run signoff/rakkel.toml` whole and prints the pending list.
 
 ### Sign-off
 
-The project needs the `signoff` command, the tool that judges it. Its last line decides: only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, which is what this first loop gives. CI fails on anything else. `signoff sim signoff/rakkel.toml BENCH --corner typ` runs one bench at one corner while designing.
+The project needs the `signoff` command, the tool that judges it. Its last line decides: only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, which is where the project stands. CI fails on anything else. `signoff sim signoff/rakkel.toml BENCH --corner typ` runs one bench at one corner while designing.
 
 ## Layout
 
@@ -70,7 +71,7 @@ The project needs the `signoff` command, the tool that judges it. Its last line 
 | bias | bias_core | see the datasheet | constant-gm with rppd and start-up, cascoded outputs of 20, 20 and 10 uA |
 | dac | dac_band, dac_fine, dac_tail | | three cascaded band mirrors (about 1.135 a band), 6-bit fine DAC with about 21 % span, alpha branch of 4/21, master diode with a 68u x 68u cap_cmim |
 | ring | ring_stage, ring_replica, ring_buffer | | three stages with symmetric loads, replica-set swing, reset, differential-to-CMOS buffer |
-| detector | det_pfd, det_dirlatch, det_modosc | 217 | PFD of sg13g2_dfrbp_1 with delayed reset, latched direction, gated MODIFY ring of about 10 ns |
+| detector | det_pfd, det_dirlatch, det_modosc | 225 | PFD of sg13g2_dfrbp_1 with delayed reset, latched direction, gated MODIFY ring of about 10 ns whose ramps end at Schmitt triggers |
 | counter | cnt_bit, cnt_carry | 390 | one 10-bit synchronous up/down count (4-bit pre-counter and 6-bit code) with a static Manchester chain |
 | divider | div_tspc2, div_count | 249 | TSPC divide-by-two, down-counter of kit flip-flops |
 

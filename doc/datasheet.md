@@ -40,30 +40,38 @@ The table of every specification row, with the run that made each figure, is at 
 
 ## Loop runs
 
-The loop bench (`benches/loop.py`) makes three runs at each corner. First it fits the blocks: the ring on its DAC at codes 0, 16, 32, 48 and 63 of the band whose code-32 point is nearest 800 MHz, and the divider's ck-to-fb delay. The settling run then has the detector, counter, DAC and bias on transistors, the controller in Verilog through d_cosim, and the ring and divider replaced by an oscillator fitted to those runs; it starts four codes away from the fitted lock code with a 3 ns phase error and runs 5.5 us with trap, of which the controller's start-up takes the first 2.7 us. The transistor run has the whole PLL on transistors with the controller's outputs held as they are in lock; it starts on the upper code of the limit cycle with a cleared pre-counter, so the first DN pulse changes the code, and lasts ten reference cycles after the first FB edge. Lock means that over the last cycles (20 in the settling run, 10 in the transistor run) every FB edge lies within 1 ns of its REF edge and the mean output frequency is within 0.05 % of N times 50 MHz; `loop.locked` is 1 only when both runs show it.
+The loop bench (`benches/loop.py`) works at 800 MHz (N = 16) and makes its runs at the corner it is given.
 
-Signoff run of commit 0f83d33 in a clean clone (schematic). A dash marks a figure the run did not reach.
+First it fits the blocks. The ring on its DAC, loaded as in the PLL (tile buffer, 100 fF, wire and the divider held in reset), is run at code 32 of bands 4 to 7, and the band whose code-32 point is nearest 800 MHz is taken. That band is then run at codes 0, 8, 16 and so on to 63, and again at the four codes next to the lock, because an 8-code chord was 0.06 % off the ring at typ. Every frequency comes from ck edges 40 to 52 after reset, and vtail is averaged over the same edges. A small deck times the divider's first fb edge after a release halfway between ck edges (its count of ck edges and its delay).
+
+Two runs then go side by side.
+
+- The settling run has the detector, counter, DAC and bias on transistors, the controller in SystemVerilog through d_cosim, and the real ring held in reset as the load on vtail and iref_sw. The ring and divider are replaced by an XSPICE oscillator at the fitted f(vtail) and a ripple counter by 16, whose edges are events (see the note "Fitted oscillator in the settling run"). The controller is built with a 32-cycle settle, so the loop closes on REF edge 36 with vtail at the preset, four codes from the fitted lock. The first FB edge is set 3 ns late, and the run stops 120 REF cycles after the loop closes. It is judged over its last 40 cycles: every FB edge within 1 ns of its REF edge and the mean frequency within 0.05 % of 800 MHz.
+- The transistor run has the whole PLL on transistors, with the controller's outputs held as they are in lock (P = 16). It starts from a snapshot of the ring on its DAC at the upper code of the limit cycle (every ring node and vtail at a ck edge after edge 48, given as .ic), with the pre-counter cleared by the load. The ring runs 16 cycles with hold high, and its frequency is compared with the fit (`fit_error_pct`). The divider is then released halfway between two ck edges, and REF is placed so that the first FB edge comes 60 ps early, just past the dead zone, so that the first comparison borrows from the pre-counter at once. It lasts ten reference cycles, with 200 steps a ck cycle, and is judged on every FB edge within 1 ns, 16 ck edges between FB edges and the direction of every counted MODIFY pulse. Period jitter is taken over the whole judged window, and power over the same window.
+
+`loop.locked` is 1 only when both runs show lock.
+
+Figures of the `.ci/run` of commit 5b492e9 in a clean clone (schematic).
 
 | figure | typ | slow | fast |
 |---|---|---|---|
-| band chosen for 800 MHz, fitted lock code | 6, 48.9 | 7, 34.5 | 5, 45.6 |
-| divider ck-to-fb delay | 315 ps | 438 ps | 227 ps |
-| settling run, end | stopped at 4.02 us | stopped at 2.80 us | 5.5 us |
-| settling run, lock declared after hold fell | 1.02 us | - | 1.00 us |
-| settling run, code at the end | 51 to 52 | - | 48, span 1 |
-| settling run, worst FB error over the last 20 cycles | 295 ps (to 4.02 us) | - | 405 ps |
-| settling run, frequency error over the last 20 cycles | 0.10 % (to 4.02 us) | - | 0.2 ppm |
-| transistor run, preset code | 49 | 35 | 46 |
-| transistor run, code changes | 1 (49 to 48) | 1 | 1 |
-| transistor run, MODIFY pulses and their direction | 9, all right | 9, all right | 10; the one at -7 ps, inside the dead zone, counted up |
-| transistor run, mean output frequency | 793.1 MHz | 791.9 MHz | 795.9 MHz |
-| transistor run, FB error at the last cycle | +1.04 ns | +1.61 ns | +0.61 ns |
-| period jitter (noiseless, peak-to-peak) | 27.7 ps | 18.9 ps | 20.9 ps |
-| power of the PLL at 800 MHz | 2.50 mW | 3.10 mW | 2.14 mW |
+| band for 800 MHz, fitted lock code | 6, 52.12 | 7, 40.41 | 5, 47.63 |
+| divider: ck edges to its first fb edge, ck-to-fb delay | 16, 314 ps | 16, 438 ps | 16, 227 ps |
+| settling run: first error after the loop closes, and DIR | +3.14 ns, up | +2.73 ns, up | +2.77 ns, up |
+| settling run: lock declared after the loop closed | 1.32 us | 1.46 us | 1.36 us |
+| settling run: codes over the last 40 cycles | 52 to 53 | 41 to 42 | 48 to 49 |
+| settling run: worst FB error over the last 40 cycles | 252 ps | 131 ps | -128 ps |
+| settling run: frequency error over the last 40 cycles | +0.028 % | -0.009 % | -0.008 % |
+| transistor run: start code | 53 | 41 | 48 |
+| transistor run: ring with hold high against the fit (`fit_error_pct`) | 0.092 % | 0.082 % | 0.141 % |
+| transistor run: first FB error, planned -60 ps | -77.5 ps | -68.5 ps | -62.9 ps |
+| transistor run: worst FB error | -115 ps | 77 ps | 607 ps |
+| transistor run: code steps down and up | 1, 1 | 0, 0 | 1, 1 |
+| transistor run: MODIFY pulses, all in the right direction | 9 | 6 | 9 |
+| period jitter, peak-to-peak over the ten cycles | 9.9 ps | 6.0 ps | 30.6 ps |
+| power of the PLL at 800 MHz | 2.51 mW | 3.12 mW | 2.14 mW |
 
-The transistor run starts on the upper code of the fitted limit cycle, but the fitted ring on its DAC runs about 0.6 % faster than the ring inside the PLL, so the run starts below the code that the loop needs and its integral path, at P = 16, cannot catch up within ten cycles. The settling run at fast shows the same offset: it settled on code 48 where the fit put 45.6. The next loop run is to start the transistor run from the settling run's code and phase, as the plan intended; that puts the two runs in sequence and the loop bench at about an hour a corner.
-
-The period jitter of these runs includes the pull-in after the ring's start and the code step, so it is not yet the limit cycle's figure that the row asks for.
+At slow the first two comparisons had FB 68 and 71 ps early and gave no MODIFY pulse, although the detector bench's dead zone at slow is 41 ps, so the code did not move in the ten cycles. At fast the FB error grew from -10 to +607 ps within three cycles after the first step down, and the ck period moved by 30 ps. Both are open and listed in `signoff/pending`. The fit at fast misses the 0.1 % that the loop's design review asks for.
 
 The period jitter is that of a noiseless run: it is the limit cycle of the code and the proportional kicks, not random jitter. Random jitter is to be estimated in the model from .noise and the impulse sensitivity function, which is not built yet.
 
@@ -86,26 +94,27 @@ The crossings of the specification's ranges (slow and cold, fast and hot at low 
 
 ## CPU time
 
-CPU seconds of each bench run in the signoff run of commit 0f83d33 on 8 cores (whole run 2,332 s of wall time), and of the block benches in their last runs.
+CPU seconds of each bench run in the `.ci/run` of commit 5b492e9 on 8 cores (840 s of wall time, 5,123 CPU seconds in the benches), and of the block benches in their last runs.
 
 | bench | typ | slow | fast | mismatch samples at typ |
 |---|---|---|---|---|
-| detector | 80 | 90 | 101 | 72 to 95 each |
-| dac | | | | 72 to 101 each |
-| ringdac | 340 | 316 | 356 | |
-| loop, block fits | about 140 | about 140 | 141 | |
-| loop, settling run | stopped | stopped | 1,809 | |
-| loop, transistor run (ten cycles, 200 steps a cycle) | about 1,700 | about 1,700 | 1,681 | |
+| detector | 28 | 28 | 37 | 29 to 39 each |
+| dac | | | | 23 to 25 each |
+| ringdac (three decks side by side) | 345 | 333 | 357 | |
+| loop, block fits | 359 | 337 | 345 | |
+| loop, settling run | 419 | 401 | 423 | |
+| loop, ring snapshot | 25 | 25 | 25 | |
+| loop, transistor run (ten cycles, 200 steps a ck cycle) | 395 | 388 | 408 | |
 | counter (own) | 223 | 199 | 242 | |
 | divider (own) | 482 | 378 | 521 | |
 | ring_step (own) | 14 | 14 | 13 | |
-| detector_counter (own) | | 155 | | |
-| ctrl_smoke (own) | 56 to 61 | 52 | 50 | |
+| detector_counter (own) | | 55 | | |
+| ctrl_smoke (own) | 17 | 16 | 16 | |
 | bias (own) | 15 | 13 | 14 | |
 
 ## Plots
 
-`doc/plots/make_plots.py` makes both plots from the folders of a whole signoff run (`make plots`); the two below were made from the signoff run of commit 0f83d33 and are schematic figures. The tuning curves are the ringdac bench's at codes 0, 32 and 63 of every band. The lock transient shows that run's typ settling run, which stopped at 4.02 us, and its typ transistor run.
+`doc/plots/make_plots.py` makes both plots from the folders of a whole signoff run (`make plots`). The two below were made from the `.ci/run` of commit 5b492e9 and are schematic figures. The tuning curves are the ringdac bench's at codes 0, 32 and 63 of every band (and 48 and 54 of band 7). The lock transient shows that run's typ settling run and the ck periods of its typ transistor run.
 
 ![Tuning curves](plots/tuning_curves.png)
 
