@@ -41,7 +41,7 @@ TRANSISTOR_PROBES = ["ref", "fb", "ck", *CODE_BITS]
 TRANSISTOR_INNER = {"modify": "xpll.xcore.modify", "dir": "xpll.xcore.dir", "vtail": "xpll.vtail"}
 
 # ring edges: frequencies are taken from edge 40 on, after the ring's own settling
-FIRST_EDGE = 40
+FIRST_EDGE = ringdac.FIRST_EDGE
 FIT_EDGES = 12
 SNAPSHOT_EDGE = 48
 
@@ -68,6 +68,7 @@ SETTLE_OPTIONS = """\
 HOLD_EDGES = 16
 TRANSISTOR_CYCLES = 10
 STEPS_PER_CYCLE = 200
+# hold falls this long after the REF edge before release, as the held controller lines allow
 CONTROL_DELAY = 0.5e-9
 # The limit cycle's mean phase error is near zero. The run starts just past the dead zone on
 # the DN side, so the first comparison borrows from the cleared pre-counter at once.
