@@ -68,7 +68,8 @@ SETTLE_OPTIONS = """\
 HOLD_EDGES = 16
 TRANSISTOR_CYCLES = 10
 STEPS_PER_CYCLE = 200
-# hold falls this long after the REF edge before release, as the held controller lines allow
+# hold falls 0.5 ns after the REF edge before the release, later than the controller's 0.2 ns,
+# so that the held control line never races that edge
 CONTROL_DELAY = 0.5e-9
 # The limit cycle's mean phase error is near zero. The run starts just past the dead zone on
 # the DN side, so the first comparison borrows from the cleared pre-counter at once.
