@@ -1,6 +1,5 @@
 """Deck pieces shared by the loop benches."""
 
-import math
 import numbers
 
 import numpy as np
@@ -8,13 +7,13 @@ import numpy as np
 from .spice import ROOT
 
 CONTROLLER_LIBRARY = ROOT / "build/cosim/rakkel_ctrl_cosim.so"
+# same controller with a 32-cycle settle, for decks that start with the bias settled
+CONTROLLER_LOOP_LIBRARY = ROOT / "build/cosim/rakkel_ctrl_loop.so"
+
 # fitted divider's output: bridge ramp, and the kit buffer's delay into the detector (typ)
 FB_RAMP = 10e-12
 FB_SEGMENTS = 16
 FB_BUFFER_DELAY = 40e-12
-
-# same controller with a 32-cycle settle, for decks that start with the bias settled
-CONTROLLER_LOOP_LIBRARY = ROOT / "build/cosim/rakkel_ctrl_loop.so"
 
 # d_cosim takes each vector most significant bit first
 CONTROLLER_INPUTS = ["ref", "rst_n", "fb", "sat_hi", "sat_lo",
@@ -121,7 +120,7 @@ afit_div1 fit_high ck_fit fit_low fit_rst fit_q1 fit_q1_n fit_flop
 afit_div2 fit_high fit_q1_n fit_low fit_rst fit_q2 fit_q2_n fit_flop
 afit_div3 fit_high fit_q2_n fit_low fit_rst fit_q3 fit_q3_n fit_flop
 afit_div4 fit_high fit_q3_n fit_rst fit_low fit_q4 fit_q4_n fit_last
-* fb_raw rises in 10 segments of {FB_RAMP * 1e12:g} ps, each ending on a breakpoint, so the solver follows it
+* fb_raw rises in {FB_SEGMENTS} segments of {FB_RAMP * 1e12:g} ps, each ending on a breakpoint, so the solver follows it
 {staggers}afit_out [{taps}] [{' '.join(segments)}] fit_out
 bfit_raw fb_raw 0 v = {{({' + '.join(f'v({n})' for n in segments)}) / {FB_SEGMENTS}}}
 .model fit_in adc_bridge(in_low={0.4 * vdd:.4g} in_high={0.6 * vdd:.4g} rise_delay=1e-12 fall_delay=1e-12)
