@@ -94,7 +94,7 @@ The crossings of the specification's ranges (slow and cold, fast and hot at low 
 
 ## CPU time
 
-CPU seconds of each bench run in the `.ci/run` of commit 5b492e9 on 8 cores (840 s of wall time, 5,123 CPU seconds in the benches), and of the block benches in their last runs.
+CPU seconds of each bench run in the `.ci/run` of commit 5b492e9 on 8 cores (840 s of wall time, 5,123 CPU seconds in the benches), and of the block benches in their last runs. A second `.ci/run`, of commit bff0598, gave the same figures in 846 s of wall time and 86.7 CPU minutes in all (user time of the script and its children, which CI now prints).
 
 | bench | typ | slow | fast | mismatch samples at typ |
 |---|---|---|---|---|
