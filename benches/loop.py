@@ -93,6 +93,9 @@ class Fit:
     def frequency_at(self, vtail):
         return float(np.interp(vtail, self.vtail, self.freq))
 
+    def frequency_at_code(self, code):
+        return self.frequency_at(np.interp(code, self.codes, self.vtail[1:-1]))
+
 
 @dataclass
 class Snapshot:
@@ -388,7 +391,7 @@ def start_release_delay(fit, preset):
     first edge comes 15.5 ck periods later on average over the ck phase, with the ring
     on the preset code.
     """
-    ring = fit.frequency_at(np.interp(preset, fit.codes, fit.vtail[1:-1]))
+    ring = fit.frequency_at_code(preset)
     return PHASE_ERROR + T_REF - RELEASE_DELAY - 15.5 / ring - fit.divider_delay
 
 
@@ -442,8 +445,7 @@ def first_comparison(t, data, half, released, kept, phase):
         raise SimulationError("no REF edge after the loop closed")
     k = after[0]
     error = float(phase[k])
-    pulses = meas.crossings(t, data["modify"], half, "rise") if np.ptp(data["modify"]) > half \
-        else np.array([])
+    pulses = edges_if_any(t, data["modify"], half, "rise")
     pulses = pulses[(pulses > kept[k] - abs(error) - 1e-9) & (pulses < kept[k] + T_REF / 2)]
     if pulses.size == 0:
         return error, abs(error) < DEAD_ZONE_LIMIT
@@ -451,9 +453,14 @@ def first_comparison(t, data, half, released, kept, phase):
     return error, bool(direction == (error > 0))
 
 
+def edges_if_any(t, v, half, edge):
+    """Crossings of a signal that may never switch in the run; none when it stays on one side."""
+    return meas.crossings(t, v, half, edge) if np.ptp(v) > half else np.array([])
+
+
 def lock_time(t, locked, half, released):
     """From hold falling to the controller's lock flag, or the run's length if it never rose."""
-    rises = meas.crossings(t, locked, half, "rise") if np.ptp(locked) > half else np.array([])
+    rises = edges_if_any(t, locked, half, "rise")
     rises = rises[rises > released]
     return float((rises[0] if rises.size else t[-1]) - released)
 
@@ -466,7 +473,7 @@ def snapshot(ctx, fit):
     code = min(63, int(np.ceil(fit.lock_code)))
     base = fit_circuit(ctx)
     nodes = ring_nodes(ctx, base, fit.band, code)
-    guess = fit.frequency_at(np.interp(code, fit.codes, fit.vtail[1:-1]))
+    guess = fit.frequency_at_code(code)
     step = 1 / (100 * guess)
     stop = ringdac.RELEASE + (SNAPSHOT_EDGE + 4) / (0.9 * guess)
     steps = ringdac.set_code(vdd, fit.band, code) + [
@@ -643,8 +650,7 @@ def judge_transistor(data, vdd, plan, fit):
 
 def wrong_directions(t, data, half, kept, errors):
     """Counted MODIFY pulses whose DIRECTION disagrees with the sign of their REF edge's error."""
-    counts = meas.crossings(t, data["modify"], half, "fall") if np.ptp(data["modify"]) > half \
-        else np.array([])
+    counts = edges_if_any(t, data["modify"], half, "fall")
     wrong = 0
     for when in counts:
         k = np.searchsorted(kept, when) - 1
