@@ -524,7 +524,7 @@ def transistor_plan(fit, snap):
                               f"does not precede the release at {release:.4g} s")
     stop = first_ref + TRANSISTOR_CYCLES * T_REF + 1.5 * PHASE_TOLERANCE
     return dict(release=release, first_ref=first_ref, hold_fall=hold_fall, stop=stop,
-                planned=planned, period=period)
+                planned=planned)
 
 
 def transistor_run(ctx, fit, snap):
