@@ -5,3 +5,5 @@ The loop bench's controller was first built with a settle count of 8, so that th
 The controller's band and preset registers leave reset at 0 and take the operating point only on the first edges of its sequence, about 100 ns into the run. vtail then has to move from the band-0, code-0 level (0.367 V) to the preset through the tail master's capacitor, which takes about 250 ns at typ. An .ic on vtail did not help, because the DAC then pulled vtail down to the code-0 level until the registers were loaded.
 
 The loop bench's controller is now built with a settle count of 32, so the loop closes on edge 36 (750 ns) with vtail at the preset. The product keeps 128.
+
+With vtail settled the first error was still 4.5 ns at typ instead of 3 ns, because the controller's d_cosim model had no delay set and XSPICE's default is 1 ns, so hold and div_rst fell 1.2 ns after their REF edge instead of the 0.2 ns that ctrl_smoke measures with delay=100p. The loop decks now set delay=100p on the controller as well, and the first error is +3.14 ns at typ.
