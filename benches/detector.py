@@ -122,7 +122,7 @@ def trial(ctx, name, error_up, error_dn):
     ref = [FIRST_EDGE + k * REF_PERIOD for k in range(3)]
     shifts = [error_up, CONDITION, -error_dn]
     fb = [t + s for t, s in zip(ref, shifts)]
-    stop = ref[2] + 8e-9
+    stop = ref[2] + REF_PERIOD
     ctx.run(name, deck(ctx, ref, fb, REF_PERIOD / 2, stop))
     time, wave = waves(ctx)
     if time[-1] < stop * 0.999:
@@ -158,7 +158,7 @@ def bisect(ctx):
 
 def gain(ctx, error, check_up, check_dn):
     """A long error for pulse count and period, DIR checks at both signs, then an error under hold."""
-    gap = 15e-9
+    gap = 25e-9
     # (REF edge, FB edge, DIR wanted); each error starts after the ring is idle
     first = FIRST_EDGE
     second = first + error + gap

@@ -1,8 +1,9 @@
 """Closed loop at 800 MHz: block fits, settling run, transistor run."""
 
+import copy
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -12,7 +13,7 @@ sys.path.insert(0, str(HERE.parent))
 sys.path.insert(0, str(HERE))
 
 import ringdac  # noqa: E402
-from rakkel import decks, meas  # noqa: E402
+from rakkel import decks, fit as model_fit, meas, model  # noqa: E402
 from rakkel.spice import ROOT, Context, SimulationError, bench_main, emit  # noqa: E402
 
 CELLS = [
@@ -27,7 +28,6 @@ F_REF = 50e6
 T_REF = 1 / F_REF
 N_RATIO = 16
 MSEL = (N_RATIO - 8) // 2
-P_ACQUIRE = 0b01
 P_LOCK = 0b10
 PRESET_OFFSET = 4
 PHASE_ERROR = 3e-9
@@ -38,11 +38,15 @@ CODE_BITS = ["code5", "code4", "code3", "code2", "code1", "code0"]
 SETTLE_PROBES = ["ref", "fb", "vtail", "ca_locked", "hold", "psel1", "psel0",
                  *CODE_BITS, "sat_hi", "sat_lo", "xcore.dir", "xcore.modify"]
 TRANSISTOR_PROBES = ["ref", "fb", "ck", *CODE_BITS]
-TRANSISTOR_INNER = {"modify": "xpll.xcore.modify", "dir": "xpll.xcore.dir", "vtail": "xpll.vtail"}
+TRANSISTOR_INNER = {"modify": "xpll.xcore.modify", "dir": "xpll.xcore.dir", "vtail": "xpll.vtail",
+                    "qup": "xpll.xcore.xdetector.qup", "qdn": "xpll.xcore.xdetector.qdn"}
 
 # ring edges: frequencies are taken from edge 40 on, after the ring's own settling
 FIRST_EDGE = ringdac.FIRST_EDGE
 FIT_EDGES = 12
+SEARCH_EDGE = 8
+# the settling run pulls in over a few codes, so the table needs codes near the lock only
+COARSE_SPAN = 20
 SNAPSHOT_EDGE = 48
 
 # settling run: controller built with a 32-cycle settle, then a fixed count after hold falls
@@ -64,20 +68,105 @@ SETTLE_OPTIONS = """\
 .option optran 0 0 0 100p 5n 0
 """
 
+# detector inputs in the loop
+
+def detector_skew(ctx, fit):
+    """How much later the detector takes FB than REF, against their pin crossings.
+
+    In the PLL, FB comes straight from the divider's output flip-flop, whose edge is several
+    times slower than REF's kit buffer, so the PFD's FB flip-flop fires later after its pin
+    crossing than the REF flip-flop does. The detector's dead zone is centred on its own
+    zero, which lies this skew away from the pins' zero, FB early.
+    """
+    vdd = ctx.vdd
+    period = 1 / (TARGET_MHZ * 1e6)
+    first_ck = 1e-9
+    release = first_ck + 1.5 * period
+    first_fb = first_ck + (1 + fit.divider_count) * period + fit.divider_delay
+    ref_edge = first_fb + SKEW_REF_LAG
+    levels = {f"band{k}": (fit.band >> k) & 1 for k in range(3)}
+    levels.update({f"preset{k}": 0 for k in range(6)})
+    levels.update({"psel1": 1, "psel0": 0, "msel2": 1, "msel1": 0, "msel0": 0, "load": 1})
+    levels["div_rst"] = f"pwl(0 {vdd} {release - 25e-12:.6g} {vdd} {release + 25e-12:.6g} 0)"
+    levels["hold"] = f"pwl(0 {vdd} {release:.6g} {vdd} {release + 50e-12:.6g} 0)"
+    nodes = ["ref", "fb", "xcore.xdetector.qup", "xcore.xdetector.qdn"]
+    saved = " ".join(f"v({node})" for node in nodes)
+    deck = "* detector inputs in the loop\n" + ctx.includes(
+        "bias", "dac", "ring", "detector", "counter", "divider", "rakkel")
+    deck += f"""\
+vsupply VDD 0 {vdd}
+vground VSS 0 0
+vbench bench 0 {vdd}
+vref_source ref_source 0 pwl(0 0 {ref_edge - 20e-12:.6g} 0 {ref_edge + 20e-12:.6g} {vdd})
+xref_driver ref ref_source bench 0 sg13g2_buf_2
+vck_source ck_source 0 pulse(0 {vdd} {first_ck:.6g} 30p 30p {period / 2 - 30e-12:.6g} {period:.6g})
+xck_driver ck ck_source VDD 0 sg13g2_buf_4
+"""
+    deck += decks.static_control(vdd, levels).replace(" VDD VSS sg13g2_buf_1", " bench 0 sg13g2_buf_1")
+    deck += f"""\
+xcore ref fb band2 band1 band0 preset5 preset4 preset3 preset2 preset1 preset0
++ load psel1 psel0 hold code5 code4 code3 code2 code1 code0 sat_hi sat_lo vtail iref_sw VDD 0
++ rakkel_core
+* the PLL's own fb wire and the controller's input
+xdivider ck msel2 msel1 msel0 div_rst fb VDD 0 divider
+cw_fb fb 0 15f
+xfb_seen fb_seen fb bench 0 sg13g2_buf_1
+vring_hold ring_hold_level 0 {vdd}
+xring_hold ring_hold ring_hold_level VDD 0 sg13g2_buf_1
+xring_load vtail iref_sw ring_hold ck_held VDD 0 ring
+.options method=trap reltol=1e-3 abstol=1e-12 vntol=1e-5 klu
+.control
+set wr_singlescale
+set wr_vecnames
+save {saved}
+tran 2p {ref_edge + 1.5e-9:.6g} 0 10p
+wrdata skew.dat {saved}
+.endc
+.end
+"""
+    ctx.run("detector_skew", deck)
+    data = read_table(ctx.dir / "skew.dat", ["ref", "fb", "qup", "qdn"])
+    return skew_of(data, vdd, release)
+
+
+def skew_of(data, vdd, release):
+    """(PFD FB flip-flop's Q minus FB pin) minus (REF flip-flop's Q minus REF pin), first edges after release."""
+    t = data["time"]
+    half = vdd / 2
+    first = {}
+    for name in ("ref", "fb", "qup", "qdn"):
+        edges = edges_if_any(t, data[name], half, "rise")
+        edges = edges[edges > release]
+        if edges.size == 0:
+            raise SimulationError(f"no {name} edge after the divider's release")
+        first[name] = edges[0]
+    return float((first["qdn"] - first["fb"]) - (first["qup"] - first["ref"]))
+
+
 # transistor run
 HOLD_EDGES = 16
 TRANSISTOR_CYCLES = 10
 STEPS_PER_CYCLE = 200
-# hold falls 0.5 ns after the REF edge before the release, later than the controller's 0.2 ns,
-# so that the held control line never races that edge
+# The two delays below are not one quantity. The transistor run has no controller and
+# releases its divider between ck edges, so its hold source only has to fall after the REF
+# edge before the first comparison and at least 2 ns before that comparison (PFD reset
+# recovery); 0.5 ns is a margin. The settling run's release delay is the controller's own
+# REF to div_rst path, which places the fitted divider's first edge.
 CONTROL_DELAY = 0.5e-9
-# The limit cycle's mean phase error is near zero. The run starts just past the dead zone on
-# the DN side, so the first comparison borrows from the cleared pre-counter at once.
-START_ERROR = -60e-12
 # REF edge to div_rst at the PLL through d_cosim, bridge and kit buffer (ctrl_smoke, typ)
 RELEASE_DELAY = 0.2e-9
+# The first FB edge is this far from the detector's own zero, past its 30 to 41 ps dead zone,
+# so that the first comparison carries or borrows at once.
+START_PAST_ZERO = 60e-12
 DEAD_ZONE_LIMIT = 60e-12
+# REF follows FB by this much in the skew deck, so both flip-flops fire well apart
+SKEW_REF_LAG = 0.3e-9
 PHASE_TOLERANCE = 1e-9
+
+# model against the circuit runs: every REF edge of the first 1.5 us after hold falls
+MODEL_SPAN = 1.5e-6
+# the model's ring settles on the preset with the divider held before the sequence starts
+MODEL_PRESET_CYCLES = 20
 
 
 @dataclass
@@ -89,6 +178,7 @@ class Fit:
     lock_code: float
     divider_count: int
     divider_delay: float
+    step_correction: float = 1.0
 
     def frequency_at(self, vtail):
         return float(np.interp(vtail, self.vtail, self.freq))
@@ -109,18 +199,28 @@ def main():
     ctx = Context("loop", CELLS)
     fit = fit_blocks(ctx)
 
-    # the settling run and the snapshot and transistor run all start from the fit
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    # the settling run and the snapshot and transistor run start from the fit, and the
+    # model is fitted beside them from its own block runs
+    with ThreadPoolExecutor(max_workers=3) as pool:
         settling = pool.submit(settling_run, ctx, fit)
-        transistors = pool.submit(lambda: transistor_run(ctx, fit, snapshot(ctx, fit)))
+        transistors = pool.submit(lambda: transistor_run(ctx, fit, snapshot(ctx, fit),
+                                                         detector_skew(ctx, fit)))
+        fitting = pool.submit(model_fit.corner_parameters, ctx, (N_RATIO,))
         settle = settling.result()
         transistor = transistors.result()
+        params = fitting.result()
     locked = settle["locked"] and transistor["locked"]
+    params.save(ctx.dir / "model_parameters.toml", header=f"loop bench, {ctx.corner}")
+    agreement = compare_with_model(params, fit, settle, transistor, preset_code(fit))
+    for name in ("settle", "transistor"):
+        np.savetxt(ctx.dir / f"model_{name}.csv", agreement[f"{name}_errors"] * 1e12, fmt="%.2f",
+                   delimiter=",", header="circuit_ps,model_ps", comments="")
 
     emit("band", fit.band)
     emit("fit_lock_code", fit.lock_code)
     emit("divider_count", fit.divider_count)
     emit("divider_delay_ps", fit.divider_delay * 1e12)
+    emit("fit_step_correction_pct", (fit.step_correction - 1) * 100)
     emit("settle_locked", int(settle["locked"]))
     emit("settle_phase_worst_ps", settle["phase_worst"] * 1e12)
     emit("settle_freq_error_ppm", settle["freq_error"] * 1e6)
@@ -136,6 +236,8 @@ def main():
     emit("fit_error_pct", transistor["fit_error"] * 100)
     emit("transistor_first_error_ps", transistor["first_error"] * 1e12)
     emit("transistor_first_error_planned_ps", transistor["first_error_planned"] * 1e12)
+    emit("detector_skew_ps", transistor["skew"] * 1e12)
+    emit("transistor_detector_skew_ps", transistor["skew_seen"] * 1e12)
     emit("transistor_locked", int(transistor["locked"]))
     emit("transistor_phase_worst_ps", transistor["phase_worst"] * 1e12)
     emit("transistor_freq_error_ppm", transistor["freq_error"] * 1e6)
@@ -147,10 +249,17 @@ def main():
     emit("period_jitter_pp_ps", transistor["jitter_pp"] * 1e12)
     emit("power_mw", transistor["power"] * 1e3)
     emit("locked", int(locked))
+    emit("model_error_pct", agreement["settle"])
+    emit("model_error_worst_cycle", agreement["settle_worst_cycle"])
+    emit("model_error_transistor_pct", agreement["transistor"])
+    emit("model_error_transistor_ps", agreement["transistor_ps"])
     fit_runs = [name for name in ctx.cpu_by_run if name.startswith("fit_")]
+    model_runs = [name for name in ctx.cpu_by_run if name.startswith("model_fit/")]
     emit("fit_cpu_s", sum(ctx.cpu_by_run[name] for name in fit_runs))
+    emit("model_fit_cpu_s", sum(ctx.cpu_by_run[name] for name in model_runs))
     emit("settle_cpu_s", ctx.cpu_by_run["settle"])
     emit("snapshot_cpu_s", ctx.cpu_by_run["snapshot"])
+    emit("detector_skew_cpu_s", ctx.cpu_by_run["detector_skew"])
     emit("transistor_cpu_s", ctx.cpu_by_run["transistor"])
     emit("cpu_s", ctx.cpu_s)
 
@@ -189,10 +298,12 @@ def fit_blocks(ctx):
     vdd = ctx.vdd
     base = fit_circuit(ctx).replace(".save v(ck)", ".save v(vtail) v(ck)")
 
+    # The band search only picks a band. Edges 8 to 20 are within 1 % of the steady ring,
+    # far less than the 14 % between bands, and cost a third of the steady edges.
     steps = []
     for band in SEARCH_BANDS:
         steps += ringdac.set_code(vdd, band, 32)
-        steps += measure_with_vtail(f"f_b{band}", vdd, TARGET_MHZ, 0.3)
+        steps += ringdac.measure(f"f_b{band}", vdd, TARGET_MHZ, SEARCH_EDGE, FIT_EDGES, 0.3)
     with ThreadPoolExecutor(max_workers=2) as pool:
         divider = pool.submit(divider_timing, ctx)
         results = ctx.run("fit_bands", base + ringdac.control(steps))
@@ -208,20 +319,55 @@ def fit_blocks(ctx):
                                             found[band] * (0.9 + 0.2 * code / 63), 0.2)
             return ctx.run(name, base + ringdac.control(steps))
 
+        coarse_codes = near_codes(found[band] * 1e6)
         with ThreadPoolExecutor(max_workers=3) as sweeps:
             for part in sweeps.map(sweep, [f"fit_codes{k}" for k in range(3)],
-                                   [FIT_CODES[k::3] for k in range(3)]):
+                                   [coarse_codes[k::3] for k in range(3)]):
                 results.update(part)
-        coarse = table(results, FIT_CODES)
-        fine = fine_codes(float(np.interp(TARGET_MHZ * 1e6, coarse[0], FIT_CODES)))
-        with ThreadPoolExecutor(max_workers=2) as sweeps:
+        coarse = table(results, coarse_codes)
+        estimate = float(np.interp(TARGET_MHZ * 1e6, coarse[0], coarse_codes))
+        fine = fine_codes(estimate)
+        nearest = min(coarse_codes, key=lambda code: abs(code - estimate))
+        with ThreadPoolExecutor(max_workers=3) as sweeps:
+            stepped = sweeps.submit(step_check, ctx, base, band, nearest,
+                                    results[f"f_c{nearest}"])
             for part in sweeps.map(sweep, ["fit_fine0", "fit_fine1"], [fine[0::2], fine[1::2]]):
                 results.update(part)
+            correction = stepped.result() / results[f"f_c{nearest}"]
         count, delay = divider.result()
 
-    codes = sorted(FIT_CODES + tuple(fine))
+    codes = sorted(coarse_codes + fine)
     freq, vtail = table(results, codes)
-    return make_fit(band, codes, freq, vtail, count, delay)
+    return make_fit(band, codes, freq * correction, vtail, count, delay, correction)
+
+
+def step_check(ctx, base, band, code, guess):
+    """The ring at one code with the transistor run's time step.
+
+    The fit's runs take about 60 steps a ck cycle and the transistor run 200. Trap's
+    truncation makes the coarser runs 0.1 to 0.15 % slow, which the loop's design review
+    counts against the fit, so the table is scaled by the ratio found at this code.
+    """
+    lines = ringdac.set_code(ctx.vdd, band, code) + measure_with_vtail("f_step", ctx.vdd,
+                                                                       guess / 1e6, 0.2)
+    stop = lines[len(ringdac.set_code(ctx.vdd, band, code))].split()[2]
+    step = 1 / (guess * STEPS_PER_CYCLE)
+    lines[len(ringdac.set_code(ctx.vdd, band, code))] = f"tran {step:.4g} {stop} 0 {step:.4g}"
+    return ringdac.need(ctx.run("fit_step", base + ringdac.control(lines)), "f_step")
+
+
+def near_codes(code32_hz):
+    """Coarse codes within COARSE_SPAN of the lock that the band's code-32 point suggests.
+
+    The estimate takes the fine DAC's nominal 20 % over the band, which put it within 3 codes
+    of the fitted lock at every corner.
+    """
+    scale = ringdac.nominal_ua(0, 32) / ringdac.nominal_ua(0, 0)
+    estimate = 63 / 0.2 * (TARGET_MHZ * 1e6 / code32_hz * scale - 1)
+    codes = [code for code in FIT_CODES if abs(code - estimate) <= COARSE_SPAN]
+    if len(codes) < 2:
+        raise SimulationError(f"lock estimate {estimate:.1f} leaves too few coarse codes")
+    return codes
 
 
 def table(results, codes):
@@ -236,7 +382,7 @@ def fine_codes(lock_code):
     return [code for code in range(low - 1, low + 3) if 0 <= code <= 63 and code not in FIT_CODES]
 
 
-def make_fit(band, codes, freq, vtail, count, delay):
+def make_fit(band, codes, freq, vtail, count, delay, step_correction=1.0):
     if np.any(np.diff(freq) <= 0) or np.any(np.diff(vtail) <= 0):
         raise SimulationError(f"band {band} does not rise with code: {freq} {vtail}")
     if not freq[0] <= TARGET_MHZ * 1e6 <= freq[-1]:
@@ -248,7 +394,8 @@ def make_fit(band, codes, freq, vtail, count, delay):
     vtail_points = np.concatenate([[vtail[0] - span], vtail, [vtail[-1] + span]])
     freq_points = np.concatenate([[freq[0]], freq, [freq[-1]]])
     return Fit(band=band, codes=np.array(codes), vtail=vtail_points, freq=freq_points,
-               lock_code=lock_code, divider_count=count, divider_delay=delay)
+               lock_code=lock_code, divider_count=count, divider_delay=delay,
+               step_correction=step_correction)
 
 
 def divider_timing(ctx):
@@ -340,9 +487,7 @@ xref_driver ref ref_source {supply} 0 sg13g2_buf_2
 
 def settling_run(ctx, fit):
     vdd = ctx.vdd
-    preset = int(round(fit.lock_code)) + PRESET_OFFSET
-    if preset > 63:
-        preset = int(round(fit.lock_code)) - PRESET_OFFSET
+    preset = preset_code(fit)
     probes = SETTLE_PROBES
     deck = "* loop settling run, fitted oscillator and divider\n" + ctx.includes(
         "bias", "dac", "ring", "detector", "counter", "rakkel")
@@ -351,7 +496,7 @@ def settling_run(ctx, fit):
 vreset reset_source 0 pwl(0 0 {RESET_END:.6g} 0 {RESET_END + 50e-12:.6g} {vdd})
 xreset_driver rst_n reset_source VDD 0 sg13g2_buf_1
 """
-    deck += decks.controller(vdd, MSEL, fit.band, preset, P_ACQUIRE, P_LOCK,
+    deck += decks.controller(vdd, MSEL, fit.band, preset, P_LOCK,
                              library=decks.CONTROLLER_LOOP_LIBRARY)
     deck += """\
 xcore ref fb band2 band1 band0 preset5 preset4 preset3 preset2 preset1 preset0
@@ -382,6 +527,12 @@ wrdata settle.dat {' '.join(f'v({p})' for p in probes)}
     data = read_table(ctx.dir / "settle.dat", settle_columns())
     data["_vdd"] = vdd
     return judge_settling(data, vdd)
+
+
+def preset_code(fit):
+    """Four codes above the fitted lock, or below it near the top of the band."""
+    preset = int(round(fit.lock_code)) + PRESET_OFFSET
+    return preset if preset <= 63 else int(round(fit.lock_code)) - PRESET_OFFSET
 
 
 def start_release_delay(fit, preset):
@@ -435,6 +586,7 @@ def judge_settling(data, vdd):
         static_phase=float(np.mean(phase[kept >= judged[0]])),
         lock_time=lock_time(t, data["ca_locked"], half, released),
         first_error=first_error, first_direction_ok=direction_ok,
+        errors=errors_after(kept, phase, released, MODEL_SPAN),
     )
 
 
@@ -468,9 +620,9 @@ def lock_time(t, locked, half, released):
 # transistor run
 
 def snapshot(ctx, fit):
-    """Ring on its DAC at the upper code of the limit cycle, every ring node at a ck edge."""
+    """Ring on its DAC at the run's start code, every ring node at a ck edge."""
     vdd = ctx.vdd
-    code = min(63, int(np.ceil(fit.lock_code)))
+    code = start_state(fit.lock_code)[0]
     base = fit_circuit(ctx)
     nodes = ring_nodes(ctx, base, fit.band, code)
     guess = fit.frequency_at_code(code)
@@ -485,6 +637,20 @@ def snapshot(ctx, fit):
     ctx.run("snapshot", base + ringdac.control(steps))
     data = read_table(ctx.dir / "snapshot.dat", nodes)
     return take_snapshot(data, vdd, code, nodes)
+
+
+def start_state(lock_code):
+    """Code, pre-counter and error sign from which the code steps down at once and back up.
+
+    The run starts on the code above the lock with an empty pre-counter and FB early, so the
+    first pulse borrows. Below the lock the ring runs slow and the phase turns, and the first
+    UP pulse carries back.
+
+    A start below the lock with a full pre-counter and FB late was tried at slow, where the
+    lock lies at 40.005. The carry to 41 came at once, but with the detector running every
+    cycle the ring on 41 ran as slow as it had on 40 with hold high, so no DN pulse came.
+    """
+    return min(63, int(np.floor(lock_code)) + 1), 0, -1
 
 
 def ring_nodes(ctx, base, band, code):
@@ -511,12 +677,12 @@ def take_snapshot(data, vdd, code, nodes):
     return Snapshot(code=code, frequency=float(frequency), vtail=values["vtail"], nodes=values)
 
 
-def transistor_plan(fit, snap):
-    """Release and REF timing that puts the first FB edge on the limit cycle's static error."""
+def transistor_plan(fit, snap, skew):
+    """Release and REF timing that puts the first FB edge past the dead zone on the start's side."""
     period = 1 / snap.frequency
     release = (HOLD_EDGES + 0.5) * period
     first_fb = (HOLD_EDGES + fit.divider_count) * period + fit.divider_delay
-    planned = START_ERROR
+    planned = -skew + start_state(fit.lock_code)[2] * START_PAST_ZERO
     first_ref = first_fb - planned
     hold_fall = first_ref - T_REF + CONTROL_DELAY
     if not 0 < first_ref - T_REF < release:
@@ -527,10 +693,10 @@ def transistor_plan(fit, snap):
                 planned=planned)
 
 
-def transistor_run(ctx, fit, snap):
+def transistor_run(ctx, fit, snap, skew):
     """Whole PLL on transistors, started in lock from the ring's steady state."""
     vdd = ctx.vdd
-    plan = transistor_plan(fit, snap)
+    plan = transistor_plan(fit, snap, skew)
 
     def step(at, before, after):
         return f"pwl(0 {before} {at:.6g} {before} {at + 50e-12:.6g} {after})"
@@ -538,7 +704,8 @@ def transistor_run(ctx, fit, snap):
     levels = {f"band{k}": (fit.band >> k) & 1 for k in range(3)}
     levels.update({f"preset{k}": (snap.code >> k) & 1 for k in range(6)})
     levels.update({"psel1": 1, "psel0": 0, "msel2": 1, "msel1": 0, "msel0": 0, "ring_rst": 0})
-    levels["load"] = step(2e-9, vdd, 0)
+    # load would clear the pre-counter, so the counter starts from .ic with load low
+    levels["load"] = 0
     levels["div_rst"] = step(plan["release"] - 25e-12, vdd, 0)
     levels["hold"] = step(plan["hold_fall"], vdd, 0)
 
@@ -568,6 +735,7 @@ xsat_lo_seen sat_lo_seen sat_lo bench 0 sg13g2_buf_1
 * ring, replica and vtail at a rising ck edge of the snapshot run
 """
     deck += initial_conditions(snap.nodes)
+    deck += counter_conditions(snap.code, start_state(fit.lock_code)[1], vdd)
     saved = [f"v({p})" for p in probes] + [f"v({inner[p]})" for p in inner] + ["i(vsupply)"]
     deck += f"""\
 .control
@@ -582,8 +750,9 @@ wrdata transistor.dat {' '.join(saved)}
     ctx.run("transistor", deck, timeout_s=3 * 3600)
     data = read_table(ctx.dir / "transistor.dat", transistor_columns())
     data["_vdd"] = vdd
-    result = judge_transistor(data, vdd, plan, fit)
+    result = judge_transistor(data, vdd, plan, fit, skew)
     result["start_code"] = snap.code
+    result["skew"] = skew
     return result
 
 
@@ -596,7 +765,24 @@ def initial_conditions(nodes):
     return "\n".join(lines) + "\n"
 
 
-def judge_transistor(data, vdd, plan, fit):
+def counter_conditions(code, prescaler, vdd):
+    """.ic lines that set the counter's latches to a code and a pre-counter state."""
+    lines = ["* counter state"]
+    counter = "xpll.xcore.xcounter"
+    for name, value, width in (("code", code, 6), ("prescale", prescaler, 4)):
+        for k in range(width):
+            high = vdd if (value >> k) & 1 else 0.0
+            low = vdd - high
+            output = f"code{k}" if name == "code" else f"{counter}.prescale{k}"
+            cell = f"{counter}.x{name}{k}"
+            for node, level in ((f"{cell}.master", high), (f"{cell}.master_b", low),
+                                (f"{cell}.slave", low), (output, high),
+                                (f"{counter}.{name}{k}_b", low)):
+                lines.append(f".ic v({node})={level:g}")
+    return "\n".join(lines) + "\n"
+
+
+def judge_transistor(data, vdd, plan, fit, skew=0.0):
     t = data["time"]
     half = vdd / 2
     ref_edges = meas.crossings(t, data["ref"], half, "rise")
@@ -633,7 +819,8 @@ def judge_transistor(data, vdd, plan, fit):
     power = -float(np.trapezoid(data["supply"][inside], t[inside])
                    / (t[inside][-1] - t[inside][0])) * vdd
 
-    wrong, pulses = wrong_directions(t, data, half, kept, errors)
+    wrong, pulses = wrong_directions(t, data, half, kept, errors + skew)
+    seen_skew = skew_in_run(t, data, half, kept, errors)
     code = code_of(data, CODE_BITS)
     samples = np.interp(np.concatenate([[judged[0] - T_REF / 2], judged + T_REF / 2]), t, code)
     moves = np.diff(samples)
@@ -644,12 +831,32 @@ def judge_transistor(data, vdd, plan, fit):
         pulses=pulses, correction_ok=(wrong == 0 and pulses > 0),
         code_up=int(np.count_nonzero(moves > 0)), code_down=int(np.count_nonzero(moves < 0)),
         count_ok=bool(count_ok), fit_error=float(fit_error),
-        first_error=float(errors[0]), first_error_planned=plan["planned"],
+        first_error=float(errors[0]), first_error_planned=plan["planned"], errors=errors,
+        skew_seen=seen_skew,
     )
 
 
+def skew_in_run(t, data, half, kept, errors):
+    """Median over the comparisons of the detector skew, from the PFD's Q edges in the run."""
+    qup = meas.crossings(t, data["qup"], half, "rise")
+    qdn = meas.crossings(t, data["qdn"], half, "rise")
+    skews = []
+    for ref, error in zip(kept, errors):
+        fb = ref + error
+        up = qup[qup > ref - 0.05e-9]
+        dn = qdn[qdn > fb - 0.05e-9]
+        if up.size and dn.size and up[0] - ref < 1e-9 and dn[0] - fb < 1e-9:
+            skews.append((dn[0] - fb) - (up[0] - ref))
+    if not skews:
+        raise SimulationError("no comparison of the transistor run shows both PFD edges")
+    return float(np.median(skews))
+
+
 def wrong_directions(t, data, half, kept, errors):
-    """Counted MODIFY pulses whose DIRECTION disagrees with the sign of their REF edge's error."""
+    """Counted MODIFY pulses whose DIRECTION disagrees with the sign of their REF edge's error.
+
+    The errors are those the detector sees, the pin errors plus its skew.
+    """
     counts = edges_if_any(t, data["modify"], half, "fall")
     wrong = 0
     for when in counts:
@@ -663,6 +870,104 @@ def wrong_directions(t, data, half, kept, errors):
         if direction != (errors[k] > 0):
             wrong += 1
     return wrong, len(counts)
+
+
+# model against the circuit runs
+
+def model_error_pct(circuit_errors, model_errors, initial_error):
+    """Largest difference between two runs' FB errors, REF edge by REF edge, in % of the initial error."""
+    circuit = np.asarray(circuit_errors, dtype=float)
+    modelled = np.asarray(model_errors, dtype=float)
+    if circuit.ndim != 1 or circuit.size == 0 or circuit.shape != modelled.shape:
+        raise ValueError(f"error sequences of shapes {circuit.shape} and {modelled.shape} do not pair")
+    if not (np.all(np.isfinite(circuit)) and np.all(np.isfinite(modelled))):
+        raise ValueError("an error sequence has a missing comparison")
+    if not np.isfinite(initial_error) or initial_error == 0:
+        raise ValueError(f"initial error {initial_error!r} cannot scale the difference")
+    return float(100 * np.max(np.abs(circuit - modelled)) / abs(initial_error))
+
+
+def errors_after(kept, errors, start, span):
+    """FB errors of the REF edges in (start, start + span]."""
+    inside = (kept > start) & (kept <= start + span)
+    if not np.any(inside):
+        raise SimulationError(f"no REF edge within {span:.3g} s after {start:.6g} s")
+    return errors[inside]
+
+
+class StartedPlant(model.Plant):
+    """Plant whose first FB edge after the divider's release comes at a set time after that REF edge.
+
+    The circuit runs place their first FB edge by the release delay of the fitted divider or by
+    REF's timing, while the plant counts whole ring cycles from the release, so the same start
+    is made here by giving the divider's first target a fraction of a cycle.
+    """
+
+    first_fb = None
+
+    def _apply(self, controls, now):
+        releasing = self.controls.div_rst and not controls.div_rst
+        super()._apply(controls, now)
+        if releasing and self.first_fb is not None:
+            self.fb_target = self.phase + (self.first_fb - now - self.params.divider_delay) * self.frequency
+
+
+def model_errors(params, band, preset, first_error, cycles, in_lock):
+    """The model from a circuit run's start: its FB error on each REF edge after the loop closes.
+
+    The ring first settles on the preset with the divider held. The sequence then runs as the
+    controller's, with P = 16 from the release when the run starts in lock. The first FB edge
+    is moved until the first comparison has the circuit run's own first error.
+    """
+    plant = StartedPlant(params, seed=1)
+    held = model.Controls(band=band, preset=preset, load=1, psel=model.PSEL_P4, hold=1,
+                          msel=model.msel_for(N_RATIO), ring_rst=0, div_rst=1)
+    for _ in range(MODEL_PRESET_CYCLES):
+        plant.advance(held)
+    sequencer = model.Sequencer(plant)
+    sequencer.go(band, preset, N_RATIO)
+    for _ in range(model.SEQUENCE["release_edge"]):
+        sequencer.step()
+    if in_lock:
+        sequencer.locked = True
+        sequencer.controls = replace(sequencer.controls, psel=model.PSEL_P16)
+
+    # the release edge and the first comparison, on copies, until the first error matches
+    plant.first_fb = T_REF + first_error
+    for _ in range(4):
+        trial = copy.deepcopy(sequencer)
+        trial.step()
+        seen = trial.step().phase_error
+        if not np.isfinite(seen):
+            raise SimulationError("the model's first period after the release has no comparison")
+        if abs(seen - first_error) < 0.1e-12:
+            break
+        plant.first_fb += first_error - seen
+    sequencer.step()
+    errors = [sequencer.step().phase_error for _ in range(cycles)]
+    return np.array(errors)
+
+
+def compare_with_model(params, fit, settle, transistor, preset):
+    """model_error_pct over the settling run's first 1.5 us, and the same over the ten transistor cycles.
+
+    The model runs on its own band table from the same preset or start code. Starting it
+    instead from each circuit run's own frequency on that code was tried and agreed worse
+    (11.5 against 11.3 % at typ, 19.2 against 15.6 % at fast).
+    """
+    settled = settle["errors"]
+    modelled = model_errors(params, fit.band, preset, settled[0], settled.size, in_lock=False)
+    judged = transistor["errors"]
+    ten = model_errors(params, fit.band, transistor["start_code"], judged[0], judged.size,
+                       in_lock=True)
+    return dict(
+        settle_errors=np.column_stack([settled, modelled]),
+        transistor_errors=np.column_stack([judged, ten]),
+        settle=model_error_pct(settled, modelled, PHASE_ERROR),
+        transistor=model_error_pct(judged, ten, PHASE_ERROR),
+        transistor_ps=float(np.max(np.abs(judged - ten))) * 1e12,
+        settle_worst_cycle=int(np.argmax(np.abs(settled - modelled))),
+    )
 
 
 if __name__ == "__main__":

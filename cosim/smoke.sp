@@ -19,9 +19,9 @@ VC3 code3_source 0 {vdd}
 VC2 code2_source 0 0
 VC1 code1_source 0 0
 VC0 code0_source 0 0
-* Configuration, op_n 3, op_band 5, op_preset 38
-* These go straight to the bridge: in the PLL they come from the register
-* block inside the controller and never cross to analog.
+* Straps for OP0, op_n 3, op_band 5, op_preset 38
+* These go straight to the bridge: in the PLL they are tied inside the
+* digital block and never cross to analog.
 VN2 op_n2_source 0 0
 VN1 op_n1_source 0 {vdd}
 VN0 op_n0_source 0 {vdd}
@@ -34,9 +34,7 @@ VP3 op_preset3_source 0 0
 VP2 op_preset2_source 0 {vdd}
 VP1 op_preset1_source 0 {vdd}
 VP0 op_preset0_source 0 0
-* p_acq 01 (P 4), p_lock 10 (P 16)
-VA1 p_acq1_source 0 0
-VA0 p_acq0_source 0 {vdd}
+* p_lock 10 (P 16); the loop closes with P 4
 VL1 p_lock1_source 0 {vdd}
 VL0 p_lock0_source 0 0
 
@@ -58,12 +56,12 @@ AIN [ref_in rst_in fb_in sat_hi_in sat_lo_in
 + code5_in code4_in code3_in code2_in code1_in code0_in
 + op_n2_source op_n1_source op_n0_source op_band2_source op_band1_source op_band0_source
 + op_preset5_source op_preset4_source op_preset3_source op_preset2_source op_preset1_source op_preset0_source
-+ p_acq1_source p_acq0_source p_lock1_source p_lock0_source]
++ p_lock1_source p_lock0_source]
 + [ref_d rst_d fb_d sat_hi_d sat_lo_d
 + code5_d code4_d code3_d code2_d code1_d code0_d
 + op_n2_d op_n1_d op_n0_d op_band2_d op_band1_d op_band0_d
 + op_preset5_d op_preset4_d op_preset3_d op_preset2_d op_preset1_d op_preset0_d
-+ p_acq1_d p_acq0_d p_lock1_d p_lock0_d] to_digital
++ p_lock1_d p_lock0_d] to_digital
 .model to_digital adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 
 * Controller, din and dout most significant bit first
@@ -71,7 +69,7 @@ ACTRL [ref_d rst_d fb_d sat_hi_d sat_lo_d
 + code5_d code4_d code3_d code2_d code1_d code0_d
 + op_n2_d op_n1_d op_n0_d op_band2_d op_band1_d op_band0_d
 + op_preset5_d op_preset4_d op_preset3_d op_preset2_d op_preset1_d op_preset0_d
-+ p_acq1_d p_acq0_d p_lock1_d p_lock0_d]
++ p_lock1_d p_lock0_d]
 + [ring_rst_d div_rst_d load_d hold_d psel1_d psel0_d
 + msel2_d msel1_d msel0_d band2_d band1_d band0_d
 + preset5_d preset4_d preset3_d preset2_d preset1_d preset0_d

@@ -41,12 +41,11 @@ def bits(value, width):
     return [(value >> k) & 1 for k in reversed(range(width))]
 
 
-def controller(vdd, op_n, op_band, op_preset, p_acq, p_lock, library=CONTROLLER_LIBRARY):
-    """d_cosim controller with its bridges and output drivers."""
+def controller(vdd, op_n, op_band, op_preset, p_lock, library=CONTROLLER_LIBRARY):
+    """d_cosim controller with its bridges and output drivers, started on OP0 by its straps."""
     if not library.exists():
         raise FileNotFoundError(f"{library} is not built: run make cosim")
-    config = (bits(op_n, 3) + bits(op_band, 3) + bits(op_preset, 6)
-              + bits(p_acq, 2) + bits(p_lock, 2))
+    config = bits(op_n, 3) + bits(op_band, 3) + bits(op_preset, 6) + bits(p_lock, 2)
     ties = [f"tie{k}" for k in range(len(config))]
     lines = [
         "* controller through d_cosim",

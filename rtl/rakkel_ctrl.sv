@@ -1,65 +1,109 @@
-// Rakkel loop controller, start-up and lock detection
+// Rakkel loop controller
 //
-// After reset the controller holds the ring and the loop for 128 REF cycles
-// while the bias settles and starts the ring. Four cycles later it releases
-// the divider and closes the loop with the acquisition prescale on the same
-// REF edge. Code and saturation flags are sampled on the falling edge of REF
-// and used only when two successive samples agree. Lock is declared when the
-// agreed code stays within two counts of its window start for 32 cycles.
+// The controller runs on REF. After reset, and on every write of go, it runs
+// the selected operating point: a band search with the counter held at code
+// 32 if asked to calibrate, then the mode-change sequence, which releases the
+// divider and closes the loop on one REF edge. Lock, loss of lock and band
+// moves follow the agreed code, the saturation flags and an FB count taken
+// through a Gray counter.
 
 module rakkel_ctrl #(
-    parameter int SETTLE_CYCLES = 128,
-    parameter int START_CYCLES  = 4,
-    parameter int LOCK_CYCLES   = 32,
-    parameter int LOCK_SPAN     = 2,
-    parameter int FB_COUNT_BITS = 8
+    parameter int SETTLE_CYCLES    = 128,
+    parameter int START_CYCLES     = 4,
+    parameter int LOCK_CYCLES      = 32,
+    parameter int LOCK_SPAN        = 2,
+    parameter int FB_COUNT_BITS    = 8,
+    parameter int SEARCH_SETTLE    = 16,
+    parameter int SEARCH_WINDOW    = 64,
+    parameter int SATURATION_GRACE = 16,
+    parameter int SATURATION_LOSS  = 4,
+    parameter int SATURATION_FAIL  = 32,
+    parameter int ACQUIRE_LIMIT    = 512,
+    parameter int FB_WINDOW        = 32,
+    parameter int FB_MISS          = 2,
+    parameter int CENTRE_LOW       = 9,
+    parameter int CENTRE_HIGH      = 54,
+    parameter int BAND_RATIO_MILLI = 1140,
+    parameter int FINE_SPAN_MILLI  = 200
 ) (
-    input  logic       ref_clock,  // REF; ref is a SystemVerilog keyword
-    input  logic       rst_n,
-    input  logic       fb,
-    input  logic [5:0] code,
-    input  logic       sat_hi,
-    input  logic       sat_lo,
-    input  logic [2:0] op_n,
-    input  logic [2:0] op_band,
-    input  logic [5:0] op_preset,
-    input  logic [1:0] p_acq,
-    input  logic [1:0] p_lock,
-    output logic [2:0] band,
-    output logic [5:0] preset,
-    output logic       load,
-    output logic [1:0] psel,
-    output logic       hold,
-    output logic [2:0] msel,
-    output logic       ring_rst,
-    output logic       div_rst,
-    output logic       locked,
-    output logic [5:0] code_seen,
-    output logic       fb_active
+    input  logic        ref_clock,  // REF; ref is a SystemVerilog keyword
+    input  logic        rst_n,
+    input  logic        fb,
+    input  logic [5:0]  code,
+    input  logic        sat_hi,
+    input  logic        sat_lo,
+    input  logic [3:0]  reg_address,
+    input  logic [11:0] reg_write_data,
+    input  logic        reg_write,
+    output logic [11:0] reg_read_data,
+    input  logic [2:0]  strap_n,
+    input  logic [2:0]  strap_band,
+    input  logic [5:0]  strap_preset,
+    input  logic [1:0]  strap_p_lock,
+    input  logic        strap_auto_band,
+    input  logic        strap_calibrate,
+    output logic [2:0]  band,
+    output logic [5:0]  preset,
+    output logic        load,
+    output logic [1:0]  psel,
+    output logic        hold,
+    output logic [2:0]  msel,
+    output logic        ring_rst,
+    output logic        div_rst,
+    output logic        locked,
+    output logic [7:0]  status,
+    output logic [5:0]  code_seen,
+    output logic        fb_active
 );
 
-    // Sequence states
-    // Band search, relock and failure states take the free encodings.
     typedef enum logic [2:0] {
         SETTLE  = 3'd0,
         START   = 3'd1,
         ACQUIRE = 3'd2,
-        LOCKED  = 3'd3
+        LOCKED  = 3'd3,
+        SEARCH  = 3'd4,
+        FAILED  = 3'd5
     } state_type;
+
+    // Register map
+    localparam logic [3:0] ADDRESS_CTRL   = 4'd5;
+    localparam logic [3:0] ADDRESS_STATUS = 4'd6;
+    localparam logic [1:0] PSEL_P4        = 2'b01;
 
     // The reset synchroniser uses two of the settle edges and the first
     // state edge follows it, so the settle count stops three edges early.
-    localparam int SETTLE_LAST = SETTLE_CYCLES - 3;
-    localparam int START_LAST  = START_CYCLES - 1;
-    localparam int LOCK_LAST   = LOCK_CYCLES - 1;
-    localparam int WINDOW_BITS = $clog2(LOCK_CYCLES);
-    localparam logic signed [6:0] SPAN_HIGH = 7'(LOCK_SPAN);
-    localparam logic signed [6:0] SPAN_LOW  = 7'(-LOCK_SPAN);
+    localparam int SETTLE_LAST    = SETTLE_CYCLES - 3;
+    localparam int START_LAST     = START_CYCLES - 1;
+    localparam int LOCK_LAST      = LOCK_CYCLES - 1;
+    localparam int WINDOW_BITS    = $clog2(LOCK_CYCLES);
+    localparam int SEARCH_LAST    = SEARCH_SETTLE + SEARCH_WINDOW - 1;
+    localparam int FB_WINDOW_BITS = $clog2(FB_WINDOW);
+    localparam int ACQUIRE_BITS   = $clog2(ACQUIRE_LIMIT);
+    localparam logic [5:0] WINDOW_WIDTH = 6'(2 * LOCK_SPAN);
 
-    state_type  state;
-    logic [7:0] step_count;
-    logic [WINDOW_BITS-1:0] window_count;
-    logic [5:0] window_base;
+    // Re-preset after a band move, in units of 1/256 code.
+    // Up one band:   code' = code/g + 63(1/g - 1)/F
+    // Down one band: code' = g*code + 63(g - 1)/F
+    // with g the band ratio and F the fine span, so the ring keeps its
+    // frequency across the move. The constants come from the band plan.
+    localparam longint RATIO       = longint'(BAND_RATIO_MILLI);
+    localparam longint SPAN_MILLI  = longint'(FINE_SPAN_MILLI);
+    localparam int UP_GAIN     = int'((256 * 1000 + RATIO / 2) / RATIO);
+    localparam int UP_OFFSET   = int'((256 * 63 * 1000 * (1000 - RATIO)) / (RATIO * SPAN_MILLI));
+    localparam int DOWN_GAIN   = int'((256 * RATIO + 500) / 1000);
+    localparam int DOWN_OFFSET = int'((256 * 63 * (RATIO - 1000)) / SPAN_MILLI);
+
+    // Sequence state
+    state_type               state;
+    logic [7:0]              step_count;
+    logic [WINDOW_BITS-1:0]  window_count;
+    logic [5:0]              window_low;
+    logic [5:0]              window_high;
+    logic [ACQUIRE_BITS-1:0] acquire_count;
+    logic                    calibrating;
+    logic                    centred;
+    logic                    after_move;
+    logic                    failed_once;
 
     // Reset synchroniser
     logic [1:0] reset_chain;
@@ -99,97 +143,6 @@ module rakkel_ctrl #(
         end
     end
 
-    // Lock window test
-    logic signed [6:0] code_offset;
-    logic              code_in_window;
-    logic              code_saturated;
-
-    assign code_offset    = $signed({1'b0, code_seen}) - $signed({1'b0, window_base});
-    assign code_in_window = (code_offset <= SPAN_HIGH) && (code_offset >= SPAN_LOW);
-    assign code_saturated = sat_hi_seen || sat_lo_seen;
-
-    // Start-up and lock sequence
-    always_ff @(posedge ref_clock or negedge reset_n) begin
-        if (!reset_n) begin
-            state        <= SETTLE;
-            step_count   <= '0;
-            ring_rst     <= 1'b1;
-            div_rst      <= 1'b1;
-            load         <= 1'b1;
-            hold         <= 1'b1;
-            psel         <= 2'b01;
-            locked       <= 1'b0;
-            window_base  <= '0;
-            window_count <= '0;
-        end else begin
-            case (state)
-                SETTLE: begin
-                    psel       <= p_acq;
-                    step_count <= step_count + 8'd1;
-                    if (step_count == SETTLE_LAST[7:0]) begin
-                        ring_rst   <= 1'b0;
-                        step_count <= '0;
-                        state      <= START;
-                    end
-                end
-                START: begin
-                    psel       <= p_acq;
-                    step_count <= step_count + 8'd1;
-                    // Hold falls with the divider release, so the next REF
-                    // edge is the first one the detector sees and it pairs
-                    // with the first FB edge, N output cycles later.
-                    if (step_count == START_LAST[7:0]) begin
-                        load         <= 1'b0;
-                        div_rst      <= 1'b0;
-                        hold         <= 1'b0;
-                        window_base  <= code_seen;
-                        window_count <= '0;
-                        step_count   <= '0;
-                        state        <= ACQUIRE;
-                    end
-                end
-                // Cycles whose samples disagree neither count nor restart
-                // the window, since the code was moving at the sample.
-                ACQUIRE: begin
-                    psel <= p_acq;
-                    if (sample_agreed) begin
-                        if (code_saturated || !code_in_window) begin
-                            window_base  <= code_seen;
-                            window_count <= '0;
-                        end else if (window_count == WINDOW_BITS'(LOCK_LAST)) begin
-                            locked <= 1'b1;
-                            psel   <= p_lock;
-                            state  <= LOCKED;
-                        end else begin
-                            window_count <= window_count + 1'b1;
-                        end
-                    end
-                end
-                LOCKED: begin
-                    psel <= p_lock;
-                end
-                default: begin
-                    state <= SETTLE;
-                end
-            endcase
-        end
-    end
-
-    // Operating point
-    // Band, preset and N follow the inputs while the counter is loaded and
-    // are frozen once the loop runs.
-    always_ff @(posedge ref_clock or negedge reset_n) begin
-        if (!reset_n) begin
-            band   <= '0;
-            preset <= '0;
-            msel   <= '0;
-        end else if (state == SETTLE || state == START) begin
-            band   <= op_band;
-            preset <= op_preset;
-            msel   <= op_n;
-        end
-    end
-
     // FB Gray counter
     // Released straight from rst_n: FB does not toggle while the divider is
     // held, which lasts far beyond the release.
@@ -213,6 +166,7 @@ module rakkel_ctrl #(
     logic [FB_COUNT_BITS-1:0] fb_gray_meta;
     logic [FB_COUNT_BITS-1:0] fb_gray_sync;
     logic [FB_COUNT_BITS-1:0] fb_gray_last;
+    logic [FB_COUNT_BITS-1:0] fb_count;
     logic [1:0]               fb_idle;
 
     always_ff @(posedge ref_clock or negedge reset_n) begin
@@ -233,6 +187,396 @@ module rakkel_ctrl #(
                 fb_active <= 1'b0;
             end else begin
                 fb_idle <= fb_idle + 2'd1;
+            end
+        end
+    end
+
+    always_comb begin
+        for (int bit_index = 0; bit_index < FB_COUNT_BITS; bit_index++)
+            fb_count[bit_index] = ^(fb_gray_sync >> bit_index);
+    end
+
+    // Registers
+    logic [11:0] operating_point [5];
+    logic [2:0]  point_select;
+    logic        go;
+    logic        calibrate;
+    logic        auto_band;
+    logic [1:0]  p_lock;
+    logic        loss_of_lock;
+    logic        busy;
+    logic        cal_fail;
+    logic        go_taken;
+    logic        point_taken;
+    logic        store_point;
+    logic [11:0] point_in_use;
+    logic [11:0] settle_point;
+    logic [11:0] point_stored;
+
+    assign point_in_use = (point_select <= 3'd4) ? operating_point[point_select] : operating_point[0];
+    assign status = {1'b0, band, cal_fail, busy, loss_of_lock, locked};
+
+    // The straps are taken on the first edge after the reset synchroniser
+    // releases, the only edge at which the settle count is still zero.
+    logic strap_edge;
+
+    assign strap_edge   = (state == SETTLE) && (step_count == 8'd0);
+    assign settle_point = strap_edge ? {strap_n, strap_band, strap_preset} : point_in_use;
+
+    always_ff @(posedge ref_clock or negedge reset_n) begin
+        if (!reset_n) begin
+            for (int point = 0; point < 5; point++)
+                operating_point[point] <= '0;
+            point_select <= '0;
+            go           <= 1'b0;
+            calibrate    <= 1'b0;
+            auto_band    <= 1'b0;
+            p_lock       <= '0;
+        end else if (strap_edge) begin
+            operating_point[0] <= {strap_n, strap_band, strap_preset};
+            calibrate          <= strap_calibrate;
+            auto_band          <= strap_auto_band;
+            p_lock             <= strap_p_lock;
+        end else begin
+            if (reg_write && reg_address < 4'd5)
+                operating_point[reg_address[2:0]] <= reg_write_data;
+            if (reg_write && reg_address == ADDRESS_CTRL)
+                {p_lock, auto_band, calibrate, go, point_select} <= reg_write_data[7:0];
+            if (store_point && point_select <= 3'd4)
+                operating_point[point_select] <= point_stored;
+            if (point_taken) begin
+                go        <= 1'b0;
+                calibrate <= 1'b0;
+            end
+        end
+    end
+
+    always_ff @(posedge ref_clock or negedge reset_n) begin
+        if (!reset_n) begin
+            reg_read_data <= '0;
+        end else begin
+            case (reg_address)
+                4'd0, 4'd1, 4'd2, 4'd3, 4'd4:
+                    reg_read_data <= operating_point[reg_address[2:0]];
+                ADDRESS_CTRL:   reg_read_data <= {4'd0, p_lock, auto_band, calibrate, go, point_select};
+                ADDRESS_STATUS: reg_read_data <= {4'd0, status};
+                default:        reg_read_data <= '0;
+            endcase
+        end
+    end
+
+    // Lock window and saturation tests
+    logic [5:0] window_low_next;
+    logic [5:0] window_high_next;
+    logic       code_in_window;
+    logic       code_saturated;
+    logic [5:0] saturation_run;
+    logic [5:0] saturation_run_next;
+    logic       saturation_counted;
+
+    // The window holds the lowest and highest agreed code since it started, so
+    // a limit cycle of up to five codes fits whatever code it started on.
+    assign window_low_next  = (code_seen < window_low) ? code_seen : window_low;
+    assign window_high_next = (code_seen > window_high) ? code_seen : window_high;
+    assign code_in_window   = (window_high_next - window_low_next) <= WINDOW_WIDTH;
+    assign code_saturated   = sat_hi_seen || sat_lo_seen;
+
+    // A healthy limit cycle next to either end visits 63 or 0, so a saturated
+    // code counts only once it has stayed for the grace period.
+    always_comb begin
+        saturation_run_next = saturation_run;
+        if (sample_agreed) begin
+            if (!code_saturated)           saturation_run_next = '0;
+            else if (saturation_run != '1) saturation_run_next = saturation_run + 6'd1;
+        end
+    end
+
+    assign saturation_counted = saturation_run_next >= 6'(SATURATION_GRACE);
+
+    // Band search count
+    logic [FB_COUNT_BITS-1:0] window_fb_start;
+    logic [FB_COUNT_BITS-1:0] window_fb_count;
+    logic [FB_COUNT_BITS:0]   search_distance;
+    logic [FB_COUNT_BITS:0]   best_distance;
+    logic [2:0]               best_band;
+    logic                     search_nearer;
+
+    assign window_fb_count = fb_count - window_fb_start;
+    assign search_distance = (window_fb_count >= FB_COUNT_BITS'(SEARCH_WINDOW))
+                           ? {1'b0, window_fb_count - FB_COUNT_BITS'(SEARCH_WINDOW)}
+                           : {1'b0, FB_COUNT_BITS'(SEARCH_WINDOW) - window_fb_count};
+    assign search_nearer   = (band == 3'd0) || (search_distance < best_distance);
+
+    // Band moves
+    logic       move_up;
+    logic [5:0] preset_up;
+    logic [5:0] preset_down;
+    logic       move_past_end;
+
+    always_comb begin
+        int scaled_up;
+        int scaled_down;
+        scaled_up   = (UP_GAIN * int'(code_seen) + UP_OFFSET + 128) >>> 8;
+        scaled_down = (DOWN_GAIN * int'(code_seen) + DOWN_OFFSET + 128) >>> 8;
+        preset_up   = (scaled_up < 0) ? 6'd0 : (scaled_up > 63) ? 6'd63 : 6'(scaled_up);
+        preset_down = (scaled_down < 0) ? 6'd0 : (scaled_down > 63) ? 6'd63 : 6'(scaled_down);
+    end
+
+    assign move_past_end = move_up ? (band == 3'd7) : (band == 3'd0);
+
+    // Lock, failed lock and loss of lock
+    logic settle_end;
+    logic lock_complete;
+    logic saturation_failed;
+    logic lock_failed;
+    logic saturation_lost;
+    logic fb_window_end;
+    logic fb_slow;
+    logic fb_fast;
+    logic lock_lost;
+    logic centre_up;
+    logic centre_down;
+    logic move_request;
+    logic relock_request;
+    logic fail_request;
+
+    assign settle_end        = (state == SETTLE) && (step_count == SETTLE_LAST[7:0]);
+    assign lock_complete     = (state == ACQUIRE) && sample_agreed && !saturation_counted
+                             && code_in_window && (window_count == WINDOW_BITS'(LOCK_LAST));
+    assign saturation_failed = sample_agreed && (saturation_run_next >= 6'(SATURATION_FAIL));
+    assign lock_failed       = (state == ACQUIRE)
+                             && (saturation_failed || acquire_count == ACQUIRE_BITS'(ACQUIRE_LIMIT - 1));
+    assign saturation_lost   = saturation_run_next >= 6'(SATURATION_GRACE + SATURATION_LOSS);
+    assign fb_window_end     = step_count[FB_WINDOW_BITS-1:0] == FB_WINDOW_BITS'(FB_WINDOW - 1);
+    assign fb_slow           = window_fb_count <= FB_COUNT_BITS'(FB_WINDOW - FB_MISS);
+    assign fb_fast           = window_fb_count >= FB_COUNT_BITS'(FB_WINDOW + FB_MISS);
+    assign lock_lost         = (state == LOCKED) && (saturation_lost || (fb_window_end && (fb_slow || fb_fast)));
+    // Only a calibration centres. A stored code of 9 or 54 sits at the edge, and a relock
+    // from it that ends its window one code beyond would otherwise move the band.
+    assign centre_up         = auto_band && calibrating && !centred && (code_seen > 6'(CENTRE_HIGH))
+                             && (band != 3'd7);
+    assign centre_down       = auto_band && calibrating && !centred && (code_seen < 6'(CENTRE_LOW))
+                             && (band != 3'd0);
+
+    // A failed lock moves towards the saturated end, or the code's half after
+    // a timeout. Loss of lock moves towards saturation, or against the FB count.
+    always_comb begin
+        if (lock_failed)          move_up = saturation_failed ? sat_hi_seen : (code_seen >= 6'd32);
+        else if (saturation_lost) move_up = sat_hi_seen;
+        else if (lock_lost)       move_up = fb_slow;
+        else                      move_up = centre_up;
+    end
+
+    always_comb begin
+        move_request   = 1'b0;
+        relock_request = 1'b0;
+        fail_request   = 1'b0;
+        if (lock_failed) begin
+            if (!auto_band || move_past_end || (after_move && failed_once)) fail_request = 1'b1;
+            else                                                        move_request = 1'b1;
+        end else if (lock_complete && (centre_up || centre_down)) begin
+            move_request = 1'b1;
+        end else if (lock_lost) begin
+            if (!auto_band)         relock_request = 1'b1;
+            else if (move_past_end) fail_request   = 1'b1;
+            else                    move_request   = 1'b1;
+        end
+    end
+
+    assign point_taken  = go_taken || settle_end;
+    assign go_taken     = go && (state != SETTLE);
+    assign store_point  = lock_complete && !(centre_up || centre_down) && calibrating;
+    assign point_stored = {msel, band, code_seen};
+
+    // Sequence
+    always_ff @(posedge ref_clock or negedge reset_n) begin
+        if (!reset_n) begin
+            state           <= SETTLE;
+            step_count      <= '0;
+            ring_rst        <= 1'b1;
+            div_rst         <= 1'b1;
+            load            <= 1'b1;
+            hold            <= 1'b1;
+            psel            <= PSEL_P4;
+            band            <= '0;
+            preset          <= '0;
+            msel            <= '0;
+            locked          <= 1'b0;
+            loss_of_lock    <= 1'b0;
+            busy            <= 1'b1;
+            cal_fail        <= 1'b0;
+            window_low      <= '0;
+            window_high     <= '0;
+            window_count    <= '0;
+            window_fb_start <= '0;
+            best_distance   <= '0;
+            best_band       <= '0;
+            acquire_count   <= '0;
+            saturation_run  <= '0;
+            calibrating     <= 1'b0;
+            centred         <= 1'b0;
+            after_move      <= 1'b0;
+            failed_once     <= 1'b0;
+        end else begin
+            saturation_run <= saturation_run_next;
+
+            if (go_taken) begin
+                // Mode change: hold, load and reset the divider on the edge
+                // after the write, with the new point and P = 4
+                hold         <= 1'b1;
+                load         <= 1'b1;
+                div_rst      <= 1'b1;
+                psel         <= PSEL_P4;
+                msel         <= point_in_use[11:9];
+                locked       <= 1'b0;
+                loss_of_lock <= 1'b0;
+                cal_fail     <= 1'b0;
+                busy         <= 1'b1;
+                centred      <= 1'b0;
+                after_move   <= 1'b0;
+                failed_once  <= 1'b0;
+                step_count   <= '0;
+                calibrating  <= calibrate;
+                if (calibrate) begin
+                    band   <= '0;
+                    preset <= 6'd32;
+                    state  <= SEARCH;
+                end else begin
+                    band   <= point_in_use[8:6];
+                    preset <= point_in_use[5:0];
+                    state  <= START;
+                end
+            end else if (move_request || relock_request) begin
+                // Band move or relock, with the same hold and release as a mode change
+                hold       <= 1'b1;
+                load       <= 1'b1;
+                div_rst    <= 1'b1;
+                psel       <= PSEL_P4;
+                locked     <= 1'b0;
+                busy       <= 1'b1;
+                step_count <= '0;
+                state      <= START;
+                if (move_request) begin
+                    band       <= move_up ? band + 3'd1 : band - 3'd1;
+                    preset     <= move_up ? preset_up : preset_down;
+                    after_move <= 1'b1;
+                end
+                if (lock_failed)   failed_once  <= failed_once || after_move;
+                if (lock_complete) centred      <= 1'b1;
+                if (lock_lost)     loss_of_lock <= 1'b1;
+            end else if (fail_request) begin
+                cal_fail <= 1'b1;
+                busy     <= 1'b0;
+                locked   <= 1'b0;
+                state    <= FAILED;
+                if (lock_lost) loss_of_lock <= 1'b1;
+            end else begin
+                case (state)
+                    SETTLE: begin
+                        psel       <= PSEL_P4;
+                        band       <= settle_point[8:6];
+                        preset     <= settle_point[5:0];
+                        msel       <= settle_point[11:9];
+                        step_count <= step_count + 8'd1;
+                        if (settle_end) begin
+                            ring_rst    <= 1'b0;
+                            step_count  <= '0;
+                            calibrating <= calibrate;
+                            if (calibrate) begin
+                                band   <= '0;
+                                preset <= 6'd32;
+                                state  <= SEARCH;
+                            end else begin
+                                state <= START;
+                            end
+                        end
+                    end
+
+                    // Counter held at code 32, FB counted in each band once
+                    // the band's current has settled
+                    SEARCH: begin
+                        div_rst    <= 1'b0;
+                        step_count <= step_count + 8'd1;
+                        if (step_count == 8'(SEARCH_SETTLE - 1))
+                            window_fb_start <= fb_count;
+                        if (step_count == 8'(SEARCH_LAST)) begin
+                            step_count <= '0;
+                            if (search_nearer) begin
+                                best_band     <= band;
+                                best_distance <= search_distance;
+                            end
+                            // Bands run faster as they rise, so the search
+                            // stops at the first count that reaches the target.
+                            if (window_fb_count >= FB_COUNT_BITS'(SEARCH_WINDOW) || band == 3'd7) begin
+                                band    <= search_nearer ? band : best_band;
+                                div_rst <= 1'b1;
+                                state   <= START;
+                            end else begin
+                                band <= band + 3'd1;
+                            end
+                        end
+                    end
+
+                    // Hold, then release the divider and close the loop on one edge
+                    START: begin
+                        psel       <= PSEL_P4;
+                        step_count <= step_count + 8'd1;
+                        // Hold falls with the divider release, so the next REF
+                        // edge is the first one the detector sees and it pairs
+                        // with the first FB edge, N output cycles later.
+                        if (step_count == START_LAST[7:0]) begin
+                            load           <= 1'b0;
+                            div_rst        <= 1'b0;
+                            hold           <= 1'b0;
+                            window_low     <= code_seen;
+                            window_high    <= code_seen;
+                            window_count   <= '0;
+                            acquire_count  <= '0;
+                            saturation_run <= '0;
+                            step_count     <= '0;
+                            state          <= ACQUIRE;
+                        end
+                    end
+
+                    // Cycles whose samples disagree neither count nor restart
+                    // the window, since the code was moving at the sample.
+                    ACQUIRE: begin
+                        psel          <= PSEL_P4;
+                        acquire_count <= acquire_count + 1'b1;
+                        if (lock_complete) begin
+                            locked          <= 1'b1;
+                            busy            <= 1'b0;
+                            psel            <= p_lock;
+                            calibrating     <= 1'b0;
+                            after_move      <= 1'b0;
+                            failed_once     <= 1'b0;
+                            window_fb_start <= fb_count;
+                            step_count      <= '0;
+                            state           <= LOCKED;
+                        end else if (sample_agreed) begin
+                            if (saturation_counted || !code_in_window) begin
+                                window_low   <= code_seen;
+                                window_high  <= code_seen;
+                                window_count <= '0;
+                            end else begin
+                                window_low   <= window_low_next;
+                                window_high  <= window_high_next;
+                                window_count <= window_count + 1'b1;
+                            end
+                        end
+                    end
+
+                    // FB counted in windows of 32 cycles from the lock
+                    LOCKED: begin
+                        psel       <= p_lock;
+                        step_count <= step_count + 8'd1;
+                        if (fb_window_end)
+                            window_fb_start <= fb_count;
+                    end
+
+                    default: begin
+                    end
+                endcase
             end
         end
     end

@@ -163,10 +163,13 @@ def transistor_data(cycles=10, lag=0.2 * NS, current=2e-3, pulses=(), step_at=No
     if skip is not None:
         ck_rises = ck_rises[np.abs(ck_rises - (fb_rises[skip] - 5 * NS)) > 0.3 * ck_period]
     modify_rises = np.array([first + T_REF * k + lag + 1 * NS for k in pulses])
+    # the PFD's Q edges, FB's 50 ps slower than REF's
     waves = {"ref": trapezoid(ref_rises, T_REF / 2, stop),
              "fb": trapezoid(fb_rises, T_REF / 2, stop),
              "ck": trapezoid(ck_rises, ck_period / 2, stop, ramp=20 * PS),
-             "modify": trapezoid(modify_rises, 0.5 * NS, stop)}
+             "modify": trapezoid(modify_rises, 0.5 * NS, stop),
+             "qup": trapezoid(ref_rises[1:] + 0.3 * NS, 0.2 * NS, stop, ramp=20 * PS),
+             "qdn": trapezoid(fb_rises + 0.35 * NS, 0.2 * NS, stop, ramp=20 * PS)}
     time, data = sampled(waves, stop, 20 * PS)
     codes = np.full(time.size, 40)
     if step_at is not None:
@@ -195,6 +198,7 @@ def test_judge_transistor_of_locked_run():
     assert result["first_error"] == pytest.approx(0.2 * NS, abs=1e-15)
     assert result["first_error_planned"] == pytest.approx(0.25 * NS)
     assert result["fit_error"] == pytest.approx(0, abs=1e-6)
+    assert result["skew_seen"] == pytest.approx(50 * PS, abs=1 * PS)
 
 
 def test_judge_transistor_fit_error_sign():
@@ -298,3 +302,187 @@ def test_start_release_delay_known_answer():
     assert loop.start_release_delay(fit, 8) == pytest.approx(3.125 * NS, abs=1 * PS)
     # a faster ring needs a longer delay for the same error
     assert loop.start_release_delay(fit, 16) > loop.start_release_delay(fit, 8)
+
+
+# model against the circuit runs
+
+def test_model_error_pct_known_answer():
+    circuit = np.array([3.0, 1.0, 0.2, -0.1]) * NS
+    modelled = np.array([3.0, 1.3, 0.1, -0.1]) * NS
+
+    assert loop.model_error_pct(circuit, modelled, 3 * NS) == pytest.approx(10.0, abs=1e-9)
+    assert loop.model_error_pct(circuit, modelled, -3 * NS) == pytest.approx(10.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("worst_at", [0, -1])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_model_error_pct_takes_the_worst_in_both_orders(worst_at, sign):
+    circuit = np.array([2.0, 1.0, 0.5, 0.2]) * NS
+    modelled = circuit + np.array([0.1, -0.2, 0.15, 0.05]) * NS
+    modelled[worst_at] = circuit[worst_at] + sign * 0.6 * NS
+
+    assert loop.model_error_pct(circuit, modelled, 3 * NS) == pytest.approx(20.0, abs=1e-9)
+    assert loop.model_error_pct(modelled, circuit, 3 * NS) == pytest.approx(20.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("circuit, modelled, initial", [
+    ([1e-9, 2e-9], [1e-9], 3e-9),
+    ([], [], 3e-9),
+    ([1e-9, np.nan], [1e-9, 2e-9], 3e-9),
+    ([1e-9, 2e-9], [1e-9, np.inf], 3e-9),
+    ([[1e-9, 2e-9]], [[1e-9, 2e-9]], 3e-9),
+    ([1e-9, 2e-9], [1e-9, 2e-9], 0.0),
+    ([1e-9, 2e-9], [1e-9, 2e-9], np.nan),
+])
+def test_model_error_pct_garbled_input_raises(circuit, modelled, initial):
+    with pytest.raises(ValueError):
+        loop.model_error_pct(circuit, modelled, initial)
+
+
+def test_errors_after_keeps_the_span():
+    kept = np.arange(10) * T_REF
+    errors = np.arange(10) * PS
+
+    assert list(loop.errors_after(kept, errors, 2.5 * T_REF, 3 * T_REF) / PS) \
+        == pytest.approx([3, 4, 5])
+    with pytest.raises(loop.SimulationError):
+        loop.errors_after(kept, errors, 20 * T_REF, 3 * T_REF)
+
+
+@pytest.mark.parametrize("first, in_lock", [(3 * NS, False), (-80 * PS, True), (150 * PS, True)])
+def test_model_errors_start_on_the_circuit_runs_first_error(first, in_lock):
+    params = loop.model.Parameters.nominal()
+    band = params.search_band(800e6)
+    code = int(np.ceil(params.code_for(band, 800e6)))
+    errors = loop.model_errors(params, band, code + (0 if in_lock else 4), first, 12, in_lock)
+
+    assert errors.size == 12 and np.all(np.isfinite(errors))
+    assert errors[0] == pytest.approx(first, abs=0.2 * PS)
+    # the loop pulls a late FB edge earlier and an early one later
+    assert np.sign(errors[0] - errors[3]) == np.sign(first)
+
+
+# start of the transistor run
+
+@pytest.mark.parametrize("lock, state", [
+    (47.63, (48, 0, -1)), (51.8, (52, 0, -1)), (40.005, (41, 0, -1)), (40.0, (41, 0, -1)),
+    (62.9, (63, 0, -1)), (63.0, (63, 0, -1)), (0.2, (1, 0, -1)),
+])
+def test_start_state_steps_down_from_above_the_lock(lock, state):
+    assert loop.start_state(lock) == state
+
+
+def test_counter_conditions_set_code_and_prescaler():
+    lines = loop.counter_conditions(41, 15, VDD).splitlines()
+
+    assert ".ic v(code0)=1.2" in lines and ".ic v(code1)=0" in lines and ".ic v(code5)=1.2" in lines
+    assert ".ic v(xpll.xcore.xcounter.xcode3.master)=1.2" in lines
+    assert ".ic v(xpll.xcore.xcounter.xcode3.master_b)=0" in lines
+    for k in range(4):
+        assert f".ic v(xpll.xcore.xcounter.prescale{k})=1.2" in lines
+        assert f".ic v(xpll.xcore.xcounter.prescale{k}_b)=0" in lines
+    assert len(lines) == 1 + 10 * 5
+
+
+def test_transistor_plan_starts_past_the_detectors_zero():
+    class Snap:
+        frequency = 800e6
+
+    fit = loop.make_fit(6, loop.FIT_CODES, np.linspace(780e6, 890e6, 9), np.linspace(0.40, 0.48, 9),
+                        16, 300 * PS)
+    plan = loop.transistor_plan(fit, Snap(), 65 * PS)
+    first_fb = (loop.HOLD_EDGES + 16) * 1.25 * NS + 300 * PS
+
+    # the fit's lock (code 11.6) starts above it, FB early
+    assert plan["planned"] == pytest.approx(-125 * PS)
+    assert plan["first_ref"] - first_fb == pytest.approx(125 * PS, abs=0.01 * PS)
+    assert loop.transistor_plan(fit, Snap(), -20 * PS)["planned"] == pytest.approx(-40 * PS)
+
+
+
+def skew_data(ref_at, fb_at, qup_at, qdn_at, release=3 * NS):
+    stop = max(ref_at, fb_at, qup_at, qdn_at) + 2 * NS
+    waves = {name: trapezoid([0.5 * NS, at], 1 * NS, stop)
+             for name, at in (("ref", ref_at), ("fb", fb_at), ("qup", qup_at), ("qdn", qdn_at))}
+    time, data = sampled(waves, stop, 5 * PS)
+    data["time"] = time
+    return data
+
+
+def test_skew_of_known_answer_and_sign():
+    # FB's flip-flop fires 340 ps after its pin, REF's 277 ps after its own
+    data = skew_data(20.3 * NS, 20.0 * NS, 20.577 * NS, 20.34 * NS)
+    assert loop.skew_of(data, VDD, 3 * NS) == pytest.approx(63 * PS, abs=0.5 * PS)
+
+    data = skew_data(20.0 * NS, 20.3 * NS, 20.34 * NS, 20.577 * NS)
+    assert loop.skew_of(data, VDD, 3 * NS) == pytest.approx(-63 * PS, abs=0.5 * PS)
+
+
+def test_skew_of_missing_edge_raises():
+    data = skew_data(20.3 * NS, 20.0 * NS, 20.577 * NS, 20.34 * NS)
+    data["qdn"] = np.zeros_like(data["qdn"])
+    with pytest.raises(loop.SimulationError):
+        loop.skew_of(data, VDD, 3 * NS)
+
+
+# start of the transistor run
+
+@pytest.mark.parametrize("lock, state", [
+    (47.63, (48, 0, -1)), (51.8, (52, 0, -1)), (40.005, (41, 0, -1)), (40.0, (41, 0, -1)),
+    (62.9, (63, 0, -1)), (63.0, (63, 0, -1)), (0.2, (1, 0, -1)),
+])
+def test_start_state_steps_down_from_above_the_lock(lock, state):
+    assert loop.start_state(lock) == state
+
+
+def test_counter_conditions_set_code_and_prescaler():
+    lines = loop.counter_conditions(41, 15, VDD).splitlines()
+
+    assert ".ic v(code0)=1.2" in lines and ".ic v(code1)=0" in lines and ".ic v(code5)=1.2" in lines
+    assert ".ic v(xpll.xcore.xcounter.xcode3.master)=1.2" in lines
+    assert ".ic v(xpll.xcore.xcounter.xcode3.master_b)=0" in lines
+    for k in range(4):
+        assert f".ic v(xpll.xcore.xcounter.prescale{k})=1.2" in lines
+        assert f".ic v(xpll.xcore.xcounter.prescale{k}_b)=0" in lines
+    assert len(lines) == 1 + 10 * 5
+
+
+def test_transistor_plan_starts_past_the_detectors_zero():
+    class Snap:
+        frequency = 800e6
+
+    fit = loop.make_fit(6, loop.FIT_CODES, np.linspace(780e6, 890e6, 9), np.linspace(0.40, 0.48, 9),
+                        16, 300 * PS)
+    plan = loop.transistor_plan(fit, Snap(), 65 * PS)
+    first_fb = (loop.HOLD_EDGES + 16) * 1.25 * NS + 300 * PS
+
+    # the fit's lock (code 11.6) starts above it, FB early
+    assert plan["planned"] == pytest.approx(-125 * PS)
+    assert plan["first_ref"] - first_fb == pytest.approx(125 * PS, abs=0.01 * PS)
+    assert loop.transistor_plan(fit, Snap(), -20 * PS)["planned"] == pytest.approx(-40 * PS)
+
+
+
+def skew_data(ref_at, fb_at, qup_at, qdn_at, release=3 * NS):
+    stop = max(ref_at, fb_at, qup_at, qdn_at) + 2 * NS
+    waves = {name: trapezoid([0.5 * NS, at], 1 * NS, stop)
+             for name, at in (("ref", ref_at), ("fb", fb_at), ("qup", qup_at), ("qdn", qdn_at))}
+    time, data = sampled(waves, stop, 5 * PS)
+    data["time"] = time
+    return data
+
+
+def test_skew_of_known_answer_and_sign():
+    # FB's flip-flop fires 340 ps after its pin, REF's 277 ps after its own
+    data = skew_data(20.3 * NS, 20.0 * NS, 20.577 * NS, 20.34 * NS)
+    assert loop.skew_of(data, VDD, 3 * NS) == pytest.approx(63 * PS, abs=0.5 * PS)
+
+    data = skew_data(20.0 * NS, 20.3 * NS, 20.34 * NS, 20.577 * NS)
+    assert loop.skew_of(data, VDD, 3 * NS) == pytest.approx(-63 * PS, abs=0.5 * PS)
+
+
+def test_skew_of_missing_edge_raises():
+    data = skew_data(20.3 * NS, 20.0 * NS, 20.577 * NS, 20.34 * NS)
+    data["qdn"] = np.zeros_like(data["qdn"])
+    with pytest.raises(loop.SimulationError):
+        loop.skew_of(data, VDD, 3 * NS)

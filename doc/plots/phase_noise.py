@@ -1,0 +1,64 @@
+"""Phase noise by source at the 800 MHz point, from the phase_noise.csv that rakkel/noise.py writes.
+
+Usage: python3 doc/plots/phase_noise.py [PHASE_NOISE_CSV]
+"""
+
+import sys
+import textwrap
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+HERE = Path(__file__).resolve().parent
+
+# data of phase_noise.png: the typ run of rakkel/noise.py in run folder /work/runs/noise/typ
+DEFAULT = Path("/work/runs/noise/typ/phase_noise.csv")
+COLUMNS = ("frequency_hz", "ring_free_dbc", "dac_free_dbc", "ring_loop_dbc", "dac_loop_dbc", "total_loop_dbc")
+
+
+def read(path):
+    path = Path(path)
+    if not path.exists():
+        raise FileNotFoundError(path)
+    with open(path) as table:
+        table.readline()
+        title = table.readline().lstrip("# ").strip()
+    data = np.genfromtxt(path, delimiter=",", names=True, comments="#")
+    if data.dtype.names is None or tuple(data.dtype.names) != COLUMNS or data.size < 2:
+        raise ValueError(f"{path} is not a phase noise table")
+    return title, data
+
+
+def plot(path, out):
+    title, data = read(path)
+    f = data["frequency_hz"]
+    figure, axis = plt.subplots(figsize=(6.4, 4.0))
+    axis.semilogx(f, data["ring_free_dbc"], "--", color="C0", label="ring, free-running")
+    axis.semilogx(f, data["dac_free_dbc"], "--", color="C1", label="DAC and bias (vtail, vbp), free-running")
+    axis.semilogx(f, data["total_loop_dbc"], color="k", linewidth=2.4, alpha=0.35, label="sum in the loop")
+    axis.semilogx(f, data["ring_loop_dbc"], color="C0", label="ring in the loop")
+    axis.semilogx(f, data["dac_loop_dbc"], color="C1", label="DAC and bias in the loop")
+    axis.axvspan(10e3, 25e6, color="grey", alpha=0.08)
+    axis.set_xlabel("offset frequency (Hz), jitter band shaded")
+    axis.set_ylabel("L(f) (dBc/Hz)")
+    # far below the offset where L reaches about -30 dBc/Hz the small-angle form no longer holds
+    axis.set_ylim(-150, -30)
+    axis.grid(True, which="both", linewidth=0.3)
+    axis.set_title(textwrap.fill(f"Estimate from .noise and the ISF: {title.split(';')[0]}", 90), fontsize=8)
+    axis.legend(fontsize=7, loc="lower left")
+    figure.tight_layout()
+    figure.savefig(out, dpi=90)
+
+
+def main():
+    if len(sys.argv) > 2:
+        raise SystemExit(__doc__)
+    plot(sys.argv[1] if len(sys.argv) == 2 else DEFAULT, HERE / "phase_noise.png")
+
+
+if __name__ == "__main__":
+    main()

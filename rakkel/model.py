@@ -1,0 +1,874 @@
+"""Phase-domain model of the loop: the sampled count law with saturation and the tail path's lags.
+
+The plant advances one REF period at a time. Within a period the ring's frequency is the
+response of two first-order lags (tau and a second lag that includes the replica pole) to a
+drive that is constant between events, so its phase is integrated in closed form and every FB
+edge is found by root-finding on it. The linear part gives bandwidth, phase margin and the
+noise transfers.
+"""
+
+import math
+import random
+from dataclasses import asdict, dataclass, field, fields, replace
+from pathlib import Path
+
+import numpy as np
+
+BANDS = 8
+CODE_MAX = 63
+PRESCALER = 16
+OPERATING_N = (8, 10, 12, 14, 16)
+
+# controller's mode-change timing, in REF edges from the one that takes the go write
+SEQUENCE = dict(hold_edge=1, release_edge=5, lock_cycles=32, lock_span=2)
+
+# agreed samples at 63 or 0 before saturation restarts the lock window
+SATURATION_GRACE = 16
+
+PSEL_P4 = 0b01
+PSEL_P16 = 0b10
+
+
+def prescale(psel):
+    return {0: 1, 1: 4}.get(psel & 3, 16)
+
+
+def divide_ratio(msel):
+    """N = 2M; msel 0 to 4 give M = 4 to 8, and the divider takes 5, 6 and 7 as M itself."""
+    msel &= 7
+    return 2 * (4 + msel if msel <= 4 else msel)
+
+
+def msel_for(n):
+    if n not in (8, 10, 12, 14, 16):
+        raise ValueError(f"N = {n} is not an operating point")
+    return n // 2 - 4
+
+
+# parameters
+
+@dataclass
+class OperatingPoint:
+    n: int
+    band: int
+    code: float
+    frequency: float
+    alpha_up: float
+    alpha_dn: float
+    epsilon: float
+    tau: float
+    second_pole: float = 0.0
+
+
+@dataclass
+class Parameters:
+    corner: str = "nominal"
+    f_ref: float = 50e6
+    band_codes: list = field(default_factory=list)
+    band_freqs: list = field(default_factory=list)
+    ring_scale: float = 1.0
+    band_gain: list = field(default_factory=lambda: [1.0] * BANDS)
+    alpha_up: float = 0.17
+    alpha_dn: float = 0.17
+    epsilon: float = 0.0031
+    t_g: float = 10e-9
+    t_dz: float = 40e-12
+    pulse_gain_per_ns: float = 0.1
+    first_pulse: float = 5e-9
+    tau: float = 27.5e-9
+    replica_pole: float = 90e6
+    # fitted second pole of the proportional path, the replica's included; 0 takes the replica pole
+    second_pole: float = 0.0
+    divider_delay: float = 0.32e-9
+    control_delay: float = 0.2e-9
+    points: list = field(default_factory=list)
+
+    @classmethod
+    def nominal(cls):
+        """Budgets of the architecture: 310 MHz at band 0 code 0, g = 1.14, F = 20 %."""
+        f_low, ratio, span = 310e6, 1.14, 0.20
+        codes = [0, 32, CODE_MAX]
+        freqs = [[f_low * ratio ** band * (1 + span * code / CODE_MAX) for code in codes]
+                 for band in range(BANDS)]
+        return cls(band_codes=[list(codes) for _ in range(BANDS)], band_freqs=freqs)
+
+    @property
+    def period(self):
+        return 1 / self.f_ref
+
+    def table_frequency(self, band, code):
+        """Ring frequency from the band table at a (possibly fractional) code, scale and gain applied."""
+        codes = self.band_codes[band]
+        freqs = self.band_freqs[band]
+        code = min(max(code, 0.0), float(CODE_MAX))
+        if len(codes) == 1:
+            base = freqs[0]
+        else:
+            k = 1
+            while k < len(codes) - 1 and codes[k] < code:
+                k += 1
+            c0, c1 = codes[k - 1], codes[k]
+            base = freqs[k - 1] + (freqs[k] - freqs[k - 1]) * (code - c0) / (c1 - c0)
+        return base * self.ring_scale * self.band_gain[band]
+
+    def code_for(self, band, frequency):
+        """Fractional code at which a band gives the frequency, held to 0..63."""
+        low = self.table_frequency(band, 0)
+        high = self.table_frequency(band, CODE_MAX)
+        if frequency <= low:
+            return 0.0
+        if frequency >= high:
+            return float(CODE_MAX)
+        lo, hi = 0.0, float(CODE_MAX)
+        for _ in range(60):
+            mid = 0.5 * (lo + hi)
+            if self.table_frequency(band, mid) < frequency:
+                lo = mid
+            else:
+                hi = mid
+        return 0.5 * (lo + hi)
+
+    def search_band(self, frequency):
+        """Band whose code-32 point is nearest the frequency, as the controller's band search."""
+        return min(range(BANDS), key=lambda b: abs(self.table_frequency(b, 32) - frequency))
+
+    def local(self, frequency):
+        """alpha_up, alpha_dn, tau and epsilon near a frequency, from the fitted operating points."""
+        if not self.points:
+            return self.alpha_up, self.alpha_dn, self.tau, self.epsilon
+        points = sorted(self.points, key=lambda p: p.frequency)
+        grid = [math.log(p.frequency) for p in points]
+        x = math.log(max(frequency, 1.0))
+
+        def interp(values):
+            return float(np.interp(x, grid, values))
+
+        return (interp([p.alpha_up for p in points]), interp([p.alpha_dn for p in points]),
+                interp([p.tau for p in points]), interp([p.epsilon for p in points]))
+
+    def second_time_constant(self, frequency):
+        """Second lag of the tail path after tau, from the fitted points or else the replica pole."""
+        poles = sorted((p.frequency, p.second_pole) for p in self.points if p.second_pole > 0)
+        if poles:
+            pole = float(np.interp(math.log(max(frequency, 1.0)), [math.log(f) for f, _ in poles],
+                                   [q for _, q in poles]))
+        else:
+            pole = self.second_pole if self.second_pole > 0 else self.replica_pole
+        return 1 / (2 * math.pi * pole) if pole > 0 else 0.0
+
+    def point(self, n):
+        for p in self.points:
+            if p.n == n:
+                return p
+        return None
+
+    def check(self):
+        if len(self.band_codes) != BANDS or len(self.band_freqs) != BANDS or len(self.band_gain) != BANDS:
+            raise ValueError("the band table needs eight bands")
+        for band in range(BANDS):
+            codes, freqs = self.band_codes[band], self.band_freqs[band]
+            if len(codes) != len(freqs) or not codes:
+                raise ValueError(f"band {band}: {len(codes)} codes against {len(freqs)} frequencies")
+            if any(b <= a for a, b in zip(codes, codes[1:])):
+                raise ValueError(f"band {band}: codes not increasing")
+            if any(not (f > 0 and math.isfinite(f)) for f in freqs):
+                raise ValueError(f"band {band}: frequencies must be positive")
+        for name in ("f_ref", "t_g", "first_pulse", "ring_scale"):
+            if not getattr(self, name) > 0:
+                raise ValueError(f"{name} must be positive")
+        for name in ("alpha_up", "alpha_dn", "t_dz", "tau", "divider_delay", "control_delay"):
+            value = getattr(self, name)
+            if not (value >= 0 and math.isfinite(value)):
+                raise ValueError(f"{name} = {value} is not a non-negative number")
+        if self.t_dz >= self.first_pulse:
+            raise ValueError("the dead zone must be shorter than the first MODIFY pulse")
+        return self
+
+    # TOML
+
+    def save(self, path, header=None):
+        lines = [f"# {header}"] if header else []
+        for item in fields(self):
+            if item.name in ("band_codes", "band_freqs", "band_gain", "points"):
+                continue
+            lines.append(f"{item.name} = {_toml_value(getattr(self, item.name))}")
+        for band in range(BANDS):
+            lines += ["", "[[band]]", f"index = {band}",
+                      f"gain = {_toml_value(self.band_gain[band])}",
+                      f"codes = {_toml_value(list(self.band_codes[band]))}",
+                      f"freqs = {_toml_value(list(self.band_freqs[band]))}"]
+        for point in self.points:
+            lines += ["", "[[point]]"]
+            lines += [f"{key} = {_toml_value(value)}" for key, value in asdict(point).items()]
+        Path(path).write_text("\n".join(lines) + "\n")
+
+    @classmethod
+    def load(cls, path):
+        import tomllib
+        with open(path, "rb") as handle:
+            data = tomllib.load(handle)
+        bands = sorted(data.pop("band", []), key=lambda b: b["index"])
+        if [b["index"] for b in bands] != list(range(BANDS)):
+            raise ValueError(f"{path}: bands must be 0 to 7")
+        points = [OperatingPoint(**p) for p in data.pop("point", [])]
+        known = {item.name for item in fields(cls)}
+        unknown = set(data) - known
+        if unknown:
+            raise ValueError(f"{path}: unknown keys {sorted(unknown)}")
+        params = cls(**data, band_codes=[list(b["codes"]) for b in bands],
+                     band_freqs=[[float(f) for f in b["freqs"]] for b in bands],
+                     band_gain=[float(b.get("gain", 1.0)) for b in bands], points=points)
+        return params.check()
+
+    def with_spread(self, scale=1.0, spread=0.0):
+        """Copy with a ring scale and a band-gain spread, bands 0 and 7 moved by -/+ spread/2."""
+        gains = [1 + spread * (band - 3.5) / 7 for band in range(BANDS)]
+        return replace(self, ring_scale=scale, band_gain=gains, points=list(self.points))
+
+
+def _toml_value(value):
+    if isinstance(value, (bool, np.bool_)):
+        return "true" if value else "false"
+    if isinstance(value, (int, np.integer)):
+        return str(int(value))
+    if isinstance(value, (float, np.floating)):
+        value = float(value)
+        if not math.isfinite(value):
+            raise ValueError(f"{value} can't be written to TOML")
+        return repr(value)
+    if isinstance(value, str):
+        return '"' + value.replace("\\", "\\\\").replace('"', '\\"') + '"'
+    if isinstance(value, (list, tuple)):
+        return "[" + ", ".join(_toml_value(v) for v in value) + "]"
+    raise ValueError(f"can't write {value!r} to TOML")
+
+
+# count law and counter
+
+def pulse_count(error, t_dz, t_g):
+    """MODIFY pulses of one error: 1 + floor((|e| - t_dz)/T_g) past the dead zone, else none."""
+    size = abs(error)
+    if size <= t_dz:
+        return 0
+    return 1 + int(math.floor((size - t_dz) / t_g))
+
+
+class Counter:
+    """Pre-counter of four bits modulo 16 below a saturating 6-bit code."""
+
+    def __init__(self, code=32, prescaler=0):
+        self.code = code
+        self.prescaler = prescaler
+
+    def load(self, preset):
+        self.code = int(preset)
+        self.prescaler = 0
+
+    def count(self, up, p):
+        mask = p - 1
+        if up:
+            carry = (self.prescaler & mask) == mask
+            self.prescaler = (self.prescaler + 1) % PRESCALER
+            if carry and self.code < CODE_MAX:
+                self.code += 1
+        else:
+            carry = (self.prescaler & mask) == 0
+            self.prescaler = (self.prescaler - 1) % PRESCALER
+            if carry and self.code > 0:
+                self.code -= 1
+
+
+# plant
+
+@dataclass
+class Controls:
+    band: int = 0
+    preset: int = 32
+    load: int = 0
+    psel: int = PSEL_P4
+    hold: int = 0
+    msel: int = 4
+    ring_rst: int = 0
+    div_rst: int = 0
+
+
+@dataclass
+class Cycle:
+    fb_edges: list
+    code: int
+    sat_hi: bool
+    sat_lo: bool
+    frequency: float
+    phase_error: float
+    ck_edges: list = None
+
+
+class _Error:
+    __slots__ = ("start", "up", "pulses", "next_pulse")
+
+    def __init__(self, start, up):
+        self.start = start
+        self.up = up
+        self.pulses = None
+        self.next_pulse = 0
+
+
+class Plant:
+    """Ring, DAC, detector, counter and divider in the phase domain, one REF period a call."""
+
+    def __init__(self, params, seed=1, record_ck=False):
+        self.params = params.check()
+        self.rng = random.Random(seed)
+        self.record_ck = record_ck
+        self.counter = Counter(32, 0)
+        self.controls = Controls(band=0, preset=32, load=1, psel=PSEL_P4, hold=1, msel=4,
+                                 ring_rst=0, div_rst=1)
+        start = params.table_frequency(0, 32)
+        self.master = start
+        self.frequency = start
+        self.phase = self.rng.random()
+        self.detector = 0
+        self.errors = []
+        self.fb_pending = []
+        self.fb_target = None
+        self.time = 0.0
+        self.cycles = 0
+        self._ref_open = False
+        self._next_edge = math.floor(self.phase) + 1
+
+    # drive and closed-form segments
+
+    def _drive(self):
+        p = self.params
+        base = p.table_frequency(self.controls.band, self.counter.code)
+        alpha_up, alpha_dn, tau, _ = p.local(base)
+        factor = 1 + (alpha_up if self.detector > 0 else 0) - (alpha_dn if self.detector < 0 else 0)
+        tau_r = p.second_time_constant(base)
+        if tau > 0 and tau_r > 0 and abs(tau - tau_r) < 1e-3 * tau:
+            tau_r = 0.999 * tau
+        return base * factor, tau, tau_r
+
+    def _coefficients(self, drive):
+        x, tau, tau_r = drive
+        d1 = self.master - x
+        if tau <= 0:
+            return x, 0.0, self.frequency - x, tau, tau_r
+        if tau_r <= 0:
+            return x, d1, 0.0, tau, tau_r
+        a = d1 * tau / (tau - tau_r)
+        b = (self.frequency - x) - a
+        return x, a, b, tau, tau_r
+
+    @staticmethod
+    def _phase_gain(coef, h):
+        x, a, b, tau, tau_r = coef
+        gain = x * h
+        if tau > 0:
+            gain += a * tau * -math.expm1(-h / tau)
+        if tau_r > 0:
+            gain += b * tau_r * -math.expm1(-h / tau_r)
+        return gain
+
+    @staticmethod
+    def _rate(coef, h):
+        x, a, b, tau, tau_r = coef
+        rate = x
+        if tau > 0:
+            rate += a * math.exp(-h / tau)
+        if tau_r > 0:
+            rate += b * math.exp(-h / tau_r)
+        return rate
+
+    def _advance_state(self, drive, coef, h):
+        x, tau, _ = drive
+        if self.controls.ring_rst == 0:
+            self.phase += self._phase_gain(coef, h)
+        self.master = x + (self.master - x) * math.exp(-h / tau) if tau > 0 else x
+        self.frequency = self._rate(coef, h)
+
+    def _time_of_phase(self, coef, target, span):
+        """Time within span at which the phase reaches target; None if it does not."""
+        need = target - self.phase
+        if need <= 0:
+            return 0.0
+        if self._phase_gain(coef, span) < need:
+            return None
+        low, high = 0.0, span
+        h = min(span, need / max(self._rate(coef, 0.0), 1.0))
+        for _ in range(60):
+            g = self._phase_gain(coef, h) - need
+            if g < 0:
+                low = h
+            else:
+                high = h
+            if abs(g) < 1e-9:
+                break
+            rate = self._rate(coef, h)
+            step = h - g / rate if rate > 0 else 0.5 * (low + high)
+            h = step if low < step < high else 0.5 * (low + high)
+        return h
+
+    # events
+
+    def _next_count(self):
+        best, owner = None, None
+        p = self.params
+        for error in self.errors:
+            if error.pulses is not None and error.next_pulse >= error.pulses:
+                continue
+            when = error.start + p.first_pulse + error.next_pulse * p.t_g
+            if best is None or when < best:
+                best, owner = when, error
+        return best, owner
+
+    def _count(self, error):
+        error.next_pulse += 1
+        if self.controls.load:
+            return
+        self.counter.count(error.up, prescale(self.controls.psel))
+
+    def _end_error(self, now):
+        error = self.errors[-1] if self.errors and self.errors[-1].pulses is None else None
+        if error is not None:
+            error.pulses = pulse_count(now - error.start, self.params.t_dz, self.params.t_g)
+        self.detector = 0
+
+    def _ref_edge(self, now, result):
+        if self.controls.hold:
+            return
+        if self.detector == 0:
+            self.detector = 1
+            self.errors.append(_Error(now, True))
+            self._ref_open = True
+        elif self.detector < 0:
+            start = self.errors[-1].start if self.errors else now
+            result["phase_error"] = start - now
+            self._end_error(now)
+
+    def _fb_edge(self, now, result):
+        result["fb_edges"].append(now)
+        if self.controls.hold:
+            return
+        if self.detector == 0:
+            self.detector = -1
+            self.errors.append(_Error(now, False))
+        elif self.detector > 0:
+            if self._ref_open:
+                result["phase_error"] = now - self.errors[-1].start
+            self._ref_open = False
+            self._end_error(now)
+
+    def _apply(self, controls, now):
+        old = self.controls
+        self.controls = controls
+        if controls.hold:
+            self.detector = 0
+            self.errors = []
+            self._ref_open = False
+        if controls.load:
+            self.counter.load(controls.preset)
+        if controls.ring_rst and not old.ring_rst:
+            self.phase = math.floor(self.phase) + 0.5
+            self._next_edge = math.floor(self.phase) + 1
+        if controls.div_rst:
+            self.fb_target = None
+            self.fb_pending = []
+        elif old.div_rst:
+            self.fb_target = math.floor(self.phase) + divide_ratio(controls.msel)
+
+    def advance(self, controls):
+        """One REF period; controls take effect just after the REF edge that starts it."""
+        p = self.params
+        period = p.period
+        controls = replace(controls)
+        if not 0 <= controls.band < BANDS or not 0 <= controls.preset <= CODE_MAX:
+            raise ValueError(f"band {controls.band} or preset {controls.preset} out of range")
+        result = {"fb_edges": [], "phase_error": float("nan")}
+        start_phase = self.phase
+        ck_edges = [] if self.record_ck else None
+        self._ref_open = False
+        sampled = None
+        applied = False
+
+        now = 0.0
+        self._ref_edge(now, result)
+        while True:
+            count_time, owner = self._next_count()
+            fixed = [(period, "end")]
+            if not applied:
+                fixed.append((p.control_delay, "controls"))
+            if sampled is None:
+                fixed.append((period / 2, "sample"))
+            if self.fb_pending:
+                fixed.append((self.fb_pending[0], "fb"))
+            if count_time is not None:
+                fixed.append((count_time, "count"))
+            when, kind = min(fixed, key=lambda item: item[0])
+            when = max(when, now)
+
+            # divider crossing first, then the ring's edges up to it
+            drive = self._drive()
+            coef = self._coefficients(drive)
+            span = when - now
+            running = self.controls.ring_rst == 0
+            divided = None
+            if running and self.fb_target is not None:
+                divided = self._time_of_phase(coef, self.fb_target, span)
+            reach = span if divided is None else divided
+            if running and ck_edges is not None:
+                edge = max(math.floor(self.phase) + 1, self._next_edge)
+                while divided is None or edge < self.fb_target:
+                    h = self._time_of_phase(coef, edge, reach)
+                    if h is None or h > reach:
+                        break
+                    ck_edges.append(now + h)
+                    edge += 1
+                # the divider's own edge, at exactly the time found for it
+                if divided is not None and edge == self.fb_target:
+                    ck_edges.append(now + divided)
+                    edge += 1
+                self._next_edge = edge
+            if divided is not None:
+                self._advance_state(drive, coef, divided)
+                now += divided
+                self.fb_pending.append(now + p.divider_delay)
+                self.fb_pending.sort()
+                self.fb_target += divide_ratio(self.controls.msel)
+                continue
+            self._advance_state(drive, coef, span)
+            now = when
+
+            if kind == "end":
+                break
+            if kind == "controls":
+                self._apply(controls, now)
+                applied = True
+            elif kind == "sample":
+                sampled = self.counter.code
+            elif kind == "fb":
+                self.fb_pending.pop(0)
+                self._fb_edge(now, result)
+            elif kind == "count":
+                self._count(owner)
+            self.errors = [e for e in self.errors if e.pulses is None or e.next_pulse < e.pulses]
+
+        # carry pending events into the next period
+        self.fb_pending = [t - period for t in self.fb_pending]
+        for error in self.errors:
+            error.start -= period
+        self.time += period
+        self.cycles += 1
+        gained = self.phase - start_phase
+        # keep the phase small; the divider's target moves with it
+        whole = math.floor(self.phase / 1024) * 1024
+        if whole:
+            self.phase -= whole
+            self._next_edge -= whole
+            if self.fb_target is not None:
+                self.fb_target -= whole
+        return Cycle(fb_edges=result["fb_edges"], code=sampled, sat_hi=sampled == CODE_MAX,
+                     sat_lo=sampled == 0, frequency=gained / period,
+                     phase_error=result["phase_error"], ck_edges=ck_edges)
+
+
+# reference controller for the model's own sweeps
+
+class Sequencer:
+    """Mode change and lock declaration with the controller's SEQUENCE timing."""
+
+    def __init__(self, plant, p_lock=PSEL_P16):
+        self.plant = plant
+        self.p_lock = p_lock
+        self.controls = replace(plant.controls)
+        self.edge = None
+        self.target = None
+        self.locked = False
+        self.lock_edge = None
+        self._previous = None
+        self._window = None
+        self._count = 0
+        self._saturated = 0
+
+    def go(self, band, preset, n):
+        """A CTRL write with go, taken on the next REF edge (edge 0)."""
+        self.target = (band, preset, msel_for(n))
+        self.edge = 0
+        self.locked = False
+        self.lock_edge = None
+        self._window = None
+        self._count = 0
+        self._saturated = 0
+
+    def _watch(self, sample):
+        """The controller's lock window: lowest and highest agreed code within 2 * lock_span."""
+        agreed = self._previous is not None and sample == self._previous
+        self._previous = sample
+        if not agreed:
+            return
+        self._saturated = self._saturated + 1 if sample in (0, CODE_MAX) else 0
+        low, high = self._window
+        low, high = min(low, sample), max(high, sample)
+        if self._saturated >= SATURATION_GRACE or high - low > 2 * SEQUENCE["lock_span"]:
+            self._window = (sample, sample)
+            self._count = 0
+            return
+        self._window = (low, high)
+        self._count += 1
+        if self._count >= SEQUENCE["lock_cycles"]:
+            self.locked = True
+            self.lock_edge = self.edge
+
+    def step(self):
+        hold_edge, release_edge = SEQUENCE["hold_edge"], SEQUENCE["release_edge"]
+        c = self.controls
+        if self.edge is not None:
+            band, preset, msel = self.target
+            if hold_edge <= self.edge < release_edge:
+                c = replace(c, band=band, preset=preset, msel=msel, psel=PSEL_P4,
+                            hold=1, load=1, div_rst=1, ring_rst=0)
+            elif self.edge == release_edge:
+                c = replace(c, hold=0, load=0, div_rst=0)
+                self._window = (preset, preset)
+            elif self.edge > release_edge and not self.locked:
+                self._watch(self._last_code)
+                if self.locked:
+                    c = replace(c, psel=self.p_lock)
+        self.controls = c
+        cycle = self.plant.advance(c)
+        self._last_code = cycle.code
+        if self.edge is not None:
+            self.edge += 1
+        return cycle
+
+
+def settle_time(values, target, tolerance, period, start=0):
+    """Time from cycle `start` until every later value stays within tolerance of target.
+
+    A NaN counts as outside. Returns None when the last value is outside.
+    """
+    values = list(values)
+    if not values:
+        raise ValueError("no values to judge")
+    last = None
+    for k, value in enumerate(values):
+        if not (value == value) or abs(value - target) > tolerance:
+            last = k
+    if last == len(values) - 1:
+        return None
+    return ((last + 1 if last is not None else 0) - start) * period
+
+
+@dataclass
+class Relock:
+    start: int
+    end: int
+    frequency_time: float
+    phase_time: float
+    locked: bool
+    code_span: int = 0
+
+
+def lock_at(params, band, preset, n, seed=1, cycles=200, ring_scale=None):
+    """Plant and sequencer locked at one point, after a go from the plant's start state."""
+    if ring_scale is not None:
+        params = replace(params, ring_scale=ring_scale, points=list(params.points))
+    plant = Plant(params, seed=seed)
+    sequencer = Sequencer(plant)
+    sequencer.go(band, preset, n)
+    codes = [sequencer.step().code for _ in range(cycles)]
+    return plant, sequencer, codes
+
+
+def relock(params, start, end, presets, cycles=300, seed=1, offset=0):
+    """One move between operating points: go at edge 0, times to 0.5 % and to FB within 1 ns."""
+    band_a, code_a = presets[start]
+    plant, sequencer, _ = lock_at(params, band_a, code_a, start, seed=seed)
+    band_b, code_b = presets[end]
+    preset = min(CODE_MAX, max(0, code_b + offset))
+    sequencer.go(band_b, preset, end)
+    history = [sequencer.step() for _ in range(cycles)]
+    target = end * params.f_ref
+    period = params.period
+    frequency_time = settle_time([c.frequency for c in history], target, 0.005 * target, period)
+    phase_time = settle_time([c.phase_error for c in history], 0.0, 1e-9, period)
+    tail = [c.code for c in history[-64:]]
+    return Relock(start=start, end=end, frequency_time=frequency_time, phase_time=phase_time,
+                  locked=sequencer.locked, code_span=max(tail) - min(tail))
+
+
+def period_jitter_pp(edges):
+    """Peak-to-peak of the periods between successive edges."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or edges.size < 3:
+        raise ValueError("need at least three edges for period jitter")
+    if not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise ValueError("edges must be finite and increasing")
+    periods = np.diff(edges)
+    return float(periods.max() - periods.min())
+
+
+def limit_cycle(params, n, band, fraction, start, settle=150, judged=300, seed=1):
+    """Lock with the target at a fractional code; period jitter and code span over the judged cycles.
+
+    start is 0 (lower code, cleared pre-counter), 1 (upper code, cleared pre-counter) or 2
+    (lower code, pre-counter half way).
+    """
+    target = n * params.f_ref
+    base = replace(params, ring_scale=1.0, points=list(params.points))
+    code = int(math.floor(base.code_for(band, target)))
+    code = min(max(code, 1), CODE_MAX - 2)
+    scale = target / base.table_frequency(band, code + fraction)
+    tuned = replace(params, ring_scale=scale, points=list(params.points))
+    plant = Plant(tuned, seed=seed, record_ck=True)
+    first = code + (1 if start == 1 else 0)
+    sequencer = Sequencer(plant)
+    sequencer.go(band, first, n)
+    cycles = [sequencer.step() for _ in range(SEQUENCE["release_edge"])]
+    if start == 2:
+        plant.counter.prescaler = PRESCALER // 2
+    # the loop starts in lock, so P is 16 from the release
+    sequencer.locked = True
+    sequencer.controls = replace(sequencer.controls, psel=PSEL_P16)
+    cycles = [sequencer.step() for _ in range(settle + judged)]
+    kept = cycles[settle:]
+    edges = [k * params.period + edge for k, c in enumerate(kept) for edge in c.ck_edges]
+    codes = [c.code for c in kept]
+    return period_jitter_pp(edges), max(codes) - min(codes)
+
+
+# linear part
+
+class Linear:
+    """L(s) = (alpha/T)(s + w_z)/s^2 * exp(-sT/2)/(1 + s tau)/(1 + s/w_2), w_z = epsilon/(P alpha T_g).
+
+    w_2 is the fitted second pole of the proportional path, or the replica pole without a fit.
+    """
+
+    def __init__(self, params, p=16, alpha=None, epsilon=None, tau=None, second_pole=None):
+        self.period = params.period
+        self.alpha = 0.5 * (params.alpha_up + params.alpha_dn) if alpha is None else alpha
+        self.epsilon = params.epsilon if epsilon is None else epsilon
+        self.tau = params.tau if tau is None else tau
+        self.t_g = params.t_g
+        self.p = p
+        self.replica = params.replica_pole
+        if second_pole is None:
+            second_pole = params.second_pole if params.second_pole > 0 else params.replica_pole
+        self.second = second_pole
+        if not self.alpha > 0 or not self.period > 0:
+            raise ValueError("alpha and the reference period must be positive")
+
+    @classmethod
+    def at_point(cls, params, point, p=16):
+        return cls(params, p=p, alpha=0.5 * (point.alpha_up + point.alpha_dn),
+                   epsilon=point.epsilon, tau=point.tau,
+                   second_pole=point.second_pole if point.second_pole > 0 else None)
+
+    @property
+    def zero(self):
+        return self.epsilon / (self.p * self.alpha * self.t_g)
+
+    def _lags(self, s):
+        lag = np.exp(-s * self.period / 2) / (1 + s * self.tau)
+        if self.second > 0:
+            lag = lag / (1 + s / (2 * np.pi * self.second))
+        return lag
+
+    def open_loop(self, f):
+        s = 2j * np.pi * np.asarray(f, dtype=float)
+        return (self.alpha / self.period) * (s + self.zero) / s ** 2 * self._lags(s)
+
+    def closed_loop(self, f):
+        loop = self.open_loop(f)
+        return loop / (1 + loop)
+
+    def error_transfer(self, f):
+        """Output phase per unit of the ring's free-running phase: 1/(1 + L)."""
+        return 1 / (1 + self.open_loop(f))
+
+    def vco_transfer(self, f):
+        """Output timing (s) per unit fractional frequency modulation at vtail.
+
+        The ring follows vtail through the replica pole, and the loop suppresses the
+        result by 1/(1 + L). The tail master's tau is not in it, because noise taken at
+        vtail already carries the master's own filtering.
+        """
+        f = np.asarray(f, dtype=float)
+        s = 2j * np.pi * f
+        replica = 1 / (1 + s / (2 * np.pi * self.replica)) if self.replica > 0 else 1.0
+        return replica / s / (1 + self.open_loop(f))
+
+    def bandwidth(self, f_low=1e3, f_high=1e9):
+        """Closed-loop -3 dB frequency in Hz, the first on a rising frequency."""
+        grid = np.logspace(np.log10(f_low), np.log10(f_high), 4000)
+        gain = np.abs(self.closed_loop(grid))
+        below = np.flatnonzero(gain < 1 / np.sqrt(2))
+        if below.size == 0 or below[0] == 0:
+            raise ValueError("closed loop has no -3 dB point in the search range")
+        low, high = grid[below[0] - 1], grid[below[0]]
+        for _ in range(80):
+            mid = np.sqrt(low * high)
+            if abs(self.closed_loop(mid)) < 1 / np.sqrt(2):
+                high = mid
+            else:
+                low = mid
+        return float(np.sqrt(low * high))
+
+    def crossover(self, f_low=1e3, f_high=1e9):
+        grid = np.logspace(np.log10(f_low), np.log10(f_high), 4000)
+        gain = np.abs(self.open_loop(grid))
+        below = np.flatnonzero(gain < 1)
+        if below.size == 0 or below[0] == 0:
+            raise ValueError("open loop does not cross unity in the search range")
+        low, high = grid[below[0] - 1], grid[below[0]]
+        for _ in range(80):
+            mid = np.sqrt(low * high)
+            if abs(self.open_loop(mid)) < 1:
+                high = mid
+            else:
+                low = mid
+        return float(np.sqrt(low * high))
+
+    def phase_margin(self):
+        """180 degrees plus the open loop's phase at its unity crossover."""
+        f = self.crossover()
+        s = 2j * np.pi * f
+        # unwrapped: the zero, the double integrator, tau, half a period of delay, the second pole
+        phase = (np.angle(s + self.zero) - np.pi - np.arctan(2 * np.pi * f * self.tau)
+                 - np.pi * f * self.period
+                 - (np.arctan(f / self.second) if self.second > 0 else 0.0))
+        return float(180 + np.degrees(phase))
+
+
+def find_presets(params, points=OPERATING_N, cycles=400, seed=1):
+    """Band search and lock at each operating point, as the controller stores its presets.
+
+    The band is the one with its code-32 point nearest the target. The loop then locks from
+    code 32, and a locked code outside 9 to 54 moves the band once towards it, re-preset to
+    the same frequency, where such a band exists.
+    """
+    presets = {}
+    for n in points:
+        target = n * params.f_ref
+        band = params.search_band(target)
+        _, sequencer, codes = lock_at(params, band, 32, n, cycles=cycles, seed=seed)
+        code = int(round(float(np.median(codes[-64:]))))
+        move = -1 if code < 9 else 1 if code > 54 else 0
+        if move and 0 <= band + move < BANDS:
+            band += move
+            preset = int(round(params.code_for(band, target)))
+            _, sequencer, codes = lock_at(params, band, preset, n, cycles=cycles, seed=seed)
+            code = int(round(float(np.median(codes[-64:]))))
+        presets[n] = (band, code)
+    return presets
+
+
+def relock_sweep(params, presets, offset=0, cycles=300, seed=1):
+    """Every ordered move between the operating points, with the new point's preset offset."""
+    moves = []
+    for start in presets:
+        for end in presets:
+            if start != end:
+                moves.append(relock(params, start, end, presets, cycles=cycles, seed=seed,
+                                    offset=offset))
+    return moves

@@ -1,0 +1,144 @@
+# Cases of the logic bench. Each group is one closed-loop run from reset around the plant
+# in its file; a points group counts one case for each N and, with moves, one for each
+# ordered pair of operating points.
+
+[[group]]
+name = "points_nominal"
+kind = "points"
+plant = "logic_nominal.toml"
+moves = true
+
+[[group]]
+name = "points_slow"
+kind = "points"
+plant = "logic_slow.toml"
+moves = false
+
+[[group]]
+name = "points_fast"
+kind = "points"
+plant = "logic_fast.toml"
+moves = false
+
+# target above band 7 at code 63 (N = 16) or below band 0 at code 0 (N = 8)
+[[group]]
+name = "above_band7_0p5pct"
+kind = "beyond"
+plant = "logic_nominal.toml"
+side = "above"
+margin = 0.005
+
+[[group]]
+name = "above_band7_1pct"
+kind = "beyond"
+plant = "logic_nominal.toml"
+side = "above"
+margin = 0.01
+
+[[group]]
+name = "below_band0_0p5pct"
+kind = "beyond"
+plant = "logic_nominal.toml"
+side = "below"
+margin = 0.005
+
+[[group]]
+name = "below_band0_1pct"
+kind = "beyond"
+plant = "logic_nominal.toml"
+side = "below"
+margin = 0.01
+
+# 600 MHz midway between the code-32 points of bands 4 and 5
+[[group]]
+name = "band_boundary"
+kind = "boundary"
+plant = "logic_nominal.toml"
+n = 12
+band = 4
+
+# the ring runs 10 % slow after lock at 600 MHz, beyond code 63 of its band
+[[group]]
+name = "frequency_jump"
+kind = "jump"
+plant = "logic_nominal.toml"
+n = 12
+jump = -0.10
+
+# a point stored at code 54 after the ring fell 5 %: the code saturates before lock
+[[group]]
+name = "lasting_saturation"
+kind = "saturation"
+plant = "logic_nominal.toml"
+n = 12
+preset = 54
+drop = 0.05
+
+# band 0 at code 0 runs at 392 MHz, N = 8
+[[group]]
+name = "centring_band0"
+kind = "centring"
+plant = "logic_nominal.toml"
+n = 8
+bottom = 392e6
+
+# 800 MHz at code 62.25 of band 7
+[[group]]
+name = "code_62_band7"
+kind = "top_code"
+plant = "logic_nominal.toml"
+n = 16
+code = 62.25
+cycles = 600
+
+# FB 0 to 150 ps from REF in both orders
+[[group]]
+name = "fb_near_ref"
+kind = "fb_near_ref"
+plant = "logic_nominal.toml"
+n = 12
+cycles = 10000
+spread_ps = 150
+
+# the band search's 64-cycle FB count with FB from 40 to 60 MHz, random phase against REF, and
+# FB edges within 3 ps of the window's REF edges at the frequencies that fill it exactly
+[[group]]
+name = "search_count"
+kind = "search_count"
+plant = "logic_nominal.toml"
+low = 40e6
+high = 60e6
+frequencies = 101
+near_ps = 3
+seed = 3
+
+# 200 band-table frequencies log-spaced from 400 MHz on a ring scaled 1.12 to 800 MHz on one
+# scaled 0.89, each calibrated, held and relocked from its stored point with FB 5 ns late and
+# 5 ns early; the spread plant gives its band gains and the sweep sets the ring scale
+[[group]]
+name = "target_sweep_nominal"
+kind = "target_sweep"
+plant = "logic_nominal.toml"
+targets = 200
+scale_low = 0.89
+scale_high = 1.12
+restart_error_ns = 5
+
+[[group]]
+name = "target_sweep_spread"
+kind = "target_sweep"
+plant = "logic_slow.toml"
+targets = 200
+scale_low = 0.89
+scale_high = 1.12
+restart_error_ns = 5
+
+[[group]]
+name = "register_readback"
+kind = "registers"
+plant = "logic_nominal.toml"
+
+[[group]]
+name = "sequence_timing"
+kind = "sequence"
+plant = "logic_nominal.toml"

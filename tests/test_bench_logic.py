@@ -1,0 +1,374 @@
+import json
+import math
+import random
+from dataclasses import replace
+
+import pytest
+
+import logic
+from rakkel.model import Controls, Parameters, msel_for
+from rakkel.spice import SimulationError
+
+import case_list
+import cases
+import closed_loop
+import sweep_plan
+
+
+def lines(*entries):
+    return "\n".join(json.dumps({"name": n, "passed": p, "detail": d}) for n, p, d in entries) + "\n"
+
+
+def entry(name, passed, detail, items):
+    return json.dumps({"name": name, "passed": passed, "detail": detail, "items": items}) + "\n"
+
+
+EXPECTED = ["a.calibrate_n8", "a.calibrate_n10", "jump"]
+
+
+# case results
+
+def test_read_cases_known_answer():
+    found = logic.read_cases(lines(("a.calibrate_n8", True, "fine"), ("jump", False, "no relock"),
+                                   ("a.calibrate_n10", True, "fine")), EXPECTED)
+
+    assert found["jump"] == (False, "no relock", [])
+    assert logic.tally(found) == (1, 3)
+
+
+def test_read_cases_keeps_failing_items_in_order():
+    text = lines(("a.calibrate_n8", True, ""), ("a.calibrate_n10", True, ""))
+    text += entry("jump", False, "2 of 200 targets fail", ["612.0 MHz: band moved", "401.3 MHz: no lock"])
+
+    found = logic.read_cases(text, EXPECTED)
+
+    assert found["jump"] == (False, "2 of 200 targets fail", ["612.0 MHz: band moved", "401.3 MHz: no lock"])
+    assert logic.tally(found) == (1, 3)
+
+
+def test_tally_counts_every_failure():
+    found = {"x": (False, "", []), "y": (False, "", ["a"]), "z": (True, "", []), "w": (False, "", [])}
+
+    assert logic.tally(found) == (3, 4)
+
+
+def test_missing_case_fails():
+    with pytest.raises(SimulationError, match="no result"):
+        logic.read_cases(lines(("a.calibrate_n8", True, ""), ("jump", True, "")), EXPECTED)
+
+
+def test_empty_results_fail():
+    with pytest.raises(SimulationError, match="no result for 3"):
+        logic.read_cases("", EXPECTED)
+
+
+@pytest.mark.parametrize("bad", [
+    "{not json",
+    json.dumps({"name": "jump", "detail": ""}),
+    json.dumps({"name": "jump", "passed": "yes", "detail": ""}),
+    json.dumps(["jump", True, ""]),
+    json.dumps({"name": "jump", "passed": False, "detail": "", "items": "band moved"}),
+    json.dumps({"name": "jump", "passed": False, "detail": "", "items": [3]}),
+])
+def test_garbled_line_fails(bad):
+    text = lines(("a.calibrate_n8", True, ""), ("a.calibrate_n10", True, "")) + bad + "\n"
+
+    with pytest.raises(SimulationError, match="garbled"):
+        logic.read_cases(text, EXPECTED)
+
+
+def test_unknown_case_fails():
+    text = lines(*((name, True, "") for name in EXPECTED), ("swapped_in", True, ""))
+
+    with pytest.raises(SimulationError, match="not in the case list"):
+        logic.read_cases(text, EXPECTED)
+
+
+def test_case_reported_twice_fails():
+    text = lines(*((name, True, "") for name in EXPECTED), ("jump", True, ""))
+
+    with pytest.raises(SimulationError, match="twice"):
+        logic.read_cases(text, EXPECTED)
+
+
+# reset test
+
+def test_reset_known_answer():
+    passed, detail = logic.judge_reset("reset_locked = 1\nreset_unknown_events = 0\nreset_checked_cycles = 608\n")
+
+    assert passed
+    assert detail == "0 unknown outputs in 608 checked cycles"
+
+
+@pytest.mark.parametrize("unknown, checked", [(1, 608), (12, 608), (0, 300), (0, 599)])
+def test_reset_fails_on_unknowns_or_short_check(unknown, checked):
+    passed, _ = logic.judge_reset(f"reset_unknown_events = {unknown}\nreset_checked_cycles = {checked}\n")
+
+    assert not passed
+
+
+@pytest.mark.parametrize("text", [
+    "reset_checked_cycles = 608\n",
+    "reset_unknown_events = 0\n",
+    "reset_unknown_events = x\nreset_checked_cycles = 608\n",
+    "",
+])
+def test_reset_missing_or_garbled_figure_fails(text):
+    with pytest.raises(SimulationError):
+        logic.judge_reset(text)
+
+
+def test_figures_file(tmp_path):
+    path = tmp_path / "figures.txt"
+    path.write_text("relock_worst_us = 0.98\n")
+
+    assert logic.read_figures(path) == {"relock_worst_us": 0.98}
+    assert logic.read_figures(tmp_path / "none.txt") == {}
+
+
+# case list
+
+def test_case_count_of_the_bench():
+    groups = case_list.load_groups()
+    names = case_list.expected_cases(groups)
+
+    # 3 x 5 calibrations, 20 moves, 15 single cases and the reset test
+    assert len(names) == 51
+    assert len(set(names)) == len(names)
+    assert names[-1] == case_list.RESET_CASE
+
+
+def test_moves_cover_every_ordered_pair_as_one_walk():
+    moves = case_list.ordered_moves()
+
+    assert sorted(moves) == sorted((a, b) for a in range(5) for b in range(5) if a != b)
+    assert moves[0][0] == 4
+    assert all(first[1] == second[0] for first, second in zip(moves, moves[1:]))
+
+
+def test_points_group_without_moves():
+    names = case_list.case_names({"name": "p", "kind": "points", "moves": False})
+
+    assert names == [f"p.calibrate_n{n}" for n in (8, 10, 12, 14, 16)]
+
+
+def test_repeated_group_names_fail(tmp_path):
+    path = tmp_path / "cases.toml"
+    path.write_text('[[group]]\nname = "a"\nkind = "jump"\n[[group]]\nname = "a"\nkind = "jump"\n')
+
+    with pytest.raises(ValueError, match="repeat"):
+        case_list.load_groups(path)
+
+
+# register words
+
+def test_control_word_bit_order():
+    assert closed_loop.control_word(3, go=1, calibrate=1, auto_band=1, p_lock=0b10) == 0xBB
+    assert closed_loop.control_word(1, go=0, calibrate=0, auto_band=0, p_lock=0b01) == 0x41
+
+
+def test_point_word_bit_order():
+    assert closed_loop.point_word(2, 4, 46) == (2 << 9) | (4 << 6) | 46
+    assert closed_loop.point_word(4, 7, 63) == 0xFFF - (3 << 9)
+
+
+def test_record_status_bits():
+    record = closed_loop.Record(0, 0, 0, 0, 0, 1, 0, 5, 40, 1, status=0b0101_1010, code_seen=40, read_data=0)
+
+    assert (record.loss_of_lock, record.busy, record.cal_fail, record.band_in_use) == (1, 0, 1, 5)
+
+
+# judging within the cases
+
+class FakeLoop:
+    def __init__(self, bands, holds):
+        self.records = [closed_loop.Record(k, 0, 0, hold, hold, 1, 0, band, 32, 0, 0, 32, 0)
+                        for k, (band, hold) in enumerate(zip(bands, holds))]
+
+    since = closed_loop.Loop.since
+    releases = closed_loop.Loop.releases
+
+
+def test_search_restart_at_band_0_is_no_wrap():
+    loop = FakeLoop(bands=[7, 0, 1, 2, 2, 2], holds=[0, 1, 1, 1, 0, 0])
+
+    assert not cases.wrapped(loop, 0)
+
+
+@pytest.mark.parametrize("bands", [[6, 6, 7, 7, 0, 0], [1, 1, 0, 0, 7, 7]])
+def test_step_between_0_and_7_after_the_loop_closes_is_a_wrap(bands):
+    loop = FakeLoop(bands=bands, holds=[1, 0, 0, 1, 1, 0])
+
+    assert cases.wrapped(loop, 0)
+
+
+def test_mean_frequency_known_answer():
+    records = [closed_loop.Record(k, 0, 0, 0, 0, 1, 0, 0, 0, 0, 0, 0, 0, frequency=f)
+               for k, f in enumerate((799e6, 801e6, 800e6, 800e6))]
+
+    assert cases.mean_frequency(records) == pytest.approx(800e6, rel=1e-12)
+
+
+def test_verdict_collects_failures_before_notes():
+    verdict = cases.Verdict()
+    verdict.require(True, "never shown")
+    verdict.note("band 4")
+    verdict.require(False, "no lock")
+
+    assert not verdict.passed
+    assert verdict.detail() == "no lock; band 4"
+
+
+# target sweep
+
+def test_sweep_targets_span_the_spread_in_log_steps():
+    targets = sweep_plan.sweep_targets(50e6, case_list.OPERATING_N, 200, 0.89, 1.12)
+
+    assert len(targets) == 200
+    assert targets[0].table_frequency == pytest.approx(400e6 / 1.12)
+    assert targets[-1].table_frequency == pytest.approx(800e6 / 0.89)
+    ratios = [b.table_frequency / a.table_frequency for a, b in zip(targets, targets[1:])]
+    assert max(ratios) == pytest.approx(min(ratios), rel=1e-9)
+    assert ratios[0] == pytest.approx((0.89 ** -1 * 800 / (400 / 1.12)) ** (1 / 199))
+    for target in targets:
+        assert 0.89 - 1e-9 <= target.ring_scale <= 1.12 + 1e-9
+        assert target.n * 50e6 / target.ring_scale == pytest.approx(target.table_frequency)
+    assert {target.n for target in targets} == set(case_list.OPERATING_N)
+
+
+@pytest.mark.parametrize("count, low, high", [(1, 0.89, 1.12), (200, 1.12, 0.89), (200, 0, 1.12)])
+def test_sweep_targets_refuse_a_bad_range(count, low, high):
+    with pytest.raises(ValueError):
+        sweep_plan.sweep_targets(50e6, case_list.OPERATING_N, count, low, high)
+
+
+def test_sweep_targets_refuse_a_gap_between_n():
+    # N = 8 and 16 alone leave 450 to 710 MHz of the table out of reach
+    with pytest.raises(ValueError, match="no N"):
+        sweep_plan.sweep_targets(50e6, (8, 16), 200, 0.89, 1.12)
+
+
+def settled_plant(error):
+    """The nominal plant held at the N = 12 point for five cycles, then released with a start error."""
+    params = Parameters.load(case_list.CASES / "logic_nominal.toml")
+    band = params.search_band(600e6)
+    preset = int(round(params.code_for(band, 600e6)))
+    params = replace(params, ring_scale=600e6 / params.table_frequency(band, preset))
+    plant = closed_loop.RestartPlant(params)
+    held = Controls(band=band, preset=preset, load=1, hold=1, msel=msel_for(12), div_rst=1)
+    for _ in range(5):
+        plant.advance(held)
+    plant.restart_error = error
+    released = replace(held, load=0, hold=0, div_rst=0)
+    errors = [plant.advance(released).phase_error for _ in range(3)]
+    return plant, [e for e in errors if not math.isnan(e)]
+
+
+@pytest.mark.parametrize("error", [5e-9, -5e-9, 2e-9])
+def test_restart_error_sets_the_first_comparison(error):
+    plant, errors = settled_plant(error)
+
+    # the detector's first pulse speeds up or slows the ring a little before the late edge
+    assert errors[0] == pytest.approx(error, abs=cases.RESTART_TOLERANCE)
+    assert plant.restart_error is None
+
+
+def test_no_restart_error_leaves_the_release_alone():
+    _, errors = settled_plant(None)
+
+    assert abs(errors[0]) < 1.5e-9
+
+
+# band-search count
+
+def test_gray_known_answer():
+    assert [sweep_plan.gray(v) for v in range(8)] == [0, 1, 3, 2, 6, 7, 5, 4]
+    assert sweep_plan.gray(255) == 128
+    assert sweep_plan.gray(256) == 0
+    assert all(sweep_plan.binary(sweep_plan.gray(v)) == v for v in range(256))
+    assert all(bin(sweep_plan.gray(v) ^ sweep_plan.gray(v + 1)).count("1") == 1 for v in range(255))
+
+
+class FixedBits:
+    def __init__(self, mask):
+        self.mask = mask
+
+    def getrandbits(self, bits):
+        return self.mask
+
+
+def test_resolve_mixes_only_changing_bits():
+    assert sweep_plan.resolve(0b0111, 0b1000, FixedBits(0b0101)) == 0b0010
+    assert sweep_plan.resolve(0b0111, 0b1000, FixedBits(0)) == 0b0111
+    assert sweep_plan.resolve(0b0111, 0b1000, FixedBits(0xFF)) == 0b1000
+    rng = random.Random(1)
+    for value in range(255):
+        old, new = sweep_plan.gray(value), sweep_plan.gray(value + 1)
+        assert sweep_plan.resolve(old, new, rng) in (old, new)
+
+
+def test_fb_source_known_answer():
+    source = sweep_plan.FbSource()
+    source.tune(50e6, 1000)
+
+    assert source.emit(100000) == [1000, 21000, 41000, 61000, 81000]
+    assert source.emit(100000) == []
+    assert source.emit(130000) == [101000, 121000]
+
+
+def test_fb_source_anchor_keeps_half_a_period():
+    source = sweep_plan.FbSource()
+    source.tune(40e6, 0)
+    source.emit(30000)
+
+    # a rise at 35003 would follow the last one, at 25000, by less than half a period
+    source.anchor(35003)
+
+    assert source.emit(100000) == [60003, 85003]
+
+
+def test_fb_source_whole_count_spans_the_window_exactly():
+    frequency = sweep_plan.count_frequencies(40e6, 60e6, 20e-9, 64)[0]
+    source = sweep_plan.FbSource()
+    source.tune(frequency, 7)
+    rises = source.emit(7 + 1280000 + 1)
+
+    assert rises[0] == 7 and rises[-1] == 7 + 1280000
+    assert len(rises) == 53
+
+
+@pytest.mark.parametrize("frequency", [0, -50e6, float("nan")])
+def test_fb_source_refuses_a_bad_frequency(frequency):
+    with pytest.raises(ValueError):
+        sweep_plan.FbSource().tune(frequency, 0)
+
+
+def test_fb_source_without_frequency_refuses_an_anchor():
+    with pytest.raises(ValueError):
+        sweep_plan.FbSource().anchor(0)
+
+
+def test_count_between_is_half_open():
+    rises = [100, 200, 300, 400]
+
+    assert sweep_plan.count_between(rises, 200, 400) == 2
+    assert sweep_plan.count_between(rises, 201, 401) == 2
+    assert sweep_plan.count_between(rises, 100, 101) == 1
+    assert sweep_plan.count_between(rises, 400, 100) <= 0
+
+
+def test_nearest_rise_either_side():
+    assert sweep_plan.nearest_rise([100, 200], 160) == 200
+    assert sweep_plan.nearest_rise([100, 200], 140) == 100
+    assert sweep_plan.nearest_rise([100, 200], 260) == 200
+    assert sweep_plan.nearest_rise([100, 200], 40) == 100
+    assert sweep_plan.nearest_rise([], 40) is None
+
+
+def test_count_frequencies_fill_the_window():
+    found = sweep_plan.count_frequencies(40e6, 60e6, 20e-9, 64)
+
+    assert len(found) == 25
+    assert found[0] == pytest.approx(52 / 1.28e-6)
+    assert found[-1] == pytest.approx(76 / 1.28e-6)
+    assert all(40e6 <= f <= 60e6 for f in found)

@@ -1,0 +1,423 @@
+import math
+from dataclasses import replace
+
+import numpy as np
+import pytest
+
+from rakkel import model
+from rakkel.model import (SEQUENCE, Controls, Counter, Linear, Parameters, Plant, Sequencer,
+                          divide_ratio, prescale, pulse_count)
+
+PS = 1e-12
+NS = 1e-9
+
+
+def flat(frequency, **changes):
+    """Every band and code at one frequency, so a held ring runs at exactly that frequency."""
+    params = Parameters.nominal()
+    params = replace(params, band_codes=[[0, 63]] * 8, band_freqs=[[frequency, frequency]] * 8)
+    return replace(params, **changes)
+
+
+def held(n=16, **changes):
+    levels = dict(band=3, preset=32, load=1, psel=1, hold=1, msel=n // 2 - 4, ring_rst=0, div_rst=1)
+    levels.update(changes)
+    return Controls(**levels)
+
+
+# count law
+
+@pytest.mark.parametrize("error, pulses", [
+    (40 * PS + 2.5 * 10 * NS, 3),
+    (-(40 * PS + 2.5 * 10 * NS), 3),
+    (40 * PS + 1e-15, 1),
+    (40 * PS, 0),
+    (39 * PS, 0),
+    (40 * PS + 10 * NS - 1e-15, 1),
+    (40 * PS + 10 * NS + 1e-15, 2),
+])
+def test_pulse_count(error, pulses):
+    assert pulse_count(error, 40 * PS, 10 * NS) == pulses
+
+
+def test_counter_p4_needs_four_net_pulses_after_the_first_step():
+    counter = Counter()
+    counter.load(30)
+    for _ in range(3):
+        counter.count(True, 4)
+    assert counter.code == 30
+    counter.count(True, 4)
+    assert counter.code == 31
+    for _ in range(3):
+        counter.count(True, 4)
+    assert counter.code == 31
+    counter.count(True, 4)
+    assert counter.code == 32
+
+
+def test_counter_first_step_down_after_load_is_one_pulse():
+    counter = Counter()
+    counter.load(30)
+    counter.count(False, 4)
+    assert counter.code == 29
+    for _ in range(3):
+        counter.count(False, 4)
+    assert counter.code == 29
+    counter.count(False, 4)
+    assert counter.code == 28
+
+
+def test_counter_half_up_half_down_leaves_the_code():
+    counter = Counter()
+    counter.load(30)
+    for _ in range(8):
+        counter.count(True, 16)
+    for _ in range(8):
+        counter.count(False, 16)
+    assert (counter.code, counter.prescaler) == (30, 0)
+
+
+def test_counter_saturation_drops_counts():
+    counter = Counter()
+    counter.load(62)
+    for _ in range(5):
+        counter.count(True, 1)
+    assert counter.code == 63
+    counter.count(False, 1)
+    assert counter.code == 62
+
+    counter.load(1)
+    for _ in range(5):
+        counter.count(False, 1)
+    assert counter.code == 0
+    counter.count(True, 1)
+    assert counter.code == 1
+
+
+def test_encodings():
+    assert [prescale(p) for p in range(4)] == [1, 4, 16, 16]
+    assert [divide_ratio(m) for m in range(8)] == [8, 10, 12, 14, 16, 10, 12, 14]
+
+
+# parameters
+
+def test_nominal_band_plan():
+    params = Parameters.nominal()
+    assert params.table_frequency(0, 0) == pytest.approx(310e6)
+    assert params.table_frequency(1, 0) / params.table_frequency(0, 0) == pytest.approx(1.14)
+    assert params.table_frequency(2, 63) / params.table_frequency(2, 0) == pytest.approx(1.2)
+    assert params.code_for(2, params.table_frequency(2, 17.5)) == pytest.approx(17.5, abs=1e-9)
+
+
+def test_search_takes_nearest_code_32_point():
+    params = Parameters.nominal()
+    target = 0.5 * (params.table_frequency(4, 32) + params.table_frequency(5, 32))
+    assert params.search_band(target * 0.999) == 4
+    assert params.search_band(target * 1.001) == 5
+
+
+def test_toml_round_trip(tmp_path):
+    params = Parameters.nominal().with_spread(1.05, 0.02)
+    params.points.append(model.OperatingPoint(n=16, band=6, code=50.5, frequency=800e6,
+                                              alpha_up=0.171, alpha_dn=0.18, epsilon=0.0031,
+                                              tau=17e-9))
+    path = tmp_path / "params.toml"
+    params.save(path, header="written by a test")
+    loaded = Parameters.load(path)
+    assert loaded == params
+    assert path.read_text().startswith("# written by a test\n")
+
+
+def test_toml_takes_numpy_numbers(tmp_path):
+    params = replace(Parameters.nominal(), t_g=np.float64(9.5e-9), t_dz=np.float32(30e-12))
+    params.band_codes[0] = [np.int64(0), 32, 63]
+    path = tmp_path / "params.toml"
+    params.save(path)
+    loaded = Parameters.load(path)
+    assert loaded.t_g == 9.5e-9
+    assert loaded.t_dz == pytest.approx(30e-12, rel=1e-6)
+    assert loaded.band_codes[0] == [0, 32, 63]
+
+
+def test_load_refuses_a_garbled_file(tmp_path):
+    path = tmp_path / "params.toml"
+    Parameters.nominal().save(path)
+    text = path.read_text().replace("index = 3", "index = 9")
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        Parameters.load(path)
+    path.write_text("t_g = \n")
+    with pytest.raises(Exception):
+        Parameters.load(path)
+
+
+def test_load_refuses_an_unknown_key(tmp_path):
+    path = tmp_path / "params.toml"
+    Parameters.nominal().save(path)
+    path.write_text("alpha = 0.2\n" + path.read_text())
+    with pytest.raises(ValueError):
+        Parameters.load(path)
+
+
+# plant
+
+def test_held_code_gives_fb_periods_of_n_over_f():
+    frequency = 787.3e6
+    plant = Plant(flat(frequency), seed=3)
+    for _ in range(20):
+        plant.advance(held())
+    edges = []
+    for k in range(40):
+        cycle = plant.advance(held(div_rst=0))
+        edges += [k * 20 * NS + t for t in cycle.fb_edges]
+    periods = np.diff(edges)
+    assert len(periods) > 30
+    assert periods == pytest.approx(16 / frequency, abs=0.1 * PS)
+
+
+@pytest.mark.parametrize("n", [8, 12, 16])
+def test_first_fb_edge_comes_n_cycles_after_release(n):
+    frequency = 50e6 * n * 1.013
+    params = flat(frequency, divider_delay=0.3 * NS)
+    plant = Plant(params, seed=5, record_ck=True)
+    for _ in range(20):
+        plant.advance(held(n))
+    first = plant.advance(held(n, div_rst=0))
+    ck = list(first.ck_edges)
+    fb = list(first.fb_edges)
+    second = plant.advance(held(n, div_rst=0))
+    ck += [20 * NS + t for t in second.ck_edges]
+    fb += [20 * NS + t for t in second.fb_edges]
+    after = [t for t in ck if t > params.control_delay]
+    assert fb[0] == pytest.approx(after[n - 1] + 0.3 * NS, abs=1e-15)
+    assert fb[1] - fb[0] == pytest.approx(n / frequency, abs=0.1 * PS)
+
+
+def test_ring_reset_stops_the_ring():
+    plant = Plant(flat(800e6), seed=2)
+    cycle = plant.advance(held(ring_rst=1))
+    assert plant.advance(held(ring_rst=1)).frequency == 0
+    assert plant.advance(held()).frequency > 700e6
+    assert cycle.code == 32
+
+
+def test_ring_follows_tau_after_a_band_change():
+    params = Parameters.nominal()
+    params = replace(params, replica_pole=0.0)
+    plant = Plant(params, seed=1)
+    for _ in range(30):
+        plant.advance(held())
+    before = plant.frequency
+    after = params.table_frequency(6, 32)
+    plant.advance(replace(held(), band=6))
+    # 20 ns less the control delay into a 27.5 ns lag
+    expected = after + (before - after) * math.exp(-(20 * NS - params.control_delay) / params.tau)
+    assert plant.frequency == pytest.approx(expected, rel=1e-9)
+
+
+def release_with_error(scale, n=16, psel=0):
+    """Plant held at a flat frequency, then released with the detector on; first error and codes."""
+    params = flat(n * 50e6 * scale, alpha_up=0.0, alpha_dn=0.0, tau=0.0, replica_pole=0.0)
+    plant = Plant(params, seed=7)
+    for _ in range(4):
+        plant.advance(held(n, psel=psel))
+    plant.advance(held(n, psel=psel, div_rst=0, load=0, hold=0))
+    # codes at the end of each period, after the error's last count
+    codes = [plant.counter.code]
+    errors = []
+    for _ in range(3):
+        cycle = plant.advance(held(n, psel=psel, div_rst=0, load=0, hold=0))
+        errors.append(cycle.phase_error)
+        codes.append(plant.counter.code)
+    return errors, codes, plant
+
+
+@pytest.mark.parametrize("scale, pulses", [(1 / 1.1, 1), (0.6, 2)])
+def test_late_fb_counts_up_by_the_count_law(scale, pulses):
+    # 16 slow ring cycles after the release put the first FB edge 1.6 or 13 ns late
+    errors, codes, _ = release_with_error(scale)
+    assert errors[0] > 0
+    assert pulse_count(errors[0], 40 * PS, 10 * NS) == pulses
+    assert codes[1] - codes[0] == pulses
+
+
+def test_early_fb_counts_down():
+    errors, codes, _ = release_with_error(1.1)
+    assert errors[0] < 0
+    assert codes[1] - codes[0] == -pulse_count(errors[0], 40 * PS, 10 * NS) == -1
+
+
+def test_hold_gates_the_detector():
+    params = flat(800e6 * 1.05)
+    plant = Plant(params, seed=7)
+    for _ in range(10):
+        cycle = plant.advance(held(load=0, div_rst=0))
+        assert math.isnan(cycle.phase_error)
+    assert cycle.code == 32
+
+
+def test_psel_4_from_a_load_steps_up_after_four_pulses():
+    # FB late by less than T_g each cycle: one pulse a cycle
+    params = flat(800e6 * 0.999, alpha_up=0.0, alpha_dn=0.0, tau=0.0, replica_pole=0.0)
+    plant = Plant(params, seed=7)
+    for _ in range(4):
+        plant.advance(held(psel=1))
+    codes = []
+    for _ in range(7):
+        cycle = plant.advance(held(psel=1, div_rst=0, load=0, hold=0))
+        codes.append(cycle.code)
+    errors_positive = plant.counter.prescaler
+    assert codes[0] == 32
+    assert 33 in codes
+    assert codes.index(33) >= 3
+    assert errors_positive > 0
+
+
+def test_sequencer_closes_and_locks_the_loop():
+    params = Parameters.nominal()
+    band = params.search_band(800e6)
+    plant = Plant(params, seed=1)
+    sequencer = Sequencer(plant)
+    sequencer.go(band, int(params.code_for(band, 800e6)), 16)
+    history = [sequencer.step() for _ in range(200)]
+    assert sequencer.locked
+    assert sequencer.lock_edge >= SEQUENCE["release_edge"] + SEQUENCE["lock_cycles"]
+    assert all(abs(c.phase_error) < 1 * NS for c in history[-40:])
+    assert np.mean([c.frequency for c in history[-50:]]) == pytest.approx(800e6, rel=2e-4)
+
+
+def test_sequencer_edges():
+    params = flat(800e6)
+    plant = Plant(params, seed=1)
+    sequencer = Sequencer(plant)
+    sequencer.go(4, 20, 12)
+    seen = []
+    for _ in range(7):
+        sequencer.step()
+        seen.append(replace(sequencer.controls))
+    assert seen[0].hold == 1 and seen[0].band == 0
+    for edge in range(1, 5):
+        assert (seen[edge].hold, seen[edge].load, seen[edge].div_rst) == (1, 1, 1)
+        assert (seen[edge].band, seen[edge].preset, seen[edge].msel, seen[edge].psel) == (4, 20, 2, 1)
+    assert (seen[5].hold, seen[5].load, seen[5].div_rst) == (0, 0, 0)
+
+
+# relock timing
+
+def test_settle_time_of_a_known_trajectory():
+    values = [1.0, 0.5, 0.02, 0.001, 0.03, 0.0, 0.0]
+    assert model.settle_time(values, 0.0, 0.01, 20 * NS) == pytest.approx(5 * 20 * NS)
+    assert model.settle_time([0.0] * 4, 0.0, 0.01, 20 * NS) == 0.0
+    assert model.settle_time([0.0, float("nan"), 0.0], 0.0, 0.01, 1.0) == 2.0
+    assert model.settle_time([0.0, 0.0, 1.0], 0.0, 0.01, 1.0) is None
+    with pytest.raises(ValueError):
+        model.settle_time([], 0.0, 0.01, 1.0)
+
+
+def test_relock_between_two_points():
+    params = Parameters.nominal()
+    presets = model.find_presets(params, points=(12, 16))
+    move = model.relock(params, 12, 16, presets, cycles=200)
+    assert move.locked
+    # the ring must at least cross its tau from 600 to 800 MHz
+    assert 60 * NS < move.frequency_time < 3e-6
+    assert 0 < move.phase_time < 3e-6
+
+
+# limit cycle
+
+def test_period_jitter_picks_the_extremes_in_both_orders():
+    edges = np.cumsum([1.0, 1.25, 1.2, 1.3, 1.25])
+    assert model.period_jitter_pp(edges) == pytest.approx(0.1)
+    assert model.period_jitter_pp(edges[::-1] * -1) == pytest.approx(0.1)
+    with pytest.raises(ValueError):
+        model.period_jitter_pp([1.0, 2.0])
+    with pytest.raises(ValueError):
+        model.period_jitter_pp([1.0, 3.0, 2.0])
+    with pytest.raises(ValueError):
+        model.period_jitter_pp([1.0, float("nan"), 2.0])
+
+
+def test_limit_cycle_at_a_whole_code_is_quiet():
+    params = Parameters.nominal()
+    band = params.search_band(800e6)
+    jitter, span = model.limit_cycle(params, 16, band, 0.0, 0)
+    assert jitter < 0.5 * PS
+    assert span == 0
+
+
+def test_limit_cycle_between_codes_visits_two():
+    params = Parameters.nominal()
+    band = params.search_band(800e6)
+    jitter, span = model.limit_cycle(params, 16, band, 0.5, 1)
+    assert span == 1
+    # one LSB of an 800 MHz period is about 3.4 ps
+    assert 3 * PS < jitter < 12 * PS
+
+
+# linear part
+
+def test_proportional_loop_bandwidth_is_alpha_over_2_pi_t():
+    # no zero, no lags and a small alpha: a first-order loop with K = alpha/T
+    params = replace(Parameters.nominal(), alpha_up=0.01, alpha_dn=0.01, epsilon=0.0,
+                     tau=0.0, replica_pole=0.0)
+    linear = Linear(params)
+    assert linear.bandwidth() == pytest.approx(0.01 / 20e-9 / (2 * math.pi), rel=0.01)
+    assert linear.phase_margin() == pytest.approx(90 - math.degrees(math.pi * linear.crossover() * 20e-9),
+                                                  abs=0.01)
+
+
+def test_zero_follows_epsilon_over_p_alpha_t_g():
+    linear = Linear(Parameters.nominal(), p=4, alpha=0.2, epsilon=0.004)
+    assert linear.zero == pytest.approx(0.004 / (4 * 0.2 * 10e-9))
+
+
+def test_nominal_loop_meets_its_budget():
+    params = Parameters.nominal()
+    for p in (4, 16):
+        linear = Linear(params, p=p)
+        assert 1.5e6 < linear.bandwidth() < 3e6
+        assert linear.phase_margin() > 60
+
+
+def test_error_transfer_is_high_pass_and_vco_transfer_falls():
+    linear = Linear(Parameters.nominal())
+    assert abs(linear.error_transfer(1e3)) < 1e-2
+    assert abs(linear.error_transfer(100e6)) == pytest.approx(1, abs=0.05)
+    assert abs(linear.vco_transfer(100e6)) == pytest.approx(
+        1 / (2 * math.pi * 100e6) / math.hypot(1, 100 / 90), rel=0.05)
+    assert abs(linear.vco_transfer(1e3)) < abs(linear.vco_transfer(1e6))
+
+
+def watched(samples, start=41):
+    sequencer = Sequencer(Plant(flat(800e6)))
+    sequencer.go(3, start, 16)
+    sequencer._window = (start, start)
+    for sample in samples:
+        sequencer._watch(sample)
+    return sequencer
+
+
+def test_lock_window_takes_a_four_code_cycle():
+    # agreed pairs, so every second sample counts
+    cycle = [40, 40, 41, 41, 42, 42, 43, 43, 42, 42, 41, 41]
+    sequencer = watched(cycle * 6)
+    assert sequencer.locked
+
+
+def test_lock_window_restarts_when_codes_lie_more_than_four_apart():
+    assert watched([39, 39, 41, 41, 43, 43, 41, 41] * 9).locked
+    cycle = [39, 39, 41, 41, 44, 44, 41, 41]
+    assert not watched(cycle * 20).locked
+
+
+def test_lock_window_needs_32_agreed_samples():
+    assert not watched([41] * 32).locked
+    assert watched([41] * 33).locked
+    # samples that disagree neither count nor restart
+    assert not watched([41, 42] * 40).locked
+
+
+def test_lock_window_restarts_after_16_saturated_samples():
+    assert not watched([63] * 60, start=63).locked
+    assert watched([63] * 16 + [62] * 40, start=63).locked is True

@@ -1,24 +1,23 @@
 # Controller in ngspice through d_cosim
 
-The controller joins an ngspice transient as an XSPICE `d_cosim` instance running a Verilator model of `rtl/rakkel_ctrl.sv`. vlnggen reorders the ports of the top module, so the wrapper `rtl/rakkel_ctrl_cosim.sv` packs every input into `din[26:0]` and every output into `dout[25:0]`.
+The controller joins an ngspice transient as an XSPICE `d_cosim` instance running a Verilator model of `rtl/rakkel_ctrl.sv`. vlnggen reorders the ports of the top module, so the wrapper `rtl/rakkel_ctrl_cosim.sv` packs every input into `din[24:0]` and every output into `dout[25:0]`. The wrapper passes OP0 and P in lock to the controller's straps and ties auto band and calibrate low, so the controller runs OP0 after reset with no band search and no band moves. Its register port is tied off, and STATUS and the read data are left unconnected.
 
 ## Bit order
 
-d_cosim maps the first node of each XSPICE vector to the most significant bit, so the instance lists the nodes from bit 26 (or 25) down to bit 0. Multi-bit fields are listed most significant bit first.
+d_cosim maps the first node of each XSPICE vector to the most significant bit, so the instance lists the nodes from bit 24 (or 25) down to bit 0. Multi-bit fields are listed most significant bit first.
 
 | positions | din bits | signal |
 |---|---|---|
-| 1 | 26 | ref_clock (REF) |
-| 2 | 25 | rst_n |
-| 3 | 24 | fb |
-| 4 | 23 | sat_hi |
-| 5 | 22 | sat_lo |
-| 6 to 11 | 21:16 | code[5:0] |
-| 12 to 14 | 15:13 | op_n[2:0] |
-| 15 to 17 | 12:10 | op_band[2:0] |
-| 18 to 23 | 9:4 | op_preset[5:0] |
-| 24 to 25 | 3:2 | p_acq[1:0] |
-| 26 to 27 | 1:0 | p_lock[1:0] |
+| 1 | 24 | ref_clock (REF) |
+| 2 | 23 | rst_n |
+| 3 | 22 | fb |
+| 4 | 21 | sat_hi |
+| 5 | 20 | sat_lo |
+| 6 to 11 | 19:14 | code[5:0] |
+| 12 to 14 | 13:11 | op_n[2:0], to strap_n (OP0's N code) |
+| 15 to 17 | 10:8 | op_band[2:0], to strap_band |
+| 18 to 23 | 7:2 | op_preset[5:0], to strap_preset |
+| 24 to 25 | 1:0 | p_lock[1:0], to strap_p_lock |
 
 | positions | dout bits | signal |
 |---|---|---|
@@ -34,7 +33,7 @@ d_cosim maps the first node of each XSPICE vector to the most significant bit, s
 | 20 | 6 | fb_active |
 | 21 to 26 | 5:0 | code_seen[5:0] |
 
-Neither vector may pass 32 bits, because the shim moves each through a 32-bit word; `dout` has six bits to spare.
+Neither vector may pass 32 bits, because the shim moves each through a 32-bit word; `din` has seven bits to spare and `dout` six. The register port alone (17 inputs) would not fit, which is why the wrapper uses the straps. The loop closes with P = 4, so the acquisition P is no longer an input.
 
 ## Build
 
@@ -43,7 +42,7 @@ Neither vector may pass 32 bits, because the shim moves each through a 32-bit wo
 | library | SETTLE_CYCLES | used by |
 |---|---|---|
 | `build/cosim/rakkel_ctrl_cosim.so` | 128, as in the product | ctrl_smoke bench |
-| `build/cosim/rakkel_ctrl_loop.so` | 8 | loop bench |
+| `build/cosim/rakkel_ctrl_loop.so` | 32 | loop bench |
 
 For the product library the steps are:
 
@@ -53,7 +52,7 @@ ngspice vlnggen -- --top-module rakkel_ctrl_cosim -Wall /work/main/rtl/rakkel_ct
 mv rakkel_ctrl_cosim.so ../rakkel_ctrl_cosim.so
 ```
 
-The loop library adds `-GSETTLE_CYCLES=32` and is moved to `rakkel_ctrl_loop.so`. Verilator's `-G` sets only parameters of the top module, so the wrapper has its own `SETTLE_CYCLES` (128 by default) and passes it to the controller. A clean build of both took 12.5 s of wall time, one after the other. Verilator compiles with its default `-Os` and no machine-specific flags. `-Wall` makes any lint warning stop the build. Note that a `//` comment whose first word is "Verilator" is read as a pragma and stops the build too.
+The loop library adds `-GSETTLE_CYCLES=32` and is moved to `rakkel_ctrl_loop.so`. Verilator's `-G` sets only parameters of the top module, so the wrapper has its own `SETTLE_CYCLES` (128 by default) and passes it to the controller. A clean build of both took 12.5 s of wall time, one after the other. Verilator compiles with its default `-Os` and no machine-specific flags. `-Wall` makes any lint warning stop the build. Note that a `//` comment whose first word is "Verilator" is read as a pragma and stops the build too. The wrapper leaves STATUS and the read data unconnected inside a `lint_off PINCONNECTEMPTY` pragma, which -Wall would otherwise stop on.
 
 ### Short settle for the loop bench
 
@@ -61,25 +60,25 @@ The loop bench's settling run starts with the bias already at its operating poin
 
 ## Instance
 
-The model path must be absolute, because `dlopen` does not search the deck's folder; the benches fill it in from the repository root. The `delay` of 100 ps stands in for the clock-to-output time of the flops, and the bridges get explicit edges and delays because their defaults are 1 ns. Every output that drives a block passes through an `sg13g2_buf_1` on the PLL supply. `op_*`, `p_acq` and `p_lock` are constant inputs here, until the register block moves them into the Verilog. The status outputs stay digital.
+The model path must be absolute, because `dlopen` does not search the deck's folder; the benches fill it in from the repository root. The `delay` of 100 ps stands in for the clock-to-output time of the flops, and the bridges get explicit edges and delays because their defaults are 1 ns. Every output that drives a block passes through an `sg13g2_buf_1` on the PLL supply. `op_*` and `p_lock` are constant inputs here, the straps of the start-up point. The status outputs stay digital.
 
 ```
 * Controller inputs to digital
 ACTRLIN [ref rst_n fb sat_hi sat_lo code5 code4 code3 code2 code1 code0
 + op_n2 op_n1 op_n0 op_band2 op_band1 op_band0
 + op_preset5 op_preset4 op_preset3 op_preset2 op_preset1 op_preset0
-+ p_acq1 p_acq0 p_lock1 p_lock0]
++ p_lock1 p_lock0]
 + [ref_d rst_n_d fb_d sat_hi_d sat_lo_d code5_d code4_d code3_d code2_d code1_d code0_d
 + op_n2_d op_n1_d op_n0_d op_band2_d op_band1_d op_band0_d
 + op_preset5_d op_preset4_d op_preset3_d op_preset2_d op_preset1_d op_preset0_d
-+ p_acq1_d p_acq0_d p_lock1_d p_lock0_d] controller_in
++ p_lock1_d p_lock0_d] controller_in
 .model controller_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 
 * Controller
 ACTRL [ref_d rst_n_d fb_d sat_hi_d sat_lo_d code5_d code4_d code3_d code2_d code1_d code0_d
 + op_n2_d op_n1_d op_n0_d op_band2_d op_band1_d op_band0_d
 + op_preset5_d op_preset4_d op_preset3_d op_preset2_d op_preset1_d op_preset0_d
-+ p_acq1_d p_acq0_d p_lock1_d p_lock0_d]
++ p_lock1_d p_lock0_d]
 + [ring_rst_d div_rst_d load_d hold_d psel1_d psel0_d msel2_d msel1_d msel0_d
 + band2_d band1_d band0_d preset5_d preset4_d preset3_d preset2_d preset1_d preset0_d
 + locked_d fb_active_d code_seen5_d code_seen4_d code_seen3_d code_seen2_d code_seen1_d code_seen0_d]
@@ -135,7 +134,9 @@ XBP0 preset0 preset0_bridge VDD VSS sg13g2_buf_1
 | fb_active before FB | low | low | low | low |
 | fb_active rises | within 4 cycles of FB | 57 ns | 57 ns | 57 ns |
 | failures of 27 checks | 0 | 0 | 0 | 0 |
-| CPU time | | 17 s | 16 s | 16 s |
+| CPU time | | 14 s | 14 s | 13 s |
+
+These figures are from the controller with its register block, band search and band moves, through the wrapper's straps. Every edge delay is the same as it was with the start-up-only controller.
 
 `locked` has no output buffer, which is why its edge comes 50 to 90 ps before the others. The edge checks were also run against two scratch copies of the controller at typ. With `START_CYCLES` set to 5 the bench reported 6 failures (the load, div_rst, hold, locked and both psel edges), and with hold falling one edge after the release it reported 4 (hold, locked and both psel edges).
 

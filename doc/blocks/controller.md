@@ -1,29 +1,142 @@
-# Controller start-up and lock
+# Controller
 
-The controller in `rtl/rakkel_ctrl.sv` runs on REF with an asynchronous active-low reset. This part covers start-up and lock declaration only; band search, loss of lock, band moves and the register block of five operating points are not built yet, and the state encoding leaves room for them.
+The controller in `rtl/rakkel_ctrl.sv` runs on REF with an asynchronous active-low reset, which a two-flop synchroniser releases. After reset it holds the ring while the bias settles, then runs one operating point: it loads N, band and preset, releases the divider and closes the loop on one REF edge, and declares lock when the code stays put. A calibration first searches for the band with the counter held at code 32, and stores the locked band and code in the point. In lock it watches the code and the FB count, and on loss of lock it moves the band and relocks. Five operating points, a control word and a status word sit in a register block on REF.
+
+## Ports
+
+| port | direction | meaning |
+|---|---|---|
+| ref_clock | in | REF, 50 MHz (`ref` is a SystemVerilog keyword) |
+| rst_n | in | asynchronous reset, active low |
+| fb | in | divider output; clocks the FB Gray counter |
+| code[5:0], sat_hi, sat_lo | in | counter code and flags, sampled on the falling edge of REF |
+| reg_address[3:0], reg_write_data[11:0], reg_write | in | register port, taken on the REF rising edge |
+| reg_read_data[11:0] | out | register port, registered |
+| strap_n[2:0], strap_band[2:0], strap_preset[5:0] | in | OP0 after reset |
+| strap_p_lock[1:0], strap_auto_band, strap_calibrate | in | CTRL after reset |
+| band[2:0], preset[5:0], load, psel[1:0], hold, msel[2:0], ring_rst, div_rst | out | to the DAC, counter, detector, ring and divider |
+| locked | out | lock declared (STATUS bit 0) |
+| status[7:0] | out | the STATUS register |
+| code_seen[5:0] | out | last agreed code |
+| fb_active | out | FB count moved within the last four REF cycles |
+
+Every output is a flop on REF or on its falling edge (`code_seen`), so it changes just after the edge that sets it.
+
+## Registers
+
+A write is taken on the REF edge at which `reg_write` is high. Reads are registered: `reg_read_data` shows the addressed register after the next REF edge, as it was before any write on that edge. Addresses 7 to 15 read 0 and ignore writes.
+
+| address | register | bits | field | after reset |
+|---|---|---|---|---|
+| 0 to 4 | OP0 to OP4 | 11:9 | N code (msel, N = 8 + 2·msel) | OP0 from the straps, the others 0 |
+| | | 8:6 | band | |
+| | | 5:0 | preset | |
+| 5 | CTRL | 2:0 | operating point select (5 to 7 select OP0) | 0 |
+| | | 3 | go, cleared when taken | 0 |
+| | | 4 | calibrate, cleared when taken | strap_calibrate |
+| | | 5 | auto band | strap_auto_band |
+| | | 7:6 | P in lock, as psel (01: 4, 10: 16) | strap_p_lock |
+| 6 | STATUS (read only) | 0 | lock | 0 |
+| | | 1 | loss of lock, held until the next go | 0 |
+| | | 2 | busy | 1 |
+| | | 3 | cal_fail | 0 |
+| | | 6:4 | band in use | 0 |
+
+A write with go starts the selected point. With calibrate set in the same write it runs the band search first and stores the locked band and code in that point. Auto band allows the controller to move the band by itself (centring, failed lock and loss of lock). A go written during the settle after reset is taken by the start-up, which runs the point then selected. A go is taken in any other state, and restarts the sequence.
 
 ## Sequence
 
-Edges are REF rising edges counted from the first one after `rst_n` rises. Every output is a flop on REF, so it changes just after the edge named.
+Edges are REF rising edges. For start-up they are counted from the first one after `rst_n` rises, for a mode change from the edge that takes the write of go (edge 0).
 
-| state | from edge | ring_rst | hold | load | div_rst | psel | band, preset, msel |
+| step | edge | ring_rst | hold | load | div_rst | psel | band, preset, msel |
 |---|---|---|---|---|---|---|---|
 | reset | `rst_n` low | 1 | 1 | 1 | 1 | 01 | 0 |
-| SETTLE | 3 | 1 | 1 | 1 | 1 | p_acq | follow `op_*` |
-| START | 128 | 0 | 1 | 1 | 1 | p_acq | follow `op_*` |
-| ACQUIRE | 132 | 0 | 0 | 0 | 0 | p_acq | frozen |
-| LOCKED | lock | 0 | 0 | 0 | 0 | p_lock | frozen |
+| settle | 3 | 1 | 1 | 1 | 1 | 01 | follow the selected point |
+| start | 128 | 0 | 1 | 1 | 1 | 01 | frozen |
+| acquire | 132 | 0 | 0 | 0 | 0 | 01 | frozen |
+| lock | 164 or later | 0 | 0 | 0 | 0 | P in lock | frozen |
+| go taken | 1 | 0 | 1 | 1 | 1 | 01 | the new point |
+| acquire | 5 | 0 | 0 | 0 | 0 | 01 | frozen |
+| lock | 37 or later | 0 | 0 | 0 | 0 | P in lock | frozen |
 
-A two-flop synchroniser releases the internal reset after edge 2, so these two edges count towards the 128. With a steady code, lock is declared on edge 164, 32 cycles after hold falls.
+The synchroniser releases the internal reset after edge 2, so these two edges count towards the 128. The straps are loaded on edge 3. Every band move and relock uses the same hold and release as a mode change, starting on the edge that decides it.
 
-The divider is released and the loop closed on the same edge. The first FB edge comes N output cycles after the release, next to edge 133, and edge 133 is also the first REF edge that the detector sees, so the first comparison pairs the right edges and has the sign and size of the real start error. If hold fell one edge after the release, the detector would miss REF edge 133, take the first FB edge as leading and pull the ring the wrong way for most of a REF cycle.
+The divider is released and the loop closed on the same edge. The first FB edge comes N output cycles after the release, next to the next REF edge, and that REF edge is also the first one that the detector sees, so the first comparison pairs the right edges and has the sign and size of the real start error. If hold fell one edge after the release, the detector would miss that REF edge, take the first FB edge as leading and pull the ring the wrong way for most of a REF cycle.
 
-## Code sampling and lock
+## Start-up straps
 
-The code and both saturation flags are sampled together on the falling edge of REF. A sample is used only when it equals the one before it; `code_seen` holds the last agreed code. In ACQUIRE a 32-cycle window starts at the agreed code. Each agreed cycle within two counts of the start and without saturation advances the window, an agreed cycle outside that range or saturated restarts it, and a cycle whose samples disagree does neither. When the window completes, `locked` rises and `psel` switches to `p_lock` on the same edge.
+The straps give the controller a point to run without any register write. OP0 takes `strap_n`, `strap_band` and `strap_preset`, and CTRL takes P in lock, auto band and calibrate, with select 0. With `strap_calibrate` high the start-up runs the band search for OP0 in place of its band and preset. In the d_cosim wrapper auto band and calibrate are tied low, so the loop bench's controller runs OP0 straight away, never moves the band and keeps the edges of the table (ring_rst at 128, or 32 in its short-settle build, and the release four edges later).
 
-A saturation flag that lasts a single REF cycle never gives two agreeing samples and is ignored. A code that changes on every cycle never locks.
+## Band search
+
+The counter is held at code 32 (load high, preset 32) with hold high, and the divider runs at the point's N from the edge after the search starts. For each band from 0 up, the band current settles for 16 cycles and FB is then counted over 64 REF cycles. The count is taken from the FB Gray counter, which REF reads through two flops. At the target the ring runs at N·50 MHz, so FB gives 64 edges (64·N ring cycles) in the window.
+
+The band whose count is nearest 64 is kept, and on a tie the lower band wins. Bands run faster as they rise, so the search stops after the first band whose count reaches 64, or after band 7. It then holds the divider in reset with preset 32 in the chosen band and releases it four edges later, as in a mode change. Each band searched takes 80 cycles (1.6 us).
+
+A count at code 32 cannot tell whether a target lies within band 7's fine span, so `cal_fail` for a target above band 7 at code 63, or below band 0 at code 0, comes from the lock attempt in the end band and not from the count. The code runs to 63 (or 0) and stays, the failed lock asks for a move past the end, and the controller sets `cal_fail` and stops.
+
+## Lock
+
+The code and both saturation flags are sampled together on the falling edge of REF, when nothing moves in lock. A sample is used only when it equals the one before it, and `code_seen` holds the last agreed code.
+
+From the release, a 32-cycle window collects the lowest and highest agreed code. An agreed cycle that would take the spread past 4 (a code outside ±2 of the window's middle), or that has counted saturation, restarts the window at that code. A cycle whose samples disagree neither counts nor restarts it. When 32 agreed cycles fit, lock is declared and `psel` switches to P in lock on the same edge. With a steady code this is 32 cycles after the release.
+
+A code at 63 or 0 counts as saturation only after 16 agreed cycles in a row, because a healthy limit cycle next to either end visits it.
+
+Before lock only the FB-count test is blanked. A failed lock is either saturation that lasts 32 agreed cycles (16 counted), or no lock within 512 cycles of the release. It moves the band towards the saturated end, or after a timeout towards the half of the code range that the code is in.
+
+## Loss of lock
+
+In lock FB is counted in windows of 32 REF cycles from the lock edge. Loss of lock is raised by counted saturation that lasts four more agreed cycles (20 in a row at 63 or 0), or by a window count that misses 32 by two or more (30 or less, 34 or more). It sets the loss-of-lock bit, which stays until the next go, and moves the band by one towards the saturated end, or up when FB runs short and down when it runs long. Without auto band the controller relocks in the same band from the same preset.
+
+## Band moves and cal_fail
+
+A move changes the band by one and re-presets the code to the frequency the ring had, so the relock starts next to the lock. With the band ratio g and the fine span F,
+
+`code' = code/g − 63(g − 1)/(g·F)` moving up, `code' = g·code + 63(g − 1)/F` moving down,
+
+rounded and held to 0..63. The RTL computes both in 1/256 of a code from `BAND_RATIO_MILLI` (1140) and `FINE_SPAN_MILLI` (200), the band plan's g = 1.14 and F = 20 %. For example, a move up from code 63 presets 17 and from 56 presets 11, and a move down from 0 presets 44 and from 8 presets 53.
+
+Bands stop at 0 and 7. A move past either end sets `cal_fail`, and so does a failed lock after a move that itself followed a failed lock (two failed moves). The controller then stops: busy falls, the loop stays as it is and nothing moves until the next go. Without auto band a failed lock sets `cal_fail` at once.
+
+## Centring
+
+When a calibration's lock window completes with auto band set, a code below 9 or above 54 moves the band once (down or up) in place of declaring lock, so that the stored preset keeps room for drift. The move re-presets the code as above and relocks. Where no band lies that way (band 0 with a low code, band 7 with a high one) the move is skipped and lock is declared. A calibration stores the code of the lock that is finally declared.
+
+Other locks are never centred. A stored code of 9 or 54 lies at the edge of the range, and a relock from it that ends its window one code beyond would otherwise move the band and take twice as long.
 
 ## FB
 
-FB clocks an 8-bit Gray counter, which REF reads through two flops. Nothing uses the count yet except the status bit `fb_active`, which is high while the count has moved within the last four REF cycles. The band search will take its FB count from the same synchronised value.
+FB clocks an 8-bit Gray counter, which REF reads through two flops and turns back into binary. The band search and the loss-of-lock test take differences of that count. `fb_active` is high while the count has moved within the last four REF cycles.
+
+## Synthesis
+
+`yosys -p "read_slang rtl/rakkel_ctrl.sv; synth -top rakkel_ctrl"` gives 1507 generic cells, 236 of them flip-flops, and no latch. The controller has not been through the kit's OpenROAD flow yet.
+
+## Logic bench
+
+`benches/logic.py` builds the controller for Icarus and runs the cocotb module `tests/logic/cases.py`, which closes the controller around the time-domain plant of `rakkel.model` one REF period at a time. After each REF edge the bench reads the controller's outputs, advances the plant by one period with them as its controls, drives the plant's FB edges at the times it gives, and drives code, sat_hi and sat_lo 1 ns after the edge. The register port is driven on the falling edge before the edge that takes it. A second Icarus run, `tests/logic/reset_tb.sv`, holds the counter's code and flags and the divider's FB unknown until the controller loads and resets them, and counts any X or Z on any output from 1 ns into reset to 300 cycles after each of two resets (the second asserted while the loop runs).
+
+Two cases disturb the loop on purpose. In the target sweep each relock from a stored point starts with a set error: the plant moves the divider's target phase as it releases the divider, so that the first FB edge comes 5 ns after or before the next REF edge. The band-search count case drives FB itself and reads the controller's FB count and search step. Where an FB edge lies within 3 ps of a REF edge, the bench then overwrites the first synchroniser flop and leaves each bit that was changing at its old or new value at random, as a real flop can settle either way. A Gray count changes one bit an edge, so the count can then be off by one. A binary count or a single flop was run as a check in place of the controller's (not kept) and failed the case with 23 and 85 wrong counts.
+
+The plants are in `tests/cases/logic_*.toml`: the architecture's budgets (310 MHz at band 0 code 0, g = 1.14, F = 20 %), and the same table scaled by 0.89 and by 1.12 with bands 0 and 7 moved 2 % towards each other. The cases are listed in `tests/cases/logic_cases.toml`. The bench prints one line for each case, with a line under a sweep's case for each target that fails, and then `failures`, `cases`, `relock_worst_us`, `restart_relock_worst_us` and `cpu_s`. It exits non-zero when a simulator does not run or a case has no result, and a failing case counts in `failures`.
+
+| case | plant | checks | result |
+|---|---|---|---|
+| calibration at N = 8 to 16 | each of the three | search took the nearest code-32 band, lock, no cal_fail, stored band and code equal those in use, code within 9 to 54 unless no band lies beyond, 64 cycles of lock at N·50 MHz within 0.1 % | 15 pass; the centring move was taken at N = 14 and 16 on the nominal plant and N = 14 on the slow one, and skipped at N = 16 on the slow one (band 7, code 57) |
+| ordered moves between the five points | nominal | relock within 3 us, no loss of lock, no band move, 64 cycles of lock | 20 pass, relock 0.74 to 0.98 us |
+| 0.5 % and 1 % above band 7 at code 63 (N = 16) | nominal, scaled | cal_fail, not locked, ends and stays in band 7, no step between 0 and 7 after the loop closes | pass, after 926 and 919 cycles |
+| 0.5 % and 1 % below band 0 at code 0 (N = 8) | nominal, scaled | as above in band 0 | pass, after 362 and 357 cycles |
+| 600 MHz midway between the code-32 points of bands 4 and 5 | nominal, scaled | a calibration that searched band 4 or 5 | pass: band 4, centred to band 5 code 11 |
+| ring 10 % slow after lock at 600 MHz | nominal | loss of lock, band up, relock at 600 MHz | pass: loss of lock 219 cycles after the jump, relock in band 5 2.5 us later |
+| point stored at code 54, ring then 5 % slow (C1) | nominal, scaled | failed lock by saturation, band up, lock, no cal_fail | pass: band 5 after 287 cycles |
+| band 0 code 0 at 392 MHz, N = 8 (C2) | nominal, scaled | lock kept in band 0 below code 9, no move, no cal_fail | pass: band 0 code 7 |
+| 800 MHz at code 62.25 of band 7 (L8) | nominal, scaled | lock, no loss of lock over 600 cycles | pass: code 63 in 167 of the 600 cycles |
+| FB 0 to 150 ps from REF, after, before and alternating (R3) | nominal | no loss of lock and no drop of lock over 10,000 cycles | pass |
+| band-search count, FB 40 to 60 MHz (R3) | nominal, with FB from the bench | 101 frequencies in steps of 0.2 MHz with a random start phase (seed 3), and the 25 that fit a whole number of FB periods into the window with an FB edge within 3 ps of its first and last REF edge. Each 64-cycle count must equal the FB edges driven between the two REF edges it was read on, or lie within one of it where an FB edge is within 3 ps of either, and lie less than 2 from f·1.28 us | pass: 533 windows, 103 with an FB edge next to a window edge, 16 counts one short and 12 one over |
+| 200 targets over the bands' range (R4) | nominal, and the scaled plants' band gains | band-table frequencies log-spaced from 357 to 899 MHz (400 MHz on a ring scaled 1.12 to 800 MHz on one scaled 0.89), each run at an N that puts its ring scale within 0.89 to 1.12. Each is calibrated with the checks of the calibration row, with no loss of lock, then relocked twice from its stored point with FB 5 ns late and 5 ns early at the first comparison: lock within 3 us in the stored band, no loss of lock, 64 cycles at the target within 0.1 % | pass on both. Stored codes 9 to 54, and 10 to 57 with the spread (band 7 above 54 twice), after 17 and 11 centring moves. Relock 0.86 to 1.64 us, over 1.5 us in 65 and 93 of the 400 relocks |
+| register read-back | nominal | straps, OP1 to OP4, CTRL, STATUS and an unmapped address read back, no write without go moves the loop | pass, 11 reads |
+| sequence | nominal | ring_rst at 128, release at 132, then a go: hold, load and div_rst rise on edge 1 with the new point and P = 4, fall together on edge 5, lock 32 or more cycles later with the code within ±2, psel to P in lock on the lock edge, as in `SEQUENCE` | pass, lock 47 edges after the write |
+| reset | none | no X or Z on any output | pass, 0 in 608 checked cycles |
+
+The whole bench (51 cases) took 63 to 69 s of CPU time, nearly all of it in the two sweeps. With the band search's comparison inverted (`tests/faults/logic_band_search_inverted.patch`) the bench reported 37 failures of 51, with 193 of the 200 targets failing in each sweep.

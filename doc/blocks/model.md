@@ -1,0 +1,130 @@
+# Phase-domain model
+
+The loop is judged on bandwidth, phase margin, relock and limit cycle by a model rather than by transistors, because a full settle of the transistor loop takes far longer than CI allows. `rakkel/model.py` is that model. It follows the loop equations of the architecture: the sampled count law of the detector and counter, the proportional step switched by UP and DN, the lags of the tail path, and a divider that counts ring edges. `rakkel/fit.py` fits its parameters from block simulations at one corner, and `benches/model.py` runs the fit and the model's sweeps and prints the figures that signoff judges. The logic bench uses the same model as the plant around the controller, and the loop bench calls the fit.
+
+## Time-domain model
+
+The plant advances one REF period per call. Within a period the ring's frequency is the response of two first-order lags to a drive that is constant between events,
+
+f_drive = f_table(band, code) · s · g_band · (1 + α_up·UP − α_dn·DN),
+
+where f_table is the fitted band table, interpolated linearly between measured codes, s is the ring scale and g_band the band-gain spread that the logic bench sets to cover the corners. The drive passes through τ and then a second lag, so the ring's phase has a closed form between events, and each FB edge is found by root-finding on it. FB periods of a held code come out within 0.1 ps of N/f (the plant's test checks this), so the count law sees the true sub-picosecond errors near lock.
+
+The events of one period are these:
+
+| time in the period | event |
+|---|---|
+| 0 | REF rising edge, seen by the detector with the previous period's hold |
+| 0.2 ns (control_delay) | the new controls take effect |
+| T/2 | the code and the saturation flags are sampled (the Cycle's code) |
+| any | FB edges, ends of UP and DN, MODIFY counts |
+
+The detector pairs edges as a tri-state PFD. The first edge of a pair starts an error and latches DIR, and the second ends it. UP or DN is high for the whole error, whatever its size, and the error gives
+
+pulses = 1 + floor((|e| − t_dz) / T_g) for |e| > t_dz, and none otherwise.
+
+Pulse k is counted at start + t_first + k·T_g, where t_first is the delay from the error's start to the falling edge of the first MODIFY pulse. An error that outlasts a REF period keeps counting, so far from lock the detector acts as a frequency detector. hold clears the detector and any pending counts, and load holds the counter at the preset with its pre-counter cleared.
+
+The counter is the one in the counter's page: four pre-counter bits modulo 16 below a 6-bit code, code = floor(count/P), P = 1, 4 or 16 by psel, and counts into 63 or 0 dropped while the pre-counter still moves. From a load, P up pulses give the first step up, but one down pulse gives the first step down.
+
+The divider restarts on the fall of div_rst. Its first FB edge follows the N-th ring rising edge after the release by the divider's delay, and every later one follows N ring edges after the previous. ring_rst stops the ring's phase half a cycle before a rising edge.
+
+### Interface
+
+| call or field | meaning |
+|---|---|
+| `Parameters.nominal()` | architecture budgets: 310 MHz at band 0 code 0, band ratio 1.14, fine span 20 %, α 0.17, T_g 10 ns, t_dz 40 ps, τ 27.5 ns |
+| `Parameters.load(path)`, `save(path)` | TOML, SI units; fitted sets are in tests/cases/model_typ.toml, model_slow.toml and model_fast.toml |
+| `Plant(params, seed=1)` | ring at band 0 code 32, divider held; the seed sets the ring's starting phase |
+| `plant.advance(Controls(...))` | one REF period, returns a Cycle |
+| `Controls` | band, preset, load, psel, hold, msel, ring_rst, div_rst, in the RTL's encodings |
+| `Cycle.fb_edges` | FB rising edges in the period, seconds after its REF edge |
+| `Cycle.code`, `sat_hi`, `sat_lo` | counter state at the REF falling edge |
+| `Cycle.frequency` | mean ring frequency over the period |
+| `Cycle.phase_error` | FB minus REF of the pair that contains this period's REF edge, NaN if there is none within the period |
+| `SEQUENCE` | hold, load and div_rst rise on edge 1 after go and fall on edge 5; lock after 32 agreed cycles within a window of five codes |
+| `Sequencer` | a reference of the controller's mode change and lock window, used by the model's own sweeps |
+
+`plant.params.ring_scale` can be changed between calls to model a frequency jump.
+
+## Linear part
+
+Near lock the count law is bang-bang, but its small-signal average is
+
+L(s) = (α/T) · (s + ω_z)/s² · e^(−sT/2) / ((1 + sτ)(1 + s/ω_2)), with ω_z = ε/(P·α·T_g).
+
+The proportional term is α/T because an UP pulse of width e raises the frequency by α for e, which moves the next FB edge by α·e once a period. Each error gives e/T_g counts on average, and P counts move the frequency by ε, which gives the integral term. ω_2 is the fitted second lag of the proportional path. Bandwidth is the −3 dB point of L/(1 + L), and phase margin is 180° plus the phase of L where |L| = 1. A loop with α = 0.01 and neither zero nor lags is first order with a bandwidth of α/(2πT) = 79.6 kHz, which the model's test checks to 1 %.
+
+For the noise estimate the model gives two transfers, both functions of frequency in Hz: `error_transfer(f)` = 1/(1 + L), the output phase per unit of the free-running ring's phase, and `vco_transfer(f)`, the output timing in seconds per unit of fractional frequency modulation at vtail, which carries the replica pole but not τ, because noise taken at vtail already has the master's own filtering.
+
+## Fit
+
+`fit.corner_parameters(ctx)` runs every block simulation itself, with at most two ngspice runs at a time, in a folder `model_fit` below the bench's own.
+
+| parameter | how it is fitted | run |
+|---|---|---|
+| t_dz | larger of the two dead zones, bisected to 1 ps as the detector bench does | detector decks |
+| T_g, pulse gain | MODIFY period and pulse count in a 45 ns error | detector gain deck |
+| t_first | first MODIFY falling edge after the error's start in the same run | detector gain deck |
+| band table | ring on its DAC with the PLL's ck load, codes 0, 32 and 63 of every band, frequency from rising edges 40 to 52 | ringdac circuit |
+| ε | the two codes either side of each operating point's lock, after a band search on the table (nearest code-32 point, then one move if the code is outside 9 to 54) | ringdac circuit |
+| α_up, α_dn, τ, second lag | ring on its DAC at each lock code with UP held for 80 ns and then DN for 80 ns; each period's frequency is fitted by least squares to the period mean of two lags | ringdac circuit |
+| replica pole, ring gain | AC of vbp against vtail, and the ring's frequency step for a 17 % step of the master | ring_step circuit |
+| divider delay | ck edge to FB at N = 16 after a release between two ck edges | loop bench's divider deck |
+
+A single lag fitted the step badly. A hold of 400 ns at slow (N = 16), run once from a scratch script, showed the frequency still 1.5 % short of its final value after 80 ns, which a single τ of 21 ns read as an α 8 % too high. Two lags fitted to the 80 ns holds agree with the 400 ns hold to 2 %, and at 800 MHz the fitted pair is close to two equal lags of about 10 ns at every corner, rather than one lag of 25 ns. The plant and the linear part both use the pair.
+
+## Sweeps of the model bench
+
+The relock sweep runs all 20 ordered moves between N = 8, 10, 12, 14 and 16 with the controller's sequence. Each move starts from a lock at the first point and takes its time from the REF edge of the go write until every later REF period's mean frequency stays within 0.5 % of the target, and, separately, until every FB edge stays within 1 ns of its REF edge. Presets come from tests/cases/model_presets.toml, which the model bench writes at typ with `--presets-out` from a band search and lock of the fitted model. They are applied at every corner, except that a band that cannot reach its target at that corner is replaced by the corner's own band search and lock (`presets_replaced`). At slow and fast a typ preset can therefore sit tens of codes from the lock, which is harder than a chip calibrated at its own corner ever sees, so the bench also prints the worst move from the corner's own presets (`relock_own_max_us`). The sweep is repeated with every preset 10 and 20 codes off in both directions, so that the integral path has to do the work.
+
+The limit-cycle sweep places the target at ten fractions of a code at each operating point, by the ring scale, and starts from the lower code, the upper code and the lower code with the pre-counter at half, with P = 16 from the release. After 150 cycles it takes the peak-to-peak period of every ring cycle over 300 REF cycles, and the code span over the same cycles. The jitter figure is that of the 800 MHz point, and the `_all` figures are the worst over the five points.
+
+## Results
+
+The figures below are from the model bench (`RAKKEL_CORNER=<corner> python3 benches/model.py`), run "model" at each corner. The jitter figures come from the noise estimate at typ only.
+
+| figure | typ | slow | fast |
+|---|---|---|---|
+| bw_min_mhz (limit ≥ 1.5) | 2.00 | 1.34 (fails) | 2.26 |
+| bw_max_mhz (limit ≤ 3) | 2.39 | 1.63 | 2.53 |
+| pm_min_deg (limit ≥ 50) | 70.1 | 70.4 | 68.0 |
+| relock_max_us (limit ≤ 3), worst move | 0.34, N 14 to 8 | 0.34, N 12 to 10 | 3.10 (fails), N 8 to 12 |
+| relock_fb_max_us | 0.20 | 2.00 | 3.02 |
+| relock_preset_off_max_us | 1.78 | 1.44 | 3.62 |
+| relock_preset_off_fb_max_us | 1.70 | 2.84 | 3.46 |
+| relock_own_max_us | 0.34 | 0.36 | 0.30 |
+| presets_replaced | 0 | 2 | 2 |
+| limit_cycle_jitter_pp_ps at 800 MHz | 5.64 | 3.93 | 6.51 |
+| limit_cycle_jitter_pp_all_ps | 9.92 (400 MHz) | 7.98 (400 MHz) | 12.93 (400 MHz) |
+| limit_cycle_code_span, all points | 1 | 1 | 1 |
+| alpha_up / alpha_dn, mean | 0.190 / 0.180 | 0.133 / 0.138 | 0.200 / 0.194 |
+| alpha over the points | 0.166 to 0.199 | 0.127 to 0.140 | 0.190 to 0.204 |
+| epsilon, mean and range (%) | 0.308, 0.281 to 0.350 | 0.225, 0.219 to 0.235 | 0.321, 0.302 to 0.354 |
+| t_dz_ps | 31 | 41 | 22 |
+| t_g_ns | 10.10 | 9.18 | 9.98 |
+| first_pulse_ns | 5.82 | 5.75 | 5.51 |
+| tau, 400 to 800 MHz (ns) | 19.0 to 10.5 | 27.1 to 10.1 | 15.5 to 10.0 |
+| second lag, 400 to 800 MHz (ns) | 6.4 to 10.5 | 3.7 to 10.1 | 9.5 to 10.0 |
+| replica_pole_mhz | 87.9 | 98.4 | 89.1 |
+| ring_gain | 0.99 | 0.68 | 0.96 |
+| divider_delay_ps | 314 | 438 | 227 |
+| jitter_rms_ps (limit ≤ 15, typ only): ring, DAC | 146 (fails): 22.2, 144.3 | | |
+| supply_ps_per_mv | 4.89 | | |
+| CPU (fit, noise, total) | 487 s, 224 s, 726 s | 456 s, none, 471 s | 488 s, none, 504 s |
+
+The fitted parameters of each corner are in tests/cases/model_typ.toml, model_slow.toml and model_fast.toml, copied from these runs. The presets are
+
+| N | 8 | 10 | 12 | 14 | 16 |
+|---|---|---|---|---|---|
+| band, preset (typ) | 1, 47 | 3, 34 | 4, 50 | 6, 11 | 6, 52 |
+
+Three rows fail. The slow corner's bandwidth is low because the ring's own gain at slow makes α 0.13 to 0.14 instead of about 0.19 (see the note on the proportional step at the slow corner). The fast corner's relock fails only with the typ presets, which lie up to 48 codes from the fast lock (see the note on relock from typ presets). The jitter estimate is ten times its row and is set by the DAC and bias noise through vtail, which the noise page covers. Every move declared lock, no move failed to settle within 500 cycles, and the limit cycle stays within two codes at every point and corner.
+
+## Planted fault
+
+tests/faults/dac_tail_half_proportional.patch halves the proportional legs of dac_tail (two fingers of 21 instead of four, with the always-on leg made up to keep the DAC sum). In a patched copy of the repository, after `make netlists`, the model bench at typ fitted α 0.084 to 0.099 and printed bw_min_mhz = 0.84, below the 1.5 MHz limit, with 465 s of fit CPU.
+
+## What the model leaves out
+
+The plant has no noise, so its limit cycle is that of a noiseless loop. The PFD's reset pulse, the spread of the dead zone between UP and DN and the MODIFY ring's restart delay are not in it, and τ and the second lag are interpolated over the operating points by frequency rather than taken at each band and code. The lock window of the Sequencer copies the controller's rule at the time of writing, but the Sequencer has no band search, loss of lock or centring of its own.

@@ -1,0 +1,117 @@
+# Crossings of the specification's ranges
+
+The signoff corners pair slow transistors with 125 C, 1.14 V and the wcs resistor and capacitor models, and fast transistors with -40 C, 1.26 V and the bcs models. The specification allows any supply from 1.14 to 1.26 V and any temperature from -40 to 125 C, though, and the resistors and capacitors of a wafer need not follow its transistors. The bias is a constant-gm reference, so its current rises with temperature and falls with the resistor, and at the three signoff corners these effects partly cancel (17 to 28 uA at iref_dac). The crossings below pull them apart, and every block that takes its current from the bias sees that.
+
+We ran each block's shortest bench once at four crossings, outside CI. They are entries of `CORNERS` in `rakkel/spice.py`, so a bench runs at one with `RAKKEL_CORNER=<name> RAKKEL_RUN=<folder> python3 benches/<bench>.py`. Three crossings are at the low supply, and the fast transistors with wcs passives are at 1.26 V, as the fast corner is. The iref_dac of the two temperature crossings is from the bias note, the other two from the bias bench below.
+
+| crossing | transistors | supply | temperature | resistors, capacitors | iref_dac |
+|---|---|---|---|---|---|
+| `slow_cold` | ss | 1.14 V | -40 C | wcs | 12.0 uA |
+| `fast_hot` | ff | 1.14 V | 125 C | bcs | 38.0 uA |
+| `slow_bcs_rc` | ss | 1.14 V | 125 C | bcs | 38.3 uA |
+| `fast_wcs_rc` | ff | 1.26 V | -40 C | wcs | 12.4 uA |
+
+The detector, the detector with the counter, the ring on its DAC and ring_step were run at all four. The bias, dac and divider benches were run at the two passive crossings, because their temperature crossings are already in the notes "Bias at the crossings" and "DAC at the crossings" and in the divider's page. Every figure is from the schematic. Each run folder is under `/work/runs/crossings/`, named `<bench>-<crossing>`, and CPU times are those of the bench's own ngspice runs (for a bench that stopped, the user time of its process).
+
+## Summary
+
+| block | slow_cold | fast_hot | slow_bcs_rc | fast_wcs_rc |
+|---|---|---|---|---|
+| detector, dead zone | met (bench window widened) | met | met | met (bench window widened) |
+| detector and counter | met (bench window widened) | met | met | met (bench window widened) |
+| ring on the DAC | range and overlap not met, no oscillation above band 1 | f_low, overlap and pushing not met | f_low, overlap and pushing not met | met |
+| ring_step | no oscillation at its 54 uA master | runs | runs | runs |
+| bias | in its note | in its note | met | met |
+| dac | in its note | in its note | met, band plan off | met |
+| divider | in its page | in its page | met | met |
+
+The ring misses its rows at three crossings and the detector's MODIFY period moves by a factor of 3.9. The causes and the changes we would make are in the notes "Ring at the crossings", "DAC at the passive crossings" and "MODIFY period at the crossings". No cell was changed.
+
+## Detector
+
+`benches/detector.py` bisects the dead zone of each sign and then runs a 45 ns error for the MODIFY period. At the two cold crossings the bench stopped with "no MODIFY pulse below 128 ps" for FB-leading errors. The MODIFY high phase is 9.6 ns (slow_cold) and 7.5 ns (fast_wcs_rc) there, and the bisection run ends 8 ns after its last REF edge, so the pulse of an FB-leading error never falls inside the run. Those two rows come from the same bench functions with the run extended to 20 ns after the last edge and the gain run's errors spaced 25 ns apart (folders `detector_wide-<crossing>`). At typ the widened bench gave the same figures as the bench as is, in 31.2 s (`detector_wide-typ`). The limit is 60 ps for either sign.
+
+| crossing | dead zone, REF / FB leading | limit | T_g | pulses in 45 ns | DIR, hold | met | CPU | folder |
+|---|---|---|---|---|---|---|---|---|
+| typ | 31 / 30 ps | 60 ps | 10.10 ns | 5 | right | yes | 35.9 s | `detector-typ` |
+| slow | 40 / 41 ps | 60 ps | 9.18 ns | 5 | right | yes | 34.5 s | `detector-slow` |
+| fast | 22 / 22 ps | 60 ps | 9.98 ns | 5 | right | yes | 45.1 s | `detector-fast` |
+| slow_cold, bench as is | 46 ps / none | 60 ps | | | | bench stopped | 34.1 s | `detector-slow_cold` |
+| slow_cold, widened | 46 / 46 ps | 60 ps | 19.59 ns | 3 | right | yes | 36.9 s | `detector_wide-slow_cold` |
+| fast_hot | 29 / 28 ps | 60 ps | 5.08 ns | 9 | right | yes | 30.3 s | `detector-fast_hot` |
+| slow_bcs_rc | 40 / 41 ps | 60 ps | 6.46 ns | 8 | right | yes | 27.6 s | `detector-slow_bcs_rc` |
+| fast_wcs_rc, bench as is | 22 ps / none | 60 ps | | | | bench stopped | 30.2 s | `detector-fast_wcs_rc` |
+| fast_wcs_rc, widened | 22 / 22 ps | 60 ps | 15.11 ns | 3 | right | yes | 51.2 s | `detector_wide-fast_wcs_rc` |
+
+The dead zone holds everywhere. T_g follows the cap over iref_mod, which spans 6 to 19 uA here, and at slow_cold it leaves the ring idle only about half a nanosecond before the next caught error starts it.
+
+## Detector and counter
+
+`benches/detector_counter.py` gives errors of alternating sign at 10 and 100 ps above the dead zone, at P = 1, and the code must step with every error. Its bisection is the detector bench's, so the cold crossings use the widened run as above (folders `detector_counter_wide-<crossing>`). The bench as is stopped there in 24.2 and 33.5 s.
+
+| crossing | dead zone, REF / FB leading | cycles with the right code step | limit | met | CPU | folder |
+|---|---|---|---|---|---|---|
+| slow_cold, widened | 46 / 46 ps | 8 of 8 | 8 of 8 | yes | 65.5 s | `detector_counter_wide-slow_cold` |
+| fast_hot | 29 / 28 ps | 8 of 8 | 8 of 8 | yes | 41.9 s | `detector_counter-fast_hot` |
+| slow_bcs_rc | 40 / 41 ps | 8 of 8 | 8 of 8 | yes | 50.3 s | `detector_counter-slow_bcs_rc` |
+| fast_wcs_rc, widened | 22 / 22 ps | 8 of 8 | 8 of 8 | yes | 73.5 s | `detector_counter_wide-fast_wcs_rc` |
+
+The counter's own bench was not run at the crossings. The counter has no resistors or capacitors of the kit, so at slow_bcs_rc it is the counter of the slow corner, whose shortest working MODIFY period is 3.0 ns against a T_g of 6.46 ns there, and at fast_hot (ff) it can only be faster than that, against a T_g of 5.08 ns.
+
+## Ring on the DAC
+
+`benches/ringdac.py` was run with one deck at a time instead of three side by side (its `WORKERS` set to 1 from the command line), which changes no figure. It stops when a band end does not oscillate or an operating point lies outside the range, so where it stopped, the same bench functions were run point by point with a window long enough for 200 MHz, and pushing was taken at the targets that lie inside the range (folders `ringdac_tolerant-<crossing>`). The code figures have no row yet and are printed as 0 or 63 where the target lies below or above the band.
+
+| crossing | f_low_mhz (max 400) | f_high_mhz (min 800) | overlap_min_pct (min 5) | pushing_pct_per_pct (max 0.3) | code_800_band7, code_400_band0 | met | CPU | folders |
+|---|---|---|---|---|---|---|---|---|
+| slow_cold | 492.3 | none, no oscillation from band 1 code 63 up (614.5 at band 1 code 32) | not measurable | not measured | none, 0 | no | 41 + 804 s | `ringdac-slow_cold`, `ringdac_tolerant-slow_cold` |
+| fast_hot | 574.4 | 1099.9 | 2.95 | 0.309 (600 to 800 MHz) | 0, 0 | no | 359 + 80 s | `ringdac-fast_hot`, `ringdac_tolerant-fast_hot` |
+| slow_bcs_rc | 473.7 | 982.7 | 0.76 | 0.520 (500 to 800 MHz) | 0, 0 | no | 402 + 105 s | `ringdac-slow_bcs_rc`, `ringdac_tolerant-slow_bcs_rc` |
+| fast_wcs_rc | 256.5 | 873.4 | 6.40 | 0.227 | 33.0, 63 | yes | 388 s | `ringdac-fast_wcs_rc` |
+
+At fast_hot the 400 and 500 MHz points and at slow_bcs_rc the 400 MHz point lie below band 0, so the loop could not reach them there. At fast_wcs_rc the 800 MHz point is band 7 code 33, the gain 2.47 MHz per code (20.6 MHz per uA of master current) and the power 1.69 mW.
+
+The replica's swing reference moves from 59 mV at slow_cold to 414 mV at fast_hot (172 mV at typ). At slow_cold the stage gain at the balance point falls below the 2 that a three-stage ring needs, and at the hot crossings the pair clips and the ring runs fast. Most of the spread comes from the 0.5u/0.5u swing mirror, whose current against its 4u/4u reference changes by a factor of 2.7 between these crossings. We would replace it with a long device matched to its reference when the ring is resized from its layout, and check the stage gain and clipping at these crossings (see "Ring at the crossings"). At slow_bcs_rc the 0.76 % overlap comes from the DAC's band steps.
+
+## ring_step
+
+`benches/ring_step.py` drives vtail from a master diode at a fixed current, taken from a table by corner. The crossings are not in the table, so it used typ's 54 uA everywhere. That is above the DAC's whole range at the two cold crossings (35.6 and 39.7 uA at band 7 code 63), so those rows describe a point the loop never reaches. The bench has no rows.
+
+| crossing | replica pole | replica settle | frequency rise | start frequency | step | CPU | folder |
+|---|---|---|---|---|---|---|---|
+| typ (ring page) | 88 MHz | 8.4 ns | 7.9 ns | 792 MHz | | 14 s | |
+| slow_cold | 20.1 MHz | no ck edges | | | | 4.4 s | `ring_step-slow_cold` |
+| fast_hot | 116.9 MHz | 8.4 ns | 1.1 ns | 675.8 MHz | 9.6 % | 4.0 s | `ring_step-fast_hot` |
+| slow_bcs_rc | 140.5 MHz | 9.2 ns | 5.1 ns | 600.7 MHz | 9.9 % | 3.8 s | `ring_step-slow_bcs_rc` |
+| fast_wcs_rc | 31.2 MHz | 15.9 ns | 13.7 ns | 1156.6 MHz | 12.1 % | 4.3 s | `ring_step-fast_wcs_rc` |
+
+## Bias
+
+`benches/bias.py` ramps VDD from zero with the real loads. The bench's own limit is 64 reference cycles.
+
+| crossing | settle, 1 us ramp | settle, 10 us ramp | limit | iref_dac / iref_sw / iref_mod | met | CPU | folder |
+|---|---|---|---|---|---|---|---|
+| slow_bcs_rc | 21.3 cycles | 0 | 64 cycles | 38.29 / 38.34 / 19.18 uA | yes | 3.1 s | `bias-slow_bcs_rc` |
+| fast_wcs_rc | 13.9 cycles | 0 | 64 cycles | 12.43 / 12.43 / 6.22 uA | yes | 3.2 s | `bias-fast_wcs_rc` |
+
+## DAC
+
+`benches/dac.py` drives the dac from the real bias. Its row is the smallest fine step less one LSB (at least -0.5 LSB, over mismatch samples at typ in signoff; here nominal). The other figures have no row and are given against the design plan.
+
+| crossing | dnl_min / dnl_max | limit | band ratio min / max (plan about 1.135) | fine span b0 / b7 | alpha_up / alpha_dn, b0 | tau b0 / b7 | imaster b0 c0 / b7 c63 | I_m change for 1 % of VDD, b0 / b7 | met | CPU | folder |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| slow_bcs_rc | -0.031 / 0.025 LSB | -0.5 LSB | 1.078 / 1.197 | 20.6 / 20.7 % | 0.175 / 0.176 | 21.8 / 14.0 ns | 39.0 / 115.1 uA | 0.16 / 0.70 % | yes | 23.2 s | `dac-slow_bcs_rc` |
+| fast_wcs_rc | -0.010 / 0.012 LSB | -0.5 LSB | 1.133 / 1.138 | 20.1 / 20.8 % | 0.170 / 0.173 | 34.0 / 16.3 ns | 12.2 / 39.7 uA | 0.08 / 0.08 % | yes | 29.2 s | `dac-fast_wcs_rc` |
+
+The remaining figures were alpha_up / alpha_dn at band 7 code 63 of 0.170 / 0.178 and 0.175 / 0.177, vtail of 0.435 / 0.589 V and 0.324 / 0.394 V at the two ends, and a power of 0.75 and 0.28 mW (slow_bcs_rc, then fast_wcs_rc).
+
+At slow_bcs_rc the band1 switch in dac_band drops up to 0.46 V and takes its PMOS leg out of saturation, and the band2 cascodes run short from band 4 on, so the band steps leave the plan (see "DAC at the passive crossings"). At fast_wcs_rc the master carries only 12.2 uA at band 0 code 0, and tau at band 0 is 34 ns, above the 25 to 30 ns of the loop budget, as at slow_cold (37 ns, see the note on the tail time constant).
+
+## Divider
+
+`benches/divider.py` checks N = 8 to 16 at 0.8 and 1.1 GHz and searches upwards from 1.5 GHz at N = 16. Its limit is no failed check. The divider has no resistors or capacitors of the kit, so both crossings repeat the figures of the slow and fast corners.
+
+| crossing | failures / checks | limit | ck to fb | reload settle (budget 1818 ps) | highest input passed | power | met | CPU | folder |
+|---|---|---|---|---|---|---|---|---|---|
+| slow_bcs_rc | 0 / 52 | 0 failures | 449 ps | 910 ps | 2.0 GHz | 108.7 uW | yes | 96.6 s | `divider-slow_bcs_rc` |
+| fast_wcs_rc | 0 / 52 | 0 failures | 241 ps | 472 ps | 3.0 GHz, top of the search | 140.3 uW | yes | 126.8 s | `divider-fast_wcs_rc` |
