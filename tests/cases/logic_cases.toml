@@ -114,7 +114,7 @@ seed = 3
 
 # 200 band-table frequencies log-spaced from 400 MHz on a ring scaled 1.12 to 800 MHz on one
 # scaled 0.89, each calibrated, held and relocked from its stored point with FB 5 ns late and
-# 5 ns early; the spread plant gives its band gains and the sweep sets the ring scale
+# 5 ns early. The sweep sets the ring scale, so a plant gives only its band table and gains.
 [[group]]
 name = "target_sweep_nominal"
 kind = "target_sweep"
@@ -124,6 +124,7 @@ scale_low = 0.89
 scale_high = 1.12
 restart_error_ns = 5
 
+# bands 0 and 7 moved 2 % towards each other, as in both scaled plants
 [[group]]
 name = "target_sweep_spread"
 kind = "target_sweep"
