@@ -16,13 +16,7 @@ import ringdac  # noqa: E402
 from rakkel import decks, fit as model_fit, meas, model  # noqa: E402
 from rakkel.spice import ROOT, Context, SimulationError, bench_main, emit  # noqa: E402
 
-CELLS = [
-    "bias_core", "dac_band", "dac_fine", "dac_tail",
-    "ring_stage", "ring_replica", "ring_buffer",
-    "det_pfd", "det_modosc", "det_dirlatch",
-    "cnt_bit", "cnt_carry",
-    "div_tspc2", "div_count",
-]
+CELLS = model_fit.CELLS
 
 F_REF = 50e6
 T_REF = 1 / F_REF

@@ -11,13 +11,7 @@ from rakkel import fit, model  # noqa: E402
 from rakkel.model import OPERATING_N, Linear  # noqa: E402
 from rakkel.spice import ROOT, Context, SimulationError, bench_main, emit  # noqa: E402
 
-CELLS = [
-    "bias_core", "dac_band", "dac_fine", "dac_tail",
-    "ring_stage", "ring_replica", "ring_buffer",
-    "det_pfd", "det_modosc", "det_dirlatch",
-    "cnt_bit", "cnt_carry",
-    "div_tspc2", "div_count",
-]
+CELLS = fit.CELLS
 PRESETS = ROOT / "tests/cases/model_presets.toml"
 PRESCALES = (4, 16)
 RELOCK_CYCLES = 500

@@ -19,37 +19,37 @@ Findings of the first review
      - With alpha 0.19, epsilon 0.35 % and one count a cycle, the limit cycle walked over codes 31 to 34 and the period jitter reached 18 to 22 ps.
      - high
      - Up/down pre-counter ahead of the code (P = 4 while acquiring, 16 in lock), about 25 ns on the tail master node, alpha 0.17 and an LSB of about 0.33 %.
-     - ``loop`` transistor run: it starts from a steady state of the ring on the upper code of the limit cycle with a cleared pre-counter, so the first down pulse changes the code, and prints ``period_jitter_pp_ps`` over its ten cycles: 9.9, 6.0 and 30.6 ps at typ, slow and fast (pending at fast). The model's sweep of the limit cycle is not built yet (pending: model).
+     - ``model`` sweeps the target over ten fractions of a code and three start states at each operating point, with P = 16, and prints the worst period jitter and code span: 5.6, 3.9 and 6.5 ps at 800 MHz and 9.9, 8.0 and 12.9 ps over all five points at typ, slow and fast, always within two codes. The ``loop`` transistor run starts on the upper code of the limit cycle and shows a step each way at every corner; its period jitter was 12.75 and 30.66 ps at typ and fast until the fine DAC's off currents went to a dump node at the sum voltage, and is now 8.91, 8.72 and 11.81 ps at typ, slow and fast (see the code-step note).
    * - R2
      - A linear model and the count law differed by 62 % of a 1 ns phase step.
      - high
-     - The model is to be the sampled count law, with the linear part used only for bandwidth and phase margin.
-     - Not built yet: the model and the ``model_agreement`` row are pending.
+     - The model is the sampled count law, with the linear part used only for bandwidth and phase margin.
+     - The model (``rakkel/model.py``) is the sampled count law with two fitted lags; bandwidth and phase margin come from its linear part. ``loop`` prints ``model_error_pct``, the model against the settling run's FB error on every REF cycle of the first 1.5 us after the loop closes, as a share of the 3 ns start error. The relock sweep of ``model`` repeats every move with presets 10 and 20 codes off.
    * - R3
      - FB sampled on REF aliases (53 MHz reads as 3 MHz), and the code moves just after the REF edge that samples it.
      - high
      - FB clocks a Gray counter that REF reads through two flops. Code and saturation are sampled on REF's falling edge and used only when two samples agree.
-     - ``rtl/rakkel_ctrl.sv``; ``ctrl_smoke`` (27 checks at typ, slow and fast) and the ``loop`` settling run, where the controller runs through d_cosim. The cocotb cases with FB near REF are not built yet (pending: cocotb bench).
+     - ``rtl/rakkel_ctrl.sv``; ``ctrl_smoke`` at typ, slow and fast, the ``loop`` settling run through d_cosim, and the ``logic`` cases with FB 0 to 150 ps from REF in both orders over 10,000 cycles (no loss of lock) and the band-search count with FB from 40 to 60 MHz.
    * - R4
      - Band search at code 32 put a third of the targets beyond code 63.
      - medium
      - Nearest code-32 count, then a move of one band when the locked code is outside 9 to 54.
-     - Not built yet (pending: band search).
+     - ``logic``: calibration at every N on the nominal, slow and fast plants, a target on a band boundary, and a sweep of log-spaced targets with ring scale 0.89 to 1.12 whose stored codes must lie within 9 to 54.
    * - R5
      - The divider held in reset missed FB edges and tripped loss of lock on every mode change.
      - medium
      - Loss of lock is blanked from hold until lock is declared.
-     - Not built yet (pending: loss of lock, registers).
+     - ``logic``: all 20 ordered moves between the five points with the controller's own sequence, with no loss-of-lock event. ``model`` times the same 20 moves at each corner (``relock_max_us``).
    * - R6
      - Band stepping wrapped from 7 to 0 and cal_fail had a blind zone.
      - medium
      - Bands stop at 0 and 7; a move past either end or two failed moves set cal_fail.
-     - Not built yet (pending: band search, cocotb bench).
+     - ``logic``: targets 0.5 % and 1 % above band 7 and below band 0 set cal_fail with no band wrap.
    * - R7
      - The replica loop sits in the frequency path; a 5 MHz replica pole cut the phase margin to 44 degrees.
      - medium
      - Replica pole above 30 MHz at every corner, 0.5 pF on vbp against peaking at slow.
-     - ``ring_step``: a 2 ns alpha pulse and a 20 ns tail step give a replica pole of 88, 98 and 89 MHz and a settling of 8.4, 9.5 and 8.6 ns at typ, slow and fast.
+     - ``ring_step``: a 2 ns alpha pulse and a 20 ns tail step give a replica pole of 88, 98 and 89 MHz and a settling of 8.4, 9.5 and 8.6 ns at typ, slow and fast. ``model`` fits the tail path as two lags and the replica pole from an AC run, and carries both in its bandwidth and phase margin.
    * - R8
      - DIR and the first MODIFY edge raced, so the first count could take a stale direction.
      - medium
@@ -74,7 +74,7 @@ Findings of the first review
      - The ring's phase noise was optimistic for the 10 ps stretch row.
      - low
      - Twice minimum length in the pair and loads, light starving.
-     - Not built yet: the jitter estimate from .noise and the impulse sensitivity function belongs to the model (pending).
+     - ``model`` at typ runs the estimate of ``rakkel/noise.py`` from .noise and the impulse sensitivity function. The ring gives L(1 MHz) of -84.7 dBc/Hz against -98 and 22 ps in the loop against 5.5 ps, and the DAC and bias give 144 ps against 2 ps, so the row fails (pending: jitter_rms). The causes and the attempts are in the noise notes.
 
 Cases of the second review
 --------------------------
@@ -92,17 +92,17 @@ Cases of the second review
      - A stored point at code 54 reloads after the supply fell from 1.26 to 1.14 V. The code runs to 63 and stays saturated, lock is never declared and loss of lock is still blanked, so the controller stays busy with no cal_fail.
      - medium
      - The controller must blank only the FB-count test before lock, and must treat saturation that lasts a set number of cycles, or an acquisition timeout, as a failed lock that moves the band in the saturated direction.
-     - Not built yet (pending: loss of lock). The rule is part of that item.
+     - ``logic``: a stored point whose code saturates before lock moves one band in the saturated direction and locks there.
    * - C2
      - At the fast corner the loop locks at 400 MHz in band 0 near code 6. The centring move has no band below, so the move past the end sets cal_fail although the loop had locked.
      - medium
      - The centring move is skipped, and the lock kept, when no band exists in that direction.
-     - Not built yet (pending: band search). The logic case with band 0, code 0 at 392 MHz and N = 8 comes with it.
+     - ``logic``: band 0 at 392 MHz and N = 8 keeps its lock in band 0 at code 7, with no cal_fail.
    * - C3
      - A transistor run of ten cycles sees one code change and prints about half of the limit cycle's peak-to-peak period jitter.
      - medium
      - A second short run that starts just before the opposite code change, with the figure taken over both runs.
-     - Still open: the counter clears its pre-counter on load, so a run cannot start just before an upward change; the loop bench prints the jitter of its one run and the item is pending.
+     - The counter's state is now set by .ic on its latches with load low, so the ``loop`` transistor run starts above the lock with an empty pre-counter and shows a step each way inside its ten cycles at every corner (``transistor_code_up`` and ``transistor_code_down``).
    * - C4
      - No bench showed that the constant-gm bias starts, or that it settles within the 128-cycle reset.
      - medium
@@ -127,12 +127,12 @@ The landed first loop was read and run again in a clean clone. Its findings are 
      - The fit timed ring edges 4 to 12 after reset, while the ring's frequency still moved by 1 % for about 40 cycles, so the fit ran 1.0 % fast and the transistor run ended 0.9 % slow.
      - high
      - Every ring frequency in ``ringdac`` and in the loop's fit comes from rising edges 40 and later, and the fit averages vtail over the same edges. The fit's circuit carries the PLL's own ck load (tile buffer, 100 fF, wire and the divider held in reset), and codes next to the lock are measured as well, because an 8-code chord was 0.06 % off. The settling run's loads on vtail and iref_sw are the real ring, held in reset.
-     - ``loop`` prints ``fit_error_pct``, the transistor run's own ring with hold high against the fit at the same vtail: 0.092, 0.082 and 0.141 % at typ, slow and fast, so fast still misses 0.1 % (pending: loop_fit). ``ringdac`` times edges 40 to 48.
+     - ``loop`` prints ``fit_error_pct``, the transistor run's own ring with hold high against the fit at the same vtail. The 0.141 % at fast came from the fit's coarser time step, and one deck at the transistor run's step now scales the fit table (see the fit time-step note). ``ringdac`` times edges 40 to 48.
    * - L2
      - The transistor run judged a ring just out of reset, whose first FB edge could fall anywhere in an output period.
      - high
      - The run starts from a snapshot of the ring on its DAC at the start code (every ring node and vtail at a rising ck edge after edge 48, as .ic), the ring runs 16 cycles with hold high, and the divider is released halfway between two known ck edges. REF is placed so that the first FB edge lands on the planned error.
-     - ``loop`` prints ``transistor_first_error_ps`` against ``transistor_first_error_planned_ps`` (-60 ps).
+     - ``loop`` measures the detector's own skew between REF and the divider's FB edge in a short deck and plans the first error 60 ps past the detector's zero; it prints ``transistor_first_error_ps`` against ``transistor_first_error_planned_ps``.
    * - L3
      - The settling run stopped on a collapsed time step at the MODIFY ring's slow threshold crossings.
      - high
@@ -147,12 +147,12 @@ The landed first loop was read and run again in a clean clone. Its findings are 
      - The period jitter of the first loop included the ring's start and a two-code pull-in.
      - medium
      - The run starts on the upper code with a cleared pre-counter, 60 ps past the dead zone on the DN side, and prints its code steps in each direction. Period jitter is taken over the whole judged window.
-     - ``loop`` prints ``transistor_code_up`` and ``transistor_code_down``. Both directions come inside the ten cycles at typ and fast but not at slow, so ``jitter_second_run`` stays pending.
+     - ``loop`` prints ``transistor_code_up`` and ``transistor_code_down``, and both are 1 at typ, slow and fast.
    * - L6
      - Chaining the runs took the loop bench to about an hour a corner.
      - medium
      - The transistor run goes beside the settling run. The loop bench's controller settles in 32 cycles, and the settling run stops 120 REF cycles after the loop closes. KLU is used in both transients.
-     - ``loop`` prints the CPU time of each run (``fit_cpu_s``, ``settle_cpu_s``, ``snapshot_cpu_s``, ``transistor_cpu_s``). The datasheet records them by corner.
+     - ``loop`` prints the CPU time of each run (``fit_cpu_s``, ``model_fit_cpu_s``, ``settle_cpu_s``, ``snapshot_cpu_s``, ``detector_skew_cpu_s``, ``transistor_cpu_s``), about 30 CPU minutes a corner with the model's fit. The datasheet records them by corner.
    * - L7
      - At slow the ring's f_high is 6 % above 800 MHz, and overlap and pushing miss because the replica amplifier runs out of headroom.
      - medium
@@ -162,7 +162,7 @@ The landed first loop was read and run again in a clean clone. Its findings are 
      - A code at 63 or 0 counted as saturation in a healthy lock at slow, so lock was never declared.
      - medium
      - Saturation only after 16 agreed cycles at either end, and a band plan that puts 800 MHz at code 54 or below in band 7 and 400 MHz at code 9 or above in band 0.
-     - ``ringdac`` prints ``code_800_band7`` and ``code_400_band0``. The controller's part is not built yet (pending: loss of lock, band search).
+     - ``ringdac`` prints ``code_800_band7`` and ``code_400_band0``. ``logic`` runs a target at code 62.25 in band 7, which locks with code 63 in 167 of 600 cycles and no loss of lock.
    * - L9
      - The fitted oscillator's FB edge fell on the solver's grid, so phase errors below about 40 ps were not resolved.
      - high
@@ -172,7 +172,7 @@ The landed first loop was read and run again in a clean clone. Its findings are 
      - The loop closed one REF edge after the divider's release, so the detector's first comparison had the wrong sign.
      - high
      - The controller drops div_rst, load and hold on the same REF edge.
-     - ``ctrl_smoke`` checks the three edges at 132. ``loop`` prints ``settle_first_error_ps`` and ``settle_first_direction_ok``, the error of the first REF edge that the detector sees (planned 3 ns late) and whether DIR took its sign.
+     - ``ctrl_smoke`` checks the three edges at 132, and ``logic`` checks the mode change's edges 1 and 5 after go against the model's sequence. ``loop`` prints ``settle_first_error_ps`` and ``settle_first_direction_ok``.
    * - L11
      - ``make test`` stopped on a fresh machine for want of pytest and scipy.
      - low

@@ -21,6 +21,15 @@ import detector  # noqa: E402
 import ring_step  # noqa: E402
 import ringdac  # noqa: E402
 
+# the PLL's leaf cells, which the fit and the benches that call it simulate
+CELLS = [
+    "bias_core", "dac_band", "dac_fine", "dac_tail",
+    "ring_stage", "ring_replica", "ring_buffer",
+    "det_pfd", "det_modosc", "det_dirlatch",
+    "cnt_bit", "cnt_carry",
+    "div_tspc2", "div_count",
+]
+
 OPERATING_POINTS = OPERATING_N
 F_REF = 50e6
 TABLE_CODES = (0, 32, CODE_MAX)

@@ -68,7 +68,7 @@ T {dump} 720 490 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 440 0 0 {name=M9 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 410 0 0 {name=l33 lab=drain0}
 C {lab_pin.sym} 760 440 0 0 {name=l34 lab=code0_n}
-C {lab_pin.sym} 800 470 0 0 {name=l35 lab=VSS}
+C {lab_pin.sym} 800 470 0 0 {name=l35 lab=dump}
 C {lab_pin.sym} 800 440 0 0 {name=l36 lab=VSS}
 T {switch complement} 980 470 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 1040 440 0 0 {name=x1 VDD=VDD VSS=VSS prefix=sg13g2_ }
@@ -96,7 +96,7 @@ T {dump} 460 730 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 680 0 0 {name=M13 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 650 0 0 {name=l51 lab=drain1}
 C {lab_pin.sym} 500 680 0 0 {name=l52 lab=code1_n}
-C {lab_pin.sym} 540 710 0 0 {name=l53 lab=VSS}
+C {lab_pin.sym} 540 710 0 0 {name=l53 lab=dump}
 C {lab_pin.sym} 540 680 0 0 {name=l54 lab=VSS}
 T {switch complement} 720 710 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 780 680 0 0 {name=x2 VDD=VDD VSS=VSS prefix=sg13g2_ }
@@ -124,7 +124,7 @@ T {dump} 200 970 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 920 0 0 {name=M17 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 890 0 0 {name=l69 lab=drain2}
 C {lab_pin.sym} 240 920 0 0 {name=l70 lab=code2_n}
-C {lab_pin.sym} 280 950 0 0 {name=l71 lab=VSS}
+C {lab_pin.sym} 280 950 0 0 {name=l71 lab=dump}
 C {lab_pin.sym} 280 920 0 0 {name=l72 lab=VSS}
 T {switch complement} 460 950 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 520 920 0 0 {name=x3 VDD=VDD VSS=VSS prefix=sg13g2_ }
@@ -152,7 +152,7 @@ T {dump} -60 1210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1160 0 0 {name=M21 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1130 0 0 {name=l87 lab=drain3}
 C {lab_pin.sym} -20 1160 0 0 {name=l88 lab=code3_n}
-C {lab_pin.sym} 20 1190 0 0 {name=l89 lab=VSS}
+C {lab_pin.sym} 20 1190 0 0 {name=l89 lab=dump}
 C {lab_pin.sym} 20 1160 0 0 {name=l90 lab=VSS}
 T {switch complement} 200 1190 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 260 1160 0 0 {name=x4 VDD=VDD VSS=VSS prefix=sg13g2_ }
@@ -180,7 +180,7 @@ T {dump} 1240 1210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1160 0 0 {name=M25 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 1130 0 0 {name=l105 lab=drain4}
 C {lab_pin.sym} 1280 1160 0 0 {name=l106 lab=code4_n}
-C {lab_pin.sym} 1320 1190 0 0 {name=l107 lab=VSS}
+C {lab_pin.sym} 1320 1190 0 0 {name=l107 lab=dump}
 C {lab_pin.sym} 1320 1160 0 0 {name=l108 lab=VSS}
 T {switch complement} -60 1430 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 0 1400 0 0 {name=x5 VDD=VDD VSS=VSS prefix=sg13g2_ }
@@ -208,9 +208,27 @@ T {dump} 980 1450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1400 0 0 {name=M29 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 1370 0 0 {name=l123 lab=drain5}
 C {lab_pin.sym} 1020 1400 0 0 {name=l124 lab=code5_n}
-C {lab_pin.sym} 1060 1430 0 0 {name=l125 lab=VSS}
+C {lab_pin.sym} 1060 1430 0 0 {name=l125 lab=dump}
 C {lab_pin.sym} 1060 1400 0 0 {name=l126 lab=VSS}
 T {switch complement} 1240 1430 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 1300 1400 0 0 {name=x6 VDD=VDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} 1260 1400 0 0 {name=l127 lab=code5}
 C {lab_pin.sym} 1340 1400 0 0 {name=l128 lab=code5_n}
+T {dump leg, 64 units, keeps the dump diode on at code 63} -60 1690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1640 0 0 {name=M30 l=10u w=32u ng=64 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1670 0 0 {name=l129 lab=dump_source}
+C {lab_pin.sym} -20 1640 0 0 {name=l130 lab=band_current}
+C {lab_pin.sym} 20 1610 0 0 {name=l131 lab=VDD}
+C {lab_pin.sym} 20 1640 0 0 {name=l132 lab=VDD}
+T {cascode} 200 1690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 1640 0 0 {name=M31 l=1u w=32u ng=64 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 280 1670 0 0 {name=l133 lab=dump}
+C {lab_pin.sym} 240 1640 0 0 {name=l134 lab=cascode_current}
+C {lab_pin.sym} 280 1610 0 0 {name=l135 lab=dump_source}
+C {lab_pin.sym} 280 1640 0 0 {name=l136 lab=VDD}
+T {dump diode, 5 fingers of the sum diode, same density as sum at code 51} 460 1690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 1640 0 0 {name=M32 l=4u w=10u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 1610 0 0 {name=l137 lab=dump}
+C {lab_pin.sym} 500 1640 0 0 {name=l138 lab=dump}
+C {lab_pin.sym} 540 1670 0 0 {name=l139 lab=VSS}
+C {lab_pin.sym} 540 1640 0 0 {name=l140 lab=VSS}

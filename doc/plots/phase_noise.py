@@ -15,8 +15,8 @@ import numpy as np  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
 
-# data of phase_noise.png: the typ run of rakkel/noise.py in run folder /work/runs/noise/typ
-DEFAULT = Path("/work/runs/noise/typ/phase_noise.csv")
+# data of phase_noise.png: the model bench at typ in a whole signoff run (.ci/run of commit 29762f7)
+DEFAULT = HERE.parent.parent / "build/signoff/rakkel/spec/model/typ/phase_noise.csv"
 COLUMNS = ("frequency_hz", "ring_free_dbc", "dac_free_dbc", "ring_loop_dbc", "dac_loop_dbc", "total_loop_dbc")
 
 

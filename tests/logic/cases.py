@@ -110,6 +110,17 @@ def mean_frequency(records):
     return sum(r.frequency for r in records) / len(records)
 
 
+async def calibrate_from_reset(dut, params, n):
+    """Reset with a calibration of OP0 at N, and run until the controller is no longer busy."""
+    loop = Loop(dut, params)
+    await loop.reset(point=(msel_for(n), 0, 32), auto_band=1, calibrate=1)
+    first = loop.edge
+    taken = await loop.run_until(lambda r: not r.busy, CALIBRATE_LIMIT)
+    verdict = Verdict()
+    verdict.require(taken is not None, "still busy at the limit")
+    return loop, first, taken, verdict
+
+
 async def hold_lock(loop, verdict, target, cycles=AFTER_LOCK):
     """Run on in lock, which must hold without loss of lock at the target frequency."""
     first = loop.edge
@@ -221,12 +232,7 @@ async def beyond_group(dut, group, results):
         n, band, code, factor, end_band = 8, 0, 0, 1 - margin, 0
     target = target_of(n, base)
     params = scaled(base, base.table_frequency(band, code) * factor, target)
-    loop = Loop(dut, params)
-    await loop.reset(point=(msel_for(n), 0, 32), auto_band=1, calibrate=1)
-    first = loop.edge
-    taken = await loop.run_until(lambda r: not r.busy, CALIBRATE_LIMIT)
-    verdict = Verdict()
-    verdict.require(taken is not None, "still busy at the limit")
+    loop, first, taken, verdict = await calibrate_from_reset(dut, params, n)
     records = loop.since(first)
     last = records[-1]
     verdict.require(last.cal_fail, "cal_fail not set")
@@ -246,12 +252,7 @@ async def boundary_group(dut, group, results):
     n, band = group["n"], group["band"]
     middle = (base.table_frequency(band, 32) * base.table_frequency(band + 1, 32)) ** 0.5
     params = scaled(base, middle, target_of(n, base))
-    loop = Loop(dut, params)
-    await loop.reset(point=(msel_for(n), 0, 32), auto_band=1, calibrate=1)
-    first = loop.edge
-    taken = await loop.run_until(lambda r: not r.busy, CALIBRATE_LIMIT)
-    verdict = Verdict()
-    verdict.require(taken is not None, "still busy at the limit")
+    loop, first, taken, verdict = await calibrate_from_reset(dut, params, n)
     if taken is not None:
         stored = await read_point(loop, 0)
         judge_calibration(loop, verdict, params, n, first, stored)
@@ -330,12 +331,7 @@ async def centring_group(dut, group, results):
     base = plant_for(group)
     n = group["n"]
     params = scaled(base, base.table_frequency(0, 0), group["bottom"])
-    loop = Loop(dut, params)
-    await loop.reset(point=(msel_for(n), 0, 32), auto_band=1, calibrate=1)
-    first = loop.edge
-    taken = await loop.run_until(lambda r: not r.busy, CALIBRATE_LIMIT)
-    verdict = Verdict()
-    verdict.require(taken is not None, "still busy at the limit")
+    loop, first, taken, verdict = await calibrate_from_reset(dut, params, n)
     if taken is not None:
         stored = await read_point(loop, 0)
         judge_calibration(loop, verdict, params, n, first, stored)
@@ -351,12 +347,7 @@ async def top_code_group(dut, group, results):
     base = plant_for(group)
     n = group["n"]
     params = scaled(base, base.table_frequency(7, group["code"]), target_of(n, base))
-    loop = Loop(dut, params)
-    await loop.reset(point=(msel_for(n), 0, 32), auto_band=1, calibrate=1)
-    first = loop.edge
-    taken = await loop.run_until(lambda r: not r.busy, CALIBRATE_LIMIT)
-    verdict = Verdict()
-    verdict.require(taken is not None, "still busy at the limit")
+    loop, first, taken, verdict = await calibrate_from_reset(dut, params, n)
     if taken is not None:
         stored = await read_point(loop, 0)
         judge_calibration(loop, verdict, params, n, first, stored)

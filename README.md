@@ -1,6 +1,6 @@
 # Rakkel
 
-Rakkel is a per-tile clock generator for IHP SG13G2 with 1.2 V sg13_lv devices. It takes a shared 50 MHz reference and gives the tile 400 to 800 MHz (N = 8 to 16 in steps of 2). The loop is a pulse-stream coded PLL: a single phase-frequency detector gates a small ring oscillator, which sends MODIFY pulses with a DIRECTION while a phase error lasts. A 6-bit saturating up/down counter with a Manchester carry chain counts them through an up/down pre-counter, and its code sets a cascoded fine current DAC on top of a 3-bit geometric band DAC. The detector's UP and DN pulses also switch 17 % of that current into the ring, which gives the stabilising zero without a charge pump or a loop-filter resistor. The ring is three source-coupled differential stages with symmetric loads, whose swing a replica bias hangs from VDD. A TSPC divide-by-two and a programmable down-counter close the loop, and a SystemVerilog controller sequences start-up and declares lock.
+Rakkel is a per-tile clock generator for IHP SG13G2 with 1.2 V sg13_lv devices. It takes a shared 50 MHz reference and gives the tile 400 to 800 MHz (N = 8 to 16 in steps of 2). The loop is a pulse-stream coded PLL: a single phase-frequency detector gates a small ring oscillator, which sends MODIFY pulses with a DIRECTION while a phase error lasts. A 6-bit saturating up/down counter with a Manchester carry chain counts them through an up/down pre-counter, and its code sets a cascoded fine current DAC on top of a 3-bit geometric band DAC. The detector's UP and DN pulses also switch 17 % of that current into the ring, which gives the stabilising zero without a charge pump or a loop-filter resistor. The ring is three source-coupled differential stages with symmetric loads, whose swing a replica bias hangs from VDD. A TSPC divide-by-two and a programmable down-counter close the loop, and a SystemVerilog controller sequences start-up, searches the band, declares and watches lock, and keeps five operating points in a register block.
 
 ```
  REF ─► detector ─ MODIFY, DIR ─► counter (÷P, 6 bit) ─ code ─► dac ─ vtail ─► ring ─► ck (tile)
@@ -12,7 +12,7 @@ Rakkel is a per-tile clock generator for IHP SG13G2 with 1.2 V sg13_lv devices. 
 
 ## Results
 
-Every figure below comes from the schematic (transistors with junction areas and estimated wire loads). Nothing is drawn or extracted yet, and the model is not built yet. All figures come from one `.ci/run` of commit 5b492e9 in a clean clone on 8 cores (840 s of wall time), whose `signoff run signoff/rakkel.toml` ended SIGNOFF OPEN with 8 of 22 rows met. The full tables, with every corner and the CPU time of each run, are in the [datasheet](doc/datasheet.md).
+Figures marked schematic come from transistors with junction areas and estimated wire loads; nothing is drawn or extracted yet. Figures marked model come from the phase-domain model fitted at that corner by its own block simulations. Random jitter is an estimate from .noise and the impulse sensitivity function, with the reference taken as ideal. Unless a row says otherwise, every figure comes from one `.ci/run` of commit 29762f7 in a clean clone on 8 cores, whose `signoff run signoff/rakkel.toml` ended SIGNOFF OPEN with 13 of 22 rows met. The full tables, with every corner and the CPU time of each run, are in the [datasheet](doc/datasheet.md).
 
 | row | limit | typ | slow | fast | source, bench | status |
 |---|---|---|---|---|---|---|
@@ -20,18 +20,28 @@ Every figure below comes from the schematic (transistors with junction areas and
 | highest frequency, band 7 code 63 | at least 800 MHz | 952.0 | 839.0 | 1094.9 | schematic, ringdac | met |
 | band overlap | at least 5 % | 5.51 | 4.50 | 6.33 | schematic, ringdac | pending at slow |
 | pushing at a fixed code | at most 0.3 %/% | 0.263 | 0.518 | 0.169 | schematic, ringdac | pending at slow |
+| smallest bandwidth over the five points | at least 1.5 MHz | 2.00 | 1.34 | 2.26 | model, model | pending at slow |
+| largest bandwidth over the five points | at most 3 MHz | 2.39 | 1.63 | 2.53 | model, model | met |
+| smallest phase margin | at least 50 degrees | 70.1 | 70.4 | 68.0 | model, model | met |
+| longest relock to 0.5 %, presets stored at typ | at most 3 us (stretch 1.5) | 0.34 | 0.34 | 3.10 | model, model | pending at fast |
+| random jitter, 10 kHz to 25 MHz at 800 MHz | at most 15 ps rms (stretch 10) | 146 | | | model, estimate from .noise and the impulse sensitivity function | pending |
 | dead zone, worse sign | at most 60 ps | 31 | 41 | 22 | schematic, detector | met |
 | dead zone, 8 mismatch samples | at most 60 ps | 32 to 42 | | | schematic, detector | met |
 | fine DAC step less one LSB, 8 mismatch samples | at least -0.5 LSB | -0.206 worst | | | schematic, dac | met |
 | lock at 800 MHz, typ | locked = 1 | 1 | | | schematic, loop (settling and transistor runs) | met |
 | lock at 800 MHz, every corner | locked = 1 | 1 | 1 | 1 | schematic, loop | met |
-| period jitter, noiseless ten-cycle transistor run | at most 12 ps | 9.9 | 6.0 | 30.6 | schematic, loop transistor run | pending at fast |
-| power at 800 MHz | at most 10 mW | 2.51 | | | schematic, loop transistor run | met |
-| bandwidth, phase margin, relock, random jitter | | | | | model, not built yet | pending |
-| model agreement | at most 20 % | | | | model, not built yet | pending |
-| controller bench and flow | | | | | not built yet | pending |
+| period jitter, noiseless ten-cycle transistor run | at most 12 ps | 8.91 | 8.72 | 11.81 | schematic, loop transistor run (fine DAC with its dump node, runs before CI) | met |
+| power at 800 MHz | at most 10 mW | 2.53 | | | schematic, loop transistor run (fine DAC with its dump node, runs before CI) | met |
+| model against the settling run, share of the 3 ns step | at most 20 % | 10.5 | 26.8 | 8.5 | model and schematic, loop (fine DAC with its dump node, runs before CI) | pending at slow |
+| failed cases of the controller bench and reset test | 0 | 0 | | | RTL in Icarus around the model, logic | met |
+| cases run | at least 8 | 51 | | | RTL in Icarus around the model, logic | met |
+| routing violations, setup and hold slack | | | | | OpenROAD flow, not built yet | pending |
 
-The loop bench makes two runs at each corner (see the datasheet's loop section). The settling run has the detector, counter, DAC, bias and controller as built, with the ring and divider replaced by a fitted XSPICE oscillator, and locks from four codes away and a 3 ns error in 1.32, 1.46 and 1.36 us after the loop closes (typ, slow, fast). The transistor run has the whole PLL on transistors for ten reference cycles, started from a snapshot of the ring in steady state. At fast its FB error grew to 607 ps after the first code step, which is where the 30.6 ps of period jitter comes from, and the cause is not found yet.
+Three faults are planted in copies of the project by the same run. Detector catch flip-flops clocked two inverters later are caught by the dead zone, and an inverted band-search comparison by the controller bench. A proportional branch of half its size in dac_tail takes the smallest bandwidth at typ from 2.00 to 0.84 MHz in a copy, but signoff cannot judge that catch while the row already fails at slow, so the fault is listed as pending.
+
+The loop bench makes two runs at each corner (see the datasheet's loop section). The settling run has the detector, counter, DAC, bias and controller as built, with the ring and divider replaced by a fitted XSPICE oscillator, and locks from four codes away and a 3 ns error in 1.44, 1.48 and 1.54 us after the loop closes (typ, slow, fast). The transistor run has the whole PLL on transistors for ten reference cycles, started from a snapshot of the ring in steady state just above the lock, and shows a code step each way at every corner. Its period jitter at typ and fast was 12.75 and 30.66 ps in that CI run, from a glitch of the fine DAC: every code step that switches several bits pulled the DAC's sum node down by 5 to 7 mV. The off side of every bit now goes to a dump node held at the sum voltage, which gives 8.91, 8.72 and 11.81 ps (see the code-step note). The loop rows marked so come from loop bench runs on those netlists, made before their CI run.
+
+The random jitter estimate misses its limit by a factor of ten. Almost all of it is noise of the DAC and bias on vtail and on the replica's output, which move the ring by about 1 % per mV, and the ring itself gives 22 ps. The noise notes give the sources and what would remove them.
 
 Rows that are not met or not built yet are listed, with their reasons, in [signoff/pending](signoff/pending), which CI prints.
 
@@ -58,8 +68,8 @@ The project needs the `signoff` command, the tool that judges it. Its last line 
 | spice/ | hand-written blocks (bias, dac, ring, detector, counter, divider) and the top level `rakkel` |
 | rtl/ | controller, and the one-vector wrapper that d_cosim loads |
 | cosim/ | Verilator build of the controller for ngspice (vlnggen) |
-| benches/ | bench scripts: detector, dac, ringdac, loop for signoff; bias, counter, divider, ring_step, detector_counter, ctrl_smoke of our own |
-| rakkel/ | Python package: ngspice runner, measurement code, shared deck pieces |
+| benches/ | bench scripts: detector, dac, ringdac, model, loop and logic for signoff; bias, counter, divider, ring_step, detector_counter, ctrl_smoke of our own |
+| rakkel/ | Python package: ngspice runner, measurement code, shared deck pieces, the phase-domain model, its fit and the noise estimate |
 | tests/ | pytest; tests/cases holds inputs written here, tests/fixtures files from elsewhere |
 | signoff/ | configuration, the copied limits and the pending list |
 | doc/ | datasheet, design review, design notes and failure notes |

@@ -26,21 +26,7 @@ Every output is a flop on REF or on its falling edge (`code_seen`), so it change
 
 A write is taken on the REF edge at which `reg_write` is high. Reads are registered: `reg_read_data` shows the addressed register after the next REF edge, as it was before any write on that edge. Addresses 7 to 15 read 0 and ignore writes.
 
-| address | register | bits | field | after reset |
-|---|---|---|---|---|
-| 0 to 4 | OP0 to OP4 | 11:9 | N code (msel, N = 8 + 2·msel) | OP0 from the straps, the others 0 |
-| | | 8:6 | band | |
-| | | 5:0 | preset | |
-| 5 | CTRL | 2:0 | operating point select (5 to 7 select OP0) | 0 |
-| | | 3 | go, cleared when taken | 0 |
-| | | 4 | calibrate, cleared when taken | strap_calibrate |
-| | | 5 | auto band | strap_auto_band |
-| | | 7:6 | P in lock, as psel (01: 4, 10: 16) | strap_p_lock |
-| 6 | STATUS (read only) | 0 | lock | 0 |
-| | | 1 | loss of lock, held until the next go | 0 |
-| | | 2 | busy | 1 |
-| | | 3 | cal_fail | 0 |
-| | | 6:4 | band in use | 0 |
+The register map is in the datasheet's Registers section.
 
 A write with go starts the selected point. With calibrate set in the same write it runs the band search first and stores the locked band and code in that point. Auto band allows the controller to move the band by itself (centring, failed lock and loss of lock). A go written during the settle after reset is taken by the start-up, which runs the point then selected. A go is taken in any other state, and restarts the sequence.
 

@@ -13,7 +13,9 @@ The dac turns band[2:0], code[5:0], up and dn into the tail master current I_m, 
 
 `dac_band` multiplies the 20 uA by the band factor in three mirror stages in a row. Each stage has a base leg and an extra leg that band0, band1 or band2 steers into the next diode or into a dump at the supply, so every mirror stays on. The extras give 15/13, 70/52 and 111/62, which are 15/13 and its square and fourth power with about 1 % added for the compression further down, so the eight bands form one geometric series of finger ratios. The output, 20 uA at band 0, goes into the fine DAC's reference diode.
 
-`dac_fine` mirrors the band current into a main leg of 268 units and six binary legs of 1 to 32 units, all cascoded PMOS of 0.5u by 10u fingers. Each binary leg is steered by NMOS switches into the sum node or to VSS. One unit is therefore 1/268 of the band current at every band, and the binary weights are finger counts of one device each.
+`dac_fine` mirrors the band current into a main leg of 268 units and six binary legs of 1 to 32 units, all cascoded PMOS of 0.5u by 10u fingers. Each binary leg is steered by NMOS switches into the sum node or into a dump node. One unit is therefore 1/268 of the band current at every band, and the binary weights are finger counts of one device each.
+
+The dump node is held near the sum voltage, so that a leg's drain hardly moves when its bit switches. With the off side at VSS, a leg that was switched on had to charge its drain up to the sum voltage from sum itself, and every code step of several bits lengthened the ck period for about 30 ns (see the code-step note). A dump leg of 64 units, mirrored and cascoded like the binary legs, always feeds the dump, and a diode of five fingers of the sum diode's size (2u by 4u) holds it. The dump then carries 127 - code units in five fingers against 268 + code units in the sum diode's 21, so the two current densities are equal at code 51, and the leg keeps the diode on at code 63, where no bit is off. Because the dump's current falls as the code rises, the match holds only near code 51. At typ the dump lies within 2 mV of sum from code 48 to 52 and within 20 mV from code 40 to 63, and it rises to 74 mV above sum at code 0 (band 7). The dump leaves sum's currents alone and adds 64 units to the supply current.
 
 `dac_tail` takes the sum into a weak-inversion NMOS diode of 21 fingers. Seventeen fingers always feed the PMOS mirror into the master, four more are added while up is high, and four are removed while dn is high, so the step is 4/21 of the sum. The PMOS mirror into the master is cascoded from the fine DAC's cascode bias, so vtail does not reach the mirror's drain. The master's cap_cmim is 68u by 68u (about 7 pF).
 
@@ -40,5 +42,7 @@ The device ratios sit about 10 % above the loop values because the master's own 
 | CPU | 123 s | 110 s | 125 s |
 
 Three fixed-seed mismatch samples with the kit's mos_tt_mismatch library were run by hand over the 128 fine points. The worst steps were -0.116 and +0.077 LSB, and the fine span stayed between 19.9 and 21.3 %.
+
+The table and the hand-run samples predate the dump node. With it, the bench was run again at typ only. It gives the same currents, vtail, alpha and tau to four digits, DNL of -0.008 and +0.009 LSB, and 0.45 mW. Over the sign-off row's eight fixed-seed mismatch samples at typ the smallest step is -0.206 LSB and the fine span lies between 19.4 and 21.3 %.
 
 The master current follows the bias current, so it spans 17 to 28 uA at band 0 code 0 over the corners. The supply sensitivity is still above its budget at the slow corner, see the dac-supply-sensitivity note.

@@ -55,7 +55,7 @@ Both sources miss their budgets (ring 5.5 ps with L(1 MHz) ≤ −98 dBc/Hz, DAC
 
 ![Phase noise by source at typ](../plots/phase_noise.png)
 
-The plot is made from phase_noise.csv of the typ run above (run folder /work/runs/noise/typ). Dashed lines are free-running, solid lines in the loop of the model's linear part, and the shaded band is the jitter integration band.
+The plot in the datasheet is made from the phase_noise.csv that the model bench wrote at typ in the `.ci/run` of commit 29762f7, where the model's fitted linear part gives the loop's transfers. Dashed lines are free-running, solid lines in the loop of the model's linear part, and the shaded band is the jitter integration band.
 
 ## Caveats
 

@@ -1,6 +1,6 @@
 # Detector operating point and bias line
 
-The first bench deck needed source stepping and about 1400 Newton iterations for its operating point, 6 s of each 20 s run, because the DIR latch settled at its metastable point with both nodes at 0.59 V. Hold now also clears the DIR latch through a nor3 gate, so DIR is low and defined after hold, and it forces the MODIFY ring's gate latch idle (see detector-hold-reset.md), so the benches need no nodeset.
+The first bench deck needed source stepping and about 1400 Newton iterations for its operating point, 6 s of each 20 s run, because the DIR latch settled at its metastable point with both nodes at 0.59 V. Hold now also clears the DIR latch through a nor3 gate, so DIR is low and defined after hold, and it forces the MODIFY ring's gate latch idle (see the note Hold and the MODIFY ring), so the benches need no nodeset.
 
 A bisection run stopped with "timestep too small" on iref_mod. The switch edges of the starved stages couple through the gate capacitance of the current-source devices onto the bias lines, which the bias block drives only as a current. Each bias line now has an 8 um by 8 um cap_cmim to its rail.
 
