@@ -30,16 +30,16 @@ Figures marked schematic come from transistors with junction areas and estimated
 | fine DAC step less one LSB, 8 mismatch samples | at least -0.5 LSB | -0.206 worst | | | schematic, dac | met |
 | lock at 800 MHz, typ | locked = 1 | 1 | | | schematic, loop (settling and transistor runs) | met |
 | lock at 800 MHz, every corner | locked = 1 | 1 | 1 | 1 | schematic, loop | met |
-| period jitter, noiseless ten-cycle transistor run | at most 12 ps | 8.91 | 8.72 | 11.81 | schematic, loop transistor run (fine DAC with its dump node, runs before CI) | met |
-| power at 800 MHz | at most 10 mW | 2.53 | | | schematic, loop transistor run (fine DAC with its dump node, runs before CI) | met |
-| model against the settling run, share of the 3 ns step | at most 20 % | 10.5 | 26.8 | 8.5 | model and schematic, loop (fine DAC with its dump node, runs before CI) | pending at slow |
+| period jitter, noiseless ten-cycle transistor run | at most 12 ps | 8.91 | 8.72 | 11.81 | schematic, loop transistor run (`.ci/run` of commit 828cab1) | met |
+| power at 800 MHz | at most 10 mW | 2.53 | | | schematic, loop transistor run (`.ci/run` of commit 828cab1) | met |
+| model against the settling run, share of the 3 ns step | at most 20 % | 10.5 | 26.8 | 8.5 | model and schematic, loop (`.ci/run` of commit 828cab1) | pending at slow |
 | failed cases of the controller bench and reset test | 0 | 0 | | | RTL in Icarus around the model, logic | met |
 | cases run | at least 8 | 51 | | | RTL in Icarus around the model, logic | met |
 | routing violations, setup and hold slack | | | | | OpenROAD flow, not built yet | pending |
 
 Three faults are planted in copies of the project by the same run. Detector catch flip-flops clocked two inverters later are caught by the dead zone, and an inverted band-search comparison by the controller bench. A proportional branch of half its size in dac_tail takes the smallest bandwidth at typ from 2.00 to 0.84 MHz in a copy, but signoff cannot judge that catch while the row already fails at slow, so the fault is listed as pending.
 
-The loop bench makes two runs at each corner (see the datasheet's loop section). The settling run has the detector, counter, DAC, bias and controller as built, with the ring and divider replaced by a fitted XSPICE oscillator, and locks from four codes away and a 3 ns error in 1.44, 1.48 and 1.54 us after the loop closes (typ, slow, fast). The transistor run has the whole PLL on transistors for ten reference cycles, started from a snapshot of the ring in steady state just above the lock, and shows a code step each way at every corner. Its period jitter at typ and fast was 12.75 and 30.66 ps in that CI run, from a glitch of the fine DAC: every code step that switches several bits pulled the DAC's sum node down by 5 to 7 mV. The off side of every bit now goes to a dump node held at the sum voltage, which gives 8.91, 8.72 and 11.81 ps (see the code-step note). The loop rows marked so come from loop bench runs on those netlists, made before their CI run.
+The loop bench makes two runs at each corner (see the datasheet's loop section). The settling run has the detector, counter, DAC, bias and controller as built, with the ring and divider replaced by a fitted XSPICE oscillator, and locks from four codes away and a 3 ns error in 1.44, 1.48 and 1.54 us after the loop closes (typ, slow, fast). The transistor run has the whole PLL on transistors for ten reference cycles, started from a snapshot of the ring in steady state just above the lock, and shows a code step each way at every corner. Its period jitter at typ and fast was 12.75 and 30.66 ps in that CI run, from a glitch of the fine DAC: every code step that switches several bits pulled the DAC's sum node down by 5 to 7 mV. The off side of every bit now goes to a dump node held at the sum voltage, which gives 8.91, 8.72 and 11.81 ps (see the code-step note). The loop rows marked so come from the `.ci/run` of commit 828cab1, which has the dump node and also ended SIGNOFF OPEN with 13 of 22 rows met, in 2,141 s of wall time and 207 CPU minutes on 8 cores.
 
 The random jitter estimate misses its limit by a factor of ten. Almost all of it is noise of the DAC and bias on vtail and on the replica's output, which move the ring by about 1 % per mV, and the ring itself gives 22 ps. The noise notes give the sources and what would remove them.
 

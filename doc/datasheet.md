@@ -79,7 +79,7 @@ Two runs then go side by side.
 
 Before the transistor run, a short deck measures the detector's own skew, the delay between a REF edge and the divider's FB edge at which the detector sees no error (FB leaves the divider's output flip-flop with a slow edge, 252 ps at slow against 35 ps for REF). The first error is planned 60 ps past that point, on the code above the lock, with the pre-counter empty (set by .ic on the counter's latches with load low), so that a step each way falls inside the ten cycles. The scaling of the fit by a deck at the transistor run's time step removed the 0.14 % fit error that fast had shown. While both runs go, the model is fitted at the corner (`fit.corner_parameters` at N = 16) and started from the settling run's start state, and `model_error_pct` is the largest difference between the model's and the settling run's FB error on every REF cycle of the first 1.5 us after the loop closes, as a share of the 3 ns start error.
 
-Figures of loop bench runs at each corner on the netlists with the fine DAC's dump node (schematic, and model for the last two rows), made before their CI run. The `.ci/run` of commit 29762f7, before the dump node, gave the figures in brackets where they differ by more than rounding.
+Figures of the `.ci/run` of commit 828cab1, on the netlists with the fine DAC's dump node (schematic, and model for the last two rows). The `.ci/run` of commit 29762f7, before the dump node, gave the figures in brackets where they differ by more than rounding.
 
 | figure | typ | slow | fast |
 |---|---|---|---|
@@ -161,7 +161,7 @@ The crossings of the specification's ranges (slow and cold, fast and hot at low 
 
 ## CPU time
 
-CPU seconds of each bench run in the `.ci/run` of commit 29762f7 on 8 cores, and of the block benches in their last runs. That run shared the machine with other simulations, so its wall time is not a CI figure; the wall time and total CPU time of the last CI run are recorded with its commit.
+CPU seconds of each bench run in the `.ci/run` of commit 29762f7 on 8 cores, and of the block benches in their last runs. That run shared the machine with other simulations, so its wall time is not a CI figure. The `.ci/run` of commit 828cab1, alone on the machine, took 2,141 s of wall time and 207 CPU minutes (user time of the script and its children), of which the planted faults took 771 s of wall time after the benches.
 
 | bench | typ | slow | fast | mismatch samples at typ |
 |---|---|---|---|---|
