@@ -164,7 +164,8 @@ def main():
     if any(m.frequency_time is None for m in own_moves):
         raise SimulationError("a relock from this corner's own presets did not settle")
     slow_own = fit.worst(own_moves, key=lambda m: m.frequency_time)
-    slow = fit.worst(moves, key=lambda m: m.frequency_time)
+    slow_stored = fit.worst(moves, key=lambda m: m.frequency_time)
+    slow = fit.worst(moves + off, key=lambda m: m.frequency_time)
     slow_fb = fit.worst(moves, key=lambda m: m.phase_time)
     slow_off = fit.worst(off, key=lambda m: m.frequency_time)
     slow_off_fb = fit.worst(off, key=lambda m: m.phase_time)
@@ -183,9 +184,11 @@ def main():
     emit("bw_min_mhz", min(r[2] for r in rows) / 1e6)
     emit("bw_max_mhz", max(r[2] for r in rows) / 1e6)
     emit("pm_min_deg", min(r[3] for r in rows))
+    # The row takes the presets off as well, since they are what exercises the integral path
     emit("relock_max_us", slow.frequency_time * 1e6)
     emit("relock_worst_from_n", slow.start)
     emit("relock_worst_to_n", slow.end)
+    emit("relock_stored_max_us", slow_stored.frequency_time * 1e6)
     emit("relock_fb_max_us", slow_fb.phase_time * 1e6)
     emit("relock_preset_off_max_us", slow_off.frequency_time * 1e6)
     emit("relock_preset_off_fb_max_us", slow_off_fb.phase_time * 1e6)

@@ -25,8 +25,13 @@ SEQUENCE = dict(hold_edge=1, release_edge=5, lock_cycles=32, lock_span=2)
 # agreed samples at 63 or 0 before saturation restarts the lock window
 SATURATION_GRACE = 16
 
+PSEL_P1 = 0b00
 PSEL_P4 = 0b01
 PSEL_P16 = 0b10
+
+# acquisition gear: steps one way, each at most `gap` periods after the last, that drop P to 1;
+# the most periods at P = 1; the largest sample difference that is a step
+GEAR = dict(steps=3, gap=2, limit=64, largest_step=2)
 
 
 def prescale(psel):
@@ -331,16 +336,30 @@ class Plant:
         self.errors = []
         self.fb_pending = []
         self.fb_target = None
+        self.frequency_offset = 0.0
+        self._start_phase = None
         self.time = 0.0
         self.cycles = 0
         self._ref_open = False
         self._next_edge = math.floor(self.phase) + 1
 
+    def set_start_error(self, phase, frequency=0.0):
+        """Start the next closed loop with an error.
+
+        The first FB edge after the next divider release comes `phase` seconds after the REF
+        edge that follows the release (negative: before it), and from now on the ring runs a
+        fraction `frequency` off its band table.
+        """
+        if abs(phase) >= self.params.period or not abs(frequency) < 1:
+            raise ValueError(f"start error {phase} s, {frequency} is out of range")
+        self._start_phase = phase
+        self.frequency_offset = frequency
+
     # drive and closed-form segments
 
     def _drive(self):
         p = self.params
-        base = p.table_frequency(self.controls.band, self.counter.code)
+        base = p.table_frequency(self.controls.band, self.counter.code) * (1 + self.frequency_offset)
         alpha_up, alpha_dn, tau, _ = p.local(base)
         factor = 1 + (alpha_up if self.detector > 0 else 0) - (alpha_dn if self.detector < 0 else 0)
         tau_r = p.second_time_constant(base)
@@ -473,6 +492,12 @@ class Plant:
         if controls.div_rst:
             self.fb_target = None
             self.fb_pending = []
+        elif old.div_rst and self._start_phase is not None:
+            # The target is fractional, which shifts FB off the ring's own edges. It takes the
+            # present frequency, so the first error is off by the ring's drift until then.
+            ahead = self.params.period - now + self._start_phase - self.params.divider_delay
+            self.fb_target = self.phase + ahead * self.frequency
+            self._start_phase = None
         elif old.div_rst:
             self.fb_target = math.floor(self.phase) + divide_ratio(controls.msel)
 
@@ -574,20 +599,27 @@ class Plant:
 # reference controller for the model's own sweeps
 
 class Sequencer:
-    """Mode change and lock declaration with the controller's SEQUENCE timing."""
+    """Mode change, acquisition gear and lock declaration, edge for edge as rakkel_ctrl.
 
-    def __init__(self, plant, p_lock=PSEL_P16):
+    The code is sampled in the middle of each period and counts once two samples in a row
+    agree, so an edge acts on the agreed code of the period before last.
+    """
+
+    def __init__(self, plant, p_lock=PSEL_P16, gear=True):
         self.plant = plant
         self.p_lock = p_lock
+        self.use_gear = gear
         self.controls = replace(plant.controls)
         self.edge = None
         self.target = None
         self.locked = False
         self.lock_edge = None
-        self._previous = None
-        self._window = None
-        self._count = 0
-        self._saturated = 0
+        self.gear = False
+        self.gear_edges = []
+        code = plant.counter.code
+        self._recent = self._earlier = self.seen = code
+        self.agreed = self.rose = self.fell = False
+        self._restart(code)
 
     def go(self, band, preset, n):
         """A CTRL write with go, taken on the next REF edge (edge 0)."""
@@ -595,28 +627,84 @@ class Sequencer:
         self.edge = 0
         self.locked = False
         self.lock_edge = None
-        self._window = None
+        self.gear_edges = []
+        self._restart(preset)
+
+    def _restart(self, code):
+        """State of ACQUIRE as the release edge leaves it."""
+        self._window = (code, code)
         self._count = 0
         self._saturated = 0
+        self._run = 0
+        self._run_up = True
+        self._gap = 0
+        self.gear = False
+        self._gear_count = 0
+        self._gear_spent = False
 
-    def _watch(self, sample):
-        """The controller's lock window: lowest and highest agreed code within 2 * lock_span."""
-        agreed = self._previous is not None and sample == self._previous
-        self._previous = sample
-        if not agreed:
+    def sample(self, code):
+        """The falling-edge flops: a new sample, and the agreed code of the two before it."""
+        self.agreed = self._recent == self._earlier
+        if self.agreed:
+            self.seen = self._recent
+        step = self._recent - self._earlier
+        self.rose = 0 < step <= GEAR["largest_step"]
+        self.fell = 0 < -step <= GEAR["largest_step"]
+        self._earlier, self._recent = self._recent, code
+
+    def _acquire(self):
+        """One ACQUIRE edge: saturation run, lock window and gear on the agreed code."""
+        seen, agreed = self.seen, self.agreed
+        saturated = seen in (0, CODE_MAX)
+        if agreed:
+            self._saturated = min(self._saturated + 1, CODE_MAX) if saturated else 0
+        counted = self._saturated >= SATURATION_GRACE
+
+        # the run of steps in one direction
+        rose, fell = self.rose, self.fell
+        back = (rose and not self._run_up) or (fell and self._run_up)
+        late = self._gap >= GEAR["gap"]
+        if rose or fell:
+            self._run = 1 if back or late else min(self._run + 1, GEAR["steps"])
+            self._run_up = rose
+            self._gap = 0
+        elif not late:
+            self._gap += 1
+
+        # lock window: lowest and highest agreed code within 2 * lock_span
+        if agreed:
+            low, high = self._window
+            low, high = min(low, seen), max(high, seen)
+            if counted or high - low > 2 * SEQUENCE["lock_span"]:
+                self._window = (seen, seen)
+                self._count = 0
+            elif self._count == SEQUENCE["lock_cycles"] - 1:
+                self.locked = True
+                self.lock_edge = self.edge
+                self._shift(False)
+                return self.p_lock
+            else:
+                self._window = (low, high)
+                self._count += 1
+
+        # gear: a run of steps one way drops P to 1, a step back or saturation ends it
+        if self.gear:
+            if back or saturated or self._gear_count == GEAR["limit"] - 1:
+                self._shift(False)
+            else:
+                self._gear_count += 1
+        elif (self.use_gear and not self._gear_spent and (rose or fell) and not saturated
+              and self._run == GEAR["steps"]):
+            self._shift(True)
+        return PSEL_P1 if self.gear else PSEL_P4
+
+    def _shift(self, engage):
+        if engage == self.gear:
             return
-        self._saturated = self._saturated + 1 if sample in (0, CODE_MAX) else 0
-        low, high = self._window
-        low, high = min(low, sample), max(high, sample)
-        if self._saturated >= SATURATION_GRACE or high - low > 2 * SEQUENCE["lock_span"]:
-            self._window = (sample, sample)
-            self._count = 0
-            return
-        self._window = (low, high)
-        self._count += 1
-        if self._count >= SEQUENCE["lock_cycles"]:
-            self.locked = True
-            self.lock_edge = self.edge
+        self.gear = engage
+        self._gear_spent = self._gear_spent or engage
+        self._gear_count = 0
+        self.gear_edges.append(("engage" if engage else "release", self.edge))
 
     def step(self):
         hold_edge, release_edge = SEQUENCE["hold_edge"], SEQUENCE["release_edge"]
@@ -628,14 +716,12 @@ class Sequencer:
                             hold=1, load=1, div_rst=1, ring_rst=0)
             elif self.edge == release_edge:
                 c = replace(c, hold=0, load=0, div_rst=0)
-                self._window = (preset, preset)
+                self._restart(self.seen)
             elif self.edge > release_edge and not self.locked:
-                self._watch(self._last_code)
-                if self.locked:
-                    c = replace(c, psel=self.p_lock)
+                c = replace(c, psel=self._acquire())
         self.controls = c
         cycle = self.plant.advance(c)
-        self._last_code = cycle.code
+        self.sample(cycle.code)
         if self.edge is not None:
             self.edge += 1
         return cycle
@@ -666,23 +752,24 @@ class Relock:
     phase_time: float
     locked: bool
     code_span: int = 0
+    gear_edges: list = field(default_factory=list)
 
 
-def lock_at(params, band, preset, n, seed=1, cycles=200, ring_scale=None):
+def lock_at(params, band, preset, n, seed=1, cycles=200, ring_scale=None, gear=True):
     """Plant and sequencer locked at one point, after a go from the plant's start state."""
     if ring_scale is not None:
         params = replace(params, ring_scale=ring_scale, points=list(params.points))
     plant = Plant(params, seed=seed)
-    sequencer = Sequencer(plant)
+    sequencer = Sequencer(plant, gear=gear)
     sequencer.go(band, preset, n)
     codes = [sequencer.step().code for _ in range(cycles)]
     return plant, sequencer, codes
 
 
-def relock(params, start, end, presets, cycles=300, seed=1, offset=0):
+def relock(params, start, end, presets, cycles=300, seed=1, offset=0, gear=True):
     """One move between operating points: go at edge 0, times to 0.5 % and to FB within 1 ns."""
     band_a, code_a = presets[start]
-    plant, sequencer, _ = lock_at(params, band_a, code_a, start, seed=seed)
+    plant, sequencer, _ = lock_at(params, band_a, code_a, start, seed=seed, gear=gear)
     band_b, code_b = presets[end]
     preset = min(CODE_MAX, max(0, code_b + offset))
     sequencer.go(band_b, preset, end)
@@ -693,7 +780,8 @@ def relock(params, start, end, presets, cycles=300, seed=1, offset=0):
     phase_time = settle_time([c.phase_error for c in history], 0.0, 1e-9, period)
     tail = [c.code for c in history[-64:]]
     return Relock(start=start, end=end, frequency_time=frequency_time, phase_time=phase_time,
-                  locked=sequencer.locked, code_span=max(tail) - min(tail))
+                  locked=sequencer.locked, code_span=max(tail) - min(tail),
+                  gear_edges=list(sequencer.gear_edges))
 
 
 def period_jitter_pp(edges):

@@ -5,7 +5,9 @@
 // 32 if asked to calibrate, then the mode-change sequence, which releases the
 // divider and closes the loop on one REF edge. Lock, loss of lock and band
 // moves follow the agreed code, the saturation flags and an FB count taken
-// through a Gray counter.
+// through a Gray counter. While the loop acquires, a code that keeps
+// stepping one way at the detector's top rate drops the prescaler to P = 1
+// until the code turns back.
 
 module rakkel_ctrl #(
     parameter int SETTLE_CYCLES    = 128,
@@ -19,6 +21,10 @@ module rakkel_ctrl #(
     parameter int SATURATION_LOSS  = 4,
     parameter int SATURATION_FAIL  = 32,
     parameter int ACQUIRE_LIMIT    = 512,
+    parameter int GEAR_STEPS       = 3,
+    parameter int GEAR_GAP         = 2,
+    parameter int GEAR_LIMIT       = 64,
+    parameter int GEAR_STEP_MAX    = 2,
     parameter int FB_WINDOW        = 32,
     parameter int FB_MISS          = 2,
     parameter int CENTRE_LOW       = 9,
@@ -68,6 +74,7 @@ module rakkel_ctrl #(
     // Register map
     localparam logic [3:0] ADDRESS_CTRL   = 4'd5;
     localparam logic [3:0] ADDRESS_STATUS = 4'd6;
+    localparam logic [1:0] PSEL_P1        = 2'b00;
     localparam logic [1:0] PSEL_P4        = 2'b01;
 
     // The reset synchroniser uses two of the settle edges and the first
@@ -79,6 +86,9 @@ module rakkel_ctrl #(
     localparam int SEARCH_LAST    = SEARCH_SETTLE + SEARCH_WINDOW - 1;
     localparam int FB_WINDOW_BITS = $clog2(FB_WINDOW);
     localparam int ACQUIRE_BITS   = $clog2(ACQUIRE_LIMIT);
+    localparam int GEAR_BITS      = $clog2(GEAR_LIMIT);
+    localparam int RUN_BITS       = $clog2(GEAR_STEPS + 1);
+    localparam int GAP_BITS       = $clog2(GEAR_GAP + 1);
     localparam logic [5:0] WINDOW_WIDTH = 6'(2 * LOCK_SPAN);
 
     // Re-preset after a band move, in units of 1/256 code.
@@ -123,14 +133,27 @@ module rakkel_ctrl #(
     logic [7:0] sample_recent;
     logic [7:0] sample_earlier;
     logic       sample_agreed;
+    logic       sample_rose;
+    logic       sample_fell;
     logic       sat_hi_seen;
     logic       sat_lo_seen;
+    logic [5:0] code_rise;
+    logic [5:0] code_fall;
+
+    // Unlike the agreed code, a step compares two samples straight, because at
+    // P = 1 the code moves every period and no two samples agree. The counter
+    // moves at most two codes a period, so a larger step is a sample taken
+    // during a count and is dropped.
+    assign code_rise = sample_recent[5:0] - sample_earlier[5:0];
+    assign code_fall = sample_earlier[5:0] - sample_recent[5:0];
 
     always_ff @(negedge ref_clock or negedge reset_n) begin
         if (!reset_n) begin
             sample_recent  <= '0;
             sample_earlier <= '0;
             sample_agreed  <= 1'b0;
+            sample_rose    <= 1'b0;
+            sample_fell    <= 1'b0;
             sat_hi_seen    <= 1'b0;
             sat_lo_seen    <= 1'b0;
             code_seen      <= '0;
@@ -138,6 +161,8 @@ module rakkel_ctrl #(
             sample_recent  <= {sat_hi, sat_lo, code};
             sample_earlier <= sample_recent;
             sample_agreed  <= (sample_recent == sample_earlier);
+            sample_rose    <= (sample_recent[5:0] > sample_earlier[5:0]) && (code_rise <= 6'(GEAR_STEP_MAX));
+            sample_fell    <= (sample_recent[5:0] < sample_earlier[5:0]) && (code_fall <= 6'(GEAR_STEP_MAX));
             if (sample_recent == sample_earlier)
                 {sat_hi_seen, sat_lo_seen, code_seen} <= sample_recent;
         end
@@ -293,6 +318,47 @@ module rakkel_ctrl #(
 
     assign saturation_counted = saturation_run_next >= 6'(SATURATION_GRACE);
 
+    // Acquisition gear
+    // At P = 4 the code steps every two periods only while the detector gives
+    // two MODIFY pulses a period, that is while the phase error exceeds one
+    // gate period. GEAR_STEPS such steps one way mark a frequency error that
+    // the proportional path cannot hold, and P = 1 walks it four times faster.
+    // A relock from a preset up to four codes off with up to 5 ns of phase
+    // error never gives two in a row in the model at any corner, so three
+    // leave one step of margin. The gear drops at the first step back, at a
+    // saturated code or after GEAR_LIMIT periods, and engages once a release.
+    logic [RUN_BITS-1:0]  run_length;
+    logic [RUN_BITS-1:0]  run_length_next;
+    logic                 run_up;
+    logic [GAP_BITS-1:0]  step_gap;
+    logic                 step_seen;
+    logic                 step_reversed;
+    logic                 step_late;
+    logic                 gear;
+    logic                 gear_spent;
+    logic [GEAR_BITS-1:0] gear_count;
+    logic                 gear_engage;
+    logic                 gear_release;
+    logic                 gear_next;
+
+    assign step_seen     = sample_rose || sample_fell;
+    assign step_reversed = (sample_rose && !run_up) || (sample_fell && run_up);
+    assign step_late     = step_gap >= GAP_BITS'(GEAR_GAP);
+
+    always_comb begin
+        run_length_next = run_length;
+        if (step_seen) begin
+            if (step_reversed || step_late)               run_length_next = RUN_BITS'(1);
+            else if (run_length != RUN_BITS'(GEAR_STEPS)) run_length_next = run_length + 1'b1;
+        end
+    end
+
+    assign gear_engage  = !gear && !gear_spent && step_seen && !code_saturated
+                        && (run_length_next == RUN_BITS'(GEAR_STEPS));
+    assign gear_release = gear && (step_reversed || code_saturated
+                        || gear_count == GEAR_BITS'(GEAR_LIMIT - 1));
+    assign gear_next    = gear_engage || (gear && !gear_release);
+
     // Band search count
     logic [FB_COUNT_BITS-1:0] window_fb_start;
     logic [FB_COUNT_BITS-1:0] window_fb_count;
@@ -413,6 +479,12 @@ module rakkel_ctrl #(
             best_band       <= '0;
             acquire_count   <= '0;
             saturation_run  <= '0;
+            run_length      <= '0;
+            run_up          <= 1'b0;
+            step_gap        <= '0;
+            gear            <= 1'b0;
+            gear_spent      <= 1'b0;
+            gear_count      <= '0;
             calibrating     <= 1'b0;
             centred         <= 1'b0;
             after_move      <= 1'b0;
@@ -465,6 +537,9 @@ module rakkel_ctrl #(
                 if (lock_complete) centred      <= 1'b1;
                 if (lock_lost)     loss_of_lock <= 1'b1;
             end else if (fail_request) begin
+                // a failed lock may come with the gear engaged
+                if (lock_failed) psel <= PSEL_P4;
+                gear     <= 1'b0;
                 cal_fail <= 1'b1;
                 busy     <= 1'b0;
                 locked   <= 1'b0;
@@ -533,6 +608,11 @@ module rakkel_ctrl #(
                             window_count   <= '0;
                             acquire_count  <= '0;
                             saturation_run <= '0;
+                            run_length     <= '0;
+                            step_gap       <= '0;
+                            gear           <= 1'b0;
+                            gear_spent     <= 1'b0;
+                            gear_count     <= '0;
                             step_count     <= '0;
                             state          <= ACQUIRE;
                         end
@@ -541,10 +621,27 @@ module rakkel_ctrl #(
                     // Cycles whose samples disagree neither count nor restart
                     // the window, since the code was moving at the sample.
                     ACQUIRE: begin
-                        psel          <= PSEL_P4;
+                        psel          <= gear_next ? PSEL_P1 : PSEL_P4;
                         acquire_count <= acquire_count + 1'b1;
+                        run_length    <= run_length_next;
+                        if (step_seen) begin
+                            run_up   <= sample_rose;
+                            step_gap <= '0;
+                        end else if (!step_late) begin
+                            step_gap <= step_gap + 1'b1;
+                        end
+                        if (gear_engage) begin
+                            gear       <= 1'b1;
+                            gear_spent <= 1'b1;
+                            gear_count <= '0;
+                        end else if (gear_release) begin
+                            gear <= 1'b0;
+                        end else if (gear) begin
+                            gear_count <= gear_count + 1'b1;
+                        end
                         if (lock_complete) begin
                             locked          <= 1'b1;
+                            gear            <= 1'b0;
                             busy            <= 1'b0;
                             psel            <= p_lock;
                             calibrating     <= 1'b0;

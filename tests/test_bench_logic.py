@@ -6,7 +6,7 @@ from dataclasses import replace
 import pytest
 
 import logic
-from rakkel.model import Controls, Parameters, msel_for
+from rakkel.model import Controls, Parameters, Plant, msel_for
 from rakkel.spice import SimulationError
 
 import case_list
@@ -132,8 +132,8 @@ def test_case_count_of_the_bench():
     groups = case_list.load_groups()
     names = case_list.expected_cases(groups)
 
-    # 3 x 5 calibrations, 20 moves, 15 single cases and the reset test
-    assert len(names) == 51
+    # 3 x 5 calibrations, 20 moves, 17 single cases and the reset test
+    assert len(names) == 53
     assert len(set(names)) == len(names)
     assert names[-1] == case_list.RESET_CASE
 
@@ -254,29 +254,61 @@ def settled_plant(error):
     band = params.search_band(600e6)
     preset = int(round(params.code_for(band, 600e6)))
     params = replace(params, ring_scale=600e6 / params.table_frequency(band, preset))
-    plant = closed_loop.RestartPlant(params)
+    plant = Plant(params)
     held = Controls(band=band, preset=preset, load=1, hold=1, msel=msel_for(12), div_rst=1)
     for _ in range(5):
         plant.advance(held)
-    plant.restart_error = error
+    if error is not None:
+        plant.set_start_error(error)
     released = replace(held, load=0, hold=0, div_rst=0)
     errors = [plant.advance(released).phase_error for _ in range(3)]
     return plant, [e for e in errors if not math.isnan(e)]
 
 
 @pytest.mark.parametrize("error", [5e-9, -5e-9, 2e-9])
-def test_restart_error_sets_the_first_comparison(error):
-    plant, errors = settled_plant(error)
+def test_start_error_sets_the_first_comparison(error):
+    _, errors = settled_plant(error)
 
     # the detector's first pulse speeds up or slows the ring a little before the late edge
     assert errors[0] == pytest.approx(error, abs=cases.RESTART_TOLERANCE)
-    assert plant.restart_error is None
 
 
-def test_no_restart_error_leaves_the_release_alone():
+def test_no_start_error_leaves_the_release_alone():
     _, errors = settled_plant(None)
 
     assert abs(errors[0]) < 1.5e-9
+
+
+# gear cases
+
+def test_gear_moves_walk_48_codes_down_and_up_on_the_fast_plant():
+    params = Parameters.load(case_list.CASES / "logic_fast.toml")
+    moves = cases.gear_moves(params, 12, 48)
+
+    assert sorted(preset - code for _, code, preset in moves) == [-48, 48]
+    for band, code, preset in moves:
+        assert code == round(params.code_for(band, 600e6))
+        assert 0 <= preset <= 63
+
+
+def test_gear_moves_refuse_an_offset_no_band_leaves():
+    params = Parameters.load(case_list.CASES / "logic_fast.toml")
+    with pytest.raises(ValueError):
+        cases.gear_moves(params, 12, 60)
+
+
+def record(edge, psel):
+    return closed_loop.Record(edge=edge, ring_rst=0, div_rst=0, load=0, hold=0, psel=psel, msel=0,
+                              band=0, preset=0, locked=0, status=0, code_seen=0, read_data=0)
+
+
+def test_gear_spans_known_answer():
+    psels = [1, 1, 0, 0, 0, 1, 1, 0, 2]
+    spans = cases.gear_spans([record(10 + k, p) for k, p in enumerate(psels)])
+
+    assert spans == [(12, 14), (17, 17)]
+    assert cases.gear_spans([record(0, 1), record(1, 2)]) == []
+    assert cases.gear_spans([record(0, 1), record(1, 0)]) == [(1, 1)]
 
 
 # band-search count

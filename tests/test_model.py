@@ -1,12 +1,16 @@
+import copy
 import math
 from dataclasses import replace
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from rakkel import model
-from rakkel.model import (SEQUENCE, Controls, Counter, Linear, Parameters, Plant, Sequencer,
-                          divide_ratio, prescale, pulse_count)
+from rakkel.model import (PSEL_P1, PSEL_P4, PSEL_P16, SEQUENCE, Controls, Counter, Linear,
+                          Parameters, Plant, Sequencer, divide_ratio, prescale, pulse_count)
+
+CASES = Path(__file__).resolve().parent / "cases"
 
 PS = 1e-12
 NS = 1e-9
@@ -389,35 +393,184 @@ def test_error_transfer_is_high_pass_and_vco_transfer_falls():
     assert abs(linear.vco_transfer(1e3)) < abs(linear.vco_transfer(1e6))
 
 
-def watched(samples, start=41):
-    sequencer = Sequencer(Plant(flat(800e6)))
+def watched(samples, start=41, gear=False):
+    """ACQUIRE edges over raw samples, the flops primed at the start code as after a release.
+
+    Edge k acts on the flops after sample k - 1, so it sees samples k - 2 and k - 3 agree.
+    Returns the sequencer and psel after each edge.
+    """
+    sequencer = Sequencer(Plant(flat(800e6)), gear=gear)
     sequencer.go(3, start, 16)
-    sequencer._window = (start, start)
-    for sample in samples:
-        sequencer._watch(sample)
-    return sequencer
+    for _ in range(3):
+        sequencer.sample(start)
+    sequencer._restart(start)
+    psels = []
+    for edge, code in enumerate(samples):
+        sequencer.edge = edge
+        psels.append(sequencer._acquire())
+        sequencer.sample(code)
+    return sequencer, psels
 
 
 def test_lock_window_takes_a_four_code_cycle():
     # agreed pairs, so every second sample counts
     cycle = [40, 40, 41, 41, 42, 42, 43, 43, 42, 42, 41, 41]
-    sequencer = watched(cycle * 6)
+    sequencer, _ = watched(cycle * 6)
     assert sequencer.locked
 
 
 def test_lock_window_restarts_when_codes_lie_more_than_four_apart():
-    assert watched([39, 39, 41, 41, 43, 43, 41, 41] * 9).locked
+    assert watched([39, 39, 41, 41, 43, 43, 41, 41] * 9)[0].locked
     cycle = [39, 39, 41, 41, 44, 44, 41, 41]
-    assert not watched(cycle * 20).locked
+    assert not watched(cycle * 20)[0].locked
 
 
 def test_lock_window_needs_32_agreed_samples():
-    assert not watched([41] * 32).locked
-    assert watched([41] * 33).locked
+    assert not watched([41] * 31)[0].locked
+    sequencer, psels = watched([41] * 32)
+    assert sequencer.lock_edge == 31
+    assert psels[-2:] == [PSEL_P4, PSEL_P16]
     # samples that disagree neither count nor restart
-    assert not watched([41, 42] * 40).locked
+    assert not watched([41, 42] * 40)[0].locked
 
 
 def test_lock_window_restarts_after_16_saturated_samples():
-    assert not watched([63] * 60, start=63).locked
-    assert watched([63] * 16 + [62] * 40, start=63).locked is True
+    assert not watched([63] * 60, start=63)[0].locked
+    assert watched([63] * 16 + [62] * 40, start=63)[0].locked is True
+
+
+def test_edge_acts_on_the_samples_of_the_period_before_last():
+    # 46 agrees in samples 1 and 2, so edge 4 is the first to restart the window on it
+    assert watched([41, 46, 46, 46])[0]._window == (41, 41)
+    assert watched([41, 46, 46, 46, 46])[0]._window == (46, 46)
+
+
+# acquisition gear
+
+def test_gear_engages_on_the_third_step_two_periods_apart_and_releases_on_a_step_back():
+    samples = [20, 21, 21, 22, 22, 23, 24, 25, 26, 27, 26, 26, 26, 26, 26]
+    sequencer, psels = watched(samples, start=20, gear=True)
+
+    # steps between samples j - 1 and j reach edge j + 2: at edges 3, 5, 7 to 11, then back at 12
+    assert psels == [PSEL_P4] * 7 + [PSEL_P1] * 5 + [PSEL_P4] * 3
+    assert sequencer.gear_edges == [("engage", 7), ("release", 12)]
+
+
+def test_gear_stays_out_for_steps_four_periods_apart():
+    samples = [20 + k // 4 for k in range(80)]
+    sequencer, psels = watched(samples, start=20, gear=True)
+    assert PSEL_P1 not in psels
+    assert sequencer.gear_edges == []
+
+
+def test_gear_ignores_steps_of_more_than_two_codes():
+    samples = [20 + 3 * (k // 2) for k in range(14)]
+    _, psels = watched(samples, start=20, gear=True)
+    assert PSEL_P1 not in psels
+
+
+def test_gear_drops_at_a_saturated_code():
+    samples = [55, 56, 56, 57, 57, 58, 59, 60, 61, 62, 63, 63, 63, 63]
+    sequencer, psels = watched(samples, start=55, gear=True)
+
+    # 63 agrees in samples 10 and 11, which edge 13 sees
+    assert sequencer.gear_edges == [("engage", 7), ("release", 13)]
+    assert psels[12:] == [PSEL_P1, PSEL_P4]
+
+
+def test_gear_drops_after_64_periods_and_engages_once_a_release():
+    samples = [1 + k // 2 for k in range(110)] + [56] * 4 + [57 + k // 2 for k in range(12)]
+    sequencer, psels = watched(samples, start=1, gear=True)
+
+    assert sequencer.gear_edges == [("engage", 8), ("release", 72)]
+    assert psels.count(PSEL_P1) == 64
+
+
+def test_gear_off_keeps_p4():
+    samples = [20, 21, 21, 22, 22, 23, 24, 25, 26, 27]
+    _, psels = watched(samples, start=20, gear=False)
+    assert set(psels) == {PSEL_P4}
+
+
+def fast_params():
+    return Parameters.load(CASES / "model_fast.toml")
+
+
+def test_gear_relock_48_codes_down_at_the_fast_corner():
+    """N = 8 to 12 at fast with the typ presets: band 4 code 50, 48 codes above the lock."""
+    params = fast_params()
+    presets = {8: (1, 47), 12: (4, 50)}
+    plant, sequencer, _ = model.lock_at(params, 1, 47, 8)
+    sequencer.go(4, 50, 12)
+    history = [sequencer.step() for _ in range(300)]
+    codes = [c.code for c in history]
+    assert sequencer.gear_edges == [("engage", 16), ("release", 53)]
+    first, last = 16, 53
+
+    # three falling steps, each two periods after the one before, reach the engage edge
+    steps = [codes[edge - 2] - codes[edge - 3] for edge in range(first - 5, first + 1)]
+    assert [s for s in steps if s] == [-1, -1, -1]
+    assert steps[-1] == -1
+    # The walk overshoots the lock near code 5 down to 0, and the edge that first sees 0
+    # agreed ends the gear, one edge before the step back up would.
+    assert codes[last - 3] == codes[last - 2] == 0
+    assert codes[last - 1] - codes[last - 2] == 1
+    assert all(codes[edge - 2] <= codes[edge - 3] and codes[edge - 2] > 0
+               for edge in range(first + 1, last - 1))
+
+    geared = model.relock(params, 8, 12, presets, cycles=300)
+    plain = model.relock(params, 8, 12, presets, cycles=300, gear=False)
+    assert geared.frequency_time < 1.5e-6 < 2.5e-6 < plain.frequency_time
+    assert geared.locked and plain.locked and plain.gear_edges == []
+
+
+@pytest.mark.parametrize("offset", [-4, 4])
+@pytest.mark.parametrize("error", [-5e-9, 5e-9])
+def test_gear_stays_out_of_a_relock_from_four_codes_off(offset, error):
+    params = fast_params()
+    band, code = 3, int(round(params.code_for(3, 600e6)))
+    plant, sequencer, _ = model.lock_at(params, band, code, 12)
+    sequencer.go(band, code + offset, 12)
+    plant.set_start_error(error)
+    for _ in range(300):
+        sequencer.step()
+    assert sequencer.locked
+    assert sequencer.gear_edges == []
+
+
+# start error
+
+def test_start_error_sets_the_first_comparison_and_is_used_once():
+    params = flat(600e6)
+    plant = Plant(params, seed=1)
+    sequencer = Sequencer(plant)
+    sequencer.go(3, 32, 12)
+    plant.set_start_error(4 * NS)
+    errors = [c.phase_error for c in (sequencer.step() for _ in range(8))]
+    first = [e for e in errors if e == e][0]
+    assert first == pytest.approx(4 * NS, abs=0.25 * NS)
+
+    # a second go on a copy armed again gives 4 ns, the plant itself does not
+    twin = copy.deepcopy(sequencer)
+    twin.plant.set_start_error(4 * NS)
+    firsts = []
+    for run in (sequencer, twin):
+        run.go(3, 32, 12)
+        errors = [c.phase_error for c in (run.step() for _ in range(8))]
+        firsts.append([e for e in errors[SEQUENCE["release_edge"]:] if e == e][0])
+    assert firsts[1] == pytest.approx(4 * NS, abs=0.25 * NS)
+    assert abs(firsts[0] - firsts[1]) > 0.5 * NS
+
+
+def test_start_error_frequency_offset_moves_the_held_ring():
+    plant = Plant(flat(600e6), seed=1)
+    plant.set_start_error(0.0, frequency=-0.02)
+    cycles = [plant.advance(held(12)) for _ in range(40)]
+    assert cycles[-1].frequency == pytest.approx(588e6, rel=1e-4)
+
+
+@pytest.mark.parametrize("phase, frequency", [(25 * NS, 0.0), (-21 * NS, 0.0), (0.0, 1.5),
+                                              (0.0, float("nan"))])
+def test_start_error_refuses_values_out_of_range(phase, frequency):
+    with pytest.raises(ValueError):
+        Plant(flat(600e6)).set_start_error(phase, frequency)

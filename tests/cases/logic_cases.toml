@@ -143,3 +143,24 @@ plant = "logic_nominal.toml"
 name = "sequence_timing"
 kind = "sequence"
 plant = "logic_nominal.toml"
+
+# a relock to a preset 48 codes from the lock, one walking down and one up, as typ presets give
+# at the fast corner: the gear must engage once and release before lock, and the loop must come
+# within 0.5 % and lock within 3 us
+[[group]]
+name = "gear_far_preset"
+kind = "gear"
+plant = "logic_fast.toml"
+n = 12
+offset = 48
+engage = true
+
+# presets 4 codes either side of the lock with FB 3 ns late and early must never engage it
+[[group]]
+name = "gear_close_preset"
+kind = "gear"
+plant = "logic_fast.toml"
+n = 12
+offset = 4
+engage = false
+restart_errors_ns = [3, -3]

@@ -10,9 +10,9 @@ from pathlib import Path
 import cocotb
 
 from case_list import CASES, OPERATING_N, case_names, load_groups, ordered_moves
-from closed_loop import (ADDRESS_CTRL, ADDRESS_STATUS, PSEL_P4, PSEL_P16, Loop, control_word,
-                         point_word, unsigned)
-from rakkel.model import SEQUENCE, Parameters, msel_for
+from closed_loop import (ADDRESS_CTRL, ADDRESS_STATUS, PSEL_P1, PSEL_P4, PSEL_P16, Loop, Twin,
+                         control_word, point_word, unsigned)
+from rakkel.model import SEQUENCE, Parameters, msel_for, settle_time
 from sweep_plan import (FbSource, count_between, count_frequencies, gray, nearest_rise, resolve,
                         sweep_targets)
 
@@ -399,10 +399,9 @@ async def fb_near_ref_group(dut, group, results):
 
 async def restart_relock(loop, verdict, stored, error, target):
     """A go to the stored point with a start error; returns the relock time, or None."""
-    loop.plant.restart_error = error
+    loop.plant.set_start_error(error)
     go_edge = await loop.write(ADDRESS_CTRL, control_word(0, go=1))
     taken = await loop.run_until(lambda r: r.locked, LOCK_LIMIT)
-    loop.plant.restart_error = None
     label = f"relock with FB {error * 1e9:+.0f} ns"
     verdict.require(taken is not None, f"{label}: no lock within {LOCK_LIMIT} cycles")
     if taken is None:
@@ -417,6 +416,7 @@ async def restart_relock(loop, verdict, stored, error, target):
                     f"{label}: first comparison {first[0] * 1e9 if first else float('nan'):+.2f} ns")
     verdict.require(len(releases) == 1, f"{label}: band moved")
     verdict.require(not any(r.loss_of_lock for r in records), f"{label}: loss of lock")
+    verdict.require(not any(r.psel == PSEL_P1 for r in records), f"{label}: the gear engaged")
     relock = (loop.edge - 1 - go_edge) * T_REF
     verdict.require(relock <= RELOCK_LIMIT_S, f"{label}: relock {relock * 1e6:.2f} us")
     await hold_lock(loop, verdict, target)
@@ -472,6 +472,109 @@ async def target_sweep_group(dut, group, results):
                       f"{worst_error * 1e9:+.0f} ns, {beyond} of {len(relocks)} over "
                       f"{RELOCK_STRETCH_S * 1e6:.1f} us")
     results.record(group["name"], not failing, "; ".join(detail), failing)
+
+
+def gear_moves(params, n, offset):
+    """(band, lock code, preset) with the preset offset codes from the lock, walking down and up."""
+    target = target_of(n, params)
+    moves = []
+    reached = [b for b in range(8) if 0 < params.code_for(b, target) < 63]
+    for band in sorted(reached, key=lambda b: abs(params.code_for(b, target) - 31.5)):
+        code = int(round(params.code_for(band, target)))
+        if code + offset <= 63 and not any(m[2] > m[1] for m in moves):
+            moves.append((band, code, code + offset))
+        if code - offset >= 0 and not any(m[2] < m[1] for m in moves):
+            moves.append((band, code, code - offset))
+    if len(moves) != 2:
+        raise ValueError(f"no band at N = {n} leaves {offset} codes on both sides")
+    return moves
+
+
+def gear_spans(records):
+    """(first, last) edges of each stretch of P = 1."""
+    spans, first = [], None
+    for before, after in zip(records, records[1:] + [None]):
+        if before.psel == PSEL_P1 and first is None:
+            first = before.edge
+        if first is not None and (after is None or after.psel != PSEL_P1):
+            spans.append((first, before.edge))
+            first = None
+    return spans
+
+
+async def gear_group(dut, group, results):
+    """Relocks to a preset offset codes from the lock: far presets engage the gear once and
+    lock within the limit, close ones with a start error never engage it. A model Sequencer on
+    a copy of the plant must give the same controls on every edge."""
+    params = plant_for(group)
+    n, offset = group["n"], group["offset"]
+    engage = group["engage"]
+    errors = [e * 1e-9 for e in group.get("restart_errors_ns", [0.0])]
+    target = target_of(n, params)
+    moves = gear_moves(params, n, offset)
+    band, code, _ = moves[0]
+    loop = Loop(dut, params)
+    await loop.reset(point=(msel_for(n), band, code), auto_band=1)
+    verdict = Verdict()
+    verdict.require(await loop.run_until(lambda r: r.locked, 200 + LOCK_LIMIT) is not None, "no first lock")
+    items, relocks, settles = [], [], []
+    for band, code, preset in moves:
+        for error in errors:
+            label = f"band {band} preset {preset} (lock near {code}), FB {error * 1e9:+.0f} ns"
+            await loop.write(1, point_word(msel_for(n), band, preset))
+            if error:
+                loop.plant.set_start_error(error)
+            twin = Twin(loop, (band, preset), n)
+            loop.edge_hook = twin.at_edge
+            go_edge = await loop.write(ADDRESS_CTRL, control_word(1, go=1))
+            taken = await loop.run_until(lambda r: r.locked, LOCK_LIMIT)
+            loop.edge_hook = None
+            if taken is None:
+                items.append(f"{label}: no lock within {LOCK_LIMIT} cycles")
+                continue
+            lock_edge = loop.edge - 1
+            relock = (lock_edge - go_edge) * T_REF
+            await hold_lock(loop, verdict, target)
+            records = loop.since(go_edge)
+            settle = settle_time([r.frequency for r in records], target, 0.005 * target, T_REF)
+            spans = gear_spans(records)
+            release = loop.releases(go_edge)[0].edge
+            problems = []
+            if engage:
+                if len(spans) != 1:
+                    problems.append(f"{len(spans)} stretches of P = 1")
+                elif not release < spans[0][0] <= spans[0][1] < lock_edge - 1:
+                    problems.append(f"P = 1 from edge {spans[0][0] - go_edge} to {spans[0][1] - go_edge}, "
+                                    f"lock on {lock_edge - go_edge}")
+                if relock > RELOCK_LIMIT_S:
+                    problems.append(f"lock {relock * 1e6:.2f} us after the write")
+                if settle is None or settle > RELOCK_LIMIT_S:
+                    problems.append("not within 0.5 % within 3 us")
+            elif spans:
+                problems.append(f"P = 1 from edge {spans[0][0] - go_edge}")
+            if len(loop.releases(go_edge)) != 1:
+                problems.append("band moved")
+            if any(r.loss_of_lock for r in records):
+                problems.append("loss of lock")
+            if twin.differences or twin.sequencer is None:
+                problems.append(f"model differs on {len(twin.differences)} of {twin.compared} edges"
+                                + (f", first {twin.differences[0]}" if twin.differences else ""))
+            if problems:
+                items.append(f"{label}: " + "; ".join(problems))
+            relocks.append(relock)
+            if settle is not None:
+                settles.append(settle)
+            gear = (f"P = 1 on edges {spans[0][0] - go_edge} to {spans[0][1] - go_edge}, codes "
+                    f"{loop.records[spans[0][0]].code} to {loop.records[spans[0][1]].code}"
+                    if spans else "no gear")
+            verdict.note(f"{label}: {gear}, 0.5 % after {settle * 1e6 if settle else float('nan'):.2f} us, "
+                         f"lock after {relock * 1e6:.2f} us")
+    verdict.require(not items, f"{len(items)} of {len(moves) * len(errors)} relocks fail")
+    if relocks:
+        write_worst(f"{group['name']}_lock_worst_us", max(relocks) * 1e6)
+    if settles:
+        write_worst(f"{group['name']}_settle_worst_us", max(settles) * 1e6)
+    results.record(group["name"], verdict.passed, verdict.detail(), items)
 
 
 class SearchCounter:
@@ -693,7 +796,7 @@ GROUPS = {
     "jump": jump_group, "saturation": saturation_group, "centring": centring_group,
     "top_code": top_code_group, "fb_near_ref": fb_near_ref_group,
     "registers": registers_group, "sequence": sequence_group,
-    "target_sweep": target_sweep_group, "search_count": search_count_group,
+    "target_sweep": target_sweep_group, "search_count": search_count_group, "gear": gear_group,
 }
 
 

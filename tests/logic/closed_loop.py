@@ -1,5 +1,6 @@
 """The controller closed around the time-domain plant, one REF period at a time."""
 
+import copy
 import heapq
 import math
 from dataclasses import dataclass
@@ -7,7 +8,7 @@ from dataclasses import dataclass
 from cocotb.triggers import Timer
 from cocotb.utils import get_sim_time
 
-from rakkel.model import Controls, Plant
+from rakkel.model import SEQUENCE, Controls, Plant, Sequencer
 
 # after the REF edge: outputs read, then the plant's code and flags driven
 READ_DELAY_PS = 1
@@ -15,6 +16,7 @@ CODE_DELAY_PS = 1000
 
 ADDRESS_CTRL = 5
 ADDRESS_STATUS = 6
+PSEL_P1 = 0b00
 PSEL_P4 = 0b01
 PSEL_P16 = 0b10
 
@@ -70,29 +72,12 @@ def unsigned(handle):
     return int(handle.value.to_unsigned()) if len(handle) > 1 else int(handle.value)
 
 
-class RestartPlant(Plant):
-    """The plant with an optional start error: the first FB edge after the next divider release
-    comes restart_error after the REF edge that follows it (negative: before)."""
-
-    restart_error = None
-
-    # The divider's target phase is set where the model releases it, so the start error is
-    # put there too. The target is fractional, which shifts FB off the ring's own edges.
-    def _apply(self, controls, now):
-        released = self.controls.div_rst and not controls.div_rst
-        super()._apply(controls, now)
-        if released and self.restart_error is not None:
-            ahead = self.params.period - now + self.restart_error - self.params.divider_delay
-            self.fb_target = self.phase + ahead * self.frequency
-            self.restart_error = None
-
-
 class Loop:
     """Drives REF, FB, code and flags from the plant and keeps a record of every edge."""
 
     def __init__(self, dut, params, seed=1):
         self.dut = dut
-        self.plant = RestartPlant(params, seed=seed)
+        self.plant = Plant(params, seed=seed)
         self.period_ps = round(params.period * 1e12)
         self.edge = 0
         self.start_ps = None
@@ -217,9 +202,7 @@ class Loop:
         return record
 
     def _plant_events(self, t0, record):
-        cycle = self.plant.advance(Controls(
-            band=record.band, preset=record.preset, load=record.load, psel=record.psel,
-            hold=record.hold, msel=record.msel, ring_rst=record.ring_rst, div_rst=record.div_rst))
+        cycle = self.plant.advance(self.controls_of(record))
         record.code = cycle.code
         record.frequency = cycle.frequency
         record.phase_error = cycle.phase_error
@@ -259,6 +242,11 @@ class Loop:
 
     # views of the record
 
+    def controls_of(self, record):
+        return Controls(band=record.band, preset=record.preset, load=record.load, psel=record.psel,
+                        hold=record.hold, msel=record.msel, ring_rst=record.ring_rst,
+                        div_rst=record.div_rst)
+
     def since(self, edge):
         return [r for r in self.records if r.edge >= edge]
 
@@ -270,3 +258,44 @@ class Loop:
     def loss_of_lock_edges(self, first_edge=0):
         return [after.edge for before, after in zip(self.records, self.records[1:])
                 if after.edge >= first_edge and after.loss_of_lock and not before.loss_of_lock]
+
+
+class Twin:
+    """The model's Sequencer on a copy of the plant from the edge that takes a go write.
+
+    Given the same controls the copy moves exactly as the plant does, so the two agree on
+    every edge until lock only if the Sequencer mirrors the controller.
+    """
+
+    def __init__(self, loop, point, n, p_lock=PSEL_P16):
+        self.loop = loop
+        self.point = point
+        self.n = n
+        self.p_lock = p_lock
+        self.key = loop.port_count + 1
+        self.sequencer = None
+        self.first_edge = None
+        self.differences = []
+        self.compared = 0
+
+    def at_edge(self, record):
+        taken = self.loop.port_done.get(self.key)
+        if self.sequencer is None:
+            if taken is None or taken[0] != record.edge:
+                return
+            self.sequencer = Sequencer(copy.deepcopy(self.loop.plant), p_lock=self.p_lock)
+            self.sequencer.controls = self.loop.controls_of(record)
+            self.sequencer.go(*self.point, self.n)
+            self.first_edge = record.edge
+        elif self.sequencer.lock_edge is not None:
+            return
+        self.sequencer.step()
+        model, rtl = self.sequencer.controls, self.loop.controls_of(record)
+        self.compared += 1
+        # lock falls on the hold edge, not on the edge that takes the write
+        edge = record.edge - self.first_edge
+        unlocked = edge < SEQUENCE["hold_edge"] or self.sequencer.locked == bool(record.locked)
+        if model != rtl or not unlocked:
+            self.differences.append(f"edge {edge}: model psel {model.psel:02b} "
+                                    f"hold {model.hold} locked {int(self.sequencer.locked)}, controller "
+                                    f"psel {rtl.psel:02b} hold {rtl.hold} locked {record.locked}")

@@ -1,6 +1,6 @@
 # Controller
 
-The controller in `rtl/rakkel_ctrl.sv` runs on REF with an asynchronous active-low reset, which a two-flop synchroniser releases. After reset it holds the ring while the bias settles, then runs one operating point: it loads N, band and preset, releases the divider and closes the loop on one REF edge, and declares lock when the code stays put. A calibration first searches for the band with the counter held at code 32, and stores the locked band and code in the point. In lock it watches the code and the FB count, and on loss of lock it moves the band and relocks. Five operating points, a control word and a status word sit in a register block on REF.
+The controller in `rtl/rakkel_ctrl.sv` runs on REF with an asynchronous active-low reset, which a two-flop synchroniser releases. After reset it holds the ring while the bias settles, then runs one operating point: it loads N, band and preset, releases the divider and closes the loop on one REF edge, and declares lock when the code stays put. While the code walks one way at the detector's top rate it drops the prescaler to P = 1 to slew faster. A calibration first searches for the band with the counter held at code 32, and stores the locked band and code in the point. In lock it watches the code and the FB count, and on loss of lock it moves the band and relocks. Five operating points, a control word and a status word sit in a register block on REF.
 
 ## Ports
 
@@ -39,10 +39,10 @@ Edges are REF rising edges. For start-up they are counted from the first one aft
 | reset | `rst_n` low | 1 | 1 | 1 | 1 | 01 | 0 |
 | settle | 3 | 1 | 1 | 1 | 1 | 01 | follow the selected point |
 | start | 128 | 0 | 1 | 1 | 1 | 01 | frozen |
-| acquire | 132 | 0 | 0 | 0 | 0 | 01 | frozen |
+| acquire | 132 | 0 | 0 | 0 | 0 | 01, 00 in gear | frozen |
 | lock | 164 or later | 0 | 0 | 0 | 0 | P in lock | frozen |
 | go taken | 1 | 0 | 1 | 1 | 1 | 01 | the new point |
-| acquire | 5 | 0 | 0 | 0 | 0 | 01 | frozen |
+| acquire | 5 | 0 | 0 | 0 | 0 | 01, 00 in gear | frozen |
 | lock | 37 or later | 0 | 0 | 0 | 0 | P in lock | frozen |
 
 The synchroniser releases the internal reset after edge 2, so these two edges count towards the 128. The straps are loaded on edge 3. Every band move and relock uses the same hold and release as a mode change, starting on the edge that decides it.
@@ -71,6 +71,23 @@ A code at 63 or 0 counts as saturation only after 16 agreed cycles in a row, bec
 
 Before lock only the FB-count test is blanked. A failed lock is either saturation that lasts 32 agreed cycles (16 counted), or no lock within 512 cycles of the release. It moves the band towards the saturated end, or after a timeout towards the half of the code range that the code is in.
 
+## Acquisition gear
+
+While the loop acquires, a far preset leaves a frequency error that the proportional path cannot hold. The phase error then stays longer than one gate period (T_g plus the dead zone, about 10 ns), the detector gives two MODIFY pulses a period, and at P = 4 the code steps once every two periods. A phase error inside one gate period gives one pulse a period and a step every four periods. The controller reads the first kind of walk as a frequency error and drops `psel` to 00 (P = 1), so that the code walks up to four times faster.
+
+A step is the difference of two successive samples, taken on the same falling edge as the agreed code. It is not taken from agreed codes, because at P = 1 the code moves every period and no two samples agree. Only a difference of one or two codes counts, since the counter cannot move further in a period and a larger one is a sample taken during a count.
+
+| parameter | value | meaning |
+|---|---|---|
+| `GEAR_STEPS` | 3 | steps one way that engage the gear |
+| `GEAR_GAP` | 2 | most periods from one step to the next within a run |
+| `GEAR_LIMIT` | 64 | most periods at P = 1 |
+| `GEAR_STEP_MAX` | 2 | largest sample difference that counts as a step |
+
+The gear engages on the third step one way, each no more than two periods after the one before, unless the agreed code is 0 or 63. It releases on the first step the other way, at an agreed code of 0 or 63, or after 64 periods, and it engages at most once from each release of the loop. `psel` follows on the same edge. For example, in the logic bench's relock from a preset 48 codes above the lock on the fast plant, P = 1 runs from edge 16 to edge 55 after the write. Relocks from a preset up to four codes from the lock with a start error of up to 5 ns never give two such steps in a row in the model at any corner, so three leave one step of margin (see the note on the acquisition gear).
+
+Lock sets `psel` to P in lock as before, and a failed lock sets it back to 01. The lock window, saturation and failed lock still count agreed cycles only, so the gear brings the code to 0 or 63 sooner when the band cannot reach the target but leaves the grace and failure counts as they were, and these run at P = 4 because the gear drops at a saturated code.
+
 ## Loss of lock
 
 In lock FB is counted in windows of 32 REF cycles from the lock edge. Loss of lock is raised by counted saturation that lasts four more agreed cycles (20 in a row at 63 or 0), or by a window count that misses 32 by two or more (30 or less, 34 or more). It sets the loss-of-lock bit, which stays until the next go, and moves the band by one towards the saturated end, or up when FB runs short and down when it runs long. Without auto band the controller relocks in the same band from the same preset.
@@ -97,22 +114,24 @@ FB clocks an 8-bit Gray counter, which REF reads through two flops and turns bac
 
 ## Synthesis
 
-`yosys -p "read_slang rtl/rakkel_ctrl.sv; synth -top rakkel_ctrl"` gives 1507 generic cells, 236 of them flip-flops, and no latch. The controller has not been through the kit's OpenROAD flow yet.
+`yosys -p "read_slang rtl/rakkel_ctrl.sv; synth -top rakkel_ctrl"` gives 1633 generic cells, 251 of them flip-flops, and no latch. The controller has not been through the kit's OpenROAD flow yet.
 
 ## Logic bench
 
 `benches/logic.py` builds the controller for Icarus and runs the cocotb module `tests/logic/cases.py`, which closes the controller around the time-domain plant of `rakkel.model` one REF period at a time. After each REF edge the bench reads the controller's outputs, advances the plant by one period with them as its controls, drives the plant's FB edges at the times it gives, and drives code, sat_hi and sat_lo 1 ns after the edge. The register port is driven on the falling edge before the edge that takes it. A second Icarus run, `tests/logic/reset_tb.sv`, holds the counter's code and flags and the divider's FB unknown until the controller loads and resets them, and counts any X or Z on any output from 1 ns into reset to 300 cycles after each of two resets (the second asserted while the loop runs).
 
-Two cases disturb the loop on purpose. In the target sweep each relock from a stored point starts with a set error: the plant moves the divider's target phase as it releases the divider, so that the first FB edge comes 5 ns after or before the next REF edge. The band-search count case drives FB itself and reads the controller's FB count and search step. Where an FB edge lies within 3 ps of a REF edge, the bench then overwrites the first synchroniser flop and leaves each bit that was changing at its old or new value at random, as a real flop can settle either way. A Gray count changes one bit an edge, so the count can then be off by one. A binary count or a single flop was run as a check in place of the controller's (not kept) and failed the case with 23 and 85 wrong counts.
+Two cases disturb the loop on purpose. In the target sweep each relock from a stored point starts with a set error: `Plant.set_start_error` moves the divider's target phase as the plant releases the divider, so that the first FB edge comes 5 ns after or before the next REF edge. The band-search count case drives FB itself and reads the controller's FB count and search step. Where an FB edge lies within 3 ps of a REF edge, the bench then overwrites the first synchroniser flop and leaves each bit that was changing at its old or new value at random, as a real flop can settle either way. A Gray count changes one bit an edge, so the count can then be off by one. A binary count or a single flop was run as a check in place of the controller's (not kept) and failed the case with 23 and 85 wrong counts.
 
-The plants are in `tests/cases/logic_*.toml`: the architecture's budgets (310 MHz at band 0 code 0, g = 1.14, F = 20 %), and the same table scaled by 0.89 and by 1.12 with bands 0 and 7 moved 2 % towards each other. The cases are listed in `tests/cases/logic_cases.toml`. The bench prints one line for each case, with a line under a sweep's case for each target that fails, and then `failures`, `cases`, `relock_worst_us`, `restart_relock_worst_us` and `cpu_s`. It exits non-zero when a simulator does not run or a case has no result, and a failing case counts in `failures`.
+The plants are in `tests/cases/logic_*.toml`: the architecture's budgets (310 MHz at band 0 code 0, g = 1.14, F = 20 %), and the same table scaled by 0.89 and by 1.12 with bands 0 and 7 moved 2 % towards each other. The cases are listed in `tests/cases/logic_cases.toml`. The bench prints one line for each case, with a line under a sweep's case for each target that fails, and then `failures`, `cases`, `relock_worst_us`, `restart_relock_worst_us`, the gear cases' worst lock and 0.5 % settling times (`gear_far_preset_lock_worst_us` and so on) and `cpu_s`. It exits non-zero when a simulator does not run or a case has no result, and a failing case counts in `failures`.
+
+The gear cases also check the model against the RTL. On the edge that takes the go write, the bench copies the plant and starts a `Sequencer` of `rakkel.model` on the copy. Given the same controls the copy moves exactly as the plant does, so the Sequencer's controls and lock flag must equal the controller's on every edge until lock. A Sequencer that engaged on the fourth step in place of the third, run once as a check (not kept), failed the far-preset case on three edges of each relock.
 
 | case | plant | checks | result |
 |---|---|---|---|
 | calibration at N = 8 to 16 | each of the three | search took the nearest code-32 band, lock, no cal_fail, stored band and code equal those in use, code within 9 to 54 unless no band lies beyond, 64 cycles of lock at N·50 MHz within 0.1 % | 15 pass; the centring move was taken at N = 14 and 16 on the nominal plant and N = 14 on the slow one, and skipped at N = 16 on the slow one (band 7, code 57) |
 | ordered moves between the five points | nominal | relock within 3 us, no loss of lock, no band move, 64 cycles of lock | 20 pass, relock 0.74 to 0.98 us |
-| 0.5 % and 1 % above band 7 at code 63 (N = 16) | nominal, scaled | cal_fail, not locked, ends and stays in band 7, no step between 0 and 7 after the loop closes | pass, after 926 and 919 cycles |
-| 0.5 % and 1 % below band 0 at code 0 (N = 8) | nominal, scaled | as above in band 0 | pass, after 362 and 357 cycles |
+| 0.5 % and 1 % above band 7 at code 63 (N = 16) | nominal, scaled | cal_fail, not locked, ends and stays in band 7, no step between 0 and 7 after the loop closes | pass, after 926 and 845 cycles |
+| 0.5 % and 1 % below band 0 at code 0 (N = 8) | nominal, scaled | as above in band 0 | pass, after 284 and 282 cycles |
 | 600 MHz midway between the code-32 points of bands 4 and 5 | nominal, scaled | a calibration that searched band 4 or 5 | pass: band 4, centred to band 5 code 11 |
 | ring 10 % slow after lock at 600 MHz | nominal | loss of lock, band up, relock at 600 MHz | pass: loss of lock 219 cycles after the jump, relock in band 5 2.5 us later |
 | point stored at code 54, ring then 5 % slow (C1) | nominal, scaled | failed lock by saturation, band up, lock, no cal_fail | pass: band 5 after 287 cycles |
@@ -120,9 +139,11 @@ The plants are in `tests/cases/logic_*.toml`: the architecture's budgets (310 MH
 | 800 MHz at code 62.25 of band 7 (L8) | nominal, scaled | lock, no loss of lock over 600 cycles | pass: code 63 in 167 of the 600 cycles |
 | FB 0 to 150 ps from REF, after, before and alternating (R3) | nominal | no loss of lock and no drop of lock over 10,000 cycles | pass |
 | band-search count, FB 40 to 60 MHz (R3) | nominal, with FB from the bench | 101 frequencies in steps of 0.2 MHz with a random start phase (seed 3), and the 25 that fit a whole number of FB periods into the window with an FB edge within 3 ps of its first and last REF edge. Each 64-cycle count must equal the FB edges driven between the two REF edges it was read on, or lie within one of it where an FB edge is within 3 ps of either, and lie less than 2 from f·1.28 us | pass: 533 windows, 103 with an FB edge next to a window edge, 16 counts one short and 12 one over |
-| 200 targets over the bands' range (R4) | nominal, and the scaled plants' band gains | band-table frequencies log-spaced from 357 to 899 MHz (400 MHz on a ring scaled 1.12 to 800 MHz on one scaled 0.89), each run at an N that puts its ring scale within 0.89 to 1.12. Each is calibrated with the checks of the calibration row, with no loss of lock, then relocked twice from its stored point with FB 5 ns late and 5 ns early at the first comparison: lock within 3 us in the stored band, no loss of lock, 64 cycles at the target within 0.1 % | pass on both. Stored codes 9 to 54, and 10 to 57 with the spread (band 7 above 54 twice), after 17 and 11 centring moves. Relock 0.86 to 1.64 us, over 1.5 us in 65 and 93 of the 400 relocks |
+| 200 targets over the bands' range (R4) | nominal, and the scaled plants' band gains | band-table frequencies log-spaced from 357 to 899 MHz (400 MHz on a ring scaled 1.12 to 800 MHz on one scaled 0.89), each run at an N that puts its ring scale within 0.89 to 1.12. Each is calibrated with the checks of the calibration row, with no loss of lock, then relocked twice from its stored point with FB 5 ns late and 5 ns early at the first comparison: lock within 3 us in the stored band, no loss of lock, no P = 1, 64 cycles at the target within 0.1 % | pass on both. Stored codes 9 to 54, and 10 to 57 with the spread (band 7 above 54 twice), after 17 and 11 centring moves. Relock 0.86 to 1.64 us, over 1.5 us in 65 and 93 of the 400 relocks |
+| relock to a preset 48 codes above and 48 below the lock at N = 12 | fast | one stretch of P = 1 that starts after the release and ends before the edge ahead of lock, within 0.5 % and locked within 3 us, no band move, no loss of lock, 64 cycles of lock, the model Sequencer equal on every edge | pass: P = 1 on edges 16 to 55 and 18 to 56, within 0.5 % after 1.16 us, lock after 2.40 and 2.28 us |
+| relock to presets 4 codes either side of the lock at N = 12, FB 3 ns late and early | fast | no P = 1, lock, no band move, no loss of lock, the model Sequencer equal on every edge | pass: lock after 1.36 to 1.56 us |
 | register read-back | nominal | straps, OP1 to OP4, CTRL, STATUS and an unmapped address read back, no write without go moves the loop | pass, 11 reads |
 | sequence | nominal | ring_rst at 128, release at 132, then a go: hold, load and div_rst rise on edge 1 with the new point and P = 4, fall together on edge 5, lock 32 or more cycles later with the code within ±2, psel to P in lock on the lock edge, as in `SEQUENCE` | pass, lock 47 edges after the write |
 | reset | none | no X or Z on any output | pass, 0 in 608 checked cycles |
 
-The whole bench (51 cases) took 63 to 69 s of CPU time, nearly all of it in the two sweeps. With the band search's comparison inverted (`tests/faults/logic_band_search_inverted.patch`) the bench reported 37 failures of 51, with 193 of the 200 targets failing in each sweep.
+The whole bench (53 cases) took 65 to 68 s of CPU time, nearly all of it in the two sweeps. With the band search's comparison inverted (`tests/faults/logic_band_search_inverted.patch`) the bench reported 37 failures of 53, with 193 of the 200 targets failing in each sweep.

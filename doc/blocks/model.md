@@ -43,9 +43,14 @@ The divider restarts on the fall of div_rst. Its first FB edge follows the N-th 
 | `Cycle.frequency` | mean ring frequency over the period |
 | `Cycle.phase_error` | FB minus REF of the pair that contains this period's REF edge, NaN if there is none within the period |
 | `SEQUENCE` | hold, load and div_rst rise on edge 1 after go and fall on edge 5; lock after 32 agreed cycles within a window of five codes |
-| `Sequencer` | a reference of the controller's mode change and lock window, used by the model's own sweeps |
+| `GEAR` | the acquisition gear's constants: three steps one way, each at most two periods after the one before, engage P = 1 for at most 64 periods, where a step is a sample difference of one or two codes |
+| `Sequencer(plant, p_lock, gear=True)` | the controller's mode change, acquisition gear and lock window, edge for edge; used by the model's own sweeps and checked against the RTL by the logic bench |
+| `sequencer.gear_edges` | ("engage" or "release", edge after go) of the last go |
+| `plant.set_start_error(phase, frequency=0)` | the first FB edge after the next divider release comes `phase` seconds after the following REF edge (negative: before it), and the ring runs the fraction `frequency` off its band table from now on |
 
 `plant.params.ring_scale` can be changed between calls to model a frequency jump.
+
+The Sequencer samples the code in the middle of each period into two flops, as the controller does on REF's falling edge. A code counts once two samples in a row agree, so an edge acts on the agreed code of the period before last, and the gear's steps are differences of the same two samples. It follows the controller's acquisition gear (see the controller's page) with the same edges, so its relock times include the gear. An earlier Sequencer acted on samples one period younger than the controller's. Moving it to the controller's edge changed no figure of the fast corner's relock sweep.
 
 ## Linear part
 
@@ -76,23 +81,24 @@ A single lag fitted the step badly. A hold of 400 ns at slow (N = 16), run once 
 
 ## Sweeps of the model bench
 
-The relock sweep runs all 20 ordered moves between N = 8, 10, 12, 14 and 16 with the controller's sequence. Each move starts from a lock at the first point and takes its time from the REF edge of the go write until every later REF period's mean frequency stays within 0.5 % of the target, and, separately, until every FB edge stays within 1 ns of its REF edge. Presets come from tests/cases/model_presets.toml, which the model bench writes at typ with `--presets-out` from a band search and lock of the fitted model. They are applied at every corner, except that a band that cannot reach its target at that corner is replaced by the corner's own band search and lock (`presets_replaced`). At slow and fast a typ preset can therefore sit tens of codes from the lock, which is harder than a chip calibrated at its own corner ever sees, so the bench also prints the worst move from the corner's own presets (`relock_own_max_us`). The sweep is repeated with every preset 10 and 20 codes off in both directions, so that the integral path has to do the work.
+The relock sweep runs all 20 ordered moves between N = 8, 10, 12, 14 and 16 with the controller's sequence, acquisition gear included. Each move starts from a lock at the first point and takes its time from the REF edge of the go write until every later REF period's mean frequency stays within 0.5 % of the target, and, separately, until every FB edge stays within 1 ns of its REF edge. Presets come from tests/cases/model_presets.toml, which the model bench writes at typ with `--presets-out` from a band search and lock of the fitted model. They are applied at every corner, except that a band that cannot reach its target at that corner is replaced by the corner's own band search and lock (`presets_replaced`). At slow and fast a typ preset can therefore sit tens of codes from the lock, which is harder than a chip calibrated at its own corner ever sees, so the bench also prints the worst move from the corner's own presets (`relock_own_max_us`). The sweep is repeated with every preset 10 and 20 codes off in both directions, so that the integral path has to do the work.
 
 The limit-cycle sweep places the target at ten fractions of a code at each operating point, by the ring scale, and starts from the lower code, the upper code and the lower code with the pre-counter at half, with P = 16 from the release. After 150 cycles it takes the peak-to-peak period of every ring cycle over 300 REF cycles, and the code span over the same cycles. The jitter figure is that of the 800 MHz point, and the `_all` figures are the worst over the five points.
 
 ## Results
 
-The figures below are from the model bench (`RAKKEL_CORNER=<corner> python3 benches/model.py`), run "model" at each corner. The jitter figures come from the noise estimate at typ only.
+The figures below are from the model bench (`RAKKEL_CORNER=<corner> python3 benches/model.py`), run "model" at each corner. The relock rows come from later runs of the same bench with the acquisition gear in the controller and the Sequencer, one at each corner, which gave the other rows again except for small changes of the refitted values (limit_cycle_jitter_pp_all_ps 9.65 at typ and 8.01 at slow). The jitter figures come from the noise estimate at typ only.
 
 | figure | typ | slow | fast |
 |---|---|---|---|
 | bw_min_mhz (limit ≥ 1.5) | 2.00 | 1.34 (fails) | 2.26 |
 | bw_max_mhz (limit ≤ 3) | 2.39 | 1.63 | 2.53 |
 | pm_min_deg (limit ≥ 50) | 70.1 | 70.4 | 68.0 |
-| relock_max_us (limit ≤ 3), worst move | 0.34, N 14 to 8 | 0.34, N 12 to 10 | 3.10 (fails), N 8 to 12 |
-| relock_fb_max_us | 0.20 | 2.00 | 3.02 |
-| relock_preset_off_max_us | 1.78 | 1.44 | 3.62 |
-| relock_preset_off_fb_max_us | 1.70 | 2.84 | 3.46 |
+| relock_max_us (limit ≤ 3, stretch 1.5), worst move over stored and offset presets | 1.78 | 1.44 | 2.24 |
+| relock_stored_max_us, presets as stored, worst move | 0.34, N 14 to 8 | 0.34, N 12 to 10 | 1.12, N 8 to 16 |
+| relock_fb_max_us | 0.20 | 2.00 | 1.24 |
+| relock_preset_off_max_us | 1.78 | 1.44 | 2.24 |
+| relock_preset_off_fb_max_us | 1.70 | 2.04 | 2.12 |
 | relock_own_max_us | 0.34 | 0.36 | 0.30 |
 | presets_replaced | 0 | 2 | 2 |
 | limit_cycle_jitter_pp_ps at 800 MHz | 5.64 | 3.93 | 6.51 |
@@ -119,7 +125,7 @@ The fitted parameters of each corner are in tests/cases/model_typ.toml, model_sl
 |---|---|---|---|---|---|
 | band, preset (typ) | 1, 47 | 3, 34 | 4, 50 | 6, 11 | 6, 52 |
 
-Three rows fail. The slow corner's bandwidth is low because the ring's own gain at slow makes α 0.13 to 0.14 instead of about 0.19 (see the note on the proportional step at the slow corner). The fast corner's relock fails only with the typ presets, which lie up to 48 codes from the fast lock (see the note on relock from typ presets). The jitter estimate is ten times its row and is set by the DAC and bias noise through vtail, which the noise page covers. Every move declared lock, no move failed to settle within 500 cycles, and the limit cycle stays within two codes at every point and corner.
+Two rows fail. The slow corner's bandwidth is low because the ring's own gain at slow makes α 0.13 to 0.14 instead of about 0.19 (see the note on the proportional step at the slow corner). The fast corner's relock failed with the typ presets, which lie up to 48 codes from the fast lock, at 3.16 us, until the acquisition gear took it to 1.12 us (see the notes on relock from typ presets and on the acquisition gear). The jitter estimate is ten times its row and is set by the DAC and bias noise through vtail, which the noise page covers. Every move declared lock, no move failed to settle within 500 cycles, and the limit cycle stays within two codes at every point and corner.
 
 ## Planted fault
 
@@ -127,4 +133,4 @@ tests/faults/dac_tail_half_proportional.patch halves the proportional legs of da
 
 ## What the model leaves out
 
-The plant has no noise, so its limit cycle is that of a noiseless loop. The PFD's reset pulse, the spread of the dead zone between UP and DN and the MODIFY ring's restart delay are not in it, and τ and the second lag are interpolated over the operating points by frequency rather than taken at each band and code. The lock window of the Sequencer copies the controller's rule at the time of writing, but the Sequencer has no band search, loss of lock or centring of its own.
+The plant has no noise, so its limit cycle is that of a noiseless loop. The PFD's reset pulse, the spread of the dead zone between UP and DN and the MODIFY ring's restart delay are not in it, and τ and the second lag are interpolated over the operating points by frequency rather than taken at each band and code. The Sequencer's lock window and gear match the controller edge for edge in the logic bench's gear cases, but the Sequencer has no band search, failed lock, loss of lock or centring of its own.
