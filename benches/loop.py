@@ -1,6 +1,7 @@
 """Closed loop at 800 MHz: block fits, settling run, transistor run."""
 
 import copy
+import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, replace
@@ -31,6 +32,7 @@ FIT_CODES = (0, 8, 16, 24, 32, 40, 48, 56, 63)
 CODE_BITS = ["code5", "code4", "code3", "code2", "code1", "code0"]
 SETTLE_PROBES = ["ref", "fb", "vtail", "ca_locked", "hold", "psel1", "psel0",
                  *CODE_BITS, "sat_hi", "sat_lo", "xcore.dir", "xcore.modify"]
+START_PROBES = ["ref", "fb", "hold"]
 TRANSISTOR_PROBES = ["ref", "fb", "ck", *CODE_BITS]
 TRANSISTOR_INNER = {"modify": "xpll.xcore.modify", "dir": "xpll.xcore.dir", "vtail": "xpll.vtail",
                     "qup": "xpll.xcore.xdetector.qup", "qdn": "xpll.xcore.xdetector.qdn"}
@@ -39,8 +41,11 @@ TRANSISTOR_INNER = {"modify": "xpll.xcore.modify", "dir": "xpll.xcore.dir", "vta
 FIRST_EDGE = ringdac.FIRST_EDGE
 FIT_EDGES = 12
 SEARCH_EDGE = 8
-# the settling run pulls in over a few codes, so the table needs codes near the lock only
+# The settling run pulls in over a few codes, so the table needs codes near the lock only.
+# UP and DN pulses take vtail far past those codes, so the oscillator's table also holds the
+# ring with UP held at the top code and DN held at the bottom one, with these frequency guesses.
 COARSE_SPAN = 20
+HELD_GUESS = {"up": 1.17, "dn": 0.85}
 SNAPSHOT_EDGE = 48
 
 # settling run: controller built with a 32-cycle settle, then a fixed count after hold falls
@@ -149,6 +154,8 @@ STEPS_PER_CYCLE = 200
 CONTROL_DELAY = 0.5e-9
 # REF edge to div_rst at the PLL through d_cosim, bridge and kit buffer (ctrl_smoke, typ)
 RELEASE_DELAY = 0.2e-9
+# the settling run's release may not come earlier than this after div_rst falls
+MIN_RELEASE_DELAY = 0.1e-9
 # The first FB edge is this far from the detector's own zero, past its 30 to 41 ps dead zone,
 # so that the first comparison carries or borrows at once.
 START_PAST_ZERO = 60e-12
@@ -167,6 +174,7 @@ MODEL_PRESET_CYCLES = 20
 class Fit:
     band: int
     codes: np.ndarray
+    code_vtail: np.ndarray
     vtail: np.ndarray
     freq: np.ndarray
     lock_code: float
@@ -178,7 +186,7 @@ class Fit:
         return float(np.interp(vtail, self.vtail, self.freq))
 
     def frequency_at_code(self, code):
-        return self.frequency_at(np.interp(code, self.codes, self.vtail[1:-1]))
+        return self.frequency_at(np.interp(code, self.codes, self.code_vtail))
 
 
 @dataclass
@@ -219,6 +227,9 @@ def main():
     emit("settle_phase_worst_ps", settle["phase_worst"] * 1e12)
     emit("settle_freq_error_ppm", settle["freq_error"] * 1e6)
     emit("settle_first_error_ps", settle["first_error"] * 1e12)
+    emit("settle_first_pass_error_ps", settle["first_pass_error"] * 1e12)
+    emit("settle_ring_shift_ps", settle["ring_shift"] * 1e12)
+    emit("settle_release_margin_ps", settle["release_margin"] * 1e12)
     emit("settle_first_direction_ok", int(settle["first_direction_ok"]))
     emit("settle_code", settle["code"])
     emit("settle_code_span", settle["code_max"] - settle["code_min"])
@@ -251,6 +262,7 @@ def main():
     model_runs = [name for name in ctx.cpu_by_run if name.startswith("model_fit/")]
     emit("fit_cpu_s", sum(ctx.cpu_by_run[name] for name in fit_runs))
     emit("model_fit_cpu_s", sum(ctx.cpu_by_run[name] for name in model_runs))
+    emit("settle_start_cpu_s", ctx.cpu_by_run["settle_start"])
     emit("settle_cpu_s", ctx.cpu_by_run["settle"])
     emit("snapshot_cpu_s", ctx.cpu_by_run["snapshot"])
     emit("detector_skew_cpu_s", ctx.cpu_by_run["detector_skew"])
@@ -305,12 +317,18 @@ def fit_blocks(ctx):
         band = min(found, key=lambda b: abs(found[b] - TARGET_MHZ))
 
         # coarse codes in three runs side by side, then the codes around the lock
-        def sweep(name, codes):
+        def guess(code):
+            return found[band] * (0.9 + 0.2 * code / 63)
+
+        def sweep(name, codes, held=()):
             steps = []
             for code in codes:
                 steps += ringdac.set_code(vdd, band, code)
-                steps += measure_with_vtail(f"f_c{code}", vdd,
-                                            found[band] * (0.9 + 0.2 * code / 63), 0.2)
+                steps += measure_with_vtail(f"f_c{code}", vdd, guess(code), 0.2)
+            for bit, code in held:
+                steps += ringdac.set_code(vdd, band, code) + [f"alter v{bit} dc = {vdd:g}"]
+                steps += measure_with_vtail(f"f_{bit}", vdd, guess(code) * HELD_GUESS[bit], 0.2)
+                steps += [f"alter v{bit} dc = 0"]
             return ctx.run(name, base + ringdac.control(steps))
 
         coarse_codes = near_codes(found[band] * 1e6)
@@ -325,14 +343,17 @@ def fit_blocks(ctx):
         with ThreadPoolExecutor(max_workers=3) as sweeps:
             stepped = sweeps.submit(step_check, ctx, base, band, nearest,
                                     results[f"f_c{nearest}"])
-            for part in sweeps.map(sweep, ["fit_fine0", "fit_fine1"], [fine[0::2], fine[1::2]]):
+            held = [[("up", max(coarse_codes))], [("dn", min(coarse_codes))]]
+            for part in sweeps.map(sweep, ["fit_fine0", "fit_fine1"], [fine[0::2], fine[1::2]], held):
                 results.update(part)
             correction = stepped.result() / results[f"f_c{nearest}"]
         count, delay = divider.result()
 
     codes = sorted(coarse_codes + fine)
     freq, vtail = table(results, codes)
-    return make_fit(band, codes, freq * correction, vtail, count, delay, correction)
+    ends = [(ringdac.need(results, f"f_{bit}_vtail"), ringdac.need(results, f"f_{bit}") * correction)
+            for bit in ("dn", "up")]
+    return make_fit(band, codes, freq * correction, vtail, count, delay, correction, ends)
 
 
 def step_check(ctx, base, band, code, guess):
@@ -376,19 +397,27 @@ def fine_codes(lock_code):
     return [code for code in range(low - 1, low + 3) if 0 <= code <= 63 and code not in FIT_CODES]
 
 
-def make_fit(band, codes, freq, vtail, count, delay, step_correction=1.0):
+def make_fit(band, codes, freq, vtail, count, delay, step_correction=1.0, held=()):
+    """Code table and the oscillator's f(vtail), which also holds the (vtail, f) points of held pulses."""
+    freq, vtail = np.asarray(freq, dtype=float), np.asarray(vtail, dtype=float)
     if np.any(np.diff(freq) <= 0) or np.any(np.diff(vtail) <= 0):
         raise SimulationError(f"band {band} does not rise with code: {freq} {vtail}")
     if not freq[0] <= TARGET_MHZ * 1e6 <= freq[-1]:
         raise SimulationError(f"band {band} spans {freq[0]/1e6:.1f} to {freq[-1]/1e6:.1f} MHz")
     lock_code = float(np.interp(TARGET_MHZ * 1e6, freq, codes))
 
+    points = sorted([*zip(vtail, freq), *((float(v), float(f)) for v, f in held)])
+    control = np.array([v for v, _ in points])
+    output = np.array([f for _, f in points])
+    if np.any(np.diff(control) <= 0) or np.any(np.diff(output) <= 0):
+        raise SimulationError(f"held points {list(held)} do not extend band {band}'s table")
+
     # table edges held flat beyond the measured span
-    span = vtail[-1] - vtail[0]
-    vtail_points = np.concatenate([[vtail[0] - span], vtail, [vtail[-1] + span]])
-    freq_points = np.concatenate([[freq[0]], freq, [freq[-1]]])
-    return Fit(band=band, codes=np.array(codes), vtail=vtail_points, freq=freq_points,
-               lock_code=lock_code, divider_count=count, divider_delay=delay,
+    span = control[-1] - control[0]
+    vtail_points = np.concatenate([[control[0] - span], control, [control[-1] + span]])
+    freq_points = np.concatenate([[output[0]], output, [output[-1]]])
+    return Fit(band=band, codes=np.array(codes), code_vtail=vtail, vtail=vtail_points,
+               freq=freq_points, lock_code=lock_code, divider_count=count, divider_delay=delay,
                step_correction=step_correction)
 
 
@@ -479,10 +508,55 @@ xref_driver ref ref_source {supply} 0 sg13g2_buf_2
 
 # settling run
 
-def settling_run(ctx, fit):
+def analog_start(ctx, fit, preset):
+    """Bias and DAC nodes of the settling deck, from an operating point of the fit circuit.
+
+    The settling deck finds its operating point by a 5 ns transient, which leaves the DAC's
+    cascode gate bias (two weak-inversion diodes) tens of millivolts low. At slow that node
+    recovers with a time constant of about 200 ns, and vtail with it, so the ring would still
+    be about one code slow when the loop closes.
+    """
+    steps = ringdac.set_code(ctx.vdd, fit.band, preset) + ["save all", "op", "print all"]
+    return bias_nodes(ctx.run("settle_op", fit_circuit(ctx) + ringdac.control(steps)))
+
+
+def bias_nodes(values):
+    """Bias and DAC node voltages of the fit circuit, named as in the settling deck."""
+    nodes = {}
+    for name, value in values.items():
+        if "#" in name or name.endswith((".dt", ".1")):
+            continue
+        if name.startswith(("xbias.", "xdac.")):
+            nodes[f"xcore.{name}"] = value
+        elif name in ("iref_dac", "iref_mod"):
+            nodes[f"xcore.{name}"] = value
+        elif name in ("vtail", "iref_sw"):
+            nodes[name] = value
+    if "xcore.xdac.cascode_low" not in nodes or "vtail" not in nodes:
+        raise SimulationError("the fit circuit's operating point has no DAC bias or vtail")
+    return nodes
+
+
+def static_operating_lines(deck, vdd, band, preset):
+    """The controller's band and preset lines driven from time 0 at the values it will load.
+
+    The controller loads them about 90 ns into the run, and the step from band 0 to the
+    operating band pulls the DAC's cascode bias down by about 50 mV at slow, which then
+    takes over 0.5 us to recover. The drivers and their loads stay the same.
+    """
+    levels = {f"band{k}": (band >> k) & 1 for k in range(3)}
+    levels.update({f"preset{k}": (preset >> k) & 1 for k in range(6)})
+    for name, level in levels.items():
+        line = f"xdrive_{name} {name} ca_{name} VDD VSS sg13g2_buf_1"
+        if line not in deck:
+            raise SimulationError(f"the controller deck has no driver for {name}")
+        deck = deck.replace(line, f"vheld_{name} held_{name} 0 {vdd * level:g}\n"
+                                  f"xdrive_{name} {name} held_{name} VDD VSS sg13g2_buf_1")
+    return deck
+
+
+def settling_deck(ctx, fit, preset, start_nodes, release_delay, init_phase, stop, probes, name):
     vdd = ctx.vdd
-    preset = preset_code(fit)
-    probes = SETTLE_PROBES
     deck = "* loop settling run, fitted oscillator and divider\n" + ctx.includes(
         "bias", "dac", "ring", "detector", "counter", "rakkel")
     deck += supply_and_reference(vdd, FIRST_REF)
@@ -490,8 +564,9 @@ def settling_run(ctx, fit):
 vreset reset_source 0 pwl(0 0 {RESET_END:.6g} 0 {RESET_END + 50e-12:.6g} {vdd})
 xreset_driver rst_n reset_source VDD 0 sg13g2_buf_1
 """
-    deck += decks.controller(vdd, MSEL, fit.band, preset, P_LOCK,
-                             library=decks.CONTROLLER_LOOP_LIBRARY)
+    controller = decks.controller(vdd, MSEL, fit.band, preset, P_LOCK,
+                                  library=decks.CONTROLLER_LOOP_LIBRARY)
+    deck += static_operating_lines(controller, vdd, fit.band, preset)
     deck += """\
 xcore ref fb band2 band1 band0 preset5 preset4 preset3 preset2 preset1 preset0
 + load psel1 psel0 hold code5 code4 code3 code2 code1 code0 sat_hi sat_lo vtail iref_sw VDD 0
@@ -504,23 +579,147 @@ vring_hold ring_hold_level 0 {vdd}
 xring_hold ring_hold ring_hold_level VDD 0 sg13g2_buf_1
 xring_load vtail iref_sw ring_hold ck_held VDD 0 ring
 """.replace("{vdd}", f"{vdd:g}")
-    deck += decks.oscillator_fit(fit.vtail, fit.freq, fit.divider_delay, vdd,
-                                 start_release_delay(fit, preset))
-    stop = settling_stop()
+    deck += decks.oscillator_fit(fit.vtail, fit.freq, fit.divider_delay, vdd, release_delay,
+                                 init_phase=init_phase)
+    deck += "* bias and DAC from the fit circuit's operating point\n"
+    deck += "".join(f".ic v({node})={value:.6g}\n" for node, value in sorted(start_nodes.items()))
+    saved = " ".join(f"v({p})" for p in probes)
     deck += f"""\
 {SETTLE_OPTIONS}.control
 set wr_singlescale
 set wr_vecnames
-save {' '.join(f'v({p})' for p in probes)}
+save {saved}
 tran {SETTLE_STEP:.6g} {stop:.6g}
-wrdata settle.dat {' '.join(f'v({p})' for p in probes)}
+wrdata {name}.dat {saved}
+eprvcd ck_fit fit_rst > {name}.vcd
 .endc
 .end
 """
-    ctx.run("settle", deck, timeout_s=3 * 3600)
+    return deck
+
+
+def settling_run(ctx, fit):
+    """Settling run, started by a first pass of the same deck up to the first comparison.
+
+    The fitted ring runs free from time 0 on a vtail that the circuit sets, so where its edges
+    fall against REF at the release is known only from a run. The first pass finds them,
+    and the run then releases the divider half-way between two ring edges and moves the
+    ring's phase so that the first FB edge comes PHASE_ERROR after its REF edge.
+    """
+    vdd = ctx.vdd
+    preset = preset_code(fit)
+    delay = start_release_delay(fit, preset)
+    nodes = analog_start(ctx, fit, preset)
+    first_pass = first_comparison_edge() + PHASE_ERROR + T_REF / 2
+    ctx.run("settle_start", settling_deck(ctx, fit, preset, nodes, delay, 0.0, first_pass,
+                                          START_PROBES, "settle_start"))
+    data = read_table(ctx.dir / "settle_start.dat", START_PROBES)
+    ring, released = ring_events(read_vcd(ctx.dir / "settle_start.vcd"))
+    start = start_timing(data, vdd, ring, released, delay)
+
+    ctx.run("settle", settling_deck(ctx, fit, preset, nodes, start["release_delay"],
+                                    start["init_phase"], settling_stop(), SETTLE_PROBES, "settle"),
+            timeout_s=3 * 3600)
     data = read_table(ctx.dir / "settle.dat", settle_columns())
     data["_vdd"] = vdd
-    return judge_settling(data, vdd)
+    result = judge_settling(data, vdd)
+    ring, released = ring_events(read_vcd(ctx.dir / "settle.vcd"))
+    result["release_margin"] = release_margin(ring, released)
+    result.update(start)
+    return result
+
+
+def start_timing(data, vdd, ring, released, release_delay):
+    """Release delay and ring phase for the run, from the first pass's REF, hold, FB and ring edges.
+
+    The first pass gives the ring's rising edges, the release, the REF edge of the first
+    comparison and the delay from the 16th counted ring edge to FB. The ring edge that
+    must be the 16th is the last one before that REF edge plus PHASE_ERROR less the delay.
+    The run delays every ring edge by the remainder (as a lower initial phase) and releases
+    the divider half-way between the two ring edges before the first counted one.
+    """
+    t = data["time"]
+    half = vdd / 2
+    ring = np.asarray(ring, dtype=float)
+    holds = edges_if_any(t, data["hold"], half, "fall")
+    if holds.size == 0:
+        raise SimulationError("hold never falls in the settling run's first pass")
+    refs = meas.crossings(t, data["ref"], half, "rise")
+    refs = refs[refs > holds[-1]]
+    fbs = edges_if_any(t, data["fb"], half, "rise")
+    fbs = fbs[fbs > released]
+    if refs.size == 0 or fbs.size == 0:
+        raise SimulationError("the first pass ends before its first comparison")
+    compared = refs[0]
+    counted = ring[(ring > released) & (ring < fbs[0])]
+    if counted.size != N_RATIO:
+        raise SimulationError(f"{counted.size} ring edges between the release and the first FB edge")
+    path = fbs[0] - counted[-1]
+
+    target = compared + PHASE_ERROR - path
+    last = np.flatnonzero(ring <= target)
+    if last.size == 0 or last[-1] < N_RATIO or last[-1] + 1 >= ring.size:
+        raise SimulationError("the first pass's ring edges do not cover the planned count")
+    m = int(last[-1])
+    period = float(np.median(np.diff(ring[m - N_RATIO:m + 2])))
+    shift = float(target - ring[m])
+    release = 0.5 * (ring[m - N_RATIO] + ring[m - N_RATIO + 1]) + shift
+    new_delay = release_delay + release - released
+    if new_delay < MIN_RELEASE_DELAY:
+        raise SimulationError(f"release delay {new_delay:.4g} s is too short for the planned start")
+    return dict(release_delay=float(new_delay), init_phase=float((-360 * shift / period) % 360),
+                ring_shift=shift, fb_path=float(path), first_pass_error=float(fbs[0] - compared))
+
+
+def release_margin(ring, released):
+    """Time from the divider's release to the nearest rising ring edge."""
+    ring = np.asarray(ring, dtype=float)
+    if ring.size == 0:
+        raise SimulationError("no ring edge to place the release against")
+    return float(np.min(np.abs(ring - released)))
+
+
+def read_vcd(path):
+    """Changes of each scalar in a VCD file as (times in s, values) arrays."""
+    if not path.exists():
+        raise SimulationError(f"no event file {path}")
+    text = path.read_text()
+    scale = re.search(r"\$timescale\s+(\d+)\s*(fs|ps|ns|us|ms|s)\s+\$end", text)
+    if scale is None:
+        raise SimulationError(f"{path} has no timescale")
+    unit = int(scale.group(1)) * {"fs": 1e-15, "ps": 1e-12, "ns": 1e-9, "us": 1e-6,
+                                  "ms": 1e-3, "s": 1.0}[scale.group(2)]
+    names = dict(re.findall(r"\$var\s+\w+\s+1\s+(\S+)\s+(\S+)\s+\$end", text))
+    if not names:
+        raise SimulationError(f"{path} declares no signal")
+    changes = {name: ([], []) for name in names.values()}
+    now = 0.0
+    for line in text[text.index("$enddefinitions"):].splitlines()[1:]:
+        line = line.strip()
+        if line.startswith("#"):
+            now = int(line[1:]) * unit
+        elif line[:1] in ("0", "1", "x", "z") and line[1:] in names:
+            times, values = changes[names[line[1:]]]
+            times.append(now)
+            values.append(line[0])
+    return {name: (np.array(times), np.array(values)) for name, (times, values) in changes.items()}
+
+
+def vcd_edges(events, name, level):
+    """Times at which a signal of read_vcd takes level ("1" for rising, "0" for falling)."""
+    if name not in events:
+        raise SimulationError(f"no signal {name} in the event file")
+    times, values = events[name]
+    changed = np.concatenate([[False], values[1:] != values[:-1]])
+    return times[changed & (values == level)]
+
+
+def ring_events(events):
+    """Rising edges of the fitted ring and the divider's release, from the settling deck's events."""
+    releases = vcd_edges(events, "fit_rst", "0")
+    if releases.size == 0:
+        raise SimulationError("the fitted divider was never released")
+    return vcd_edges(events, "ck_fit", "1"), float(releases[-1])
 
 
 def preset_code(fit):
@@ -530,11 +729,11 @@ def preset_code(fit):
 
 
 def start_release_delay(fit, preset):
-    """Delay of the fitted divider's release that puts the first FB edge PHASE_ERROR late.
+    """Release delay of the settling run's first pass, PHASE_ERROR late on average.
 
     The controller releases the divider just after a REF edge, and the fitted counter's
-    first edge comes 15.5 ck periods later on average over the ck phase, with the ring
-    on the preset code.
+    first edge comes 15.5 ck periods later on average over the ring's phase, with the ring
+    on the preset code. The run itself takes its delay from the first pass's edges.
     """
     ring = fit.frequency_at_code(preset)
     return PHASE_ERROR + T_REF - RELEASE_DELAY - 15.5 / ring - fit.divider_delay
@@ -548,11 +747,19 @@ def transistor_columns():
     return TRANSISTOR_PROBES + list(TRANSISTOR_INNER) + ["supply"]
 
 
+def closing_edge():
+    """REF edge on which the controller lowers hold and div_rst."""
+    first_after_reset = FIRST_REF + np.ceil((RESET_END - FIRST_REF) / T_REF) * T_REF
+    return first_after_reset + (SETTLE_EDGES + START_EDGES - 1) * T_REF
+
+
+def first_comparison_edge():
+    return closing_edge() + T_REF
+
+
 def settling_stop():
     """A fixed count of REF cycles after the edge on which the controller closes the loop."""
-    first_after_reset = FIRST_REF + np.ceil((RESET_END - FIRST_REF) / T_REF) * T_REF
-    close_edge = first_after_reset + (SETTLE_EDGES + START_EDGES - 1) * T_REF
-    return close_edge + AFTER_HOLD_CYCLES * T_REF + 2e-9
+    return closing_edge() + AFTER_HOLD_CYCLES * T_REF + 2e-9
 
 
 def judge_settling(data, vdd):
@@ -889,23 +1096,6 @@ def errors_after(kept, errors, start, span):
     return errors[inside]
 
 
-class StartedPlant(model.Plant):
-    """Plant whose first FB edge after the divider's release comes at a set time after that REF edge.
-
-    The circuit runs place their first FB edge by the release delay of the fitted divider or by
-    REF's timing, while the plant counts whole ring cycles from the release, so the same start
-    is made here by giving the divider's first target a fraction of a cycle.
-    """
-
-    first_fb = None
-
-    def _apply(self, controls, now):
-        releasing = self.controls.div_rst and not controls.div_rst
-        super()._apply(controls, now)
-        if releasing and self.first_fb is not None:
-            self.fb_target = self.phase + (self.first_fb - now - self.params.divider_delay) * self.frequency
-
-
 def model_errors(params, band, preset, first_error, cycles, in_lock):
     """The model from a circuit run's start: its FB error on each REF edge after the loop closes.
 
@@ -913,7 +1103,7 @@ def model_errors(params, band, preset, first_error, cycles, in_lock):
     controller's, with P = 16 from the release when the run starts in lock. The first FB edge
     is moved until the first comparison has the circuit run's own first error.
     """
-    plant = StartedPlant(params, seed=1)
+    plant = model.Plant(params, seed=1)
     held = model.Controls(band=band, preset=preset, load=1, psel=model.PSEL_P4, hold=1,
                           msel=model.msel_for(N_RATIO), ring_rst=0, div_rst=1)
     for _ in range(MODEL_PRESET_CYCLES):
@@ -927,8 +1117,9 @@ def model_errors(params, band, preset, first_error, cycles, in_lock):
         sequencer.controls = replace(sequencer.controls, psel=model.PSEL_P16)
 
     # the release edge and the first comparison, on copies, until the first error matches
-    plant.first_fb = T_REF + first_error
+    start = first_error
     for _ in range(4):
+        plant.set_start_error(start)
         trial = copy.deepcopy(sequencer)
         trial.step()
         seen = trial.step().phase_error
@@ -936,7 +1127,8 @@ def model_errors(params, band, preset, first_error, cycles, in_lock):
             raise SimulationError("the model's first period after the release has no comparison")
         if abs(seen - first_error) < 0.1e-12:
             break
-        plant.first_fb += first_error - seen
+        start += first_error - seen
+    plant.set_start_error(start)
     sequencer.step()
     errors = [sequencer.step().phase_error for _ in range(cycles)]
     return np.array(errors)

@@ -80,7 +80,7 @@ def static_control(vdd, values):
     return "\n".join(lines) + "\n"
 
 
-def oscillator_fit(vtail_points, freq_points, delay_s, vdd, release_delay, ratio=16):
+def oscillator_fit(vtail_points, freq_points, delay_s, vdd, release_delay, ratio=16, init_phase=0.0):
     """Ring and divider fitted to their benches, for the settling run.
 
     An XSPICE oscillator runs at the fitted f(vtail) and a ripple counter of T
@@ -88,12 +88,15 @@ def oscillator_fit(vtail_points, freq_points, delay_s, vdd, release_delay, ratio
     falls at its own time, where a behavioural-source oscillator put its edges on
     the solver's grid. The counter is held at 8 while div_rst is high, so its
     first rising edge comes 16 ck edges after release, and the release reaches it
-    later by release_delay, which sets the start's phase error.
+    later by release_delay. init_phase (degrees) moves every ring edge earlier by
+    that share of a cycle, which places the ring's edges against REF.
     """
     if ratio != 16:
         raise ValueError("the fitted divider is a four-stage ripple counter, N = 16 only")
     if release_delay < 1e-12:
         raise ValueError(f"release delay {release_delay:.3g} s is not positive")
+    if not 0 <= init_phase < 360:
+        raise ValueError(f"initial phase {init_phase!r} is not within 0 to 360 degrees")
     # ck to fb through the last flop, the bridge's half ramp and the kit buffer
     last_delay = delay_s - 5e-12 - FB_SEGMENTS * FB_RAMP / 2 - FB_BUFFER_DELAY
     if last_delay < 1e-12:
@@ -110,7 +113,7 @@ def oscillator_fit(vtail_points, freq_points, delay_s, vdd, release_delay, ratio
 * fitted ring and divider by {ratio}
 aring_fit vtail ck_fit ring_fit
 .model ring_fit d_osc(cntl_array=[{controls}] freq_array=[{frequencies}]
-+ duty_cycle=0.5 init_phase=0 rise_delay=1e-12 fall_delay=1e-12)
++ duty_cycle=0.5 init_phase={init_phase:.6g} rise_delay=1e-12 fall_delay=1e-12)
 afit_rst_in [div_rst] [fit_rst_now] fit_in
 afit_rst fit_rst_now fit_rst fit_release
 afit_high fit_high fit_tie_high

@@ -242,7 +242,7 @@ def test_fine_codes_round_the_lock():
 
 # known answer of the settling deck's oscillator
 
-def fitted_oscillator_deck(tmp_path, vtail, release, delay, release_delay, stop):
+def fitted_oscillator_deck(tmp_path, vtail, release, delay, release_delay, stop, init_phase=0.0):
     from rakkel.spice import STDCELLS, own_header, write_spiceinit
     write_spiceinit(tmp_path)
     (tmp_path / "header.spice").write_text(own_header("typ"))
@@ -254,7 +254,8 @@ vtail_fixed vtail 0 {vtail}
 vring_rst ring_rst 0 0
 vdiv_rst div_rst 0 pwl(0 {VDD} {release} {VDD} {release + 50 * PS} 0)
 """
-    deck += decks.oscillator_fit([0.4, 0.5, 0.6], [700e6, 800e6, 900e6], delay, VDD, release_delay)
+    deck += decks.oscillator_fit([0.4, 0.5, 0.6], [700e6, 800e6, 900e6], delay, VDD, release_delay,
+                                 init_phase=init_phase)
     deck += loop.SETTLE_OPTIONS + f"""\
 .control
 set wr_singlescale
@@ -288,11 +289,216 @@ def test_fitted_oscillator_follows_its_table(tmp_path):
     assert earliest - 60 * PS < fb[0] < earliest + ck + 60 * PS
 
 
+def test_fitted_oscillator_phase_delays_its_edges(tmp_path):
+    release, delay, release_delay = 105 * NS, 300 * PS, 4 * NS
+    ck = 1 / 798e6
+    first = {}
+    for phase in (0.0, 90.0, 300.0):
+        folder = tmp_path / f"phase{phase:g}"
+        folder.mkdir()
+        data = fitted_oscillator_deck(folder, 0.498, release, delay, release_delay, 0.3e-6, phase)
+        fb = loop.meas.crossings(data["time"], data["fb"], VDD / 2, "rise")
+        first[phase] = fb[fb > release][0]
+
+    # 90 degrees moves every edge a quarter cycle earlier, 300 degrees a sixth of a cycle later
+    for phase, moved in ((90.0, -0.25 * ck), (300.0, ck / 6)):
+        cycles = (first[phase] - first[0.0] - moved) / ck
+        assert abs(cycles - round(cycles)) * ck < 1 * PS
+
+
 def test_fitted_oscillator_refuses_a_negative_release_delay():
     with pytest.raises(ValueError):
         decks.oscillator_fit([0.4, 0.6], [700e6, 900e6], 300 * PS, VDD, -1 * PS)
     with pytest.raises(ValueError):
         decks.oscillator_fit([0.4, 0.6], [700e6, 900e6], 50 * PS, VDD, 3 * NS)
+
+
+@pytest.mark.parametrize("phase", [-1.0, 360.0, float("nan")])
+def test_fitted_oscillator_refuses_a_phase_outside_a_cycle(phase):
+    with pytest.raises(ValueError):
+        decks.oscillator_fit([0.4, 0.6], [700e6, 900e6], 300 * PS, VDD, 3 * NS, init_phase=phase)
+
+
+# start of the settling run
+
+def first_pass(ring_start=0.3 * NS, released=752 * NS, path=0.4 * NS, stop=790 * NS):
+    ring = ring_start + 1.25 * NS * np.arange(int(stop / (1.25 * NS)))
+    ref_rises = 10 * NS + T_REF * np.arange(int((stop - 10 * NS) / T_REF) + 1)
+    counted = ring[ring > released][:16]
+    hold = 750.3 * NS
+    waves = {"ref": trapezoid(ref_rises, T_REF / 2, stop),
+             "fb": trapezoid([counted[-1] + path], T_REF / 2, stop),
+             "hold": (np.array([0, hold - 20 * PS, hold + 20 * PS, stop]), np.array([VDD, VDD, 0, 0]))}
+    time, data = sampled(waves, stop, 0.1 * NS)
+    data["time"] = time
+    return data, ring
+
+
+def test_start_timing_known_answer():
+    # first pass: 16th edge 771.55 ns, FB 771.95 ns, 1.95 ns after the REF edge at 770 ns
+    data, ring = first_pass()
+    start = loop.start_timing(data, VDD, ring, 752 * NS, 1.5 * NS)
+
+    assert start["first_pass_error"] == pytest.approx(1.95 * NS, abs=0.1 * PS)
+    assert start["fb_path"] == pytest.approx(0.4 * NS, abs=0.1 * PS)
+    # the edge at 771.55 ns must come at 772.6 ns, so every edge moves 1.05 ns later
+    assert start["ring_shift"] == pytest.approx(1.05 * NS, abs=0.1 * PS)
+    assert start["init_phase"] == pytest.approx(360 - 360 * 1.05 / 1.25, abs=1e-3)
+    # release half-way between the moved edges at 752.6 and 753.85 ns
+    assert start["release_delay"] == pytest.approx(1.5 * NS + 1.225 * NS, abs=0.1 * PS)
+
+
+def test_start_timing_puts_the_first_edge_at_the_planned_error():
+    for ring_start in (0.05, 0.3, 0.9, 1.2):
+        data, ring = first_pass(ring_start=ring_start * NS)
+        start = loop.start_timing(data, VDD, ring, 752 * NS, 1.5 * NS)
+        moved = ring + start["ring_shift"]
+        release = 752 * NS + start["release_delay"] - 1.5 * NS
+        counted = moved[moved > release][:16]
+
+        assert counted[-1] + 0.4 * NS - 770 * NS == pytest.approx(loop.PHASE_ERROR, abs=0.1 * PS)
+        assert loop.release_margin(moved, release) == pytest.approx(0.625 * NS, abs=0.1 * PS)
+
+
+def test_start_timing_refuses_a_miscounted_first_pass():
+    # an FB edge one ring edge late: 17 edges between the release and FB
+    data, ring = first_pass(path=1.6 * NS)
+    with pytest.raises(loop.SimulationError):
+        loop.start_timing(data, VDD, ring, 752 * NS, 1.5 * NS)
+
+
+def test_start_timing_refuses_a_pass_without_its_comparison():
+    data, ring = first_pass(stop=765 * NS)
+    with pytest.raises(loop.SimulationError):
+        loop.start_timing(data, VDD, ring, 752 * NS, 1.5 * NS)
+
+    data, ring = first_pass()
+    data["hold"] = np.full(data["time"].size, VDD)
+    with pytest.raises(loop.SimulationError):
+        loop.start_timing(data, VDD, ring, 752 * NS, 1.5 * NS)
+
+
+def test_start_timing_refuses_a_release_before_div_rst():
+    # first pass 3.2 ns late: the release must come 0.275 ns earlier, 25 ps after div_rst
+    data, ring = first_pass(released=753.5 * NS)
+    assert loop.start_timing(data, VDD, ring, 753.5 * NS, 1.5 * NS)["release_delay"] \
+        == pytest.approx(1.225 * NS, abs=0.1 * PS)
+    with pytest.raises(loop.SimulationError):
+        loop.start_timing(data, VDD, ring, 753.5 * NS, 0.3 * NS)
+
+
+def test_release_margin_takes_the_nearest_edge_either_side():
+    ring = np.array([1.0, 2.25, 3.5]) * NS
+    assert loop.release_margin(ring, 2.0 * NS) == pytest.approx(0.25 * NS)
+    assert loop.release_margin(ring, 2.4 * NS) == pytest.approx(0.15 * NS)
+    with pytest.raises(loop.SimulationError):
+        loop.release_margin([], 2.0 * NS)
+
+
+VCD = """\
+$date today $end
+$version ngspice 45 $end
+$timescale 1 fs $end
+$var wire 1 ! ck_fit $end
+$var wire 1 " fit_rst $end
+$enddefinitions $end
+$dumpvars
+0!
+0"
+$end
+#5000
+1"
+#625000
+1!
+#1250000
+0!
+#1875000
+1!
+#2000000
+0"
+#2500000
+0!
+#3125000
+1!
+"""
+
+
+def test_read_vcd_known_answer(tmp_path):
+    path = tmp_path / "events.vcd"
+    path.write_text(VCD)
+    events = loop.read_vcd(path)
+
+    assert list(loop.vcd_edges(events, "ck_fit", "1") / NS) == pytest.approx([0.625, 1.875, 3.125])
+    assert list(loop.vcd_edges(events, "ck_fit", "0") / NS) == pytest.approx([1.25, 2.5])
+    ring, released = loop.ring_events(events)
+    assert released == pytest.approx(2 * NS)
+    assert ring.size == 3
+
+
+def test_read_vcd_garbled_input_raises(tmp_path):
+    with pytest.raises(loop.SimulationError):
+        loop.read_vcd(tmp_path / "missing.vcd")
+    path = tmp_path / "events.vcd"
+    path.write_text(VCD.replace("$timescale 1 fs $end\n", ""))
+    with pytest.raises(loop.SimulationError):
+        loop.read_vcd(path)
+    path.write_text(VCD.replace("#2000000\n0\"\n", ""))
+    with pytest.raises(loop.SimulationError):
+        loop.ring_events(loop.read_vcd(path))
+    path.write_text(VCD)
+    with pytest.raises(loop.SimulationError):
+        loop.vcd_edges(loop.read_vcd(path), "div_rst", "0")
+
+
+def test_make_fit_extends_the_oscillator_table_by_held_points():
+    codes = [24, 32, 40, 48]
+    freq, vtail = np.array([770e6, 785e6, 800e6, 815e6]), np.array([0.529, 0.533, 0.537, 0.541])
+    fit = loop.make_fit(7, codes, freq, vtail, 16, 400 * PS, held=[(0.569, 915e6), (0.505, 690e6)])
+
+    assert fit.lock_code == pytest.approx(40.0)
+    assert fit.frequency_at_code(44) == pytest.approx(807.5e6)
+    # between the top code and UP held the table follows the chord, and it is flat beyond
+    assert fit.frequency_at(0.555) == pytest.approx(865e6)
+    assert fit.frequency_at(0.517) == pytest.approx(730e6)
+    assert fit.frequency_at(0.70) == pytest.approx(915e6)
+    assert fit.frequency_at(0.40) == pytest.approx(690e6)
+    # without the held points the top code's frequency is the ceiling
+    assert loop.make_fit(7, codes, freq, vtail, 16, 400 * PS).frequency_at(0.555) == pytest.approx(815e6)
+
+
+@pytest.mark.parametrize("held", [[(0.569, 805e6)], [(0.539, 915e6)], [(0.505, 805e6)]])
+def test_make_fit_refuses_held_points_that_do_not_extend_the_table(held):
+    codes = [24, 32, 40, 48]
+    freq, vtail = np.array([770e6, 785e6, 800e6, 815e6]), np.array([0.529, 0.533, 0.537, 0.541])
+    with pytest.raises(loop.SimulationError):
+        loop.make_fit(7, codes, freq, vtail, 16, 400 * PS, held=held)
+
+
+def test_bias_nodes_named_as_in_the_settling_deck():
+    values = {"xdac.cascode_low": 0.604, "xbias.net3": 0.71, "vtail": 0.5388, "iref_sw": 0.62,
+              "iref_dac": 0.8, "xdac.xtail.xc1.1": 0.5, "n.xdac.xm3.nsg13_lv_nmos#gp": 0.3,
+              "xring.stage1_n": 0.4, "ck": 0.0}
+    nodes = loop.bias_nodes(values)
+
+    assert nodes == {"xcore.xdac.cascode_low": 0.604, "xcore.xbias.net3": 0.71, "vtail": 0.5388,
+                     "iref_sw": 0.62, "xcore.iref_dac": 0.8}
+    del values["xdac.cascode_low"]
+    with pytest.raises(loop.SimulationError):
+        loop.bias_nodes(values)
+
+
+def test_static_operating_lines_drive_band_and_preset_from_the_start():
+    controller = "\n".join(f"xdrive_{name} {name} ca_{name} VDD VSS sg13g2_buf_1" for name in decks.DRIVEN)
+    deck = loop.static_operating_lines(controller, VDD, 7, 44)
+
+    for name, level in (("band2", 1), ("band1", 1), ("band0", 1), ("preset5", 1), ("preset4", 0),
+                        ("preset3", 1), ("preset2", 1), ("preset1", 0), ("preset0", 0)):
+        assert f"vheld_{name} held_{name} 0 {VDD * level:g}" in deck
+        assert f"xdrive_{name} {name} held_{name} VDD VSS sg13g2_buf_1" in deck
+    # the other lines stay with the controller
+    assert "xdrive_hold hold ca_hold VDD VSS sg13g2_buf_1" in deck
+    with pytest.raises(loop.SimulationError):
+        loop.static_operating_lines(deck, VDD, 7, 44)
 
 
 def test_start_release_delay_known_answer():

@@ -232,3 +232,39 @@ C {lab_pin.sym} 540 1610 0 0 {name=l137 lab=dump}
 C {lab_pin.sym} 500 1640 0 0 {name=l138 lab=dump}
 C {lab_pin.sym} 540 1670 0 0 {name=l139 lab=VSS}
 C {lab_pin.sym} 540 1640 0 0 {name=l140 lab=VSS}
+T {dummy, half of M8 on code0_n, cancels the charge M8 moves on sum when code0 switches} -60 1930 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1880 0 0 {name=M33 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1850 0 0 {name=l141 lab=sum}
+C {lab_pin.sym} -20 1880 0 0 {name=l142 lab=code0_n}
+C {lab_pin.sym} 20 1910 0 0 {name=l143 lab=sum}
+C {lab_pin.sym} 20 1880 0 0 {name=l144 lab=VSS}
+T {dummy, half of M12 on code1_n, cancels the charge M12 moves on sum when code1 switches} 200 1930 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 1880 0 0 {name=M34 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 1850 0 0 {name=l145 lab=sum}
+C {lab_pin.sym} 240 1880 0 0 {name=l146 lab=code1_n}
+C {lab_pin.sym} 280 1910 0 0 {name=l147 lab=sum}
+C {lab_pin.sym} 280 1880 0 0 {name=l148 lab=VSS}
+T {dummy, half of M16 on code2_n, cancels the charge M16 moves on sum when code2 switches} 460 1930 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 1880 0 0 {name=M35 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 1850 0 0 {name=l149 lab=sum}
+C {lab_pin.sym} 500 1880 0 0 {name=l150 lab=code2_n}
+C {lab_pin.sym} 540 1910 0 0 {name=l151 lab=sum}
+C {lab_pin.sym} 540 1880 0 0 {name=l152 lab=VSS}
+T {dummy, half of M20 on code3_n, cancels the charge M20 moves on sum when code3 switches} 720 1930 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 1880 0 0 {name=M36 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 800 1850 0 0 {name=l153 lab=sum}
+C {lab_pin.sym} 760 1880 0 0 {name=l154 lab=code3_n}
+C {lab_pin.sym} 800 1910 0 0 {name=l155 lab=sum}
+C {lab_pin.sym} 800 1880 0 0 {name=l156 lab=VSS}
+T {dummy, half of M24 on code4_n, cancels the charge M24 moves on sum when code4 switches} 980 1930 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1880 0 0 {name=M37 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 1850 0 0 {name=l157 lab=sum}
+C {lab_pin.sym} 1020 1880 0 0 {name=l158 lab=code4_n}
+C {lab_pin.sym} 1060 1910 0 0 {name=l159 lab=sum}
+C {lab_pin.sym} 1060 1880 0 0 {name=l160 lab=VSS}
+T {dummy, half of M28 on code5_n, cancels the charge M28 moves on sum when code5 switches} 1240 1930 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1880 0 0 {name=M38 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 1850 0 0 {name=l161 lab=sum}
+C {lab_pin.sym} 1280 1880 0 0 {name=l162 lab=code5_n}
+C {lab_pin.sym} 1320 1910 0 0 {name=l163 lab=sum}
+C {lab_pin.sym} 1320 1880 0 0 {name=l164 lab=VSS}

@@ -17,7 +17,9 @@ The dac turns band[2:0], code[5:0], up and dn into the tail master current I_m, 
 
 The dump node is held near the sum voltage, so that a leg's drain hardly moves when its bit switches. With the off side at VSS, a leg that was switched on had to charge its drain up to the sum voltage from sum itself, and every code step of several bits lengthened the ck period for about 30 ns (see the code-step note). A dump leg of 64 units, mirrored and cascoded like the binary legs, always feeds the dump, and a diode of five fingers of the sum diode's size (2u by 4u) holds it. The dump then carries 127 - code units in five fingers against 268 + code units in the sum diode's 21, so the two current densities are equal at code 51, and the leg keeps the diode on at code 63, where no bit is off. Because the dump's current falls as the code rises, the match holds only near code 51. At typ the dump lies within 2 mV of sum from code 48 to 52 and within 20 mV from code 40 to 63, and it rises to 74 mV above sum at code 0 (band 7). The dump leaves sum's currents alone and adds 64 units to the supply current.
 
-`dac_tail` takes the sum into a weak-inversion NMOS diode of 21 fingers. Seventeen fingers always feed the PMOS mirror into the master, four more are added while up is high, and four are removed while dn is high, so the step is 4/21 of the sum. The PMOS mirror into the master is cascoded from the fine DAC's cascode bias, so vtail does not reach the mirror's drain. The master's cap_cmim is 68u by 68u (about 7 pF).
+Each sum-side switch also has a dummy of half its width on sum, with drain and source tied and its gate on the bit's complement (0.5u for bits 0 to 2, 1u for bits 3 to 5). A switch that turns off releases its channel charge, and about half of it goes into sum, while the dummy turns on at the same moment and takes that charge back. Without the dummies a step such as 47 to 48, where 5u of switches turn off and only 2u turn on, still pulled sum down by 2 mV (see the note on the sum node's dummy switches).
+
+`dac_tail` takes the sum into a weak-inversion NMOS diode of 21 fingers of 2u. Seventeen fingers of 1.955u always feed the PMOS mirror into the master, four fingers of 2.2u are added while up is high, and four are removed while dn is high, so the step is 8.8u/42u = 0.21 of the sum. That is 10 % more than four plain fingers, so that the bandwidth at the slow corner reaches its limit (see the note on the proportional step at the slow corner). The legs at rest add up to 42.035u against the diode's 42u, so the tail current at rest is 0.08 % above the sum. The PMOS mirror into the master is cascoded from the fine DAC's cascode bias, so vtail does not reach the mirror's drain. The master's cap_cmim is 68u by 68u (about 7 pF).
 
 The device ratios sit about 10 % above the loop values because the master's own DIBL compresses every step in a copy at a fixed drain voltage, see the dac-master-compression note.
 
@@ -44,5 +46,7 @@ The device ratios sit about 10 % above the loop values because the master's own 
 Three fixed-seed mismatch samples with the kit's mos_tt_mismatch library were run by hand over the 128 fine points. The worst steps were -0.116 and +0.077 LSB, and the fine span stayed between 19.9 and 21.3 %.
 
 The table and the hand-run samples predate the dump node. With it, the bench was run again at typ only. It gives the same currents, vtail, alpha and tau to four digits, DNL of -0.008 and +0.009 LSB, and 0.45 mW. Over the sign-off row's eight fixed-seed mismatch samples at typ the smallest step is -0.206 LSB and the fine span lies between 19.4 and 21.3 %.
+
+With the 10 % stronger proportional branch and the dummy switches on sum, the bench was run once more at typ only (28 s CPU), and the sign-off row's eight mismatch samples with it. Alpha_up and alpha_dn are 0.191 and 0.194 at band 0 and 0.198 and 0.199 at band 7 code 63, so the alpha rows of the table are those of four plain fingers. The master current is 0.1 % higher (20.0 and 65.0 uA), tau is 27.3 and 13.5 ns, DNL is -0.008 and +0.009 LSB, the fine span and band ratios are unchanged to three digits, and the power is 0.45 mW. Over the mismatch samples the smallest step is -0.206 LSB again and the fine span lies between 19.6 and 21.4 %.
 
 The master current follows the bias current, so it spans 17 to 28 uA at band 0 code 0 over the corners. The supply sensitivity is still above its budget at the slow corner, see the dac-supply-sensitivity note.

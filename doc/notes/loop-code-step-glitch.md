@@ -38,6 +38,6 @@ With the dump the loop bench gives:
 | power_mw | 2.15 | 2.53 | 3.14 |
 | CPU | 1878 s | 1809 s | 1815 s |
 
-At fast the jitter is only 0.2 ps under the 12 ps limit. The longest period of that run (1258.3 ps) comes 14 ns after its step from 47 to 48, the step that still dips sum by 2 mV in the ideal-edge deck while the opposite step hardly does. The level of the dump is not the cause, because the trial diode sat about 40 mV under sum and the new one sits 4 mV over it, with the same dips. The charge of the sum-side switches fits the asymmetry: from 47 to 48 the switches of bits 0 to 3 (5u of width) turn off and only bit 4's (2u) turns on. Half-width dummy switches on sum, gated by the complements, made the two steps alike in the same deck with a six-finger dump (1.5 mV each, longest period 1253.1 ps), but they were not run in the loop or in the cell.
+At fast the jitter is only 0.2 ps under the 12 ps limit. The longest period of that run (1258.3 ps) comes 14 ns after its step from 47 to 48, the step that still dips sum by 2 mV in the ideal-edge deck while the opposite step hardly does. The level of the dump is not the cause, because the trial diode sat about 40 mV under sum and the new one sits 4 mV over it, with the same dips. The charge of the sum-side switches fits the asymmetry: from 47 to 48 the switches of bits 0 to 3 (5u of width) turn off and only bit 4's (2u) turns on. Half-width dummy switches on sum, gated by the complements, made the two steps alike in the same deck with a six-finger dump (1.5 mV each, longest period 1253.1 ps), and the cell now has them (see the note on the sum node's dummy switches). In the loop they take only about 0.8 ps off the fast period jitter, because with the stronger proportional branch the fast lock moved off the 47/48 step.
 
-Against the runs with the off side at VSS, the fast transistor run's worst phase error fell from 595 to 255 ps and model_error_pct at fast from 15.6 to 8.5 %. At slow, however, model_error_pct rose from 19.5 to 26.8 %, over its 20 % limit. The settling decks differ only in the fine DAC, but the settling run's first error came out 1.01 ns larger (3.72 against 2.71 ns, close to one ck period), which suggests that the divider's first FB edge after the release fell on a later ck edge. At slow the model falls faster than the circuit from the first cycle in both runs, and over the longer path it was 0.80 ns off at cycle 8, against 0.59 ns at cycle 9 before. The dump is therefore not yet shown to be clean at slow, and the slow model agreement must be settled before the cell is taken as done.
+Against the runs with the off side at VSS, the fast transistor run's worst phase error fell from 595 to 255 ps and model_error_pct at fast from 15.6 to 8.5 %. At slow, however, model_error_pct rose from 19.5 to 26.8 %, over its 20 % limit. The settling decks differ only in the fine DAC, but the settling run's first error came out 1.01 ns larger (3.72 against 2.71 ns, close to one ck period), which suggests that the divider's first FB edge after the release fell on a later ck edge. At slow the model falls faster than the circuit from the first cycle in both runs, and over the longer path it was 0.80 ns off at cycle 8, against 0.59 ns at cycle 9 before. The note on model agreement at slow finds the causes in the bench and the model, not in the dump. The first error depended on the free-running fitted ring's phase at the release, and the fitted ring was clamped at the top of its table during the UP pulses, in both runs. With those mended the slow figure is 13.0 %.

@@ -7,3 +7,5 @@ The controller's band and preset registers leave reset at 0 and take the operati
 The loop bench's controller is now built with a settle count of 32, so the loop closes on edge 36 (750 ns) with vtail at the preset. The product keeps 128.
 
 With vtail settled the first error was still 4.5 ns at typ instead of 3 ns, because the controller's d_cosim model had no delay set and XSPICE's default is 1 ns, so hold and div_rst fell 1.2 ns after their REF edge instead of the 0.2 ns that ctrl_smoke measures with delay=100p. The loop decks now set delay=100p on the controller as well, and the first error is +3.14 ns at typ.
+
+At slow this was still not enough. The optran operating point and the band step at 90 ns leave the DAC's cascode gate bias tens of millivolts low, and it recovers with a time constant of about 200 ns, so at 750 ns vtail was 0.7 mV (1.5 codes) short of the preset. The settling deck now drives band and preset from time 0 and sets the bias and DAC nodes from an operating point of the fit circuit (note on model agreement at slow).
