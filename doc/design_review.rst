@@ -18,13 +18,13 @@ Findings of the first review
    * - R1
      - With alpha 0.19, epsilon 0.35 % and one count a cycle, the limit cycle walked over codes 31 to 34 and the period jitter reached 18 to 22 ps.
      - high
-     - Up/down pre-counter ahead of the code (P = 4 while acquiring, 16 in lock), about 25 ns on the tail master node, alpha 0.17 and an LSB of about 0.33 %.
-     - ``model`` sweeps the target over ten fractions of a code and three start states at each operating point, with P = 16, and prints the worst period jitter and code span: 5.6, 3.9 and 6.5 ps at 800 MHz and 9.9, 8.0 and 12.9 ps over all five points at typ, slow and fast, always within two codes. The ``loop`` transistor run starts on the upper code of the limit cycle and shows a step each way at every corner; its period jitter was 12.75 and 30.66 ps at typ and fast until the fine DAC's off currents went to a dump node at the sum voltage, and is now 8.91, 8.72 and 11.81 ps at typ, slow and fast (see the code-step note).
+     - Up/down pre-counter ahead of the code (P = 4 while acquiring, 16 in lock), about 25 ns on the tail master node, alpha 0.17 and an LSB of about 0.33 %. Alpha is now about 0.21 at typ (0.15 at slow), to hold the smallest bandwidth at slow, and the controller drops to P = 1 only while the code walks one way at the detector's top rate.
+     - ``model`` sweeps the target over ten fractions of a code and three start states at each operating point, with P = 16, and prints the worst period jitter and code span: 5.7, 4.1 and 6.7 ps at 800 MHz and 9.7, 7.7 and 12.9 ps over all five points at typ, slow and fast in the ``.ci/run`` of commit c299fcc, always within two codes. The ``loop`` transistor run starts on the upper code of the limit cycle and shows a step each way at every corner; its period jitter was 12.75 and 30.66 ps at typ and fast until the fine DAC's off currents went to a dump node at the sum voltage, was 8.91, 8.72 and 11.81 ps with the dump node, and is 10.06, 8.89 and 8.12 ps in the ``.ci/run`` of commit c299fcc with the wider proportional branch and dummy switches on the DAC's sum node (see the code-step and dummy-switch notes).
    * - R2
      - A linear model and the count law differed by 62 % of a 1 ns phase step.
      - high
      - The model is the sampled count law, with the linear part used only for bandwidth and phase margin.
-     - The model (``rakkel/model.py``) is the sampled count law with two fitted lags; bandwidth and phase margin come from its linear part. ``loop`` prints ``model_error_pct``, the model against the settling run's FB error on every REF cycle of the first 1.5 us after the loop closes, as a share of the 3 ns start error. The relock sweep of ``model`` repeats every move with presets 10 and 20 codes off.
+     - The model (``rakkel/model.py``) is the sampled count law with two fitted lags; bandwidth and phase margin come from its linear part. ``loop`` prints ``model_error_pct``, the model against the settling run's FB error on every REF cycle of the first 1.5 us after the loop closes, as a share of the 3 ns start error: 7.0, 14.3 and 4.5 % at typ, slow and fast in the ``.ci/run`` of commit c299fcc (see the note on model agreement at slow). The relock sweep of ``model`` repeats every move with presets 10 and 20 codes off, and ``relock_max_us`` is the worst of all of them.
    * - R3
      - FB sampled on REF aliases (53 MHz reads as 3 MHz), and the code moves just after the REF edge that samples it.
      - high
@@ -39,7 +39,7 @@ Findings of the first review
      - The divider held in reset missed FB edges and tripped loss of lock on every mode change.
      - medium
      - Loss of lock is blanked from hold until lock is declared.
-     - ``logic``: all 20 ordered moves between the five points with the controller's own sequence, with no loss-of-lock event. ``model`` times the same 20 moves at each corner (``relock_max_us``).
+     - ``logic``: all 20 ordered moves between the five points with the controller's own sequence, with no loss-of-lock event. ``model`` times the same 20 moves at each corner, from the presets stored at typ and from them 10 and 20 codes off (``relock_max_us``: 0.34, 1.30 and 1.26 us at typ, slow and fast in the ``.ci/run`` of commit c299fcc).
    * - R6
      - Band stepping wrapped from 7 to 0 and cal_fail had a blind zone.
      - medium

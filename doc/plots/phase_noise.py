@@ -15,7 +15,7 @@ import numpy as np  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
 
-# data of phase_noise.png: the model bench at typ in a whole signoff run (.ci/run of commit 29762f7)
+# data of phase_noise.png: the model bench at typ in a whole signoff run (.ci/run of commit c299fcc)
 DEFAULT = HERE.parent.parent / "build/signoff/rakkel/spec/model/typ/phase_noise.csv"
 COLUMNS = ("frequency_hz", "ring_free_dbc", "dac_free_dbc", "ring_loop_dbc", "dac_loop_dbc", "total_loop_dbc")
 

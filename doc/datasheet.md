@@ -1,6 +1,6 @@
 # Rakkel datasheet
 
-Rakkel multiplies a 50 MHz reference by N = 8, 10, 12, 14 or 16 and drives one tile with 400 to 800 MHz. It is a pulse-stream coded PLL on IHP SG13G2 with 1.2 V sg13_lv devices: the phase error becomes a number of MODIFY pulses, a saturating up/down counter keeps their sum as a 6-bit code, and a current DAC turns the code into the tail current of a three-stage differential ring. The detector's UP and DN pulses switch 17 % of the DAC current in and out of the ring, which gives the proportional path. This page states what is built and measured so far. Circuit figures come from the schematic, simulated with junction areas and estimated wire loads, since nothing is drawn or extracted yet. Loop dynamics come from the phase-domain model, fitted at each corner by its own block simulations, and random jitter is an estimate from .noise and the impulse sensitivity function. Each table names its run and its source.
+Rakkel multiplies a 50 MHz reference by N = 8, 10, 12, 14 or 16 and drives one tile with 400 to 800 MHz. It is a pulse-stream coded PLL on IHP SG13G2 with 1.2 V sg13_lv devices: the phase error becomes a number of MODIFY pulses, a saturating up/down counter keeps their sum as a 6-bit code, and a current DAC turns the code into the tail current of a three-stage differential ring. The detector's UP and DN pulses switch about 19 % of the DAC current in and out of the ring, which gives the proportional path. This page states what is built and measured so far. Circuit figures come from the schematic, simulated with junction areas and estimated wire loads, since nothing is drawn or extracted yet. Loop dynamics come from the phase-domain model, fitted at each corner by its own block simulations, and random jitter is an estimate from .noise and the impulse sensitivity function. Each table names its run and its source.
 
 ## Ports
 
@@ -72,75 +72,81 @@ First it fits the blocks. The ring on its DAC, loaded as in the PLL (tile buffer
 
 Two runs then go side by side.
 
-- The settling run has the detector, counter, DAC and bias on transistors, the controller in SystemVerilog through d_cosim, and the real ring held in reset as the load on vtail and iref_sw. The ring and divider are replaced by an XSPICE oscillator at the fitted f(vtail) and a ripple counter by 16, whose edges are events (see the note "Fitted oscillator in the settling run"). The controller is built with a 32-cycle settle, so the loop closes on REF edge 36 with vtail at the preset, four codes from the fitted lock. The first FB edge is set 3 ns late, and the run stops 120 REF cycles after the loop closes. It is judged over its last 40 cycles: every FB edge within 1 ns of its REF edge and the mean frequency within 0.05 % of 800 MHz.
+- The settling run has the detector, counter, DAC and bias on transistors, the controller in SystemVerilog through d_cosim, and the real ring held in reset as the load on vtail and iref_sw. The ring and divider are replaced by an XSPICE oscillator at the fitted f(vtail) and a ripple counter by 16, whose edges are events (see the note "Fitted oscillator in the settling run"). The controller is built with a 32-cycle settle, so the loop closes on REF edge 36 with vtail at the preset, four codes from the fitted lock. The oscillator's table also holds the ring with UP held at its top code and DN held at its bottom one, so that no pulse drives it past its table. The band and preset lines are driven from time 0 at the values that the controller loads, and the bias and DAC nodes start from an operating point of the fit circuit, so that vtail is at the preset's level when the loop closes. The run is made in two passes of the same deck: the first runs just past the first comparison and records the ring's edges, and the second releases the divider half-way between two ring edges with the ring's phase moved so that the first FB edge comes 3 ns late (see the note "Model agreement at slow"). It stops 120 REF cycles after the loop closes. It is judged over its last 40 cycles: every FB edge within 1 ns of its REF edge and the mean frequency within 0.05 % of 800 MHz.
 - The transistor run has the whole PLL on transistors, with the controller's outputs held as they are in lock (P = 16). It starts from a snapshot of the ring on its DAC at the upper code of the limit cycle (every ring node and vtail at a ck edge after edge 48, given as .ic), with the pre-counter empty. The ring runs 16 cycles with hold high, and its frequency is compared with the fit (`fit_error_pct`). The divider is then released halfway between two ck edges, and REF is placed so that the first comparison lies 60 ps past the detector's zero on the DN side, so that it borrows from the pre-counter at once. It lasts ten reference cycles, with 200 steps a ck cycle, and is judged on every FB edge within 1 ns, 16 ck edges between FB edges and the direction of every counted MODIFY pulse. Period jitter is taken over the whole judged window, and power over the same window.
 
 `loop.locked` is 1 only when both runs show lock.
 
 Before the transistor run, a short deck measures the detector's own skew, the delay between a REF edge and the divider's FB edge at which the detector sees no error (FB leaves the divider's output flip-flop with a slow edge, 252 ps at slow against 35 ps for REF). The first error is planned 60 ps past that point, on the code above the lock, with the pre-counter empty (set by .ic on the counter's latches with load low), so that a step each way falls inside the ten cycles. The scaling of the fit by a deck at the transistor run's time step removed the 0.14 % fit error that fast had shown. While both runs go, the model is fitted at the corner (`fit.corner_parameters` at N = 16) and started from the settling run's start state, and `model_error_pct` is the largest difference between the model's and the settling run's FB error on every REF cycle of the first 1.5 us after the loop closes, as a share of the 3 ns start error.
 
-Figures of the `.ci/run` of commit 828cab1, on the netlists with the fine DAC's dump node (schematic, and model for the last two rows). The `.ci/run` of commit 29762f7, before the dump node, gave the figures in brackets where they differ by more than rounding.
+Figures of the `.ci/run` of commit c299fcc (schematic, and model for the last two rows).
 
 | figure | typ | slow | fast |
 |---|---|---|---|
-| settling run: first error after the loop closes, and DIR | +3.40 ns, up | +3.72 ns (+2.71), up | +3.13 ns (+2.93), up |
-| settling run: lock declared after the loop closed | 1.42 us | 1.54 us | 1.40 us (1.54) |
-| settling run: code and span over the last 40 cycles | 53, 1 | 42, 2 | 48, 1 |
-| settling run: worst FB error over the last 40 cycles | 107 ps (176) | -343 ps (-136) | 347 ps (537) |
-| settling run: frequency error over the last 40 cycles | -107 ppm | -441 ppm | +184 ppm |
+| settling run: first error after the loop closes, and DIR | +2.88 ns, up | +2.85 ns, up | +2.81 ns, up |
+| settling run: release to the nearest ring edge (half a period is 625 ps) | 505 ps | 471 ps | 428 ps |
+| settling run: lock declared after the loop closed | 1.38 us | 1.50 us | 1.42 us |
+| settling run: code and span over the last 40 cycles | 52, 1 | 42, 1 | 48, 1 |
+| settling run: worst FB error over the last 40 cycles | -200 ps | 157 ps | -132 ps |
+| settling run: frequency error over the last 40 cycles | -184 ppm | +122 ppm | -65 ppm |
 | detector skew, REF to FB | 46.0 ps | 64.8 ps | 30.7 ps |
-| transistor run: start code | 52 | 41 | 48 |
-| transistor run: ring with hold high against the fit (`fit_error_pct`) | 0.0011 % | -0.0062 % | 0.0154 % |
-| transistor run: first FB error, planned | -113.7 ps, -106.0 ps | -133.4 ps, -124.8 ps | -91.3 ps, -90.7 ps |
-| transistor run: worst FB error | 219 ps (314) | 148 ps (166) | 255 ps (595) |
+| transistor run: start code | 52 | 40 | 47 |
+| transistor run: ring with hold high against the fit (`fit_error_pct`) | -0.0038 % | -0.0065 % | 0.0100 % |
+| transistor run: first FB error, planned | -125.5 ps, -106.0 ps | -133.5 ps, -124.8 ps | -97.6 ps, -90.7 ps |
+| transistor run: worst FB error | 170 ps | 350 ps | 213 ps |
 | transistor run: code steps up and down | 1, 1 | 1, 1 | 1, 1 |
-| transistor run: MODIFY pulses, all in the right direction | 10 | 9 | 9 |
-| period jitter, peak-to-peak over the ten cycles | 8.91 ps (12.75) | 8.72 ps | 11.81 ps (30.66) |
+| transistor run: MODIFY pulses, all in the right direction | 9 | 9 | 10 |
+| period jitter, peak-to-peak over the ten cycles | 10.06 ps | 8.89 ps | 8.12 ps |
 | power of the PLL at 800 MHz | 2.53 mW | 3.14 mW | 2.15 mW |
-| model against the settling run (`model_error_pct`) | 10.5 % | 26.8 % (19.5) | 8.5 % (15.6) |
-| model against the transistor run, not judged | 2.5 % | 4.0 % | 5.4 % (18.4) |
+| model against the settling run (`model_error_pct`) | 7.0 % | 14.3 % | 4.5 % |
+| model against the transistor run, not judged | 1.8 % | 6.4 % | 1.5 % |
+
+The first error of the settling run lies 120 to 200 ps short of the planned 3 ns, against 14 ps or less in the runs of the note on model agreement at slow, which were made before the proportional branch was widened. The first pass fixes the ring's phase, but the moved phase also moves the solver's time points, so the second pass does not repeat the first exactly. The model starts from the run's own first error, so the comparison is not affected.
 
 Before the dump node, each code step that switched several bits of the fine DAC (three at typ's 51/52, five at fast's 47/48) pulled the DAC's sum node down by 5 to 7 mV, because a bit switched off steered its current to ground and its switch node had to charge back to the sum voltage when the bit came on. The ring's period then grew by up to 2 % for about 30 ns. With the off sides on a dump node held at the sum voltage by its own diode, the dip on 48 to 47 fell from 6.5 to 0.2 mV and on 47 to 48 from 5.4 to 2.1 mV (see the code-step note). The period jitter is that of a noiseless run: it is the limit cycle of the code and the proportional kicks, not random jitter.
 
-At slow the settling run's first error grew by about one ck period with the dump node, and the model, which falls faster than the circuit from a large error at slow, then misses the circuit by 26.8 % of the 3 ns step. Why the first error moved is not found yet, and the row is listed in `signoff/pending`.
+At slow the model agreed with the circuit to only 26.8 % of the step in the `.ci/run` of commit 828cab1. The bench was at fault twice: the fitted ring was clamped at the top of its table while UP pulses lifted vtail past it, and the first error depended on the free-running fitted ring's phase at the release. With both mended, and the bias and DAC started from the fit circuit's operating point, the figure is 14.3 %. Most of what is left at slow is the detector's reset pulse, during which UP and DN are both on for 0.78 ns, and which the model does not hold (see the note on model agreement at slow).
 
 ## Loop dynamics (model)
 
-`benches/model.py` fits the model at each corner from its own block simulations (detector, ring on its DAC with UP and DN held, neighbouring codes at each operating point, the ring's tail step and the divider) and then runs the linear part for bandwidth and phase margin, the relock sweep and the limit-cycle sweep. The model and its fit are described in the document "Phase-domain model". Figures of the `.ci/run` of commit 29762f7 (model).
+`benches/model.py` fits the model at each corner from its own block simulations (detector, ring on its DAC with UP and DN held, neighbouring codes at each operating point, the ring's tail step and the divider) and then runs the linear part for bandwidth and phase margin, the relock sweep and the limit-cycle sweep. The model and its fit are described in the document "Phase-domain model". Figures of the `.ci/run` of commit c299fcc (model).
 
 | figure | typ | slow | fast |
 |---|---|---|---|
-| bandwidth, smallest and largest over the five points | 2.00, 2.39 MHz | 1.34, 1.63 MHz | 2.26, 2.53 MHz |
-| phase margin, smallest | 70.1° | 70.4° | 68.0° |
-| relock to 0.5 %, worst of the 20 moves (presets stored at typ) | 0.34 us | 0.34 us | 3.10 us (N 8 to 12) |
-| relock until every FB edge is within 1 ns | 0.20 us | 2.00 us | 3.02 us |
-| relock with presets 10 and 20 codes off | 1.78 us | 1.44 us | 3.62 us |
-| relock from presets stored at the corner itself | 0.34 us | 0.36 us | 0.30 us |
-| limit cycle: worst period jitter at 800 MHz, and over all five points | 5.6, 9.9 ps | 3.9, 8.0 ps | 6.5, 12.9 ps |
-| alpha (UP, DN) | 0.190, 0.180 | 0.133, 0.138 | 0.200, 0.194 |
-| epsilon, mean | 0.308 % | 0.225 % | 0.321 % |
+| bandwidth, smallest and largest over the five points | 2.33, 2.77 MHz | 1.53, 1.87 MHz | 2.64, 2.94 MHz |
+| phase margin, smallest | 68.7° | 69.4° | 66.5° |
+| relock to 0.5 %, worst of the 20 moves from presets stored at typ and 10 and 20 codes off (the row) | 0.34 us (N 14 to 8) | 1.30 us (N 14 to 10) | 1.26 us (N 8 to 16) |
+| the same, presets as stored | 0.34 us | 0.34 us | 1.18 us |
+| the same, presets 10 and 20 codes off | 0.32 us | 1.30 us | 1.26 us |
+| relock until every FB edge is within 1 ns, presets as stored, and off | 0.22, 1.62 us | 1.98, 2.74 us | 2.68, 2.92 us |
+| relock from presets stored at the corner itself | 0.32 us | 0.34 us | 0.30 us |
+| limit cycle: worst period jitter at 800 MHz, and over all five points | 5.7, 9.7 ps | 4.1, 7.7 ps | 6.7, 12.9 ps |
+| alpha (UP, DN) | 0.212, 0.200 | 0.148, 0.153 | 0.222, 0.216 |
+| epsilon, mean | 0.306 % | 0.225 % | 0.323 % |
 | dead zone, MODIFY period | 31 ps, 10.1 ns | 41 ps, 9.2 ns | 22 ps, 10.0 ns |
 | tail lag at 800 MHz, replica pole | 10.5 ns, 88 MHz | 10.1 ns, 98 MHz | 10.0 ns, 89 MHz |
 | ring gain, d ln f / d ln I | 0.99 | 0.68 | 0.96 |
 
-The bandwidth at slow is low because the ring's frequency follows its tail current with a gain of only 0.68 there, so the same 17 % proportional step moves the frequency by 13.6 %. The relock at fast is long only because a typ preset lies 48 codes from the fast lock. Both are listed in `signoff/pending`.
+The bandwidth rows hold with 1.7 % of margin at slow and 1.9 % at fast. The corners span a ratio of about 1.9, because the ring's frequency follows its tail current with a gain of only 0.68 at slow, and the proportional branch was widened by 10 % to place that spread inside the two limits (see the note on the proportional step at slow). Mismatch and extraction can use up these margins, and the ring's resize is the fix that narrows the spread.
+
+The controller's acquisition gear drops the pre-counter to P = 1 while the code walks one way at the detector's top rate, and returns to P = 4 at the first reversal (see the note on the acquisition gear). It took the worst relock at fast from 3.16 us to 1.26 us. On a mode change that moves the band, the DAC's cascode bias dips and recovers with a time constant of about 200 ns at slow (see the note on model agreement at slow). The model does not hold that recovery, so relocks across bands may be a little longer than the model's figures.
 
 ## Random jitter (estimate)
 
-`rakkel/noise.py` estimates random jitter at the 800 MHz point from .noise and the impulse sensitivity function (37 charge kicks in one transient, and .noise of the ring's devices held at 16 instants of the cycle), with the DAC and bias noise taken by .noise at vtail and at the replica's output. The method is described in the document "Random jitter estimate". The reference is taken as ideal. Figures of the model bench at typ in the `.ci/run` of commit 29762f7.
+`rakkel/noise.py` estimates random jitter at the 800 MHz point from .noise and the impulse sensitivity function (37 charge kicks in one transient, and .noise of the ring's devices held at 16 instants of the cycle), with the DAC and bias noise taken by .noise at vtail and at the replica's output. The method is described in the document "Random jitter estimate". The reference is taken as ideal. Figures of the model bench at typ in the `.ci/run` of commit c299fcc.
 
 | source | jitter, 10 kHz to 25 MHz | budget |
 |---|---|---|
-| ring (L(1 MHz) -84.7 dBc/Hz against a -98 budget) | 22.2 ps rms | 5.5 ps |
-| DAC and bias, through vtail and vbp | 144.3 ps rms | 2 ps |
-| total | 146.0 ps rms | 15 ps (limit) |
-| supply, per mV rms of white supply noise | 4.89 ps rms | |
+| ring (L(1 MHz) -85.3 dBc/Hz against a -98 budget) | 19.1 ps rms | 5.5 ps |
+| DAC and bias, through vtail and vbp | 136.8 ps rms | 2 ps |
+| total | 138.1 ps rms | 15 ps (limit) |
+| supply, per mV rms of white supply noise | 4.70 ps rms | |
 
 ![Phase noise by source at 800 MHz, typ](plots/phase_noise.png)
 
 ## Controller logic bench
 
-`benches/logic.py` runs the controller in Icarus with cocotb, closed around the model's plant once a REF period, at nominal band and ring gains and at spreads that cover the three corners, and a reset test that fails on any X or Z output during reset and for 300 cycles after it. In the `.ci/run` of commit 29762f7 all 51 cases passed. They include calibration at every N, targets beyond band 7 and below band 0 (cal_fail, no wrap), every ordered move between the five points (relock 0.74 to 0.98 us in the plant), loss of lock after a 10 % jump with recovery, lasting saturation, the band-0 case at 392 MHz, a lock at code 62.25 of band 7, FB within 150 ps of REF over 10,000 cycles, the band-search count with FB from 40 to 60 MHz, and a sweep of 200 targets on the nominal and the spread plants. The list with each case's checks is in the document "Controller", section Logic bench.
+`benches/logic.py` runs the controller in Icarus with cocotb, closed around the model's plant once a REF period, at nominal band and ring gains and at spreads that cover the three corners, and a reset test that fails on any X or Z output during reset and for 300 cycles after it. In the `.ci/run` of commit c299fcc all 53 cases passed. They include calibration at every N, targets beyond band 7 and below band 0 (cal_fail, no wrap), every ordered move between the five points (relock 0.74 to 0.98 us in the plant), the acquisition gear from presets 48 codes off (within 0.5 % after 1.16 us, lock after 2.40 us) and its absence from presets 4 codes off, loss of lock after a 10 % jump with recovery, lasting saturation, the band-0 case at 392 MHz, a lock at code 62.25 of band 7, FB within 150 ps of REF over 10,000 cycles, the band-search count with FB from 40 to 60 MHz, and a sweep of 200 targets on the nominal and the spread plants. The list with each case's checks is in the document "Controller", section Logic bench.
 
 ## Block benches of our own
 
@@ -161,24 +167,25 @@ The crossings of the specification's ranges (slow and cold, fast and hot at low 
 
 ## CPU time
 
-CPU seconds of each bench run in the `.ci/run` of commit 29762f7 on 8 cores, and of the block benches in their last runs. That run shared the machine with other simulations, so its wall time is not a CI figure. The `.ci/run` of commit 828cab1, alone on the machine, took 2,141 s of wall time and 207 CPU minutes (user time of the script and its children), of which the planted faults took 771 s of wall time after the benches.
+CPU seconds of each bench run in the `.ci/run` of commit c299fcc on 8 cores, and of the block benches in their last runs. That run had the machine to itself and took 2,143 s of wall time and 212 CPU minutes (user time of the script and its children), of which the planted faults took 688 s of wall time after the benches.
 
 | bench | typ | slow | fast | mismatch samples at typ |
 |---|---|---|---|---|
-| detector | 40 | 39 | 51 | 41 to 55 each |
-| dac | | | | 31 to 32 each |
-| ringdac (three decks side by side) | 447 | 429 | 461 | |
-| model: fit | 628 | 606 | 659 | |
-| model: noise estimate (typ only) | 301 | | | |
-| model: whole bench | 947 | 626 | 677 | |
-| loop: block fits | 363 | 362 | 367 | |
-| loop: model fit | 412 | 398 | 430 | |
-| loop: settling run | 559 | 539 | 576 | |
-| loop: ring snapshot | 40 | 39 | 39 | |
-| loop: detector skew | 42 | 41 | 39 | |
-| loop: transistor run (ten cycles, 200 steps a ck cycle) | 498 | 494 | 510 | |
-| loop: whole bench | 1916 | 1875 | 1962 | |
-| logic (no corner) | 72 | | | |
+| detector | 38 | 37 | 48 | 38 to 49 each |
+| dac | | | | 29 to 34 each |
+| ringdac (three decks side by side) | 432 | 419 | 446 | |
+| model: fit | 611 | 596 | 644 | |
+| model: noise estimate (typ only) | 309 | | | |
+| model: whole bench | 938 | 615 | 664 | |
+| loop: block fits | 442 | 414 | 419 | |
+| loop: model fit | 419 | 408 | 434 | |
+| loop: settling run, first pass | 90 | 82 | 88 | |
+| loop: settling run | 523 | 501 | 546 | |
+| loop: ring snapshot | 36 | 35 | 37 | |
+| loop: detector skew | 41 | 42 | 39 | |
+| loop: transistor run (ten cycles, 200 steps a ck cycle) | 503 | 480 | 506 | |
+| loop: whole bench | 2058 | 1965 | 2072 | |
+| logic (no corner) | 81 | | | |
 | counter (own) | 223 | 199 | 242 | |
 | divider (own) | 482 | 378 | 521 | |
 | ring_step (own) | 14 | 14 | 13 | |
@@ -190,7 +197,7 @@ The planted faults run more benches in copies: the model bench at three corners 
 
 ## Plots
 
-`doc/plots/make_plots.py` makes the tuning curves and the lock transient from the folders of a whole signoff run (`make plots`). The two below were made from the `.ci/run` of commit 29762f7 and are schematic figures. `doc/plots/phase_noise.py` makes the phase-noise plot of the random jitter section from the noise estimate's table. The tuning curves are the ringdac bench's at codes 0, 32 and 63 of every band (and 48 and 54 of band 7). The lock transient shows that run's typ settling run and the ck periods of its typ transistor run.
+`doc/plots/make_plots.py` makes the tuning curves and the lock transient from the folders of a whole signoff run (`make plots`). The two below were made from the `.ci/run` of commit c299fcc and are schematic figures. `doc/plots/phase_noise.py` makes the phase-noise plot of the random jitter section from the noise estimate's table. The tuning curves are the ringdac bench's at codes 0, 32 and 63 of every band (and 48 and 54 of band 7). The lock transient shows that run's typ settling run and the ck periods of its typ transistor run.
 
 ![Tuning curves](plots/tuning_curves.png)
 

@@ -87,49 +87,48 @@ The limit-cycle sweep places the target at ten fractions of a code at each opera
 
 ## Results
 
-The figures below are from the model bench (`RAKKEL_CORNER=<corner> python3 benches/model.py`), run "model" at each corner. The relock rows come from later runs of the same bench with the acquisition gear in the controller and the Sequencer, one at each corner, which gave the other rows again except for small changes of the refitted values (limit_cycle_jitter_pp_all_ps 9.65 at typ and 8.01 at slow). The jitter figures come from the noise estimate at typ only.
+The figures below are from the model bench in the `.ci/run` of commit c299fcc, run "model" at each corner, with the proportional branch 10 % stronger than in the first runs of this bench and the acquisition gear in the controller and the Sequencer. The jitter figures come from the noise estimate at typ only.
 
 | figure | typ | slow | fast |
 |---|---|---|---|
-| bw_min_mhz (limit ≥ 1.5) | 2.00 | 1.34 (fails) | 2.26 |
-| bw_max_mhz (limit ≤ 3) | 2.39 | 1.63 | 2.53 |
-| pm_min_deg (limit ≥ 50) | 70.1 | 70.4 | 68.0 |
-| relock_max_us (limit ≤ 3, stretch 1.5), worst move over stored and offset presets | 1.78 | 1.44 | 2.24 |
-| relock_stored_max_us, presets as stored, worst move | 0.34, N 14 to 8 | 0.34, N 12 to 10 | 1.12, N 8 to 16 |
-| relock_fb_max_us | 0.20 | 2.00 | 1.24 |
-| relock_preset_off_max_us | 1.78 | 1.44 | 2.24 |
-| relock_preset_off_fb_max_us | 1.70 | 2.04 | 2.12 |
-| relock_own_max_us | 0.34 | 0.36 | 0.30 |
+| bw_min_mhz (limit ≥ 1.5) | 2.33 | 1.53 | 2.64 |
+| bw_max_mhz (limit ≤ 3) | 2.77 | 1.87 | 2.94 |
+| pm_min_deg (limit ≥ 50) | 68.7 | 69.4 | 66.5 |
+| relock_max_us (limit ≤ 3, stretch 1.5), worst move over stored and offset presets | 0.34, N 14 to 8 | 1.30, N 14 to 10 | 1.26, N 8 to 16 |
+| relock_stored_max_us, presets as stored | 0.34 | 0.34 | 1.18 |
+| relock_fb_max_us | 0.22 | 1.98 | 2.68 |
+| relock_preset_off_max_us | 0.32 | 1.30 | 1.26 |
+| relock_preset_off_fb_max_us | 1.62 | 2.74 | 2.92 |
+| relock_own_max_us | 0.32 | 0.34 | 0.30 |
 | presets_replaced | 0 | 2 | 2 |
-| limit_cycle_jitter_pp_ps at 800 MHz | 5.64 | 3.93 | 6.51 |
-| limit_cycle_jitter_pp_all_ps | 9.92 (400 MHz) | 7.98 (400 MHz) | 12.93 (400 MHz) |
+| limit_cycle_jitter_pp_ps at 800 MHz | 5.72 | 4.05 | 6.71 |
+| limit_cycle_jitter_pp_all_ps | 9.75 | 7.70 | 12.91 |
 | limit_cycle_code_span, all points | 1 | 1 | 1 |
-| alpha_up / alpha_dn, mean | 0.190 / 0.180 | 0.133 / 0.138 | 0.200 / 0.194 |
-| alpha over the points | 0.166 to 0.199 | 0.127 to 0.140 | 0.190 to 0.204 |
-| epsilon, mean and range (%) | 0.308, 0.281 to 0.350 | 0.225, 0.219 to 0.235 | 0.321, 0.302 to 0.354 |
+| alpha_up / alpha_dn, mean | 0.212 / 0.200 | 0.148 / 0.153 | 0.222 / 0.216 |
+| alpha over the points | 0.185 to 0.221 | 0.140 to 0.157 | 0.211 to 0.227 |
+| epsilon, mean and range (%) | 0.306, 0.273 to 0.350 | 0.225, 0.219 to 0.235 | 0.323, 0.306 to 0.354 |
 | t_dz_ps | 31 | 41 | 22 |
 | t_g_ns | 10.10 | 9.18 | 9.98 |
 | first_pulse_ns | 5.82 | 5.75 | 5.51 |
-| tau, 400 to 800 MHz (ns) | 19.0 to 10.5 | 27.1 to 10.1 | 15.5 to 10.0 |
-| second lag, 400 to 800 MHz (ns) | 6.4 to 10.5 | 3.7 to 10.1 | 9.5 to 10.0 |
+| tau, 400 to 800 MHz (ns) | 19.1 to 10.5 | 27.3 to 10.1 | 15.5 to 10.0 |
 | replica_pole_mhz | 87.9 | 98.4 | 89.1 |
 | ring_gain | 0.99 | 0.68 | 0.96 |
 | divider_delay_ps | 314 | 438 | 227 |
-| jitter_rms_ps (limit ≤ 15, typ only): ring, DAC | 146 (fails): 22.2, 144.3 | | |
-| supply_ps_per_mv | 4.89 | | |
-| CPU (fit, noise, total) | 487 s, 224 s, 726 s | 456 s, none, 471 s | 488 s, none, 504 s |
+| jitter_rms_ps (limit ≤ 15, typ only): ring, DAC | 138 (fails): 19.1, 136.8 | | |
+| supply_ps_per_mv | 4.70 | | |
+| CPU (fit, noise, total) | 611 s, 309 s, 938 s | 596 s, none, 615 s | 644 s, none, 664 s |
 
-The fitted parameters of each corner are in tests/cases/model_typ.toml, model_slow.toml and model_fast.toml, copied from these runs. The presets are
+The fitted parameters in tests/cases/model_typ.toml, model_slow.toml and model_fast.toml were copied from the first runs of this bench, before the proportional branch was widened, and serve the logic bench and the tests as fixed inputs. Their alphas are about 10 % smaller than the figures above. The presets, stored at typ by the same first run, are
 
 | N | 8 | 10 | 12 | 14 | 16 |
 |---|---|---|---|---|---|
 | band, preset (typ) | 1, 47 | 3, 34 | 4, 50 | 6, 11 | 6, 52 |
 
-Two rows fail. The slow corner's bandwidth is low because the ring's own gain at slow makes α 0.13 to 0.14 instead of about 0.19 (see the note on the proportional step at the slow corner). The fast corner's relock failed with the typ presets, which lie up to 48 codes from the fast lock, at 3.16 us, until the acquisition gear took it to 1.12 us (see the notes on relock from typ presets and on the acquisition gear). The jitter estimate is ten times its row and is set by the DAC and bias noise through vtail, which the noise page covers. Every move declared lock, no move failed to settle within 500 cycles, and the limit cycle stays within two codes at every point and corner.
+Only the jitter row fails. It is ten times its limit and is set by the DAC and bias noise through vtail, which the noise page covers. The slow corner's bandwidth had failed at 1.34 MHz because the ring's own gain at slow makes α about 25 % smaller than at typ (see the note on the proportional step at the slow corner), and the fast corner's relock had failed at 3.16 us with the typ presets, which lie up to 48 codes from the fast lock, until the acquisition gear (see the notes on relock from typ presets and on the acquisition gear). Every move declared lock, no move failed to settle within 500 cycles, and the limit cycle stays within two codes at every point and corner.
 
 ## Planted fault
 
-tests/faults/dac_tail_half_proportional.patch halves the proportional legs of dac_tail (two fingers of 21 instead of four, with the always-on leg made up to keep the DAC sum). In a patched copy of the repository, after `make netlists`, the model bench at typ fitted α 0.084 to 0.099 and printed bw_min_mhz = 0.84, below the 1.5 MHz limit, with 465 s of fit CPU.
+tests/faults/dac_tail_half_proportional.patch halves the proportional legs of dac_tail (4.4u in each of the up and dn legs instead of 8.8u, with the always-on leg made up to keep the DAC sum). In the `.ci/run` of commit c299fcc signoff applied it to a copy and the model bench gave bw_min_mhz = 0.95, 0.69 and 1.06 at typ, slow and fast, with a mean α of 0.103, 0.075 and 0.110, so `bandwidth_low` caught it at every corner.
 
 ## What the model leaves out
 

@@ -20,7 +20,7 @@ The settling run now starts in two passes of the same deck. The first runs to ju
 | typ | 2912 ps | 2989 ps | 606 ps | 70 s |
 | fast | 3125 ps | 3014 ps | 595 ps | 72 s |
 
-The run's edges are not exactly the first pass's moved by the shift, because the changed phase moves the solver's time points. The first error still comes within 14 ps of 3 ns, and the release lies within 30 ps of mid-way.
+The run's edges are not exactly the first pass's moved by the shift, because the changed phase moves the solver's time points. The first error still comes within 14 ps of 3 ns, and the release lies within 30 ps of mid-way. With the proportional branch 10 % wider, the `.ci/run` of commit c299fcc gave first errors of 2882, 2850 and 2805 ps at typ, slow and fast, with the release 505, 471 and 428 ps from the nearest ring edge, so the second pass then missed the plan by up to 195 ps. The model starts from the run's own first error, so the row is not affected, and the cause of the larger miss has not been looked into.
 
 ## vtail was still rising when the loop closed
 
