@@ -8,9 +8,9 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists cosim test signoff loop blocks plots clean
+.PHONY: all netlists cosim test signoff loop blocks plots clean layout
 
-all: netlists cosim
+all: netlists cosim layout
 
 netlists: $(NETLISTS)
 
@@ -35,6 +35,7 @@ test: all $(PYTHON_STAMP)
 
 signoff: all $(PYTHON_STAMP)
 	signoff run signoff/rakkel.toml
+	signoff run signoff/ring.toml
 
 loop: all $(PYTHON_STAMP)
 	signoff sim signoff/rakkel.toml loop --corner typ
@@ -47,6 +48,23 @@ blocks: all
 	  echo "== $$bench at $(CORNER)"; \
 	  RAKKEL_CORNER=$(CORNER) RAKKEL_RUN=build/blocks/$$bench-$(CORNER) $(PYTHON) benches/$$bench.py || exit 1; \
 	done
+
+# drawn ring: GDS and .mag from the kit's device generators, and its schematic for LVS
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
+RING_NETLISTS := build/xschem/ring_stage.spice build/xschem/ring_replica.spice build/xschem/ring_buffer.spice
+layout: build/layout/ring.gds build/layout/ring_schematic.spice
+
+build/layout/ring.gds: layout/ring.tcl layout/gds_fix.py
+	@mkdir -p build/layout && rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ring.tcl > build/layout/ring.log 2>&1 </dev/null
+	@test -s $@ || { tail -30 build/layout/ring.log; exit 1; }
+	$(KLAYOUT_PYTHON) layout/gds_fix.py $@
+
+# wire estimates are ideal capacitors, which the layout replaces
+build/layout/ring_schematic.spice: spice/ring.spice $(RING_NETLISTS)
+	@mkdir -p build/layout
+	cat $(RING_NETLISTS) spice/ring.spice | grep -v '^cwire_' > $@
 
 # datasheet plots from a whole signoff run
 plots:

@@ -157,7 +157,7 @@ The landed first loop was read and run again in a clean clone. Its findings are 
      - At slow the ring's f_high is 6 % above 800 MHz, and overlap and pushing miss because the replica amplifier runs out of headroom.
      - medium
      - Belongs to the ring's layout: the ring is resized from its extracted gain with replica headroom at slow as a sizing condition.
-     - Not built yet (pending: ring layout, band overlap, pushing).
+     - A first cut of the present ring is drawn (``signoff/ring.toml``: zero DRC errors, LVS match). Its extracted frequency is 0.83 to 0.87 of the schematic's, and ``ring`` gives an f_high of 713.6 MHz at slow, so the resize is still to come (pending: ring layout, ring range high, band overlap, pushing).
    * - L8
      - A code at 63 or 0 counted as saturation in a healthy lock at slow, so lock was never declared.
      - medium

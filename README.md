@@ -12,7 +12,7 @@ Rakkel is a per-tile clock generator for IHP SG13G2 with 1.2 V sg13_lv devices. 
 
 ## Results
 
-Figures marked schematic come from transistors with junction areas and estimated wire loads; nothing is drawn or extracted yet. Figures marked model come from the phase-domain model fitted at that corner by its own block simulations. Random jitter is an estimate from .noise and the impulse sensitivity function, with the reference taken as ideal. Every figure comes from one `.ci/run` of commit c299fcc in a clean clone on 8 cores, whose `signoff run signoff/rakkel.toml` ended SIGNOFF OPEN with 16 of 22 rows met. The full tables, with every corner and the CPU time of each run, are in the [datasheet](doc/datasheet.md).
+Figures marked schematic come from transistors with junction areas and estimated wire loads. The ring has a first drawn cut, judged on its own (below), and every figure of this table still comes from the schematic ring. Figures marked model come from the phase-domain model fitted at that corner by its own block simulations. Random jitter is an estimate from .noise and the impulse sensitivity function, with the reference taken as ideal. Every figure comes from one `.ci/run` of commit c299fcc in a clean clone on 8 cores, whose `signoff run signoff/rakkel.toml` ended SIGNOFF OPEN with 16 of 22 rows met. The full tables, with every corner and the CPU time of each run, are in the [datasheet](doc/datasheet.md).
 
 | row | limit | typ | slow | fast | source, bench | status |
 |---|---|---|---|---|---|---|
@@ -45,6 +45,8 @@ The smallest bandwidth is met at slow with 1.7 % of margin and the largest at fa
 
 The random jitter estimate misses its limit by a factor of nine. Almost all of it is noise of the DAC and bias on vtail and on the replica's output, which move the ring by about 1 % per mV, and the ring itself gives 19 ps. The noise notes give the sources and what would remove them.
 
+The ring, its replica and its buffer have a first drawn cut (`layout/ring.tcl`, 293 by 77 um), with zero DRC errors and an LVS match in `signoff/ring.toml`. Extracted, it runs at 0.83 to 0.87 of the schematic's frequency, because the layout adds 33 to 45 fF of wiring to each stage node, and its band 7 ends at 823.5, 713.6 and 956.9 MHz at typ, slow and fast (extracted layout, from `signoff run signoff/ring.toml` on the commit that adds the layout). It misses 800 MHz at slow, so the loop's benches keep the schematic ring until the ring is resized from its extracted gain (see the layout first-cut note).
+
 Rows that are not met or not built yet are listed, with their reasons, in [signoff/pending](signoff/pending), which CI prints.
 
 ## Using it
@@ -56,7 +58,7 @@ make loop      # the loop bench at typ: block fits, settling run, transistor run
 make test      # pytest: measurement code, deck pieces and each bench's measurement functions
 ```
 
-CI (`.ci/run`) checks for the tools of the machine image, runs `make test`, then runs `signoff run signoff/rakkel.toml` whole and prints the pending list.
+CI (`.ci/run`) checks for the tools of the machine image, runs `make test`, then runs `signoff run` whole on both configurations, `signoff/rakkel.toml` (the loop, kind models) and `signoff/ring.toml` (the drawn ring, kind analog), and prints the pending list.
 
 ### Sign-off
 
@@ -66,6 +68,7 @@ The project needs the `signoff` command, the tool that judges it. Its last line 
 
 | folder | content |
 |---|---|
+| layout/ | Magic script of the drawn ring (`make layout`), a GDS mend for the kit's rppd, and its picture's generator |
 | xschem/ | leaf cells (bias_core, dac_band, dac_fine, dac_tail, ring_stage, ring_replica, ring_buffer, det_pfd, det_dirlatch, det_modosc, cnt_bit, cnt_carry, div_tspc2, div_count) |
 | spice/ | hand-written blocks (bias, dac, ring, detector, counter, divider) and the top level `rakkel` |
 | rtl/ | controller, and the one-vector wrapper that d_cosim loads |

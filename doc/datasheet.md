@@ -144,6 +144,18 @@ The controller's acquisition gear drops the pre-counter to P = 1 while the code 
 
 ![Phase noise by source at 800 MHz, typ](plots/phase_noise.png)
 
+## Drawn ring (first cut)
+
+`layout/ring.tcl` draws the present ring, replica and buffer in batch Magic from the kit's own device generators, and `signoff/ring.toml` judges it on its own: zero DRC errors in the kit's deck, an LVS match, and the `ring` bench on the extracted netlist (capacitance only) with the dac and bias schematics. The cell is 293 by 77 um. The layout adds 33 to 45 fF of wiring to each stage node, next to the 55 fF output capacitor, so the extracted ring runs at 0.83 to 0.87 of the schematic's frequency. Figures of `signoff run signoff/ring.toml` on the commit that adds the layout (extracted layout):
+
+| figure | typ | slow | fast |
+|---|---|---|---|
+| f_high, band 7 code 63 | 823.5 MHz | 713.6 MHz (misses 800) | 956.9 MHz |
+
+The loop's benches keep the schematic ring until the ring is resized from its extracted gain. The floor plan, the matching arrays and the rules met are in the note on the layout's first cut.
+
+![Ring layout, first cut](plots/ring_layout.png)
+
 ## Controller logic bench
 
 `benches/logic.py` runs the controller in Icarus with cocotb, closed around the model's plant once a REF period, at nominal band and ring gains and at spreads that cover the three corners, and a reset test that fails on any X or Z output during reset and for 300 cycles after it. In the `.ci/run` of commit c299fcc all 53 cases passed. They include calibration at every N, targets beyond band 7 and below band 0 (cal_fail, no wrap), every ordered move between the five points (relock 0.74 to 0.98 us in the plant), the acquisition gear from presets 48 codes off (within 0.5 % after 1.16 us, lock after 2.40 us) and its absence from presets 4 codes off, loss of lock after a 10 % jump with recovery, lasting saturation, the band-0 case at 392 MHz, a lock at code 62.25 of band 7, FB within 150 ps of REF over 10,000 cycles, the band-search count with FB from 40 to 60 MHz, and a sweep of 200 targets on the nominal and the spread plants. The list with each case's checks is in the document "Controller", section Logic bench.
@@ -197,7 +209,7 @@ The planted faults run more benches in copies: the model bench at three corners 
 
 ## Plots
 
-`doc/plots/make_plots.py` makes the tuning curves and the lock transient from the folders of a whole signoff run (`make plots`). The two below were made from the `.ci/run` of commit c299fcc and are schematic figures. `doc/plots/phase_noise.py` makes the phase-noise plot of the random jitter section from the noise estimate's table. The tuning curves are the ringdac bench's at codes 0, 32 and 63 of every band (and 48 and 54 of band 7). The lock transient shows that run's typ settling run and the ck periods of its typ transistor run.
+`doc/plots/make_plots.py` makes the tuning curves and the lock transient from the folders of a whole signoff run (`make plots`). The two below were made from the `.ci/run` of commit c299fcc and are schematic figures. `layout/png.py` makes the layout picture from the GDS that `make layout` writes (`python3 layout/png.py build/layout/ring.gds doc/plots/ring_layout.png`). `doc/plots/phase_noise.py` makes the phase-noise plot of the random jitter section from the noise estimate's table. The tuning curves are the ringdac bench's at codes 0, 32 and 63 of every band (and 48 and 54 of band 7). The lock transient shows that run's typ settling run and the ck periods of its typ transistor run.
 
 ![Tuning curves](plots/tuning_curves.png)
 

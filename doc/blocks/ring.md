@@ -61,6 +61,20 @@ ring_step takes a master current near 800 MHz for each corner (54, 78 and 40 uA)
 
 The slow corner misses overlap and pushing. There the bias delivers about 40 % more current than at typ, so iref_sw raises the replica's drop to about 0.26 V, and the ring moves towards the regime in which the on device of the pair leaves saturation (see the ring-swing-clipping note). The frequency then rises less than the current across each band and grows with the supply.
 
+## Layout
+
+A first cut is drawn by `layout/ring.tcl` (`make layout`) from the kit's own device generators with the schematic's sizes. It is one row of 293 um by 77 um: the NMOS devices below a metal3 channel, the PMOS devices and the MIM capacitors above it, with the replica at the left (its matched pairs drawn A B B A), then an interleaved array of the stage and replica tails, the three stages, and the buffer with ck at the right edge. Each device's gate, drain and source bars meet metal4 risers that drop onto one metal3 track a net. `signoff run signoff/ring.toml --only drc,lvs,pex` gives zero DRC errors and an LVS match, and `signoff extract signoff/ring.toml ring` writes build/extracted/ring.spice.
+
+The extracted ring in the ringdac deck, against the schematic ring in the same deck:
+
+| corner | band 7, code 63 (MHz) | band 0, code 0 (MHz) | extracted / schematic |
+|---|---|---|---|
+| typ | 823.6 (schematic 953.1) | 262.1 (309.5) | 0.85 to 0.86 |
+| slow | 713.4 (839.4) | 302.4 (362.5) | 0.83 to 0.85 |
+| fast | 957.1 (1096.3) | 286.3 (331.0) | 0.87 |
+
+The whole ringdac bench on the extracted ring at typ gives overlap_min_pct 5.62, pushing 0.267 %/%, 2.46 MHz per code and 13.1 MHz per uA at 800 MHz, which now lies in band 7 at code 53, where the bias, DAC and ring draw 2.57 mW. At fast it gives 6.42 %, 0.159 %/% and 2.40 MHz per code. The stage nodes carry 34 to 45 fF of wiring, against the 4 to 6 fF that spice/ring.spice estimates, so the drawn ring misses its 800 MHz row at slow. The layout ring first cut note gives the floor plan, the rules met and what is not done.
+
 ## Use in the loop
 
 After ring_rst falls, the first ck period is about 15 % long and the second is within 1 % of the final period, so the ring starts in a defined phase. ck is sized for an sg13g2_buf_8 input, 100 fF of wire and one sg13g2_inv_1 input. vtail carries the gates of 23 master copies (three stages, the replica and the buffer) and three cascoded stages, about 0.5 pF, which the DAC's master capacitor absorbs.
