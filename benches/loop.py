@@ -15,7 +15,7 @@ sys.path.insert(0, str(HERE))
 
 import ringdac  # noqa: E402
 from rakkel import decks, fit as model_fit, meas, model  # noqa: E402
-from rakkel.spice import ROOT, Context, SimulationError, bench_main, emit  # noqa: E402
+from rakkel.spice import ROOT, Context, SimulationError, bench_main, emit, parallel_runs  # noqa: E402
 
 CELLS = model_fit.CELLS
 
@@ -203,7 +203,7 @@ def main():
 
     # the settling run and the snapshot and transistor run start from the fit, and the
     # model is fitted beside them from its own block runs
-    with ThreadPoolExecutor(max_workers=3) as pool:
+    with ThreadPoolExecutor(max_workers=parallel_runs(3)) as pool:
         settling = pool.submit(settling_run, ctx, fit)
         transistors = pool.submit(lambda: transistor_run(ctx, fit, snapshot(ctx, fit),
                                                          detector_skew(ctx, fit)))
@@ -310,7 +310,7 @@ def fit_blocks(ctx):
     for band in SEARCH_BANDS:
         steps += ringdac.set_code(vdd, band, 32)
         steps += ringdac.measure(f"f_b{band}", vdd, TARGET_MHZ, SEARCH_EDGE, FIT_EDGES, 0.3)
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=parallel_runs(2)) as pool:
         divider = pool.submit(divider_timing, ctx)
         results = ctx.run("fit_bands", base + ringdac.control(steps))
         found = {band: ringdac.need(results, f"f_b{band}") / 1e6 for band in SEARCH_BANDS}
@@ -332,7 +332,7 @@ def fit_blocks(ctx):
             return ctx.run(name, base + ringdac.control(steps))
 
         coarse_codes = near_codes(found[band] * 1e6)
-        with ThreadPoolExecutor(max_workers=3) as sweeps:
+        with ThreadPoolExecutor(max_workers=parallel_runs(3)) as sweeps:
             for part in sweeps.map(sweep, [f"fit_codes{k}" for k in range(3)],
                                    [coarse_codes[k::3] for k in range(3)]):
                 results.update(part)
@@ -340,7 +340,7 @@ def fit_blocks(ctx):
         estimate = float(np.interp(TARGET_MHZ * 1e6, coarse[0], coarse_codes))
         fine = fine_codes(estimate)
         nearest = min(coarse_codes, key=lambda code: abs(code - estimate))
-        with ThreadPoolExecutor(max_workers=3) as sweeps:
+        with ThreadPoolExecutor(max_workers=parallel_runs(3)) as sweeps:
             stepped = sweeps.submit(step_check, ctx, base, band, nearest,
                                     results[f"f_c{nearest}"])
             held = [[("up", max(coarse_codes))], [("dn", min(coarse_codes))]]

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from rakkel.spice import Context, SimulationError, bench_main, emit  # noqa: E402
+from rakkel.spice import Context, SimulationError, bench_main, emit, parallel_runs  # noqa: E402
 
 CELLS = ["bias_core", "dac_band", "dac_fine", "dac_tail", "ring_stage", "ring_replica", "ring_buffer"]
 BITS = ["band2", "band1", "band0", "code5", "code4", "code3", "code2", "code1", "code0"]
@@ -20,7 +20,7 @@ RELEASE = 2e-9
 
 # the ring's frequency still moves by about 1 % over the first 40 cycles after reset release
 FIRST_EDGE = 40
-WORKERS = 3
+WORKERS = parallel_runs(3)
 
 # rough schematic gain, only to size the time step and the run length of the first two runs
 MHZ_PER_UA = 15.5

@@ -11,7 +11,7 @@ import numpy as np
 
 from . import meas
 from .model import BANDS, CODE_MAX, OPERATING_N, OperatingPoint, Parameters
-from .spice import Context, SimulationError, read_wrdata, write_spiceinit
+from .spice import Context, SimulationError, parallel_runs, read_wrdata, write_spiceinit
 
 BENCHES = Path(__file__).resolve().parent.parent / "benches"
 if str(BENCHES) not in sys.path:
@@ -316,7 +316,7 @@ def corner_parameters(ctx, points=OPERATING_POINTS, report=None):
     vdd = ctx.vdd
     note = report if report is not None else {}
 
-    with ThreadPoolExecutor(max_workers=THREADS) as pool:
+    with ThreadPoolExecutor(max_workers=parallel_runs(THREADS)) as pool:
         detecting = pool.submit(_detector, folder)
 
         # ends of the range with a loose guess, then the band table sized from them
@@ -324,7 +324,9 @@ def corner_parameters(ctx, points=OPERATING_POINTS, report=None):
             return ringdac.MHZ_PER_UA * ringdac.nominal_ua(band, code) * 1e6
 
         ends_deck = sum(_table_jobs(folder, ringdac.ENDS, nominal, 0.5), [])
-        results = folder.run("model_ends", ringdac.circuit(folder) + ringdac.control(ends_deck))
+        # through the pool, so that a pool of one runs one deck at a time
+        results = pool.submit(folder.run, "model_ends",
+                              ringdac.circuit(folder) + ringdac.control(ends_deck)).result()
         ends = [_frequency(results, f"f_b{b}_c{c}") / 1e6 for b, c in ringdac.ENDS]
         rest = [(b, c) for b in range(BANDS) for c in TABLE_CODES if (b, c) not in ringdac.ENDS]
         jobs = _table_jobs(folder, rest, lambda b, c: ringdac.guess_mhz(ends, b, c) * 1e6, 0.15)

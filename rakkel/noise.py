@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from rakkel import meas
-from rakkel.spice import NETLISTS, ROOT, Context, SimulationError, emit, read_wrdata
+from rakkel.spice import NETLISTS, ROOT, Context, SimulationError, emit, parallel_runs, read_wrdata
 
 BENCHES = ROOT / "benches"
 if str(BENCHES) not in sys.path:
@@ -574,7 +574,7 @@ def ring_and_dac_noise(ctx, band, code):
     vdd = ctx.vdd
 
     # gains to vtail, vbp and the supply
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=parallel_runs(2)) as pool:
         runs = [pool.submit(ctx.run, f"noise_gain_{name}", deck)
                 for name, deck in zip(("vtail", "vbp"), gains_decks(ctx, base, band, code))]
         results = {}
@@ -597,7 +597,7 @@ def ring_and_dac_noise(ctx, band, code):
     saved = ["ck"] + [transient_name(node) for node in held_nodes]
     decks = [kick_deck(ctx, base, band, code, kicks, step, stop, 0.0, "unkicked", saved),
              kick_deck(ctx, base, band, code, kicks, step, stop, 1.0, "kicked", ["ck"])]
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=parallel_runs(2)) as pool:
         for run in [pool.submit(ctx.run, f"noise_{name}", deck)
                     for name, deck in zip(("unkicked", "kicked"), decks)]:
             run.result()
@@ -637,7 +637,7 @@ def ring_and_dac_noise(ctx, band, code):
 
     # .noise of the held stage, and of the DAC and bias with the ring in reset
     halves = [list(range(INSTANTS))[k::2] for k in range(2)]
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=parallel_runs(2)) as pool:
         runs = []
         for k, instants in enumerate(halves):
             deck, sensed = noise_deck(ctx, held, instants, k)

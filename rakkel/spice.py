@@ -33,8 +33,40 @@ FAILURE = re.compile(r"(?i)(^error|\berror:|fatal|timestep too small|"
                      r"measure .* failed|failed)")
 
 
+# the benches' pool sizes were chosen on 8 cores
+POOL_CORES = 8
+
+
 class SimulationError(RuntimeError):
     pass
+
+
+def machine_cores():
+    """Cores this process may use, or RAKKEL_CORES for a hand run."""
+    text = os.environ.get("RAKKEL_CORES")
+    if text is None:
+        return len(os.sched_getaffinity(0))
+    try:
+        cores = int(text)
+    except ValueError:
+        cores = 0
+    if cores < 1:
+        raise ValueError(f"RAKKEL_CORES={text!r} is not a number of cores")
+    return cores
+
+
+def parallel_runs(wanted, cores=None):
+    """ngspice runs a bench may start at once: wanted on 8 cores, fewer on a smaller machine, at least 1.
+
+    signoff starts one bench for each core, so a bench's own runs come on top of that load.
+    """
+    if isinstance(wanted, bool) or not isinstance(wanted, int) or wanted < 1:
+        raise ValueError(f"{wanted!r} parallel runs")
+    if cores is None:
+        cores = machine_cores()
+    elif isinstance(cores, bool) or not isinstance(cores, int) or cores < 1:
+        raise ValueError(f"{cores!r} cores")
+    return max(1, min(wanted, wanted * cores // POOL_CORES))
 
 
 class Context:

@@ -237,15 +237,17 @@ class Recorder:
         return {line.split()[1]: 1.0 for line in deck.splitlines() if line.startswith("print ")}
 
 
+@pytest.mark.parametrize("workers", [1, 3])
 @pytest.mark.parametrize("count", [1, 2, 3, 7, 24])
-def test_side_by_side_runs_every_job_once(count):
+def test_side_by_side_runs_every_job_once(monkeypatch, count, workers):
+    monkeypatch.setattr(ringdac, "WORKERS", workers)
     ctx = Recorder()
     jobs = [[f"print f{k}"] for k in range(count)]
 
     results = ringdac.run_side_by_side(ctx, "* base\n", "sweep", jobs)
 
     assert set(results) == {f"f{k}" for k in range(count)}
-    assert sorted(ctx.decks) == [f"sweep_{k}" for k in range(min(3, count))]
+    assert sorted(ctx.decks) == [f"sweep_{k}" for k in range(min(workers, count))]
     printed = [line for deck in ctx.decks.values() for line in deck.splitlines() if line.startswith("print")]
     assert len(printed) == count
     sizes = [deck.count("print") for deck in ctx.decks.values()]

@@ -1,9 +1,10 @@
 import math
+import os
 
 import numpy as np
 import pytest
 
-from rakkel.spice import SimulationError, emit, parse_results, read_wrdata
+from rakkel.spice import SimulationError, emit, machine_cores, parallel_runs, parse_results, read_wrdata
 
 # ngspice batch log tail
 LOG = """
@@ -148,3 +149,41 @@ def test_emit_refuses_unreadable_figure(capsys, name, value):
     with pytest.raises(SimulationError):
         emit(name, value)
     assert capsys.readouterr().out == ""
+
+
+# parallel runs
+
+@pytest.mark.parametrize("cores, runs", [(1, (1, 1, 1)), (2, (1, 1, 1)), (4, (1, 1, 1)), (6, (1, 1, 2)),
+                                         (8, (1, 2, 3)), (64, (1, 2, 3))])
+def test_parallel_runs_known_answers(cores, runs):
+    assert tuple(parallel_runs(wanted, cores) for wanted in (1, 2, 3)) == runs
+
+
+def test_parallel_runs_from_the_override(monkeypatch):
+    monkeypatch.setenv("RAKKEL_CORES", "2")
+    assert machine_cores() == 2
+    assert parallel_runs(3) == 1
+
+    monkeypatch.setenv("RAKKEL_CORES", "8")
+    assert parallel_runs(3) == 3
+    assert parallel_runs(2) == 2
+
+
+def test_parallel_runs_without_override_follows_the_machine(monkeypatch):
+    monkeypatch.delenv("RAKKEL_CORES", raising=False)
+    cores = len(os.sched_getaffinity(0))
+    assert machine_cores() == cores
+    assert parallel_runs(3) == parallel_runs(3, cores)
+
+
+@pytest.mark.parametrize("text", ["two", "2.5", "0", "-4", "", "8 cores"])
+def test_parallel_runs_garbled_override_raises(monkeypatch, text):
+    monkeypatch.setenv("RAKKEL_CORES", text)
+    with pytest.raises(ValueError, match="RAKKEL_CORES"):
+        parallel_runs(3)
+
+
+@pytest.mark.parametrize("wanted, cores", [(0, 8), (-1, 8), (2.0, 8), (True, 8), (3, 0), (3, 2.0)])
+def test_parallel_runs_garbled_arguments_raise(wanted, cores):
+    with pytest.raises(ValueError):
+        parallel_runs(wanted, cores)
