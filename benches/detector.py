@@ -14,6 +14,12 @@ FIRST_EDGE = 3e-9
 EDGE = 50e-12
 CONDITION = 300e-12
 BRACKET = 128.0
+# The longest MODIFY period over the specification's ranges is 19.6 ns, at slow transistors,
+# 1.14 V and -40 C. Every run lasts this bound past its last error, and a longer period fails.
+MODIFY_PERIOD_MAX = 25e-9
+# ring start after an error's leading edge (0.75 ns at the cold crossing), with margin
+RING_START = 2e-9
+HOLD_LEAD = 3e-9
 # With a 1 ns limit trap grew its step across the onset of a MODIFY threshold crossing
 # and then collapsed, mostly at fast.
 TMAX = "0.2n"
@@ -122,7 +128,7 @@ def trial(ctx, name, error_up, error_dn):
     ref = [FIRST_EDGE + k * REF_PERIOD for k in range(3)]
     shifts = [error_up, CONDITION, -error_dn]
     fb = [t + s for t, s in zip(ref, shifts)]
-    stop = ref[2] + REF_PERIOD
+    stop = ref[2] + MODIFY_PERIOD_MAX
     ctx.run(name, deck(ctx, ref, fb, REF_PERIOD / 2, stop))
     time, wave = waves(ctx)
     if time[-1] < stop * 0.999:
@@ -158,19 +164,19 @@ def bisect(ctx):
 
 def gain(ctx, error, check_up, check_dn):
     """A long error for pulse count and period, DIR checks at both signs, then an error under hold."""
-    gap = 25e-9
     # (REF edge, FB edge, DIR wanted); each error starts after the ring is idle
+    gap = RING_START + MODIFY_PERIOD_MAX
     first = FIRST_EDGE
     second = first + error + gap
     third = second + gap
-    held = third + gap
+    held = third + gap + HOLD_LEAD
     errors = [(first, first + error, True),
               (second + check_dn, second, False),
               (third, third + check_up, True),
               (held, held + 2e-9, True)]
     stop = held + 10e-9
     ctx.run("gain", deck(ctx, [e[0] for e in errors], [e[1] for e in errors], 5e-9, stop,
-                         hold_from=held - 3e-9))
+                         hold_from=held - HOLD_LEAD))
     time, wave = waves(ctx)
     if time[-1] < stop * 0.999:
         raise SimulationError(f"gain run: transient ended at {time[-1]:.3e}")
@@ -184,6 +190,9 @@ def gain(ctx, error, check_up, check_dn):
     if len(starts) < 2 or not right[0]:
         raise SimulationError(f"gain run: counts {counts}, dir right {right}")
     period = (starts[-1] - starts[0]) / (len(starts) - 1)
+    if period > MODIFY_PERIOD_MAX:
+        raise SimulationError(f"gain run: MODIFY period {period * 1e9:.2f} ns is past the bench's "
+                              f"bound of {MODIFY_PERIOD_MAX * 1e9:.0f} ns")
     window = [k for k in range(len(time)) if time[k] >= held - 1e-9]
     kick = max(max(wave["up"][k], wave["dn"][k], wave["modify"][k]) for k in window)
     blocked = counts[3] == 0 and kick < ctx.vdd / 2

@@ -15,8 +15,10 @@ STEP = 5 * PS
 class Detector:
     """Dead zones, a MODIFY pulse train and DIR, standing in for the simulated detector."""
 
-    def __init__(self, dead_up=30 * PS, dead_dn=45 * PS, period=4 * NS, swapped=False, holds=True):
+    def __init__(self, dead_up=30 * PS, dead_dn=45 * PS, period=4 * NS, swapped=False, holds=True,
+                 high=1 * NS, start=300 * PS):
         self.dead_up, self.dead_dn, self.period = dead_up, dead_dn, period
+        self.high, self.start = high, start
         self.swapped, self.holds = swapped, holds
         self.runs = 0
 
@@ -41,9 +43,9 @@ class Detector:
             if abs(error) < (self.dead_up if error > 0 else self.dead_dn):
                 continue
             wave["dir"][time >= early + 100 * PS] = VDD if (error > 0) != self.swapped else 0.0
-            start = early + 300 * PS
+            start = early + self.start
             while True:
-                wave["modify"][(time >= start) & (time < start + 1 * NS)] = VDD
+                wave["modify"][(time >= start) & (time < start + self.high)] = VDD
                 start += self.period
                 if start >= late:
                     break
@@ -191,6 +193,17 @@ def test_trial_answers_each_sign(context, monkeypatch):
     assert detector.trial(context, "t", 20 * PS, 50 * PS) == [False, True]
 
 
+def test_trial_sees_the_pulse_of_the_cold_crossing(context, monkeypatch):
+    # slow transistors, 1.14 V, -40 C: a pulse of an FB-leading error ends 10.35 ns after it
+    model = install(monkeypatch, context, Detector(46 * PS, 46 * PS, period=19.6 * NS,
+                                                   high=9.6 * NS, start=0.75 * NS))
+
+    assert detector.trial(context, "cold", 50 * PS, 50 * PS) == [True, True]
+    assert detector.trial(context, "cold", 40 * PS, 40 * PS) == [False, False]
+    ref_edges, _, stop, _ = model.setup
+    assert stop - ref_edges[-1] >= detector.MODIFY_PERIOD_MAX
+
+
 def test_trial_short_run_raises(context, monkeypatch):
     model = install(monkeypatch, context, Detector())
     full = model.waves
@@ -238,4 +251,38 @@ def test_gain_single_pulse_raises(context, monkeypatch):
     install(monkeypatch, context, Detector(period=50 * NS))
 
     with pytest.raises(SimulationError):
+        detector.gain(context, 45 * NS, 60 * PS, 90 * PS)
+
+
+def test_gain_at_the_cold_crossing(context, monkeypatch):
+    install(monkeypatch, context, Detector(46 * PS, 46 * PS, period=19.6 * NS, high=9.6 * NS,
+                                           start=0.75 * NS))
+
+    pulses, measured, dir_right, blocked = detector.gain(context, 45 * NS, 92 * PS, 92 * PS)
+    assert pulses == 3
+    assert measured == pytest.approx(19.6 * NS, abs=STEP)
+    assert dir_right
+    assert blocked
+
+
+def test_gain_spaces_errors_by_the_period_bound(context, monkeypatch):
+    model = install(monkeypatch, context, Detector())
+    detector.gain(context, 45 * NS, 60 * PS, 90 * PS)
+    ref_edges, fb_edges, stop, hold_from = model.setup
+
+    # the long error's last period starts before its late edge, a short error's at its early one
+    earlies = [min(pair) for pair in zip(ref_edges, fb_edges)]
+    lates = [max(pair) for pair in zip(ref_edges, fb_edges)]
+    idle = detector.RING_START + detector.MODIFY_PERIOD_MAX - 1 * PS
+    assert earlies[1] - lates[0] >= idle
+    assert earlies[2] - earlies[1] >= idle
+    assert hold_from - earlies[2] >= idle
+    assert hold_from < earlies[3] < stop
+
+
+@pytest.mark.parametrize("period", [26 * NS, 30 * NS])
+def test_gain_period_past_the_bound_raises(context, monkeypatch, period):
+    install(monkeypatch, context, Detector(period=period, high=period / 2))
+
+    with pytest.raises(SimulationError, match="bound"):
         detector.gain(context, 45 * NS, 60 * PS, 90 * PS)

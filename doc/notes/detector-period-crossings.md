@@ -14,7 +14,17 @@ The detector meets its dead-zone row at all four crossings, but the MODIFY perio
 
 The integral path's gain therefore changes by a factor of 3.9 over the specification's ranges, although no row checks it at the crossings. At ss and -40 C a single pulse that starts about 1 ns after one REF edge leaves the ring idle again only 0.13 ns after the next REF edge, and a new error starts the ring about 0.75 ns after its leading edge. The detector and counter bench still moved the code on all eight cycles of alternating errors there, but from these edges we expect that a T_g about 5 % longer (the mismatch samples at typ spread T_g by -3 to +7 %) would start to lose every comparison that follows a pulse in the cycle before.
 
-The detector bench itself stops at these two cold crossings. Its bisection run ends 8 ns after the last REF edge, before the high phase of 9.6 or 7.5 ns ends, so an FB-leading error never shows a MODIFY fall and the bench reports no pulse below 128 ps. With that window widened to 20 ns, and the gain run's errors spaced 25 ns apart instead of 15 ns, the same bench functions gave dead zones of 46 / 46 ps (ss, -40 C) and 22 / 22 ps (ff, wcs passives), with DIR and hold right.
+The detector bench used to stop at these two cold crossings. Its bisection run ended 8 ns after the last REF edge, before the high phase of 9.6 or 7.5 ns ended, so an FB-leading error never showed a MODIFY fall and the bench reported no pulse below 128 ps. The bench now sizes its runs from a bound of 25 ns on T_g, which leaves room for the mismatch spread (up to +7 % at typ) on top of the 19.6 ns at ss and -40 C. Each bisection run lasts 25 ns past its last REF edge. The gain run leaves the bound plus 2 ns for the ring's start between one error and the next, and again before hold is asserted. A gain run that measures a T_g above the bound fails the bench, so the windows never silently cut a pulse.
+
+| point | dead zone, REF / FB leading | T_g | pulses in 45 ns | DIR, hold | CPU |
+|---|---|---|---|---|---|
+| typ | 31 / 30 ps | 10.10 ns | 5 | right | 99 s |
+| slow | 40 / 41 ps | 9.18 ns | 5 | right | 93 s |
+| fast | 22 / 22 ps | 9.98 ns | 5 | right | 109 s |
+| ss, 1.14 V, -40 C, wcs | 46 / 46 ps | 19.59 ns | 3 | right | 94 s |
+| ff, 1.14 V, 125 C, bcs | 29 / 28 ps | 5.08 ns | 9 | right | 88 s |
+
+These come from `signoff sim` of the detector bench at each point, with no mismatch samples. At slow and fast the figures are those of the bench before the change in the first table. The CPU times are about two and a half times the datasheet's, because the machine ran other simulations at a load average of 6 to 13 on 8 cores. The old and the new bench, run side by side on the same typ header, gave the same figures to the last printed digit in 75 and 72 CPU seconds, so the longer windows cost no noticeable time.
 
 ## What we would change
 
