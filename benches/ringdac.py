@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Ring on the DAC: tuning curves, range, band overlap, pushing at the operating points."""
 
+import math
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -26,6 +27,10 @@ WORKERS = 3
 MHZ_PER_UA = 15.5
 STEPS_PER_CYCLE = 50
 ENDS = ((0, 0), (7, 63))
+
+# stage gain at the highest tail current, where it is lowest, and at the lowest
+GAIN_POINTS = (("band7", 7, 63), ("band0", 0, 0))
+GAIN_FREQUENCY = 1e3
 
 
 def circuit(ctx):
@@ -96,6 +101,60 @@ def measure(name, vdd, f_guess_mhz, first, cycles, spread, power=False):
                   f"let {name}_power = -{name}_idd * {vdd:g}",
                   f"print {name}_power"]
     return lines + ["destroy all"]
+
+
+def stage_gain_circuit():
+    """A copy of ring_stage on the ring's own biases, its inputs held at its output common mode."""
+    return "\n".join([
+        "* stage under test and the stage it drives",
+        "xgain_stage gain_inp gain_inn vtail xring.vcas xring.vbp 0 gain_outp gain_outn vdd 0 ring_stage",
+        "xgain_load gain_outp gain_outn vtail xring.vcas xring.vbp 0 gain_next_p gain_next_n vdd 0 ring_stage",
+        "",
+        "* balance point: both inputs at the output common mode, as in the running ring",
+        "bgain_cm gain_cm 0 v=(v(gain_outp)+v(gain_outn))/2",
+        "vgain_p gain_inp gain_cm dc 0 ac 0.5",
+        "vgain_n gain_inn gain_cm dc 0 ac 0.5 180",
+        ".save v(gain_inp) v(gain_inn) v(gain_outp) v(gain_outn) v(gain_cm)",
+        ""])
+
+
+def stage_gain_steps(vdd):
+    """One small-signal run at each gain point, printing the input and output differences apart."""
+    lines = []
+    for label, band, code in GAIN_POINTS:
+        name = f"gain_{label}"
+        lines += set_code(vdd, band, code)
+        lines += [f"ac lin 1 {GAIN_FREQUENCY:g} {GAIN_FREQUENCY:g}",
+                  f"let {name}_out = mag(v(gain_outp) - v(gain_outn))",
+                  f"let {name}_in = mag(v(gain_inp) - v(gain_inn))",
+                  f"print {name}_out",
+                  f"print {name}_in",
+                  "destroy all",
+                  "op",
+                  f"let {name}_cm = v(gain_cm)",
+                  f"print {name}_cm",
+                  "destroy all"]
+    return lines
+
+
+def stage_gain(results, label):
+    """|v(outp) - v(outn)| / |v(inp) - v(inn)| of one gain point."""
+    values = []
+    for side in ("out", "in"):
+        name = f"gain_{label}_{side}"
+        if name not in results:
+            raise SimulationError(f"no value for {name}")
+        value = results[name]
+        if not np.isfinite(value) or value <= 0:
+            raise SimulationError(f"{name} = {value} is not a signal amplitude")
+        values.append(value)
+    return values[0] / values[1]
+
+
+def stage_gains(results):
+    """Gain at every gain point and the smallest of them."""
+    gains = {label: stage_gain(results, label) for label, _, _ in GAIN_POINTS}
+    return gains, min(gains.values())
 
 
 def control(lines):
@@ -177,6 +236,15 @@ def main():
     ctx = Context("ringdac", CELLS)
     vdd = ctx.vdd
     base = circuit(ctx)
+
+    # stage gain first, so that it is printed also when the ring fails to start
+    gain_results = ctx.run("ringdac_stage_gain", base + stage_gain_circuit() + control(stage_gain_steps(vdd)))
+    gains, lowest = stage_gains(gain_results)
+    for label, band, code in GAIN_POINTS:
+        balance = gain_results.get(f"gain_{label}_cm", math.nan)
+        print(f"stage gain at band {band} code {code}: {gains[label]:.3f}, balance point {balance:.3f} V")
+        emit(f"stage_gain_{label}", gains[label])
+    emit("stage_gain_min", lowest)
 
     # ends of the range first, with a loose guess, then the curves sized from them
     jobs = [set_code(vdd, band, code)

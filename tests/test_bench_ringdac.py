@@ -1,10 +1,11 @@
 import math
+import subprocess
 
 import numpy as np
 import pytest
 
 import ringdac
-from rakkel.spice import SimulationError
+from rakkel.spice import SimulationError, parse_results
 
 
 def curves_of(frequency, bands=range(8)):
@@ -270,3 +271,91 @@ def test_side_by_side_keeps_each_job_whole():
 def test_side_by_side_failed_run_raises():
     with pytest.raises(SimulationError):
         ringdac.run_side_by_side(Recorder(fail="print f4"), "", "sweep", [[f"print f{k}"] for k in range(6)])
+
+
+# stage gain
+
+def gain_results(**gains):
+    results = {}
+    for label, (out, into) in gains.items():
+        results[f"gain_{label}_out"] = out
+        results[f"gain_{label}_in"] = into
+    return results
+
+
+def test_stage_gain_is_output_over_input():
+    # a half-size input with the same output doubles the gain
+    assert ringdac.stage_gain(gain_results(band7=(3.0, 1.0)), "band7") == pytest.approx(3.0, rel=1e-12)
+    assert ringdac.stage_gain(gain_results(band7=(3.0, 0.5)), "band7") == pytest.approx(6.0, rel=1e-12)
+
+
+@pytest.mark.parametrize("band7, band0", [(1.8, 2.4), (2.4, 1.8)])
+def test_stage_gains_take_the_lowest_point_in_either_order(band7, band0):
+    gains, lowest = ringdac.stage_gains(gain_results(band7=(band7, 1.0), band0=(band0, 1.0)))
+
+    assert gains == {"band7": pytest.approx(band7), "band0": pytest.approx(band0)}
+    assert lowest == pytest.approx(min(band7, band0), rel=1e-12)
+
+
+@pytest.mark.parametrize("results", [
+    {},
+    {"gain_band7_out": 3.0, "gain_band0_out": 3.0, "gain_band0_in": 1.0},
+    {"gain_band7_in": 1.0, "gain_band0_out": 3.0, "gain_band0_in": 1.0},
+    gain_results(band7=(3.0, 1.0)),
+    gain_results(band7=(3.0, 0.0), band0=(3.0, 1.0)),
+    gain_results(band7=(math.nan, 1.0), band0=(3.0, 1.0)),
+    gain_results(band7=(3.0, 1.0), band0=(math.inf, 1.0)),
+    gain_results(band7=(3.0, 1.0), band0=(3.0, -1.0)),
+    gain_results(band7=(0.0, 1.0), band0=(3.0, 1.0)),
+])
+def test_stage_gains_missing_or_garbled_raise(results):
+    with pytest.raises(SimulationError):
+        ringdac.stage_gains(results)
+
+
+IDEAL_RING = """* ideal stage: 1 mS into 3 kOhm loads from vbp, 6 kOhm across its inputs
+vdd vdd 0 1.2
+vtail vtail 0 0.5
+.subckt ring vtail VDD VSS
+vbp vbp VSS 0.7
+vcas vcas VSS 0.6
+.ends ring
+xring vtail vdd 0 ring
+.subckt ring_stage inp inn vtail vcas vbp rst outp outn VDD VSS
+rinput inp inn 6k
+gplus vbp outp inp inn 1m
+gminus outn vbp inp inn 1m
+rload_p outp vbp 3k
+rload_n outn vbp 3k
+rtail vtail vcas 1meg
+rrst rst VSS 1meg
+.ends ring_stage
+"""
+
+
+def run_ideal(tmp_path, circuit):
+    bits = "".join(f"v{bit} {bit} 0 0\n" for bit in ringdac.BITS)
+    deck = tmp_path / "gain.sp"
+    deck.write_text(IDEAL_RING + bits + ".save v(vdd)\n" + circuit
+                    + ringdac.control(ringdac.stage_gain_steps(1.2)))
+    run = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    assert run.returncode == 0, run.stdout + run.stderr
+    return parse_results(run.stdout)
+
+
+def test_stage_gain_deck_on_an_ideal_stage(tmp_path):
+    # outputs see 3 kOhm loads in parallel with half the next stage's 6 kOhm, so 3 kOhm a side
+    results = run_ideal(tmp_path, ringdac.stage_gain_circuit())
+    gains, lowest = ringdac.stage_gains(results)
+
+    assert gains == {"band7": pytest.approx(3.0, rel=1e-6), "band0": pytest.approx(3.0, rel=1e-6)}
+    assert lowest == pytest.approx(3.0, rel=1e-6)
+    assert results["gain_band7_cm"] == pytest.approx(0.7, rel=1e-6)
+
+
+def test_stage_gain_deck_without_the_next_stage_reads_twice_the_gain(tmp_path):
+    circuit = "\n".join(line for line in ringdac.stage_gain_circuit().splitlines()
+                        if not line.startswith("xgain_load"))
+    gains, _ = ringdac.stage_gains(run_ideal(tmp_path, circuit + "\n"))
+
+    assert gains["band7"] == pytest.approx(6.0, rel=1e-6)
