@@ -17,11 +17,13 @@ TOLERANCE = 0.02
 RAMPS = (1e-6, 10e-6)
 AFTER_RAMP = 3e-6
 
+# core mirrors, then the output mirrors to the dac, ring and detector
+MIRRORS = ["xm3", "xm5", "xm12", "xm14", "xm16"]
 
-def deck(ctx, ramp, wave):
-    stop = ramp + AFTER_RAMP
-    lines = ["* bias start-up", ctx.includes("bias", "dac"),
-             f"vdd vdd 0 pwl(0 0 {ramp:g} {ctx.vdd:g})",
+
+def circuit(ctx, title, supply):
+    lines = [f"* {title}", ctx.includes("bias", "dac"),
+             f"vdd vdd 0 {supply}",
              "xbias out_dac out_sw out_mod vdd 0 bias",
              "",
              "* current probes",
@@ -41,6 +43,12 @@ def deck(ctx, ramp, wave):
              "vlow low 0 0"]
     for bit in ["band2", "band1", "band0", "code5", "code4", "code3", "code2", "code1", "code0", "up", "dn"]:
         lines.append(f"xbuf_{bit} {bit} low vdd 0 sg13g2_buf_1")
+    return lines
+
+
+def deck(ctx, ramp, wave):
+    stop = ramp + AFTER_RAMP
+    lines = circuit(ctx, "bias start-up", f"pwl(0 0 {ramp:g} {ctx.vdd:g})")
     lines += ["",
               ".control",
               "set noaskquit",
@@ -88,8 +96,58 @@ def settle_time(time, currents, supply, vdd, nominals, tolerance=TOLERANCE):
 SETTLE_LIMIT_CYCLES = 64
 
 
+def operating_point_deck(ctx):
+    """V_SD and V_DSsat of the bias core's PMOS mirrors, from the model's own operating point."""
+    lines = circuit(ctx, "bias operating point", f"{ctx.vdd:g}")
+    lines += ["", ".control", "set noaskquit", "op"]
+    # PSP gives a PMOS's vds and vdss as positive source-to-drain values
+    for device in MIRRORS:
+        model = f"@n.xbias.xcore.{device}.nsg13_lv_pmos"
+        for quantity, name in (("vds", "vsd"), ("vdss", "vdss")):
+            lines += [f"let {device}_{name} = {model}[{quantity}]", f"print {device}_{name}"]
+    lines += ["quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def triode_margins(results, devices=MIRRORS):
+    """V_SD less V_DSsat of each device, in V."""
+    margins = {}
+    for device in devices:
+        values = []
+        for name in (f"{device}_vsd", f"{device}_vdss"):
+            if name not in results:
+                raise SimulationError(f"no value for {name}")
+            value = results[name]
+            if not np.isfinite(value) or value <= 0:
+                raise SimulationError(f"{name} = {value} is not a source-to-drain voltage")
+            values.append(value)
+        margins[device] = values[0] - values[1]
+    if not margins:
+        raise SimulationError("no mirror to judge")
+    return margins
+
+
+def smallest_margin(margins):
+    """The device closest to triode and its margin."""
+    if not margins:
+        raise SimulationError("no mirror to judge")
+    device = min(margins, key=margins.get)
+    return device, margins[device]
+
+
 def main():
     ctx = Context("bias", CELLS)
+
+    # mirrors against triode at the operating point
+    results = ctx.run("bias_op", operating_point_deck(ctx))
+    margins = triode_margins(results)
+    for device, margin in margins.items():
+        print(f"{device.upper()}: V_SD {results[device + '_vsd']:.4f} V, "
+              f"V_DSsat {results[device + '_vdss']:.4f} V, margin {1e3 * margin:.1f} mV")
+    device, margin = smallest_margin(margins)
+    emit("mirror_triode_margin_mv", 1e3 * margin)
+    print(f"mirror_triode_margin_mv is set by {device.upper()}")
+
     for ramp in RAMPS:
         tag = f"{round(ramp * 1e6)}us"
         wave = f"ramp_{tag}.txt"

@@ -110,3 +110,84 @@ def test_settle_time_garbled_input_raises(name):
 
 def test_good_input_passes():
     bias.settle_time(*inputs("good"))
+
+
+# mirror triode margin
+
+def op_results(points):
+    results = {}
+    for device, (vsd, vdss) in points.items():
+        results[f"{device}_vsd"] = vsd
+        results[f"{device}_vdss"] = vdss
+    return results
+
+
+MIRROR_POINTS = {"xm3": (0.20, 0.15), "xm5": (0.21, 0.15), "xm12": (0.30, 0.16),
+                 "xm14": (0.25, 0.16), "xm16": (0.35, 0.16)}
+
+
+def test_margin_is_source_drain_voltage_less_saturation_voltage():
+    margins = bias.triode_margins(op_results(MIRROR_POINTS))
+
+    assert margins == {"xm3": pytest.approx(0.05), "xm5": pytest.approx(0.06), "xm12": pytest.approx(0.14),
+                       "xm14": pytest.approx(0.09), "xm16": pytest.approx(0.19)}
+
+
+def test_margin_below_saturation_is_negative():
+    margins = bias.triode_margins(op_results({"xm5": (0.1526, 0.1653)}), devices=["xm5"])
+
+    assert margins["xm5"] == pytest.approx(-0.0127, abs=1e-12)
+
+
+@pytest.mark.parametrize("first, second", [(0.03, 0.08), (0.08, 0.03), (-0.01, 0.02), (0.02, -0.01)])
+def test_smallest_margin_names_its_device_in_either_order(first, second):
+    points = dict(MIRROR_POINTS)
+    points["xm5"] = (0.15 + first, 0.15)
+    points["xm14"] = (0.16 + second, 0.16)
+
+    device, margin = bias.smallest_margin(bias.triode_margins(op_results(points)))
+
+    assert device == ("xm5" if first < second else "xm14")
+    assert margin == pytest.approx(min(first, second), abs=1e-12)
+
+
+@pytest.mark.parametrize("drop", ["xm3_vsd", "xm16_vdss"])
+def test_missing_mirror_value_raises(drop):
+    results = op_results(MIRROR_POINTS)
+    del results[drop]
+
+    with pytest.raises(SimulationError):
+        bias.triode_margins(results)
+
+
+@pytest.mark.parametrize("value", [math.nan, math.inf, 0.0, -0.2])
+@pytest.mark.parametrize("name", ["xm12_vsd", "xm12_vdss"])
+def test_garbled_mirror_value_raises(name, value):
+    results = op_results(MIRROR_POINTS)
+    results[name] = value
+
+    with pytest.raises(SimulationError):
+        bias.triode_margins(results)
+
+
+def test_no_mirrors_raise():
+    with pytest.raises(SimulationError):
+        bias.triode_margins({}, devices=[])
+    with pytest.raises(SimulationError):
+        bias.smallest_margin({})
+
+
+def test_operating_point_deck_reads_each_mirror_from_the_model():
+    class FakeContext:
+        vdd = 1.2
+
+        def includes(self, *blocks):
+            return "".join(f"* {block}\n" for block in blocks)
+
+    deck = bias.operating_point_deck(FakeContext())
+
+    assert "vdd vdd 0 1.2\n" in deck and "\nop\n" in deck
+    for device in ["xm3", "xm5", "xm12", "xm14", "xm16"]:
+        assert f"let {device}_vsd = @n.xbias.xcore.{device}.nsg13_lv_pmos[vds]" in deck
+        assert f"let {device}_vdss = @n.xbias.xcore.{device}.nsg13_lv_pmos[vdss]" in deck
+        assert f"print {device}_vsd" in deck and f"print {device}_vdss" in deck
