@@ -8,6 +8,8 @@ from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
+from scipy.integrate import cumulative_trapezoid
+from scipy.optimize import minimize_scalar
 
 from . import meas
 from .model import BANDS, CODE_MAX, OPERATING_N, OperatingPoint, Parameters
@@ -103,29 +105,23 @@ def lag_step(t, tau, tau_r):
 def period_average(edges, response):
     """Mean of response(t) over each period between edges, by the integral of the step."""
     fine = np.linspace(edges[0], edges[-1], 20 * edges.size)
-    values = response(fine)
-    area = np.concatenate([[0.0], np.cumsum(0.5 * (values[1:] + values[:-1]) * np.diff(fine))])
+    area = cumulative_trapezoid(response(fine), fine, initial=0.0)
     total = np.interp(edges, fine, area)
     return np.diff(total) / np.diff(edges)
 
 
-def _golden(function, low, high, steps=40):
-    """Minimum of a function of one variable on [low, high], by golden section on its log."""
-    golden = (math.sqrt(5) - 1) / 2
-    low, high = math.log(low), math.log(high)
-    a = high - golden * (high - low)
-    b = low + golden * (high - low)
-    fa, fb = function(math.exp(a)), function(math.exp(b))
-    for _ in range(steps):
-        if fa < fb:
-            high, b, fb = b, a, fa
-            a = high - golden * (high - low)
-            fa = function(math.exp(a))
-        else:
-            low, a, fa = a, b, fb
-            b = low + golden * (high - low)
-            fb = function(math.exp(b))
-    return math.exp(0.5 * (low + high))
+def _log_minimum(function, low, high, tolerance=1e-8):
+    """Minimum of a function of one variable on [low, high], searched on a log scale.
+
+    The search runs on the position within the log range (0 to 1), because the bounded search's
+    tolerance grows with the size of its variable and a log of nanoseconds would loosen it.
+    """
+    span = math.log(high / low)
+    result = minimize_scalar(lambda u: function(low * math.exp(u * span)), bounds=(0.0, 1.0),
+                             method="bounded", options=dict(xatol=tolerance))
+    if not result.success:
+        raise SimulationError(f"minimum search between {low:.3g} and {high:.3g} failed: {result.message}")
+    return low * math.exp(result.x * span)
 
 
 def fit_proportional(edges, up_on, switch, dn_off, tau_r=None):
@@ -152,11 +148,11 @@ def fit_proportional(edges, up_on, switch, dn_off, tau_r=None):
         return float(np.sum((design @ coef - freq) ** 2)), coef
 
     def best_tau(second):
-        return _golden(lambda tau: residual(tau, second)[0], TAU_LOW, TAU_HIGH)
+        return _log_minimum(lambda tau: residual(tau, second)[0], TAU_LOW, TAU_HIGH)
 
     if tau_r is None:
-        second = _golden(lambda second: residual(best_tau(second), second)[0], SECOND_LOW, SECOND_HIGH,
-                         steps=30)
+        second = _log_minimum(lambda second: residual(best_tau(second), second)[0], SECOND_LOW, SECOND_HIGH,
+                              tolerance=1e-6)
     else:
         second = tau_r
     tau = best_tau(second)

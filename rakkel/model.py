@@ -13,6 +13,7 @@ from dataclasses import asdict, dataclass, field, fields, replace
 from pathlib import Path
 
 import numpy as np
+from scipy.optimize import brentq
 
 BANDS = 8
 CODE_MAX = 63
@@ -124,14 +125,8 @@ class Parameters:
             return 0.0
         if frequency >= high:
             return float(CODE_MAX)
-        lo, hi = 0.0, float(CODE_MAX)
-        for _ in range(60):
-            mid = 0.5 * (lo + hi)
-            if self.table_frequency(band, mid) < frequency:
-                lo = mid
-            else:
-                hi = mid
-        return 0.5 * (lo + hi)
+        return brentq(lambda code: self.table_frequency(band, code) - frequency, 0.0, float(CODE_MAX),
+                      xtol=1e-13)
 
     def search_band(self, frequency):
         """Band whose code-32 point is nearest the frequency, as the controller's band search."""
@@ -888,34 +883,12 @@ class Linear:
 
     def bandwidth(self, f_low=1e3, f_high=1e9):
         """Closed-loop -3 dB frequency in Hz, the first on a rising frequency."""
-        grid = np.logspace(np.log10(f_low), np.log10(f_high), 4000)
-        gain = np.abs(self.closed_loop(grid))
-        below = np.flatnonzero(gain < 1 / np.sqrt(2))
-        if below.size == 0 or below[0] == 0:
-            raise ValueError("closed loop has no -3 dB point in the search range")
-        low, high = grid[below[0] - 1], grid[below[0]]
-        for _ in range(80):
-            mid = np.sqrt(low * high)
-            if abs(self.closed_loop(mid)) < 1 / np.sqrt(2):
-                high = mid
-            else:
-                low = mid
-        return float(np.sqrt(low * high))
+        return _first_fall(lambda f: np.abs(self.closed_loop(f)), 1 / np.sqrt(2), f_low, f_high,
+                           "closed loop has no -3 dB point in the search range")
 
     def crossover(self, f_low=1e3, f_high=1e9):
-        grid = np.logspace(np.log10(f_low), np.log10(f_high), 4000)
-        gain = np.abs(self.open_loop(grid))
-        below = np.flatnonzero(gain < 1)
-        if below.size == 0 or below[0] == 0:
-            raise ValueError("open loop does not cross unity in the search range")
-        low, high = grid[below[0] - 1], grid[below[0]]
-        for _ in range(80):
-            mid = np.sqrt(low * high)
-            if abs(self.open_loop(mid)) < 1:
-                high = mid
-            else:
-                low = mid
-        return float(np.sqrt(low * high))
+        return _first_fall(lambda f: np.abs(self.open_loop(f)), 1.0, f_low, f_high,
+                           "open loop does not cross unity in the search range")
 
     def phase_margin(self):
         """180 degrees plus the open loop's phase at its unity crossover."""
@@ -926,6 +899,17 @@ class Linear:
                  - np.pi * f * self.period
                  - (np.arctan(f / self.second) if self.second > 0 else 0.0))
         return float(180 + np.degrees(phase))
+
+
+def _first_fall(gain, level, f_low, f_high, failure="gain does not fall through the level"):
+    """Lowest frequency at which gain(f) falls through level, found on a log grid and refined in log f."""
+    grid = np.logspace(np.log10(f_low), np.log10(f_high), 4000)
+    below = np.flatnonzero(gain(grid) < level)
+    if below.size == 0 or below[0] == 0:
+        raise ValueError(failure)
+    crossing = brentq(lambda x: float(gain(np.exp(x))) - level,
+                      np.log(grid[below[0] - 1]), np.log(grid[below[0]]), xtol=1e-12)
+    return float(np.exp(crossing))
 
 
 def find_presets(params, points=OPERATING_N, cycles=400, seed=1):

@@ -11,6 +11,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
+from scipy.integrate import trapezoid
 
 from rakkel import meas
 from rakkel.spice import NETLISTS, ROOT, Context, SimulationError, emit, read_wrdata
@@ -192,8 +193,7 @@ def integrate(f, psd):
     psd = np.asarray(psd, dtype=float)
     if psd.shape != f.shape or np.any(~np.isfinite(psd)) or np.any(psd < 0):
         raise ValueError("PSD must be finite, non-negative and match its frequencies")
-    y = psd * f
-    return float(np.sum(0.5 * (y[1:] + y[:-1]) * np.diff(np.log(f))))
+    return float(trapezoid(psd * f, np.log(f)))
 
 
 def band_grid(f_low, f_high, points=600):
@@ -215,9 +215,8 @@ def cycle_stats(phase, gamma):
     order = np.argsort(phase)
     x = np.concatenate([phase[order], [phase[order][0] + 2 * np.pi]])
     g = np.concatenate([gamma[order], [gamma[order][0]]])
-    width = np.diff(x)
-    dc = np.sum(0.5 * (g[1:] + g[:-1]) * width) / (2 * np.pi)
-    rms = math.sqrt(np.sum(0.5 * (g[1:] ** 2 + g[:-1] ** 2) * width) / (2 * np.pi))
+    dc = trapezoid(g, x) / (2 * np.pi)
+    rms = math.sqrt(trapezoid(g ** 2, x) / (2 * np.pi))
     return rms, float(dc)
 
 
