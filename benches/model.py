@@ -99,18 +99,50 @@ def relock_figures(params, presets):
 
 
 def limit_cycle_figures(params, presets):
-    results = {}
+    """Sweep at each point's lock code and at both ends of the centring window; records and lock codes."""
+    records, locks = [], {}
     for n, (band, _) in presets.items():
-        worst_jitter, worst_span = 0.0, 0
-        for fraction in FRACTIONS:
-            for start in STARTS:
-                jitter, span = model.limit_cycle(params, n, band, fraction, start)
-                worst_jitter = max(worst_jitter, jitter)
-                worst_span = max(worst_span, span)
-        results[n] = (worst_jitter, worst_span)
-        print(f"limit cycle N {n:2d} band {band}: {worst_jitter * 1e12:.2f} ps pk-pk, "
-              f"span {worst_span} codes")
-    return results
+        locks[n] = model.lock_code(params, n, band)
+        swept = model.limit_cycle_sweep(params, n, band, FRACTIONS, STARTS)
+        records += swept
+        parts = []
+        for code in sorted({r.code for r in swept}):
+            at_code = [r for r in swept if r.code == code]
+            worst = fit.worst(at_code, key=lambda r: r.jitter)
+            label = " (lock)" if code == locks[n] else ""
+            parts.append(f"code {code}{label} {worst.jitter * 1e12:.2f} ps, span {max(r.span for r in at_code)}")
+        print(f"limit cycle N {n:2d} band {band}: " + "; ".join(parts))
+    return records, locks
+
+
+def limit_cycle_summary(records, locks):
+    """Worst jitter record and largest code span of each group of the sweep.
+
+    The groups are every record, N = JITTER_N, the lock codes and each end of the window.
+    """
+    low, high = model.WINDOW
+    groups = {
+        "all": records,
+        "jitter_n": [r for r in records if r.n == JITTER_N],
+        "lock": [r for r in records if r.code == locks.get(r.n)],
+        f"code{low}": [r for r in records if r.code == low],
+        f"code{high}": [r for r in records if r.code == high],
+    }
+    summary = {}
+    for name, group in groups.items():
+        if not group:
+            raise SimulationError(f"the limit-cycle sweep has no run for '{name}'")
+        summary[name] = (fit.worst(group, key=lambda r: r.jitter), max(r.span for r in group))
+    return summary
+
+
+def print_limit_cycle_summary(summary):
+    for name, label in (("all", "over all swept codes"), ("lock", "at the lock codes"),
+                        (f"code{model.WINDOW[0]}", f"at code {model.WINDOW[0]}"),
+                        (f"code{model.WINDOW[1]}", f"at code {model.WINDOW[1]}")):
+        worst, span = summary[name]
+        print(f"limit cycle {label}: worst {worst.jitter * 1e12:.2f} ps pk-pk at N {worst.n} band {worst.band} "
+              f"code {worst.code} + {worst.fraction:.1f}, start {worst.start}; span {span} codes")
 
 
 def noise_figures(ctx, params, presets):
@@ -174,7 +206,9 @@ def main():
           f"with the presets off: N {slow_off.start} to {slow_off.end}")
 
     clock = time.process_time()
-    cycles = limit_cycle_figures(params, presets)
+    records, locks = limit_cycle_figures(params, presets)
+    cycles = limit_cycle_summary(records, locks)
+    print_limit_cycle_summary(cycles)
     cycle_cpu = time.process_time() - clock
 
     clock_spice, clock = ctx.cpu_s, time.process_time()
@@ -196,10 +230,15 @@ def main():
     emit("relock_unlocked", sum(not m.locked for m in moves + off))
     emit("relock_unsettled", unsettled)
     emit("presets_replaced", len(replaced))
-    emit("limit_cycle_jitter_pp_ps", cycles[JITTER_N][0] * 1e12)
-    emit("limit_cycle_code_span", cycles[JITTER_N][1])
-    emit("limit_cycle_jitter_pp_all_ps", max(c[0] for c in cycles.values()) * 1e12)
-    emit("limit_cycle_code_span_all", max(c[1] for c in cycles.values()))
+    # Every figure but _lock takes the window ends as well as the lock codes
+    emit("limit_cycle_jitter_pp_ps", cycles["jitter_n"][0].jitter * 1e12)
+    emit("limit_cycle_code_span", cycles["jitter_n"][1])
+    emit("limit_cycle_jitter_pp_all_ps", cycles["all"][0].jitter * 1e12)
+    emit("limit_cycle_code_span_all", cycles["all"][1])
+    emit("limit_cycle_jitter_pp_lock_ps", cycles["lock"][0].jitter * 1e12)
+    for code in model.WINDOW:
+        emit(f"limit_cycle_jitter_pp_code{code}_ps", cycles[f"code{code}"][0].jitter * 1e12)
+        emit(f"limit_cycle_code_span_code{code}", cycles[f"code{code}"][1])
     emit("alpha", 0.5 * (params.alpha_up + params.alpha_dn))
     emit("alpha_up", params.alpha_up)
     emit("alpha_dn", params.alpha_dn)

@@ -26,6 +26,13 @@ SEQUENCE = dict(hold_edge=1, release_edge=5, lock_cycles=32, lock_span=2)
 # agreed samples at 63 or 0 before saturation restarts the lock window
 SATURATION_GRACE = 16
 
+# lowest and highest locked code that the controller keeps without a band move
+WINDOW = (9, 54)
+
+# REF cycles of a limit-cycle run before and during the judged part
+LIMIT_SETTLE = 150
+LIMIT_JUDGED = 300
+
 PSEL_P1 = 0b00
 PSEL_P4 = 0b01
 PSEL_P16 = 0b10
@@ -790,16 +797,26 @@ def period_jitter_pp(edges):
     return float(periods.max() - periods.min())
 
 
-def limit_cycle(params, n, band, fraction, start, settle=150, judged=300, seed=1):
-    """Lock with the target at a fractional code; period jitter and code span over the judged cycles.
+def lock_code(params, n, band):
+    """Lower of the two codes between which the band reaches N f_ref at ring scale 1, held to 1..61."""
+    base = replace(params, ring_scale=1.0, points=list(params.points))
+    code = int(math.floor(base.code_for(band, n * params.f_ref)))
+    return min(max(code, 1), CODE_MAX - 2)
 
-    start is 0 (lower code, cleared pre-counter), 1 (upper code, cleared pre-counter) or 2
-    (lower code, pre-counter half way).
-    """
+
+def _limit_cycle_run(params, n, band, fraction, start, code, settle, judged, seed):
+    """Period jitter and the codes of every judged cycle of one limit-cycle run."""
+    if code is None:
+        code = lock_code(params, n, band)
+    if int(code) != code or not 1 <= code <= CODE_MAX - 2:
+        raise ValueError(f"lower code {code} is not a whole code from 1 to {CODE_MAX - 2}")
+    if not 0 <= fraction < 1:
+        raise ValueError(f"fraction {fraction} of a code is outside 0 to 1")
+    if start not in (0, 1, 2):
+        raise ValueError(f"start state {start} is not 0, 1 or 2")
+    code = int(code)
     target = n * params.f_ref
     base = replace(params, ring_scale=1.0, points=list(params.points))
-    code = int(math.floor(base.code_for(band, target)))
-    code = min(max(code, 1), CODE_MAX - 2)
     scale = target / base.table_frequency(band, code + fraction)
     tuned = replace(params, ring_scale=scale, points=list(params.points))
     plant = Plant(tuned, seed=seed, record_ck=True)
@@ -815,8 +832,55 @@ def limit_cycle(params, n, band, fraction, start, settle=150, judged=300, seed=1
     cycles = [sequencer.step() for _ in range(settle + judged)]
     kept = cycles[settle:]
     edges = [k * params.period + edge for k, c in enumerate(kept) for edge in c.ck_edges]
-    codes = [c.code for c in kept]
-    return period_jitter_pp(edges), max(codes) - min(codes)
+    return period_jitter_pp(edges), [c.code for c in kept]
+
+
+def limit_cycle(params, n, band, fraction, start, code=None, settle=LIMIT_SETTLE, judged=LIMIT_JUDGED, seed=1):
+    """Lock with the target at a fractional code; period jitter and code span over the judged cycles.
+
+    The ring scale places the target at code + fraction of the band, where code defaults to the
+    lock code at ring scale 1. start is 0 (lower code, cleared pre-counter), 1 (upper code,
+    cleared pre-counter) or 2 (lower code, pre-counter half way).
+    """
+    jitter, codes = _limit_cycle_run(params, n, band, fraction, start, code, settle, judged, seed)
+    return jitter, max(codes) - min(codes)
+
+
+@dataclass
+class LimitCycle:
+    n: int
+    band: int
+    code: int
+    fraction: float
+    start: int
+    jitter: float
+    low: int
+    high: int
+
+    @property
+    def span(self):
+        return self.high - self.low
+
+
+def limit_cycle_sweep(params, n, band, fractions, starts, codes=None):
+    """limit_cycle over lower codes, fractions and start states at one point.
+
+    The codes default to the lock code and both ends of the centring window, because the fine
+    LSB is largest at the low end and a lock can sit anywhere in the window.
+    """
+    if codes is None:
+        codes = sorted({lock_code(params, n, band), *WINDOW})
+    records = []
+    for code in codes:
+        for fraction in fractions:
+            for start in starts:
+                jitter, visited = _limit_cycle_run(params, n, band, fraction, start, code,
+                                                   LIMIT_SETTLE, LIMIT_JUDGED, seed=1)
+                records.append(LimitCycle(n=n, band=band, code=int(code), fraction=fraction, start=start,
+                                          jitter=jitter, low=min(visited), high=max(visited)))
+    if not records:
+        raise ValueError("limit-cycle sweep has no codes, fractions or start states")
+    return records
 
 
 # linear part
@@ -925,7 +989,7 @@ def find_presets(params, points=OPERATING_N, cycles=400, seed=1):
         band = params.search_band(target)
         _, sequencer, codes = lock_at(params, band, 32, n, cycles=cycles, seed=seed)
         code = int(round(float(np.median(codes[-64:]))))
-        move = -1 if code < 9 else 1 if code > 54 else 0
+        move = -1 if code < WINDOW[0] else 1 if code > WINDOW[1] else 0
         if move and 0 <= band + move < BANDS:
             band += move
             preset = int(round(params.code_for(band, target)))
