@@ -212,6 +212,16 @@ def pick_point(curves, target):
     return band, int(round(code)), slope
 
 
+def reachable_targets(curves, targets):
+    """Targets within band 0 code 0 to band 7 code 63, and those outside."""
+    check_curves(curves)
+    low, high = curves[0][0], curves[7][63]
+    inside = [target for target in targets if low <= target <= high]
+    if not inside:
+        raise SimulationError(f"no target lies within {low:.1f} to {high:.1f} MHz")
+    return inside, [target for target in targets if target not in inside]
+
+
 def code_at(curve, target):
     """Fractional code at which one band reaches the target, held to codes 0 to 63.
 
@@ -270,8 +280,24 @@ def main():
                 table.write(f"{band},{code},{bands[band][code]:.3f}\n")
                 print(f"band {band} code {code:2d}: {bands[band][code]:8.2f} MHz")
 
-    # operating points at nominal, low and high supply
-    points = [(target,) + pick_point(curves, target) for target in TARGETS_MHZ]
+    emit("f_low_mhz", curves[0][0])
+    emit("f_high_mhz", curves[7][63])
+    emit("overlap_min_pct", overlap_pct(curves))
+
+    # band plan against the saturation rule, not gated yet
+    for figure, band, target in (("code_800_band7", 7, 800), ("code_400_band0", 0, 400)):
+        code, side = code_at(bands[band], target)
+        if side:
+            print(f"ringdac bench: {target} MHz lies {side} band {band}, "
+                  f"so {figure} is printed as code {code:.0f}", file=sys.stderr)
+        emit(figure, code)
+
+    # operating points at nominal, low and high supply; a target outside the range has none
+    reachable, outside = reachable_targets(curves, TARGETS_MHZ)
+    for target in outside:
+        print(f"ringdac bench: {target} MHz lies outside {curves[0][0]:.1f} to {curves[7][63]:.1f} MHz, "
+              "so it has no operating point and no pushing figure", file=sys.stderr)
+    points = [(target,) + pick_point(curves, target) for target in reachable]
     jobs = []
     for k, (target, band, code, _) in enumerate(points):
         nominal = [f"alter vdd dc = {vdd:g}"] + set_code(vdd, band, code)
@@ -299,12 +325,14 @@ def main():
         if abs(nominal / 1e6 / target - 1) > 0.05:
             raise SimulationError(f"code {code} of band {band} misses {target} MHz: {nominal / 1e6:.1f}")
 
-    emit("f_low_mhz", curves[0][0])
-    emit("f_high_mhz", curves[7][63])
-    emit("overlap_min_pct", overlap_pct(curves))
     emit("pushing_pct_per_pct", max(pushing))
+    emit("pushing_points", len(pushing))
 
-    k = TARGETS_MHZ.index(800)
+    if 800 not in reachable:
+        print("ringdac bench: no 800 MHz operating point, so its gain and power are not printed", file=sys.stderr)
+        print_cpu(ctx)
+        return 0
+    k = reachable.index(800)
     _, band, code, slope = points[k]
     emit("gain_mhz_per_code", slope)
     span = min(63, code + 4) - max(0, code - 4)
@@ -312,14 +340,10 @@ def main():
     emit("gain_mhz_per_ua", slope / (1e6 * im_step))
     emit("power_mw", 1e3 * need(results, f"p{k}_nominal_power"))
 
-    # band plan against the saturation rule, not gated yet
-    for figure, band, target in (("code_800_band7", 7, 800), ("code_400_band0", 0, 400)):
-        code, side = code_at(bands[band], target)
-        if side:
-            print(f"ringdac bench: {target} MHz lies {side} band {band}, "
-                  f"so {figure} is printed as code {code:.0f}", file=sys.stderr)
-        emit(figure, code)
+    print_cpu(ctx)
 
+
+def print_cpu(ctx):
     for name, cpu in sorted(ctx.cpu_by_run.items()):
         print(f"run {name}: {cpu:.1f} s CPU")
     emit("cpu_s", ctx.cpu_s)

@@ -361,3 +361,24 @@ def test_stage_gain_deck_without_the_next_stage_reads_twice_the_gain(tmp_path):
     gains, _ = ringdac.stage_gains(run_ideal(tmp_path, circuit + "\n"))
 
     assert gains["band7"] == pytest.approx(6.0, rel=1e-6)
+
+
+def test_reachable_targets_split_at_the_range_ends():
+    # band 0 code 0 at 450 MHz and band 7 code 63 at 859 MHz
+    curves = curves_of(lambda band, code: 450 * 1.07 ** band * (1 + 0.003 * code))
+    low, high = curves[0][0], curves[7][63]
+    assert low == pytest.approx(450) and high == pytest.approx(450 * 1.07 ** 7 * 1.189)
+    inside, outside = ringdac.reachable_targets(curves, (400, 500, 600, 700, 800, 900))
+    assert inside == [500, 600, 700, 800]
+    assert outside == [400, 900]
+
+
+def test_reachable_targets_keep_the_given_order():
+    curves = curves_of(lambda band, code: 300 * 1.15 ** band * (1 + 0.004 * code))
+    assert ringdac.reachable_targets(curves, (800, 400))[0] == [800, 400]
+
+
+def test_no_reachable_target_fails():
+    curves = curves_of(lambda band, code: 900 + band + code)
+    with pytest.raises(SimulationError):
+        ringdac.reachable_targets(curves, (400, 800))

@@ -69,8 +69,10 @@ def size_mismatches(script_text, netlists):
 
 def test_sizes_follow_the_schematic():
     netlists = {}
-    for cell in ("ring_stage", "ring_replica", "ring_buffer"):
-        path = ROOT / "build/xschem" / f"{cell}.spice"
+    # the drawn ring is the first cut, whose replica is kept beside the layout
+    for cell, folder in (("ring_stage", "build/xschem"), ("ring_replica", "build/layout/first_cut"),
+                         ("ring_buffer", "build/xschem")):
+        path = ROOT / folder / f"{cell}.spice"
         if not path.exists():
             pytest.skip("xschem netlists not built (make netlists)")
         netlists[cell] = netlist_sizes(path.read_text())

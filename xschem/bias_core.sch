@@ -27,10 +27,10 @@ C {lab_pin.sym} 540 170 0 0 {name=l9 lab=pbias}
 C {lab_pin.sym} 500 200 0 0 {name=l10 lab=ncasc}
 C {lab_pin.sym} 540 230 0 0 {name=l11 lab=cascode_source}
 C {lab_pin.sym} 540 200 0 0 {name=l12 lab=VSS}
-T {33u rppd, 10 uA in the core} 720 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 780 200 0 0 {name=R1 w=1u l=33u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {half of the core resistor in rppd, 10 uA in the core} 720 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 780 200 0 0 {name=R1 w=1u l=16.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 780 170 0 0 {name=l13 lab=source}
-C {lab_pin.sym} 780 230 0 0 {name=l14 lab=VSS}
+C {lab_pin.sym} 780 230 0 0 {name=l14 lab=core_mid}
 T {10 uA mirror unit, wide for pbias headroom} 980 250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 200 0 0 {name=M3 l=2u w=24u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 230 0 0 {name=l15 lab=drain1}
@@ -61,8 +61,8 @@ C {lab_pin.sym} 540 410 0 0 {name=l31 lab=pcasc}
 C {lab_pin.sym} 500 440 0 0 {name=l32 lab=nbias}
 C {lab_pin.sym} 540 470 0 0 {name=l33 lab=VSS}
 C {lab_pin.sym} 540 440 0 0 {name=l34 lab=VSS}
-T {narrow diode, 0.2 V below the mirror gate} 720 490 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 440 0 0 {name=M8 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {narrow long diode, keeps the mirrors 0.13 V clear of triode at slow and cold} 720 490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 440 0 0 {name=M8 l=8u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 800 470 0 0 {name=l35 lab=pcasc}
 C {lab_pin.sym} 760 440 0 0 {name=l36 lab=pcasc}
 C {lab_pin.sym} 800 410 0 0 {name=l37 lab=VDD}
@@ -134,3 +134,7 @@ C {lab_pin.sym} 800 950 0 0 {name=l79 lab=iref_mod}
 C {lab_pin.sym} 760 920 0 0 {name=l80 lab=pcasc}
 C {lab_pin.sym} 800 890 0 0 {name=l81 lab=drain_mod}
 C {lab_pin.sym} 800 920 0 0 {name=l82 lab=VDD}
+T {other half in rsil, whose +3100 ppm/K holds the core current down when hot} -60 1210 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 0 1160 0 0 {name=R2 w=0.5u l=305u model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 1130 0 0 {name=l200 lab=core_mid}
+C {lab_pin.sym} 0 1190 0 0 {name=l201 lab=VSS}

@@ -11,7 +11,7 @@ The IP is the analog core of `spice/rakkel.spice` with the controller of `rtl/ra
 | ref | in | 50 MHz reference, CMOS |
 | ck | out | 400 to 800 MHz clock to the tile, sized for an sg13g2_buf_8 input and 100 fF |
 | rst_n | in | asynchronous reset of the controller, active low |
-| reg_address[3:0], reg_write_data[11:0], reg_write | in | register port, taken on the REF rising edge |
+| reg_address[3:0], reg_write_data[11:0], reg_write | in | register port, taken on the REF rising edge, from a host clocked by REF |
 | reg_read_data[11:0] | out | register port, registered: the addressed register after the next REF edge |
 | strap_n[2:0], strap_band[2:0], strap_preset[5:0] | in | OP0 after reset |
 | strap_p_lock[1:0], strap_auto_band, strap_calibrate | in | CTRL's P in lock, auto band and calibrate after reset |
@@ -20,6 +20,8 @@ The IP is the analog core of `spice/rakkel.spice` with the controller of `rtl/ra
 | VDD, VSS | supply | 1.2 V within 5 % |
 
 ## Registers
+
+The register port has no synchroniser, so the host must run on REF itself: it launches address, data and reg_write from one REF rising edge, and the controller takes them on the next. A host on another clock needs its own synchroniser. The port's setup and hold against REF will be given with the controller's routed timing, which is not built yet.
 
 A write is taken on the REF edge at which reg_write is high. Addresses 7 to 15 read 0 and ignore writes.
 

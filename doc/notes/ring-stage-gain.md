@@ -13,3 +13,15 @@ Because this run comes first, its figures are printed even when the ring later f
 | typ at 125 C and 1.14 V | 5.57 | 6.01 | not printed |
 
 At slow_cold the stage fails the bare minimum at band 7 and the condition at both points, and the bench then stops because the ring does not oscillate at band 7 code 63. The review of the loop at its corners found the same figures (1.82 and 2.38) from an operating point of this circuit. Typ at -40 C is just under 2.5, so the cold end needs the swing fix as much as the slow process does. The two typ crossings come from the crossing rows that signoff added to a typ run. That run was stopped after their stage gain, so they have no other figures here.
+
+## With the matched swing mirror
+
+Once the swing mirror was matched to its reference (4u by 4u, as Mref) and half of the bias core's resistor went to rsil, the balance drop follows iref_sw times R and the stage keeps a gain of at least 3.9 at band 7 code 63 everywhere. Figures from the ringdac bench run by hand on the schematic at each point (run folders under `/work/runs/rd1`).
+
+| corner | band 7 code 63 | band 0 code 0 |
+|---|---|---|
+| typ | 4.31 | 7.19 |
+| slow | 3.88 | 6.00 |
+| fast | 5.03 | 8.64 |
+| slow_cold (ss, 1.14 V, -40 C, wcs) | 5.02 | 8.98 |
+| fast_hot (ff, 1.14 V, 125 C, bcs) | 4.03 | 5.43 |
