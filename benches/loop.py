@@ -6,6 +6,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, replace
 from pathlib import Path
+from typing import Optional
 
 import numpy as np
 
@@ -181,6 +182,7 @@ class Fit:
     divider_count: int
     divider_delay: float
     step_correction: float = 1.0
+    block_runs: Optional[model_fit.BlockRuns] = None
 
     def frequency_at(self, vtail):
         return float(np.interp(vtail, self.vtail, self.freq))
@@ -202,15 +204,18 @@ def main():
     fit = fit_blocks(ctx)
 
     # the settling run and the snapshot and transistor run start from the fit, and the
-    # model is fitted beside them from its own block runs
+    # model is fitted beside them, taking the fit's ring and divider runs where it would repeat them
+    report = {}
     with ThreadPoolExecutor(max_workers=3) as pool:
         settling = pool.submit(settling_run, ctx, fit)
         transistors = pool.submit(lambda: transistor_run(ctx, fit, snapshot(ctx, fit),
                                                          detector_skew(ctx, fit)))
-        fitting = pool.submit(model_fit.corner_parameters, ctx, (N_RATIO,))
+        fitting = pool.submit(model_fit.corner_parameters, ctx, (N_RATIO,), report, fit.block_runs)
         settle = settling.result()
         transistor = transistors.result()
         params = fitting.result()
+    taken = ", ".join(f"band {band} code {code}" for band, code in report["taken"]) or "no ring point"
+    print(f"model fit took from the block fits: {taken}, and the divider's count and delay")
     locked = settle["locked"] and transistor["locked"]
     params.save(ctx.dir / "model_parameters.toml", header=f"loop bench, {ctx.corner}")
     agreement = compare_with_model(params, fit, settle, transistor, preset_code(fit))
@@ -353,7 +358,21 @@ def fit_blocks(ctx):
     freq, vtail = table(results, codes)
     ends = [(ringdac.need(results, f"f_{bit}_vtail"), ringdac.need(results, f"f_{bit}") * correction)
             for bit in ("dn", "up")]
-    return make_fit(band, codes, freq * correction, vtail, count, delay, correction, ends)
+    fit = make_fit(band, codes, freq * correction, vtail, count, delay, correction, ends)
+    return replace(fit, block_runs=block_runs(band, codes, freq, count, delay))
+
+
+def block_runs(band, codes, freq, count, delay):
+    """The fit's ring and divider results, as the model fit takes them in place of its own runs.
+
+    The model's own table runs take the same edges at about the same time step, so the
+    frequencies go over without the step correction. With the fit circuit's load and time
+    step they ran 0.007 to 0.019 % faster than the model's own runs of the same codes at typ.
+    """
+    if len(codes) != len(freq):
+        raise SimulationError(f"{len(codes)} codes against {len(freq)} frequencies")
+    frequencies = {(int(band), int(code)): float(f) for code, f in zip(codes, freq)}
+    return model_fit.BlockRuns(frequencies=frequencies, divider=(int(count), float(delay))).check()
 
 
 def step_check(ctx, base, band, code, guess):

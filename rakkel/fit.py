@@ -4,8 +4,9 @@ import math
 import sys
 import threading
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import replace
+from dataclasses import dataclass, field, replace
 from pathlib import Path
+from typing import Optional
 
 import numpy as np
 
@@ -45,6 +46,39 @@ STEPS_PER_CYCLE = 50
 EDGE_MARGIN = 2e-9
 TAU_LOW, TAU_HIGH = 1e-9, 200e-9
 SECOND_LOW, SECOND_HIGH = 0.2e-9, 40e-9
+
+
+@dataclass
+class BlockRuns:
+    """Ring and divider results that the calling bench has already simulated at this corner.
+
+    Frequencies are keyed by (band, code) and must be the ring on its DAC from ck edge
+    ringdac.FIRST_EDGE over EDGES edges, as the model's own table runs measure it.
+    """
+    frequencies: dict = field(default_factory=dict)
+    divider: Optional[tuple] = None
+
+    def check(self):
+        for key, value in self.frequencies.items():
+            if (not isinstance(key, tuple) or len(key) != 2
+                    or not all(isinstance(k, (int, np.integer)) for k in key)
+                    or not 0 <= key[0] < BANDS or not 0 <= key[1] <= CODE_MAX):
+                raise SimulationError(f"given ring frequency has no band and code: {key!r}")
+            if not (isinstance(value, (int, float, np.floating)) and math.isfinite(value) and value > 0):
+                raise SimulationError(f"given ring frequency at {key} is not a frequency: {value!r}")
+        if self.divider is not None:
+            count, delay = self.divider
+            if not (isinstance(count, (int, np.integer)) and count > 0):
+                raise SimulationError(f"given divider count {count!r} is not a count")
+            if not (isinstance(delay, (int, float, np.floating)) and math.isfinite(delay) and delay > 0):
+                raise SimulationError(f"given divider delay {delay!r} is not a delay")
+        return self
+
+    def split(self, points):
+        """The points still to run, and the given frequencies of the others by point."""
+        given = {(int(b), int(c)): float(f) for (b, c), f in self.frequencies.items()}
+        missing = [point for point in points if point not in given]
+        return missing, {point: given[point] for point in points if point in given}
 
 
 class _Folder:
@@ -218,19 +252,25 @@ def worst(values, key=None):
 
 # decks
 
+def _name(band, code):
+    return f"f_b{band}_c{code}"
+
+
 def _frequency(results, name):
     return ringdac.need(results, name)
 
 
 def _table_jobs(ctx, points, guess, spread):
     return [ringdac.set_code(ctx.vdd, band, code)
-            + ringdac.measure(f"f_b{band}_c{code}", ctx.vdd, guess(band, code) / 1e6, ringdac.FIRST_EDGE,
+            + ringdac.measure(_name(band, code), ctx.vdd, guess(band, code) / 1e6, ringdac.FIRST_EDGE,
                               EDGES, spread)
             for band, code in points]
 
 
 def _decks(jobs, count):
-    count = max(1, min(count, len(jobs)))
+    if not jobs:
+        return []
+    count = min(count, len(jobs))
     return [sum(jobs[k::count], []) for k in range(count)]
 
 
@@ -310,11 +350,12 @@ def _divider(folder):
     return dict(divider_count=count, divider_delay=delay)
 
 
-def corner_parameters(ctx, points=OPERATING_POINTS, report=None):
-    """Fitted Parameters at ctx's corner, from block runs of this call alone."""
+def corner_parameters(ctx, points=OPERATING_POINTS, report=None, block_runs=None):
+    """Fitted Parameters at ctx's corner, from block runs of this call and those given in block_runs."""
     folder = _Folder(ctx, "model_fit")
     vdd = ctx.vdd
     note = report if report is not None else {}
+    given = (block_runs if block_runs is not None else BlockRuns()).check()
 
     with ThreadPoolExecutor(max_workers=THREADS) as pool:
         detecting = pool.submit(_detector, folder)
@@ -323,19 +364,25 @@ def corner_parameters(ctx, points=OPERATING_POINTS, report=None):
         def nominal(band, code):
             return ringdac.MHZ_PER_UA * ringdac.nominal_ua(band, code) * 1e6
 
-        ends_deck = sum(_table_jobs(folder, ringdac.ENDS, nominal, 0.5), [])
-        results = folder.run("model_ends", ringdac.circuit(folder) + ringdac.control(ends_deck))
-        ends = [_frequency(results, f"f_b{b}_c{c}") / 1e6 for b, c in ringdac.ENDS]
+        missing, taken = given.split(ringdac.ENDS)
+        results = {_name(*point): value for point, value in taken.items()}
+        if missing:
+            ends_deck = sum(_table_jobs(folder, missing, nominal, 0.5), [])
+            results.update(folder.run("model_ends", ringdac.circuit(folder) + ringdac.control(ends_deck)))
+        ends = [_frequency(results, _name(b, c)) / 1e6 for b, c in ringdac.ENDS]
         rest = [(b, c) for b in range(BANDS) for c in TABLE_CODES if (b, c) not in ringdac.ENDS]
-        jobs = _table_jobs(folder, rest, lambda b, c: ringdac.guess_mhz(ends, b, c) * 1e6, 0.15)
-        decks = _decks(jobs, 3)
+        missing, more = given.split(rest)
+        taken.update(more)
+        results.update({_name(*point): value for point, value in more.items()})
+        jobs = _table_jobs(folder, missing, lambda b, c: ringdac.guess_mhz(ends, b, c) * 1e6, 0.15)
         runs = [pool.submit(folder.run, f"model_table{k}", ringdac.circuit(folder) + ringdac.control(d))
-                for k, d in enumerate(decks)]
+                for k, d in enumerate(_decks(jobs, 3))]
         replica = pool.submit(_replica, folder)
-        divider = pool.submit(_divider, folder)
+        if given.divider is None:
+            divider = pool.submit(_divider, folder)
         for run in runs:
             results.update(run.result())
-        table = {b: {c: _frequency(results, f"f_b{b}_c{c}") for c in TABLE_CODES} for b in range(BANDS)}
+        table = {b: {c: _frequency(results, _name(b, c)) for c in TABLE_CODES} for b in range(BANDS)}
         params = Parameters(corner=ctx.corner, f_ref=F_REF,
                             band_codes=[list(TABLE_CODES) for _ in range(BANDS)],
                             band_freqs=[[table[b][c] for c in TABLE_CODES] for b in range(BANDS)])
@@ -350,7 +397,10 @@ def corner_parameters(ctx, points=OPERATING_POINTS, report=None):
             located[n] = (band, code, low)
             neighbours += [(band, c) for c in (low, low + 1) if c not in TABLE_CODES]
         neighbours = sorted(set(neighbours))
-        jobs = _table_jobs(folder, neighbours, lambda b, c: params.table_frequency(b, c), 0.1)
+        missing, more = given.split(neighbours)
+        taken.update(more)
+        results.update({_name(*point): value for point, value in more.items()})
+        jobs = _table_jobs(folder, missing, lambda b, c: params.table_frequency(b, c), 0.1)
         near = [pool.submit(folder.run, f"model_codes{k}", ringdac.circuit(folder) + ringdac.control(d))
                 for k, d in enumerate(_decks(jobs, 2))]
 
@@ -366,7 +416,10 @@ def corner_parameters(ctx, points=OPERATING_POINTS, report=None):
             results.update(run.result())
         tail_pole = replica.result()
         detected = detecting.result()
-        divided = divider.result()
+        if given.divider is None:
+            divided = divider.result()
+        else:
+            divided = dict(divider_count=int(given.divider[0]), divider_delay=float(given.divider[1]))
         fitted = {}
         for n, (run, times, band, whole) in steps.items():
             run.result()
@@ -377,7 +430,7 @@ def corner_parameters(ctx, points=OPERATING_POINTS, report=None):
         codes = dict(zip(params.band_codes[band], params.band_freqs[band]))
         for b, c in neighbours:
             if b == band:
-                codes[c] = _frequency(results, f"f_b{b}_c{c}")
+                codes[c] = _frequency(results, _name(b, c))
         ordered = sorted(codes)
         freqs = [codes[c] for c in ordered]
         if any(b <= a for a, b in zip(freqs, freqs[1:])):
@@ -409,4 +462,5 @@ def corner_parameters(ctx, points=OPERATING_POINTS, report=None):
     note.update(tail_pole)
     note.update(divided)
     note["steps"] = fitted
+    note["taken"] = sorted(taken)
     return params.check()

@@ -1,8 +1,11 @@
+import re
+
 import numpy as np
 import pytest
 
 import loop
 from rakkel import decks
+from rakkel import fit as model_fit
 
 NS = 1e-9
 PS = 1e-12
@@ -472,6 +475,71 @@ def test_make_fit_refuses_held_points_that_do_not_extend_the_table(held):
     freq, vtail = np.array([770e6, 785e6, 800e6, 815e6]), np.array([0.529, 0.533, 0.537, 0.541])
     with pytest.raises(loop.SimulationError):
         loop.make_fit(7, codes, freq, vtail, 16, 400 * PS, held=held)
+
+
+# runs that the model fit takes from the block fits
+
+def band_six(code):
+    return 700e6 * (1 + 0.2 * code / 63)
+
+
+class FitContext:
+    """Ring decks of fit_blocks answered by a synthetic band 6, with f_step 0.1 % above its code."""
+
+    vdd = VDD
+
+    def __init__(self):
+        self.runs = []
+
+    def includes(self, *blocks):
+        return "* includes\n"
+
+    def run(self, name, deck, timeout_s=3600):
+        self.runs.append(name)
+        results = {}
+        for measured in re.findall(r"^let (f_\w+) =", deck, re.MULTILINE):
+            if measured.startswith("f_b"):
+                results[measured] = band_six(32) * 1.14 ** (int(measured[3:]) - 6)
+            elif measured.startswith("f_c"):
+                code = int(measured[3:])
+                results[measured] = band_six(code)
+                results[f"{measured}_vtail"] = 0.4 + 0.001 * code
+            elif measured in ("f_up", "f_dn"):
+                results[measured] = band_six(63) * 1.17 if measured == "f_up" else band_six(32) * 0.85
+                results[f"{measured}_vtail"] = 0.5 if measured == "f_up" else 0.3
+        if name == "fit_step":
+            levels = re.findall(r"^alter vcode(\d) dc = ([\d.]+)$", deck, re.MULTILINE)
+            code = sum(1 << int(bit) for bit, level in levels if float(level) > 0)
+            results["f_step"] = 1.001 * band_six(code)
+        return results
+
+
+def test_fit_blocks_hand_the_model_its_uncorrected_runs(monkeypatch):
+    monkeypatch.setattr(loop, "divider_timing", lambda ctx: (18, 310 * PS))
+    fit = loop.fit_blocks(FitContext())
+
+    assert fit.band == 6
+    assert fit.step_correction == pytest.approx(1.001, rel=1e-9)
+    assert fit.frequency_at_code(48) == pytest.approx(1.001 * band_six(48), rel=1e-9)
+    runs = fit.block_runs
+    assert sorted(runs.frequencies) == [(6, int(code)) for code in fit.codes]
+    for (band, code), frequency in runs.frequencies.items():
+        assert frequency == pytest.approx(band_six(code), rel=1e-12)
+    assert runs.divider == (18, pytest.approx(310 * PS))
+
+
+def test_block_runs_refuse_garbled_tables():
+    with pytest.raises(loop.SimulationError):
+        loop.block_runs(6, [32, 40], [750e6], 18, 310 * PS)
+    with pytest.raises(loop.SimulationError):
+        loop.block_runs(6, [32, 40], [750e6, float("nan")], 18, 310 * PS)
+    with pytest.raises(loop.SimulationError):
+        loop.block_runs(6, [32, 40], [750e6, 770e6], 0, 310 * PS)
+
+
+def test_fit_measures_over_the_model_tables_edges():
+    assert loop.FIRST_EDGE == loop.ringdac.FIRST_EDGE
+    assert loop.FIT_EDGES == model_fit.EDGES
 
 
 def test_bias_nodes_named_as_in_the_settling_deck():

@@ -1,4 +1,6 @@
 import math
+import re
+import threading
 from dataclasses import replace
 
 import numpy as np
@@ -187,3 +189,125 @@ def test_loop_figures_cover_every_point_and_prescale():
     params = replace(params, points=[])
     with pytest.raises(SimulationError):
         bench.loop_figures(params)
+
+
+# block runs given by the calling bench
+
+def synthetic_ring(band, code):
+    return 300e6 * 1.14 ** band * (1 + 0.2 * code / 63)
+
+
+class FakeContext:
+    def __init__(self, folder):
+        self.dir = folder
+        self.corner, self.vdd, self.temp, self.process, self.seed = "typ", 1.2, 25.0, "tt", ""
+        self.header, self.netlist, self.bench = folder / "header.spice", folder / "cells.spice", "model"
+        self.cpu_s = 0.0
+        self.cpu_by_run = {}
+        self.lock = threading.Lock()
+
+    def includes(self, *blocks):
+        return "* includes\n"
+
+
+@pytest.fixture
+def fake_runs(monkeypatch):
+    """Ring decks answered from synthetic_ring; detector, replica, divider and step fits stubbed."""
+    runs = {}
+    dividers = []
+
+    def run(folder, name, deck, timeout_s=3600):
+        runs[name] = deck
+        results = {}
+        for band, code in re.findall(r"^let f_b(\d)_c(\d+) =", deck, re.MULTILINE):
+            results[f"f_b{band}_c{code}"] = synthetic_ring(int(band), int(code))
+        return results
+
+    def divider(folder):
+        dividers.append(folder)
+        return dict(divider_count=18, divider_delay=310e-12)
+
+    monkeypatch.setattr(fit._Folder, "run", run)
+    monkeypatch.setattr(fit, "_divider", divider)
+    monkeypatch.setattr(fit, "_detector", lambda folder: dict(
+        t_dz=35e-12, t_dz_up=35e-12, t_dz_dn=30e-12, t_g=10e-9, pulse_gain_per_ns=0.11, first_pulse=0.6e-9))
+    monkeypatch.setattr(fit, "_replica", lambda folder: dict(replica_pole=400e6, ring_gain=1.1))
+    monkeypatch.setattr(fit, "_step_edges", lambda folder, band, code, vdd: None)
+    monkeypatch.setattr(fit, "fit_proportional", lambda edges, *times: dict(
+        frequency=800e6, alpha_up=0.17, alpha_dn=0.18, tau=20e-9, second=1e-9, rms=1.0))
+    return runs, dividers
+
+
+def measured_points(runs):
+    return {(int(b), int(c)) for deck in runs.values()
+            for b, c in re.findall(r"^let f_b(\d)_c(\d+) =", deck, re.MULTILINE)}
+
+
+def test_corner_parameters_runs_every_point_without_given_runs(tmp_path, fake_runs):
+    runs, dividers = fake_runs
+    report = {}
+    params = fit.corner_parameters(FakeContext(tmp_path), (16,), report)
+
+    table = {(b, c) for b in range(8) for c in fit.TABLE_CODES}
+    assert measured_points(runs) == table | {(7, 20), (7, 21)}
+    assert {"model_ends", "model_codes0", "model_step_n16"} <= set(runs)
+    assert len(dividers) == 1
+    assert params.divider_delay == pytest.approx(310e-12)
+    assert params.band_codes[7] == [0, 20, 21, 32, 63]
+    assert report["taken"] == []
+
+
+def test_corner_parameters_takes_given_runs_in_place_of_its_own(tmp_path, fake_runs):
+    runs, dividers = fake_runs
+    # given values 0.05 % off the synthetic ring, so that their source shows in the table
+    given = {point: 1.0005 * synthetic_ring(*point) for point in [(7, 0), (7, 20), (7, 21), (7, 32), (7, 40)]}
+    report = {}
+    params = fit.corner_parameters(FakeContext(tmp_path), (16,), report,
+                                   fit.BlockRuns(frequencies=given, divider=(16, 250e-12)))
+
+    table = {(b, c) for b in range(8) for c in fit.TABLE_CODES}
+    assert measured_points(runs) == table - {(7, 0), (7, 32)}
+    assert not any(name.startswith("model_codes") for name in runs)
+    assert dividers == []
+    assert params.divider_delay == pytest.approx(250e-12, rel=1e-12)
+    assert report["divider_count"] == 16
+    assert params.band_codes[7] == [0, 20, 21, 32, 63]
+    for code, frequency in zip(params.band_codes[7], params.band_freqs[7]):
+        expected = given.get((7, code), synthetic_ring(7, code))
+        assert frequency == pytest.approx(expected, rel=1e-12)
+    assert params.band_freqs[6] == pytest.approx([synthetic_ring(6, c) for c in fit.TABLE_CODES], rel=1e-12)
+    assert report["taken"] == [(7, 0), (7, 20), (7, 21), (7, 32)]
+
+
+def test_corner_parameters_skips_the_ends_run_when_both_ends_are_given(tmp_path, fake_runs):
+    runs, _ = fake_runs
+    given = {(0, 0): synthetic_ring(0, 0), (7, 63): synthetic_ring(7, 63)}
+    fit.corner_parameters(FakeContext(tmp_path), (16,), None, fit.BlockRuns(frequencies=given))
+
+    assert "model_ends" not in runs
+    assert (0, 0) not in measured_points(runs) and (7, 63) not in measured_points(runs)
+
+
+@pytest.mark.parametrize("frequencies, divider", [
+    ({(6, 32): float("nan")}, None),
+    ({(6, 32): -750e6}, None),
+    ({(6, 32): None}, None),
+    ({(8, 32): 750e6}, None),
+    ({(6, 64): 750e6}, None),
+    ({(6, 32.5): 750e6}, None),
+    ({"f_b6_c32": 750e6}, None),
+    ({}, (0, 300e-12)),
+    ({}, (16, -300e-12)),
+    ({}, (16, float("inf"))),
+])
+def test_block_runs_refuse_garbled_results(frequencies, divider):
+    with pytest.raises(SimulationError):
+        fit.BlockRuns(frequencies=frequencies, divider=divider).check()
+
+
+def test_corner_parameters_refuses_garbled_given_runs_before_any_run(tmp_path, fake_runs):
+    runs, _ = fake_runs
+    with pytest.raises(SimulationError):
+        fit.corner_parameters(FakeContext(tmp_path), (16,), None,
+                              fit.BlockRuns(frequencies={(7, 32): float("nan")}))
+    assert runs == {}
