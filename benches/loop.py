@@ -366,8 +366,9 @@ def block_runs(band, codes, freq, count, delay):
     """The fit's ring and divider results, as the model fit takes them in place of its own runs.
 
     The model's own table runs take the same edges at about the same time step, so the
-    frequencies go over without the step correction. With the fit circuit's load and time
-    step they ran 0.007 to 0.019 % faster than the model's own runs of the same codes at typ.
+    frequencies go over without the step correction. The fit's step is a little finer (about
+    60 steps a cycle against 55 to 58), which ran them 0.007 to 0.019 % faster than the
+    model's own runs of the same codes at typ. The divider load accounts for 0.001 % of that.
     """
     if len(codes) != len(freq):
         raise SimulationError(f"{len(codes)} codes against {len(freq)} frequencies")
