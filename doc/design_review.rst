@@ -178,3 +178,133 @@ The landed first loop was read and run again in a clean clone. Its findings are 
      - low
      - ``make test`` and ``make loop`` install requirements.txt behind a stamp, and .ci/run calls ``make test``.
      - .ci/run in a clean clone with an empty HOME.
+
+Findings of the review of the loop at its corners
+-------------------------------------------------
+
+The loop with its first drawn ring was read and run again in a clean clone, with one noise and operating-point run of the ringdac circuit at typ and at slow transistors, 1.14 V and -40 C. Figures named "by hand" come from the benches run on the schematic outside CI, in the run folders that the notes name.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+   * - N1
+     - The random jitter estimate at typ is 138 to 162 ps, almost all of it from the ring's control (the replica 95 ps, the bias and DAC most of the rest), because every change of frequency goes through the replica.
+     - high
+     - Open. The ring's control is redesigned for noise in the next change, with the budget of the plan's noise section taken through the model's L(s). This change keeps the replica's structure and only matches its swing mirror.
+     - ``model`` prints the jitter by source at typ. ``jitter_rms`` stands in ``signoff/pending``.
+   * - N2
+     - At ss, 1.14 V and -40 C the 0.5u by 0.5u swing mirror passed 0.6 of its reference, the swing reference fell to 59 mV, the stage gain to 1.82 at band 7, and the ring stopped above band 1.
+     - high
+     - The swing mirror is a 4u by 4u device matched to its reference, and the stage gain at band 7 code 63 must be at least 2.5. By hand it is 4.31, 3.88 and 5.03 at typ, slow and fast, 5.02 at slow_cold and 4.03 at fast_hot, and the ring oscillates over every band at every point.
+     - ``ringdac`` prints ``stage_gain_min`` at every corner and at both crossing rows (note on the ring's stage gain).
+   * - N3
+     - The frequency at one band and code spread by 2.24 over the crossings, against the 1.36 of the range plan.
+     - high
+     - Half of the bias core's resistor is rsil and the swing mirror is matched, which flattened the bias current over the signoff corners (20.4, 22.1 and 20.7 uA at typ, slow and fast) and brought the spread at band 7 code 63 to 1.74. It is not fixed. The diode loads clamp the swing at about 0.4 V, so the frequency follows the tail current and its 1/R squared corner, not the replica's swing reference. Three recorded attempts are in the note on the ring's frequency at the crossings, and the fix belongs with the replica's redesign.
+     - The crossing rows of ``ringdac`` at slow_cold and fast_hot. ``range_high_slow_cold``, ``range_low_fast_hot`` and ``band_overlap_fast_hot`` stand in ``signoff/pending`` with their figures.
+   * - N4
+     - The bias core's PMOS mirrors had a V_SD of 0.153 V against a V_DSsat of 0.165 V at typ.
+     - medium
+     - The cascode-bias diode XM8 is four times longer, so the mirrors keep 233, 217 and 228 mV of margin at typ, slow and fast and 137 mV at slow_cold, by hand.
+     - ``bias`` prints ``mirror_triode_margin_mv`` and the device that sets it (note on the bias mirrors' triode margin).
+   * - N5
+     - The first drawn ring runs at 0.83 to 0.87 of its schematic, and misses 800 MHz at slow extracted.
+     - medium
+     - Open until the next drawing. The loop's benches use the resized schematic, and the drawn first cut is checked in ``signoff/ring.toml`` against the replica it was drawn from (``layout/first_cut``). The band plan does not cover the extraction factor yet, because the corner spread alone uses up the range (N3).
+     - ``signoff/ring.toml``; ``ring_layout`` and ``ring:spec:ring_range_high`` stand in ``signoff/pending``.
+   * - N6
+     - A band change disturbs the DAC's cascode bias for about 200 ns at slow, which the model does not hold.
+     - medium
+     - Open. It is to be measured on the ringdac circuit and carried into the model's plant with the ring's control redesign, which changes the DAC's bias path.
+     - Not covered yet; the settling run drives the band statically.
+   * - N7
+     - The model and fit wrote their own golden-section search, root finding and trapezoidal integrals.
+     - low
+     - Root finding for bandwidth, crossover and code uses ``scipy.optimize.brentq``, the fit's search ``minimize_scalar`` and the integrals ``scipy.integrate``. The plant's edge search keeps its Newton step, which was twice as fast for the same edges (note on the model's SciPy routines).
+     - ``tests/test_model.py`` and ``tests/test_noise.py`` unchanged, ``tests/test_numerics.py``. Figures moved by at most 3e-13 relative.
+   * - N8
+     - CI took 212 CPU minutes, the loop bench fitted its blocks twice, and a loaded run timed out ringdac and model.
+     - medium
+     - The loop bench's model fit takes the block fit's ring and divider runs (note on the shared block runs). Each bench sizes its own parallel runs from the core count, CI runs ``signoff run -j`` on the core count, and every bench's minutes is at least three times a loaded wall time (note on the benches' parallel runs).
+     - ``.ci/run`` prints its CPU time, and the datasheet gives each bench's.
+   * - N9
+     - The model fixtures in ``tests/cases`` were from the first fits.
+     - low
+     - Regenerated by the model bench from the current netlists, each file saying so in its first line.
+     - ``tests/cases/model_typ.toml``, ``model_slow.toml``, ``model_fast.toml`` and ``model_presets.toml``.
+   * - N10
+     - With auto band on, loss of lock can move the band back and forth for ever.
+     - medium
+     - Open. The controller's recovery is bounded in its next change.
+     - Not covered yet.
+   * - N11
+     - The register port has no synchroniser and assumes a host on REF.
+     - low
+     - The datasheet's port table and register section say that the host must run on REF. The setup and hold follow with the controller's routed timing.
+     - Datasheet, ports and registers.
+   * - N12
+     - The bandwidth rows were met with under 2 % of margin, because the fitted alpha spread from 0.15 at slow to 0.21.
+     - medium
+     - The flatter bias current and the matched swing mirror narrow the ring's gain spread (gain per code 2.66, 2.07 and 2.38 MHz at typ, slow and fast, against a ratio slow to typ of 0.71 before). The model figures are in the datasheet.
+     - ``model`` at every corner.
+   * - N13
+     - A fast supply step kicks the ring's frequency by more than thirty times its static change.
+     - high
+     - Open. vbp's capacitance referenced to VDD and a replica output that follows VDD at high frequency come with the ring's control redesign.
+     - Not covered yet.
+
+Findings of the review of the noise and crossings plan
+------------------------------------------------------
+
+The plan's sections on noise, swing and range were changed after the first loop and reviewed again by reading and by small scripts. D1 to D5 concern the ring's control, whose redesign is the next change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+   * - D1
+     - A slow replica servo with a feed-forward of the alpha step alone sends each code step the wrong way first, and the limit cycle visits 6 to 15 codes.
+     - high
+     - Open, for the ring's control redesign: every change of the master current reaches vbp at once, or the stage's frequency rises with tail current at a fixed vbp.
+     - Not covered yet.
+   * - D2
+     - The proportional step rests on a matched feed-forward, and the bandwidth row holds only for a gain of 0.99 to 1.08.
+     - high
+     - Open, for the same redesign, with the model bench sweeping the feed-forward ratio by 5 % either way.
+     - Not covered yet.
+   * - D3
+     - The plan's jitter allowance used the first-order formula, 1.4 times loose in rms.
+     - medium
+     - Allowances are taken through the model's L(s), as ``rakkel/noise.py`` already integrates.
+     - ``model`` jitter by source at typ.
+   * - D4
+     - A few-kHz filter is not charged when band search starts, so every power-up would end in cal_fail.
+     - high
+     - Open, for the redesign that adds the filters: bypasses driven by the controller through reset, band search and mode changes.
+     - Not covered yet; no filter is built.
+   * - D5
+     - The CPU budget did not close, and the loop bench fitted its blocks twice.
+     - medium
+     - As N8.
+     - As N8.
+   * - D6
+     - Codes 9 to 54 span 1.159 at a fine span of 23 %, so a band ratio of 1.16 puts a centring move outside the window.
+     - low
+     - The band DAC's steps are 1.154, 1.166 and 1.152 in current (measured about 1.13 to 1.14 in frequency) and the fine span 23.5 % in current, so a centring move lands inside the window. The plan's condition of 800 MHz at code 54 or below in band 7 and 400 MHz at code 9 or above in band 0 holds at typ, slow and fast (codes 22, 40 and 11; 400 MHz lies above band 0) but not at the crossings (N3).
+     - ``ringdac`` prints ``code_800_band7`` and ``code_400_band0``. The logic bench's centring cases are those of the landed band plan, which this change keeps.
+   * - D7
+     - The fine LSB rises at low codes, to 0.353 % at code 9.
+     - low
+     - The model's limit-cycle sweep covers codes 9 and 54 as well as the lock codes. At typ the worst is 10.91 ps at N = 8 and code 9 (6.66 ps at 800 MHz), above the plan's 10 ps gate for freezing sizes, so the sizes are not frozen.
+     - ``model`` prints ``limit_cycle_jitter_pp_code9_ps`` and ``limit_cycle_jitter_pp_code54_ps`` at every corner (note on the limit cycle at the window ends).

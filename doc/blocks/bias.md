@@ -1,6 +1,6 @@
 # Bias
 
-The bias block is a constant-gm reference in one leaf cell, `bias_core`. M1 and the four-times-wider M2 share their gate, and the rppd R1 (1u by 33u) in the source of M2 sets the core current to 10 uA at typ. The PMOS mirror above them is a low-voltage cascode whose gate, pcasc, comes from the narrow diode M8. The drain of M2 is held near the drain of M1 by the NMOS cascode M18, whose gate comes from the narrow diode M20, because the drain of M2 would otherwise follow VDD.
+The bias block is a constant-gm reference in one leaf cell, `bias_core`. M1 and the four-times-wider M2 share their gate, and the resistor in the source of M2 sets the core current to 10 uA at typ. Half of that resistor is rppd (R1, 1u by 16.5u) and half rsil (R2, 0.5u by 305u). rsil rises by about 3100 ppm/K, which holds the current down when hot, so the outputs give 20.4, 22.1 and 20.7 uA at typ, slow and fast instead of 20.1, 27.6 and 16.9 uA with rppd alone. The PMOS mirror above them is a low-voltage cascode whose gate, pcasc, comes from the narrow diode M8, made 8u long so that the mirrors keep at least 137 mV of V_SD over V_DSsat at every corner and crossing (note on the bias mirrors' triode margin). The drain of M2 is held near the drain of M1 by the NMOS cascode M18, whose gate comes from the narrow diode M20, because the drain of M2 would otherwise follow VDD.
 
 The three outputs are copies of the core PMOS with their own cascodes. Each one sources into a grounded NMOS diode in the block that uses it. The drains of the output mirrors sit at 0.98 V at the slow corner, and the dac input takes 0.46 V at typ and 0.56 V at slow, so the output cascodes keep ample margin.
 

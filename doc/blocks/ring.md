@@ -2,7 +2,7 @@
 
 The ring is three source-coupled NMOS stages in a loop, with the wrap crossed so that the loop inverts. Each stage has a tail of six copies of the DAC's master (5u by 0.5u) under a cascode, a 60u pair and a symmetric load on each side: a diode-connected PMOS in parallel with a PMOS whose gate is vbp. A cap_cmim of 6u by 6u on every output makes a linear part of the node load, so the frequency follows the tail current rather than the device capacitances.
 
-The replica sets vbp. It is half a stage (three master copies, half the cascode, one pair device with its gate at VDD) driving one full-size load, so its load carries the current that each load of the ring carries at the crossing point. An amplifier holds that load's drop equal to the drop of iref_sw mirrored into an rppd resistor hung from VDD, about 0.17 V at typ. The load's conductance at the crossing point is then proportional to the tail current, and so is the frequency. Both inputs of the amplifier sit near VDD, so two NMOS followers shift them down into the range of its NMOS pair. The cascode bias comes from iref_sw through a PMOS mirror into a 4u by 4u diode at 80 uA, decoupled by 1 pF.
+The replica sets vbp. It is half a stage (three master copies, half the cascode, one pair device with its gate at VDD) driving one full-size load, so its load carries the current that each load of the ring carries at the crossing point. An amplifier holds that load's drop equal to the drop of iref_sw in an rppd resistor hung from VDD, about 0.18 V at typ. The mirror that feeds the resistor is a 4u by 4u device matched to its 4u by 4u reference, and a 0.5u by 100u rhigh from the resistor's foot to VSS draws about 4 uA more as VDD rises, which trims the pushing. Note that at full current the diode loads clamp the swing at about 0.4 V at every corner, so the frequency follows the tail current more than this reference (note on the ring's frequency at the crossings). The load's conductance at the crossing point is then proportional to the tail current, and so is the frequency. Both inputs of the amplifier sit near VDD, so two NMOS followers shift them down into the range of its NMOS pair. The cascode bias comes from iref_sw through a PMOS mirror into a 4u by 4u diode at 80 uA, decoupled by 1 pF.
 
 ring_rst drives a 2u NMOS that pulls stage 1's outn towards VSS, which stops the ring with stage 1 low on outn and the other stages following. The buffer is an NMOS pair with a PMOS mirror load, tailed by two master copies, followed by a small inverter, sg13g2_inv_2 and sg13g2_inv_8.
 
@@ -29,20 +29,23 @@ ring_rst drives a 2u NMOS that pulls stage 1's outn towards VSS, which stops the
 
 ## Results
 
-`benches/ringdac.py` runs the ring on the real bias and dac, with ck loaded by an sg13g2_buf_8, 100 fF and an sg13g2_inv_1 on a separate supply, and the bits and ring_rst through sg13g2_buf_1. Each point starts from the reset operating point and takes the frequency of ck over eight cycles from the fourth rising edge, with trap and about 50 steps a cycle. Pushing is the worst of the five operating points at the chosen code with the whole supply at ±2 %. Power is that of the bias, dac and ring with its buffer at the 800 MHz point. `benches/ring_step.py` drives vtail from the levels of a master diode at 52 uA and at 17 % more, because the DAC's 25 ns master node would hide the replica, and takes the replica pole from an AC run of vbp against vtail.
+`benches/ringdac.py` runs the ring on the real bias and dac, with ck loaded by an sg13g2_buf_8, 100 fF and an sg13g2_inv_1 on a separate supply, and the bits and ring_rst through sg13g2_buf_1. Each point starts from the reset operating point and takes the frequency of ck over eight cycles from the 40th rising edge, with trap and about 50 steps a cycle. Pushing is the worst of the five operating points at the chosen code with the whole supply at ±2 %. Power is that of the bias, dac and ring with its buffer at the 800 MHz point. `benches/ring_step.py` drives vtail from the levels of a master diode at 52 uA and at 17 % more, because the DAC's 25 ns master node would hide the replica, and takes the replica pole from an AC run of vbp against vtail.
+
+The table comes from the ringdac and ring_step benches run by hand on the schematic after the swing mirror was matched (one deck at a time). The signoff run's figures are in the datasheet.
 
 | figure | typ | slow | fast |
 |---|---|---|---|
-| f_low_mhz (band 0, code 0) | 310.5 | 364.5 | 332.3 |
-| f_high_mhz (band 7, code 63) | 956.7 | 849.9 | 1085.8 |
-| overlap_min_pct | 5.54 | 4.53 (fails) | 6.02 |
-| pushing_pct_per_pct | 0.254 | 0.494 (fails) | 0.192 |
-| gain_mhz_per_code at 800 MHz | 2.44 | 1.83 | 2.43 |
-| gain at 800 MHz, MHz per uA of master current | 14.9 | 7.3 | 19.8 |
-| power_mw at 800 MHz | 2.29 | 2.92 | 1.90 |
-| ringdac CPU | 415 s | 368 s | 419 s |
-| replica_pole_mhz | 88 | 98 | 89 |
-| replica_settle_ns | 8.4 | 9.5 | 8.6 |
+| f_low_mhz (band 0, code 0) | 306.3 | 323.4 | 322.5 |
+| f_high_mhz (band 7, code 63) | 908.8 | 846.4 | 944.9 |
+| overlap_min_pct | 5.31 | 4.92 (fails) | 5.33 |
+| pushing_pct_per_pct | 0.267 | 0.376 (fails) | 0.097 |
+| stage_gain_min (band 7, code 63) | 4.31 | 3.88 | 5.03 |
+| gain_mhz_per_code at 800 MHz | 2.66 | 2.07 | 2.38 |
+| gain at 800 MHz, MHz per uA of master current | 13.8 | 10.2 | 13.8 |
+| power_mw at 800 MHz | 2.45 | 2.49 | 2.57 |
+| ringdac CPU, one deck at a time | 1047 s | 1020 s | 1102 s |
+| replica_pole_mhz (ring_step) | 110 | 41 | 265 |
+| replica_settle_ns (ring_step) | 6.2 | 13.1 | 3.6 |
 | freq_rise_ns | 7.9 | 6.2 | 8.1 |
 | ring_step start frequency, MHz | 792 | 758 | 821 |
 
