@@ -25,7 +25,7 @@ The ring's swing mirror is now matched to its reference and half of the bias cor
 | slow_cold | 186.6 | 665.1 | 6.41 | 0.114 (400 to 600 MHz) | 5.02 | 46 ps | 827 s |
 | fast_hot | 528.0 | 1156.7 | 3.65 | 0.205 (600 to 800 MHz) | 4.03 | 29 ps | 767 s |
 | slow_bcs_rc | 445.5 | 1056.0 | 4.51 | 0.427 (500 to 800 MHz) | 4.25 | 41 ps | 959 s |
-| fast_wcs_rc | 223.8 | 706.4 | 5.60 | 0.175 (500 to 800 MHz) | 4.88 | 22 ps | 1054 s |
+| fast_wcs_rc | 223.8 | 706.4 | 5.60 | 0.175 (400 to 700 MHz) | 4.88 | 22 ps | 1054 s |
 
 The ring now oscillates over every band at every point, with a stage gain of at least 3.9, and the dead zone holds everywhere. The range does not. At each crossing the frequency at one band and code lies 1.3 to 1.7 times from typ, because the diode loads clamp the swing at about 0.4 V and the frequency follows the tail current, whose 1/R squared corner the constant-gm core passes on (note on the ring's frequency at the crossings, with three recorded attempts). range_high at slow_cold and range_low and band_overlap at fast_hot stand in the pending list. The sections below describe the first ring, before this change.
 
