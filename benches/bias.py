@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from rakkel.spice import Context, SimulationError, bench_main, emit, read_wrdata  # noqa: E402
+from rakkel.spice import Context, SimulationError, bench_main, emit, positive_result, read_wrdata  # noqa: E402
 
 CELLS = ["bias_core", "dac_band", "dac_fine", "dac_tail"]
 REFERENCE_PERIOD = 20e-9
@@ -113,15 +113,9 @@ def triode_margins(results, devices=MIRRORS):
     """V_SD less V_DSsat of each device, in V."""
     margins = {}
     for device in devices:
-        values = []
-        for name in (f"{device}_vsd", f"{device}_vdss"):
-            if name not in results:
-                raise SimulationError(f"no value for {name}")
-            value = results[name]
-            if not np.isfinite(value) or value <= 0:
-                raise SimulationError(f"{name} = {value} is not a source-to-drain voltage")
-            values.append(value)
-        margins[device] = values[0] - values[1]
+        vsd, vdss = (positive_result(results, f"{device}_{kind}", "a source-to-drain voltage")
+                     for kind in ("vsd", "vdss"))
+        margins[device] = vsd - vdss
     if not margins:
         raise SimulationError("no mirror to judge")
     return margins

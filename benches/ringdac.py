@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from rakkel.spice import Context, SimulationError, bench_main, emit, parallel_runs  # noqa: E402
+from rakkel.spice import Context, SimulationError, bench_main, emit, positive_result, parallel_runs  # noqa: E402
 
 CELLS = ["bias_core", "dac_band", "dac_fine", "dac_tail", "ring_stage", "ring_replica", "ring_buffer"]
 BITS = ["band2", "band1", "band0", "code5", "code4", "code3", "code2", "code1", "code0"]
@@ -139,15 +139,7 @@ def stage_gain_steps(vdd):
 
 def stage_gain(results, label):
     """|v(outp) - v(outn)| / |v(inp) - v(inn)| of one gain point."""
-    values = []
-    for side in ("out", "in"):
-        name = f"gain_{label}_{side}"
-        if name not in results:
-            raise SimulationError(f"no value for {name}")
-        value = results[name]
-        if not np.isfinite(value) or value <= 0:
-            raise SimulationError(f"{name} = {value} is not a signal amplitude")
-        values.append(value)
+    values = [positive_result(results, f"gain_{label}_{side}", "a signal amplitude") for side in ("out", "in")]
     return values[0] / values[1]
 
 
@@ -162,12 +154,7 @@ def control(lines):
 
 
 def need(results, name):
-    if name not in results:
-        raise SimulationError(f"no value for {name}")
-    value = results[name]
-    if not np.isfinite(value) or value <= 0:
-        raise SimulationError(f"{name} = {value} is not a frequency")
-    return value
+    return positive_result(results, name, "a frequency")
 
 
 def run_side_by_side(ctx, base, name, jobs):

@@ -199,6 +199,16 @@ def read_wrdata(path, columns):
     return data[:, 0], [data[:, 2 * k + 1] for k in range(columns)]
 
 
+def positive_result(results, name, what):
+    """A printed result that must be a finite positive value, else the run failed."""
+    if name not in results:
+        raise SimulationError(f"no value for {name}")
+    value = results[name]
+    if value != value or value in (float("inf"), float("-inf")) or value <= 0:
+        raise SimulationError(f"{name} = {value} is not {what}")
+    return value
+
+
 NAME = re.compile(r"[A-Za-z_][\w.]*")
 
 

@@ -4,7 +4,8 @@ import os
 import numpy as np
 import pytest
 
-from rakkel.spice import SimulationError, emit, machine_cores, parallel_runs, parse_results, read_wrdata
+from rakkel.spice import (SimulationError, emit, machine_cores, parallel_runs, parse_results, positive_result,
+                          read_wrdata)
 
 # ngspice batch log tail
 LOG = """
@@ -187,3 +188,13 @@ def test_parallel_runs_garbled_override_raises(monkeypatch, text):
 def test_parallel_runs_garbled_arguments_raise(wanted, cores):
     with pytest.raises(ValueError):
         parallel_runs(wanted, cores)
+
+
+def test_positive_result_known_value():
+    assert positive_result({"f": 8e8}, "f", "a frequency") == 8e8
+
+
+@pytest.mark.parametrize("results", [{}, {"f": 0.0}, {"f": -1.0}, {"f": float("nan")}, {"f": float("inf")}])
+def test_positive_result_missing_or_garbled_fails(results):
+    with pytest.raises(SimulationError):
+        positive_result(results, "f", "a frequency")
