@@ -493,7 +493,7 @@ def test_gear_off_keeps_p4():
 
 
 def fast_params():
-    return Parameters.load(CASES / "model_fast.toml")
+    return Parameters.load(CASES / "gear_fast_plant.toml")
 
 
 def test_gear_relock_48_codes_down_at_the_fast_corner():
