@@ -54,8 +54,11 @@ FIRST_REF = 10e-9
 RESET_END = 41e-9
 SETTLE_EDGES = 32
 START_EDGES = 4
-AFTER_HOLD_CYCLES = 120
-SETTLE_JUDGED = 40
+# The judged window must hold several limit cycles. At typ the loop locks in band 7 near
+# code 22, where one excursion to a third code swings the phase by about 500 ps, so a
+# 40-cycle window that starts at its bottom reads a frequency error over 0.05 %.
+AFTER_HOLD_CYCLES = 160
+SETTLE_JUDGED = 80
 # Print step and step limit. With 200 ps the fast settling run collapsed (at 3.04 us, and at
 # 1.67 us with rshunt); with 100 ps it runs to the end at every corner.
 SETTLE_STEP = 100e-12

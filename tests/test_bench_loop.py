@@ -81,7 +81,7 @@ def sampled(waves, stop, step):
     return time, {name: np.interp(time, times, levels) for name, (times, levels) in waves.items()}
 
 
-def settling_data(cycles=60, lag=0.3 * NS, code=40, first_lag=None):
+def settling_data(cycles=loop.SETTLE_JUDGED + 20, lag=0.3 * NS, code=40, first_lag=None):
     first = 10 * NS
     stop = first + cycles * T_REF + 5 * NS
     ref_rises = first + T_REF * np.arange(cycles + 1)
@@ -137,7 +137,7 @@ def test_judge_settling_first_comparison_sign():
 
 def test_judge_settling_refuses_a_window_before_hold_falls():
     with pytest.raises(loop.SimulationError):
-        loop.judge_settling(settling_data(cycles=40), VDD)
+        loop.judge_settling(settling_data(cycles=loop.SETTLE_JUDGED), VDD)
 
 
 def test_settling_stop_counts_cycles_after_the_closing_edge():
