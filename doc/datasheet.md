@@ -74,93 +74,99 @@ First it fits the blocks. The ring on its DAC, loaded as in the PLL (tile buffer
 
 Two runs then go side by side.
 
-- The settling run has the detector, counter, DAC and bias on transistors, the controller in SystemVerilog through d_cosim, and the real ring held in reset as the load on vtail and iref_sw. The ring and divider are replaced by an XSPICE oscillator at the fitted f(vtail) and a ripple counter by 16, whose edges are events (see the note "Fitted oscillator in the settling run"). The controller is built with a 32-cycle settle, so the loop closes on REF edge 36 with vtail at the preset, four codes from the fitted lock. The oscillator's table also holds the ring with UP held at its top code and DN held at its bottom one, so that no pulse drives it past its table. The band and preset lines are driven from time 0 at the values that the controller loads, and the bias and DAC nodes start from an operating point of the fit circuit, so that vtail is at the preset's level when the loop closes. The run is made in two passes of the same deck: the first runs just past the first comparison and records the ring's edges, and the second releases the divider half-way between two ring edges with the ring's phase moved so that the first FB edge comes 3 ns late (see the note "Model agreement at slow"). It stops 120 REF cycles after the loop closes. It is judged over its last 40 cycles: every FB edge within 1 ns of its REF edge and the mean frequency within 0.05 % of 800 MHz.
+- The settling run has the detector, counter, DAC and bias on transistors, the controller in SystemVerilog through d_cosim, and the real ring held in reset as the load on vtail and iref_sw. The ring and divider are replaced by an XSPICE oscillator at the fitted f(vtail) and a ripple counter by 16, whose edges are events (see the note "Fitted oscillator in the settling run"). The controller is built with a 32-cycle settle, so the loop closes on REF edge 36 with vtail at the preset, four codes from the fitted lock. The oscillator's table also holds the ring with UP held at its top code and DN held at its bottom one, so that no pulse drives it past its table. The band and preset lines are driven from time 0 at the values that the controller loads, and the bias and DAC nodes start from an operating point of the fit circuit, so that vtail is at the preset's level when the loop closes. The run is made in two passes of the same deck: the first runs just past the first comparison and records the ring's edges, and the second releases the divider half-way between two ring edges with the ring's phase moved so that the first FB edge comes 3 ns late (see the note "Model agreement at slow"). It stops 160 REF cycles after the loop closes. It is judged over its last 80 cycles: every FB edge within 1 ns of its REF edge and the mean frequency within 0.05 % of 800 MHz. The window starts well after lock is declared and holds several limit cycles, because a shorter one can start and end on different sides of an excursion of the code (see the note "Settling run judged over too short a window at typ").
 - The transistor run has the whole PLL on transistors, with the controller's outputs held as they are in lock (P = 16). It starts from a snapshot of the ring on its DAC at the upper code of the limit cycle (every ring node and vtail at a ck edge after edge 48, given as .ic), with the pre-counter empty. The ring runs 16 cycles with hold high, and its frequency is compared with the fit (`fit_error_pct`). The divider is then released halfway between two ck edges, and REF is placed so that the first comparison lies 60 ps past the detector's zero on the DN side, so that it borrows from the pre-counter at once. It lasts ten reference cycles, with 200 steps a ck cycle, and is judged on every FB edge within 1 ns, 16 ck edges between FB edges and the direction of every counted MODIFY pulse. Period jitter is taken over the whole judged window, and power over the same window.
 
 `loop.locked` is 1 only when both runs show lock.
 
-Before the transistor run, a short deck measures the detector's own skew, the delay between a REF edge and the divider's FB edge at which the detector sees no error (FB leaves the divider's output flip-flop with a slow edge, 252 ps at slow against 35 ps for REF). The first error is planned 60 ps past that point, on the code above the lock, with the pre-counter empty (set by .ic on the counter's latches with load low), so that a step each way falls inside the ten cycles. The scaling of the fit by a deck at the transistor run's time step removed the 0.14 % fit error that fast had shown. While both runs go, the model is fitted at the corner (`fit.corner_parameters` at N = 16) and started from the settling run's start state, and `model_error_pct` is the largest difference between the model's and the settling run's FB error on every REF cycle of the first 1.5 us after the loop closes, as a share of the 3 ns start error.
+Before the transistor run, a short deck measures the detector's own skew, the delay between a REF edge and the divider's FB edge at which the detector sees no error (FB leaves the divider's output flip-flop with a slow edge, 252 ps at slow against 35 ps for REF). The first error is planned 60 ps past that point, on the code above the lock, with the pre-counter empty (set by .ic on the counter's latches with load low), so that a step each way falls inside the ten cycles. The scaling of the fit by a deck at the transistor run's time step removed the 0.14 % fit error that fast had shown. While both runs go, the model is fitted at the corner (`fit.corner_parameters` at N = 16) and started from the settling run's start state. The model's fit takes the ring points and the divider's count and delay from the block fits rather than simulating them again (see the note "Block runs shared by the fit and the model"). `model_error_pct` is the largest difference between the model's and the settling run's FB error on every REF cycle of the first 1.5 us after the loop closes, as a share of the 3 ns start error.
 
-Figures of the `.ci/run` of commit c299fcc (schematic, and model for the last two rows).
+Figures of the `.ci/run` of commit 191f32e (schematic, and model for the last two rows).
 
 | figure | typ | slow | fast |
 |---|---|---|---|
-| settling run: first error after the loop closes, and DIR | +2.88 ns, up | +2.85 ns, up | +2.81 ns, up |
-| settling run: release to the nearest ring edge (half a period is 625 ps) | 505 ps | 471 ps | 428 ps |
-| settling run: lock declared after the loop closed | 1.38 us | 1.50 us | 1.42 us |
-| settling run: code and span over the last 40 cycles | 52, 1 | 42, 1 | 48, 1 |
-| settling run: worst FB error over the last 40 cycles | -200 ps | 157 ps | -132 ps |
-| settling run: frequency error over the last 40 cycles | -184 ppm | +122 ppm | -65 ppm |
+| block fits: band taken and fitted lock code | 7, 21.9 | 7, 39.9 | 6, 54.6 |
+| settling run: first error after the loop closes, and DIR | +3.04 ns, up | +3.00 ns, up | +3.03 ns, up |
+| settling run: release to the nearest ring edge (half a period is 625 ps) | 569 ps | 612 ps | 573 ps |
+| settling run: lock declared after the loop closed | 1.42 us | 1.42 us | 1.40 us |
+| settling run: code and span over the last 80 cycles | 23, 1 | 41, 1 | 55, 1 |
+| settling run: worst FB error over the last 80 cycles | -370 ps | -158 ps | -121 ps |
+| settling run: frequency error over the last 80 cycles | -255 ppm | -4 ppm | +100 ppm |
 | detector skew, REF to FB | 46.0 ps | 64.8 ps | 30.7 ps |
-| transistor run: start code | 52 | 40 | 47 |
-| transistor run: ring with hold high against the fit (`fit_error_pct`) | -0.0038 % | -0.0065 % | 0.0100 % |
-| transistor run: first FB error, planned | -125.5 ps, -106.0 ps | -133.5 ps, -124.8 ps | -97.6 ps, -90.7 ps |
-| transistor run: worst FB error | 170 ps | 350 ps | 213 ps |
+| transistor run: start code | 22 | 40 | 55 |
+| transistor run: ring with hold high against the fit (`fit_error_pct`) | 0.0004 % | -0.0108 % | 0.0329 % |
+| transistor run: first FB error, planned | -124.7 ps, -106.0 ps | -130.3 ps, -124.8 ps | -112.0 ps, -90.7 ps |
+| transistor run: worst FB error | 230 ps | 294 ps | 133 ps |
 | transistor run: code steps up and down | 1, 1 | 1, 1 | 1, 1 |
-| transistor run: MODIFY pulses, all in the right direction | 9 | 9 | 10 |
-| period jitter, peak-to-peak over the ten cycles | 10.06 ps | 8.89 ps | 8.12 ps |
-| power of the PLL at 800 MHz | 2.53 mW | 3.14 mW | 2.15 mW |
-| model against the settling run (`model_error_pct`) | 7.0 % | 14.3 % | 4.5 % |
-| model against the transistor run, not judged | 1.8 % | 6.4 % | 1.5 % |
+| transistor run: MODIFY pulses, all in the right direction | 10 | 9 | 9 |
+| period jitter, peak-to-peak over the ten cycles | 9.19 ps | 8.04 ps | 8.42 ps |
+| power of the PLL at 800 MHz | 2.66 mW | 2.68 mW | 2.81 mW |
+| model against the settling run (`model_error_pct`) | 6.5 % | 10.2 % | 6.2 % |
+| model against the transistor run, not judged | 2.8 % | 3.0 % | 0.8 % |
 
-The first error of the settling run lies 120 to 200 ps short of the planned 3 ns, against 14 ps or less in the runs of the note on model agreement at slow, which were made before the proportional branch was widened. The first pass fixes the ring's phase, but the moved phase also moves the solver's time points, so the second pass does not repeat the first exactly. The model starts from the run's own first error, so the comparison is not affected.
+The first error of the settling run lies 4 to 37 ps past the planned 3 ns. In the `.ci/run` of commit c299fcc it lay 120 to 200 ps short of it. The first pass fixes the ring's phase, but the moved phase also moves the solver's time points, so the second pass does not repeat the first exactly. The model starts from the run's own first error, so the comparison is not affected.
 
 Before the dump node, each code step that switched several bits of the fine DAC (three at typ's 51/52, five at fast's 47/48) pulled the DAC's sum node down by 5 to 7 mV, because a bit switched off steered its current to ground and its switch node had to charge back to the sum voltage when the bit came on. The ring's period then grew by up to 2 % for about 30 ns. With the off sides on a dump node held at the sum voltage by its own diode, the dip on 48 to 47 fell from 6.5 to 0.2 mV and on 47 to 48 from 5.4 to 2.1 mV (see the code-step note). The period jitter is that of a noiseless run: it is the limit cycle of the code and the proportional kicks, not random jitter.
 
-At slow the model agreed with the circuit to only 26.8 % of the step in the `.ci/run` of commit 828cab1. The bench was at fault twice: the fitted ring was clamped at the top of its table while UP pulses lifted vtail past it, and the first error depended on the free-running fitted ring's phase at the release. With both mended, and the bias and DAC started from the fit circuit's operating point, the figure is 14.3 %. Most of what is left at slow is the detector's reset pulse, during which UP and DN are both on for 0.78 ns, and which the model does not hold (see the note on model agreement at slow).
+At slow the model agreed with the circuit to only 26.8 % of the step in the `.ci/run` of commit 828cab1. The bench was at fault twice: the fitted ring was clamped at the top of its table while UP pulses lifted vtail past it, and the first error depended on the free-running fitted ring's phase at the release. With both mended, and the bias and DAC started from the fit circuit's operating point, the figure was 14.3 % in the `.ci/run` of commit c299fcc, and it is 10.2 % in that of commit 191f32e. Most of what is left at slow is the detector's reset pulse, during which UP and DN are both on for 0.78 ns, and which the model does not hold (see the note on model agreement at slow).
 
 ## Loop dynamics (model)
 
-`benches/model.py` fits the model at each corner from its own block simulations (detector, ring on its DAC with UP and DN held, neighbouring codes at each operating point, the ring's tail step and the divider) and then runs the linear part for bandwidth and phase margin, the relock sweep and the limit-cycle sweep. The model and its fit are described in the document "Phase-domain model". Figures of the `.ci/run` of commit c299fcc (model).
+`benches/model.py` fits the model at each corner from its own block simulations (detector, ring on its DAC with UP and DN held, neighbouring codes at each operating point, the ring's tail step and the divider) and then runs the linear part for bandwidth and phase margin, the relock sweep and the limit-cycle sweep. The limit-cycle sweep places the target at each point's lock code and also at codes 9 and 54, the ends of the window in which the controller keeps a lock without a band move (see the note "Limit cycle at the ends of the centring window"). The model and its fit are described in the document "Phase-domain model". Figures of the `.ci/run` of commit 191f32e (model).
 
 | figure | typ | slow | fast |
 |---|---|---|---|
-| bandwidth, smallest and largest over the five points | 2.33, 2.77 MHz | 1.53, 1.87 MHz | 2.64, 2.94 MHz |
-| phase margin, smallest | 68.7° | 69.4° | 66.5° |
-| relock to 0.5 %, worst of the 20 moves from presets stored at typ and 10 and 20 codes off (the row) | 0.34 us (N 14 to 8) | 1.30 us (N 14 to 10) | 1.26 us (N 8 to 16) |
-| the same, presets as stored | 0.34 us | 0.34 us | 1.18 us |
-| the same, presets 10 and 20 codes off | 0.32 us | 1.30 us | 1.26 us |
-| relock until every FB edge is within 1 ns, presets as stored, and off | 0.22, 1.62 us | 1.98, 2.74 us | 2.68, 2.92 us |
-| relock from presets stored at the corner itself | 0.32 us | 0.34 us | 0.30 us |
-| limit cycle: worst period jitter at 800 MHz, and over all five points | 5.7, 9.7 ps | 4.1, 7.7 ps | 6.7, 12.9 ps |
-| alpha (UP, DN) | 0.212, 0.200 | 0.148, 0.153 | 0.222, 0.216 |
-| epsilon, mean | 0.306 % | 0.225 % | 0.323 % |
-| dead zone, MODIFY period | 31 ps, 10.1 ns | 41 ps, 9.2 ns | 22 ps, 10.0 ns |
-| tail lag at 800 MHz, replica pole | 10.5 ns, 88 MHz | 10.1 ns, 98 MHz | 10.0 ns, 89 MHz |
-| ring gain, d ln f / d ln I | 0.99 | 0.68 | 0.96 |
+| bandwidth, smallest and largest over the five points | 2.20, 2.66 MHz | 2.07, 2.26 MHz | 2.01, 2.44 MHz |
+| phase margin, smallest | 69.9° | 67.7° | 72.2° |
+| relock to 0.5 %, worst of the 20 moves from presets stored at typ and 10 and 20 codes off (the row) | 0.34 us (N 16 to 8) | 1.20 us (N 8 to 16) | 2.42 us (N 8 to 16) |
+| the same, presets as stored | 0.30 us | 0.30 us | 0.88 us |
+| the same, presets 10 and 20 codes off | 0.34 us | 1.20 us | 2.42 us |
+| relock until every FB edge is within 1 ns, presets as stored, and off | 0.18, 1.64 us | 1.48, 2.44 us | 1.42, 2.42 us |
+| relock from presets stored at the corner itself | 0.30 us | 0.40 us | 0.30 us |
+| limit cycle: worst period jitter at 800 MHz, and over all five points | 6.5, 10.3 ps | 5.4, 9.7 ps | 6.4, 10.3 ps |
+| limit cycle over all five points: at the lock codes, at code 9, at code 54 | 9.1, 10.3, 9.1 ps | 8.8, 9.7, 8.3 ps | 9.5, 10.3, 9.1 ps |
+| alpha (UP, DN) | 0.205, 0.194 | 0.174, 0.173 | 0.201, 0.190 |
+| epsilon, mean | 0.305 % | 0.264 % | 0.302 % |
+| dead zone, MODIFY period | 31 ps, 10.0 ns | 41 ps, 10.7 ns | 22 ps, 8.5 ns |
+| tail lag at 800 MHz, replica pole | 9.9 ns, 110 MHz | 13.5 ns, 41 MHz | 7.3 ns, 265 MHz |
+| ring gain, d ln f / d ln I | 0.95 | 0.62 | 0.93 |
 
-The bandwidth rows hold with 1.7 % of margin at slow and 1.9 % at fast. The corners span a ratio of about 1.9, because the ring's frequency follows its tail current with a gain of only 0.68 at slow, and the proportional branch was widened by 10 % to place that spread inside the two limits (see the note on the proportional step at slow). Mismatch and extraction can use up these margins, and the ring's resize is the fix that narrows the spread.
+The bandwidth over the three corners runs from 2.01 MHz (fast) to 2.66 MHz (typ), a ratio of about 1.3, so the rows hold with 34 % of margin to the lower limit and 11 % to the upper one. In the `.ci/run` of commit c299fcc the bandwidth ran from 1.53 to 2.94 MHz, a ratio of about 1.9 with margins of 1.7 % and 1.9 %, and the proportional branch had been widened by 10 % to place that spread inside the two limits (see the note on the proportional step at slow). Mismatch and extraction can use up part of these margins.
 
-The controller's acquisition gear drops the pre-counter to P = 1 while the code walks one way at the detector's top rate, and returns to P = 4 at the first reversal (see the note on the acquisition gear). It took the worst relock at fast from 3.16 us to 1.26 us. On a mode change that moves the band, the DAC's cascode bias dips and recovers with a time constant of about 200 ns at slow (see the note on model agreement at slow). The model does not hold that recovery, so relocks across bands may be a little longer than the model's figures.
+Every swept code stays within two codes (span 1). The worst limit cycle over all five points, 10.3 ps at typ and fast, lies at N = 8 in band 1 at code 9, where the fine step is the largest share of the frequency. That is above the 10 ps that the loop equations of the architecture set, and within the 12 ps row of the loop bench.
+
+The controller's acquisition gear drops the pre-counter to P = 1 while the code walks one way at the detector's top rate, and returns to P = 4 at the first reversal (see the note on the acquisition gear). In the `.ci/run` of commit c299fcc it took the worst relock at fast from 3.16 us to 1.26 us. In the `.ci/run` of commit 191f32e the worst relock at fast is 2.42 us, on the move from N = 8 to 16 with the presets 10 and 20 codes off, so it meets the 3 us row and misses the 1.5 us stretch row. With the presets as stored the same corner relocks within 0.88 us. On a mode change that moves the band, the DAC's cascode bias dips and recovers with a time constant of about 200 ns at slow (see the note on model agreement at slow). The model does not hold that recovery, so relocks across bands may be a little longer than the model's figures.
 
 ## Random jitter (estimate)
 
-`rakkel/noise.py` estimates random jitter at the 800 MHz point from .noise and the impulse sensitivity function (37 charge kicks in one transient, and .noise of the ring's devices held at 16 instants of the cycle), with the DAC and bias noise taken by .noise at vtail and at the replica's output. The method is described in the document "Random jitter estimate". The reference is taken as ideal. Figures of the model bench at typ in the `.ci/run` of commit c299fcc.
+`rakkel/noise.py` estimates random jitter at the 800 MHz point from .noise and the impulse sensitivity function (37 charge kicks in one transient, and .noise of the ring's devices held at 16 instants of the cycle), with the DAC and bias noise taken by .noise at vtail and at the replica's output. The method is described in the document "Random jitter estimate". The reference is taken as ideal. Figures of the model bench at typ in the `.ci/run` of commit 191f32e (model), where the 800 MHz point lies in band 7 at code 22.
 
 | source | jitter, 10 kHz to 25 MHz | budget |
 |---|---|---|
-| ring (L(1 MHz) -85.3 dBc/Hz against a -98 budget) | 19.1 ps rms | 5.5 ps |
-| DAC and bias, through vtail and vbp | 136.8 ps rms | 2 ps |
-| total | 138.1 ps rms | 15 ps (limit) |
-| supply, per mV rms of white supply noise | 4.70 ps rms | |
+| ring (L(1 MHz) -85.5 dBc/Hz against a -98 budget) | 18.8 ps rms | 5.5 ps |
+| DAC and bias, through vtail and vbp | 108.0 ps rms | 2 ps |
+| total | 109.7 ps rms | 15 ps (limit) |
+| supply, per mV rms of white supply noise | 4.83 ps rms | |
+
+The total misses its row and is listed in `signoff/pending`. The plot below was made from the `.ci/run` of commit c299fcc (138.1 ps in total) and has not been made again from the new run.
 
 ![Phase noise by source at 800 MHz, typ](plots/phase_noise.png)
 
 ## Drawn ring (first cut)
 
-`layout/ring.tcl` draws the present ring, replica and buffer in batch Magic from the kit's own device generators, and `signoff/ring.toml` judges it on its own: zero DRC errors in the kit's deck, an LVS match, and the `ring` bench on the extracted netlist (capacitance only) with the dac and bias schematics. The cell is 293 by 77 um. The layout adds 33 to 45 fF of wiring to each stage node, next to the 55 fF output capacitor, so the extracted ring runs at 0.83 to 0.87 of the schematic's frequency. Figures of `signoff run signoff/ring.toml` on the commit that adds the layout (extracted layout):
+`layout/ring.tcl` draws the ring, replica and buffer in batch Magic from the kit's own device generators, and `signoff/ring.toml` judges it on its own: zero DRC errors in the kit's deck, an LVS match, and the `ring` bench on the extracted netlist (capacitance only) with the dac and bias schematics. The cell is 293 by 77 um. The layout adds 33 to 45 fF of wiring to each stage node, next to the 55 fF output capacitor, so on the commit that added it the extracted ring ran at 0.83 to 0.87 of its schematic's frequency. The drawing is a first cut of the ring from before its swing mirror was matched to its reference, so LVS compares it with that first cut's replica (`layout/first_cut`), while the tail and swing references of the `ring` bench come from the present dac and bias schematics. The ring configuration of the `.ci/run` of commit 191f32e passed DRC and LVS and gave (extracted layout):
 
 | figure | typ | slow | fast |
 |---|---|---|---|
-| f_high, band 7 code 63 | 823.5 MHz | 713.6 MHz (misses 800) | 956.9 MHz |
+| f_high, band 7 code 63 | 819.5 MHz | 673.1 MHz (misses 800) | 942.0 MHz |
 
-The loop's benches keep the schematic ring until the ring is resized from its extracted gain. The floor plan, the matching arrays and the rules met are in the note on the layout's first cut.
+On the commit that added the layout, with the bias and DAC of that time, the same bench gave 823.5, 713.6 and 956.9 MHz. The loop's benches keep the schematic ring, and the next drawing waits until the ring's sizes settle with the redesign of its control. The floor plan, the matching arrays and the rules met are in the note on the layout's first cut.
 
 ![Ring layout, first cut](plots/ring_layout.png)
 
 ## Controller logic bench
 
-`benches/logic.py` runs the controller in Icarus with cocotb, closed around the model's plant once a REF period, at nominal band and ring gains and at spreads that cover the three corners, and a reset test that fails on any X or Z output during reset and for 300 cycles after it. In the `.ci/run` of commit c299fcc all 53 cases passed. They include calibration at every N, targets beyond band 7 and below band 0 (cal_fail, no wrap), every ordered move between the five points (relock 0.74 to 0.98 us in the plant), the acquisition gear from presets 48 codes off (within 0.5 % after 1.16 us, lock after 2.40 us) and its absence from presets 4 codes off, loss of lock after a 10 % jump with recovery, lasting saturation, the band-0 case at 392 MHz, a lock at code 62.25 of band 7, FB within 150 ps of REF over 10,000 cycles, the band-search count with FB from 40 to 60 MHz, and a sweep of 200 targets on the nominal and the spread plants. The list with each case's checks is in the document "Controller", section Logic bench.
+`benches/logic.py` runs the controller in Icarus with cocotb, closed around the model's plant once a REF period, at nominal band and ring gains and at spreads that cover the three corners, and a reset test that fails on any X or Z output during reset and for 300 cycles after it. In the `.ci/run` of commit 191f32e all 53 cases passed. They include calibration at every N, targets beyond band 7 and below band 0 (cal_fail, no wrap), every ordered move between the five points (relock 0.74 to 0.98 us in the plant), the acquisition gear from presets 48 codes off (within 0.5 % after 1.16 us, lock after 2.40 us) and its absence from presets 4 codes off, loss of lock after a 10 % jump with recovery, lasting saturation, the band-0 case at 392 MHz, a lock at code 62.25 of band 7, FB within 150 ps of REF over 10,000 cycles, the band-search count with FB from 40 to 60 MHz, and a sweep of 200 targets on the nominal and the spread plants. The list with each case's checks is in the document "Controller", section Logic bench.
 
 ## Block benches of our own
 
@@ -177,29 +183,50 @@ These benches are run by hand (`make blocks CORNER=...`) and are not part of CI,
 | ctrl_smoke | controller sequence through d_cosim | 27 of 27 pass | 27 of 27 pass | 27 of 27 pass |
 | bias | start-up from VDD = 0 | 18.2 cycles | 22.4 cycles | 13.1 cycles |
 
-The crossings of the specification's ranges (slow and cold, fast and hot at low supply, and the passives against the transistors) were run once for every block bench, and are in the document "Crossings of the specification's ranges". The detector and counter work at all four. The ring on its DAC misses its range rows at three of the four and does not oscillate above band 1 at slow transistors and -40 C, because the replica's swing reference spreads from 59 to 414 mV. This is listed in `signoff/pending` for the ring's resize.
+The crossings of the specification's ranges (slow and cold, fast and hot at low supply, and the passives against the transistors) were run once for every block bench, and are in the document "Crossings of the specification's ranges". The detector and counter work at all four.
+
+Signoff also runs the ringdac and detector benches at two of the crossings: slow transistors and wcs passives at 1.14 V and -40 C, and fast transistors and bcs passives at 1.14 V and 125 C. With the swing mirror matched to its reference, the ring on its DAC oscillates over every band at both. Figures of the `.ci/run` of commit 191f32e (schematic):
+
+| figure | limit | slow, -40 C | fast, 125 C, 1.14 V |
+|---|---|---|---|
+| band 0 code 0 | at most 400 MHz | 186.6 MHz | 528.0 MHz (missed) |
+| band 7 code 63 | at least 800 MHz | 665.1 MHz (missed) | 1156.7 MHz |
+| band overlap | at least 5 % | 6.41 % | 3.65 % (missed) |
+| pushing, at the targets within the range | at most 0.3 %/% | 0.114 %/% | 0.205 %/% |
+| stage gain at band 7 code 63 | | 5.0 | 4.0 |
+| dead zone, worse sign | at most 60 ps | 46 ps | 29 ps |
+
+The ring's frequency at one band and code spreads by 1.74 between the two crossings at band 7 code 63 and by 2.8 at band 0 code 0. The diode loads clamp the swing at about 0.4 V, so the frequency follows the tail current and its resistor corner (see the note "Ring frequency at the crossings follows the tail current"). The three missed rows are listed in `signoff/pending` for the redesign of the ring's control.
 
 ## CPU time
 
-CPU seconds of each bench run in the `.ci/run` of commit c299fcc on 8 cores, and of the block benches in their last runs. That run had the machine to itself and took 2,143 s of wall time and 212 CPU minutes (user time of the script and its children), of which the planted faults took 688 s of wall time after the benches.
+CPU seconds of each bench run in the `.ci/run` of commit 191f32e on 8 cores, and of the block benches in their last runs. That run took 5,798 s of wall time and 558 CPU minutes (user time of the script and its children). The benches of `signoff/rakkel.toml` took 4,012 s of wall time, and the planted faults 1,675 s after them. The crossing rows put the ringdac and detector benches at two more points, and the model bench's limit-cycle sweep now covers three codes at each point. Most figures are 2 to 3 times those of the `.ci/run` of commit c299fcc (the detector at typ 102 s against 38 s, the ringdac bench 1,167 s against 432 s), and the reason was not looked into.
 
 | bench | typ | slow | fast | mismatch samples at typ |
 |---|---|---|---|---|
-| detector | 38 | 37 | 48 | 38 to 49 each |
-| dac | | | | 29 to 34 each |
-| ringdac (three decks side by side) | 432 | 419 | 446 | |
-| model: fit | 611 | 596 | 644 | |
-| model: noise estimate (typ only) | 309 | | | |
-| model: whole bench | 938 | 615 | 664 | |
-| loop: block fits | 442 | 414 | 419 | |
-| loop: model fit | 419 | 408 | 434 | |
-| loop: settling run, first pass | 90 | 82 | 88 | |
-| loop: settling run | 523 | 501 | 546 | |
-| loop: ring snapshot | 36 | 35 | 37 | |
-| loop: detector skew | 41 | 42 | 39 | |
-| loop: transistor run (ten cycles, 200 steps a ck cycle) | 503 | 480 | 506 | |
-| loop: whole bench | 2058 | 1965 | 2072 | |
-| logic (no corner) | 81 | | | |
+| detector | 102 | 100 | 124 | 104 to 125 each |
+| detector, crossing at 1.14 V and -40 C | | 94 | | |
+| detector, crossing at 1.14 V and 125 C | | | 90 | |
+| dac | | | | 59 to 87 each |
+| ringdac (three decks side by side) | 1167 | 1107 | 1192 | |
+| ringdac, crossing at 1.14 V and -40 C | | 961 | | |
+| ringdac, crossing at 1.14 V and 125 C | | | 818 | |
+| model: fit | 1511 | 1468 | 1587 | |
+| model: linear part | under 1 | under 1 | under 1 | |
+| model: relock sweep | 20 | 18 | 20 | |
+| model: limit-cycle sweep (lock code, codes 9 and 54) | 67 | 68 | 75 | |
+| model: noise estimate (typ only) | 645 | | | |
+| model: whole bench | 2246 | 1556 | 1685 | |
+| loop: block fits | 1010 | 983 | 941 | |
+| loop: model fit (ring and divider runs taken from the block fits) | 763 | 760 | 874 | |
+| loop: settling run, first pass | 181 | 215 | 189 | |
+| loop: settling run (160 cycles after the loop closes) | 1626 | 1566 | 1639 | |
+| loop: ring snapshot | 80 | 80 | 83 | |
+| loop: detector skew | 85 | 81 | 80 | |
+| loop: transistor run (ten cycles, 200 steps a ck cycle) | 1183 | 1179 | 1194 | |
+| loop: whole bench | 4937 | 4870 | 5007 | |
+| logic (no corner) | 192 | | | |
+| ring, extracted first cut (`signoff/ring.toml`) | 46 | 46 | 49 | |
 | counter (own) | 223 | 199 | 242 | |
 | divider (own) | 482 | 378 | 521 | |
 | ring_step (own) | 14 | 14 | 13 | |
@@ -211,7 +238,7 @@ The planted faults run more benches in copies: the model bench at three corners 
 
 ## Plots
 
-`doc/plots/make_plots.py` makes the tuning curves and the lock transient from the folders of a whole signoff run (`make plots`). The two below were made from the `.ci/run` of commit c299fcc and are schematic figures. `layout/png.py` makes the layout picture from the GDS that `make layout` writes (`python3 layout/png.py build/layout/ring.gds doc/plots/ring_layout.png`). `doc/plots/phase_noise.py` makes the phase-noise plot of the random jitter section from the noise estimate's table. The tuning curves are the ringdac bench's at codes 0, 32 and 63 of every band (and 48 and 54 of band 7). The lock transient shows that run's typ settling run and the ck periods of its typ transistor run.
+`doc/plots/make_plots.py` makes the tuning curves and the lock transient from the folders of a whole signoff run (`make plots`). The two below were made from the `.ci/run` of commit 191f32e and are schematic figures. `layout/png.py` makes the layout picture from the GDS that `make layout` writes (`python3 layout/png.py build/layout/ring.gds doc/plots/ring_layout.png`). `doc/plots/phase_noise.py` makes the phase-noise plot of the random jitter section from the noise estimate's table. The tuning curves are the ringdac bench's at codes 0, 32 and 63 of every band (and 48 and 54 of band 7). The lock transient shows that run's typ settling run and the ck periods of its typ transistor run.
 
 ![Tuning curves](plots/tuning_curves.png)
 
