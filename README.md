@@ -12,40 +12,48 @@ Rakkel is a per-tile clock generator for IHP SG13G2 with 1.2 V sg13_lv devices. 
 
 ## Results
 
-Figures marked schematic come from transistors with junction areas and estimated wire loads. The ring has a first drawn cut, judged on its own (below), and every figure of this table still comes from the schematic ring. Figures marked model come from the phase-domain model fitted at that corner by its own block simulations. Random jitter is an estimate from .noise and the impulse sensitivity function, with the reference taken as ideal. Every figure comes from one `.ci/run` of commit c299fcc in a clean clone on 8 cores, whose `signoff run signoff/rakkel.toml` ended SIGNOFF OPEN with 16 of 22 rows met. The full tables, with every corner and the CPU time of each run, are in the [datasheet](doc/datasheet.md).
+Figures marked schematic come from transistors with junction areas and estimated wire loads. The ring has a first drawn cut, judged on its own (below), and every figure of this table comes from the schematic ring, resized since that cut. Figures marked model come from the phase-domain model fitted at that corner by its own block simulations. Random jitter is an estimate from .noise and the impulse sensitivity function, with the reference taken as ideal. Every figure comes from one `.ci/run` of commit 191f32e in a clean clone on 8 cores, whose `signoff run signoff/rakkel.toml` ended SIGNOFF OPEN. The full tables, with every corner and the CPU time of each run, are in the [datasheet](doc/datasheet.md).
 
 | row | limit | typ | slow | fast | source, bench | status |
 |---|---|---|---|---|---|---|
-| lowest frequency, band 0 code 0 | at most 400 MHz | 309.4 | 362.4 | 330.8 | schematic, ringdac | met |
-| highest frequency, band 7 code 63 | at least 800 MHz | 953.1 | 839.5 | 1095.9 | schematic, ringdac | met |
-| band overlap | at least 5 % | 5.48 | 4.50 | 6.32 | schematic, ringdac | pending at slow |
-| pushing at a fixed code | at most 0.3 %/% | 0.273 | 0.518 | 0.174 | schematic, ringdac | pending at slow |
-| smallest bandwidth over the five points | at least 1.5 MHz | 2.33 | 1.53 | 2.64 | model, model | met |
-| largest bandwidth over the five points | at most 3 MHz | 2.77 | 1.87 | 2.94 | model, model | met |
-| smallest phase margin | at least 50 degrees | 68.7 | 69.4 | 66.5 | model, model | met |
-| longest relock to 0.5 %, presets stored at typ and 10 and 20 codes off | at most 3 us (stretch 1.5) | 0.34 | 1.30 | 1.26 | model, model | met, and the stretch |
-| random jitter, 10 kHz to 25 MHz at 800 MHz | at most 15 ps rms (stretch 10) | 138 | | | model, estimate from .noise and the impulse sensitivity function | pending |
+| lowest frequency, band 0 code 0 | at most 400 MHz | 306.3 | 323.4 | 322.5 | schematic, ringdac | met |
+| highest frequency, band 7 code 63 | at least 800 MHz | 908.8 | 846.4 | 944.9 | schematic, ringdac | met |
+| band overlap | at least 5 % | 5.31 | 4.92 | 5.33 | schematic, ringdac | pending at slow |
+| pushing at a fixed code | at most 0.3 %/% | 0.267 | 0.376 | 0.097 | schematic, ringdac | pending at slow |
+| smallest bandwidth over the five points | at least 1.5 MHz | 2.20 | 2.07 | 2.01 | model, model | met |
+| largest bandwidth over the five points | at most 3 MHz | 2.66 | 2.26 | 2.44 | model, model | met |
+| smallest phase margin | at least 50 degrees | 69.9 | 67.7 | 72.2 | model, model | met |
+| longest relock to 0.5 %, presets stored at typ and 10 and 20 codes off | at most 3 us (stretch 1.5) | 0.34 | 1.20 | 2.42 | model, model | met; stretch missed at fast |
+| random jitter, 10 kHz to 25 MHz at 800 MHz | at most 15 ps rms (stretch 10) | 109.7 | | | model, estimate from .noise and the impulse sensitivity function | pending |
 | dead zone, worse sign | at most 60 ps | 31 | 41 | 22 | schematic, detector | met |
-| dead zone, 8 mismatch samples | at most 60 ps | 32 to 42 | | | schematic, detector | met |
-| fine DAC step less one LSB, 8 mismatch samples | at least -0.5 LSB | -0.206 worst | | | schematic, dac | met |
+| dead zone, 8 mismatch samples | at most 60 ps | 29 to 42 | | | schematic, detector | met |
+| fine DAC step less one LSB, 8 mismatch samples | at least -0.5 LSB | -0.149 worst | | | schematic, dac | met |
 | lock at 800 MHz, typ | locked = 1 | 1 | | | schematic, loop (settling and transistor runs) | met |
 | lock at 800 MHz, every corner | locked = 1 | 1 | 1 | 1 | schematic, loop | met |
-| period jitter, noiseless ten-cycle transistor run | at most 12 ps | 10.06 | 8.89 | 8.12 | schematic, loop transistor run | met |
-| power at 800 MHz | at most 10 mW | 2.53 | | | schematic, loop transistor run | met |
-| model against the settling run, share of the 3 ns step | at most 20 % | 7.0 | 14.3 | 4.5 | model and schematic, loop | met |
+| period jitter, noiseless ten-cycle transistor run | at most 12 ps | 9.19 | 8.04 | 8.42 | schematic, loop transistor run | met |
+| power at 800 MHz | at most 10 mW | 2.66 | | | schematic, loop transistor run | met |
+| model against the settling run, share of the 3 ns step | at most 20 % | 6.5 | 10.2 | 6.2 | model and schematic, loop | met |
 | failed cases of the controller bench and reset test | 0 | 0 | | | RTL in Icarus around the model, logic | met |
 | cases run | at least 8 | 53 | | | RTL in Icarus around the model, logic | met |
 | routing violations, setup and hold slack | | | | | OpenROAD flow, not built yet | pending |
 
+The rows at the crossings of the specification's ranges run the ringdac and detector benches at the slow corner at -40 C and at the fast corner at 125 C and 1.14 V.
+
+| row | limit | slow, -40 C | fast, 125 C, 1.14 V | source, bench | status |
+|---|---|---|---|---|---|
+| lowest frequency, band 0 code 0 | at most 400 MHz | 186.6 | 528.0 | schematic, ringdac | pending at fast |
+| highest frequency, band 7 code 63 | at least 800 MHz | 665.1 | 1156.7 | schematic, ringdac | pending at slow |
+| band overlap | at least 5 % | 6.41 | 3.65 | schematic, ringdac | pending at fast |
+| pushing at a fixed code, targets within the range | at most 0.3 %/% | 0.114 | 0.205 | schematic, ringdac | met |
+| dead zone, worse sign | at most 60 ps | 46 | 29 | schematic, detector | met |
+
 Three faults are planted in copies of the project by the same run, and each is caught. Detector catch flip-flops clocked two inverters later are caught by the dead zone, an inverted band-search comparison by the controller bench, and a proportional branch of half its size in dac_tail by the smallest bandwidth.
 
-The loop bench makes two runs at each corner (see the datasheet's loop section). The settling run has the detector, counter, DAC, bias and controller as built, with the ring and divider replaced by a fitted XSPICE oscillator, and locks from four codes away and a 3 ns error in 1.38, 1.50 and 1.42 us after the loop closes (typ, slow, fast). The transistor run has the whole PLL on transistors for ten reference cycles, started from a snapshot of the ring in steady state just above the lock, and shows a code step each way at every corner.
+The loop bench makes two runs at each corner (see the datasheet's loop section). The settling run has the detector, counter, DAC, bias and controller as built, with the ring and divider replaced by a fitted XSPICE oscillator, and is judged over its last 80 of 160 reference cycles after the loop closes. The transistor run has the whole PLL on transistors for ten reference cycles, started from a snapshot of the ring in steady state just above the lock, and shows a code step each way at every corner.
 
-The smallest bandwidth is met at slow with 1.7 % of margin and the largest at fast with 1.9 %, because the ring's frequency follows its tail current with a gain of only 0.68 at slow. Mismatch and extraction can use up both margins, and the resize of the drawn ring is meant to restore that gain. The relock figure is the worst move of the sweep with presets stored at typ and with them 10 and 20 codes off. The controller's acquisition gear, which drops the pre-counter to P = 1 while the code walks one way at the detector's top rate, brought it from 3.16 us to 1.26 us at fast.
+The ring's swing mirror is now matched to its reference, and half of the bias core's resistor is rsil. The ring then oscillates over every band at every corner and crossing, with a stage gain of at least 3.9 at band 7 code 63, and the bias current is nearly flat over the signoff corners (20.4, 22.1 and 20.7 uA). The bandwidth rows now keep 34 % and 11 % of margin instead of 2 %. At the crossings the frequency at one band and code still spreads by 1.74 at band 7 and 2.8 at band 0, because the diode loads clamp the swing at about 0.4 V and the frequency follows the tail current (see the note on the ring's frequency at the crossings). That fix, and the random jitter, belong to the redesign of the ring's control.
 
-The random jitter estimate misses its limit by a factor of nine. Almost all of it is noise of the DAC and bias on vtail and on the replica's output, which move the ring by about 1 % per mV, and the ring itself gives 19 ps. The noise notes give the sources and what would remove them.
-
-The ring, its replica and its buffer have a first drawn cut (`layout/ring.tcl`, 293 by 77 um), with zero DRC errors and an LVS match in `signoff/ring.toml`. Extracted, it runs at 0.83 to 0.87 of the schematic's frequency, because the layout adds 33 to 45 fF of wiring to each stage node, and its band 7 ends at 823.5, 713.6 and 956.9 MHz at typ, slow and fast (extracted layout, from `signoff run signoff/ring.toml` on the commit that adds the layout). It misses 800 MHz at slow, so the loop's benches keep the schematic ring until the ring is resized from its extracted gain (see the layout first-cut note).
+The ring, its replica and its buffer have a first drawn cut (`layout/ring.tcl`, 293 by 77 um), drawn before the swing mirror was matched, with zero DRC errors and an LVS match in `signoff/ring.toml` against the replica it was drawn from (`layout/first_cut`). Extracted, it runs at 0.83 to 0.87 of its schematic's frequency, because the layout adds 33 to 45 fF of wiring to each stage node. On the present bias its band 7 ends at 819.5, 673.1 and 942.0 MHz at typ, slow and fast (extracted layout, `.ci/run` of commit 191f32e), so it misses 800 MHz at slow. The loop's benches use the resized schematic ring, and the next drawing waits until the ring's control is redesigned (see the layout first-cut note).
 
 Rows that are not met or not built yet are listed, with their reasons, in [signoff/pending](signoff/pending), which CI prints.
 
@@ -58,7 +66,7 @@ make loop      # the loop bench at typ: block fits, settling run, transistor run
 make test      # pytest: measurement code, deck pieces and each bench's measurement functions
 ```
 
-CI (`.ci/run`) checks for the tools of the machine image, runs `make test`, then runs `signoff run` whole on both configurations, `signoff/rakkel.toml` (the loop, kind models) and `signoff/ring.toml` (the drawn ring, kind analog), and prints the pending list.
+CI (`.ci/run`) checks for the tools of the machine image, runs `make test`, then runs `signoff run` whole on both configurations side by side, `signoff/rakkel.toml` (the loop, kind models) and `signoff/ring.toml` (the drawn ring, kind analog), and prints the pending list. The `.ci/run` of commit 191f32e took 5,798 s of wall time and 558 CPU minutes on 8 cores, against a target of 45 minutes and 200 CPU minutes that it misses (see the datasheet's CPU section).
 
 ### Sign-off
 
@@ -83,9 +91,9 @@ The project needs the `signoff` command, the tool that judges it. Its last line 
 
 | block | leaf cells | transistors | notes |
 |---|---|---|---|
-| bias | bias_core | see the datasheet | constant-gm with rppd and start-up, cascoded outputs of 20, 20 and 10 uA |
+| bias | bias_core | see the datasheet | constant-gm with half of its resistor in rppd and half in rsil, start-up, cascoded outputs of 20, 20 and 10 uA |
 | dac | dac_band, dac_fine, dac_tail | | three cascaded band mirrors (about 1.135 a band), 6-bit fine DAC with about 21 % span, a dump node for the off currents and dummy switches on its sum node, alpha branch of 4.4/21, master diode with a 68u x 68u cap_cmim |
-| ring | ring_stage, ring_replica, ring_buffer | | three stages with symmetric loads, replica-set swing, reset, differential-to-CMOS buffer |
+| ring | ring_stage, ring_replica, ring_buffer | | three stages with symmetric loads, replica bias with a swing mirror matched to its reference and a pushing trim, reset, differential-to-CMOS buffer |
 | detector | det_pfd, det_dirlatch, det_modosc | 225 | PFD of sg13g2_dfrbp_1 with delayed reset, latched direction, gated MODIFY ring of about 10 ns whose ramps end at Schmitt triggers |
 | counter | cnt_bit, cnt_carry | 390 | one 10-bit synchronous up/down count (4-bit pre-counter and 6-bit code) with a static Manchester chain |
 | divider | div_tspc2, div_count | 249 | TSPC divide-by-two, down-counter of kit flip-flops |

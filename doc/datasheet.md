@@ -1,6 +1,6 @@
 # Rakkel datasheet
 
-Rakkel multiplies a 50 MHz reference by N = 8, 10, 12, 14 or 16 and drives one tile with 400 to 800 MHz. It is a pulse-stream coded PLL on IHP SG13G2 with 1.2 V sg13_lv devices: the phase error becomes a number of MODIFY pulses, a saturating up/down counter keeps their sum as a 6-bit code, and a current DAC turns the code into the tail current of a three-stage differential ring. The detector's UP and DN pulses switch about 19 % of the DAC current in and out of the ring, which gives the proportional path. This page states what is built and measured so far. Circuit figures come from the schematic, simulated with junction areas and estimated wire loads, since nothing is drawn or extracted yet. Loop dynamics come from the phase-domain model, fitted at each corner by its own block simulations, and random jitter is an estimate from .noise and the impulse sensitivity function. Each table names its run and its source.
+Rakkel multiplies a 50 MHz reference by N = 8, 10, 12, 14 or 16 and drives one tile with 400 to 800 MHz. It is a pulse-stream coded PLL on IHP SG13G2 with 1.2 V sg13_lv devices: the phase error becomes a number of MODIFY pulses, a saturating up/down counter keeps their sum as a 6-bit code, and a current DAC turns the code into the tail current of a three-stage differential ring. The detector's UP and DN pulses switch about 19 % of the DAC current in and out of the ring, which gives the proportional path. This page states what is built and measured so far. Circuit figures come from the schematic, simulated with junction areas and estimated wire loads, except those of the drawn ring's first cut, which come from its extracted layout. Loop dynamics come from the phase-domain model, fitted at each corner by its own block simulations, and random jitter is an estimate from .noise and the impulse sensitivity function. Each table names its run and its source.
 
 ## Ports
 
