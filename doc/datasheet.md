@@ -148,7 +148,7 @@ The controller's acquisition gear drops the pre-counter to P = 1 while the code 
 | total | 109.7 ps rms | 15 ps (limit) |
 | supply, per mV rms of white supply noise | 4.83 ps rms | |
 
-The total misses its row and is listed in `signoff/pending`. The plot below was made from the `.ci/run` of commit c299fcc (138.1 ps in total) and has not been made again from the new run.
+The total misses its row and is listed in `signoff/pending`. The plot below was made from the `.ci/run` of commit 191f32e with `doc/plots/phase_noise.py`.
 
 ![Phase noise by source at 800 MHz, typ](plots/phase_noise.png)
 
