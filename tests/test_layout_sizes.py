@@ -73,8 +73,8 @@ def test_sizes_follow_the_schematic():
     for cell, folder in (("ring_stage", "build/xschem"), ("ring_replica", "build/layout/first_cut"),
                          ("ring_buffer", "build/xschem")):
         path = ROOT / folder / f"{cell}.spice"
-        if not path.exists():
-            pytest.skip("xschem netlists not built (make netlists)")
+        # make test builds the netlists first; a missing one is a failure, not a skip
+        assert path.exists(), f"{path} not built (make netlists layout)"
         netlists[cell] = netlist_sizes(path.read_text())
     assert size_mismatches((ROOT / "layout/ring.tcl").read_text(), netlists) == []
 
