@@ -207,13 +207,15 @@ def main():
     fit = fit_blocks(ctx)
 
     # the settling run and the snapshot and transistor run start from the fit, and the
-    # model is fitted beside them, taking the fit's ring and divider runs where it would repeat them
+    # model is fitted beside them in the fit's band alone, taking the fit's ring and divider
+    # runs where it would repeat them
     report = {}
     with ThreadPoolExecutor(max_workers=parallel_runs(3)) as pool:
         settling = pool.submit(settling_run, ctx, fit)
         transistors = pool.submit(lambda: transistor_run(ctx, fit, snapshot(ctx, fit),
                                                          detector_skew(ctx, fit)))
-        fitting = pool.submit(model_fit.corner_parameters, ctx, (N_RATIO,), report, fit.block_runs)
+        fitting = pool.submit(model_fit.corner_parameters, ctx, (N_RATIO,), report, fit.block_runs,
+                              (fit.band,))
         settle = settling.result()
         transistor = transistors.result()
         params = fitting.result()
@@ -339,10 +341,12 @@ def fit_blocks(ctx):
                 steps += [f"alter v{bit} dc = 0"]
             return ctx.run(name, base + ringdac.control(steps))
 
+        # the model fit's band table codes ride along, so that it runs no ring deck of its own
         coarse_codes = near_codes(found[band] * 1e6)
+        swept = coarse_codes + [code for code in model_fit.TABLE_CODES if code not in coarse_codes]
         with ThreadPoolExecutor(max_workers=parallel_runs(3)) as sweeps:
             for part in sweeps.map(sweep, [f"fit_codes{k}" for k in range(3)],
-                                   [coarse_codes[k::3] for k in range(3)]):
+                                   [swept[k::3] for k in range(3)]):
                 results.update(part)
         coarse = table(results, coarse_codes)
         estimate = float(np.interp(TARGET_MHZ * 1e6, coarse[0], coarse_codes))
@@ -362,7 +366,9 @@ def fit_blocks(ctx):
     ends = [(ringdac.need(results, f"f_{bit}_vtail"), ringdac.need(results, f"f_{bit}") * correction)
             for bit in ("dn", "up")]
     fit = make_fit(band, codes, freq * correction, vtail, count, delay, correction, ends)
-    return replace(fit, block_runs=block_runs(band, codes, freq, count, delay))
+    shared = sorted(set(codes) | set(swept))
+    shared_freq, _ = table(results, shared)
+    return replace(fit, block_runs=block_runs(band, shared, shared_freq, count, delay))
 
 
 def block_runs(band, codes, freq, count, delay):
@@ -1126,7 +1132,7 @@ def model_errors(params, band, preset, first_error, cycles, in_lock):
     controller's, with P = 16 from the release when the run starts in lock. The first FB edge
     is moved until the first comparison has the circuit run's own first error.
     """
-    plant = model.Plant(params, seed=1)
+    plant = model.Plant(params, seed=1, start_band=band)
     held = model.Controls(band=band, preset=preset, load=1, psel=model.PSEL_P4, hold=1,
                           msel=model.msel_for(N_RATIO), ring_rst=0, div_rst=1)
     for _ in range(MODEL_PRESET_CYCLES):

@@ -223,11 +223,14 @@ def epsilon_at(codes_freqs, code):
 
 
 def band_and_code(params, target):
-    """Nearest code-32 band, then one move if the code is outside 9 to 54, as the controller."""
+    """Nearest code-32 band, then one move if the code is outside 9 to 54, as the controller.
+
+    Only bands with a table take part, so a fit made for one band stays in it.
+    """
     band = params.search_band(target)
     code = params.code_for(band, target)
     move = -1 if code < 9 else 1 if code > 54 else 0
-    if move and 0 <= band + move < BANDS:
+    if move and band + move in params.fitted_bands:
         moved = params.code_for(band + move, target)
         if 0 < moved < CODE_MAX:
             band, code = band + move, moved
@@ -346,33 +349,49 @@ def _divider(folder):
     return dict(divider_count=count, divider_delay=delay)
 
 
-def corner_parameters(ctx, points=OPERATING_POINTS, report=None, block_runs=None):
-    """Fitted Parameters at ctx's corner, from block runs of this call and those given in block_runs."""
+def corner_parameters(ctx, points=OPERATING_POINTS, report=None, block_runs=None, bands=None):
+    """Fitted Parameters at ctx's corner, from block runs of this call and those given in block_runs.
+
+    bands are the bands that get a table, all of them unless given; a caller that needs the
+    model in one band alone (the loop bench) leaves the others empty and saves their runs.
+    """
     folder = _Folder(ctx, "model_fit")
     vdd = ctx.vdd
     note = report if report is not None else {}
     given = (block_runs if block_runs is not None else BlockRuns()).check()
+    bands = sorted(set(range(BANDS) if bands is None else bands))
+    if not bands or not all(isinstance(b, (int, np.integer)) and 0 <= b < BANDS for b in bands):
+        raise SimulationError(f"bands {bands} are not bands 0 to {BANDS - 1}")
+    results, taken = {}, {}
+
+    def take(wanted):
+        """The points of wanted still to run; the given ones go into results."""
+        missing, more = given.split(wanted)
+        taken.update(more)
+        results.update({_name(*point): value for point, value in more.items()})
+        return missing
 
     with ThreadPoolExecutor(max_workers=parallel_runs(THREADS)) as pool:
         detecting = pool.submit(_detector, folder)
 
-        # ends of the range with a loose guess, then the band table sized from them
-        def nominal(band, code):
-            return ringdac.MHZ_PER_UA * ringdac.nominal_ua(band, code) * 1e6
-
-        missing, taken = given.split(ringdac.ENDS)
-        results = {_name(*point): value for point, value in taken.items()}
+        # the band table; a missing point is sized from the two ends of the range, which are run
+        # first with a loose guess where they are not given
+        table_points = [(b, c) for b in bands for c in TABLE_CODES]
+        missing = take(table_points)
+        jobs = []
         if missing:
-            ends_deck = sum(_table_jobs(folder, missing, nominal, 0.5), [])
-            # through the pool, so that a pool of one runs one deck at a time
-            results.update(pool.submit(folder.run, "model_ends",
-                                       ringdac.circuit(folder) + ringdac.control(ends_deck)).result())
-        ends = [_frequency(results, _name(b, c)) / 1e6 for b, c in ringdac.ENDS]
-        rest = [(b, c) for b in range(BANDS) for c in TABLE_CODES if (b, c) not in ringdac.ENDS]
-        missing, more = given.split(rest)
-        taken.update(more)
-        results.update({_name(*point): value for point, value in more.items()})
-        jobs = _table_jobs(folder, missing, lambda b, c: ringdac.guess_mhz(ends, b, c) * 1e6, 0.15)
+            def nominal(band, code):
+                return ringdac.MHZ_PER_UA * ringdac.nominal_ua(band, code) * 1e6
+
+            ends_missing = take(ringdac.ENDS)
+            if ends_missing:
+                ends_deck = sum(_table_jobs(folder, ends_missing, nominal, 0.5), [])
+                # through the pool, so that a pool of one runs one deck at a time
+                results.update(pool.submit(folder.run, "model_ends",
+                                           ringdac.circuit(folder) + ringdac.control(ends_deck)).result())
+            ends = [_frequency(results, _name(b, c)) / 1e6 for b, c in ringdac.ENDS]
+            rest = [point for point in missing if point not in ringdac.ENDS]
+            jobs = _table_jobs(folder, rest, lambda b, c: ringdac.guess_mhz(ends, b, c) * 1e6, 0.15)
         runs = [pool.submit(folder.run, f"model_table{k}", ringdac.circuit(folder) + ringdac.control(d))
                 for k, d in enumerate(_decks(jobs, 3))]
         replica = pool.submit(_replica, folder)
@@ -380,10 +399,11 @@ def corner_parameters(ctx, points=OPERATING_POINTS, report=None, block_runs=None
             divider = pool.submit(_divider, folder)
         for run in runs:
             results.update(run.result())
-        table = {b: {c: _frequency(results, _name(b, c)) for c in TABLE_CODES} for b in range(BANDS)}
+        table = {b: {c: _frequency(results, _name(b, c)) for c in TABLE_CODES} for b in bands}
         params = Parameters(corner=ctx.corner, f_ref=F_REF,
-                            band_codes=[list(TABLE_CODES) for _ in range(BANDS)],
-                            band_freqs=[[table[b][c] for c in TABLE_CODES] for b in range(BANDS)])
+                            band_codes=[list(TABLE_CODES) if b in table else [] for b in range(BANDS)],
+                            band_freqs=[[table[b][c] for c in TABLE_CODES] if b in table else []
+                                        for b in range(BANDS)])
         params.check()
 
         # band search and the codes next to each lock
@@ -395,9 +415,7 @@ def corner_parameters(ctx, points=OPERATING_POINTS, report=None, block_runs=None
             located[n] = (band, code, low)
             neighbours += [(band, c) for c in (low, low + 1) if c not in TABLE_CODES]
         neighbours = sorted(set(neighbours))
-        missing, more = given.split(neighbours)
-        taken.update(more)
-        results.update({_name(*point): value for point, value in more.items()})
+        missing = take(neighbours)
         jobs = _table_jobs(folder, missing, lambda b, c: params.table_frequency(b, c), 0.1)
         near = [pool.submit(folder.run, f"model_codes{k}", ringdac.circuit(folder) + ringdac.control(d))
                 for k, d in enumerate(_decks(jobs, 2))]
@@ -424,7 +442,7 @@ def corner_parameters(ctx, points=OPERATING_POINTS, report=None, block_runs=None
             fitted[n] = fit_proportional(_step_edges(folder, band, whole, vdd), *times)
 
     # band table with the measured neighbours
-    for band in range(BANDS):
+    for band in bands:
         codes = dict(zip(params.band_codes[band], params.band_freqs[band]))
         for b, c in neighbours:
             if b == band:

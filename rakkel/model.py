@@ -109,10 +109,17 @@ class Parameters:
     def period(self):
         return 1 / self.f_ref
 
+    @property
+    def fitted_bands(self):
+        """Bands that have a table; a fit made for one band leaves the others empty."""
+        return [band for band in range(BANDS) if self.band_codes[band]]
+
     def table_frequency(self, band, code):
         """Ring frequency from the band table at a (possibly fractional) code, scale and gain applied."""
         codes = self.band_codes[band]
         freqs = self.band_freqs[band]
+        if not codes:
+            raise ValueError(f"band {band} has no table in these parameters")
         code = min(max(code, 0.0), float(CODE_MAX))
         if len(codes) == 1:
             base = freqs[0]
@@ -137,7 +144,7 @@ class Parameters:
 
     def search_band(self, frequency):
         """Band whose code-32 point is nearest the frequency, as the controller's band search."""
-        return min(range(BANDS), key=lambda b: abs(self.table_frequency(b, 32) - frequency))
+        return min(self.fitted_bands, key=lambda b: abs(self.table_frequency(b, 32) - frequency))
 
     def local(self, frequency):
         """alpha_up, alpha_dn, tau and epsilon near a frequency, from the fitted operating points."""
@@ -174,12 +181,14 @@ class Parameters:
             raise ValueError("the band table needs eight bands")
         for band in range(BANDS):
             codes, freqs = self.band_codes[band], self.band_freqs[band]
-            if len(codes) != len(freqs) or not codes:
+            if len(codes) != len(freqs):
                 raise ValueError(f"band {band}: {len(codes)} codes against {len(freqs)} frequencies")
             if any(b <= a for a, b in zip(codes, codes[1:])):
                 raise ValueError(f"band {band}: codes not increasing")
             if any(not (f > 0 and math.isfinite(f)) for f in freqs):
                 raise ValueError(f"band {band}: frequencies must be positive")
+        if not self.fitted_bands:
+            raise ValueError("the band table has no band with codes")
         for name in ("f_ref", "t_g", "first_pulse", "ring_scale"):
             if not getattr(self, name) > 0:
                 raise ValueError(f"{name} must be positive")
@@ -323,14 +332,21 @@ class _Error:
 class Plant:
     """Ring, DAC, detector, counter and divider in the phase domain, one REF period a call."""
 
-    def __init__(self, params, seed=1, record_ck=False):
+    def __init__(self, params, seed=1, record_ck=False, start_band=None):
+        """The ring starts at code 32 of start_band.
+
+        By default that is band 0, as at power-on; parameters fitted for some bands alone start
+        in the lowest of them, since the model never leaves the bands that have a table.
+        """
         self.params = params.check()
+        if start_band is None:
+            start_band = 0 if 0 in params.fitted_bands else params.fitted_bands[0]
         self.rng = random.Random(seed)
         self.record_ck = record_ck
         self.counter = Counter(32, 0)
-        self.controls = Controls(band=0, preset=32, load=1, psel=PSEL_P4, hold=1, msel=4,
+        self.controls = Controls(band=start_band, preset=32, load=1, psel=PSEL_P4, hold=1, msel=4,
                                  ring_rst=0, div_rst=1)
-        start = params.table_frequency(0, 32)
+        start = params.table_frequency(start_band, 32)
         self.master = start
         self.frequency = start
         self.phase = self.rng.random()
@@ -990,7 +1006,7 @@ def find_presets(params, points=OPERATING_N, cycles=400, seed=1):
         _, sequencer, codes = lock_at(params, band, 32, n, cycles=cycles, seed=seed)
         code = int(round(float(np.median(codes[-64:]))))
         move = -1 if code < WINDOW[0] else 1 if code > WINDOW[1] else 0
-        if move and 0 <= band + move < BANDS:
+        if move and band + move in params.fitted_bands:
             band += move
             preset = int(round(params.code_for(band, target)))
             _, sequencer, codes = lock_at(params, band, preset, n, cycles=cycles, seed=seed)

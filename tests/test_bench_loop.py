@@ -522,7 +522,10 @@ def test_fit_blocks_hand_the_model_its_uncorrected_runs(monkeypatch):
     assert fit.step_correction == pytest.approx(1.001, rel=1e-9)
     assert fit.frequency_at_code(48) == pytest.approx(1.001 * band_six(48), rel=1e-9)
     runs = fit.block_runs
-    assert sorted(runs.frequencies) == [(6, int(code)) for code in fit.codes]
+    # the fit's own codes and the model's band-table codes, which the fit runs for it
+    assert 0 not in fit.codes
+    shared = sorted(set(int(code) for code in fit.codes) | set(model_fit.TABLE_CODES))
+    assert sorted(runs.frequencies) == [(6, code) for code in shared]
     for (band, code), frequency in runs.frequencies.items():
         assert frequency == pytest.approx(band_six(code), rel=1e-12)
     assert runs.divider == (18, pytest.approx(310 * PS))

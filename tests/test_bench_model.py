@@ -311,3 +311,38 @@ def test_corner_parameters_refuses_garbled_given_runs_before_any_run(tmp_path, f
         fit.corner_parameters(FakeContext(tmp_path), (16,), None,
                               fit.BlockRuns(frequencies={(7, 32): float("nan")}))
     assert runs == {}
+
+
+def test_corner_parameters_in_one_band_runs_no_ring_deck_when_that_band_is_given(tmp_path, fake_runs):
+    runs, dividers = fake_runs
+    # synthetic_ring puts 800 MHz in band 7 near code 20.7; the loop's fit hands over that band
+    given = {(7, c): synthetic_ring(7, c) for c in (0, 20, 21, 32, 63)}
+    report = {}
+    params = fit.corner_parameters(FakeContext(tmp_path), (16,), report,
+                                   fit.BlockRuns(frequencies=given, divider=(16, 250e-12)), bands=(7,))
+
+    assert measured_points(runs) == set()
+    assert sorted(runs) == ["model_step_n16"]
+    assert dividers == []
+    assert params.fitted_bands == [7]
+    assert params.band_codes[6] == [] and params.band_freqs[6] == []
+    assert params.band_codes[7] == [0, 20, 21, 32, 63]
+    assert params.points[0].band == 7
+    with pytest.raises(ValueError):
+        params.table_frequency(6, 32)
+
+
+def test_corner_parameters_in_one_band_runs_that_band_alone(tmp_path, fake_runs):
+    runs, _ = fake_runs
+    fit.corner_parameters(FakeContext(tmp_path), (16,), None, None, bands=(7,))
+
+    # the ends size the guesses, and only band 7's table codes and neighbours are run beside them
+    assert measured_points(runs) == {(0, 0), (7, 0), (7, 32), (7, 63), (7, 20), (7, 21)}
+
+
+@pytest.mark.parametrize("bands", [(), (8,), (-1,), (7.0,)])
+def test_corner_parameters_refuses_bands_that_are_not_bands(tmp_path, fake_runs, bands):
+    runs, _ = fake_runs
+    with pytest.raises(SimulationError):
+        fit.corner_parameters(FakeContext(tmp_path), (16,), None, None, bands=bands)
+    assert runs == {}

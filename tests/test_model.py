@@ -574,3 +574,42 @@ def test_start_error_frequency_offset_moves_the_held_ring():
 def test_start_error_refuses_values_out_of_range(phase, frequency):
     with pytest.raises(ValueError):
         Plant(flat(600e6)).set_start_error(phase, frequency)
+
+
+def one_band(band=5):
+    """Nominal parameters with every band's table left out but one."""
+    params = Parameters.nominal()
+    codes = [list(c) if b == band else [] for b, c in enumerate(params.band_codes)]
+    freqs = [list(f) if b == band else [] for b, f in enumerate(params.band_freqs)]
+    return replace(params, band_codes=codes, band_freqs=freqs)
+
+
+def test_a_band_without_a_table_is_refused_where_it_is_used():
+    params = one_band(5).check()
+    assert params.fitted_bands == [5]
+    assert params.search_band(100e6) == 5 and params.search_band(5e9) == 5
+    with pytest.raises(ValueError):
+        params.table_frequency(4, 32)
+    with pytest.raises(ValueError):
+        Plant(params, start_band=0)
+    for plant in (Plant(params), Plant(params, start_band=5)):
+        assert plant.controls.band == 5
+        assert plant.frequency == pytest.approx(params.table_frequency(5, 32))
+    assert Plant(Parameters.nominal()).controls.band == 0
+
+
+def test_a_table_with_no_band_is_refused():
+    params = Parameters.nominal()
+    with pytest.raises(ValueError):
+        replace(params, band_codes=[[]] * 8, band_freqs=[[]] * 8).check()
+    with pytest.raises(ValueError):
+        replace(params, band_codes=[[]] + params.band_codes[1:], band_freqs=params.band_freqs).check()
+
+
+def test_find_presets_moves_only_into_bands_with_a_table():
+    full = Parameters.nominal()
+    # 400 MHz lies near the bottom of band 2's search point, and one band alone keeps it there
+    alone = one_band(2)
+    presets = model.find_presets(alone, points=(8,))
+    assert presets[8][0] == 2
+    assert model.find_presets(full, points=(8,))[8][0] in full.fitted_bands
