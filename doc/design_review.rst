@@ -231,8 +231,8 @@ The loop with its first drawn ring was read and run again in a clean clone, with
    * - N8
      - CI took 212 CPU minutes, the loop bench fitted its blocks twice, and a loaded run timed out ringdac and model.
      - medium
-     - The loop bench's model fit takes the block fit's ring and divider runs (note on the shared block runs). Each bench sizes its own parallel runs from the core count, CI runs ``signoff run -j`` on the core count, and every bench's minutes is at least three times a loaded wall time (note on the benches' parallel runs).
-     - ``.ci/run`` prints its CPU time, and the datasheet gives each bench's.
+     - The loop bench's model fit takes the block fit's ring and divider runs (note on the shared block runs), and is made in the fit's band alone, so it runs no ring deck of its own (483 to 104 CPU s at typ, same figures). Each bench sizes its own parallel runs from the core count, CI runs ``signoff run -j`` on the core count, and every bench's minutes is at least three times a loaded wall time (note on the benches' parallel runs). Open: the 200 CPU-minute target. The configuration needs about 290 CPU minutes at the rate of hand runs on this machine, and the CI of 191f32e read 558 on a slower host (note on CI's CPU time).
+     - ``.ci/run`` prints its CPU time, and the datasheet gives each bench's, from CI and from hand runs.
    * - N9
      - The model fixtures in ``tests/cases`` were from the first fits.
      - low

@@ -59,7 +59,7 @@ Rows that are not met or not built yet are listed, with their reasons, in [signo
 
 ## Using it
 
-Two commands do all the set-up and work. Each installs the Python packages of requirements.txt first (behind a stamp in build/) and builds everything from source (xschem netlists of the leaf cells and the controller's two Verilator libraries). The first then runs the closed loop at the typical corner, and the second runs the test suite. The block benches of our own (bias, counter, divider, ring_step, detector_counter, ctrl_smoke) take about 20 CPU minutes a corner and run by hand with `make blocks CORNER=typ`; their last results are in the datasheet.
+Two commands do all the set-up and work. Each installs the Python packages of requirements.txt first (behind a stamp in build/) and builds everything from source (xschem netlists of the leaf cells and the controller's two Verilator libraries). The first then runs the closed loop at the typical corner, and the second runs the test suite. The project's own block benches (bias, counter, divider, ring_step, detector_counter, ctrl_smoke) take about 20 CPU minutes a corner and run by hand with `make blocks CORNER=typ`; their last results are in the datasheet.
 
 ```
 make loop      # the loop bench at typ: block fits, settling run, transistor run
@@ -81,7 +81,7 @@ The project needs the `signoff` command, the tool that judges it. Its last line 
 | spice/ | hand-written blocks (bias, dac, ring, detector, counter, divider) and the top level `rakkel` |
 | rtl/ | controller, and the one-vector wrapper that d_cosim loads |
 | cosim/ | Verilator build of the controller for ngspice (vlnggen) |
-| benches/ | bench scripts: detector, dac, ringdac, model, loop and logic for signoff; bias, counter, divider, ring_step, detector_counter, ctrl_smoke of our own |
+| benches/ | bench scripts: detector, dac, ringdac, model, loop and logic for signoff; the project's own bias, counter, divider, ring_step, detector_counter and ctrl_smoke |
 | rakkel/ | Python package: ngspice runner, measurement code, shared deck pieces, the phase-domain model, its fit and the noise estimate |
 | tests/ | pytest; tests/cases holds inputs written here, tests/fixtures files from elsewhere |
 | signoff/ | configuration, the copied limits and the pending list |

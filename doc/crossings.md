@@ -2,7 +2,7 @@
 
 The signoff corners pair slow transistors with 125 C, 1.14 V and the wcs resistor and capacitor models, and fast transistors with -40 C, 1.26 V and the bcs models. The specification allows any supply from 1.14 to 1.26 V and any temperature from -40 to 125 C, though, and the resistors and capacitors of a wafer need not follow its transistors. The bias is a constant-gm reference, so its current rises with temperature and falls with the resistor, and at the three signoff corners these effects partly cancel (17 to 28 uA at iref_dac). The crossings below pull them apart, and every block that takes its current from the bias sees that.
 
-We ran each block's shortest bench once at four crossings, outside CI. They are entries of `CORNERS` in `rakkel/spice.py`, so a bench runs at one with `RAKKEL_CORNER=<name> RAKKEL_RUN=<folder> python3 benches/<bench>.py`. Three crossings are at the low supply, and the fast transistors with wcs passives are at 1.26 V, as the fast corner is. The iref_dac of the two temperature crossings is from the bias note, the other two from the bias bench below.
+Each block's shortest bench was run once at four crossings, outside CI. They are entries of `CORNERS` in `rakkel/spice.py`, so a bench runs at one with `RAKKEL_CORNER=<name> RAKKEL_RUN=<folder> python3 benches/<bench>.py`. Three crossings are at the low supply, and the fast transistors with wcs passives are at 1.26 V, as the fast corner is. The iref_dac of the two temperature crossings is from the bias note, the other two from the bias bench below.
 
 | crossing | transistors | supply | temperature | resistors, capacitors | iref_dac |
 |---|---|---|---|---|---|
@@ -41,7 +41,7 @@ The ring now oscillates over every band at every point, with a stage gain of at 
 | dac | in its note | in its note | met, band plan off | met |
 | divider | in its page | in its page | met | met |
 
-The ring misses its rows at three crossings and the detector's MODIFY period moves by a factor of 3.9. The causes and the changes we would make are in the notes "Ring at the crossings", "DAC at the passive crossings" and "MODIFY period at the crossings". No cell was changed.
+The ring misses its rows at three crossings and the detector's MODIFY period moves by a factor of 3.9. The causes and the changes proposed are in the notes "Ring at the crossings", "DAC at the passive crossings" and "MODIFY period at the crossings". No cell was changed.
 
 ## Detector
 
@@ -87,7 +87,7 @@ The counter's own bench was not run at the crossings. The counter has no resisto
 
 At fast_hot the 400 and 500 MHz points and at slow_bcs_rc the 400 MHz point lie below band 0, so the loop could not reach them there. At fast_wcs_rc the 800 MHz point is band 7 code 33, the gain 2.47 MHz per code (20.6 MHz per uA of master current) and the power 1.69 mW.
 
-The replica's swing reference moves from 59 mV at slow_cold to 414 mV at fast_hot (172 mV at typ). At slow_cold the stage gain at the balance point falls below the 2 that a three-stage ring needs, and at the hot crossings the pair clips and the ring runs fast. Most of the spread comes from the 0.5u/0.5u swing mirror, whose current against its 4u/4u reference changes by a factor of 2.7 between these crossings. We would replace it with a long device matched to its reference when the ring is resized from its layout, and check the stage gain and clipping at these crossings (see "Ring at the crossings"). At slow_bcs_rc the 0.76 % overlap comes from the DAC's band steps.
+The replica's swing reference moves from 59 mV at slow_cold to 414 mV at fast_hot (172 mV at typ). At slow_cold the stage gain at the balance point falls below the 2 that a three-stage ring needs, and at the hot crossings the pair clips and the ring runs fast. Most of the spread comes from the 0.5u/0.5u swing mirror, whose current against its 4u/4u reference changes by a factor of 2.7 between these crossings. The change proposed is to replace it with a long device matched to its reference when the ring is resized from its layout, and to check the stage gain and clipping at these crossings (see "Ring at the crossings"). At slow_bcs_rc the 0.76 % overlap comes from the DAC's band steps.
 
 ## ring_step
 

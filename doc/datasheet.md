@@ -79,7 +79,7 @@ Two runs then go side by side.
 
 `loop.locked` is 1 only when both runs show lock.
 
-Before the transistor run, a short deck measures the detector's own skew, the delay between a REF edge and the divider's FB edge at which the detector sees no error (FB leaves the divider's output flip-flop with a slow edge, 252 ps at slow against 35 ps for REF). The first error is planned 60 ps past that point, on the code above the lock, with the pre-counter empty (set by .ic on the counter's latches with load low), so that a step each way falls inside the ten cycles. The scaling of the fit by a deck at the transistor run's time step removed the 0.14 % fit error that fast had shown. While both runs go, the model is fitted at the corner (`fit.corner_parameters` at N = 16) and started from the settling run's start state. The model's fit takes the ring points and the divider's count and delay from the block fits rather than simulating them again (see the note "Block runs shared by the fit and the model"). `model_error_pct` is the largest difference between the model's and the settling run's FB error on every REF cycle of the first 1.5 us after the loop closes, as a share of the 3 ns start error.
+Before the transistor run, a short deck measures the detector's own skew, the delay between a REF edge and the divider's FB edge at which the detector sees no error (FB leaves the divider's output flip-flop with a slow edge, 252 ps at slow against 35 ps for REF). The first error is planned 60 ps past that point, on the code above the lock, with the pre-counter empty (set by .ic on the counter's latches with load low), so that a step each way falls inside the ten cycles. The scaling of the fit by a deck at the transistor run's time step removed the 0.14 % fit error that fast had shown. While both runs go, the model is fitted at the corner (`fit.corner_parameters` at N = 16, in the fit's band alone) and started from the settling run's start state. The model's fit takes the ring points and the divider's count and delay from the block fits rather than simulating them again (see the note "Block runs shared by the fit and the model"): the block fits also run their band's codes 0, 32 and 63, so the model's table needs no ring run of its own, and the model's band search, band move and start stay in that band. `model_error_pct` is the largest difference between the model's and the settling run's FB error on every REF cycle of the first 1.5 us after the loop closes, as a share of the 3 ns start error.
 
 Figures of the `.ci/run` of commit 191f32e (schematic, and model for the last two rows).
 
@@ -168,7 +168,7 @@ On the commit that added the layout, with the bias and DAC of that time, the sam
 
 `benches/logic.py` runs the controller in Icarus with cocotb, closed around the model's plant once a REF period, at nominal band and ring gains and at spreads that cover the three corners, and a reset test that fails on any X or Z output during reset and for 300 cycles after it. In the `.ci/run` of commit 191f32e all 53 cases passed. They include calibration at every N, targets beyond band 7 and below band 0 (cal_fail, no wrap), every ordered move between the five points (relock 0.74 to 0.98 us in the plant), the acquisition gear from presets 48 codes off (within 0.5 % after 1.16 us, lock after 2.40 us) and its absence from presets 4 codes off, loss of lock after a 10 % jump with recovery, lasting saturation, the band-0 case at 392 MHz, a lock at code 62.25 of band 7, FB within 150 ps of REF over 10,000 cycles, the band-search count with FB from 40 to 60 MHz, and a sweep of 200 targets on the nominal and the spread plants. The list with each case's checks is in the document "Controller", section Logic bench.
 
-## Block benches of our own
+## Block benches of the project
 
 These benches are run by hand (`make blocks CORNER=...`) and are not part of CI, because together they take about 20 CPU minutes a corner. Figures are from their last runs on the current netlists.
 
@@ -200,7 +200,25 @@ The ring's frequency at one band and code spreads by 1.74 between the two crossi
 
 ## CPU time
 
-CPU seconds of each bench run in the `.ci/run` of commit 191f32e on 8 cores, and of the block benches in their last runs. That run took 5,798 s of wall time and 558 CPU minutes (user time of the script and its children). The benches of `signoff/rakkel.toml` took 4,012 s of wall time, and the planted faults 1,675 s after them. The crossing rows put the ringdac and detector benches at two more points, and the model bench's limit-cycle sweep now covers three codes at each point. Most figures are 2 to 3 times those of the `.ci/run` of commit c299fcc (the detector at typ 102 s against 38 s, the ringdac bench 1,167 s against 432 s), and the reason was not looked into.
+CPU seconds of each bench run in the `.ci/run` of commit 191f32e on 8 cores, and of the block benches in their last runs. That run took 5,798 s of wall time and 558 CPU minutes (user time of the script and its children). The benches of `signoff/rakkel.toml` took 4,012 s of wall time, and the planted faults 1,675 s after them. The crossing rows put the ringdac and detector benches at two more points, and the model bench's limit-cycle sweep covers three codes at each point.
+
+The same benches took far less CPU time when run by hand on this machine, so CI's figures depend on its host by up to a factor of about 2 (see the note "CI's CPU time against its 200-minute target"). Load does not explain it: one ringdac deck took 13 % more CPU time with 16 runs on the 8 cores than alone. Hand runs at typ on the commit that fits the loop's model in one band:
+
+| bench at typ | CI of 191f32e | by hand, this machine |
+|---|---|---|
+| detector | 102 | 60 |
+| ringdac | 1167 | 582 |
+| model (fit 835, noise estimate 380 by hand) | 2246 | 1285 |
+| loop, whole (before the one-band model fit) | 4937 | 3180 |
+| loop, whole (with it) | | 2438 |
+| loop: block fits | 1010 | 596 |
+| loop: model fit | 763 | 104 |
+| loop: settling run | 1626 | 888 |
+| loop: transistor run | 1183 | 650 |
+
+Summed over the configuration, the rakkel run needs about 290 CPU minutes at the hand-run rate, so it misses the 200-minute target on any host. The note gives the parts and what was tried.
+
+CI of 191f32e, every corner:
 
 | bench | typ | slow | fast | mismatch samples at typ |
 |---|---|---|---|---|

@@ -1,6 +1,6 @@
 # Parallel ngspice runs and time-outs
 
-`signoff run` starts one bench for each core it is given, and several of our benches start ngspice runs of their own beside each other. On 8 cores that put about twenty runs on the machine at once, and a smaller or busier machine stretched every bench past its time-out. Each bench now sizes its own pools with `parallel_runs(wanted)` in `rakkel/spice.py`, which gives `wanted × cores / 8`, rounded down and held between 1 and `wanted`. The pool sizes we had were chosen on 8 cores, so they stay as they were there.
+`signoff run` starts one bench for each core it is given, and several of the project's benches start ngspice runs of their own beside each other. On 8 cores that put about twenty runs on the machine at once, and a smaller or busier machine stretched every bench past its time-out. Each bench now sizes its own pools with `parallel_runs(wanted)` in `rakkel/spice.py`, which gives `wanted × cores / 8`, rounded down and held between 1 and `wanted`. The existing pool sizes were chosen on 8 cores, so they stay as they were there.
 
 | cores | wanted 1 | wanted 2 | wanted 3 |
 |---|---|---|---|
@@ -12,11 +12,11 @@ The core count is the process's CPU affinity, the same count that `signoff run` 
 
 The helper sets the ringdac bench's `WORKERS`, the pools of the loop bench, of the model fit in `rakkel/fit.py` and of the noise estimate. The fit and the noise estimate deal their decks by fixed counts, so the pool only sets how many run at once. The fit's first ring run now goes through the pool too, so that a pool of one runs one deck at a time. The loop bench still runs its band search in its own thread beside the divider run, so on 2 cores it has two runs at once for that part.
 
-In the ringdac bench `WORKERS` also sets how many decks the jobs are dealt into, and with one worker every job of a stage runs in one deck. The figures do not depend on that. Each job sets every band and code bit, and in the operating-point stage the supply too, starts its transient from its own operating point with the ring in reset, and prints names of its own. We checked this with five jobs at typ (both ends of the range, and band 5 code 32 at -2 %, 0 and +2 % of supply with power), run as one deck and as two. All 17 printed values agreed to the last of their seven digits.
+In the ringdac bench `WORKERS` also sets how many decks the jobs are dealt into, and with one worker every job of a stage runs in one deck. The figures do not depend on that. Each job sets every band and code bit, and in the operating-point stage the supply too, starts its transient from its own operating point with the ring in reset, and prints names of its own. This was checked with five jobs at typ (both ends of the range, and band 5 code 32 at -2 %, 0 and +2 % of supply with power), run as one deck and as two. All 17 printed values agreed to the last of their seven digits.
 
 ## Time-outs
 
-Each `[[bench]]` in `signoff/rakkel.toml` has `minutes` of at least three times its wall time on a loaded machine. Beside other simulations on 8 cores (load average 10 to 23), ringdac ran past 30 minutes and model past 40, about four times their clean wall times, and loop finished under 100. For the other benches we took the loaded time as four times the clean one.
+Each `[[bench]]` in `signoff/rakkel.toml` has `minutes` of at least three times its wall time on a loaded machine. Beside other simulations on 8 cores (load average 10 to 23), ringdac ran past 30 minutes and model past 40, about four times their clean wall times, and loop finished under 100. For the other benches the loaded time was taken as four times the clean one.
 
 | bench | clean wall time, 8 cores | loaded | minutes |
 |---|---|---|---|
@@ -29,6 +29,6 @@ Each `[[bench]]` in `signoff/rakkel.toml` has `minutes` of at least three times 
 
 On 2 cores a bench runs one deck at a time, so its wall time there is close to its CPU time (7.5 minutes for ringdac, 16 for model at typ, 35 for loop), well inside these.
 
-Every ngspice run in `Context.run` also has its own limit, 3600 s unless the caller gives another (3 hours for the loop's settling and transistor runs, 1800 s for the controller smoke run). The longest run under the 3600 s default is a ringdac stage in a single deck on 2 cores, which takes less than the whole bench's 430 CPU seconds on a quiet machine, and the longest of all is the settling run at about 520. Even at the 2.5 times the CPU time we saw on a loaded machine, with two runs sharing a core, both stay inside their limits, so none was changed.
+Every ngspice run in `Context.run` also has its own limit, 3600 s unless the caller gives another (3 hours for the loop's settling and transistor runs, 1800 s for the controller smoke run). The longest run under the 3600 s default is a ringdac stage in a single deck on 2 cores, which takes less than the whole bench's 430 CPU seconds on a quiet machine, and the longest of all is the settling run at about 520. Even at the 2.5 times the CPU time seen on a loaded machine, with two runs sharing a core, both stay inside their limits, so none was changed.
 
 The whole ringdac, model and loop benches were not run on a 2-core machine, and their CPU times there were not measured.

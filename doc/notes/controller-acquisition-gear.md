@@ -21,7 +21,7 @@ Saturation and failed lock still count agreed samples only, so they behave as be
 
 ## Why three steps two periods apart
 
-We first tried a run of K agreed steps one way. Two things went wrong.
+A run of K agreed steps one way was tried first. Two things went wrong.
 
 At P = 1 no two samples agree, so `code_seen` froze as soon as the gear engaged and no reversal was ever seen. The gear stayed until its limit, and at P = 1 the loop swung the code over ten codes (8 to 18 in the fast move from N = 10 to 8). Steps are therefore taken from raw samples.
 

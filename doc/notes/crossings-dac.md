@@ -11,4 +11,4 @@ An operating point of the dac bench's circuit at each band shows two devices in 
 
 The same crossing raises the supply sensitivity at band 7 to 0.70 % of I_m for 1 % of VDD (0.10 % at typ), and its 0.76 % overlap between bands 3 and 4 in the ringdac bench comes from the 1.197 step.
 
-The dac is not changed this round. We would make the band1 switch a transmission gate or a PMOS switch on the supply side of M10, and run the band stages at half their current as the dac-crossings note proposes, which gives M15 and M17 back their headroom.
+The dac is not changed this round. The change proposed is to make the band1 switch a transmission gate or a PMOS switch on the supply side of M10, and to run the band stages at half their current as the dac-crossings note proposes, which gives M15 and M17 back their headroom.

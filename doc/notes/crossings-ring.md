@@ -2,7 +2,7 @@
 
 The ring on its DAC misses the range rows at three of the four crossings, and at slow transistors and -40 C it stops oscillating above band 1. Both come from the swing reference. The replica holds the drop of one load at the balance point equal to the drop of iref_sw, mirrored by two 0.5u/0.5u devices, in the 29u rppd resistor. That drop should follow iref_sw times R, so that the tail current and the load conductance move together and the frequency stays near 1/RC. It moves far more than that.
 
-We read the replica and the stage at the balance point from an operating point of the ringdac bench's circuit with ring_rst low (stage 2, band 0 code 0 and band 7 code 63). The stage gain is the pair's gm over the load's conductance (diode gm and gds, biased load gds and pair gds). A three-stage ring needs more than 2.
+The replica and the stage at the balance point were read from an operating point of the ringdac bench's circuit with ring_rst low (stage 2, band 0 code 0 and band 7 code 63). The stage gain is the pair's gm over the load's conductance (diode gm and gds, biased load gds and pair gds). A three-stage ring needs more than 2.
 
 | corner | iref_sw | balance drop | drop over iref_sw times R | stage gain, b0 c0 / b7 c63 | diode load current, b0 c0 |
 |---|---|---|---|---|---|
@@ -22,6 +22,6 @@ At the hot crossings the drop is 0.35 to 0.41 V. The diode loads then carry curr
 
 The crossing of fast transistors with wcs passives at 1.26 V and -40 C meets every ringdac row.
 
-## What we would change
+## Proposed change
 
-The ring is left as it is, because it is to be resized from the extracted layout. For that resize we would replace the 0.5u/0.5u swing mirror with a long device matched to its 4u/4u reference, so that the drop follows iref_sw times R. The pushing trim that the short mirror now provides then has to come from elsewhere, as in the trial described in "Swing reference too large at the slow corner". Even with a matched mirror, the drop follows the bias current, which spans a factor of 3.2 over these crossings, so we would check the resized ring at the balance point at these four crossings: a stage gain of at least 2.5 at band 7 code 63 at ss and -40 C, and no diode load current at ff and 125 C.
+The ring is left as it is, because it is to be resized from the extracted layout. For that resize the change proposed is to replace the 0.5u/0.5u swing mirror with a long device matched to its 4u/4u reference, so that the drop follows iref_sw times R. The pushing trim that the short mirror now provides then has to come from elsewhere, as in the trial described in "Swing reference too large at the slow corner". Even with a matched mirror, the drop follows the bias current, which spans a factor of 3.2 over these crossings, so the resized ring would be checked at the balance point at these four crossings: a stage gain of at least 2.5 at band 7 code 63 at ss and -40 C, and no diode load current at ff and 125 C.

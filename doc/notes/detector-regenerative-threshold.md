@@ -28,7 +28,7 @@ Over a gain run at typ the deck drew 122.9 uA on average during the 45 ns pulse 
 
 ## What it does not fix
 
-The regenerative threshold does not by itself stop the time step from collapsing. At the 1 ns step limit the new ring's fast signoff run stopped in the nominal gain run (47.2 ns, node hold) and in four of its eight mismatch samples (node nbias of the bias block), each about 3.6 ns into a high phase, while slow1 was still below its threshold. We also shifted the detector and counter alternation deck at slow to three other dead-zone pairs (43 / 41, 41 / 43 and 45 / 45 ps) and ran it at 1 ns with the old ring, the new ring and a new ring with stronger feedback (0.3 um by 0.13 um). Each of the three circuits ran two of the decks to the end and stopped on one:
+The regenerative threshold does not by itself stop the time step from collapsing. At the 1 ns step limit the new ring's fast signoff run stopped in the nominal gain run (47.2 ns, node hold) and in four of its eight mismatch samples (node nbias of the bias block), each about 3.6 ns into a high phase, while slow1 was still below its threshold. The detector and counter alternation deck at slow was also shifted to three other dead-zone pairs (43 / 41, 41 / 43 and 45 / 45 ps) and run at 1 ns with the old ring, the new ring and a new ring with stronger feedback (0.3 um by 0.13 um). Each of the three circuits ran two of the decks to the end and stopped on one:
 
 | ring | collapse | node named |
 |---|---|---|

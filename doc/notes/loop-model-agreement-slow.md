@@ -84,4 +84,4 @@ The same trial at typ and fast, with the overlap of qup and qdn from those trans
 | typ | 0.548 ns | -0.225 % | -0.082 | 6.15 % (8) | 6.41 % (48) |
 | fast | 0.398 ns | -0.184 % | -0.093 | 8.09 % (74) | 10.48 % (74) |
 
-The reset overlap explains the slow corner's remaining difference, but at typ and fast it does not improve the figure, and at fast the late cycles of the limit cycle get worse. The change we would make to the model is a reset interval after each comparison (detector state "both" for t_rst after the second edge, drive factor 1 + k_pair), with t_rst from the detector's reset pulse and k_pair from the ring on its DAC with that pulse pair at each operating point, together with alphas fitted from pulses of the loop's width rather than 80 ns holds. It has not been made, because at fast the trial is not yet better than the model as it stands. The same reset pulse moves the circuit's lock by one to two codes at slow, which the model's limit-cycle figures do not carry.
+The reset overlap explains the slow corner's remaining difference, but at typ and fast it does not improve the figure, and at fast the late cycles of the limit cycle get worse. The change proposed to the model is a reset interval after each comparison (detector state "both" for t_rst after the second edge, drive factor 1 + k_pair), with t_rst from the detector's reset pulse and k_pair from the ring on its DAC with that pulse pair at each operating point, together with alphas fitted from pulses of the loop's width rather than 80 ns holds. It has not been made, because at fast the trial is not yet better than the model as it stands. The same reset pulse moves the circuit's lock by one to two codes at slow, which the model's limit-cycle figures do not carry.

@@ -1,6 +1,6 @@
 # Block runs shared by the fit and the model
 
-The loop bench runs its block fits first: the ring on its DAC in the band nearest 800 MHz, loaded as in the PLL, and the divider's count and delay. The model is then fitted at N = 16 beside the settling and transistor runs. It takes from the block fits every ring point that it would otherwise simulate again, and the divider's count and delay (`fit.BlockRuns`, passed to `fit.corner_parameters`). It still runs the detector, the replica step, the ends of the range, the other table points and the UP and DN step at the lock code. The model bench passes no block runs, so its decks are the same as before.
+The loop bench runs its block fits first: the ring on its DAC in the band nearest 800 MHz, loaded as in the PLL, and the divider's count and delay. The model is then fitted at N = 16 beside the settling and transistor runs. It takes from the block fits every ring point that it would otherwise simulate again, and the divider's count and delay (`fit.BlockRuns`, passed to `fit.corner_parameters`). It still runs the detector, the replica step and the UP and DN step at the lock code. Since the note "CI's CPU time against its 200-minute target", the loop fits the model in the fit's band alone and the block fits also run that band's codes 0, 32 and 63, so the model runs no ring deck of its own (at typ its fit went from 483 to 104 CPU s with every figure unchanged). The model bench passes no block runs and fits all eight bands, so its decks are the same as before.
 
 The fit hands over its raw frequencies, before the step correction, because the model's own table runs take the same ck edges (40 to 52) at about the same time step. At typ the model took these runs:
 

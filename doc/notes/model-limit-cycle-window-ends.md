@@ -16,7 +16,7 @@ The bench also prints the worst of each code at each point, and the worst record
 
 ## Results
 
-We ran `signoff sim signoff/rakkel.toml model --corner typ` once. The worst period jitter (ps, peak-to-peak) at each code was
+`signoff sim signoff/rakkel.toml model --corner typ` was run once. The worst period jitter (ps, peak-to-peak) at each code was
 
 | N | band | lock code | at the lock code | at code 9 | at code 54 |
 |---|---|---|---|---|---|

@@ -13,7 +13,7 @@ With that alpha the smallest closed-loop bandwidth at slow was 1.34 MHz (N = 16 
 
 Between 9 and 12.5 % the slow bandwidth rises by about 0.019 MHz and the fast one by 0.042 MHz for each percent, so the two rows have the same margin near 10 %. The cell now has that branch: four fingers of 2.2u in each of the up and dn legs and seventeen of 1.955u in the always-on leg, so every finger is on the 5 nm grid and the legs at rest add up to 42.035u against the sum diode's 42u (0.08 % more master current). The model bench gives 1.526 MHz at slow and 2.942 MHz at fast, which is 1.7 and 1.9 % of margin, with the phase margin at 66.5 degrees or more and the relock at 0.34 us (slow and typ) and 0.82 us (fast). Its worst limit-cycle jitter is 7.70, 9.75 and 12.91 ps at slow, typ and fast, against 7.98, 9.92 and 12.93 ps in the runs of the first row. The dac bench at typ gives alpha_up and alpha_dn of 0.191 and 0.194 at band 0 (0.171 and 0.173 with four plain fingers), and its DNL, band ratios and currents agree with the earlier run to within 0.2 %, while tau is 0.7 % shorter. The 10 % row comes from the model bench at each corner on the schematic, with the fine DAC's dummy switches in place (see the note on the sum node's dummy switches).
 
-The margins are those of the schematic, and mismatch and extraction can use them up. A branch whose share rises at slow would narrow the 1.89 ratio instead of moving both ends, so we checked whether the legs' geometry could give one. The sum diode was driven with 10 to 100 uA at each corner, and legs of other lengths, mirrored from it with their drains at 0.35 V, were compared with a leg like the diode's fingers. Shorter legs lose share at slow against fast (l = 0.5u carries 0.35 of the share its W/L would give at slow against 0.46 at fast, at 40 uA), and a longer leg (l = 8u) keeps nearly the same share over the corners but changes it by 9 % between 40 and 100 uA, which lies within the sum currents of the bands (20 to 90 uA). No leg geometry in the cell gives a share that rises at slow, so the plain branch was widened. The better fix is still the ring's gain at slow, which is open in the ring's slow-corner note, because it narrows the spread and restores the LSB as well.
+The margins are those of the schematic, and mismatch and extraction can use them up. A branch whose share rises at slow would narrow the 1.89 ratio instead of moving both ends, so it was checked whether the legs' geometry could give one. The sum diode was driven with 10 to 100 uA at each corner, and legs of other lengths, mirrored from it with their drains at 0.35 V, were compared with a leg like the diode's fingers. Shorter legs lose share at slow against fast (l = 0.5u carries 0.35 of the share its W/L would give at slow against 0.46 at fast, at 40 uA), and a longer leg (l = 8u) keeps nearly the same share over the corners but changes it by 9 % between 40 and 100 uA, which lies within the sum currents of the bands (20 to 90 uA). No leg geometry in the cell gives a share that rises at slow, so the plain branch was widened. The better fix is still the ring's gain at slow, which is open in the ring's slow-corner note, because it narrows the spread and restores the LSB as well.
 
 The first fit took one lag for the tail path and read alpha 8 % high at slow, because the measured step still rose by 1.5 % between 80 and 400 ns of hold while a single 21 ns lag had finished. With a fitted second lag the 80 ns holds agree with a 400 ns hold to 2 %.
 

@@ -1,6 +1,6 @@
 # Jitter reduction attempts
 
-The random jitter estimate (see Random jitter estimate) gave 161.8 ps rms at 800 MHz at typ, 160 ps of it from the DAC and bias. We tried three circuit changes against that figure, each on top of the one before, in the dac_band and ring_replica leaf cells only. Every jitter figure below comes from `python3 -m rakkel.noise` with a ringdac tuning table from the same netlists, and the loop is the model's linear part at its nominal parameters (2.02 MHz). The best state reaches 85.0 ps at typ and 36.5 ps at slow, so the 15 ps row is still missed by a factor of 5.7, and the ring alone gives 23.6 ps.
+The random jitter estimate (see Random jitter estimate) gave 161.8 ps rms at 800 MHz at typ, 160 ps of it from the DAC and bias. Three circuit changes were tried against that figure, each on top of the one before, in the dac_band and ring_replica leaf cells only. Every jitter figure below comes from `python3 -m rakkel.noise` with a ringdac tuning table from the same netlists, and the loop is the model's linear part at its nominal parameters (2.02 MHz). The best state reaches 85.0 ps at typ and 36.5 ps at slow, so the 15 ps row is still missed by a factor of 5.7, and the ring alone gives 23.6 ps.
 
 The changes were made and measured in a copy of the project and are not in the design. The best state still misses the row by a factor of five, it adds 19 % of peaking to the replica's response at slow and stretches the start-up of the master to 77 of the 128 settle cycles, and the loop bench was not run on it, so it was not taken into the netlists that CI judges. The attempts count as the row's first three, and the analysis at the end says what the next one has to change.
 

@@ -2,7 +2,7 @@
 
 With the swing mirror matched to its reference the ring oscillates over every band at every corner and at both crossing rows, and its stage gain at band 7 code 63 is at least 3.9 everywhere (see "Stage gain of the ring"). The range at the crossings is still far from the plan's spread of 1.45, though. The plan assumed that the replica sets the ring's swing, so that the frequency goes as the tail current over the swing reference times the capacitance. With both currents from the constant-gm core, the core's resistor and the mobility would then cancel, and only the swing resistor and the stage capacitance would be left.
 
-That is not what the ring does. We measured the swing of stage 2 over ring edges 40 to 48 at band 0 code 0 in a transient of the ringdac circuit (first trial below, schematic).
+That is not what the ring does. The swing of stage 2 was measured over ring edges 40 to 48 at band 0 code 0 in a transient of the ringdac circuit (first trial below, schematic).
 
 | point | balance drop set by the replica | swing of one output | frequency |
 |---|---|---|---|

@@ -1,0 +1,41 @@
+# CI's CPU time against its 200-minute target
+
+The clean-clone `.ci/run` of commit 191f32e took 558 CPU minutes and 5,798 s of wall time, against targets of 200 CPU minutes and 45 minutes. Two causes were found: the host of that run, and the work itself. One cut was made, and one more was tried and not kept.
+
+## The host
+
+The same benches, run by hand on this machine (8 cores), took far less CPU time than in that CI run:
+
+| run | CI of 191f32e (CPU s) | by hand here (CPU s) | what else ran beside it here |
+|---|---|---|---|
+| detector, typ | 102 | 60 | nothing |
+| detector, typ, under `signoff sim` with its 10 other runs | | 59 to 78 each | 11 detector runs and one loop bench |
+| ringdac, typ | 1167 | 582 | one model bench |
+| model, typ (fit 835, noise 380) | 2246 | 1285 | one ringdac and one loop bench |
+| loop, typ | 4937 | 3180 | up to two other loop benches |
+
+Load on this machine does not explain the gap. One ringdac deck of 30.4 CPU s alone took 31.8 s on average with five copies at once and 34.4 s with thirteen copies beside three other ngspice runs (16 runs on 8 cores), 13 % more. So CPU seconds here depend on the host by up to a factor of about 2, and a CI figure is compared with the target only together with the hand-run figures of the same commit.
+
+## The work
+
+Summed from the hand runs above and the CI run's counts, the rakkel configuration needs about 290 CPU minutes on this machine. Most of it is the loop bench at three corners, the model bench at three corners and again at three for the planted fault on the proportional branch (that fault's row, bandwidth_low, is judged at every corner), and the ringdac bench at three corners and two crossings. The single largest run is the loop's settling run, 890 to 1110 CPU s at typ.
+
+| part | CPU s at typ | runs in CI |
+|---|---|---|
+| loop bench, before the cut below | 3180 | 3 |
+| loop bench, after it | 2438 | 3 |
+| model bench (fit 835, noise 380 at typ only) | 1285 | 3, and 3 more in the fault |
+| ringdac bench | 582 | 5 |
+| detector bench | 60 | 16 (corners, crossings, 8 samples, fault) |
+
+## Cut made: the loop's model fit in one band
+
+The loop bench compares the model with its circuit runs in one band, but fitted the model's whole band table, 21 ring decks of the other seven bands. The model's parameters may now hold a table for some bands only (`Parameters.fitted_bands`). The band search, the band move and the plant's start state stay within those bands, and a band without a table is refused where it is used. The loop bench fits the model in its own band, and its fit runs that band's codes 0, 32 and 63 for it. At typ (hand runs `/work/runs/loop_typ2` before, `/work/runs/loop_typ_b` after) the model fit went from 483 to 104 CPU s and the block fits from 554 to 596. Every printed figure of the bench was the same to its last digit: model_error_pct 6.52971, locked 1, period jitter 9.18928 ps.
+
+## Tried and not kept: the transistor run at 100 steps a ck cycle
+
+The transistor run takes 200 steps a ck cycle. At 100 (hand run `/work/runs/loop_typ_s100`, typ) it took 412 CPU s against 811, but the figures moved. The period jitter rose from 9.19 to 10.56 ps against a 12 ps limit. The start code moved from 22 to 23, because the fit's step correction follows the same step. model_error_pct rose from 6.5 to 12.3 %. Which part of the jitter comes from the coarser step was not separated, so the run keeps 200 steps.
+
+## What is left
+
+The 200-minute target needs about a third less work than the configuration now asks for, even on a host as fast as this one. What remains is needed by a row: the settling run's 160 cycles after the loop closes (see the note on the settle window), the model fit at every corner for the bandwidth rows and their fault, and the ringdac bench at the two crossings. The ring decks themselves were looked at. Starting the count at edge 30 instead of 40 leaves the ring up to 0.17 % fast at slow, band 7, code 63 (`/work/runs/settle_probe`). Driving the static code bits from ideal sources instead of kit buffers saves 11 % of a deck, but the noise estimate needs the buffers. Neither was changed.
