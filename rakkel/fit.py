@@ -37,7 +37,9 @@ OPERATING_POINTS = OPERATING_N
 F_REF = 50e6
 TABLE_CODES = (0, 32, CODE_MAX)
 EDGES = 12
-THREADS = 2
+# four runs at once on 8 cores: the planted fault on the proportional branch ends CI with model
+# benches two at a time and little else on the machine, so their fits set its wall time
+THREADS = 4
 
 # proportional step run: UP, then DN, each long against the master's tau
 STEADY_CYCLES = 64

@@ -36,6 +36,12 @@ FAILURE = re.compile(r"(?i)(^error|\berror:|fatal|timestep too small|"
 # the benches' pool sizes were chosen on 8 cores
 POOL_CORES = 8
 
+# signoff starts the loop bench after the benches of the rows above it, and its chain of runs
+# (block fits, then the settling run) is CI's longest, so the other benches' ngspice runs
+# yield the cores to its runs. Niceness changes only the order of work, not a result.
+LEAD_BENCHES = ("loop",)
+YIELD_NICENESS = 10
+
 
 class SimulationError(RuntimeError):
     pass
@@ -53,6 +59,13 @@ def machine_cores():
     if cores < 1:
         raise ValueError(f"RAKKEL_CORES={text!r} is not a number of cores")
     return cores
+
+
+def niceness(bench):
+    """Niceness of a bench's ngspice runs: none for the lead benches, YIELD_NICENESS for the rest."""
+    if not isinstance(bench, str) or not bench:
+        raise ValueError(f"{bench!r} is not a bench name")
+    return 0 if bench in LEAD_BENCHES else YIELD_NICENESS
 
 
 def parallel_runs(wanted, cores=None):
@@ -123,8 +136,10 @@ class Context:
         path.write_text(deck)
         log_path = self.dir / f"{name}.log"
         with open(log_path, "w") as log_file:
+            nice = niceness(self.bench)
             proc = subprocess.Popen(["ngspice", "-b", path.name], cwd=self.dir,
-                                    stdout=log_file, stderr=subprocess.STDOUT)
+                                    stdout=log_file, stderr=subprocess.STDOUT,
+                                    preexec_fn=(lambda: os.nice(nice)) if nice else None)
             # wait4 gives this child's own CPU time, also when runs overlap in threads
             timer = threading.Timer(timeout_s, proc.kill)
             timer.start()

@@ -4,6 +4,7 @@ import os
 import numpy as np
 import pytest
 
+from rakkel import spice
 from rakkel.spice import (SimulationError, emit, machine_cores, parallel_runs, parse_results, positive_result,
                           read_wrdata)
 
@@ -198,3 +199,35 @@ def test_positive_result_known_value():
 def test_positive_result_missing_or_garbled_fails(results):
     with pytest.raises(SimulationError):
         positive_result(results, "f", "a frequency")
+
+
+# niceness of a bench's ngspice runs
+
+def test_niceness_known_answers():
+    assert spice.niceness("loop") == 0
+    assert spice.niceness("model") == spice.YIELD_NICENESS == 10
+    assert spice.niceness("ringdac") == 10
+
+
+@pytest.mark.parametrize("bench", ["", None, 3])
+def test_niceness_refuses_a_garbled_bench(bench):
+    with pytest.raises(ValueError):
+        spice.niceness(bench)
+
+
+@pytest.mark.parametrize("bench, expected", [("loop", 0), ("model", 10)])
+def test_runs_start_at_their_bench_niceness(tmp_path, monkeypatch, bench, expected):
+    # a stand-in ngspice on PATH that prints the niceness it was started at
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    stand_in = tools / "ngspice"
+    stand_in.write_text("#!/bin/sh\necho \"niceness = $(nice)\"\n")
+    stand_in.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tools}:{os.environ['PATH']}")
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.setenv("RAKKEL_RUN", str(tmp_path / "run"))
+    start = os.nice(0)
+    ctx = spice.Context(bench, [])
+    results = ctx.run("probe", "* probe\n.end\n")
+    assert results["niceness"] == min(19, start + expected)
+    assert os.nice(0) == start
