@@ -302,6 +302,17 @@ def fit_circuit(ctx):
     return base.replace(stand_in, divider)
 
 
+def sweep_circuit(ctx):
+    """Ring on its DAC with the tile load and the ck wire, for the block fits' ring sweeps.
+
+    The divider held in reset stays the ringdac bench's one-inverter stand-in here. The held
+    divider doubled the CPU time of a sweep deck and moved the ring by 0.0006 % at code 24 and
+    0.0097 % at code 0 of band 7 at typ, far less than the 0.1 % step correction of the fit. The operating
+    point, the snapshot and the divider timing keep the divider itself.
+    """
+    return ringdac.circuit(ctx).replace(".save v(ck)", "cw_ck ck 0 10f\n.save v(vtail) v(ck)", 1)
+
+
 def measure_with_vtail(name, vdd, guess_mhz, spread):
     """Frequency from edge 40 on, with vtail averaged over the same edges."""
     steps = ringdac.measure(name, vdd, guess_mhz, FIRST_EDGE, FIT_EDGES, spread)[:-1]
@@ -312,7 +323,9 @@ def measure_with_vtail(name, vdd, guess_mhz, spread):
 def fit_blocks(ctx):
     """Ring on its DAC near 800 MHz and the divider's count and delay, at this corner."""
     vdd = ctx.vdd
-    base = fit_circuit(ctx).replace(".save v(ck)", ".save v(vtail) v(ck)")
+    base = sweep_circuit(ctx)
+    if "cw_ck ck 0 10f" not in base:
+        raise SimulationError("ringdac circuit has no ck probe to add the ck wire before")
 
     # The band search only picks a band. Edges 8 to 20 are within 1 % of the steady ring,
     # far less than the 14 % between bands, and cost a third of the steady edges.

@@ -700,3 +700,13 @@ def test_skew_of_missing_edge_raises():
     data["qdn"] = np.zeros_like(data["qdn"])
     with pytest.raises(loop.SimulationError):
         loop.skew_of(data, VDD, 3 * NS)
+
+
+def test_sweep_circuit_has_the_ck_wire_and_the_stand_in_not_the_divider():
+    deck = loop.sweep_circuit(FitContext())
+    assert "cw_ck ck 0 10f" in deck and ".save v(vtail) v(ck)" in deck
+    assert "xdivider_in divider_out ck tile 0 sg13g2_inv_1" in deck
+    assert "divider.spice" not in deck
+    # the operating point and the snapshot keep the divider held in reset
+    full = loop.fit_circuit(FitContext())
+    assert "xdivider ck msel2 zero zero div_hold divider_fb tile 0 divider" in full

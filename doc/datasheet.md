@@ -70,7 +70,7 @@ The table of every specification row, with the run that made each figure, is at 
 
 The loop bench (`benches/loop.py`) works at 800 MHz (N = 16) and makes its runs at the corner it is given.
 
-First it fits the blocks. The ring on its DAC, loaded as in the PLL (tile buffer, 100 fF, wire and the divider held in reset), is run at code 32 of bands 4 to 7 (ck edges 8 to 20 are enough to pick a band), and the band whose code-32 point is nearest 800 MHz is taken. That band is then run at the codes of 0, 8, 16 and so on to 63 that lie within 20 of the estimated lock, and again at the four codes next to the lock, because an 8-code chord was 0.06 % off the ring at typ. These frequencies come from ck edges 40 to 52 after reset, and vtail is averaged over the same edges. One more deck runs the lock code at the transistor run's time step, and the table is scaled by the difference. A small deck times the divider's first fb edge after a release halfway between ck edges (its count of ck edges and its delay).
+First it fits the blocks. The ring on its DAC, loaded as in the PLL (tile buffer, 100 fF and the ck wire, with one inverter standing in for the divider held in reset, which moves the ring by at most 0.01 % and halves a deck's CPU time), is run at code 32 of bands 4 to 7 (ck edges 8 to 20 are enough to pick a band), and the band whose code-32 point is nearest 800 MHz is taken. That band is then run at the codes of 0, 8, 16 and so on to 63 that lie within 20 of the estimated lock, and again at the four codes next to the lock, because an 8-code chord was 0.06 % off the ring at typ. These frequencies come from ck edges 40 to 52 after reset, and vtail is averaged over the same edges. One more deck runs the lock code at the transistor run's time step, and the table is scaled by the difference. A small deck times the divider's first fb edge after a release halfway between ck edges (its count of ck edges and its delay).
 
 Two runs then go side by side.
 

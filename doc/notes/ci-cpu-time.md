@@ -32,6 +32,14 @@ Summed from the hand runs above and the CI run's counts, the rakkel configuratio
 
 The loop bench compares the model with its circuit runs in one band, but fitted the model's whole band table, 21 ring decks of the other seven bands. The model's parameters may now hold a table for some bands only (`Parameters.fitted_bands`). The band search, the band move and the plant's start state stay within those bands, and a band without a table is refused where it is used. The loop bench fits the model in its own band, and its fit runs that band's codes 0, 32 and 63 for it. At typ (hand runs `/work/runs/loop_typ2` before, `/work/runs/loop_typ_b` after) the model fit went from 483 to 104 CPU s and the block fits from 554 to 596. Every printed figure of the bench was the same to its last digit: model_error_pct 6.52971, locked 1, period jitter 9.18928 ps.
 
+## Cut made: the block fits' ring sweeps without the held divider
+
+The loop's block fits ran every ring sweep with the divider held in reset on ck, as in the PLL. The divider has about as many devices as the ring and its DAC together. One sweep deck of the typ fit (`fit_codes0`, codes 0 and 24 of band 7) took 69.4 CPU s with the divider and 31.0 s with the ringdac bench's one-inverter stand-in, and the ring ran 0.0097 % faster at code 0 and 0.0006 % at code 24 (`/work/runs/divload`). The sweeps now keep the ck wire and take the stand-in. The operating point for the settling run, the snapshot for the transistor run and the divider timing keep the divider.
+
+## Scheduling in CI
+
+signoff starts benches in the order of the rows in the limits file, so the loop bench, whose rows come after the detector and DAC samples, started 9.5 minutes into the spec check of the `.ci/run` of commit 6aeeb93, and its chain of runs (block fits, the settling run's first pass, the settling run) set the end of that check at 2,481 s. Its block fits took 9 minutes there against 4.5 on a quiet machine. `.ci/run` now gives signoff one and a half benches a core, and every bench but the loop runs its ngspice at niceness 10, so that the loop starts earlier and its runs take the cores first. The planted fault on the proportional branch runs the model bench two corners at a time after the spec check (1,092 s for the faults in that run), so the model fit now runs four decks at once on 8 cores.
+
 ## Tried and not kept: the transistor run at 100 steps a ck cycle
 
 The transistor run takes 200 steps a ck cycle. At 100 (hand run `/work/runs/loop_typ_s100`, typ) it took 412 CPU s against 811, but the figures moved. The period jitter rose from 9.19 to 10.56 ps against a 12 ps limit. The start code moved from 22 to 23, because the fit's step correction follows the same step. model_error_pct rose from 6.5 to 12.3 %. Which part of the jitter comes from the coarser step was not separated, so the run keeps 200 steps.

@@ -20,7 +20,7 @@ The model's agreement with the settling run is sensitive to it. Scaling band 6 o
 
 ## What it saves
 
-Little of the two fits is common work. The fit's ring decks carry the divider held in reset, which cost about three times as much CPU per time step as the model's circuit in one standalone run. The model's decks cover the other seven bands, the detector and the step run. In a standalone run at typ on a loaded machine, the runs that are no longer made took 116 of the model fit's 768 CPU seconds: the divider deck (31 s), the two decks of the codes next to the lock (47 s) and two of the 22 points of the table decks (about 38 s). The band search of the fit (code 32 of bands 4 to 7 from ck edge 8) is not shared, because those edges come 0.7 % fast, and measuring them from edge 40 would change which coarse codes the fit picks.
+Little of the two fits is common work. The fit's ring decks carried the divider held in reset, which cost about three times as much CPU per time step as the model's circuit in one standalone run; since the note on CI's CPU time they have the ringdac bench's one-inverter stand-in and the ck wire instead. The model's decks cover the other seven bands, the detector and the step run. In a standalone run at typ on a loaded machine, the runs that are no longer made took 116 of the model fit's 768 CPU seconds: the divider deck (31 s), the two decks of the codes next to the lock (47 s) and two of the 22 points of the table decks (about 38 s). The band search of the fit (code 32 of bands 4 to 7 from ck edge 8) is not shared, because those edges come 0.7 % fast, and measuring them from edge 40 would change which coarse codes the fit picks.
 
 ## Runs
 
