@@ -12,7 +12,7 @@ Rakkel is a per-tile clock generator for IHP SG13G2 with 1.2 V sg13_lv devices. 
 
 ## Results
 
-Figures marked schematic come from transistors with junction areas and estimated wire loads. The ring has a first drawn cut, judged on its own (below), and every figure of this table comes from the schematic ring, resized since that cut. Figures marked model come from the phase-domain model fitted at that corner by its own block simulations. Random jitter is an estimate from .noise and the impulse sensitivity function, with the reference taken as ideal. Every figure comes from one `.ci/run` of commit 191f32e in a clean clone on 8 cores, whose `signoff run signoff/rakkel.toml` ended SIGNOFF OPEN. The full tables, with every corner and the CPU time of each run, are in the [datasheet](doc/datasheet.md).
+Figures marked schematic come from transistors with junction areas and estimated wire loads. The ring has a first drawn cut, judged on its own (below), and every figure of this table comes from the schematic ring, resized since that cut. Figures marked model come from the phase-domain model fitted at that corner by its own block simulations. Random jitter is an estimate from .noise and the impulse sensitivity function, with the reference taken as ideal. Every figure comes from one `.ci/run` of commit 5fe380a in a clean clone on 8 cores, whose `signoff run signoff/rakkel.toml` ended SIGNOFF OPEN. Its figures equal those of the run of commit 191f32e except the loop bench's period jitter at fast and its model agreement, which follow the block fits' ring sweeps, changed in between. The full tables, with every corner and the CPU time of each run, are in the [datasheet](doc/datasheet.md).
 
 | row | limit | typ | slow | fast | source, bench | status |
 |---|---|---|---|---|---|---|
@@ -30,9 +30,9 @@ Figures marked schematic come from transistors with junction areas and estimated
 | fine DAC step less one LSB, 8 mismatch samples | at least -0.5 LSB | -0.149 worst | | | schematic, dac | met |
 | lock at 800 MHz, typ | locked = 1 | 1 | | | schematic, loop (settling and transistor runs) | met |
 | lock at 800 MHz, every corner | locked = 1 | 1 | 1 | 1 | schematic, loop | met |
-| period jitter, noiseless ten-cycle transistor run | at most 12 ps | 9.19 | 8.04 | 8.42 | schematic, loop transistor run | met |
+| period jitter, noiseless ten-cycle transistor run | at most 12 ps | 9.19 | 8.04 | 8.57 | schematic, loop transistor run | met |
 | power at 800 MHz | at most 10 mW | 2.66 | | | schematic, loop transistor run | met |
-| model against the settling run, share of the 3 ns step | at most 20 % | 6.5 | 10.2 | 6.2 | model and schematic, loop | met |
+| model against the settling run, share of the 3 ns step | at most 20 % | 12.0 | 9.9 | 3.3 | model and schematic, loop | met |
 | failed cases of the controller bench and reset test | 0 | 0 | | | RTL in Icarus around the model, logic | met |
 | cases run | at least 8 | 53 | | | RTL in Icarus around the model, logic | met |
 | routing violations, setup and hold slack | | | | | OpenROAD flow, not built yet | pending |
@@ -53,7 +53,7 @@ The loop bench makes two runs at each corner (see the datasheet's loop section).
 
 The ring's swing mirror is now matched to its reference, and half of the bias core's resistor is rsil. The ring then oscillates over every band at every corner and crossing, with a stage gain of at least 3.9 at band 7 code 63, and the bias current is nearly flat over the signoff corners (20.4, 22.1 and 20.7 uA). The bandwidth rows now keep 34 % and 11 % of margin instead of 2 %. At the crossings the frequency at one band and code still spreads by 1.74 at band 7 and 2.8 at band 0, because the diode loads clamp the swing at about 0.4 V and the frequency follows the tail current (see the note on the ring's frequency at the crossings). That fix, and the random jitter, belong to the redesign of the ring's control.
 
-The ring, its replica and its buffer have a first drawn cut (`layout/ring.tcl`, 293 by 77 um), drawn before the swing mirror was matched, with zero DRC errors and an LVS match in `signoff/ring.toml` against the replica it was drawn from (`layout/first_cut`). Extracted, it runs at 0.83 to 0.87 of its schematic's frequency, because the layout adds 33 to 45 fF of wiring to each stage node. On the present bias its band 7 ends at 819.5, 673.1 and 942.0 MHz at typ, slow and fast (extracted layout, `.ci/run` of commit 191f32e), so it misses 800 MHz at slow. The loop's benches use the resized schematic ring, and the next drawing waits until the ring's control is redesigned (see the layout first-cut note).
+The ring, its replica and its buffer have a first drawn cut (`layout/ring.tcl`, 293 by 77 um), drawn before the swing mirror was matched, with zero DRC errors and an LVS match in `signoff/ring.toml` against the replica it was drawn from (`layout/first_cut`). Extracted, it runs at 0.83 to 0.87 of its schematic's frequency, because the layout adds 33 to 45 fF of wiring to each stage node. On the present bias its band 7 ends at 819.5, 673.1 and 942.0 MHz at typ, slow and fast (extracted layout, `.ci/run` of commit 5fe380a), so it misses 800 MHz at slow. The loop's benches use the resized schematic ring, and the next drawing waits until the ring's control is redesigned (see the layout first-cut note).
 
 Rows that are not met or not built yet are listed, with their reasons, in [signoff/pending](signoff/pending), which CI prints.
 
@@ -66,7 +66,7 @@ make loop      # the loop bench at typ: block fits, settling run, transistor run
 make test      # pytest: measurement code, deck pieces and each bench's measurement functions
 ```
 
-CI (`.ci/run`) checks for the tools of the machine image, runs `make test`, then runs `signoff run` whole on both configurations side by side, `signoff/rakkel.toml` (the loop, kind models) and `signoff/ring.toml` (the drawn ring, kind analog), and prints the pending list. The `.ci/run` of commit 191f32e took 5,798 s of wall time and 558 CPU minutes on 8 cores, against a target of 45 minutes and 200 CPU minutes that it misses (see the datasheet's CPU section).
+CI (`.ci/run`) checks for the tools of the machine image, runs `make test`, then runs `signoff run` whole on both configurations side by side, `signoff/rakkel.toml` (the loop, kind models) and `signoff/ring.toml` (the drawn ring, kind analog), and prints the pending list. The `.ci/run` of commit 5fe380a took 3,181 s of wall time and 369 CPU minutes on 8 cores (that of commit 191f32e 5,798 s and 558 minutes on a slower host), against targets of 45 minutes and 200 CPU minutes that it misses (see the datasheet's CPU section). signoff starts one and a half benches a core, and every bench but the loop runs its ngspice at niceness 10, because the loop's chain of runs is the longest.
 
 ### Sign-off
 

@@ -81,34 +81,36 @@ Two runs then go side by side.
 
 Before the transistor run, a short deck measures the detector's own skew, the delay between a REF edge and the divider's FB edge at which the detector sees no error (FB leaves the divider's output flip-flop with a slow edge, 252 ps at slow against 35 ps for REF). The first error is planned 60 ps past that point, on the code above the lock, with the pre-counter empty (set by .ic on the counter's latches with load low), so that a step each way falls inside the ten cycles. The scaling of the fit by a deck at the transistor run's time step removed the 0.14 % fit error that fast had shown. While both runs go, the model is fitted at the corner (`fit.corner_parameters` at N = 16, in the fit's band alone) and started from the settling run's start state. The model's fit takes the ring points and the divider's count and delay from the block fits rather than simulating them again (see the note "Block runs shared by the fit and the model"): the block fits also run their band's codes 0, 32 and 63, so the model's table needs no ring run of its own, and the model's band search, band move and start stay in that band. `model_error_pct` is the largest difference between the model's and the settling run's FB error on every REF cycle of the first 1.5 us after the loop closes, as a share of the 3 ns start error.
 
-Figures of the `.ci/run` of commit 191f32e (schematic, and model for the last two rows).
+Figures of the `.ci/run` of commit 5fe380a (schematic, and model for the last two rows).
 
 | figure | typ | slow | fast |
 |---|---|---|---|
 | block fits: band taken and fitted lock code | 7, 21.9 | 7, 39.9 | 6, 54.6 |
-| settling run: first error after the loop closes, and DIR | +3.04 ns, up | +3.00 ns, up | +3.03 ns, up |
-| settling run: release to the nearest ring edge (half a period is 625 ps) | 569 ps | 612 ps | 573 ps |
-| settling run: lock declared after the loop closed | 1.42 us | 1.42 us | 1.40 us |
+| settling run: first error after the loop closes, and DIR | +3.04 ns, up | +3.00 ns, up | +3.02 ns, up |
+| settling run: release to the nearest ring edge (half a period is 625 ps) | 574 ps | 612 ps | 574 ps |
+| settling run: lock declared after the loop closed | 1.40 us | 1.42 us | 1.42 us |
 | settling run: code and span over the last 80 cycles | 23, 1 | 41, 1 | 55, 1 |
-| settling run: worst FB error over the last 80 cycles | -370 ps | -158 ps | -121 ps |
-| settling run: frequency error over the last 80 cycles | -255 ppm | -4 ppm | +100 ppm |
+| settling run: worst FB error over the last 80 cycles | +183 ps | -118 ps | -115 ps |
+| settling run: frequency error over the last 80 cycles | +162 ppm | +79 ppm | -8 ppm |
 | detector skew, REF to FB | 46.0 ps | 64.8 ps | 30.7 ps |
 | transistor run: start code | 22 | 40 | 55 |
-| transistor run: ring with hold high against the fit (`fit_error_pct`) | 0.0004 % | -0.0108 % | 0.0329 % |
-| transistor run: first FB error, planned | -124.7 ps, -106.0 ps | -130.3 ps, -124.8 ps | -112.0 ps, -90.7 ps |
-| transistor run: worst FB error | 230 ps | 294 ps | 133 ps |
+| transistor run: ring with hold high against the fit (`fit_error_pct`) | -0.0005 % | -0.0107 % | 0.0314 % |
+| transistor run: first FB error, planned | -124.7 ps, -106.0 ps | -130.3 ps, -124.8 ps | -119.4 ps, -90.7 ps |
+| transistor run: worst FB error | 230 ps | 294 ps | 131 ps |
 | transistor run: code steps up and down | 1, 1 | 1, 1 | 1, 1 |
 | transistor run: MODIFY pulses, all in the right direction | 10 | 9 | 9 |
-| period jitter, peak-to-peak over the ten cycles | 9.19 ps | 8.04 ps | 8.42 ps |
+| period jitter, peak-to-peak over the ten cycles | 9.19 ps | 8.04 ps | 8.57 ps |
 | power of the PLL at 800 MHz | 2.66 mW | 2.68 mW | 2.81 mW |
-| model against the settling run (`model_error_pct`) | 6.5 % | 10.2 % | 6.2 % |
-| model against the transistor run, not judged | 2.8 % | 3.0 % | 0.8 % |
+| model against the settling run (`model_error_pct`) | 12.0 % | 9.9 % | 3.3 % |
+| model against the transistor run, not judged | 2.8 % | 3.0 % | 0.5 % |
+
+The block fits' ring sweeps of this run take one inverter for the divider held in reset (see "CI's CPU time against its 200-minute target"), and their fit of the ring moved by about 0.01 %. The settling runs follow it closely, but at typ the limit cycle after lock came out differently (worst error over the judged cycles +183 ps against -370 ps in the `.ci/run` of commit 191f32e), and the model's largest difference moved from cycle 7 to cycle 74, late in the first 1.5 us, where the two limit cycles drift apart. `model_error_pct` at typ went from 6.5 to 12.0 %, at fast from 6.2 to 3.3 %. The same move to cycle 74 at typ came with the transistor run at 100 steps a cycle, which shifts the fit by about 0.03 %, so the figure at typ is sensitive to the fit at that level.
 
 The first error of the settling run lies 4 to 37 ps past the planned 3 ns. In the `.ci/run` of commit c299fcc it lay 120 to 200 ps short of it. The first pass fixes the ring's phase, but the moved phase also moves the solver's time points, so the second pass does not repeat the first exactly. The model starts from the run's own first error, so the comparison is not affected.
 
 Before the dump node, each code step that switched several bits of the fine DAC (three at typ's 51/52, five at fast's 47/48) pulled the DAC's sum node down by 5 to 7 mV, because a bit switched off steered its current to ground and its switch node had to charge back to the sum voltage when the bit came on. The ring's period then grew by up to 2 % for about 30 ns. With the off sides on a dump node held at the sum voltage by its own diode, the dip on 48 to 47 fell from 6.5 to 0.2 mV and on 47 to 48 from 5.4 to 2.1 mV (see the code-step note). The period jitter is that of a noiseless run: it is the limit cycle of the code and the proportional kicks, not random jitter.
 
-At slow the model agreed with the circuit to only 26.8 % of the step in the `.ci/run` of commit 828cab1. The bench was at fault twice: the fitted ring was clamped at the top of its table while UP pulses lifted vtail past it, and the first error depended on the free-running fitted ring's phase at the release. With both mended, and the bias and DAC started from the fit circuit's operating point, the figure was 14.3 % in the `.ci/run` of commit c299fcc, and it is 10.2 % in that of commit 191f32e. Most of what is left at slow is the detector's reset pulse, during which UP and DN are both on for 0.78 ns, and which the model does not hold (see the note on model agreement at slow).
+At slow the model agreed with the circuit to only 26.8 % of the step in the `.ci/run` of commit 828cab1. The bench was at fault twice: the fitted ring was clamped at the top of its table while UP pulses lifted vtail past it, and the first error depended on the free-running fitted ring's phase at the release. With both mended, and the bias and DAC started from the fit circuit's operating point, the figure was 14.3 % in the `.ci/run` of commit c299fcc, 10.2 % in that of commit 191f32e and 9.9 % in that of commit 5fe380a. Most of what is left at slow is the detector's reset pulse, during which UP and DN are both on for 0.78 ns, and which the model does not hold (see the note on model agreement at slow).
 
 ## Loop dynamics (model)
 
@@ -200,9 +202,17 @@ The ring's frequency at one band and code spreads by 1.74 between the two crossi
 
 ## CPU time
 
-CPU seconds of each bench run in the `.ci/run` of commit 191f32e on 8 cores, and of the block benches in their last runs. That run took 5,798 s of wall time and 558 CPU minutes (user time of the script and its children). The benches of `signoff/rakkel.toml` took 4,012 s of wall time, and the planted faults 1,675 s after them. The crossing rows put the ringdac and detector benches at two more points, and the model bench's limit-cycle sweep covers three codes at each point.
+Three clean-clone `.ci/run`s on 8 cores, each with both configurations (wall time and CPU minutes of the script and its children, user and system):
 
-The same benches took far less CPU time when run by hand on this machine, so CI's figures depend on its host by up to a factor of about 2 (see the note "CI's CPU time against its 200-minute target"). Load does not explain it: one ringdac deck took 13 % more CPU time with 16 runs on the 8 cores than alone. Hand runs at typ on the commit that fits the loop's model in one band:
+| run | signoff -j | wall time | rakkel spec check | planted faults | CPU minutes |
+|---|---|---|---|---|---|
+| commit 191f32e | 8 | 5,798 s | 4,012 s | 1,675 s | 558 + 2.4 |
+| commit 6aeeb93: the loop's model fit in one band | 8 | 3,602 s | 2,481 s | 1,092 s | 336.6 + 1.0 |
+| commit 5fe380a: also the fit sweeps without the held divider, the loop's runs leading, four model-fit decks at once | 12 | 3,181 s | 2,396 s | 754 s | 368.1 + 1.0 |
+
+All three miss the 45-minute and 200-minute targets. The host of the first was slower: the same detector run took 102 CPU s there and 60 s by hand here. The last gives signoff one and a half benches a core, so that the planted fault runs its three model benches at once, but the extra load raised every bench's CPU time by about a fifth (the settling run 1,110 to 1,345 s at typ, ringdac 600 to 754 s), and the loop bench still started 9 minutes into the spec check, after the rows above it. The note "CI's CPU time against its 200-minute target" gives the parts and what was tried.
+
+Hand runs at typ on this machine, with one or two other benches beside them:
 
 | bench at typ | CI of 191f32e | by hand, this machine |
 |---|---|---|
@@ -216,41 +226,28 @@ The same benches took far less CPU time when run by hand on this machine, so CI'
 | loop: settling run | 1626 | 888 |
 | loop: transistor run | 1183 | 650 |
 
-Summed over the configuration, the rakkel run needs about 290 CPU minutes at the hand-run rate, so it misses the 200-minute target on any host. The note gives the parts and what was tried.
+CPU seconds of each bench in the `.ci/run` of commit 5fe380a:
 
-CI of 191f32e, every corner:
-
-| bench | typ | slow | fast | mismatch samples at typ |
+| bench | typ | slow | fast | other runs |
 |---|---|---|---|---|
-| detector | 102 | 100 | 124 | 104 to 125 each |
-| detector, crossing at 1.14 V and -40 C | | 94 | | |
-| detector, crossing at 1.14 V and 125 C | | | 90 | |
-| dac | | | | 59 to 87 each |
-| ringdac (three decks side by side) | 1167 | 1107 | 1192 | |
-| ringdac, crossing at 1.14 V and -40 C | | 961 | | |
-| ringdac, crossing at 1.14 V and 125 C | | | 818 | |
-| model: fit | 1511 | 1468 | 1587 | |
-| model: linear part | under 1 | under 1 | under 1 | |
-| model: relock sweep | 20 | 18 | 20 | |
-| model: limit-cycle sweep (lock code, codes 9 and 54) | 67 | 68 | 75 | |
-| model: noise estimate (typ only) | 645 | | | |
-| model: whole bench | 2246 | 1556 | 1685 | |
-| loop: block fits | 1010 | 983 | 941 | |
-| loop: model fit (ring and divider runs taken from the block fits) | 763 | 760 | 874 | |
-| loop: settling run, first pass | 181 | 215 | 189 | |
-| loop: settling run (160 cycles after the loop closes) | 1626 | 1566 | 1639 | |
-| loop: ring snapshot | 80 | 80 | 83 | |
-| loop: detector skew | 85 | 81 | 80 | |
-| loop: transistor run (ten cycles, 200 steps a ck cycle) | 1183 | 1179 | 1194 | |
-| loop: whole bench | 4937 | 4870 | 5007 | |
-| logic (no corner) | 192 | | | |
-| ring, extracted first cut (`signoff/ring.toml`) | 46 | 46 | 49 | |
-| counter (own) | 223 | 199 | 242 | |
-| divider (own) | 482 | 378 | 521 | |
-| ring_step (own) | 14 | 14 | 13 | |
-| detector_counter (own) | | 55 | | |
-| ctrl_smoke (own) | 17 | 16 | 16 | |
-| bias (own) | 15 | 13 | 14 | |
+| detector | 62 | 62 | 66 | 8 mismatch samples 66 to 82; crossings 78 (slow, -40 C) and 79 (fast, 125 C) |
+| dac | | | | 8 mismatch samples 49 to 52 |
+| ringdac | 754 | 720 | 780 | crossings 701 (slow, -40 C) and 657 (fast, 125 C) |
+| model: fit | 1076 | 1038 | 1120 | |
+| model: relock sweep and limit-cycle sweep | 72 | 74 | 72 | |
+| model: noise estimate (typ only) | 455 | | | |
+| model: whole bench | 1605 | 1114 | 1196 | |
+| loop: block fits | 295 | 305 | 299 | |
+| loop: model fit, in the fit's band | 127 | 127 | 136 | |
+| loop: settling run, first pass | 135 | 156 | 141 | |
+| loop: settling run (160 cycles after the loop closes) | 1342 | 1275 | 1346 | |
+| loop: ring snapshot and detector skew | 118 | 121 | 118 | |
+| loop: transistor run (ten cycles, 200 steps a ck cycle) | 965 | 943 | 973 | |
+| loop: whole bench | 2992 | 2932 | 3023 | |
+| logic (no corner) | 133 | | | |
+| planted faults | model 1458 (typ), 1010 (slow), 1087 (fast); detector 91, 70, 75; logic 191 | | | |
+
+The project's own block benches, from their last runs (CPU s): counter 223, 199 and 242 at typ, slow and fast; divider 482, 378 and 521; ring_step 14, 14 and 13; detector_counter 55 at slow; ctrl_smoke 17, 16 and 16; bias 15, 13 and 14.
 
 The planted faults run more benches in copies: the model bench at three corners for the halved proportional branch, the detector at three corners for the late catch clocks, and the logic bench for the inverted band search.
 

@@ -40,10 +40,12 @@ The loop's block fits ran every ring sweep with the divider held in reset on ck,
 
 signoff starts benches in the order of the rows in the limits file, so the loop bench, whose rows come after the detector and DAC samples, started 9.5 minutes into the spec check of the `.ci/run` of commit 6aeeb93, and its chain of runs (block fits, the settling run's first pass, the settling run) set the end of that check at 2,481 s. Its block fits took 9 minutes there against 4.5 on a quiet machine. `.ci/run` now gives signoff one and a half benches a core, and every bench but the loop runs its ngspice at niceness 10, so that the loop starts earlier and its runs take the cores first. The planted fault on the proportional branch runs the model bench two corners at a time after the spec check (1,092 s for the faults in that run), so the model fit now runs four decks at once on 8 cores.
 
+The `.ci/run` of commit 5fe380a, with all of this, took 3,181 s against 3,602 s, and 369 CPU minutes against 338. The faults took 754 s, with the three model benches at once. The loop's block fits took 2.8 minutes. But the loop bench still started 9 minutes into the spec check: the short detector and DAC runs ahead of it shared the cores with the ringdac and model benches at the same niceness. The spec check took 2,396 s, and the load of up to 32 runs on 8 cores raised each bench's CPU time by about a fifth (the settling run 1,110 to 1,345 s at typ, ringdac 600 to 754 s, the model bench 1,348 to 1,605 s). That load made the CPU time worse and the wall time better, and neither target is met.
+
 ## Tried and not kept: the transistor run at 100 steps a ck cycle
 
 The transistor run takes 200 steps a ck cycle. At 100 (hand run `/work/runs/loop_typ_s100`, typ) it took 412 CPU s against 811, but the figures moved. The period jitter rose from 9.19 to 10.56 ps against a 12 ps limit. The start code moved from 22 to 23, because the fit's step correction follows the same step. model_error_pct rose from 6.5 to 12.3 %. Which part of the jitter comes from the coarser step was not separated, so the run keeps 200 steps.
 
 ## What is left
 
-The 200-minute target needs about a third less work than the configuration now asks for, even on a host as fast as this one. What remains is needed by a row: the settling run's 160 cycles after the loop closes (see the note on the settle window), the model fit at every corner for the bandwidth rows and their fault, and the ringdac bench at the two crossings. The ring decks themselves were looked at. Starting the count at edge 30 instead of 40 leaves the ring up to 0.17 % fast at slow, band 7, code 63 (`/work/runs/settle_probe`). Driving the static code bits from ideal sources instead of kit buffers saves 11 % of a deck, but the noise estimate needs the buffers. Neither was changed.
+The 200-minute target needs about a third less work than the configuration now asks for, even on a host as fast as this one. The 45-minute target needs the spec check's CPU time over 8 cores, about 32 minutes, plus the faults, so it needs less work too, or the loop bench's rows ahead of the samples' rows in the limits file, which is locked. What remains is needed by a row: the settling run's 160 cycles after the loop closes (see the note on the settle window), the model fit at every corner for the bandwidth rows and their fault, and the ringdac bench at the two crossings. The ring decks themselves were looked at. Starting the count at edge 30 instead of 40 leaves the ring up to 0.17 % fast at slow, band 7, code 63 (`/work/runs/settle_probe`). Driving the static code bits from ideal sources instead of kit buffers saves 11 % of a deck, but the noise estimate needs the buffers. Neither was changed.
