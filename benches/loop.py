@@ -306,9 +306,9 @@ def sweep_circuit(ctx):
     """Ring on its DAC with the tile load and the ck wire, for the block fits' ring sweeps.
 
     The divider held in reset stays the ringdac bench's one-inverter stand-in here. The held
-    divider doubled the CPU time of a sweep deck and moved the ring by 0.0006 % at code 24 and
-    0.0097 % at code 0 of band 7 at typ, far less than the 0.1 % step correction of the fit. The operating
-    point, the snapshot and the divider timing keep the divider itself.
+    divider doubled the CPU time of a sweep deck and moved the ring by 0.0006 % at code 24
+    and 0.0097 % at code 0 of band 7 at typ, far less than the fit's 0.1 % step correction.
+    The operating point, the snapshot and the divider timing keep the divider itself.
     """
     return ringdac.circuit(ctx).replace(".save v(ck)", "cw_ck ck 0 10f\n.save v(vtail) v(ck)", 1)
 
@@ -325,7 +325,7 @@ def fit_blocks(ctx):
     vdd = ctx.vdd
     base = sweep_circuit(ctx)
     if "cw_ck ck 0 10f" not in base:
-        raise SimulationError("ringdac circuit has no ck probe to add the ck wire before")
+        raise SimulationError("ringdac circuit has no .save v(ck) line to put the ck wire before")
 
     # The band search only picks a band. Edges 8 to 20 are within 1 % of the steady ring,
     # far less than the 14 % between bands, and cost a third of the steady edges.

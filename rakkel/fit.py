@@ -37,8 +37,8 @@ OPERATING_POINTS = OPERATING_N
 F_REF = 50e6
 TABLE_CODES = (0, 32, CODE_MAX)
 EDGES = 12
-# four runs at once on 8 cores: the planted fault on the proportional branch ends CI with model
-# benches two at a time and little else on the machine, so their fits set its wall time
+# four runs at once on 8 cores: the planted fault on the proportional branch ends CI with its
+# model benches and little else on the machine, so their fits set its wall time
 THREADS = 4
 
 # proportional step run: UP, then DN, each long against the master's tau
