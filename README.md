@@ -12,7 +12,7 @@ Rakkel is a per-tile clock generator for IHP SG13G2 with 1.2 V sg13_lv devices. 
 
 ## Results
 
-Figures marked schematic come from transistors with junction areas and estimated wire loads. The ring has a first drawn cut, judged on its own (below), and every figure of this table comes from the schematic ring, resized since that cut. Figures marked model come from the phase-domain model fitted at that corner by its own block simulations. Random jitter is an estimate from .noise and the impulse sensitivity function, with the reference taken as ideal. Every figure comes from one `.ci/run` of commit 5fe380a in a clean clone on 8 cores, whose `signoff run signoff/rakkel.toml` ended SIGNOFF OPEN. Its figures equal those of the run of commit 191f32e except the loop bench's period jitter at fast and its model agreement, which follow the block fits' ring sweeps, changed in between. The full tables, with every corner and the CPU time of each run, are in the [datasheet](doc/datasheet.md).
+Figures marked schematic come from transistors with junction areas and estimated wire loads. The ring has a first drawn cut, judged on its own (below), and every figure of this table comes from the schematic ring, resized since that cut. Figures marked model come from the phase-domain model fitted at that corner by its own block simulations. Random jitter is an estimate from .noise and the impulse sensitivity function, with the reference taken as ideal. Every figure comes from one `.ci/run` of commit 5fe380a in a clean clone on 8 cores, whose `signoff run signoff/rakkel.toml` ended SIGNOFF OPEN; that of commit 9412c61, which changed only CI's scheduling, gave the same figures. Its figures equal those of the run of commit 191f32e except the loop bench's period jitter at fast and its model agreement, which follow the block fits' ring sweeps, changed in between. The full tables, with every corner and the CPU time of each run, are in the [datasheet](doc/datasheet.md).
 
 | row | limit | typ | slow | fast | source, bench | status |
 |---|---|---|---|---|---|---|
@@ -66,7 +66,7 @@ make loop      # the loop bench at typ: block fits, settling run, transistor run
 make test      # pytest: measurement code, deck pieces and each bench's measurement functions
 ```
 
-CI (`.ci/run`) checks for the tools of the machine image, runs `make test`, then runs `signoff run` whole on both configurations side by side, `signoff/rakkel.toml` (the loop, kind models) and `signoff/ring.toml` (the drawn ring, kind analog), and prints the pending list. The `.ci/run` of commit 5fe380a took 3,181 s of wall time and 369 CPU minutes on 8 cores (that of commit 191f32e 5,798 s and 558 minutes on a slower host), against targets of 45 minutes and 200 CPU minutes that it misses (see the datasheet's CPU section). signoff starts one and a half benches a core, and every bench but the loop runs its ngspice at niceness 10, because the loop's chain of runs is the longest.
+CI (`.ci/run`) checks for the tools of the machine image, runs `make test`, then runs `signoff run` whole on both configurations side by side, `signoff/rakkel.toml` (the loop, kind models) and `signoff/ring.toml` (the drawn ring, kind analog), and prints the pending list. The `.ci/run` of commit 9412c61 took 3,101 s of wall time and 331 CPU minutes on 8 cores (that of commit 191f32e 5,798 s and 558 minutes on a slower host), against targets of 45 minutes and 200 CPU minutes that it misses (see the datasheet's CPU section). signoff runs one bench a core, and every bench but the loop runs its ngspice at niceness 10, because the loop's chain of runs is the longest.
 
 ### Sign-off
 

@@ -202,15 +202,16 @@ The ring's frequency at one band and code spreads by 1.74 between the two crossi
 
 ## CPU time
 
-Three clean-clone `.ci/run`s on 8 cores, each with both configurations (wall time and CPU minutes of the script and its children, user and system):
+Four clean-clone `.ci/run`s on 8 cores, each with both configurations (wall time and CPU minutes of the script and its children, user and system):
 
 | run | signoff -j | wall time | rakkel spec check | planted faults | CPU minutes |
 |---|---|---|---|---|---|
 | commit 191f32e | 8 | 5,798 s | 4,012 s | 1,675 s | 558 + 2.4 |
 | commit 6aeeb93: the loop's model fit in one band | 8 | 3,602 s | 2,481 s | 1,092 s | 336.6 + 1.0 |
 | commit 5fe380a: also the fit sweeps without the held divider, the loop's runs leading, four model-fit decks at once | 12 | 3,181 s | 2,396 s | 754 s | 368.1 + 1.0 |
+| commit 9412c61: as 5fe380a, with one bench a core | 8 | 3,101 s | 2,224 s | 846 s | 330.0 + 1.0 |
 
-All three miss the 45-minute and 200-minute targets. The host of the first was slower: the same detector run took 102 CPU s there and 60 s by hand here. The last gives signoff one and a half benches a core, so that the planted fault runs its three model benches at once, but the extra load raised every bench's CPU time by about a fifth (the settling run 1,110 to 1,345 s at typ, ringdac 600 to 754 s), and the loop bench still started 9 minutes into the spec check, after the rows above it. The note "CI's CPU time against its 200-minute target" gives the parts and what was tried.
+All four miss the 45-minute and 200-minute targets. The host of the first was slower: the same detector run took 102 CPU s there and 60 s by hand here. The run of 5fe380a gave signoff one and a half benches a core, so that the planted fault ran its three model benches at once, but the extra load raised every bench's CPU time by about a fifth (the settling run 1,110 to 1,345 s at typ, ringdac 600 to 754 s), and the loop bench still started 9 minutes into the spec check, after the rows above it. The run of 9412c61, back at one bench a core, was shorter and cheaper (the spec check's benches 262 CPU minutes, the loop bench starting 12 minutes in), and `.ci/run` stays so. The note "CI's CPU time against its 200-minute target" gives the parts and what was tried.
 
 Hand runs at typ on this machine, with one or two other benches beside them:
 
@@ -226,7 +227,7 @@ Hand runs at typ on this machine, with one or two other benches beside them:
 | loop: settling run | 1626 | 888 |
 | loop: transistor run | 1183 | 650 |
 
-CPU seconds of each bench in the `.ci/run` of commit 5fe380a:
+CPU seconds of each bench in the `.ci/run` of commit 5fe380a, at one and a half benches a core (in that of 9412c61 the loop bench took 2,628 s at typ, ringdac 652 s and the model bench 1,437 s):
 
 | bench | typ | slow | fast | other runs |
 |---|---|---|---|---|

@@ -38,9 +38,9 @@ The loop's block fits ran every ring sweep with the divider held in reset on ck,
 
 ## Scheduling in CI
 
-signoff starts benches in the order of the rows in the limits file, so the loop bench, whose rows come after the detector and DAC samples, started 9.5 minutes into the spec check of the `.ci/run` of commit 6aeeb93, and its chain of runs (block fits, the settling run's first pass, the settling run) set the end of that check at 2,481 s. Its block fits took 9 minutes there against 4.5 on a quiet machine. `.ci/run` now gives signoff one and a half benches a core, and every bench but the loop runs its ngspice at niceness 10, so that the loop starts earlier and its runs take the cores first. The planted fault on the proportional branch runs the model bench two corners at a time after the spec check (1,092 s for the faults in that run), so the model fit now runs four decks at once on 8 cores.
+signoff starts benches in the order of the rows in the limits file, so the loop bench, whose rows come after the detector and DAC samples, started 9.5 minutes into the spec check of the `.ci/run` of commit 6aeeb93, and its chain of runs (block fits, the settling run's first pass, the settling run) set the end of that check at 2,481 s. Its block fits took 9 minutes there against 4.5 on a quiet machine. The `.ci/run` of commit 5fe380a gave signoff one and a half benches a core, and every bench but the loop ran its ngspice at niceness 10, so that the loop would start earlier and its runs take the cores first. The planted fault on the proportional branch runs the model bench two corners at a time after the spec check (1,092 s for the faults in that run), so the model fit now runs four decks at once on 8 cores.
 
-The `.ci/run` of commit 5fe380a, with all of this, took 3,181 s against 3,602 s, and 369 CPU minutes against 338. The faults took 754 s, with the three model benches at once. The loop's block fits took 2.8 minutes. But the loop bench still started 9 minutes into the spec check: the short detector and DAC runs ahead of it shared the cores with the ringdac and model benches at the same niceness. The spec check took 2,396 s, and the load of up to 32 runs on 8 cores raised each bench's CPU time by about a fifth (the settling run 1,110 to 1,345 s at typ, ringdac 600 to 754 s, the model bench 1,348 to 1,605 s). That load made the CPU time worse and the wall time better, and neither target is met.
+The `.ci/run` of commit 5fe380a, with all of this, took 3,181 s against 3,602 s, and 369 CPU minutes against 338. The faults took 754 s, with the three model benches at once. The loop's block fits took 2.8 minutes. But the loop bench still started 9 minutes into the spec check: the short detector and DAC runs ahead of it shared the cores with the ringdac and model benches at the same niceness. The spec check took 2,396 s, and the load of up to 32 runs on 8 cores raised each bench's CPU time by about a fifth (the settling run 1,110 to 1,345 s at typ, ringdac 600 to 754 s, the model bench 1,348 to 1,605 s). That load made the CPU time worse and the wall time better, and neither target is met. The `.ci/run` of commit 9412c61 went back to one bench a core, with the niceness and the four model-fit decks kept: 3,101 s and 331 CPU minutes, the spec check 2,224 s and the faults 846 s, with the same figures. The loop bench started 12 minutes in. `.ci/run` stays at one bench a core.
 
 ## Tried and not kept: the transistor run at 100 steps a ck cycle
 
