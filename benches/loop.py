@@ -310,7 +310,10 @@ def sweep_circuit(ctx):
     and 0.0097 % at code 0 of band 7 at typ, far less than the fit's 0.1 % step correction.
     The operating point, the snapshot and the divider timing keep the divider itself.
     """
-    return ringdac.circuit(ctx).replace(".save v(ck)", "cw_ck ck 0 10f\n.save v(vtail) v(ck)", 1)
+    base = ringdac.circuit(ctx)
+    if ".save v(ck)" not in base:
+        raise SimulationError("ringdac circuit has no .save v(ck) line to put the ck wire before")
+    return base.replace(".save v(ck)", "cw_ck ck 0 10f\n.save v(vtail) v(ck)", 1)
 
 
 def measure_with_vtail(name, vdd, guess_mhz, spread):
@@ -324,8 +327,6 @@ def fit_blocks(ctx):
     """Ring on its DAC near 800 MHz and the divider's count and delay, at this corner."""
     vdd = ctx.vdd
     base = sweep_circuit(ctx)
-    if "cw_ck ck 0 10f" not in base:
-        raise SimulationError("ringdac circuit has no .save v(ck) line to put the ck wire before")
 
     # The band search only picks a band. Edges 8 to 20 are within 1 % of the steady ring,
     # far less than the 14 % between bands, and cost a third of the steady edges.
