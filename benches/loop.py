@@ -38,7 +38,7 @@ TRANSISTOR_PROBES = ["ref", "fb", "ck", *CODE_BITS]
 TRANSISTOR_INNER = {"modify": "xpll.xcore.modify", "dir": "xpll.xcore.dir", "vtail": "xpll.vtail",
                     "qup": "xpll.xcore.xdetector.qup", "qdn": "xpll.xcore.xdetector.qdn"}
 
-# ring edges: frequencies are taken from edge 40 on, after the ring's own settling
+# ring edges: frequencies are taken from edge FIRST_EDGE on, after the ring's own settling
 FIRST_EDGE = ringdac.FIRST_EDGE
 FIT_EDGES = 12
 SEARCH_EDGE = 8
@@ -47,12 +47,12 @@ SEARCH_EDGE = 8
 # ring with UP held at the top code and DN held at the bottom one, with these frequency guesses.
 COARSE_SPAN = 20
 HELD_GUESS = {"up": 1.17, "dn": 0.85}
-SNAPSHOT_EDGE = 48
+SNAPSHOT_EDGE = FIRST_EDGE + 8
 
-# settling run: controller built with a 32-cycle settle, then a fixed count after hold falls
+# settling run: controller built with an 8-cycle settle, then a fixed count after hold falls
 FIRST_REF = 10e-9
 RESET_END = 41e-9
-SETTLE_EDGES = 32
+SETTLE_EDGES = 8
 START_EDGES = 4
 # The judged window must hold several limit cycles. At typ the loop locks in band 7 near
 # code 22, where one excursion to a third code swings the phase by about 500 ps, so a
@@ -62,6 +62,10 @@ SETTLE_JUDGED = 80
 # Print step and step limit. With 200 ps the fast settling run collapsed (at 3.04 us, and at
 # 1.67 us with rshunt); with 100 ps it runs to the end at every corner.
 SETTLE_STEP = 100e-12
+# Where the step collapses is close to chaotic (a 1 ps change of REF's edge moved it), so a
+# settling run that stops with the time step too small is made again, both passes, at the
+# next step limit here; the bench prints the limit that reached the end.
+SETTLE_RETRY_STEPS = (SETTLE_STEP, 80e-12)
 # Trap keeps the XSPICE trtol at 7, because the bridges carry no picosecond timing.
 # rshunt ties every node to ground through 1 Tohm: without it the time step collapsed at
 # typ and fast in runs that other small changes let through (settling-run time-step note).
@@ -233,6 +237,7 @@ def main():
     emit("divider_count", fit.divider_count)
     emit("divider_delay_ps", fit.divider_delay * 1e12)
     emit("fit_step_correction_pct", (fit.step_correction - 1) * 100)
+    emit("settle_step_ps", settle["step"] * 1e12)
     emit("settle_locked", int(settle["locked"]))
     emit("settle_phase_worst_ps", settle["phase_worst"] * 1e12)
     emit("settle_freq_error_ppm", settle["freq_error"] * 1e6)
@@ -317,7 +322,7 @@ def sweep_circuit(ctx):
 
 
 def measure_with_vtail(name, vdd, guess_mhz, spread):
-    """Frequency from edge 40 on, with vtail averaged over the same edges."""
+    """Frequency from edge FIRST_EDGE on, with vtail averaged over the same edges."""
     steps = ringdac.measure(name, vdd, guess_mhz, FIRST_EDGE, FIT_EDGES, spread)[:-1]
     return steps + [f"meas tran {name}_vtail avg v(vtail) from=$&{name}_ta to=$&{name}_tb",
                     f"print {name}_vtail", "destroy all"]
@@ -598,7 +603,8 @@ def static_operating_lines(deck, vdd, band, preset):
     return deck
 
 
-def settling_deck(ctx, fit, preset, start_nodes, release_delay, init_phase, stop, probes, name):
+def settling_deck(ctx, fit, preset, start_nodes, release_delay, init_phase, stop, probes, name,
+                  step=SETTLE_STEP):
     vdd = ctx.vdd
     deck = "* loop settling run, fitted oscillator and divider\n" + ctx.includes(
         "bias", "dac", "ring", "detector", "counter", "rakkel")
@@ -632,7 +638,7 @@ xring_load vtail iref_sw ring_hold ck_held VDD 0 ring
 set wr_singlescale
 set wr_vecnames
 save {saved}
-tran {SETTLE_STEP:.6g} {stop:.6g}
+tran {step:.6g} {stop:.6g}
 wrdata {name}.dat {saved}
 eprvcd ck_fit fit_rst > {name}.vcd
 .endc
@@ -654,22 +660,52 @@ def settling_run(ctx, fit):
     delay = start_release_delay(fit, preset)
     nodes = analog_start(ctx, fit, preset)
     first_pass = first_comparison_edge() + PHASE_ERROR + T_REF / 2
-    ctx.run("settle_start", settling_deck(ctx, fit, preset, nodes, delay, 0.0, first_pass,
-                                          START_PROBES, "settle_start"))
-    data = read_table(ctx.dir / "settle_start.dat", START_PROBES)
-    ring, released = ring_events(read_vcd(ctx.dir / "settle_start.vcd"))
-    start = start_timing(data, vdd, ring, released, delay)
 
-    ctx.run("settle", settling_deck(ctx, fit, preset, nodes, start["release_delay"],
-                                    start["init_phase"], settling_stop(), SETTLE_PROBES, "settle"),
-            timeout_s=3 * 3600)
+    def passes(step):
+        ctx.run("settle_start", settling_deck(ctx, fit, preset, nodes, delay, 0.0, first_pass,
+                                              START_PROBES, "settle_start", step))
+        data = read_table(ctx.dir / "settle_start.dat", START_PROBES)
+        ring, released = ring_events(read_vcd(ctx.dir / "settle_start.vcd"))
+        start = start_timing(data, vdd, ring, released, delay)
+        ctx.run("settle", settling_deck(ctx, fit, preset, nodes, start["release_delay"],
+                                        start["init_phase"], settling_stop(), SETTLE_PROBES, "settle",
+                                        step),
+                timeout_s=3 * 3600)
+        return start
+
+    start, step = with_step_retry(ctx, passes, ("settle_start", "settle"))
     data = read_table(ctx.dir / "settle.dat", settle_columns())
     data["_vdd"] = vdd
     result = judge_settling(data, vdd)
     ring, released = ring_events(read_vcd(ctx.dir / "settle.vcd"))
     result["release_margin"] = release_margin(ring, released)
     result.update(start)
+    result["step"] = step
     return result
+
+
+def with_step_retry(ctx, passes, names, steps=SETTLE_RETRY_STEPS):
+    """passes(step) at each step limit in turn, until no run of names stops with the step too small.
+
+    Any other failure, or a collapse at the last limit, is raised. Returns what passes returned
+    and the step limit that reached the end.
+    """
+    for k, step in enumerate(steps):
+        try:
+            return passes(step), step
+        except SimulationError:
+            collapsed = [name for name in names if (ctx.dir / f"{name}.log").exists()
+                         and "timestep too small" in (ctx.dir / f"{name}.log").read_text(errors="replace").lower()]
+            if not collapsed or k == len(steps) - 1:
+                raise
+            print(f"loop bench: {collapsed[0]} stopped with the time step too small at a "
+                  f"{step * 1e12:.0f} ps step limit; both passes again at {steps[k + 1] * 1e12:.0f} ps",
+                  file=sys.stderr)
+            # kept aside, so that the next limit's runs are judged on their own logs
+            for name in names:
+                log = ctx.dir / f"{name}.log"
+                if log.exists():
+                    log.replace(ctx.dir / f"{name}_step{step * 1e12:.0f}ps.log")
 
 
 def start_timing(data, vdd, ring, released, release_delay):

@@ -17,10 +17,16 @@ CODES = (0, 32, 63)
 TOP_CODES = (48, 54)
 TARGETS_MHZ = (400, 500, 600, 700, 800)
 SUPPLY_STEP = 0.02
-RELEASE = 2e-9
-
-# the ring's frequency still moves by about 1 % over the first 40 cycles after reset release
-FIRST_EDGE = 40
+# The ring starts from its balanced operating point with reset low, kicked by a short reset
+# pulse. Held in reset and released, the jump of the stages' tail nodes kicked vcas up by
+# about 40 mV, which took some 40 cycles to decay (+0.013 % at edge 40, band 7 code 63, typ).
+# From the balanced point the ring settles within 20 cycles at 50 to 200 steps a cycle
+# (note "Ring benches started from the balanced point").
+KICK_AT = 1e-9
+KICK_WIDTH = 150e-12
+KICK_EDGE = 50e-12
+RELEASE = KICK_AT + KICK_EDGE + KICK_WIDTH + KICK_EDGE
+FIRST_EDGE = 20
 WORKERS = parallel_runs(3)
 
 # rough schematic gain, only to size the time step and the run length of the first two runs
@@ -59,7 +65,9 @@ def circuit(ctx):
     for bit in BITS + ["up", "dn"]:
         lines += [f"v{bit} {bit}_level 0 dc 0",
                   f"xbuf_{bit} {bit} {bit}_level logic 0 sg13g2_buf_1"]
-    lines += [f"vrst rst_level 0 pwl(0 {ctx.vdd:g} {RELEASE:g} {ctx.vdd:g} {RELEASE + 50e-12:g} 0)",
+    kick_top = KICK_AT + KICK_EDGE
+    lines += [f"vrst rst_level 0 pwl(0 0 {KICK_AT:g} 0 {kick_top:g} {ctx.vdd:g} "
+              f"{kick_top + KICK_WIDTH:g} {ctx.vdd:g} {RELEASE:g} 0)",
               "xbuf_rst ring_rst rst_level logic 0 sg13g2_buf_1",
               ".save v(ck) i(vdd) i(vread)",
               ""]

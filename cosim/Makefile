@@ -6,7 +6,7 @@ SOURCES := $(ROOT)/rtl/rakkel_ctrl.sv $(ROOT)/rtl/rakkel_ctrl_cosim.sv
 
 # product build and the loop bench's short-settle build
 PARAMETERS_cosim :=
-PARAMETERS_loop := -GSETTLE_CYCLES=32
+PARAMETERS_loop := -GSETTLE_CYCLES=8
 
 .PHONY: all clean
 

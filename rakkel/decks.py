@@ -7,7 +7,7 @@ import numpy as np
 from .spice import ROOT
 
 CONTROLLER_LIBRARY = ROOT / "build/cosim/rakkel_ctrl_cosim.so"
-# same controller with a 32-cycle settle, for decks that start with the bias settled
+# same controller with an 8-cycle settle, for decks that start with the bias settled
 CONTROLLER_LOOP_LIBRARY = ROOT / "build/cosim/rakkel_ctrl_loop.so"
 
 # fitted divider's output: bridge ramp, and the kit buffer's delay into the detector (typ)

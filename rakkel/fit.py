@@ -42,7 +42,8 @@ EDGES = 12
 THREADS = 4
 
 # proportional step run: UP, then DN, each long against the master's tau
-STEADY_CYCLES = 64
+# the ring settles for FIRST_EDGE cycles, then 24 steady ones come before the UP step
+STEADY_CYCLES = ringdac.FIRST_EDGE + 24
 STEP_WIDTH = 80e-9
 STEP_TAIL = 30e-9
 STEPS_PER_CYCLE = 50
@@ -304,7 +305,7 @@ def _step_deck(ctx, band, code, frequency):
 
 
 def _step_edges(folder, band, code, vdd):
-    """Rising ck edges from edge 40 on, after the ring's own start."""
+    """Rising ck edges from edge FIRST_EDGE on, after the ring's own start."""
     time, (ck,) = read_wrdata(folder.dir / f"step_b{band}_c{code}.txt", 1)
     edges = meas.crossings(time, ck, vdd / 2, "rise")
     if edges.size <= ringdac.FIRST_EDGE + 5:
@@ -386,16 +387,16 @@ def corner_parameters(ctx, points=OPERATING_POINTS, report=None, block_runs=None
                 return ringdac.MHZ_PER_UA * ringdac.nominal_ua(band, code) * 1e6
 
             ends_missing = take(ringdac.ENDS)
-            if ends_missing:
-                ends_deck = sum(_table_jobs(folder, ends_missing, nominal, 0.5), [])
-                # through the pool, so that a pool of one runs one deck at a time
-                results.update(pool.submit(folder.run, "model_ends",
-                                           ringdac.circuit(folder) + ringdac.control(ends_deck)).result())
+            # through the pool, so that a pool of one runs one deck at a time
+            ends_runs = [pool.submit(folder.run, f"model_ends{k}", ringdac.circuit(folder) + ringdac.control(d))
+                         for k, d in enumerate(_decks(_table_jobs(folder, ends_missing, nominal, 0.5), 2))]
+            for run in ends_runs:
+                results.update(run.result())
             ends = [_frequency(results, _name(b, c)) / 1e6 for b, c in ringdac.ENDS]
             rest = [point for point in missing if point not in ringdac.ENDS]
             jobs = _table_jobs(folder, rest, lambda b, c: ringdac.guess_mhz(ends, b, c) * 1e6, 0.15)
         runs = [pool.submit(folder.run, f"model_table{k}", ringdac.circuit(folder) + ringdac.control(d))
-                for k, d in enumerate(_decks(jobs, 3))]
+                for k, d in enumerate(_decks(jobs, THREADS))]
         replica = pool.submit(_replica, folder)
         if given.divider is None:
             divider = pool.submit(_divider, folder)

@@ -33,7 +33,7 @@ PHASES = 12
 KICK_CHARGE = 1e-15
 KICK_WIDTH = 10e-12
 
-# The ring still slows a little after edge 40, so the phases step by the golden section rather than
+# The ring still drifts a little after edge FIRST_EDGE, so the phases step by the golden section rather than
 # by 1/PHASES, which keeps them spread whatever the drift. The first kick and its doubled repeat sit
 # where the output's ISF is flat at typ, so that the drift between them does not look like nonlinearity.
 PHASE_STEP = (3 - math.sqrt(5)) / 2
@@ -252,7 +252,7 @@ def kick_shifts(reference, kicked, kick_times, period):
         raise SimulationError(f"ck has {min(reference.size, kicked.size)} edges, "
                               f"fewer than the {FIRST_EDGE + 2} needed before the kicks")
     if reference[FIRST_EDGE] >= kick_times[0]:
-        raise SimulationError("the first kick comes before ring edge 40")
+        raise SimulationError(f"the first kick comes before ring edge {FIRST_EDGE}")
     count = min(reference.size, kicked.size)
     late = kicked[:count] - reference[:count]
     edges = reference[:count]

@@ -141,8 +141,8 @@ def test_judge_settling_refuses_a_window_before_hold_falls():
 
 
 def test_settling_stop_counts_cycles_after_the_closing_edge():
-    # first REF edge after reset at 50 ns, the loop closes on edge 36 (750 ns)
-    assert loop.settling_stop() == pytest.approx(750 * NS + loop.AFTER_HOLD_CYCLES * T_REF + 2 * NS)
+    # first REF edge after reset at 50 ns, the loop closes on edge 12 (270 ns)
+    assert loop.settling_stop() == pytest.approx(270 * NS + loop.AFTER_HOLD_CYCLES * T_REF + 2 * NS)
 
 
 class FlatFit:
@@ -710,3 +710,57 @@ def test_sweep_circuit_has_the_ck_wire_and_the_stand_in_not_the_divider():
     # the operating point and the snapshot keep the divider held in reset
     full = loop.fit_circuit(FitContext())
     assert "xdivider ck msel2 zero zero div_hold divider_fb tile 0 divider" in full
+
+
+# settling run made again at the next step limit when the step collapses
+
+class StepContext:
+    def __init__(self, folder):
+        self.dir = folder
+
+
+def collapsing_passes(folder, collapse_at, message="doAnalyses: TRAN:  Timestep too small; time = 3e-06"):
+    """passes() that fails at the step limits in collapse_at, writing the log that ngspice would."""
+    calls = []
+
+    def passes(step):
+        calls.append(step)
+        (folder / "settle_start.log").write_text("first pass reached its end\n")
+        if step in collapse_at:
+            (folder / "settle.log").write_text(message + "\n")
+            raise loop.SimulationError("settle: ngspice exit 1")
+        (folder / "settle.log").write_text("reached its end\n")
+        return {"release_delay": step}
+    return passes, calls
+
+
+def test_step_retry_takes_the_first_limit_that_reaches_the_end(tmp_path):
+    passes, calls = collapsing_passes(tmp_path, collapse_at=())
+    result, step = loop.with_step_retry(StepContext(tmp_path), passes, ("settle_start", "settle"))
+    assert calls == [loop.SETTLE_STEP] and step == loop.SETTLE_STEP
+    assert result == {"release_delay": loop.SETTLE_STEP}
+
+
+def test_step_retry_runs_again_at_the_next_limit_after_a_collapse(tmp_path):
+    passes, calls = collapsing_passes(tmp_path, collapse_at=(100e-12,))
+    result, step = loop.with_step_retry(StepContext(tmp_path), passes, ("settle_start", "settle"),
+                                        steps=(100e-12, 80e-12))
+    assert calls == [100e-12, 80e-12] and step == 80e-12
+    assert result == {"release_delay": 80e-12}
+    # the collapsed run's log is kept aside
+    assert "Timestep too small" in (tmp_path / "settle_step100ps.log").read_text()
+    assert "reached its end" in (tmp_path / "settle.log").read_text()
+
+
+def test_step_retry_raises_a_collapse_at_the_last_limit(tmp_path):
+    passes, calls = collapsing_passes(tmp_path, collapse_at=(100e-12, 80e-12))
+    with pytest.raises(loop.SimulationError):
+        loop.with_step_retry(StepContext(tmp_path), passes, ("settle_start", "settle"), steps=(100e-12, 80e-12))
+    assert calls == [100e-12, 80e-12]
+
+
+def test_step_retry_raises_any_other_failure_at_once(tmp_path):
+    passes, calls = collapsing_passes(tmp_path, collapse_at=(100e-12,), message="Error: no such vector ck")
+    with pytest.raises(loop.SimulationError):
+        loop.with_step_retry(StepContext(tmp_path), passes, ("settle_start", "settle"), steps=(100e-12, 80e-12))
+    assert calls == [100e-12]

@@ -250,7 +250,7 @@ def test_corner_parameters_runs_every_point_without_given_runs(tmp_path, fake_ru
 
     table = {(b, c) for b in range(8) for c in fit.TABLE_CODES}
     assert measured_points(runs) == table | {(7, 20), (7, 21)}
-    assert {"model_ends", "model_codes0", "model_step_n16"} <= set(runs)
+    assert {"model_ends0", "model_ends1", "model_codes0", "model_step_n16"} <= set(runs)
     assert len(dividers) == 1
     assert params.divider_delay == pytest.approx(310e-12)
     assert params.band_codes[7] == [0, 20, 21, 32, 63]
@@ -284,7 +284,7 @@ def test_corner_parameters_skips_the_ends_run_when_both_ends_are_given(tmp_path,
     given = {(0, 0): synthetic_ring(0, 0), (7, 63): synthetic_ring(7, 63)}
     fit.corner_parameters(FakeContext(tmp_path), (16,), None, fit.BlockRuns(frequencies=given))
 
-    assert "model_ends" not in runs
+    assert not any(name.startswith("model_ends") for name in runs)
     assert (0, 0) not in measured_points(runs) and (7, 63) not in measured_points(runs)
 
 

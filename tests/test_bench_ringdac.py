@@ -152,9 +152,9 @@ def test_measure_from_first_edge_covers_later_edges():
     stop = float(lines[0].split()[2])
     step = float(lines[0].split()[1])
 
-    assert ringdac.FIRST_EDGE == 40
-    assert "rise=40\n" in text and "rise=48\n" in text
-    assert stop >= ringdac.RELEASE + 48 / (0.85 * 400e6)
+    assert ringdac.FIRST_EDGE == 20
+    assert "rise=20\n" in text and "rise=28\n" in text
+    assert stop >= ringdac.RELEASE + 28 / (0.85 * 400e6)
     assert step == pytest.approx(1 / (50 * 1.15 * 400e6), rel=1e-3)
 
 

@@ -42,7 +42,7 @@ Neither vector may pass 32 bits, because the shim moves each through a 32-bit wo
 | library | SETTLE_CYCLES | used by |
 |---|---|---|
 | `build/cosim/rakkel_ctrl_cosim.so` | 128, as in the product | ctrl_smoke bench |
-| `build/cosim/rakkel_ctrl_loop.so` | 32 | loop bench |
+| `build/cosim/rakkel_ctrl_loop.so` | 8 | loop bench |
 
 For the product library the steps are:
 
@@ -52,11 +52,11 @@ ngspice vlnggen -- --top-module rakkel_ctrl_cosim -Wall /work/main/rtl/rakkel_ct
 mv rakkel_ctrl_cosim.so ../rakkel_ctrl_cosim.so
 ```
 
-The loop library adds `-GSETTLE_CYCLES=32` and is moved to `rakkel_ctrl_loop.so`. Verilator's `-G` sets only parameters of the top module, so the wrapper has its own `SETTLE_CYCLES` (128 by default) and passes it to the controller. A clean build of both took 12.5 s of wall time, one after the other. Verilator compiles with its default `-Os` and no machine-specific flags. `-Wall` makes any lint warning stop the build. Note that a `//` comment whose first word is "Verilator" is read as a pragma and stops the build too. The wrapper leaves STATUS and the read data unconnected inside a `lint_off PINCONNECTEMPTY` pragma, which -Wall would otherwise stop on.
+The loop library adds `-GSETTLE_CYCLES=8` and is moved to `rakkel_ctrl_loop.so`. Verilator's `-G` sets only parameters of the top module, so the wrapper has its own `SETTLE_CYCLES` (128 by default) and passes it to the controller. A clean build of both took 12.5 s of wall time, one after the other. Verilator compiles with its default `-Os` and no machine-specific flags. `-Wall` makes any lint warning stop the build. Note that a `//` comment whose first word is "Verilator" is read as a pragma and stops the build too. The wrapper leaves STATUS and the read data unconnected inside a `lint_off PINCONNECTEMPTY` pragma, which -Wall would otherwise stop on.
 
 ### Short settle for the loop bench
 
-The loop bench's settling run starts with the bias already at its operating point, so the 128 settle cycles only wait, and they took about half of the run's time points. The loop bench therefore loads `rakkel_ctrl_loop.so`. In it the ring starts on edge 32, the divider is released and the loop closed on edge 36, and lock is declared on edge 68 with a steady code. The count is 32 and not less because band and preset leave reset at 0 and reach the DAC only on the first edges of the sequence, and vtail then settles through the tail master's capacitor for about 250 ns (typ). With a count of 8 the loop closed on edge 12 with vtail still 3 % low. `START_CYCLES` stays at 4 in both builds, so the ring runs 80 ns (64 cycles at 800 MHz) before the release, more than the 40 cycles over which its frequency still moves after reset. The bias start-up is covered by the bias bench and the full 128-cycle sequence by the ctrl_smoke bench, which both keep the product count.
+The loop bench's settling run starts with the bias already at its operating point, so the 128 settle cycles only wait, and they took about half of the run's time points. The loop bench therefore loads `rakkel_ctrl_loop.so`. In it the ring starts on edge 8, the divider is released and the loop closed on edge 12, and lock is declared on edge 44 with a steady code. The count was 32 for a while, because band and preset leave reset at 0 and reach the DAC only on the first edges of the sequence, and vtail then settled through the tail master's capacitor for about 250 ns (typ); with a count of 8 the loop closed with vtail still 3 % low. The settling deck now drives band and preset from time 0 and starts the bias and DAC from an operating point, so the count is 8 again (note "Loop closed before vtail reached the preset"). `START_CYCLES` stays at 4 in both builds, so the ring runs 80 ns (64 cycles at 800 MHz) before the release, more than the 40 cycles over which the product ring's frequency still moves after its reset release (note "Ring benches started from the balanced point"). The bias start-up is covered by the bias bench and the full 128-cycle sequence by the ctrl_smoke bench, which both keep the product count.
 
 ## Instance
 

@@ -71,7 +71,7 @@ For the noise estimate the model gives two transfers, both functions of frequenc
 | t_dz | larger of the two dead zones, bisected to 1 ps as the detector bench does | detector decks |
 | T_g, pulse gain | MODIFY period and pulse count in a 45 ns error | detector gain deck |
 | t_first | first MODIFY falling edge after the error's start in the same run | detector gain deck |
-| band table | ring on its DAC with the PLL's ck load, codes 0, 32 and 63 of every band, frequency from rising edges 40 to 52 | ringdac circuit |
+| band table | ring on its DAC with the PLL's ck load, codes 0, 32 and 63 of every band, frequency from rising edges 20 to 32 after a kick from the balanced point | ringdac circuit |
 | ε | the two codes either side of each operating point's lock, after a band search on the table (nearest code-32 point, then one move if the code is outside 9 to 54) | ringdac circuit |
 | α_up, α_dn, τ, second lag | ring on its DAC at each lock code with UP held for 80 ns and then DN for 80 ns; each period's frequency is fitted by least squares to the period mean of two lags | ringdac circuit |
 | replica pole, ring gain | AC of vbp against vtail, and the ring's frequency step for a 17 % step of the master | ring_step circuit |

@@ -4,7 +4,7 @@ ngspice has no periodic noise analysis, and its devices are silent in a transien
 
 ## Ring
 
-The ring runs on its DAC and bias exactly as in the ringdac bench, at the band and code that ringdac's band search picks for 800 MHz from its tuning table. One transient carries 37 kicks on stage 2, each a triangular current pulse of 1 fC and 10 ps: twelve phases of the cycle on each of three kinds of node (an output, the pair's common source `tail` and the cascode's source `ctail`), and one repeat of the first kick at 2 fC. A second transient has the same sources at zero current, so both runs share their breakpoints. The kicks are placed from the period and the 44th ck edge of a shorter run with the same sources at zero current, because the breakpoints alone move the ring's numerical period by about 0.05 %. The phases step by the golden section of a cycle, which keeps them spread if the period is slightly off, and the first kick and its repeat sit 0.45 of a cycle after a ck edge, where the output's ISF is flat at typ. Kicks are nine cycles apart, and a kick's lasting shift is the change in the mean offset between the two runs' ck edges over the four edges from five cycles after it to the next kick, counting ck edges from the 40th as ringdac does. That gives dφ/dq at each phase, and Γ is dφ/dq times the node's q_max, the node's capacitance (from a 100 MHz AC run of the held deck below) times its swing.
+The ring runs on its DAC and bias exactly as in the ringdac bench, at the band and code that ringdac's band search picks for 800 MHz from its tuning table. One transient carries 37 kicks on stage 2, each a triangular current pulse of 1 fC and 10 ps: twelve phases of the cycle on each of three kinds of node (an output, the pair's common source `tail` and the cascode's source `ctail`), and one repeat of the first kick at 2 fC. A second transient has the same sources at zero current, so both runs share their breakpoints. The kicks are placed from the period and the ck edge FIRST_EDGE + 4 (the 24th) of a shorter run with the same sources at zero current, because the breakpoints alone move the ring's numerical period by about 0.05 %. The phases step by the golden section of a cycle, which keeps them spread if the period is slightly off, and the first kick and its repeat sit 0.45 of a cycle after a ck edge, where the output's ISF is flat at typ. Kicks are nine cycles apart, and a kick's lasting shift is the change in the mean offset between the two runs' ck edges over the four edges from five cycles after it to the next kick, counting ck edges from the 20th as ringdac does. That gives dφ/dq at each phase, and Γ is dφ/dq times the node's q_max, the node's capacitance (from a 100 MHz AC run of the held deck below) times its swing.
 
 For the device noise, the unkicked run's waveforms give the voltage of every node of stages 2 and 3 at 16 instants of one cycle. A separate deck holds those nodes with ideal sources and puts a 0 V ammeter in the drain of each transistor of stage 2, so `.noise` of each ammeter (through a 1 ohm current-controlled source) is that device's short-circuit noise current at that instant. Each spectrum from 1 kHz to 1 GHz is fitted as white plus flicker (S = a + b/f). A device between nodes d and s sees Γ_d − Γ_s, with the supplies, vtail, vcas and vbp at zero. The other output of the stage takes the measured output's ISF half a cycle later. Then, with g = dφ/dq,
 

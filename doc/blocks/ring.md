@@ -29,7 +29,7 @@ ring_rst drives a 2u NMOS that pulls stage 1's outn towards VSS, which stops the
 
 ## Results
 
-`benches/ringdac.py` runs the ring on the real bias and dac, with ck loaded by an sg13g2_buf_8, 100 fF and an sg13g2_inv_1 on a separate supply, and the bits and ring_rst through sg13g2_buf_1. Each point starts from the reset operating point and takes the frequency of ck over eight cycles from the 40th rising edge, with trap and about 50 steps a cycle. Pushing is the worst of the five operating points at the chosen code with the whole supply at ±2 %. Power is that of the bias, dac and ring with its buffer at the 800 MHz point. `benches/ring_step.py` drives vtail from the levels of a master diode at 52 uA and at 17 % more, because the DAC's 25 ns master node would hide the replica, and takes the replica pole from an AC run of vbp against vtail.
+`benches/ringdac.py` runs the ring on the real bias and dac, with ck loaded by an sg13g2_buf_8, 100 fF and an sg13g2_inv_1 on a separate supply, and the bits and ring_rst through sg13g2_buf_1. Each point starts from the balanced operating point with ring_rst low, is kicked into oscillation by a 150 ps reset pulse, and takes the frequency of ck over eight cycles from the 20th rising edge, with trap and about 50 steps a cycle (note "Ring benches started from the balanced point"). Pushing is the worst of the five operating points at the chosen code with the whole supply at ±2 %. Power is that of the bias, dac and ring with its buffer at the 800 MHz point. `benches/ring_step.py` drives vtail from the levels of a master diode at 52 uA and at 17 % more, because the DAC's 25 ns master node would hide the replica, and takes the replica pole from an AC run of vbp against vtail.
 
 The table comes from the ringdac and ring_step benches run by hand on the schematic after the swing mirror was matched (one deck at a time). The signoff run's figures are in the datasheet.
 

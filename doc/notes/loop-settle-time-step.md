@@ -27,3 +27,7 @@ After the repairs of the first loop's review (Schmitt triggers on the MODIFY ram
 | fast | 200 ps, rshunt=1e12 | stopped at 1.672 us |
 
 A 1 ps change in REF's edge moved the failure away, so where the step collapses is close to chaotic, and a single clean run at one corner proves little. The settling run now steps at most 100 ps and sets rshunt=1e12, the only form of those tried that reached its end at all three corners. The detector's own decks use the same rshunt and a 0.2 ns step limit. The kit's PSP devices leave internal noise nodes that ngspice reports as singular at the operating point (n.xcore.xcounter.xcode0.xm3.nsg13_lv_nmos#NOI), which rshunt ties down. That this is the cause has not been shown.
+
+## A collapse at slow, and the second step limit
+
+With the ring benches started from the balanced point and the loop closed on REF edge 12, the settling run at slow (hand run `/work/runs/k20_loop_slow`, schematic) stopped with "timestep too small" at 3.011 us, 0.46 us before its end; typ and fast reached their ends. The same deck was then run at step limits of 80, 90 and 110 ps (`/work/runs/collapse`), and each reached its end (68,842, 63,987 and 57,315 time points). Because where the step collapses moves with any small change, the loop bench now makes both passes of the settling run again at the next limit of `SETTLE_RETRY_STEPS` (100 ps, then 80 ps) when a run stops with the time step too small, keeps the collapsed run's log aside, and prints the limit that reached the end as `settle_step_ps`. Any other failure, or a collapse at the last limit, still fails the bench.
