@@ -60,8 +60,9 @@ START_EDGES = 4
 AFTER_HOLD_CYCLES = 160
 SETTLE_JUDGED = 80
 # Print step and step limit. With 200 ps the fast settling run collapsed (at 3.04 us, and at
-# 1.67 us with rshunt); with 100 ps it runs to the end at every corner.
-SETTLE_STEP = 100e-12
+# 1.67 us with rshunt). With 100 ps it ran to the end at every corner until the loop closed on
+# edge 12; then the slow run collapsed at 3.01 us, and at 80, 90 and 110 ps it reached its end.
+SETTLE_STEP = 90e-12
 # Where the step collapses is close to chaotic (a 1 ps change of REF's edge moved it), so a
 # settling run that stops with the time step too small is made again, both passes, at the
 # next step limit here; the bench prints the limit that reached the end.

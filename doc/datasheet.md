@@ -74,7 +74,7 @@ First it fits the blocks. The ring on its DAC, loaded as in the PLL (tile buffer
 
 Two runs then go side by side.
 
-- The settling run has the detector, counter, DAC and bias on transistors, the controller in SystemVerilog through d_cosim, and the real ring held in reset as the load on vtail and iref_sw. The ring and divider are replaced by an XSPICE oscillator at the fitted f(vtail) and a ripple counter by 16, whose edges are events (see the note "Fitted oscillator in the settling run"). The controller is built with an 8-cycle settle, so the loop closes on REF edge 12 with vtail at the preset, four codes from the fitted lock. The oscillator's table also holds the ring with UP held at its top code and DN held at its bottom one, so that no pulse drives it past its table. The band and preset lines are driven from time 0 at the values that the controller loads, and the bias and DAC nodes start from an operating point of the fit circuit, so that vtail is at the preset's level when the loop closes. The run is made in two passes of the same deck: the first runs just past the first comparison and records the ring's edges, and the second releases the divider half-way between two ring edges with the ring's phase moved so that the first FB edge comes 3 ns late (see the note "Model agreement at slow"). It stops 160 REF cycles after the loop closes. It steps at most 100 ps; if a pass stops with the time step too small, both passes are made again at 80 ps, and `settle_step_ps` prints the limit that reached the end (note "Settling run stops after the loop closes"). It is judged over its last 80 cycles: every FB edge within 1 ns of its REF edge and the mean frequency within 0.05 % of 800 MHz. The window starts well after lock is declared and holds several limit cycles, because a shorter one can start and end on different sides of an excursion of the code (see the note "Settling run judged over too short a window at typ").
+- The settling run has the detector, counter, DAC and bias on transistors, the controller in SystemVerilog through d_cosim, and the real ring held in reset as the load on vtail and iref_sw. The ring and divider are replaced by an XSPICE oscillator at the fitted f(vtail) and a ripple counter by 16, whose edges are events (see the note "Fitted oscillator in the settling run"). The controller is built with an 8-cycle settle, so the loop closes on REF edge 12 with vtail at the preset, four codes from the fitted lock. The oscillator's table also holds the ring with UP held at its top code and DN held at its bottom one, so that no pulse drives it past its table. The band and preset lines are driven from time 0 at the values that the controller loads, and the bias and DAC nodes start from an operating point of the fit circuit, so that vtail is at the preset's level when the loop closes. The run is made in two passes of the same deck: the first runs just past the first comparison and records the ring's edges, and the second releases the divider half-way between two ring edges with the ring's phase moved so that the first FB edge comes 3 ns late (see the note "Model agreement at slow"). It stops 160 REF cycles after the loop closes. It steps at most 90 ps; if a pass stops with the time step too small, both passes are made again at 80 ps, and `settle_step_ps` prints the limit that reached the end (note "Settling run stops after the loop closes"). It is judged over its last 80 cycles: every FB edge within 1 ns of its REF edge and the mean frequency within 0.05 % of 800 MHz. The window starts well after lock is declared and holds several limit cycles, because a shorter one can start and end on different sides of an excursion of the code (see the note "Settling run judged over too short a window at typ").
 - The transistor run has the whole PLL on transistors, with the controller's outputs held as they are in lock (P = 16). It starts from a snapshot of the ring on its DAC at the upper code of the limit cycle (every ring node and vtail at a ck edge after edge 28, given as .ic), with the pre-counter empty. The ring runs 16 cycles with hold high, and its frequency is compared with the fit (`fit_error_pct`). The divider is then released halfway between two ck edges, and REF is placed so that the first comparison lies 60 ps past the detector's zero on the DN side, so that it borrows from the pre-counter at once. It lasts ten reference cycles, with 200 steps a ck cycle, and is judged on every FB edge within 1 ns, 16 ck edges between FB edges and the direction of every counted MODIFY pulse. Period jitter is taken over the whole judged window, and power over the same window.
 
 `loop.locked` is 1 only when both runs show lock.

@@ -30,4 +30,4 @@ A 1 ps change in REF's edge moved the failure away, so where the step collapses 
 
 ## A collapse at slow, and the second step limit
 
-With the ring benches started from the balanced point and the loop closed on REF edge 12, the settling run at slow (hand run `/work/runs/k20_loop_slow`, schematic) stopped with "timestep too small" at 3.011 us, 0.46 us before its end; typ and fast reached their ends. The same deck was then run at step limits of 80, 90 and 110 ps (`/work/runs/collapse`), and each reached its end (68,842, 63,987 and 57,315 time points). Because where the step collapses moves with any small change, the loop bench now makes both passes of the settling run again at the next limit of `SETTLE_RETRY_STEPS` (100 ps, then 80 ps) when a run stops with the time step too small, keeps the collapsed run's log aside, and prints the limit that reached the end as `settle_step_ps`. Any other failure, or a collapse at the last limit, still fails the bench.
+With the ring benches started from the balanced point and the loop closed on REF edge 12, the settling run at slow (hand run `/work/runs/k20_loop_slow`, schematic) stopped with "timestep too small" at 3.011 us, 0.46 us before its end; typ and fast reached their ends. The same deck was then run at step limits of 80, 90 and 110 ps (`/work/runs/collapse`), and each reached its end (68,842, 63,987 and 57,315 time points). Because where the step collapses moves with any small change, the loop bench now makes both passes of the settling run again at the next limit of `SETTLE_RETRY_STEPS` when a run stops with the time step too small, keeps the collapsed run's log aside, and prints the limit that reached the end as `settle_step_ps`. Any other failure, or a collapse at the last limit, still fails the bench. A clean-clone `.ci/run` of commit 8fc0002 collapsed at slow at 100 ps again, at 3.2 us, and began both passes again at 80 ps, which would have added about 20 minutes to CI; it was stopped there. The first limit is now 90 ps, the one of the three that ended at slow with the fewest extra time points, and 80 ps follows it. Whether 90 ps reaches the end at typ and fast is known only from the `.ci/run` that follows.
