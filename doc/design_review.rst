@@ -231,7 +231,7 @@ The loop with its first drawn ring was read and run again in a clean clone, with
    * - N8
      - CI took 212 CPU minutes, the loop bench fitted its blocks twice, and a loaded run timed out ringdac and model.
      - medium
-     - The loop bench's model fit takes the block fit's ring and divider runs (note on the shared block runs), and is made in the fit's band alone, so it runs no ring deck of its own (483 to 104 CPU s at typ, same figures). Each bench sizes its own parallel runs from the core count, CI runs ``signoff run -j`` on the core count, and every bench's minutes is at least three times a loaded wall time (note on the benches' parallel runs). The block fits' ring sweeps take one inverter for the held divider (a deck 69 to 31 CPU s). The loop's runs lead (other benches at niceness 10), and the model fit runs four decks at once. Open: the targets. The ``.ci/run`` of 9412c61 took 3,101 s and 331 CPU minutes (558 in that of 191f32e on a slower host), against 45 minutes and 200 (note on CI's CPU time).
+     - The loop bench's model fit takes the block fit's ring and divider runs (note on the shared block runs), and is made in the fit's band alone, so it runs no ring deck of its own (483 to 104 CPU s at typ, same figures). Each bench sizes its own parallel runs from the core count, CI runs ``signoff run -j`` on the core count, and every bench's minutes is at least three times a loaded wall time (note on the benches' parallel runs). The block fits' ring sweeps take one inverter for the held divider (a deck 69 to 31 CPU s). The loop's runs lead (other benches at niceness 10), and the model fit runs four decks at once. The ring runs start from the ring's balanced point and time edges 20 on instead of 40 after a reset release, and the loop bench's controller closes the loop on REF edge 12 (notes on the balanced start and on the short settle). Open: the targets. The ``.ci/run`` of c3c18ed took 3,136 s and 335 CPU minutes (9412c61: 3,101 s and 331; 191f32e: 558 on a slower host), against 45 minutes and 200; runs whose work had not changed took 17 to 38 % more CPU time in it, and scaled by them the work fell by about a fifth (note on CI's CPU time). Listed in ``signoff/pending`` as ``ci_time``.
      - ``.ci/run`` prints its CPU time, and the datasheet gives each bench's, from CI and from hand runs.
    * - N9
      - The model fixtures in ``tests/cases`` were from the first fits.

@@ -12,27 +12,27 @@ Rakkel is a per-tile clock generator for IHP SG13G2 with 1.2 V sg13_lv devices. 
 
 ## Results
 
-Figures marked schematic come from transistors with junction areas and estimated wire loads. The ring has a first drawn cut, judged on its own (below), and every figure of this table comes from the schematic ring, resized since that cut. Figures marked model come from the phase-domain model fitted at that corner by its own block simulations. Random jitter is an estimate from .noise and the impulse sensitivity function, with the reference taken as ideal. Every figure comes from one `.ci/run` of commit 5fe380a in a clean clone on 8 cores, whose `signoff run signoff/rakkel.toml` ended SIGNOFF OPEN; that of commit 9412c61, which changed only CI's scheduling, gave the same figures. Its figures equal those of the run of commit 191f32e except the loop bench's period jitter at fast and its model agreement, which follow the block fits' ring sweeps, changed in between. The full tables, with every corner and the CPU time of each run, are in the [datasheet](doc/datasheet.md).
+Figures marked schematic come from transistors with junction areas and estimated wire loads. The ring has a first drawn cut, judged on its own (below), and every figure of this table comes from the schematic ring, resized since that cut. Figures marked model come from the phase-domain model fitted at that corner by its own block simulations. Random jitter is an estimate from .noise and the impulse sensitivity function, with the reference taken as ideal. Every figure comes from one `.ci/run` of commit c3c18ed in a clean clone on 8 cores, whose `signoff run signoff/rakkel.toml` ended SIGNOFF OPEN with the same rows met as in that of commit 9412c61. Its ring benches start the ring from its balanced operating point and time it from edge 20 (note "Ring benches started from the balanced point"), which moved the ring's frequencies by at most 0.07 %, and pushing, bandwidth, margin and relock by at most 4 %; the loop bench's period jitter and model agreement moved more, because they follow the fitted ring (datasheet). The full tables, with every corner and the CPU time of each run, are in the [datasheet](doc/datasheet.md).
 
 | row | limit | typ | slow | fast | source, bench | status |
 |---|---|---|---|---|---|---|
-| lowest frequency, band 0 code 0 | at most 400 MHz | 306.3 | 323.4 | 322.5 | schematic, ringdac | met |
-| highest frequency, band 7 code 63 | at least 800 MHz | 908.8 | 846.4 | 944.9 | schematic, ringdac | met |
-| band overlap | at least 5 % | 5.31 | 4.92 | 5.33 | schematic, ringdac | pending at slow |
-| pushing at a fixed code | at most 0.3 %/% | 0.267 | 0.376 | 0.097 | schematic, ringdac | pending at slow |
+| lowest frequency, band 0 code 0 | at most 400 MHz | 306.3 | 323.3 | 322.5 | schematic, ringdac | met |
+| highest frequency, band 7 code 63 | at least 800 MHz | 908.6 | 845.8 | 944.8 | schematic, ringdac | met |
+| band overlap | at least 5 % | 5.29 | 4.92 | 5.31 | schematic, ringdac | pending at slow |
+| pushing at a fixed code | at most 0.3 %/% | 0.261 | 0.379 | 0.093 | schematic, ringdac | pending at slow |
 | smallest bandwidth over the five points | at least 1.5 MHz | 2.20 | 2.07 | 2.01 | model, model | met |
 | largest bandwidth over the five points | at most 3 MHz | 2.66 | 2.26 | 2.44 | model, model | met |
-| smallest phase margin | at least 50 degrees | 69.9 | 67.7 | 72.2 | model, model | met |
-| longest relock to 0.5 %, presets stored at typ and 10 and 20 codes off | at most 3 us (stretch 1.5) | 0.34 | 1.20 | 2.42 | model, model | met; stretch missed at fast |
-| random jitter, 10 kHz to 25 MHz at 800 MHz | at most 15 ps rms (stretch 10) | 109.7 | | | model, estimate from .noise and the impulse sensitivity function | pending |
+| smallest phase margin | at least 50 degrees | 69.9 | 67.8 | 72.5 | model, model | met |
+| longest relock to 0.5 %, presets stored at typ and 10 and 20 codes off | at most 3 us (stretch 1.5) | 0.32 | 1.20 | 2.52 | model, model | met; stretch missed at fast |
+| random jitter, 10 kHz to 25 MHz at 800 MHz | at most 15 ps rms (stretch 10) | 109.8 | | | model, estimate from .noise and the impulse sensitivity function | pending |
 | dead zone, worse sign | at most 60 ps | 31 | 41 | 22 | schematic, detector | met |
 | dead zone, 8 mismatch samples | at most 60 ps | 29 to 42 | | | schematic, detector | met |
 | fine DAC step less one LSB, 8 mismatch samples | at least -0.5 LSB | -0.149 worst | | | schematic, dac | met |
 | lock at 800 MHz, typ | locked = 1 | 1 | | | schematic, loop (settling and transistor runs) | met |
 | lock at 800 MHz, every corner | locked = 1 | 1 | 1 | 1 | schematic, loop | met |
-| period jitter, noiseless ten-cycle transistor run | at most 12 ps | 9.19 | 8.04 | 8.57 | schematic, loop transistor run | met |
+| period jitter, noiseless ten-cycle transistor run | at most 12 ps | 8.38 | 9.02 | 8.08 | schematic, loop transistor run | met |
 | power at 800 MHz | at most 10 mW | 2.66 | | | schematic, loop transistor run | met |
-| model against the settling run, share of the 3 ns step | at most 20 % | 12.0 | 9.9 | 3.3 | model and schematic, loop | met |
+| model against the settling run, share of the 3 ns step | at most 20 % | 6.3 | 10.7 | 5.1 | model and schematic, loop | met |
 | failed cases of the controller bench and reset test | 0 | 0 | | | RTL in Icarus around the model, logic | met |
 | cases run | at least 8 | 53 | | | RTL in Icarus around the model, logic | met |
 | routing violations, setup and hold slack | | | | | OpenROAD flow, not built yet | pending |
@@ -41,10 +41,10 @@ The rows at the crossings of the specification's ranges run the ringdac and dete
 
 | row | limit | slow, -40 C | fast, 125 C, 1.14 V | source, bench | status |
 |---|---|---|---|---|---|
-| lowest frequency, band 0 code 0 | at most 400 MHz | 186.6 | 528.0 | schematic, ringdac | pending at fast |
-| highest frequency, band 7 code 63 | at least 800 MHz | 665.1 | 1156.7 | schematic, ringdac | pending at slow |
-| band overlap | at least 5 % | 6.41 | 3.65 | schematic, ringdac | pending at fast |
-| pushing at a fixed code, targets within the range | at most 0.3 %/% | 0.114 | 0.205 | schematic, ringdac | met |
+| lowest frequency, band 0 code 0 | at most 400 MHz | 186.7 | 527.9 | schematic, ringdac | pending at fast |
+| highest frequency, band 7 code 63 | at least 800 MHz | 664.8 | 1156.4 | schematic, ringdac | pending at slow |
+| band overlap | at least 5 % | 6.36 | 3.64 | schematic, ringdac | pending at fast |
+| pushing at a fixed code, targets within the range | at most 0.3 %/% | 0.115 | 0.206 | schematic, ringdac | met |
 | dead zone, worse sign | at most 60 ps | 46 | 29 | schematic, detector | met |
 
 Three faults are planted in copies of the project by the same run, and each is caught. Detector catch flip-flops clocked two inverters later are caught by the dead zone, an inverted band-search comparison by the controller bench, and a proportional branch of half its size in dac_tail by the smallest bandwidth.
@@ -53,7 +53,7 @@ The loop bench makes two runs at each corner (see the datasheet's loop section).
 
 The ring's swing mirror is now matched to its reference, and half of the bias core's resistor is rsil. The ring then oscillates over every band at every corner and crossing, with a stage gain of at least 3.9 at band 7 code 63, and the bias current is nearly flat over the signoff corners (20.4, 22.1 and 20.7 uA). The bandwidth rows now keep 34 % and 11 % of margin instead of 2 %. At the crossings the frequency at one band and code still spreads by 1.74 at band 7 and 2.8 at band 0, because the diode loads clamp the swing at about 0.4 V and the frequency follows the tail current (see the note on the ring's frequency at the crossings). That fix, and the random jitter, belong to the redesign of the ring's control.
 
-The ring, its replica and its buffer have a first drawn cut (`layout/ring.tcl`, 293 by 77 um), drawn before the swing mirror was matched, with zero DRC errors and an LVS match in `signoff/ring.toml` against the replica it was drawn from (`layout/first_cut`). Extracted, it runs at 0.83 to 0.87 of its schematic's frequency, because the layout adds 33 to 45 fF of wiring to each stage node. On the present bias its band 7 ends at 819.5, 673.1 and 942.0 MHz at typ, slow and fast (extracted layout, `.ci/run` of commit 5fe380a), so it misses 800 MHz at slow. The loop's benches use the resized schematic ring, and the next drawing waits until the ring's control is redesigned (see the layout first-cut note).
+The ring, its replica and its buffer have a first drawn cut (`layout/ring.tcl`, 293 by 77 um), drawn before the swing mirror was matched, with zero DRC errors and an LVS match in `signoff/ring.toml` against the replica it was drawn from (`layout/first_cut`). Extracted, it runs at 0.83 to 0.87 of its schematic's frequency, because the layout adds 33 to 45 fF of wiring to each stage node. On the present bias its band 7 ends at 819.5, 673.1 and 942.0 MHz at typ, slow and fast (extracted layout, `.ci/run` of commit 5fe380a; 819.4, 673.0 and 942.0 MHz timed from edge 20 after the balanced start, `signoff sim signoff/ring.toml ring` by hand), so it misses 800 MHz at slow. The loop's benches use the resized schematic ring, and the next drawing waits until the ring's control is redesigned (see the layout first-cut note).
 
 Rows that are not met or not built yet are listed, with their reasons, in [signoff/pending](signoff/pending), which CI prints.
 
@@ -66,7 +66,7 @@ make loop      # the loop bench at typ: block fits, settling run, transistor run
 make test      # pytest: measurement code, deck pieces and each bench's measurement functions
 ```
 
-CI (`.ci/run`) checks for the tools of the machine image, runs `make test`, then runs `signoff run` whole on both configurations side by side, `signoff/rakkel.toml` (the loop, kind models) and `signoff/ring.toml` (the drawn ring, kind analog), and prints the pending list. The `.ci/run` of commit 9412c61 took 3,101 s of wall time and 331 CPU minutes on 8 cores (that of commit 191f32e 5,798 s and 558 minutes on a slower host), against targets of 45 minutes and 200 CPU minutes that it misses (see the datasheet's CPU section). signoff runs one bench a core, and every bench but the loop runs its ngspice at niceness 10, because the loop's chain of runs is the longest.
+CI (`.ci/run`) checks for the tools of the machine image, runs `make test`, then runs `signoff run` whole on both configurations side by side, `signoff/rakkel.toml` (the loop, kind models) and `signoff/ring.toml` (the drawn ring, kind analog), and prints the pending list. The `.ci/run` of commit c3c18ed took 3,136 s of wall time and 335 CPU minutes on 8 cores (that of commit 9412c61 3,101 s and 331 minutes, that of commit 191f32e 5,798 s and 558 minutes on a slower host), against targets of 45 minutes and 200 CPU minutes that it misses (see the datasheet's CPU section and `signoff/pending`). signoff runs one bench a core, and every bench but the loop runs its ngspice at niceness 10, because the loop's chain of runs is the longest.
 
 ### Sign-off
 

@@ -81,32 +81,33 @@ Two runs then go side by side.
 
 Before the transistor run, a short deck measures the detector's own skew, the delay between a REF edge and the divider's FB edge at which the detector sees no error (FB leaves the divider's output flip-flop with a slow edge, 252 ps at slow against 35 ps for REF). The first error is planned 60 ps past that point, on the code above the lock, with the pre-counter empty (set by .ic on the counter's latches with load low), so that a step each way falls inside the ten cycles. The scaling of the fit by a deck at the transistor run's time step removed the 0.14 % fit error that fast had shown. While both runs go, the model is fitted at the corner (`fit.corner_parameters` at N = 16, in the fit's band alone) and started from the settling run's start state. The model's fit takes the ring points and the divider's count and delay from the block fits rather than simulating them again (see the note "Block runs shared by the fit and the model"): the block fits also run their band's codes 0, 32 and 63, so the model's table needs no ring run of its own, and the model's band search, band move and start stay in that band. `model_error_pct` is the largest difference between the model's and the settling run's FB error on every REF cycle of the first 1.5 us after the loop closes, as a share of the 3 ns start error.
 
-Figures of the `.ci/run` of commit 5fe380a (schematic, and model for the last two rows).
+Figures of the `.ci/run` of commit c3c18ed (schematic, and model for the last two rows).
 
 | figure | typ | slow | fast |
 |---|---|---|---|
-| block fits: band taken and fitted lock code | 7, 21.9 | 7, 39.9 | 6, 54.6 |
-| settling run: first error after the loop closes, and DIR | +3.04 ns, up | +3.00 ns, up | +3.02 ns, up |
-| settling run: release to the nearest ring edge (half a period is 625 ps) | 574 ps | 612 ps | 574 ps |
-| settling run: lock declared after the loop closed | 1.40 us | 1.42 us | 1.42 us |
+| block fits: band taken and fitted lock code | 7, 22.0 | 7, 40.1 | 6, 54.5 |
+| settling run: step limit that reached the end | 90 ps | 90 ps | 90 ps |
+| settling run: first error after the loop closes, and DIR | +3.08 ns, up | +3.00 ns, up | +3.04 ns, up |
+| settling run: release to the nearest ring edge (half a period is 625 ps) | 523 ps | 616 ps | 560 ps |
+| settling run: lock declared after the loop closed | 1.42 us | 1.42 us | 1.40 us |
 | settling run: code and span over the last 80 cycles | 23, 1 | 41, 1 | 55, 1 |
-| settling run: worst FB error over the last 80 cycles | +183 ps | -118 ps | -115 ps |
-| settling run: frequency error over the last 80 cycles | +162 ppm | +79 ppm | -8 ppm |
+| settling run: worst FB error over the last 80 cycles | +132 ps | -151 ps | -118 ps |
+| settling run: frequency error over the last 80 cycles | -56 ppm | -12 ppm | -50 ppm |
 | detector skew, REF to FB | 46.0 ps | 64.8 ps | 30.7 ps |
-| transistor run: start code | 22 | 40 | 55 |
-| transistor run: ring with hold high against the fit (`fit_error_pct`) | -0.0005 % | -0.0107 % | 0.0314 % |
-| transistor run: first FB error, planned | -124.7 ps, -106.0 ps | -130.3 ps, -124.8 ps | -119.4 ps, -90.7 ps |
-| transistor run: worst FB error | 230 ps | 294 ps | 131 ps |
+| transistor run: start code | 22 | 41 | 55 |
+| transistor run: ring with hold high against the fit (`fit_error_pct`) | 0.0016 % | 0.0088 % | 0.0092 % |
+| transistor run: first FB error, planned | -91.0 ps, -106.0 ps | -138.8 ps, -124.8 ps | -88.6 ps, -90.7 ps |
+| transistor run: worst FB error | 186 ps | 160 ps | 140 ps |
 | transistor run: code steps up and down | 1, 1 | 1, 1 | 1, 1 |
-| transistor run: MODIFY pulses, all in the right direction | 10 | 9 | 9 |
-| period jitter, peak-to-peak over the ten cycles | 9.19 ps | 8.04 ps | 8.57 ps |
+| transistor run: MODIFY pulses, all in the right direction | 9 | 9 | 9 |
+| period jitter, peak-to-peak over the ten cycles | 8.38 ps | 9.02 ps | 8.08 ps |
 | power of the PLL at 800 MHz | 2.66 mW | 2.68 mW | 2.81 mW |
-| model against the settling run (`model_error_pct`) | 12.0 % | 9.9 % | 3.3 % |
-| model against the transistor run, not judged | 2.8 % | 3.0 % | 0.5 % |
+| model against the settling run (`model_error_pct`) | 6.3 % | 10.7 % | 5.1 % |
+| model against the transistor run, not judged | 1.7 % | 3.1 % | 1.1 % |
 
-The block fits' ring sweeps of this run take one inverter for the divider held in reset (see "CI's CPU time against its 200-minute target"), and their fit of the ring moved by about 0.01 %. The settling runs follow it closely, but at typ the limit cycle after lock came out differently (worst error over the judged cycles +183 ps against -370 ps in the `.ci/run` of commit 191f32e), and the model's largest difference moved from cycle 7 to cycle 74, late in the first 1.5 us, where the two limit cycles drift apart. `model_error_pct` at typ went from 6.5 to 12.0 %, at fast from 6.2 to 3.3 %. The same move to cycle 74 at typ came with the transistor run at 100 steps a cycle, which shifts the fit by about 0.03 %, so the figure at typ is sensitive to the fit at that level.
+Against the `.ci/run` of commit 9412c61, whose ring runs timed edges 40 on after a reset release, the fitted ring moved by up to 0.07 % and the lock codes by up to 0.25 code, and the limit cycles after lock came out differently: period jitter 8.38, 9.02 and 8.08 ps against 9.19, 8.04 and 8.57 ps, and model agreement 6.3, 10.7 and 5.1 % against 12.0, 9.9 and 3.3 % (the worst cycle at typ back from 74 to 7). The transistor run's ring now agrees with the fit within 0.01 % at every corner (0.03 % at fast before). These figures are sensitive to the fit at the level of a few hundredths of a percent.
 
-The first error of the settling run lies 4 to 37 ps past the planned 3 ns. In the `.ci/run` of commit c299fcc it lay 120 to 200 ps short of it. The first pass fixes the ring's phase, but the moved phase also moves the solver's time points, so the second pass does not repeat the first exactly. The model starts from the run's own first error, so the comparison is not affected.
+The first error of the settling run lies 0 to 84 ps past the planned 3 ns (4 to 37 ps in the `.ci/run` of commit 5fe380a). In the `.ci/run` of commit c299fcc it lay 120 to 200 ps short of it. The first pass fixes the ring's phase, but the moved phase also moves the solver's time points, so the second pass does not repeat the first exactly. The model starts from the run's own first error, so the comparison is not affected.
 
 Before the dump node, each code step that switched several bits of the fine DAC (three at typ's 51/52, five at fast's 47/48) pulled the DAC's sum node down by 5 to 7 mV, because a bit switched off steered its current to ground and its switch node had to charge back to the sum voltage when the bit came on. The ring's period then grew by up to 2 % for about 30 ns. With the off sides on a dump node held at the sum voltage by its own diode, the dip on 48 to 47 fell from 6.5 to 0.2 mV and on 47 to 48 from 5.4 to 2.1 mV (see the code-step note). The period jitter is that of a noiseless run: it is the limit cycle of the code and the proportional kicks, not random jitter.
 
@@ -202,7 +203,7 @@ The ring's frequency at one band and code spreads by 1.74 between the two crossi
 
 ## CPU time
 
-Four clean-clone `.ci/run`s on 8 cores, each with both configurations (wall time and CPU minutes of the script and its children, user and system):
+Five clean-clone `.ci/run`s on 8 cores, each with both configurations (wall time and CPU minutes of the script and its children, user and system):
 
 | run | signoff -j | wall time | rakkel spec check | planted faults | CPU minutes |
 |---|---|---|---|---|---|
@@ -210,8 +211,11 @@ Four clean-clone `.ci/run`s on 8 cores, each with both configurations (wall time
 | commit 6aeeb93: the loop's model fit in one band | 8 | 3,602 s | 2,481 s | 1,092 s | 336.6 + 1.0 |
 | commit 5fe380a: also the fit sweeps without the held divider, the loop's runs leading, four model-fit decks at once | 12 | 3,181 s | 2,396 s | 754 s | 368.1 + 1.0 |
 | commit 9412c61: as 5fe380a, with one bench a core | 8 | 3,101 s | 2,224 s | 846 s | 330.0 + 1.0 |
+| commit c3c18ed: ring runs from the balanced point (edges 20 on), the loop closed on REF edge 12, the model fit's ends in two decks and its table in four | 8 | 3,136 s | 2,429 s | 666 s | 333.6 + 1.3 |
 
-All four miss the 45-minute and 200-minute targets. The host of the first was slower: the same detector run took 102 CPU s there and 60 s by hand here. The run of 5fe380a gave signoff one and a half benches a core, so that the planted fault ran its three model benches at once, but the extra load raised every bench's CPU time by about a fifth (the settling run 1,110 to 1,345 s at typ, ringdac 600 to 754 s), and the loop bench still started 9 minutes into the spec check, after the rows above it. The run of 9412c61, back at one bench a core, was shorter and cheaper (the spec check's benches 262 CPU minutes, the loop bench starting 12 minutes in), and `.ci/run` stays so. The note "CI's CPU time against its 200-minute target" gives the parts and what was tried.
+All five miss the 45-minute and 200-minute targets. The host of the first was slower: the same detector run took 102 CPU s there and 60 s by hand here. The run of 5fe380a gave signoff one and a half benches a core, so that the planted fault ran its three model benches at once, but the extra load raised every bench's CPU time by about a fifth (the settling run 1,110 to 1,345 s at typ, ringdac 600 to 754 s), and the loop bench still started 9 minutes into the spec check, after the rows above it. The run of 9412c61, back at one bench a core, was shorter and cheaper (the spec check's benches 262 CPU minutes, the loop bench starting 12 minutes in), and `.ci/run` stays so. The note "CI's CPU time against its 200-minute target" gives the parts and what was tried.
+
+In the run of c3c18ed the ring runs made about a third fewer time points (ringdac 540 CPU s at typ against 652, the model's table decks 311 s against 369 at fast, the loop's block fits 245 s against 278, the settling run's first pass 76 s against 121), but runs whose work did not change took 17 to 38 % more CPU time than in the run of 9412c61: the detector bench 73 to 100 s against 58 to 73, the DAC samples 50 to 56 s against 41 to 45, the logic bench 151 s against 129, and the loop's transistor run 1,003 to 1,045 s against 818 to 850. The detector bench alone on the idle machine afterwards took 60 s, as before, so the load during that run, not the host, made the difference; what in it did was not found. Scaled by those unchanged runs, the work of the rakkel configuration fell by about a fifth.
 
 Hand runs at typ on this machine, with one or two other benches beside them:
 

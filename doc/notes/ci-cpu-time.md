@@ -46,6 +46,12 @@ The `.ci/run` of commit 5fe380a, with all of this, took 3,181 s against 3,602 s,
 
 The transistor run takes 200 steps a ck cycle. At 100 (hand run `/work/runs/loop_typ_s100`, typ) it took 412 CPU s against 811, but the figures moved. The period jitter rose from 9.19 to 10.56 ps against a 12 ps limit. The start code moved from 22 to 23, because the fit's step correction follows the same step. model_error_pct rose from 6.5 to 12.3 %. Which part of the jitter comes from the coarser step was not separated, so the run keeps 200 steps.
 
+## Cut made: ring runs from the balanced point, and the loop closed on REF edge 12
+
+Every ring run timed edges 40 and later after reset release, because the release kicked vcas and the ring took about 40 cycles to settle. Started from its balanced operating point by a 150 ps reset pulse, the ring is as settled from edge 20 on (note "Ring benches started from the balanced point"), so ringdac's, the model fit's, the loop fit's and the noise estimate's ring runs are about a third shorter. The loop bench's controller closes the loop on REF edge 12 instead of 36 (note "Loop closed before vtail reached the preset"), which takes about 60 % of the time points off the settling run's first pass and 8 % off the run. The model fit runs its two ends in two decks and its table in four. The settling run steps at most 90 ps, because at 100 ps it collapsed at slow with the new fit, and makes both passes again at 80 ps after a collapse (note "Settling run stops after the loop closes").
+
+The `.ci/run` of commit c3c18ed took 3,136 s and 334.9 CPU minutes, with the spec check at 2,429 s and the faults at 666 s, against 3,101 s, 331 minutes, 2,224 s and 846 s for commit 9412c61, with the same rows met. The ring runs made about a third fewer time points, but runs whose work had not changed took 17 to 38 % more CPU time in that run (the transistor run 1,045 s against 826 s at typ, the detector bench 79 s against 61 s, logic 151 s against 129 s), while the detector bench alone on the idle machine afterwards took 60 s, as by hand before. So the load of that run, not the host, raised every run's CPU time, and what in the load did it was not found. Scaled by the unchanged runs, the work fell by about a fifth. The faults took 180 s less, because the model fits are shorter. The spec check took 205 s more: the loop bench again started 12 minutes in, behind the detector and DAC samples, and its settling run took 1,359 s at typ against 1,165 s with 8 % fewer time points.
+
 ## What is left
 
-The 200-minute target needs about a third less work than the configuration now asks for, even on a host as fast as this one. The 45-minute target needs the spec check's CPU time over 8 cores, about 32 minutes, plus the faults, so it needs less work too, or the loop bench's rows ahead of the samples' rows in the limits file, which is locked. What remains is needed by a row: the settling run's 160 cycles after the loop closes (see the note on the settle window), the model fit at every corner for the bandwidth rows and their fault, and the ringdac bench at the two crossings. The ring decks themselves were looked at. Starting the count at edge 30 instead of 40 leaves the ring up to 0.17 % fast at slow, band 7, code 63 (`/work/runs/settle_probe`). Driving the static code bits from ideal sources instead of kit buffers saves 11 % of a deck, but the noise estimate needs the buffers. Neither was changed.
+The 200-minute target needed about a third less work than the configuration asked for before the balanced start; after it, about a fifth less still, and the CPU time that CI measures moves by up to a third with the load, so the target is met only with margin. The 45-minute target needs the spec check's CPU time over 8 cores, about 32 minutes, plus the faults, so it needs less work too, or the loop bench's rows ahead of the samples' rows in the limits file, which is locked. What remains is needed by a row: the settling run's 160 cycles after the loop closes (see the note on the settle window), the model fit at every corner for the bandwidth rows and their fault, and the ringdac bench at the two crossings. The ring decks themselves were looked at. Starting the count at edge 30 instead of 40 after a reset release left the ring up to 0.17 % fast at slow, band 7, code 63 (`/work/runs/settle_probe`); the balanced start above replaced that release. Driving the static code bits from ideal sources instead of kit buffers saved only 1.5 % of one deck at typ (`/work/runs/prof`), so it was not done. Two larger parts wait on the ring's control redesign: with a quiet, fast-settling control the ring runs could start earlier still, and with random jitter met, the model fault could move the jitter row, which is judged at typ alone, instead of the bandwidth row, which runs the model bench at all three corners (about 50 CPU minutes).
