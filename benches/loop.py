@@ -695,8 +695,7 @@ def with_step_retry(ctx, passes, names, steps=SETTLE_RETRY_STEPS):
         try:
             return passes(step), step
         except SimulationError:
-            collapsed = [name for name in names if (ctx.dir / f"{name}.log").exists()
-                         and "timestep too small" in (ctx.dir / f"{name}.log").read_text(errors="replace").lower()]
+            collapsed = [name for name in names if step_collapsed(ctx.dir / f"{name}.log")]
             if not collapsed or k == len(steps) - 1:
                 raise
             print(f"loop bench: {collapsed[0]} stopped with the time step too small at a "
@@ -707,6 +706,11 @@ def with_step_retry(ctx, passes, names, steps=SETTLE_RETRY_STEPS):
                 log = ctx.dir / f"{name}.log"
                 if log.exists():
                     log.replace(ctx.dir / f"{name}_step{step * 1e12:.0f}ps.log")
+
+
+def step_collapsed(log):
+    """Whether an ngspice log says that its transient stopped with the time step too small."""
+    return log.exists() and "timestep too small" in log.read_text(errors="replace").lower()
 
 
 def start_timing(data, vdd, ring, released, release_delay):
