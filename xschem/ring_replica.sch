@@ -22,8 +22,8 @@ C {lab_pin.sym} 240 0 0 0 {name=l5 lab=iref_sw}
 C {lab_pin.sym} 280 0 0 0 {name=l6 lab=VSS}
 C {lab_pin.sym} 280 -30 0 0 {name=l7 lab=vref}
 C {lab_pin.sym} 280 30 0 0 {name=l8 lab=VSS}
-T {balance drop about 0.18 V at 20 uA, with the trim} 550 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 520 0 0 0 {name=Rswing w=1u l=28.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {balance drop about 0.18 V at 20 uA} 550 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 520 0 0 0 {name=Rswing w=1u l=34u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 520 -30 0 0 {name=l9 lab=VDD}
 C {lab_pin.sym} 520 30 0 0 {name=l10 lab=vref}
 T {80 uA keeps the vcas node fast} 810 40 0 0 0.2 0.2 {}
@@ -138,11 +138,7 @@ C {lab_pin.sym} 760 600 0 0 {name=l81 lab=amp_mirror}
 C {lab_pin.sym} 800 600 0 0 {name=l82 lab=VDD}
 C {lab_pin.sym} 800 570 0 0 {name=l83 lab=VDD}
 C {lab_pin.sym} 800 630 0 0 {name=l84 lab=vbp}
-T {0.5 pF makes vbp the dominant pole} 1070 640 0 0 0.2 0.2 {}
+T {0.5 pF to VDD: dominant pole, and vbp follows a fast supply step} 1070 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1040 600 0 0 {name=Ccomp model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
 C {lab_pin.sym} 1040 570 0 0 {name=l85 lab=vbp}
-C {lab_pin.sym} 1040 630 0 0 {name=l86 lab=VSS}
-T {pushing trim, about 4 uA from vref: the drop rises with VDD and slows the ring} 30 860 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 0 820 0 0 {name=Rtrim w=0.5u l=100u model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 790 0 0 {name=l200 lab=vref}
-C {lab_pin.sym} 0 850 0 0 {name=l201 lab=VSS}
+C {lab_pin.sym} 1040 630 0 0 {name=l86 lab=VDD}
