@@ -23,7 +23,7 @@ C {lab_pin.sym} 280 0 0 0 {name=l6 lab=VSS}
 C {lab_pin.sym} 280 -30 0 0 {name=l7 lab=vref}
 C {lab_pin.sym} 280 30 0 0 {name=l8 lab=VSS}
 T {balance drop about 0.18 V at 20 uA} 550 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 520 0 0 0 {name=Rswing w=1u l=34u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 520 0 0 0 {name=Rswing w=1u l=32.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 520 -30 0 0 {name=l9 lab=VDD}
 C {lab_pin.sym} 520 30 0 0 {name=l10 lab=vref}
 T {80 uA keeps the vcas node fast} 810 40 0 0 0.2 0.2 {}
