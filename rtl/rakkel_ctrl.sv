@@ -7,7 +7,9 @@
 // moves follow the agreed code, the saturation flags and an FB count taken
 // through a Gray counter. While the loop acquires, a code that keeps
 // stepping one way at the detector's top rate drops the prescaler to P = 1
-// until the code turns back.
+// until the code turns back. The filters on the ring's references are
+// bypassed from reset until just after the ring starts, and those that follow
+// the band also from each hold until shortly after the loop closes.
 
 module rakkel_ctrl #(
     parameter int SETTLE_CYCLES    = 128,
@@ -30,7 +32,9 @@ module rakkel_ctrl #(
     parameter int CENTRE_LOW       = 9,
     parameter int CENTRE_HIGH      = 54,
     parameter int BAND_RATIO_MILLI = 1140,
-    parameter int FINE_SPAN_MILLI  = 200
+    parameter int FINE_SPAN_MILLI  = 200,
+    parameter int STATIC_RELEASE   = 3,
+    parameter int BAND_RELEASE     = 8
 ) (
     input  logic        ref_clock,  // REF; ref is a SystemVerilog keyword
     input  logic        rst_n,
@@ -56,6 +60,8 @@ module rakkel_ctrl #(
     output logic [2:0]  msel,
     output logic        ring_rst,
     output logic        div_rst,
+    output logic        bypass_static,
+    output logic        bypass_band,
     output logic        locked,
     output logic [7:0]  status,
     output logic [5:0]  code_seen,
@@ -90,6 +96,21 @@ module rakkel_ctrl #(
     localparam int RUN_BITS       = $clog2(GEAR_STEPS + 1);
     localparam int GAP_BITS       = $clog2(GEAR_GAP + 1);
     localparam logic [5:0] WINDOW_WIDTH = 6'(2 * LOCK_SPAN);
+    localparam int STATIC_BITS    = $clog2(STATIC_RELEASE + 1);
+
+    // The band search's count starts SEARCH_SETTLE edges after the ring does
+    // and reads FB two edges late. The ring must have answered the static
+    // release's step through the master's lag (about 28 ns) by then, so we
+    // leave it eight cycles.
+    if (STATIC_RELEASE < 1 || STATIC_RELEASE + 2 + 8 > SEARCH_SETTLE) begin : static_release_check
+        $error("STATIC_RELEASE leaves the band search too little settling");
+    end
+
+    // Lock takes LOCK_CYCLES agreed cycles from the release, so this keeps
+    // the band filters out of bypass in lock.
+    if (BAND_RELEASE < 1 || BAND_RELEASE >= LOCK_CYCLES) begin : band_release_check
+        $error("BAND_RELEASE must lie between 1 and LOCK_CYCLES - 1");
+    end
 
     // Re-preset after a band move, in units of 1/256 code.
     // Up one band:   code' = code/g + 63(1/g - 1)/F
@@ -454,13 +475,32 @@ module rakkel_ctrl #(
     assign store_point  = lock_complete && !(centre_up || centre_down) && calibrating;
     assign point_stored = {msel, band, code_seen};
 
+    // Static filter bypass
+    // Released a few edges after the ring starts rather than with it, so the
+    // references take the step of the ring's starting current while bypassed.
+    logic [STATIC_BITS-1:0] static_count;
+
+    always_ff @(posedge ref_clock or negedge reset_n) begin
+        if (!reset_n) begin
+            bypass_static <= 1'b1;
+            static_count  <= '0;
+        end else if (bypass_static && !ring_rst) begin
+            static_count <= static_count + 1'b1;
+            if (static_count == STATIC_BITS'(STATIC_RELEASE - 1))
+                bypass_static <= 1'b0;
+        end
+    end
+
     // Sequence
+    // bypass_band rises with every hold and falls BAND_RELEASE edges after
+    // the release, counted by acquire_count.
     always_ff @(posedge ref_clock or negedge reset_n) begin
         if (!reset_n) begin
             state           <= SETTLE;
             step_count      <= '0;
             ring_rst        <= 1'b1;
             div_rst         <= 1'b1;
+            bypass_band     <= 1'b1;
             load            <= 1'b1;
             hold            <= 1'b1;
             psel            <= PSEL_P4;
@@ -496,6 +536,7 @@ module rakkel_ctrl #(
                 // Mode change: hold, load and reset the divider on the edge
                 // after the write, with the new point and P = 4
                 hold         <= 1'b1;
+                bypass_band  <= 1'b1;
                 load         <= 1'b1;
                 div_rst      <= 1'b1;
                 psel         <= PSEL_P4;
@@ -520,14 +561,15 @@ module rakkel_ctrl #(
                 end
             end else if (move_request || relock_request) begin
                 // Band move or relock, with the same hold and release as a mode change
-                hold       <= 1'b1;
-                load       <= 1'b1;
-                div_rst    <= 1'b1;
-                psel       <= PSEL_P4;
-                locked     <= 1'b0;
-                busy       <= 1'b1;
-                step_count <= '0;
-                state      <= START;
+                hold        <= 1'b1;
+                bypass_band <= 1'b1;
+                load        <= 1'b1;
+                div_rst     <= 1'b1;
+                psel        <= PSEL_P4;
+                locked      <= 1'b0;
+                busy        <= 1'b1;
+                step_count  <= '0;
+                state       <= START;
                 if (move_request) begin
                     band       <= move_up ? band + 3'd1 : band - 3'd1;
                     preset     <= move_up ? preset_up : preset_down;
@@ -539,11 +581,12 @@ module rakkel_ctrl #(
             end else if (fail_request) begin
                 // a failed lock may come with the gear engaged
                 if (lock_failed) psel <= PSEL_P4;
-                gear     <= 1'b0;
-                cal_fail <= 1'b1;
-                busy     <= 1'b0;
-                locked   <= 1'b0;
-                state    <= FAILED;
+                gear        <= 1'b0;
+                bypass_band <= 1'b0;
+                cal_fail    <= 1'b1;
+                busy        <= 1'b0;
+                locked      <= 1'b0;
+                state       <= FAILED;
                 if (lock_lost) loss_of_lock <= 1'b1;
             end else begin
                 case (state)
@@ -623,6 +666,8 @@ module rakkel_ctrl #(
                     ACQUIRE: begin
                         psel          <= gear_next ? PSEL_P1 : PSEL_P4;
                         acquire_count <= acquire_count + 1'b1;
+                        if (acquire_count == ACQUIRE_BITS'(BAND_RELEASE - 1))
+                            bypass_band <= 1'b0;
                         run_length    <= run_length_next;
                         if (step_seen) begin
                             run_up   <= sample_rose;

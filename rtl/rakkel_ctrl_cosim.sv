@@ -31,6 +31,9 @@ module rakkel_ctrl_cosim #(
         .reg_write       (1'b0),
         .reg_read_data   (),
         .status          (),
+        // the circuit's filters are not in the loop's netlist yet
+        .bypass_static   (),
+        .bypass_band     (),
         .ring_rst        (dout[25]),
         .div_rst         (dout[24]),
         .load            (dout[23]),

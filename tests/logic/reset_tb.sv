@@ -25,6 +25,8 @@ module reset_tb;
     logic [2:0]  msel;
     logic        ring_rst;
     logic        div_rst;
+    logic        bypass_static;
+    logic        bypass_band;
     logic        locked;
     logic [7:0]  status;
     logic [5:0]  code_seen;
@@ -35,7 +37,7 @@ module reset_tb;
         .reg_address, .reg_write_data, .reg_write, .reg_read_data,
         .strap_n (3'd2), .strap_band (3'd4), .strap_preset (6'd46), .strap_p_lock (2'b10),
         .strap_auto_band (1'b1), .strap_calibrate (1'b0),
-        .band, .preset, .load, .psel, .hold, .msel, .ring_rst, .div_rst,
+        .band, .preset, .load, .psel, .hold, .msel, .ring_rst, .div_rst, .bypass_static, .bypass_band,
         .locked, .status, .code_seen, .fb_active
     );
 
@@ -73,8 +75,8 @@ module reset_tb;
     // Every register is read in turn
     always @(negedge ref_clock) reg_address <= reg_address + 4'd1;
 
-    wire [56:0] outputs = {reg_read_data, band, preset, load, psel, hold, msel, ring_rst,
-                           div_rst, locked, status, code_seen, fb_active};
+    wire [58:0] outputs = {reg_read_data, band, preset, load, psel, hold, msel, ring_rst,
+                           div_rst, bypass_static, bypass_band, locked, status, code_seen, fb_active};
 
     logic checking = 1'b0;
     int   unknown_events = 0;
