@@ -12,6 +12,7 @@ from rakkel.spice import SimulationError
 import case_list
 import cases
 import closed_loop
+import filters
 import sweep_plan
 
 
@@ -132,8 +133,8 @@ def test_case_count_of_the_bench():
     groups = case_list.load_groups()
     names = case_list.expected_cases(groups)
 
-    # 3 x 5 calibrations, 20 moves, 17 single cases and the reset test
-    assert len(names) == 53
+    # 3 x 5 calibrations, 20 moves, 20 single cases and the reset test
+    assert len(names) == 56
     assert len(set(names)) == len(names)
     assert names[-1] == case_list.RESET_CASE
 
@@ -404,3 +405,183 @@ def test_count_frequencies_fill_the_window():
     assert found[0] == pytest.approx(52 / 1.28e-6)
     assert found[-1] == pytest.approx(76 / 1.28e-6)
     assert all(40e6 <= f <= 60e6 for f in found)
+
+
+# filtered nodes of the plant
+
+def nominal():
+    return Parameters.load(case_list.CASES / "logic_nominal.toml")
+
+
+HELD = Controls(band=3, preset=32, load=1, hold=1, div_rst=1, ring_rst=0)
+
+
+def run_plant(plant, controls, periods, bypass=None):
+    if bypass is not None:
+        plant.bypass = bypass
+    for _ in range(periods):
+        cycle = plant.advance(controls)
+    return cycle.frequency
+
+
+def charged_plant(params):
+    """Three microseconds in band 3 with both bypasses on, as after the controller's settle."""
+    plant = filters.FilteredPlant(params)
+    run_plant(plant, HELD, 150)
+    return plant
+
+
+def test_bypassed_band_node_follows_a_band_move_at_once():
+    params = nominal()
+    plant = charged_plant(params)
+
+    # 400 ns, 15 times the master's lag
+    frequency = run_plant(plant, replace(HELD, band=5), 20)
+
+    assert frequency == pytest.approx(params.table_frequency(5, 32), rel=1e-4)
+
+
+def test_released_band_node_lags_a_band_move_with_its_time_constant():
+    params = nominal()
+    plant = charged_plant(params)
+    run_plant(plant, HELD, 10, bypass=(1, 0))
+    start = math.log(params.table_frequency(3, 32) / params.table_frequency(5, 32))
+    moved = replace(HELD, band=5)
+
+    soon = run_plant(plant, moved, 10)
+    # half the filter's time constant later, 25 us
+    later = run_plant(plant, moved, 1240)
+
+    assert math.log(soon / params.table_frequency(5, 32)) == pytest.approx(start, rel=0.01)
+    assert math.log(later / params.table_frequency(5, 32)) == pytest.approx(start * math.exp(-0.5), rel=0.02)
+
+
+def test_static_node_released_before_it_charged_leaves_a_frequency_error():
+    params = nominal()
+    plant = filters.FilteredPlant(params)
+    run_plant(plant, HELD, 2)
+
+    # The node keeps the bias of one period (0.095) at the release and charges towards 1 for
+    # 147 periods of its 50 us, a little less while the bias itself still rises.
+    frequency = run_plant(plant, HELD, 148, bypass=(0, 1))
+
+    charged = 1 - math.exp(-0.1) * math.exp(-147 * 20e-9 / 50e-6)
+    assert frequency / params.table_frequency(3, 32) == pytest.approx(charged, rel=0.05)
+
+
+def test_each_release_steps_the_ring_by_the_filter_step():
+    params = nominal()
+    step = filters.Filters().release_step
+    plant = charged_plant(params)
+    before = run_plant(plant, HELD, 10)
+
+    static = run_plant(plant, HELD, 10, bypass=(0, 1))
+    both = run_plant(plant, HELD, 10, bypass=(0, 0))
+
+    assert static / before - 1 == pytest.approx(step, rel=0.02)
+    assert both / static - 1 == pytest.approx(step, rel=0.02)
+    assert abs(step) < 0.25 * cases.code_step(params, 3, 32)
+
+
+# bypass sequence checks
+
+def bypass_records(ring_rst, hold, static, band, locked=None):
+    locked = locked or [0] * len(hold)
+    return [closed_loop.Record(edge=100 + k, ring_rst=r, div_rst=h, load=h, hold=h, psel=1, msel=0, band=0,
+                               preset=32, locked=lock, status=0, code_seen=32, read_data=0,
+                               bypass_static=s, bypass_band=b)
+            for k, (r, h, s, b, lock) in enumerate(zip(ring_rst, hold, static, band, locked))]
+
+
+def start_records(static_release, band_release=cases.BAND_RELEASE):
+    """Ring start on record 4, hold until record 40, then lock."""
+    count = 60
+    ring_rst = [int(k < 4) for k in range(count)]
+    hold = [int(k < 40) for k in range(count)]
+    static = [int(k < 4 + static_release) for k in range(count)]
+    band = [int(k < 40 + band_release) for k in range(count)]
+    return bypass_records(ring_rst, hold, static, band)
+
+
+def test_bypass_checks_pass_the_controller_sequence():
+    records = start_records(cases.STATIC_RELEASE)
+
+    assert cases.static_bypass_problems(records) == []
+    assert cases.band_bypass_problems(records) == []
+
+
+@pytest.mark.parametrize("release", [0, cases.STATIC_RELEASE - 1, cases.STATIC_RELEASE + 1, -2])
+def test_static_bypass_released_off_its_edge_fails(release):
+    problems = cases.static_bypass_problems(start_records(release))
+
+    assert len(problems) == 1 and "bypass_static wrong" in problems[0]
+
+
+def test_static_bypass_held_past_the_search_count_fails():
+    problems = cases.static_bypass_problems(start_records(cases.SEARCH_SETTLE))
+
+    assert len(problems) == 2 and "first count" in problems[1]
+
+
+def test_static_bypass_without_a_ring_start_fails():
+    records = bypass_records([1] * 8, [1] * 8, [1] * 8, [1] * 8)
+
+    assert cases.static_bypass_problems(records) == ["ring_rst never fell"]
+
+
+@pytest.mark.parametrize("release, wrong", [(cases.BAND_RELEASE - 1, 1), (cases.BAND_RELEASE + 1, 1),
+                                            (0, cases.BAND_RELEASE)])
+def test_band_bypass_released_off_its_edge_fails(release, wrong):
+    problems = cases.band_bypass_problems(start_records(cases.STATIC_RELEASE, release))
+
+    assert len(problems) == 1 and f"bypass_band wrong on {wrong} edges" in problems[0]
+
+
+def test_band_bypass_missing_at_a_move_fails():
+    hold = [1] * 10 + [0] * 20 + [1] * 5 + [0] * 20
+    band = [int(k < 10 + cases.BAND_RELEASE) for k in range(len(hold))]
+    records = bypass_records([0] * len(hold), hold, [0] * len(hold), band)
+
+    problems = cases.band_bypass_problems(records)
+
+    assert len(problems) == 1 and f"wrong on {5 + cases.BAND_RELEASE} edges, first edge 130" in problems[0]
+
+
+def test_band_bypass_check_needs_records_from_a_hold():
+    records = bypass_records([0] * 4, [0] * 4, [0] * 4, [0] * 4)
+
+    assert cases.band_bypass_problems(records) == ["the records do not start in hold"]
+
+
+def test_bypass_watch_reports_each_edge_in_lock_once():
+    watch = closed_loop.BypassWatch()
+    records = bypass_records([0] * 4, [0] * 4, [0, 1, 0, 0], [0, 0, 1, 0], locked=[1, 1, 1, 0])
+    for record in records:
+        watch.see(record)
+
+    assert watch.new() == [101, 102]
+    assert watch.new() == []
+
+
+def test_span_words():
+    assert cases.span_words([5, 6, 7]) == "edges 5 to 7"
+    assert cases.span_words([5, 7]) == "2 edges from 5 to 7, not in one run"
+    assert cases.span_words([]) == "no edge"
+
+
+def test_release_move_known_answer():
+    records = [closed_loop.Record(k, 0, 0, 1, 1, 1, 0, 0, 32, 0, 0, 32, 0, frequency=800e6 if k < 10 else 799.6e6)
+               for k in range(30)]
+
+    assert cases.release_move(records, 10) == pytest.approx(-5e-4, rel=1e-9)
+    with pytest.raises(ValueError):
+        cases.release_move(records, 1)
+    with pytest.raises(ValueError):
+        cases.release_move(records, 25)
+
+
+def test_code_step_known_answer():
+    params = nominal()
+
+    # 20 % over 63 codes on the frequency at code 32, a band's own slope
+    assert cases.code_step(params, 3, 32) == pytest.approx(0.2 / 63 / (1 + 0.2 * 32 / 63), rel=1e-6)

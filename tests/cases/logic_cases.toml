@@ -164,3 +164,24 @@ n = 12
 offset = 4
 engage = false
 restart_errors_ns = [3, -3]
+
+# a calibration at N = 14 from reset, with a centring move, through the plant's filtered nodes
+[[group]]
+name = "bypass_cold_start"
+kind = "bypass_start"
+plant = "logic_nominal.toml"
+n = 14
+
+# loss of lock after the ring runs 10 % slow at 600 MHz, and the band move that follows
+[[group]]
+name = "bypass_band_move"
+kind = "bypass_move"
+plant = "logic_nominal.toml"
+n = 12
+jump = -0.10
+
+# mode changes between the N = 8 and N = 16 points and back
+[[group]]
+name = "bypass_mode_change"
+kind = "bypass_mode"
+plant = "logic_nominal.toml"

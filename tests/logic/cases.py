@@ -10,8 +10,8 @@ from pathlib import Path
 import cocotb
 
 from case_list import CASES, OPERATING_N, case_names, load_groups, ordered_moves
-from closed_loop import (ADDRESS_CTRL, ADDRESS_STATUS, PSEL_P1, PSEL_P4, PSEL_P16, Loop, Twin,
-                         control_word, point_word, unsigned)
+from closed_loop import (ADDRESS_CTRL, ADDRESS_STATUS, BYPASS_WATCH, PSEL_P1, PSEL_P4, PSEL_P16, Loop,
+                         Twin, control_word, point_word, unsigned)
 from rakkel.model import SEQUENCE, Parameters, msel_for, settle_time
 from sweep_plan import (FbSource, count_between, count_frequencies, gray, nearest_rise, resolve,
                         sweep_targets)
@@ -36,6 +36,11 @@ SEARCH_LAST = SEARCH_SETTLE + SEARCH_WINDOW - 1
 # REF reads the Gray count through two flops, so each count stands two edges before it is used
 SYNCHRONISER_EDGES = 2
 
+# filter bypasses, as rakkel_ctrl's STATIC_RELEASE and BAND_RELEASE give them
+STATIC_RELEASE, BAND_RELEASE = 3, 8
+# periods before a release, and after it the periods left for the ring's lag and those judged
+RELEASE_BEFORE, RELEASE_SETTLE, RELEASE_AFTER = 2, 6, 4
+
 
 class Results:
     def __init__(self, path):
@@ -43,6 +48,11 @@ class Results:
         self.path.write_text("")
 
     def record(self, name, passed, detail, items=()):
+        """One case's result; a bypass seen on in lock since the last case fails it."""
+        in_lock = BYPASS_WATCH.new()
+        if in_lock:
+            passed = False
+            detail = f"bypass on in lock on {len(in_lock)} edges, first edge {in_lock[0]}; {detail}"
         entry = {"name": name, "passed": bool(passed), "detail": detail}
         if items:
             entry["items"] = list(items)
@@ -108,6 +118,63 @@ def wrapped(loop, first_edge):
 
 def mean_frequency(records):
     return sum(r.frequency for r in records) / len(records)
+
+
+def static_bypass_problems(records):
+    """bypass_static on from reset until STATIC_RELEASE edges after ring_rst falls, then off for
+    good, and off before the band search's first count. Records start at edge 1 after reset."""
+    ring_start = next((k for k, r in enumerate(records) if not r.ring_rst), None)
+    if ring_start is None:
+        return ["ring_rst never fell"]
+    problems = []
+    wrong = [k + 1 for k, r in enumerate(records) if r.bypass_static != int(k < ring_start + STATIC_RELEASE)]
+    if wrong:
+        problems.append(f"bypass_static wrong on {len(wrong)} edges from edge {wrong[0]}, ring_rst fell "
+                        f"on edge {ring_start + 1}")
+    released = next((k for k, r in enumerate(records) if not r.bypass_static), None)
+    count_start = ring_start + SEARCH_SETTLE - SYNCHRONISER_EDGES
+    if released is None or released >= count_start:
+        problems.append(f"bypass_static still on at the search's first count, edge {count_start + 1}")
+    return problems
+
+
+def band_bypass_problems(records):
+    """bypass_band on with hold and for BAND_RELEASE edges after hold falls, off otherwise.
+    Records start with hold high."""
+    if not records or not records[0].hold:
+        return ["the records do not start in hold"]
+    wrong, since = [], 0
+    for r in records:
+        since = 0 if r.hold else since + 1
+        if r.bypass_band != int(since <= BAND_RELEASE):
+            wrong.append(r)
+    if not wrong:
+        return []
+    return [f"bypass_band wrong on {len(wrong)} edges, first edge {wrong[0].edge} "
+            f"({wrong[0].bypass_band} with hold {wrong[0].hold})"]
+
+
+def span_words(edges):
+    """Edges in words, for a case's detail."""
+    if not edges:
+        return "no edge"
+    if edges == list(range(edges[0], edges[-1] + 1)):
+        return f"edges {edges[0]} to {edges[-1]}"
+    return f"{len(edges)} edges from {edges[0]} to {edges[-1]}, not in one run"
+
+
+def release_move(records, index):
+    """Relative change of the ring's frequency across a release on records[index]."""
+    before = records[index - RELEASE_BEFORE:index]
+    after = records[index + RELEASE_SETTLE:index + RELEASE_SETTLE + RELEASE_AFTER]
+    if len(before) < RELEASE_BEFORE or len(after) < RELEASE_AFTER:
+        raise ValueError(f"no periods around a release on record {index}")
+    return mean_frequency(after) / mean_frequency(before) - 1
+
+
+def code_step(params, band, code):
+    """One LSB at a code, relative to the frequency there."""
+    return params.table_frequency(band, code + 1) / params.table_frequency(band, code) - 1
 
 
 async def calibrate_from_reset(dut, params, n):
@@ -791,10 +858,119 @@ async def sequence_group(dut, group, results):
     results.record(group["name"], verdict.passed, verdict.detail())
 
 
+async def bypass_start_group(dut, group, results):
+    """A calibration from reset through the filtered nodes: the static bypass falls after the
+    ring starts and before the search counts, the band bypass holds through the search and the
+    centring move, and neither is on in lock."""
+    params = plant_for(group)
+    n = group["n"]
+    loop, first, taken, verdict = await calibrate_from_reset(dut, params, n)
+    if taken is not None:
+        stored = await read_point(loop, 0)
+        judge_calibration(loop, verdict, params, n, first, stored)
+        verdict.require(len(loop.releases(first)) == 2, f"{len(loop.releases(first)) - 1} band moves, "
+                        "one centring move wanted")
+        await hold_lock(loop, verdict, target_of(n, params))
+    records = loop.since(loop.reset_edge)
+    for problem in static_bypass_problems(records) + band_bypass_problems(records):
+        verdict.require(False, problem)
+    released = next((k for k, r in enumerate(records) if not r.bypass_static), None)
+    if released is not None:
+        moved = release_move(records, released) / code_step(params, records[released].band, 32)
+        verdict.require(abs(moved) < 0.25, f"the static release moved the ring by {moved:+.3f} LSB")
+        search = [r for r in records[released:] if r.hold]
+        verdict.note(f"bypass_static fell on edge {released + 1} and moved the ring by {moved:+.3f} LSB, "
+                     f"{len(search)} search and hold edges after it with bypass_band on")
+    results.record(group["name"], verdict.passed, verdict.detail())
+
+
+async def bypass_move_group(dut, group, results):
+    """Loss of lock after a frequency jump: the band move and its relock with the band filters
+    bypassed until shortly after the loop closes."""
+    params = plant_for(group)
+    n = group["n"]
+    target = target_of(n, params)
+    loop = Loop(dut, params)
+    await loop.reset(point=strap_point(params, n), auto_band=1)
+    verdict = Verdict()
+    taken = await loop.run_until(lambda r: r.locked, 200 + LOCK_LIMIT)
+    verdict.require(taken is not None, "no first lock")
+    if taken is not None:
+        await loop.run(AFTER_LOCK)
+        band = loop.records[-1].band
+        loop.plant.params.ring_scale *= 1 + group["jump"]
+        jump_edge = loop.edge
+        lost = await loop.run_until(lambda r: r.loss_of_lock, LOCK_LIMIT)
+        verdict.require(lost is not None, "no loss of lock")
+        regained = await loop.run_until(lambda r: r.locked, CALIBRATE_LIMIT)
+        verdict.require(regained is not None, "no relock")
+        if lost is not None and regained is not None:
+            moves = [r for r in loop.since(jump_edge) if r.hold]
+            relock = (loop.edge - 1 - moves[0].edge) * T_REF
+            last = loop.records[-1]
+            direction = 1 if group["jump"] < 0 else -1
+            verdict.require(last.band == band + direction, f"band moved from {band} to {last.band}")
+            verdict.require(len(loop.releases(jump_edge)) == 1, "more than one band move")
+            verdict.require(relock <= RELOCK_LIMIT_S, f"relock {relock * 1e6:.2f} us after the move")
+            await loop.run(AFTER_LOCK)
+            after = loop.since(loop.edge - AFTER_LOCK)
+            verdict.require(all(r.locked for r in after), "lock dropped after the move")
+            error = mean_frequency(after) / target - 1
+            verdict.require(abs(error) <= FREQUENCY_TOLERANCE, f"frequency off by {error * 100:.3f} %")
+            on = [r.edge - moves[0].edge for r in loop.since(jump_edge) if r.bypass_band]
+            verdict.note(f"band {band} to {last.band}, bypass_band on {span_words(on)} of the move, "
+                         f"relock {relock * 1e6:.2f} us after it")
+    records = loop.since(loop.reset_edge)
+    for problem in static_bypass_problems(records) + band_bypass_problems(records):
+        verdict.require(False, problem)
+    results.record(group["name"], verdict.passed, verdict.detail())
+
+
+async def bypass_mode_group(dut, group, results):
+    """Mode changes from N = 8 to 16 and back, whose bands lie far apart, with the band filters
+    bypassed from the hold edge until BAND_RELEASE edges after the release."""
+    params = plant_for(group)
+    points = {n: strap_point(params, n) for n in (8, 16)}
+    loop = Loop(dut, params)
+    await loop.reset(point=points[8], auto_band=1)
+    verdict = Verdict()
+    taken = await loop.run_until(lambda r: r.locked, 200 + LOCK_LIMIT)
+    verdict.require(taken is not None, "no first lock")
+    if taken is None:
+        results.record(group["name"], False, verdict.detail())
+        return
+    await loop.write(1, point_word(*points[16]))
+    await loop.run(AFTER_LOCK)
+    wanted = list(range(SEQUENCE["hold_edge"], SEQUENCE["release_edge"] + BAND_RELEASE))
+    for select, n in ((1, 16), (0, 8)):
+        label = f"to N = {n}"
+        go_edge = await loop.write(ADDRESS_CTRL, control_word(select, go=1))
+        taken = await loop.run_until(lambda r: r.locked, LOCK_LIMIT)
+        verdict.require(taken is not None, f"{label}: no lock within {LOCK_LIMIT} cycles")
+        if taken is None:
+            continue
+        records = loop.since(go_edge)
+        on = [r.edge - go_edge for r in records if r.bypass_band]
+        verdict.require(on == wanted, f"{label}: bypass_band on {span_words(on)} after the write")
+        relock = (loop.edge - 1 - go_edge) * T_REF
+        verdict.require(relock <= RELOCK_LIMIT_S, f"{label}: relock {relock * 1e6:.2f} us")
+        verdict.require(len(loop.releases(go_edge)) == 1, f"{label}: band moved")
+        verdict.require(records[-1].band == points[n][1], f"{label}: band {records[-1].band}, "
+                        f"point {points[n][1]}")
+        await hold_lock(loop, verdict, target_of(n, params))
+        verdict.note(f"{label}: band {points[n][1]}, bypass_band on {span_words(on)}, "
+                     f"lock after {relock * 1e6:.2f} us")
+    records = loop.since(loop.reset_edge)
+    for problem in static_bypass_problems(records) + band_bypass_problems(records):
+        verdict.require(False, problem)
+    results.record(group["name"], verdict.passed, verdict.detail())
+
+
 GROUPS = {
     "points": points_group, "beyond": beyond_group, "boundary": boundary_group,
     "jump": jump_group, "saturation": saturation_group, "centring": centring_group,
-    "top_code": top_code_group, "fb_near_ref": fb_near_ref_group,
+    "top_code": top_code_group, "fb_near_ref": fb_near_ref_group, "bypass_start": bypass_start_group,
+    "bypass_move": bypass_move_group, "bypass_mode": bypass_mode_group,
     "registers": registers_group, "sequence": sequence_group,
     "target_sweep": target_sweep_group, "search_count": search_count_group, "gear": gear_group,
 }

@@ -8,7 +8,8 @@ from dataclasses import dataclass
 from cocotb.triggers import Timer
 from cocotb.utils import get_sim_time
 
-from rakkel.model import SEQUENCE, Controls, Plant, Sequencer
+from filters import FilteredPlant
+from rakkel.model import SEQUENCE, Controls, Sequencer
 
 # after the REF edge: outputs read, then the plant's code and flags driven
 READ_DELAY_PS = 1
@@ -37,6 +38,8 @@ class Record:
     status: int
     code_seen: int
     read_data: int
+    bypass_static: int = 0
+    bypass_band: int = 0
     code: int = 0
     frequency: float = 0.0
     fb_edges: int = 0
@@ -60,6 +63,27 @@ class Record:
         return (self.status >> 4) & 7
 
 
+class BypassWatch:
+    """Edges, over every loop of the run, at which a bypass was on in lock."""
+
+    def __init__(self):
+        self.edges = []
+        self.reported = 0
+
+    def see(self, record):
+        if record.locked and (record.bypass_static or record.bypass_band):
+            self.edges.append(record.edge)
+
+    def new(self):
+        """Edges seen since the last call."""
+        found = self.edges[self.reported:]
+        self.reported = len(self.edges)
+        return found
+
+
+BYPASS_WATCH = BypassWatch()
+
+
 def control_word(select, go=0, calibrate=0, auto_band=1, p_lock=PSEL_P16):
     return (p_lock << 6) | (auto_band << 5) | (calibrate << 4) | (go << 3) | select
 
@@ -77,7 +101,7 @@ class Loop:
 
     def __init__(self, dut, params, seed=1):
         self.dut = dut
-        self.plant = Plant(params, seed=seed)
+        self.plant = FilteredPlant(params, seed=seed)
         self.period_ps = round(params.period * 1e12)
         self.edge = 0
         self.start_ps = None
@@ -197,11 +221,14 @@ class Loop:
             load=unsigned(dut.load), hold=unsigned(dut.hold), psel=unsigned(dut.psel),
             msel=unsigned(dut.msel), band=unsigned(dut.band), preset=unsigned(dut.preset),
             locked=unsigned(dut.locked), status=unsigned(dut.status),
-            code_seen=unsigned(dut.code_seen), read_data=unsigned(dut.reg_read_data))
+            code_seen=unsigned(dut.code_seen), read_data=unsigned(dut.reg_read_data),
+            bypass_static=unsigned(dut.bypass_static), bypass_band=unsigned(dut.bypass_band))
         self.records.append(record)
+        BYPASS_WATCH.see(record)
         return record
 
     def _plant_events(self, t0, record):
+        self.plant.bypass = (record.bypass_static, record.bypass_band)
         cycle = self.plant.advance(self.controls_of(record))
         record.code = cycle.code
         record.frequency = cycle.frequency
@@ -264,7 +291,8 @@ class Twin:
     """The model's Sequencer on a copy of the plant from the edge that takes a go write.
 
     Given the same controls the copy moves exactly as the plant does, so the two agree on
-    every edge until lock only if the Sequencer mirrors the controller.
+    every edge until lock only if the Sequencer mirrors the controller. The Sequencer has no
+    bypasses, so the copy takes the controller's.
     """
 
     def __init__(self, loop, point, n, p_lock=PSEL_P16):
@@ -289,6 +317,7 @@ class Twin:
             self.first_edge = record.edge
         elif self.sequencer.lock_edge is not None:
             return
+        self.sequencer.plant.bypass = (record.bypass_static, record.bypass_band)
         self.sequencer.step()
         model, rtl = self.sequencer.controls, self.loop.controls_of(record)
         self.compared += 1
