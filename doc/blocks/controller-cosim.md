@@ -1,6 +1,6 @@
 # Controller in ngspice through d_cosim
 
-The controller joins an ngspice transient as an XSPICE `d_cosim` instance running a Verilator model of `rtl/rakkel_ctrl.sv`. vlnggen reorders the ports of the top module, so the wrapper `rtl/rakkel_ctrl_cosim.sv` packs every input into `din[24:0]` and every output into `dout[25:0]`. The wrapper passes OP0 and P in lock to the controller's straps and ties auto band and calibrate low, so the controller runs OP0 after reset with no band search and no band moves. Its register port is tied off, and STATUS and the read data are left unconnected.
+The controller joins an ngspice transient as an XSPICE `d_cosim` instance running a Verilator model of `rtl/rakkel_ctrl.sv`. vlnggen reorders the ports of the top module, so the wrapper `rtl/rakkel_ctrl_cosim.sv` packs every input into `din[24:0]` and every output into `dout[25:0]`. The wrapper passes OP0 and P in lock to the controller's straps and ties auto band and calibrate low, so the controller runs OP0 after reset with no band search and no band moves. Its register port is tied off, and STATUS, the read data and both filter bypasses are left unconnected. The circuit's filters are not in the loop's netlist yet.
 
 ## Bit order
 
@@ -52,7 +52,7 @@ ngspice vlnggen -- --top-module rakkel_ctrl_cosim -Wall /work/main/rtl/rakkel_ct
 mv rakkel_ctrl_cosim.so ../rakkel_ctrl_cosim.so
 ```
 
-The loop library adds `-GSETTLE_CYCLES=8` and is moved to `rakkel_ctrl_loop.so`. Verilator's `-G` sets only parameters of the top module, so the wrapper has its own `SETTLE_CYCLES` (128 by default) and passes it to the controller. A clean build of both took 12.5 s of wall time, one after the other. Verilator compiles with its default `-Os` and no machine-specific flags. `-Wall` makes any lint warning stop the build. Note that a `//` comment whose first word is "Verilator" is read as a pragma and stops the build too. The wrapper leaves STATUS and the read data unconnected inside a `lint_off PINCONNECTEMPTY` pragma, which -Wall would otherwise stop on.
+The loop library adds `-GSETTLE_CYCLES=8` and is moved to `rakkel_ctrl_loop.so`. Verilator's `-G` sets only parameters of the top module, so the wrapper has its own `SETTLE_CYCLES` (128 by default) and passes it to the controller. A clean build of both took 12.5 s of wall time, one after the other. Verilator compiles with its default `-Os` and no machine-specific flags. `-Wall` makes any lint warning stop the build. Note that a `//` comment whose first word is "Verilator" is read as a pragma and stops the build too. The wrapper leaves STATUS, the read data and the bypasses unconnected inside a `lint_off PINCONNECTEMPTY` pragma, which -Wall would otherwise stop on.
 
 ### Short settle for the loop bench
 

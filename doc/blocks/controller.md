@@ -1,6 +1,6 @@
 # Controller
 
-The controller in `rtl/rakkel_ctrl.sv` runs on REF with an asynchronous active-low reset, which a two-flop synchroniser releases. After reset it holds the ring while the bias settles, then runs one operating point: it loads N, band and preset, releases the divider and closes the loop on one REF edge, and declares lock when the code stays put. While the code walks one way at the detector's top rate it drops the prescaler to P = 1 to slew faster. A calibration first searches for the band with the counter held at code 32, and stores the locked band and code in the point. In lock it watches the code and the FB count, and on loss of lock it moves the band and relocks. Five operating points, a control word and a status word sit in a register block on REF.
+The controller in `rtl/rakkel_ctrl.sv` runs on REF with an asynchronous active-low reset, which a two-flop synchroniser releases. After reset it holds the ring while the bias settles, then runs one operating point: it loads N, band and preset, releases the divider and closes the loop on one REF edge, and declares lock when the code stays put. While the code walks one way at the detector's top rate it drops the prescaler to P = 1 to slew faster. A calibration first searches for the band with the counter held at code 32, and stores the locked band and code in the point. In lock it watches the code and the FB count, and on loss of lock it moves the band and relocks. It also drives the bypasses of the low-pass filters on the ring's references. Five operating points, a control word and a status word sit in a register block on REF.
 
 ## Ports
 
@@ -15,6 +15,8 @@ The controller in `rtl/rakkel_ctrl.sv` runs on REF with an asynchronous active-l
 | strap_n[2:0], strap_band[2:0], strap_preset[5:0] | in | OP0 after reset |
 | strap_p_lock[1:0], strap_auto_band, strap_calibrate | in | CTRL after reset |
 | band[2:0], preset[5:0], load, psel[1:0], hold, msel[2:0], ring_rst, div_rst | out | to the DAC, counter, detector, ring and divider |
+| bypass_static | out | bypass of the filters on static references, high (bypassed) from reset until three edges after `ring_rst` falls |
+| bypass_band | out | bypass of the filters on nodes that move with the band, high from reset, and from each hold until eight edges after the loop closes |
 | locked | out | lock declared (STATUS bit 0) |
 | status[7:0] | out | the STATUS register |
 | code_seen[5:0] | out | last agreed code |
@@ -34,24 +36,42 @@ A write with go starts the selected point. With calibrate set in the same write 
 
 Edges are REF rising edges. For start-up they are counted from the first one after `rst_n` rises, for a mode change from the edge that takes the write of go (edge 0).
 
-| step | edge | ring_rst | hold | load | div_rst | psel | band, preset, msel |
-|---|---|---|---|---|---|---|---|
-| reset | `rst_n` low | 1 | 1 | 1 | 1 | 01 | 0 |
-| settle | 3 | 1 | 1 | 1 | 1 | 01 | follow the selected point |
-| start | 128 | 0 | 1 | 1 | 1 | 01 | frozen |
-| acquire | 132 | 0 | 0 | 0 | 0 | 01, 00 in gear | frozen |
-| lock | 164 or later | 0 | 0 | 0 | 0 | P in lock | frozen |
-| go taken | 1 | 0 | 1 | 1 | 1 | 01 | the new point |
-| acquire | 5 | 0 | 0 | 0 | 0 | 01, 00 in gear | frozen |
-| lock | 37 or later | 0 | 0 | 0 | 0 | P in lock | frozen |
+| step | edge | ring_rst | hold | load | div_rst | psel | band, preset, msel | bypass_static | bypass_band |
+|---|---|---|---|---|---|---|---|---|---|
+| reset | `rst_n` low | 1 | 1 | 1 | 1 | 01 | 0 | 1 | 1 |
+| settle | 3 | 1 | 1 | 1 | 1 | 01 | follow the selected point | 1 | 1 |
+| start | 128 | 0 | 1 | 1 | 1 | 01 | frozen | 1 | 1 |
+| static release | 131 | 0 | 1 | 1 | 1 | 01 | frozen | 0 | 1 |
+| acquire | 132 | 0 | 0 | 0 | 0 | 01, 00 in gear | frozen | 0 | 1 |
+| band release | 140 | 0 | 0 | 0 | 0 | 01, 00 in gear | frozen | 0 | 0 |
+| lock | 164 or later | 0 | 0 | 0 | 0 | P in lock | frozen | 0 | 0 |
+| go taken | 1 | 0 | 1 | 1 | 1 | 01 | the new point | 0 | 1 |
+| acquire | 5 | 0 | 0 | 0 | 0 | 01, 00 in gear | frozen | 0 | 1 |
+| band release | 13 | 0 | 0 | 0 | 0 | 01, 00 in gear | frozen | 0 | 0 |
+| lock | 37 or later | 0 | 0 | 0 | 0 | P in lock | frozen | 0 | 0 |
 
 The synchroniser releases the internal reset after edge 2, so these two edges count towards the 128. The straps are loaded on edge 3. Every band move and relock uses the same hold and release as a mode change, starting on the edge that decides it.
 
 The divider is released and the loop closed on the same edge. The first FB edge comes N output cycles after the release, next to the next REF edge, and that REF edge is also the first one that the detector sees, so the first comparison pairs the right edges and has the sign and size of the real start error. If hold fell one edge after the release, the detector would miss that REF edge, take the first FB edge as leading and pull the ring the wrong way for most of a REF cycle.
 
+## Filter bypasses
+
+The ring's static references are to be filtered by low-pass filters of a few kHz, which keep their noise out of the loop band and have τ of 32 to 80 us. The 128-cycle settle is only 2.56 us, so a filter left to charge by itself would still be at 15 to 33 % of its value when the band search counts, and every power-up would end in `cal_fail`. The controller therefore shorts the filters while it holds the ring and releases them just before they are needed.
+
+`bypass_static` is high from reset and falls `STATIC_RELEASE` edges (3) after `ring_rst`, on edge 131. By then the bias has had twice its measured settling time. The release waits these three cycles so that the references take the step of the ring's starting current while they are still bypassed, and recover from it at once. The release comes before the band search's first count in a calibration, and before the loop closes on edge 132 in a start without one. It rises again only with the next reset.
+
+`bypass_band` serves filtered nodes that move with the band. Such a node would take tens of microseconds to follow a band change, while a relock must finish within 3 us. The bypass is high from reset through the settle and the band search, and rises again on the edge that raises hold for every go, band move (centring, failed lock and loss of lock) and relock. It falls `BAND_RELEASE` edges (8) after the loop closes, so the loop is already acquiring when the node goes back behind its filter, and it is always low in lock, since lock takes at least 32 cycles from the release. A `cal_fail` also clears it.
+
+Releasing a bypass must move the ring by less than a quarter of an LSB. The band search's count starts 16 edges after the ring and reads FB two edges late, so 11 cycles (220 ns) lie between the static release and the count. The ring answers the release's step through the master's τ of about 28 ns, well within that time. Elaboration fails if `STATIC_RELEASE` leaves less than 8 cycles here, or if `BAND_RELEASE` is not between 1 and `LOCK_CYCLES` − 1.
+
+| parameter | value | meaning |
+|---|---|---|
+| `STATIC_RELEASE` | 3 | edges from the fall of `ring_rst` to the fall of `bypass_static` |
+| `BAND_RELEASE` | 8 | edges from the loop's release to the fall of `bypass_band` |
+
 ## Start-up straps
 
-The straps give the controller a point to run without any register write. OP0 takes `strap_n`, `strap_band` and `strap_preset`, and CTRL takes P in lock, auto band and calibrate, with select 0. With `strap_calibrate` high the start-up runs the band search for OP0 in place of its band and preset. In the d_cosim wrapper auto band and calibrate are tied low, so the loop bench's controller runs OP0 straight away, never moves the band and keeps the edges of the table (ring_rst at 128, or 32 in its short-settle build, and the release four edges later).
+The straps give the controller a point to run without any register write. OP0 takes `strap_n`, `strap_band` and `strap_preset`, and CTRL takes P in lock, auto band and calibrate, with select 0. With `strap_calibrate` high the start-up runs the band search for OP0 in place of its band and preset. In the d_cosim wrapper auto band and calibrate are tied low, so the loop bench's controller runs OP0 straight away, never moves the band and keeps the edges of the table (ring_rst at 128, or 8 in its short-settle build, and the release four edges later). The wrapper leaves both bypasses unconnected, because the circuit's filters are not in the loop's netlist yet.
 
 ## Band search
 
@@ -114,13 +134,17 @@ FB clocks an 8-bit Gray counter, which REF reads through two flops and turns bac
 
 ## Synthesis
 
-`yosys -p "read_slang rtl/rakkel_ctrl.sv; synth -top rakkel_ctrl"` gives 1633 generic cells, 251 of them flip-flops, and no latch. The controller has not been through the kit's OpenROAD flow yet.
+`yosys -p "read_slang rtl/rakkel_ctrl.sv; synth -top rakkel_ctrl"` gives 1653 generic cells, 255 of them flip-flops, and no latch. The controller has not been through the kit's OpenROAD flow yet.
 
 ## Logic bench
 
 `benches/logic.py` builds the controller for Icarus and runs the cocotb module `tests/logic/cases.py`, which closes the controller around the time-domain plant of `rakkel.model` one REF period at a time. After each REF edge the bench reads the controller's outputs, advances the plant by one period with them as its controls, drives the plant's FB edges at the times it gives, and drives code, sat_hi and sat_lo 1 ns after the edge. The register port is driven on the falling edge before the edge that takes it. A second Icarus run, `tests/logic/reset_tb.sv`, holds the counter's code and flags and the divider's FB unknown until the controller loads and resets them, and counts any X or Z on any output from 1 ns into reset to 300 cycles after each of two resets (the second asserted while the loop runs).
 
 Two cases disturb the loop on purpose. In the target sweep each relock from a stored point starts with a set error: `Plant.set_start_error` moves the divider's target phase as the plant releases the divider, so that the first FB edge comes 5 ns after or before the next REF edge. The band-search count case drives FB itself and reads the controller's FB count and search step. Where an FB edge lies within 3 ps of a REF edge, the bench then overwrites the first synchroniser flop and leaves each bit that was changing at its old or new value at random, as a real flop can settle either way. A Gray count changes one bit an edge, so the count can then be off by one. A binary count or a single flop was run as a check in place of the controller's (not kept) and failed the case with 23 and 85 wrong counts.
+
+The plant of the bench (`tests/logic/filters.py`) adds two filtered nodes to the model's ring. The static node carries the bias reference, which rises from power-up with τ of 200 ns, and scales the ring's frequency. The band node carries the level of the band in use, and the ring runs off by the node's distance from that level, so after a band change a lagging node keeps the ring near the old band's frequency. A bypassed node follows at once. A released node follows with τ of 50 us (3.2 kHz), and each release steps the ring by −0.05 % (0.17 LSB at code 32). Driven as the controller drives them, the nodes add only these two steps to what the cases see. Every case also fails if either bypass is high on an edge in lock.
+
+Three scratch copies of the controller with a wrong sequence were run as a check (not kept). With `bypass_band` falling with `ring_rst`, so that the search counts on a lagging node, the bench reported 11 failures of 56 (at N = 8 the search took band 7 instead of 1). With `bypass_band` not raised for a go or a band move, it reported 39, among them 18 of the 20 moves between points with no lock within 400 cycles. With `bypass_static` falling three edges after the reset synchroniser, before the bias had settled, it reported 48.
 
 The plants are in `tests/cases/logic_*.toml`: the architecture's budgets (310 MHz at band 0 code 0, g = 1.14, F = 20 %), and the same table scaled by 0.89 and by 1.12 with bands 0 and 7 moved 2 % towards each other. The cases are listed in `tests/cases/logic_cases.toml`. The bench prints one line for each case, with a line under a sweep's case for each target that fails, and then `failures`, `cases`, `relock_worst_us`, `restart_relock_worst_us`, the gear cases' worst lock and 0.5 % settling times (`gear_far_preset_lock_worst_us` and so on) and `cpu_s`. It exits non-zero when a simulator does not run or a case has no result, and a failing case counts in `failures`.
 
@@ -129,21 +153,24 @@ The gear cases also check the model against the RTL. On the edge that takes the 
 | case | plant | checks | result |
 |---|---|---|---|
 | calibration at N = 8 to 16 | each of the three | search took the nearest code-32 band, lock, no cal_fail, stored band and code equal those in use, code within 9 to 54 unless no band lies beyond, 64 cycles of lock at N·50 MHz within 0.1 % | 15 pass; the centring move was taken at N = 14 and 16 on the nominal plant and N = 14 on the slow one, and skipped at N = 16 on the slow one (band 7, code 57) |
-| ordered moves between the five points | nominal | relock within 3 us, no loss of lock, no band move, 64 cycles of lock | 20 pass, relock 0.74 to 0.98 us |
-| 0.5 % and 1 % above band 7 at code 63 (N = 16) | nominal, scaled | cal_fail, not locked, ends and stays in band 7, no step between 0 and 7 after the loop closes | pass, after 926 and 845 cycles |
-| 0.5 % and 1 % below band 0 at code 0 (N = 8) | nominal, scaled | as above in band 0 | pass, after 284 and 282 cycles |
+| ordered moves between the five points | nominal | relock within 3 us, no loss of lock, no band move, 64 cycles of lock | 20 pass, relock 0.82 to 0.92 us |
+| 0.5 % and 1 % above band 7 at code 63 (N = 16) | nominal, scaled | cal_fail, not locked, ends and stays in band 7, no step between 0 and 7 after the loop closes | pass, after 851 and 844 cycles |
+| 0.5 % and 1 % below band 0 at code 0 (N = 8) | nominal, scaled | as above in band 0 | pass, after 285 and 281 cycles |
 | 600 MHz midway between the code-32 points of bands 4 and 5 | nominal, scaled | a calibration that searched band 4 or 5 | pass: band 4, centred to band 5 code 11 |
-| ring 10 % slow after lock at 600 MHz | nominal | loss of lock, band up, relock at 600 MHz | pass: loss of lock 219 cycles after the jump, relock in band 5 2.5 us later |
-| point stored at code 54, ring then 5 % slow (C1) | nominal, scaled | failed lock by saturation, band up, lock, no cal_fail | pass: band 5 after 287 cycles |
-| band 0 code 0 at 392 MHz, N = 8 (C2) | nominal, scaled | lock kept in band 0 below code 9, no move, no cal_fail | pass: band 0 code 7 |
-| 800 MHz at code 62.25 of band 7 (L8) | nominal, scaled | lock, no loss of lock over 600 cycles | pass: code 63 in 167 of the 600 cycles |
+| ring 10 % slow after lock at 600 MHz | nominal | loss of lock, band up, relock at 600 MHz | pass: loss of lock 208 cycles after the jump, relock in band 5 2.6 us later |
+| point stored at code 54, ring then 5 % slow (C1) | nominal, scaled | failed lock by saturation, band up, lock, no cal_fail | pass: band 5 after 288 cycles |
+| band 0 code 0 at 392 MHz, N = 8 (C2) | nominal, scaled | lock kept in band 0 below code 9, no move, no cal_fail | pass: band 0 code 8 |
+| 800 MHz at code 62.25 of band 7 (L8) | nominal, scaled | lock, no loss of lock over 600 cycles | pass: code 63 in 313 of the 600 cycles |
 | FB 0 to 150 ps from REF, after, before and alternating (R3) | nominal | no loss of lock and no drop of lock over 10,000 cycles | pass |
 | band-search count, FB 40 to 60 MHz (R3) | nominal, with FB from the bench | 101 frequencies in steps of 0.2 MHz with a random start phase (seed 3), and the 25 that fit a whole number of FB periods into the window with an FB edge within 3 ps of its first and last REF edge. Each 64-cycle count must equal the FB edges driven between the two REF edges it was read on, or lie within one of it where an FB edge is within 3 ps of either, and lie less than 2 from f·1.28 us | pass: 533 windows, 103 with an FB edge next to a window edge, 16 counts one short and 12 one over |
-| 200 targets over the bands' range (R4) | nominal, and the scaled plants' band gains | band-table frequencies log-spaced from 357 to 899 MHz (400 MHz on a ring scaled 1.12 to 800 MHz on one scaled 0.89), each run at an N that puts its ring scale within 0.89 to 1.12. Each is calibrated with the checks of the calibration row, with no loss of lock, then relocked twice from its stored point with FB 5 ns late and 5 ns early at the first comparison: lock within 3 us in the stored band, no loss of lock, no P = 1, 64 cycles at the target within 0.1 % | pass on both. Stored codes 9 to 54, and 10 to 57 with the spread (band 7 above 54 twice), after 17 and 11 centring moves. Relock 0.86 to 1.64 us, over 1.5 us in 65 and 93 of the 400 relocks |
-| relock to a preset 48 codes above and 48 below the lock at N = 12 | fast | one stretch of P = 1 that starts after the release and ends before the edge ahead of lock, within 0.5 % and locked within 3 us, no band move, no loss of lock, 64 cycles of lock, the model Sequencer equal on every edge | pass: P = 1 on edges 16 to 55 and 18 to 56, within 0.5 % after 1.16 us, lock after 2.40 and 2.28 us |
-| relock to presets 4 codes either side of the lock at N = 12, FB 3 ns late and early | fast | no P = 1, lock, no band move, no loss of lock, the model Sequencer equal on every edge | pass: lock after 1.36 to 1.56 us |
+| 200 targets over the bands' range (R4) | nominal, and the scaled plants' band gains | band-table frequencies log-spaced from 357 to 899 MHz (400 MHz on a ring scaled 1.12 to 800 MHz on one scaled 0.89), each run at an N that puts its ring scale within 0.89 to 1.12. Each is calibrated with the checks of the calibration row, with no loss of lock, then relocked twice from its stored point with FB 5 ns late and 5 ns early at the first comparison: lock within 3 us in the stored band, no loss of lock, no P = 1, 64 cycles at the target within 0.1 % | pass on both. Stored codes 9 to 54, and 10 to 57 with the spread (band 7 above 54 three times), after 18 and 15 centring moves. Relock 0.86 to 1.66 us, over 1.5 us in 78 and 72 of the 400 relocks |
+| relock to a preset 48 codes above and 48 below the lock at N = 12 | fast | one stretch of P = 1 that starts after the release and ends before the edge ahead of lock, within 0.5 % and locked within 3 us, no band move, no loss of lock, 64 cycles of lock, the model Sequencer equal on every edge | pass: P = 1 on edges 18 to 55 and 16 to 55, within 0.5 % after 1.14 us, lock after 2.40 and 2.26 us |
+| relock to presets 4 codes either side of the lock at N = 12, FB 3 ns late and early | fast | no P = 1, lock, no band move, no loss of lock, the model Sequencer equal on every edge | pass: lock after 1.32 to 1.52 us |
 | register read-back | nominal | straps, OP1 to OP4, CTRL, STATUS and an unmapped address read back, no write without go moves the loop | pass, 11 reads |
-| sequence | nominal | ring_rst at 128, release at 132, then a go: hold, load and div_rst rise on edge 1 with the new point and P = 4, fall together on edge 5, lock 32 or more cycles later with the code within ±2, psel to P in lock on the lock edge, as in `SEQUENCE` | pass, lock 47 edges after the write |
+| sequence | nominal | ring_rst at 128, release at 132, then a go: hold, load and div_rst rise on edge 1 with the new point and P = 4, fall together on edge 5, lock 32 or more cycles later with the code within ±2, psel to P in lock on the lock edge, as in `SEQUENCE` | pass, lock 46 edges after the write |
+| calibration at N = 14 from reset, through the filtered nodes | nominal | the calibration row's checks with one centring move, `bypass_static` high to edge 130 and low from edge 131 (before the search's first count), `bypass_band` high with hold and for 8 edges after each release, the static release moving the ring by less than a quarter LSB | pass: search took band 5, centred to band 6 code 9, static release −0.17 LSB |
+| ring 10 % slow after lock at 600 MHz, through the filtered nodes | nominal | loss of lock, one band move up, lock within 3 us of the move, 64 cycles at 600 MHz within 0.1 %, both bypass checks | pass: band 4 to 5, `bypass_band` on edges 0 to 11 of the move, lock 2.58 us after it |
+| mode changes from N = 8 to 16 and back, through the filtered nodes | nominal | `bypass_band` high on edges 1 to 12 after the write and low from edge 13, lock within 3 us in the point's band, no band move, 64 cycles of lock, both bypass checks | pass: bands 1 and 6, lock after 0.92 us each way |
 | reset | none | no X or Z on any output | pass, 0 in 608 checked cycles |
 
-The whole bench (53 cases) took 65 to 68 s of CPU time, nearly all of it in the two sweeps. With the band search's comparison inverted (`tests/faults/logic_band_search_inverted.patch`) the bench reported 37 failures of 53, with 193 of the 200 targets failing in each sweep.
+The whole bench (56 cases) took 125 s of CPU time in a run by hand on a loaded machine, nearly all of it in the two sweeps, where the bench before the bypasses (53 cases) took 118 s alongside it. With the band search's comparison inverted (`tests/faults/logic_band_search_inverted.patch`) the bench reported 38 failures of 56, with 192 and 193 of the 200 targets failing in the two sweeps.
