@@ -878,9 +878,10 @@ async def bypass_start_group(dut, group, results):
     if released is not None:
         moved = release_move(records, released) / code_step(params, records[released].band, 32)
         verdict.require(abs(moved) < 0.25, f"the static release moved the ring by {moved:+.3f} LSB")
-        search = [r for r in records[released:] if r.hold]
+        held = [r for r in records[released:] if r.hold]
         verdict.note(f"bypass_static fell on edge {released + 1} and moved the ring by {moved:+.3f} LSB, "
-                     f"{len(search)} search and hold edges after it with bypass_band on")
+                     f"bypass_band on for {sum(r.bypass_band for r in held)} of the {len(held)} held "
+                     "edges after it")
     results.record(group["name"], verdict.passed, verdict.detail())
 
 
