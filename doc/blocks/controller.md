@@ -173,4 +173,4 @@ The gear cases also check the model against the RTL. On the edge that takes the 
 | mode changes from N = 8 to 16 and back, through the filtered nodes | nominal | `bypass_band` high on edges 1 to 12 after the write and low from edge 13, lock within 3 us in the point's band, no band move, 64 cycles of lock, both bypass checks | pass: bands 1 and 6, lock after 0.92 us each way |
 | reset | none | no X or Z on any output | pass, 0 in 608 checked cycles |
 
-The whole bench (56 cases) took 125 s of CPU time in a run by hand on a loaded machine, nearly all of it in the two sweeps, where the bench before the bypasses (53 cases) took 118 s alongside it. With the band search's comparison inverted (`tests/faults/logic_band_search_inverted.patch`) the bench reported 38 failures of 56, with 192 and 193 of the 200 targets failing in the two sweeps.
+The whole bench (56 cases) took 125 to 127 s of CPU time in three runs by hand on a loaded machine, nearly all of it in the two sweeps, where the bench before the bypasses (53 cases) took 118 s alongside them. With the band search's comparison inverted (`tests/faults/logic_band_search_inverted.patch`) the bench reported 38 failures of 56, with 192 and 193 of the 200 targets failing in the two sweeps.
