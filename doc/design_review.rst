@@ -308,3 +308,58 @@ The plan's sections on noise, swing and range were changed after the first loop 
      - low
      - The model's limit-cycle sweep covers codes 9 and 54 as well as the lock codes. At typ the worst is 10.91 ps at N = 8 and code 9 (6.66 ps at 800 MHz), above the plan's 10 ps gate for freezing sizes, so the sizes are not frozen.
      - ``model`` prints ``limit_cycle_jitter_pp_code9_ps`` and ``limit_cycle_jitter_pp_code54_ps`` at every corner (note on the limit cycle at the window ends).
+
+Findings of the review of the tracking bias
+-------------------------------------------
+
+The plan's section on swing and the crossings was rewritten around a reference current that follows 1/R of rppd, and reviewed again by reading, small scripts and single-device DC runs of the kit's models. The tracking reference is not built yet, so these rows are open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+   * - E1
+     - A V_SG/R reference falls when hot, so the passive crossings (ss, bcs, -40 C and ff, wcs, 125 C, both at 1.14 V) spread iref_dac by 1.79 and band 0 code 0 by 1.43 to 1.69, against the 1.54 that the band plan covers.
+     - high
+     - Open, for the tracking change. The band plan will be derived from all seven points with extraction, and the spread bought down in the bias before the plan widens.
+     - ``ringdac`` at the three corners and the two crossing rows in CI, and at the four passive crossings by hand. ``crossings_ring`` and the crossing range rows stand in ``signoff/pending``.
+   * - E2
+     - rsil in the reference resistor adds about 0.1 to the five-point spread for every 10 % of the resistor, and the constant-gm core's half-and-half split would give 1.80.
+     - medium
+     - Open, for the tracking change, whose reference resistor is rppd only. The present constant-gm core keeps half of its resistor in rsil (N3) until then.
+     - ``bias`` prints iref_dac at every corner; the crossing rows of ``ringdac``.
+   * - E3
+     - At ss, bcs, -40 C and 1.14 V, band 7 code 63 with alpha up, the stage's cascode keeps -22 to +9 mV against its V_DSsat under the new reference.
+     - medium
+     - Open, for the tracking change: every device of the stack 50 mV from triode at that point and at the slow and cold crossing, with vcas not rising with iref_sw there.
+     - ``ringdac``'s operating-point print of the stack margins, to come with the tracking change, and the passive crossings by hand.
+
+Findings of the review of the swing and crossings change
+--------------------------------------------------------
+
+The landed tree with the matched swing mirror was read again, and its whole CI run once in a clean clone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+   * - T1
+     - The pushing trim was a 0.5u by 100u rhigh from vref to VSS, and the specification allows rppd, rsil and cap_cmim only.
+     - medium
+     - The trim is gone and the swing resistor is 32.5u of rppd (28.5u with the trim), which keeps the ring's range within 1 % of the trimmed design. Pushing rose to 0.340, 0.455 and 0.153 %/% at typ, slow and fast (0.261, 0.379 and 0.093 with the trim), and stays listed. Pushing must now be met by a swing that does not follow the supply and a DAC whose output does not, with the ring's control redesign.
+     - ``ringdac`` by hand at typ, slow and fast (run folders ``r325_*`` of the note on the removed trim); ``pushing`` stands in ``signoff/pending``. No leaf cell holds rhigh.
+   * - T2
+     - The frequency follows the tail current and the tail current follows the constant-gm core's 1/(mu R^2), so band 7 code 63 gives 665 MHz at the slow and cold crossing and band 0 code 0 528 MHz at the fast and hot one.
+     - high
+     - Open, for the tracking change (E1 to E3): a reference current that follows 1/R of rppd alone and a band plan from seven points with extraction.
+     - The crossing rows of ``ringdac``; ``range_high_slow_cold``, ``range_low_fast_hot`` and ``band_overlap_fast_hot`` stand in ``signoff/pending``.
