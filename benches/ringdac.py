@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Ring on the DAC: tuning curves, range, band overlap, pushing at the operating points."""
+"""Ring on the DAC: tuning curves, range, band overlap, pushing and ck's shape at the operating points."""
 
 import math
 import sys
@@ -9,13 +9,17 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from rakkel.spice import Context, SimulationError, bench_main, emit, positive_result, parallel_runs  # noqa: E402
+from rakkel.meas import crossings  # noqa: E402
+from rakkel.spice import (Context, SimulationError, bench_main, emit, parallel_runs, positive_result,  # noqa: E402
+                          read_wrdata)
 
 CELLS = ["bias_core", "dac_band", "dac_fine", "dac_tail", "ring_stage", "ring_replica", "ring_buffer"]
 BITS = ["band2", "band1", "band0", "code5", "code4", "code3", "code2", "code1", "code0"]
 CODES = (0, 32, 63)
 TOP_CODES = (48, 54)
 TARGETS_MHZ = (400, 500, 600, 700, 800)
+SHAPE_TARGETS_MHZ = (400, 800)
+POINT_CYCLES = 10
 SUPPLY_STEP = 0.02
 # The ring starts from its balanced operating point with reset low, kicked by a short reset
 # pulse. Held in reset and released, the jump of the stages' tail nodes kicked vcas up by
@@ -92,8 +96,8 @@ def set_code(vdd, band, code):
     return [f"alter v{bit} dc = {level * vdd:g}" for bit, level in levels.items()]
 
 
-def measure(name, vdd, f_guess_mhz, first, cycles, spread, power=False):
-    """One transient from reset release; frequency from rising ck edges."""
+def measure(name, vdd, f_guess_mhz, first, cycles, spread, power=False, wave=None):
+    """One transient from reset release; frequency from rising ck edges, ck written to wave if given."""
     f_fast = (1 + spread) * 1e6 * f_guess_mhz
     f_slow = (1 - spread) * 1e6 * f_guess_mhz
     step = 1 / (STEPS_PER_CYCLE * f_fast)
@@ -108,6 +112,8 @@ def measure(name, vdd, f_guess_mhz, first, cycles, spread, power=False):
         lines += [f"meas tran {name}_idd avg i(vdd) from=$&{name}_ta to=$&{name}_tb",
                   f"let {name}_power = -{name}_idd * {vdd:g}",
                   f"print {name}_power"]
+    if wave:
+        lines += [f"wrdata {wave} v(ck)"]
     return lines + ["destroy all"]
 
 
@@ -237,6 +243,88 @@ def code_at(curve, target):
     return float(np.interp(target, freqs, codes)), None
 
 
+def pushing_figures(pushing, targets):
+    """Pushing figures from the worst pushing at each measured target.
+
+    pushing_pct_per_pct covers every target, so it is left out while any target has no point.
+    """
+    if not pushing:
+        raise SimulationError("no operating point has a pushing figure")
+    stray = sorted(set(pushing) - set(targets))
+    if stray:
+        raise SimulationError(f"pushing at {stray} MHz, which are not operating points")
+    for target, value in pushing.items():
+        if not np.isfinite(value) or value < 0:
+            raise SimulationError(f"pushing at {target} MHz is {value}")
+    worst = max(pushing.values())
+    figures = {"pushing_in_range_pct_per_pct": worst, "pushing_points": len(pushing)}
+    if set(targets) <= set(pushing):
+        figures = {"pushing_pct_per_pct": worst, **figures}
+    return figures
+
+
+def clock_shape(time, voltage, supply, window, cycles):
+    """Duty cycle in % at half supply and mean 10-90 % rise and fall times over the cycles in window.
+
+    window holds the first and last rising edges at half supply, as the frequency measure found them.
+    """
+    if isinstance(cycles, bool) or not isinstance(cycles, int) or cycles < 1:
+        raise SimulationError(f"{cycles!r} is not a number of cycles")
+    if not np.isfinite(supply) or supply <= 0:
+        raise SimulationError(f"supply {supply} V")
+    start, stop = window
+    if not (np.isfinite(start) and np.isfinite(stop) and start < stop):
+        raise SimulationError(f"window {window} is empty")
+
+    def edges_at(level, direction):
+        try:
+            return crossings(time, voltage, level, direction)
+        except ValueError as err:
+            raise SimulationError(f"ck: {err}") from err
+
+    # rising and falling edges at half supply
+    rises = edges_at(supply / 2, "rise")
+    falls = edges_at(supply / 2, "fall")
+    slack = 0.05 * (stop - start) / cycles
+    edges = rises[(rises > start - slack) & (rises < stop + slack)]
+    if edges.size != cycles + 1:
+        raise SimulationError(f"{edges.size - 1} cycles of ck between {start:.4g} and {stop:.4g} s, "
+                              f"expected {cycles}")
+    before = falls[falls < edges[0]]
+    if before.size == 0:
+        raise SimulationError("no falling edge of ck before the window")
+    downs = []
+    for rise, following in zip(edges[:-1], edges[1:]):
+        inside = falls[(falls > rise) & (falls < following)]
+        if inside.size != 1:
+            raise SimulationError(f"{inside.size} falling edges of ck in the cycle from {rise:.4g} s")
+        downs.append(inside[0])
+    downs = np.array(downs)
+    duty = 100 * np.sum(downs - edges[:-1]) / (edges[-1] - edges[0])
+
+    # 10 % and 90 % crossings bracketing each half-supply edge
+    def transition(edge, previous, following, first_level, second_level, direction):
+        first = edges_at(first_level, direction)
+        second = edges_at(second_level, direction)
+        first = first[(first > previous) & (first <= edge)]
+        second = second[(second >= edge) & (second < following)]
+        if first.size == 0 or second.size == 0:
+            raise SimulationError(f"ck's {direction} edge at {edge:.4g} s does not span 10 to 90 % of {supply} V")
+        return second[0] - first[-1]
+
+    low, high = 0.1 * supply, 0.9 * supply
+    previous_falls = np.concatenate([[before[-1]], downs[:-1]])
+    rise = np.mean([transition(edge, previous, down, low, high, "rise")
+                    for edge, previous, down in zip(edges[:-1], previous_falls, downs)])
+    fall = np.mean([transition(down, edge, following, high, low, "fall")
+                    for down, edge, following in zip(downs, edges[:-1], edges[1:])])
+    return float(duty), float(rise), float(fall)
+
+
+def wave_name(target):
+    return f"ck_{target}mhz.data"
+
+
 def main():
     ctx = Context("ringdac", CELLS)
     vdd = ctx.vdd
@@ -291,12 +379,16 @@ def main():
     reachable, outside = reachable_targets(curves, TARGETS_MHZ)
     for target in outside:
         print(f"ringdac bench: {target} MHz lies outside {curves[0][0]:.1f} to {curves[7][63]:.1f} MHz, "
-              "so it has no operating point and no pushing figure", file=sys.stderr)
+              "so it has no operating point, and pushing_pct_per_pct is not printed", file=sys.stderr)
     points = [(target,) + pick_point(curves, target) for target in reachable]
+    for target in SHAPE_TARGETS_MHZ:
+        (ctx.dir / wave_name(target)).unlink(missing_ok=True)
     jobs = []
     for k, (target, band, code, _) in enumerate(points):
+        wave = wave_name(target) if target in SHAPE_TARGETS_MHZ else None
         nominal = [f"alter vdd dc = {vdd:g}"] + set_code(vdd, band, code)
-        nominal += measure(f"p{k}_nominal", vdd, target, FIRST_EDGE, 10, 0.1, power=(target == 800))
+        nominal += measure(f"p{k}_nominal", vdd, target, FIRST_EDGE, POINT_CYCLES, 0.1,
+                           power=(target == 800), wave=wave)
         if target == 800:
             for side, offset in (("below", -4), ("above", 4)):
                 nominal += set_code(vdd, band, min(63, max(0, code + offset)))
@@ -305,35 +397,46 @@ def main():
         for side, scale in (("low", 1 - SUPPLY_STEP), ("high", 1 + SUPPLY_STEP)):
             supply = vdd * scale
             jobs.append([f"alter vdd dc = {supply:g}"] + set_code(vdd, band, code)
-                        + measure(f"p{k}_{side}", supply, target, FIRST_EDGE, 10, 0.1))
+                        + measure(f"p{k}_{side}", supply, target, FIRST_EDGE, POINT_CYCLES, 0.1))
     results = run_side_by_side(ctx, base, "ringdac_points", jobs)
 
-    pushing = []
+    pushing = {}
     for k, (target, band, code, slope) in enumerate(points):
         nominal = need(results, f"p{k}_nominal")
         low = need(results, f"p{k}_low")
         high = need(results, f"p{k}_high")
-        push = max(abs(high / nominal - 1), abs(low / nominal - 1)) / SUPPLY_STEP
-        pushing.append(push)
+        pushing[target] = max(abs(high / nominal - 1), abs(low / nominal - 1)) / SUPPLY_STEP
         print(f"target {target} MHz: band {band} code {code} gives {nominal / 1e6:.2f} MHz, "
               f"{low / 1e6:.2f} / {high / 1e6:.2f} MHz at -/+2 % supply")
         if abs(nominal / 1e6 / target - 1) > 0.05:
             raise SimulationError(f"code {code} of band {band} misses {target} MHz: {nominal / 1e6:.1f}")
+    for name, value in pushing_figures(pushing, TARGETS_MHZ).items():
+        emit(name, value)
 
-    emit("pushing_pct_per_pct", max(pushing))
-    emit("pushing_points", len(pushing))
-
-    if 800 not in reachable:
+    if 800 in reachable:
+        k = reachable.index(800)
+        _, band, code, slope = points[k]
+        emit("gain_mhz_per_code", slope)
+        span = min(63, code + 4) - max(0, code - 4)
+        im_step = (need(results, f"p{k}_im_above") - need(results, f"p{k}_im_below")) / span
+        emit("gain_mhz_per_ua", slope / (1e6 * im_step))
+        emit("power_mw", 1e3 * need(results, f"p{k}_nominal_power"))
+    else:
         print("ringdac bench: no 800 MHz operating point, so its gain and power are not printed", file=sys.stderr)
-        print_cpu(ctx)
-        return 0
-    k = reachable.index(800)
-    _, band, code, slope = points[k]
-    emit("gain_mhz_per_code", slope)
-    span = min(63, code + 4) - max(0, code - 4)
-    im_step = (need(results, f"p{k}_im_above") - need(results, f"p{k}_im_below")) / span
-    emit("gain_mhz_per_ua", slope / (1e6 * im_step))
-    emit("power_mw", 1e3 * need(results, f"p{k}_nominal_power"))
+
+    # ck at the tile load, over the cycles of the frequency measure
+    for target in SHAPE_TARGETS_MHZ:
+        if target not in reachable:
+            print(f"ringdac bench: no {target} MHz operating point, so its duty cycle and edges are not printed",
+                  file=sys.stderr)
+            continue
+        k = reachable.index(target)
+        window = (need(results, f"p{k}_nominal_ta"), need(results, f"p{k}_nominal_tb"))
+        time, (ck,) = read_wrdata(ctx.dir / wave_name(target), 1)
+        duty, rise, fall = clock_shape(time, ck, vdd, window, POINT_CYCLES)
+        emit(f"duty_{target}_pct", duty)
+        emit(f"rise_{target}_ps", 1e12 * rise)
+        emit(f"fall_{target}_ps", 1e12 * fall)
 
     print_cpu(ctx)
 

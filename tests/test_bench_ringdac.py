@@ -382,3 +382,157 @@ def test_no_reachable_target_fails():
     curves = curves_of(lambda band, code: 900 + band + code)
     with pytest.raises(SimulationError):
         ringdac.reachable_targets(curves, (400, 800))
+
+
+# pushing over the operating points
+
+@pytest.mark.parametrize("worst", ringdac.TARGETS_MHZ)
+def test_pushing_of_all_points_is_the_worst(worst):
+    pushing = {target: 0.1 + target / 1e4 for target in ringdac.TARGETS_MHZ}
+    pushing[worst] = 0.29
+
+    figures = ringdac.pushing_figures(pushing, ringdac.TARGETS_MHZ)
+
+    assert figures == {"pushing_pct_per_pct": 0.29, "pushing_in_range_pct_per_pct": 0.29, "pushing_points": 5}
+
+
+def test_pushing_with_a_point_out_of_range_has_no_full_figure():
+    # 800 MHz is out of range, as at the slow and cold crossing
+    pushing = {400: 0.114, 500: 0.05, 600: 0.08, 700: 0.09}
+
+    figures = ringdac.pushing_figures(pushing, ringdac.TARGETS_MHZ)
+
+    assert "pushing_pct_per_pct" not in figures
+    assert figures == {"pushing_in_range_pct_per_pct": 0.114, "pushing_points": 4}
+
+
+@pytest.mark.parametrize("pushing", [
+    {},
+    {400: 0.1, 900: 0.2},
+    {400: 0.1, 500: math.nan},
+    {400: 0.1, 500: -0.2},
+])
+def test_pushing_missing_or_garbled_raises(pushing):
+    with pytest.raises(SimulationError):
+        ringdac.pushing_figures(pushing, ringdac.TARGETS_MHZ)
+
+
+def test_measure_writes_ck_before_the_vectors_go():
+    lines = ringdac.measure("p1_nominal", 1.2, 800, ringdac.FIRST_EDGE, 10, 0.1, wave="ck_800mhz.data")
+
+    assert lines[-2:] == ["wrdata ck_800mhz.data v(ck)", "destroy all"]
+    assert not any(line.startswith("wrdata") for line in ringdac.measure("p1", 1.2, 800, 20, 10, 0.1))
+
+
+# duty cycle and edges of ck
+
+def trapezoid(period, duty, rise, fall, cycles, supply=1.2, step=1e-12, start=0.3e-9):
+    """Clock with linear 0 to 100 % edges, rising through half supply at start + k period."""
+    full_rise, full_fall = rise / 0.8, fall / 0.8
+    corners_t, corners_v = [0.0], [0.0]
+    for k in range(cycles):
+        up = start + k * period
+        down = up + duty * period
+        corners_t += [up - full_rise / 2, up + full_rise / 2, down - full_fall / 2, down + full_fall / 2]
+        corners_v += [0.0, supply, supply, 0.0]
+    corners_t.append(start + cycles * period)
+    corners_v.append(0.0)
+    time = np.arange(0.0, corners_t[-1], step)
+    return time, np.interp(time, corners_t, corners_v)
+
+
+def shape_of(time, voltage, period=2.5e-9, first=2, cycles=10, start=0.3e-9, supply=1.2):
+    window = (start + first * period, start + (first + cycles) * period)
+    return ringdac.clock_shape(time, voltage, supply, window, cycles)
+
+
+def test_clock_shape_of_a_known_clock():
+    # 400 MHz at 40 % duty with a slower rise than fall, so a swapped edge shows
+    time, voltage = trapezoid(2.5e-9, 0.4, 60e-12, 40e-12, 14)
+
+    duty, rise, fall = shape_of(time, voltage)
+
+    assert duty == pytest.approx(40.0, abs=0.01)
+    assert rise == pytest.approx(60e-12, rel=1e-3)
+    assert fall == pytest.approx(40e-12, rel=1e-3)
+
+
+def test_clock_shape_of_the_inverted_clock():
+    # the inverse has the high and low times and the two edges swapped
+    time, voltage = trapezoid(2.5e-9, 0.4, 60e-12, 40e-12, 14)
+    inverse = 1.2 - voltage
+    inverse_start = 0.3e-9 + 0.4 * 2.5e-9
+
+    duty, rise, fall = shape_of(time, inverse, start=inverse_start)
+
+    assert duty == pytest.approx(60.0, abs=0.01)
+    assert rise == pytest.approx(40e-12, rel=1e-3)
+    assert fall == pytest.approx(60e-12, rel=1e-3)
+
+
+def test_clock_shape_averages_over_the_window_only():
+    # one long high time outside the window leaves the duty cycle alone
+    time, voltage = trapezoid(1.25e-9, 0.55, 30e-12, 30e-12, 16, start=0.3e-9)
+    voltage[(time > 0.3e-9 + 14.6 * 1.25e-9) & (time < 0.3e-9 + 14.9 * 1.25e-9)] = 1.2
+
+    duty, _, _ = shape_of(time, voltage, period=1.25e-9, first=3, cycles=8)
+
+    assert duty == pytest.approx(55.0, abs=0.01)
+
+
+def test_clock_shape_follows_supply():
+    # edges of 50 ps at 1.14 V still read 50 ps when the levels scale with the supply
+    time, voltage = trapezoid(2.5e-9, 0.5, 50e-12, 50e-12, 14, supply=1.14)
+
+    _, rise, fall = shape_of(time, voltage, supply=1.14)
+
+    assert (rise, fall) == (pytest.approx(50e-12, rel=1e-3), pytest.approx(50e-12, rel=1e-3))
+    with pytest.raises(SimulationError):
+        shape_of(time, voltage, supply=1.3)
+
+
+def test_clock_shape_window_with_wrong_cycle_count_raises():
+    time, voltage = trapezoid(2.5e-9, 0.4, 60e-12, 40e-12, 14)
+
+    with pytest.raises(SimulationError):
+        ringdac.clock_shape(time, voltage, 1.2, (0.3e-9 + 2 * 2.5e-9, 0.3e-9 + 12 * 2.5e-9), 9)
+
+
+def test_clock_shape_extra_edge_in_a_cycle_raises():
+    # a glitch low in the middle of one high time
+    time, voltage = trapezoid(2.5e-9, 0.4, 60e-12, 40e-12, 14)
+    glitch = 0.3e-9 + 5.2 * 2.5e-9
+    voltage[(time > glitch) & (time < glitch + 30e-12)] = 0.0
+
+    with pytest.raises(SimulationError):
+        shape_of(time, voltage)
+
+
+def test_clock_shape_short_swing_raises():
+    # a clock that never reaches 90 % has no rise time
+    time, voltage = trapezoid(2.5e-9, 0.4, 60e-12, 40e-12, 14)
+
+    with pytest.raises(SimulationError):
+        shape_of(time, 0.85 * voltage)
+
+
+@pytest.mark.parametrize("garble", ["nan", "empty", "flat", "window", "cycles", "short"])
+def test_clock_shape_garbled_input_raises(garble):
+    time, voltage = trapezoid(2.5e-9, 0.4, 60e-12, 40e-12, 14)
+    window, cycles = (0.3e-9 + 2 * 2.5e-9, 0.3e-9 + 12 * 2.5e-9), 10
+    if garble == "nan":
+        voltage[5000] = math.nan
+    elif garble == "empty":
+        time, voltage = np.array([]), np.array([])
+    elif garble == "flat":
+        voltage = np.zeros_like(time)
+    elif garble == "window":
+        window = (window[1], window[0])
+    elif garble == "cycles":
+        cycles = 0
+    elif garble == "short":
+        time = time[:time.size // 2]
+        voltage = voltage[:voltage.size // 2]
+
+    with pytest.raises(SimulationError):
+        ringdac.clock_shape(time, voltage, 1.2, window, cycles)
