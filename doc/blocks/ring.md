@@ -29,7 +29,9 @@ ring_rst drives a 2u NMOS that pulls stage 1's outn towards VSS, which stops the
 
 ## Results
 
-`benches/ringdac.py` runs the ring on the real bias and dac, with ck loaded by an sg13g2_buf_8, 100 fF and an sg13g2_inv_1 on a separate supply, and the bits and ring_rst through sg13g2_buf_1. Each point starts from the balanced operating point with ring_rst low, is kicked into oscillation by a 150 ps reset pulse, and takes the frequency of ck over eight cycles from the 20th rising edge, with trap and about 50 steps a cycle (note "Ring benches started from the balanced point"). Pushing is the worst of the five operating points at the chosen code with the whole supply at ±2 %. Power is that of the bias, dac and ring with its buffer at the 800 MHz point. `benches/ring_step.py` drives vtail from the levels of a master diode at 52 uA and at 17 % more, because the DAC's 25 ns master node would hide the replica, and takes the replica pole from an AC run of vbp against vtail.
+`benches/ringdac.py` runs the ring on the real bias and dac, with ck loaded by an sg13g2_buf_8, 100 fF and an sg13g2_inv_1 on a separate supply, and the bits and ring_rst through sg13g2_buf_1. Each point starts from the balanced operating point with ring_rst low, is kicked into oscillation by a 150 ps reset pulse, and takes the frequency of ck over eight cycles from the 20th rising edge (ten at the operating points), with trap and about 50 steps a cycle (note "Ring benches started from the balanced point"). Pushing is the worst of the five operating points (400 to 800 MHz) at the chosen code with the whole supply at ±2 %. When one of them lies outside the range, pushing_pct_per_pct is not printed, so its row fails. The worst over the points in range is then still printed as pushing_in_range_pct_per_pct, and pushing_points counts them. Power is that of the bias, dac and ring with its buffer at the 800 MHz point.
+
+The nominal runs of the 400 and 800 MHz points also write ck at the tile load, and the bench reads its duty cycle at half supply and its mean 10 to 90 % rise and fall times over the same ten cycles (duty_400_pct, rise_400_ps, fall_400_ps and the same at 800). A point outside the range prints none of these. We aim for a duty cycle of 45 to 55 % at every corner and crossing, which no row checks yet. At 50 steps a cycle an edge gets only four or five time points, and at 800 MHz and typ the edges read 3 to 5 % longer than at 250 steps a cycle (a hand run of that point alone), while the duty cycle moves by less than 0.05 percentage points. `benches/ring_step.py` drives vtail from the levels of a master diode at 52 uA and at 17 % more, because the DAC's 25 ns master node would hide the replica, and takes the replica pole from an AC run of vbp against vtail.
 
 The table comes from the ringdac and ring_step benches run by hand on the schematic after the swing mirror was matched (one deck at a time). The signoff run's figures are in the datasheet.
 
