@@ -29,9 +29,9 @@ ring_rst drives a 2u NMOS that pulls stage 1's outn towards VSS, which stops the
 
 ## Results
 
-`benches/ringdac.py` runs the ring on the real bias and dac, with ck loaded by an sg13g2_buf_8, 100 fF and an sg13g2_inv_1 on a separate supply, and the bits and ring_rst through sg13g2_buf_1. Each point starts from the balanced operating point with ring_rst low, is kicked into oscillation by a 150 ps reset pulse, and takes the frequency of ck over eight cycles from the 20th rising edge (ten at the operating points), with trap and about 50 steps a cycle (note "Ring benches started from the balanced point"). Pushing is the worst of the five operating points (400 to 800 MHz) at the chosen code with the whole supply at ±2 %. When one of them lies outside the range, pushing_pct_per_pct is not printed, so its row fails. The worst over the points in range is then still printed as pushing_in_range_pct_per_pct, and pushing_points counts them. Power is that of the bias, dac and ring with its buffer at the 800 MHz point.
+`benches/ringdac.py` runs the ring on the real bias and dac, with ck loaded by an sg13g2_buf_8, 100 fF and an sg13g2_inv_1 on a separate supply, and the bits and ring_rst through sg13g2_buf_1. Each point starts from the balanced operating point with ring_rst low, is kicked into oscillation by a 150 ps reset pulse, and takes the frequency of ck over eight cycles from the 20th rising edge (ten at the operating points), with trap and about 50 steps a cycle (note "Ring benches started from the balanced point"). Pushing is the worst of the five operating points (400 to 800 MHz) at the chosen code with the whole supply at ±2 %. When one of them lies outside the range, pushing_pct_per_pct is not printed, so its row fails. The worst over the points in range is then still printed as pushing_in_range_pct_per_pct, and pushing_points counts them. Power is that of the bias, dac and ring with its buffer at the 800 MHz point. `benches/ring_step.py` drives vtail from the levels of a master diode at 52 uA and at 17 % more, because the DAC's 25 ns master node would hide the replica, and takes the replica pole from an AC run of vbp against vtail.
 
-The nominal runs of the 400 and 800 MHz points also write ck at the tile load, and the bench reads its duty cycle at half supply and its mean 10 to 90 % rise and fall times over the same ten cycles (duty_400_pct, rise_400_ps, fall_400_ps and the same at 800). A point outside the range prints none of these. We aim for a duty cycle of 45 to 55 % at every corner and crossing, which no row checks yet. At 50 steps a cycle an edge gets only four or five time points, and at 800 MHz and typ the edges read 3 to 5 % longer than at 250 steps a cycle (a hand run of that point alone), while the duty cycle moves by less than 0.05 percentage points. `benches/ring_step.py` drives vtail from the levels of a master diode at 52 uA and at 17 % more, because the DAC's 25 ns master node would hide the replica, and takes the replica pole from an AC run of vbp against vtail.
+The nominal runs of the 400 and 800 MHz points also write ck at the tile load, and the bench reads its duty cycle at half supply and its mean 10 to 90 % rise and fall times over the same ten cycles (duty_400_pct, rise_400_ps, fall_400_ps and the same at 800). A point outside the range prints none of these. We aim for a duty cycle of 45 to 55 % at every corner and crossing, which no row checks yet. At 50 steps a cycle an edge gets only four or five time points, and at 800 MHz and typ the edges read 3 to 5 % longer than at 250 steps a cycle (a hand run of that point alone), while the duty cycle moves by less than 0.05 percentage points.
 
 The table comes from the ringdac and ring_step benches run by hand on the schematic after the swing mirror was matched (one deck at a time). The signoff run's figures are in the datasheet.
 
@@ -65,6 +65,21 @@ ring_step takes a master current near 800 MHz for each corner (54, 78 and 40 uA)
 | 7 | 783.4 / 872.5 / 956.7 | 736.7 / 795.5 / 849.9 | 904.0 / 998.3 / 1085.8 |
 
 The slow corner misses overlap and pushing. There the bias delivers about 40 % more current than at typ, so iref_sw raises the replica's drop to about 0.26 V, and the ring moves towards the regime in which the on device of the pair leaves saturation (see the ring-swing-clipping note). The frequency then rises less than the current across each band and grows with the supply.
+
+ck's duty cycle and edges come from a later hand run of the ringdac bench on the schematic, after vbp's capacitor was referenced to VDD, one corner at a time. The crossings are slow transistors at −40 C and fast transistors at 125 C and 1.14 V. At both crossings two operating points lie outside the range, so pushing_pct_per_pct is not printed there.
+
+| figure | typ | slow | fast | slow, −40 C | fast, 125 C |
+|---|---|---|---|---|---|
+| range (MHz) | 301.9 to 870.8 | 318.8 to 815.0 | 320.8 to 928.3 | 179.2 to 625.9 | 523.3 to 1136.8 |
+| pushing_pct_per_pct | 0.329 (fails) | 0.448 (fails) | 0.173 | not printed | not printed |
+| pushing_in_range_pct_per_pct | 0.329 | 0.448 | 0.173 | 0.280 (400 to 600 MHz) | 0.230 (600 to 800 MHz) |
+| duty_400_pct | 47.16 | 48.31 | 45.68 | 49.42 | |
+| rise_400_ps / fall_400_ps | 120.4 / 98.8 | 153.7 / 133.5 | 95.1 / 84.0 | 143.3 / 122.5 | |
+| duty_800_pct | 48.50 | 50.95 | 46.49 | | 47.27 |
+| rise_800_ps / fall_800_ps | 107.7 / 89.9 | 147.0 / 126.0 | 79.7 / 69.4 | | 101.1 / 93.1 |
+| ringdac CPU | 348 s | 331 s | 364 s | 306 s | 283 s |
+
+Every duty cycle lies within 45 to 55 %, with the least margin at fast and 400 MHz. The rise is 8 to 22 ps slower than the fall at every point.
 
 ## Layout
 
