@@ -70,9 +70,9 @@ build/layout/ring.gds: layout/ring.tcl layout/gds_fix.py
 	$(KLAYOUT_PYTHON) layout/gds_fix.py $@
 
 # wire estimates are ideal capacitors, which the layout replaces
-build/layout/ring_schematic.spice: spice/ring.spice $(RING_NETLISTS)
+build/layout/ring_schematic.spice: layout/first_cut/ring.spice $(RING_NETLISTS)
 	@mkdir -p build/layout
-	cat $(RING_NETLISTS) spice/ring.spice | grep -v '^cwire_' > $@
+	cat $(RING_NETLISTS) layout/first_cut/ring.spice | grep -v '^cwire_' > $@
 
 # datasheet plots from a whole signoff run
 plots:

@@ -16,12 +16,18 @@ OUTPUTS = list(NOMINAL)
 TOLERANCE = 0.02
 RAMPS = (1e-6, 10e-6)
 AFTER_RAMP = 3e-6
+# The controller releases the reference filters' bypass three REF edges after ring_rst, which it
+# holds for 128 cycles. The bench releases it that long after the supply reaches its final value.
+RELEASE_CYCLES = 131
+RELEASE_WINDOW = 100e-9
+# a quarter of an LSB at 800 MHz, through the ring's 8.2 MHz per mV on vtail at typ
+RELEASE_LIMIT_UV = 88
 
 # core mirrors, then the output mirrors to the dac, ring and detector
 MIRRORS = ["xm3", "xm5", "xm12", "xm14", "xm16"]
 
 
-def circuit(ctx, title, supply):
+def circuit(ctx, title, supply, bypass="0"):
     lines = [f"* {title}", ctx.includes("bias", "dac"),
              f"vdd vdd 0 {supply}",
              "xbias out_dac out_sw out_mod vdd 0 bias",
@@ -32,7 +38,7 @@ def circuit(ctx, title, supply):
              "vprobe_mod out_mod iref_mod 0",
              "",
              "* loads: dac input, ring and detector input diodes",
-             "xdac iref_dac band2 band1 band0 code5 code4 code3 code2 code1 code0 up dn vtail vdd 0 dac",
+             "xdac iref_dac band2 band1 band0 code5 code4 code3 code2 code1 code0 up dn ref_bypass vtail vdd 0 dac",
              "xload_sw iref_sw iref_sw 0 0 sg13_lv_nmos w=4u l=1u",
              "xload_mod iref_mod iref_mod 0 0 sg13_lv_nmos w=4u l=1u",
              "xring1 0 vtail 0 0 sg13_lv_nmos w=30u l=0.5u",
@@ -43,12 +49,21 @@ def circuit(ctx, title, supply):
              "vlow low 0 0"]
     for bit in ["band2", "band1", "band0", "code5", "code4", "code3", "code2", "code1", "code0", "up", "dn"]:
         lines.append(f"xbuf_{bit} {bit} low vdd 0 sg13g2_buf_1")
+    lines += ["", "* reference filter bypass", f"vref_bypass ref_bypass_level 0 {bypass}",
+              "xbuf_ref_bypass ref_bypass ref_bypass_level vdd 0 sg13g2_buf_1"]
     return lines
+
+
+def release_time(ramp):
+    return ramp + RELEASE_CYCLES * REFERENCE_PERIOD
 
 
 def deck(ctx, ramp, wave):
     stop = ramp + AFTER_RAMP
-    lines = circuit(ctx, "bias start-up", f"pwl(0 0 {ramp:g} {ctx.vdd:g})")
+    release = release_time(ramp)
+    # the bypass's buffer runs from the ramping supply, so its input follows it until the release
+    bypass = f"pwl(0 0 {ramp:g} {ctx.vdd:g} {release:g} {ctx.vdd:g} {release + 50e-12:g} 0)"
+    lines = circuit(ctx, "bias start-up", f"pwl(0 0 {ramp:g} {ctx.vdd:g})", bypass)
     lines += ["",
               ".control",
               "set noaskquit",
@@ -56,7 +71,7 @@ def deck(ctx, ramp, wave):
               "let i_dac = i(vprobe_dac)",
               "let i_sw = i(vprobe_sw)",
               "let i_mod = i(vprobe_mod)",
-              f"wrdata {wave} i_dac i_sw i_mod v(vdd)",
+              f"wrdata {wave} i_dac i_sw i_mod v(vdd) v(vtail) v(xdac.xband.input) v(xdac.xband.input_quiet)",
               "quit",
               ".endc",
               ".end",
@@ -129,6 +144,18 @@ def smallest_margin(margins):
     return device, margins[device]
 
 
+def release_step(time, vtail, release, window=RELEASE_WINDOW):
+    """Change of vtail from the window before the bypass's release to the last window of the run, in V."""
+    time, vtail = np.asarray(time, dtype=float), np.asarray(vtail, dtype=float)
+    if time.shape != vtail.shape or time.size < 2 or not np.all(np.isfinite(vtail)):
+        raise SimulationError("vtail waveform is garbled")
+    before = (time >= release - window) & (time < release)
+    after = time > time[-1] - window
+    if not before.any() or not after.any() or time[-1] - window <= release:
+        raise SimulationError("the run does not cover a window on each side of the release")
+    return vtail[after].mean() - vtail[before].mean()
+
+
 def main():
     ctx = Context("bias", CELLS)
 
@@ -146,7 +173,7 @@ def main():
         tag = f"{round(ramp * 1e6)}us"
         wave = f"ramp_{tag}.txt"
         ctx.run(f"bias_{tag}", deck(ctx, ramp, wave))
-        time, (i_dac, i_sw, i_mod, supply) = read_wrdata(ctx.dir / wave, 4)
+        time, (i_dac, i_sw, i_mod, supply, vtail, filter_in, filter_out) = read_wrdata(ctx.dir / wave, 7)
         currents = [i_dac, i_sw, i_mod]
         settle, finals = settle_time(time, currents, supply, ctx.vdd, [NOMINAL[name] for name in OUTPUTS])
         suffix = "" if ramp == RAMPS[0] else f"_{tag}"
@@ -155,6 +182,15 @@ def main():
         if settle / REFERENCE_PERIOD > SETTLE_LIMIT_CYCLES:
             raise SimulationError(f"bias settles in {settle / REFERENCE_PERIOD:.1f} cycles, "
                                   f"over {SETTLE_LIMIT_CYCLES}")
+        # the filter charged through its bypass, and the release's step on the master node
+        release = release_time(ramp)
+        before = (time >= release - RELEASE_WINDOW) & (time < release)
+        emit(f"filter_offset_uv{suffix}", 1e6 * np.abs(filter_in[before] - filter_out[before]).max())
+        step = release_step(time, vtail, release)
+        emit(f"release_vtail_uv{suffix}", 1e6 * step)
+        if abs(step) * 1e6 > RELEASE_LIMIT_UV:
+            raise SimulationError(f"the bypass release moves vtail by {1e6 * step:.1f} uV, "
+                                  f"over {RELEASE_LIMIT_UV} uV")
         if ramp == RAMPS[0]:
             for name, final in zip(OUTPUTS, finals):
                 emit(f"{name}_ua", final * 1e6)

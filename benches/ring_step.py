@@ -59,12 +59,14 @@ def circuit(ctx, low, high):
         "* tail bias from the master levels",
         f"vmaster vtail 0 dc {low:.5g} pwl({pwl}) ac 1",
         "",
-        "xring vtail iref_sw ring_rst ck vdd 0 ring",
+        "xring vtail iref_sw ring_rst ref_bypass ck vdd 0 ring",
         "xtile_buffer tile_out ck tile 0 sg13g2_buf_8",
         "ctile ck 0 100f",
         "xdivider_in divider_out ck tile 0 sg13g2_inv_1",
         f"vrst rst_level 0 pwl(0 {ctx.vdd:g} {RELEASE:g} {ctx.vdd:g} {RELEASE + 50e-12:g} 0)",
         "xbuf_rst ring_rst rst_level logic 0 sg13g2_buf_1",
+        "vref_bypass ref_bypass_level 0 dc 0",
+        "xbuf_ref_bypass ref_bypass ref_bypass_level logic 0 sg13g2_buf_1",
         ""])
 
 

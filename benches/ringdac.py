@@ -46,8 +46,8 @@ def circuit(ctx):
              f"vlogic logic 0 {ctx.vdd:g}",
              f"vtile tile 0 {ctx.vdd:g}",
              "xbias iref_dac iref_sw iref_mod vdd 0 bias",
-             "xdac iref_dac band2 band1 band0 code5 code4 code3 code2 code1 code0 up dn vtail vdd 0 dac",
-             "xring vtail iref_sw ring_rst ck vdd 0 ring",
+             "xdac iref_dac band2 band1 band0 code5 code4 code3 code2 code1 code0 up dn ref_bypass vtail vdd 0 dac",
+             "xring vtail iref_sw ring_rst ref_bypass ck vdd 0 ring",
              "",
              "* detector reference on the third bias output",
              "xload_mod iref_mod iref_mod 0 0 sg13_lv_nmos w=4u l=1u",
@@ -62,7 +62,8 @@ def circuit(ctx):
              "xdivider_in divider_out ck tile 0 sg13g2_inv_1",
              "",
              "* control bits and reset through kit buffers"]
-    for bit in BITS + ["up", "dn"]:
+    # the reference filters start charged at the operating point, so their bypass stays open
+    for bit in BITS + ["up", "dn", "ref_bypass"]:
         lines += [f"v{bit} {bit}_level 0 dc 0",
                   f"xbuf_{bit} {bit} {bit}_level logic 0 sg13g2_buf_1"]
     kick_top = KICK_AT + KICK_EDGE

@@ -191,3 +191,58 @@ def test_operating_point_deck_reads_each_mirror_from_the_model():
         assert f"let {device}_vsd = @n.xbias.xcore.{device}.nsg13_lv_pmos[vds]" in deck
         assert f"let {device}_vdss = @n.xbias.xcore.{device}.nsg13_lv_pmos[vdss]" in deck
         assert f"print {device}_vsd" in deck and f"print {device}_vdss" in deck
+
+
+# release step of the reference filters' bypass
+
+def release_record(before, after, release=2e-6, stop=3e-6):
+    time = np.linspace(0, stop, 3001)
+    return time, np.where(time < release, before, after), release
+
+
+def test_release_step_is_after_less_before():
+    time, vtail, release = release_record(0.5, 0.5001)
+    assert bias.release_step(time, vtail, release) == pytest.approx(1e-4, rel=1e-6)
+
+
+def test_release_step_keeps_its_sign():
+    time, vtail, release = release_record(0.5001, 0.5)
+    assert bias.release_step(time, vtail, release) == pytest.approx(-1e-4, rel=1e-6)
+
+
+def test_release_step_ignores_what_comes_before_its_window():
+    time, vtail, release = release_record(0.5, 0.5)
+    vtail = np.where(time < 1e-6, 0.0, vtail)
+    assert bias.release_step(time, vtail, release) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_release_step_needs_a_window_after_the_release():
+    time, vtail, release = release_record(0.5, 0.5, release=2.95e-6)
+    with pytest.raises(SimulationError):
+        bias.release_step(time, vtail, release)
+
+
+@pytest.mark.parametrize("bad", ["nan", "short"])
+def test_release_step_garbled_input_raises(bad):
+    time, vtail, release = release_record(0.5, 0.5)
+    if bad == "nan":
+        vtail = vtail.copy()
+        vtail[10] = np.nan
+    else:
+        vtail = vtail[:-5]
+    with pytest.raises(SimulationError):
+        bias.release_step(time, vtail, release)
+
+
+class FakeContext:
+    vdd = 1.2
+
+    def includes(self, *blocks):
+        return "".join(f"* {block}\n" for block in blocks)
+
+
+def test_start_up_deck_releases_the_bypass_after_the_hold():
+    deck = bias.deck(FakeContext(), 1e-6, "wave.txt")
+    release = 1e-6 + 131 * 20e-9
+    assert f"{release:g} 1.2 {release + 50e-12:g} 0)" in deck
+    assert "up dn ref_bypass vtail vdd 0 dac" in deck

@@ -13,6 +13,7 @@ C {opin.sym} -300 150 0 0 {name=p6 lab=cascode_current}
 C {opin.sym} -300 180 0 0 {name=p7 lab=cascode_low}
 C {iopin.sym} -300 210 0 0 {name=p8 lab=VDD}
 C {iopin.sym} -300 240 0 0 {name=p9 lab=VSS}
+C {ipin.sym} -300 270 0 0 {name=p10 lab=ref_bypass}
 T {0.15 V, gate of the stage A cascodes} -60 250 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 200 0 0 {name=R1 w=1u l=28u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 170 0 0 {name=l1 lab=iref_dac}
@@ -38,7 +39,7 @@ C {lab_pin.sym} 1080 200 0 0 {name=l12 lab=band2_n}
 T {stage A base, 13 fingers} 1240 250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 200 0 0 {name=M2 l=2u w=13u ng=13 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 170 0 0 {name=l13 lab=base_a}
-C {lab_pin.sym} 1280 200 0 0 {name=l14 lab=input}
+C {lab_pin.sym} 1280 200 0 0 {name=l14 lab=input_quiet}
 C {lab_pin.sym} 1320 230 0 0 {name=l15 lab=VSS}
 C {lab_pin.sym} 1320 200 0 0 {name=l16 lab=VSS}
 T {cascode, long against DIBL} -60 490 0 0 0.2 0.2 {}
@@ -50,7 +51,7 @@ C {lab_pin.sym} 20 440 0 0 {name=l20 lab=VSS}
 T {2 fingers, x15/13 with band0} 200 490 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 440 0 0 {name=M4 l=2u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 410 0 0 {name=l21 lab=extra_a}
-C {lab_pin.sym} 240 440 0 0 {name=l22 lab=input}
+C {lab_pin.sym} 240 440 0 0 {name=l22 lab=input_quiet}
 C {lab_pin.sym} 280 470 0 0 {name=l23 lab=VSS}
 C {lab_pin.sym} 280 440 0 0 {name=l24 lab=VSS}
 T {cascode} 460 490 0 0 0.2 0.2 {}
@@ -168,3 +169,27 @@ C {lab_pin.sym} 500 1160 0 0 {name=l98 lab=stage_b}
 C {lab_pin.sym} 540 1190 0 0 {name=l99 lab=VSS}
 C {lab_pin.sym} 540 1160 0 0 {name=l100 lab=VSS}
 T {Stages A, B and C multiply by 15/13, 70/52 and 111/62. The last two are the square and fourth power of 15/13 with about 1 % added for the compression in the diodes that follow, so every band step comes out near 1.135. The stage A cascodes sit on R1 above the input diode and the others on M21 and M23, so no drain follows VDD.} 720 1160 0 0 0.2 0.2 {}
+T {reference low-pass, about 7 kHz with Cfilter} 1500 1400 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1560 1360 0 0 {name=Rfilter w=0.5u l=3000u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1560 1330 0 0 {name=l200 lab=input}
+C {lab_pin.sym} 1560 1390 0 0 {name=l201 lab=input_quiet}
+T {15 pF} 1760 1400 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1820 1360 0 0 {name=Cfilter model=cap_cmim w=100u l=100u m=1 spiceprefix=X}
+C {lab_pin.sym} 1820 1330 0 0 {name=l202 lab=input_quiet}
+C {lab_pin.sym} 1820 1390 0 0 {name=l203 lab=VSS}
+T {bypass while ring_rst is high, so the filter charges with the bias} 2020 1400 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2080 1360 0 0 {name=Mbypass_n l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2100 1330 0 0 {name=l204 lab=input}
+C {lab_pin.sym} 2060 1360 0 0 {name=l205 lab=ref_bypass}
+C {lab_pin.sym} 2100 1390 0 0 {name=l206 lab=input_quiet}
+C {lab_pin.sym} 2100 1360 0 0 {name=l207 lab=VSS}
+T {bypass, PMOS half} 2280 1400 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2340 1360 0 0 {name=Mbypass_p l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2360 1330 0 0 {name=l208 lab=input}
+C {lab_pin.sym} 2320 1360 0 0 {name=l209 lab=ref_bypass_n}
+C {lab_pin.sym} 2360 1390 0 0 {name=l210 lab=input_quiet}
+C {lab_pin.sym} 2360 1360 0 0 {name=l211 lab=VDD}
+T {bypass complement} 2540 1400 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 2600 1360 0 0 {name=x4 VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} 2560 1360 0 0 {name=l212 lab=ref_bypass}
+C {lab_pin.sym} 2640 1360 0 0 {name=l213 lab=ref_bypass_n}

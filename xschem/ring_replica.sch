@@ -10,6 +10,7 @@ C {opin.sym} -300 -360 0 0 {name=p3 lab=vbp}
 C {opin.sym} -300 -390 0 0 {name=p4 lab=vcas}
 C {iopin.sym} -300 -420 0 0 {name=p5 lab=VDD}
 C {iopin.sym} -300 -450 0 0 {name=p6 lab=VSS}
+C {ipin.sym} -300 -480 0 0 {name=p7 lab=ref_bypass}
 T {iref_sw diode, long for mirror accuracy} 30 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=Mref l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 0 0 0 {name=l1 lab=iref_sw}
@@ -18,7 +19,7 @@ C {lab_pin.sym} 20 -30 0 0 {name=l3 lab=iref_sw}
 C {lab_pin.sym} 20 30 0 0 {name=l4 lab=VSS}
 T {matched to Mref in length and layout} 290 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 0 0 0 {name=Mswing l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 240 0 0 0 {name=l5 lab=iref_sw}
+C {lab_pin.sym} 240 0 0 0 {name=l5 lab=iref_quiet}
 C {lab_pin.sym} 280 0 0 0 {name=l6 lab=VSS}
 C {lab_pin.sym} 280 -30 0 0 {name=l7 lab=vref}
 C {lab_pin.sym} 280 30 0 0 {name=l8 lab=VSS}
@@ -142,3 +143,27 @@ T {0.5 pF to VDD: dominant pole, and vbp follows a fast supply step} 1070 640 0 
 C {sg13g2_pr/cap_cmim.sym} 1040 600 0 0 {name=Ccomp model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
 C {lab_pin.sym} 1040 570 0 0 {name=l85 lab=vbp}
 C {lab_pin.sym} 1040 630 0 0 {name=l86 lab=VDD}
+T {swing reference low-pass, about 7 kHz with Cfilter, as the DAC's} 30 1060 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 1020 0 0 {name=Rfilter w=0.5u l=3000u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 990 0 0 {name=l200 lab=iref_sw}
+C {lab_pin.sym} 0 1050 0 0 {name=l201 lab=iref_quiet}
+T {15 pF} 290 1060 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 260 1020 0 0 {name=Cfilter model=cap_cmim w=100u l=100u m=1 spiceprefix=X}
+C {lab_pin.sym} 260 990 0 0 {name=l202 lab=iref_quiet}
+C {lab_pin.sym} 260 1050 0 0 {name=l203 lab=VSS}
+T {bypass while ring_rst is high} 550 1060 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 1020 0 0 {name=Mbypass_n l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 990 0 0 {name=l204 lab=iref_sw}
+C {lab_pin.sym} 500 1020 0 0 {name=l205 lab=ref_bypass}
+C {lab_pin.sym} 540 1050 0 0 {name=l206 lab=iref_quiet}
+C {lab_pin.sym} 540 1020 0 0 {name=l207 lab=VSS}
+T {bypass, PMOS half} 810 1060 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 1020 0 0 {name=Mbypass_p l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 800 990 0 0 {name=l208 lab=iref_sw}
+C {lab_pin.sym} 760 1020 0 0 {name=l209 lab=ref_bypass_n}
+C {lab_pin.sym} 800 1050 0 0 {name=l210 lab=iref_quiet}
+C {lab_pin.sym} 800 1020 0 0 {name=l211 lab=VDD}
+T {bypass complement} 1070 1060 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 1040 1020 0 0 {name=xbypass VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} 1000 1020 0 0 {name=l212 lab=ref_bypass}
+C {lab_pin.sym} 1080 1020 0 0 {name=l213 lab=ref_bypass_n}
