@@ -8,10 +8,13 @@ The dac turns band[2:0], code[5:0], up and dn into the tail master current I_m, 
 | band2..band0 | in | band, 0 to 7 |
 | code5..code0 | in | fine code from the counter, 0 to 63 |
 | up, dn | in | proportional step, high for the detector's pulse |
+| ref_bypass | in | high shorts the reference filter, driven by the controller's bypass_static |
 | vtail | out | gate and drain of the tail master (5u by 0.5u) with its cap_cmim |
 | VDD, VSS | supply | 1.2 V |
 
 `dac_band` multiplies the 20 uA by the band factor in three mirror stages in a row. Each stage has a base leg and an extra leg that band0, band1 or band2 steers into the next diode or into a dump at the supply, so every mirror stays on. The extras give 15/13, 70/52 and 111/62, which are 15/13 and its square and fourth power with about 1 % added for the compression further down, so the eight bands form one geometric series of finger ratios. The output, 20 uA at band 0, goes into the fine DAC's reference diode.
+
+The input diode's gate reaches the first stage's mirrors through a low-pass of about 7 kHz, an rppd of 0.5u by 3000u (1.56 MOhm) and a cap_cmim of 100u by 100u (15 pF), so the noise of the bias core and of the input diode stays out of the loop band. A transmission gate of 2u devices shorts the resistor while ref_bypass is high, which the controller holds from reset until three REF edges after ring_rst falls, so the filter charges with the bias (a time constant of about 50 ns) and band search counts on a settled reference. The mirrors' gate leakage through the resistor leaves the filtered gate 8 to 25 uV below the diode's at slow to fast, which is a few hundredths of an LSB. The bias bench releases the bypass 131 cycles after the supply ramp and prints the step on vtail.
 
 `dac_fine` mirrors the band current into a main leg of 268 units and six binary legs of 1 to 32 units, all cascoded PMOS of 0.5u by 10u fingers. Each binary leg is steered by NMOS switches into the sum node or into a dump node. One unit is therefore 1/268 of the band current at every band, and the binary weights are finger counts of one device each.
 

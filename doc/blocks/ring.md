@@ -2,7 +2,7 @@
 
 The ring is three source-coupled NMOS stages in a loop, with the wrap crossed so that the loop inverts. Each stage has a tail of six copies of the DAC's master (5u by 0.5u) under a cascode, a 60u pair and a symmetric load on each side: a diode-connected PMOS in parallel with a PMOS whose gate is vbp. A cap_cmim of 6u by 6u on every output makes a linear part of the node load, so the frequency follows the tail current rather than the device capacitances.
 
-The replica sets vbp. It is half a stage (three master copies, half the cascode, one pair device with its gate at VDD) driving one full-size load, so its load carries the current that each load of the ring carries at the crossing point. An amplifier holds that load's drop equal to the drop of iref_sw in an rppd resistor hung from VDD, about 0.18 V at typ. The mirror that feeds the resistor is a 4u by 4u device matched to its 4u by 4u reference, and a 0.5u by 100u rhigh from the resistor's foot to VSS draws about 4 uA more as VDD rises, which trims the pushing. Note that at full current the diode loads clamp the swing at about 0.4 V at every corner, so the frequency follows the tail current more than this reference (note on the ring's frequency at the crossings). The load's conductance at the crossing point is then proportional to the tail current, and so is the frequency. Both inputs of the amplifier sit near VDD, so two NMOS followers shift them down into the range of its NMOS pair. The cascode bias comes from iref_sw through a PMOS mirror into a 4u by 4u diode at 80 uA, decoupled by 1 pF.
+The replica sets vbp. It is half a stage (three master copies, half the cascode, one pair device with its gate at VDD) driving one full-size load, so its load carries the current that each load of the ring carries at the crossing point. An amplifier holds that load's drop equal to the drop of iref_sw in an rppd resistor hung from VDD, about 0.18 V at typ. The mirror that feeds the resistor (32.5u of rppd) is a 4u by 4u device matched to its 4u by 4u reference. Its gate sits behind the same 7 kHz low-pass and bypass as the DAC's input (doc/blocks/dac.md), so the bias core's noise is filtered on the swing reference exactly as on vtail, where the two cancel at low frequency. vbp's 0.5 pF compensation capacitor goes to VDD, so vbp follows a fast supply step with the loads' sources. The rhigh pushing trim of the first matched mirror is gone, because the kit's rppd, rsil and cap_cmim are the only passives this IP uses (note on the removed trim). Note that at full current the diode loads clamp the swing at about 0.4 V at every corner, so the frequency follows the tail current more than this reference (note on the ring's frequency at the crossings). The load's conductance at the crossing point is then proportional to the tail current, and so is the frequency. Both inputs of the amplifier sit near VDD, so two NMOS followers shift them down into the range of its NMOS pair. The cascode bias comes from iref_sw through a PMOS mirror into a 4u by 4u diode at 80 uA, decoupled by 1 pF.
 
 ring_rst drives a 2u NMOS that pulls stage 1's outn towards VSS, which stops the ring with stage 1 low on outn and the other stages following. The buffer is an NMOS pair with a PMOS mirror load, tailed by two master copies, followed by a small inverter, sg13g2_inv_2 and sg13g2_inv_8.
 
@@ -10,9 +10,9 @@ ring_rst drives a 2u NMOS that pulls stage 1's outn towards VSS, which stops the
 
 | cell | port order |
 |---|---|
-| ring | vtail iref_sw ring_rst ck VDD VSS |
+| ring | vtail iref_sw ring_rst ref_bypass ck VDD VSS |
 | ring_stage | inp inn vtail vcas vbp rst outp outn VDD VSS |
-| ring_replica | vtail iref_sw vbp vcas VDD VSS |
+| ring_replica | vtail iref_sw vbp vcas VDD VSS ref_bypass |
 | ring_buffer | inp inn vtail ck VDD VSS |
 
 ## Stage devices
