@@ -1,12 +1,14 @@
 #!/usr/bin/env python3
-"""Ring response to a proportional kick: replica settling, frequency rise, replica pole."""
+"""Ring response to a proportional kick: replica settling, frequency rise, right sign, replica pole."""
 
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from rakkel import meas  # noqa: E402
 from rakkel.spice import Context, SimulationError, bench_main, emit, read_wrdata  # noqa: E402
 
 CELLS = ["bias_core", "ring_stage", "ring_replica", "ring_buffer"]
@@ -16,10 +18,19 @@ ALPHA = 0.17
 RELEASE = 2e-9
 PULSE_AT, PULSE_WIDTH = 20e-9, 2e-9
 STEP_AT, STEP_WIDTH = 40e-9, 20e-9
-STOP = 75e-9
+STOP = 85e-9
 EDGE = 100e-12
 F_GUESS = 800e6
 STEPS_PER_CYCLE = 50
+
+# windows of the level before a step, of its settled level, and of the stage delays' shares
+BASE_WINDOW = 2e-9
+FINAL_WINDOW = 4e-9
+SHARE_WINDOW = 5e-9
+
+# three stages, each crossing zero rising and falling once a period
+STAGES = 3
+KINDS = 2 * STAGES
 
 # The DAC's master node carries tau = 25 ns, which would hide the replica, so the
 # bench drives vtail as a voltage taken from a copy of the master diode.
@@ -78,6 +89,8 @@ def control(ctx):
         "destroy all",
         f"tran {step:.4g} {STOP:g} 0 {step:.4g}",
         "wrdata step.txt v(ck) v(xring.vbp) v(vtail)",
+        "wrdata stages.txt " + " ".join(
+            f"v(xring.stage{k}_p)-v(xring.stage{k}_n)" for k in range(1, STAGES + 1)),
         "quit", ".endc", ".end", ""])
 
 
@@ -148,6 +161,125 @@ def period_average(time, wave, edges):
     return 0.5 * (edges[1:] + edges[:-1]), np.diff(total) / np.diff(edges)
 
 
+def stage_crossings(time, differences):
+    """Zero crossings of the stages' differential outputs in time order, and the kind of each.
+
+    The kind is 2 * stage + 0 for a rising and + 1 for a falling crossing.
+    """
+    if len(differences) != STAGES:
+        raise SimulationError(f"{len(differences)} stage outputs, expected {STAGES}")
+    times, kinds = [], []
+    for stage, wave in enumerate(differences):
+        for edge, name in enumerate(meas.EDGES):
+            try:
+                found = meas.crossings(time, wave, 0.0, name)
+            except ValueError as err:
+                raise SimulationError(f"stage {stage + 1}: {err}") from err
+            times.append(found)
+            kinds.append(np.full(found.size, 2 * stage + edge))
+    times, kinds = np.concatenate(times), np.concatenate(kinds)
+    order = np.argsort(times, kind="stable")
+    times, kinds = times[order], kinds[order]
+
+    # every kind once a period, always in the same order
+    if times.size < 4 * KINDS:
+        raise SimulationError(f"only {times.size} stage crossings")
+    if np.unique(kinds[:KINDS]).size != KINDS or np.any(kinds[KINDS:] != kinds[:-KINDS]):
+        raise SimulationError("stage crossings out of their cyclic order")
+    return times, kinds
+
+
+def interval_frequency(times, kinds, window):
+    """Frequency over each interval between successive stage crossings, at its midpoint.
+
+    The stage delays differ slightly, so each interval is scaled by its own share of the
+    period, as found over the window.
+    """
+    times = np.asarray(times, dtype=float)
+    kinds = np.asarray(kinds)
+    if times.ndim != 1 or times.shape != kinds.shape or times.size < 2:
+        raise SimulationError("garbled stage crossings")
+    if not np.all(np.isfinite(times)) or not np.all(np.diff(times) > 0):
+        raise SimulationError("stage crossings are not increasing")
+    if not np.issubdtype(kinds.dtype, np.integer) or kinds.min() < 0 or kinds.max() >= KINDS:
+        raise SimulationError("stage crossings of unknown kind")
+    start, stop = window
+    spans = np.diff(times)
+    kind = kinds[1:]
+
+    # shares of the period
+    inside = (times[:-1] >= start) & (times[1:] <= stop)
+    counts = np.bincount(kind[inside], minlength=KINDS)
+    if counts.min() < 2:
+        raise SimulationError(f"fewer than two periods of stage crossings in {window}")
+    mean_span = np.bincount(kind[inside], weights=spans[inside], minlength=KINDS) / counts
+    share = mean_span / mean_span.sum()
+
+    return 0.5 * (times[1:] + times[:-1]), share[kind] / spans
+
+
+@dataclass(frozen=True)
+class StepResponse:
+    right_sign_s: float
+    wrong_way_pct: float
+    before_hz: float
+    final_hz: float
+
+
+def right_sign(time, frequency, start, stop, direction):
+    """Response of the frequency to a step of tail current at start, settled by stop.
+
+    right_sign_s is the time after start from which the frequency stays on the side of its
+    level before start that direction (+1 up, -1 down) gives, and wrong_way_pct the largest
+    excursion the other way, in percent of the settled change.
+    """
+    time = np.asarray(time, dtype=float)
+    frequency = np.asarray(frequency, dtype=float)
+    if time.ndim != 1 or time.shape != frequency.shape or time.size < 2:
+        raise SimulationError("garbled frequency record")
+    if not np.all(np.isfinite(time)) or not np.all(np.isfinite(frequency)):
+        raise SimulationError("frequency record holds NaN or infinite values")
+    if not np.all(np.diff(time) > 0):
+        raise SimulationError("frequency record time is not increasing")
+    if direction not in (1, -1):
+        raise SimulationError(f"step direction {direction!r} is not +1 or -1")
+
+    # levels
+    before = frequency[(time >= start - BASE_WINDOW) & (time < start)]
+    final = frequency[(time >= stop - FINAL_WINDOW) & (time < stop)]
+    if before.size < 2 or final.size < 2:
+        raise SimulationError("frequency record does not cover the step's windows")
+    change = final.mean() - before.mean()
+    if direction * change < 1e-3 * before.mean():
+        raise SimulationError(
+            f"frequency moved by {change / before.mean():+.2e} on a step of sign {direction:+d}")
+
+    # deviation in units of the settled change, positive on the right side
+    during = (time >= start) & (time < stop)
+    moment = time[during]
+    deviation = (frequency[during] - before.mean()) / change
+    peak = 100 * max(0.0, -deviation.min())
+    wrong = np.flatnonzero(deviation <= 0)
+    if wrong.size == 0:
+        return StepResponse(0.0, peak, float(before.mean()), float(final.mean()))
+    last = wrong[-1]
+    if last == moment.size - 1:
+        raise SimulationError("frequency is on the wrong side at the end of the step")
+    fraction = -deviation[last] / (deviation[last + 1] - deviation[last])
+    crossing = moment[last] + fraction * (moment[last + 1] - moment[last])
+    return StepResponse(float(max(0.0, crossing - start)), peak,
+                        float(before.mean()), float(final.mean()))
+
+
+def worse_direction(responses):
+    """Longest right-sign time in periods of each step's settled frequency, and the largest wrong-way peak."""
+    if not responses:
+        raise SimulationError("no step responses")
+    periods = max(response.right_sign_s * response.final_hz for response in responses)
+    peak = max(response.wrong_way_pct for response in responses)
+    return periods, peak
+
+
 def pole_mhz(freq, gain):
     """-3 dB frequency of the vtail-to-vbp transfer, against its low-frequency value."""
     reference = gain[0]
@@ -188,6 +320,21 @@ def main():
         raise SimulationError("no ck periods around the pulse")
     extra = np.trapezoid(inst[pulse] - before.mean(), mid[pulse])
     emit("pulse_phase_cycles", extra)
+
+    # sign of the response, up and down, from the stage crossings
+    time, differences = read_wrdata(ctx.dir / "stages.txt", STAGES)
+    crossings, kinds = stage_crossings(time, differences)
+    responses = []
+    steps = [("up", STEP_AT, STEP_AT + STEP_WIDTH, 1), ("down", STEP_AT + STEP_WIDTH, STOP, -1)]
+    for name, start, stop, direction in steps:
+        middle, frequency = interval_frequency(crossings, kinds, (start - SHARE_WINDOW, start))
+        response = right_sign(middle, frequency, start, stop, direction)
+        emit(f"right_sign_{name}_ns", 1e9 * response.right_sign_s)
+        emit(f"wrong_way_{name}_pct", response.wrong_way_pct)
+        responses.append(response)
+    periods, peak = worse_direction(responses)
+    emit("right_sign_periods", periods)
+    emit("wrong_way_peak_pct", peak)
     emit("cpu_s", ctx.cpu_s)
 
 

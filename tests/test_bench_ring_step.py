@@ -179,3 +179,147 @@ def test_pole_is_first_fall_below_3_db():
 def test_pole_garbled_transfer_raises(gain):
     with pytest.raises(SimulationError):
         ring_step.pole_mhz(FREQ, gain)
+
+
+# stage crossings
+
+def stage_outputs(phase, offsets=(0.0, 0.31, 0.69), amplitude=0.2):
+    """Differential outputs of three stages on a common phase in cycles, with unequal stage delays."""
+    return [amplitude * np.sin(2 * np.pi * (phase - offset / 2)) for offset in offsets]
+
+
+def stepped_phase(time, start, low, high):
+    return np.where(time < start, low * time, low * start + high * (time - start))
+
+
+def test_stage_crossings_six_a_period_in_order():
+    time = np.linspace(0, 20 * NS, 20001)
+    differences = stage_outputs(800 * MHZ * time)
+
+    crossings, kinds = ring_step.stage_crossings(time, differences)
+    assert crossings.size == pytest.approx(6 * 16, abs=2)
+    assert sorted(kinds[:6]) == list(range(6))
+    assert np.all(kinds[6:] == kinds[:-6])
+    # stage 1 rises at whole cycles and falls half a cycle later
+    assert crossings[kinds == 0][:3] == pytest.approx(np.arange(1, 4) / (800 * MHZ), abs=0.1 * PS)
+    assert crossings[kinds == 1][:3] == pytest.approx((np.arange(3) + 0.5) / (800 * MHZ), abs=0.1 * PS)
+
+
+def test_interval_frequency_removes_unequal_delays_and_follows_a_step():
+    time = np.linspace(0, 30 * NS, 60001)
+    differences = stage_outputs(stepped_phase(time, 15 * NS, 750 * MHZ, 870 * MHZ))
+    crossings, kinds = ring_step.stage_crossings(time, differences)
+
+    middle, frequency = ring_step.interval_frequency(crossings, kinds, (8 * NS, 15 * NS))
+    spans = np.diff(crossings)
+    assert spans[(middle > 8 * NS) & (middle < 15 * NS)].std() > 0.1 * spans.mean()
+    assert frequency[(middle > 2 * NS) & (middle < 14.8 * NS)] == pytest.approx(750 * MHZ, rel=1e-4)
+    assert frequency[(middle > 15.2 * NS) & (middle < 29 * NS)] == pytest.approx(870 * MHZ, rel=1e-4)
+
+
+@pytest.mark.parametrize("damage", ["two stages", "stalled stage", "nan", "no crossing"])
+def test_stage_crossings_garbled_record_raises(damage):
+    time = np.linspace(0, 20 * NS, 20001)
+    differences = stage_outputs(800 * MHZ * time)
+    if damage == "two stages":
+        differences = differences[:2]
+    elif damage == "stalled stage":
+        differences[1] = np.where(time < 12 * NS, differences[1], 0.2)
+    elif damage == "nan":
+        differences[2][5000] = np.nan
+    else:
+        differences[0] = np.full(time.size, -0.2)
+
+    with pytest.raises(SimulationError):
+        ring_step.stage_crossings(time, differences)
+
+
+def test_interval_frequency_needs_periods_in_its_window():
+    time = np.linspace(0, 20 * NS, 20001)
+    crossings, kinds = ring_step.stage_crossings(time, stage_outputs(800 * MHZ * time))
+
+    with pytest.raises(SimulationError):
+        ring_step.interval_frequency(crossings, kinds, (10 * NS, 11.5 * NS))
+
+
+# right sign after a step
+
+STEP = 40 * NS
+SETTLED = 60 * NS
+SAMPLES = np.sort(np.random.default_rng(7).uniform(30 * NS, SETTLED, 400))
+
+
+def response(shape, time=SAMPLES, start=STEP, low=750 * MHZ, change=120 * MHZ):
+    """Frequency record from a shape in units of the change, given as (ns after start, value) corners."""
+    after, value = zip(*shape)
+    return low + change * np.interp((time - start) / NS, after, value, left=0.0)
+
+
+# right-way kick, then a dip of 0.4 that ends 2 ns after the step; the slope holds through
+# each crossing, so a straight line between samples finds it exactly
+DIP_THEN_RISE = [(0, 0), (0.2, 0.3), (0.4, 0), (1.0, -0.4), (1.4, -0.4), (2.0, 0), (2.6, 0.4),
+                 (4.0, 1.0)]
+
+
+def test_right_sign_after_a_dip():
+    result = ring_step.right_sign(SAMPLES, response(DIP_THEN_RISE), STEP, SETTLED, 1)
+
+    assert result.right_sign_s == pytest.approx(2.0 * NS, abs=1 * PS)
+    assert result.wrong_way_pct == pytest.approx(40, abs=0.5)
+    assert result.before_hz == pytest.approx(750 * MHZ)
+    assert result.final_hz == pytest.approx(870 * MHZ)
+
+
+def test_right_sign_zero_without_a_dip():
+    result = ring_step.right_sign(SAMPLES, response([(0, 0), (3.0, 1.0)]), STEP, SETTLED, 1)
+
+    assert result.right_sign_s == 0.0
+    assert result.wrong_way_pct == 0.0
+
+
+def test_right_sign_of_a_downward_step():
+    start, stop = STEP + 5 * NS, SETTLED + 5 * NS
+    time = np.sort(np.random.default_rng(8).uniform(35 * NS, stop, 400))
+    shape = [(0, 0), (0.8, -0.6), (1.2, -0.6), (3.0, 0), (4.0, 1 / 3), (5.0, 1.0)]
+    frequency = response(shape, time, start, 870 * MHZ, -120 * MHZ)
+
+    result = ring_step.right_sign(time, frequency, start, stop, -1)
+    assert result.right_sign_s == pytest.approx(3.0 * NS, abs=1 * PS)
+    assert result.wrong_way_pct == pytest.approx(60, abs=0.5)
+    assert result.final_hz == pytest.approx(750 * MHZ)
+    with pytest.raises(SimulationError):
+        ring_step.right_sign(time, frequency, start, stop, 1)
+
+
+@pytest.mark.parametrize("first, second", [((2.0, 870, 40), (2.2, 750, 20)),
+                                           ((2.2, 750, 20), (2.0, 870, 40))])
+def test_worse_direction_in_periods_of_its_own_final_frequency(first, second):
+    responses = [ring_step.StepResponse(span * NS, peak, 800 * MHZ, final * MHZ)
+                 for span, final, peak in (first, second)]
+
+    periods, peak = ring_step.worse_direction(responses)
+    assert periods == pytest.approx(2.0 * 0.870)
+    assert peak == 40
+
+
+@pytest.mark.parametrize("damage", ["empty", "nan", "short", "before", "flat", "late", "unordered"])
+def test_right_sign_garbled_record_raises(damage):
+    time, frequency = SAMPLES.copy(), response(DIP_THEN_RISE)
+    if damage == "empty":
+        time, frequency = time[:0], frequency[:0]
+    elif damage == "nan":
+        frequency[200] = np.nan
+    elif damage == "short":
+        frequency = frequency[:-1]
+    elif damage == "before":
+        keep = time >= STEP
+        time, frequency = time[keep], frequency[keep]
+    elif damage == "flat":
+        frequency = np.full(time.size, 750 * MHZ)
+    elif damage == "late":
+        frequency = response([(0, 0), (3.0, 1.0), (19.8, 1.0), (19.85, -0.5), (20, -0.5)])
+    else:
+        time = time[::-1]
+
+    with pytest.raises(SimulationError):
+        ring_step.right_sign(time, frequency, STEP, SETTLED, 1)
