@@ -2,7 +2,7 @@
 
 The ring is three source-coupled NMOS stages in a loop, with the wrap crossed so that the loop inverts. Each stage has a tail of six copies of the DAC's master (5u by 0.5u) under a cascode, a 60u pair and a symmetric load on each side: a diode-connected PMOS in parallel with a PMOS whose gate is vbp. A cap_cmim of 6u by 6u on every output makes a linear part of the node load, so the frequency follows the tail current rather than the device capacitances.
 
-The replica sets vbp. It is half a stage (three master copies, half the cascode, one pair device with its gate at VDD) driving one full-size load, so its load carries the current that each load of the ring carries at the crossing point. An amplifier holds that load's drop equal to the drop of iref_sw in an rppd resistor hung from VDD, about 0.18 V at typ. The mirror that feeds the resistor is a 4u by 4u device matched to its 4u by 4u reference, and a 0.5u by 100u rhigh from the resistor's foot to VSS draws about 4 uA more as VDD rises, which trims the pushing. Note that at full current the diode loads clamp the swing at about 0.4 V at every corner, so the frequency follows the tail current more than this reference (note on the ring's frequency at the crossings). The load's conductance at the crossing point is then proportional to the tail current, and so is the frequency. Both inputs of the amplifier sit near VDD, so two NMOS followers shift them down into the range of its NMOS pair. The cascode bias comes from iref_sw through a PMOS mirror into a 4u by 4u diode at 80 uA, decoupled by 1 pF.
+The replica sets vbp. It is half a stage (three master copies, half the cascode, one pair device with its gate at VDD) driving one full-size load, so its load carries the current that each load of the ring carries at the crossing point. An amplifier holds that load's drop equal to the drop of iref_sw in an rppd resistor hung from VDD, about 0.18 V at typ. The mirror that feeds the resistor is a 4u by 4u device matched to its 4u by 4u reference. The resistor is 1u by 32.5u and has no pushing trim. vbp's 0.5 pF compensation capacitor (Ccomp) goes to VDD, so vbp follows a fast supply step and the loads' gate drive holds. Note that at full current the diode loads clamp the swing at about 0.4 V at every corner, so the frequency follows the tail current more than this reference (note on the ring's frequency at the crossings). The load's conductance at the crossing point is then proportional to the tail current, and so is the frequency. Both inputs of the amplifier sit near VDD, so two NMOS followers shift them down into the range of its NMOS pair. The cascode bias comes from iref_sw through a PMOS mirror into a 4u by 4u diode at 80 uA, decoupled by 1 pF.
 
 ring_rst drives a 2u NMOS that pulls stage 1's outn towards VSS, which stops the ring with stage 1 low on outn and the other stages following. The buffer is an NMOS pair with a PMOS mirror load, tailed by two master copies, followed by a small inverter, sg13g2_inv_2 and sg13g2_inv_8.
 
@@ -29,9 +29,9 @@ ring_rst drives a 2u NMOS that pulls stage 1's outn towards VSS, which stops the
 
 ## Results
 
-`benches/ringdac.py` runs the ring on the real bias and dac, with ck loaded by an sg13g2_buf_8, 100 fF and an sg13g2_inv_1 on a separate supply, and the bits and ring_rst through sg13g2_buf_1. Each point starts from the balanced operating point with ring_rst low, is kicked into oscillation by a 150 ps reset pulse, and takes the frequency of ck over eight cycles from the 20th rising edge, with trap and about 50 steps a cycle (note "Ring benches started from the balanced point"). Pushing is the worst of the five operating points at the chosen code with the whole supply at ±2 %. Power is that of the bias, dac and ring with its buffer at the 800 MHz point. `benches/ring_step.py` drives vtail from the levels of a master diode at 52 uA and at 17 % more, because the DAC's 25 ns master node would hide the replica, and takes the replica pole from an AC run of vbp against vtail.
+`benches/ringdac.py` runs the ring on the real bias and dac, with ck loaded by an sg13g2_buf_8, 100 fF and an sg13g2_inv_1 on a separate supply, and the bits and ring_rst through sg13g2_buf_1. Each point starts from the balanced operating point with ring_rst low, is kicked into oscillation by a 150 ps reset pulse, and takes the frequency of ck over eight cycles from the 20th rising edge, with trap and about 50 steps a cycle (note "Ring benches started from the balanced point"). Pushing is the worst of the five operating points at the chosen code with the whole supply at ±2 %. Power is that of the bias, dac and ring with its buffer at the 800 MHz point.
 
-The table comes from the ringdac and ring_step benches run by hand on the schematic after the swing mirror was matched (one deck at a time). The signoff run's figures are in the datasheet.
+The table comes from the ringdac bench run by hand on the schematic after the swing mirror was matched (one deck at a time). The signoff run's figures are in the datasheet.
 
 | figure | typ | slow | fast |
 |---|---|---|---|
@@ -44,12 +44,6 @@ The table comes from the ringdac and ring_step benches run by hand on the schema
 | gain at 800 MHz, MHz per uA of master current | 13.8 | 10.2 | 13.8 |
 | power_mw at 800 MHz | 2.45 | 2.49 | 2.57 |
 | ringdac CPU, one deck at a time | 1047 s | 1020 s | 1102 s |
-| replica_pole_mhz (ring_step) | 110 | 41 | 265 |
-| replica_settle_ns (ring_step) | 6.2 | 13.1 | 3.6 |
-| freq_rise_ns | 7.9 | 6.2 | 8.1 |
-| ring_step start frequency, MHz | 792 | 758 | 821 |
-
-ring_step takes a master current near 800 MHz for each corner (54, 78 and 40 uA). Settling and rise times are read on per-period averages, so they carry about one output period of resolution.
 
 | band | typ, codes 0 / 32 / 63 (MHz) | slow | fast |
 |---|---|---|---|
@@ -63,6 +57,43 @@ ring_step takes a master current near 800 MHz for each corner (54, 78 and 40 uA)
 | 7 | 783.4 / 872.5 / 956.7 | 736.7 / 795.5 / 849.9 | 904.0 / 998.3 / 1085.8 |
 
 The slow corner misses overlap and pushing. There the bias delivers about 40 % more current than at typ, so iref_sw raises the replica's drop to about 0.26 V, and the ring moves towards the regime in which the on device of the pair leaves saturation (see the ring-swing-clipping note). The frequency then rises less than the current across each band and grows with the supply.
+
+### Tail step
+
+`benches/ring_step.py` drives vtail from the levels of a copy of the master diode, because the DAC's 25 ns master node would hide the replica. The master current comes from a table by corner (54, 78 and 40 uA at typ, slow and fast) and rises by 17 %, first as a 2 ns pulse at 20 ns, then as a step at 40 ns that falls back at 60 ns. Each edge takes 100 ps. An AC run of vbp against vtail gives the replica pole. Settling and rise times are read on per-period averages of ck, so they carry about one output period of resolution.
+
+The ring must answer a step of tail current with the right sign within one output period. We judge that on the stage outputs rather than on ck. Each stage's differential output crosses zero twice a period, so the three stages give six crossings a period, and the frequency is taken over every interval between successive crossings. The stage delays differ by up to 3 %, so each interval is scaled by its own share of the period over the 5 ns before the step. This gives one sample every stage delay (170 to 290 ps in these runs), and the moment at which the frequency changes side is interpolated between samples. In the settled states the samples scatter by at most 1.2 % of the step rms. The right-sign time is measured from the start of the vtail edge to the moment after which the frequency stays on the right side of its mean over the 2 ns before the step. The wrong-way peak is the largest excursion the other way, in percent of the settled change. right_sign_periods is the worse of the two steps in periods of the frequency that each step settles to, and wrong_way_peak_pct is the worse of the two peaks.
+
+The schematic ring of commit e5bb6be, with Ccomp to VDD and no pushing trim, gives the following (hand runs `/work/runs/ringstep/ring_step_typ`, `ring_step_slow` and `ring_step_fast`).
+
+| figure | typ | slow | fast |
+|---|---|---|---|
+| master current | 54 uA | 78 uA | 40 uA |
+| f_start_mhz | 747.0 | 896.7 | 586.7 |
+| freq_step_pct | 16.15 | 10.64 | 15.80 |
+| replica_pole_mhz | 107.8 | 41.8 | 247.1 |
+| replica_settle_ns | 6.0 | 13.4 | 4.3 |
+| freq_rise_ns | 6.1 | 11.3 | 3.6 |
+| pulse_phase_cycles | 0.368 | 0.147 | 0.316 |
+| right_sign_up_ns | 2.09 | 2.82 | 0 |
+| right_sign_down_ns | 3.08 | 4.05 | 2.29 |
+| right_sign_periods | 2.30 | 3.62 | 1.34 |
+| wrong_way_up_pct | 20.8 | 23.8 | 0 |
+| wrong_way_down_pct | 53.3 | 46.0 | 42.0 |
+| wrong_way_peak_pct | 53.3 | 46.0 | 42.0 |
+| ngspice CPU | 6.7 s | 6.6 s | 6.5 s |
+
+The table's master currents no longer put the ring near 800 MHz at slow and fast. With the table's entry set by hand to 58, 68 and 55 uA (`/work/runs/ringstep/masters.py`, hand runs `/work/runs/ringstep/at800_typ`, `at800_slow` and `at800_fast`), the ring starts at 800.9, 803.2 and 799.9 MHz and gives:
+
+| figure | typ, 58 uA | slow, 68 uA | fast, 55 uA |
+|---|---|---|---|
+| replica_pole_mhz | 96.3 | 47.5 | 165.3 |
+| right_sign_up_ns | 2.32 | 2.47 | 1.59 |
+| right_sign_down_ns | 3.10 | 3.89 | 2.41 |
+| right_sign_periods | 2.48 | 3.11 | 1.92 |
+| wrong_way_peak_pct | 52.7 | 42.8 | 53.1 |
+
+The ring misses the one-period requirement at every corner and both currents. The downward step is the worse one everywhere (see the note "Ring's wrong-way answer to a tail step").
 
 ## Layout
 
