@@ -29,11 +29,11 @@ ring_rst drives a 2u NMOS that pulls stage 1's outn towards VSS, which stops the
 
 ## Results
 
-`benches/ringdac.py` runs the ring on the real bias and dac, with ck loaded by an sg13g2_buf_8, 100 fF and an sg13g2_inv_1 on a separate supply, and the bits and ring_rst through sg13g2_buf_1. Each point starts from the balanced operating point with ring_rst low, is kicked into oscillation by a 150 ps reset pulse, and takes the frequency of ck over eight cycles from the 20th rising edge (ten at the operating points), with trap and about 50 steps a cycle (note "Ring benches started from the balanced point"). Pushing is the worst of the five operating points (400 to 800 MHz) at the chosen code with the whole supply at ±2 %. When one of them lies outside the range, pushing_pct_per_pct is not printed, so its row fails. The worst over the points in range is then still printed as pushing_in_range_pct_per_pct, and pushing_points counts them. Power is that of the bias, dac and ring with its buffer at the 800 MHz point. `benches/ring_step.py` drives vtail from the levels of a master diode at 52 uA and at 17 % more, because the DAC's 25 ns master node would hide the replica, and takes the replica pole from an AC run of vbp against vtail.
+`benches/ringdac.py` runs the ring on the real bias and dac, with ck loaded by an sg13g2_buf_8, 100 fF and an sg13g2_inv_1 on a separate supply, and the bits and ring_rst through sg13g2_buf_1. Each point starts from the balanced operating point with ring_rst low, is kicked into oscillation by a 150 ps reset pulse, and takes the frequency of ck over eight cycles from the 20th rising edge (ten at the operating points), with trap and about 50 steps a cycle (note "Ring benches started from the balanced point"). Pushing is the worst of the five operating points (400 to 800 MHz) at the chosen code with the whole supply at ±2 %. When one of them lies outside the range, pushing_pct_per_pct is not printed, so its row fails. The worst over the points in range is then still printed as pushing_in_range_pct_per_pct, and pushing_points counts them. Power is that of the bias, dac and ring with its buffer at the 800 MHz point.
 
 The nominal runs of the 400 and 800 MHz points also write ck at the tile load, and the bench reads its duty cycle at half supply and its mean 10 to 90 % rise and fall times over the same ten cycles (duty_400_pct, rise_400_ps, fall_400_ps and the same at 800). A point outside the range prints none of these. We aim for a duty cycle of 45 to 55 % at every corner and crossing, which no row checks yet. At 50 steps a cycle an edge gets only four or five time points, and at 800 MHz and typ the edges read 3 to 5 % longer than at 250 steps a cycle (a hand run of that point alone), while the duty cycle moves by less than 0.05 percentage points.
 
-The table comes from the ringdac and ring_step benches run by hand on the schematic after the swing mirror was matched (one deck at a time). The signoff run's figures are in the datasheet.
+The table comes from the ringdac bench run by hand on the schematic after the swing mirror was matched (one deck at a time). The signoff run's figures are in the datasheet.
 
 | figure | typ | slow | fast |
 |---|---|---|---|
@@ -46,12 +46,6 @@ The table comes from the ringdac and ring_step benches run by hand on the schema
 | gain at 800 MHz, MHz per uA of master current | 13.8 | 10.2 | 13.8 |
 | power_mw at 800 MHz | 2.45 | 2.49 | 2.57 |
 | ringdac CPU, one deck at a time | 1047 s | 1020 s | 1102 s |
-| replica_pole_mhz (ring_step) | 110 | 41 | 265 |
-| replica_settle_ns (ring_step) | 6.2 | 13.1 | 3.6 |
-| freq_rise_ns | 7.9 | 6.2 | 8.1 |
-| ring_step start frequency, MHz | 792 | 758 | 821 |
-
-ring_step takes a master current near 800 MHz for each corner (54, 78 and 40 uA). Settling and rise times are read on per-period averages, so they carry about one output period of resolution.
 
 | band | typ, codes 0 / 32 / 63 (MHz) | slow | fast |
 |---|---|---|---|
@@ -80,6 +74,43 @@ ck's duty cycle and edges come from a later hand run of the ringdac bench on the
 | ringdac CPU | 348 s | 331 s | 364 s | 306 s | 283 s |
 
 Every duty cycle lies within 45 to 55 %, with the least margin at fast and 400 MHz. The rise is 8 to 22 ps slower than the fall at every point.
+
+### Tail step
+
+`benches/ring_step.py` drives vtail from the levels of a copy of the master diode, because the DAC's 25 ns master node would hide the replica. The master current comes from a table by corner (54, 78 and 40 uA at typ, slow and fast) and rises by 17 %, first as a 2 ns pulse at 20 ns, then as a step at 40 ns that falls back at 60 ns. Each edge takes 100 ps. An AC run of vbp against vtail gives the replica pole. Settling and rise times are read on per-period averages of ck, so they carry about one output period of resolution.
+
+The ring must answer a step of tail current with the right sign within one output period. We judge that on the stage outputs rather than on ck. Each stage's differential output crosses zero twice a period, so the three stages give six crossings a period, and the frequency is taken over every interval between successive crossings. The stage delays differ by up to 3 %, so each interval is scaled by its own share of the period over the 5 ns before the step. This gives one sample every stage delay (170 to 290 ps in these runs), and the moment at which the frequency changes side is interpolated between samples. In the settled states the samples scatter by at most 1.2 % of the step rms. The right-sign time is measured from the start of the vtail edge to the moment after which the frequency stays on the right side of its mean over the 2 ns before the step. The wrong-way peak is the largest excursion the other way, in percent of the settled change. right_sign_periods is the worse of the two steps in periods of the frequency that each step settles to, and wrong_way_peak_pct is the worse of the two peaks.
+
+The schematic ring of commit e5bb6be, with Ccomp to VDD and no pushing trim, gives the following (hand runs `/work/runs/ringstep/ring_step_typ`, `ring_step_slow` and `ring_step_fast`).
+
+| figure | typ | slow | fast |
+|---|---|---|---|
+| master current | 54 uA | 78 uA | 40 uA |
+| f_start_mhz | 747.0 | 896.7 | 586.7 |
+| freq_step_pct | 16.15 | 10.64 | 15.80 |
+| replica_pole_mhz | 107.8 | 41.8 | 247.1 |
+| replica_settle_ns | 6.0 | 13.4 | 4.3 |
+| freq_rise_ns | 6.1 | 11.3 | 3.6 |
+| pulse_phase_cycles | 0.368 | 0.147 | 0.316 |
+| right_sign_up_ns | 2.09 | 2.82 | 0 |
+| right_sign_down_ns | 3.08 | 4.05 | 2.29 |
+| right_sign_periods | 2.30 | 3.62 | 1.34 |
+| wrong_way_up_pct | 20.8 | 23.8 | 0 |
+| wrong_way_down_pct | 53.3 | 46.0 | 42.0 |
+| wrong_way_peak_pct | 53.3 | 46.0 | 42.0 |
+| ngspice CPU | 6.7 s | 6.6 s | 6.5 s |
+
+The table's master currents no longer put the ring near 800 MHz at slow and fast. With the table's entry set by hand to 58, 68 and 55 uA (`/work/runs/ringstep/masters.py`, hand runs `/work/runs/ringstep/at800_typ`, `at800_slow` and `at800_fast`), the ring starts at 800.9, 803.2 and 799.9 MHz and gives:
+
+| figure | typ, 58 uA | slow, 68 uA | fast, 55 uA |
+|---|---|---|---|
+| replica_pole_mhz | 96.3 | 47.5 | 165.3 |
+| right_sign_up_ns | 2.32 | 2.47 | 1.59 |
+| right_sign_down_ns | 3.10 | 3.89 | 2.41 |
+| right_sign_periods | 2.48 | 3.11 | 1.92 |
+| wrong_way_peak_pct | 52.7 | 42.8 | 53.1 |
+
+The ring misses the one-period requirement at every corner and both currents. The downward step is the worse one everywhere (see the note "Ring's wrong-way answer to a tail step").
 
 ## Layout
 
