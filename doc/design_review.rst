@@ -363,3 +363,23 @@ The landed tree with the matched swing mirror was read again, and its whole CI r
      - high
      - Open, for the tracking change (E1 to E3): a reference current that follows 1/R of rppd alone and a band plan from seven points with extraction.
      - The crossing rows of ``ringdac``; ``range_high_slow_cold``, ``range_low_fast_hot`` and ``band_overlap_fast_hot`` stand in ``signoff/pending``.
+   * - T3
+     - Pushing at the crossings was judged on the operating points in range, so pushing_slow_cold was met at 0.114 %/% over 400 to 600 MHz while its worst point, 800 MHz, was left out.
+     - medium
+     - ``ringdac`` prints ``pushing_pct_per_pct`` only when all five operating points lie in the range, and otherwise prints the worst of the points it could measure as ``pushing_in_range_pct_per_pct`` with ``pushing_points``. At both crossing rows two points lie outside the range, so ``pushing_slow_cold`` and ``pushing_fast_hot`` now fail and stand in ``signoff/pending``.
+     - Tests of the point selection with every target in range and with one outside, in ``tests/test_bench_ringdac.py``; ``ringdac`` at the crossing rows.
+   * - T4
+     - The clean-clone CI took 3,211 s and 341 CPU minutes, against 45 minutes and 200, and the loop bench alone was 46 % of it.
+     - medium
+     - Open. The quiet, fast-settling ring that would shorten every ring run is not built (its three attempts are in the note on the control structure attempts), and the model fault on the jitter row waits for that row to be met. This change adds the noise estimate at slow and fast to the model bench and two short fits. Listed as ``ci_time``.
+     - ``.ci/run`` prints its CPU time; the datasheet gives each bench's.
+   * - T5
+     - No bench gave ck's duty cycle or edges at the tile load, which a tile that clocks both edges needs.
+     - medium
+     - ``ringdac`` prints ``duty_400_pct``, ``duty_800_pct`` and the 10 to 90 % rise and fall times at both points, from the nominal runs it already makes. By hand every duty cycle lies within 45 to 55 % at typ, slow, fast and both crossings (45.7 % at fast and 400 MHz is the least margin), with the rise 8 to 22 ps slower than the fall.
+     - ``ringdac`` at every corner; tests of the measurement with a 40 % clock and its inverse in ``tests/test_bench_ringdac.py``; the datasheet's port table.
+   * - T6
+     - The swing change landed at 23 of 32 rows met, with five ring rows still listed that share one cause (T2).
+     - low
+     - The five rows stay listed with their figures and attempts, and wait on the tracking change, which follows the ring's control redesign. This change claims no more than its own rows, listed in the README.
+     - ``signoff/pending``.
