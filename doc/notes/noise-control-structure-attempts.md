@@ -31,4 +31,4 @@ The structure of attempts 1 and 3 is the one to build on, and meeting 15 ps with
 - loads of about four times the gate area at twice the minimum length or more, for the ring's 8 ps from its 12 ps here;
 - the swing of one V_SG checked for headroom at slow and 1.14 V, where the pair and the cascoded tail must still fit under it.
 
-Scaling the measured parts by these means puts the total near 15 to 20 ps at typ, so the row stays listed with its best figure, 38.6 ps (attempt 3, in a copy). The landed design keeps the replica with its amplifier, whose estimate is about 110 ps.
+Scaling the measured parts by these means puts the total near 15 to 20 ps at typ, so the row stays listed with its best figure, 38.6 ps (attempt 3, in a copy). The landed design keeps the replica with its amplifier and adds the 7 kHz filters on the band DAC's reference and on the swing mirror, with the controller's bypass. Its estimate at typ is 99.1 ps (ring 21.8, DAC, bias and replica 96.7), against 135.2 ps for the same ring without the filters and 109.7 ps with the old rhigh trim (`python3 -m rakkel.noise` by hand, folders `/work/runs/filt/noise_typ` and `/work/runs/n13/noise_typ`).
