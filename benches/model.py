@@ -4,6 +4,7 @@
 import argparse
 import sys
 import time
+from dataclasses import replace
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
@@ -19,6 +20,11 @@ OFFSETS = (-20, -10, 10, 20)
 FRACTIONS = tuple(k / 10 for k in range(10))
 STARTS = (0, 1, 2)
 JITTER_N = 16
+# feed-forward ratio of the ring's control 5 % off either way
+FEED_FORWARD = {"low": 0.95, "high": 1.05}
+# Band-change lag of the DAC at slow, from ringdac runs with the band stepped at code 32: band0's
+# share of the step comes about 80 ns late and settles with 124 ns, about 200 ns of area in all.
+BAND_LAG = dict(band_lag=1.0, band_lag_time=200e-9, band_lag_bits=0b001)
 # the specification sets random jitter at the typical corner only
 JITTER_CORNER = "typ"
 
@@ -78,6 +84,24 @@ def loop_figures(params):
     if not rows:
         raise SimulationError("the fit gave no operating points")
     return rows
+
+
+def feed_forward_figures(params):
+    """Bandwidth and phase margin range at each feed-forward ratio of FEED_FORWARD, over points and P."""
+    figures = {}
+    for name, ratio in FEED_FORWARD.items():
+        rows = []
+        for point in params.points:
+            for p in PRESCALES:
+                linear = Linear.at_point(params, point, p=p, feed_forward=ratio)
+                rows.append((linear.bandwidth(), linear.phase_margin()))
+        if not rows:
+            raise SimulationError("the fit gave no operating points")
+        figures[name] = (min(r[0] for r in rows), max(r[0] for r in rows), min(r[1] for r in rows))
+        low, high, margin = figures[name]
+        print(f"feed-forward ratio {ratio:.2f}: bandwidth {low / 1e6:.3f} to {high / 1e6:.3f} MHz, "
+              f"phase margin {margin:.1f} deg or more")
+    return figures
 
 
 def relock_figures(params, presets):
@@ -181,6 +205,7 @@ def main():
 
     clock = time.process_time()
     rows = loop_figures(params)
+    fed = feed_forward_figures(params)
     own = model.find_presets(params)
     if args.presets_out:
         write_presets(args.presets_out, own, ctx.corner)
@@ -206,6 +231,14 @@ def main():
           f"with the presets off: N {slow_off.start} to {slow_off.end}")
 
     clock = time.process_time()
+    lagging = replace(params, **BAND_LAG, points=list(params.points))
+    lag_moves, lag_off, lag_unsettled = relock_figures(lagging, presets)
+    slow_lag = fit.worst(lag_moves + lag_off, key=lambda m: m.frequency_time)
+    lag_cpu = time.process_time() - clock
+    print(f"slowest relock with band bits {BAND_LAG['band_lag_bits']:03b} lagging by "
+          f"{BAND_LAG['band_lag_time'] * 1e9:.0f} ns: N {slow_lag.start} to {slow_lag.end}")
+
+    clock = time.process_time()
     records, locks = limit_cycle_figures(params, presets)
     cycles = limit_cycle_summary(records, locks)
     print_limit_cycle_summary(cycles)
@@ -218,6 +251,13 @@ def main():
     emit("bw_min_mhz", min(r[2] for r in rows) / 1e6)
     emit("bw_max_mhz", max(r[2] for r in rows) / 1e6)
     emit("pm_min_deg", min(r[3] for r in rows))
+    for name in FEED_FORWARD:
+        emit(f"bw_min_ff_{name}_mhz", fed[name][0] / 1e6)
+        emit(f"bw_max_ff_{name}_mhz", fed[name][1] / 1e6)
+        emit(f"pm_min_ff_{name}_deg", fed[name][2])
+    emit("bw_min_ff_mhz", min(f[0] for f in fed.values()) / 1e6)
+    emit("bw_max_ff_mhz", max(f[1] for f in fed.values()) / 1e6)
+    emit("pm_min_ff_deg", min(f[2] for f in fed.values()))
     # The row takes the presets off as well, since they are what exercises the integral path
     emit("relock_max_us", slow.frequency_time * 1e6)
     emit("relock_worst_from_n", slow.start)
@@ -229,6 +269,10 @@ def main():
     emit("relock_own_max_us", slow_own.frequency_time * 1e6)
     emit("relock_unlocked", sum(not m.locked for m in moves + off))
     emit("relock_unsettled", unsettled)
+    emit("relock_band_lag_max_us", slow_lag.frequency_time * 1e6)
+    emit("relock_band_lag_fb_max_us", fit.worst(lag_moves + lag_off, key=lambda m: m.phase_time).phase_time * 1e6)
+    emit("relock_band_lag_unlocked", sum(not m.locked for m in lag_moves + lag_off))
+    emit("relock_band_lag_unsettled", lag_unsettled)
     emit("presets_replaced", len(replaced))
     # Every figure but _lock takes the window ends as well as the lock codes
     emit("limit_cycle_jitter_pp_ps", cycles["jitter_n"][0].jitter * 1e12)
@@ -255,6 +299,7 @@ def main():
     emit("tau_min_ns", min(p.tau for p in params.points) * 1e9)
     emit("tau_max_ns", max(p.tau for p in params.points) * 1e9)
     emit("replica_pole_mhz", params.replica_pole / 1e6)
+    emit("ring_direct", params.direct)
     emit("ring_gain", report["ring_gain"])
     emit("divider_delay_ps", params.divider_delay * 1e12)
     if noisy is not None:
@@ -268,6 +313,7 @@ def main():
     emit("fit_cpu_s", fit_cpu)
     emit("linear_cpu_s", linear_cpu)
     emit("relock_cpu_s", relock_cpu)
+    emit("relock_band_lag_cpu_s", lag_cpu)
     emit("limit_cycle_cpu_s", cycle_cpu)
     if noisy is not None:
         emit("noise_cpu_s", noise_cpu)

@@ -14,7 +14,7 @@ from scipy.optimize import minimize_scalar
 
 from . import meas
 from .model import BANDS, CODE_MAX, OPERATING_N, OperatingPoint, Parameters
-from .spice import Context, SimulationError, parallel_runs, read_wrdata, write_spiceinit
+from .spice import ROOT, Context, SimulationError, parallel_runs, read_wrdata, write_spiceinit
 
 BENCHES = Path(__file__).resolve().parent.parent / "benches"
 if str(BENCHES) not in sys.path:
@@ -330,20 +330,72 @@ def _detector(folder):
                 first_pulse=falls[0] - detector.FIRST_EDGE)
 
 
+def step_response(time, ck, vbp, level, settled_from=8e-9):
+    """The ring's frequency step over ALPHA and vbp's move, from before the step to its last ns."""
+    mid, inst = ring_step.instantaneous_frequency(time, ck, level)
+    start, end = ring_step.STEP_AT, ring_step.STEP_AT + ring_step.STEP_WIDTH
+    base = inst[(mid > start - 5e-9) & (mid < start)]
+    settled = inst[(mid > end - settled_from) & (mid < end)]
+    vbp_base = vbp[(time > start - 5e-9) & (time < start)]
+    vbp_settled = vbp[(time > end - settled_from) & (time < end)]
+    if base.size == 0 or settled.size == 0 or vbp_base.size == 0 or vbp_settled.size == 0:
+        raise SimulationError("ring step run has no periods around its step")
+    return (settled.mean() / base.mean() - 1) / ring_step.ALPHA, vbp_settled.mean() - vbp_base.mean()
+
+
+def direct_term(frozen, free):
+    """d from the step with vbp held and the free one, (gain, vbp move) each.
+
+    The held vbp still moves a little, so the two gains are taken as d + k·Δvbp and solved for d.
+    """
+    (held_gain, held_move), (free_gain, free_move) = frozen, free
+    if not all(math.isfinite(v) for v in (held_gain, held_move, free_gain, free_move)):
+        raise SimulationError("ring step gains are not numbers")
+    if free_move == 0 or not abs(held_move / free_move) < 0.2:
+        raise SimulationError(f"vbp was not held: it moved {held_move:.4g} V against {free_move:.4g} V")
+    ratio = held_move / free_move
+    return (held_gain - ratio * free_gain) / (1 - ratio)
+
+
+# cap_cmim of 100u by 100u on vbp, about 300 pF, which slows the replica by some 600 times
+FREEZE_CAPS = 20
+
+
+def frozen_ring(folder):
+    """The ring block with vbp held by large capacitors to VDD, written into the run folder."""
+    source = ROOT / "spice" / "ring.spice"
+    text = source.read_text()
+    caps = "\n".join(f"xfreeze{k} vbp VDD cap_cmim w=100u l=100u" for k in range(FREEZE_CAPS))
+    if ".ends ring" not in text:
+        raise SimulationError(f"{source} has no end of the ring block")
+    path = folder.dir / "ring_frozen.spice"
+    path.write_text(text.replace(".ends ring", f"* vbp held\n{caps}\n.ends ring"))
+    return source, path
+
+
 def _replica(folder):
     low, high = ring_step.master_levels(folder)
     folder.run("ring_step", ring_step.circuit(folder, low, high) + ring_step.control(folder))
     freq, (gain,) = read_wrdata(folder.dir / "ac.txt", 1)
-    time, (ck, _, _) = read_wrdata(folder.dir / "step.txt", 3)
-    mid, inst = ring_step.instantaneous_frequency(time, ck, folder.vdd / 2)
-    base = inst[(mid > ring_step.STEP_AT - 5e-9) & (mid < ring_step.STEP_AT)]
-    settled = inst[(mid > ring_step.STEP_AT + ring_step.STEP_WIDTH - 4e-9)
-                   & (mid < ring_step.STEP_AT + ring_step.STEP_WIDTH)]
-    if base.size == 0 or settled.size == 0:
-        raise SimulationError("ring step run has no periods around its step")
+    time, (ck, vbp, _) = read_wrdata(folder.dir / "step.txt", 3)
     # frequency step for the master step of ALPHA, as a ratio: the ring's own current gain
-    gain_ratio = (settled.mean() / base.mean() - 1) / ring_step.ALPHA
-    return dict(replica_pole=ring_step.pole_mhz(freq, gain) * 1e6, ring_gain=float(gain_ratio))
+    gain_ratio, _ = step_response(time, ck, vbp, folder.vdd / 2, settled_from=4e-9)
+    free = step_response(time, ck, vbp, folder.vdd / 2)
+
+    # the same step with vbp held gives the direct term
+    source, frozen = frozen_ring(folder)
+    deck = ring_step.circuit(folder, low, high)
+    if str(source) not in deck:
+        raise SimulationError("the ring step deck does not include the ring block")
+    step = 1 / (ring_step.STEPS_PER_CYCLE * 1.3 * ring_step.F_GUESS)
+    deck = deck.replace(str(source), str(frozen)) + "\n".join([
+        ".control", "set noaskquit", f"tran {step:.4g} {ring_step.STOP:g} 0 {step:.4g}",
+        "wrdata held.txt v(ck) v(xring.vbp)", "quit", ".endc", ".end", ""])
+    folder.run("ring_step_held", deck)
+    time, (ck, vbp) = read_wrdata(folder.dir / "held.txt", 2)
+    held = step_response(time, ck, vbp, folder.vdd / 2)
+    return dict(replica_pole=ring_step.pole_mhz(freq, gain) * 1e6, ring_gain=float(gain_ratio),
+                direct=float(direct_term(held, free)))
 
 
 def _divider(folder):
@@ -475,7 +527,7 @@ def corner_parameters(ctx, points=OPERATING_POINTS, report=None, block_runs=None
                      t_g=detected["t_g"], t_dz=detected["t_dz"],
                      pulse_gain_per_ns=detected["pulse_gain_per_ns"],
                      first_pulse=detected["first_pulse"],
-                     replica_pole=tail_pole["replica_pole"],
+                     replica_pole=tail_pole["replica_pole"], direct=tail_pole["direct"],
                      divider_delay=divided["divider_delay"], points=operating)
     note.update(detected)
     note.update(tail_pole)

@@ -2,9 +2,10 @@
 
 The plant advances one REF period at a time. Within a period the ring's frequency is the
 response of two first-order lags (tau and a second lag that includes the replica pole) to a
-drive that is constant between events, so its phase is integrated in closed form and every FB
-edge is found by root-finding on it. The linear part gives bandwidth, phase margin and the
-noise transfers.
+drive that is constant between events, with the ring's control paths (direct term, feed-forward
+and servo), a filtered reference and a band-change lag added as further exponentials. Its phase
+is integrated in closed form and every FB edge is found by root-finding on it. The linear part
+gives bandwidth, phase margin and the noise transfers.
 """
 
 import math
@@ -23,11 +24,18 @@ OPERATING_N = (8, 10, 12, 14, 16)
 # controller's mode-change timing, in REF edges from the one that takes the go write
 SEQUENCE = dict(hold_edge=1, release_edge=5, lock_cycles=32, lock_span=2)
 
+# controller's start-up and band search, in REF cycles
+SEARCH = dict(settle=128, band_settle=16, window=64)
+
 # agreed samples at 63 or 0 before saturation restarts the lock window
 SATURATION_GRACE = 16
 
 # lowest and highest locked code that the controller keeps without a band move
 WINDOW = (9, 54)
+
+# The ring's frequency per unit of tail current at a fixed load bias, for sets that have no fit
+# of their own: the fit's held-vbp step at typ on the schematic gave -0.39 (-0.26 slow, -0.36 fast).
+DIRECT_DEFAULT = -0.39
 
 # REF cycles of a limit-cycle run before and during the judged part
 LIMIT_SETTLE = 150
@@ -94,6 +102,22 @@ class Parameters:
     second_pole: float = 0.0
     divider_delay: float = 0.32e-9
     control_delay: float = 0.2e-9
+    # Ring's control as y = d + (1 - d) g F(s) + (1 - d)(1 - g) S(s) per unit of tail current,
+    # with d (direct) its response at a fixed load bias. feed_forward_pole 0 leaves the fast path
+    # in the fitted second lag, which already holds the measured replica, and servo_pole 0 means
+    # no servo.
+    direct: float = DIRECT_DEFAULT
+    feed_forward: float = 1.0
+    # the proportional step's own ratio where it is fed forward apart; negative takes feed_forward
+    feed_forward_alpha: float = -1.0
+    feed_forward_pole: float = 0.0
+    servo_pole: float = 0.0
+    # the share of a band change's frequency step that the ring still lacks as the band moves,
+    # and its decay; the DAC's band current is slow at slow (about 200 ns)
+    band_lag: float = 0.0
+    band_lag_time: float = 200e-9
+    # band bits whose share of the step lags
+    band_lag_bits: int = 0b111
     points: list = field(default_factory=list)
 
     @classmethod
@@ -198,7 +222,33 @@ class Parameters:
                 raise ValueError(f"{name} = {value} is not a non-negative number")
         if self.t_dz >= self.first_pulse:
             raise ValueError("the dead zone must be shorter than the first MODIFY pulse")
+        for name in ("feed_forward", "feed_forward_pole", "servo_pole", "band_lag_time"):
+            value = getattr(self, name)
+            if not (value >= 0 and math.isfinite(value)):
+                raise ValueError(f"{name} = {value} is not a non-negative number")
+        if not math.isfinite(self.direct):
+            raise ValueError(f"direct = {self.direct} is not a number")
+        if not 0 <= self.band_lag <= 4 or (self.band_lag > 0 and not self.band_lag_time > 0):
+            raise ValueError(f"band lag {self.band_lag} over {self.band_lag_time} s is out of range")
         return self
+
+    @property
+    def alpha_apart(self):
+        """True where the proportional step has a feed-forward ratio of its own."""
+        return self.feed_forward_alpha >= 0 and self.feed_forward_alpha != self.feed_forward
+
+    def ring_paths(self, alpha=False):
+        """Weights of the feed-forward and servo paths in the deviation form of the ring's response.
+
+        y = 1 + c_f (F - 1) + c_s (S - 1), with c_f = (1 - d) g and c_s = (1 - d)(1 - g). A fast
+        path without its own pole adds nothing, and g = 1 takes the servo out. alpha gives the
+        proportional step's weights.
+        """
+        ratio = self.feed_forward_alpha if alpha and self.alpha_apart else self.feed_forward
+        spread = 1 - self.direct
+        fast = spread * ratio if self.feed_forward_pole > 0 else 0.0
+        servo = spread * (1 - ratio)
+        return fast, servo
 
     # TOML
 
@@ -296,6 +346,47 @@ class Counter:
 
 # plant
 
+def _apart(tau, taken):
+    """tau moved by 0.1 % from any time constant within 0.1 % of it, since equal lags have no closed form here."""
+    for _ in range(8):
+        if not any(k > 0 and k != math.inf and abs(tau - k) < 1e-3 * k for k in taken):
+            break
+        tau *= 0.999
+    return tau
+
+
+def _lag(inputs, x, state, tau):
+    """Terms of a first-order lag from `state`, driven by x plus (amplitude, time constant) terms.
+
+    A lag of zero follows its input, and an infinite one holds its state.
+    """
+    if tau <= 0:
+        return list(inputs)
+    if tau == math.inf:
+        return [(state - x, math.inf)]
+    terms, rest = [], state - x
+    for amp, k in inputs:
+        part = amp if k == math.inf else amp * k / (k - tau)
+        terms.append((part, k))
+        rest -= part
+    terms.append((rest, tau))
+    return terms
+
+
+@dataclass
+class ReferenceFilter:
+    """A filtered reference that scales the drive, with its bypass.
+
+    The default is a 3.5 kHz low-pass behind a bypass of about 100 ns.
+    """
+    released_tau: float = 1 / (2 * math.pi * 3.5e3)
+    bypassed_tau: float = 100e-9
+    # fractional move of the node when the bypass opens; the design keeps it within ε/4
+    release_step: float = 0.0
+    # a node that holds its old band's level when the band moves
+    band_dependent: bool = False
+
+
 @dataclass
 class Controls:
     band: int = 0
@@ -347,8 +438,14 @@ class Plant:
         self.controls = Controls(band=start_band, preset=32, load=1, psel=PSEL_P4, hold=1, msel=4,
                                  ring_rst=0, div_rst=1)
         start = params.table_frequency(start_band, 32)
-        self.master = start
+        self.master = self.tail = start
+        self.master_alpha = self.tail_alpha = 0.0
+        self.paths = {}
         self.frequency = start
+        self.band_shortfall = 0.0
+        self.reference = None
+        self.filtered = 1.0
+        self.bypassed = False
         self.phase = self.rng.random()
         self.detector = 0
         self.errors = []
@@ -373,6 +470,33 @@ class Plant:
         self._start_phase = phase
         self.frequency_offset = frequency
 
+    # filtered reference
+
+    def attach_filter(self, reference, value=0.0, bypassed=True):
+        """A filtered reference node in front of the drive, at `value` of its final level.
+
+        The states of the tail path start at the same fraction, as at power-up.
+        """
+        limit = 0.25 * self.params.epsilon
+        if abs(reference.release_step) > limit:
+            raise ValueError(f"release step {reference.release_step} is above a quarter of an LSB ({limit})")
+        if not (reference.bypassed_tau > 0 and reference.released_tau > 0):
+            raise ValueError("the filter's time constants must be positive")
+        self.reference = reference
+        self.filtered = float(value)
+        self.bypassed = bool(bypassed)
+        level = self.frequency * self.filtered
+        self.master = self.tail = self.frequency = level
+        self.paths = {key: value * self.filtered for key, value in self.paths.items()}
+
+    def set_bypass(self, bypassed):
+        """Close or open the filter's bypass; opening it moves the node by the release step."""
+        if self.reference is None:
+            raise ValueError("the plant has no filtered reference")
+        if self.bypassed and not bypassed:
+            self.filtered += self.reference.release_step
+        self.bypassed = bool(bypassed)
+
     # drive and closed-form segments
 
     def _drive(self):
@@ -383,44 +507,89 @@ class Plant:
         tau_r = p.second_time_constant(base)
         if tau > 0 and tau_r > 0 and abs(tau - tau_r) < 1e-3 * tau:
             tau_r = 0.999 * tau
-        return base * factor, tau, tau_r
+        x = base * factor
+        inputs = []
+        if self.reference is not None:
+            tau_f = self.reference.bypassed_tau if self.bypassed else self.reference.released_tau
+            inputs.append((x * (self.filtered - 1), _apart(tau_f, (tau, tau_r))))
+        return x, tau, tau_r, inputs, base
 
     def _coefficients(self, drive):
-        x, tau, tau_r = drive
-        d1 = self.master - x
-        if tau <= 0:
-            return x, 0.0, self.frequency - x, tau, tau_r
-        if tau_r <= 0:
-            return x, d1, 0.0, tau, tau_r
-        a = d1 * tau / (tau - tau_r)
-        b = (self.frequency - x) - a
-        return x, a, b, tau, tau_r
+        """x, the (amplitude, time constant) terms of the ring's frequency and those of each state."""
+        x, tau, tau_r, inputs, base = drive
+        p = self.params
+        master = _lag(inputs, x, self.master, tau)
+        tail = _lag(master, x, self.tail, tau_r)
+        taken = [tau, tau_r] + [k for _, k in inputs]
+        terms = list(tail)
+        states = {"master": master, "tail": tail}
+        fast_tau = servo_tau = None
+        if p.feed_forward_pole > 0:
+            fast_tau = _apart(1 / (2 * math.pi * p.feed_forward_pole), taken)
+            taken.append(fast_tau)
+        if p.feed_forward != 1 or p.alpha_apart:
+            servo_tau = _apart(1 / (2 * math.pi * p.servo_pole), taken) if p.servo_pole > 0 else math.inf
+            taken.append(servo_tau)
+
+        # the proportional step apart from the code, by superposition on the same lags
+        if p.alpha_apart:
+            step = x - base
+            share = [(amp * step / x, k) for amp, k in inputs] if x else []
+            master_alpha = _lag(share, step, self.master_alpha, tau)
+            tail_alpha = _lag(master_alpha, step, self.tail_alpha, tau_r)
+            states["master_alpha"], states["tail_alpha"] = master_alpha, tail_alpha
+            parts = [("code", x - step, tail + [(-amp, k) for amp, k in tail_alpha], p.ring_paths()),
+                     ("alpha", step, tail_alpha, p.ring_paths(alpha=True))]
+        else:
+            parts = [("all", x, tail, p.ring_paths())]
+
+        for name, level, path_tail, (fast_weight, servo_weight) in parts:
+            for kind, weight, lag_tau in (("fast", fast_weight, fast_tau), ("servo", servo_weight, servo_tau)):
+                if not weight:
+                    continue
+                held = self.paths.get((kind, name), self.tail if name != "alpha" else 0.0)
+                path = _lag(path_tail, level, held, lag_tau)
+                states[(kind, name)] = (level, path)
+                terms += [(weight * amp, k) for amp, k in path] + [(-weight * amp, k) for amp, k in path_tail]
+        if self.band_shortfall:
+            terms.append((-self.band_shortfall, _apart(p.band_lag_time, taken)))
+        return x, tuple(terms), states
 
     @staticmethod
     def _phase_gain(coef, h):
-        x, a, b, tau, tau_r = coef
+        x, terms = coef[0], coef[1]
         gain = x * h
-        if tau > 0:
-            gain += a * tau * -math.expm1(-h / tau)
-        if tau_r > 0:
-            gain += b * tau_r * -math.expm1(-h / tau_r)
+        for amp, k in terms:
+            gain += amp * h if k == math.inf else amp * k * -math.expm1(-h / k)
         return gain
 
     @staticmethod
     def _rate(coef, h):
-        x, a, b, tau, tau_r = coef
+        x, terms = coef[0], coef[1]
         rate = x
-        if tau > 0:
-            rate += a * math.exp(-h / tau)
-        if tau_r > 0:
-            rate += b * math.exp(-h / tau_r)
+        for amp, k in terms:
+            rate += amp if k == math.inf else amp * math.exp(-h / k)
         return rate
 
     def _advance_state(self, drive, coef, h):
-        x, tau, _ = drive
+        x, tau, _, inputs, _ = drive
         if self.controls.ring_rst == 0:
             self.phase += self._phase_gain(coef, h)
-        self.master = x + (self.master - x) * math.exp(-h / tau) if tau > 0 else x
+        states = coef[2]
+        self.master = self._rate((x, states["master"]), h)
+        self.tail = self._rate((x, states["tail"]), h)
+        if "tail_alpha" in states:
+            step = x - drive[4]
+            self.master_alpha = self._rate((step, states["master_alpha"]), h)
+            self.tail_alpha = self._rate((step, states["tail_alpha"]), h)
+        for key, value in states.items():
+            if isinstance(key, tuple):
+                self.paths[key] = self._rate(value, h)
+        if self.band_shortfall:
+            self.band_shortfall *= math.exp(-h / self.params.band_lag_time)
+        if inputs:
+            amp, k = inputs[0]
+            self.filtered = 1 + (self.filtered - 1) * math.exp(-h / k)
         self.frequency = self._rate(coef, h)
 
     def _time_of_phase(self, coef, target, span):
@@ -498,6 +667,8 @@ class Plant:
     def _apply(self, controls, now):
         old = self.controls
         self.controls = controls
+        if controls.band != old.band:
+            self._band_moved(old, controls)
         if controls.hold:
             self.detector = 0
             self.errors = []
@@ -518,6 +689,19 @@ class Plant:
             self._start_phase = None
         elif old.div_rst:
             self.fb_target = math.floor(self.phase) + divide_ratio(controls.msel)
+
+    def _band_moved(self, old, new):
+        p = self.params
+        code = new.preset if new.load else self.counter.code
+        if p.band_lag > 0:
+            # the ring starts from the new band with the lagging bits still at their old levels
+            mask = p.band_lag_bits & (BANDS - 1)
+            start = (new.band & ~mask) | (old.band & mask)
+            step = p.table_frequency(new.band, code) - p.table_frequency(start, code)
+            self.band_shortfall += p.band_lag * step * (1 + self.frequency_offset)
+        if self.reference is not None and self.reference.band_dependent:
+            # the node keeps the old band's level until it charges
+            self.filtered *= p.table_frequency(old.band, code) / p.table_frequency(new.band, code)
 
     def advance(self, controls):
         """One REF period; controls take effect just after the REF edge that starts it."""
@@ -902,12 +1086,16 @@ def limit_cycle_sweep(params, n, band, fractions, starts, codes=None):
 # linear part
 
 class Linear:
-    """L(s) = (alpha/T)(s + w_z)/s^2 * exp(-sT/2)/(1 + s tau)/(1 + s/w_2), w_z = epsilon/(P alpha T_g).
+    """L(s) = (alpha/T)(s R_a(s) + w_z R(s))/s^2 * exp(-sT/2)/(1 + s tau)/(1 + s/w_2), w_z = epsilon/(P alpha T_g).
 
     w_2 is the fitted second pole of the proportional path, or the replica pole without a fit.
+    R(s) is the ring's response to its tail current, 1 + c_f (F - 1) + c_s (S - 1), and R_a(s)
+    that of the proportional step, which is R(s) unless the step is fed forward apart. Both are
+    1 for the fitted circuit. feed_forward overrides the parameters' g.
     """
 
-    def __init__(self, params, p=16, alpha=None, epsilon=None, tau=None, second_pole=None):
+    def __init__(self, params, p=16, alpha=None, epsilon=None, tau=None, second_pole=None,
+                 feed_forward=None):
         self.period = params.period
         self.alpha = 0.5 * (params.alpha_up + params.alpha_dn) if alpha is None else alpha
         self.epsilon = params.epsilon if epsilon is None else epsilon
@@ -918,14 +1106,21 @@ class Linear:
         if second_pole is None:
             second_pole = params.second_pole if params.second_pole > 0 else params.replica_pole
         self.second = second_pole
+        if feed_forward is not None:
+            params = replace(params, feed_forward=feed_forward, points=list(params.points))
+        self.weights = params.ring_paths()
+        self.alpha_weights = params.ring_paths(alpha=True)
+        self.fast_pole = params.feed_forward_pole
+        self.servo_pole = params.servo_pole
         if not self.alpha > 0 or not self.period > 0:
             raise ValueError("alpha and the reference period must be positive")
 
     @classmethod
-    def at_point(cls, params, point, p=16):
+    def at_point(cls, params, point, p=16, feed_forward=None):
         return cls(params, p=p, alpha=0.5 * (point.alpha_up + point.alpha_dn),
                    epsilon=point.epsilon, tau=point.tau,
-                   second_pole=point.second_pole if point.second_pole > 0 else None)
+                   second_pole=point.second_pole if point.second_pole > 0 else None,
+                   feed_forward=feed_forward)
 
     @property
     def zero(self):
@@ -937,9 +1132,31 @@ class Linear:
             lag = lag / (1 + s / (2 * np.pi * self.second))
         return lag
 
+    @property
+    def shaped(self):
+        """True where the ring's response is not the fitted one."""
+        return any(self.weights) or any(self.alpha_weights)
+
+    def ring_response(self, s, alpha=False):
+        """R(s), the ring's fractional frequency per unit fractional tail current, of the code or the step."""
+        fast_weight, servo_weight = self.alpha_weights if alpha else self.weights
+        response = 1.0 + 0 * s
+        if fast_weight:
+            response = response + fast_weight * (1 / (1 + s / (2 * np.pi * self.fast_pole)) - 1)
+        if servo_weight:
+            servo = 1 / (1 + s / (2 * np.pi * self.servo_pole)) if self.servo_pole > 0 else 0.0
+            response = response + servo_weight * (servo - 1)
+        return response
+
+    def _paths(self, s):
+        """The proportional and integral paths, s + w_z where the ring's response is the fitted one."""
+        if not self.shaped:
+            return s + self.zero
+        return s * self.ring_response(s, alpha=True) + self.zero * self.ring_response(s)
+
     def open_loop(self, f):
         s = 2j * np.pi * np.asarray(f, dtype=float)
-        return (self.alpha / self.period) * (s + self.zero) / s ** 2 * self._lags(s)
+        return (self.alpha / self.period) * self._paths(s) / s ** 2 * self._lags(s)
 
     def closed_loop(self, f):
         loop = self.open_loop(f)
@@ -974,8 +1191,10 @@ class Linear:
         """180 degrees plus the open loop's phase at its unity crossover."""
         f = self.crossover()
         s = 2j * np.pi * f
-        # unwrapped: the zero, the double integrator, tau, half a period of delay, the second pole
-        phase = (np.angle(s + self.zero) - np.pi - np.arctan(2 * np.pi * f * self.tau)
+        # unwrapped: the zero, the double integrator, tau, half a period of delay, the second pole;
+        # the ring's shaping is taken as a correction to s + w_z, so that its angle does not wrap
+        phase = (np.angle(s + self.zero) + np.angle(self._paths(s) / (s + self.zero))
+                 - np.pi - np.arctan(2 * np.pi * f * self.tau)
                  - np.pi * f * self.period
                  - (np.arctan(f / self.second) if self.second > 0 else 0.0))
         return float(180 + np.degrees(phase))
@@ -1013,6 +1232,72 @@ def find_presets(params, points=OPERATING_N, cycles=400, seed=1):
             code = int(round(float(np.median(codes[-64:]))))
         presets[n] = (band, code)
     return presets
+
+
+@dataclass
+class ColdStart:
+    band: int
+    counts: list
+    locked: bool
+    lock_edge: int
+    code: int
+    frequency: float
+
+
+def cold_start(params, n, reference=None, release=None, cycles=400, seed=1):
+    """Start-up, band search at code 32 and the first lock at N, as the controller runs them.
+
+    reference is an optional ReferenceFilter, discharged at power-up. release says when its
+    bypass opens: "power-up" (never bypassed), "search" (as ring_rst falls, before the band
+    search) or "close" (as the loop closes after the search). The design opens a static node's
+    bypass at "search" and a band-dependent node's at "close", which are the defaults.
+    lock_edge counts REF edges from the go that closes the loop.
+    """
+    if release is None:
+        release = "close" if reference is not None and reference.band_dependent else "search"
+    if release not in ("power-up", "search", "close"):
+        raise ValueError(f"bypass release '{release}' is not power-up, search or close")
+    msel = msel_for(n)
+    plant = Plant(params, seed=seed)
+    if reference is not None:
+        plant.attach_filter(reference, value=0.0, bypassed=release != "power-up")
+
+    # ring held while the bias settles
+    held = Controls(band=plant.controls.band, preset=32, load=1, psel=PSEL_P4, hold=1, msel=msel,
+                    ring_rst=1, div_rst=1)
+    for _ in range(SEARCH["settle"]):
+        plant.advance(held)
+    if reference is not None and release == "search":
+        plant.set_bypass(False)
+
+    # each band from 0 up: settle, then count FB against the window's 64
+    counts, best, distance = [], None, None
+    for band in range(BANDS):
+        if band not in params.fitted_bands:
+            raise ValueError(f"band search needs every band, and band {band} has no table")
+        searching = replace(held, band=band, ring_rst=0, div_rst=0)
+        count = 0
+        for k in range(SEARCH["band_settle"] + SEARCH["window"]):
+            cycle = plant.advance(searching)
+            if k >= SEARCH["band_settle"]:
+                count += len(cycle.fb_edges)
+        counts.append(count)
+        if best is None or abs(count - SEARCH["window"]) < distance:
+            best, distance = band, abs(count - SEARCH["window"])
+        if count >= SEARCH["window"]:
+            break
+
+    # close the loop in the band found, from code 32
+    sequencer = Sequencer(plant)
+    sequencer.go(best, 32, n)
+    history = []
+    for _ in range(cycles):
+        if reference is not None and release == "close" and sequencer.edge == SEQUENCE["release_edge"]:
+            plant.set_bypass(False)
+        history.append(sequencer.step())
+    tail = history[-32:]
+    return ColdStart(band=best, counts=counts, locked=sequencer.locked, lock_edge=sequencer.lock_edge,
+                     code=tail[-1].code, frequency=float(np.mean([c.frequency for c in tail])))
 
 
 def relock_sweep(params, presets, offset=0, cycles=300, seed=1):

@@ -2,13 +2,14 @@ import math
 import re
 import threading
 from dataclasses import replace
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 import model as bench
 from rakkel import fit
-from rakkel.model import Parameters, Relock
+from rakkel.model import Linear, Parameters, Relock
 from rakkel.spice import SimulationError
 
 NS = 1e-9
@@ -191,6 +192,79 @@ def test_loop_figures_cover_every_point_and_prescale():
         bench.loop_figures(params)
 
 
+def test_direct_term_takes_out_what_the_held_vbp_still_moved():
+    assert fit.direct_term((-0.4, 0.0), (0.9, -0.03)) == pytest.approx(-0.4)
+    # 3 % of the free move left: d + 0.03 (0.9 - d) = -0.35
+    assert fit.direct_term((-0.35, -0.0009), (0.9, -0.03)) == pytest.approx((-0.35 - 0.027) / 0.97)
+    assert fit.direct_term((-0.35, 0.0009), (0.9, 0.03)) == pytest.approx((-0.35 - 0.027) / 0.97)
+
+
+@pytest.mark.parametrize("frozen, free", [((-0.4, -0.01), (0.9, -0.03)), ((-0.4, 0.0), (0.9, 0.0)),
+                                          ((float("nan"), 0.0), (0.9, -0.03))])
+def test_direct_term_refuses_a_vbp_that_was_not_held(frozen, free):
+    with pytest.raises(SimulationError):
+        fit.direct_term(frozen, free)
+
+
+def stepped_edges(gain, move, f0=700e6):
+    """ck and vbp of a ring that steps by gain times ALPHA at the step, vbp moving with it."""
+    import ring_step
+    time = np.linspace(0, ring_step.STOP, 200001)
+    frequency = np.where(time > ring_step.STEP_AT, f0 * (1 + gain * ring_step.ALPHA), f0)
+    phase = np.concatenate([[0.0], np.cumsum(0.5 * (frequency[1:] + frequency[:-1]) * np.diff(time))])
+    ck = 0.6 + 0.6 * np.sin(2 * np.pi * phase)
+    vbp = np.where(time > ring_step.STEP_AT, 0.5 + move, 0.5)
+    return time, ck, vbp
+
+
+@pytest.mark.parametrize("gain, move", [(-0.4, -0.001), (0.9, -0.03)])
+def test_step_response_reads_gain_and_vbp_move(gain, move):
+    time, ck, vbp = stepped_edges(gain, move)
+    measured, moved = fit.step_response(time, ck, vbp, 0.6)
+    assert measured == pytest.approx(gain, abs=0.01)
+    assert moved == pytest.approx(move, rel=1e-6)
+
+
+def test_step_response_refuses_a_record_that_stops_before_the_step():
+    import ring_step
+    time, ck, vbp = stepped_edges(0.9, -0.03)
+    keep = time < ring_step.STEP_AT - 1e-9
+    with pytest.raises(SimulationError):
+        fit.step_response(time[keep], ck[keep], vbp[keep], 0.6)
+
+
+def test_frozen_ring_holds_vbp_in_a_copy_of_the_ring_block(tmp_path):
+    class Folder:
+        dir = tmp_path
+    source, frozen = fit.frozen_ring(Folder())
+    text = frozen.read_text()
+    assert text.count(" vbp VDD cap_cmim w=100u l=100u") == fit.FREEZE_CAPS
+    assert text.index("cap_cmim") < text.index(".ends ring")
+    assert source.read_text() in text.replace("* vbp held\n" + "".join(
+        f"xfreeze{k} vbp VDD cap_cmim w=100u l=100u\n" for k in range(fit.FREEZE_CAPS)), "")
+
+
+def test_feed_forward_figures_scale_the_step_by_the_direct_term():
+    params = Parameters.load(Path(__file__).resolve().parent / "cases" / "model_typ.toml")
+    figures = bench.feed_forward_figures(params)
+    assert set(figures) == {"low", "high"}
+    for name, ratio in (("low", 0.95), ("high", 1.05)):
+        scale = params.direct + (1 - params.direct) * ratio
+        scaled = [Linear(params, p=p, alpha=0.5 * (point.alpha_up + point.alpha_dn) * scale,
+                         epsilon=point.epsilon * scale, tau=point.tau, second_pole=point.second_pole)
+                  for point in params.points for p in bench.PRESCALES]
+        assert figures[name][0] == pytest.approx(min(s.bandwidth() for s in scaled), rel=1e-6)
+        assert figures[name][1] == pytest.approx(max(s.bandwidth() for s in scaled), rel=1e-6)
+        assert figures[name][2] == pytest.approx(min(s.phase_margin() for s in scaled), abs=1e-6)
+    nominal = [Linear.at_point(params, point, p=p).bandwidth() for point in params.points for p in bench.PRESCALES]
+    assert figures["low"][0] < min(nominal) and figures["high"][1] > max(nominal)
+
+
+def test_feed_forward_figures_need_operating_points():
+    with pytest.raises(SimulationError):
+        bench.feed_forward_figures(replace(Parameters.nominal(), points=[]))
+
+
 # block runs given by the calling bench
 
 def synthetic_ring(band, code):
@@ -231,7 +305,7 @@ def fake_runs(monkeypatch):
     monkeypatch.setattr(fit, "_divider", divider)
     monkeypatch.setattr(fit, "_detector", lambda folder: dict(
         t_dz=35e-12, t_dz_up=35e-12, t_dz_dn=30e-12, t_g=10e-9, pulse_gain_per_ns=0.11, first_pulse=0.6e-9))
-    monkeypatch.setattr(fit, "_replica", lambda folder: dict(replica_pole=400e6, ring_gain=1.1))
+    monkeypatch.setattr(fit, "_replica", lambda folder: dict(replica_pole=400e6, ring_gain=1.1, direct=-0.4))
     monkeypatch.setattr(fit, "_step_edges", lambda folder, band, code, vdd: None)
     monkeypatch.setattr(fit, "fit_proportional", lambda edges, *times: dict(
         frequency=800e6, alpha_up=0.17, alpha_dn=0.18, tau=20e-9, second=1e-9, rms=1.0))

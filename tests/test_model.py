@@ -613,3 +613,169 @@ def test_find_presets_moves_only_into_bands_with_a_table():
     presets = model.find_presets(alone, points=(8,))
     assert presets[8][0] == 2
     assert model.find_presets(full, points=(8,))[8][0] in full.fitted_bands
+
+
+# ring's control: direct term, feed-forward and servo
+
+def stepped(**changes):
+    """Nominal plant with no tail lags, held at band 3 and then moved to band 4."""
+    params = replace(Parameters.nominal(), tau=0.0, replica_pole=0.0, second_pole=0.0, **changes)
+    plant = Plant(params, seed=1, start_band=3)
+    plant.controls = held()
+    plant.advance(held())
+    before = plant.frequency
+    cycle = plant.advance(held(band=4))
+    return params, plant, before, params.table_frequency(4, 32), cycle
+
+
+def test_the_direct_term_turns_a_step_the_wrong_way_before_a_slow_feed_forward():
+    params, plant, before, after, cycle = stepped(direct=-1.9, feed_forward_pole=5e6)
+    h = 20 * NS - params.control_delay
+    tau = 1 / (2 * math.pi * 5e6)
+    assert plant.frequency == pytest.approx(after + 2.9 * (before - after) * math.exp(-h / tau), rel=1e-9)
+    assert cycle.frequency < before
+
+
+def test_a_ratio_off_one_leaves_a_static_error_that_the_servo_removes():
+    params, plant, before, after, _ = stepped(direct=-1.9, feed_forward=0.9, servo_pole=1e6)
+    h = 20 * NS - params.control_delay
+    tau = 1 / (2 * math.pi * 1e6)
+    assert plant.frequency == pytest.approx(after + 0.29 * (before - after) * math.exp(-h / tau), rel=1e-9)
+    for _ in range(200):
+        plant.advance(held(band=4))
+    assert plant.frequency == pytest.approx(after, rel=1e-6)
+
+    _, plant, before, after, _ = stepped(direct=-1.9, feed_forward=0.9)
+    for _ in range(50):
+        plant.advance(held(band=4))
+    assert plant.frequency == pytest.approx(after + 0.29 * (before - after), rel=1e-9)
+
+
+def test_the_proportional_step_fed_forward_apart_keeps_its_sign():
+    params = replace(Parameters.nominal(), tau=0.0, replica_pole=0.0, second_pole=0.0,
+                     direct=-1.9, feed_forward=0.0, feed_forward_alpha=1.0, servo_pole=200e3)
+    assert params.ring_paths() == (0.0, pytest.approx(2.9))
+    assert params.ring_paths(alpha=True) == (0.0, 0.0)
+    linear = Linear(params)
+    assert linear.ring_response(2j * math.pi * 1e9) == pytest.approx(-1.9, rel=1e-3)
+    assert linear.ring_response(2j * math.pi * 1e9, alpha=True) == 1.0
+
+
+def test_a_fitted_ring_gives_the_same_loop_at_any_direct_term():
+    params = Parameters.load(CASES / "model_typ.toml")
+    for direct in (-1.9, 0.0, 0.5):
+        linear = Linear(replace(params, direct=direct, points=list(params.points)))
+        assert not linear.shaped
+        assert linear.bandwidth() == Linear(params).bandwidth()
+
+
+@pytest.mark.parametrize("direct", [-1.9, 0.0])
+def test_feed_forward_ratio_scales_both_paths_without_a_servo(direct):
+    params = replace(Parameters.nominal(), direct=direct)
+    for ratio in (0.95, 1.05):
+        scale = direct + (1 - direct) * ratio
+        linear = Linear(params, feed_forward=ratio)
+        scaled = Linear(params, alpha=0.17 * scale, epsilon=params.epsilon * scale)
+        assert linear.bandwidth() == pytest.approx(scaled.bandwidth(), rel=1e-6)
+        assert linear.phase_margin() == pytest.approx(scaled.phase_margin(), abs=1e-6)
+    low, high = (Linear(params, feed_forward=r).bandwidth() for r in (0.95, 1.05))
+    assert low < Linear(params).bandwidth() < high
+
+
+def test_a_wrong_sign_code_step_behind_a_slow_servo_visits_many_codes():
+    params = Parameters.nominal()
+    band = params.search_band(800e6)
+    slow = replace(params, direct=-1.9, feed_forward=0.0, feed_forward_alpha=1.0, servo_pole=200e3)
+    fast = replace(params, direct=-1.9, feed_forward=1.0, feed_forward_pole=300e6, servo_pole=200e3)
+    for start in (0, 1):
+        _, slow_span = model.limit_cycle(slow, 16, band, 0.5, start)
+        _, fast_span = model.limit_cycle(fast, 16, band, 0.5, start)
+        assert fast_span <= 1
+        assert slow_span >= 10
+
+
+@pytest.mark.parametrize("first, second", [(3, 4), (4, 3)])
+def test_a_band_change_keeps_its_share_of_the_step_missing_for_the_lag(first, second):
+    params = replace(Parameters.nominal(), tau=0.0, replica_pole=0.0, second_pole=0.0,
+                     band_lag=0.8, band_lag_time=200 * NS)
+    plant = Plant(params, seed=1, start_band=first)
+    plant.controls = held(band=first)
+    plant.advance(held(band=first))
+    before = params.table_frequency(first, 32)
+    after = params.table_frequency(second, 32)
+    assert plant.frequency == before
+    plant.advance(held(band=second))
+    h = 20 * NS - params.control_delay
+    assert plant.frequency == pytest.approx(after - 0.8 * (after - before) * math.exp(-h / (200 * NS)), rel=1e-9)
+    plant.advance(held(band=second))
+    assert plant.frequency == pytest.approx(after - 0.8 * (after - before) * math.exp(-(h + 20 * NS) / (200 * NS)),
+                                            rel=1e-9)
+
+
+def test_a_band_change_lags_by_the_share_of_its_slow_bits_alone():
+    # 3 to 4 with band0 slow: the ring starts from band 5 and falls to band 4
+    params = replace(Parameters.nominal(), tau=0.0, replica_pole=0.0, second_pole=0.0,
+                     band_lag=1.0, band_lag_time=200 * NS, band_lag_bits=0b001)
+    plant = Plant(params, seed=1, start_band=3)
+    plant.controls = held(band=3)
+    plant.advance(held(band=3))
+    plant.advance(held(band=4))
+    h = 20 * NS - params.control_delay
+    after, start = params.table_frequency(4, 32), params.table_frequency(5, 32)
+    assert plant.frequency == pytest.approx(after + (start - after) * math.exp(-h / (200 * NS)), rel=1e-9)
+    assert plant.frequency > after
+
+
+@pytest.mark.parametrize("changes", [dict(band_lag=5.0), dict(band_lag=-0.01), dict(servo_pole=-1.0),
+                                     dict(feed_forward_pole=float("nan")), dict(direct=float("inf"))])
+def test_ring_control_parameters_out_of_range_are_refused(changes):
+    with pytest.raises(ValueError):
+        replace(Parameters.nominal(), **changes).check()
+
+
+# cold start with a filtered reference
+
+@pytest.mark.parametrize("n", [8, 16])
+def test_cold_start_without_a_filter_finds_the_nearest_band_and_locks(n):
+    params = Parameters.nominal()
+    start = model.cold_start(params, n)
+    assert start.band == params.search_band(n * 50e6)
+    assert start.locked
+    assert start.frequency == pytest.approx(n * 50e6, rel=0.005)
+
+
+@pytest.mark.parametrize("n", [8, 16])
+def test_cold_start_with_the_bypass_released_before_band_search_finds_the_band_and_locks(n):
+    params = Parameters.nominal()
+    reference = model.ReferenceFilter(release_step=0.25 * params.epsilon)
+    start = model.cold_start(params, n, reference)
+    assert start.band == params.search_band(n * 50e6)
+    assert start.locked
+    assert start.frequency == pytest.approx(n * 50e6, rel=0.005)
+
+
+def test_cold_start_with_the_filter_released_from_power_up_takes_the_wrong_band():
+    params = Parameters.nominal()
+    start = model.cold_start(params, 8, model.ReferenceFilter(), release="power-up")
+    # the node is still below a third of its level at band 7, so no count reaches 64
+    assert max(start.counts) < 40
+    assert start.band == 7 != params.search_band(400e6)
+    assert not start.locked
+
+
+def test_a_band_dependent_node_must_stay_bypassed_through_band_search():
+    params = Parameters.nominal()
+    reference = model.ReferenceFilter(band_dependent=True)
+    released = model.cold_start(params, 16, reference, release="search")
+    assert released.band != params.search_band(800e6)
+    bypassed = model.cold_start(params, 16, reference)
+    assert bypassed.band == params.search_band(800e6)
+    assert bypassed.locked
+
+
+def test_cold_start_refuses_a_large_release_step_and_an_unknown_release():
+    params = Parameters.nominal()
+    with pytest.raises(ValueError):
+        model.cold_start(params, 8, model.ReferenceFilter(release_step=0.3 * params.epsilon))
+    with pytest.raises(ValueError):
+        model.cold_start(params, 8, model.ReferenceFilter(), release="later")
