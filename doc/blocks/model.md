@@ -65,7 +65,6 @@ The optional `ReferenceFilter` is a node in front of the drive that scales it by
 | `Sequencer(plant, p_lock, gear=True)` | the controller's mode change, acquisition gear and lock window, edge for edge; used by the model's own sweeps and checked against the RTL by the logic bench |
 | `sequencer.gear_edges` | ("engage" or "release", edge after go) of the last go |
 | `plant.set_start_error(phase, frequency=0)` | the first FB edge after the next divider release comes `phase` seconds after the following REF edge (negative: before it), and the ring runs the fraction `frequency` off its band table from now on |
-
 | `Parameters.direct`, `feed_forward`, `feed_forward_alpha`, `feed_forward_pole`, `servo_pole` | d, g, the α step's own g (negative: the same g), F's pole and S's pole in Hz, 0 for none; defaults −0.39, 1, −1, 0, 0 |
 | `Parameters.band_lag`, `band_lag_time`, `band_lag_bits` | share of a band change's step that lags, its time constant and the band bits it applies to; defaults 0, 200 ns, all bits |
 | `cold_start(params, n, reference=None, release=None)` | start-up, band search and first lock; returns the band, the search counts, lock, lock edge, code and the mean frequency of the last 32 periods |
