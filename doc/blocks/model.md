@@ -155,18 +155,20 @@ Only the jitter row fails. It is ten times its limit and is set by the DAC and b
 
 ### The ring's control, by hand
 
-The model bench was run by hand at typ on the schematic before and after the ring's control and the band lag went into the model (runs `/work/runs/model/before_typ` and `after_typ`). Every figure printed before is the same to its last digit after, so the plant and L(s) give the fitted response exactly with g = 1 and no feed-forward pole. The new figures at typ are these:
+The model bench was run by hand at typ on the schematic before and after the ring's control and the band lag went into the model (runs `/work/runs/model/before_typ` and `after_typ`). Every figure printed before is the same to its last digit after, so the plant and L(s) give the fitted response exactly with g = 1 and no feed-forward pole. The changed bench was also run at slow and fast (`after_slow`, `after_fast`). The new figures are these:
 
-| figure | typ |
-|---|---|
-| ring_direct, d from the held-vbp step | −0.39 |
-| bw_min_ff_low_mhz / bw_max_ff_low_mhz, g = 0.95 | 1.92 / 2.30 |
-| bw_min_ff_high_mhz / bw_max_ff_high_mhz, g = 1.05 | 2.34 / 2.81 |
-| pm_min_ff_low_deg / pm_min_ff_high_deg | 71.2 / 69.2 |
-| relock_band_lag_max_us (0.36 without the lag) | 1.04, N 14 to 12 |
-| relock_band_lag_fb_max_us | 2.62 |
+| figure | typ | slow | fast |
+|---|---|---|---|
+| ring_direct, d from the held-vbp step | −0.39 | −0.26 | −0.36 |
+| bw_min_mhz / bw_max_mhz, g = 1 | 2.13 / 2.55 | 2.00 / 2.11 | 1.98 / 2.40 |
+| bw_min_ff_low_mhz / bw_max_ff_low_mhz, g = 0.95 | 1.92 / 2.30 | 1.82 / 1.93 | 1.80 / 2.18 |
+| bw_min_ff_high_mhz / bw_max_ff_high_mhz, g = 1.05 | 2.34 / 2.81 | 2.18 / 2.30 | 2.17 / 2.62 |
+| pm_min_ff_low_deg / pm_min_ff_high_deg | 71.2 / 69.2 | 69.3 / 67.3 | 73.2 / 71.6 |
+| relock_max_us, without the band lag | 0.36 | 1.26 | 0.32 |
+| relock_band_lag_max_us | 1.04 | 1.42 | 1.18 |
+| relock_band_lag_fb_max_us (relock_fb_max_us without the lag) | 2.62 (1.02) | 2.76 (2.68) | 2.42 (1.20) |
 
-The fit's d of −0.39 at typ (−0.26 at slow, −0.36 at fast, hand runs `/work/runs/model/replica_<corner>`) is much smaller than the −1.9 that the architecture took for the first replica. The same fitted set with d = −1.9 gives 1.71 to 3.11 MHz over the feed-forward sweep, so the bandwidth row would fail at g = 1.05.
+Every move of the lagging sweep locked and settled. The fit's d of −0.39 at typ is much smaller than the −1.9 that the architecture took for the first replica. The typ set of `after_typ` with d = −1.9 gives 1.71 to 3.11 MHz over the feed-forward sweep, so the bandwidth row would fail at g = 1.05.
 
 ## Planted fault
 
