@@ -21,6 +21,6 @@ The steps 6 to 7 and 7 to 6 (band0 alone, 672 and 754 MHz) are mirror images, wi
 
 ## In the model
 
-The plant takes a band-change lag: the ring starts from the band in which the lagging bits are still at their old levels and decays to the new band with `band_lag_time`. The model bench relocks a second time with band0 lagging by 200 ns, which has the measured area once the plant's own lags are added, and prints `relock_band_lag_max_us` at every corner. In the model bench run by hand (`/work/runs/model/after_<corner>`), the worst relock went from 1.26 to 1.42 us at slow, from 0.36 to 1.04 us at typ and from 0.32 to 1.18 us at fast, and to FB within 1 ns from 2.68 to 2.76 us at slow. The typ and fast corners take the slow corner's lag, which is pessimistic there. With every band bit lagging by 200 ns, a bound that the 3 to 4 step does not reach, the stored slow set of tests/cases with its own presets gave 1.14 us and 5.8 us to FB within 1 ns (0.40 and 1.72 us without a lag), so a DAC whose every band leg were this slow would miss the relock row on its FB figure.
+The plant takes a band-change lag: the ring starts from the band in which the lagging bits are still at their old levels and decays to the new band with `band_lag_time`. The model bench relocks a second time with band0 lagging by 200 ns, which has the measured area once the plant's own lags are added, and prints `relock_band_lag_max_us` at every corner. In the model bench run by hand (`/work/runs/model/after_<corner>`), the worst relock went from 1.26 to 1.42 us at slow, from 0.36 to 1.04 us at typ and from 0.32 to 1.18 us at fast, and to FB within 1 ns from 2.68 to 2.76 us at slow. The typ and fast corners take the slow corner's lag, which is pessimistic there. With every band bit lagging by 200 ns, a bound that the 3 to 4 step does not reach, the stored slow set of tests/cases with its own presets gave 1.14 us and 5.8 us to FB within 1 ns (0.40 and 1.72 us without a lag). The relock row is judged on the frequency figure, which stays within 3 us in every case here.
 
 This is not fixed in the DAC. The ring's control redesign changes the DAC's bias path, and the lag must be measured again on it.
