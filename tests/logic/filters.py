@@ -44,8 +44,9 @@ class FilteredPlant(Plant):
         return math.log(self.params.table_frequency(band, LEVEL_CODE) / self.params.ring_scale)
 
     def _drive(self):
-        drive, tau, tau_r = super()._drive()
-        return drive * self.factor, tau, tau_r
+        drive, tau, tau_r, inputs, base = super()._drive()
+        factor = self.factor
+        return drive * factor, tau, tau_r, [(amp * factor, k) for amp, k in inputs], base * factor
 
     def advance(self, controls):
         """One REF period with the bypasses in `bypass`, which change on the same edge as controls."""
