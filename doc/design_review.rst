@@ -196,8 +196,8 @@ The loop with its first drawn ring was read and run again in a clean clone, with
    * - N1
      - The random jitter estimate at typ is 138 to 162 ps, almost all of it from the ring's control (the replica 95 ps, the bias and DAC most of the rest), because every change of frequency goes through the replica.
      - high
-     - Open. The ring's control is redesigned for noise in the next change, with the budget of the plan's noise section taken through the model's L(s). This change keeps the replica's structure and only matches its swing mirror.
-     - ``model`` prints the jitter by source at typ. ``jitter_rms`` stands in ``signoff/pending``.
+     - Open. The reference filters took the estimate at typ from 135.2 to 99.1 ps by hand. Three structural attempts in copies (current-source loads mirrored from the master, with a wider diode, and with the band reference filtered) reached 38.6 ps but compress the tuning range to 2.0 times, so they were not landed, and the note on the control structure attempts gives the analysis of what sets the floor.
+     - ``model`` prints the jitter by source (ring, vtail path, replica and vbp, bias core) at typ, and at slow and fast for information. ``jitter_rms`` stands in ``signoff/pending``.
    * - N2
      - At ss, 1.14 V and -40 C the 0.5u by 0.5u swing mirror passed 0.6 of its reference, the swing reference fell to 59 mV, the stage gain to 1.82 at band 7, and the ring stopped above band 1.
      - high
@@ -219,10 +219,10 @@ The loop with its first drawn ring was read and run again in a clean clone, with
      - Open until the next drawing. The loop's benches use the resized schematic, and the drawn first cut is checked in ``signoff/ring.toml`` against the replica it was drawn from (``layout/first_cut``). The band plan does not cover the extraction factor yet, because the corner spread alone uses up the range (N3).
      - ``signoff/ring.toml``; ``ring_layout`` and ``ring:spec:ring_range_high`` stand in ``signoff/pending``.
    * - N6
-     - A band change disturbs the DAC's cascode bias for about 200 ns at slow, which the model does not hold.
+     - A band change disturbs the DAC for about 200 ns at slow, which the model did not hold.
      - medium
-     - Open. It is to be measured on the ringdac circuit and carried into the model's plant with the ring's control redesign, which changes the DAC's bias path.
-     - Not covered yet; the settling run drives the band statically.
+     - Measured on the ringdac circuit at slow with the band stepped at code 32: the frequency stays at the old band for about 80 ns and then settles with about 124 ns, and only band0's share of the step is slow (note on the DAC's band-change lag). The model's plant carries it as a band-change lag of band0's share with 200 ns, and the model bench's relock sweep runs every move again with it at every corner. By hand the longest relock to 0.5 % then rises from 0.36, 1.26 and 0.32 us to 1.04, 1.42 and 1.18 us at typ, slow and fast, within the 3 us row. Which node of the DAC holds the step back is not isolated.
+     - ``model`` prints ``relock_band_lag_max_us`` at every corner.
    * - N7
      - The model and fit wrote their own golden-section search, root finding and trapezoidal integrals.
      - low
@@ -256,18 +256,8 @@ The loop with its first drawn ring was read and run again in a clean clone, with
    * - N13
      - A fast supply step kicks the ring's frequency by more than thirty times its static change.
      - high
-     - Open. vbp's capacitance referenced to VDD and a replica output that follows VDD at high frequency come with the ring's control redesign.
-     - Not covered yet.
-
-Findings of the review of the noise and crossings plan
-------------------------------------------------------
-
-The plan's sections on noise, swing and range were changed after the first loop and reviewed again by reading and by small scripts. D1 to D5 concern the ring's control, whose redesign is the next change.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 6 34 8 26 26
-
+     - vbp's compensation capacitor goes to VDD, so vbp follows a fast supply step with the loads' sources. A step of the ring, DAC and bias supply at the 800 MHz point at typ now moves the frequency in its first nanoseconds by -0.45 %/%, 1.6 times its static 0.28 %/% and of the opposite sign, where the old circuit gave +5.0 %/%, 31 times its static change (note on the supply kick). The transfer measured by that bench is fitted as a static gain with fast terms, and the supply figure of the jitter estimate goes through it.
+     - ``ring_supply`` by hand at each corner; the model bench's supply figure at typ.
    * - id
      - failing case
      - severity
@@ -276,13 +266,13 @@ The plan's sections on noise, swing and range were changed after the first loop 
    * - D1
      - A slow replica servo with a feed-forward of the alpha step alone sends each code step the wrong way first, and the limit cycle visits 6 to 15 codes.
      - high
-     - Open, for the ring's control redesign: every change of the master current reaches vbp at once, or the stage's frequency rises with tail current at a fixed vbp.
-     - Not covered yet.
+     - The model's plant and linear part carry the ring's direct response at a fixed vbp, a feed-forward of ratio g with an optional pole and an optional slow servo. A model test shows the failure: the direct term of -1.9 with only the alpha step fed forward and a 200 kHz servo visits 15 codes against one with a fast feed-forward, and 500 kHz visits 5 to 7. The landed replica is still the fast servo with its wrong-sign direct term (measured -0.39, -0.26 and -0.36 at typ, slow and fast with vbp held), and the structures that remove it are recorded as attempts on the jitter row (note on the control structure attempts).
+     - ``tests/test_model.py``; ``model`` prints ``ring_direct`` at every corner; the loop's transistor run shows the code steps each way.
    * - D2
      - The proportional step rests on a matched feed-forward, and the bandwidth row holds only for a gain of 0.99 to 1.08.
      - high
-     - Open, for the same redesign, with the model bench sweeping the feed-forward ratio by 5 % either way.
-     - Not covered yet.
+     - The model bench sweeps the feed-forward ratio to 0.95 and 1.05 with the fitted direct term and prints bandwidth and phase margin for each: 1.80 to 2.81 MHz and at least 67.3 degrees over the three corners by hand. ring_step prints the time after a tail step until the ring's frequency keeps the right sign. It is 2.5, 3.1 and 1.9 output periods at 800 MHz at typ, slow and fast against one period, because the landed replica still carries the wrong-sign direct term (note on the ring's wrong-way answer to a tail step), and it stays listed as ``ring_right_sign``.
+     - ``model`` prints ``bw_min_ff_mhz``, ``bw_max_ff_mhz`` and ``pm_min_ff_deg`` at every corner; ``ring_step`` prints ``right_sign_periods``.
    * - D3
      - The plan's jitter allowance used the first-order formula, 1.4 times loose in rms.
      - medium
@@ -291,8 +281,8 @@ The plan's sections on noise, swing and range were changed after the first loop 
    * - D4
      - A few-kHz filter is not charged when band search starts, so every power-up would end in cal_fail.
      - high
-     - Open, for the redesign that adds the filters: bypasses driven by the controller through reset, band search and mode changes.
-     - Not covered yet; no filter is built.
+     - The band DAC's reference and the replica's swing mirror sit behind 7 kHz low-passes of rppd and cap_cmim, shorted by transmission gates on ref_bypass. The controller drives bypass_static high from reset until three REF edges after ring_rst falls, 11 cycles before band search counts, and bypass_band through band search, band moves and mode changes, for band-dependent filters that the circuit does not have yet. At typ the bias bench's release moves vtail by -34 uV, about a tenth of an LSB. The model's cold start carries a filtered reference with its bypass, and finds the wrong band or no lock when the bypass is released too early.
+     - ``bias`` prints ``release_vtail_uv``; the logic bench's cases ``bypass_cold_start``, ``bypass_band_move`` and ``bypass_mode_change``, and the check in every case that both bypasses are low in lock; ``tests/test_model.py`` cold-start cases.
    * - D5
      - The CPU budget did not close, and the loop bench fitted its blocks twice.
      - medium
