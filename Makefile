@@ -42,7 +42,7 @@ loop: all $(PYTHON_STAMP)
 
 # own block benches, run by hand at one corner each (CORNER=typ|slow|fast)
 CORNER ?= typ
-BLOCK_BENCHES := bias counter divider ring_step detector_counter ctrl_smoke
+BLOCK_BENCHES := bias counter divider ring_step ring_supply detector_counter ctrl_smoke
 blocks: all
 	@for bench in $(BLOCK_BENCHES); do \
 	  echo "== $$bench at $(CORNER)"; \
