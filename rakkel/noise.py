@@ -15,6 +15,7 @@ from scipy.integrate import trapezoid
 
 from rakkel import meas
 from rakkel.spice import NETLISTS, ROOT, Context, SimulationError, emit, parallel_runs, read_wrdata
+from rakkel.supply import corner_transfer, jitter_per_mv
 
 BENCHES = ROOT / "benches"
 if str(BENCHES) not in sys.path:
@@ -719,9 +720,7 @@ def jitter_by_source(inputs, error_transfer, vco_transfer, f_low=F_LOW, f_high=F
     dac = math.sqrt(integrate(f, inputs.fractional_frequency_noise(f) * vco))
     vtail_alone = math.sqrt(integrate(f, inputs.vtail_fractional_noise(f) * vco))
 
-    # white supply noise of 1 mV rms spread evenly over the band
-    supply_psd = (1e-3) ** 2 / (f_high - f_low)
-    supply = math.sqrt(integrate(f, (inputs.gain_supply / inputs.frequency) ** 2 * supply_psd * vco))
+    supply = supply_jitter(inputs, vco_transfer, f_low, f_high)
     return {
         "ring": ring,
         "dac": dac,
@@ -734,6 +733,16 @@ def jitter_by_source(inputs, error_transfer, vco_transfer, f_low=F_LOW, f_high=F
         "reference": "ideal",
         "note": REFERENCE_NOTE,
     }
+
+
+def supply_jitter(inputs, vco_transfer, f_low=F_LOW, f_high=F_HIGH):
+    """Timing (s rms) for 1 mV rms of white supply noise over the band.
+
+    The supply reaches the ring through the transfer of its supply step at this corner (a fast
+    kick and a slower overshoot), on the static gain measured here.
+    """
+    transfer = corner_transfer(inputs.corner, inputs.gain_supply)
+    return jitter_per_mv(transfer, inputs.frequency, vco_transfer, f_low, f_high)
 
 
 def write_csv(path, inputs, error_transfer, vco_transfer, f_low=1e3, f_high=100e6, points=121, loop=""):

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from rakkel import noise
+from rakkel import noise, supply
 from rakkel.spice import SimulationError
 
 F0 = 800e6
@@ -174,14 +174,16 @@ def test_total_is_the_root_sum_square_in_either_order(ring_level, dac_level, lar
     assert result["total"] > max(result["ring"], result["dac"])
 
 
-def test_supply_jitter_per_mv_of_white_noise():
+def test_supply_jitter_goes_through_the_corner_transfer():
     gain = 150e6
-    result = noise.jitter_by_source(inputs(gain_supply=gain), unity, lambda f: 1 / (2j * np.pi * f),
-                                    10e3, 25e6)
-    # timing of white fractional frequency noise, without the loop: S_y / (4 pi^2) (1/a - 1/b)
-    s_y = (gain / F0) ** 2 * 1e-6 / (25e6 - 10e3)
-    expected = math.sqrt(s_y / (4 * np.pi ** 2) * (1 / 10e3 - 1 / 25e6))
-    assert result["supply_per_mv"] == pytest.approx(expected, rel=2e-3)
+
+    _, vco = noise.first_order(2e6)
+    result = noise.jitter_by_source(inputs(gain_supply=gain), unity, vco, 10e3, 25e6)
+    expected = supply.jitter_per_mv(supply.corner_transfer("typ", gain), F0, vco, 10e3, 25e6)
+    static = supply.jitter_per_mv(supply.SupplyTransfer(gain), F0, vco, 10e3, 25e6)
+    assert result["supply_per_mv"] == pytest.approx(expected, rel=1e-9)
+    # the DAC's overshoot at typ lies near the loop's bandwidth
+    assert result["supply_per_mv"] > 1.1 * static
 
 
 @pytest.mark.parametrize("transfer", [None, 3.0, lambda f: np.full_like(f, np.nan)])
