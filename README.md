@@ -59,7 +59,7 @@ Rows that are not met or not built yet are listed, with their reasons, in [signo
 
 ## Using it
 
-Two commands do all the set-up and work. Each installs the Python packages of requirements.txt first (behind a stamp in build/) and builds everything from source (xschem netlists of the leaf cells and the controller's two Verilator libraries). The first then runs the closed loop at the typical corner, and the second runs the test suite. The project's own block benches (bias, counter, divider, ring_step, detector_counter, ctrl_smoke) take about 20 CPU minutes a corner and run by hand with `make blocks CORNER=typ`; their last results are in the datasheet.
+Two commands do all the set-up and work. Each installs the Python packages of requirements.txt first (behind a stamp in build/) and builds everything from source (xschem netlists of the leaf cells and the controller's two Verilator libraries). The first then runs the closed loop at the typical corner, and the second runs the test suite. The project's own block benches (bias, counter, divider, ring_step, ring_supply, detector_counter, ctrl_smoke) take about 25 CPU minutes a corner and run by hand with `make blocks CORNER=typ`; their last results are in the datasheet.
 
 ```
 make loop      # the loop bench at typ: block fits, settling run, transistor run
@@ -81,8 +81,8 @@ The project needs the `signoff` command, the tool that judges it. Its last line 
 | spice/ | hand-written blocks (bias, dac, ring, detector, counter, divider) and the top level `rakkel` |
 | rtl/ | controller, and the one-vector wrapper that d_cosim loads |
 | cosim/ | Verilator build of the controller for ngspice (vlnggen) |
-| benches/ | bench scripts: detector, dac, ringdac, model, loop and logic for signoff; the project's own bias, counter, divider, ring_step, detector_counter and ctrl_smoke |
-| rakkel/ | Python package: ngspice runner, measurement code, shared deck pieces, the phase-domain model, its fit and the noise estimate |
+| benches/ | bench scripts: detector, dac, ringdac, model, loop and logic for signoff; the project's own bias, counter, divider, ring_step, ring_supply, detector_counter and ctrl_smoke |
+| rakkel/ | Python package: ngspice runner, measurement code, shared deck pieces, the phase-domain model, its fit, the noise estimate and the ring's supply transfer |
 | tests/ | pytest; tests/cases holds inputs written here, tests/fixtures files from elsewhere |
 | signoff/ | configuration, the copied limits and the pending list |
 | doc/ | datasheet, design review, design notes and failure notes |
@@ -93,7 +93,7 @@ The project needs the `signoff` command, the tool that judges it. Its last line 
 |---|---|---|---|
 | bias | bias_core | see the datasheet | constant-gm with half of its resistor in rppd and half in rsil, start-up, cascoded outputs of 20, 20 and 10 uA |
 | dac | dac_band, dac_fine, dac_tail | | three cascaded band mirrors (about 1.135 a band), 6-bit fine DAC with about 21 % span, a dump node for the off currents and dummy switches on its sum node, alpha branch of 4.4/21, master diode with a 68u x 68u cap_cmim |
-| ring | ring_stage, ring_replica, ring_buffer | | three stages with symmetric loads, replica bias with a swing mirror matched to its reference and a pushing trim, reset, differential-to-CMOS buffer |
+| ring | ring_stage, ring_replica, ring_buffer | | three stages with symmetric loads, replica bias with a swing mirror matched to its reference and vbp's capacitor on VDD, reset, differential-to-CMOS buffer |
 | detector | det_pfd, det_dirlatch, det_modosc | 225 | PFD of sg13g2_dfrbp_1 with delayed reset, latched direction, gated MODIFY ring of about 10 ns whose ramps end at Schmitt triggers |
 | counter | cnt_bit, cnt_carry | 390 | one 10-bit synchronous up/down count (4-bit pre-counter and 6-bit code) with a static Manchester chain |
 | divider | div_tspc2, div_count | 249 | TSPC divide-by-two, down-counter of kit flip-flops |

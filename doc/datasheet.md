@@ -173,7 +173,7 @@ On the commit that added the layout, with the bias and DAC of that time, the sam
 
 ## Block benches of the project
 
-These benches are run by hand (`make blocks CORNER=...`) and are not part of CI, because together they take about 20 CPU minutes a corner. Figures are from their last runs on the current netlists.
+These benches are run by hand (`make blocks CORNER=...`) and are not part of CI, because together they take about 25 CPU minutes a corner. Figures are from their last runs on the current netlists.
 
 | bench | what it shows | typ | slow | fast |
 |---|---|---|---|---|
@@ -182,6 +182,7 @@ These benches are run by hand (`make blocks CORNER=...`) and are not part of CI,
 | divider | functional checks (N = 8 to 16 at 0.8 and 1.1 GHz, first edge N cycles after release) | 52 of 52 pass | 52 of 52 pass | 52 of 52 pass |
 | divider | ck-to-fb delay | 324 ps | 449 ps | 241 ps |
 | ring_step | replica pole, settling after a tail step | 88 MHz, 8.4 ns | 98 MHz, 9.5 ns | 89 MHz, 8.6 ns |
+| ring_supply | kick within 5 ns and settling to 10 % after a +1 % supply step at 800 MHz, Ccomp to VDD | −0.45 %/%, 333 ns | −0.31 %/%, 379 ns | −0.35 %/%, 444 ns |
 | detector_counter | errors of alternating sign at t_dz + 10 and + 100 ps, P = 1 | not run | code alternates on all 8 cycles | not run |
 | ctrl_smoke | controller sequence through d_cosim | 27 of 27 pass | 27 of 27 pass | 27 of 27 pass |
 | bias | start-up from VDD = 0 | 18.2 cycles | 22.4 cycles | 13.1 cycles |
@@ -252,7 +253,7 @@ CPU seconds of each bench in the `.ci/run` of commit 5fe380a, at one and a half 
 | logic (no corner) | 133 | | | |
 | planted faults | model 1458 (typ), 1010 (slow), 1087 (fast); detector 91, 70, 75; logic 191 | | | |
 
-The project's own block benches, from their last runs (CPU s): counter 223, 199 and 242 at typ, slow and fast; divider 482, 378 and 521; ring_step 14, 14 and 13; detector_counter 55 at slow; ctrl_smoke 17, 16 and 16; bias 15, 13 and 14.
+The project's own block benches, from their last runs (CPU s): counter 223, 199 and 242 at typ, slow and fast; divider 482, 378 and 521; ring_step 14, 14 and 13; ring_supply 311, 304 and 354 on a shared machine; detector_counter 55 at slow; ctrl_smoke 17, 16 and 16; bias 15, 13 and 14.
 
 The planted faults run more benches in copies: the model bench at three corners for the halved proportional branch, the detector at three corners for the late catch clocks, and the logic bench for the inverted band search.
 

@@ -19,9 +19,11 @@ which is the relation of Hajimiri and Lee (A General Theory of Phase Noise in El
 
 With the ring held in reset, `.noise` gives the spectra of vtail (the DAC's master node, with its cap_cmim, so τ is already in it) and of vbp (the replica's output). The ring's gains to both come from pairs of short transients with 0.5 uA pushed into and out of each node, and the supply gain from two transients at ±2 % of VDD. vbp follows vtail through the replica (about −2 mV per mV), so a third `.noise` takes a behavioural source, the frequency change (∂F/∂vtail at fixed vbp) · v(vtail) + (∂F/∂vbp) · v(vbp), as its output. The noise that vtail and vbp share, mostly the bias core's, then adds or cancels with its true sign. vtail alone, with the gain that includes the replica's response, is printed as a check.
 
+The static supply gain is only the low-frequency end of the supply's path. A supply step on the ring on its DAC (the ring_supply bench, see the ring's page) shows a kick in the first nanoseconds and a slower overshoot that comes from the DAC, and `rakkel/supply.py` keeps their fitted amplitudes and time constants for each corner. `supply_jitter` puts the static gain measured here under those terms, so the supply reaches the ring through H(s) = static + Σ a·sτ/(1 + sτ).
+
 ## Jitter by source
 
-`jitter_by_source(inputs, error_transfer, vco_transfer, f_low=10e3, f_high=25e6)` integrates from 10 kHz to 25 MHz. The ring's phase noise goes through error_transfer, 1/(1 + L), and the DAC and bias through vco_transfer, the output timing per unit of fractional frequency at vtail, both from the linear part of the model (rakkel/model.py). The total is the root-sum-square of the two. The supply figure is the jitter for 1 mV rms of white supply noise spread over the same band, through vco_transfer, so a regulator can be sized from it. `write_csv` writes phase noise by source, free-running and in the loop, and doc/plots/phase_noise.py plots it.
+`jitter_by_source(inputs, error_transfer, vco_transfer, f_low=10e3, f_high=25e6)` integrates from 10 kHz to 25 MHz. The ring's phase noise goes through error_transfer, 1/(1 + L), and the DAC and bias through vco_transfer, the output timing per unit of fractional frequency at vtail, both from the linear part of the model (rakkel/model.py). The total is the root-sum-square of the two. The supply figure is the jitter for 1 mV rms of white supply noise spread over the same band, through H(s) and vco_transfer, so a regulator can be sized from it. `write_csv` writes phase noise by source, free-running and in the loop, and doc/plots/phase_noise.py plots it.
 
 ## Results
 
@@ -51,6 +53,8 @@ Runs of `python3 -m rakkel.noise --tuning <ringdac run>/tuning.csv`, with the tu
 | supply (ps rms per mV rms) | 5.30 | 16.78 | 4.46 |
 | CPU (s) | 226 | 223 | 225 |
 
+The supply row predates the supply transfer and takes the static gain alone.
+
 Both sources miss their budgets (ring 5.5 ps with L(1 MHz) ≤ −98 dBc/Hz, DAC 2 ps) at every corner, and the total misses the 15 ps row by a factor of 4 to 11. The slow corner is the quietest. There the ring runs with its pair clipped (see the ring-slow-corner note), the output's ISF has a much smaller dc value (0.18 against 0.61), and the ring's gains to vtail and vbp are less than half of those at typ. The noise-ring-phase-noise and noise-dac-bias notes give the causes and the changes that would fix them.
 
 ![Phase noise by source at typ](../plots/phase_noise.png)
@@ -65,5 +69,6 @@ The plot in the datasheet is made from the phase_noise.csv that the model bench 
 - The integrator at 100 steps a cycle moves single ck edges by about ±150 fs against each other, a pattern that comes from the time grid. Averaging over four edges leaves up to about ±100 fs, some 3 % of a typical 3 ps shift. The step is kept off a whole fraction of the period, because a step commensurate with the period locks the ring to the grid.
 - Stage 2 stands for all three stages. Stage 3 also drives the buffer and stage 1 carries the reset device. The second output's ISF comes from half-cycle symmetry, which holds to 4.5 mV of a 0.36 V swing at typ.
 - vcas noise, the buffer, divider and tile load, and the reference are not in the estimate. The replica's amplifier is, through vbp.
-- The supply gain comes from static steps, so it also counts the DAC's and bias's slow response. At the upper end of the band the master's τ filters part of that path, so the figure leans high.
+- The supply transfer's terms are typed in from hand runs of the ring_supply bench, so they must be measured again whenever the ring, DAC or bias changes. Its three terms miss the shape of the kick's first few nanoseconds, which lie above the band.
+- vco_transfer carries the replica pole of vtail's path (90 MHz in the nominal model), which the supply's own path does not have. It lowers the supply's path by 4 % at 25 MHz and by less below.
 - Where L(f) is above about −30 dBc/Hz (free-running, below about 20 kHz) the small-angle form is not valid. The loop suppresses that region, and only the loop's curves are integrated.

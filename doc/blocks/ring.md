@@ -2,7 +2,7 @@
 
 The ring is three source-coupled NMOS stages in a loop, with the wrap crossed so that the loop inverts. Each stage has a tail of six copies of the DAC's master (5u by 0.5u) under a cascode, a 60u pair and a symmetric load on each side: a diode-connected PMOS in parallel with a PMOS whose gate is vbp. A cap_cmim of 6u by 6u on every output makes a linear part of the node load, so the frequency follows the tail current rather than the device capacitances.
 
-The replica sets vbp. It is half a stage (three master copies, half the cascode, one pair device with its gate at VDD) driving one full-size load, so its load carries the current that each load of the ring carries at the crossing point. An amplifier holds that load's drop equal to the drop of iref_sw in an rppd resistor hung from VDD, about 0.18 V at typ. The mirror that feeds the resistor is a 4u by 4u device matched to its 4u by 4u reference, and a 0.5u by 100u rhigh from the resistor's foot to VSS draws about 4 uA more as VDD rises, which trims the pushing. Note that at full current the diode loads clamp the swing at about 0.4 V at every corner, so the frequency follows the tail current more than this reference (note on the ring's frequency at the crossings). The load's conductance at the crossing point is then proportional to the tail current, and so is the frequency. Both inputs of the amplifier sit near VDD, so two NMOS followers shift them down into the range of its NMOS pair. The cascode bias comes from iref_sw through a PMOS mirror into a 4u by 4u diode at 80 uA, decoupled by 1 pF.
+The replica sets vbp. It is half a stage (three master copies, half the cascode, one pair device with its gate at VDD) driving one full-size load, so its load carries the current that each load of the ring carries at the crossing point. An amplifier holds that load's drop equal to the drop of iref_sw in an rppd resistor hung from VDD, about 0.18 V at typ. The mirror that feeds the resistor is a 4u by 4u device matched to its 4u by 4u reference, and the resistor is 34u long. A 0.5 pF cap_cmim from vbp to VDD makes vbp the replica loop's dominant pole and carries vbp with a fast supply change (see Supply step below). Note that at full current the diode loads clamp the swing at about 0.4 V at every corner, so the frequency follows the tail current more than this reference (note on the ring's frequency at the crossings). The load's conductance at the crossing point is then proportional to the tail current, and so is the frequency. Both inputs of the amplifier sit near VDD, so two NMOS followers shift them down into the range of its NMOS pair. The cascode bias comes from iref_sw through a PMOS mirror into a 4u by 4u diode at 80 uA, decoupled by 1 pF.
 
 ring_rst drives a 2u NMOS that pulls stage 1's outn towards VSS, which stops the ring with stage 1 low on outn and the other stages following. The buffer is an NMOS pair with a PMOS mirror load, tailed by two master copies, followed by a small inverter, sg13g2_inv_2 and sg13g2_inv_8.
 
@@ -63,6 +63,46 @@ ring_step takes a master current near 800 MHz for each corner (54, 78 and 40 uA)
 | 7 | 783.4 / 872.5 / 956.7 | 736.7 / 795.5 / 849.9 | 904.0 / 998.3 / 1085.8 |
 
 The slow corner misses overlap and pushing. There the bias delivers about 40 % more current than at typ, so iref_sw raises the replica's drop to about 0.26 V, and the ring moves towards the regime in which the on device of the pair leaves saturation (see the ring-swing-clipping note). The frequency then rises less than the current across each band and grows with the supply.
+
+## Supply step
+
+The loads are PMOS devices with their sources on VDD, and the gate of each biased load is vbp. A fast change of VDD therefore changes the gate drive of every biased load at once, unless vbp moves with VDD. vbp's 0.5 pF compensation capacitor (Ccomp) goes to VDD, so vbp follows a fast supply change and the replica's amplifier only corrects the slow error. With Ccomp to VSS, vbp stayed put for the first nanoseconds and the ring ran fast by 31 times its final change (note "Ring frequency kick on a supply step").
+
+`benches/ring_supply.py` steps the supply of the ring, DAC and bias (vdd of the ringdac circuit) by +1 % with a 100 ps edge, while the logic and tile supplies stay put. It finds the 800 MHz point itself from code 32 of bands 5 to 7 and codes 0 and 63 of the band nearest 800 MHz (about 50 CPU seconds), or takes `--band` and `--code`. The ring starts from its balanced point as in ringdac, and the step comes at 40 ns, about 11 periods after edge 20. A second run of the same deck without the step shares its breakpoints, because a breakpoint alone moved the ring's frequency by up to 0.06 % in a probe. The frequency is read once a half period from the zero crossings of stage 2's differential output, each sample spanning a whole period, so the buffer's own supply sensitivity is not in it. The change is the stepped run's frequency less the reference run's. Both runs use trap at about 50 steps a cycle and last 740 ns.
+
+| figure | meaning |
+|---|---|
+| kick_peak_pct_per_pct | the change of largest magnitude among samples that start within 5 ns of the step, with its sign, in % per % of supply |
+| static_pct_per_pct, static_mhz_per_v | the mean change from 550 to 700 ns after the step (the run fails if its two halves differ by more than 5 %) |
+| peak_to_static | the kick over the static change |
+| settle_ns | when the change, as a running mean over about four periods, last leaves a band of 10 % of the static change around it |
+| fit_term*_mhz_per_v, fit_term*_tau_ns | the exponential terms of the supply transfer fitted to the step, with the static change and the kick held |
+| supply_ps_per_mv | jitter for 1 mV rms of white supply noise from 10 kHz to 25 MHz through the model's nominal loop and the fitted transfer |
+| supply_record_ps_per_mv, supply_static_ps_per_mv | the same through the record's own transform, and through the static gain alone |
+
+The table gives hand runs of the bench on the schematic, with RAKKEL_CORES=2 on a machine shared with other runs (run folders `/work/runs/supply/typ`, `slow`, `fast`). The column "typ, Ccomp to VSS" is the circuit before the change, the replica with Ccomp to VSS, the 28.5u swing resistor and its rhigh trim (`/work/runs/supply/typ_old`).
+
+| figure | typ | slow | fast | typ, Ccomp to VSS |
+|---|---|---|---|---|
+| band, code | 7, 35 | 7, 56 | 7, 16 | 7, 22 |
+| f_start_mhz | 799.74 | 800.82 | 799.78 | 799.04 |
+| kick_peak_pct_per_pct | −0.452 | −0.307 | −0.347 | +5.007 |
+| static_pct_per_pct | 0.280 | 0.427 | 0.075 | 0.161 |
+| static_mhz_per_v | 186.8 | 300.1 | 47.7 | 107.3 |
+| peak_to_static | −1.61 | −0.72 | −4.62 | +31.1 |
+| settle_ns | 333 | 379 | 444 | 385 |
+| fitted terms (MHz/V over ns) | −222 / 8.2, −677 / 61.2, +411 / 122.3 | −209 / 6.2, −735 / 78.1, +429 / 156.2 | −194 / 1.7, −377 / 64.4, +302 / 128.8 | +21887 / 0.28, −43182 / 0.59, +24522 / 1.18 |
+| fit rms residual (MHz/V) | 15.6 | 13.7 | 16.2 | 43.3 |
+| supply_ps_per_mv (model) | 12.14 | 15.93 | 5.20 | 13.73 |
+| supply_record_ps_per_mv (model) | 12.18 | 15.93 | 5.76 | 12.67 |
+| supply_static_ps_per_mv (model) | 9.25 | 14.84 | 2.36 | 5.32 |
+| CPU (s) | 311 | 304 | 354 | 341 |
+
+The fit holds the static change and the kick and has three terms. The fast one is the ring and its replica, and the other two make the DAC's overshoot. Its supply figure is within 0.3 % of the record's at typ and slow and 10 % low at fast. The old circuit's fit spends all three terms on its kick and misses the overshoot, so its record figure is the one to compare. `rakkel/supply.py` keeps the terms of the typ, slow and fast runs for the noise estimate.
+
+With Ccomp on VDD the kick has the opposite sign to the static change and is at most 1.6 times it at typ and slow (4.6 times at fast, where the static change is small). At typ the frequency first dips for about 13 ns, then rises through the static change to an overshoot of 40 % near 150 ns (26 % at slow, 174 % of the small static change at fast), and settles over some 200 ns more. That overshoot comes from the DAC. With the bias and DAC on a held supply and only the ring stepped (a probe, `/work/runs/supply/probe/dacheld`, typ), the ring settles within 51 ns to 0.212 %/% with no overshoot, while with only the bias held (`probe/biasheld`) the overshoot stays. The old circuit's kick of +5 %/% was over within 6 ns, mostly above the jitter band, so the supply figure in the band hardly moved (12.7 to 12.2 ps per mV at typ from the records). What it buys is in the time domain. A 12 mV supply edge moved the ring's edges by 141 ps within 6 ns with Ccomp to VSS, and moves them by 27 ps the other way over 10 ns now (typ), long before the loop can act. The in-band figure is set by the DAC's slow response and the static gain, which a regulator or a DAC that rejects its supply would have to reduce.
+
+Note that removing the rhigh trim raised the pushing at the 800 MHz point to 0.280 %/% at typ and 0.427 %/% at slow for a +1 % step (the ringdac bench's row takes the worst of ±2 % over five points), and that the ring now runs about 4 % slower at a given band and code (band 7 code 63 at typ 870.3 MHz against 908.1 MHz before, 814.4 MHz at slow).
 
 ## Layout
 
