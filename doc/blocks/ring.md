@@ -112,6 +112,46 @@ The table's master currents no longer put the ring near 800 MHz at slow and fast
 
 The ring misses the one-period requirement at every corner and both currents. The downward step is the worse one everywhere (see the note "Ring's wrong-way answer to a tail step").
 
+## Supply step
+
+The loads are PMOS devices with their sources on VDD, and the gate of each biased load is vbp. A fast change of VDD therefore changes the gate drive of every biased load at once, unless vbp moves with VDD. vbp's 0.5 pF compensation capacitor (Ccomp) goes to VDD, so vbp follows a fast supply change and the replica's amplifier only corrects the slow error. With Ccomp to VSS, vbp stayed put for the first nanoseconds and the ring ran fast by 31 times its final change (note "Ring frequency kick on a supply step").
+
+`benches/ring_supply.py` steps the supply of the ring, DAC and bias (vdd of the ringdac circuit) by +1 % with a 100 ps edge, while the logic and tile supplies stay put. It finds the 800 MHz point itself from code 32 of bands 5 to 7 and codes 0 and 63 of the band nearest 800 MHz (about 50 CPU seconds), or takes `--band` and `--code`. The ring starts from its balanced point as in ringdac, and the step comes at 40 ns, about 11 periods after edge 20. A second run of the same deck without the step shares its breakpoints, because a breakpoint alone moved the ring's frequency by up to 0.06 % in a probe. The frequency is read once a half period from the zero crossings of stage 2's differential output, each sample spanning a whole period, so the buffer's own supply sensitivity is not in it. The change is the stepped run's frequency less the reference run's. Both runs use trap at about 50 steps a cycle and last 740 ns.
+
+| figure | meaning |
+|---|---|
+| kick_peak_pct_per_pct | the change of largest magnitude among samples that start within 5 ns of the step, with its sign, in % per % of supply |
+| static_pct_per_pct, static_mhz_per_v | the mean change from 550 to 700 ns after the step (the run fails if its two halves differ by more than 5 %) |
+| peak_to_static | the kick over the static change |
+| settle_ns | when the change, as a running mean over about four periods, last leaves a band of 10 % of the static change around it |
+| fit_term*_mhz_per_v, fit_term*_tau_ns | the exponential terms of the supply transfer fitted to the step, with the static change and the kick held |
+| supply_ps_per_mv | jitter for 1 mV rms of white supply noise from 10 kHz to 25 MHz through the model's nominal loop and the fitted transfer |
+| supply_record_ps_per_mv, supply_static_ps_per_mv | the same through the record's own transform, and through the static gain alone |
+
+The table gives hand runs of the bench on the schematic, with RAKKEL_CORES=2 on a machine shared with other runs (run folders `/work/runs/supply/typ`, `slow`, `fast`). The column "typ, Ccomp to VSS" is the circuit before the change, the replica with Ccomp to VSS, the 28.5u swing resistor and its rhigh trim (`/work/runs/supply/typ_old`).
+
+| figure | typ | slow | fast | typ, Ccomp to VSS |
+|---|---|---|---|---|
+| band, code | 7, 35 | 7, 56 | 7, 16 | 7, 22 |
+| f_start_mhz | 799.74 | 800.82 | 799.78 | 799.04 |
+| kick_peak_pct_per_pct | −0.452 | −0.307 | −0.347 | +5.007 |
+| static_pct_per_pct | 0.280 | 0.427 | 0.075 | 0.161 |
+| static_mhz_per_v | 186.8 | 300.1 | 47.7 | 107.3 |
+| peak_to_static | −1.61 | −0.72 | −4.62 | +31.1 |
+| settle_ns | 333 | 379 | 444 | 385 |
+| fitted terms (MHz/V over ns) | −222 / 8.2, −677 / 61.2, +411 / 122.3 | −209 / 6.2, −735 / 78.1, +429 / 156.2 | −194 / 1.7, −377 / 64.4, +302 / 128.8 | +21887 / 0.28, −43182 / 0.59, +24522 / 1.18 |
+| fit rms residual (MHz/V) | 15.6 | 13.7 | 16.2 | 43.3 |
+| supply_ps_per_mv (model) | 12.14 | 15.93 | 5.20 | 13.73 |
+| supply_record_ps_per_mv (model) | 12.18 | 15.93 | 5.76 | 12.67 |
+| supply_static_ps_per_mv (model) | 9.25 | 14.84 | 2.36 | 5.32 |
+| CPU (s) | 311 | 304 | 354 | 341 |
+
+The fit holds the static change and the kick and has three terms. The fast one is the ring and its replica, and the other two make the DAC's overshoot. Its supply figure is within 0.3 % of the record's at typ and slow and 10 % low at fast. The old circuit's fit spends all three terms on its kick and misses the overshoot, so its record figure is the one to compare. `rakkel/supply.py` keeps the terms of the typ, slow and fast runs for the noise estimate.
+
+With Ccomp on VDD the kick has the opposite sign to the static change and is at most 1.6 times it at typ and slow (4.6 times at fast, where the static change is small). At typ the frequency first dips for about 13 ns, then rises through the static change to an overshoot of 40 % near 150 ns (26 % at slow, 174 % of the small static change at fast), and settles over some 200 ns more. That overshoot comes from the DAC. With the bias and DAC on a held supply and only the ring stepped (a probe, `/work/runs/supply/probe/dacheld`, typ), the ring settles within 51 ns to 0.212 %/% with no overshoot, while with only the bias held (`probe/biasheld`) the overshoot stays. The old circuit's kick of +5 %/% was over within 6 ns, mostly above the jitter band, so the supply figure in the band hardly moved (12.7 to 12.2 ps per mV at typ from the records). What it buys is in the time domain. A 12 mV supply edge moved the ring's edges by 141 ps within 6 ns with Ccomp to VSS, and moves them by 27 ps the other way over 10 ns now (typ), long before the loop can act. The in-band figure is set by the DAC's slow response and the static gain, which a regulator or a DAC that rejects its supply would have to reduce.
+
+Note that removing the rhigh trim raised the pushing at the 800 MHz point to 0.280 %/% at typ and 0.427 %/% at slow for a +1 % step (the ringdac bench's row takes the worst of ±2 % over five points), and that the ring now runs about 4 % slower at a given band and code (band 7 code 63 at typ 870.3 MHz against 908.1 MHz before, 814.4 MHz at slow).
+
 ## Layout
 
 A first cut is drawn by `layout/ring.tcl` (`make layout`) from the kit's own device generators with the schematic's sizes. It is one row of 293 um by 77 um: the NMOS devices below a metal3 channel, the PMOS devices and the MIM capacitors above it, with the replica at the left (its matched pairs drawn A B B A), then an interleaved array of the stage and replica tails, the three stages, and the buffer with ck at the right edge. Each device's gate, drain and source bars meet metal4 risers that drop onto one metal3 track a net. `signoff run signoff/ring.toml --only drc,lvs,pex` gives zero DRC errors and an LVS match, and `signoff extract signoff/ring.toml ring` writes build/extracted/ring.spice.
