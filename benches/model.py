@@ -19,8 +19,8 @@ OFFSETS = (-20, -10, 10, 20)
 FRACTIONS = tuple(k / 10 for k in range(10))
 STARTS = (0, 1, 2)
 JITTER_N = 16
-# the specification sets random jitter at the typical corner only
-JITTER_CORNER = "typ"
+# the specification sets random jitter at typ; slow and fast are printed for information
+JITTER_CORNERS = ("typ", "slow", "fast")
 
 
 # presets
@@ -146,7 +146,7 @@ def print_limit_cycle_summary(summary):
 
 
 def noise_figures(ctx, params, presets):
-    if ctx.corner != JITTER_CORNER:
+    if ctx.corner not in JITTER_CORNERS:
         return None
     try:
         from rakkel import noise
@@ -159,9 +159,15 @@ def noise_figures(ctx, params, presets):
     inputs = noise.ring_and_dac_noise(ctx, band, code)
     inputs.save(ctx.dir / "noise_inputs.json")
     jitter = noise.jitter_by_source(inputs, linear.error_transfer, linear.vco_transfer)
+    split = noise.dac_by_source(inputs, linear.vco_transfer)
     noise.write_csv(ctx.dir / "phase_noise.csv", inputs, linear.error_transfer, linear.vco_transfer,
                     loop=f"model {ctx.corner}")
-    return inputs, jitter
+    noise.print_split(split)
+    figures = {"jitter_rms_ps": jitter["total"], "jitter_ring_ps": jitter["ring"], "jitter_dac_ps": jitter["dac"],
+               "jitter_vtail_ps": split["sources"].get("vtail", 0.0),
+               "jitter_replica_ps": split["sources"].get("replica", 0.0),
+               "jitter_bias_ps": split["parts"].get("bias", 0.0), "supply_ps_per_mv": jitter["supply_per_mv"]}
+    return inputs, {name: 1e12 * value for name, value in figures.items()}
 
 
 def main():
@@ -258,11 +264,8 @@ def main():
     emit("ring_gain", report["ring_gain"])
     emit("divider_delay_ps", params.divider_delay * 1e12)
     if noisy is not None:
-        _, jitter = noisy
-        emit("jitter_rms_ps", jitter["total"] * 1e12)
-        emit("jitter_ring_ps", jitter["ring"] * 1e12)
-        emit("jitter_dac_ps", jitter["dac"] * 1e12)
-        emit("supply_ps_per_mv", jitter["supply_per_mv"] * 1e12)
+        for name, value in noisy[1].items():
+            emit(name, value)
     for name, cpu in sorted(ctx.cpu_by_run.items()):
         print(f"run {name}: {cpu:.1f} s CPU")
     emit("fit_cpu_s", fit_cpu)

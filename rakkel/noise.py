@@ -4,6 +4,7 @@ import argparse
 import csv
 import json
 import math
+import re
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -64,6 +65,32 @@ GAIN_SPREAD = 0.15
 # .noise wants an input with an AC value; this one is tied to nothing else
 NOISE_INPUT = "vnoise_input noise_input 0 dc 0 ac 1\nrnoise_input noise_input 0 1k"
 
+# DAC and bias noise by source, from each device's part of the frequency sum: (path prefix, source, part)
+SOURCES = (
+    ("xring.xreplica.", "replica", "replica"),
+    ("xdac.xtail.", "vtail", "tail"),
+    ("xdac.xband.", "vtail", "band"),
+    ("xdac.xfine.", "vtail", "fine"),
+    ("xbias.", "vtail", "bias"),
+    ("xring.xstage1.", "other", "ring"),
+    ("xring.xstage2.", "other", "ring"),
+    ("xring.xstage3.", "other", "ring"),
+    ("xring.xbuffer.", "other", "ring"),
+    ("xbuf_", "other", "bench"),
+    ("xread.", "other", "bench"),
+    ("xload_mod.", "other", "bench"),
+    ("xtile_buffer.", "other", "bench"),
+    ("xdivider_in.", "other", "bench"),
+    ("rnoise_input", "other", "bench"),
+)
+PART_NAMES = {"replica": "replica and its amplifier", "tail": "DAC tail (master, its mirrors and cap)",
+              "band": "band mirrors", "fine": "fine DAC", "bias": "bias core", "ring": "ring stages held in reset",
+              "bench": "bench sources and loads"}
+SOURCE_NAMES = {"vtail": "vtail path", "replica": "replica and vbp", "other": "ring in reset and bench"}
+PART_SOURCE = {part: source for _, source, part in SOURCES}
+# the devices' variances must add to the total within this, relative
+SPLIT_TOLERANCE = 0.03
+
 F_LOW, F_HIGH = 10e3, 25e6
 STAGES = 3
 REFERENCE_NOTE = "reference taken as ideal; estimate from .noise and the ISF, not a periodic noise analysis"
@@ -101,6 +128,8 @@ class NoiseInputs:
     symmetry: float = 0.0
     cpu_s: float = 0.0
     notes: list = field(default_factory=list)
+    # each device's part of frequency_psd (Hz^2/Hz) by instance path
+    device_psd: dict = field(default_factory=dict)
 
     def save(self, path):
         data = {name: _plain(value) for name, value in vars(self).items()}
@@ -117,6 +146,8 @@ class NoiseInputs:
                 data[name] = np.asarray(data[name], dtype=float)
             for name in ("isf_phase", "isf_gamma"):
                 data[name] = {kind: np.asarray(values, dtype=float) for kind, values in data[name].items()}
+            data["device_psd"] = {path: np.asarray(values, dtype=float)
+                                  for path, values in data.get("device_psd", {}).items()}
             return cls(**data)
         except (ValueError, TypeError, KeyError) as err:
             raise SimulationError(f"{path}: not a noise inputs file ({err})") from err
@@ -148,6 +179,16 @@ class NoiseInputs:
         """Single-sideband L(f) of the free-running ring driven by the DAC's noise, linear."""
         f = _frequencies(f)
         return self.frequency ** 2 * self.fractional_frequency_noise(f) / (2 * f ** 2)
+
+    def source_psd(self):
+        """Frequency PSD (Hz^2/Hz) of each DAC and bias source on the bias grid, summed over its devices."""
+        if not self.device_psd:
+            raise SimulationError("no per-device noise of the DAC and bias in these inputs")
+        sums = {}
+        for path, psd in self.device_psd.items():
+            source, _ = device_source(path)
+            sums[source] = sums.get(source, 0.0) + np.asarray(psd, dtype=float)
+        return sums
 
 
 def _plain(value):
@@ -351,6 +392,94 @@ def read_spectrum(path):
     return f, density ** 2
 
 
+# DAC and bias by device
+
+def read_raw(path):
+    """Vector names and columns of an ngspice ascii raw file holding one real plot."""
+    path = Path(path)
+    if not path.exists() or path.stat().st_size == 0:
+        raise SimulationError(f"no raw file {path}")
+    head, marker, body = path.read_text(errors="replace").partition("\nValues:\n")
+    count = re.search(r"^No\. Variables:\s*(\d+)\s*$", head, re.M)
+    points = re.search(r"^No\. Points:\s*(\d+)\s*$", head, re.M)
+    listing = head.partition("\nVariables:\n")[2]
+    real = re.search(r"^Flags:\s*real\s*$", head, re.M)
+    if not marker or not count or not points or not listing or not real:
+        raise SimulationError(f"{path}: not an ascii raw file of real vectors")
+    count, points = int(count.group(1)), int(points.group(1))
+    names = []
+    for line in listing.splitlines():
+        words = line.split()
+        if len(words) < 2 or words[0] != str(len(names)):
+            raise SimulationError(f"{path}: unreadable variable line {line!r}")
+        names.append(words[1])
+    try:
+        values = np.array(body.split(), dtype=float)
+    except ValueError as err:
+        raise SimulationError(f"{path}: unreadable values ({err})") from err
+    if len(names) != count or count < 2 or points < 1 or values.size != points * (count + 1):
+        raise SimulationError(f"{path}: {values.size} values for {points} points of {count} vectors")
+    table = values.reshape(points, count + 1)
+    if np.any(table[:, 0] != np.arange(points)) or np.any(~np.isfinite(table)):
+        raise SimulationError(f"{path}: point numbers out of order or values not finite")
+    return names, {name: table[:, 1 + k] for k, name in enumerate(names)}
+
+
+def device_path(vector):
+    """Instance path of the device behind a noise vector, without ngspice's type letter."""
+    name = vector[len("onoise_"):]
+    _, dot, path = name.partition(".")
+    return path if dot else name
+
+
+def device_source(path):
+    """Source and part of the DAC and bias noise that a device belongs to."""
+    for prefix, source, part in SOURCES:
+        if path == prefix or (prefix[-1] in "._" and path.startswith(prefix)):
+            return source, part
+    raise SimulationError(f"noise from {path}, which belongs to no known source")
+
+
+def device_noise(names, columns):
+    """Frequencies, total output PSD and each device's PSD from a noise1 plot with per-device summaries.
+
+    ngspice names a device's total onoise_<device> and each of its generators onoise_<device>_<kind>,
+    so a vector is a generator when a shorter vector ends where one of its underscores stands.
+    """
+    for name in ("frequency", "onoise_spectrum"):
+        if name not in columns:
+            raise SimulationError(f"the noise plot has no {name}")
+    vectors = set(names)
+    devices = {}
+    for name in names:
+        if not name.startswith("onoise_") or name == "onoise_spectrum":
+            continue
+        if any(name[:k] in vectors for k, char in enumerate(name) if char == "_" and k > len("onoise")):
+            continue
+        path = device_path(name)
+        if path in devices:
+            raise SimulationError(f"two noise vectors for {path}")
+        devices[path] = columns[name] ** 2
+    if not devices:
+        raise SimulationError("the noise plot has no per-device contributions")
+    return columns["frequency"], columns["onoise_spectrum"] ** 2, devices
+
+
+def check_split(parts, total, what):
+    """Fail unless independent parts add to the total within SPLIT_TOLERANCE, at every point."""
+    total = np.asarray(total, dtype=float)
+    if not parts:
+        raise SimulationError(f"{what}: nothing to add")
+    added = sum(np.asarray(part, dtype=float) for part in parts.values())
+    if np.shape(added) != total.shape or np.any(~np.isfinite(added)) or np.any(~(total > 0)):
+        raise SimulationError(f"{what}: parts or total missing, garbled or not positive")
+    ratio = added / total
+    worst = float(ratio.flat[np.argmax(np.abs(ratio - 1))])
+    if abs(worst - 1) > SPLIT_TOLERANCE:
+        raise SimulationError(f"{what}: the parts add to {worst:.4f} of the total")
+    return worst
+
+
 # decks
 
 def stage_netlist(path=None):
@@ -503,9 +632,12 @@ def bias_noise_deck(ctx, base, band, code, partial_vtail, gain_vbp):
     steps = ringdac.set_code(ctx.vdd, band, code) + [
         "save all", "op", "let vtail_op = v(vtail)", "let vbp_op = v(xring.vbp)",
         "print vtail_op", "print vbp_op", "destroy all"]
-    for name, node in (("vtail", "vtail"), ("vbp", "xring.vbp"), ("frequency", "frequency_sum")):
+    for name, node in (("vtail", "vtail"), ("vbp", "xring.vbp")):
         steps += [f"noise v({node}) vnoise_input {sweep}", f"wrdata {name}_noise.txt noise1.onoise_spectrum",
                   "destroy all"]
+    # a summary at every point keeps each device's spectrum in noise1
+    steps += [f"noise v(frequency_sum) vnoise_input {sweep} 1", "wrdata frequency_noise.txt noise1.onoise_spectrum",
+              "setplot noise1", "set filetype=ascii", "write frequency_devices.raw", "destroy all"]
     frequency = (f"* ring frequency change from vtail and vbp, in Hz\n"
                  f"bfrequency frequency_sum 0 v = {partial_vtail:.6g} * v(vtail) + {gain_vbp:.6g} * v(xring.vbp)\n")
     return base + BIAS_SOURCES + NOISE_INPUT + "\n" + frequency + control(steps)
@@ -648,6 +780,13 @@ def ring_and_dac_noise(ctx, band, code):
     spectra = {}
     for name in ("vtail", "vbp", "frequency"):
         bias_frequency, spectra[name] = read_spectrum(ctx.dir / f"{name}_noise.txt")
+    grid, total, device_psd = device_noise(*read_raw(ctx.dir / "frequency_devices.raw"))
+    if grid.shape != bias_frequency.shape or not np.allclose(grid, bias_frequency, rtol=1e-6):
+        raise SimulationError("per-device noise is on another frequency grid")
+    check_split({"wrdata": spectra["frequency"]}, total, "frequency noise, written twice")
+    check_split(device_psd, total, "frequency noise by device")
+    for path in device_psd:
+        device_source(path)
 
     # ISF by node kind, normalised by the node's q_max
     isf_phase, isf_gamma, q_max, gamma_rms, gamma_dc, slope = {}, {}, {}, {}, {}, {}
@@ -697,7 +836,7 @@ def ring_and_dac_noise(ctx, band, code):
         bias_frequency=bias_frequency, vtail_psd=spectra["vtail"], vbp_psd=spectra["vbp"],
         frequency_psd=spectra["frequency"], vtail=need(caps, "vtail_op"), vbp=need(caps, "vbp_op"),
         gain_vtail=gain_vtail, gain_vbp=gain_vbp, replica=replica, gain_supply=gain_supply, symmetry=symmetry,
-        cpu_s=ctx.cpu_s - cpu_before + time.process_time() - started, notes=notes)
+        cpu_s=ctx.cpu_s - cpu_before + time.process_time() - started, notes=notes, device_psd=device_psd)
 
 
 # jitter by source
@@ -736,6 +875,36 @@ def jitter_by_source(inputs, error_transfer, vco_transfer, f_low=F_LOW, f_high=F
     }
 
 
+def dac_by_source(inputs, vco_transfer, f_low=F_LOW, f_high=F_HIGH):
+    """Jitter (s) of the DAC and bias by source, by part and by device, through vco_transfer.
+
+    Every device's noise is independent of the others', so the variances add, and a device that
+    reaches both vtail and vbp (the bias core) comes with its own correlation already in its spectrum.
+    """
+    if not inputs.device_psd:
+        raise SimulationError("no per-device noise of the DAC and bias in these inputs")
+    f = band_grid(f_low, f_high)
+    vco = np.abs(_transfer(vco_transfer, f, "vco_transfer")) ** 2
+
+    def variance(psd):
+        return integrate(f, inputs.spectrum(np.asarray(psd, dtype=float), f) / inputs.frequency ** 2 * vco)
+
+    devices = {path: variance(psd) for path, psd in inputs.device_psd.items()}
+    total = variance(inputs.frequency_psd)
+    sources, parts = {}, {}
+    for path, value in devices.items():
+        source, part = device_source(path)
+        sources[source] = sources.get(source, 0.0) + value
+        parts[part] = parts.get(part, 0.0) + value
+    check_split(sources, total, "DAC and bias jitter by source")
+    return {
+        "total": math.sqrt(total),
+        "sources": {name: math.sqrt(value) for name, value in sources.items()},
+        "parts": {name: math.sqrt(value) for name, value in parts.items()},
+        "devices": {path: math.sqrt(value) for path, value in devices.items()},
+    }
+
+
 def write_csv(path, inputs, error_transfer, vco_transfer, f_low=1e3, f_high=100e6, points=121, loop=""):
     """Phase noise by source (dBc/Hz), free-running and in the loop, on a log grid."""
     f = band_grid(f_low, f_high, points)
@@ -746,9 +915,17 @@ def write_csv(path, inputs, error_transfer, vco_transfer, f_low=1e3, f_high=100e
     ring_loop = ring_free * error
     # timing PSD to phase: (2 pi f0)^2, and L is half the phase PSD
     dac_loop = 0.5 * (2 * np.pi * inputs.frequency) ** 2 * inputs.fractional_frequency_noise(f) * vco
-    columns = {"frequency_hz": f, "ring_free_dbc": dbc(ring_free), "dac_free_dbc": dbc(dac_free),
-               "ring_loop_dbc": dbc(ring_loop), "dac_loop_dbc": dbc(dac_loop),
-               "total_loop_dbc": dbc(ring_loop + dac_loop)}
+    sources = inputs.source_psd()
+    for name in ("vtail", "replica"):
+        if name not in sources:
+            raise SimulationError(f"no devices of the {SOURCE_NAMES[name]} in the noise inputs")
+    columns = {"frequency_hz": f, "ring_free_dbc": dbc(ring_free), "dac_free_dbc": dbc(dac_free)}
+    for name in ("vtail", "replica"):
+        columns[f"{name}_free_dbc"] = dbc(inputs.spectrum(sources[name], f) / (2 * f ** 2))
+    columns.update({"ring_loop_dbc": dbc(ring_loop), "dac_loop_dbc": dbc(dac_loop)})
+    for name in ("vtail", "replica"):
+        columns[f"{name}_loop_dbc"] = dbc(0.5 * (2 * np.pi) ** 2 * inputs.spectrum(sources[name], f) * vco)
+    columns["total_loop_dbc"] = dbc(ring_loop + dac_loop)
     with open(path, "w", newline="") as table:
         writer = csv.writer(table)
         writer.writerow(columns)
@@ -789,6 +966,22 @@ def tuning_point(path, target=TARGET_HZ):
     return band, code
 
 
+def print_split(split, largest=6):
+    """The DAC and bias jitter by source and part, and the largest devices of each source."""
+    total = split["total"]
+    print(f"DAC and bias {1e12 * total:.2f} ps rms by source (root-sum-square shares, "
+          f"variances add to {sum(v ** 2 for v in split['sources'].values()) / total ** 2:.4f} of the total):")
+    for name, label in SOURCE_NAMES.items():
+        value = split["sources"].get(name, 0.0)
+        print(f"  {label}: {1e12 * value:.2f} ps ({100 * (value / total) ** 2:.1f} % of the variance)")
+        for part, part_label in PART_NAMES.items():
+            if part in split["parts"] and PART_SOURCE[part] == name:
+                print(f"    {part_label}: {1e12 * split['parts'][part]:.2f} ps")
+        chosen = [path for path in split["devices"] if device_source(path)[0] == name]
+        for path in sorted(chosen, key=split["devices"].get, reverse=True)[:largest]:
+            print(f"    device {path}: {1e12 * split['devices'][path]:.2f} ps")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--band", type=int)
@@ -824,6 +1017,7 @@ def main(argv=None):
         error, vco = linear.error_transfer, linear.vco_transfer
         loop = f"loop of rakkel.model's linear part at nominal parameters ({linear.bandwidth() / 1e6:.2f} MHz)"
     jitter = jitter_by_source(inputs, error, vco)
+    split = dac_by_source(inputs, vco)
     write_csv(ctx.dir / "phase_noise.csv", inputs, error, vco, loop=loop)
 
     print(f"ring {inputs.frequency / 1e6:.2f} MHz, vtail {inputs.vtail:.4f} V, vbp {inputs.vbp:.4f} V; "
@@ -841,6 +1035,7 @@ def main(argv=None):
         flicker = f"{dbc(flicker / (8 * np.pi ** 2 * 1e18)):.1f}" if flicker > 0 else "none"
         print(f"device {label}: white {dbc(inputs.device_white[label] / (8 * np.pi ** 2 * 1e12)):.1f}, "
               f"flicker {flicker} dBc/Hz at 1 MHz")
+    print_split(split)
     for note in inputs.notes:
         print(f"note: {note}")
     emit("frequency_mhz", inputs.frequency / 1e6)
@@ -860,6 +1055,10 @@ def main(argv=None):
     emit("ring_jitter_ps", 1e12 * jitter["ring"])
     emit("dac_jitter_ps", 1e12 * jitter["dac"])
     emit("dac_vtail_alone_ps", 1e12 * jitter["dac_vtail_alone"])
+    for name in SOURCE_NAMES:
+        emit(f"dac_{name}_ps", 1e12 * split["sources"].get(name, 0.0))
+    for name in PART_NAMES:
+        emit(f"dac_part_{name}_ps", 1e12 * split["parts"].get(name, 0.0))
     emit("total_jitter_ps", 1e12 * jitter["total"])
     emit("supply_ps_per_mv", 1e12 * jitter["supply_per_mv"])
     for name, cpu in sorted(ctx.cpu_by_run.items()):

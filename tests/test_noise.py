@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -9,18 +10,32 @@ from rakkel.spice import SimulationError
 F0 = 800e6
 
 
+MASTER = "xdac.xtail.xm14.nsg13_lv_nmos"
+LOAD = "xring.xreplica.xmload.nsg13_lv_pmos"
+GRID = np.logspace(2, 10, 81)
+
+
 def inputs(white=0.0, flicker=0.0, vtail_psd=0.0, gain_vtail=0.0, gain_supply=0.0, vbp_psd=0.0, gain_vbp=0.0,
-           correlation=0.0):
-    """Noise inputs with flat vtail and vbp spectra of the given correlation."""
-    grid = np.logspace(2, 10, 81)
+           correlation=0.0, devices=None):
+    """Noise inputs with flat vtail and vbp spectra of the given correlation.
+
+    devices maps instance paths to frequency PSDs on GRID; without it the master carries
+    all of the frequency noise.
+    """
+    grid = GRID
     frequency_psd = (gain_vtail ** 2 * vtail_psd + gain_vbp ** 2 * vbp_psd
                      + 2 * correlation * gain_vtail * gain_vbp * math.sqrt(vtail_psd * vbp_psd))
+    if devices is None:
+        devices = {MASTER: np.full_like(grid, frequency_psd)}
+    else:
+        frequency_psd = sum(np.asarray(psd, dtype=float) for psd in devices.values())
     return noise.NoiseInputs(
         corner="typ", band=6, code=52, frequency=F0, isf_phase={}, isf_gamma={}, q_max={},
         gamma_rms={}, gamma_dc={}, linearity=0.0, ring_white=white, ring_flicker=flicker,
         device_white={}, device_flicker={}, bias_frequency=grid, vtail_psd=np.full_like(grid, vtail_psd),
         vbp_psd=np.full_like(grid, vbp_psd), frequency_psd=np.full_like(grid, frequency_psd),
-        vtail=0.5, vbp=0.9, gain_vtail=gain_vtail, gain_vbp=gain_vbp, replica=0.0, gain_supply=gain_supply)
+        vtail=0.5, vbp=0.9, gain_vtail=gain_vtail, gain_vbp=gain_vbp, replica=0.0, gain_supply=gain_supply,
+        device_psd=devices)
 
 
 def unity(f):
@@ -349,17 +364,221 @@ def test_tuning_point_refuses_a_garbled_table(tmp_path):
 def test_csv_columns_and_values(tmp_path):
     level = 1e-10
     table = tmp_path / "pn.csv"
-    noise.write_csv(table, inputs(white=8 * np.pi ** 2 * 1e12 * level, vtail_psd=1e-18, gain_vtail=1e9),
+    devices = {MASTER: np.full_like(GRID, 3e-2), LOAD: np.full_like(GRID, 1e-2)}
+    noise.write_csv(table, inputs(white=8 * np.pi ** 2 * 1e12 * level, devices=devices),
                     unity, lambda f: 1 / (2j * np.pi * np.asarray(f)))
     data = np.genfromtxt(table, delimiter=",", names=True, comments="#")
 
+    assert data.dtype.names == ("frequency_hz", "ring_free_dbc", "dac_free_dbc", "vtail_free_dbc",
+                                "replica_free_dbc", "ring_loop_dbc", "dac_loop_dbc", "vtail_loop_dbc",
+                                "replica_loop_dbc", "total_loop_dbc")
     at = np.argmin(np.abs(data["frequency_hz"] - 1e6))
     assert data["frequency_hz"][at] == pytest.approx(1e6)
     assert data["ring_free_dbc"][at] == pytest.approx(-100.0, abs=1e-3)
-    # open loop in the VCO path: loop column equals the free-running one
-    assert data["dac_loop_dbc"] == pytest.approx(data["dac_free_dbc"], abs=1e-3)
+    # 3e-2 Hz^2/Hz of frequency noise is L = S / (2 f^2)
+    assert data["vtail_free_dbc"][at] == pytest.approx(10 * math.log10(3e-2 / 2e12), abs=1e-3)
+    assert data["vtail_free_dbc"] - data["replica_free_dbc"] == pytest.approx(10 * math.log10(3), abs=1e-3)
+    # open loop in the VCO path: loop columns equal the free-running ones
+    for name in ("dac", "vtail", "replica"):
+        assert data[f"{name}_loop_dbc"] == pytest.approx(data[f"{name}_free_dbc"], abs=1e-3)
+    parts = 10 * np.log10(10 ** (data["vtail_loop_dbc"] / 10) + 10 ** (data["replica_loop_dbc"] / 10))
+    assert data["dac_loop_dbc"] == pytest.approx(parts, abs=1e-3)
     total = 10 * np.log10(10 ** (data["ring_loop_dbc"] / 10) + 10 ** (data["dac_loop_dbc"] / 10))
     assert data["total_loop_dbc"] == pytest.approx(total, abs=1e-3)
+
+
+def test_csv_needs_both_sources(tmp_path):
+    with pytest.raises(SimulationError):
+        noise.write_csv(tmp_path / "pn.csv", inputs(white=1.0, devices={MASTER: np.full_like(GRID, 1e-2)}),
+                        unity, unity)
+
+
+# DAC and bias by source
+
+@pytest.mark.parametrize("path, source, part", [
+    ("xring.xreplica.xmload.nsg13_lv_pmos", "replica", "replica"),
+    ("xring.xreplica.xrswing.nr1", "replica", "replica"),
+    ("xdac.xtail.xm14.nsg13_lv_nmos", "vtail", "tail"),
+    ("xdac.xtail.xc1.r1", "vtail", "tail"),
+    ("xdac.xband.xm1.nsg13_lv_nmos", "vtail", "band"),
+    ("xdac.xfine.xm3.nsg13_lv_nmos", "vtail", "fine"),
+    ("xbias.xcore.xm5.nsg13_lv_nmos", "vtail", "bias"),
+    ("xring.xstage2.xmload_n.nsg13_lv_pmos", "other", "ring"),
+    ("xbuf_code5.xp1.nsg13_lv_pmos", "other", "bench"),
+    ("rnoise_input", "other", "bench"),
+])
+def test_devices_go_to_their_source(path, source, part):
+    assert noise.device_source(path) == (source, part)
+
+
+@pytest.mark.parametrize("path", ["xfoo.xm1.nsg13_lv_nmos", "xring.xreplicas.xm1.nsg13_lv_nmos",
+                                  "xring.vbp", "xdacx.xm1", "xring", "rnoise_input2", ""])
+def test_unknown_devices_fail(path):
+    with pytest.raises(SimulationError):
+        noise.device_source(path)
+
+
+def test_device_path_drops_the_type_letter():
+    assert noise.device_path("onoise_n.xring.xreplica.xmload.nsg13_lv_pmos") == "xring.xreplica.xmload.nsg13_lv_pmos"
+    assert noise.device_path("onoise_r.xdac.xtail.xc1.r1") == "xdac.xtail.xc1.r1"
+    assert noise.device_path("onoise_rnoise_input") == "rnoise_input"
+
+
+def noise_plot(*drop):
+    """Names and columns of a noise1 plot with two devices, their generators and the total."""
+    f = np.logspace(3, 9, 31)
+    master = 3e3 * np.sqrt(1 + 1e6 / f)
+    load = 1e3 * np.ones_like(f)
+    columns = {"frequency": f, "inoise_spectrum": 2 * master,
+               f"onoise_n.{MASTER}": master, f"onoise_n.{MASTER}_flicker": master * np.sqrt(1e6 / (f + 1e6)),
+               f"onoise_n.{MASTER}_idid": master * np.sqrt(f / (f + 1e6)),
+               f"onoise_n.{LOAD}": load, f"onoise_n.{LOAD}_idid": load,
+               "onoise_spectrum": np.sqrt(master ** 2 + load ** 2)}
+    for name in drop:
+        columns.pop(name)
+    return list(columns), columns
+
+
+def test_device_noise_keeps_device_totals_only():
+    f, total, devices = noise.device_noise(*noise_plot())
+
+    assert sorted(devices) == sorted([MASTER, LOAD])
+    assert devices[LOAD] == pytest.approx(np.full(31, 1e6))
+    assert devices[MASTER] == pytest.approx(9e6 * (1 + 1e6 / f))
+    assert noise.check_split(devices, total, "plot") == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("drop", ["onoise_spectrum", "frequency"])
+def test_device_noise_without_its_total_or_scale_fails(drop):
+    with pytest.raises(SimulationError):
+        noise.device_noise(*noise_plot(drop))
+
+
+def test_a_missing_device_fails_the_sum():
+    f, total, devices = noise.device_noise(*noise_plot(f"onoise_n.{LOAD}", f"onoise_n.{LOAD}_idid"))
+
+    assert list(devices) == [MASTER]
+    with pytest.raises(SimulationError):
+        noise.check_split(devices, total, "plot")
+
+
+@pytest.mark.parametrize("scale, passes", [(1.0, True), (1.02, True), (0.98, True), (1.05, False), (0.95, False)])
+def test_split_check_tolerance_both_ways(scale, passes):
+    total = np.array([4.0, 2.0, 1.0])
+    parts = {"a": 0.5 * total, "b": (scale - 0.5) * total}
+    if passes:
+        noise.check_split(parts, total, "test")
+    else:
+        with pytest.raises(SimulationError):
+            noise.check_split(parts, total, "test")
+
+
+@pytest.mark.parametrize("parts, total", [({}, 1.0), ({"a": np.nan}, 1.0), ({"a": 1.0}, 0.0),
+                                          ({"a": np.ones(3)}, np.ones(4)), ({"a": 1.0}, np.nan)])
+def test_split_check_refuses_missing_or_garbled_input(parts, total):
+    with pytest.raises(SimulationError):
+        noise.check_split(parts, total, "test")
+
+
+def write_raw(path, columns, points=None, flags="real"):
+    names = list(columns)
+    count = len(names)
+    points = len(next(iter(columns.values()))) if points is None else points
+    lines = ["Title: * test", "Plotname: Noise Spectral Density Curves", f"Flags: {flags}",
+             f"No. Variables: {count}", f"No. Points: {points}", "Variables:"]
+    lines += [f"\t{k}\t{name}\tvoltage-density" for k, name in enumerate(names)]
+    lines.append("Values:")
+    for j in range(len(columns[names[0]])):
+        lines.append(f" {j}\t{columns[names[0]][j]:.15e}")
+        lines += [f"\t{columns[name][j]:.15e}" for name in names[1:]]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def test_read_raw_round_trip(tmp_path):
+    names, columns = noise_plot()
+    write_raw(tmp_path / "d.raw", columns)
+    read_names, read_columns = noise.read_raw(tmp_path / "d.raw")
+
+    assert read_names == names
+    for name in names:
+        assert read_columns[name] == pytest.approx(columns[name], rel=1e-12)
+
+
+def test_read_raw_refuses_garbled_files(tmp_path):
+    _, columns = noise_plot()
+    with pytest.raises(SimulationError):
+        noise.read_raw(tmp_path / "absent.raw")
+    write_raw(tmp_path / "points.raw", columns, points=30)
+    with pytest.raises(SimulationError):
+        noise.read_raw(tmp_path / "points.raw")
+    write_raw(tmp_path / "complex.raw", columns, flags="complex")
+    with pytest.raises(SimulationError):
+        noise.read_raw(tmp_path / "complex.raw")
+    write_raw(tmp_path / "word.raw", columns)
+    text = (tmp_path / "word.raw").read_text()
+    for name, garbled in (("word", text.replace("e+03\n", "e+0x\n", 1)), ("nan", text.replace("1.000000000000000e+03", "nan", 1)),
+                          ("cut", text[:len(text) // 2])):
+        (tmp_path / f"{name}.raw").write_text(garbled)
+        with pytest.raises(SimulationError):
+            noise.read_raw(tmp_path / f"{name}.raw")
+
+
+def test_dac_split_known_answer_through_a_first_order_loop():
+    # flat frequency noise S (Hz^2/Hz) is S_y = S / f0^2, and a first-order loop of fc gives
+    # S_y / (4 pi^2 fc) (atan(b/fc) - atan(a/fc)) of timing variance
+    fc, low, high = 2e6, 10e3, 25e6
+    vtail, replica = 4e-2, 1e-2
+    result = noise.dac_by_source(inputs(devices={MASTER: np.full_like(GRID, vtail), LOAD: np.full_like(GRID, replica)}),
+                                 noise.first_order(fc)[1], low, high)
+
+    def expected(psd):
+        return math.sqrt(psd / F0 ** 2 / (4 * np.pi ** 2 * fc) * (math.atan(high / fc) - math.atan(low / fc)))
+
+    assert result["sources"]["vtail"] == pytest.approx(expected(vtail), rel=1e-3)
+    assert result["sources"]["replica"] == pytest.approx(expected(replica), rel=1e-3)
+    assert result["sources"]["vtail"] == pytest.approx(2 * result["sources"]["replica"], rel=1e-9)
+    assert result["total"] == pytest.approx(expected(vtail + replica), rel=1e-3)
+    assert result["parts"] == pytest.approx({"tail": expected(vtail), "replica": expected(replica)}, rel=1e-3)
+    assert result["devices"][LOAD] == pytest.approx(expected(replica), rel=1e-3)
+
+
+@pytest.mark.parametrize("vtail, replica", [(4e-2, 1e-3), (1e-3, 4e-2)])
+def test_dac_split_keeps_each_source_in_its_place_in_either_order(vtail, replica):
+    devices = {MASTER: np.full_like(GRID, vtail), LOAD: np.full_like(GRID, replica)}
+    result = noise.dac_by_source(inputs(devices=devices), unity)
+
+    larger, smaller = ("vtail", "replica") if vtail > replica else ("replica", "vtail")
+    assert result["sources"][larger] == pytest.approx(math.sqrt(40) * result["sources"][smaller], rel=1e-9)
+    assert result["total"] ** 2 == pytest.approx(sum(v ** 2 for v in result["sources"].values()), rel=1e-9)
+
+
+def test_a_shared_device_that_cancels_counts_with_its_own_spectrum():
+    # a bias core whose noise reaches vtail and vbp and nearly cancels has a small spectrum of its own
+    devices = {"xbias.xcore.xm5.nsg13_lv_nmos": np.full_like(GRID, 1e-4), MASTER: np.full_like(GRID, 1e-2),
+               LOAD: np.full_like(GRID, 1e-2)}
+    result = noise.dac_by_source(inputs(devices=devices), unity)
+
+    assert result["parts"]["bias"] == pytest.approx(0.1 * result["parts"]["tail"], rel=1e-9)
+    assert result["sources"]["vtail"] == pytest.approx(math.sqrt(1.01) * result["sources"]["replica"], rel=1e-9)
+
+
+@pytest.mark.parametrize("garble", ["scale", "drop", "none"])
+def test_dac_split_fails_when_devices_do_not_add_to_the_total(garble):
+    split = inputs(devices={MASTER: np.full_like(GRID, 4e-2), LOAD: np.full_like(GRID, 1e-2)})
+    if garble == "scale":
+        split.device_psd[LOAD] = 0.5 * split.device_psd[LOAD]
+    elif garble == "drop":
+        split.device_psd.pop(LOAD)
+    else:
+        split.device_psd = {}
+    with pytest.raises(SimulationError):
+        noise.dac_by_source(split, unity)
+
+
+def test_dac_split_fails_on_an_unknown_device():
+    split = inputs(devices={MASTER: np.full_like(GRID, 4e-2), "xstray.xm1.nsg13_lv_nmos": np.full_like(GRID, 1e-2)})
+    with pytest.raises(SimulationError):
+        noise.dac_by_source(split, unity)
 
 
 # saved inputs
@@ -374,6 +593,7 @@ def test_inputs_round_trip(tmp_path):
     assert loaded.ring_phase_noise(1e6) == pytest.approx(original.ring_phase_noise(1e6))
     assert loaded.dac_phase_noise(1e6) == pytest.approx(original.dac_phase_noise(1e6))
     assert loaded.isf_gamma["out"] == pytest.approx([0.5, -0.5])
+    assert loaded.device_psd[MASTER] == pytest.approx(original.device_psd[MASTER])
 
 
 def test_garbled_inputs_file_fails(tmp_path):
@@ -422,3 +642,36 @@ def test_missing_or_empty_stage_netlist_fails(tmp_path):
     (tmp_path / "empty.spice").write_text("* nothing\n")
     with pytest.raises(SimulationError):
         noise.stage_netlist(tmp_path / "empty.spice")
+
+
+# model bench
+
+@pytest.mark.parametrize("corner, runs", [("typ", True), ("slow", True), ("fast", True), ("slow_cold", False)])
+def test_model_bench_prints_jitter_by_source_at_typ_slow_and_fast(tmp_path, monkeypatch, corner, runs):
+    import model as bench
+    from rakkel.model import Parameters
+
+    devices = {MASTER: np.full_like(GRID, 4e-2), LOAD: np.full_like(GRID, 1e-2),
+               "xbias.xcore.xm5.nsg13_lv_nmos": np.full_like(GRID, 1e-2)}
+    calls = []
+    monkeypatch.setattr(noise, "ring_and_dac_noise",
+                        lambda ctx, band, code: calls.append((band, code)) or inputs(white=1e3, devices=devices))
+    # the nominal parameters have no fitted points, so the loop is the nominal one
+    monkeypatch.setattr(bench.Linear, "at_point", classmethod(lambda cls, params, point, p=16: cls(params)))
+    ctx = type("Context", (), {"corner": corner, "dir": tmp_path})()
+    params = Parameters.nominal()
+    result = bench.noise_figures(ctx, params, {16: (7, 22)})
+
+    if not runs:
+        assert result is None and calls == []
+        return
+    _, figures = result
+    assert calls == [(7, 22)]
+    assert figures["jitter_vtail_ps"] == pytest.approx(math.sqrt(5) * figures["jitter_replica_ps"], rel=1e-9)
+    assert figures["jitter_bias_ps"] == pytest.approx(figures["jitter_replica_ps"], rel=1e-9)
+    assert figures["jitter_dac_ps"] ** 2 == pytest.approx(figures["jitter_vtail_ps"] ** 2
+                                                          + figures["jitter_replica_ps"] ** 2, rel=1e-6)
+    assert figures["jitter_rms_ps"] ** 2 == pytest.approx(figures["jitter_ring_ps"] ** 2
+                                                          + figures["jitter_dac_ps"] ** 2, rel=1e-9)
+    assert 0 < figures["jitter_ring_ps"] < figures["jitter_rms_ps"]
+    assert (tmp_path / "phase_noise.csv").exists()

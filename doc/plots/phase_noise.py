@@ -15,9 +15,11 @@ import numpy as np  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
 
-# data of phase_noise.png: the model bench at typ in a whole signoff run (.ci/run of commit c299fcc)
+# the model bench's table at typ in a whole signoff run
 DEFAULT = HERE.parent.parent / "build/signoff/rakkel/spec/model/typ/phase_noise.csv"
-COLUMNS = ("frequency_hz", "ring_free_dbc", "dac_free_dbc", "ring_loop_dbc", "dac_loop_dbc", "total_loop_dbc")
+COLUMNS = ("frequency_hz", "ring_free_dbc", "dac_free_dbc", "vtail_free_dbc", "replica_free_dbc",
+           "ring_loop_dbc", "dac_loop_dbc", "vtail_loop_dbc", "replica_loop_dbc", "total_loop_dbc")
+SOURCES = (("ring", "ring", "C0"), ("vtail", "vtail path", "C1"), ("replica", "replica and vbp", "C2"))
 
 
 def read(path):
@@ -37,11 +39,11 @@ def plot(path, out):
     title, data = read(path)
     f = data["frequency_hz"]
     figure, axis = plt.subplots(figsize=(6.4, 4.0))
-    axis.semilogx(f, data["ring_free_dbc"], "--", color="C0", label="ring, free-running")
-    axis.semilogx(f, data["dac_free_dbc"], "--", color="C1", label="DAC and bias (vtail, vbp), free-running")
+    for name, label, color in SOURCES:
+        axis.semilogx(f, data[f"{name}_free_dbc"], "--", color=color, linewidth=0.9, label=f"{label}, free-running")
     axis.semilogx(f, data["total_loop_dbc"], color="k", linewidth=2.4, alpha=0.35, label="sum in the loop")
-    axis.semilogx(f, data["ring_loop_dbc"], color="C0", label="ring in the loop")
-    axis.semilogx(f, data["dac_loop_dbc"], color="C1", label="DAC and bias in the loop")
+    for name, label, color in SOURCES:
+        axis.semilogx(f, data[f"{name}_loop_dbc"], color=color, label=f"{label} in the loop")
     axis.axvspan(10e3, 25e6, color="grey", alpha=0.08)
     axis.set_xlabel("offset frequency (Hz), jitter band shaded")
     axis.set_ylabel("L(f) (dBc/Hz)")
@@ -49,7 +51,7 @@ def plot(path, out):
     axis.set_ylim(-150, -30)
     axis.grid(True, which="both", linewidth=0.3)
     axis.set_title(textwrap.fill(f"Estimate from .noise and the ISF: {title.split(';')[0]}", 90), fontsize=8)
-    axis.legend(fontsize=7, loc="lower left")
+    axis.legend(fontsize=6, loc="lower left", ncol=2)
     figure.tight_layout()
     figure.savefig(out, dpi=90)
 
