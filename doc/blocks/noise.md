@@ -19,43 +19,71 @@ which is the relation of Hajimiri and Lee (A General Theory of Phase Noise in El
 
 With the ring held in reset, `.noise` gives the spectra of vtail (the DAC's master node, with its cap_cmim, so τ is already in it) and of vbp (the replica's output). The ring's gains to both come from pairs of short transients with 0.5 uA pushed into and out of each node, and the supply gain from two transients at ±2 % of VDD. vbp follows vtail through the replica (about −2 mV per mV), so a third `.noise` takes a behavioural source, the frequency change (∂F/∂vtail at fixed vbp) · v(vtail) + (∂F/∂vbp) · v(vbp), as its output. The noise that vtail and vbp share, mostly the bias core's, then adds or cancels with its true sign. vtail alone, with the gain that includes the replica's response, is printed as a check.
 
+The same `.noise` run also splits the frequency noise by device. With a summary at every point (the optional last argument of `noise`), ngspice keeps each device's output spectrum in the noise1 plot, and the deck writes that plot to `frequency_devices.raw`. Each device's spectrum already carries its own path to the ring, so the bias core's part is what is left after its noise on vtail and on the swing reference has cancelled. The devices' noise is independent, so their variances add. Each device is put in a source by its instance path.
+
+| source | instance paths | part |
+|---|---|---|
+| vtail path | xdac.xtail | DAC tail (master, its mirrors and cap) |
+| | xdac.xband | band mirrors |
+| | xdac.xfine | fine DAC |
+| | xbias | bias core |
+| replica and vbp | xring.xreplica | replica and its amplifier |
+| other | xring.xstage1 to 3, xring.xbuffer | ring stages held in reset |
+| | the bench's buffers, loads and the noise input | bench |
+
+A device under any other path stops the run, and so do per-device spectra that do not add to the total within 3 % at every frequency, or jitter variances that do not add to the DAC and bias jitter within 3 %. The "other" source comes to about 0.1 ps and is left out of the budget.
+
 ## Jitter by source
 
-`jitter_by_source(inputs, error_transfer, vco_transfer, f_low=10e3, f_high=25e6)` integrates from 10 kHz to 25 MHz. The ring's phase noise goes through error_transfer, 1/(1 + L), and the DAC and bias through vco_transfer, the output timing per unit of fractional frequency at vtail, both from the linear part of the model (rakkel/model.py). The total is the root-sum-square of the two. The supply figure is the jitter for 1 mV rms of white supply noise spread over the same band, through vco_transfer, so a regulator can be sized from it. `write_csv` writes phase noise by source, free-running and in the loop, and doc/plots/phase_noise.py plots it.
+`jitter_by_source(inputs, error_transfer, vco_transfer, f_low=10e3, f_high=25e6)` integrates from 10 kHz to 25 MHz. The ring's phase noise goes through error_transfer, 1/(1 + L), and the DAC and bias through vco_transfer, the output timing per unit of fractional frequency at vtail, both from the linear part of the model (rakkel/model.py). The total is the root-sum-square of the two. `dac_by_source` takes every device's spectrum through vco_transfer and adds the variances by source, by part and by device. The supply figure is the jitter for 1 mV rms of white supply noise spread over the same band, through vco_transfer, so a regulator can be sized from it. `write_csv` writes phase noise of the ring, the DAC and bias together, the vtail path and the replica and vbp, free-running and in the loop, and the total in the loop. doc/plots/phase_noise.py plots it.
+
+The model bench runs the estimate at typ, where the row is judged, and at slow and fast for information, at the preset of its 800 MHz point. It prints jitter_rms_ps, jitter_ring_ps, jitter_dac_ps, jitter_vtail_ps, jitter_replica_ps and jitter_bias_ps (the bias core, which is part of the vtail path). The noise step costs about 320 CPU seconds a corner (two transients of about 116 s each carry most of it), and the per-device split adds about 3 seconds to the bias deck.
 
 ## Results
 
-Runs of `python3 -m rakkel.noise --tuning <ringdac run>/tuning.csv`, with the tuning tables of ringdac bench runs at the same corner (two workers, run folders ringdac_typ, ringdac_slow and ringdac_fast next to the noise runs typ, slow and fast under /work/runs/noise). Jitter is at the ring's frequency with the model's linear part at its nominal parameters (2.02 MHz bandwidth). The first-order rows use a first-order loop of 2 MHz instead.
+Runs of `python3 -m rakkel.noise --tuning <ringdac run>/tuning.csv` on the schematic netlists of commit 9f9fdec, with two workers (run folders typ, slow and fast under /work/runs/noise). The tuning tables come from ringdac bench runs on the same netlists (/work/runs/n13/ringdac_typ, /work/runs/n13/ringdac_slow and /work/runs/noise/ringdac_fast). Jitter is at the ring's frequency with the model's linear part at its nominal parameters (2.02 MHz bandwidth). The first-order rows use a first-order loop of 2 MHz instead. The model bench was not run on these netlists, so its own figures at its preset and fitted loop are not in the table.
 
 | figure | typ | slow | fast |
 |---|---|---|---|
-| band, code | 6, 52 | 7, 41 | 5, 48 |
-| ring frequency (MHz) | 800.17 | 801.36 | 801.33 |
-| ring L(1 MHz) (dBc/Hz) | −84.7 | −92.8 | −84.3 |
-| ring L(1 MHz), white part only | −90.2 | −96.3 | −88.6 |
-| Γ rms / dc, output | 1.162 / 0.614 | 0.754 / 0.183 | 1.110 / 0.560 |
-| Γ rms / dc, tail | 0.244 / 0.118 | 0.106 / 0.011 | 0.217 / 0.123 |
-| Γ rms / dc, ctail | 0.0091 / 0.0048 | 0.0209 / 0.0016 | 0.0063 / 0.0034 |
-| q_max output / tail / ctail (fC) | 73.7 / 17.7 / 0.78 | 114.0 / 25.8 / 5.50 | 50.5 / 11.9 / 0.38 |
-| kick linearity, 2 fC against 1 fC | 0.5 % | −0.4 % | −1.5 % |
-| vtail noise at 10 kHz / 1 MHz (nV/√Hz) | 216 / 60 | 281 / 71 | 169 / 48 |
-| vbp noise at 10 kHz / 1 MHz (nV/√Hz) | 441 / 116 | 442 / 102 | 383 / 100 |
-| gain to vtail / vbp (MHz/mV) | 8.17 / −8.79 | 3.64 / −2.84 | 11.01 / −11.07 |
-| DAC and bias L(1 MHz), free-running (dBc/Hz) | −66.8 | −75.0 | −66.5 |
-| supply gain (MHz/V) | 107 | 339 | −90 |
-| ring jitter (ps rms) | 24.8 | 9.3 | 25.4 |
-| DAC and bias jitter (ps rms) | 159.9 | 60.4 | 166.4 |
-| vtail alone (ps rms) | 108.4 | 58.4 | 115.6 |
-| total (ps rms) | 161.8 | 61.1 | 168.4 |
-| ring / DAC and bias, first-order loop (ps rms) | 17.6 / 108.8 | 6.6 / 41.0 | 18.0 / 113.6 |
-| supply (ps rms per mV rms) | 5.30 | 16.78 | 4.46 |
-| CPU (s) | 226 | 223 | 225 |
+| band, code | 7, 35 | 7, 55 | 7, 16 |
+| ring frequency (MHz) | 800.59 | 799.78 | 800.49 |
+| ring L(1 MHz) (dBc/Hz) | −86.3 | −89.6 | −85.8 |
+| ring L(1 MHz), white part only | −91.3 | −93.8 | −91.4 |
+| Γ rms / dc, output | 1.106 / 0.502 | 0.840 / 0.287 | 1.144 / 0.637 |
+| Γ rms / dc, tail | 0.232 / 0.107 | 0.131 / 0.043 | 0.298 / 0.171 |
+| Γ rms / dc, ctail | 0.0107 / 0.0045 | 0.0156 / 0.0049 | 0.0098 / 0.0055 |
+| q_max output / tail / ctail (fC) | 83.8 / 21.1 / 1.00 | 92.8 / 20.8 / 2.74 | 82.6 / 22.8 / 0.80 |
+| kick linearity, 2 fC against 1 fC | 6.2 % | −1.7 % | 6.2 % |
+| vtail noise at 10 kHz / 1 MHz (nV/√Hz) | 231 / 63 | 293 / 76 | 190 / 52 |
+| vbp noise at 10 kHz / 1 MHz (nV/√Hz) | 431 / 115 | 486 / 127 | 376 / 97 |
+| gain to vtail / vbp (MHz/mV) | 7.60 / −7.75 | 4.53 / −4.14 | 9.36 / −9.94 |
+| DAC and bias L(1 MHz), free-running (dBc/Hz) | −68.9 | −71.4 | −69.5 |
+| supply gain (MHz/V) | 188 | 300 | 47 |
+| ring jitter (ps rms) | 20.4 | 13.8 | 22.0 |
+| DAC and bias jitter (ps rms) | 124.5 | 87.3 | 119.6 |
+| vtail path (ps rms) | 102.4 | 72.9 | 97.3 |
+| of which bias core / band mirrors / DAC tail / fine DAC (ps rms) | 86.1 / 41.8 / 34.2 / 12.4 | 60.1 / 30.5 / 25.9 / 9.4 | 79.6 / 42.3 / 34.6 / 12.2 |
+| replica and vbp (ps rms) | 70.0 | 47.6 | 68.9 |
+| ring in reset and bench (ps rms) | 0.09 | 0.08 | 0.07 |
+| source variances over the DAC and bias variance | 0.992 | 0.993 | 0.994 |
+| vtail alone (ps rms) | 106.0 | 77.1 | 107.8 |
+| total (ps rms) | 126.2 | 88.4 | 121.6 |
+| ring / DAC and bias, first-order loop (ps rms) | 14.5 / 84.6 | 9.8 / 59.2 | 15.7 / 81.7 |
+| supply (ps rms per mV rms) | 9.33 | 14.87 | 2.32 |
+| CPU (s) | 321 | 314 | 326 |
 
-Both sources miss their budgets (ring 5.5 ps with L(1 MHz) ≤ −98 dBc/Hz, DAC 2 ps) at every corner, and the total misses the 15 ps row by a factor of 4 to 11. The slow corner is the quietest. There the ring runs with its pair clipped (see the ring-slow-corner note), the output's ISF has a much smaller dc value (0.18 against 0.61), and the ring's gains to vtail and vbp are less than half of those at typ. The noise-ring-phase-noise and noise-dac-bias notes give the causes and the changes that would fix them.
+Every source misses its budget at every corner (ring 8 ps, vtail path 5 ps, replica and vbp 7 ps, total 12 ps at typ), and the total misses the 15 ps row by a factor of 6 to 8. The vtail path carries about two thirds of the DAC and bias variance and the replica one third. The largest devices at typ are listed below (root-sum-square shares).
+
+| source | largest devices (ps rms at typ) |
+|---|---|
+| vtail path | bias core M5 59.1, M3 35.0, M1 26.0, R1 21.6; master M14 23.6; band mirror M8 22.9 |
+| replica and vbp | load 48.6, tail 29.4, level shifters 16.0 and 15.9, amplifier output 13.7, swing mirror 13.2 |
+
+The bias core is the largest single part, although its noise reaches vtail and the swing reference alike. The cancellation holds at low frequency only. At typ the bias core's part of the frequency noise falls to 200 Hz/√Hz at 100 kHz and then rises to 460 Hz/√Hz between 1.6 and 2.5 MHz, right at the loop's bandwidth. That points to vtail and vbp answering a change of the reference current with different delays. Matching the two paths' responses, or filtering the reference current ahead of both, is where the vtail path has most to gain, and neither was tried. The slow corner is the quietest, because the output's ISF has a smaller dc value there (0.29 against 0.50) and the ring's gains to vtail and vbp are 0.53 to 0.60 times those at typ. At typ and fast the doubled kick is 6 % off linear, against the 5 % the estimate flags. The noise-ring-phase-noise and noise-dac-bias notes give the causes and the changes that would fix them.
 
 ![Phase noise by source at typ](../plots/phase_noise.png)
 
-The plot in the datasheet is made from the phase_noise.csv that the model bench wrote at typ in the `.ci/run` of commit 29762f7, where the model's fitted linear part gives the loop's transfers. Dashed lines are free-running, solid lines in the loop of the model's linear part, and the shaded band is the jitter integration band.
+The plot in the datasheet is made from the phase_noise.csv that the model bench wrote at typ in the `.ci/run` of commit 29762f7, where the model's fitted linear part gives the loop's transfers. Dashed lines are free-running, solid lines in the loop of the model's linear part, and the shaded band is the jitter integration band. That plot predates the split and shows the DAC and bias as one curve. The script now draws the vtail path and the replica and vbp apart, from a table of the new form such as the one in the typ run above.
 
 ## Caveats
 
