@@ -164,9 +164,8 @@ def noise_figures(ctx, params, presets):
                     loop=f"model {ctx.corner}")
     noise.print_split(split)
     figures = {"jitter_rms_ps": jitter["total"], "jitter_ring_ps": jitter["ring"], "jitter_dac_ps": jitter["dac"],
-               "jitter_vtail_ps": split["sources"].get("vtail", 0.0),
-               "jitter_replica_ps": split["sources"].get("replica", 0.0),
-               "jitter_bias_ps": split["parts"].get("bias", 0.0), "supply_ps_per_mv": jitter["supply_per_mv"]}
+               "jitter_vtail_ps": split["sources"]["vtail"], "jitter_replica_ps": split["sources"]["replica"],
+               "jitter_bias_ps": split["parts"]["bias"], "supply_ps_per_mv": jitter["supply_per_mv"]}
     return inputs, {name: 1e12 * value for name, value in figures.items()}
 
 

@@ -1055,10 +1055,10 @@ def main(argv=None):
     emit("ring_jitter_ps", 1e12 * jitter["ring"])
     emit("dac_jitter_ps", 1e12 * jitter["dac"])
     emit("dac_vtail_alone_ps", 1e12 * jitter["dac_vtail_alone"])
-    for name in SOURCE_NAMES:
-        emit(f"dac_{name}_ps", 1e12 * split["sources"].get(name, 0.0))
-    for name in PART_NAMES:
-        emit(f"dac_part_{name}_ps", 1e12 * split["parts"].get(name, 0.0))
+    for name, value in split["sources"].items():
+        emit(f"dac_{name}_ps", 1e12 * value)
+    for name, value in split["parts"].items():
+        emit(f"dac_part_{name}_ps", 1e12 * value)
     emit("total_jitter_ps", 1e12 * jitter["total"])
     emit("supply_ps_per_mv", 1e12 * jitter["supply_per_mv"])
     for name, cpu in sorted(ctx.cpu_by_run.items()):

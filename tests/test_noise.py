@@ -675,3 +675,21 @@ def test_model_bench_prints_jitter_by_source_at_typ_slow_and_fast(tmp_path, monk
                                                           + figures["jitter_dac_ps"] ** 2, rel=1e-9)
     assert 0 < figures["jitter_ring_ps"] < figures["jitter_rms_ps"]
     assert (tmp_path / "phase_noise.csv").exists()
+
+
+def test_stand_alone_run_prints_the_split_from_saved_inputs(tmp_path, monkeypatch, capsys):
+    devices = {MASTER: np.full_like(GRID, 4e-2), LOAD: np.full_like(GRID, 1e-2)}
+    saved = inputs(white=1e3, vtail_psd=1e-16, gain_vtail=1e9, devices=devices)
+    for kind in noise.KINDS:
+        saved.q_max[kind], saved.gamma_rms[kind], saved.gamma_dc[kind] = 1e-14, 0.5, 0.1
+    saved.save(tmp_path / "inputs.json")
+    monkeypatch.setenv("RAKKEL_RUN", str(tmp_path / "run"))
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+
+    noise.main(["--inputs", str(tmp_path / "inputs.json")])
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+
+    assert float(printed["dac_vtail_ps"]) == pytest.approx(2 * float(printed["dac_replica_ps"]), rel=1e-4)
+    assert float(printed["dac_part_tail_ps"]) == pytest.approx(float(printed["dac_vtail_ps"]), rel=1e-6)
+    assert "dac_other_ps" not in printed
+    assert (tmp_path / "run" / "phase_noise.csv").exists()
