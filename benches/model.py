@@ -145,7 +145,7 @@ def print_limit_cycle_summary(summary):
               f"code {worst.code} + {worst.fraction:.1f}, start {worst.start}; span {span} codes")
 
 
-def noise_figures(ctx, params, presets):
+def noise_figures(ctx, params):
     if ctx.corner not in JITTER_CORNERS:
         return None
     try:
@@ -154,9 +154,9 @@ def noise_figures(ctx, params, presets):
         print("model bench: rakkel.noise is not there, so no jitter figures", file=sys.stderr)
         return None
     point = params.point(JITTER_N)
-    band, code = presets[JITTER_N]
     linear = Linear.at_point(params, point, p=16)
-    inputs = noise.ring_and_dac_noise(ctx, band, code)
+    # at the fitted lock, since a stored preset is only where the loop starts and can sit far from 800 MHz
+    inputs = noise.ring_and_dac_noise(ctx, point.band, point.code)
     inputs.save(ctx.dir / "noise_inputs.json")
     jitter = noise.jitter_by_source(inputs, linear.error_transfer, linear.vco_transfer)
     split = noise.dac_by_source(inputs, linear.vco_transfer)
@@ -217,7 +217,7 @@ def main():
     cycle_cpu = time.process_time() - clock
 
     clock_spice, clock = ctx.cpu_s, time.process_time()
-    noisy = noise_figures(ctx, params, presets)
+    noisy = noise_figures(ctx, params)
     noise_cpu = ctx.cpu_s - clock_spice + time.process_time() - clock
 
     emit("bw_min_mhz", min(r[2] for r in rows) / 1e6)

@@ -656,17 +656,19 @@ def test_model_bench_prints_jitter_by_source_at_typ_slow_and_fast(tmp_path, monk
     calls = []
     monkeypatch.setattr(noise, "ring_and_dac_noise",
                         lambda ctx, band, code: calls.append((band, code)) or inputs(white=1e3, devices=devices))
-    # the nominal parameters have no fitted points, so the loop is the nominal one
-    monkeypatch.setattr(bench.Linear, "at_point", classmethod(lambda cls, params, point, p=16: cls(params)))
+    # a fitted lock in band 7 at code 35.04, in the nominal loop
+    nominal = Parameters.nominal()
+    monkeypatch.setattr(bench.Linear, "at_point", classmethod(lambda cls, params, point, p=16: cls(nominal)))
+    lock = type("Point", (), {"band": 7, "code": 35.04})()
+    params = type("Parameters", (), {"point": lambda self, n: lock if n == 16 else None})()
     ctx = type("Context", (), {"corner": corner, "dir": tmp_path})()
-    params = Parameters.nominal()
-    result = bench.noise_figures(ctx, params, {16: (7, 22)})
+    result = bench.noise_figures(ctx, params)
 
     if not runs:
         assert result is None and calls == []
         return
     _, figures = result
-    assert calls == [(7, 22)]
+    assert calls == [(7, 35.04)]
     assert figures["jitter_vtail_ps"] == pytest.approx(math.sqrt(5) * figures["jitter_replica_ps"], rel=1e-9)
     assert figures["jitter_bias_ps"] == pytest.approx(figures["jitter_replica_ps"], rel=1e-9)
     assert figures["jitter_dac_ps"] ** 2 == pytest.approx(figures["jitter_vtail_ps"] ** 2
