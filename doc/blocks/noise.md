@@ -37,22 +37,11 @@ A device under any other path stops the run, and so do per-device spectra that d
 
 `jitter_by_source(inputs, error_transfer, vco_transfer, f_low=10e3, f_high=25e6)` integrates from 10 kHz to 25 MHz. The ring's phase noise goes through error_transfer, 1/(1 + L), and the DAC and bias through vco_transfer, the output timing per unit of fractional frequency at vtail, both from the linear part of the model (rakkel/model.py). The total is the root-sum-square of the two. `dac_by_source` takes every device's spectrum through vco_transfer and adds the variances by source, by part and by device. The supply figure is the jitter for 1 mV rms of white supply noise spread over the same band, through vco_transfer, so a regulator can be sized from it. `write_csv` writes phase noise of the ring, the DAC and bias together, the vtail path and the replica and vbp, free-running and in the loop, and the total in the loop. doc/plots/phase_noise.py plots it.
 
-The model bench runs the estimate at typ, where the row is judged, and at slow and fast for information, at the fitted lock of its 800 MHz point (N = 16, the code rounded to the nearest DAC setting). It used to take the stored preset, which is only where the loop starts and on the current netlists puts the ring at 768 MHz at typ and 735 MHz at slow. It prints jitter_rms_ps, jitter_ring_ps, jitter_dac_ps, jitter_vtail_ps, jitter_replica_ps and jitter_bias_ps (the bias core, which is part of the vtail path). The noise step costs about 320 CPU seconds a corner (two transients of about 116 s each carry most of it), and the per-device split adds about 3 seconds to the bias deck.
+The model bench runs the estimate at typ, where the row is judged, and at slow and fast for information, at the fitted lock of its 800 MHz point (N = 16, the code rounded to the nearest DAC setting). The stored preset is not used, because it is only where the loop starts, and on the current netlists it puts the ring at 768 MHz at typ and 735 MHz at slow. It prints jitter_rms_ps, jitter_ring_ps, jitter_dac_ps, jitter_vtail_ps, jitter_replica_ps and jitter_bias_ps (the bias core, which is part of the vtail path). The noise step costs about 320 CPU seconds a corner (two transients of about 116 s each carry most of it), and the per-device split adds about 3 seconds to the bias deck.
 
 ## Results
 
-Runs of `python3 -m rakkel.noise --tuning <ringdac run>/tuning.csv` on the schematic netlists of commit 9f9fdec, with two workers (run folders typ, slow and fast under /work/runs/noise). The tuning tables come from ringdac bench runs on the same netlists (/work/runs/n13/ringdac_typ, /work/runs/n13/ringdac_slow and /work/runs/noise/ringdac_fast). Jitter is at the ring's frequency with the model's linear part at its nominal parameters (2.02 MHz bandwidth). The first-order rows use a first-order loop of 2 MHz instead. The model bench's own loop is fitted at each corner, and in it the same noise gives the figures below (model bench runs model_typ, model_slow and model_fast under /work/runs/noise for the fitted loops, whose N = 16 locks are the band and code above).
-
-| model bench figure (ps rms) | typ | slow | fast |
-|---|---|---|---|
-| jitter_rms_ps | 108.4 | 87.4 | 101.7 |
-| jitter_ring_ps | 17.3 | 13.8 | 18.2 |
-| jitter_dac_ps | 107.0 | 86.3 | 100.1 |
-| jitter_vtail_ps | 88.5 | 71.5 | 81.9 |
-| jitter_replica_ps | 59.5 | 47.8 | 57.1 |
-| jitter_bias_ps | 75.1 | 58.7 | 67.4 |
-
-These model bench runs still took the stored preset (band 7 code 22) for the noise, which gave 107.6, 88.2 and 102.2 ps. The table above combines their fitted loops with the noise runs at the lock, which is what the bench now computes.
+Runs of `python3 -m rakkel.noise --tuning <ringdac run>/tuning.csv` on the schematic netlists of commit 9f9fdec, with two workers (run folders typ, slow and fast under /work/runs/noise). The tuning tables come from ringdac bench runs on the same netlists (/work/runs/n13/ringdac_typ, /work/runs/n13/ringdac_slow and /work/runs/noise/ringdac_fast). Jitter is at the ring's frequency with the model's linear part at its nominal parameters (2.02 MHz bandwidth). The first-order rows use a first-order loop of 2 MHz instead.
 
 | figure | typ | slow | fast |
 |---|---|---|---|
@@ -82,6 +71,19 @@ These model bench runs still took the stored preset (band 7 code 22) for the noi
 | ring / DAC and bias, first-order loop (ps rms) | 14.5 / 84.6 | 9.8 / 59.2 | 15.7 / 81.7 |
 | supply (ps rms per mV rms) | 9.33 | 14.87 | 2.32 |
 | CPU (s) | 321 | 314 | 326 |
+
+The model bench's own loop is fitted at each corner, and in it the same noise gives the figures below (model bench runs model_typ, model_slow and model_fast under /work/runs/noise for the fitted loops, whose N = 16 locks are the band and code above).
+
+| model bench figure (ps rms) | typ | slow | fast |
+|---|---|---|---|
+| jitter_rms_ps | 108.4 | 87.4 | 101.7 |
+| jitter_ring_ps | 17.3 | 13.8 | 18.2 |
+| jitter_dac_ps | 107.0 | 86.3 | 100.1 |
+| jitter_vtail_ps | 88.5 | 71.5 | 81.9 |
+| jitter_replica_ps | 59.5 | 47.8 | 57.1 |
+| jitter_bias_ps | 75.1 | 58.7 | 67.4 |
+
+These model bench runs still took the stored preset (band 7 code 22) for the noise, which gave 107.6, 88.2 and 102.2 ps. The table above combines their fitted loops with the noise runs at the lock, as the bench computes it. A rerun of the model bench at typ with the lock (run folder model_typ_lock) gave the typ column to the digit shown, with 340 CPU seconds for the noise step.
 
 Every source misses its budget at every corner (ring 8 ps, vtail path 5 ps, replica and vbp 7 ps, total 12 ps at typ), and the total misses the 15 ps row by a factor of 6 to 8. The vtail path carries about two thirds of the DAC and bias variance and the replica one third. The largest devices at typ are listed below (root-sum-square shares).
 
