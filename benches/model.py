@@ -25,8 +25,8 @@ FEED_FORWARD = {"low": 0.95, "high": 1.05}
 # Band-change lag of the DAC at slow, from ringdac runs with the band stepped at code 32: band0's
 # share of the step comes about 80 ns late and settles with 124 ns, about 200 ns of area in all.
 BAND_LAG = dict(band_lag=1.0, band_lag_time=200e-9, band_lag_bits=0b001)
-# the specification sets random jitter at the typical corner only
-JITTER_CORNER = "typ"
+# the specification sets random jitter at typ; slow and fast are printed for information
+JITTER_CORNERS = ("typ", "slow", "fast")
 
 
 # presets
@@ -169,8 +169,8 @@ def print_limit_cycle_summary(summary):
               f"code {worst.code} + {worst.fraction:.1f}, start {worst.start}; span {span} codes")
 
 
-def noise_figures(ctx, params, presets):
-    if ctx.corner != JITTER_CORNER:
+def noise_figures(ctx, params):
+    if ctx.corner not in JITTER_CORNERS:
         return None
     try:
         from rakkel import noise
@@ -178,14 +178,19 @@ def noise_figures(ctx, params, presets):
         print("model bench: rakkel.noise is not there, so no jitter figures", file=sys.stderr)
         return None
     point = params.point(JITTER_N)
-    band, code = presets[JITTER_N]
     linear = Linear.at_point(params, point, p=16)
-    inputs = noise.ring_and_dac_noise(ctx, band, code)
+    # at the fitted lock, since a stored preset is only where the loop starts and can sit far from 800 MHz
+    inputs = noise.ring_and_dac_noise(ctx, point.band, point.code)
     inputs.save(ctx.dir / "noise_inputs.json")
     jitter = noise.jitter_by_source(inputs, linear.error_transfer, linear.vco_transfer)
+    split = noise.dac_by_source(inputs, linear.vco_transfer)
     noise.write_csv(ctx.dir / "phase_noise.csv", inputs, linear.error_transfer, linear.vco_transfer,
                     loop=f"model {ctx.corner}")
-    return inputs, jitter
+    noise.print_split(split)
+    figures = {"jitter_rms_ps": jitter["total"], "jitter_ring_ps": jitter["ring"], "jitter_dac_ps": jitter["dac"],
+               "jitter_vtail_ps": split["sources"]["vtail"], "jitter_replica_ps": split["sources"]["replica"],
+               "jitter_bias_ps": split["parts"]["bias"], "supply_ps_per_mv": jitter["supply_per_mv"]}
+    return inputs, {name: 1e12 * value for name, value in figures.items()}
 
 
 def main():
@@ -245,7 +250,7 @@ def main():
     cycle_cpu = time.process_time() - clock
 
     clock_spice, clock = ctx.cpu_s, time.process_time()
-    noisy = noise_figures(ctx, params, presets)
+    noisy = noise_figures(ctx, params)
     noise_cpu = ctx.cpu_s - clock_spice + time.process_time() - clock
 
     emit("bw_min_mhz", min(r[2] for r in rows) / 1e6)
@@ -303,11 +308,8 @@ def main():
     emit("ring_gain", report["ring_gain"])
     emit("divider_delay_ps", params.divider_delay * 1e12)
     if noisy is not None:
-        _, jitter = noisy
-        emit("jitter_rms_ps", jitter["total"] * 1e12)
-        emit("jitter_ring_ps", jitter["ring"] * 1e12)
-        emit("jitter_dac_ps", jitter["dac"] * 1e12)
-        emit("supply_ps_per_mv", jitter["supply_per_mv"] * 1e12)
+        for name, value in noisy[1].items():
+            emit(name, value)
     for name, cpu in sorted(ctx.cpu_by_run.items()):
         print(f"run {name}: {cpu:.1f} s CPU")
     emit("fit_cpu_s", fit_cpu)
