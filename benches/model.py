@@ -8,6 +8,7 @@ from dataclasses import replace
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 from rakkel import fit, model  # noqa: E402
 from rakkel.model import OPERATING_N, Linear  # noqa: E402
 from rakkel.spice import ROOT, Context, SimulationError, bench_main, emit  # noqa: E402
@@ -27,6 +28,8 @@ FEED_FORWARD = {"low": 0.95, "high": 1.05}
 BAND_LAG = dict(band_lag=1.0, band_lag_time=200e-9, band_lag_bits=0b001)
 # the specification sets random jitter at typ; slow and fast are printed for information
 JITTER_CORNERS = ("typ", "slow", "fast")
+# the supply step runs where the jitter row is judged; elsewhere the supply figure is the static gain's
+SUPPLY_CORNER = "typ"
 
 
 # presets
@@ -182,14 +185,25 @@ def noise_figures(ctx, params):
     # at the fitted lock, since a stored preset is only where the loop starts and can sit far from 800 MHz
     inputs = noise.ring_and_dac_noise(ctx, point.band, point.code)
     inputs.save(ctx.dir / "noise_inputs.json")
-    jitter = noise.jitter_by_source(inputs, linear.error_transfer, linear.vco_transfer)
+    # the supply's path, kick and overshoot, from a supply step at the same point, where the row is judged
+    transfer = None
+    if ctx.corner == SUPPLY_CORNER:
+        import ring_supply
+        step = ring_supply.measure_transfer(ctx, point.band, int(round(point.code)))
+        transfer = step["transfer"]
+        print(f"supply step at band {point.band} code {int(round(point.code))}: static "
+              f"{transfer.static / 1e6:.1f} MHz/V, kick {step['figures']['kick_pct_per_pct']:.3f} %/%")
+    jitter = noise.jitter_by_source(inputs, linear.error_transfer, linear.vco_transfer, supply_transfer=transfer)
+    static = noise.supply_jitter(inputs, linear.vco_transfer)
     split = noise.dac_by_source(inputs, linear.vco_transfer)
     noise.write_csv(ctx.dir / "phase_noise.csv", inputs, linear.error_transfer, linear.vco_transfer,
                     loop=f"model {ctx.corner}")
     noise.print_split(split)
     figures = {"jitter_rms_ps": jitter["total"], "jitter_ring_ps": jitter["ring"], "jitter_dac_ps": jitter["dac"],
                "jitter_vtail_ps": split["sources"]["vtail"], "jitter_replica_ps": split["sources"]["replica"],
-               "jitter_bias_ps": split["parts"]["bias"], "supply_ps_per_mv": jitter["supply_per_mv"]}
+               "jitter_bias_ps": split["parts"]["bias"], "supply_static_ps_per_mv": static}
+    if transfer is not None:
+        figures["supply_ps_per_mv"] = jitter["supply_per_mv"]
     return inputs, {name: 1e12 * value for name, value in figures.items()}
 
 

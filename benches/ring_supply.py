@@ -201,21 +201,8 @@ def step_figures(starts, stops, change, f0, step_fraction, step_at=STEP_AT, kick
     }
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--band", type=int, help="band of the 800 MHz point, instead of the search")
-    parser.add_argument("--code", type=int, help="code of the 800 MHz point, instead of the search")
-    args = parser.parse_args()
-    if (args.band is None) != (args.code is None):
-        raise SimulationError("give both --band and --code, or neither")
-
-    ctx = Context("ring_supply", CELLS)
-    if args.band is None:
-        band, code = search_point(ctx)
-    else:
-        band, code = args.band, args.code
-    print(f"ring_supply at {ctx.corner}: band {band} code {code}, supply step {100 * SUPPLY_STEP:g} %")
-
+def measure_transfer(ctx, band, code):
+    """Supply step at one band and code: the step's figures and its fitted supply-to-frequency transfer."""
     # stepped and reference runs of one deck
     decks = {"stepped": step_run(ctx, band, code, SUPPLY_STEP, "stepped"),
              "reference": step_run(ctx, band, code, 0.0, "reference")}
@@ -239,6 +226,35 @@ def main():
 
     figures = step_figures(starts, stops, change, f0, SUPPLY_STEP)
     step_volts = SUPPLY_STEP * ctx.vdd
+
+    # transfer for the noise estimate, fitted from an ideal step at the edge's middle with the static
+    # change and the kick held, because a free fit of this record can trade its fast term away
+    edge_middle = STEP_AT + STEP_EDGE / 2
+    transfer, residual = supply.fit_step(starts - edge_middle, stops - edge_middle, change / step_volts, FIT_TERMS,
+                                         static=figures["static"] / step_volts, peak=figures["peak"] / step_volts)
+    record = supply.record_transfer(starts - edge_middle, stops - edge_middle, change / step_volts,
+                                    figures["static"] / step_volts)
+    return {"figures": figures, "transfer": transfer, "residual": residual, "record": record, "frequency": f0}
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--band", type=int, help="band of the 800 MHz point, instead of the search")
+    parser.add_argument("--code", type=int, help="code of the 800 MHz point, instead of the search")
+    args = parser.parse_args()
+    if (args.band is None) != (args.code is None):
+        raise SimulationError("give both --band and --code, or neither")
+
+    ctx = Context("ring_supply", CELLS)
+    if args.band is None:
+        band, code = search_point(ctx)
+    else:
+        band, code = args.band, args.code
+    print(f"ring_supply at {ctx.corner}: band {band} code {code}, supply step {100 * SUPPLY_STEP:g} %")
+
+    step = measure_transfer(ctx, band, code)
+    figures, transfer, f0 = step["figures"], step["transfer"], step["frequency"]
+    step_volts = SUPPLY_STEP * ctx.vdd
     emit("band", band)
     emit("code", code)
     emit("f_start_mhz", f0 / 1e6)
@@ -247,18 +263,10 @@ def main():
     emit("kick_peak_pct_per_pct", figures["kick_pct_per_pct"])
     emit("peak_to_static", figures["ratio"])
     emit("settle_ns", 1e9 * figures["settle"])
-
-    # transfer for the noise estimate, fitted from an ideal step at the edge's middle with the static
-    # change and the kick held, because a free fit of this record can trade its fast term away
-    edge_middle = STEP_AT + STEP_EDGE / 2
-    transfer, residual = supply.fit_step(starts - edge_middle, stops - edge_middle, change / step_volts, FIT_TERMS,
-                                         static=figures["static"] / step_volts, peak=figures["peak"] / step_volts)
     print(f"fitted transfer: static {transfer.static / 1e6:.2f} MHz/V, "
           + ", ".join(f"{a / 1e6:+.1f} MHz/V over {1e9 * tau:.2f} ns" for a, tau in transfer.terms)
-          + f"; rms residual {residual / 1e6:.2f} MHz/V")
-    print("terms for rakkel/supply.py: "
-          + repr(tuple((float(f"{a:.4g}"), float(f"{tau:.4g}")) for a, tau in transfer.terms)))
-    emit("fit_residual_mhz_per_v", residual / 1e6)
+          + f"; rms residual {step['residual'] / 1e6:.2f} MHz/V")
+    emit("fit_residual_mhz_per_v", step["residual"] / 1e6)
     for k, (amplitude, tau) in enumerate(transfer.terms, 1):
         emit(f"fit_term{k}_mhz_per_v", amplitude / 1e6)
         emit(f"fit_term{k}_tau_ns", tau * 1e9)
@@ -266,9 +274,7 @@ def main():
     # supply figure through the nominal loop: fitted transfer, the record's own, static gain alone
     vco = Linear(Parameters.nominal()).vco_transfer
     emit("supply_ps_per_mv", 1e12 * supply.jitter_per_mv(transfer, f0, vco, F_LOW, F_HIGH))
-    record = supply.record_transfer(starts - edge_middle, stops - edge_middle, change / step_volts,
-                                    figures["static"] / step_volts)
-    emit("supply_record_ps_per_mv", 1e12 * supply.jitter_per_mv(record, f0, vco, F_LOW, F_HIGH))
+    emit("supply_record_ps_per_mv", 1e12 * supply.jitter_per_mv(step["record"], f0, vco, F_LOW, F_HIGH))
     emit("supply_static_ps_per_mv",
          1e12 * supply.jitter_per_mv(supply.SupplyTransfer(transfer.static), f0, vco, F_LOW, F_HIGH))
     for name, cpu in sorted(ctx.cpu_by_run.items()):

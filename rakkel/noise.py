@@ -16,7 +16,7 @@ from scipy.integrate import trapezoid
 
 from rakkel import meas
 from rakkel.spice import NETLISTS, ROOT, Context, SimulationError, emit, parallel_runs, read_wrdata
-from rakkel.supply import corner_transfer, jitter_per_mv
+from rakkel.supply import SupplyTransfer, jitter_per_mv
 
 BENCHES = ROOT / "benches"
 if str(BENCHES) not in sys.path:
@@ -842,7 +842,7 @@ def ring_and_dac_noise(ctx, band, code):
 
 # jitter by source
 
-def jitter_by_source(inputs, error_transfer, vco_transfer, f_low=F_LOW, f_high=F_HIGH):
+def jitter_by_source(inputs, error_transfer, vco_transfer, f_low=F_LOW, f_high=F_HIGH, supply_transfer=None):
     """Integrated rms jitter (s) of each source at the ring's frequency, and their root-sum-square.
 
     error_transfer(f) is the output phase per unit of the free-running ring's phase, 1/(1 + L).
@@ -859,7 +859,7 @@ def jitter_by_source(inputs, error_transfer, vco_transfer, f_low=F_LOW, f_high=F
     dac = math.sqrt(integrate(f, inputs.fractional_frequency_noise(f) * vco))
     vtail_alone = math.sqrt(integrate(f, inputs.vtail_fractional_noise(f) * vco))
 
-    supply = supply_jitter(inputs, vco_transfer, f_low, f_high)
+    supply = supply_jitter(inputs, vco_transfer, f_low, f_high, supply_transfer)
     return {
         "ring": ring,
         "dac": dac,
@@ -874,13 +874,15 @@ def jitter_by_source(inputs, error_transfer, vco_transfer, f_low=F_LOW, f_high=F
     }
 
 
-def supply_jitter(inputs, vco_transfer, f_low=F_LOW, f_high=F_HIGH):
+def supply_jitter(inputs, vco_transfer, f_low=F_LOW, f_high=F_HIGH, transfer=None):
     """Timing (s rms) for 1 mV rms of white supply noise over the band.
 
-    The supply reaches the ring through the transfer of its supply step at this corner (a fast
-    kick and a slower overshoot), on the static gain measured here.
+    The supply reaches the ring through the transfer fitted to a supply step at this point (a fast
+    kick and a slower overshoot, from benches/ring_supply.py), or through the static gain measured
+    here when no step was run.
     """
-    transfer = corner_transfer(inputs.corner, inputs.gain_supply)
+    if transfer is None:
+        transfer = SupplyTransfer(static=inputs.gain_supply)
     return jitter_per_mv(transfer, inputs.frequency, vco_transfer, f_low, f_high)
 
 

@@ -9,15 +9,6 @@ from scipy.integrate import trapezoid
 from scipy.linalg import null_space
 from scipy.optimize import least_squares
 
-# Exponential terms (Hz/V, s) that the ring_supply bench fitted at each corner, schematic, hand runs
-# /work/runs/supply/typ, slow and fast. The static gain is left out, because the noise estimate
-# measures its own at its point. Run the bench again whenever the ring, DAC or bias changes.
-MEASURED_TERMS = {
-    "typ": ((-221.7e6, 8.19e-9), (-676.6e6, 61.17e-9), (410.6e6, 122.3e-9)),
-    "slow": ((-209.4e6, 6.199e-9), (-735.2e6, 78.09e-9), (429.1e6, 156.2e-9)),
-    "fast": ((-193.5e6, 1.668e-9), (-376.6e6, 64.40e-9), (302.1e6, 128.8e-9)),
-}
-
 # smallest ratio between neighbouring time constants of a fit
 SEPARATION = 2.0
 # log grid of starting time constants, and how many of the best starts are refined
@@ -195,14 +186,6 @@ def record_transfer(starts, stops, change, static):
         s = 2j * np.pi * f[:, None]
         return static + s[:, 0] * trapezoid(excess * np.exp(-s * time), time, axis=1)
     return transfer
-
-
-def corner_transfer(corner, static):
-    """The measured terms of a corner on a static gain (Hz/V) measured elsewhere."""
-    if corner not in MEASURED_TERMS:
-        raise ValueError(f"no supply step measured at corner {corner!r}; run benches/ring_supply.py there "
-                         "and enter its terms in rakkel/supply.py")
-    return SupplyTransfer(static=float(static), terms=MEASURED_TERMS[corner])
 
 
 def jitter_per_mv(transfer, frequency, vco_transfer, f_low, f_high, points=600):

@@ -189,16 +189,27 @@ def test_total_is_the_root_sum_square_in_either_order(ring_level, dac_level, lar
     assert result["total"] > max(result["ring"], result["dac"])
 
 
-def test_supply_jitter_goes_through_the_corner_transfer():
+def test_supply_jitter_goes_through_the_measured_transfer():
     gain = 150e6
+    # a kick and an overshoot near the loop's bandwidth, as the supply step measured at typ
+    measured = supply.SupplyTransfer(gain, ((-220e6, 8e-9), (-680e6, 60e-9), (410e6, 120e-9)))
 
     _, vco = noise.first_order(2e6)
-    result = noise.jitter_by_source(inputs(gain_supply=gain), unity, vco, 10e3, 25e6)
-    expected = supply.jitter_per_mv(supply.corner_transfer("typ", gain), F0, vco, 10e3, 25e6)
+    result = noise.jitter_by_source(inputs(gain_supply=gain), unity, vco, 10e3, 25e6, supply_transfer=measured)
+    expected = supply.jitter_per_mv(measured, F0, vco, 10e3, 25e6)
     static = supply.jitter_per_mv(supply.SupplyTransfer(gain), F0, vco, 10e3, 25e6)
     assert result["supply_per_mv"] == pytest.approx(expected, rel=1e-9)
-    # the DAC's overshoot at typ lies near the loop's bandwidth
     assert result["supply_per_mv"] > 1.1 * static
+
+
+def test_supply_jitter_without_a_step_takes_the_static_gain():
+    gain = 150e6
+    _, vco = noise.first_order(2e6)
+    result = noise.jitter_by_source(inputs(gain_supply=gain), unity, vco, 10e3, 25e6)
+    static = supply.jitter_per_mv(supply.SupplyTransfer(gain), F0, vco, 10e3, 25e6)
+    assert result["supply_per_mv"] == pytest.approx(static, rel=1e-9)
+    doubled = noise.jitter_by_source(inputs(gain_supply=2 * gain), unity, vco, 10e3, 25e6)
+    assert doubled["supply_per_mv"] == pytest.approx(2 * static, rel=1e-9)
 
 
 @pytest.mark.parametrize("transfer", [None, 3.0, lambda f: np.full_like(f, np.nan)])

@@ -235,15 +235,3 @@ def test_constant_ring_transfer_is_taken_as_flat():
 def test_figure_garbled_input_raises(arguments):
     with pytest.raises(ValueError):
         supply.jitter_per_mv(*arguments)
-
-
-def test_corner_transfer_takes_the_static_gain_given():
-    for corner, terms in supply.MEASURED_TERMS.items():
-        transfer = supply.corner_transfer(corner, 123e6)
-        assert transfer.static == 123e6
-        assert transfer.terms == terms
-
-
-def test_corner_without_a_measured_step_raises():
-    with pytest.raises(ValueError):
-        supply.corner_transfer("nokit", 1e8)
