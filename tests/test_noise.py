@@ -668,20 +668,34 @@ def test_model_bench_prints_jitter_by_source_at_typ_slow_and_fast(tmp_path, monk
                "xbias.xcore.xm5.nsg13_lv_nmos": np.full_like(GRID, 1e-2)}
     calls = []
     monkeypatch.setattr(noise, "ring_and_dac_noise",
-                        lambda ctx, band, code: calls.append((band, code)) or inputs(white=1e3, devices=devices))
+                        lambda ctx, band, code: calls.append((band, code)) or inputs(white=1e3, devices=devices,
+                                                                                 gain_supply=150e6))
     # a fitted lock in band 7 at code 35.04, in the nominal loop
     nominal = Parameters.nominal()
     monkeypatch.setattr(bench.Linear, "at_point", classmethod(lambda cls, params, point, p=16: cls(nominal)))
     lock = type("Point", (), {"band": 7, "code": 35.04})()
     params = type("Parameters", (), {"point": lambda self, n: lock if n == 16 else None})()
     ctx = type("Context", (), {"corner": corner, "dir": tmp_path})()
+    # the supply step at typ, with a kick and an overshoot; a static gain elsewhere
+    import ring_supply
+    from rakkel import supply
+    steps = []
+    measured = supply.SupplyTransfer(150e6, ((-220e6, 8e-9), (-680e6, 60e-9), (410e6, 120e-9)))
+    monkeypatch.setattr(ring_supply, "measure_transfer", lambda ctx, band, code: steps.append((band, code)) or {
+        "transfer": measured, "figures": {"kick_pct_per_pct": -0.45}})
     result = bench.noise_figures(ctx, params)
 
     if not runs:
-        assert result is None and calls == []
+        assert result is None and calls == [] and steps == []
         return
     _, figures = result
     assert calls == [(7, 35.04)]
+    if corner == "typ":
+        assert steps == [(7, 35)]
+        assert figures["supply_ps_per_mv"] > 1.1 * figures["supply_static_ps_per_mv"]
+    else:
+        assert steps == [] and "supply_ps_per_mv" not in figures
+    assert figures["supply_static_ps_per_mv"] > 0
     assert figures["jitter_vtail_ps"] == pytest.approx(math.sqrt(5) * figures["jitter_replica_ps"], rel=1e-9)
     assert figures["jitter_bias_ps"] == pytest.approx(figures["jitter_replica_ps"], rel=1e-9)
     assert figures["jitter_dac_ps"] ** 2 == pytest.approx(figures["jitter_vtail_ps"] ** 2
