@@ -19,7 +19,7 @@ which is the relation of Hajimiri and Lee (A General Theory of Phase Noise in El
 
 With the ring held in reset, `.noise` gives the spectra of vtail (the DAC's master node, with its cap_cmim, so τ is already in it) and of vbp (the replica's output). The ring's gains to both come from pairs of short transients with 0.5 uA pushed into and out of each node, and the supply gain from two transients at ±2 % of VDD. vbp follows vtail through the replica (about −2 mV per mV), so a third `.noise` takes a behavioural source, the frequency change (∂F/∂vtail at fixed vbp) · v(vtail) + (∂F/∂vbp) · v(vbp), as its output. The noise that vtail and vbp share, mostly the bias core's, then adds or cancels with its true sign. vtail alone, with the gain that includes the replica's response, is printed as a check.
 
-The static supply gain is only the low-frequency end of the supply's path. A supply step on the ring on its DAC (the ring_supply bench, see the ring's page) shows a kick in the first nanoseconds and a slower overshoot that comes from the DAC, and `rakkel/supply.py` keeps their fitted amplitudes and time constants for each corner. `supply_jitter` puts the static gain measured here under those terms, so the supply reaches the ring through H(s) = static + Σ a·sτ/(1 + sτ).
+The static supply gain is only the low-frequency end of the supply's path. A supply step on the ring on its DAC (the ring_supply bench, see the ring's page) shows a kick in the first nanoseconds and a slower overshoot that comes from the DAC. At typ, where the row is judged, the model bench runs that step at its own 800 MHz point and fits it (`rakkel/supply.py`), so the supply reaches the ring through H(s) = static + Σ a·sτ/(1 + sτ). At slow and fast it prints only `supply_static_ps_per_mv`, the figure of the static gain alone.
 
 
 The same `.noise` run also splits the frequency noise by device. With a summary at every point (the optional last argument of `noise`), ngspice keeps each device's output spectrum in the noise1 plot, and the deck writes that plot to `frequency_devices.raw`. Each device's spectrum already carries its own path to the ring, so the bias core's part is what is left after its noise on vtail and on the swing reference has cancelled. The devices' noise is independent, so their variances add. Each device is put in a source by its instance path.
@@ -109,6 +109,6 @@ The plot in the datasheet is made from the phase_noise.csv that the model bench 
 - The integrator at 100 steps a cycle moves single ck edges by about ±150 fs against each other, a pattern that comes from the time grid. Averaging over four edges leaves up to about ±100 fs, some 3 % of a typical 3 ps shift. The step is kept off a whole fraction of the period, because a step commensurate with the period locks the ring to the grid.
 - Stage 2 stands for all three stages. Stage 3 also drives the buffer and stage 1 carries the reset device. The second output's ISF comes from half-cycle symmetry, which holds to 4.5 mV of a 0.36 V swing at typ.
 - vcas noise, the buffer, divider and tile load, and the reference are not in the estimate. The replica's amplifier is, through vbp.
-- The supply transfer's terms are typed in from hand runs of the ring_supply bench, so they must be measured again whenever the ring, DAC or bias changes. Its three terms miss the shape of the kick's first few nanoseconds, which lie above the band.
+- The supply transfer is measured at typ only. Its three terms miss the shape of the kick's first few nanoseconds, which lie above the band.
 - vco_transfer carries the replica pole of vtail's path (90 MHz in the nominal model), which the supply's own path does not have. It lowers the supply's path by 4 % at 25 MHz and by less below.
 - Where L(f) is above about −30 dBc/Hz (free-running, below about 20 kHz) the small-angle form is not valid. The loop suppresses that region, and only the loop's curves are integrated.

@@ -146,7 +146,7 @@ The table gives hand runs of the bench on the schematic, with RAKKEL_CORES=2 on 
 | supply_static_ps_per_mv (model) | 9.25 | 14.84 | 2.36 | 5.32 |
 | CPU (s) | 311 | 304 | 354 | 341 |
 
-The fit holds the static change and the kick and has three terms. The fast one is the ring and its replica, and the other two make the DAC's overshoot. Its supply figure is within 0.3 % of the record's at typ and slow and 10 % low at fast. The old circuit's fit spends all three terms on its kick and misses the overshoot, so its record figure is the one to compare. `rakkel/supply.py` keeps the terms of the typ, slow and fast runs for the noise estimate.
+The fit holds the static change and the kick and has three terms. The fast one is the ring and its replica, and the other two make the DAC's overshoot. Its supply figure is within 0.3 % of the record's at typ and slow and 10 % low at fast. The old circuit's fit spends all three terms on its kick and misses the overshoot, so its record figure is the one to compare. The model bench makes the same step at its own 800 MHz point at typ and takes the supply figure of the jitter estimate through that fit.
 
 With Ccomp on VDD the kick has the opposite sign to the static change and is at most 1.6 times it at typ and slow (4.6 times at fast, where the static change is small). At typ the frequency first dips for about 13 ns, then rises through the static change to an overshoot of 40 % near 150 ns (26 % at slow, 174 % of the small static change at fast), and settles over some 200 ns more. That overshoot comes from the DAC. With the bias and DAC on a held supply and only the ring stepped (a probe, `/work/runs/supply/probe/dacheld`, typ), the ring settles within 51 ns to 0.212 %/% with no overshoot, while with only the bias held (`probe/biasheld`) the overshoot stays. The old circuit's kick of +5 %/% was over within 6 ns, mostly above the jitter band, so the supply figure in the band hardly moved (12.7 to 12.2 ps per mV at typ from the records). What it buys is in the time domain. A 12 mV supply edge moved the ring's edges by 141 ps within 6 ns with Ccomp to VSS, and moves them by 27 ps the other way over 10 ns now (typ), long before the loop can act. The in-band figure is set by the DAC's slow response and the static gain, which a regulator or a DAC that rejects its supply would have to reduce.
 
