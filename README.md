@@ -92,8 +92,8 @@ The project needs the `signoff` command, the tool that judges it. Its last line 
 | block | leaf cells | transistors | notes |
 |---|---|---|---|
 | bias | bias_core | see the datasheet | constant-gm with half of its resistor in rppd and half in rsil, start-up, cascoded outputs of 20, 20 and 10 uA |
-| dac | dac_band, dac_fine, dac_tail | | three cascaded band mirrors (about 1.135 a band), 6-bit fine DAC with about 21 % span, a dump node for the off currents and dummy switches on its sum node, alpha branch of 4.4/21, master diode with a 68u x 68u cap_cmim |
-| ring | ring_stage, ring_replica, ring_buffer | | three stages with symmetric loads, replica bias with a swing mirror matched to its reference and vbp's capacitor on VDD, reset, differential-to-CMOS buffer |
+| dac | dac_band, dac_fine, dac_tail | | input reference behind a 7 kHz low-pass with a bypass for start-up, three cascaded band mirrors (about 1.135 a band), 6-bit fine DAC with about 21 % span, a dump node for the off currents and dummy switches on its sum node, alpha branch of 4.4/21, master diode with a 68u x 68u cap_cmim |
+| ring | ring_stage, ring_replica, ring_buffer | | three stages with symmetric loads, replica bias with a swing mirror matched to its reference behind the same 7 kHz low-pass and bypass, vbp's capacitor on VDD, reset, differential-to-CMOS buffer |
 | detector | det_pfd, det_dirlatch, det_modosc | 225 | PFD of sg13g2_dfrbp_1 with delayed reset, latched direction, gated MODIFY ring of about 10 ns whose ramps end at Schmitt triggers |
 | counter | cnt_bit, cnt_carry | 390 | one 10-bit synchronous up/down count (4-bit pre-counter and 6-bit code) with a static Manchester chain |
 | divider | div_tspc2, div_count | 249 | TSPC divide-by-two, down-counter of kit flip-flops |
