@@ -329,26 +329,38 @@ async def boundary_group(dut, group, results):
     results.record(group["name"], verdict.passed, verdict.detail())
 
 
-async def jump_group(dut, group, results):
-    """Loss of lock from a frequency jump, a band move the right way, and relock."""
+async def lock_and_jump(dut, group):
+    """First lock on the strapped point, then the ring's frequency jumps by group["jump"].
+
+    Returns the loop, its verdict and the target, and, after a first lock, the band locked in,
+    the jump's edge and the cycles until loss of lock (None if none came).
+    """
     params = plant_for(group)
     n = group["n"]
     target = target_of(n, params)
-    point = strap_point(params, n)
     loop = Loop(dut, params)
-    await loop.reset(point=point, auto_band=1)
+    await loop.reset(point=strap_point(params, n), auto_band=1)
     verdict = Verdict()
     taken = await loop.run_until(lambda r: r.locked, 200 + LOCK_LIMIT)
     verdict.require(taken is not None, "no first lock")
-    if taken is not None:
-        await loop.run(AFTER_LOCK)
-        band = loop.records[-1].band
-        loop.plant.params.ring_scale *= 1 + group["jump"]
+    if taken is None:
+        return loop, verdict, target, None
+    await loop.run(AFTER_LOCK)
+    band = loop.records[-1].band
+    loop.plant.params.ring_scale *= 1 + group["jump"]
+    jump_edge = loop.edge
+    lost = await loop.run_until(lambda r: r.loss_of_lock, LOCK_LIMIT)
+    verdict.require(lost is not None, "no loss of lock")
+    return loop, verdict, target, (band, jump_edge, lost)
+
+
+async def jump_group(dut, group, results):
+    """Loss of lock from a frequency jump, a band move the right way, and relock."""
+    loop, verdict, target, jumped = await lock_and_jump(dut, group)
+    if jumped is not None:
+        band, jump_edge, lost = jumped
         top = loop.plant.params.table_frequency(band, 63)
         verdict.note(f"band {band} tops out at {top / 1e6:.1f} MHz after the jump")
-        jump_edge = loop.edge
-        lost = await loop.run_until(lambda r: r.loss_of_lock, LOCK_LIMIT)
-        verdict.require(lost is not None, "no loss of lock")
         regained = await loop.run_until(lambda r: r.locked and not r.busy, CALIBRATE_LIMIT)
         verdict.require(regained is not None, "no relock")
         if lost is not None and regained is not None:
@@ -888,21 +900,9 @@ async def bypass_start_group(dut, group, results):
 async def bypass_move_group(dut, group, results):
     """Loss of lock after a frequency jump: the band move and its relock with the band filters
     bypassed until shortly after the loop closes."""
-    params = plant_for(group)
-    n = group["n"]
-    target = target_of(n, params)
-    loop = Loop(dut, params)
-    await loop.reset(point=strap_point(params, n), auto_band=1)
-    verdict = Verdict()
-    taken = await loop.run_until(lambda r: r.locked, 200 + LOCK_LIMIT)
-    verdict.require(taken is not None, "no first lock")
-    if taken is not None:
-        await loop.run(AFTER_LOCK)
-        band = loop.records[-1].band
-        loop.plant.params.ring_scale *= 1 + group["jump"]
-        jump_edge = loop.edge
-        lost = await loop.run_until(lambda r: r.loss_of_lock, LOCK_LIMIT)
-        verdict.require(lost is not None, "no loss of lock")
+    loop, verdict, target, jumped = await lock_and_jump(dut, group)
+    if jumped is not None:
+        band, jump_edge, lost = jumped
         regained = await loop.run_until(lambda r: r.locked, CALIBRATE_LIMIT)
         verdict.require(regained is not None, "no relock")
         if lost is not None and regained is not None:
