@@ -47,16 +47,21 @@ A write with go moves to the selected point. With calibrate set in the same writ
 
 Edges are REF rising edges, counted from the first one after rst_n rises for the start-up and from the edge that takes the write of go for a mode change. Every output changes just after the edge named.
 
-| step | edge | ring_rst | hold | load | div_rst | P |
-|---|---|---|---|---|---|---|
-| reset | rst_n low | 1 | 1 | 1 | 1 | 4 |
-| bias settles, OP0 loaded from the straps | 3 to 127 | 1 | 1 | 1 | 1 | 4 |
-| ring starts | 128 | 0 | 1 | 1 | 1 | 4 |
-| divider released and loop closed on one edge | 132 | 0 | 0 | 0 | 0 | 4 |
-| lock declared | 164 or later | 0 | 0 | 0 | 0 | P in lock |
-| mode change: new N, band and preset loaded | 1 after go | 0 | 1 | 1 | 1 | 4 |
-| divider released and loop closed | 5 after go | 0 | 0 | 0 | 0 | 4 |
-| lock declared | 37 or later after go | 0 | 0 | 0 | 0 | P in lock |
+| step | edge | ring_rst | hold | load | div_rst | P | bypass_static | bypass_band |
+|---|---|---|---|---|---|---|---|---|
+| reset | rst_n low | 1 | 1 | 1 | 1 | 4 | 1 | 1 |
+| bias settles, OP0 loaded from the straps | 3 to 127 | 1 | 1 | 1 | 1 | 4 | 1 | 1 |
+| ring starts | 128 | 0 | 1 | 1 | 1 | 4 | 1 | 1 |
+| reference filters released | 131 | 0 | 1 | 1 | 1 | 4 | 0 | 1 |
+| divider released and loop closed on one edge | 132 | 0 | 0 | 0 | 0 | 4 | 0 | 1 |
+| band filters released | 140 | 0 | 0 | 0 | 0 | 4 | 0 | 0 |
+| lock declared | 164 or later | 0 | 0 | 0 | 0 | P in lock | 0 | 0 |
+| mode change: new N, band and preset loaded | 1 after go | 0 | 1 | 1 | 1 | 4 | 0 | 1 |
+| divider released and loop closed | 5 after go | 0 | 0 | 0 | 0 | 4 | 0 | 1 |
+| band filters released | 13 after go | 0 | 0 | 0 | 0 | 4 | 0 | 0 |
+| lock declared | 37 or later after go | 0 | 0 | 0 | 0 | P in lock | 0 | 0 |
+
+bypass_static drives the analog core's ref_bypass, which shorts the 7 kHz low-passes on the band DAC's reference and on the replica's swing mirror, so they charge with the bias (about 50 ns through the bypass) and band search counts on a settled reference. With calibration, the search's first count comes 11 cycles after the release. bypass_band is held through band search, every band move and every mode change, for filters on nodes that move with the band. The circuit has none yet, so it drives nothing. The bias bench releases the bypass 131 cycles after a 1 us supply ramp, and vtail moves by -34 uV at typ (schematic, hand run), about a tenth of an LSB at 800 MHz.
 
 Lock is declared when the agreed code stays within a window of five codes for 32 cycles without saturation. The 128 cycles of the start-up are 2.56 us. The bias bench ramps VDD from zero in 1 us with its real loads, and its three currents settle within 2 % in 18, 22 and 13 reference cycles at typ, slow and fast, and in 19 at slow process and -40 C (schematic, `benches/bias.py` run at each corner by hand). A band search adds 80 REF cycles (1.6 us) for each band searched.
 
