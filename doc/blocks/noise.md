@@ -95,7 +95,21 @@ Every source misses its budget at every corner (ring 8 ps, vtail path 5 ps, repl
 | vtail path | bias core M5 59.1, M3 35.0, M1 26.0, R1 21.6; master M14 23.6; band mirror M8 22.9 |
 | replica and vbp | load 48.6, tail 29.4, level shifters 16.0 and 15.9, amplifier output 13.7, swing mirror 13.2 |
 
-The bias core is the largest single part, although its noise reaches vtail and the swing reference alike. The cancellation holds at low frequency only. At typ the bias core's part of the frequency noise falls to 200 Hz/√Hz at 100 kHz and then rises to 460 Hz/√Hz between 1.6 and 2.5 MHz, right at the loop's bandwidth. That points to vtail and vbp answering a change of the reference current with different delays. Matching the two paths' responses, or filtering the reference current ahead of both, is where the vtail path has most to gain, and neither was tried. The slow corner is the quietest, because the output's ISF has a smaller dc value there (0.29 against 0.50) and the ring's gains to vtail and vbp are 0.53 to 0.60 times those at typ. At typ and fast the doubled kick is 6 % off linear, against the 5 % the estimate flags. The noise-ring-phase-noise and noise-dac-bias notes give the causes and the changes that would fix them.
+The bias core is the largest single part, although its noise reaches vtail and the swing reference alike. The cancellation holds at low frequency only. At typ the bias core's part of the frequency noise falls to 200 Hz/√Hz at 100 kHz and then rises to 460 Hz/√Hz between 1.6 and 2.5 MHz, right at the loop's bandwidth. That points to vtail and vbp answering a change of the reference current with different delays. Matching the two paths' responses, or filtering the reference current ahead of both, is where the vtail path had most to gain. The slow corner is the quietest, because the output's ISF has a smaller dc value there (0.29 against 0.50) and the ring's gains to vtail and vbp are 0.53 to 0.60 times those at typ. At typ and fast the doubled kick is 6 % off linear, against the 5 % the estimate flags. The noise-ring-phase-noise and noise-dac-bias notes give the causes and the changes that would fix them.
+
+### With the reference filters
+
+The tables above are of the ring before its references were filtered. The band DAC's input and the replica's swing mirror now sit behind 7 kHz low-passes (doc/blocks/dac.md), which filter the bias core's noise on both paths alike. The model bench at typ on the netlists of commit d85f287 (run by hand, folder /work/runs/check/model_typ) gives the figures below, and the stand-alone estimate at the model's nominal loop went from 135.2 to 99.1 ps on the same ring (folders /work/runs/n13/noise_typ and /work/runs/filt/noise_typ).
+
+| model bench figure at typ (ps rms) | before the filters | with the filters |
+|---|---|---|
+| jitter_rms_ps | 108.4 | 82.8 |
+| jitter_ring_ps | 17.3 | 18.2 |
+| jitter_vtail_ps | 88.5 | 49.4 |
+| jitter_replica_ps | 59.5 | 63.8 |
+| jitter_bias_ps | 75.1 | 14.5 |
+
+The bias core's share fell fivefold, and the replica and vbp are now the largest source. What is left of the vtail path is the band mirrors after the filter, the master and the fine DAC.
 
 ![Phase noise by source at typ](../plots/phase_noise.png)
 
