@@ -186,11 +186,13 @@ These benches are run by hand (`make blocks CORNER=...`) and are not part of CI,
 | counter | shortest MODIFY period that counts | 2.0 ns | 3.0 ns | 1.6 ns |
 | divider | functional checks (N = 8 to 16 at 0.8 and 1.1 GHz, first edge N cycles after release) | 52 of 52 pass | 52 of 52 pass | 52 of 52 pass |
 | divider | ck-to-fb delay | 324 ps | 449 ps | 241 ps |
-| ring_step | replica pole, settling after a tail step | 88 MHz, 8.4 ns | 98 MHz, 9.5 ns | 89 MHz, 8.6 ns |
+| ring_step | replica pole, settling after a tail step (at its table's master currents of 54, 78 and 40 uA) | 108 MHz, 6.0 ns | 42 MHz, 13.4 ns | 247 MHz, 4.3 ns |
+| ring_step | output periods until a tail step's answer keeps the right sign, worse direction, near 800 MHz | 2.48 | 3.11 | 1.92 |
 | ring_supply | kick within 5 ns and settling to 10 % after a +1 % supply step at 800 MHz, Ccomp to VDD | −0.45 %/%, 333 ns | −0.31 %/%, 379 ns | −0.35 %/%, 444 ns |
 | detector_counter | errors of alternating sign at t_dz + 10 and + 100 ps, P = 1 | not run | code alternates on all 8 cycles | not run |
 | ctrl_smoke | controller sequence through d_cosim | 27 of 27 pass | 27 of 27 pass | 27 of 27 pass |
 | bias | start-up from VDD = 0 | 18.2 cycles | 22.4 cycles | 13.1 cycles |
+| bias | step on vtail when the reference filters' bypass is released, 131 cycles after a 1 us ramp | -34 uV | not run | not run |
 
 The crossings of the specification's ranges (slow and cold, fast and hot at low supply, and the passives against the transistors) were run once for every block bench, and are in the document "Crossings of the specification's ranges". The detector and counter work at all four.
 
