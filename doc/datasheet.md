@@ -147,16 +147,21 @@ The controller's acquisition gear drops the pre-counter to P = 1 while the code 
 
 ## Random jitter (estimate)
 
-`rakkel/noise.py` estimates random jitter at the 800 MHz point from .noise and the impulse sensitivity function (37 charge kicks in one transient, and .noise of the ring's devices held at 16 instants of the cycle), with the DAC and bias noise taken by .noise at vtail and at the replica's output. The method is described in the document "Random jitter estimate". The reference is taken as ideal. Figures of the model bench at typ in the `.ci/run` of commit 191f32e (model), where the 800 MHz point lies in band 7 at code 22.
+`rakkel/noise.py` estimates random jitter at the 800 MHz point from .noise and the impulse sensitivity function (37 charge kicks in one transient, and .noise of the ring's devices held at 16 instants of the cycle), with the DAC and bias noise taken by .noise at vtail and at the replica's output. The method is described in the document "Random jitter estimate". The reference is taken as ideal. Figures of the model bench in the `.ci/run` of commit ca3526d (model). The row is judged at typ, where the 800 MHz point lies in band 7 at code 20 (fitted lock 20.36, 799.7 MHz). The bench also runs the estimate at slow (band 7 code 43, 801.7 MHz) and fast (band 6 code 44, 799.4 MHz) for information.
 
-| source | jitter, 10 kHz to 25 MHz | budget |
-|---|---|---|
-| ring (L(1 MHz) -85.5 dBc/Hz against a -98 budget) | 18.8 ps rms | 5.5 ps |
-| DAC and bias, through vtail and vbp | 108.0 ps rms | 2 ps |
-| total | 109.7 ps rms | 15 ps (limit) |
-| supply, per mV rms of white supply noise | 4.83 ps rms | |
+| source, jitter 10 kHz to 25 MHz | typ | slow | fast | budget |
+|---|---|---|---|---|
+| ring | 18.2 ps rms | 14.5 ps rms | 18.9 ps rms | 5.5 ps |
+| DAC and bias, through vtail and vbp | 80.8 ps rms | 65.7 ps rms | 85.4 ps rms | 2 ps |
+| of which the vtail path | 49.4 ps rms | 41.6 ps rms | 57.6 ps rms | |
+| of which the bias core, within the vtail path | 14.5 ps rms | 8.50 ps rms | 29.1 ps rms | |
+| of which the replica and vbp | 63.8 ps rms | 50.7 ps rms | 62.9 ps rms | |
+| total | 82.8 ps rms | 67.3 ps rms | 87.5 ps rms | 15 ps (limit) |
+| supply, per mV rms of white supply noise | 12.4 ps rms (8.98 from the static gain alone) | 15.0 ps rms, static gain alone | 1.82 ps rms, static gain alone | |
 
-The total misses its row and is listed in `signoff/pending`. The plot below was made from the `.ci/run` of commit 191f32e with `doc/plots/phase_noise.py`.
+The DAC and bias parts add as variances, not as sums. The replica and vbp carry 62 % of their variance at typ and the vtail path 37 %. The free-running ring's phase noise at 1 MHz is -85.8 dBc/Hz at typ, against a budget of -98 dBc/Hz. The supply figure at typ goes through the supply step that the bench fits at its own 800 MHz point, and at slow and fast it comes from the static supply gain alone.
+
+The total misses its row and is listed in `signoff/pending`. The plot below was made from the typ table of the `.ci/run` of commit ca3526d with `doc/plots/phase_noise.py`.
 
 ![Phase noise by source at 800 MHz, typ](plots/phase_noise.png)
 
