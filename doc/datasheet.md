@@ -86,37 +86,39 @@ Two runs then go side by side.
 
 Before the transistor run, a short deck measures the detector's own skew, the delay between a REF edge and the divider's FB edge at which the detector sees no error (FB leaves the divider's output flip-flop with a slow edge, 252 ps at slow against 35 ps for REF). The first error is planned 60 ps past that point, on the code above the lock, with the pre-counter empty (set by .ic on the counter's latches with load low), so that a step each way falls inside the ten cycles. The scaling of the fit by a deck at the transistor run's time step removed the 0.14 % fit error that fast had shown. While both runs go, the model is fitted at the corner (`fit.corner_parameters` at N = 16, in the fit's band alone) and started from the settling run's start state. The model's fit takes the ring points and the divider's count and delay from the block fits rather than simulating them again (see the note "Block runs shared by the fit and the model"): the block fits also run their band's codes 0, 32 and 63, so the model's table needs no ring run of its own, and the model's band search, band move and start stay in that band. `model_error_pct` is the largest difference between the model's and the settling run's FB error on every REF cycle of the first 1.5 us after the loop closes, as a share of the 3 ns start error.
 
-Figures of the `.ci/run` of commit c3c18ed (schematic, and model for the last two rows).
+Figures of the `.ci/run` of commit ca3526d (schematic, and model for the last two rows).
 
 | figure | typ | slow | fast |
 |---|---|---|---|
-| block fits: band taken and fitted lock code | 7, 22.0 | 7, 40.1 | 6, 54.5 |
+| block fits: band taken and fitted lock code | 7, 20.1 | 7, 42.1 | 6, 44.2 |
 | settling run: step limit that reached the end | 90 ps | 90 ps | 90 ps |
-| settling run: first error after the loop closes, and DIR | +3.08 ns, up | +3.00 ns, up | +3.04 ns, up |
-| settling run: release to the nearest ring edge (half a period is 625 ps) | 523 ps | 616 ps | 560 ps |
-| settling run: lock declared after the loop closed | 1.42 us | 1.42 us | 1.40 us |
-| settling run: code and span over the last 80 cycles | 23, 1 | 41, 1 | 55, 1 |
-| settling run: worst FB error over the last 80 cycles | +132 ps | -151 ps | -118 ps |
-| settling run: frequency error over the last 80 cycles | -56 ppm | -12 ppm | -50 ppm |
+| settling run: first error after the loop closes, and DIR | +3.09 ns, up | +2.96 ns, up | +3.07 ns, up |
+| settling run: release to the nearest ring edge (half a period is 625 ps) | 518 ps | 581 ps | 529 ps |
+| settling run: lock declared after the loop closed | 1.44 us | 1.42 us | 1.42 us |
+| settling run: code and span over the last 80 cycles | 21, 1 | 43, 1 | 45, 1 |
+| settling run: worst FB error over the last 80 cycles | +141 ps | -148 ps | +122 ps |
+| settling run: frequency error over the last 80 cycles | -80 ppm | +33 ppm | -8 ppm |
 | detector skew, REF to FB | 46.0 ps | 64.8 ps | 30.7 ps |
-| transistor run: start code | 22 | 41 | 55 |
-| transistor run: ring with hold high against the fit (`fit_error_pct`) | 0.0016 % | 0.0088 % | 0.0092 % |
-| transistor run: first FB error, planned | -91.0 ps, -106.0 ps | -138.8 ps, -124.8 ps | -88.6 ps, -90.7 ps |
-| transistor run: worst FB error | 186 ps | 160 ps | 140 ps |
+| transistor run: start code | 21 | 43 | 45 |
+| transistor run: ring with hold high against the fit (`fit_error_pct`) | 0.0020 % | -0.0011 % | 0.0036 % |
+| transistor run: first FB error, planned | -127.4 ps, -106.0 ps | -139.8 ps, -124.8 ps | -120.6 ps, -90.7 ps |
+| transistor run: worst FB error | -153 ps | -159 ps | -126 ps |
 | transistor run: code steps up and down | 1, 1 | 1, 1 | 1, 1 |
 | transistor run: MODIFY pulses, all in the right direction | 9 | 9 | 9 |
-| period jitter, peak-to-peak over the ten cycles | 8.38 ps | 9.02 ps | 8.08 ps |
-| power of the PLL at 800 MHz | 2.66 mW | 2.68 mW | 2.81 mW |
-| model against the settling run (`model_error_pct`) | 6.3 % | 10.7 % | 5.1 % |
-| model against the transistor run, not judged | 1.7 % | 3.1 % | 1.1 % |
+| period jitter, peak-to-peak over the ten cycles | 11.03 ps | 9.03 ps | 8.99 ps |
+| power of the PLL at 800 MHz | 2.65 mW | 2.69 mW | 2.76 mW |
+| model against the settling run (`model_error_pct`) | 7.8 % | 8.9 % | 5.7 % |
+| model against the transistor run, not judged | 2.2 % | 3.2 % | 1.4 % |
 
-Against the `.ci/run` of commit 9412c61, whose ring runs timed edges 40 on after a reset release, the fitted ring moved by up to 0.07 % and the lock codes by up to 0.25 code, and the limit cycles after lock came out differently: period jitter 8.38, 9.02 and 8.08 ps against 9.19, 8.04 and 8.57 ps, and model agreement 6.3, 10.7 and 5.1 % against 12.0, 9.9 and 3.3 % (the worst cycle at typ back from 74 to 7). The transistor run's ring now agrees with the fit within 0.01 % at every corner (0.03 % at fast before). These figures are sensitive to the fit at the level of a few hundredths of a percent.
+This run has the ring's control of this step (the reference filters, vbp's capacitor on VDD and no pushing trim), and the fitted lock codes moved from 22.0, 40.1 and 54.5 in the `.ci/run` of commit c3c18ed to 20.1, 42.1 and 44.2. Against that run the period jitter went from 8.38, 9.02 and 8.08 ps to 11.03, 9.03 and 8.99 ps, and the model agreement from 6.3, 10.7 and 5.1 % to 7.8, 8.9 and 5.7 %. Both figures are sensitive to the fit at the level of a few hundredths of a percent.
 
-The first error of the settling run lies 0 to 84 ps past the planned 3 ns (4 to 37 ps in the `.ci/run` of commit 5fe380a). In the `.ci/run` of commit c299fcc it lay 120 to 200 ps short of it. The first pass fixes the ring's phase, but the moved phase also moves the solver's time points, so the second pass does not repeat the first exactly. The model starts from the run's own first error, so the comparison is not affected.
+In the `.ci/run` of commit c3c18ed, against that of commit 9412c61, whose ring runs timed edges 40 on after a reset release, the fitted ring moved by up to 0.07 % and the lock codes by up to 0.25 code, and the limit cycles after lock came out differently: period jitter 8.38, 9.02 and 8.08 ps against 9.19, 8.04 and 8.57 ps, and model agreement 6.3, 10.7 and 5.1 % against 12.0, 9.9 and 3.3 % (the worst cycle at typ back from 74 to 7). The transistor run's ring has agreed with the fit within 0.01 % at every corner since then (0.03 % at fast before).
+
+In the `.ci/run` of commit ca3526d the first error of the settling run lies between 39 ps short of the planned 3 ns (slow) and 89 ps past it (typ). In that of commit c3c18ed it lay 0 to 84 ps past it, and in that of commit 5fe380a 4 to 37 ps past it. In the `.ci/run` of commit c299fcc it lay 120 to 200 ps short of it. The first pass fixes the ring's phase, but the moved phase also moves the solver's time points, so the second pass does not repeat the first exactly. The model starts from the run's own first error, so the comparison is not affected.
 
 Before the dump node, each code step that switched several bits of the fine DAC (three at typ's 51/52, five at fast's 47/48) pulled the DAC's sum node down by 5 to 7 mV, because a bit switched off steered its current to ground and its switch node had to charge back to the sum voltage when the bit came on. The ring's period then grew by up to 2 % for about 30 ns. With the off sides on a dump node held at the sum voltage by its own diode, the dip on 48 to 47 fell from 6.5 to 0.2 mV and on 47 to 48 from 5.4 to 2.1 mV (see the code-step note). The period jitter is that of a noiseless run: it is the limit cycle of the code and the proportional kicks, not random jitter.
 
-At slow the model agreed with the circuit to only 26.8 % of the step in the `.ci/run` of commit 828cab1. The bench was at fault twice: the fitted ring was clamped at the top of its table while UP pulses lifted vtail past it, and the first error depended on the free-running fitted ring's phase at the release. With both mended, and the bias and DAC started from the fit circuit's operating point, the figure was 14.3 % in the `.ci/run` of commit c299fcc, 10.2 % in that of commit 191f32e and 9.9 % in that of commit 5fe380a. Most of what is left at slow is the detector's reset pulse, during which UP and DN are both on for 0.78 ns, and which the model does not hold (see the note on model agreement at slow).
+At slow the model agreed with the circuit to only 26.8 % of the step in the `.ci/run` of commit 828cab1. The bench was at fault twice: the fitted ring was clamped at the top of its table while UP pulses lifted vtail past it, and the first error depended on the free-running fitted ring's phase at the release. With both mended, and the bias and DAC started from the fit circuit's operating point, the figure was 14.3 % in the `.ci/run` of commit c299fcc, 10.2 % in that of commit 191f32e, 9.9 % in that of commit 5fe380a and 8.9 % in that of commit ca3526d. Most of what is left at slow is the detector's reset pulse, during which UP and DN are both on for 0.78 ns, and which the model does not hold (see the note on model agreement at slow).
 
 ## Loop dynamics (model)
 
