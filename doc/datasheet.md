@@ -122,30 +122,32 @@ At slow the model agreed with the circuit to only 26.8 % of the step in the `.ci
 
 ## Loop dynamics (model)
 
-`benches/model.py` fits the model at each corner from its own block simulations (detector, ring on its DAC with UP and DN held, neighbouring codes at each operating point, the ring's tail step and the divider) and then runs the linear part for bandwidth and phase margin, the relock sweep and the limit-cycle sweep. The limit-cycle sweep places the target at each point's lock code and also at codes 9 and 54, the ends of the window in which the controller keeps a lock without a band move (see the note "Limit cycle at the ends of the centring window"). The model and its fit are described in the document "Phase-domain model". Figures of the `.ci/run` of commit 191f32e (model).
+`benches/model.py` fits the model at each corner from its own block simulations (detector, ring on its DAC with UP and DN held, neighbouring codes at each operating point, the ring's tail step and the divider) and then runs the linear part for bandwidth and phase margin, the relock sweep and the limit-cycle sweep. The limit-cycle sweep places the target at each point's lock code and also at codes 9 and 54, the ends of the window in which the controller keeps a lock without a band move (see the note "Limit cycle at the ends of the centring window"). The model and its fit are described in the document "Phase-domain model". Figures of the `.ci/run` of commit ca3526d (model).
 
 | figure | typ | slow | fast |
 |---|---|---|---|
-| bandwidth, smallest and largest over the five points | 2.20, 2.66 MHz | 2.07, 2.26 MHz | 2.01, 2.44 MHz |
-| phase margin, smallest | 69.9° | 67.7° | 72.2° |
-| relock to 0.5 %, worst of the 20 moves from presets stored at typ and 10 and 20 codes off (the row) | 0.34 us (N 16 to 8) | 1.20 us (N 8 to 16) | 2.42 us (N 8 to 16) |
-| the same, presets as stored | 0.30 us | 0.30 us | 0.88 us |
-| the same, presets 10 and 20 codes off | 0.34 us | 1.20 us | 2.42 us |
-| relock until every FB edge is within 1 ns, presets as stored, and off | 0.18, 1.64 us | 1.48, 2.44 us | 1.42, 2.42 us |
-| relock from presets stored at the corner itself | 0.30 us | 0.40 us | 0.30 us |
-| limit cycle: worst period jitter at 800 MHz, and over all five points | 6.5, 10.3 ps | 5.4, 9.7 ps | 6.4, 10.3 ps |
-| limit cycle over all five points: at the lock codes, at code 9, at code 54 | 9.1, 10.3, 9.1 ps | 8.8, 9.7, 8.3 ps | 9.5, 10.3, 9.1 ps |
-| alpha (UP, DN) | 0.205, 0.194 | 0.174, 0.173 | 0.201, 0.190 |
-| epsilon, mean | 0.305 % | 0.264 % | 0.302 % |
+| bandwidth, smallest and largest over the five points | 2.21, 2.68 MHz | 2.06, 2.24 MHz | 2.06, 2.50 MHz |
+| phase margin, smallest | 69.8° | 67.9° | 72.0° |
+| bandwidth range and smallest phase margin with the feed-forward ratio at 0.95 and 1.05, not judged | 1.98 to 2.98 MHz, 68.6° | 1.87 to 2.45 MHz, 66.9° | 1.86 to 2.75 MHz, 71.1° |
+| relock to 0.5 %, worst of the 20 moves from presets stored at typ and 10 and 20 codes off (the row) | 0.34 us (N 10 to 8) | 1.18 us (N 8 to 16) | 2.56 us (N 8 to 14) |
+| the same, presets as stored | 0.34 us | 0.30 us | 1.76 us |
+| the same, presets 10 and 20 codes off | 0.32 us | 1.18 us | 2.56 us |
+| relock until every FB edge is within 1 ns, presets as stored, and off | 0.20, 1.68 us | 1.66, 2.58 us | 1.84, 2.56 us |
+| relock from presets stored at the corner itself | 0.32 us | 0.40 us | 0.30 us |
+| relock with band0's share of each band step lagging by 200 ns, and to FB within 1 ns, not judged | 1.06, 1.84 us | 1.18, 2.62 us | 2.60, 2.56 us |
+| limit cycle: worst period jitter at 800 MHz, and over all five points | 6.5, 10.3 ps | 5.4, 9.7 ps | 6.8, 10.5 ps |
+| limit cycle over all five points: at the lock codes, at code 9, at code 54 | 9.4, 10.3, 9.2 ps | 8.6, 9.7, 8.3 ps | 9.6, 10.5, 9.3 ps |
+| alpha (UP, DN) | 0.206, 0.195 | 0.173, 0.172 | 0.205, 0.193 |
+| epsilon, mean | 0.308 % | 0.260 % | 0.292 % |
 | dead zone, MODIFY period | 31 ps, 10.0 ns | 41 ps, 10.7 ns | 22 ps, 8.5 ns |
-| tail lag at 800 MHz, replica pole | 9.9 ns, 110 MHz | 13.5 ns, 41 MHz | 7.3 ns, 265 MHz |
+| tail lag at 800 MHz, replica pole | 10.0 ns, 105 MHz | 13.4 ns, 41 MHz | 7.6 ns, 246 MHz |
 | ring gain, d ln f / d ln I | 0.95 | 0.62 | 0.93 |
 
-The bandwidth over the three corners runs from 2.01 MHz (fast) to 2.66 MHz (typ), a ratio of about 1.3, so the rows hold with 34 % of margin to the lower limit and 11 % to the upper one. In the `.ci/run` of commit c299fcc the bandwidth ran from 1.53 to 2.94 MHz, a ratio of about 1.9 with margins of 1.7 % and 1.9 %, and the proportional branch had been widened by 10 % to place that spread inside the two limits (see the note on the proportional step at slow). Mismatch and extraction can use up part of these margins.
+The bandwidth over the three corners runs from 2.06 MHz (slow and fast) to 2.68 MHz (typ), a ratio of about 1.3, so the rows hold with 37 % of margin to the lower limit and 11 % to the upper one. In the `.ci/run` of commit c299fcc the bandwidth ran from 1.53 to 2.94 MHz, a ratio of about 1.9 with margins of 1.7 % and 1.9 %, and the proportional branch had been widened by 10 % to place that spread inside the two limits (see the note on the proportional step at slow). Mismatch and extraction can use up part of these margins. With the feed-forward onto vbp 5 % off its fitted ratio, the bandwidth still lies within 1.86 to 2.98 MHz.
 
-Every swept code stays within two codes (span 1). The worst limit cycle over all five points, 10.3 ps at typ and fast, lies at N = 8 in band 1 at code 9, where the fine step is the largest share of the frequency. That is above the 10 ps that the loop equations of the architecture set, and within the 12 ps row of the loop bench.
+Every swept code stays within two codes (span 1). The worst limit cycle over all five points, 10.3 ps at typ and 10.5 ps at fast, lies at N = 8 in band 1 at code 9, where the fine step is the largest share of the frequency. That is above the 10 ps that the loop equations of the architecture set, and within the 12 ps row of the loop bench.
 
-The controller's acquisition gear drops the pre-counter to P = 1 while the code walks one way at the detector's top rate, and returns to P = 4 at the first reversal (see the note on the acquisition gear). In the `.ci/run` of commit c299fcc it took the worst relock at fast from 3.16 us to 1.26 us. In the `.ci/run` of commit 191f32e the worst relock at fast is 2.42 us, on the move from N = 8 to 16 with the presets 10 and 20 codes off, so it meets the 3 us row and misses the 1.5 us stretch row. With the presets as stored the same corner relocks within 0.88 us. On a mode change that moves the band, the DAC's cascode bias dips and recovers with a time constant of about 200 ns at slow (see the note on model agreement at slow). The model does not hold that recovery, so relocks across bands may be a little longer than the model's figures.
+The controller's acquisition gear drops the pre-counter to P = 1 while the code walks one way at the detector's top rate, and returns to P = 4 at the first reversal (see the note on the acquisition gear). In the `.ci/run` of commit c299fcc it took the worst relock at fast from 3.16 us to 1.26 us. In the `.ci/run` of commit ca3526d the worst relock at fast is 2.56 us, on the move from N = 8 to 14 with the presets 10 and 20 codes off, so it meets the 3 us row and misses the 1.5 us stretch row (2.42 us in that of commit 191f32e). With the presets as stored the same corner relocks within 1.76 us. On a mode change that moves the band, the DAC's cascode bias dips and recovers with a time constant of about 200 ns at slow (see the note on model agreement at slow). The model does not hold that recovery, so relocks across bands may be a little longer than the model's figures. The bench also repeats the relock sweep with the band-change lag measured at slow (see the note "Band changes at the slow corner"), which the row does not judge, and its worst move at fast takes 2.60 us.
 
 ## Random jitter (estimate)
 
