@@ -171,13 +171,13 @@ The total misses its row and is listed in `signoff/pending`. The plot below was 
 
 ## Drawn ring (first cut)
 
-`layout/ring.tcl` draws the ring, replica and buffer in batch Magic from the kit's own device generators, and `signoff/ring.toml` judges it on its own: zero DRC errors in the kit's deck, an LVS match, and the `ring` bench on the extracted netlist (capacitance only) with the dac and bias schematics. The cell is 293 by 77 um. The layout adds 33 to 45 fF of wiring to each stage node, next to the 55 fF output capacitor, so on the commit that added it the extracted ring ran at 0.83 to 0.87 of its schematic's frequency. The drawing is a first cut of the ring from before its swing mirror was matched to its reference, so LVS compares it with that first cut's replica (`layout/first_cut`), while the tail and swing references of the `ring` bench come from the present dac and bias schematics. The ring configuration of the `.ci/run` of commit 191f32e passed DRC and LVS and gave (extracted layout):
+`layout/ring.tcl` draws the ring, replica and buffer in batch Magic from the kit's own device generators, and `signoff/ring.toml` judges it on its own: zero DRC errors in the kit's deck, an LVS match, and the `ring` bench on the extracted netlist (capacitance only) with the dac and bias schematics. The cell is 293 by 77 um. The layout adds 33 to 45 fF of wiring to each stage node, next to the 55 fF output capacitor, so on the commit that added it the extracted ring ran at 0.83 to 0.87 of its schematic's frequency. The drawing is a first cut of the ring from before its swing mirror was matched to its reference, so LVS compares it with that first cut's replica (`layout/first_cut`), while the tail and swing references of the `ring` bench come from the present dac and bias schematics. The ring configuration of the `.ci/run` of commit ca3526d passed DRC, LVS (70 devices and 6 ports) and extraction (679 fF of wiring, no resistors) and gave (extracted layout):
 
 | figure | typ | slow | fast |
 |---|---|---|---|
-| f_high, band 7 code 63 | 819.5 MHz | 673.1 MHz (misses 800) | 942.0 MHz |
+| f_high, band 7 code 63 | 819.2 MHz | 674.6 MHz (misses 800) | 941.7 MHz |
 
-On the commit that added the layout, with the bias and DAC of that time, the same bench gave 823.5, 713.6 and 956.9 MHz. The loop's benches keep the schematic ring, and the next drawing waits until the ring's sizes settle with the redesign of its control. The floor plan, the matching arrays and the rules met are in the note on the layout's first cut.
+In the `.ci/run` of commit 191f32e the same bench gave 819.5, 673.1 and 942.0 MHz, and on the commit that added the layout, with the bias and DAC of that time, 823.5, 713.6 and 956.9 MHz. The loop's benches keep the schematic ring, and the next drawing waits until the ring's sizes settle with the redesign of its control. The floor plan, the matching arrays and the rules met are in the note on the layout's first cut.
 
 ![Ring layout, first cut](plots/ring_layout.png)
 
