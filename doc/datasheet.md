@@ -19,6 +19,8 @@ The IP is the analog core of `spice/rakkel.spice` with the controller of `rtl/ra
 | status[7:0] | out | the STATUS register |
 | VDD, VSS | supply | 1.2 V within 5 % |
 
+At the tile load, ck's duty cycle at half supply is 47.0 % at 400 MHz and 48.2 % at 800 MHz at typ, 48.2 and 50.9 % at slow, and 45.4 and 46.0 % at fast (schematic, ringdac bench in the `.ci/run` of commit ca3526d). No row judges it.
+
 ## Registers
 
 The register port has no synchroniser, so the host must run on REF itself: it launches address, data and reg_write from one REF rising edge, and the controller takes them on the next. A host on another clock needs its own synchroniser. The port's setup and hold against REF will be given with the controller's routed timing, which is not built yet.
@@ -205,18 +207,22 @@ These benches are run by hand (`make blocks CORNER=...`) and are not part of CI,
 
 The crossings of the specification's ranges (slow and cold, fast and hot at low supply, and the passives against the transistors) were run once for every block bench, and are in the document "Crossings of the specification's ranges". The detector and counter work at all four.
 
-Signoff also runs the ringdac and detector benches at two of the crossings: slow transistors and wcs passives at 1.14 V and -40 C, and fast transistors and bcs passives at 1.14 V and 125 C. With the swing mirror matched to its reference, the ring on its DAC oscillates over every band at both. Figures of the `.ci/run` of commit 191f32e (schematic):
+Signoff also runs the ringdac and detector benches at two of the crossings: slow transistors and wcs passives at 1.14 V and -40 C, and fast transistors and bcs passives at 1.14 V and 125 C. With the swing mirror matched to its reference, the ring on its DAC oscillates over every band at both. Figures of the `.ci/run` of commit ca3526d (schematic):
 
 | figure | limit | slow, -40 C | fast, 125 C, 1.14 V |
 |---|---|---|---|
-| band 0 code 0 | at most 400 MHz | 186.6 MHz | 528.0 MHz (missed) |
-| band 7 code 63 | at least 800 MHz | 665.1 MHz (missed) | 1156.7 MHz |
-| band overlap | at least 5 % | 6.41 % | 3.65 % (missed) |
-| pushing, at the targets within the range | at most 0.3 %/% | 0.114 %/% | 0.205 %/% |
-| stage gain at band 7 code 63 | | 5.0 | 4.0 |
+| band 0 code 0 | at most 400 MHz | 186.7 MHz | 528.7 MHz (missed) |
+| band 7 code 63 | at least 800 MHz | 667.4 MHz (missed) | 1158.1 MHz |
+| band overlap | at least 5 % | 6.32 % | 3.64 % (missed) |
+| pushing over the five targets | at most 0.3 %/% | not printed (missed) | not printed (missed) |
+| pushing over the three targets within the range, not judged | | 0.289 %/% | 0.241 %/% |
+| stage gain at band 7 code 63 | | 4.99 | 4.02 |
+| duty cycle of ck at 400 and 800 MHz, not judged | | 49.1 %, out of range | out of range, 47.1 % |
 | dead zone, worse sign | at most 60 ps | 46 ps | 29 ps |
 
-The ring's frequency at one band and code spreads by 1.74 between the two crossings at band 7 code 63 and by 2.8 at band 0 code 0. The diode loads clamp the swing at about 0.4 V, so the frequency follows the tail current and its resistor corner (see the note "Ring frequency at the crossings follows the tail current"). The three missed rows are listed in `signoff/pending` for the redesign of the ring's control.
+Two of the five targets lie outside the range at each crossing (700 and 800 MHz when slow and cold, 400 and 500 MHz when fast and hot), so the ringdac bench prints no pushing for the row there and gives the pushing of the targets within the range apart. In the `.ci/run` of commit c3c18ed the row took the targets within the range alone and was met at both crossings (0.115 and 0.206 %/%, with the pushing trim that has since been removed). Both are missed in this run.
+
+The ring's frequency at one band and code spreads by 1.74 between the two crossings at band 7 code 63 and by 2.8 at band 0 code 0. The diode loads clamp the swing at about 0.4 V, so the frequency follows the tail current and its resistor corner (see the note "Ring frequency at the crossings follows the tail current"). The five missed rows are listed in `signoff/pending` for the redesign of the ring's control.
 
 ## CPU time
 
