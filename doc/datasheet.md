@@ -185,7 +185,7 @@ In the `.ci/run` of commit 191f32e the same bench gave 819.5, 673.1 and 942.0 MH
 
 ## Controller logic bench
 
-`benches/logic.py` runs the controller in Icarus with cocotb, closed around the model's plant once a REF period, at nominal band and ring gains and at spreads that cover the three corners, and a reset test that fails on any X or Z output during reset and for 300 cycles after it. In the `.ci/run` of commit 191f32e all 53 cases passed. They include calibration at every N, targets beyond band 7 and below band 0 (cal_fail, no wrap), every ordered move between the five points (relock 0.74 to 0.98 us in the plant), the acquisition gear from presets 48 codes off (within 0.5 % after 1.16 us, lock after 2.40 us) and its absence from presets 4 codes off, loss of lock after a 10 % jump with recovery, lasting saturation, the band-0 case at 392 MHz, a lock at code 62.25 of band 7, FB within 150 ps of REF over 10,000 cycles, the band-search count with FB from 40 to 60 MHz, and a sweep of 200 targets on the nominal and the spread plants. The list with each case's checks is in the document "Controller", section Logic bench.
+`benches/logic.py` runs the controller in Icarus with cocotb, closed around the model's plant once a REF period, at nominal band and ring gains and at spreads that cover the three corners, and a reset test that fails on any X or Z output during reset and for 300 cycles after it. In the `.ci/run` of commit ca3526d all 56 cases passed (53 in that of commit 191f32e, before the three cases of the reference filters' bypasses). They include calibration at every N, targets beyond band 7 and below band 0 (cal_fail, no wrap), every ordered move between the five points (relock 0.82 to 0.92 us in the plant), the acquisition gear from presets 48 codes off (within 0.5 % after 1.14 us, lock after 2.40 us) and its absence from presets 4 codes off, loss of lock after a 10 % jump with recovery, lasting saturation, the band-0 case at 392 MHz, a lock at code 62.25 of band 7, FB within 150 ps of REF over 10,000 cycles, the band-search count with FB from 40 to 60 MHz, a sweep of 200 targets on the nominal and the spread plants, and the bypasses at a cold start, a band move and a mode change. The list with each case's checks is in the document "Controller", section Logic bench.
 
 ## Block benches of the project
 
