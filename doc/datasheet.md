@@ -226,7 +226,7 @@ The ring's frequency at one band and code spreads by 1.74 between the two crossi
 
 ## CPU time
 
-Five clean-clone `.ci/run`s on 8 cores, each with both configurations (wall time and CPU minutes of the script and its children, user and system):
+Six clean-clone `.ci/run`s on 8 cores, each with both configurations (wall time and CPU minutes of the script and its children, user and system):
 
 | run | signoff -j | wall time | rakkel spec check | planted faults | CPU minutes |
 |---|---|---|---|---|---|
@@ -235,8 +235,9 @@ Five clean-clone `.ci/run`s on 8 cores, each with both configurations (wall time
 | commit 5fe380a: also the fit sweeps without the held divider, the loop's runs leading, four model-fit decks at once | 12 | 3,181 s | 2,396 s | 754 s | 368.1 + 1.0 |
 | commit 9412c61: as 5fe380a, with one bench a core | 8 | 3,101 s | 2,224 s | 846 s | 330.0 + 1.0 |
 | commit c3c18ed: ring runs from the balanced point (edges 20 on), the loop closed on REF edge 12, the model fit's ends in two decks and its table in four | 8 | 3,136 s | 2,429 s | 666 s | 333.6 + 1.3 |
+| commit ca3526d: the reference filters, vbp's capacitor on VDD and no pushing trim, the noise estimate at every corner, the supply step at typ and a second relock sweep with the band lag | 8 | 3,320 s | 2,217 s | 1,059 s | 340.9 + 1.8 |
 
-All five miss the 45-minute and 200-minute targets. The host of the first was slower: the same detector run took 102 CPU s there and 60 s by hand here. The run of 5fe380a gave signoff one and a half benches a core, so that the planted fault ran its three model benches at once, but the extra load raised every bench's CPU time by about a fifth (the settling run 1,110 to 1,345 s at typ, ringdac 600 to 754 s), and the loop bench still started 9 minutes into the spec check, after the rows above it. The run of 9412c61, back at one bench a core, was shorter and cheaper (the spec check's benches 262 CPU minutes, the loop bench starting 12 minutes in), and `.ci/run` stays so. The note "CI's CPU time against its 200-minute target" gives the parts and what was tried.
+For about the last 20 minutes of the run of ca3526d (the last loop bench's settling run and the planted faults), hand runs of a ringdac bench and of a noise estimate of a copy of the design, about 14 CPU minutes in all, ran beside it, so its CPU and wall figures are slightly high. All six miss the 45-minute and 200-minute targets. The host of the first was slower: the same detector run took 102 CPU s there and 60 s by hand here. The run of 5fe380a gave signoff one and a half benches a core, so that the planted fault ran its three model benches at once, but the extra load raised every bench's CPU time by about a fifth (the settling run 1,110 to 1,345 s at typ, ringdac 600 to 754 s), and the loop bench still started 9 minutes into the spec check, after the rows above it. The run of 9412c61, back at one bench a core, was shorter and cheaper (the spec check's benches 262 CPU minutes, the loop bench starting 12 minutes in), and `.ci/run` stays so. The note "CI's CPU time against its 200-minute target" gives the parts and what was tried.
 
 In the run of c3c18ed the ring runs made about a third fewer time points (ringdac 540 CPU s at typ against 652, the model's table decks 311 s against 369 at fast, the loop's block fits 245 s against 278, the settling run's first pass 76 s against 121), but runs whose work did not change took 17 to 38 % more CPU time than in the run of 9412c61: the detector bench 73 to 100 s against 58 to 73, the DAC samples 50 to 56 s against 41 to 45, the logic bench 151 s against 129, and the loop's transistor run 1,003 to 1,045 s against 818 to 850. The detector bench alone on the idle machine afterwards took 60 s, as before, so the load during that run, not the host, made the difference; what in it did was not found. Scaled by those unchanged runs, the work of the rakkel configuration fell by about a fifth.
 
@@ -254,26 +255,29 @@ Hand runs at typ on this machine, with one or two other benches beside them:
 | loop: settling run | 1626 | 888 |
 | loop: transistor run | 1183 | 650 |
 
-CPU seconds of each bench in the `.ci/run` of commit 5fe380a, at one and a half benches a core (in that of 9412c61 the loop bench took 2,628 s at typ, ringdac 652 s and the model bench 1,437 s):
+In the run of ca3526d the spec check's benches took 270 CPU minutes and the planted faults 70. The model bench now runs the noise estimate at slow and fast as well as at typ, and at typ it also runs the supply step (267 s of its noise step). The loop's transistor run took 837 to 869 s, against 1,003 to 1,045 s in the run of c3c18ed and 818 to 850 s in that of 9412c61.
 
-| bench | typ | slow | fast | other runs |
-|---|---|---|---|---|
-| detector | 62 | 62 | 66 | 8 mismatch samples 66 to 82; crossings 78 (slow, -40 C) and 79 (fast, 125 C) |
-| dac | | | | 8 mismatch samples 49 to 52 |
-| ringdac | 754 | 720 | 780 | crossings 701 (slow, -40 C) and 657 (fast, 125 C) |
-| model: fit | 1076 | 1038 | 1120 | |
-| model: relock sweep and limit-cycle sweep | 72 | 74 | 72 | |
-| model: noise estimate (typ only) | 455 | | | |
-| model: whole bench | 1605 | 1114 | 1196 | |
-| loop: block fits | 295 | 305 | 299 | |
-| loop: model fit, in the fit's band | 127 | 127 | 136 | |
-| loop: settling run, first pass | 135 | 156 | 141 | |
-| loop: settling run (160 cycles after the loop closes) | 1342 | 1275 | 1346 | |
-| loop: ring snapshot and detector skew | 118 | 121 | 118 | |
-| loop: transistor run (ten cycles, 200 steps a ck cycle) | 965 | 943 | 973 | |
-| loop: whole bench | 2992 | 2932 | 3023 | |
-| logic (no corner) | 133 | | | |
-| planted faults | model 1458 (typ), 1010 (slow), 1087 (fast); detector 91, 70, 75; logic 191 | | | |
+CPU seconds of each bench. The first four columns are of the `.ci/run` of commit ca3526d, at one bench a core. The last is of the `.ci/run` of commit 5fe380a, at one and a half benches a core, and gives typ unless the row says otherwise (in that of 9412c61 the loop bench took 2,628 s at typ, ringdac 652 s and the model bench 1,437 s).
+
+| bench | typ | slow | fast | other runs | 5fe380a |
+|---|---|---|---|---|---|
+| detector | 66 | 65 | 79 | 8 mismatch samples 64 to 87; crossings 74 (slow, -40 C) and 59 (fast, 125 C) | 62 |
+| dac | | | | 8 mismatch samples 54 to 66 | 49 to 52 (samples) |
+| ringdac | 533 | 485 | 529 | crossings 453 (slow, -40 C) and 384 (fast, 125 C) | 754 |
+| model: fit | 853 | 801 | 860 | | 1076 |
+| model: linear part, relock sweeps with and without the band lag, limit-cycle sweep | 87 | 93 | 94 | | 72 |
+| model: noise estimate (with the supply step at typ) | 732 | 451 | 465 | | 455 (typ only) |
+| model: whole bench | 1674 | 1347 | 1421 | | 1605 |
+| loop: block fits | 253 | 254 | 237 | | 295 |
+| loop: model fit, in the fit's band | 131 | 133 | 142 | | 127 |
+| loop: settling run, first pass | 67 | 64 | 92 | | 135 |
+| loop: settling run (160 cycles after the loop closes) | 1185 | 1120 | 1196 | | 1342 |
+| loop: ring snapshot and detector skew | 101 | 101 | 101 | | 118 |
+| loop: transistor run (ten cycles, 200 steps a ck cycle) | 867 | 837 | 869 | | 965 |
+| loop: whole bench | 2609 | 2513 | 2641 | | 2992 |
+| logic (no corner) | 173 | | | | 133 |
+| ring, extracted (ring configuration) | 31 | 30 | 34 | | |
+| planted faults | | | | model 1449 (typ), 1128 (slow), 1180 (fast); detector 74, 57, 68; logic 221 | model 1458 (typ), 1010 (slow), 1087 (fast); detector 91, 70, 75; logic 191 |
 
 The project's own block benches, from their last runs (CPU s): counter 223, 199 and 242 at typ, slow and fast; divider 482, 378 and 521; ring_step 14, 14 and 13; ring_supply 311, 304 and 354 on a shared machine; detector_counter 55 at slow; ctrl_smoke 17, 16 and 16; bias 15, 13 and 14.
 
