@@ -53,7 +53,7 @@ Three faults are planted in copies of the project by the same run, and each is c
 
 The loop bench makes two runs at each corner (see the datasheet's loop section). The settling run has the detector, counter, DAC, bias and controller as built, with the ring and divider replaced by a fitted XSPICE oscillator, and is judged over its last 80 of 160 reference cycles after the loop closes. The transistor run has the whole PLL on transistors for ten reference cycles, started from a snapshot of the ring in steady state just above the lock, and shows a code step each way at every corner.
 
-The ring's control has three changes in this step. The band DAC's reference and the replica's swing mirror sit behind 7 kHz low-passes of rppd and cap_cmim, which the controller bypasses from reset until three REF edges after the ring starts, so the bias core's noise is filtered on vtail and on the swing reference alike. vbp's compensation capacitor goes to VDD, so a fast supply step now moves the ring by -0.45 %/% in its first nanoseconds instead of +5.0 %/% (`ring_supply` by hand at typ; the model bench's own supply step at its 800 MHz point gave -0.35 %/% in the `.ci/run` of commit ca3526d). The rhigh pushing trim, which the kit's allowed passives do not include, is gone, so pushing rose by 0.07 to 0.08 %/% at every corner (0.338, 0.459 and 0.159 %/% at typ, slow and fast in the `.ci/run` of commit ca3526d, against 0.261, 0.379 and 0.093 in that of commit c3c18ed). The random jitter estimate at typ fell from 109.8 ps (the `.ci/run` of commit c3c18ed) to 82.8 ps (the `.ci/run` of commit ca3526d), both from the model bench, with the replica and vbp now its largest source. Three attempts on the replica's structure itself, with current-source loads mirrored from the master, reached 38.6 ps in a copy but compressed the tuning range to 2.0 times, so they are recorded in the note on the control structure attempts, with the analysis of what sets the floor, and not landed. The ring also still answers a tail step the wrong way for two to three output periods (ring_step), which the same redesign must remove. At the crossings the frequency at one band and code still spreads by 1.74 at band 7 and 2.8 at band 0, because the frequency follows the tail current and its 1/R squared corner (see the note on the ring's frequency at the crossings), which the tracking reference is to fix.
+The ring's control has three changes in this step. The band DAC's reference and the replica's swing mirror sit behind 7 kHz low-passes of rppd and cap_cmim, which the controller bypasses from reset until three REF edges after the ring starts, so the bias core's noise is filtered on vtail and on the swing reference alike. vbp's compensation capacitor goes to VDD, so a fast supply step now moves the ring by -0.45 %/% in its first nanoseconds instead of +5.0 %/% (`ring_supply` by hand at typ). The model bench's own supply step at its 800 MHz point gave -0.35 %/% in the `.ci/run` of commit ca3526d. The rhigh pushing trim, which the kit's allowed passives do not include, is gone, so pushing rose by 0.07 to 0.08 %/% at every corner (0.338, 0.459 and 0.159 %/% at typ, slow and fast in the `.ci/run` of commit ca3526d, against 0.261, 0.379 and 0.093 in that of commit c3c18ed). The random jitter estimate at typ fell from 109.8 ps (the `.ci/run` of commit c3c18ed) to 82.8 ps (the `.ci/run` of commit ca3526d), both from the model bench, with the replica and vbp now its largest source. Three attempts on the replica's structure itself, with current-source loads mirrored from the master, reached 38.6 ps in a copy but compressed the tuning range to 2.0 times, so they are recorded in the note on the control structure attempts, with the analysis of what sets the floor, and not landed. The ring also still answers a tail step the wrong way for two to three output periods (ring_step), which the same redesign must remove. At the crossings the frequency at one band and code still spreads by 1.74 at band 7 and 2.8 at band 0, because the frequency follows the tail current and its 1/R squared corner (see the note on the ring's frequency at the crossings), which the tracking reference is to fix.
 
 The ring, its replica and its buffer have a first drawn cut (`layout/ring.tcl`, 293 by 77 um), drawn before the swing mirror was matched, with zero DRC errors and an LVS match in `signoff/ring.toml` against the replica it was drawn from (`layout/first_cut`). Extracted, it runs at 0.83 to 0.87 of its schematic's frequency, because the layout adds 33 to 45 fF of wiring to each stage node. On the present bias its band 7 ends at 819.2, 674.6 and 941.7 MHz at typ, slow and fast (extracted layout, ring configuration of the `.ci/run` of commit ca3526d), so it misses 800 MHz at slow. The loop's benches use the resized schematic ring, and the next drawing waits until the ring's control is redesigned (see the layout first-cut note).
 

@@ -112,7 +112,7 @@ Figures of the `.ci/run` of commit ca3526d (schematic, and model for the last tw
 | model against the settling run (`model_error_pct`) | 7.8 % | 8.9 % | 5.7 % |
 | model against the transistor run, not judged | 2.2 % | 3.2 % | 1.4 % |
 
-This run has the ring's control of this step (the reference filters, vbp's capacitor on VDD and no pushing trim), and the fitted lock codes moved from 22.0, 40.1 and 54.5 in the `.ci/run` of commit c3c18ed to 20.1, 42.1 and 44.2. Against that run the period jitter went from 8.38, 9.02 and 8.08 ps to 11.03, 9.03 and 8.99 ps, and the model agreement from 6.3, 10.7 and 5.1 % to 7.8, 8.9 and 5.7 %. Both figures are sensitive to the fit at the level of a few hundredths of a percent.
+The `.ci/run` of commit ca3526d has the ring's control of this step (the reference filters, vbp's capacitor on VDD and no pushing trim), and the fitted lock codes moved from 22.0, 40.1 and 54.5 in the `.ci/run` of commit c3c18ed to 20.1, 42.1 and 44.2. Against that run the period jitter went from 8.38, 9.02 and 8.08 ps to 11.03, 9.03 and 8.99 ps, and the model agreement from 6.3, 10.7 and 5.1 % to 7.8, 8.9 and 5.7 %. Both figures are sensitive to the fit at the level of a few hundredths of a percent.
 
 In the `.ci/run` of commit c3c18ed, against that of commit 9412c61, whose ring runs timed edges 40 on after a reset release, the fitted ring moved by up to 0.07 % and the lock codes by up to 0.25 code, and the limit cycles after lock came out differently: period jitter 8.38, 9.02 and 8.08 ps against 9.19, 8.04 and 8.57 ps, and model agreement 6.3, 10.7 and 5.1 % against 12.0, 9.9 and 3.3 % (the worst cycle at typ back from 74 to 7). The transistor run's ring has agreed with the fit within 0.01 % at every corner since then (0.03 % at fast before).
 
