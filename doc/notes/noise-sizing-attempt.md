@@ -25,4 +25,4 @@ The replica of two half stages and the larger master (S4) take the replica from 
 
 ## What this leaves
 
-With the present structure, sizing takes the estimate down by 10 to 16 % at best, and every step costs replica speed. Those are the proportional step's size and the wrong-way time that finding D2 of the plan's design review bounds. This agrees with the plan's estimate in its section on noise and the ring's control of 20 to 25 ps at best for sizing alone, and with the note on the control structure attempts. The next step is the structure of that note, with vbp's gate load no longer inside the replica's fast loop. Sizing is left until then, because the load's area and vbp's capacitance are set by that structure.
+With the present structure, sizing takes the estimate down by 10 to 16 % at best, and every step costs replica speed. Those are the proportional step's size and the wrong-way time that finding D2 of the plan's design review bounds. The plan's section on noise and the ring's control puts every sizing step together at 20 to 25 ps at best, so sizing was never expected to meet the row alone. What these runs add is that in the present structure each step costs replica speed long before it gets near that figure. The next step is the structure of that note, with vbp's gate load no longer inside the replica's fast loop. Sizing is left until then, because the load's area and vbp's capacitance are set by that structure.
