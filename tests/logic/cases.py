@@ -154,6 +154,14 @@ def band_bypass_problems(records):
             f"({wrong[0].bypass_band} with hold {wrong[0].hold})"]
 
 
+def require_bypasses(loop, verdict):
+    """Both bypass checks on every record since reset, which it returns."""
+    records = loop.since(loop.reset_edge)
+    for problem in static_bypass_problems(records) + band_bypass_problems(records):
+        verdict.require(False, problem)
+    return records
+
+
 def span_words(edges):
     """Edges in words, for a case's detail."""
     if not edges:
@@ -883,9 +891,7 @@ async def bypass_start_group(dut, group, results):
         verdict.require(len(loop.releases(first)) == 2, f"{len(loop.releases(first)) - 1} band moves, "
                         "one centring move wanted")
         await hold_lock(loop, verdict, target_of(n, params))
-    records = loop.since(loop.reset_edge)
-    for problem in static_bypass_problems(records) + band_bypass_problems(records):
-        verdict.require(False, problem)
+    records = require_bypasses(loop, verdict)
     released = next((k for k, r in enumerate(records) if not r.bypass_static), None)
     if released is not None:
         moved = release_move(records, released) / code_step(params, records[released].band, 32)
@@ -921,9 +927,7 @@ async def bypass_move_group(dut, group, results):
             on = [r.edge - moves[0].edge for r in loop.since(jump_edge) if r.bypass_band]
             verdict.note(f"band {band} to {last.band}, bypass_band on {span_words(on)} of the move, "
                          f"relock {relock * 1e6:.2f} us after it")
-    records = loop.since(loop.reset_edge)
-    for problem in static_bypass_problems(records) + band_bypass_problems(records):
-        verdict.require(False, problem)
+    require_bypasses(loop, verdict)
     results.record(group["name"], verdict.passed, verdict.detail())
 
 
@@ -961,9 +965,7 @@ async def bypass_mode_group(dut, group, results):
         await hold_lock(loop, verdict, target_of(n, params))
         verdict.note(f"{label}: band {points[n][1]}, bypass_band on {span_words(on)}, "
                      f"lock after {relock * 1e6:.2f} us")
-    records = loop.since(loop.reset_edge)
-    for problem in static_bypass_problems(records) + band_bypass_problems(records):
-        verdict.require(False, problem)
+    require_bypasses(loop, verdict)
     results.record(group["name"], verdict.passed, verdict.detail())
 
 
