@@ -196,7 +196,7 @@ The loop with its first drawn ring was read and run again in a clean clone, with
    * - N1
      - The random jitter estimate at typ is 138 to 162 ps, almost all of it from the ring's control (the replica 95 ps, the bias and DAC most of the rest), because every change of frequency goes through the replica.
      - high
-     - Open. The reference filters took the estimate at typ from 135.2 to 99.1 ps by hand. Three structural attempts in copies (current-source loads mirrored from the master, with a wider diode, and with the band reference filtered) reached 38.6 ps but compress the tuning range to 2.0 times, so they were not landed, and the note on the control structure attempts gives the analysis of what sets the floor. The model bench of the clean-clone ``.ci/run`` of commit ca3526d gives 82.8 ps at typ (ring 18.2, vtail path 49.4, replica and vbp 63.8). Sizing the loads at twice the length, the replica at two half stages and the master at two units took the stand-alone estimate from 99.1 to 83.0 to 85.6 ps in copies, but halved the proportional step through a slower replica or compressed the range, so it was not landed (note on the sizing attempt).
+     - Open. The reference filters took the estimate at typ from 135.2 to 99.1 ps by hand. Three structural attempts in copies (current-source loads mirrored from the master, with a wider diode, and with the band reference filtered) reached 38.6 ps but compress the tuning range to 2.0 times, so they were not landed, and the note on the control structure attempts gives the analysis of what sets the floor. The model bench of the clean-clone ``.ci/run`` of commit ca3526d gives 82.8 ps at typ (ring 18.2, vtail path 49.4, replica and vbp 63.8). Sizing the loads at twice the length, the replica at two half stages and the master at two units took the stand-alone estimate from 99.1 ps to 83.0 ps (longer loads) and 85.6 ps (larger replica and master) in copies, but halved the proportional step through a slower replica or compressed the range, so it was not landed (note on the sizing attempt).
      - ``model`` prints the jitter by source (ring, vtail path, replica and vbp, bias core) at typ, and at slow and fast for information. ``jitter_rms`` stands in ``signoff/pending``.
    * - N2
      - At ss, 1.14 V and -40 C the 0.5u by 0.5u swing mirror passed 0.6 of its reference, the swing reference fell to 59 mV, the stage gain to 1.82 at band 7, and the ring stopped above band 1.
