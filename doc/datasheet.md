@@ -226,7 +226,7 @@ The ring's frequency at one band and code spreads by 1.74 between the two crossi
 
 ## CPU time
 
-Six clean-clone `.ci/run`s on 8 cores, each with both configurations (wall time and CPU minutes of the script and its children, user and system):
+Seven clean-clone `.ci/run`s on 8 cores, each with both configurations (wall time and CPU minutes of the script and its children, user and system):
 
 | run | signoff -j | wall time | rakkel spec check | planted faults | CPU minutes |
 |---|---|---|---|---|---|
@@ -236,8 +236,9 @@ Six clean-clone `.ci/run`s on 8 cores, each with both configurations (wall time 
 | commit 9412c61: as 5fe380a, with one bench a core | 8 | 3,101 s | 2,224 s | 846 s | 330.0 + 1.0 |
 | commit c3c18ed: ring runs from the balanced point (edges 20 on), the loop closed on REF edge 12, the model fit's ends in two decks and its table in four | 8 | 3,136 s | 2,429 s | 666 s | 333.6 + 1.3 |
 | commit ca3526d: the reference filters, vbp's capacitor on VDD and no pushing trim, the noise estimate at every corner, the supply step at typ and a second relock sweep with the band lag | 8 | 3,320 s | 2,217 s | 1,059 s | 340.9 + 1.8 |
+| commit b0276f7: as ca3526d in its circuits and benches, alone on the machine | 8 | 3,080 s | 2,003 s | 1,039 s | 316.5 + 1.5 |
 
-For about the last 20 minutes of the run of ca3526d (the last loop bench's settling run and the planted faults), hand runs of a ringdac bench and of a noise estimate of a copy of the design, about 14 CPU minutes in all, ran beside it, so its CPU and wall figures are slightly high. All six miss the 45-minute and 200-minute targets. The host of the first was slower: the same detector run took 102 CPU s there and 60 s by hand here. The run of 5fe380a gave signoff one and a half benches a core, so that the planted fault ran its three model benches at once, but the extra load raised every bench's CPU time by about a fifth (the settling run 1,110 to 1,345 s at typ, ringdac 600 to 754 s), and the loop bench still started 9 minutes into the spec check, after the rows above it. The run of 9412c61, back at one bench a core, was shorter and cheaper (the spec check's benches 262 CPU minutes, the loop bench starting 12 minutes in), and `.ci/run` stays so. The note "CI's CPU time against its 200-minute target" gives the parts and what was tried.
+For about the last 20 minutes of the run of ca3526d (the last loop bench's settling run and the planted faults), hand runs of a ringdac bench and of a noise estimate of a copy of the design, about 14 CPU minutes in all, ran beside it, so its CPU and wall figures are slightly high. The run of b0276f7 changed only docs, notes and one test helper against ca3526d, ran alone, and gave the same figures in every row. All seven miss the 45-minute and 200-minute targets. The host of the first was slower: the same detector run took 102 CPU s there and 60 s by hand here. The run of 5fe380a gave signoff one and a half benches a core, so that the planted fault ran its three model benches at once, but the extra load raised every bench's CPU time by about a fifth (the settling run 1,110 to 1,345 s at typ, ringdac 600 to 754 s), and the loop bench still started 9 minutes into the spec check, after the rows above it. The run of 9412c61, back at one bench a core, was shorter and cheaper (the spec check's benches 262 CPU minutes, the loop bench starting 12 minutes in), and `.ci/run` stays so. The note "CI's CPU time against its 200-minute target" gives the parts and what was tried.
 
 In the run of c3c18ed the ring runs made about a third fewer time points (ringdac 540 CPU s at typ against 652, the model's table decks 311 s against 369 at fast, the loop's block fits 245 s against 278, the settling run's first pass 76 s against 121), but runs whose work did not change took 17 to 38 % more CPU time than in the run of 9412c61: the detector bench 73 to 100 s against 58 to 73, the DAC samples 50 to 56 s against 41 to 45, the logic bench 151 s against 129, and the loop's transistor run 1,003 to 1,045 s against 818 to 850. The detector bench alone on the idle machine afterwards took 60 s, as before, so the load during that run, not the host, made the difference; what in it did was not found. Scaled by those unchanged runs, the work of the rakkel configuration fell by about a fifth.
 
