@@ -26,3 +26,5 @@ The replica of two half stages and the larger master (S4) take the replica from 
 ## What this leaves
 
 With the present structure, sizing takes the estimate down by 10 to 16 % at best, and every step costs replica speed. Those are the proportional step's size and the wrong-way time that finding D2 of the plan's design review bounds. The plan's section on noise and the ring's control puts every sizing step together at 20 to 25 ps at best, so sizing was never expected to meet the row alone. What these runs add is that in the present structure each step costs replica speed long before it gets near that figure. The next step is the structure of that note, with vbp's gate load no longer inside the replica's fast loop. Sizing is left until then, because the load's area and vbp's capacitance are set by that structure.
+
+The same runs also bound the first structure of that note, a fast feed-forward onto vbp as a device ratio with a slow servo. We did not build it, and these figures are a hand estimate from the landed design's noise run. vbp moves the ring by 8.32 MHz per mV at 800 MHz (about 1 % per mV), and the replica and vbp budget of 7 ps allows about 3.4 nV/rtHz on vbp in the loop band. If the feed-forward is a copy of the master current into an rppd resistor, the resistor's own thermal noise reaches that figure at about 700 ohm. The copy must then give the 2.0 V/V from vtail to vbp that the replica gives now (`replica_vbp_per_vtail` -2.03) into 700 ohm, which takes about 2.9 mS, or about half a milliampere at a gm/I of 6 per volt, and the copy's own thermal noise then adds about 4.4 nV/rtHz. Meeting the budget with both sources takes about 350 ohm and a milliampere or more, before flicker. A stage whose frequency rises with tail current at a fixed vbp lowers vbp's weight instead, so we see it as the better of the two structures.
