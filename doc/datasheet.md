@@ -157,15 +157,15 @@ The controller's acquisition gear drops the pre-counter to P = 1 while the code 
 
 | source, jitter 10 kHz to 25 MHz | typ | slow | fast | budget |
 |---|---|---|---|---|
-| ring | 18.2 ps rms | 14.5 ps rms | 18.9 ps rms | 5.5 ps |
-| DAC and bias, through vtail and vbp | 80.8 ps rms | 65.7 ps rms | 85.4 ps rms | 2 ps |
-| of which the vtail path | 49.4 ps rms | 41.6 ps rms | 57.6 ps rms | |
+| ring | 18.2 ps rms | 14.5 ps rms | 18.9 ps rms | 8 ps |
+| DAC and bias, through vtail and vbp | 80.8 ps rms | 65.7 ps rms | 85.4 ps rms | 8.6 ps (5 and 7 ps below) |
+| of which the vtail path | 49.4 ps rms | 41.6 ps rms | 57.6 ps rms | 5 ps |
 | of which the bias core, within the vtail path | 14.5 ps rms | 8.50 ps rms | 29.1 ps rms | |
-| of which the replica and vbp | 63.8 ps rms | 50.7 ps rms | 62.9 ps rms | |
-| total | 82.8 ps rms | 67.3 ps rms | 87.5 ps rms | 15 ps (limit) |
+| of which the replica and vbp | 63.8 ps rms | 50.7 ps rms | 62.9 ps rms | 7 ps |
+| total | 82.8 ps rms | 67.3 ps rms | 87.5 ps rms | 12 ps (the row's limit is 15 ps) |
 | supply, per mV rms of white supply noise | 12.4 ps rms (8.98 from the static gain alone) | 15.0 ps rms, static gain alone | 1.82 ps rms, static gain alone | |
 
-The DAC and bias parts add as variances, not as sums. The replica and vbp carry 62 % of their variance at typ and the vtail path 37 %. The free-running ring's phase noise at 1 MHz is -85.8 dBc/Hz at typ, against a budget of -98 dBc/Hz. The supply figure at typ goes through the supply step that the bench fits at its own 800 MHz point, and at slow and fast it comes from the static supply gain alone.
+The budget column is the plan's split of the 15 ps row at typ, 12 ps in all. The DAC and bias parts add as variances, not as sums. The replica and vbp carry 62 % of their variance at typ and the vtail path 37 %. The free-running ring's phase noise at 1 MHz is -85.8 dBc/Hz at typ. The ring's 8 ps budget corresponds to about -93 dBc/Hz, scaled from that figure with the spectrum's shape kept. The supply figure at typ goes through the supply step that the bench fits at its own 800 MHz point, and at slow and fast it comes from the static supply gain alone.
 
 The total misses its row and is listed in `signoff/pending`. The plot below was made from the typ table of the `.ci/run` of commit ca3526d with `doc/plots/phase_noise.py`.
 
