@@ -52,16 +52,17 @@ blocks: all
 # drawn ring: GDS and .mag from the kit's device generators, and its schematic for LVS
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
-# The drawn ring is the first cut, so LVS compares it with the replica it was drawn from; the
-# loop's benches use the resized replica in xschem/ until the next drawing.
-RING_NETLISTS := build/xschem/ring_stage.spice build/layout/first_cut/ring_replica.spice build/xschem/ring_buffer.spice
+# The drawn ring is the first cut, so LVS compares it with the stage and replica it was drawn
+# from, kept in layout/first_cut; the loop's benches use the current stage and replica in
+# xschem/ until the next drawing.
+RING_NETLISTS := build/layout/first_cut/ring_stage.spice build/layout/first_cut/ring_replica.spice build/xschem/ring_buffer.spice
 layout: build/layout/ring.gds build/layout/ring_schematic.spice
 
-build/layout/first_cut/ring_replica.spice: layout/first_cut/ring_replica.sch
+build/layout/first_cut/%.spice: layout/first_cut/%.sch
 	@mkdir -p build/layout/first_cut $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
-	  -o $(CURDIR)/build/layout/first_cut $< > build/layout/first_cut/ring_replica.log 2>&1
-	@test -s $@ || { cat build/layout/first_cut/ring_replica.log; echo "no netlist for $<"; exit 1; }
+	  -o $(CURDIR)/build/layout/first_cut $< > build/layout/first_cut/$*.log 2>&1
+	@test -s $@ || { cat build/layout/first_cut/$*.log; echo "no netlist for $<"; exit 1; }
 
 build/layout/ring.gds: layout/ring.tcl layout/gds_fix.py
 	@mkdir -p build/layout && rm -f $@

@@ -20,7 +20,7 @@ def circuit(ctx):
              f"vdd vdd 0 {ctx.vdd:g}",
              f"vlogic logic 0 {ctx.vdd:g}",
              "xbias iref_dac iref_sw iref_mod vdd 0 bias",
-             "xdac iref_dac band2 band1 band0 code5 code4 code3 code2 code1 code0 up dn ref_bypass vtail vdd 0 dac",
+             "xdac iref_dac band2 band1 band0 code5 code4 code3 code2 code1 code0 up dn ref_bypass ref_bypass vtail vdd 0 dac",
              "",
              "* ring and detector inputs on the other bias outputs",
              "xload_sw iref_sw iref_sw 0 0 sg13_lv_nmos w=4u l=1u",

@@ -96,6 +96,7 @@ def detector_skew(ctx, fit):
     levels.update({f"preset{k}": 0 for k in range(6)})
     levels.update({"psel1": 1, "psel0": 0, "msel2": 1, "msel1": 0, "msel0": 0, "load": 1})
     levels["ref_bypass"] = 0
+    levels["band_bypass"] = 0
     levels["div_rst"] = f"pwl(0 {vdd} {release - 25e-12:.6g} {vdd} {release + 25e-12:.6g} 0)"
     levels["hold"] = f"pwl(0 {vdd} {release:.6g} {vdd} {release + 50e-12:.6g} 0)"
     nodes = ["ref", "fb", "xcore.xdetector.qup", "xcore.xdetector.qdn"]
@@ -114,7 +115,7 @@ xck_driver ck ck_source VDD 0 sg13g2_buf_4
     deck += decks.static_control(vdd, levels).replace(" VDD VSS sg13g2_buf_1", " bench 0 sg13g2_buf_1")
     deck += f"""\
 xcore ref fb band2 band1 band0 preset5 preset4 preset3 preset2 preset1 preset0
-+ load psel1 psel0 hold ref_bypass code5 code4 code3 code2 code1 code0 sat_hi sat_lo vtail iref_sw VDD 0
++ load psel1 psel0 hold ref_bypass band_bypass code5 code4 code3 code2 code1 code0 sat_hi sat_lo vtail iref_sw VDD 0
 + rakkel_core
 * the PLL's own fb wire and the controller's input
 xdivider ck msel2 msel1 msel0 div_rst fb VDD 0 divider
@@ -122,7 +123,7 @@ cw_fb fb 0 15f
 xfb_seen fb_seen fb bench 0 sg13g2_buf_1
 vring_hold ring_hold_level 0 {vdd}
 xring_hold ring_hold ring_hold_level VDD 0 sg13g2_buf_1
-xring_load vtail iref_sw ring_hold ref_bypass ck_held VDD 0 ring
+xring_load vtail iref_sw ring_hold ck_held VDD 0 ring
 .options method=trap reltol=1e-3 abstol=1e-12 vntol=1e-5 klu
 .control
 set wr_singlescale
@@ -620,7 +621,7 @@ xreset_driver rst_n reset_source VDD 0 sg13g2_buf_1
     deck += static_operating_lines(controller, vdd, fit.band, preset)
     deck += """\
 xcore ref fb band2 band1 band0 preset5 preset4 preset3 preset2 preset1 preset0
-+ load psel1 psel0 hold ref_bypass code5 code4 code3 code2 code1 code0 sat_hi sat_lo vtail iref_sw VDD 0
++ load psel1 psel0 hold ref_bypass band_bypass code5 code4 code3 code2 code1 code0 sat_hi sat_lo vtail iref_sw VDD 0
 + rakkel_core
 * controller's own loads on sat and fb
 xsat_hi_load sat_hi_seen sat_hi VDD 0 sg13g2_buf_1
@@ -628,10 +629,11 @@ xsat_lo_load sat_lo_seen sat_lo VDD 0 sg13g2_buf_1
 * reference filters charged from the operating point, bypass open as in lock
 vref_bypass ref_bypass_level 0 0
 xref_bypass ref_bypass ref_bypass_level VDD 0 sg13g2_buf_1
+xband_bypass band_bypass ref_bypass_level VDD 0 sg13g2_buf_1
 * the real ring, held in reset, loads vtail and iref_sw
 vring_hold ring_hold_level 0 {vdd}
 xring_hold ring_hold ring_hold_level VDD 0 sg13g2_buf_1
-xring_load vtail iref_sw ring_hold ref_bypass ck_held VDD 0 ring
+xring_load vtail iref_sw ring_hold ck_held VDD 0 ring
 """.replace("{vdd}", f"{vdd:g}")
     deck += decks.oscillator_fit(fit.vtail, fit.freq, fit.divider_delay, vdd, release_delay,
                                  init_phase=init_phase)
@@ -994,6 +996,7 @@ def transistor_run(ctx, fit, snap, skew):
     levels.update({f"preset{k}": (snap.code >> k) & 1 for k in range(6)})
     levels.update({"psel1": 1, "psel0": 0, "msel2": 1, "msel1": 0, "msel0": 0, "ring_rst": 0})
     levels["ref_bypass"] = 0
+    levels["band_bypass"] = 0
     # load would clear the pre-counter, so the counter starts from .ic with load low
     levels["load"] = 0
     levels["div_rst"] = step(plan["release"] - 25e-12, vdd, 0)
@@ -1013,7 +1016,7 @@ xref_driver ref ref_source bench 0 sg13g2_buf_2
     deck += decks.static_control(vdd, levels).replace(" VDD VSS sg13g2_buf_1", " bench 0 sg13g2_buf_1")
     deck += """\
 xpll ref band2 band1 band0 preset5 preset4 preset3 preset2 preset1 preset0
-+ load psel1 psel0 hold msel2 msel1 msel0 ring_rst ref_bypass div_rst ck fb
++ load psel1 psel0 hold msel2 msel1 msel0 ring_rst ref_bypass band_bypass div_rst ck fb
 + code5 code4 code3 code2 code1 code0 sat_hi sat_lo VDD 0 rakkel
 * tile load and the controller's inputs
 xtile_buffer tile_clock ck tile 0 sg13g2_buf_8

@@ -28,11 +28,9 @@ def circuit(ctx):
         if not path.exists():
             raise SimulationError(f"no netlist for cell {cell}: run make netlists")
         cells.append(f'.include "{path}"')
-    # the first cut was drawn before the reference filter, so it has no bypass input
-    instance = "xring vtail iref_sw ring_rst ref_bypass ck vdd 0 ring"
-    if instance not in deck:
-        raise SimulationError("the ringdac deck has no ring instance to replace")
-    deck = deck.replace(instance, "xring vtail iref_sw ring_rst ck vdd 0 ring")
+    # the first cut has the same ports as the ring block
+    if "xring vtail iref_sw ring_rst ck vdd 0 ring" not in deck:
+        raise SimulationError("the ringdac deck has no ring instance")
     return deck.replace(ring, "\n".join(cells))
 
 

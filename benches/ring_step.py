@@ -13,7 +13,7 @@ from rakkel.spice import Context, SimulationError, bench_main, emit, read_wrdata
 
 CELLS = ["bias_core", "ring_stage", "ring_replica", "ring_buffer"]
 # master current near 800 MHz at each corner, from the ringdac tuning curves
-MASTER_UA = {"typ": 54.0, "slow": 78.0, "fast": 40.0}
+MASTER_UA = {"typ": 64.0, "slow": 69.0, "fast": 61.0}
 ALPHA = 0.17
 RELEASE = 2e-9
 PULSE_AT, PULSE_WIDTH = 20e-9, 2e-9
@@ -70,14 +70,12 @@ def circuit(ctx, low, high):
         "* tail bias from the master levels",
         f"vmaster vtail 0 dc {low:.5g} pwl({pwl}) ac 1",
         "",
-        "xring vtail iref_sw ring_rst ref_bypass ck vdd 0 ring",
+        "xring vtail iref_sw ring_rst ck vdd 0 ring",
         "xtile_buffer tile_out ck tile 0 sg13g2_buf_8",
         "ctile ck 0 100f",
         "xdivider_in divider_out ck tile 0 sg13g2_inv_1",
         f"vrst rst_level 0 pwl(0 {ctx.vdd:g} {RELEASE:g} {ctx.vdd:g} {RELEASE + 50e-12:g} 0)",
         "xbuf_rst ring_rst rst_level logic 0 sg13g2_buf_1",
-        "vref_bypass ref_bypass_level 0 dc 0",
-        "xbuf_ref_bypass ref_bypass ref_bypass_level logic 0 sg13g2_buf_1",
         ""])
 
 

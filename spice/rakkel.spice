@@ -2,9 +2,9 @@
 
 * loop core: bias, band and fine DAC, detector and counter
 .subckt rakkel_core ref fb band2 band1 band0 preset5 preset4 preset3 preset2 preset1 preset0
-+ load psel1 psel0 hold ref_bypass code5 code4 code3 code2 code1 code0 sat_hi sat_lo vtail iref_sw VDD VSS
++ load psel1 psel0 hold ref_bypass band_bypass code5 code4 code3 code2 code1 code0 sat_hi sat_lo vtail iref_sw VDD VSS
 xbias iref_dac iref_sw iref_mod VDD VSS bias
-xdac iref_dac band2 band1 band0 code5 code4 code3 code2 code1 code0 up dn ref_bypass vtail VDD VSS dac
+xdac iref_dac band2 band1 band0 code5 code4 code3 code2 code1 code0 up dn ref_bypass band_bypass vtail VDD VSS dac
 xdetector ref fb hold iref_mod up dn modify dir VDD VSS detector
 xcounter modify dir psel1 psel0 preset5 preset4 preset3 preset2 preset1 preset0 load
 + code5 code4 code3 code2 code1 code0 sat_hi sat_lo VDD VSS counter
@@ -28,12 +28,12 @@ cw_code0 code0 VSS 6f
 
 * whole PLL on transistors
 .subckt rakkel ref band2 band1 band0 preset5 preset4 preset3 preset2 preset1 preset0
-+ load psel1 psel0 hold msel2 msel1 msel0 ring_rst ref_bypass div_rst ck fb
++ load psel1 psel0 hold msel2 msel1 msel0 ring_rst ref_bypass band_bypass div_rst ck fb
 + code5 code4 code3 code2 code1 code0 sat_hi sat_lo VDD VSS
 xcore ref fb band2 band1 band0 preset5 preset4 preset3 preset2 preset1 preset0
-+ load psel1 psel0 hold ref_bypass code5 code4 code3 code2 code1 code0 sat_hi sat_lo vtail iref_sw VDD VSS
++ load psel1 psel0 hold ref_bypass band_bypass code5 code4 code3 code2 code1 code0 sat_hi sat_lo vtail iref_sw VDD VSS
 + rakkel_core
-xring vtail iref_sw ring_rst ref_bypass ck VDD VSS ring
+xring vtail iref_sw ring_rst ck VDD VSS ring
 xdivider ck msel2 msel1 msel0 div_rst fb VDD VSS divider
 
 * wire estimates, ring to divider and detector

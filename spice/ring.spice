@@ -1,6 +1,6 @@
 * ring block
-.subckt ring vtail iref_sw ring_rst ref_bypass ck VDD VSS
-xreplica vtail iref_sw vbp vcas VDD VSS ref_bypass ring_replica
+.subckt ring vtail iref_sw ring_rst ck VDD VSS
+xreplica vtail iref_sw vbp vcas VDD VSS ring_replica
 
 * three stages, the wrap crosses the pair
 xstage1 stage3_n stage3_p vtail vcas vbp ring_rst stage1_p stage1_n VDD VSS ring_stage

@@ -69,8 +69,8 @@ def size_mismatches(script_text, netlists):
 
 def test_sizes_follow_the_schematic():
     netlists = {}
-    # the drawn ring is the first cut, whose replica is kept beside the layout
-    for cell, folder in (("ring_stage", "build/xschem"), ("ring_replica", "build/layout/first_cut"),
+    # the drawn ring is the first cut, whose stage and replica are kept beside the layout
+    for cell, folder in (("ring_stage", "build/layout/first_cut"), ("ring_replica", "build/layout/first_cut"),
                          ("ring_buffer", "build/xschem")):
         path = ROOT / folder / f"{cell}.spice"
         # make test builds the netlists first; a missing one is a failure, not a skip

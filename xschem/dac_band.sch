@@ -48,14 +48,14 @@ C {lab_pin.sym} 20 410 0 0 {name=l17 lab=stage_a}
 C {lab_pin.sym} -20 440 0 0 {name=l18 lab=iref_dac}
 C {lab_pin.sym} 20 470 0 0 {name=l19 lab=base_a}
 C {lab_pin.sym} 20 440 0 0 {name=l20 lab=VSS}
-T {2 fingers, x15/13 with band0} 200 490 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 440 0 0 {name=M4 l=2u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {2 fingers, x1.165 with band0} 200 490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 440 0 0 {name=M4 l=2u w=2.145u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 410 0 0 {name=l21 lab=extra_a}
 C {lab_pin.sym} 240 440 0 0 {name=l22 lab=input_quiet}
 C {lab_pin.sym} 280 470 0 0 {name=l23 lab=VSS}
 C {lab_pin.sym} 280 440 0 0 {name=l24 lab=VSS}
 T {cascode} 460 490 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 440 0 0 {name=M5 l=2u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 440 0 0 {name=M5 l=2u w=8.58u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 410 0 0 {name=l25 lab=switch_a}
 C {lab_pin.sym} 500 440 0 0 {name=l26 lab=iref_dac}
 C {lab_pin.sym} 540 470 0 0 {name=l27 lab=extra_a}
@@ -84,8 +84,8 @@ C {lab_pin.sym} 20 710 0 0 {name=l41 lab=stage_b}
 C {lab_pin.sym} -20 680 0 0 {name=l42 lab=stage_a}
 C {lab_pin.sym} 20 650 0 0 {name=l43 lab=VDD}
 C {lab_pin.sym} 20 680 0 0 {name=l44 lab=VDD}
-T {18 fingers, x70/52 with band1} 200 730 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 680 0 0 {name=M10 l=4u w=18u ng=18 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {18 fingers, x1.373 with band1} 200 730 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 680 0 0 {name=M10 l=4u w=19.4u ng=18 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 710 0 0 {name=l45 lab=extra_b}
 C {lab_pin.sym} 240 680 0 0 {name=l46 lab=stage_a}
 C {lab_pin.sym} 280 650 0 0 {name=l47 lab=VDD}
@@ -120,14 +120,14 @@ C {lab_pin.sym} 20 890 0 0 {name=l65 lab=band_current}
 C {lab_pin.sym} -20 920 0 0 {name=l66 lab=cascode_low}
 C {lab_pin.sym} 20 950 0 0 {name=l67 lab=base_c}
 C {lab_pin.sym} 20 920 0 0 {name=l68 lab=VSS}
-T {49 fingers, x111/62 with band2} 200 970 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 920 0 0 {name=M16 l=8u w=24.5u ng=49 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {49 fingers, x1.849 with band2} 200 970 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 920 0 0 {name=M16 l=8u w=26.33u ng=49 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 890 0 0 {name=l69 lab=extra_c}
 C {lab_pin.sym} 240 920 0 0 {name=l70 lab=stage_b}
 C {lab_pin.sym} 280 950 0 0 {name=l71 lab=VSS}
 C {lab_pin.sym} 280 920 0 0 {name=l72 lab=VSS}
 T {cascode} 460 970 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 920 0 0 {name=M17 l=1u w=98u ng=49 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 920 0 0 {name=M17 l=1u w=105.3u ng=49 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 890 0 0 {name=l73 lab=switch_c}
 C {lab_pin.sym} 500 920 0 0 {name=l74 lab=cascode_low}
 C {lab_pin.sym} 540 950 0 0 {name=l75 lab=extra_c}
@@ -168,7 +168,7 @@ C {lab_pin.sym} 540 1130 0 0 {name=l97 lab=cascode_current}
 C {lab_pin.sym} 500 1160 0 0 {name=l98 lab=stage_b}
 C {lab_pin.sym} 540 1190 0 0 {name=l99 lab=VSS}
 C {lab_pin.sym} 540 1160 0 0 {name=l100 lab=VSS}
-T {Stages A, B and C multiply by 15/13, 70/52 and 111/62. The last two are the square and fourth power of 15/13 with about 1 % added for the compression in the diodes that follow, so every band step comes out near 1.135. The stage A cascodes sit on R1 above the input diode and the others on M21 and M23, so no drain follows VDD.} 720 1160 0 0 0.2 0.2 {}
+T {Stages A, B and C multiply by 1.165, 1.373 and 1.849. The last two are the square and fourth power of 1.165 with 1.2 and 0.4 % added for the compression in the diodes that follow, so every band step comes out near 1.117 in frequency on a ring that goes as its tail current to the 0.72 (ringdac by hand, typ). The stage A cascodes sit on R1 above the input diode and the others on M21 and M23, so no drain follows VDD.} 720 1160 0 0 0.2 0.2 {}
 T {reference low-pass, about 7 kHz with Cfilter} 1500 1400 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1560 1360 0 0 {name=Rfilter w=0.5u l=3000u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1560 1330 0 0 {name=l200 lab=input}

@@ -15,8 +15,9 @@ C {ipin.sym} -300 210 0 0 {name=p8 lab=code0}
 C {opin.sym} -300 240 0 0 {name=p9 lab=sum}
 C {iopin.sym} -300 270 0 0 {name=p10 lab=VDD}
 C {iopin.sym} -300 300 0 0 {name=p11 lab=VSS}
-T {reference diode, 268 units} -60 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=M1 l=10u w=134u ng=268 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {ipin.sym} -300 330 0 0 {name=p12 lab=band_bypass}
+T {reference diode, 232 units} -60 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=M1 l=10u w=116u ng=232 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 230 0 0 {name=l1 lab=band_current}
 C {lab_pin.sym} -20 200 0 0 {name=l2 lab=band_current}
 C {lab_pin.sym} 20 170 0 0 {name=l3 lab=VDD}
@@ -33,23 +34,23 @@ C {lab_pin.sym} 540 230 0 0 {name=l9 lab=cascode_current}
 C {lab_pin.sym} 500 200 0 0 {name=l10 lab=cascode_current}
 C {lab_pin.sym} 540 170 0 0 {name=l11 lab=stack}
 C {lab_pin.sym} 540 200 0 0 {name=l12 lab=VDD}
-T {main leg, 268 units, always on} 720 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 200 0 0 {name=M4 l=10u w=134u ng=268 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {main leg, 232 units, always on} 720 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 200 0 0 {name=M4 l=10u w=116u ng=232 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 800 230 0 0 {name=l13 lab=main_source}
-C {lab_pin.sym} 760 200 0 0 {name=l14 lab=band_current}
+C {lab_pin.sym} 760 200 0 0 {name=l14 lab=band_quiet}
 C {lab_pin.sym} 800 170 0 0 {name=l15 lab=VDD}
 C {lab_pin.sym} 800 200 0 0 {name=l16 lab=VDD}
 T {cascode} 980 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 200 0 0 {name=M5 l=1u w=134u ng=268 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 200 0 0 {name=M5 l=1u w=116u ng=232 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 230 0 0 {name=l17 lab=sum}
 C {lab_pin.sym} 1020 200 0 0 {name=l18 lab=cascode_current}
 C {lab_pin.sym} 1060 170 0 0 {name=l19 lab=main_source}
 C {lab_pin.sym} 1060 200 0 0 {name=l20 lab=VDD}
-T {One unit is 1/268 of the band current, so the 63 units add 23.5 % at the sum. The DIBL of the tail master takes this down to about 21 % in the ring tails.} 1240 200 0 0 0.2 0.2 {}
+T {One unit is 1/232 of the band current, so the 63 units add 27.2 % at the sum, for a fine span of about 18 % in frequency on a ring whose frequency goes as its tail current to the 0.72.} 1240 200 0 0 0.2 0.2 {}
 T {1 unit, long for matching} -60 490 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 440 0 0 {name=M6 l=10u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 470 0 0 {name=l21 lab=source0}
-C {lab_pin.sym} -20 440 0 0 {name=l22 lab=band_current}
+C {lab_pin.sym} -20 440 0 0 {name=l22 lab=band_quiet}
 C {lab_pin.sym} 20 410 0 0 {name=l23 lab=VDD}
 C {lab_pin.sym} 20 440 0 0 {name=l24 lab=VDD}
 T {cascode} 200 490 0 0 0.2 0.2 {}
@@ -77,7 +78,7 @@ C {lab_pin.sym} 1080 440 0 0 {name=l38 lab=code0_n}
 T {2 units, long for matching} 1240 490 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 440 0 0 {name=M10 l=10u w=1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 470 0 0 {name=l39 lab=source1}
-C {lab_pin.sym} 1280 440 0 0 {name=l40 lab=band_current}
+C {lab_pin.sym} 1280 440 0 0 {name=l40 lab=band_quiet}
 C {lab_pin.sym} 1320 410 0 0 {name=l41 lab=VDD}
 C {lab_pin.sym} 1320 440 0 0 {name=l42 lab=VDD}
 T {cascode} -60 730 0 0 0.2 0.2 {}
@@ -105,7 +106,7 @@ C {lab_pin.sym} 820 680 0 0 {name=l56 lab=code1_n}
 T {4 units, long for matching} 980 730 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 680 0 0 {name=M14 l=10u w=2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 710 0 0 {name=l57 lab=source2}
-C {lab_pin.sym} 1020 680 0 0 {name=l58 lab=band_current}
+C {lab_pin.sym} 1020 680 0 0 {name=l58 lab=band_quiet}
 C {lab_pin.sym} 1060 650 0 0 {name=l59 lab=VDD}
 C {lab_pin.sym} 1060 680 0 0 {name=l60 lab=VDD}
 T {cascode} 1240 730 0 0 0.2 0.2 {}
@@ -133,7 +134,7 @@ C {lab_pin.sym} 560 920 0 0 {name=l74 lab=code2_n}
 T {8 units, long for matching} 720 970 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 780 920 0 0 {name=M18 l=10u w=4u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 800 950 0 0 {name=l75 lab=source3}
-C {lab_pin.sym} 760 920 0 0 {name=l76 lab=band_current}
+C {lab_pin.sym} 760 920 0 0 {name=l76 lab=band_quiet}
 C {lab_pin.sym} 800 890 0 0 {name=l77 lab=VDD}
 C {lab_pin.sym} 800 920 0 0 {name=l78 lab=VDD}
 T {cascode} 980 970 0 0 0.2 0.2 {}
@@ -161,7 +162,7 @@ C {lab_pin.sym} 300 1160 0 0 {name=l92 lab=code3_n}
 T {16 units, long for matching} 460 1210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 1160 0 0 {name=M22 l=10u w=8u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 1190 0 0 {name=l93 lab=source4}
-C {lab_pin.sym} 500 1160 0 0 {name=l94 lab=band_current}
+C {lab_pin.sym} 500 1160 0 0 {name=l94 lab=band_quiet}
 C {lab_pin.sym} 540 1130 0 0 {name=l95 lab=VDD}
 C {lab_pin.sym} 540 1160 0 0 {name=l96 lab=VDD}
 T {cascode} 720 1210 0 0 0.2 0.2 {}
@@ -189,7 +190,7 @@ C {lab_pin.sym} 40 1400 0 0 {name=l110 lab=code4_n}
 T {32 units, long for matching} 200 1450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 260 1400 0 0 {name=M26 l=10u w=16u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 1430 0 0 {name=l111 lab=source5}
-C {lab_pin.sym} 240 1400 0 0 {name=l112 lab=band_current}
+C {lab_pin.sym} 240 1400 0 0 {name=l112 lab=band_quiet}
 C {lab_pin.sym} 280 1370 0 0 {name=l113 lab=VDD}
 C {lab_pin.sym} 280 1400 0 0 {name=l114 lab=VDD}
 T {cascode} 460 1450 0 0 0.2 0.2 {}
@@ -217,7 +218,7 @@ C {lab_pin.sym} 1340 1400 0 0 {name=l128 lab=code5_n}
 T {dump leg, 64 units, keeps the dump diode on at code 63} -60 1690 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1640 0 0 {name=M30 l=10u w=32u ng=64 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1670 0 0 {name=l129 lab=dump_source}
-C {lab_pin.sym} -20 1640 0 0 {name=l130 lab=band_current}
+C {lab_pin.sym} -20 1640 0 0 {name=l130 lab=band_quiet}
 C {lab_pin.sym} 20 1610 0 0 {name=l131 lab=VDD}
 C {lab_pin.sym} 20 1640 0 0 {name=l132 lab=VDD}
 T {cascode} 200 1690 0 0 0.2 0.2 {}
@@ -268,3 +269,27 @@ C {lab_pin.sym} 1320 1850 0 0 {name=l161 lab=sum}
 C {lab_pin.sym} 1280 1880 0 0 {name=l162 lab=code5_n}
 C {lab_pin.sym} 1320 1910 0 0 {name=l163 lab=sum}
 C {lab_pin.sym} 1320 1880 0 0 {name=l164 lab=VSS}
+T {band reference low-pass, about 7 kHz with Cband: the band mirrors' noise stays out of the loop band} 1500 1400 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1560 1360 0 0 {name=Rband w=0.5u l=3000u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1560 1330 0 0 {name=l300 lab=band_current}
+C {lab_pin.sym} 1560 1390 0 0 {name=l301 lab=band_quiet}
+T {15 pF to VDD, as the PMOS gates it holds} 1760 1400 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1820 1360 0 0 {name=Cband model=cap_cmim w=100u l=100u m=1 spiceprefix=X}
+C {lab_pin.sym} 1820 1330 0 0 {name=l302 lab=band_quiet}
+C {lab_pin.sym} 1820 1390 0 0 {name=l303 lab=VDD}
+T {bypass through band search, band moves and mode changes} 2020 1400 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2080 1360 0 0 {name=Mbypass_n l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2100 1330 0 0 {name=l304 lab=band_current}
+C {lab_pin.sym} 2060 1360 0 0 {name=l305 lab=band_bypass}
+C {lab_pin.sym} 2100 1390 0 0 {name=l306 lab=band_quiet}
+C {lab_pin.sym} 2100 1360 0 0 {name=l307 lab=VSS}
+T {bypass, PMOS half} 2280 1400 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2340 1360 0 0 {name=Mbypass_p l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2360 1330 0 0 {name=l308 lab=band_quiet}
+C {lab_pin.sym} 2320 1360 0 0 {name=l309 lab=band_bypass_n}
+C {lab_pin.sym} 2360 1390 0 0 {name=l310 lab=band_current}
+C {lab_pin.sym} 2360 1360 0 0 {name=l311 lab=VDD}
+T {bypass complement} 2540 1400 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 2600 1360 0 0 {name=xbypass VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} 2560 1360 0 0 {name=l312 lab=band_bypass}
+C {lab_pin.sym} 2640 1360 0 0 {name=l313 lab=band_bypass_n}

@@ -18,26 +18,26 @@ C {lab_pin.sym} 20 170 0 0 {name=l1 lab=sum}
 C {lab_pin.sym} -20 200 0 0 {name=l2 lab=sum}
 C {lab_pin.sym} 20 230 0 0 {name=l3 lab=VSS}
 C {lab_pin.sym} 20 200 0 0 {name=l4 lab=VSS}
-T {1 - alpha, always on, fingers narrowed to 1.955u so the legs add up to the sum diode} 200 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 200 0 0 {name=M2 l=4u w=33.235u ng=17 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {1 - alpha, always on, fingers narrowed to 1.826u so the legs add up to the sum diode} 200 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 200 0 0 {name=M2 l=4u w=31.035u ng=17 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 170 0 0 {name=l5 lab=base_source}
 C {lab_pin.sym} 240 200 0 0 {name=l6 lab=sum}
 C {lab_pin.sym} 280 230 0 0 {name=l7 lab=VSS}
 C {lab_pin.sym} 280 200 0 0 {name=l8 lab=VSS}
 T {cascode} 460 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 200 0 0 {name=M3 l=2u w=132.94u ng=17 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 200 0 0 {name=M3 l=2u w=124.14u ng=17 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 170 0 0 {name=l9 lab=mirror}
 C {lab_pin.sym} 500 200 0 0 {name=l10 lab=cascode_gate}
 C {lab_pin.sym} 540 230 0 0 {name=l11 lab=base_source}
 C {lab_pin.sym} 540 200 0 0 {name=l12 lab=VSS}
-T {alpha, off while dn, 2.2u fingers} 720 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 200 0 0 {name=M4 l=4u w=8.8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {alpha, off while dn, 2.75u fingers} 720 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 200 0 0 {name=M4 l=4u w=11u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 170 0 0 {name=l13 lab=down_source}
 C {lab_pin.sym} 760 200 0 0 {name=l14 lab=sum}
 C {lab_pin.sym} 800 230 0 0 {name=l15 lab=VSS}
 C {lab_pin.sym} 800 200 0 0 {name=l16 lab=VSS}
 T {cascode} 980 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 200 0 0 {name=M5 l=2u w=35.2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 200 0 0 {name=M5 l=2u w=44u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 170 0 0 {name=l17 lab=down_drain}
 C {lab_pin.sym} 1020 200 0 0 {name=l18 lab=cascode_gate}
 C {lab_pin.sym} 1060 230 0 0 {name=l19 lab=down_source}
@@ -54,14 +54,14 @@ C {lab_pin.sym} 20 410 0 0 {name=l25 lab=VDD}
 C {lab_pin.sym} -20 440 0 0 {name=l26 lab=dn}
 C {lab_pin.sym} 20 470 0 0 {name=l27 lab=down_drain}
 C {lab_pin.sym} 20 440 0 0 {name=l28 lab=VSS}
-T {alpha, on while up, 2.2u fingers} 200 490 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 440 0 0 {name=M8 l=4u w=8.8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {alpha, on while up, 2.75u fingers} 200 490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 440 0 0 {name=M8 l=4u w=11u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 410 0 0 {name=l29 lab=up_source}
 C {lab_pin.sym} 240 440 0 0 {name=l30 lab=sum}
 C {lab_pin.sym} 280 470 0 0 {name=l31 lab=VSS}
 C {lab_pin.sym} 280 440 0 0 {name=l32 lab=VSS}
 T {cascode} 460 490 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 440 0 0 {name=M9 l=2u w=35.2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 440 0 0 {name=M9 l=2u w=44u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 410 0 0 {name=l33 lab=up_drain}
 C {lab_pin.sym} 500 440 0 0 {name=l34 lab=cascode_gate}
 C {lab_pin.sym} 540 470 0 0 {name=l35 lab=up_source}
@@ -120,4 +120,4 @@ T {68u, tau 27 ns at band 0 code 0} -60 970 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 920 0 0 {name=C1 model=cap_cmim w=68u l=68u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 890 0 0 {name=l69 lab=vtail}
 C {lab_pin.sym} 0 950 0 0 {name=l70 lab=VSS}
-T {Alpha is 8.8u/42u = 0.210 at the sum, 10 % above four plain fingers, so the slowest corner still reaches 1.5 MHz of bandwidth. The tail master's DIBL compresses every step it passes, so the ring tails see about 0.19.} 200 920 0 0 0.2 0.2 {}
+T {Alpha is 11u/42u = 0.262 at the sum. The ring's frequency goes as its tail current to about the 0.72, so the ring answers with a step near 0.18 in frequency, and the slowest corner still reaches 1.5 MHz of bandwidth.} 200 920 0 0 0.2 0.2 {}

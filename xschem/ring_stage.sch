@@ -26,38 +26,38 @@ C {lab_pin.sym} 240 0 0 0 {name=l5 lab=vcas}
 C {lab_pin.sym} 280 0 0 0 {name=l6 lab=VSS}
 C {lab_pin.sym} 280 -30 0 0 {name=l7 lab=tail}
 C {lab_pin.sym} 280 30 0 0 {name=l8 lab=ctail}
-T {pair near weak inversion for gain} 550 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 0 0 0 {name=Minp l=0.26u w=60u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {pair, 40u keeps the next stage's gate load down} 550 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 0 0 0 {name=Minp l=0.26u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 500 0 0 0 {name=l9 lab=inp}
 C {lab_pin.sym} 540 0 0 0 {name=l10 lab=VSS}
 C {lab_pin.sym} 540 -30 0 0 {name=l11 lab=outn}
 C {lab_pin.sym} 540 30 0 0 {name=l12 lab=tail}
-T {pair near weak inversion for gain} 810 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 0 0 0 {name=Minn l=0.26u w=60u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {pair, 40u keeps the next stage's gate load down} 810 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 0 0 0 {name=Minn l=0.26u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 760 0 0 0 {name=l13 lab=inn}
 C {lab_pin.sym} 800 0 0 0 {name=l14 lab=VSS}
 C {lab_pin.sym} 800 -30 0 0 {name=l15 lab=outp}
 C {lab_pin.sym} 800 30 0 0 {name=l16 lab=tail}
-T {diode half of the load, clamps the swing} 1070 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 0 0 0 {name=Mdiode_n l=0.26u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {diode half, carries half the tail and sets the swing at its V_SG} 1070 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 0 0 0 {name=Mdiode_n l=0.26u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 0 0 0 {name=l17 lab=outn}
 C {lab_pin.sym} 1060 0 0 0 {name=l18 lab=VDD}
 C {lab_pin.sym} 1060 -30 0 0 {name=l19 lab=VDD}
 C {lab_pin.sym} 1060 30 0 0 {name=l20 lab=outn}
-T {biased half, sized for vbp above 0.3 V at full current} 1330 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 0 0 0 {name=Mload_n l=0.26u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {current source, a copy of the vbp diode: half the tail at once} 1330 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 0 0 0 {name=Mload_n l=0.26u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1280 0 0 0 {name=l21 lab=vbp}
 C {lab_pin.sym} 1320 0 0 0 {name=l22 lab=VDD}
 C {lab_pin.sym} 1320 -30 0 0 {name=l23 lab=VDD}
 C {lab_pin.sym} 1320 30 0 0 {name=l24 lab=outn}
-T {diode half of the load, clamps the swing} 30 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=Mdiode_p l=0.26u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {diode half, carries half the tail and sets the swing at its V_SG} 30 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=Mdiode_p l=0.26u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 200 0 0 {name=l25 lab=outp}
 C {lab_pin.sym} 20 200 0 0 {name=l26 lab=VDD}
 C {lab_pin.sym} 20 170 0 0 {name=l27 lab=VDD}
 C {lab_pin.sym} 20 230 0 0 {name=l28 lab=outp}
-T {biased half, sized for vbp above 0.3 V at full current} 290 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 200 0 0 {name=Mload_p l=0.26u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {current source, a copy of the vbp diode: half the tail at once} 290 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 200 0 0 {name=Mload_p l=0.26u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 240 200 0 0 {name=l29 lab=vbp}
 C {lab_pin.sym} 280 200 0 0 {name=l30 lab=VDD}
 C {lab_pin.sym} 280 170 0 0 {name=l31 lab=VDD}
@@ -74,11 +74,11 @@ C {lab_pin.sym} 760 200 0 0 {name=l37 lab=VSS}
 C {lab_pin.sym} 800 200 0 0 {name=l38 lab=VSS}
 C {lab_pin.sym} 800 170 0 0 {name=l39 lab=outp}
 C {lab_pin.sym} 800 230 0 0 {name=l40 lab=VSS}
-T {linear part of the node load} 1070 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1040 200 0 0 {name=Cout_p model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
+T {linear part of the node load, sets the range} 1070 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1040 200 0 0 {name=Cout_p model=cap_cmim w=3.5u l=3.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 1040 170 0 0 {name=l41 lab=outp}
 C {lab_pin.sym} 1040 230 0 0 {name=l42 lab=VSS}
-T {linear part of the node load} 1330 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1300 200 0 0 {name=Cout_n model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
+T {linear part of the node load, sets the range} 1330 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1300 200 0 0 {name=Cout_n model=cap_cmim w=3.5u l=3.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 1300 170 0 0 {name=l43 lab=outn}
 C {lab_pin.sym} 1300 230 0 0 {name=l44 lab=VSS}
