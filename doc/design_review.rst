@@ -196,7 +196,7 @@ The loop with its first drawn ring was read and run again in a clean clone, with
    * - N1
      - The random jitter estimate at typ is 138 to 162 ps, almost all of it from the ring's control (the replica 95 ps, the bias and DAC most of the rest), because every change of frequency goes through the replica.
      - high
-     - Open. The reference filters took the estimate at typ from 135.2 to 99.1 ps by hand. Three structural attempts in copies (current-source loads mirrored from the master, with a wider diode, and with the band reference filtered) reached 38.6 ps but compress the tuning range to 2.0 times, so they were not landed, and the note on the control structure attempts gives the analysis of what sets the floor. The model bench of the clean-clone ``.ci/run`` of commit ca3526d gives 82.8 ps at typ (ring 18.2, vtail path 49.4, replica and vbp 63.8). Sizing the loads at twice the length, the replica at two half stages and the master at two units took the stand-alone estimate from 99.1 ps to 83.0 ps (longer loads) and 85.6 ps (larger replica and master) in copies, but halved the proportional step through a slower replica or compressed the range, so it was not landed (note on the sizing attempt).
+     - Open, with the ring's own part and the replica's now within their budgets. The ring runs on current-source loads whose gate, vbp, is a diode fed by master copies, so the replica's amplifier is gone and vbp counts 1.0 ps at typ; the loads at twice the minimum length and four times the first cut's area take the ring's own part to 7.0 ps (note on the ring on current-source loads). The fine DAC's band reference sits behind a 7 kHz low-pass with its own bypass, and the master is two units. By hand at typ the stand-alone estimate went from 99.1 ps to 41.1, 26.9 and 22.3 ps over these three attempts, and the model bench gave 36.3 ps for the first of them (23.0 and 23.2 ps at slow and fast with the second). What is left is the DAC tail's master, PMOS mirror and sum diode, after every filter, which need a lower gm/I than the headroom at slow now allows. The earlier attempts are in the notes on the control structure attempts and on the sizing attempt.
      - ``model`` prints the jitter by source (ring, vtail path, replica and vbp, bias core) at typ, and at slow and fast for information. ``jitter_rms`` stands in ``signoff/pending``.
    * - N2
      - At ss, 1.14 V and -40 C the 0.5u by 0.5u swing mirror passed 0.6 of its reference, the swing reference fell to 59 mV, the stage gain to 1.82 at band 7, and the ring stopped above band 1.
@@ -266,12 +266,12 @@ The loop with its first drawn ring was read and run again in a clean clone, with
    * - D1
      - A slow replica servo with a feed-forward of the alpha step alone sends each code step the wrong way first, and the limit cycle visits 6 to 15 codes.
      - high
-     - The model's plant and linear part carry the ring's direct response at a fixed vbp, a feed-forward of ratio g with an optional pole and an optional slow servo. A model test shows the failure: the direct term of -1.9 with only the alpha step fed forward and a 200 kHz servo visits 15 codes against one with a fast feed-forward, and 500 kHz visits 5 to 7. The landed replica is still the fast servo with its wrong-sign direct term (measured -0.39, -0.26 and -0.36 at typ, slow and fast with vbp held), and the structures that remove it are recorded as attempts on the jitter row (note on the control structure attempts).
+     - The stage's frequency now rises with its tail current at a fixed vbp, and vbp follows every change of the master current at once as a device ratio (a diode fed by three master copies), with no servo. The model bench's held-vbp fit gives a direct term of +0.81, +0.43 and +0.90 at typ, slow and fast (-0.51 at typ before), and its limit-cycle sweep spans one code at every corner (hand runs of the note on the ring on current-source loads). The model's plant and linear part keep the direct term, feed-forward and optional servo, and a model test still shows the failure of a wrong-sign direct term with a slow servo.
      - ``tests/test_model.py``; ``model`` prints ``ring_direct`` at every corner; the loop's transistor run shows the code steps each way.
    * - D2
      - The proportional step rests on a matched feed-forward, and the bandwidth row holds only for a gain of 0.99 to 1.08.
      - high
-     - The model bench sweeps the feed-forward ratio to 0.95 and 1.05 with the fitted direct term and prints bandwidth and phase margin for each: 1.80 to 2.81 MHz and at least 67.3 degrees over the three corners by hand. ring_step prints the time after a tail step until the ring's frequency keeps the right sign. It is 2.5, 3.1 and 1.9 output periods at 800 MHz at typ, slow and fast against one period, because the landed replica still carries the wrong-sign direct term (note on the ring's wrong-way answer to a tail step), and it stays listed as ``ring_right_sign``.
+     - The model bench sweeps the feed-forward ratio to 0.95 and 1.05 with the fitted direct term and prints bandwidth and phase margin for each: 1.82 to 2.64 MHz and at least 63.1 degrees over the three corners by hand on the current-source loads. ring_step prints the time after a tail step until the ring's frequency keeps the right sign: 0 output periods at typ, slow and fast, against 2.5, 3.1 and 1.9 with the old replica, because the stage's own answer now has the right sign.
      - ``model`` prints ``bw_min_ff_mhz``, ``bw_max_ff_mhz`` and ``pm_min_ff_deg`` at every corner; ``ring_step`` prints ``right_sign_periods``.
    * - D3
      - The plan's jitter allowance used the first-order formula, 1.4 times loose in rms.
@@ -281,7 +281,7 @@ The loop with its first drawn ring was read and run again in a clean clone, with
    * - D4
      - A few-kHz filter is not charged when band search starts, so every power-up would end in cal_fail.
      - high
-     - The band DAC's reference and the replica's swing mirror sit behind 7 kHz low-passes of rppd and cap_cmim, shorted by transmission gates on ref_bypass. The controller drives bypass_static high from reset until three REF edges after ring_rst falls, 11 cycles before band search counts, and bypass_band through band search, band moves and mode changes, for band-dependent filters that the circuit does not have yet. At typ the bias bench's release moves vtail by -34 uV, about a tenth of an LSB. The model's cold start carries a filtered reference with its bypass, and finds the wrong band or no lock when the bypass is released too early.
+     - The band DAC's reference and the replica's swing mirror sit behind 7 kHz low-passes of rppd and cap_cmim, shorted by transmission gates on ref_bypass. The controller drives bypass_static high from reset until three REF edges after ring_rst falls, 11 cycles before band search counts, and bypass_band through band search, band moves and mode changes. bypass_band shorts the 7 kHz low-pass on the fine DAC's band reference, which moves with the band, through the DAC's band_bypass input; the replica's swing mirror and its filter are gone with the replica's amplifier. At typ the bias bench's release moves vtail by -34 uV, about a tenth of an LSB. The model's cold start carries a filtered reference with its bypass, and finds the wrong band or no lock when the bypass is released too early.
      - ``bias`` prints ``release_vtail_uv``; the logic bench's cases ``bypass_cold_start``, ``bypass_band_move`` and ``bypass_mode_change``, and the check in every case that both bypasses are low in lock; ``tests/test_model.py`` cold-start cases.
    * - D5
      - The CPU budget did not close, and the loop bench fitted its blocks twice.

@@ -277,14 +277,14 @@ T {15 pF to VDD, as the PMOS gates it holds} 1760 1400 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1820 1360 0 0 {name=Cband model=cap_cmim w=100u l=100u m=1 spiceprefix=X}
 C {lab_pin.sym} 1820 1330 0 0 {name=l302 lab=band_quiet}
 C {lab_pin.sym} 1820 1390 0 0 {name=l303 lab=VDD}
-T {bypass through band search, band moves and mode changes} 2020 1400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2080 1360 0 0 {name=Mbypass_n l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {bypass through band search, band moves and mode changes; 8u so the 15 pF follows the band within the hold} 2020 1400 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2080 1360 0 0 {name=Mbypass_n l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2100 1330 0 0 {name=l304 lab=band_current}
 C {lab_pin.sym} 2060 1360 0 0 {name=l305 lab=band_bypass}
 C {lab_pin.sym} 2100 1390 0 0 {name=l306 lab=band_quiet}
 C {lab_pin.sym} 2100 1360 0 0 {name=l307 lab=VSS}
 T {bypass, PMOS half} 2280 1400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2340 1360 0 0 {name=Mbypass_p l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2340 1360 0 0 {name=Mbypass_p l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2360 1330 0 0 {name=l308 lab=band_quiet}
 C {lab_pin.sym} 2320 1360 0 0 {name=l309 lab=band_bypass_n}
 C {lab_pin.sym} 2360 1390 0 0 {name=l310 lab=band_current}

@@ -98,26 +98,26 @@ C {lab_pin.sym} 540 710 0 0 {name=l53 lab=mirror}
 C {lab_pin.sym} 500 680 0 0 {name=l54 lab=pcascode}
 C {lab_pin.sym} 540 650 0 0 {name=l55 lab=mirror_source}
 C {lab_pin.sym} 540 680 0 0 {name=l56 lab=VDD}
-T {33/32 into master, 20 uA at band 0} 720 730 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 680 0 0 {name=M13 l=1u w=33u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {66/32 into the master's two units, 20 uA a unit at band 0} 720 730 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 680 0 0 {name=M13 l=1u w=66u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 800 710 0 0 {name=l57 lab=master_source}
 C {lab_pin.sym} 760 680 0 0 {name=l58 lab=mirror}
 C {lab_pin.sym} 800 650 0 0 {name=l59 lab=VDD}
 C {lab_pin.sym} 800 680 0 0 {name=l60 lab=VDD}
 T {cascode, keeps vtail off the M13 drain} 980 730 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 680 0 0 {name=M17 l=0.5u w=33u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 680 0 0 {name=M17 l=0.5u w=66u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 710 0 0 {name=l61 lab=vtail}
 C {lab_pin.sym} 1020 680 0 0 {name=l62 lab=pcascode}
 C {lab_pin.sym} 1060 650 0 0 {name=l63 lab=master_source}
 C {lab_pin.sym} 1060 680 0 0 {name=l64 lab=VDD}
-T {tail master, ring tails mirror it} 1240 730 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 680 0 0 {name=M14 l=0.5u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {tail master, two units, so its own noise is a smaller share of the six units of each stage tail} 1240 730 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 680 0 0 {name=M14 l=0.5u w=5u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 650 0 0 {name=l65 lab=vtail}
 C {lab_pin.sym} 1280 680 0 0 {name=l66 lab=vtail}
 C {lab_pin.sym} 1320 710 0 0 {name=l67 lab=VSS}
 C {lab_pin.sym} 1320 680 0 0 {name=l68 lab=VSS}
-T {68u, tau 27 ns at band 0 code 0} -60 970 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 920 0 0 {name=C1 model=cap_cmim w=68u l=68u m=1 spiceprefix=X}
+T {96u, twice the area for twice the master's gm, so tau stays near 27 ns at band 0 code 0} -60 970 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 920 0 0 {name=C1 model=cap_cmim w=96u l=96u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 890 0 0 {name=l69 lab=vtail}
 C {lab_pin.sym} 0 950 0 0 {name=l70 lab=VSS}
 T {Alpha is 11u/42u = 0.262 at the sum. The ring's frequency goes as its tail current to about the 0.72, so the ring answers with a step near 0.18 in frequency, and the slowest corner still reaches 1.5 MHz of bandwidth.} 200 920 0 0 0.2 0.2 {}
