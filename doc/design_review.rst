@@ -256,7 +256,7 @@ The loop with its first drawn ring was read and run again in a clean clone, with
    * - N13
      - A fast supply step kicks the ring's frequency by more than thirty times its static change.
      - high
-     - vbp's compensation capacitor goes to VDD, so vbp follows a fast supply step with the loads' sources. A step of the ring, DAC and bias supply at the 800 MHz point at typ now moves the frequency in its first nanoseconds by -0.45 %/%, 1.6 times its static 0.28 %/% and of the opposite sign, where the old circuit gave +5.0 %/%, 31 times its static change (note on the supply kick). The transfer measured by that bench is fitted as a static gain with fast terms, and the supply figure of the jitter estimate goes through it.
+     - vbp is now the gate of a PMOS diode on VDD, matched to the loads' current sources, so it follows a fast supply step with the loads' sources and no capacitor is needed. A step of the ring, DAC and bias supply at the 800 MHz point at typ moves the frequency in its first nanoseconds by +0.105 %/%, 1.17 times its static 0.089 %/%, and settles in 243 ns; with the old replica the kick was -0.45 %/% against a static 0.28 %/%, and before Ccomp went to VDD +5.0 %/% (note on the supply kick, hand run `/work/runs/p3/supply_typ`). The transfer measured by that bench is fitted as a static gain with fast terms, and the supply figure of the jitter estimate goes through it: 4.59 ps per mV at typ against 12.14 before.
      - ``ring_supply`` by hand at each corner; the model bench's supply figure at typ.
    * - id
      - failing case
@@ -281,7 +281,7 @@ The loop with its first drawn ring was read and run again in a clean clone, with
    * - D4
      - A few-kHz filter is not charged when band search starts, so every power-up would end in cal_fail.
      - high
-     - The band DAC's reference and the replica's swing mirror sit behind 7 kHz low-passes of rppd and cap_cmim, shorted by transmission gates on ref_bypass. The controller drives bypass_static high from reset until three REF edges after ring_rst falls, 11 cycles before band search counts, and bypass_band through band search, band moves and mode changes. bypass_band shorts the 7 kHz low-pass on the fine DAC's band reference, which moves with the band, through the DAC's band_bypass input; the replica's swing mirror and its filter are gone with the replica's amplifier. At typ the bias bench's release moves vtail by -34 uV, about a tenth of an LSB. The model's cold start carries a filtered reference with its bypass, and finds the wrong band or no lock when the bypass is released too early.
+     - The band DAC's reference and the replica's swing mirror sit behind 7 kHz low-passes of rppd and cap_cmim, shorted by transmission gates on ref_bypass. The controller drives bypass_static high from reset until three REF edges after ring_rst falls, 11 cycles before band search counts, and bypass_band through band search, band moves and mode changes. bypass_band shorts the 7 kHz low-pass on the fine DAC's band reference, which moves with the band, through the DAC's band_bypass input; the replica's swing mirror and its filter are gone with the replica's amplifier. At typ the bias bench releases both bypasses together and vtail moves by 43.0 uV after a 1 us supply ramp and 5.2 uV after a 10 us ramp, against 88 uV, a quarter of an LSB (hand run of the note on the ring on current-source loads); with the band bypass at 2u the band filter had not followed the band when released and vtail moved by 153 uV. The model's cold start carries a filtered reference with its bypass, and finds the wrong band or no lock when the bypass is released too early.
      - ``bias`` prints ``release_vtail_uv``; the logic bench's cases ``bypass_cold_start``, ``bypass_band_move`` and ``bypass_mode_change``, and the check in every case that both bypasses are low in lock; ``tests/test_model.py`` cold-start cases.
    * - D5
      - The CPU budget did not close, and the loop bench fitted its blocks twice.

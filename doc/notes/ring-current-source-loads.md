@@ -12,7 +12,7 @@ Each side of a stage has a diode-connected PMOS and a PMOS current source with i
 
 The conducting side's current splits evenly between its diode and its current source, so the low level is one V_SG of the diode at half the tail current (0.38 to 0.47 V over the range at typ). At a fixed vbp, more tail current goes into the diode and the swing grows only as its V_SG, so the frequency rises: the held-vbp step of the model fit gives a direct term of +0.81 at typ (0.43 at slow, 0.90 at fast) where the old ring gave -0.51. The rise and fall currents are both half the tail, so the edges stay balanced. The frequency goes as about the 0.72 power of the tail current, against about 0.93 before, so the fine span went from 23.5 to 27.2 % of the band current (232 units in the fine DAC's main leg instead of 268), the band ratio from 1.154 to 1.165, and alpha at the sum from 0.210 to 0.262. The pair is 40u instead of 60u and each output carries a 3.5u by 3.5u cap_cmim instead of 6u by 6u, which sets the range.
 
-The ninth attempt puts the fine DAC's band reference behind a low-pass of rppd (0.5u by 3000u) and cap_cmim (100u by 100u, to VDD as the PMOS gates it holds), about 7 kHz, bypassed by a transmission gate on a new input, band_bypass, which the controller's bypass_band drives through band search, band moves and mode changes. The benches hold it open from a charged operating point, as they do ref_bypass. The tenth makes the master two units of 5u by 0.5u, with the PMOS mirror's output (M13 and its cascode) doubled to 66u and the master's capacitor doubled in area to 96u by 96u, so the master's own noise is a smaller share of each stage tail and tau stays as it was.
+The ninth attempt puts the fine DAC's band reference behind a low-pass of rppd (0.5u by 3000u) and cap_cmim (100u by 100u, to VDD as the PMOS gates it holds), about 7 kHz, bypassed by a transmission gate on a new input, band_bypass, which the controller's bypass_band drives through band search, band moves and mode changes. The benches hold it open from a charged operating point, as they do ref_bypass. The bias bench releases both bypasses together: with the band bypass at 2u by 0.13u the filter had not followed the band's start-up when released, and vtail moved by 153 uV against the quarter LSB of 88 uV (at 1u, 408 uV); at 4u it moved by 63 uV and at 8u, the size taken, by 43.0 uV, and by 5.2 uV after a 10 us supply ramp, where the filter has long settled, so charge injection is not what limits it (`/work/runs/p3/bias_*`). The tenth makes the master two units of 5u by 0.5u, with the PMOS mirror's output (M13 and its cascode) doubled to 66u and the master's capacitor doubled in area to 96u by 96u, so the master's own noise is a smaller share of each stage tail and tau stays as it was. It moved the range by about 2 % (ringdac by hand: 339.6 to 846.8 MHz at typ, 380.2 to 869.8 at slow, 350.2 to 876.2 at fast, with overlaps of 6.16, 5.49 and 6.38 %), because the doubled mirror output runs at a slightly different V_SD.
 
 ## What was run
 
@@ -33,11 +33,11 @@ By hand on the schematic, each at one corner, RAKKEL_CORES=3, on a machine share
 | model bandwidth with the feed-forward ratio 5 % off | 2.08 to 2.64 | 1.82 to 2.60 | 2.02 to 2.55 | |
 | model relock_max_us | 1.30 | 0.40 | 1.22 | 2.56 or less |
 | model limit_cycle_jitter_pp_all_ps | 10.20 | 9.26 | 10.82 | |
-| loop period_jitter_pp_ps | 7.46 | | | 11.03 at typ |
-| loop model_error_pct | 6.56 | | | 8.9 or less |
-| loop power_mw | 2.71 | | | 2.65 |
+| loop period_jitter_pp_ps | 7.46 | 8.48 | 7.58 | 11.03 at typ |
+| loop power_mw | 2.71 | | | 2.65 at typ |
+| loop locked, model_error_pct | 1, 6.56 | 1, 9.70 | 1, 3.95 | |
 
-The model and loop figures at typ are those of attempt 8 alone (the band filter came after they started, and it does not change a noiseless run). The model figures at slow and fast include the band filter.
+The model and loop figures at typ are those of attempt 8 alone (the band filter came after they started, and it does not change a noiseless run); those at slow and fast include the band filter. None of them includes attempt 10, whose figures come from the clean-clone CI run.
 
 At the crossings (ringdac by hand, same commit) the spread between corners grew: slow transistors at -40 C give 179.5 to 522.8 MHz (667.4 MHz at the top before), and fast transistors at 125 C and 1.14 V give 651.2 to 1317.1 MHz (528.7 at the bottom before), with an overlap of 3.95 % there (3.64 % before). The swing is now one V_SG of a PMOS diode, which rises at -40 C and at the slow corner, while the tail current still follows the constant-gm core. These rows were already failing and stay on the pending list; the reference that follows 1/R (the plan's section on swing, tracking and the crossings) is the fix, and with a swing of one V_SG it should cancel more than before, because the frequency then goes as that reference over the swing.
 
@@ -50,9 +50,11 @@ At the crossings (ringdac by hand, same commit) the spread between corners grew:
 | before (ca3526d) | 21.8 / 59.3 / 76.2 / 99.1 | 82.8 | replica load and tail, shifters, amplifier |
 | 8, current-source loads | 7.0 / 40.4 / 1.1 / 41.1 | 36.3 (ring 6.3, vtail 35.6, replica 1.0; slow 23.0 and fast 23.2 with attempt 9) | band mirrors 30.0, DAC tail 24.3 |
 | 9, band reference filtered | 7.2 / 25.9 / 1.0 / 26.9 | not run | master diode 17.2, PMOS mirror 11.0 and 10.9 |
-| 10, master of two units | see below | not run | |
+| 10, master of two units | 7.0 / 21.1 / 1.1 / 22.3 | not run | master diode 11.9, PMOS mirror 10.8 (M12) and 7.5 (M13), sum diode 6.1, fine main leg 5.7 |
 
 The ring's own part now meets its 8 ps budget (7.0 ps, L(1 MHz) of -94.5 dBc/Hz), and the replica and vbp part its 7 ps (1.0 ps). The vtail path stays above its 5 ps: after the band filter it is the DAC tail, whose master diode, PMOS mirror and sum diode sit after every filter, and the fine DAC's main leg.
+
+A step of the ring, DAC and bias supply by 1 % at the 800 MHz point at typ (ring_supply by hand, `/work/runs/p3/supply_typ`, attempt 10) kicks the frequency by +0.105 %/% in its first nanoseconds, 1.17 times its static 0.089 %/%, and settles in 243 ns, against -0.45 and 0.28 %/% with the old replica; the supply figure of the jitter estimate through that transfer is 4.59 ps per mV against 12.14.
 
 ## What is left
 
