@@ -1,13 +1,13 @@
 # Rakkel
 
-Rakkel is a per-tile clock generator for IHP SG13G2 with 1.2 V sg13_lv devices. It takes a shared 50 MHz reference and gives the tile 400 to 800 MHz (N = 8 to 16 in steps of 2). The loop is a pulse-stream coded PLL: a single phase-frequency detector gates a small ring oscillator, which sends MODIFY pulses with a DIRECTION while a phase error lasts. A 6-bit saturating up/down counter with a Manchester carry chain counts them through an up/down pre-counter, and its code sets a cascoded fine current DAC on top of a 3-bit geometric band DAC. The detector's UP and DN pulses also switch about 19 % of that current into the ring, which gives the stabilising zero without a charge pump or a loop-filter resistor. The ring is three source-coupled differential stages with symmetric loads, whose swing a replica bias hangs from VDD. A TSPC divide-by-two and a programmable down-counter close the loop, and a SystemVerilog controller sequences start-up, searches the band, declares and watches lock, and keeps five operating points in a register block.
+Rakkel is a per-tile clock generator for IHP SG13G2 with 1.2 V sg13_lv devices. It takes a shared 50 MHz reference and gives the tile 400 to 800 MHz (N = 8 to 16 in steps of 2). The loop is a pulse-stream coded PLL: a single phase-frequency detector gates a small ring oscillator, which sends MODIFY pulses with a DIRECTION while a phase error lasts. A 6-bit saturating up/down counter with a Manchester carry chain counts them through an up/down pre-counter, and its code sets a cascoded fine current DAC on top of a 3-bit geometric band DAC. The detector's UP and DN pulses also switch about 26 % of that current into the ring, which gives the stabilising zero without a charge pump or a loop-filter resistor. The ring is three source-coupled differential stages, each side loaded by a PMOS diode that sets the swing and a PMOS current source whose gate is a diode fed by master copies, so the ring's frequency rises with its tail current at once. A TSPC divide-by-two and a programmable down-counter close the loop, and a SystemVerilog controller sequences start-up, searches the band, declares and watches lock, and keeps five operating points in a register block.
 
 ```
  REF ─► detector ─ MODIFY, DIR ─► counter (÷P, 6 bit) ─ code ─► dac ─ vtail ─► ring ─► ck (tile)
    ▲        │ UP, DN ──────────────────────────────────────────►│ (±α)             │
    │        └─────────────────── FB ◄── divider (÷2, ÷M) ◄───────────────────────┘
  controller: band, preset, load, psel, hold, msel, ring_rst, div_rst; reads code, sat, FB
- bias: reference currents for dac, ring replica and the MODIFY oscillator
+ bias: reference currents for dac, ring cascode bias and the MODIFY oscillator
 ```
 
 ## Results

@@ -63,7 +63,7 @@ Edges are REF rising edges, counted from the first one after rst_n rises for the
 | band filters released | 13 after go | 0 | 0 | 0 | 0 | 4 | 0 | 0 |
 | lock declared | 37 or later after go | 0 | 0 | 0 | 0 | P in lock | 0 | 0 |
 
-bypass_static drives the analog core's ref_bypass, which shorts the 7 kHz low-passes on the band DAC's reference and on the replica's swing mirror, so they charge with the bias (about 50 ns through the bypass) and band search counts on a settled reference. With calibration, the search's first count comes 11 cycles after the release. bypass_band is held through band search, every band move and every mode change, for filters on nodes that move with the band. The circuit has none yet, so it drives nothing. The bias bench releases the bypass 131 cycles after a 1 us supply ramp, and vtail moves by -34 uV at typ (schematic, hand run), about a tenth of an LSB at 800 MHz.
+bypass_static drives the analog core's ref_bypass, which shorts the 7 kHz low-pass on the band DAC's reference, so it charges with the bias (about 50 ns through the bypass) and band search counts on a settled reference. With calibration, the search's first count comes 11 cycles after the release. bypass_band drives the analog core's band_bypass, which shorts the 7 kHz low-pass on the fine DAC's band reference, a node that moves with the band, through band search, every band move and every mode change. The bias bench releases both bypasses together 131 cycles after a 1 us supply ramp, and vtail moves by 43.0 uV at typ (schematic, hand run on commit df3cc49), under a quarter of an LSB (88 uV).
 
 Lock is declared when the agreed code stays within a window of five codes for 32 cycles without saturation. The 128 cycles of the start-up are 2.56 us. The bias bench ramps VDD from zero in 1 us with its real loads, and its three currents settle within 2 % in 18, 22 and 13 reference cycles at typ, slow and fast, and in 19 at slow process and -40 C (schematic, `benches/bias.py` run at each corner by hand). A band search adds 80 REF cycles (1.6 us) for each band searched.
 

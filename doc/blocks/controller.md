@@ -60,7 +60,7 @@ The ring's static references are to be filtered by low-pass filters of a few kHz
 
 `bypass_static` is high from reset and falls `STATIC_RELEASE` edges (3) after `ring_rst`, on edge 131. By then the bias has had twice its measured settling time. The release waits these three cycles so that the references take the step of the ring's starting current while they are still bypassed, and recover from it at once. The release comes before the band search's first count in a calibration, and before the loop closes on edge 132 in a start without one. It rises again only with the next reset.
 
-`bypass_band` serves filtered nodes that move with the band. Such a node would take tens of microseconds to follow a band change, while a relock must finish within 3 us. The bypass is high from reset through the settle and the band search, and rises again on the edge that raises hold for every go, band move (centring, failed lock and loss of lock) and relock. It falls `BAND_RELEASE` edges (8) after the loop closes, so the loop is already acquiring when the node goes back behind its filter, and it is always low in lock, since lock takes at least 32 cycles from the release. A `cal_fail` also clears it.
+`bypass_band` serves filtered nodes that move with the band: the fine DAC's band reference, through the analog core's band_bypass. Such a node would take tens of microseconds to follow a band change, while a relock must finish within 3 us. The bypass is high from reset through the settle and the band search, and rises again on the edge that raises hold for every go, band move (centring, failed lock and loss of lock) and relock. It falls `BAND_RELEASE` edges (8) after the loop closes, so the loop is already acquiring when the node goes back behind its filter, and it is always low in lock, since lock takes at least 32 cycles from the release. A `cal_fail` also clears it.
 
 Releasing a bypass must move the ring by less than a quarter of an LSB. The band search's count starts 16 edges after the ring and reads FB two edges late, so 11 cycles (220 ns) lie between the static release and the count. The ring answers the release's step through the master's τ of about 28 ns, well within that time. Elaboration fails if `STATIC_RELEASE` leaves less than 8 cycles here, or if `BAND_RELEASE` is not between 1 and `LOCK_CYCLES` − 1.
 

@@ -8,25 +8,30 @@ The dac turns band[2:0], code[5:0], up and dn into the tail master current I_m, 
 | band2..band0 | in | band, 0 to 7 |
 | code5..code0 | in | fine code from the counter, 0 to 63 |
 | up, dn | in | proportional step, high for the detector's pulse |
-| ref_bypass | in | high shorts the reference filter, driven by the controller's bypass_static |
-| vtail | out | gate and drain of the tail master (5u by 0.5u) with its cap_cmim |
+| ref_bypass | in | high shorts the band DAC's reference filter, driven by the controller's bypass_static |
+| band_bypass | in | high shorts the fine DAC's band reference filter, driven by the controller's bypass_band |
+| vtail | out | gate and drain of the tail master (two units of 5u by 0.5u) with its cap_cmim |
 | VDD, VSS | supply | 1.2 V |
 
-`dac_band` multiplies the 20 uA by the band factor in three mirror stages in a row. Each stage has a base leg and an extra leg that band0, band1 or band2 steers into the next diode or into a dump at the supply, so every mirror stays on. The extras give 15/13, 70/52 and 111/62, which are 15/13 and its square and fourth power with about 1 % added for the compression further down, so the eight bands form one geometric series of finger ratios. The output, 20 uA at band 0, goes into the fine DAC's reference diode.
+`dac_band` multiplies the 20 uA by the band factor in three mirror stages in a row. Each stage has a base leg and an extra leg that band0, band1 or band2 steers into the next diode or into a dump at the supply, so every mirror stays on. The extras give 1.165, 1.373 and 1.849, which are 1.165 and its square and fourth power with 1.2 and 0.4 % added for the compression further down (ringdac by hand on the ring on current-source loads), so the eight bands form one geometric series of finger ratios. The output, 20 uA at band 0, goes into the fine DAC's reference diode.
 
 The input diode's gate reaches the first stage's mirrors through a low-pass of about 7 kHz, an rppd of 0.5u by 3000u (1.56 MOhm) and a cap_cmim of 100u by 100u (15 pF), so the noise of the bias core and of the input diode stays out of the loop band. A transmission gate of 2u devices shorts the resistor while ref_bypass is high, which the controller holds from reset until three REF edges after ring_rst falls, so the filter charges with the bias (a time constant of about 50 ns) and band search counts on a settled reference. The mirrors' gate leakage through the resistor leaves the filtered gate 8 to 25 uV below the diode's at slow to fast, which is a few hundredths of an LSB. The bias bench releases the bypass 131 cycles after the supply ramp and prints the step on vtail.
 
-`dac_fine` mirrors the band current into a main leg of 268 units and six binary legs of 1 to 32 units, all cascoded PMOS of 0.5u by 10u fingers. Each binary leg is steered by NMOS switches into the sum node or into a dump node. One unit is therefore 1/268 of the band current at every band, and the binary weights are finger counts of one device each.
+`dac_fine` mirrors the band current into a main leg of 232 units and six binary legs of 1 to 32 units, all cascoded PMOS of 0.5u by 10u fingers. Each binary leg is steered by NMOS switches into the sum node or into a dump node. One unit is therefore 1/232 of the band current at every band, so the 63 units add 27.2 %, and the binary weights are finger counts of one device each. The ring on current-source loads goes as its tail current to about the 0.72, so the fine span and band ratio were raised from 23.5 % and 1.154 to keep the band overlap (note on the ring on current-source loads).
 
-The dump node is held near the sum voltage, so that a leg's drain hardly moves when its bit switches. With the off side at VSS, a leg that was switched on had to charge its drain up to the sum voltage from sum itself, and every code step of several bits lengthened the ck period for about 30 ns (see the code-step note). A dump leg of 64 units, mirrored and cascoded like the binary legs, always feeds the dump, and a diode of five fingers of the sum diode's size (2u by 4u) holds it. The dump then carries 127 - code units in five fingers against 268 + code units in the sum diode's 21, so the two current densities are equal at code 51, and the leg keeps the diode on at code 63, where no bit is off. Because the dump's current falls as the code rises, the match holds only near code 51. At typ the dump lies within 2 mV of sum from code 48 to 52 and within 20 mV from code 40 to 63, and it rises to 74 mV above sum at code 0 (band 7). The dump leaves sum's currents alone and adds 64 units to the supply current.
+The legs' gates reach the reference diode through a second low-pass of the same rppd and cap_cmim, with the capacitor on VDD as the PMOS gates it holds, so the band mirrors' noise stays out of the loop band. Its node moves with the band, so a transmission gate of 8u devices shorts it while band_bypass is high, which the controller's bypass_band holds through band search, band moves and mode changes. At 2u the filter had not followed the band's start-up when released, and vtail moved by 153 uV; at 8u the bias bench's release of both bypasses moves it by 43.0 uV, under a quarter of an LSB (88 uV).
+
+The dump node is held near the sum voltage, so that a leg's drain hardly moves when its bit switches. With the off side at VSS, a leg that was switched on had to charge its drain up to the sum voltage from sum itself, and every code step of several bits lengthened the ck period for about 30 ns (see the code-step note). A dump leg of 64 units, mirrored and cascoded like the binary legs, always feeds the dump, and a diode of five fingers of the sum diode's size (2u by 4u) holds it. The dump then carries 127 - code units in five fingers against 232 + code units in the sum diode's 21 (the match below was measured with the 268-unit main leg), so the two current densities are equal at code 51, and the leg keeps the diode on at code 63, where no bit is off. Because the dump's current falls as the code rises, the match holds only near code 51. At typ the dump lies within 2 mV of sum from code 48 to 52 and within 20 mV from code 40 to 63, and it rises to 74 mV above sum at code 0 (band 7). The dump leaves sum's currents alone and adds 64 units to the supply current.
 
 Each sum-side switch also has a dummy of half its width on sum, with drain and source tied and its gate on the bit's complement (0.5u for bits 0 to 2, 1u for bits 3 to 5). A switch that turns off releases its channel charge, and about half of it goes into sum, while the dummy turns on at the same moment and takes that charge back. Without the dummies a step such as 47 to 48, where 5u of switches turn off and only 2u turn on, still pulled sum down by 2 mV (see the note on the sum node's dummy switches).
 
-`dac_tail` takes the sum into a weak-inversion NMOS diode of 21 fingers of 2u. Seventeen fingers of 1.955u always feed the PMOS mirror into the master, four fingers of 2.2u are added while up is high, and four are removed while dn is high, so the step is 8.8u/42u = 0.21 of the sum. That is 10 % more than four plain fingers, so that the bandwidth at the slow corner reaches its limit (see the note on the proportional step at the slow corner). The legs at rest add up to 42.035u against the diode's 42u, so the tail current at rest is 0.08 % above the sum. The PMOS mirror into the master is cascoded from the fine DAC's cascode bias, so vtail does not reach the mirror's drain. The master's cap_cmim is 68u by 68u (about 7 pF).
+`dac_tail` takes the sum into a weak-inversion NMOS diode of 21 fingers of 2u. Seventeen fingers of 1.826u always feed the PMOS mirror into the master, four fingers of 2.75u are added while up is high, and four are removed while dn is high, so the step is 11u/42u = 0.262 of the sum, raised from 0.21 because the ring on current-source loads answers its tail current to about the 0.72. The legs at rest add up to 42.035u against the diode's 42u, so the tail current at rest is 0.08 % above the sum. The PMOS mirror (32u into 66u) feeds a master of two units of 5u by 0.5u, so the master's own noise is a smaller share of each stage tail's six units; it is cascoded from the fine DAC's cascode bias, so vtail does not reach the mirror's drain. The master's cap_cmim is 96u by 96u (about 14 pF), twice the area for twice the master's gm, so tau stays near 27 ns at band 0 code 0.
 
 The device ratios sit about 10 % above the loop values because the master's own DIBL compresses every step in a copy at a fixed drain voltage, see the dac-master-compression note.
 
 ## Results
+
+The tables below were measured before the ring on current-source loads, with the 268-unit main leg, a band ratio of 1.154, alpha of 0.21 and a master of one unit; the DAC bench's own rows in the clean-clone CI run are in the datasheet.
 
 `benches/dac.py` drives the dac from the real bias, sets the bits through sg13g2_buf_1, loads vtail with three ring tail gates (30u by 0.5u) and reads I_m with a copy of the master at 0.6 V. All figures are from that copy except imaster, which is the master itself. DNL uses LSB = (I(63) - I(0))/63 and is the worst of bands 0 and 7. Tau is the time to 63 % after a step of up, at band 0 code 0 and at band 7 code 63.
 

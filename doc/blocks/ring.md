@@ -1,8 +1,8 @@
 # Ring
 
-The ring is three source-coupled NMOS stages in a loop, with the wrap crossed so that the loop inverts. Each stage has a tail of six copies of the DAC's master (5u by 0.5u) under a cascode, a 60u pair and a symmetric load on each side: a diode-connected PMOS in parallel with a PMOS whose gate is vbp. A cap_cmim of 6u by 6u on every output makes a linear part of the node load, so the frequency follows the tail current rather than the device capacitances.
+The ring is three source-coupled NMOS stages in a loop, with the wrap crossed so that the loop inverts. Each stage has a tail of six copies of a DAC master unit (5u by 0.5u) under a cascode, a 40u pair, and on each side a diode-connected PMOS and a PMOS current source with its gate on vbp, both 40u by 0.26u. A cap_cmim of 3.5u by 3.5u on every output sets the range.
 
-The replica sets vbp. It is half a stage (three master copies, half the cascode, one pair device with its gate at VDD) driving one full-size load, so its load carries the current that each load of the ring carries at the crossing point. An amplifier holds that load's drop equal to the drop of iref_sw in an rppd resistor hung from VDD, about 0.18 V at typ. The mirror that feeds the resistor (32.5u of rppd) is a 4u by 4u device matched to its 4u by 4u reference. Its gate sits behind the same 7 kHz low-pass and bypass as the DAC's input (doc/blocks/dac.md), so the bias core's noise is filtered on the swing reference exactly as on vtail, where the two cancel at low frequency. vbp's 0.5 pF compensation capacitor goes to VDD, so vbp follows a fast supply step with the loads' sources. The rhigh pushing trim of the first matched mirror is gone, because the kit's rppd, rsil and cap_cmim are the only passives this IP uses (note on the removed trim). Note that at full current the diode loads clamp the swing at about 0.4 V at every corner, so the frequency follows the tail current more than this reference (note on the ring's frequency at the crossings). The load's conductance at the crossing point is then proportional to the tail current, and so is the frequency. Both inputs of the amplifier sit near VDD, so two NMOS followers shift them down into the range of its NMOS pair. The cascode bias comes from iref_sw through a PMOS mirror into a 4u by 4u diode at 80 uA, decoupled by 1 pF.
+vbp is the gate of a third 40u by 0.26u PMOS diode, fed by three master copies under a cascode, so each current source carries half of a stage tail as a device ratio and follows every change of the master current at once. The conducting side's current splits evenly between its diode and its current source, so the low level is one V_SG of the diode at half the tail current, 0.38 to 0.47 V over the range at typ, and the rise and fall currents are both half the tail. At a fixed vbp, more tail current goes into the diode and the swing grows only as its V_SG, so the ring speeds up: its frequency rises with its tail current with no loop in between, and goes as about the 0.72 power of it (note on the ring on current-source loads). vbp hangs from VDD through its diode, so it follows a fast supply step with the loads' sources. The replica block keeps only this vbp diode and the cascode bias, which comes from iref_sw through a PMOS mirror into a 4u by 4u diode at 80 uA, decoupled by 1 pF. The replica's amplifier, swing resistor and swing filter of the symmetric-load ring are gone, and with them its ref_bypass input.
 
 ring_rst drives a 2u NMOS that pulls stage 1's outn towards VSS, which stops the ring with stage 1 low on outn and the other stages following. The buffer is an NMOS pair with a PMOS mirror load, tailed by two master copies, followed by a small inverter, sg13g2_inv_2 and sg13g2_inv_8.
 
@@ -10,22 +10,30 @@ ring_rst drives a 2u NMOS that pulls stage 1's outn towards VSS, which stops the
 
 | cell | port order |
 |---|---|
-| ring | vtail iref_sw ring_rst ref_bypass ck VDD VSS |
+| ring | vtail iref_sw ring_rst ck VDD VSS |
 | ring_stage | inp inn vtail vcas vbp rst outp outn VDD VSS |
-| ring_replica | vtail iref_sw vbp vcas VDD VSS ref_bypass |
+| ring_replica | vtail iref_sw vbp vcas VDD VSS |
 | ring_buffer | inp inn vtail ck VDD VSS |
 
 ## Stage devices
 
 | device | W / L | fingers, copies | why |
 |---|---|---|---|
-| tail | 5u / 0.5u | m = 6 | six master copies |
+| tail | 5u / 0.5u | m = 6 | six master unit copies |
 | cascode | 40u / 0.5u | ng = 4 | holds the tail's drain off the supply |
-| pair | 60u / 0.26u | ng = 8 | near weak inversion for gain, twice minimum length |
-| diode load | 8u / 0.26u | ng = 2 | clamps the swing |
-| biased load | 12u / 0.26u | ng = 2 | vbp stays above 0.3 V at full current |
+| pair | 40u / 0.26u | ng = 8 | twice minimum length; 40u keeps the next stage's gate load down |
+| diode load | 40u / 0.26u | ng = 8 | carries half the tail and sets the swing at its V_SG; twice minimum length, four times the first cut's load area with the current source |
+| current-source load | 40u / 0.26u | ng = 8 | a copy of the vbp diode, half the tail at once |
 | reset, dummy | 2u / 0.13u | | reset on outn, matching drain on outp |
-| output cap | 6u x 6u cap_cmim | | about 55 fF per output |
+| output cap | 3.5u x 3.5u cap_cmim | | about 19 fF per output, sets the range |
+
+| replica device | W / L | fingers, copies | why |
+|---|---|---|---|
+| feed-forward copies | 5u / 0.5u | m = 3 | half a stage tail from the master |
+| their cascode | 20u / 0.5u | ng = 2 | the stage tails' density, so the copies' drains sit as theirs |
+| vbp diode | 40u / 0.26u | ng = 8 | matched to the stage current sources |
+| cascode bias mirror and diode | 4u / 4u | m = 1 to 4 | 80 uA into vcas near 0.8 V |
+| vcas capacitor | 26u x 26u cap_cmim | | 1 pF against the tail edges |
 
 ## Results
 
@@ -33,86 +41,58 @@ ring_rst drives a 2u NMOS that pulls stage 1's outn towards VSS, which stops the
 
 The nominal runs of the 400 and 800 MHz points also write ck at the tile load, and the bench reads its duty cycle at half supply and its mean 10 to 90 % rise and fall times over the same ten cycles (duty_400_pct, rise_400_ps, fall_400_ps and the same at 800). A point outside the range prints none of these. We aim for a duty cycle of 45 to 55 % at every corner and crossing, which no row checks yet. At 50 steps a cycle an edge gets only four or five time points, and at 800 MHz and typ the edges read 3 to 5 % longer than at 250 steps a cycle (a hand run of that point alone), while the duty cycle moves by less than 0.05 percentage points.
 
-The table comes from the ringdac bench run by hand on the schematic after the swing mirror was matched (one deck at a time). The signoff run's figures are in the datasheet.
+The tables come from the ringdac bench run by hand on the schematic of the ring on current-source loads as landed, with RAKKEL_CORES=3 beside other benches (folders `/work/runs/p3/ringdac_*`, kept outside the project). The crossings below are of the same ring with a master of one unit (`/work/runs/p1`), which ran about 2 % faster. The clean-clone CI run's figures are in the datasheet.
 
 | figure | typ | slow | fast |
 |---|---|---|---|
-| f_low_mhz (band 0, code 0) | 306.3 | 323.4 | 322.5 |
-| f_high_mhz (band 7, code 63) | 908.8 | 846.4 | 944.9 |
-| overlap_min_pct | 5.31 | 4.92 (fails) | 5.33 |
-| pushing_pct_per_pct | 0.267 | 0.376 (fails) | 0.097 |
-| stage_gain_min (band 7, code 63) | 4.31 | 3.88 | 5.03 |
-| gain_mhz_per_code at 800 MHz | 2.66 | 2.07 | 2.38 |
-| gain at 800 MHz, MHz per uA of master current | 13.8 | 10.2 | 13.8 |
-| power_mw at 800 MHz | 2.45 | 2.49 | 2.57 |
-| ringdac CPU, one deck at a time | 1047 s | 1020 s | 1102 s |
+| f_low_mhz (band 0, code 0) | 339.6 | 380.2 | 350.2 |
+| f_high_mhz (band 7, code 63) | 846.8 | 869.8 | 876.2 |
+| overlap_min_pct | 6.16 | 5.49 | 6.38 |
+| pushing_pct_per_pct | 0.286 | 0.425 (fails) | 0.199 |
+| stage_gain_min | 6.63 | 5.97 | 6.46 |
+| power_mw at 800 MHz | 2.57 | 2.47 | 2.67 |
 
 | band | typ, codes 0 / 32 / 63 (MHz) | slow | fast |
 |---|---|---|---|
-| 0 | 310.5 / 340.8 / 370.2 | 364.5 / 394.3 / 422.4 | 332.3 / 371.2 / 409.6 |
-| 1 | 350.8 / 386.0 / 420.4 | 403.9 / 437.1 / 468.3 | 383.9 / 429.8 / 474.9 |
-| 2 | 396.7 / 438.0 / 478.6 | 445.4 / 482.1 / 516.5 | 444.1 / 497.7 / 550.0 |
-| 3 | 451.6 / 500.5 / 548.6 | 493.3 / 534.6 / 572.6 | 515.0 / 577.3 / 637.0 |
-| 4 | 514.5 / 572.5 / 629.5 | 547.8 / 592.8 / 634.8 | 595.5 / 666.4 / 733.5 |
-| 5 | 591.1 / 659.3 / 725.5 | 606.5 / 655.9 / 702.2 | 688.2 / 767.2 / 841.1 |
-| 6 | 680.0 / 758.8 / 834.1 | 667.7 / 721.8 / 771.8 | 791.0 / 877.8 / 958.4 |
-| 7 | 783.4 / 872.5 / 956.7 | 736.7 / 795.5 / 849.9 | 904.0 / 998.3 / 1085.8 |
+| 0 | 339.6 / 372.0 / 402.5 | 380.2 / 413.9 / 445.1 | 350.2 / 384.4 / 416.5 |
+| 1 | 379.2 / 415.4 / 449.3 | 421.6 / 458.7 / 493.2 | 391.4 / 429.5 / 465.1 |
+| 2 | 421.3 / 461.6 / 499.1 | 463.7 / 504.5 / 542.2 | 435.8 / 478.0 / 517.5 |
+| 3 | 470.1 / 514.9 / 556.7 | 513.2 / 558.0 / 599.3 | 486.5 / 533.3 / 576.9 |
+| 4 | 519.9 / 569.6 / 615.9 | 565.0 / 614.0 / 659.1 | 538.0 / 589.8 / 638.0 |
+| 5 | 579.6 / 634.7 / 686.2 | 624.2 / 677.7 / 726.6 | 599.6 / 656.8 / 710.1 |
+| 6 | 643.4 / 704.5 / 761.3 | 684.1 / 741.6 / 793.7 | 666.1 / 729.4 / 788.3 |
+| 7 | 716.3 / 783.7 / 846.8 | 752.4 / 814.1 / 869.8 | 741.0 / 810.8 / 876.2 |
 
-The slow corner misses overlap and pushing. There the bias delivers about 40 % more current than at typ, so iref_sw raises the replica's drop to about 0.26 V, and the ring moves towards the regime in which the on device of the pair leaves saturation (see the ring-swing-clipping note). The frequency then rises less than the current across each band and grows with the supply.
+The slow corner gives the highest frequencies at band 0, because the constant-gm core gives about 40 % more current there while the swing, one V_SG, grows less; it sets the margin of the lowest-frequency row (380.2 against 400 MHz).
 
-ck's duty cycle and edges come from a later hand run of the ringdac bench on the schematic, after vbp's capacitor was referenced to VDD, one corner at a time. The crossings are slow transistors at −40 C and fast transistors at 125 C and 1.14 V. At both crossings two operating points lie outside the range, so pushing_pct_per_pct is not printed there.
-
-| figure | typ | slow | fast | slow, −40 C | fast, 125 C |
-|---|---|---|---|---|---|
-| range (MHz) | 301.9 to 870.8 | 318.8 to 815.0 | 320.8 to 928.3 | 179.2 to 625.9 | 523.3 to 1136.8 |
-| pushing_pct_per_pct | 0.329 (fails) | 0.448 (fails) | 0.173 | not printed | not printed |
-| pushing_in_range_pct_per_pct | 0.329 | 0.448 | 0.173 | 0.280 (400 to 600 MHz) | 0.230 (600 to 800 MHz) |
-| duty_400_pct | 47.16 | 48.31 | 45.68 | 49.42 | |
-| rise_400_ps / fall_400_ps | 120.4 / 98.8 | 153.7 / 133.5 | 95.1 / 84.0 | 143.3 / 122.5 | |
-| duty_800_pct | 48.50 | 50.95 | 46.49 | | 47.27 |
-| rise_800_ps / fall_800_ps | 107.7 / 89.9 | 147.0 / 126.0 | 79.7 / 69.4 | | 101.1 / 93.1 |
-| ringdac CPU | 348 s | 331 s | 364 s | 306 s | 283 s |
-
-Every duty cycle lies within 45 to 55 %, with the least margin at fast and 400 MHz. The rise is 8 to 22 ps slower than the fall at every point.
+At the crossings, with one master unit, slow transistors at -40 C give 179.5 to 522.8 MHz and fast transistors at 125 C and 1.14 V give 651.2 to 1317.1 MHz, with overlaps of 6.84 and 3.95 % and pushing over the points in range of 0.282 and 0.273 %/%. The swing is one V_SG of a PMOS diode, which rises when cold and at the slow corner, while the tail current still follows the constant-gm core, so the spread between corners is wider than with the old replica (667.4 and 528.7 MHz at the same ends). The reference that follows 1/R is the fix; the rows stay on the pending list.
 
 ### Tail step
 
-`benches/ring_step.py` drives vtail from the levels of a copy of the master diode, because the DAC's 25 ns master node would hide the replica. The master current comes from a table by corner (54, 78 and 40 uA at typ, slow and fast) and rises by 17 %, first as a 2 ns pulse at 20 ns, then as a step at 40 ns that falls back at 60 ns. Each edge takes 100 ps. An AC run of vbp against vtail gives the replica pole. Settling and rise times are read on per-period averages of ck, so they carry about one output period of resolution.
+`benches/ring_step.py` drives vtail from the levels of a copy of one master unit, because the DAC's 25 ns master node would hide the ring's own answer. The unit's current comes from a table by corner (64, 69 and 61 uA at typ, slow and fast, near 800 MHz for the ring on current-source loads) and rises by 17 %, first as a 2 ns pulse at 20 ns, then as a step at 40 ns that falls back at 60 ns. Each edge takes 100 ps. An AC run of vbp against vtail gives the pole of vbp's diode, still printed as replica_pole_mhz. Settling and rise times are read on per-period averages of ck, so they carry about one output period of resolution.
 
 The ring must answer a step of tail current with the right sign within one output period. We judge that on the stage outputs rather than on ck. Each stage's differential output crosses zero twice a period, so the three stages give six crossings a period, and the frequency is taken over every interval between successive crossings. The stage delays differ by up to 3 %, so each interval is scaled by its own share of the period over the 5 ns before the step. This gives one sample every stage delay (170 to 290 ps in these runs), and the moment at which the frequency changes side is interpolated between samples. In the settled states the samples scatter by at most 1.2 % of the step rms. The right-sign time is measured from the start of the vtail edge to the moment after which the frequency stays on the right side of its mean over the 2 ns before the step. The wrong-way peak is the largest excursion the other way, in percent of the settled change. right_sign_periods is the worse of the two steps in periods of the frequency that each step settles to, and wrong_way_peak_pct is the worse of the two peaks.
 
-The schematic ring of commit e5bb6be, with Ccomp to VDD and no pushing trim, gives the following (hand runs `/work/runs/ringstep/ring_step_typ`, `ring_step_slow` and `ring_step_fast`).
+The ring on current-source loads gives the following (hand runs `/work/runs/p1/ring_step_typ`, `ring_step_slow` and `ring_step_fast` of commit aa3dd10, one master unit, at the table's earlier currents of 54, 78 and 40 uA; the table was moved to 64, 69 and 61 uA after these runs). The old replica's figures, at currents that put it near 800 MHz, are in the last column.
 
-| figure | typ | slow | fast |
-|---|---|---|---|
-| master current | 54 uA | 78 uA | 40 uA |
-| f_start_mhz | 747.0 | 896.7 | 586.7 |
-| freq_step_pct | 16.15 | 10.64 | 15.80 |
-| replica_pole_mhz | 107.8 | 41.8 | 247.1 |
-| replica_settle_ns | 6.0 | 13.4 | 4.3 |
-| freq_rise_ns | 6.1 | 11.3 | 3.6 |
-| pulse_phase_cycles | 0.368 | 0.147 | 0.316 |
-| right_sign_up_ns | 2.09 | 2.82 | 0 |
-| right_sign_down_ns | 3.08 | 4.05 | 2.29 |
-| right_sign_periods | 2.30 | 3.62 | 1.34 |
-| wrong_way_up_pct | 20.8 | 23.8 | 0 |
-| wrong_way_down_pct | 53.3 | 46.0 | 42.0 |
-| wrong_way_peak_pct | 53.3 | 46.0 | 42.0 |
-| ngspice CPU | 6.7 s | 6.6 s | 6.5 s |
+| figure | typ, 54 uA | slow, 78 uA | fast, 40 uA | old replica at typ, 58 uA |
+|---|---|---|---|---|
+| f_start_mhz | 706.8 | 877.6 | 588.0 | 800.9 |
+| freq_step_pct for a 17 % step | 11.96 | 9.67 | 11.82 | 16.15 (at 54 uA) |
+| replica_pole_mhz | 368.9 | 438.5 | 334.1 | 96.3 |
+| replica_settle_ns | 1.38 | 2.63 | 2.63 | 6.0 (at 54 uA) |
+| freq_rise_ns | 1.16 | 1.41 | 0.91 | 6.1 (at 54 uA) |
+| pulse_phase_cycles | 0.131 | 0.145 | 0.093 | 0.368 (at 54 uA) |
+| right_sign_up_ns, right_sign_down_ns | 0, 0 | 0, 0 | 0, 0 | 2.32, 3.10 |
+| right_sign_periods | 0 | 0 | 0 | 2.48 |
+| wrong_way_peak_pct | 0 | 0 | 0 | 52.7 |
+| ngspice CPU | 5.7 s | 6.6 s | 6.2 s | 6.7 s |
 
-The table's master currents no longer put the ring near 800 MHz at slow and fast. With the table's entry set by hand to 58, 68 and 55 uA (`/work/runs/ringstep/masters.py`, hand runs `/work/runs/ringstep/at800_typ`, `at800_slow` and `at800_fast`), the ring starts at 800.9, 803.2 and 799.9 MHz and gives:
-
-| figure | typ, 58 uA | slow, 68 uA | fast, 55 uA |
-|---|---|---|---|
-| replica_pole_mhz | 96.3 | 47.5 | 165.3 |
-| right_sign_up_ns | 2.32 | 2.47 | 1.59 |
-| right_sign_down_ns | 3.10 | 3.89 | 2.41 |
-| right_sign_periods | 2.48 | 3.11 | 1.92 |
-| wrong_way_peak_pct | 52.7 | 42.8 | 53.1 |
-
-The ring misses the one-period requirement at every corner and both currents. The downward step is the worse one everywhere (see the note "Ring's wrong-way answer to a tail step").
+The ring answers a tail step with the right sign from its first sample at every corner, so the one-period requirement is met. The frequency step is 0.57 to 0.70 of the current step within a few periods, the ring's own law, where the old replica reached 0.95 only after its loop had turned the wrong-way start round. The proportional pulse's phase is smaller for the same reason, and alpha at the DAC's sum was raised from 0.21 to 0.262 to keep the bandwidth (doc/blocks/dac.md).
 
 ## Supply step
+
+On the ring on current-source loads vbp is a diode on VDD, so it follows a fast supply step by itself. ring_supply by hand at typ (`/work/runs/p3/supply_typ`, commit df3cc49, band 7 code 40 at 799.9 MHz) gives a kick of +0.105 %/% in the first nanoseconds, 1.17 times the static 0.089 %/%, settling in 243 ns, with a fitted transfer of +547 MHz/V over 1.1 ns, -613 MHz/V over 2.2 ns and +76 MHz/V over 68.5 ns on a static 59.6 MHz/V, and 4.59 ps per mV of white supply noise through the model's nominal loop. The rest of this section describes the symmetric-load ring that came before, whose figures the table gives.
 
 The loads are PMOS devices with their sources on VDD, and the gate of each biased load is vbp. A fast change of VDD therefore changes the gate drive of every biased load at once, unless vbp moves with VDD. vbp's 0.5 pF compensation capacitor (Ccomp) goes to VDD, so vbp follows a fast supply change and the replica's amplifier only corrects the slow error. With Ccomp to VSS, vbp stayed put for the first nanoseconds and the ring ran fast by 31 times its final change (note "Ring frequency kick on a supply step").
 
@@ -154,7 +134,7 @@ Note that removing the rhigh trim raised the pushing at the 800 MHz point to 0.2
 
 ## Layout
 
-A first cut is drawn by `layout/ring.tcl` (`make layout`) from the kit's own device generators with the schematic's sizes. It is one row of 293 um by 77 um: the NMOS devices below a metal3 channel, the PMOS devices and the MIM capacitors above it, with the replica at the left (its matched pairs drawn A B B A), then an interleaved array of the stage and replica tails, the three stages, and the buffer with ck at the right edge. Each device's gate, drain and source bars meet metal4 risers that drop onto one metal3 track a net. `signoff run signoff/ring.toml --only drc,lvs,pex` gives zero DRC errors and an LVS match, and `signoff extract signoff/ring.toml ring` writes build/extracted/ring.spice.
+A first cut of the symmetric-load ring that came before is drawn by `layout/ring.tcl` (`make layout`) from the kit's own device generators with that schematic's sizes, kept in layout/first_cut with its stage and replica for LVS. The ring on current-source loads is not drawn yet. It is one row of 293 um by 77 um: the NMOS devices below a metal3 channel, the PMOS devices and the MIM capacitors above it, with the replica at the left (its matched pairs drawn A B B A), then an interleaved array of the stage and replica tails, the three stages, and the buffer with ck at the right edge. Each device's gate, drain and source bars meet metal4 risers that drop onto one metal3 track a net. `signoff run signoff/ring.toml --only drc,lvs,pex` gives zero DRC errors and an LVS match, and `signoff extract signoff/ring.toml ring` writes build/extracted/ring.spice.
 
 The extracted ring in the ringdac deck, against the schematic ring in the same deck:
 
