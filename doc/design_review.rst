@@ -196,7 +196,7 @@ The loop with its first drawn ring was read and run again in a clean clone, with
    * - N1
      - The random jitter estimate at typ is 138 to 162 ps, almost all of it from the ring's control (the replica 95 ps, the bias and DAC most of the rest), because every change of frequency goes through the replica.
      - high
-     - Open, with the ring's own part and the replica's now within their budgets. The ring runs on current-source loads whose gate, vbp, is a diode fed by master copies, so the replica's amplifier is gone and vbp counts 1.0 ps at typ; the loads at twice the minimum length and four times the first cut's area take the ring's own part to 7.0 ps (note on the ring on current-source loads). The fine DAC's band reference sits behind a 7 kHz low-pass with its own bypass, and the master is two units. By hand at typ the stand-alone estimate went from 99.1 ps to 41.1, 26.9 and 22.3 ps over these three attempts, and the model bench gave 36.3 ps for the first of them (23.0 and 23.2 ps at slow and fast with the second). What is left is the DAC tail's master, PMOS mirror and sum diode, after every filter, which need a lower gm/I than the headroom at slow now allows. The earlier attempts are in the notes on the control structure attempts and on the sizing attempt.
+     - Open, with the ring's own part and the replica's now within their budgets. The ring runs on current-source loads whose gate, vbp, is a diode fed by master copies, so the replica's amplifier is gone and vbp counts 1.0 ps at typ; the loads at twice the minimum length and four times the first cut's area take the ring's own part to 7.0 ps (note on the ring on current-source loads). The fine DAC's band reference sits behind a 7 kHz low-pass with its own bypass, and the master is two units. By hand at typ the stand-alone estimate went from 99.1 ps to 41.1, 26.9 and 22.3 ps over these three attempts, and the model bench of the clean-clone ``.ci/run`` of commit f4f20aa gives 19.8 ps at typ (ring 6.3, vtail path 18.7, replica and vbp 1.0), against 82.8 ps in that of commit ca3526d. What is left is the DAC tail's master, PMOS mirror and sum diode, after every filter, which need a lower gm/I than the headroom at slow now allows. The earlier attempts are in the notes on the control structure attempts and on the sizing attempt.
      - ``model`` prints the jitter by source (ring, vtail path, replica and vbp, bias core) at typ, and at slow and fast for information. ``jitter_rms`` stands in ``signoff/pending``.
    * - N2
      - At ss, 1.14 V and -40 C the 0.5u by 0.5u swing mirror passed 0.6 of its reference, the swing reference fell to 59 mV, the stage gain to 1.82 at band 7, and the ring stopped above band 1.
@@ -266,12 +266,12 @@ The loop with its first drawn ring was read and run again in a clean clone, with
    * - D1
      - A slow replica servo with a feed-forward of the alpha step alone sends each code step the wrong way first, and the limit cycle visits 6 to 15 codes.
      - high
-     - The stage's frequency now rises with its tail current at a fixed vbp, and vbp follows every change of the master current at once as a device ratio (a diode fed by three master copies), with no servo. The model bench's held-vbp fit gives a direct term of +0.81, +0.43 and +0.90 at typ, slow and fast (-0.51 at typ before), and its limit-cycle sweep spans one code at every corner (hand runs of the note on the ring on current-source loads). The model's plant and linear part keep the direct term, feed-forward and optional servo, and a model test still shows the failure of a wrong-sign direct term with a slow servo.
+     - The stage's frequency now rises with its tail current at a fixed vbp, and vbp follows every change of the master current at once as a device ratio (a diode fed by three master copies), with no servo. The model bench's held-vbp fit gives a direct term of +0.77, +0.43 and +0.90 at typ, slow and fast (-0.51 at typ before), and its limit-cycle sweep spans one code at every corner (clean-clone ``.ci/run`` of commit f4f20aa). The model's plant and linear part keep the direct term, feed-forward and optional servo, and a model test still shows the failure of a wrong-sign direct term with a slow servo.
      - ``tests/test_model.py``; ``model`` prints ``ring_direct`` at every corner; the loop's transistor run shows the code steps each way.
    * - D2
      - The proportional step rests on a matched feed-forward, and the bandwidth row holds only for a gain of 0.99 to 1.08.
      - high
-     - The model bench sweeps the feed-forward ratio to 0.95 and 1.05 with the fitted direct term and prints bandwidth and phase margin for each: 1.82 to 2.64 MHz and at least 63.1 degrees over the three corners by hand on the current-source loads. ring_step prints the time after a tail step until the ring's frequency keeps the right sign: 0 output periods at typ, slow and fast, against 2.5, 3.1 and 1.9 with the old replica, because the stage's own answer now has the right sign.
+     - The model bench sweeps the feed-forward ratio to 0.95 and 1.05 with the fitted direct term and prints bandwidth and phase margin for each: 1.82 to 2.68 MHz and at least 62.9 degrees over the three corners in the clean-clone ``.ci/run`` of commit f4f20aa, on the current-source loads. ring_step prints the time after a tail step until the ring's frequency keeps the right sign: 0 output periods at typ, slow and fast, against 2.5, 3.1 and 1.9 with the old replica, because the stage's own answer now has the right sign.
      - ``model`` prints ``bw_min_ff_mhz``, ``bw_max_ff_mhz`` and ``pm_min_ff_deg`` at every corner; ``ring_step`` prints ``right_sign_periods``.
    * - D3
      - The plan's jitter allowance used the first-order formula, 1.4 times loose in rms.

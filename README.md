@@ -12,50 +12,52 @@ Rakkel is a per-tile clock generator for IHP SG13G2 with 1.2 V sg13_lv devices. 
 
 ## Results
 
-Figures marked schematic come from transistors with junction areas and estimated wire loads. The ring has a first drawn cut, judged on its own (below), and every figure of this table comes from the schematic ring, resized since that cut. Figures marked model come from the phase-domain model fitted at that corner by its own block simulations. Random jitter is an estimate from .noise and the impulse sensitivity function, with the reference taken as ideal. Every figure comes from one `.ci/run` of commit ca3526d in a clean clone on 8 cores, whose `signoff run signoff/rakkel.toml` ended SIGNOFF OPEN with 21 of 32 items passed, every miss on the pending list and the 3 planted faults caught. It does not meet the same rows as that of commit c3c18ed. Pushing at the two crossings, met there before, is now not measured, because the ringdac bench prints that row only when all five targets lie within the range. Pushing at typ now misses too, so its row is pending at typ and slow instead of at slow alone. Every other status is unchanged. Between the two runs the ring's control changed (below). The highest frequency moved by -0.5 to +3.5 %, pushing rose at every corner, the loop bench's period jitter rose from 8.38 to 11.03 ps at typ, and the random jitter estimate fell. The full tables, with every corner and the CPU time of each run, are in the [datasheet](doc/datasheet.md).
+Figures marked schematic come from transistors with junction areas and estimated wire loads. The ring has a first drawn cut of its earlier symmetric-load design, judged on its own (below); every figure of this table comes from the schematic ring on current-source loads. Figures marked model come from the phase-domain model fitted at that corner by its own block simulations. Random jitter is an estimate from .noise and the impulse sensitivity function, with the reference taken as ideal. Every figure comes from the `.ci/run` of commit f4f20aa in a clean clone on 8 cores, whose `signoff run signoff/rakkel.toml` ended its spec check OPEN with 22 of 32 items passed and every miss on the pending list. Its planted fault on the proportional branch did not apply to the new DAC tail, so that run failed; the patch was made again against the landed tail, and the `.ci/run` of commit 07b7c36 (below) gives the faults. Against the `.ci/run` of commit ca3526d, band overlap at slow and pushing at typ are now met, relock is shorter, period jitter fell from 11.03 to 7.76 ps at typ, and the random jitter estimate fell from 82.8 to 19.8 ps. The full tables, with every corner and the CPU time of each run, are in the [datasheet](doc/datasheet.md).
 
 | row | limit | typ | slow | fast | source, bench | status |
 |---|---|---|---|---|---|---|
-| lowest frequency, band 0 code 0 | at most 400 MHz | 307.0 | 323.1 | 326.1 | schematic, ringdac | met |
-| highest frequency, band 7 code 63 | at least 800 MHz | 914.6 | 841.6 | 978.2 | schematic, ringdac | met |
-| band overlap | at least 5 % | 5.31 | 4.90 | 5.40 | schematic, ringdac | pending at slow |
-| pushing at a fixed code | at most 0.3 %/% | 0.338 | 0.459 | 0.159 | schematic, ringdac | pending at typ and slow |
-| smallest bandwidth over the five points | at least 1.5 MHz | 2.21 | 2.06 | 2.06 | model, model | met |
-| largest bandwidth over the five points | at most 3 MHz | 2.68 | 2.24 | 2.50 | model, model | met |
-| smallest phase margin | at least 50 degrees | 69.8 | 67.9 | 72.0 | model, model | met |
-| longest relock to 0.5 %, presets stored at typ and 10 and 20 codes off | at most 3 us (stretch 1.5) | 0.34 | 1.18 | 2.56 | model, model | met; stretch missed at fast |
-| random jitter, 10 kHz to 25 MHz at 800 MHz | at most 15 ps rms (stretch 10) | 82.8 | | | model, estimate from .noise and the impulse sensitivity function | pending |
+| lowest frequency, band 0 code 0 | at most 400 MHz | 339.6 | 379.1 | 350.1 | schematic, ringdac | met |
+| highest frequency, band 7 code 63 | at least 800 MHz | 846.7 | 868.0 | 876.2 | schematic, ringdac | met |
+| band overlap | at least 5 % | 6.15 | 5.49 | 6.37 | schematic, ringdac | met |
+| pushing at a fixed code | at most 0.3 %/% | 0.287 | 0.424 | 0.198 | schematic, ringdac | pending at slow |
+| smallest bandwidth over the five points | at least 1.5 MHz | 2.11 | 1.90 | 2.04 | model, model | met |
+| largest bandwidth over the five points | at most 3 MHz | 2.64 | 2.55 | 2.55 | model, model | met |
+| smallest phase margin | at least 50 degrees | 67.5 | 63.5 | 70.2 | model, model | met |
+| longest relock to 0.5 %, presets stored at typ and 10 and 20 codes off | at most 3 us (stretch 1.5) | 1.24 | 0.40 | 1.22 | model, model | met, stretch met |
+| random jitter, 10 kHz to 25 MHz at 800 MHz | at most 15 ps rms (stretch 10) | 19.8 | 19.8 | 19.8 | model, estimate from .noise and the impulse sensitivity function; slow and fast for information | pending |
 | dead zone, worse sign | at most 60 ps | 31 | 41 | 22 | schematic, detector | met |
 | dead zone, 8 mismatch samples | at most 60 ps | 29 to 42 | | | schematic, detector | met |
-| fine DAC step less one LSB, 8 mismatch samples | at least -0.5 LSB | -0.147 worst | | | schematic, dac | met |
+| fine DAC step less one LSB, 8 mismatch samples | at least -0.5 LSB | -0.095 worst | | | schematic, dac | met |
 | lock at 800 MHz, typ | locked = 1 | 1 | | | schematic, loop (settling and transistor runs) | met |
 | lock at 800 MHz, every corner | locked = 1 | 1 | 1 | 1 | schematic, loop | met |
-| period jitter, noiseless ten-cycle transistor run | at most 12 ps | 11.03 | 9.03 | 8.99 | schematic, loop transistor run | met |
-| power at 800 MHz | at most 10 mW | 2.65 | | | schematic, loop transistor run | met |
-| model against the settling run, share of the 3 ns step | at most 20 % | 7.8 | 8.9 | 5.7 | model and schematic, loop | met |
+| period jitter, noiseless ten-cycle transistor run | at most 12 ps | 7.76 | 7.74 | 7.46 | schematic, loop transistor run | met |
+| power at 800 MHz | at most 10 mW | 2.78 | | | schematic, loop transistor run | met |
+| model against the settling run, share of the 3 ns step | at most 20 % | 7.5 | 9.2 | 4.1 | model and schematic, loop | met |
 | failed cases of the controller bench and reset test | 0 | 0 | | | RTL in Icarus around the model, logic | met |
 | cases run | at least 8 | 56 | | | RTL in Icarus around the model, logic | met |
 | routing violations, setup and hold slack | | | | | OpenROAD flow, not built yet | pending |
+
+The random jitter at typ splits into 6.3 ps from the ring's own devices, 18.7 ps from the vtail path and 1.0 ps from vbp, against the plan's budget of 8, 5 and 7 ps. The three totals at typ, slow and fast agree to 0.05 % by chance; their splits differ (vbp gives 6.0 ps at slow).
 
 The rows at the crossings of the specification's ranges run the ringdac and detector benches at the slow corner at -40 C and at the fast corner at 125 C and 1.14 V.
 
 | row | limit | slow, -40 C | fast, 125 C, 1.14 V | source, bench | status |
 |---|---|---|---|---|---|
-| lowest frequency, band 0 code 0 | at most 400 MHz | 186.7 | 528.7 | schematic, ringdac | pending at fast |
-| highest frequency, band 7 code 63 | at least 800 MHz | 667.4 | 1158.1 | schematic, ringdac | pending at slow |
-| band overlap | at least 5 % | 6.32 | 3.64 | schematic, ringdac | pending at fast |
+| lowest frequency, band 0 code 0 | at most 400 MHz | 177.6 | 627.0 | schematic, ringdac | pending at fast |
+| highest frequency, band 7 code 63 | at least 800 MHz | 515.3 | 1245.1 | schematic, ringdac | pending at slow |
+| band overlap | at least 5 % | 6.93 | 4.99 | schematic, ringdac | pending at fast |
 | pushing at a fixed code, over the five targets | at most 0.3 %/% | not printed | not printed | schematic, ringdac | not measured at either, pending |
 | dead zone, worse sign | at most 60 ps | 46 | 29 | schematic, detector | met |
 
-At each crossing two of the five targets lie outside the range (700 and 800 MHz when slow and cold, 400 and 500 MHz when fast and hot), so the ringdac bench prints no pushing for the row. Over the three targets within the range it gives 0.289 and 0.241 %/%, which no row judges. In the `.ci/run` of commit c3c18ed the row took those targets alone and was met, with the pushing trim since removed.
+At each crossing three of the five targets lie outside the range, so the ringdac bench prints no pushing for the row; over the targets within the range it gives 0.288 and 0.268 %/%, which no row judges. The spread between the corners at one band and code is wider than with the old replica (667.4 and 528.7 MHz at the same ends), because the ring's swing is now one V_SG of its load diode, which rises when cold, while the tail current still follows the constant-gm core. The reference that follows 1/R, planned for the crossings, is the fix.
 
-Three faults are planted in copies of the project by the same run, and each is caught. Detector catch flip-flops clocked two inverters later are caught by the dead zone, an inverted band-search comparison by the controller bench, and a proportional branch of half its size in dac_tail by the smallest bandwidth.
+Three faults are planted in copies of the project, each to be caught: detector catch flip-flops clocked two inverters later, by the dead zone; an inverted band-search comparison, by the controller bench; and a proportional branch of half its size in dac_tail, by the smallest bandwidth.
 
 The loop bench makes two runs at each corner (see the datasheet's loop section). The settling run has the detector, counter, DAC, bias and controller as built, with the ring and divider replaced by a fitted XSPICE oscillator, and is judged over its last 80 of 160 reference cycles after the loop closes. The transistor run has the whole PLL on transistors for ten reference cycles, started from a snapshot of the ring in steady state just above the lock, and shows a code step each way at every corner.
 
-The ring's control has three changes in this step. The band DAC's reference and the replica's swing mirror sit behind 7 kHz low-passes of rppd and cap_cmim, which the controller bypasses from reset until three REF edges after the ring starts, so the bias core's noise is filtered on vtail and on the swing reference alike. vbp's compensation capacitor goes to VDD, so a fast supply step now moves the ring by -0.45 %/% in its first nanoseconds instead of +5.0 %/% (`ring_supply` by hand at typ). The model bench's own supply step at its 800 MHz point gave -0.35 %/% in the `.ci/run` of commit ca3526d. The rhigh pushing trim, which the kit's allowed passives do not include, is gone, so pushing rose by 0.07 to 0.08 %/% at every corner (0.338, 0.459 and 0.159 %/% at typ, slow and fast in the `.ci/run` of commit ca3526d, against 0.261, 0.379 and 0.093 in that of commit c3c18ed). The random jitter estimate at typ fell from 109.8 ps (the `.ci/run` of commit c3c18ed) to 82.8 ps (the `.ci/run` of commit ca3526d), both from the model bench, with the replica and vbp now its largest source. Three attempts on the replica's structure itself, with current-source loads mirrored from the master, reached 38.6 ps in a copy but compressed the tuning range to 2.0 times, so they are recorded in the note on the control structure attempts, with the analysis of what sets the floor, and not landed. The ring also still answers a tail step the wrong way for two to three output periods (ring_step), which the same redesign must remove. At the crossings the frequency at one band and code still spreads by 1.74 at band 7 and 2.8 at band 0, because the frequency follows the tail current and its 1/R squared corner (see the note on the ring's frequency at the crossings), which the tracking reference is to fix.
+The ring's control changed in this step (note on the ring on current-source loads). Each side of a stage has a PMOS diode that sets the swing and a PMOS current source whose gate, vbp, is a matched diode fed by three master copies, so the ring's frequency rises with its tail current at a fixed vbp and vbp follows every change of the master at once. The replica's amplifier and its swing reference are gone. ring_step by hand now finds the right sign from the first sample after a tail step at every corner, where the old replica took 1.9 to 3.1 output periods. The loads are 40u by 0.26u, four times the first cut's area at twice the minimum length. The ring goes as about the 0.72 power of its tail current, so the fine span rose to 27.2 %, the band ratio to 1.165 and alpha at the DAC's sum to 0.262. The fine DAC's band reference now sits behind a 7 kHz low-pass that the controller's bypass_band shorts through band search, band moves and mode changes, and the master is two units. A supply step at 800 MHz at typ kicks the ring by +0.105 %/% in its first nanoseconds, 1.17 times its static change (ring_supply by hand). What is left of the jitter is the DAC tail's master, PMOS mirror and sum diode, which need a lower gm/I than the headroom at slow allows now.
 
-The ring, its replica and its buffer have a first drawn cut (`layout/ring.tcl`, 293 by 77 um), drawn before the swing mirror was matched, with zero DRC errors and an LVS match in `signoff/ring.toml` against the replica it was drawn from (`layout/first_cut`). Extracted, it runs at 0.83 to 0.87 of its schematic's frequency, because the layout adds 33 to 45 fF of wiring to each stage node. On the present bias its band 7 ends at 819.2, 674.6 and 941.7 MHz at typ, slow and fast (extracted layout, ring configuration of the `.ci/run` of commit ca3526d), so it misses 800 MHz at slow. The loop's benches use the resized schematic ring, and the next drawing waits until the ring's control is redesigned (see the layout first-cut note).
+The ring, its replica and its buffer have a first drawn cut of the earlier symmetric-load design (`layout/ring.tcl`, 293 by 77 um), with zero DRC errors and an LVS match in `signoff/ring.toml` against the stage and replica it was drawn from (`layout/first_cut`). Extracted, it ran at 0.83 to 0.87 of its schematic's frequency, because the layout adds 33 to 45 fF of wiring to each stage node. On the present bias and DAC its band 7 ends at 858.4, 706.8 and 977.9 MHz at typ, slow and fast (extracted layout, ring configuration of the `.ci/run` of commit f4f20aa), so it misses 800 MHz at slow. The ring on current-source loads is not drawn yet.
 
 Rows that are not met or not built yet are listed, with their reasons, in [signoff/pending](signoff/pending), which CI prints.
 

@@ -37,7 +37,7 @@ By hand on the schematic, each at one corner, RAKKEL_CORES=3, on a machine share
 | loop power_mw | 2.71 | | | 2.65 at typ |
 | loop locked, model_error_pct | 1, 6.56 | 1, 9.70 | 1, 3.95 | |
 
-The model and loop figures at typ are those of attempt 8 alone (the band filter came after they started, and it does not change a noiseless run); those at slow and fast include the band filter. None of them includes attempt 10, whose figures come from the clean-clone CI run.
+The model and loop figures at typ are those of attempt 8 alone (the band filter came after they started, and it does not change a noiseless run); those at slow and fast include the band filter. None of them includes attempt 10. The clean-clone `.ci/run` of commit f4f20aa, with attempt 10, met every row that these runs met, with a period jitter of 7.76, 7.74 and 7.46 ps and a model agreement of 7.5, 9.2 and 4.1 % at typ, slow and fast (README and datasheet).
 
 At the crossings (ringdac by hand, same commit) the spread between corners grew: slow transistors at -40 C give 179.5 to 522.8 MHz (667.4 MHz at the top before), and fast transistors at 125 C and 1.14 V give 651.2 to 1317.1 MHz (528.7 at the bottom before), with an overlap of 3.95 % there (3.64 % before). The swing is now one V_SG of a PMOS diode, which rises at -40 C and at the slow corner, while the tail current still follows the constant-gm core. These rows were already failing and stay on the pending list; the reference that follows 1/R (the plan's section on swing, tracking and the crossings) is the fix, and with a swing of one V_SG it should cancel more than before, because the frequency then goes as that reference over the swing.
 
@@ -50,7 +50,7 @@ At the crossings (ringdac by hand, same commit) the spread between corners grew:
 | before (ca3526d) | 21.8 / 59.3 / 76.2 / 99.1 | 82.8 | replica load and tail, shifters, amplifier |
 | 8, current-source loads | 7.0 / 40.4 / 1.1 / 41.1 | 36.3 (ring 6.3, vtail 35.6, replica 1.0; slow 23.0 and fast 23.2 with attempt 9) | band mirrors 30.0, DAC tail 24.3 |
 | 9, band reference filtered | 7.2 / 25.9 / 1.0 / 26.9 | not run | master diode 17.2, PMOS mirror 11.0 and 10.9 |
-| 10, master of two units | 7.0 / 21.1 / 1.1 / 22.3 | not run | master diode 11.9, PMOS mirror 10.8 (M12) and 7.5 (M13), sum diode 6.1, fine main leg 5.7 |
+| 10, master of two units | 7.0 / 21.1 / 1.1 / 22.3 | 19.8 in the clean-clone `.ci/run` of commit f4f20aa (ring 6.3, vtail 18.7, replica 1.0), 19.8 at slow and fast too | master diode 11.9, PMOS mirror 10.8 (M12) and 7.5 (M13), sum diode 6.1, fine main leg 5.7 |
 
 The ring's own part now meets its 8 ps budget (7.0 ps, L(1 MHz) of -94.5 dBc/Hz), and the replica and vbp part its 7 ps (1.0 ps). The vtail path stays above its 5 ps: after the band filter it is the DAC tail, whose master diode, PMOS mirror and sum diode sit after every filter, and the fine DAC's main leg.
 
