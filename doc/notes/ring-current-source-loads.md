@@ -58,4 +58,18 @@ A step of the ring, DAC and bias supply by 1 % at the 800 MHz point at typ (ring
 
 ## What is left
 
+The plan asks for mirrors and master at a gm/I of 6 per volt or less, and this step does not meet that. An operating point of the ringdac circuit at band 7 code 40 (800 MHz) at typ, with the ring at its balanced point (`/work/runs/gmi`, commit df3cc49), gives:
+
+| device | current | gm/I |
+|---|---|---|
+| master, two units (dac_tail M14) | 128.3 uA | 9.1 /V |
+| PMOS mirror into the master (M12, M13) | 62.3, 128.3 uA | 8.6 /V |
+| sum diode and always-on leg (M1, M2) | 63.4, 45.4 uA | 9.7, 9.8 /V |
+| fine DAC reference and main leg (M1, M4) | 56.5, 54.1 uA | 6.2, 6.3 /V |
+| band mirrors, stage A and B (M2, M8, M9, M13, M14) | 9.7 to 30.6 uA | 8.6 to 16.0 /V |
+| stage tail, six units | 358.8 uA | 9.3 /V |
+| vbp diode and a stage current source | 182.2, 172.5 uA | 10.1 /V |
+
+The band mirrors now sit behind the band filter and no longer count, but the master, the PMOS mirror and the sum diode sit after every filter and give most of the 18.7 ps that is left.
+
 The vtail path's 5 ps needs the master and the ring's tails at a gm/I of 6 per volt or less, and the PMOS mirror behind a filter or degenerated. A quick ring run at slow with the tail units at 2.5u by 1u (gm/I about 5 at 800 MHz) showed the tail leaving saturation at the top of the range: the frequency grew as the 0.45 power of the current between 70 and 90 uA, against 0.61 with the 5u by 0.5u units (`/work/runs/cs/q/v12_slow`, `v13_slow`). So at 1.14 V there is no room for a tail at that gm/I under the pair and the cascode, and the next step is rppd degeneration of a few tens of millivolts with the headroom taken from the swing, or the cascode's gate lowered at slow, checked at the slow and cold crossing where the stack has least room. The pushing row still fails at slow (0.422 %/%): the swing and the loads follow VDD, so what is left comes from the DAC's output, whose PMOS mirror sits on VDD.
