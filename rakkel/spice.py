@@ -211,6 +211,10 @@ def read_wrdata(path, columns):
         raise SimulationError(f"{path}: NaN or infinite values")
     if np.any(data[:, 2::2] != data[:, :1]):
         raise SimulationError(f"{path}: the time columns disagree")
+    # ngspice writes a run of equal times where its step falls below the printed precision;
+    # the last row of each run stands for it, and a time that goes back is left for the caller
+    keep = np.append(np.diff(data[:, 0]) != 0, True)
+    data = data[keep]
     return data[:, 0], [data[:, 2 * k + 1] for k in range(columns)]
 
 

@@ -97,6 +97,22 @@ def test_read_wrdata_one_row_one_vector(tmp_path):
     assert time.tolist() == [0.0] and value.tolist() == [0.6]
 
 
+def test_read_wrdata_keeps_the_last_of_equal_times(tmp_path):
+    rows = [[0.0, 0.0], [1e-12, 0.5], [1e-12, 0.6], [1e-12, 0.7], [2e-12, 1.0]]
+    path = write_wave(tmp_path / "wave.txt", rows)
+
+    time, (value,) = read_wrdata(path, 1)
+    assert time.tolist() == [0.0, 1e-12, 2e-12]
+    assert value.tolist() == [0.0, 0.7, 1.0]
+
+
+def test_read_wrdata_leaves_a_time_that_goes_back(tmp_path):
+    path = write_wave(tmp_path / "wave.txt", [[0.0, 0.0], [2e-12, 0.5], [1e-12, 0.6]])
+
+    time, _ = read_wrdata(path, 1)
+    assert time.tolist() == [0.0, 2e-12, 1e-12]
+
+
 @pytest.mark.parametrize("text, columns", [
     (None, 1),
     ("", 1),
