@@ -12,7 +12,7 @@ Rakkel is a per-tile clock generator for IHP SG13G2 with 1.2 V sg13_lv devices. 
 
 ## Results
 
-Figures marked schematic come from transistors with junction areas and estimated wire loads. The ring has a first drawn cut of its earlier symmetric-load design, judged on its own (below); every figure of this table comes from the schematic ring on current-source loads. Figures marked model come from the phase-domain model fitted at that corner by its own block simulations. Random jitter is an estimate from .noise and the impulse sensitivity function, with the reference taken as ideal. Every figure comes from the `.ci/run` of commit f4f20aa in a clean clone on 8 cores, whose `signoff run signoff/rakkel.toml` ended its spec check OPEN with 22 of 32 items passed and every miss on the pending list. Its planted fault on the proportional branch did not apply to the new DAC tail, so that run failed; the patch was made again against the landed tail, and the `.ci/run` of commit 07b7c36 (below) gives the faults. Against the `.ci/run` of commit ca3526d, band overlap at slow and pushing at typ are now met, relock is shorter, period jitter fell from 11.03 to 7.76 ps at typ, and the random jitter estimate fell from 82.8 to 19.8 ps. The full tables, with every corner and the CPU time of each run, are in the [datasheet](doc/datasheet.md).
+Figures marked schematic come from transistors with junction areas and estimated wire loads. The ring has a first drawn cut of its earlier symmetric-load design, judged on its own (below); every figure of this table comes from the schematic ring on current-source loads. Figures marked model come from the phase-domain model fitted at that corner by its own block simulations. Random jitter is an estimate from .noise and the impulse sensitivity function, with the reference taken as ideal. Every figure comes from the `.ci/run` of commit f4f20aa in a clean clone on 8 cores, whose `signoff run signoff/rakkel.toml` ended its spec check OPEN with 22 of 32 items passed and every miss on the pending list. Its planted fault on the proportional branch did not apply to the new DAC tail, so that run failed. The `.ci/run` of commit cf0029b, with the patch made again against the landed tail and the waveform reader mended (datasheet, CPU time), gave the same figure in every row, caught all 3 planted faults and passed, in 2,911 s and 297.0 + 1.4 CPU minutes. Against the `.ci/run` of commit ca3526d, band overlap at slow and pushing at typ are now met, relock is shorter, period jitter fell from 11.03 to 7.76 ps at typ, and the random jitter estimate fell from 82.8 to 19.8 ps. The full tables, with every corner and the CPU time of each run, are in the [datasheet](doc/datasheet.md).
 
 | row | limit | typ | slow | fast | source, bench | status |
 |---|---|---|---|---|---|---|
@@ -51,7 +51,7 @@ The rows at the crossings of the specification's ranges run the ringdac and dete
 
 At each crossing three of the five targets lie outside the range, so the ringdac bench prints no pushing for the row; over the targets within the range it gives 0.288 and 0.268 %/%, which no row judges. The spread between the corners at one band and code is wider than with the old replica (667.4 and 528.7 MHz at the same ends), because the ring's swing is now one V_SG of its load diode, which rises when cold, while the tail current still follows the constant-gm core. The reference that follows 1/R, planned for the crossings, is the fix.
 
-Three faults are planted in copies of the project, each to be caught: detector catch flip-flops clocked two inverters later, by the dead zone; an inverted band-search comparison, by the controller bench; and a proportional branch of half its size in dac_tail, by the smallest bandwidth.
+Three faults are planted in copies of the project by the `.ci/run` of commit cf0029b, and each is caught. Detector catch flip-flops clocked two inverters later are caught by the dead zone, an inverted band-search comparison by the controller bench, and a proportional branch of half its size in dac_tail by the smallest bandwidth (0.82 to 0.92 MHz over the corners).
 
 The loop bench makes two runs at each corner (see the datasheet's loop section). The settling run has the detector, counter, DAC, bias and controller as built, with the ring and divider replaced by a fitted XSPICE oscillator, and is judged over its last 80 of 160 reference cycles after the loop closes. The transistor run has the whole PLL on transistors for ten reference cycles, started from a snapshot of the ring in steady state just above the lock, and shows a code step each way at every corner.
 
