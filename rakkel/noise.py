@@ -84,7 +84,7 @@ SOURCES = (
     ("xdivider_in.", "other", "bench"),
     ("rnoise_input", "other", "bench"),
 )
-PART_NAMES = {"replica": "replica and its amplifier", "tail": "DAC tail (master, its mirrors and cap)",
+PART_NAMES = {"replica": "vbp diode, its master copies and the cascode bias", "tail": "DAC tail (master, its mirrors and cap)",
               "band": "band mirrors", "fine": "fine DAC", "bias": "bias core", "ring": "ring stages held in reset",
               "bench": "bench sources and loads"}
 SOURCE_NAMES = {"vtail": "vtail path", "replica": "replica and vbp", "other": "ring in reset and bench"}

@@ -17,7 +17,7 @@ which is the relation of Hajimiri and Lee (A General Theory of Phase Noise in El
 
 ## DAC, bias and supply
 
-With the ring held in reset, `.noise` gives the spectra of vtail (the DAC's master node, with its cap_cmim, so τ is already in it) and of vbp (the replica's output). The ring's gains to both come from pairs of short transients with 0.5 uA pushed into and out of each node, and the supply gain from two transients at ±2 % of VDD. vbp follows vtail through the replica (about −2 mV per mV), so a third `.noise` takes a behavioural source, the frequency change (∂F/∂vtail at fixed vbp) · v(vtail) + (∂F/∂vbp) · v(vbp), as its output. The noise that vtail and vbp share, mostly the bias core's, then adds or cancels with its true sign. vtail alone, with the gain that includes the replica's response, is printed as a check.
+With the ring held in reset, `.noise` gives the spectra of vtail (the DAC's master node, with its cap_cmim, so τ is already in it) and of vbp (the replica's output). The ring's gains to both come from pairs of short transients with 0.5 uA pushed into and out of each node, and the supply gain from two transients at ±2 % of VDD. vbp follows vtail through the replica (about −0.86 mV per mV on the ring on current-source loads, hand run of `python3 -m rakkel.noise` at typ, and about −2 mV per mV on the symmetric-load ring before it), so a third `.noise` takes a behavioural source, the frequency change (∂F/∂vtail at fixed vbp) · v(vtail) + (∂F/∂vbp) · v(vbp), as its output. The noise that vtail and vbp share, mostly the bias core's, then adds or cancels with its true sign. vtail alone, with the gain that includes the replica's response, is printed as a check.
 
 The static supply gain is only the low-frequency end of the supply's path. A supply step on the ring on its DAC (the ring_supply bench, see the ring's page) shows a kick in the first nanoseconds and a slower overshoot that comes from the DAC. At typ, where the row is judged, the model bench runs that step at its own 800 MHz point and fits it (`rakkel/supply.py`), so the supply reaches the ring through H(s) = static + Σ a·sτ/(1 + sτ). At slow and fast it prints only `supply_static_ps_per_mv`, the figure of the static gain alone.
 
@@ -30,7 +30,7 @@ The same `.noise` run also splits the frequency noise by device. With a summary 
 | | xdac.xband | band mirrors |
 | | xdac.xfine | fine DAC |
 | | xbias | bias core |
-| replica and vbp | xring.xreplica | replica and its amplifier |
+| replica and vbp | xring.xreplica | vbp diode, its master copies and the cascode bias |
 | other | xring.xstage1 to 3, xring.xbuffer | ring stages held in reset |
 | | the bench's buffers, loads and the noise input | bench |
 
