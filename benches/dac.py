@@ -2,17 +2,19 @@
 """DAC bench: fine steps, band ratios, proportional step and tail time constant."""
 
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from rakkel.spice import Context, SimulationError, bench_main, emit, read_wrdata  # noqa: E402
+from rakkel.spice import Context, SimulationError, bench_main, emit, parallel_runs, read_wrdata  # noqa: E402
 
 CELLS = ["bias_core", "dac_band", "dac_fine", "dac_tail"]
 BITS = ["band2", "band1", "band0", "code5", "code4", "code3", "code2", "code1", "code0", "up", "dn"]
 STEP_AT = 20e-9
 STOP = 320e-9
+DC_DECKS = 4
 
 
 def circuit(ctx):
@@ -74,35 +76,42 @@ def dc_point(vdd, name, band, code, up=0, dn=0, extra=()):
     ]
 
 
-def control_dc(ctx):
-    vdd = ctx.vdd
-    lines = [".control", "set noaskquit"]
+def dc_groups(vdd):
+    """Operating points, each group of lines standing alone, since a group may go to any deck."""
+    groups = []
     for band in range(8):
-        lines += dc_point(vdd, f"im_b{band}_c0", band, 0)
+        groups.append(dc_point(vdd, f"im_b{band}_c0", band, 0))
     for band in (0, 7):
         for code in range(1, 64):
-            lines += dc_point(vdd, f"im_b{band}_c{code}", band, code)
-    lines += dc_point(vdd, "im_b0_c0_up", 0, 0, up=1)
-    lines += dc_point(vdd, "im_b0_c0_dn", 0, 0, dn=1)
-    lines += dc_point(vdd, "im_b7_c63_up", 7, 63, up=1)
-    lines += dc_point(vdd, "im_b7_c63_dn", 7, 63, dn=1)
+            groups.append(dc_point(vdd, f"im_b{band}_c{code}", band, code))
+    groups.append(dc_point(vdd, "im_b0_c0_up", 0, 0, up=1))
+    groups.append(dc_point(vdd, "im_b0_c0_dn", 0, 0, dn=1))
+    groups.append(dc_point(vdd, "im_b7_c63_up", 7, 63, up=1))
+    groups.append(dc_point(vdd, "im_b7_c63_dn", 7, 63, dn=1))
 
     # power, tail voltage and master current at both ends
     for band, code in ((0, 0), (7, 63)):
-        lines += set_bits(vdd, band, code) + [
+        groups.append(set_bits(vdd, band, code) + [
             "op",
             f"let power_b{band}_c{code} = -i(vdd) * {vdd:g}",
             f"let vtail_b{band}_c{code} = v(vtail)",
             f"let imaster_b{band}_c{code} = @n.xdac.xtail.xm14.nsg13_lv_nmos[ids]",
             f"print power_b{band}_c{code}",
             f"print vtail_b{band}_c{code}",
-            f"print imaster_b{band}_c{code}"]
+            f"print imaster_b{band}_c{code}"])
 
     # supply sensitivity at mid code
     for band in (0, 7):
-        lines += dc_point(vdd, f"im_b{band}_c32", band, 32)
-        lines += dc_point(vdd, f"im_b{band}_c32_high", band, 32, extra=[f"alter vdd dc = {vdd * 1.01:g}"])
-        lines += [f"alter vdd dc = {vdd:g}"]
+        groups.append(dc_point(vdd, f"im_b{band}_c32_nominal", band, 32)
+                      + dc_point(vdd, f"im_b{band}_c32_high", band, 32, extra=[f"alter vdd dc = {vdd * 1.01:g}"])
+                      + [f"alter vdd dc = {vdd:g}"])
+    return groups
+
+
+def control_dc(groups):
+    lines = [".control", "set noaskquit"]
+    for group in groups:
+        lines += group
     lines += ["quit", ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -162,10 +171,27 @@ def time_constant(time, current, step_at):
     return t - step_at
 
 
+def step_run(ctx, base, band, code):
+    wave = f"step_b{band}.txt"
+    ctx.run(f"dac_step_b{band}", base + control_step(ctx, band, code, wave))
+    time, (current,) = read_wrdata(ctx.dir / wave, 1)
+    return time_constant(time, current, STEP_AT)
+
+
 def main():
     ctx = Context("dac", CELLS)
     base = circuit(ctx)
-    results = ctx.run("dac_dc", base + control_dc(ctx))
+
+    # every operating point starts from scratch, so the points split into decks that run at once
+    groups = dc_groups(ctx.vdd)
+    count = parallel_runs(DC_DECKS)
+    results = {}
+    with ThreadPoolExecutor(max_workers=count) as pool:
+        runs = [pool.submit(ctx.run, f"dac_dc{k}", base + control_dc(groups[k::count])) for k in range(count)]
+        steps = {band: pool.submit(step_run, ctx, base, band, code) for band, code in ((0, 0), (7, 63))}
+        for run in runs:
+            results.update(run.result())
+        taus = {band: run.result() for band, run in steps.items()}
 
     dnl_low, dnl_high = [], []
     for band in (0, 7):
@@ -189,11 +215,8 @@ def main():
     emit("alpha_up_b7", need(results, "im_b7_c63_up") / i7 - 1)
     emit("alpha_dn_b7", 1 - need(results, "im_b7_c63_dn") / i7)
 
-    for band, code in ((0, 0), (7, 63)):
-        wave = f"step_b{band}.txt"
-        ctx.run(f"dac_step_b{band}", base + control_step(ctx, band, code, wave))
-        time, (current,) = read_wrdata(ctx.dir / wave, 1)
-        emit(f"tau_b{band}_ns", 1e9 * time_constant(time, current, STEP_AT))
+    for band, tau in taus.items():
+        emit(f"tau_b{band}_ns", 1e9 * tau)
 
     emit("im_b0c0_ua", 1e6 * i0)
     emit("im_b7c63_ua", 1e6 * i7)
@@ -203,7 +226,7 @@ def main():
     emit("vtail_b7c63_v", need(results, "vtail_b7_c63"))
     emit("power_mw", 1e3 * max(need(results, "power_b0_c0"), need(results, "power_b7_c63")))
     for band in (0, 7):
-        mid = need(results, f"im_b{band}_c32")
+        mid = need(results, f"im_b{band}_c32_nominal")
         emit(f"supply_b{band}_pct_per_pct", 100 * (need(results, f"im_b{band}_c32_high") / mid - 1))
     emit("cpu_s", ctx.cpu_s)
 

@@ -1,17 +1,19 @@
 """Controller logic: cocotb cases around the time-domain plant on Icarus, and the reset test."""
 
+import copy
 import json
 import os
 import re
 import resource
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tests/logic"))
 
-from rakkel.spice import ROOT, SimulationError, bench_main, emit  # noqa: E402
+from rakkel.spice import ROOT, SimulationError, bench_main, emit, parallel_runs  # noqa: E402
 from case_list import RESET_CASE, expected_cases, load_groups  # noqa: E402
 
 RTL = ROOT / "rtl/rakkel_ctrl.sv"
@@ -20,6 +22,8 @@ TOP = "rakkel_ctrl"
 # two resets, each checked for 300 cycles after its release
 RESET_CHECKED_CYCLES = 600
 SIMULATION_TIMEOUT_S = 900
+# cocotb runs at once, each on a share of the case groups
+PARTS = 4
 
 
 def run_folder():
@@ -36,30 +40,58 @@ def cpu_seconds():
 
 # cocotb cases
 
-def run_cases(folder):
-    """Build the controller for Icarus and run the cocotb module; returns the results file."""
+def run_cases(folder, groups):
+    """Build the controller for Icarus once, then run the cocotb cases in parts at once.
+
+    Returns the results lines and the figures of every part.
+    """
     from cocotb_tools.runner import get_runner
 
-    results = folder / "cases.jsonl"
-    figures = folder / "figures.txt"
-    for path in (results, figures):
-        if path.exists():
-            path.unlink()
-    os.environ["LOGIC_RESULTS"] = str(results)
-    os.environ["LOGIC_FIGURES"] = str(figures)
-    os.environ.pop("LOGIC_GROUPS", None)
-    runner = get_runner("icarus")
+    # the runner lays os.environ over its extra variables, so none of ours may be set there
+    for name in ("LOGIC_RESULTS", "LOGIC_FIGURES", "LOGIC_GROUPS"):
+        os.environ.pop(name, None)
     build = folder / "cocotb_build"
+    builder = get_runner("icarus")
     try:
-        runner.build(sources=[RTL], hdl_toplevel=TOP, build_dir=build, build_args=["-g2012"],
-                     timescale=("1ps", "1ps"), always=True, log_file=folder / "build.log")
-        runner.test(test_module="cases", hdl_toplevel=TOP, build_dir=build, test_dir=folder,
-                    results_xml=str(folder / "results.xml"), log_file=folder / "cases.log")
+        builder.build(sources=[RTL], hdl_toplevel=TOP, build_dir=build, build_args=["-g2012"],
+                      timescale=("1ps", "1ps"), always=True, log_file=folder / "build.log")
     except (Exception, SystemExit) as err:
-        raise SimulationError(f"cocotb on Icarus did not run: {err}; see {folder}") from err
-    if not results.exists():
-        raise SimulationError(f"the cocotb cases wrote no results; see {folder / 'cases.log'}")
-    return results, figures
+        raise SimulationError(f"the controller did not build for Icarus: {err}; see {folder}") from err
+
+    names = [group["name"] for group in groups]
+    count = min(parallel_runs(PARTS), len(names))
+    parts = [names[k::count] for k in range(count)]
+
+    def run_part(index, chosen):
+        part = folder / f"part{index}"
+        part.mkdir(exist_ok=True)
+        results, figures = part / "cases.jsonl", part / "figures.txt"
+        for path in (results, figures):
+            path.unlink(missing_ok=True)
+        variables = {"LOGIC_RESULTS": str(results), "LOGIC_FIGURES": str(figures), "LOGIC_GROUPS": ",".join(chosen)}
+        try:
+            # a copy of the runner that built, since test() needs what build() set on it
+            copy.copy(builder).test(test_module="cases", hdl_toplevel=TOP, build_dir=build, test_dir=part,
+                                    extra_env=variables, results_xml=str(part / "results.xml"),
+                                    log_file=part / "cases.log")
+        except (Exception, SystemExit) as err:
+            raise SimulationError(f"cocotb on Icarus did not run: {err}; see {part}") from err
+        if not results.exists():
+            raise SimulationError(f"the cocotb cases wrote no results; see {part / 'cases.log'}")
+        return results.read_text(), figures.read_text() if figures.exists() else ""
+
+    with ThreadPoolExecutor(max_workers=count) as pool:
+        outputs = list(pool.map(run_part, range(count), parts))
+    return "".join(lines for lines, _ in outputs), merge_figures([text for _, text in outputs])
+
+
+def merge_figures(texts):
+    """Every figure the cases write is a worst, so a figure written by several parts keeps its largest."""
+    merged = {}
+    for text in texts:
+        for name, value in read_figures(text).items():
+            merged[name] = max(value, merged.get(name, value))
+    return merged
 
 
 def read_cases(text, expected):
@@ -121,10 +153,18 @@ def judge_reset(text):
     return passed, f"{unknown} unknown outputs in {checked} checked cycles"
 
 
-def read_figures(path):
-    if not path.exists():
-        return {}
-    return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", path.read_text(), re.M)}
+def read_figures(text):
+    """{name: value} from a figures file's text; a later line of a name replaces an earlier one."""
+    figures = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
+        if not match:
+            raise SimulationError(f"figure line {number} is garbled: {line[:80]!r}")
+        try:
+            figures[match[1]] = float(match[2])
+        except ValueError as err:
+            raise SimulationError(f"figure line {number} is garbled: {line[:80]!r}") from err
+    return figures
 
 
 def tally(cases):
@@ -134,9 +174,10 @@ def tally(cases):
 
 def main():
     folder = run_folder()
-    expected = expected_cases(load_groups())
-    results, figures = run_cases(folder)
-    cases = read_cases(results.read_text(), [name for name in expected if name != RESET_CASE])
+    groups = load_groups()
+    expected = expected_cases(groups)
+    results, figures = run_cases(folder, groups)
+    cases = read_cases(results, [name for name in expected if name != RESET_CASE])
     cases[RESET_CASE] = (*judge_reset(run_reset_test(folder)), [])
 
     for name in expected:
@@ -147,7 +188,7 @@ def main():
     failures, count = tally(cases)
     emit("failures", failures)
     emit("cases", count)
-    for name, value in read_figures(figures).items():
+    for name, value in figures.items():
         emit(name, value)
     emit("cpu_s", cpu_seconds(), 4)
     return 0

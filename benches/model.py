@@ -4,6 +4,7 @@
 import argparse
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import replace
 from pathlib import Path
 
@@ -11,7 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from rakkel import fit, model  # noqa: E402
 from rakkel.model import OPERATING_N, Linear  # noqa: E402
-from rakkel.spice import ROOT, Context, SimulationError, bench_main, emit  # noqa: E402
+from rakkel.spice import ROOT, Context, SimulationError, bench_main, emit, parallel_runs  # noqa: E402
 
 CELLS = fit.CELLS
 PRESETS = ROOT / "tests/cases/model_presets.toml"
@@ -172,24 +173,37 @@ def print_limit_cycle_summary(summary):
               f"code {worst.code} + {worst.fraction:.1f}, start {worst.start}; span {span} codes")
 
 
-def noise_figures(ctx, params):
+def noise_runs(ctx, params):
+    """ngspice part of the jitter estimate at the 800 MHz point, and the supply step where the row is judged.
+
+    Returns the point, the noise inputs, the supply step (or None) and the Python CPU time of this thread.
+    """
+    clock = time.thread_time()
+    from rakkel import noise
+    point = params.point(JITTER_N)
+    # at the fitted lock, since a stored preset is only where the loop starts and can sit far from 800 MHz
+    with ThreadPoolExecutor(max_workers=parallel_runs(2)) as pool:
+        inputs = pool.submit(noise.ring_and_dac_noise, ctx, point.band, point.code)
+        step = None
+        if ctx.corner == SUPPLY_CORNER:
+            import ring_supply
+            step = pool.submit(ring_supply.measure_transfer, ctx, point.band, int(round(point.code)))
+        inputs = inputs.result()
+        step = step.result() if step is not None else None
+    return point, inputs, step, time.thread_time() - clock
+
+
+def noise_figures(ctx, params, runs=None):
+    """Jitter figures from the runs of noise_runs, which are made here when not given."""
     if ctx.corner not in JITTER_CORNERS:
         return None
-    try:
-        from rakkel import noise
-    except ImportError:
-        print("model bench: rakkel.noise is not there, so no jitter figures", file=sys.stderr)
-        return None
-    point = params.point(JITTER_N)
+    from rakkel import noise
+    point, inputs, step, _ = runs if runs is not None else noise_runs(ctx, params)
     linear = Linear.at_point(params, point, p=16)
-    # at the fitted lock, since a stored preset is only where the loop starts and can sit far from 800 MHz
-    inputs = noise.ring_and_dac_noise(ctx, point.band, point.code)
     inputs.save(ctx.dir / "noise_inputs.json")
-    # the supply's path, kick and overshoot, from a supply step at the same point, where the row is judged
+    # the supply's path, kick and overshoot, from a supply step at the same point
     transfer = None
-    if ctx.corner == SUPPLY_CORNER:
-        import ring_supply
-        step = ring_supply.measure_transfer(ctx, point.band, int(round(point.code)))
+    if step is not None:
         transfer = step["transfer"]
         print(f"supply step at band {point.band} code {int(round(point.code))}: static "
               f"{transfer.static / 1e6:.1f} MHz/V, kick {step['figures']['kick_pct_per_pct']:.3f} %/%")
@@ -222,7 +236,13 @@ def main():
         print(f"point N {point.n:2d}: band {point.band} code {point.code:.2f}, alpha up {point.alpha_up:.4f} "
               f"dn {point.alpha_dn:.4f}, epsilon {100 * point.epsilon:.4f} %, tau {point.tau * 1e9:.2f} ns")
 
-    clock = time.process_time()
+    # The noise estimate's ngspice runs need only the fit, so they go while the model's sweeps run
+    # here; every part's own CPU time is that of its thread.
+    clock_spice = ctx.cpu_s
+    background = ThreadPoolExecutor(max_workers=1)
+    noise_run = background.submit(noise_runs, ctx, params) if ctx.corner in JITTER_CORNERS else None
+
+    clock = time.thread_time()
     rows = loop_figures(params)
     fed = feed_forward_figures(params)
     own = model.find_presets(params)
@@ -232,9 +252,9 @@ def main():
     presets, replaced = applied_presets(params, stored)
     for n in OPERATING_N:
         print(f"presets N {n:2d}: stored {stored[n]}, applied {presets[n]}, own lock {own[n]}")
-    linear_cpu = time.process_time() - clock
+    linear_cpu = time.thread_time() - clock
 
-    clock = time.process_time()
+    clock = time.thread_time()
     moves, off, unsettled = relock_figures(params, presets)
     own_moves = model.relock_sweep(params, own, cycles=RELOCK_CYCLES)
     if any(m.frequency_time is None for m in own_moves):
@@ -245,27 +265,31 @@ def main():
     slow_fb = fit.worst(moves, key=lambda m: m.phase_time)
     slow_off = fit.worst(off, key=lambda m: m.frequency_time)
     slow_off_fb = fit.worst(off, key=lambda m: m.phase_time)
-    relock_cpu = time.process_time() - clock
+    relock_cpu = time.thread_time() - clock
     print(f"slowest relock: N {slow.start} to {slow.end}; to FB within 1 ns: N {slow_fb.start} to {slow_fb.end}; "
           f"with the presets off: N {slow_off.start} to {slow_off.end}")
 
-    clock = time.process_time()
+    clock = time.thread_time()
     lagging = replace(params, **BAND_LAG, points=list(params.points))
     lag_moves, lag_off, lag_unsettled = relock_figures(lagging, presets)
     slow_lag = fit.worst(lag_moves + lag_off, key=lambda m: m.frequency_time)
-    lag_cpu = time.process_time() - clock
+    lag_cpu = time.thread_time() - clock
     print(f"slowest relock with band bits {BAND_LAG['band_lag_bits']:03b} lagging by "
           f"{BAND_LAG['band_lag_time'] * 1e9:.0f} ns: N {slow_lag.start} to {slow_lag.end}")
 
-    clock = time.process_time()
+    clock = time.thread_time()
     records, locks = limit_cycle_figures(params, presets)
     cycles = limit_cycle_summary(records, locks)
     print_limit_cycle_summary(cycles)
-    cycle_cpu = time.process_time() - clock
+    cycle_cpu = time.thread_time() - clock
 
-    clock_spice, clock = ctx.cpu_s, time.process_time()
-    noisy = noise_figures(ctx, params)
-    noise_cpu = ctx.cpu_s - clock_spice + time.process_time() - clock
+    noisy = None
+    if noise_run is not None:
+        runs = noise_run.result()
+        background.shutdown()
+        clock = time.thread_time()
+        noisy = noise_figures(ctx, params, runs)
+        noise_cpu = ctx.cpu_s - clock_spice + runs[3] + time.thread_time() - clock
 
     emit("bw_min_mhz", min(r[2] for r in rows) / 1e6)
     emit("bw_max_mhz", max(r[2] for r in rows) / 1e6)

@@ -130,3 +130,34 @@ def test_need_missing_value_raises():
     with pytest.raises(SimulationError):
         dac.need({"a": 2.0}, "b")
 
+
+
+# operating points in parallel decks
+
+def printed(lines):
+    return [line.split()[1] for line in lines if line.startswith("print ")]
+
+
+def test_dc_groups_each_set_every_bit_before_their_op():
+    for group in dac.dc_groups(1.2):
+        first_op = group.index("op")
+        assert len(levels(group[:first_op])) == 11
+
+
+def test_dc_groups_split_into_decks_print_every_point_once():
+    groups = dac.dc_groups(1.2)
+    names = [name for group in groups for name in printed(group)]
+    wanted = ([f"im_b{b}_c0" for b in range(8)] + [f"im_b{b}_c{c}" for b in (0, 7) for c in range(1, 64)]
+              + ["im_b0_c0_up", "im_b0_c0_dn", "im_b7_c63_up", "im_b7_c63_dn", "im_b0_c32_high", "power_b7_c63"])
+    assert len(names) == len(set(names)) and set(wanted) <= set(names)
+    decks = [dac.control_dc(groups[k::4]) for k in range(4)]
+    split = [name for deck in decks for name in printed(deck.splitlines())]
+    assert sorted(split) == sorted(names)
+    assert all(deck.startswith(".control") and deck.rstrip().endswith(".end") for deck in decks)
+
+
+def test_dc_groups_restore_the_supply_after_its_step():
+    for group in dac.dc_groups(1.2):
+        alters = [line for line in group if line.startswith("alter vdd")]
+        if alters:
+            assert alters[-1] == "alter vdd dc = 1.2"

@@ -119,12 +119,24 @@ def test_reset_missing_or_garbled_figure_fails(text):
         logic.judge_reset(text)
 
 
-def test_figures_file(tmp_path):
-    path = tmp_path / "figures.txt"
-    path.write_text("relock_worst_us = 0.98\n")
+def test_figures_file():
+    assert logic.read_figures("relock_worst_us = 0.98\n") == {"relock_worst_us": 0.98}
+    assert logic.read_figures("a_us = 1.5\na_us = 2.5\n") == {"a_us": 2.5}
+    assert logic.read_figures("") == {}
 
-    assert logic.read_figures(path) == {"relock_worst_us": 0.98}
-    assert logic.read_figures(tmp_path / "none.txt") == {}
+
+@pytest.mark.parametrize("text", ["relock_worst_us 0.98\n", "relock_worst_us = x\n", "= 1\n"])
+def test_garbled_figure_line_fails(text):
+    with pytest.raises(SimulationError):
+        logic.read_figures(text)
+
+
+@pytest.mark.parametrize("first, second", [(0.9, 2.4), (2.4, 0.9)])
+def test_parts_keep_the_worst_figure_in_either_order(first, second):
+    merged = logic.merge_figures([f"restart_relock_worst_us = {first}\nrelock_worst_us = 1.1\n",
+                                  f"restart_relock_worst_us = {second}\n"])
+
+    assert merged == {"restart_relock_worst_us": 2.4, "relock_worst_us": 1.1}
 
 
 # case list
