@@ -161,6 +161,21 @@ def period_average(time, wave, edges):
     return 0.5 * (edges[1:] + edges[:-1]), np.diff(total) / np.diff(edges)
 
 
+def replica_settle(time, ck, vbp, vdd):
+    """Settling of vbp's period average to 2 % after the tail step.
+
+    A period's average takes in the step back within one period of it, so the window
+    stops two periods short of the step back.
+    """
+    edges = rising_edges(time, ck, vdd / 2)
+    grid, average = period_average(time, vbp, edges)
+    before = edges[edges < STEP_AT]
+    if before.size < 2:
+        raise SimulationError("no ck periods before the step")
+    period = np.diff(before).mean()
+    return settle_time(grid, average, STEP_AT, STEP_AT + STEP_WIDTH - 2 * period, 0.02)
+
+
 def stage_crossings(time, differences):
     """Zero crossings of the stages' differential outputs in time order, and the kind of each.
 
@@ -305,10 +320,9 @@ def main():
     base = inst[(mid > STEP_AT - 5e-9) & (mid < STEP_AT)]
     if base.size == 0:
         raise SimulationError("no ck periods before the step")
-    grid, vbp_smooth = period_average(time, vbp, rising_edges(time, ck, ctx.vdd / 2))
 
     emit("f_start_mhz", base.mean() / 1e6)
-    emit("replica_settle_ns", 1e9 * settle_time(grid, vbp_smooth, STEP_AT, STEP_AT + STEP_WIDTH, 0.02))
+    emit("replica_settle_ns", 1e9 * replica_settle(time, ck, vbp, ctx.vdd))
     emit("freq_rise_ns", 1e9 * rise_time(mid, inst, STEP_AT, STEP_AT + STEP_WIDTH, 0.9))
     settled = inst[(mid > STEP_AT + STEP_WIDTH - 4e-9) & (mid < STEP_AT + STEP_WIDTH)]
     emit("freq_step_pct", 100 * (settled.mean() / base.mean() - 1))

@@ -323,3 +323,22 @@ def test_right_sign_garbled_record_raises(damage):
 
     with pytest.raises(SimulationError):
         ring_step.right_sign(time, frequency, STEP, SETTLED, 1)
+
+
+def test_replica_settle_stops_short_of_the_step_back():
+    period = 1.25 * NS
+    # a period that ends after the step back has its middle before it
+    rises = 0.5 * NS + period * np.arange(int(80 * NS / period))
+    time, ck = clock(rises, 85 * NS, high=period / 2, points=200000)
+    start, end = ring_step.STEP_AT, ring_step.STEP_AT + ring_step.STEP_WIDTH
+    tau = 1 * NS
+    # first-order step of vbp up at the step and back at its end
+    up = np.where(time > start, 1 - np.exp(-(time - start) / tau), 0.0)
+    back = np.where(time > end, 1 - np.exp(-(time - end) / tau), 0.0)
+    vbp = 0.7 - 0.015 * (up - back)
+
+    settle = ring_step.replica_settle(time, ck, vbp, 1.2)
+    assert settle == pytest.approx(tau * math.log(50), abs=period)
+    # up to the step back itself, the last period's average has left the band
+    grid, average = ring_step.period_average(time, vbp, ring_step.rising_edges(time, ck, 0.6))
+    assert ring_step.settle_time(grid, average, start, end, 0.02) > 15 * NS

@@ -52,6 +52,20 @@ Every ring run timed edges 40 and later after reset release, because the release
 
 The `.ci/run` of commit c3c18ed took 3,136 s and 334.9 CPU minutes, with the spec check at 2,429 s and the faults at 666 s, against 3,101 s, 331 minutes, 2,224 s and 846 s for commit 9412c61, with the same rows met. The ring runs made about a third fewer time points, but runs whose work had not changed took 17 to 38 % more CPU time in that run (the transistor run 1,045 s against 826 s at typ, the detector bench 79 s against 61 s, logic 151 s against 129 s), while the detector bench alone on the idle machine afterwards took 60 s, as by hand before. So the load of that run, not the host, raised every run's CPU time, and what in the load did it was not found. Scaled by the unchanged runs, the work fell by about a fifth. The faults took 180 s less, because the model fits are shorter. The spec check took 205 s more: the loop bench again started 12 minutes in, behind the detector and DAC samples, and its settling run took 1,359 s at typ against 1,165 s with 8 % fewer time points.
 
+## Cut made: the short benches and the model's noise runs in parallel
+
+A `.ci/run` that stopped part-way (commit 07b7c36, folder kept outside the project) shows when each bench of the spec check started and ended, from the times of its log files. The model benches at three corners and the ringdac benches held six of the eight places from the start, so the detector and DAC samples went through the other two, at 130 to 195 s of wall time each against about 60 CPU s, and the loop benches started only after the last DAC sample, about 700 s in. Their chain then took 1,240 to 1,310 s and set the end of the check. The planted faults run one after another after the spec check: the logic bench alone for the inverted band search (about 220 s), the detector at three corners, and the model bench at three corners.
+
+The benches ahead of the loop and in the faults now spread their own work over more runs at once, which leaves their CPU time as it was:
+
+| bench | change | wall time before, after (by hand at typ, machine shared with one other bench) | figures |
+|---|---|---|---|
+| dac | its 146 operating points in four decks at once, the two step runs beside them | 64 s, 22 s | every figure the same but the supply sensitivity at band 7, which moved from 0.0965483 to 0.0965636 %/% with the points in another order in their deck, within ngspice's convergence tolerance |
+| logic | the controller built once, its 23 case groups in four Icarus runs at once | 169 s, 70 s | the same to the last digit (`/work/runs/s24/logic1` and `logic2`) |
+| model | the noise estimate's ngspice runs and, at typ, the supply step start right after the fit and go beside the model's sweeps | 414 s after, no run before on the same load | the same as the clean-clone `.ci/run` of commit cf0029b to the printed digits (jitter 19.806 ps, bandwidth 2.114 to 2.640 MHz at typ) |
+
+The logic bench's figures are each the worst of the groups that write them, so a figure written by several runs keeps its largest. The DAC's supply points are taken at the nominal and the raised supply in one group, so that both come from the same deck.
+
 ## What is left
 
 The 200-minute target needed about a third less work than the configuration asked for before the balanced start; after it, about a fifth less still, and the CPU time that CI measures moves by up to a third with the load, so the target is met only with margin. The 45-minute target needs the spec check's CPU time over 8 cores, about 32 minutes, plus the faults, so it needs less work too, or the loop bench's rows ahead of the samples' rows in the limits file, which is locked. What remains is needed by a row: the settling run's 160 cycles after the loop closes (see the note on the settle window), the model fit at every corner for the bandwidth rows and their fault, and the ringdac bench at the two crossings. The ring decks themselves were looked at. Starting the count at edge 30 instead of 40 after a reset release left the ring up to 0.17 % fast at slow, band 7, code 63 (`/work/runs/settle_probe`); the balanced start above replaced that release. Driving the static code bits from ideal sources instead of kit buffers saved only 1.5 % of one deck at typ (`/work/runs/prof`), so it was not done. Two larger parts wait on the ring's control redesign: with a quiet, fast-settling control the ring runs could start earlier still, and with random jitter met, the model fault could move the jitter row, which is judged at typ alone, instead of the bandwidth row, which runs the model bench at all three corners (about 50 CPU minutes).
