@@ -15,10 +15,10 @@ NOMINAL = {"iref_dac": 20e-6, "iref_sw": 20e-6, "iref_mod": 10e-6}
 OUTPUTS = list(NOMINAL)
 TOLERANCE = 0.02
 RAMPS = (1e-6, 10e-6)
-AFTER_RAMP = 3e-6
+AFTER_RAMP = 6e-6
 # The controller releases the reference filters' bypass three REF edges after ring_rst, which it
-# holds for 128 cycles. The bench releases it that long after the supply reaches its final value.
-RELEASE_CYCLES = 131
+# holds for 256 cycles. The bench releases it that long after the supply reaches its final value.
+RELEASE_CYCLES = 259
 RELEASE_WINDOW = 100e-9
 # a quarter of an LSB at 800 MHz, through the ring's 8.2 MHz per mV on vtail at typ
 RELEASE_LIMIT_UV = 88
@@ -178,7 +178,7 @@ def main():
         settle, finals = settle_time(time, currents, supply, ctx.vdd, [NOMINAL[name] for name in OUTPUTS])
         suffix = "" if ramp == RAMPS[0] else f"_{tag}"
         emit(f"settle_cycles{suffix}", settle / REFERENCE_PERIOD)
-        # the controller holds the ring for 128 cycles, twice this limit
+        # the controller holds the ring for 256 cycles, four times this limit
         if settle / REFERENCE_PERIOD > SETTLE_LIMIT_CYCLES:
             raise SimulationError(f"bias settles in {settle / REFERENCE_PERIOD:.1f} cycles, "
                                   f"over {SETTLE_LIMIT_CYCLES}")

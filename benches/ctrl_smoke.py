@@ -12,7 +12,7 @@ DECK = ROOT / "cosim/smoke.sp"
 LIBRARY = ROOT / "build/cosim/rakkel_ctrl_cosim.so"
 
 REF_PERIOD = 20e-9
-SETTLE_EDGE = 128
+SETTLE_EDGE = 256
 # load, div_rst and hold fall together
 RELEASE_EDGE = SETTLE_EDGE + 4
 LOCK_EDGE = RELEASE_EDGE + 32

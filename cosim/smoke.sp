@@ -138,7 +138,7 @@ CP0 preset0 0 5f
 
 .control
 set num_threads=1
-tran 5n 3.5u
+tran 5n 6.06u
 meas tran supply find v(VDD) at=1n
 let half = supply/2
 
@@ -173,32 +173,32 @@ meas tran acquire_psel0 find v(psel0) at=$&acquire_time
 meas tran before_fb_active find v(fb_active) at=1.5u
 
 * Levels at the end
-meas tran end_ring_rst find v(ring_rst) at=3.45u
-meas tran end_div_rst find v(div_rst) at=3.45u
-meas tran end_load find v(load) at=3.45u
-meas tran end_hold find v(hold) at=3.45u
-meas tran end_locked find v(locked) at=3.45u
-meas tran end_psel1 find v(psel1) at=3.45u
-meas tran end_psel0 find v(psel0) at=3.45u
-meas tran end_fb_active find v(fb_active) at=3.45u
-meas tran end_msel2 find v(msel2) at=3.45u
-meas tran end_msel1 find v(msel1) at=3.45u
-meas tran end_msel0 find v(msel0) at=3.45u
-meas tran end_band2 find v(band2) at=3.45u
-meas tran end_band1 find v(band1) at=3.45u
-meas tran end_band0 find v(band0) at=3.45u
-meas tran end_preset5 find v(preset5) at=3.45u
-meas tran end_preset4 find v(preset4) at=3.45u
-meas tran end_preset3 find v(preset3) at=3.45u
-meas tran end_preset2 find v(preset2) at=3.45u
-meas tran end_preset1 find v(preset1) at=3.45u
-meas tran end_preset0 find v(preset0) at=3.45u
-meas tran end_code_seen5 find v(code_seen5) at=3.45u
-meas tran end_code_seen4 find v(code_seen4) at=3.45u
-meas tran end_code_seen3 find v(code_seen3) at=3.45u
-meas tran end_code_seen2 find v(code_seen2) at=3.45u
-meas tran end_code_seen1 find v(code_seen1) at=3.45u
-meas tran end_code_seen0 find v(code_seen0) at=3.45u
+meas tran end_ring_rst find v(ring_rst) at=6.01u
+meas tran end_div_rst find v(div_rst) at=6.01u
+meas tran end_load find v(load) at=6.01u
+meas tran end_hold find v(hold) at=6.01u
+meas tran end_locked find v(locked) at=6.01u
+meas tran end_psel1 find v(psel1) at=6.01u
+meas tran end_psel0 find v(psel0) at=6.01u
+meas tran end_fb_active find v(fb_active) at=6.01u
+meas tran end_msel2 find v(msel2) at=6.01u
+meas tran end_msel1 find v(msel1) at=6.01u
+meas tran end_msel0 find v(msel0) at=6.01u
+meas tran end_band2 find v(band2) at=6.01u
+meas tran end_band1 find v(band1) at=6.01u
+meas tran end_band0 find v(band0) at=6.01u
+meas tran end_preset5 find v(preset5) at=6.01u
+meas tran end_preset4 find v(preset4) at=6.01u
+meas tran end_preset3 find v(preset3) at=6.01u
+meas tran end_preset2 find v(preset2) at=6.01u
+meas tran end_preset1 find v(preset1) at=6.01u
+meas tran end_preset0 find v(preset0) at=6.01u
+meas tran end_code_seen5 find v(code_seen5) at=6.01u
+meas tran end_code_seen4 find v(code_seen4) at=6.01u
+meas tran end_code_seen3 find v(code_seen3) at=6.01u
+meas tran end_code_seen2 find v(code_seen2) at=6.01u
+meas tran end_code_seen1 find v(code_seen1) at=6.01u
+meas tran end_code_seen0 find v(code_seen0) at=6.01u
 
 echo smoke_done = 1
 .endc

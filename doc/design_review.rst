@@ -104,7 +104,7 @@ Cases of the second review
      - A second short run that starts just before the opposite code change, with the figure taken over both runs.
      - The counter's state is now set by .ic on its latches with load low, so the ``loop`` transistor run starts above the lock with an empty pre-counter and shows a step each way inside its ten cycles at every corner (``transistor_code_up`` and ``transistor_code_down``).
    * - C4
-     - No bench showed that the constant-gm bias starts, or that it settles within the 128-cycle reset.
+     - No bench showed that the constant-gm bias starts, or that it settles within the 128-cycle reset (now 256 cycles).
      - medium
      - A start-up circuit that releases once the loop runs; the bias settles in 18, 22 and 13 reference cycles at typ, slow and fast, and 19 at slow and cold.
      - ``bias``: VDD ramps from zero in 1 us with the real DAC input and diode loads, and the bench fails unless all three currents settle.

@@ -25,7 +25,7 @@ OPERATING_N = (8, 10, 12, 14, 16)
 SEQUENCE = dict(hold_edge=1, release_edge=5, lock_cycles=32, lock_span=2)
 
 # controller's start-up and band search, in REF cycles
-SEARCH = dict(settle=128, band_settle=16, window=64)
+SEARCH = dict(settle=256, band_settle=16, window=64)
 
 # agreed samples at 63 or 0 before saturation restarts the lock window
 SATURATION_GRACE = 16

@@ -12,7 +12,7 @@
 // the band also from each hold until shortly after the loop closes.
 
 module rakkel_ctrl #(
-    parameter int SETTLE_CYCLES    = 128,
+    parameter int SETTLE_CYCLES    = 256,
     parameter int START_CYCLES     = 4,
     parameter int LOCK_CYCLES      = 32,
     parameter int LOCK_SPAN        = 2,
@@ -97,6 +97,11 @@ module rakkel_ctrl #(
     localparam int GAP_BITS       = $clog2(GEAR_GAP + 1);
     localparam logic [5:0] WINDOW_WIDTH = 6'(2 * LOCK_SPAN);
     localparam int STATIC_BITS    = $clog2(STATIC_RELEASE + 1);
+
+    // The settle count runs on the 8-bit step counter.
+    if (SETTLE_CYCLES < 4 || SETTLE_LAST > 255) begin : settle_check
+        $error("SETTLE_CYCLES must lie between 4 and 258");
+    end
 
     // The band search's count starts SEARCH_SETTLE edges after the ring does
     // and reads FB two edges late. The ring must have answered the static

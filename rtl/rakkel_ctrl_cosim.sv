@@ -4,7 +4,7 @@
 // The straps start the controller on OP0 without band search or band moves,
 // and the register port is tied off.
 module rakkel_ctrl_cosim #(
-    parameter int SETTLE_CYCLES = 128
+    parameter int SETTLE_CYCLES = 256
 ) (
     input  logic [24:0] din,
     output logic [25:0] dout

@@ -243,6 +243,6 @@ class FakeContext:
 
 def test_start_up_deck_releases_the_bypass_after_the_hold():
     deck = bias.deck(FakeContext(), 1e-6, "wave.txt")
-    release = 1e-6 + 131 * 20e-9
+    release = 1e-6 + 259 * 20e-9
     assert f"{release:g} 1.2 {release + 50e-12:g} 0)" in deck
     assert "up dn ref_bypass ref_bypass vtail vdd 0 dac" in deck

@@ -22,7 +22,7 @@ def test_edge_after_release_on_an_edge_counts_that_edge():
 # sequence edges
 
 def test_release_and_hold_share_an_edge():
-    assert (ctrl_smoke.SETTLE_EDGE, ctrl_smoke.RELEASE_EDGE, ctrl_smoke.LOCK_EDGE) == (128, 132, 164)
+    assert (ctrl_smoke.SETTLE_EDGE, ctrl_smoke.RELEASE_EDGE, ctrl_smoke.LOCK_EDGE) == (256, 260, 292)
 
 
 def smoke_results(measured, edge, after):

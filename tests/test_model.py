@@ -757,8 +757,8 @@ def test_cold_start_with_the_bypass_released_before_band_search_finds_the_band_a
 def test_cold_start_with_the_filter_released_from_power_up_takes_the_wrong_band():
     params = Parameters.nominal()
     start = model.cold_start(params, 8, model.ReferenceFilter(), release="power-up")
-    # the node is still below a third of its level at band 7, so no count reaches 64
-    assert max(start.counts) < 40
+    # the node is still short of its level at band 7, so no count reaches the window's 64
+    assert max(start.counts) < model.SEARCH["window"]
     assert start.band == 7 != params.search_band(400e6)
     assert not start.locked
 

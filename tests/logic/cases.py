@@ -32,6 +32,8 @@ RESTART_TOLERANCE = 0.25e-9
 # the controller's band search, as rakkel_ctrl's state and parameters give it
 STATE_SEARCH = 4
 SEARCH_SETTLE, SEARCH_WINDOW = 16, 64
+# ring_rst falls on this REF edge after reset
+SETTLE_CYCLES = 256
 SEARCH_LAST = SEARCH_SETTLE + SEARCH_WINDOW - 1
 # REF reads the Gray count through two flops, so each count stands two edges before it is used
 SYNCHRONISER_EDGES = 2
@@ -518,7 +520,7 @@ async def target_sweep_group(dut, group, results):
     restart = group["restart_error_ns"] * 1e-9
     loop = Loop(dut, params)
     await loop.reset(point=(msel_for(targets[0].n), 0, 32), auto_band=1)
-    await loop.run_until(lambda r: not r.ring_rst, 200)
+    await loop.run_until(lambda r: not r.ring_rst, SETTLE_CYCLES + 16)
 
     failing, stored_codes, skipped, moved, relocks = [], [], 0, 0, []
     for target in targets:
@@ -734,7 +736,7 @@ async def search_count_group(dut, group, results):
     low, high = group["low"], group["high"]
     loop = Loop(dut, params)
     await loop.reset(point=strap_point(params, 12), auto_band=0)
-    await loop.run_until(lambda r: not r.hold, 200)
+    await loop.run_until(lambda r: not r.hold, SETTLE_CYCLES + 16)
     counter = SearchCounter(dut, loop, random.Random(group["seed"]), group["near_ps"])
     loop.synthetic_fb = counter.offsets
     loop.edge_hook = counter.at_edge
@@ -825,13 +827,13 @@ async def sequence_group(dut, group, results):
     after_reset = loop.since(loop.reset_edge)
     ring_start = first_edge(after_reset, lambda r: not r.ring_rst)
     release = first_edge(after_reset, lambda r: not r.hold)
-    verdict.require(ring_start is not None and numbered(ring_start) == 128,
+    verdict.require(ring_start is not None and numbered(ring_start) == SETTLE_CYCLES,
                     f"ring_rst fell after edge {ring_start and numbered(ring_start)}")
     for name in ("load", "div_rst"):
         fell = first_edge(after_reset, lambda r, name=name: not getattr(r, name))
         verdict.require(fell == release, f"{name} fell after edge {fell and numbered(fell)}, hold after "
                         f"{release and numbered(release)}")
-    verdict.require(release is not None and numbered(release) == 132,
+    verdict.require(release is not None and numbered(release) == SETTLE_CYCLES + 4,
                     f"hold fell after edge {release and numbered(release)}")
     strapped = [r for r in after_reset if numbered(r.edge) == 3]
     verdict.require(strapped and (strapped[0].msel, strapped[0].band, strapped[0].preset) == start_point,

@@ -52,20 +52,20 @@ Edges are REF rising edges, counted from the first one after rst_n rises for the
 | step | edge | ring_rst | hold | load | div_rst | P | bypass_static | bypass_band |
 |---|---|---|---|---|---|---|---|---|
 | reset | rst_n low | 1 | 1 | 1 | 1 | 4 | 1 | 1 |
-| bias settles, OP0 loaded from the straps | 3 to 127 | 1 | 1 | 1 | 1 | 4 | 1 | 1 |
-| ring starts | 128 | 0 | 1 | 1 | 1 | 4 | 1 | 1 |
-| reference filters released | 131 | 0 | 1 | 1 | 1 | 4 | 0 | 1 |
-| divider released and loop closed on one edge | 132 | 0 | 0 | 0 | 0 | 4 | 0 | 1 |
-| band filters released | 140 | 0 | 0 | 0 | 0 | 4 | 0 | 0 |
-| lock declared | 164 or later | 0 | 0 | 0 | 0 | P in lock | 0 | 0 |
+| bias and DAC settle, OP0 loaded from the straps | 3 to 255 | 1 | 1 | 1 | 1 | 4 | 1 | 1 |
+| ring starts | 256 | 0 | 1 | 1 | 1 | 4 | 1 | 1 |
+| reference filters released | 259 | 0 | 1 | 1 | 1 | 4 | 0 | 1 |
+| divider released and loop closed on one edge | 260 | 0 | 0 | 0 | 0 | 4 | 0 | 1 |
+| band filters released | 268 | 0 | 0 | 0 | 0 | 4 | 0 | 0 |
+| lock declared | 292 or later | 0 | 0 | 0 | 0 | P in lock | 0 | 0 |
 | mode change: new N, band and preset loaded | 1 after go | 0 | 1 | 1 | 1 | 4 | 0 | 1 |
 | divider released and loop closed | 5 after go | 0 | 0 | 0 | 0 | 4 | 0 | 1 |
 | band filters released | 13 after go | 0 | 0 | 0 | 0 | 4 | 0 | 0 |
 | lock declared | 37 or later after go | 0 | 0 | 0 | 0 | P in lock | 0 | 0 |
 
-bypass_static drives the analog core's ref_bypass, which shorts the 7 kHz low-pass on the band DAC's reference, so it charges with the bias (about 50 ns through the bypass) and band search counts on a settled reference. With calibration, the search's first count comes 11 cycles after the release. bypass_band drives the analog core's band_bypass, which shorts the 7 kHz low-pass on the fine DAC's band reference, a node that moves with the band, through band search, every band move and every mode change. The bias bench releases both bypasses together 131 cycles after a 1 us supply ramp, and vtail moves by 43.0 uV at typ (schematic, hand run on commit df3cc49), under a quarter of an LSB (88 uV).
+bypass_static drives the analog core's ref_bypass, which shorts the 7 kHz low-pass on the band DAC's reference, so it charges with the bias (about 50 ns through the bypass) and band search counts on a settled reference. With calibration, the search's first count comes 11 cycles after the release. bypass_band drives the analog core's band_bypass, which shorts the 7 kHz low-pass on the fine DAC's band reference, a node that moves with the band, through band search, every band move and every mode change. The bias bench releases both bypasses together 259 cycles after a 1 us supply ramp, and vtail moves by −11.3, −1.4 and −24.4 uV at typ, slow and fast, and by 16.5 uV at slow process and −40 C, each under a quarter of an LSB (88 uV) (schematic, hand runs `/work/runs/s24/bias256_*`). With the earlier hold of 128 cycles it moved by 257.5 uV at slow, because the fine DAC's reference diode was still settling (see the note on the start-up hold).
 
-Lock is declared when the agreed code stays within a window of five codes for 32 cycles without saturation. The 128 cycles of the start-up are 2.56 us. The bias bench ramps VDD from zero in 1 us with its real loads, and its three currents settle within 2 % in 18, 22 and 13 reference cycles at typ, slow and fast, and in 19 at slow process and -40 C (schematic, `benches/bias.py` run at each corner by hand). A band search adds 80 REF cycles (1.6 us) for each band searched.
+Lock is declared when the agreed code stays within a window of five codes for 32 cycles without saturation. The 256 cycles of the start-up are 5.12 us. The bias bench ramps VDD from zero in 1 us with its real loads, and its three currents settle within 2 % in 18, 22 and 13 reference cycles at typ, slow and fast, and in 19 at slow process and -40 C (schematic, `benches/bias.py` run at each corner by hand). A band search adds 80 REF cycles (1.6 us) for each band searched.
 
 ## Results against the specification
 
@@ -199,15 +199,16 @@ These benches are run by hand (`make blocks CORNER=...`) and are not part of CI,
 | counter | shortest MODIFY period that counts | 2.0 ns | 3.0 ns | 1.6 ns |
 | divider | functional checks (N = 8 to 16 at 0.8 and 1.1 GHz, first edge N cycles after release) | 52 of 52 pass | 52 of 52 pass | 52 of 52 pass |
 | divider | ck-to-fb delay | 324 ps | 449 ps | 241 ps |
-| ring_step | pole of vbp's diode against vtail, and settling after a tail step, at master currents of 54, 78 and 40 uA | 368.9 MHz, 1.38 ns | 438.5 MHz, 2.63 ns | 334.1 MHz, 2.63 ns |
-| ring_step | output periods until a tail step's answer keeps the right sign, worse direction, at the same currents (706.8, 877.6 and 588.0 MHz) | 0 | 0 | 0 |
-| ring_supply | kick within 5 ns and settling to 10 % after a +1 % supply step at 800 MHz | +0.105 %/%, 243 ns | −0.31 %/%, 379 ns (earlier ring) | −0.35 %/%, 444 ns (earlier ring) |
+| ring_step | pole of vbp's diode against vtail, and settling after a tail step, at the master currents of the 800 MHz point | 406.5 MHz, 1.77 ns | 378.7 MHz, 2.31 ns | 411.5 MHz, 1.91 ns |
+| ring_step | output periods until a tail step's answer keeps the right sign, worse direction, at the same currents (798.8, 813.4 and 797.6 MHz) | 0 | 0 | 0 |
+| ring_supply | kick within 5 ns and settling to 10 % after a +1 % supply step at 800 MHz | +0.105 %/%, 243 ns | +0.263 %/%, 128 ns | +0.298 %/%, 177 ns |
+| ring_supply | static supply gain at 800 MHz | 0.089 %/% | 0.318 %/% | 0.127 %/% |
 | detector_counter | errors of alternating sign at t_dz + 10 and + 100 ps, P = 1 | not run | code alternates on all 8 cycles | not run |
 | ctrl_smoke | controller sequence through d_cosim | 27 of 27 pass | 27 of 27 pass | 27 of 27 pass |
-| bias | start-up from VDD = 0 | 18.2 cycles | 22.4 cycles | 13.1 cycles |
-| bias | step on vtail when both bypasses are released, 131 cycles after a 1 us ramp | 43.0 uV | not run | not run |
+| bias | start-up from VDD = 0 | 17.8 cycles | 23.2 cycles | 12.0 cycles |
+| bias | step on vtail when both bypasses are released, 259 cycles after a 1 us ramp | −11.3 uV | −1.4 uV | −24.4 uV |
 
-The ring_step rows are hand runs of commit aa3dd10 on the ring on current-source loads, with a master of one unit and at the current table of that time (the document "Ring", section Tail step). The ring_supply figure at typ and the bypass release are hand runs of commit df3cc49 (the document "Ring", section Supply step, and the note "Ring on current-source loads, and the vtail path's filters"). The counter, divider, detector_counter, ctrl_smoke and bias start-up rows, and ring_supply at slow and fast, were not re-run on the ring on current-source loads and come from runs on the earlier symmetric-load ring.
+The ring_step rows, ring_supply at slow and fast, the bias rows and ctrl_smoke are hand runs (`/work/runs/s24`) on the ring on current-source loads with the master of two units and the start-up hold of 256 cycles (the document "Ring", section Tail step). The ring_supply figure at typ is a hand run of commit df3cc49 (the document "Ring", section Supply step). The counter, divider and detector_counter rows were not re-run on the ring on current-source loads and come from runs on the earlier symmetric-load ring.
 
 The crossings of the specification's ranges (slow and cold, fast and hot at low supply, and the passives against the transistors) were run once for every block bench on the earlier ring, and are in the document "Crossings of the specification's ranges". The detector and counter work at all four.
 
@@ -282,11 +283,11 @@ The project's own block benches took the following CPU seconds in their last run
 |---|---|---|---|
 | counter | 223 | 199 | 242 |
 | divider | 482 | 378 | 521 |
-| ring_step, ngspice alone (hand runs of commit aa3dd10) | 5.7 | 6.6 | 6.2 |
-| ring_supply (earlier ring, on a shared machine) | 311 | 304 | 354 |
+| ring_step (hand runs `/work/runs/s24`) | 6.2 | 6.8 | 7.2 |
+| ring_supply (typ on the earlier ring; slow and fast hand runs `/work/runs/s24`, on a shared machine) | 311 | 327 | 337 |
 | detector_counter | | 55 | |
-| ctrl_smoke | 17 | 16 | 16 |
-| bias | 15 | 13 | 14 |
+| ctrl_smoke (hold of 256 cycles) | 47 | 45 | 45 |
+| bias (hold of 256 cycles) | 11 | 13 | 11 |
 
 ## Plots
 

@@ -40,25 +40,25 @@ Edges are REF rising edges. For start-up they are counted from the first one aft
 |---|---|---|---|---|---|---|---|---|---|
 | reset | `rst_n` low | 1 | 1 | 1 | 1 | 01 | 0 | 1 | 1 |
 | settle | 3 | 1 | 1 | 1 | 1 | 01 | follow the selected point | 1 | 1 |
-| start | 128 | 0 | 1 | 1 | 1 | 01 | frozen | 1 | 1 |
-| static release | 131 | 0 | 1 | 1 | 1 | 01 | frozen | 0 | 1 |
-| acquire | 132 | 0 | 0 | 0 | 0 | 01, 00 in gear | frozen | 0 | 1 |
-| band release | 140 | 0 | 0 | 0 | 0 | 01, 00 in gear | frozen | 0 | 0 |
-| lock | 164 or later | 0 | 0 | 0 | 0 | P in lock | frozen | 0 | 0 |
+| start | 256 | 0 | 1 | 1 | 1 | 01 | frozen | 1 | 1 |
+| static release | 259 | 0 | 1 | 1 | 1 | 01 | frozen | 0 | 1 |
+| acquire | 260 | 0 | 0 | 0 | 0 | 01, 00 in gear | frozen | 0 | 1 |
+| band release | 268 | 0 | 0 | 0 | 0 | 01, 00 in gear | frozen | 0 | 0 |
+| lock | 292 or later | 0 | 0 | 0 | 0 | P in lock | frozen | 0 | 0 |
 | go taken | 1 | 0 | 1 | 1 | 1 | 01 | the new point | 0 | 1 |
 | acquire | 5 | 0 | 0 | 0 | 0 | 01, 00 in gear | frozen | 0 | 1 |
 | band release | 13 | 0 | 0 | 0 | 0 | 01, 00 in gear | frozen | 0 | 0 |
 | lock | 37 or later | 0 | 0 | 0 | 0 | P in lock | frozen | 0 | 0 |
 
-The synchroniser releases the internal reset after edge 2, so these two edges count towards the 128. The straps are loaded on edge 3. Every band move and relock uses the same hold and release as a mode change, starting on the edge that decides it.
+The synchroniser releases the internal reset after edge 2, so these two edges count towards the 256. The straps are loaded on edge 3. Every band move and relock uses the same hold and release as a mode change, starting on the edge that decides it.
 
 The divider is released and the loop closed on the same edge. The first FB edge comes N output cycles after the release, next to the next REF edge, and that REF edge is also the first one that the detector sees, so the first comparison pairs the right edges and has the sign and size of the real start error. If hold fell one edge after the release, the detector would miss that REF edge, take the first FB edge as leading and pull the ring the wrong way for most of a REF cycle.
 
 ## Filter bypasses
 
-The ring's static references are to be filtered by low-pass filters of a few kHz, which keep their noise out of the loop band and have τ of 32 to 80 us. The 128-cycle settle is only 2.56 us, so a filter left to charge by itself would still be at 15 to 33 % of its value when the band search counts, and every power-up would end in `cal_fail`. The controller therefore shorts the filters while it holds the ring and releases them just before they are needed.
+The ring's static references are to be filtered by low-pass filters of a few kHz, which keep their noise out of the loop band and have τ of 32 to 80 us. The 256-cycle settle is only 5.12 us, so a filter left to charge by itself would still be at 6 to 15 % of its value when the band search counts, and every power-up would end in `cal_fail`. The controller therefore shorts the filters while it holds the ring and releases them just before they are needed.
 
-`bypass_static` is high from reset and falls `STATIC_RELEASE` edges (3) after `ring_rst`, on edge 131. By then the bias has had twice its measured settling time. The release waits these three cycles so that the references take the step of the ring's starting current while they are still bypassed, and recover from it at once. The release comes before the band search's first count in a calibration, and before the loop closes on edge 132 in a start without one. It rises again only with the next reset.
+`bypass_static` is high from reset and falls `STATIC_RELEASE` edges (3) after `ring_rst`, on edge 259. By then the bias has settled (in 18 to 23 cycles) and vtail is within a quarter of an LSB of its final value at every corner and at slow process and −40 C (bias bench, by hand). The hold was 128 cycles before, which at slow left the fine DAC's reference diode still settling at the release (see the note on the start-up hold). The release waits these three cycles so that the references take the step of the ring's starting current while they are still bypassed, and recover from it at once. The release comes before the band search's first count in a calibration, and before the loop closes on edge 260 in a start without one. It rises again only with the next reset.
 
 `bypass_band` serves filtered nodes that move with the band: the fine DAC's band reference, through the analog core's band_bypass. Such a node would take tens of microseconds to follow a band change, while a relock must finish within 3 us. The bypass is high from reset through the settle and the band search, and rises again on the edge that raises hold for every go, band move (centring, failed lock and loss of lock) and relock. It falls `BAND_RELEASE` edges (8) after the loop closes, so the loop is already acquiring when the node goes back behind its filter, and it is always low in lock, since lock takes at least 32 cycles from the release. A `cal_fail` also clears it.
 
@@ -167,8 +167,8 @@ The gear cases also check the model against the RTL. On the edge that takes the 
 | relock to a preset 48 codes above and 48 below the lock at N = 12 | fast | one stretch of P = 1 that starts after the release and ends before the edge ahead of lock, within 0.5 % and locked within 3 us, no band move, no loss of lock, 64 cycles of lock, the model Sequencer equal on every edge | pass: P = 1 on edges 18 to 55 and 16 to 55, within 0.5 % after 1.14 us, lock after 2.40 and 2.26 us |
 | relock to presets 4 codes either side of the lock at N = 12, FB 3 ns late and early | fast | no P = 1, lock, no band move, no loss of lock, the model Sequencer equal on every edge | pass: lock after 1.32 to 1.52 us |
 | register read-back | nominal | straps, OP1 to OP4, CTRL, STATUS and an unmapped address read back, no write without go moves the loop | pass, 11 reads |
-| sequence | nominal | ring_rst at 128, release at 132, then a go: hold, load and div_rst rise on edge 1 with the new point and P = 4, fall together on edge 5, lock 32 or more cycles later with the code within ±2, psel to P in lock on the lock edge, as in `SEQUENCE` | pass, lock 46 edges after the write |
-| calibration at N = 14 from reset, through the filtered nodes | nominal | the calibration row's checks with one centring move, `bypass_static` high to edge 130 and low from edge 131 (before the search's first count), `bypass_band` high with hold and for 8 edges after each release, the static release moving the ring by less than a quarter LSB | pass: search took band 5, centred to band 6 code 9, static release −0.17 LSB |
+| sequence | nominal | ring_rst at 256, release at 260, then a go: hold, load and div_rst rise on edge 1 with the new point and P = 4, fall together on edge 5, lock 32 or more cycles later with the code within ±2, psel to P in lock on the lock edge, as in `SEQUENCE` | pass, lock 46 edges after the write |
+| calibration at N = 14 from reset, through the filtered nodes | nominal | the calibration row's checks with one centring move, `bypass_static` high to edge 258 and low from edge 259 (before the search's first count), `bypass_band` high with hold and for 8 edges after each release, the static release moving the ring by less than a quarter LSB | pass: search took band 5, centred to band 6 code 9, static release −0.17 LSB |
 | ring 10 % slow after lock at 600 MHz, through the filtered nodes | nominal | loss of lock, one band move up, lock within 3 us of the move, 64 cycles at 600 MHz within 0.1 %, both bypass checks | pass: band 4 to 5, `bypass_band` on edges 0 to 11 of the move, lock 2.58 us after it |
 | mode changes from N = 8 to 16 and back, through the filtered nodes | nominal | `bypass_band` high on edges 1 to 12 after the write and low from edge 13, lock within 3 us in the point's band, no band move, 64 cycles of lock, both bypass checks | pass: bands 1 and 6, lock after 0.92 us each way |
 | reset | none | no X or Z on any output | pass, 0 in 608 checked cycles |

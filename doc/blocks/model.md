@@ -43,7 +43,7 @@ Each band change can also leave part of its frequency step behind for a while (`
 
 ### Cold start and filtered references
 
-`cold_start(params, n, reference, release)` runs the controller's start-up as the plant sees it: ring_rst and hold for 128 cycles, a band search at code 32 that counts FB over 64 cycles after 16 settling cycles in each band from 0 up and stops at the first count of 64 or more, and then a go into the nearest band from code 32 with the Sequencer's hold, release, gear and lock window. It has no centring move and no failed-lock handling.
+`cold_start(params, n, reference, release)` runs the controller's start-up as the plant sees it: ring_rst and hold for 256 cycles, a band search at code 32 that counts FB over 64 cycles after 16 settling cycles in each band from 0 up and stops at the first count of 64 or more, and then a go into the nearest band from code 32 with the Sequencer's hold, release, gear and lock window. It has no centring move and no failed-lock handling.
 
 The optional `ReferenceFilter` is a node in front of the drive that scales it by its level, discharged at power-up. Its time constant is `bypassed_tau` (100 ns) while its bypass is closed and `released_tau` (a 3.5 kHz low-pass, 45 µs) once it opens, and opening the bypass moves it by `release_step`, which the design keeps within a quarter of an LSB and the plant refuses above that. A band-dependent node keeps its old band's level when the band moves. `release` opens the bypass at power-up (never bypassed), as ring_rst falls before the band search, or as the loop closes after it. The design's sequence is the second for a static reference and the third for a band-dependent node, and both find the nearest band and lock at N = 8 and 16 with the nominal set. A static filter released from power-up is still below a third of its level at band 7, so no count reaches 64, the search takes band 7 and the loop does not lock. A band-dependent node released before the search holds each band near the one before it, and the search ends in a wrong band.
 
