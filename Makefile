@@ -53,9 +53,9 @@ blocks: all
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 # The drawn ring is the first cut, so LVS compares it with the stage and replica it was drawn
-# from, kept in layout/first_cut with its buffer; the loop's benches use the current cells in
+# from, kept in layout/first_cut; the loop's benches use the current stage and replica in
 # xschem/ until the next drawing.
-RING_NETLISTS := build/layout/first_cut/ring_stage.spice build/layout/first_cut/ring_replica.spice build/layout/first_cut/ring_buffer.spice
+RING_NETLISTS := build/layout/first_cut/ring_stage.spice build/layout/first_cut/ring_replica.spice build/xschem/ring_buffer.spice
 layout: build/layout/ring.gds build/layout/ring_schematic.spice
 
 build/layout/first_cut/%.spice: layout/first_cut/%.sch

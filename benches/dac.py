@@ -51,8 +51,7 @@ def circuit(ctx):
               "",
               "* master current copy",
               "vread read 0 0.6",
-              "xread read vtail read_ref 0 sg13_lv_nmos w=10u l=1u ng=2",
-              "xrread read_ref 0 0 rppd w=2u l=8u m=1 b=0",
+              "xread read vtail 0 0 sg13_lv_nmos w=5u l=0.5u",
               ""]
     return "\n".join(lines)
 

@@ -40,11 +40,9 @@ def master_levels(ctx):
         "* master diode levels", ctx.includes(),
         f"vdd vdd 0 {ctx.vdd:g}",
         f"ilow vdd low {master:g}u",
-        "xlow low low low_ref 0 sg13_lv_nmos w=10u l=1u ng=2",
-        "xrlow low_ref 0 0 rppd w=2u l=8u m=1 b=0",
+        "xlow low low 0 0 sg13_lv_nmos w=5u l=0.5u",
         f"ihigh vdd high {master * (1 + ALPHA):g}u",
-        "xhigh high high high_ref 0 sg13_lv_nmos w=10u l=1u ng=2",
-        "xrhigh high_ref 0 0 rppd w=2u l=8u m=1 b=0",
+        "xhigh high high 0 0 sg13_lv_nmos w=5u l=0.5u",
         ".control", "op", "let level_low = v(low)", "let level_high = v(high)",
         "print level_low", "print level_high", "quit", ".endc", ".end", ""])
     results = ctx.run("ring_step_master", deck)

@@ -138,8 +138,7 @@ def step_figures(starts, stops, change, f0, step_fraction, step_at=STEP_AT, kick
     change is the frequency change (Hz) of each window (starts, stops); f0 the frequency before the
     step; step_fraction the supply step over the supply. Windows are in absolute time, the
     kick and static windows from step_at. The kick is the sample of largest magnitude whose
-    window starts within kick_window of the step, with its sign, in % per % of supply. The frequency
-    has settled once it stays within band times the larger of the kick and the static change.
+    window starts within kick_window of the step, with its sign, in % per % of supply.
     """
     starts = np.asarray(starts, dtype=float)
     stops = np.asarray(stops, dtype=float)
@@ -163,35 +162,32 @@ def step_figures(starts, stops, change, f0, step_fraction, step_at=STEP_AT, kick
     if np.count_nonzero(late) < 8:
         raise SimulationError("the record ends before its static window")
 
-    # static change and kick; the bands below are shares of the larger, because with the degenerated
-    # tails the static change at typ is a small fraction of the kick
+    # static change, and whether the window has settled
     static = change[late].mean()
     if static == 0:
         raise SimulationError("the supply step did not move the frequency")
-    peak = change[kick][np.argmax(np.abs(change[kick]))]
-    scale = max(abs(static), abs(peak))
-    if np.max(np.abs(change[before])) > 0.02 * scale:
+    if np.max(np.abs(change[before])) > 0.02 * abs(static):
         raise SimulationError("stepped and reference runs differ before the step")
     halves = np.array_split(change[late], 2)
-    if abs(halves[1].mean() - halves[0].mean()) > 0.05 * scale:
+    if abs(halves[1].mean() - halves[0].mean()) > 0.05 * abs(static):
         raise SimulationError(f"frequency still moves in its static window "
                               f"({halves[0].mean():.4g} to {halves[1].mean():.4g} Hz)")
+    peak = change[kick][np.argmax(np.abs(change[kick]))]
 
     # settling: last smoothed sample outside the band around the static change
     smoothed = smooth(change, samples)
     middle = 0.5 * (starts + stops)
     after = middle >= step_at
     noise = np.std(smoothed[late])
-    width = band * scale
-    if 3 * noise > width:
-        raise SimulationError(f"edge noise of {noise:.3g} Hz swamps the settling band of {width:.3g} Hz")
-    outside = after & (middle <= step_at + static_window[1]) & (np.abs(smoothed - static) > width)
+    if 3 * noise > band * abs(static):
+        raise SimulationError(f"edge noise of {noise:.3g} Hz swamps the settling band of {band * abs(static):.3g} Hz")
+    outside = after & (middle <= step_at + static_window[1]) & (np.abs(smoothed - static) > band * abs(static))
     if outside.any():
         last = np.flatnonzero(outside)[-1]
         if middle[last] >= step_at + static_window[0]:
             raise SimulationError("frequency leaves the settling band within its static window")
         # where the distance from the static change falls through the band, between two samples
-        distance = np.abs(smoothed[last:last + 2] - static) - width
+        distance = np.abs(smoothed[last:last + 2] - static) - band * abs(static)
         settle = middle[last] + distance[0] / (distance[0] - distance[1]) * (middle[last + 1] - middle[last]) - step_at
     else:
         settle = 0.0

@@ -79,7 +79,6 @@ SOURCES = (
     ("xring.xbuffer.", "other", "ring"),
     ("xbuf_", "other", "bench"),
     ("xread.", "other", "bench"),
-    ("xrread.", "other", "bench"),
     ("xload_mod.", "other", "bench"),
     ("xtile_buffer.", "other", "bench"),
     ("xdivider_in.", "other", "bench"),
@@ -543,15 +542,12 @@ def held_stage(ports, devices, connections, prefix, ammeters):
 def stage_nodes():
     """Nodes of stages 2 and 3 that the held deck ties to sources, in a fixed order."""
     ports, devices = stage_netlist()
-    nodes, free = set(), set()
+    nodes = set()
     for name, prefix in (("xstage2", "s2"), ("xstage3", "s3")):
         rename = ring_names(ports, ring_connections(name))
-        for _, pins, model, _ in devices:
+        for _, pins, _, _ in devices:
             nodes.update(rename.get(pin, f"{prefix}_{pin}") for pin in pins)
-            # a degeneration resistor's node stays free, so the held tail keeps its degeneration
-            if model.startswith("rppd"):
-                free.update(rename.get(pin, f"{prefix}_{pin}") for pin in pins)
-    return sorted(nodes - free - {"0", "vdd"})
+    return sorted(nodes - {"0", "vdd"})
 
 
 def transient_name(node):

@@ -46,8 +46,8 @@ def test_known_step_response():
     assert result["kick_pct_per_pct"] == pytest.approx(-0.448, abs=0.001)
     assert result["static_pct_per_pct"] == pytest.approx(0.3, rel=1e-6)
     assert result["ratio"] == pytest.approx(kick / STATIC, rel=1e-6)
-    # |kick - static| exp(-t / tau) = 0.1 |kick|, the larger excursion, read on four-period means
-    assert result["settle"] == pytest.approx(TAU * math.log(abs(KICK - STATIC) / (0.1 * abs(kick))), abs=0.2 * NS)
+    # |kick - static| exp(-t / tau) = 0.1 static, read on four-period means
+    assert result["settle"] == pytest.approx(TAU * math.log(25), abs=0.2 * NS)
 
 
 def test_response_of_opposite_sign_reads_with_its_sign():
@@ -56,8 +56,7 @@ def test_response_of_opposite_sign_reads_with_its_sign():
     assert result["kick_pct_per_pct"] == pytest.approx(0.448, abs=0.001)
     assert result["static_pct_per_pct"] == pytest.approx(-0.3, rel=1e-6)
     assert result["ratio"] == pytest.approx(first_order(0.05 * NS) / STATIC, rel=1e-6)
-    kick = first_order(0.05 * NS)
-    assert result["settle"] == pytest.approx(TAU * math.log(abs(KICK - STATIC) / (0.1 * abs(kick))), abs=0.2 * NS)
+    assert result["settle"] == pytest.approx(TAU * math.log(25), abs=0.2 * NS)
 
 
 def test_falling_supply_gives_the_same_gains():
@@ -121,22 +120,10 @@ def test_settle_of_an_overshoot():
     assert figures(response=response)["settle"] == pytest.approx(expected, abs=0.1 * NS)
 
 
-def test_settle_band_is_a_share_of_the_larger_excursion():
-    kick = first_order(0.05 * NS)
+def test_settle_band_is_a_tenth_of_the_static_change():
     wide = figures(band=0.2)["settle"]
-    assert wide == pytest.approx(TAU * math.log(abs(KICK - STATIC) / (0.2 * abs(kick))), abs=0.2 * NS)
 
-    # a kick smaller than the static change leaves the band a share of the static change
-    small = figures(response=lambda t: first_order(t, kick=-0.5 * STATIC))["settle"]
-    assert small == pytest.approx(TAU * math.log(15), abs=0.2 * NS)
-
-
-def test_settle_of_a_static_change_far_below_its_kick():
-    # static 0.01 %/%, kick -0.45 %/%: the band is a tenth of the kick, well above the edge noise
-    result = figures(response=lambda t: first_order(t, static=STATIC / 30))
-    kick = first_order(0.05 * NS, static=STATIC / 30)
-    assert result["static_pct_per_pct"] == pytest.approx(0.01, rel=1e-6)
-    assert result["settle"] == pytest.approx(TAU * math.log(abs(KICK - STATIC / 30) / (0.1 * abs(kick))), abs=0.2 * NS)
+    assert wide == pytest.approx(TAU * math.log(12.5), abs=0.2 * NS)
 
 
 def garbled(kind):

@@ -34,19 +34,19 @@ C {lab_pin.sym} 540 230 0 0 {name=l9 lab=cascode_current}
 C {lab_pin.sym} 500 200 0 0 {name=l10 lab=cascode_current}
 C {lab_pin.sym} 540 170 0 0 {name=l11 lab=stack}
 C {lab_pin.sym} 540 200 0 0 {name=l12 lab=VDD}
-T {main leg, 220 units, always on, for the band overlap at slow with the degenerated sum and tails} 720 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 200 0 0 {name=M4 l=10u w=110u ng=220 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {main leg, 232 units, always on} 720 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 200 0 0 {name=M4 l=10u w=116u ng=232 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 800 230 0 0 {name=l13 lab=main_source}
 C {lab_pin.sym} 760 200 0 0 {name=l14 lab=band_quiet}
 C {lab_pin.sym} 800 170 0 0 {name=l15 lab=VDD}
 C {lab_pin.sym} 800 200 0 0 {name=l16 lab=VDD}
 T {cascode} 980 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 200 0 0 {name=M5 l=1u w=110u ng=220 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 200 0 0 {name=M5 l=1u w=116u ng=232 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 230 0 0 {name=l17 lab=sum}
 C {lab_pin.sym} 1020 200 0 0 {name=l18 lab=cascode_current}
 C {lab_pin.sym} 1060 170 0 0 {name=l19 lab=main_source}
 C {lab_pin.sym} 1060 200 0 0 {name=l20 lab=VDD}
-T {One unit is 1/232 of the band current and the main leg carries 220, so the 63 units add 28.6 % at the sum, for a fine span of about 18 % in frequency on a ring whose frequency goes as its tail current to the 0.72.} 1240 200 0 0 0.2 0.2 {}
+T {One unit is 1/232 of the band current, so the 63 units add 27.2 % at the sum, for a fine span of about 18 % in frequency on a ring whose frequency goes as its tail current to the 0.72.} 1240 200 0 0 0.2 0.2 {}
 T {1 unit, long for matching} -60 490 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 440 0 0 {name=M6 l=10u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 470 0 0 {name=l21 lab=source0}
@@ -231,7 +231,7 @@ T {dump diode, 5 fingers of the sum diode, same density as sum at code 51} 460 1
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 1640 0 0 {name=M32 l=4u w=10u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 1610 0 0 {name=l137 lab=dump}
 C {lab_pin.sym} 500 1640 0 0 {name=l138 lab=dump}
-C {lab_pin.sym} 540 1670 0 0 {name=l139 lab=dump_ref}
+C {lab_pin.sym} 540 1670 0 0 {name=l139 lab=VSS}
 C {lab_pin.sym} 540 1640 0 0 {name=l140 lab=VSS}
 T {dummy, half of M8 on code0_n, cancels the charge M8 moves on sum when code0 switches} -60 1930 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1880 0 0 {name=M33 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -293,7 +293,3 @@ T {bypass complement} 2540 1400 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 2600 1360 0 0 {name=xbypass VDD=VDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} 2560 1360 0 0 {name=l312 lab=band_bypass}
 C {lab_pin.sym} 2640 1360 0 0 {name=l313 lab=band_bypass_n}
-T {42/10 of R1, so the dump keeps the sum's density} 550 1840 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 520 1800 0 0 {name=R32 w=2u l=35.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 520 1770 0 0 {name=l922 lab=dump_ref}
-C {lab_pin.sym} 520 1830 0 0 {name=l923 lab=VSS}

@@ -16,13 +16,13 @@ T {sum diode, weak inversion keeps Vgs near 0.3 V} -60 250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=M1 l=4u w=42u ng=21 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 0 {name=l1 lab=sum}
 C {lab_pin.sym} -20 200 0 0 {name=l2 lab=sum}
-C {lab_pin.sym} 20 230 0 0 {name=l3 lab=sum_ref}
+C {lab_pin.sym} 20 230 0 0 {name=l3 lab=VSS}
 C {lab_pin.sym} 20 200 0 0 {name=l4 lab=VSS}
 T {1 - alpha, always on, fingers narrowed to 1.826u so the legs add up to the sum diode} 200 250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 200 0 0 {name=M2 l=4u w=31.035u ng=17 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 170 0 0 {name=l5 lab=base_source}
 C {lab_pin.sym} 240 200 0 0 {name=l6 lab=sum}
-C {lab_pin.sym} 280 230 0 0 {name=l7 lab=base_ref}
+C {lab_pin.sym} 280 230 0 0 {name=l7 lab=VSS}
 C {lab_pin.sym} 280 200 0 0 {name=l8 lab=VSS}
 T {cascode} 460 250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 200 0 0 {name=M3 l=2u w=124.14u ng=17 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -34,7 +34,7 @@ T {alpha, off while dn, 2.75u fingers} 720 250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 200 0 0 {name=M4 l=4u w=11u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 170 0 0 {name=l13 lab=down_source}
 C {lab_pin.sym} 760 200 0 0 {name=l14 lab=sum}
-C {lab_pin.sym} 800 230 0 0 {name=l15 lab=down_ref}
+C {lab_pin.sym} 800 230 0 0 {name=l15 lab=VSS}
 C {lab_pin.sym} 800 200 0 0 {name=l16 lab=VSS}
 T {cascode} 980 250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 200 0 0 {name=M5 l=2u w=44u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -58,7 +58,7 @@ T {alpha, on while up, 2.75u fingers} 200 490 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 440 0 0 {name=M8 l=4u w=11u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 410 0 0 {name=l29 lab=up_source}
 C {lab_pin.sym} 240 440 0 0 {name=l30 lab=sum}
-C {lab_pin.sym} 280 470 0 0 {name=l31 lab=up_ref}
+C {lab_pin.sym} 280 470 0 0 {name=l31 lab=VSS}
 C {lab_pin.sym} 280 440 0 0 {name=l32 lab=VSS}
 T {cascode} 460 490 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 440 0 0 {name=M9 l=2u w=44u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -86,11 +86,11 @@ T {switch complement} -60 710 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 0 680 0 0 {name=x2 VDD=VDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} -40 680 0 0 {name=l47 lab=dn}
 C {lab_pin.sym} 40 680 0 0 {name=l48 lab=dn_n}
-T {mirror diode, 20 to 75 uA, 2u long for its flicker noise} 200 730 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 680 0 0 {name=M12 l=2u w=64u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {mirror diode, 20 to 75 uA} 200 730 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 680 0 0 {name=M12 l=1u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 710 0 0 {name=l49 lab=mirror_source}
 C {lab_pin.sym} 240 680 0 0 {name=l50 lab=mirror}
-C {lab_pin.sym} 280 650 0 0 {name=l51 lab=mirror_top}
+C {lab_pin.sym} 280 650 0 0 {name=l51 lab=VDD}
 C {lab_pin.sym} 280 680 0 0 {name=l52 lab=VDD}
 T {cascode, same Vsd as M13} 460 730 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 680 0 0 {name=M16 l=0.5u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -99,10 +99,10 @@ C {lab_pin.sym} 500 680 0 0 {name=l54 lab=pcascode}
 C {lab_pin.sym} 540 650 0 0 {name=l55 lab=mirror_source}
 C {lab_pin.sym} 540 680 0 0 {name=l56 lab=VDD}
 T {66/32 into the master's two units, 20 uA a unit at band 0} 720 730 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 680 0 0 {name=M13 l=2u w=132u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 680 0 0 {name=M13 l=1u w=66u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 800 710 0 0 {name=l57 lab=master_source}
 C {lab_pin.sym} 760 680 0 0 {name=l58 lab=mirror}
-C {lab_pin.sym} 800 650 0 0 {name=l59 lab=master_top}
+C {lab_pin.sym} 800 650 0 0 {name=l59 lab=VDD}
 C {lab_pin.sym} 800 680 0 0 {name=l60 lab=VDD}
 T {cascode, keeps vtail off the M13 drain} 980 730 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 680 0 0 {name=M17 l=0.5u w=66u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -110,42 +110,14 @@ C {lab_pin.sym} 1060 710 0 0 {name=l61 lab=vtail}
 C {lab_pin.sym} 1020 680 0 0 {name=l62 lab=pcascode}
 C {lab_pin.sym} 1060 650 0 0 {name=l63 lab=master_source}
 C {lab_pin.sym} 1060 680 0 0 {name=l64 lab=VDD}
-T {tail master, two units of 10u by 1u, so its own noise is a smaller share of the six units of each stage tail; 1u long for its flicker noise} 1240 730 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 680 0 0 {name=M14 l=1u w=10u ng=2 m=2 model=sg13_lv_nmos spiceprefix=X}
+T {tail master, two units, so its own noise is a smaller share of the six units of each stage tail} 1240 730 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 680 0 0 {name=M14 l=0.5u w=5u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 650 0 0 {name=l65 lab=vtail}
 C {lab_pin.sym} 1280 680 0 0 {name=l66 lab=vtail}
-C {lab_pin.sym} 1320 710 0 0 {name=l67 lab=master_ref}
+C {lab_pin.sym} 1320 710 0 0 {name=l67 lab=VSS}
 C {lab_pin.sym} 1320 680 0 0 {name=l68 lab=VSS}
-T {96u, about 14 pF; with the degenerated master tau is about 37 ns at band 0 code 0} -60 970 0 0 0.2 0.2 {}
+T {96u, twice the area for twice the master's gm, so tau stays near 27 ns at band 0 code 0} -60 970 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 920 0 0 {name=C1 model=cap_cmim w=96u l=96u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 890 0 0 {name=l69 lab=vtail}
 C {lab_pin.sym} 0 950 0 0 {name=l70 lab=VSS}
 T {Alpha is 11u/42u = 0.262 at the sum. The ring's frequency goes as its tail current to about the 0.72, so the ring answers with a step near 0.18 in frequency, and the slowest corner still reaches 1.5 MHz of bandwidth.} 200 920 0 0 0.2 0.2 {}
-T {degenerates M12, 65 mV at 800 MHz, Gm/I 5.5 at typ} 290 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 260 1200 0 0 {name=R12 w=2u l=7.8u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 260 1170 0 0 {name=l902 lab=VDD}
-C {lab_pin.sym} 260 1230 0 0 {name=l903 lab=mirror_top}
-T {two of 7.55u, 32/66 of R12, the same drop as M12} 810 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 780 1200 0 0 {name=R13 w=2u l=7.55u model=rppd body=VSS spiceprefix=X b=0 m=2}
-C {lab_pin.sym} 780 1170 0 0 {name=l904 lab=VDD}
-C {lab_pin.sym} 780 1230 0 0 {name=l905 lab=master_top}
-T {one per master unit, 68 mV at 800 MHz, Gm/I 5.6 at typ} 1330 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1300 1200 0 0 {name=R14 w=2u l=8u model=rppd body=VSS spiceprefix=X b=0 m=2}
-C {lab_pin.sym} 1300 1170 0 0 {name=l906 lab=master_ref}
-C {lab_pin.sym} 1300 1230 0 0 {name=l907 lab=VSS}
-T {degenerates the sum diode, 70 mV at 800 MHz, Gm/I 5.8 at typ} 30 1490 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 1450 0 0 {name=R1 w=2u l=8.25u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 1420 0 0 {name=l908 lab=sum_ref}
-C {lab_pin.sym} 0 1480 0 0 {name=l909 lab=VSS}
-T {42/31.035 of R1, the same drop as the sum diode} 290 1490 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 260 1450 0 0 {name=R2 w=2u l=11.26u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 260 1420 0 0 {name=l910 lab=base_ref}
-C {lab_pin.sym} 260 1480 0 0 {name=l911 lab=VSS}
-T {42/11 of R1, the same drop as the sum diode} 550 1490 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 520 1450 0 0 {name=R4 w=2u l=32.25u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 520 1420 0 0 {name=l912 lab=down_ref}
-C {lab_pin.sym} 520 1480 0 0 {name=l913 lab=VSS}
-T {42/11 of R1, the same drop as the sum diode} 810 1490 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 780 1450 0 0 {name=R8 w=2u l=32.25u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 780 1420 0 0 {name=l914 lab=up_ref}
-C {lab_pin.sym} 780 1480 0 0 {name=l915 lab=VSS}

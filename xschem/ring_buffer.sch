@@ -11,11 +11,11 @@ C {opin.sym} -300 -390 0 0 {name=p4 lab=ck}
 C {iopin.sym} -300 -420 0 0 {name=p5 lab=VDD}
 C {iopin.sym} -300 -450 0 0 {name=p6 lab=VSS}
 T {two master copies, 40 to 130 uA} 30 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=Mtail l=1u w=10u ng=2 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=Mtail l=0.5u w=5u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 0 0 0 {name=l1 lab=vtail}
 C {lab_pin.sym} 20 0 0 0 {name=l2 lab=VSS}
 C {lab_pin.sym} 20 -30 0 0 {name=l3 lab=btail}
-C {lab_pin.sym} 20 30 0 0 {name=l4 lab=tail_ref}
+C {lab_pin.sym} 20 30 0 0 {name=l4 lab=VSS}
 T {minimum length for speed} 290 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 0 0 0 {name=Minp l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 240 0 0 0 {name=l5 lab=inp}
@@ -60,7 +60,3 @@ T {tile load and divider} 480 230 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_8.sym} 520 200 0 0 {name=xout VDD=VDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} 480 200 0 0 {name=l31 lab=drive}
 C {lab_pin.sym} 560 200 0 0 {name=l32 lab=ck}
-T {one per master copy as on the master} 30 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 900 0 0 {name=Rtail w=2u l=8u model=rppd body=VSS spiceprefix=X b=0 m=2}
-C {lab_pin.sym} 0 870 0 0 {name=l920 lab=tail_ref}
-C {lab_pin.sym} 0 930 0 0 {name=l921 lab=VSS}

@@ -45,11 +45,11 @@ C {sg13g2_pr/cap_cmim.sym} 260 200 0 0 {name=Ccas model=cap_cmim w=26u l=26u m=1
 C {lab_pin.sym} 260 170 0 0 {name=l27 lab=vcas}
 C {lab_pin.sym} 260 230 0 0 {name=l28 lab=VSS}
 T {copies of the DAC master: half a stage tail, so vbp moves with every change of the master at once} 550 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 200 0 0 {name=Mff_tail l=1u w=10u ng=2 m=3 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 200 0 0 {name=Mff_tail l=0.5u w=5u ng=1 m=3 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 500 200 0 0 {name=l29 lab=vtail}
 C {lab_pin.sym} 540 200 0 0 {name=l30 lab=VSS}
 C {lab_pin.sym} 540 170 0 0 {name=l31 lab=ff_source}
-C {lab_pin.sym} 540 230 0 0 {name=l32 lab=ff_ref}
+C {lab_pin.sym} 540 230 0 0 {name=l32 lab=VSS}
 T {cascode at the stage tails' density, holds the copies' drains as theirs} 810 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 200 0 0 {name=Mff_cascode l=0.5u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 760 200 0 0 {name=l33 lab=vcas}
@@ -62,7 +62,3 @@ C {lab_pin.sym} 1020 200 0 0 {name=l37 lab=vbp}
 C {lab_pin.sym} 1060 200 0 0 {name=l38 lab=VDD}
 C {lab_pin.sym} 1060 170 0 0 {name=l39 lab=VDD}
 C {lab_pin.sym} 1060 230 0 0 {name=l40 lab=vbp}
-T {one per master copy as on the master} 30 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 900 0 0 {name=Rff w=2u l=8u model=rppd body=VSS spiceprefix=X b=0 m=3}
-C {lab_pin.sym} 0 870 0 0 {name=l918 lab=ff_ref}
-C {lab_pin.sym} 0 930 0 0 {name=l919 lab=VSS}

@@ -14,12 +14,12 @@ C {opin.sym} -300 -480 0 0 {name=p7 lab=outp}
 C {opin.sym} -300 -510 0 0 {name=p8 lab=outn}
 C {iopin.sym} -300 -540 0 0 {name=p9 lab=VDD}
 C {iopin.sym} -300 -570 0 0 {name=p10 lab=VSS}
-T {tail, six copies of the DAC master unit, 10u by 1u for its flicker noise} 30 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=Mtail l=1u w=10u ng=2 m=6 model=sg13_lv_nmos spiceprefix=X}
+T {tail, six copies of the DAC master} 30 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=Mtail l=0.5u w=5u ng=1 m=6 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 0 0 0 {name=l1 lab=vtail}
 C {lab_pin.sym} 20 0 0 0 {name=l2 lab=VSS}
 C {lab_pin.sym} 20 -30 0 0 {name=l3 lab=ctail}
-C {lab_pin.sym} 20 30 0 0 {name=l4 lab=tail_ref}
+C {lab_pin.sym} 20 30 0 0 {name=l4 lab=VSS}
 T {cascode, holds the tail off the supply} 290 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 0 0 0 {name=Mcascode l=0.5u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 240 0 0 0 {name=l5 lab=vcas}
@@ -82,7 +82,3 @@ T {linear part of the node load, sets the range} 1330 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1300 200 0 0 {name=Cout_n model=cap_cmim w=3.5u l=3.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 1300 170 0 0 {name=l43 lab=outn}
 C {lab_pin.sym} 1300 230 0 0 {name=l44 lab=VSS}
-T {one per tail unit as on the master, Gm/I 5.8 at 800 MHz and typ} 30 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 300 0 0 {name=Rtail w=2u l=8u model=rppd body=VSS spiceprefix=X b=0 m=6}
-C {lab_pin.sym} 0 270 0 0 {name=l916 lab=tail_ref}
-C {lab_pin.sym} 0 330 0 0 {name=l917 lab=VSS}

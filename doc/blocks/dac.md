@@ -10,14 +10,14 @@ The dac turns band[2:0], code[5:0], up and dn into the tail master current I_m, 
 | up, dn | in | proportional step, high for the detector's pulse |
 | ref_bypass | in | high shorts the band DAC's reference filter, driven by the controller's bypass_static |
 | band_bypass | in | high shorts the fine DAC's band reference filter, driven by the controller's bypass_band |
-| vtail | out | gate and drain of the tail master (two units of 10u by 1u, each on its rppd) with its cap_cmim |
+| vtail | out | gate and drain of the tail master (two units of 5u by 0.5u) with its cap_cmim |
 | VDD, VSS | supply | 1.2 V |
 
 `dac_band` multiplies the 20 uA by the band factor in three mirror stages in a row. Each stage has a base leg and an extra leg that band0, band1 or band2 steers into the next diode or into a dump at the supply, so every mirror stays on. The extras give 1.165, 1.373 and 1.849, which are 1.165 and its square and fourth power with 1.2 and 0.4 % added for the compression further down (ringdac by hand on the ring on current-source loads), so the eight bands form one geometric series of finger ratios. The output, 20 uA at band 0, goes into the fine DAC's reference diode.
 
 The input diode's gate reaches the first stage's mirrors through a low-pass of about 7 kHz, an rppd of 0.5u by 3000u (1.56 MOhm) and a cap_cmim of 100u by 100u (15 pF), so the noise of the bias core and of the input diode stays out of the loop band. A transmission gate of 2u devices shorts the resistor while ref_bypass is high, which the controller holds from reset until three REF edges after ring_rst falls, so the filter charges with the bias (a time constant of about 50 ns) and band search counts on a settled reference. The mirrors' gate leakage through the resistor leaves the filtered gate 8 to 25 uV below the diode's at slow to fast, which is a few hundredths of an LSB. The bias bench releases the bypass 131 cycles after the supply ramp and prints the step on vtail.
 
-`dac_fine` mirrors the band current into a main leg of 220 units and six binary legs of 1 to 32 units, all cascoded PMOS of 0.5u by 10u fingers. Each binary leg is steered by NMOS switches into the sum node or into a dump node. One unit is therefore 1/232 of the band current at every band and the main leg carries 220 of them, so the 63 units add 28.6 %, and the binary weights are finger counts of one device each. The ring on current-source loads goes as its tail current to about the 0.72, so the fine span and band ratio were raised from 23.5 % and 1.154 to keep the band overlap (note on the ring on current-source loads). The main leg went from 232 to 220 units with the degenerated mirrors below, which cost band overlap at slow.
+`dac_fine` mirrors the band current into a main leg of 232 units and six binary legs of 1 to 32 units, all cascoded PMOS of 0.5u by 10u fingers. Each binary leg is steered by NMOS switches into the sum node or into a dump node. One unit is therefore 1/232 of the band current at every band, so the 63 units add 27.2 %, and the binary weights are finger counts of one device each. The ring on current-source loads goes as its tail current to about the 0.72, so the fine span and band ratio were raised from 23.5 % and 1.154 to keep the band overlap (note on the ring on current-source loads).
 
 The legs' gates reach the reference diode through a second low-pass of the same rppd and cap_cmim, with the capacitor on VDD as the PMOS gates it holds, so the band mirrors' noise stays out of the loop band. Its node moves with the band, so a transmission gate of 8u devices shorts it while band_bypass is high, which the controller's bypass_band holds through band search, band moves and mode changes. At 2u the filter had not followed the band's start-up when released, and vtail moved by 153 uV; at 8u the bias bench's release of both bypasses moves it by 43.0 uV, under a quarter of an LSB (88 uV).
 
@@ -25,9 +25,7 @@ The dump node is held near the sum voltage, so that a leg's drain hardly moves w
 
 Each sum-side switch also has a dummy of half its width on sum, with drain and source tied and its gate on the bit's complement (0.5u for bits 0 to 2, 1u for bits 3 to 5). A switch that turns off releases its channel charge, and about half of it goes into sum, while the dummy turns on at the same moment and takes that charge back. Without the dummies a step such as 47 to 48, where 5u of switches turn off and only 2u turn on, still pulled sum down by 2 mV (see the note on the sum node's dummy switches).
 
-`dac_tail` takes the sum into a weak-inversion NMOS diode of 21 fingers of 2u. Seventeen fingers of 1.826u always feed the PMOS mirror into the master, four fingers of 2.75u are added while up is high, and four are removed while dn is high, so the step is 11u/42u = 0.262 of the sum, raised from 0.21 because the ring on current-source loads answers its tail current to about the 0.72. The legs at rest add up to 42.035u against the diode's 42u, so the tail current at rest is 0.08 % above the sum. The PMOS mirror (64u into 132u, 2u long) feeds a master of two units of 10u by 1u, so the master's own noise is a smaller share of each stage tail's six units; it is cascoded from the fine DAC's cascode bias, so vtail does not reach the mirror's drain. The master's cap_cmim is 96u by 96u (about 14 pF), twice the area for twice the master's gm.
-
-Every device that carries the loop's current after the filters is degenerated by an rppd of 2u width, so that its transconductance over current is 6 /V or less at the 800 MHz point, where the bare devices sit near 9 /V. The drop is about 65 to 70 mV at that point. The PMOS mirror has 1.04 kOhm on M12 (7.8u) and two of 7.55u on M13, the master one 8u resistor (1.07 kOhm) on each unit, and the sum diode 8.25u, with the always-on leg, the two proportional legs and the fine DAC's dump diode scaled by their widths so that each keeps the sum's current density. The ring's tail units and the replica's and buffer's master copies carry the same 8u resistor per unit as the master, so the mirror ratio is that of the devices with their resistors. Longer or narrower devices for the same gm/I were tried first and left the ring's tails out of saturation at the top of the range at slow (note on the degenerated mirrors). The lower master transconductance raises tau to 37 ns at band 0 code 0 and 23 ns at band 7 code 63 (27 and 13 ns before); the model's bandwidth and phase margin stay within their rows. The master and the ring's tail units are 10u by 1u instead of 5u by 0.5u, and the PMOS mirror is 2u long with its width doubled. Each keeps its W/L, and so its V_GS and its headroom, and four times the gate area quarters its flicker noise, which set the master's share of the jitter through the loop band.
+`dac_tail` takes the sum into a weak-inversion NMOS diode of 21 fingers of 2u. Seventeen fingers of 1.826u always feed the PMOS mirror into the master, four fingers of 2.75u are added while up is high, and four are removed while dn is high, so the step is 11u/42u = 0.262 of the sum, raised from 0.21 because the ring on current-source loads answers its tail current to about the 0.72. The legs at rest add up to 42.035u against the diode's 42u, so the tail current at rest is 0.08 % above the sum. The PMOS mirror (32u into 66u) feeds a master of two units of 5u by 0.5u, so the master's own noise is a smaller share of each stage tail's six units; it is cascoded from the fine DAC's cascode bias, so vtail does not reach the mirror's drain. The master's cap_cmim is 96u by 96u (about 14 pF), twice the area for twice the master's gm, so tau stays near 27 ns at band 0 code 0.
 
 The device ratios sit about 10 % above the loop values because the master's own DIBL compresses every step in a copy at a fixed drain voltage, see the dac-master-compression note.
 

@@ -1,6 +1,6 @@
 # Ring
 
-The ring is three source-coupled NMOS stages in a loop, with the wrap crossed so that the loop inverts. Each stage has a tail of six copies of a DAC master unit (10u by 1u, each on an rppd of 2u by 8u) under a cascode, a 40u pair, and on each side a diode-connected PMOS and a PMOS current source with its gate on vbp, both 40u by 0.26u. A cap_cmim of 3.5u by 3.5u on every output sets the range.
+The ring is three source-coupled NMOS stages in a loop, with the wrap crossed so that the loop inverts. Each stage has a tail of six copies of a DAC master unit (5u by 0.5u) under a cascode, a 40u pair, and on each side a diode-connected PMOS and a PMOS current source with its gate on vbp, both 40u by 0.26u. A cap_cmim of 3.5u by 3.5u on every output sets the range.
 
 vbp is the gate of a third 40u by 0.26u PMOS diode, fed by three master copies under a cascode, so each current source carries half of a stage tail as a device ratio and follows every change of the master current at once. The conducting side's current splits evenly between its diode and its current source, so the low level is one V_SG of the diode at half the tail current, 0.38 to 0.47 V over the range at typ, and the rise and fall currents are both half the tail. At a fixed vbp, more tail current goes into the diode and the swing grows only as its V_SG, so the ring speeds up: its frequency rises with its tail current with no loop in between, and goes as about the 0.72 power of it (note on the ring on current-source loads). vbp hangs from VDD through its diode, so it follows a fast supply step with the loads' sources. The replica block keeps only this vbp diode and the cascode bias, which comes from iref_sw through a PMOS mirror into a 4u by 4u diode at 80 uA, decoupled by 1 pF. The replica's amplifier, swing resistor and swing filter of the symmetric-load ring are gone, and with them its ref_bypass input.
 
@@ -19,8 +19,7 @@ ring_rst drives a 2u NMOS that pulls stage 1's outn towards VSS, which stops the
 
 | device | W / L | fingers, copies | why |
 |---|---|---|---|
-| tail | 10u / 1u | ng = 2, m = 6 | six master unit copies, 1u long for their flicker noise |
-| tail resistor | rppd 2u / 8u | m = 6 | one per unit as on the master, about 64 mV at 800 MHz, Gm/I 5.8 /V |
+| tail | 5u / 0.5u | m = 6 | six master unit copies |
 | cascode | 40u / 0.5u | ng = 4 | holds the tail's drain off the supply |
 | pair | 40u / 0.26u | ng = 8 | twice minimum length; 40u keeps the next stage's gate load down |
 | diode load | 40u / 0.26u | ng = 8 | carries half the tail and sets the swing at its V_SG; twice minimum length, four times the first cut's load area with the current source |
@@ -30,8 +29,7 @@ ring_rst drives a 2u NMOS that pulls stage 1's outn towards VSS, which stops the
 
 | replica device | W / L | fingers, copies | why |
 |---|---|---|---|
-| feed-forward copies | 10u / 1u | ng = 2, m = 3 | half a stage tail from the master |
-| their resistors | rppd 2u / 8u | m = 3 | one per copy as on the master |
+| feed-forward copies | 5u / 0.5u | m = 3 | half a stage tail from the master |
 | their cascode | 20u / 0.5u | ng = 2 | the stage tails' density, so the copies' drains sit as theirs |
 | vbp diode | 40u / 0.26u | ng = 8 | matched to the stage current sources |
 | cascode bias mirror and diode | 4u / 4u | m = 1 to 4 | 80 uA into vcas near 0.8 V |
