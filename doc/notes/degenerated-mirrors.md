@@ -64,7 +64,7 @@ The noise table of that run shows the master's frequency noise falling as 1/f up
 | model relock (us) | 1.20 | 1.52 | 1.10 |
 | loop at typ: locked, period jitter, model agreement | 1, 7.96 ps, 7.3 % | not run | not run |
 
-The jitter row is met at typ with 14.0 ps, but the bandwidth row fails at typ and fast (3.01 and 3.06 MHz against 3), and the phase margin at slow is down to 52.1 degrees against 50. The stretch of the bandwidth over the corners grew from 1.90 to 2.64 MHz to 1.75 to 3.06 MHz. At slow the tails of band 7 run in triode at the top and compress the proportional step (alpha 0.12 at N = 16 against 0.20), while at the other corners the loop is faster than before. The phase margin is set at N = 8 in band 0, where the DAC's lag grew to 46 ns at slow: the lower transconductance of every degenerated node and the four times larger gates of the mirror and the sum legs now set it, since the master's capacitor at 74u instead of 96u shortened tau only from 36.8 to 34.7 ns at band 0 code 0 (dac bench by hand at typ).
+The jitter row is met at typ with 14.0 ps, but the bandwidth row fails at typ and fast (3.01 and 3.06 MHz against 3), and the phase margin at slow is down to 52.1 degrees against 50. The stretch of the bandwidth over the corners grew from 1.90 to 2.64 MHz to 1.75 to 3.06 MHz. At slow the tails of band 7 run in triode at the top and compress the proportional step (alpha 0.12 at N = 16 against 0.20), while at the other corners the loop is faster than before. The phase margin is set at N = 8 in band 0, where the DAC's lag grew to 46 ns at slow: the lower transconductance of every degenerated node and the four times larger gates of the mirror and the sum legs now set it, since with the master's capacitor at 74u instead of 96u the DAC's tau at band 0 code 0 was still 34.7 ns (36.8 ns in the eleventh design with 96u; dac bench by hand at typ).
 
 ## Why neither is in the design, and what is next
 
