@@ -245,10 +245,11 @@ Ten clean-clone `.ci/run`s on 8 cores, each with both configurations (wall time 
 | commit f4f20aa: the ring on current-source loads, the band filter and the master of two units, without the proportional-branch fault, whose patch did not apply | 8 | 2,233 s | 1,974 s | 223 s (2 of 3 faults) | 247.9 + 1.2 |
 | commit 07b7c36: as f4f20aa, with the fault's patch remade; the faulted model bench stopped at slow | 8 | 2,793 s | 2,039 s | 711 s (2 of 3 faults) | 310.9 + 1.5 |
 | commit cf0029b: as 07b7c36, with the waveform reader mended, alone on the machine | 8 | 2,911 s | 1,926 s | 942 s (3 of 3 faults) | 297.0 + 1.4 |
+| commit 6abf866: the model's noise runs beside its sweeps, the DAC's operating points in four decks and the logic cases in four Icarus runs, the start-up hold of 256 cycles, alone on the machine | 8 | 2,902 s | 2,005 s | 854 s (3 of 3 faults) | 315.2 + 1.6 |
 
 The run of commit f4f20aa is not a whole CI. The planted faults run more benches in copies: the model bench at three corners for the halved proportional branch, the detector at three corners for the late catch clocks, and the logic bench for the inverted band search. In that run the patch of the proportional-branch fault had been made against the earlier DAC tail and did not apply, so its three model benches did not run and the faults check failed. The other two passed, so 2 of the 3 faults passed. The dead zone caught the late catch clocks (113 ps at slow), and the controller bench caught the inverted band search (38 failed cases). The run's 2,233 s lie under the 45-minute target and its 249 CPU minutes over the 200-minute one, but without the proportional-branch fault's benches neither figure stands for a whole CI.
 
-The clean-clone `.ci/run` of commit 07b7c36, with the fault's patch made again against the landed tail, gave the same figure in every row and took 2,793 s (spec check 2,039 s, faults 711 s) and 310.9 + 1.5 CPU minutes. Its halved proportional branch brought the smallest bandwidth to 0.91 MHz at typ and 0.92 MHz at fast, but at slow the faulted model bench stopped on a waveform whose time column repeated itself, where ngspice's step had fallen below the printed precision in one step-response run, so that fault was not counted as caught and the run failed. The waveform reader now keeps the last row of such a run of equal times. The `.ci/run` of commit cf0029b, with that reader, gave the same figure in every row again, caught all three faults (the smallest bandwidth fell to 0.82 MHz at slow with the halved branch) and passed in 2,911 s and 297.0 + 1.4 CPU minutes, above the 45-minute and 200-minute targets.
+The clean-clone `.ci/run` of commit 07b7c36, with the fault's patch made again against the landed tail, gave the same figure in every row and took 2,793 s (spec check 2,039 s, faults 711 s) and 310.9 + 1.5 CPU minutes. Its halved proportional branch brought the smallest bandwidth to 0.91 MHz at typ and 0.92 MHz at fast, but at slow the faulted model bench stopped on a waveform whose time column repeated itself, where ngspice's step had fallen below the printed precision in one step-response run, so that fault was not counted as caught and the run failed. The waveform reader now keeps the last row of such a run of equal times. The `.ci/run` of commit cf0029b, with that reader, gave the same figure in every row again, caught all three faults (the smallest bandwidth fell to 0.82 MHz at slow with the halved branch) and passed in 2,911 s and 297.0 + 1.4 CPU minutes, above the 45-minute and 200-minute targets. The `.ci/run` of commit 6abf866, with the short benches and the model's noise runs spread over more runs at once (the note "CI's CPU time against its 200-minute target"), gave the same figure in every row of the loop and caught all three faults (the smallest bandwidth with the halved branch 0.82 MHz at slow), in 2,902 s and 315.2 + 1.6 CPU minutes: the faults took 88 s less, the spec check 79 s more, and the loop benches still started 672 s in.
 
 In the run of commit f4f20aa the spec check's benches took 239 CPU minutes (the sum of the figures in the table below), against 270 in the run of commit ca3526d. The two faults that ran took 7 CPU minutes and the ring configuration's bench 1.6. The ringdac bench took 423 s at typ against 533, the model bench 1,437 s against 1,674 and the loop bench 2,334 s against 2,609. The run of ca3526d had hand runs beside it for its last 20 minutes, and that of b0276f7, alone on the machine, gave the same figures in every row. The host of the first run was slower. The run of 5fe380a, with one and a half benches a core, raised every bench's CPU time by about a fifth, so `.ci/run` stays at one bench a core. The note "CI's CPU time against its 200-minute target" gives the parts and what was tried.
 
