@@ -9,7 +9,10 @@
 // stepping one way at the detector's top rate drops the prescaler to P = 1
 // until the code turns back. The filters on the ring's references are
 // bypassed from reset until just after the ring starts, and those that follow
-// the band also from each hold until shortly after the loop closes.
+// the band also from each hold until shortly after the loop closes. Band
+// moves on loss of lock or a failed lock are counted until a lock holds for
+// LOCK_HOLD_CYCLES, and the request past BAND_MOVE_LIMIT sets cal_fail in the
+// band in use, so a loop that loses lock in every band stops moving.
 
 module rakkel_ctrl #(
     parameter int SETTLE_CYCLES    = 256,
@@ -34,7 +37,9 @@ module rakkel_ctrl #(
     parameter int BAND_RATIO_MILLI = 1140,
     parameter int FINE_SPAN_MILLI  = 200,
     parameter int STATIC_RELEASE   = 3,
-    parameter int BAND_RELEASE     = 8
+    parameter int BAND_RELEASE     = 8,
+    parameter int BAND_MOVE_LIMIT  = 2,
+    parameter int LOCK_HOLD_CYCLES = 1024
 ) (
     input  logic        ref_clock,  // REF; ref is a SystemVerilog keyword
     input  logic        rst_n,
@@ -97,6 +102,8 @@ module rakkel_ctrl #(
     localparam int GAP_BITS       = $clog2(GEAR_GAP + 1);
     localparam logic [5:0] WINDOW_WIDTH = 6'(2 * LOCK_SPAN);
     localparam int STATIC_BITS    = $clog2(STATIC_RELEASE + 1);
+    localparam int MOVE_BITS      = $clog2(BAND_MOVE_LIMIT + 1);
+    localparam int HOLD_BITS      = $clog2(LOCK_HOLD_CYCLES);
 
     // The settle count runs on the 8-bit step counter.
     if (SETTLE_CYCLES < 4 || SETTLE_LAST > 255) begin : settle_check
@@ -115,6 +122,11 @@ module rakkel_ctrl #(
     // the band filters out of bypass in lock.
     if (BAND_RELEASE < 1 || BAND_RELEASE >= LOCK_CYCLES) begin : band_release_check
         $error("BAND_RELEASE must lie between 1 and LOCK_CYCLES - 1");
+    end
+
+    // A lock that held must outlast the FB windows that judge it.
+    if (BAND_MOVE_LIMIT < 1 || LOCK_HOLD_CYCLES < 2 * FB_WINDOW) begin : move_limit_check
+        $error("BAND_MOVE_LIMIT must be at least 1 and LOCK_HOLD_CYCLES at least two FB windows");
     end
 
     // Re-preset after a band move, in units of 1/256 code.
@@ -140,6 +152,8 @@ module rakkel_ctrl #(
     logic                    centred;
     logic                    after_move;
     logic                    failed_once;
+    logic [MOVE_BITS-1:0]    moves_unheld;
+    logic [HOLD_BITS-1:0]    held_count;
 
     // Reset synchroniser
     logic [1:0] reset_chain;
@@ -431,6 +445,7 @@ module rakkel_ctrl #(
     logic move_request;
     logic relock_request;
     logic fail_request;
+    logic moves_spent;
 
     assign settle_end        = (state == SETTLE) && (step_count == SETTLE_LAST[7:0]);
     assign lock_complete     = (state == ACQUIRE) && sample_agreed && !saturation_counted
@@ -445,6 +460,7 @@ module rakkel_ctrl #(
     assign lock_lost         = (state == LOCKED) && (saturation_lost || (fb_window_end && (fb_slow || fb_fast)));
     // Only a calibration centres. A stored code of 9 or 54 sits at the edge, and a relock
     // from it that ends its window one code beyond would otherwise move the band.
+    assign moves_spent       = moves_unheld == MOVE_BITS'(BAND_MOVE_LIMIT);
     assign centre_up         = auto_band && calibrating && !centred && (code_seen > 6'(CENTRE_HIGH))
                              && (band != 3'd7);
     assign centre_down       = auto_band && calibrating && !centred && (code_seen < 6'(CENTRE_LOW))
@@ -464,14 +480,16 @@ module rakkel_ctrl #(
         relock_request = 1'b0;
         fail_request   = 1'b0;
         if (lock_failed) begin
-            if (!auto_band || move_past_end || (after_move && failed_once)) fail_request = 1'b1;
-            else                                                        move_request = 1'b1;
+            if (!auto_band || move_past_end || moves_spent || (after_move && failed_once))
+                fail_request = 1'b1;
+            else
+                move_request = 1'b1;
         end else if (lock_complete && (centre_up || centre_down)) begin
             move_request = 1'b1;
         end else if (lock_lost) begin
-            if (!auto_band)         relock_request = 1'b1;
-            else if (move_past_end) fail_request   = 1'b1;
-            else                    move_request   = 1'b1;
+            if (!auto_band)                        relock_request = 1'b1;
+            else if (move_past_end || moves_spent) fail_request   = 1'b1;
+            else                                   move_request   = 1'b1;
         end
     end
 
@@ -534,6 +552,8 @@ module rakkel_ctrl #(
             centred         <= 1'b0;
             after_move      <= 1'b0;
             failed_once     <= 1'b0;
+            moves_unheld    <= '0;
+            held_count      <= '0;
         end else begin
             saturation_run <= saturation_run_next;
 
@@ -553,6 +573,7 @@ module rakkel_ctrl #(
                 centred      <= 1'b0;
                 after_move   <= 1'b0;
                 failed_once  <= 1'b0;
+                moves_unheld <= '0;
                 step_count   <= '0;
                 calibrating  <= calibrate;
                 if (calibrate) begin
@@ -580,6 +601,8 @@ module rakkel_ctrl #(
                     preset     <= move_up ? preset_up : preset_down;
                     after_move <= 1'b1;
                 end
+                // a centring move follows a lock and is bounded by centred
+                if (move_request && !lock_complete) moves_unheld <= moves_unheld + 1'b1;
                 if (lock_failed)   failed_once  <= failed_once || after_move;
                 if (lock_complete) centred      <= 1'b1;
                 if (lock_lost)     loss_of_lock <= 1'b1;
@@ -697,6 +720,7 @@ module rakkel_ctrl #(
                             calibrating     <= 1'b0;
                             after_move      <= 1'b0;
                             failed_once     <= 1'b0;
+                            held_count      <= '0;
                             window_fb_start <= fb_count;
                             step_count      <= '0;
                             state           <= LOCKED;
@@ -719,6 +743,10 @@ module rakkel_ctrl #(
                         step_count <= step_count + 8'd1;
                         if (fb_window_end)
                             window_fb_start <= fb_count;
+                        if (held_count == HOLD_BITS'(LOCK_HOLD_CYCLES - 1))
+                            moves_unheld <= '0;
+                        else
+                            held_count <= held_count + 1'b1;
                     end
 
                     default: begin

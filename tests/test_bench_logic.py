@@ -145,8 +145,8 @@ def test_case_count_of_the_bench():
     groups = case_list.load_groups()
     names = case_list.expected_cases(groups)
 
-    # 3 x 5 calibrations, 20 moves, 20 single cases and the reset test
-    assert len(names) == 56
+    # 3 x 5 calibrations, 20 moves, 22 single cases and the reset test
+    assert len(names) == 58
     assert len(set(names)) == len(names)
     assert names[-1] == case_list.RESET_CASE
 

@@ -180,6 +180,31 @@ plant = "logic_nominal.toml"
 n = 12
 jump = -0.10
 
+# at 600 MHz the ring runs 10 % slow after the first lock, beyond code 63 of its band, and 6 % fast
+# after the relock, beyond code 0 of the next, and so on in turn, 200 cycles into every lock:
+# after two band moves the next loss sets cal_fail
+[[group]]
+name = "loss_in_both_bands"
+kind = "band_cycle"
+plant = "logic_nominal.toml"
+n = 12
+jump = -0.10
+back = 0.06
+hold = 200
+losses = 3
+
+# the same steps 1100 cycles into every lock, past the controller's hold, so every loss moves
+# the band
+[[group]]
+name = "loss_after_held_locks"
+kind = "band_cycle"
+plant = "logic_nominal.toml"
+n = 12
+jump = -0.10
+back = 0.06
+hold = 1100
+losses = 3
+
 # mode changes between the N = 8 and N = 16 points and back
 [[group]]
 name = "bypass_mode_change"

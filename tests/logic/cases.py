@@ -971,6 +971,87 @@ async def bypass_mode_group(dut, group, results):
     results.record(group["name"], verdict.passed, verdict.detail())
 
 
+# band moves without a lock that held, and the hold that clears them, as rakkel_ctrl gives them
+BAND_MOVE_LIMIT, LOCK_HOLD_CYCLES = 2, 1024
+# cycles watched after cal_fail for a band that must not move again
+FAILED_WATCH = 400
+# The code walks to its end at P = 16, eight cycles a code, before saturation counts as a loss.
+LOSS_LIMIT = 1000
+
+
+def band_changes(records):
+    return sum(a.band != b.band for a, b in zip(records, records[1:]))
+
+
+async def band_cycle_group(dut, group, results):
+    """Loss of lock that returns in every band, group["hold"] cycles into each lock.
+
+    The ring runs group["jump"] off after the first lock and group["back"] off after the next,
+    each beyond the reach of the band that locked, and so on in turn, so each band loses lock. Locks shorter than LOCK_HOLD_CYCLES must end in cal_fail once
+    BAND_MOVE_LIMIT moves are spent, with the band kept; longer ones clear the count, so every
+    loss moves the band.
+    """
+    loop, verdict, target, jumped = await lock_and_jump(dut, group)
+    if jumped is None or jumped[2] is None:
+        results.record(group["name"], False, verdict.detail())
+        return
+    band, jump_edge, _ = jumped
+    scales = [1 + group["back"], 1 + group["jump"]]
+    nominal = loop.plant.params.ring_scale / scales[1]
+    direction = 1 if group["jump"] < 0 else -1
+    short = group["hold"] < LOCK_HOLD_CYCLES
+
+    # each lock held, then the ring moved the other way
+    bands = [band]
+    while True:
+        settled = await loop.run_until(lambda r: (r.locked and not r.busy) or r.cal_fail, CALIBRATE_LIMIT)
+        if settled is None:
+            verdict.require(False, f"neither relock nor cal_fail after the loss in band {bands[-1]}")
+            break
+        last = loop.records[-1]
+        if last.cal_fail:
+            break
+        bands.append(last.band)
+        if len(bands) > group["losses"]:
+            break
+        held_from = loop.edge
+        await loop.run(group["hold"])
+        verdict.require(all(r.locked for r in loop.since(held_from + 1)),
+                        f"lock in band {last.band} dropped within {group['hold']} cycles")
+        loop.plant.params.ring_scale = nominal * scales[len(bands) % 2]
+        dropped = await loop.run_until(lambda r: not r.locked, LOSS_LIMIT)
+        verdict.require(dropped is not None, f"no loss of lock in band {last.band}")
+        if dropped is None:
+            break
+
+    last = loop.records[-1]
+    wanted = [band + direction * (k % 2) for k in range(len(bands))]
+    verdict.require(bands == wanted, f"locked in bands {bands}")
+    if short:
+        verdict.require(bool(last.cal_fail), "no cal_fail")
+        verdict.require(len(bands) == BAND_MOVE_LIMIT + 1, f"{len(bands) - 1} band moves before cal_fail")
+        watched_from = loop.edge
+        await loop.run(FAILED_WATCH)
+        after = loop.since(watched_from)
+        verdict.require(all(r.cal_fail and r.loss_of_lock and not r.busy and not r.locked for r in after),
+                        "did not stay failed")
+        verdict.require(all(r.band == bands[-1] for r in after), "band moved after cal_fail")
+        verdict.require(not any(r.hold for r in after), "hold rose after cal_fail")
+    else:
+        verdict.require(not last.cal_fail, "cal_fail set")
+        verdict.require(len(bands) == group["losses"] + 1, f"{len(bands) - 1} band moves")
+        # loss_of_lock stays set from the first loss, so only lock and frequency are judged
+        held_from = loop.edge
+        await loop.run(AFTER_LOCK)
+        after = loop.since(held_from)
+        verdict.require(all(r.locked for r in after), f"lock dropped within {AFTER_LOCK} cycles")
+        error = mean_frequency(after) / target - 1
+        verdict.require(abs(error) <= FREQUENCY_TOLERANCE, f"frequency off by {error * 100:.3f} %")
+    verdict.note(f"bands {bands}, {band_changes(loop.since(jump_edge))} band changes after the first jump, "
+                 f"cal_fail {last.cal_fail}")
+    results.record(group["name"], verdict.passed, verdict.detail())
+
+
 GROUPS = {
     "points": points_group, "beyond": beyond_group, "boundary": boundary_group,
     "jump": jump_group, "saturation": saturation_group, "centring": centring_group,
@@ -978,6 +1059,7 @@ GROUPS = {
     "bypass_move": bypass_move_group, "bypass_mode": bypass_mode_group,
     "registers": registers_group, "sequence": sequence_group,
     "target_sweep": target_sweep_group, "search_count": search_count_group, "gear": gear_group,
+    "band_cycle": band_cycle_group,
 }
 
 
