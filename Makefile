@@ -8,7 +8,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists cosim test signoff loop blocks plots clean layout
+.PHONY: all netlists cosim test signoff loop blocks plots clean layout flow
 
 all: netlists cosim layout
 
@@ -39,6 +39,10 @@ signoff: all $(PYTHON_STAMP)
 
 loop: all $(PYTHON_STAMP)
 	signoff sim signoff/rakkel.toml loop --corner typ
+
+# controller through the kit's stock OpenROAD flow, in build/flow
+flow: $(PYTHON_STAMP)
+	RAKKEL_RUN=build/flow $(PYTHON) benches/flow.py
 
 # own block benches, run by hand at one corner each (CORNER=typ|slow|fast)
 CORNER ?= typ

@@ -4,7 +4,6 @@ import copy
 import json
 import os
 import re
-import resource
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -13,7 +12,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tests/logic"))
 
-from rakkel.spice import ROOT, SimulationError, bench_main, emit, parallel_runs  # noqa: E402
+from rakkel.spice import ROOT, SimulationError, bench_main, cpu_seconds, emit, parallel_runs  # noqa: E402
 from case_list import RESET_CASE, expected_cases, load_groups  # noqa: E402
 
 RTL = ROOT / "rtl/rakkel_ctrl.sv"
@@ -30,12 +29,6 @@ def run_folder():
     folder = Path(os.environ.get("SIGNOFF_DIR") or os.environ.get("RAKKEL_RUN") or "/tmp/rakkel/logic")
     folder.mkdir(parents=True, exist_ok=True)
     return folder
-
-
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 # cocotb cases

@@ -29,7 +29,7 @@ Findings of the first review
      - FB sampled on REF aliases (53 MHz reads as 3 MHz), and the code moves just after the REF edge that samples it.
      - high
      - FB clocks a Gray counter that REF reads through two flops. Code and saturation are sampled on REF's falling edge and used only when two samples agree.
-     - ``rtl/rakkel_ctrl.sv``; ``ctrl_smoke`` at typ, slow and fast, the ``loop`` settling run through d_cosim, and the ``logic`` cases with FB 0 to 150 ps from REF in both orders over 10,000 cycles (no loss of lock) and the band-search count with FB from 40 to 60 MHz.
+     - ``rtl/rakkel_ctrl.sv``; ``ctrl_smoke`` at typ, slow and fast, the ``loop`` settling run through d_cosim, and the ``logic`` cases with FB 0 to 150 ps from REF in both orders over 10,000 cycles (no loss of lock) and the band-search count with FB from 40 to 60 MHz. The ``flow`` bench times the crossing on the routed controller: FB at 6 ns, the Gray count into the first synchroniser flop bounded by one FB period, with 5.46 ns of slack at slow in the ``flow`` run by hand on the change that added it.
    * - R4
      - Band search at code 32 put a third of the targets beyond code 63.
      - medium
@@ -241,13 +241,13 @@ The loop with its first drawn ring was read and run again in a clean clone, with
    * - N10
      - With auto band on, loss of lock can move the band back and forth for ever.
      - medium
-     - Open. The controller's recovery is bounded in its next change.
-     - Not covered yet.
+     - Moves on a loss of lock or a failed lock are counted until a lock holds for 1024 cycles (20.5 us) or a go, and the request for a third move sets ``cal_fail`` in the band in use, where the controller stops until the next go (``BAND_MOVE_LIMIT`` 2, ``LOCK_HOLD_CYCLES`` 1024).
+     - ``logic`` cases ``loss_in_both_bands`` (the ring 10 % slow and 6 % fast in turn, 200 cycles into every lock: bands 4, 5, 4, then ``cal_fail`` in band 4 with no move for 400 cycles) and ``loss_after_held_locks`` (the same 1100 cycles into every lock: three moves, no ``cal_fail``). The controller before this change fails the first (bands 4, 5, 4, 5 and no ``cal_fail``).
    * - N11
      - The register port has no synchroniser and assumes a host on REF.
      - low
-     - The datasheet's port table and register section say that the host must run on REF. The setup and hold follow with the controller's routed timing.
-     - Datasheet, ports and registers.
+     - The datasheet's port table and register section say that the host must run on REF, with the port's timing from the routed controller: inputs stable 2.75 ns before REF, no hold, ``reg_read_data`` changing 0.15 to 0.46 ns after REF, counted from REF's mean arrival at the registers over the slow and fast corners.
+     - The ``flow`` bench prints ``register_setup_ns``, ``register_hold_ns``, ``register_out_max_ns`` and ``register_out_min_ns``.
    * - N12
      - The bandwidth rows were met with under 2 % of margin, because the fitted alpha spread from 0.15 at slow to 0.21.
      - medium
@@ -373,3 +373,78 @@ The landed tree with the matched swing mirror was read again, and its whole CI r
      - low
      - The five rows stay listed with their figures and attempts, and wait on the tracking change, which follows the ring's control redesign. This change claims no more than its own rows, listed in the README.
      - ``signoff/pending``.
+
+Findings of the review of the quiet-control change
+--------------------------------------------------
+
+The ring on current-source loads was read again with its whole CI run once in a clean clone, and the plan's section "Room and wiring at 1.14 V" that followed was reviewed before it was filed. These rows are open: the changes that answer them, on the ring's bias, wiring and stacks and then on the vtail path, are not built yet, and each row says what covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+   * - Q1
+     - At slow, band 7 code 63, the stage tail runs at a V_DS of 0.267 V against a V_DSAT of 0.271 V, which gives 0.424 %/% of pushing at 800 MHz, and the degeneration that took jitter to 14.0 ps put it further into triode.
+     - high
+     - Open, for the change of the ring's bias, wiring and stacks. Every device of the stage's column, the DAC's output path and the fine and band cells keeps 50 mV between V_DS and V_DSAT, with the planned degeneration in place, at slow, at the slow and cold crossing and at ss with bcs passives at -40 C. The tail's cascode stays (F2).
+     - ``ringdac``'s print of the smallest margin and its device at every corner and crossing row, to come with that change; ``pushing`` stands in ``signoff/pending``.
+   * - Q2
+     - Three current-mirror stages after the band filter (sum diode, PMOS mirror, master), each near a gm/I of 9 /V, give 17.6 of the vtail path's 18.7 ps at typ.
+     - high
+     - Open, for the change on the vtail path, which removes stages (the alpha share split inside each fine-DAC cell, which then sources the master) before it quietens what remains.
+     - ``model``'s jitter by device at typ; ``jitter_rms`` stands in ``signoff/pending``.
+   * - Q3
+     - The schematic's wire estimates on the ring (4 to 15 fF) are a tenth of the drawn first cut's measured 33.5 to 53.6 fF.
+     - medium
+     - Open, for the change of the ring's bias, wiring and stacks: the schematic carries the first cut's measured wiring, scaled up for the larger devices, on every net of the ring block, and the output capacitors are re-cut.
+     - ``ringdac``, the model and the jitter estimate on that schematic.
+   * - Q4
+     - The README still described the old ring with its replica's amplifier and swing mirror, and gave no transistor counts for the bias, DAC and ring.
+     - medium
+     - The README's block table now describes the landed cells, with the transistor count of each block from its netlists. The replica bias in the specification's sense, the tracking reference's diode with the vbp diode, comes with the change of the ring's bias.
+     - Reading the README against the leaf cells.
+   * - Q5
+     - ck's duty cycle is 44.4 % at 800 MHz at the fast and hot crossing.
+     - medium
+     - Open, for the drawn ring, whose buffer is sized for 45 to 55 % at every corner and crossing (T5).
+     - ``ringdac``'s duty-cycle figures at every corner and crossing row.
+   * - Q6
+     - The review's clean-clone CI took 4,741 s and 509 CPU minutes on its host.
+     - low
+     - Open, as T4 and ``ci_time``. This change adds the ``flow`` bench, about 7 CPU minutes beside the others.
+     - ``.ci/run`` prints its wall and CPU time; the datasheet gives each bench's.
+   * - Q7
+     - The model's supply transfer is fitted to one step and checked nowhere at tens of megahertz.
+     - medium
+     - Open, for the change on the vtail path: ``ring_supply`` with small supply sinusoids at 1 to 50 MHz as well as the step, and the model's transfer fitted to both.
+     - ``ring_supply`` at typ, slow and fast, to come.
+   * - F1
+     - Fine-DAC outputs moved onto vtail leave their NMOS switches no room at slow.
+     - high
+     - Open, for the change on the vtail path: fine cells that source the master steer on their PMOS side with the cascode as the output device.
+     - ``ringdac``'s margin print over the fine cells; ``dac``'s DNL at every corner.
+   * - F2
+     - An uncascoded ring tail would add about 0.27 %/% of pushing at typ.
+     - high
+     - The tail's cascode stays; the room of Q1 comes from elsewhere, recorded with pushing at typ and fast and tau at band 0.
+     - ``ringdac``'s pushing at every corner and crossing row.
+   * - F3
+     - A drawing 3 % slower than the schematic would end band 7 near 793.5 MHz and a lock at 800 MHz would end in ``cal_fail``.
+     - high
+     - Open, for the wiring estimate of Q3 and the drawn ring, which must lie within 2 % of the schematic at band 7 code 63 and band 0 code 0 at every point, or the band plan is re-cut on its figures.
+     - ``ringdac`` on the extracted ring at every corner and crossing, to come.
+   * - F4
+     - 50 mV of margin does not hold the degeneration that the jitter step needs.
+     - medium
+     - Open: the 50 mV margin of Q1 is met with the planned degeneration drops in place, or 120 mV where the resistors will go.
+     - ``ringdac``'s margin print, to come.
+   * - F5
+     - The band cells are on no margin list, and the band-1 switch dropped 0.46 V at ss, bcs, 125 C.
+     - medium
+     - Open, for the change of the ring's bias: the band cells' switches, bases and cascodes join the margin list, and the band-1 switch becomes a transmission gate or moves to the supply side.
+     - ``ringdac``'s margin print; the band steps at the seven points in the crossings document.

@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import subprocess
 import sys
 import threading
@@ -242,6 +243,13 @@ def emit(name, value, digits=6):
     if number != number or number in (float("inf"), float("-inf")):
         raise SimulationError(f"figure {name} has no value")
     print(f"{name} = {number:.{digits}g}", flush=True)
+
+
+def cpu_seconds():
+    """User and system CPU time of this process and of the children it has waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def bench_main(main, name):

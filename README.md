@@ -35,7 +35,9 @@ Figures marked schematic come from transistors with junction areas and estimated
 | model against the settling run, share of the 3 ns step | at most 20 % | 7.5 | 9.2 | 4.1 | model and schematic, loop | met |
 | failed cases of the controller bench and reset test | 0 | 0 | | | RTL in Icarus around the model, logic | met |
 | cases run | at least 8 | 56 | | | RTL in Icarus around the model, logic | met |
-| routing violations, setup and hold slack | | | | | OpenROAD flow, not built yet | pending |
+| routing violations of the routed controller | 0 | 0 | | | controller through the stock OpenROAD flow, flow | met |
+| setup slack of the routed controller, 5 % derate | at least 0 ns | | +2.629 | +3.738 | routed controller, kit Liberty at 1.08 V, 125 C and 1.32 V, -40 C, RCX at one nominal corner, flow | met |
+| hold slack of the routed controller, 5 % derate | at least 0 ns | | +0.240 | +0.097 | as above, flow | met |
 
 The random jitter at typ splits into 6.3 ps from the ring's own devices, 18.7 ps from the vtail path and 1.0 ps from vbp, against the plan's budget of 8, 5 and 7 ps. The three totals at typ, slow and fast agree to 0.05 % by chance; their splits differ (vbp gives 6.0 ps at slow).
 
@@ -63,11 +65,12 @@ Rows that are not met or not built yet are listed, with their reasons, in [signo
 
 ## Using it
 
-Two commands do all the set-up and work. Each installs the Python packages of requirements.txt first (behind a stamp in build/) and builds everything from source (xschem netlists of the leaf cells and the controller's two Verilator libraries). The first then runs the closed loop at the typical corner, and the second runs the test suite. The project's own block benches (bias, counter, divider, ring_step, ring_supply, detector_counter, ctrl_smoke) take about 25 CPU minutes a corner and run by hand with `make blocks CORNER=typ`; their last results are in the datasheet.
+Two commands do all the set-up and work. Each installs the Python packages of requirements.txt first (behind a stamp in build/) and builds everything from source (xschem netlists of the leaf cells and the controller's two Verilator libraries). The first then runs the closed loop at the typical corner, and the second runs the test suite. `make flow` runs the controller through the kit's stock OpenROAD flow and prints its routing and slack figures, in about 7 CPU minutes. The project's own block benches (bias, counter, divider, ring_step, ring_supply, detector_counter, ctrl_smoke) take about 25 CPU minutes a corner and run by hand with `make blocks CORNER=typ`; their last results are in the datasheet.
 
 ```
 make loop      # the loop bench at typ: block fits, settling run, transistor run
 make test      # pytest: measurement code, deck pieces and each bench's measurement functions
+make flow      # the controller through the kit's stock OpenROAD flow, in build/flow
 ```
 
 CI (`.ci/run`) checks for the tools of the machine image, runs `make test`, then runs `signoff run` whole on both configurations side by side, `signoff/rakkel.toml` (the loop, kind models) and `signoff/ring.toml` (the drawn ring, kind analog), and prints the pending list. The clean-clone `.ci/run` of commit 6abf866 took 2,902 s of wall time and 317 CPU minutes on 8 cores, alone on the machine (that of commit cf0029b 2,911 s and 298 minutes, that of commit 191f32e 5,798 s and 558 minutes on a slower host), against targets of 45 minutes and 200 CPU minutes that it misses (see the datasheet's CPU section and `signoff/pending`). signoff runs one bench a core, and every bench but the loop runs its ngspice at niceness 10, because the loop's chain of runs is the longest.
@@ -84,8 +87,9 @@ The project needs the `signoff` command, the tool that judges it. Its last line 
 | xschem/ | leaf cells (bias_core, dac_band, dac_fine, dac_tail, ring_stage, ring_replica, ring_buffer, det_pfd, det_dirlatch, det_modosc, cnt_bit, cnt_carry, div_tspc2, div_count) |
 | spice/ | hand-written blocks (bias, dac, ring, detector, counter, divider) and the top level `rakkel` |
 | rtl/ | controller, and the one-vector wrapper that d_cosim loads |
+| flow/ | the controller's configuration, SDC and Tcl hooks for the stock OpenROAD flow, and the script that reports its slack at the slow and fast corners |
 | cosim/ | Verilator build of the controller for ngspice (vlnggen) |
-| benches/ | bench scripts: detector, dac, ringdac, model, loop and logic for signoff; the project's own bias, counter, divider, ring_step, ring_supply, detector_counter and ctrl_smoke |
+| benches/ | bench scripts: detector, dac, ringdac, model, loop, logic and flow for signoff; the project's own bias, counter, divider, ring_step, ring_supply, detector_counter and ctrl_smoke |
 | rakkel/ | Python package: ngspice runner, measurement code, shared deck pieces, the phase-domain model, its fit, the noise estimate and the ring's supply transfer |
 | tests/ | pytest; tests/cases holds inputs written here, tests/fixtures files from elsewhere |
 | signoff/ | configuration, the copied limits and the pending list |
@@ -95,9 +99,9 @@ The project needs the `signoff` command, the tool that judges it. Its last line 
 
 | block | leaf cells | transistors | notes |
 |---|---|---|---|
-| bias | bias_core | see the datasheet | constant-gm with half of its resistor in rppd and half in rsil, start-up, cascoded outputs of 20, 20 and 10 uA |
-| dac | dac_band, dac_fine, dac_tail | | input reference behind a 7 kHz low-pass with a bypass for start-up, three cascaded band mirrors (about 1.135 a band), 6-bit fine DAC with about 21 % span, a dump node for the off currents and dummy switches on its sum node, alpha branch of 4.4/21, master diode with a 68u x 68u cap_cmim |
-| ring | ring_stage, ring_replica, ring_buffer | | three stages with symmetric loads, replica bias with a swing mirror matched to its reference behind the same 7 kHz low-pass and bypass, vbp's capacitor on VDD, reset, differential-to-CMOS buffer |
+| bias | bias_core | 27 | constant-gm with half of its resistor in rppd and half in rsil, start-up, cascoded outputs of 20, 20 and 10 uA |
+| dac | dac_band, dac_fine, dac_tail | 108 | band DAC's reference behind a 7 kHz low-pass with a bypass for start-up, three cascaded band mirrors (1.165 a band), 6-bit fine DAC of 63 units on a 232-unit main leg (27.2 % span) whose band reference sits behind its own 7 kHz low-pass and bypass, a dump node for the off currents and dummy switches on its sum node, proportional step of 11u/42u (0.262) at the sum diode, PMOS mirror into a master of two units with a 96u by 96u cap_cmim |
+| ring | ring_stage, ring_replica, ring_buffer | 76 | three stages, each side loaded by a PMOS diode that sets the swing and a PMOS current source on vbp, a 3.5u by 3.5u cap_cmim on every output; ring_replica holds the vbp diode fed by three master copies and the cascode bias; reset, differential-to-CMOS buffer |
 | detector | det_pfd, det_dirlatch, det_modosc | 225 | PFD of sg13g2_dfrbp_1 with delayed reset, latched direction, gated MODIFY ring of about 10 ns whose ramps end at Schmitt triggers |
 | counter | cnt_bit, cnt_carry | 390 | one 10-bit synchronous up/down count (4-bit pre-counter and 6-bit code) with a static Manchester chain |
 | divider | div_tspc2, div_count | 249 | TSPC divide-by-two, down-counter of kit flip-flops |

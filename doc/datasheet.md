@@ -11,8 +11,8 @@ The IP is the analog core of `spice/rakkel.spice` with the controller of `rtl/ra
 | ref | in | 50 MHz reference, CMOS |
 | ck | out | 400 to 800 MHz clock to the tile, sized for an sg13g2_buf_8 input and 100 fF |
 | rst_n | in | asynchronous reset of the controller, active low |
-| reg_address[3:0], reg_write_data[11:0], reg_write | in | register port, taken on the REF rising edge, from a host clocked by REF |
-| reg_read_data[11:0] | out | register port, registered: the addressed register after the next REF edge |
+| reg_address[3:0], reg_write_data[11:0], reg_write | in | register port, taken on the REF rising edge, from a host clocked by REF: stable 2.75 ns before the edge, no hold needed |
+| reg_read_data[11:0] | out | register port, registered: the addressed register after the next REF edge, changing 0.15 to 0.46 ns after it |
 | strap_n[2:0], strap_band[2:0], strap_preset[5:0] | in | OP0 after reset |
 | strap_p_lock[1:0], strap_auto_band, strap_calibrate | in | CTRL's P in lock, auto band and calibrate after reset |
 | locked | out | lock declared (STATUS bit 0) |
@@ -23,7 +23,7 @@ At the tile load, ck's duty cycle at half supply is 46.3 % at 400 MHz and 48.6 %
 
 ## Registers
 
-The register port has no synchroniser, so the host must run on REF itself: it launches address, data and reg_write from one REF rising edge, and the controller takes them on the next. A host on another clock needs its own synchroniser. The port's setup and hold against REF will be given with the controller's routed timing, which is not built yet.
+The register port has no synchroniser, so the host must run on REF itself: it launches address, data and reg_write from one REF rising edge, and the controller takes them on the next. A host on another clock needs its own synchroniser. On the routed controller (flow bench, section Controller implementation) the inputs need 2.75 ns of setup and no hold, and reg_read_data changes 0.15 to 0.46 ns after the edge that updates it. These figures are the worst of the slow and fast corners, counted from REF's mean arrival at the controller's registers, which is where a host on the same clock tree sees REF.
 
 A write is taken on the REF edge at which reg_write is high. Addresses 7 to 15 read 0 and ignore writes.
 
@@ -43,7 +43,7 @@ A write is taken on the REF edge at which reg_write is high. Addresses 7 to 15 r
 | | | 3 | cal_fail | 0 |
 | | | 6:4 | band in use | 0 |
 
-A write with go moves to the selected point. With calibrate set in the same write, the controller first runs the band search (counter held at code 32, FB counted over 64 REF cycles in each band, nearest count taken) and then stores the locked band and code in that point. With auto band set, the controller may move the band by itself: once after a calibration whose code lies outside 9 to 54, after a failed lock, and after a loss of lock. A target that no band reaches sets cal_fail. The rules are explained in the document "Controller", sections Band search to Centring.
+A write with go moves to the selected point. With calibrate set in the same write, the controller first runs the band search (counter held at code 32, FB counted over 64 REF cycles in each band, nearest count taken) and then stores the locked band and code in that point. With auto band set, the controller may move the band by itself: once after a calibration whose code lies outside 9 to 54, after a failed lock, and after a loss of lock. A target that no band reaches sets cal_fail, and so does a third move on a loss of lock or a failed lock before a lock has held for 1024 REF cycles (20.5 us), so a loop that loses lock in two bands in turn stops in the band in use. The rules are explained in the document "Controller", sections Band search to Centring.
 
 ## Start-up and mode change
 
@@ -187,7 +187,23 @@ On the present bias and DAC the same drawing runs 3.8 to 4.8 % faster than in th
 
 ## Controller logic bench
 
-`benches/logic.py` runs the controller in Icarus with cocotb, closed around the model's plant once a REF period, at nominal band and ring gains and at spreads that cover the three corners, and a reset test that fails on any X or Z output during reset and for 300 cycles after it. In the `.ci/run` of commit f4f20aa all 56 cases passed, as in that of commit ca3526d. They include calibration at every N, targets beyond band 7 and below band 0 (cal_fail, no wrap), every ordered move between the five points (relock 0.82 to 0.92 us in the plant), the acquisition gear from presets 48 codes off (within 0.5 % after 1.14 us, lock after 2.40 us) and its absence from presets 4 codes off, loss of lock after a 10 % jump with recovery, lasting saturation, the band-0 case at 392 MHz, a lock at code 62.25 of band 7, FB within 150 ps of REF over 10,000 cycles, the band-search count with FB from 40 to 60 MHz, a sweep of 200 targets on the nominal and the spread plants, and the bypasses at a cold start, a band move and a mode change. The list with each case's checks is in the document "Controller", section Logic bench.
+`benches/logic.py` runs the controller in Icarus with cocotb, closed around the model's plant once a REF period, at nominal band and ring gains and at spreads that cover the three corners, and a reset test that fails on any X or Z output during reset and for 300 cycles after it. In the `.ci/run` of commit f4f20aa all 56 cases passed, as in that of commit ca3526d. With the bound on band moves the bench has 58 cases, and all 58 passed in a hand run of the bench on the change that added them (`/work/runs/logic_full`, 144 CPU s). They include calibration at every N, targets beyond band 7 and below band 0 (cal_fail, no wrap), every ordered move between the five points (relock 0.82 to 0.92 us in the plant), the acquisition gear from presets 48 codes off (within 0.5 % after 1.14 us, lock after 2.40 us) and its absence from presets 4 codes off, loss of lock after a 10 % jump with recovery, lasting saturation, the band-0 case at 392 MHz, a lock at code 62.25 of band 7, FB within 150 ps of REF over 10,000 cycles, the band-search count with FB from 40 to 60 MHz, a sweep of 200 targets on the nominal and the spread plants,, the bypasses at a cold start, a band move and a mode change, and a loop that loses lock in two bands in turn, which must end in cal_fail after two moves when each lock lasts 200 cycles and move on every loss when each lasts 1100. The list with each case's checks is in the document "Controller", section Logic bench.
+
+## Controller implementation
+
+The controller goes through the kit's stock OpenROAD flow on the ihp-sg13g2 platform by one short script (`benches/flow.py`, `make flow`), with the project's own configuration, SDC and three Tcl hooks in `flow/`. The flow repairs timing at the slow and fast corners, and the bench then reads the routed design at each corner with parasitics from the platform's RCX rules, which have one nominal corner, so both corners use the same extraction. The slow corner is the kit's slow Liberty at 1.08 V and 125 C, and the fast corner its fast Liberty at 1.32 V and −40 C. Every figure below is from the routed layout with those parasitics, in the `flow` bench run by hand on the change that added it (`make flow`, build/flow).
+
+| figure | slow | fast |
+|---|---|---|
+| REF period | 20 ns | 20 ns |
+| FB period, as constrained | 6 ns | 6 ns |
+| worst setup slack, 5 % derate | +2.629 ns | +3.738 ns |
+| worst hold slack, 5 % derate | +0.240 ns | +0.097 ns |
+| routing violations, antenna nets | 0, 0 | |
+| cells (fill excluded), cell area | 2,356, 34,860 um² | |
+| die, utilization | 91,428 um² (302 um square), 0.49 | |
+
+The constraints are those of the document "Controller", section Implementation. REF is 20 ns. FB is constrained at 6 ns, 7 % faster than band 7 code 63 divided by 8 at the fast and hot crossing (155.6 MHz on the schematic) and 52 % faster than at the fast corner (109.5 MHz). The only path between the clocks, the Gray count into its first synchroniser flop, is bounded by one FB period, and the reset's release into the FB counter by one REF period. Inputs and outputs on REF carry 30 % of the period late and 0 early, counted from REF's mean arrival at the registers, with sg13g2_buf_4 drivers and 10 fF loads. The worst setup path at both corners is the half-period path from the code sampled on REF's falling edge.
 
 ## Block benches of the project
 

@@ -1,6 +1,6 @@
 # Controller
 
-The controller in `rtl/rakkel_ctrl.sv` runs on REF with an asynchronous active-low reset, which a two-flop synchroniser releases. After reset it holds the ring while the bias settles, then runs one operating point: it loads N, band and preset, releases the divider and closes the loop on one REF edge, and declares lock when the code stays put. While the code walks one way at the detector's top rate it drops the prescaler to P = 1 to slew faster. A calibration first searches for the band with the counter held at code 32, and stores the locked band and code in the point. In lock it watches the code and the FB count, and on loss of lock it moves the band and relocks. It also drives the bypasses of the low-pass filters on the ring's references. Five operating points, a control word and a status word sit in a register block on REF.
+The controller in `rtl/rakkel_ctrl.sv` runs on REF with an asynchronous active-low reset, which a two-flop synchroniser releases. After reset it holds the ring while the bias settles, then runs one operating point: it loads N, band and preset, releases the divider and closes the loop on one REF edge, and declares lock when the code stays put. While the code walks one way at the detector's top rate it drops the prescaler to P = 1 to slew faster. A calibration first searches for the band with the counter held at code 32, and stores the locked band and code in the point. In lock it watches the code and the FB count, and on loss of lock it moves the band and relocks, up to two moves before a lock that holds. It also drives the bypasses of the low-pass filters on the ring's references. Five operating points, a control word and a status word sit in a register block on REF.
 
 ## Ports
 
@@ -122,6 +122,13 @@ rounded and held to 0..63. The RTL computes both in 1/256 of a code from `BAND_R
 
 Bands stop at 0 and 7. A move past either end sets `cal_fail`, and so does a failed lock after a move that itself followed a failed lock (two failed moves). The controller then stops: busy falls, the loop stays as it is and nothing moves until the next go. Without auto band a failed lock sets `cal_fail` at once.
 
+Moves on a loss of lock or a failed lock are also counted, and the count is cleared by a go or by a lock that has held for `LOCK_HOLD_CYCLES` (1024 cycles, 20.5 us). A request that would make a third such move before that sets `cal_fail` in the band in use and stops as above. Without this bound a loop that loses lock in two neighbouring bands in turn, for example near a band edge under a slow disturbance, would move back and forth for ever, because every lock in between cleared the earlier rules' memory. A centring move follows a lock and is bounded by its own flag, so it does not count. Two moves cover the cases that recover: a single jump beyond the band, and a failed lock after it. Elaboration fails if `LOCK_HOLD_CYCLES` is shorter than two FB windows.
+
+| parameter | value | meaning |
+|---|---|---|
+| `BAND_MOVE_LIMIT` | 2 | moves on loss of lock or failed lock without a lock that held |
+| `LOCK_HOLD_CYCLES` | 1024 | cycles in lock that clear the count |
+
 ## Centring
 
 When a calibration's lock window completes with auto band set, a code below 9 or above 54 moves the band once (down or up) in place of declaring lock, so that the stored preset keeps room for drift. The move re-presets the code as above and relocks. Where no band lies that way (band 0 with a low code, band 7 with a high one) the move is skipped and lock is declared. A calibration stores the code of the lock that is finally declared.
@@ -132,9 +139,42 @@ Other locks are never centred. A stored code of 9 or 54 lies at the edge of the 
 
 FB clocks an 8-bit Gray counter, which REF reads through two flops and turns back into binary. The band search and the loss-of-lock test take differences of that count. `fb_active` is high while the count has moved within the last four REF cycles.
 
-## Synthesis
+## Implementation
 
-`yosys -p "read_slang rtl/rakkel_ctrl.sv; synth -top rakkel_ctrl"` gives 1653 generic cells, 255 of them flip-flops, and no latch. The controller has not been through the kit's OpenROAD flow yet.
+The controller goes through the kit's stock OpenROAD flow on the ihp-sg13g2 platform (`make flow`, or the `flow` bench under signoff). The project gives only `flow/config.mk`, the SDC `flow/constraint.sdc` and three short Tcl hooks: the routing tracks on the cells' grid, the global router's layers, and timing repair after the clock tree. `benches/flow.py` runs the flow's `finish` target with `DESIGN_CONFIG` and `WORK_HOME` on every call, so nothing is written under `$FLOW_HOME`, and then `flow/corners.tcl` through the flow's own `run` target. That script loads the routed design at the slow and fast corners, extracts its parasitics once with the platform's RCX rules, which have one nominal corner, and writes the reports that the bench reads.
+
+### Constraints
+
+| clock or port | constraint | reason |
+|---|---|---|
+| REF on `ref_clock` | 20 ns, created first | 50 MHz; the platform takes its synthesis target from the first period |
+| FB on `fb` | 6 ns | band 7 code 63 divided by 8 is 109.5 MHz at the fast corner and 155.6 MHz at the fast and hot crossing (ringdac on the schematic), so 166.7 MHz leaves 7 % over the highest |
+| FB to REF | `set_max_delay` 6 ns, no hold check | the Gray count into the first synchroniser flop, the only crossing |
+| `rst_n` to the FB counter | `set_max_delay` 20 ns, no hold check | the release reaches the FB counter while FB is stopped, because the divider is held until 256 REF cycles later |
+| inputs on REF | 6.0 ns late, 0 early | register port, code and flags, straps and reset, 30 % of REF from a launch on REF's rising edge |
+| outputs | 6.0 ns late, 0 early | to the analog core and the host |
+| drivers and loads | `sg13g2_buf_4` on every input, 10 fF on every output | |
+| derate | 5 % late and early, cells and nets | |
+
+The port budgets count from REF's mean arrival at the registers (`at_mean_arrival` of signoff's SDC helper), so the SDC is read again after the clock tree is built (`flow/post_cts.tcl`), and timing is repaired there with `SKIP_CTS_REPAIR_TIMING` set. The flow repairs at both corners (`CORNERS = slow fast`) with 0.1 ns of setup and hold margin. The code is sampled on REF's falling edge, so the path from those flops into the rest of the logic has half a period, and it is the worst setup path at both corners.
+
+### Results
+
+The slow corner is the kit's slow Liberty at 1.08 V and 125 C, and the fast corner its fast Liberty at 1.32 V and −40 C, both with the nominal RCX extraction. The figures below come from the `flow` bench run by hand on this change (`make flow`), which is deterministic, so the signoff run repeats them.
+
+| figure | value |
+|---|---|
+| cells (fill excluded) | 2,356 |
+| cell area | 34,860 um² |
+| die | 91,428 um² (302 um square), utilization 0.49 |
+| routing violations after detailed routing, antenna nets | 0, 0 |
+| worst setup slack, slow and fast | +2.629 ns, +3.738 ns |
+| worst hold slack, slow and fast | +0.240 ns, +0.097 ns |
+| register inputs: setup before REF, hold after REF | 2.75 ns, −0.15 ns (none) |
+| `reg_read_data` after REF, latest and earliest | 0.46 ns, 0.15 ns |
+| check_setup warnings (unconstrained endpoints, missing clocks) | 0 |
+
+The register port's figures count from REF's mean arrival at the controller's registers, over both corners. A host on that tree launches on REF's rising edge and must have address, data and `reg_write` stable 2.75 ns before the next one. `reg_read_data` changes between 0.15 and 0.46 ns after the edge that updates it.
 
 ## Logic bench
 
@@ -171,6 +211,10 @@ The gear cases also check the model against the RTL. On the edge that takes the 
 | calibration at N = 14 from reset, through the filtered nodes | nominal | the calibration row's checks with one centring move, `bypass_static` high to edge 258 and low from edge 259 (before the search's first count), `bypass_band` high with hold and for 8 edges after each release, the static release moving the ring by less than a quarter LSB | pass: search took band 5, centred to band 6 code 9, static release −0.17 LSB |
 | ring 10 % slow after lock at 600 MHz, through the filtered nodes | nominal | loss of lock, one band move up, lock within 3 us of the move, 64 cycles at 600 MHz within 0.1 %, both bypass checks | pass: band 4 to 5, `bypass_band` on edges 0 to 11 of the move, lock 2.58 us after it |
 | mode changes from N = 8 to 16 and back, through the filtered nodes | nominal | `bypass_band` high on edges 1 to 12 after the write and low from edge 13, lock within 3 us in the point's band, no band move, 64 cycles of lock, both bypass checks | pass: bands 1 and 6, lock after 0.92 us each way |
+| ring 10 % slow after lock at 600 MHz, then 6 % fast after the relock, in turn, 200 cycles into every lock (N10) | nominal | locks in band 4, 5 and 4, then `cal_fail` in band 4 on the third loss; for 400 cycles after it `cal_fail` and loss of lock stay set, busy and lock low, no hold and no band move | pass |
+| the same steps 1100 cycles into every lock (N10) | nominal | each of three losses moves the band (4, 5, 4, 5), no `cal_fail`, 64 cycles of lock at 600 MHz within 0.1 % | pass |
 | reset | none | no X or Z on any output | pass, 0 in 608 checked cycles |
 
-The whole bench (56 cases) took 125 to 127 s of CPU time in three runs by hand on a loaded machine, nearly all of it in the two sweeps, where the bench before the bypasses (53 cases) took 118 s alongside them. With the band search's comparison inverted (`tests/faults/logic_band_search_inverted.patch`) the bench reported 38 failures of 56, with 192 and 193 of the 200 targets failing in the two sweeps.
+The controller before the bound on band moves fails the first of the two N10 cases (bands 4, 5, 4 and 5 with no `cal_fail`, run as a check with the earlier RTL) and passes the second.
+
+The whole bench (56 cases at the time) took 125 to 127 s of CPU time in three runs by hand on a loaded machine, nearly all of it in the two sweeps, where the bench before the bypasses (53 cases) took 118 s alongside them. With the band search's comparison inverted (`tests/faults/logic_band_search_inverted.patch`) the bench reported 38 failures of 56, with 192 and 193 of the 200 targets failing in the two sweeps.
