@@ -60,6 +60,10 @@ class Flow:
 
     def run(self):
         self.make("finish", "finish")
+        # A rerun in the same folder keeps the flow's up-to-date steps, so the last run's
+        # reports go first, or a script that stopped early would leave them to be read.
+        for report in self.reports.glob("7_*"):
+            report.unlink()
         # the flow's run target gives the script the platform's Liberty, RCX rules and folders
         self.make("corners", "run", f"RUN_SCRIPT={CORNERS_SCRIPT}", "RUN_LOG_NAME_STEM=7_corners")
 

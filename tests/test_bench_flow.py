@@ -145,3 +145,20 @@ def test_flow_without_its_installation_fails(tmp_path, monkeypatch):
 
     with pytest.raises(SimulationError, match="no OpenROAD flow"):
         flow.Flow(tmp_path / "orfs").make("finish", "finish")
+
+
+def test_rerun_removes_the_last_runs_reports(tmp_path, monkeypatch):
+    steps = []
+    monkeypatch.setattr(flow.Flow, "make", lambda self, step, *targets: steps.append(step))
+    run = flow.Flow(tmp_path / "orfs")
+    run.reports.mkdir(parents=True)
+    stale = run.slack_report("slow", "setup")
+    stale.write_text("0.5000   slack (MET)\n")
+    kept = run.report("5_route_drc.rpt")
+    kept.write_text("")
+
+    run.run()
+
+    assert steps == ["finish", "corners"]
+    assert not stale.exists()
+    assert kept.exists()
