@@ -29,7 +29,7 @@ Findings of the first review
      - FB sampled on REF aliases (53 MHz reads as 3 MHz), and the code moves just after the REF edge that samples it.
      - high
      - FB clocks a Gray counter that REF reads through two flops. Code and saturation are sampled on REF's falling edge and used only when two samples agree.
-     - ``rtl/rakkel_ctrl.sv``; ``ctrl_smoke`` at typ, slow and fast, the ``loop`` settling run through d_cosim, and the ``logic`` cases with FB 0 to 150 ps from REF in both orders over 10,000 cycles (no loss of lock) and the band-search count with FB from 40 to 60 MHz. The ``flow`` bench times the crossing on the routed controller: FB at 6 ns, the Gray count into the first synchroniser flop bounded by one FB period, with 5.46 ns of slack at slow in the ``flow`` run by hand on the change that added it.
+     - ``rtl/rakkel_ctrl.sv``; ``ctrl_smoke`` at typ, slow and fast, the ``loop`` settling run through d_cosim, and the ``logic`` cases with FB 0 to 150 ps from REF in both orders over 10,000 cycles (no loss of lock) and the band-search count with FB from 40 to 60 MHz. The ``flow`` bench times the crossing on the routed controller: FB at 6 ns, the Gray count into the first synchroniser flop bounded by one FB period, in the ``flow`` bench of the clean-clone ``.ci/run`` of commit 1221719, with no setup path between the clocks worse than the 2.63 ns of the half-period path inside REF at slow.
    * - R4
      - Band search at code 32 put a third of the targets beyond code 63.
      - medium
@@ -242,12 +242,12 @@ The loop with its first drawn ring was read and run again in a clean clone, with
      - With auto band on, loss of lock can move the band back and forth for ever.
      - medium
      - Moves on a loss of lock or a failed lock are counted until a lock holds for 1024 cycles (20.5 us) or a go, and the request for a third move sets ``cal_fail`` in the band in use, where the controller stops until the next go (``BAND_MOVE_LIMIT`` 2, ``LOCK_HOLD_CYCLES`` 1024).
-     - ``logic`` cases ``loss_in_both_bands`` (the ring 10 % slow and 6 % fast in turn, 200 cycles into every lock: bands 4, 5, 4, then ``cal_fail`` in band 4 with no move for 400 cycles) and ``loss_after_held_locks`` (the same 1100 cycles into every lock: three moves, no ``cal_fail``). The controller before this change fails the first (bands 4, 5, 4, 5 and no ``cal_fail``).
+     - In the ``.ci/run`` of commit 1221719, ``logic`` cases ``loss_in_both_bands`` (the ring 10 % slow and 6 % fast in turn, 200 cycles into every lock: bands 4, 5, 4, then ``cal_fail`` in band 4 with no move for 400 cycles) and ``loss_after_held_locks`` (the same 1100 cycles into every lock: three moves, no ``cal_fail``). The controller before this change fails the first (bands 4, 5, 4, 5 and no ``cal_fail``).
    * - N11
      - The register port has no synchroniser and assumes a host on REF.
      - low
      - The datasheet's port table and register section say that the host must run on REF, with the port's timing from the routed controller: inputs stable 2.75 ns before REF, no hold, ``reg_read_data`` changing 0.15 to 0.46 ns after REF, counted from REF's mean arrival at the registers over the slow and fast corners.
-     - The ``flow`` bench prints ``register_setup_ns``, ``register_hold_ns``, ``register_out_max_ns`` and ``register_out_min_ns``.
+     - The ``flow`` bench prints ``register_setup_ns``, ``register_hold_ns``, ``register_out_max_ns`` and ``register_out_min_ns``; the figures are those of the ``.ci/run`` of commit 1221719.
    * - N12
      - The bandwidth rows were met with under 2 % of margin, because the fitted alpha spread from 0.15 at slow to 0.21.
      - medium
@@ -416,7 +416,7 @@ The ring on current-source loads was read again with its whole CI run once in a 
    * - Q6
      - The review's clean-clone CI took 4,741 s and 509 CPU minutes on its host.
      - low
-     - Open, as T4 and ``ci_time``. This change adds the ``flow`` bench, about 7 CPU minutes beside the others.
+     - Open, as T4 and ``ci_time``. The clean-clone ``.ci/run`` of commit 1221719, with the ``flow`` bench added (423 CPU s), took 2,520 s and 276 CPU minutes alone on 8 cores: under 45 minutes, over 200 CPU minutes.
      - ``.ci/run`` prints its wall and CPU time; the datasheet gives each bench's.
    * - Q7
      - The model's supply transfer is fitted to one step and checked nowhere at tens of megahertz.

@@ -12,7 +12,7 @@ Rakkel is a per-tile clock generator for IHP SG13G2 with 1.2 V sg13_lv devices. 
 
 ## Results
 
-Figures marked schematic come from transistors with junction areas and estimated wire loads. The ring has a first drawn cut of its earlier symmetric-load design, judged on its own (below); every figure of this table comes from the schematic ring on current-source loads. Figures marked model come from the phase-domain model fitted at that corner by its own block simulations. Random jitter is an estimate from .noise and the impulse sensitivity function, with the reference taken as ideal. Every figure comes from the `.ci/run` of commit f4f20aa in a clean clone on 8 cores, whose `signoff run signoff/rakkel.toml` ended its spec check OPEN with 22 of 32 items passed and every miss on the pending list. Its planted fault on the proportional branch did not apply to the new DAC tail, so that run failed. The `.ci/run` of commit cf0029b, with the patch made again against the landed tail and the waveform reader mended (datasheet, CPU time), gave the same figure in every row, caught all 3 planted faults and passed, in 2,911 s and 297.0 + 1.4 CPU minutes. The `.ci/run` of commit 6abf866, with the controller's start-up hold of 256 cycles and the benches' parallel runs, gave the same figure in every row of this table, caught all 3 faults and passed, in 2,902 s and 315.2 + 1.6 CPU minutes. Against the `.ci/run` of commit ca3526d, band overlap at slow and pushing at typ are now met, relock is shorter, period jitter fell from 11.03 to 7.76 ps at typ, and the random jitter estimate fell from 82.8 to 19.8 ps. The full tables, with every corner and the CPU time of each run, are in the [datasheet](doc/datasheet.md).
+Figures marked schematic come from transistors with junction areas and estimated wire loads. The ring has a first drawn cut of its earlier symmetric-load design, judged on its own (below); every figure of this table comes from the schematic ring on current-source loads. Figures marked model come from the phase-domain model fitted at that corner by its own block simulations. Random jitter is an estimate from .noise and the impulse sensitivity function, with the reference taken as ideal. Every figure comes from the `.ci/run` of commit f4f20aa in a clean clone on 8 cores, whose `signoff run signoff/rakkel.toml` ended its spec check OPEN with 22 of 32 items passed and every miss on the pending list. Its planted fault on the proportional branch did not apply to the new DAC tail, so that run failed. The `.ci/run` of commit cf0029b, with the patch made again against the landed tail and the waveform reader mended (datasheet, CPU time), gave the same figure in every row, caught all 3 planted faults and passed, in 2,911 s and 297.0 + 1.4 CPU minutes. The `.ci/run` of commit 6abf866, with the controller's start-up hold of 256 cycles and the benches' parallel runs, gave the same figure in every row of this table, caught all 3 faults and passed, in 2,902 s and 315.2 + 1.6 CPU minutes. The `.ci/run` of commit 1221719, with the controller through the kit's stock OpenROAD flow and its bound on band moves, gave the same figure in every row of the loop, met the three flow rows (spec check OPEN with 25 of 32 items passed), ran 58 logic cases with no failure, caught all 3 faults and passed, in 2,520 s and 274.9 + 1.5 CPU minutes. Against the `.ci/run` of commit ca3526d, band overlap at slow and pushing at typ are now met, relock is shorter, period jitter fell from 11.03 to 7.76 ps at typ, and the random jitter estimate fell from 82.8 to 19.8 ps. The full tables, with every corner and the CPU time of each run, are in the [datasheet](doc/datasheet.md).
 
 | row | limit | typ | slow | fast | source, bench | status |
 |---|---|---|---|---|---|---|
@@ -33,9 +33,9 @@ Figures marked schematic come from transistors with junction areas and estimated
 | period jitter, noiseless ten-cycle transistor run | at most 12 ps | 7.76 | 7.74 | 7.46 | schematic, loop transistor run | met |
 | power at 800 MHz | at most 10 mW | 2.78 | | | schematic, loop transistor run | met |
 | model against the settling run, share of the 3 ns step | at most 20 % | 7.5 | 9.2 | 4.1 | model and schematic, loop | met |
-| failed cases of the controller bench and reset test | 0 | 0 | | | RTL in Icarus around the model, logic | met |
-| cases run | at least 8 | 56 | | | RTL in Icarus around the model, logic | met |
-| routing violations of the routed controller | 0 | 0 | | | controller through the stock OpenROAD flow, flow | met |
+| failed cases of the controller bench and reset test | 0 | 0 | | | RTL in Icarus around the model, logic (`.ci/run` of commit 1221719) | met |
+| cases run | at least 8 | 58 | | | RTL in Icarus around the model, logic (`.ci/run` of commit 1221719) | met |
+| routing violations of the routed controller | 0 | 0 | | | controller through the stock OpenROAD flow, flow (`.ci/run` of commit 1221719) | met |
 | setup slack of the routed controller, 5 % derate | at least 0 ns | | +2.629 | +3.738 | routed controller, kit Liberty at 1.08 V, 125 C and 1.32 V, -40 C, RCX at one nominal corner, flow | met |
 | hold slack of the routed controller, 5 % derate | at least 0 ns | | +0.240 | +0.097 | as above, flow | met |
 
@@ -73,7 +73,7 @@ make test      # pytest: measurement code, deck pieces and each bench's measurem
 make flow      # the controller through the kit's stock OpenROAD flow, in build/flow
 ```
 
-CI (`.ci/run`) checks for the tools of the machine image, runs `make test`, then runs `signoff run` whole on both configurations side by side, `signoff/rakkel.toml` (the loop, kind models) and `signoff/ring.toml` (the drawn ring, kind analog), and prints the pending list. The clean-clone `.ci/run` of commit 6abf866 took 2,902 s of wall time and 317 CPU minutes on 8 cores, alone on the machine (that of commit cf0029b 2,911 s and 298 minutes, that of commit 191f32e 5,798 s and 558 minutes on a slower host), against targets of 45 minutes and 200 CPU minutes that it misses (see the datasheet's CPU section and `signoff/pending`). signoff runs one bench a core, and every bench but the loop runs its ngspice at niceness 10, because the loop's chain of runs is the longest.
+CI (`.ci/run`) checks for the tools of the machine image, runs `make test`, then runs `signoff run` whole on both configurations side by side, `signoff/rakkel.toml` (the loop, kind models) and `signoff/ring.toml` (the drawn ring, kind analog), and prints the pending list. The clean-clone `.ci/run` of commit 1221719 took 2,520 s of wall time and 276 CPU minutes on 8 cores, alone on the machine (that of commit 6abf866 2,902 s and 317 minutes, that of commit 191f32e 5,798 s and 558 minutes on a slower host), against targets of 45 minutes and 200 CPU minutes: it meets the first and misses the second (see the datasheet's CPU section and `signoff/pending`). signoff runs one bench a core, and every bench but the loop runs its ngspice at niceness 10, because the loop's chain of runs is the longest.
 
 ### Sign-off
 

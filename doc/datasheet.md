@@ -187,11 +187,11 @@ On the present bias and DAC the same drawing runs 3.8 to 4.8 % faster than in th
 
 ## Controller logic bench
 
-`benches/logic.py` runs the controller in Icarus with cocotb, closed around the model's plant once a REF period, at nominal band and ring gains and at spreads that cover the three corners, and a reset test that fails on any X or Z output during reset and for 300 cycles after it. In the `.ci/run` of commit f4f20aa all 56 cases passed, as in that of commit ca3526d. With the bound on band moves the bench has 58 cases, and all 58 passed in a hand run of the bench on the change that added them (`/work/runs/logic_full`, 144 CPU s). They include calibration at every N, targets beyond band 7 and below band 0 (cal_fail, no wrap), every ordered move between the five points (relock 0.82 to 0.92 us in the plant), the acquisition gear from presets 48 codes off (within 0.5 % after 1.14 us, lock after 2.40 us) and its absence from presets 4 codes off, loss of lock after a 10 % jump with recovery, lasting saturation, the band-0 case at 392 MHz, a lock at code 62.25 of band 7, FB within 150 ps of REF over 10,000 cycles, the band-search count with FB from 40 to 60 MHz, a sweep of 200 targets on the nominal and the spread plants,, the bypasses at a cold start, a band move and a mode change, and a loop that loses lock in two bands in turn, which must end in cal_fail after two moves when each lock lasts 200 cycles and move on every loss when each lasts 1100. The list with each case's checks is in the document "Controller", section Logic bench.
+`benches/logic.py` runs the controller in Icarus with cocotb, closed around the model's plant once a REF period, at nominal band and ring gains and at spreads that cover the three corners, and a reset test that fails on any X or Z output during reset and for 300 cycles after it. In the `.ci/run` of commit f4f20aa all 56 cases passed, as in that of commit ca3526d. With the bound on band moves the bench has 58 cases, and all 58 passed in the `.ci/run` of commit 1221719 (144 CPU s). They include calibration at every N, targets beyond band 7 and below band 0 (cal_fail, no wrap), every ordered move between the five points (relock 0.82 to 0.92 us in the plant), the acquisition gear from presets 48 codes off (within 0.5 % after 1.14 us, lock after 2.40 us) and its absence from presets 4 codes off, loss of lock after a 10 % jump with recovery, lasting saturation, the band-0 case at 392 MHz, a lock at code 62.25 of band 7, FB within 150 ps of REF over 10,000 cycles, the band-search count with FB from 40 to 60 MHz, a sweep of 200 targets on the nominal and the spread plants,, the bypasses at a cold start, a band move and a mode change, and a loop that loses lock in two bands in turn, which must end in cal_fail after two moves when each lock lasts 200 cycles and move on every loss when each lasts 1100. The list with each case's checks is in the document "Controller", section Logic bench.
 
 ## Controller implementation
 
-The controller goes through the kit's stock OpenROAD flow on the ihp-sg13g2 platform by one short script (`benches/flow.py`, `make flow`), with the project's own configuration, SDC and three Tcl hooks in `flow/`. The flow repairs timing at the slow and fast corners, and the bench then reads the routed design at each corner with parasitics from the platform's RCX rules, which have one nominal corner, so both corners use the same extraction. The slow corner is the kit's slow Liberty at 1.08 V and 125 C, and the fast corner its fast Liberty at 1.32 V and −40 C. Every figure below is from the routed layout with those parasitics, in the `flow` bench run by hand on the change that added it (`make flow`, build/flow).
+The controller goes through the kit's stock OpenROAD flow on the ihp-sg13g2 platform by one short script (`benches/flow.py`, `make flow`), with the project's own configuration, SDC and three Tcl hooks in `flow/`. The flow repairs timing at the slow and fast corners, and the bench then reads the routed design at each corner with parasitics from the platform's RCX rules, which have one nominal corner, so both corners use the same extraction. The slow corner is the kit's slow Liberty at 1.08 V and 125 C, and the fast corner its fast Liberty at 1.32 V and −40 C. Every figure below is from the routed layout with those parasitics, in the `flow` bench of the clean-clone `.ci/run` of commit 1221719, which gave the same figures as a hand run of `make flow` on the same change. The bench took 423 CPU s there, most of it in detailed routing.
 
 | figure | slow | fast |
 |---|---|---|
@@ -262,12 +262,13 @@ Ten clean-clone `.ci/run`s on 8 cores, each with both configurations (wall time 
 | commit 07b7c36: as f4f20aa, with the fault's patch remade; the faulted model bench stopped at slow | 8 | 2,793 s | 2,039 s | 711 s (2 of 3 faults) | 310.9 + 1.5 |
 | commit cf0029b: as 07b7c36, with the waveform reader mended, alone on the machine | 8 | 2,911 s | 1,926 s | 942 s (3 of 3 faults) | 297.0 + 1.4 |
 | commit 6abf866: the model's noise runs beside its sweeps, the DAC's operating points in four decks and the logic cases in four Icarus runs, the start-up hold of 256 cycles, alone on the machine | 8 | 2,902 s | 2,005 s | 854 s (3 of 3 faults) | 315.2 + 1.6 |
+| commit 1221719: the controller through the stock OpenROAD flow (the flow bench) and its bound on band moves, alone on the machine | 8 | 2,520 s | 1,752 s | 733 s (3 of 3 faults) | 274.9 + 1.5 |
 
 The run of commit f4f20aa is not a whole CI. The planted faults run more benches in copies: the model bench at three corners for the halved proportional branch, the detector at three corners for the late catch clocks, and the logic bench for the inverted band search. In that run the patch of the proportional-branch fault had been made against the earlier DAC tail and did not apply, so its three model benches did not run and the faults check failed. The other two passed, so 2 of the 3 faults passed. The dead zone caught the late catch clocks (113 ps at slow), and the controller bench caught the inverted band search (38 failed cases). The run's 2,233 s lie under the 45-minute target and its 249 CPU minutes over the 200-minute one, but without the proportional-branch fault's benches neither figure stands for a whole CI.
 
 The clean-clone `.ci/run` of commit 07b7c36, with the fault's patch made again against the landed tail, gave the same figure in every row and took 2,793 s (spec check 2,039 s, faults 711 s) and 310.9 + 1.5 CPU minutes. Its halved proportional branch brought the smallest bandwidth to 0.91 MHz at typ and 0.92 MHz at fast, but at slow the faulted model bench stopped on a waveform whose time column repeated itself, where ngspice's step had fallen below the printed precision in one step-response run, so that fault was not counted as caught and the run failed. The waveform reader now keeps the last row of such a run of equal times. The `.ci/run` of commit cf0029b, with that reader, gave the same figure in every row again, caught all three faults (the smallest bandwidth fell to 0.82 MHz at slow with the halved branch) and passed in 2,911 s and 297.0 + 1.4 CPU minutes, above the 45-minute and 200-minute targets. The `.ci/run` of commit 6abf866, with the short benches and the model's noise runs spread over more runs at once (the note "CI's CPU time against its 200-minute target"), gave the same figure in every row of the loop and caught all three faults (the smallest bandwidth with the halved branch 0.82 MHz at slow), in 2,902 s and 315.2 + 1.6 CPU minutes: the faults took 88 s less, the spec check 79 s more, and the loop benches still started 672 s in.
 
-In the run of commit f4f20aa the spec check's benches took 239 CPU minutes (the sum of the figures in the table below), against 270 in the run of commit ca3526d. The two faults that ran took 7 CPU minutes and the ring configuration's bench 1.6. The ringdac bench took 423 s at typ against 533, the model bench 1,437 s against 1,674 and the loop bench 2,334 s against 2,609. The run of ca3526d had hand runs beside it for its last 20 minutes, and that of b0276f7, alone on the machine, gave the same figures in every row. The host of the first run was slower. The run of 5fe380a, with one and a half benches a core, raised every bench's CPU time by about a fifth, so `.ci/run` stays at one bench a core. The note "CI's CPU time against its 200-minute target" gives the parts and what was tried.
+In the run of commit 1221719 the spec check's benches took 216 CPU minutes as each bench prints them: detector 722 s over its 13 runs, dac 502 s over its 8 samples, ringdac 1,725 s over its 5 points, model 3,389 s, loop 6,032 s, logic 144 s and flow 423 s. The loop, model, ringdac and detector benches, whose figures are unchanged since the run of commit f4f20aa, took 7 to 14 % less CPU time there (loop 12 to 14 %, model 10 to 13 %), which points at the host's state rather than the work. The flow bench's 7 CPU minutes are new. The logic fault failed 38 of the 58 cases. In the run of commit f4f20aa the spec check's benches took 239 CPU minutes (the sum of the figures in the table below), against 270 in the run of commit ca3526d. The two faults that ran took 7 CPU minutes and the ring configuration's bench 1.6. The ringdac bench took 423 s at typ against 533, the model bench 1,437 s against 1,674 and the loop bench 2,334 s against 2,609. The run of ca3526d had hand runs beside it for its last 20 minutes, and that of b0276f7, alone on the machine, gave the same figures in every row. The host of the first run was slower. The run of 5fe380a, with one and a half benches a core, raised every bench's CPU time by about a fifth, so `.ci/run` stays at one bench a core. The note "CI's CPU time against its 200-minute target" gives the parts and what was tried.
 
 CPU seconds of each bench in the `.ci/run` of commit f4f20aa, at one bench a core, as each bench prints them:
 
@@ -289,6 +290,7 @@ CPU seconds of each bench in the `.ci/run` of commit f4f20aa, at one bench a cor
 | loop: transistor run (ten cycles, 200 steps a ck cycle) | 787 | 781 | 789 | |
 | loop: whole bench | 2334 | 2252 | 2365 | |
 | logic (no corner) | 164 | | | |
+| flow (no corner; run of commit 1221719) | 423 | | | routed controller at its own slow and fast corners |
 | ring, extracted (ring configuration) | 31 | 30 | 33 | |
 | planted faults | | | | detector 81 (typ), 60 (slow), 68 (fast); logic 222; the proportional-branch fault's model benches did not run |
 

@@ -160,7 +160,7 @@ The port budgets count from REF's mean arrival at the registers (`at_mean_arriva
 
 ### Results
 
-The slow corner is the kit's slow Liberty at 1.08 V and 125 C, and the fast corner its fast Liberty at 1.32 V and −40 C, both with the nominal RCX extraction. The figures below come from the `flow` bench run by hand on this change (`make flow`), which is deterministic, so the signoff run repeats them.
+The slow corner is the kit's slow Liberty at 1.08 V and 125 C, and the fast corner its fast Liberty at 1.32 V and −40 C, both with the nominal RCX extraction. The figures below come from the `flow` bench of the clean-clone `.ci/run` of commit 1221719, and a hand run of `make flow` on the same change gave the same figures to the last digit.
 
 | figure | value |
 |---|---|
@@ -217,4 +217,4 @@ The gear cases also check the model against the RTL. On the edge that takes the 
 
 The controller before the bound on band moves fails the first of the two N10 cases (bands 4, 5, 4 and 5 with no `cal_fail`, run as a check with the earlier RTL) and passes the second.
 
-The whole bench (56 cases at the time) took 125 to 127 s of CPU time in three runs by hand on a loaded machine, nearly all of it in the two sweeps, where the bench before the bypasses (53 cases) took 118 s alongside them. With the band search's comparison inverted (`tests/faults/logic_band_search_inverted.patch`) the bench reported 38 failures of 56, with 192 and 193 of the 200 targets failing in the two sweeps.
+In the `.ci/run` of commit 1221719 all 58 cases passed in 144 CPU s, and the inverted band search failed 38 of them. The whole bench (56 cases at the time) took 125 to 127 s of CPU time in three runs by hand on a loaded machine, nearly all of it in the two sweeps, where the bench before the bypasses (53 cases) took 118 s alongside them. With the band search's comparison inverted (`tests/faults/logic_band_search_inverted.patch`) the bench reported 38 failures of 56, with 192 and 193 of the 200 targets failing in the two sweeps.

@@ -68,6 +68,8 @@ The logic bench's figures are each the worst of the groups that write them, so a
 
 The clean-clone `.ci/run` of commit 6abf866, alone on the machine, took 2,902 s against 2,911 s for commit cf0029b, and 315.2 + 1.6 CPU minutes against 297.0 + 1.4, with the same figure in every row. The faults took 854 s against 942 s (the logic fault about 100 s, the detector's about 70 s, the model's about 760 s). The spec check took 2,005 s against 1,926 s, because the loop benches still started 672 s in: the DAC samples took 47 to 75 s of wall time each, but the detector's corners and samples, still one deck after another, took 130 to 256 s each beside the niced ringdac and model runs, and they are ahead of the loop in the limits file. Every bench's CPU time rose by a few per cent beside the added parallel runs (the loop benches 2,286 to 2,389 s against 2,252 to 2,365 s). So this attempt missed both targets too. What it leaves is the detector's bisection, the next bench ahead of the loop, whose seven decks depend on one another.
 
+The clean-clone `.ci/run` of commit 1221719, alone on the machine, added the controller's flow bench (423 CPU s) and two logic cases, and took 2,520 s and 274.9 + 1.5 CPU minutes (spec check 1,752 s, faults 733 s), with the same figure in every row of the loop. Its benches of unchanged work took 7 to 14 % less CPU time than in the run of commit f4f20aa, so this run's state of the host, not a change of work, brought the wall time under 45 minutes. The 200-minute target is still missed by about a third.
+
 ## What is left
 
 The 200-minute target needed about a third less work than the configuration asked for before the balanced start; after it, about a fifth less still, and the CPU time that CI measures moves by up to a third with the load, so the target is met only with margin. The 45-minute target needs the spec check's CPU time over 8 cores, about 32 minutes, plus the faults, so it needs less work too, or the loop bench's rows ahead of the samples' rows in the limits file, which is locked. What remains is needed by a row: the settling run's 160 cycles after the loop closes (see the note on the settle window), the model fit at every corner for the bandwidth rows and their fault, and the ringdac bench at the two crossings. The ring decks themselves were looked at. Starting the count at edge 30 instead of 40 after a reset release left the ring up to 0.17 % fast at slow, band 7, code 63 (`/work/runs/settle_probe`); the balanced start above replaced that release. Driving the static code bits from ideal sources instead of kit buffers saved only 1.5 % of one deck at typ (`/work/runs/prof`), so it was not done. Two larger parts wait on the ring's control redesign: with a quiet, fast-settling control the ring runs could start earlier still, and with random jitter met, the model fault could move the jitter row, which is judged at typ alone, instead of the bandwidth row, which runs the model bench at all three corners (about 50 CPU minutes).
