@@ -17,7 +17,7 @@ DESIGN = "rakkel_ctrl"
 PLATFORM = "ihp-sg13g2"
 CORNERS = ("slow", "fast")
 CHECKS = ("setup", "hold")
-# detailed routing's threads; its CPU time is the same for any count
+# detailed routing's threads
 ROUTE_THREADS = 2
 
 SLACK_LINE = re.compile(r"\s*(\S+)\s+slack \((MET|VIOLATED)\)\s*")
@@ -159,8 +159,11 @@ def read_figures(path, names):
 def read_metrics(path, names):
     try:
         metrics = json.loads(read_text(path))
+    except ValueError as err:
+        raise SimulationError(f"{Path(path).name} does not read: {err}") from err
+    try:
         return {name: float(metrics[name]) for name in names}
-    except (ValueError, KeyError, TypeError) as err:
+    except (KeyError, TypeError, ValueError) as err:
         raise SimulationError(f"{Path(path).name} gives no {err}") from err
 
 

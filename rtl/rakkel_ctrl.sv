@@ -458,9 +458,9 @@ module rakkel_ctrl #(
     assign fb_slow           = window_fb_count <= FB_COUNT_BITS'(FB_WINDOW - FB_MISS);
     assign fb_fast           = window_fb_count >= FB_COUNT_BITS'(FB_WINDOW + FB_MISS);
     assign lock_lost         = (state == LOCKED) && (saturation_lost || (fb_window_end && (fb_slow || fb_fast)));
+    assign moves_spent       = moves_unheld == MOVE_BITS'(BAND_MOVE_LIMIT);
     // Only a calibration centres. A stored code of 9 or 54 sits at the edge, and a relock
     // from it that ends its window one code beyond would otherwise move the band.
-    assign moves_spent       = moves_unheld == MOVE_BITS'(BAND_MOVE_LIMIT);
     assign centre_up         = auto_band && calibrating && !centred && (code_seen > 6'(CENTRE_HIGH))
                              && (band != 3'd7);
     assign centre_down       = auto_band && calibrating && !centred && (code_seen < 6'(CENTRE_LOW))

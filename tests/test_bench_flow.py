@@ -106,6 +106,9 @@ def test_metrics_without_a_key_fail(tmp_path):
         "finish__design__instance__count": 2359.0}
     with pytest.raises(SimulationError, match="finish__design__die__area"):
         flow.read_metrics(metrics, ("finish__design__die__area",))
+    metrics.write_text('{"finish__design__instance__count": ')
+    with pytest.raises(SimulationError, match="does not read"):
+        flow.read_metrics(metrics, ("finish__design__instance__count",))
 
 
 # register port against REF

@@ -987,9 +987,9 @@ async def band_cycle_group(dut, group, results):
     """Loss of lock that returns in every band, group["hold"] cycles into each lock.
 
     The ring runs group["jump"] off after the first lock and group["back"] off after the next,
-    each beyond the reach of the band that locked, and so on in turn, so each band loses lock. Locks shorter than LOCK_HOLD_CYCLES must end in cal_fail once
-    BAND_MOVE_LIMIT moves are spent, with the band kept; longer ones clear the count, so every
-    loss moves the band.
+    each beyond the reach of the band that locked, and so on in turn, so each band loses lock.
+    Locks shorter than LOCK_HOLD_CYCLES must end in cal_fail once BAND_MOVE_LIMIT moves are
+    spent, with the band kept; longer ones clear the count, so every loss moves the band.
     """
     loop, verdict, target, jumped = await lock_and_jump(dut, group)
     if jumped is None or jumped[2] is None:
