@@ -9,7 +9,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from rakkel.spice import ROOT, SimulationError, bench_main, cpu_seconds, emit, parallel_runs  # noqa: E402
+from rakkel.spice import (ROOT, SimulationError, bench_main, cpu_seconds, emit, parallel_runs,  # noqa: E402
+                          read_figures)
 
 CONFIG = ROOT / "flow/config.mk"
 CORNERS_SCRIPT = ROOT / "flow/corners.tcl"
@@ -25,7 +26,6 @@ STARTPOINT = re.compile(r"^Startpoint: ", re.M)
 MARKER = re.compile(r"^violation type:", re.M)
 ROUTE_COUNT = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\S+)\.")
 ANTENNA_COUNT = re.compile(r"\[INFO ANT-0002\] Found (\S+) net violations\.")
-FIGURE_LINE = re.compile(r"(\w+) = (\S+)")
 
 
 def run_folder():
@@ -42,7 +42,6 @@ class Flow:
         tail = Path(PLATFORM) / DESIGN / "base"
         self.logs = self.work / "logs" / tail
         self.reports = self.work / "reports" / tail
-        self.results = self.work / "results" / tail
 
     def make(self, step, *targets):
         home = os.environ.get("FLOW_HOME")
@@ -139,17 +138,12 @@ def read_route_violations(drc_path, log_path):
     return final, last_count(ANTENNA_COUNT, log, "antenna count")
 
 
-def read_figures(path, names):
-    """{name: value} of 'name = value' lines; each of names must be there."""
-    figures = {}
-    for number, line in enumerate(read_text(path).splitlines(), 1):
-        if not line.strip():
-            continue
-        match = FIGURE_LINE.fullmatch(line.strip())
-        try:
-            figures[match[1]] = float(match[2])
-        except (TypeError, ValueError) as err:
-            raise SimulationError(f"{Path(path).name} line {number} does not read: {line[:80]!r}") from err
+def read_figure_file(path, names):
+    """{name: value} of a figures file; each of names must be there."""
+    try:
+        figures = read_figures(read_text(path))
+    except SimulationError as err:
+        raise SimulationError(f"{Path(path).name}: {err}") from err
     missing = [name for name in names if name not in figures]
     if missing:
         raise SimulationError(f"{Path(path).name} gives no {', '.join(missing)}")
@@ -198,7 +192,7 @@ def main():
         for check in CHECKS:
             for group in ("", "register_in", "register_out"):
                 slacks[corner, group, check] = read_slack(flow.slack_report(corner, check, group))
-    budget = read_figures(flow.report("7_budget.txt"), ("ref_period_ns", "port_budget_ns"))
+    budget = read_figure_file(flow.report("7_budget.txt"), ("ref_period_ns", "port_budget_ns"))
     metrics = read_metrics(flow.logs / "6_report.json", (
         "finish__design__instance__count", "finish__design__instance__area",
         "finish__design__die__area", "finish__design__instance__utilization"))

@@ -12,7 +12,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tests/logic"))
 
-from rakkel.spice import ROOT, SimulationError, bench_main, cpu_seconds, emit, parallel_runs  # noqa: E402
+from rakkel.spice import ROOT, SimulationError, bench_main, cpu_seconds, emit, parallel_runs, read_figures  # noqa: E402
 from case_list import RESET_CASE, expected_cases, load_groups  # noqa: E402
 
 RTL = ROOT / "rtl/rakkel_ctrl.sv"
@@ -144,20 +144,6 @@ def judge_reset(text):
     unknown, checked = values["unknown_events"], values["checked_cycles"]
     passed = unknown == 0 and checked >= RESET_CHECKED_CYCLES
     return passed, f"{unknown} unknown outputs in {checked} checked cycles"
-
-
-def read_figures(text):
-    """{name: value} from a figures file's text; a later line of a name replaces an earlier one."""
-    figures = {}
-    for number, line in enumerate(text.splitlines(), 1):
-        match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
-        if not match:
-            raise SimulationError(f"figure line {number} is garbled: {line[:80]!r}")
-        try:
-            figures[match[1]] = float(match[2])
-        except ValueError as err:
-            raise SimulationError(f"figure line {number} is garbled: {line[:80]!r}") from err
-    return figures
 
 
 def tally(cases):

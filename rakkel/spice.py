@@ -245,6 +245,20 @@ def emit(name, value, digits=6):
     print(f"{name} = {number:.{digits}g}", flush=True)
 
 
+def read_figures(text):
+    """{name: value} from a figures file's text; a later line of a name replaces an earlier one."""
+    figures = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
+        if not match:
+            raise SimulationError(f"figure line {number} is garbled: {line[:80]!r}")
+        try:
+            figures[match[1]] = float(match[2])
+        except ValueError as err:
+            raise SimulationError(f"figure line {number} is garbled: {line[:80]!r}") from err
+    return figures
+
+
 def cpu_seconds():
     """User and system CPU time of this process and of the children it has waited for."""
     own = resource.getrusage(resource.RUSAGE_SELF)

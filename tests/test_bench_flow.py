@@ -81,21 +81,21 @@ def test_missing_drc_report_fails(tmp_path):
 # budget and metrics files
 
 def test_budget_file_known_answer():
-    assert flow.read_figures(CASES / "budget.txt", ("ref_period_ns", "port_budget_ns")) == {
+    assert flow.read_figure_file(CASES / "budget.txt", ("ref_period_ns", "port_budget_ns")) == {
         "ref_period_ns": 20.0, "port_budget_ns": 6.0}
 
 
 def test_budget_file_missing_a_figure_fails():
     with pytest.raises(SimulationError, match="gives no fb_period_ns"):
-        flow.read_figures(CASES / "budget.txt", ("ref_period_ns", "fb_period_ns"))
+        flow.read_figure_file(CASES / "budget.txt", ("ref_period_ns", "fb_period_ns"))
 
 
 def test_garbled_budget_line_fails(tmp_path):
     budget = tmp_path / "7_budget.txt"
     budget.write_text("ref_period_ns = 20.0\nport_budget_ns = six\n")
 
-    with pytest.raises(SimulationError, match="line 2 does not read"):
-        flow.read_figures(budget, ("ref_period_ns", "port_budget_ns"))
+    with pytest.raises(SimulationError, match="7_budget.txt: figure line 2 is garbled"):
+        flow.read_figure_file(budget, ("ref_period_ns", "port_budget_ns"))
 
 
 def test_metrics_without_a_key_fail(tmp_path):
