@@ -56,10 +56,10 @@ blocks: all
 # drawn ring: GDS and .mag from the kit's device generators, and its schematic for LVS
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
-# The drawn ring is the first cut, so LVS compares it with the stage and replica it was drawn
+# The drawn ring is the first cut, so LVS compares it with the stage, replica and buffer it was drawn
 # from, kept in layout/first_cut; the loop's benches use the current stage and replica in
 # xschem/ until the next drawing.
-RING_NETLISTS := build/layout/first_cut/ring_stage.spice build/layout/first_cut/ring_replica.spice build/xschem/ring_buffer.spice
+RING_NETLISTS := build/layout/first_cut/ring_stage.spice build/layout/first_cut/ring_replica.spice build/layout/first_cut/ring_buffer.spice
 layout: build/layout/ring.gds build/layout/ring_schematic.spice
 
 build/layout/first_cut/%.spice: layout/first_cut/%.sch
@@ -77,7 +77,7 @@ build/layout/ring.gds: layout/ring.tcl layout/gds_fix.py
 # wire estimates are ideal capacitors, which the layout replaces
 build/layout/ring_schematic.spice: layout/first_cut/ring.spice $(RING_NETLISTS)
 	@mkdir -p build/layout
-	cat $(RING_NETLISTS) layout/first_cut/ring.spice | grep -v '^cwire_' > $@
+	cat $(RING_NETLISTS) layout/first_cut/ring.spice | grep -vi '^cwire_' > $@
 
 # datasheet plots from a whole signoff run
 plots:

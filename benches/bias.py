@@ -41,9 +41,9 @@ def circuit(ctx, title, supply, bypass="0"):
              "xdac iref_dac band2 band1 band0 code5 code4 code3 code2 code1 code0 up dn ref_bypass ref_bypass vtail vdd 0 dac",
              "xload_sw iref_sw iref_sw 0 0 sg13_lv_nmos w=4u l=1u",
              "xload_mod iref_mod iref_mod 0 0 sg13_lv_nmos w=4u l=1u",
-             "xring1 0 vtail 0 0 sg13_lv_nmos w=30u l=0.5u",
-             "xring2 0 vtail 0 0 sg13_lv_nmos w=30u l=0.5u",
-             "xring3 0 vtail 0 0 sg13_lv_nmos w=30u l=0.5u",
+             "xring1 0 vtail 0 0 sg13_lv_nmos w=144u l=0.5u ng=24",
+             "xring2 0 vtail 0 0 sg13_lv_nmos w=144u l=0.5u ng=24",
+             "xring3 0 vtail 0 0 sg13_lv_nmos w=144u l=0.5u ng=24",
              "",
              "* dac controls held low through kit buffers",
              "vlow low 0 0"]

@@ -45,13 +45,13 @@ def circuit(ctx):
     lines += ["",
               "* ring tail gates",
               "vtailnode tailnode 0 0.3",
-              "xring1 tailnode vtail 0 0 sg13_lv_nmos w=30u l=0.5u",
-              "xring2 tailnode vtail 0 0 sg13_lv_nmos w=30u l=0.5u",
-              "xring3 tailnode vtail 0 0 sg13_lv_nmos w=30u l=0.5u",
+              "xring1 tailnode vtail 0 0 sg13_lv_nmos w=144u l=0.5u ng=24",
+              "xring2 tailnode vtail 0 0 sg13_lv_nmos w=144u l=0.5u ng=24",
+              "xring3 tailnode vtail 0 0 sg13_lv_nmos w=144u l=0.5u ng=24",
               "",
               "* master current copy",
               "vread read 0 0.6",
-              "xread read vtail 0 0 sg13_lv_nmos w=5u l=0.5u",
+              "xread read vtail 0 0 sg13_lv_nmos w=20u l=0.5u ng=4",
               ""]
     return "\n".join(lines)
 

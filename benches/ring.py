@@ -13,7 +13,10 @@ from rakkel.spice import NETLISTS, ROOT, Context, SimulationError, bench_main, e
 DAC_CELLS = ["bias_core", "dac_band", "dac_fine", "dac_tail"]
 EXTRACTED = ROOT / "build/extracted/ring.spice"
 TOP = (7, 63)
-GUESS_MHZ = 850
+# The first cut's tails are 5u units, a quarter of the present master unit's width, so it runs
+# far below the schematic ring; the window spans 200 to 800 MHz.
+GUESS_MHZ = 500
+SPREAD = 0.6
 
 
 def circuit(ctx):
@@ -43,7 +46,7 @@ def main():
         ctx.netlist.write_text(f'.include "{EXTRACTED}"\n')
     band, code = TOP
     steps = ringdac.set_code(ctx.vdd, band, code)
-    steps += ringdac.measure("f_high", ctx.vdd, GUESS_MHZ, ringdac.FIRST_EDGE, 8, 0.5)
+    steps += ringdac.measure("f_high", ctx.vdd, GUESS_MHZ, ringdac.FIRST_EDGE, 8, SPREAD)
     results = ctx.run("ring_top", circuit(ctx) + ringdac.control(steps))
     emit("f_high_mhz", ringdac.need(results, "f_high") / 1e6)
     emit("cpu_s", ctx.cpu_s)

@@ -40,9 +40,9 @@ def master_levels(ctx):
         "* master diode levels", ctx.includes(),
         f"vdd vdd 0 {ctx.vdd:g}",
         f"ilow vdd low {master:g}u",
-        "xlow low low 0 0 sg13_lv_nmos w=5u l=0.5u",
+        "xlow low low 0 0 sg13_lv_nmos w=20u l=0.5u ng=4",
         f"ihigh vdd high {master * (1 + ALPHA):g}u",
-        "xhigh high high 0 0 sg13_lv_nmos w=5u l=0.5u",
+        "xhigh high high 0 0 sg13_lv_nmos w=20u l=0.5u ng=4",
         ".control", "op", "let level_low = v(low)", "let level_high = v(high)",
         "print level_low", "print level_high", "quit", ".endc", ".end", ""])
     results = ctx.run("ring_step_master", deck)

@@ -1,8 +1,14 @@
 #!/usr/bin/env python3
-"""Ring on the DAC: tuning curves, range, band overlap, pushing and ck's shape at the operating points."""
+"""Ring on the DAC: tuning curves, range, band overlap, pushing and ck's shape at the operating points.
+
+Also the headroom of the current-carrying stacks at band 7 code 63 with the proportional step on
+(V_DS less V_DSsat of each device, from the model's operating point), and the DAC's own share of
+pushing (the master current's change with supply at each operating point).
+"""
 
 import math
 import sys
+from collections import namedtuple
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -12,6 +18,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from rakkel.meas import crossings  # noqa: E402
 from rakkel.spice import (Context, SimulationError, bench_main, emit, parallel_runs, positive_result,  # noqa: E402
                           read_wrdata)
+from bias import smallest_margin  # noqa: E402
 
 CELLS = ["bias_core", "dac_band", "dac_fine", "dac_tail", "ring_stage", "ring_replica", "ring_buffer"]
 BITS = ["band2", "band1", "band0", "code5", "code4", "code3", "code2", "code1", "code0"]
@@ -42,6 +49,38 @@ ENDS = ((0, 0), (7, 63))
 GAIN_POINTS = (("band7", 7, 63), ("band0", 0, 0))
 GAIN_FREQUENCY = 1e3
 
+# stacks: devices read at the operating point of band 7 code 63 with the proportional step on
+# (up high, dn low) and the ring at its balanced point (reset low). A source carries the stack's
+# current and is judged by V_DS - V_DSsat; a switch steers it, so only its drop is printed, and
+# a switch that is off carries no current and is left out. Names as the netlists in
+# build/xschem give them; a name the netlist lacks makes ngspice fail the run.
+STACK_POINT = (7, 63)
+STACK_GROUPS = ("stage", "dac_tail", "fine", "band")
+STACK_TABLE = [
+    # group      cell path        kind    role      devices
+    ("stage",    "xring.xstage1", "nmos", "source", "XMtail XMcascode XMinp XMinn"),
+    ("stage",    "xring.xstage1", "pmos", "source", "XMdiode_n XMdiode_p XMload_n XMload_p"),
+    # legs and their cascodes, the vtail diode; the sum diode M1 is left out
+    ("dac_tail", "xdac.xtail",    "nmos", "source", "XM2 XM3 XM4 XM5 XM8 XM9 XM14"),
+    # PMOS mirror and master, each with its cascode
+    ("dac_tail", "xdac.xtail",    "pmos", "source", "XM12 XM16 XM13 XM17"),
+    ("dac_tail", "xdac.xtail",    "nmos", "switch", "XM6 XM7 XM10 XM11"),
+    # main source, unit sources and the dump source, each with its cascode
+    ("fine",     "xdac.xfine",    "pmos", "source", "XM4 XM5 XM6 XM7 XM10 XM11 XM14 XM15 XM18 XM19 "
+                                                    "XM22 XM23 XM26 XM27 XM30 XM31"),
+    ("fine",     "xdac.xfine",    "nmos", "switch", "XM8 XM9 XM12 XM13 XM16 XM17 XM20 XM21 XM24 XM25 XM28 XM29"),
+    # stage A and its extra leg with their cascodes, stage B's diode, stage C and its switched leg
+    # with their cascodes, the cascode current
+    ("band",     "xdac.xband",    "nmos", "source", "XM2 XM3 XM4 XM5 XM13 XM14 XM15 XM16 XM17 XM20"),
+    # stage A's PMOS diode, stage B's mirror and extra leg, cascode_low's and cascode_c's sources
+    ("band",     "xdac.xband",    "pmos", "source", "XM8 XM9 XM10 XM22 XM25"),
+    ("band",     "xdac.xband",    "nmos", "switch", "XM6 XM7 XM11 XM12 XM18 XM19"),
+    # the PMOS half of the band-1 transmission gate
+    ("band",     "xdac.xband",    "pmos", "switch", "XM24"),
+]
+# PSP's operating-point values, all positive in the direction the device conducts, also for a PMOS
+STACK_QUANTITIES = {"source": ("vds", "vdss", "ids"), "switch": ("vds", "vgs", "vth", "ids")}
+
 
 def circuit(ctx):
     lines = ["* ringdac bench", ctx.includes("bias", "dac", "ring"),
@@ -58,7 +97,7 @@ def circuit(ctx):
              "",
              "* master current copy for the gain per uA",
              "vread read 0 0.6",
-             "xread read vtail 0 0 sg13_lv_nmos w=5u l=0.5u",
+             "xread read vtail 0 0 sg13_lv_nmos w=20u l=0.5u ng=4",
              "",
              "* ck load: tile buffer and wire, divider input",
              "xtile_buffer tile_out ck tile 0 sg13g2_buf_8",
@@ -162,6 +201,138 @@ def stage_gains(results):
     """Gain at every gain point and the smallest of them."""
     gains = {label: stage_gain(results, label) for label, _, _ in GAIN_POINTS}
     return gains, min(gains.values())
+
+
+Device = namedtuple("Device", "group path name kind role")
+
+
+def stack_devices(table=STACK_TABLE):
+    """One Device for each name in the table; a malformed row or a name given twice raises."""
+    devices, seen = [], set()
+    for row in table:
+        if len(row) != 5:
+            raise SimulationError(f"stack row {row!r} is not group, cell path, kind, role, devices")
+        group, path, kind, role, names = row
+        if group not in STACK_GROUPS or kind not in ("nmos", "pmos") or role not in STACK_QUANTITIES:
+            raise SimulationError(f"stack row {row!r}: unknown group, kind or role")
+        for name in names.split():
+            if (group, name.lower()) in seen:
+                raise SimulationError(f"{group} {name} is in the stack table twice")
+            seen.add((group, name.lower()))
+            devices.append(Device(group, path, name, kind, role))
+    if not devices:
+        raise SimulationError("the stack table is empty")
+    return devices
+
+
+def stack_key(device, quantity):
+    return f"{device.group}_{device.name}_{quantity}".lower()
+
+
+def stack_steps(vdd, devices):
+    """One operating point at the stack point with the proportional step on, printing each device's values."""
+    band, code = STACK_POINT
+    lines = [f"alter vdd dc = {vdd:g}"] + set_code(vdd, band, code)
+    lines += [f"alter vup dc = {vdd:g}", "alter vdn dc = 0", "op"]
+    for device in devices:
+        model = f"@n.{device.path}.{device.name}.nsg13_lv_{device.kind}".lower()
+        for quantity in STACK_QUANTITIES[device.role]:
+            key = stack_key(device, quantity)
+            lines += [f"let {key} = {model}[{quantity}]", f"print {key}"]
+    return lines + ["destroy all"]
+
+
+def finite_result(results, name):
+    """A printed result that must be there and finite, else the run failed."""
+    if name not in results:
+        raise SimulationError(f"no value for {name}")
+    value = results[name]
+    if not np.isfinite(value):
+        raise SimulationError(f"{name} = {value} is not a value")
+    return value
+
+
+def stack_readings(results, devices):
+    """{device: {quantity: value}} from the operating point's printed results.
+
+    Every value must be there and finite; V_DS and V_DSsat of a source must be positive.
+    """
+    readings = {}
+    for device in devices:
+        values = {}
+        for quantity in STACK_QUANTITIES[device.role]:
+            key = stack_key(device, quantity)
+            if device.role == "source" and quantity in ("vds", "vdss"):
+                values[quantity] = positive_result(results, key, "a drain-source voltage")
+            else:
+                values[quantity] = finite_result(results, key)
+        readings[device] = values
+    return readings
+
+
+def stack_margins(readings):
+    """V_DS - V_DSsat of each source, in V."""
+    margins = {device: values["vds"] - values["vdss"]
+               for device, values in readings.items() if device.role == "source"}
+    if not margins:
+        raise SimulationError("no source to judge")
+    return margins
+
+
+def switch_drops(readings):
+    """V_DS of each switch that is on, in V, and the switches that are off.
+
+    A switch is off when its V_GS is below its V_TH, both as the model gives them from the terminal
+    it conducts from, so by its own gate level and not by its current.
+    """
+    drops, off = {}, []
+    for device, values in readings.items():
+        if device.role != "switch":
+            continue
+        if values["vgs"] < values["vth"]:
+            off.append(device)
+        else:
+            drops[device] = values["vds"]
+    return drops, off
+
+
+def group_margins(margins, groups=STACK_GROUPS):
+    """The device with the smallest margin in each group and that margin; a group with no source raises."""
+    smallest = {}
+    for group in groups:
+        members = {device: margin for device, margin in margins.items() if device.group == group}
+        if not members:
+            raise SimulationError(f"no source to judge in {group}")
+        smallest[group] = smallest_margin(members)
+    return smallest
+
+
+def supply_pushing(nominal, low, high, step=SUPPLY_STEP):
+    """Largest relative change of a value at -/+ step of supply over step, so % per % of supply."""
+    for value in (nominal, low, high):
+        if not np.isfinite(value) or value <= 0:
+            raise SimulationError(f"{value} cannot be pushed")
+    return max(abs(high / nominal - 1), abs(low / nominal - 1)) / step
+
+
+def master_current(name):
+    """An operating point at the deck's settings, printing the master current through the vread copy."""
+    return ["op", f"let {name} = -i(vread)", f"print {name}", "destroy all"]
+
+
+def dac_pushing(results, targets):
+    """The master current's pushing at each operating point, in % per % of supply, and the worst target.
+
+    The DAC's own share of pushing: the change of the master current, not of frequency.
+    """
+    if not targets:
+        raise SimulationError("no operating point for the DAC's pushing")
+    pushing = {}
+    for k, target in enumerate(targets):
+        currents = [positive_result(results, f"p{k}_{side}_im", "a master current")
+                    for side in ("nominal", "low", "high")]
+        pushing[target] = supply_pushing(*currents)
+    return pushing, max(pushing, key=pushing.get)
 
 
 def control(lines):
@@ -340,6 +511,28 @@ def main():
         emit(f"stage_gain_{label}", gains[label])
     emit("stage_gain_min", lowest)
 
+    # stack headroom at band 7 code 63, proportional step on, ring at its balanced point
+    devices = stack_devices()
+    stack_results = ctx.run("ringdac_stack", base + control(stack_steps(vdd, devices)))
+    readings = stack_readings(stack_results, devices)
+    margins = stack_margins(readings)
+    drops, off = switch_drops(readings)
+    for device in devices:
+        values = readings[device]
+        label = f"{device.group} {device.name} ({device.kind})"
+        if device in margins:
+            print(f"{label}: V_DS {1e3 * values['vds']:.1f} mV, V_DSsat {1e3 * values['vdss']:.1f} mV, "
+                  f"margin {1e3 * margins[device]:.1f} mV at {1e6 * values['ids']:.2f} uA")
+        elif device in drops:
+            print(f"{label} switch: drop {1e3 * drops[device]:.2f} mV at {1e6 * values['ids']:.2f} uA")
+    print("switches off, left out: " + (", ".join(f"{d.group} {d.name}" for d in off) or "none"))
+    device, margin = smallest_margin(margins)
+    emit("stack_margin_min_mv", 1e3 * margin)
+    print(f"stack_margin_min_mv is set by {device.group} {device.name}")
+    for group, (device, margin) in group_margins(margins).items():
+        emit(f"stack_margin_{group}_mv", 1e3 * margin)
+        print(f"stack_margin_{group}_mv is set by {device.name}")
+
     # ends of the range first, with a loose guess, then the curves sized from them
     jobs = [set_code(vdd, band, code)
             + measure(f"f_b{band}_c{code}", vdd, MHZ_PER_UA * nominal_ua(band, code), FIRST_EDGE, 8, 0.5)
@@ -387,32 +580,37 @@ def main():
     jobs = []
     for k, (target, band, code, _) in enumerate(points):
         wave = wave_name(target) if target in SHAPE_TARGETS_MHZ else None
-        nominal = [f"alter vdd dc = {vdd:g}"] + set_code(vdd, band, code)
+        nominal = [f"alter vdd dc = {vdd:g}"] + set_code(vdd, band, code) + master_current(f"p{k}_nominal_im")
         nominal += measure(f"p{k}_nominal", vdd, target, FIRST_EDGE, POINT_CYCLES, 0.1,
                            power=(target == 800), wave=wave)
         if target == 800:
             for side, offset in (("below", -4), ("above", 4)):
                 nominal += set_code(vdd, band, min(63, max(0, code + offset)))
-                nominal += ["op", f"let p{k}_im_{side} = -i(vread)", f"print p{k}_im_{side}", "destroy all"]
+                nominal += master_current(f"p{k}_im_{side}")
         jobs.append(nominal)
         for side, scale in (("low", 1 - SUPPLY_STEP), ("high", 1 + SUPPLY_STEP)):
             supply = vdd * scale
-            jobs.append([f"alter vdd dc = {supply:g}"] + set_code(vdd, band, code)
-                        + measure(f"p{k}_{side}", supply, target, FIRST_EDGE, POINT_CYCLES, 0.1))
+            setup = [f"alter vdd dc = {supply:g}"] + set_code(vdd, band, code) + master_current(f"p{k}_{side}_im")
+            jobs.append(setup + measure(f"p{k}_{side}", supply, target, FIRST_EDGE, POINT_CYCLES, 0.1))
     results = run_side_by_side(ctx, base, "ringdac_points", jobs)
 
+    # the DAC's share is the master current's change through the vread copy, not frequency
     pushing = {}
+    dac_share, dac_worst = dac_pushing(results, reachable)
     for k, (target, band, code, slope) in enumerate(points):
         nominal = need(results, f"p{k}_nominal")
         low = need(results, f"p{k}_low")
         high = need(results, f"p{k}_high")
-        pushing[target] = max(abs(high / nominal - 1), abs(low / nominal - 1)) / SUPPLY_STEP
+        pushing[target] = supply_pushing(nominal, low, high)
         print(f"target {target} MHz: band {band} code {code} gives {nominal / 1e6:.2f} MHz, "
-              f"{low / 1e6:.2f} / {high / 1e6:.2f} MHz at -/+2 % supply")
+              f"{low / 1e6:.2f} / {high / 1e6:.2f} MHz at -/+2 % supply; pushing {pushing[target]:.3f} %/%, "
+              f"master current {1e6 * results[f'p{k}_nominal_im']:.2f} uA, its pushing {dac_share[target]:.3f} %/%")
         if abs(nominal / 1e6 / target - 1) > 0.05:
             raise SimulationError(f"code {code} of band {band} misses {target} MHz: {nominal / 1e6:.1f}")
     for name, value in pushing_figures(pushing, TARGETS_MHZ).items():
         emit(name, value)
+    emit("pushing_dac_pct_per_pct", dac_share[dac_worst])
+    print(f"pushing_dac_pct_per_pct is set at {dac_worst} MHz")
 
     if 800 in reachable:
         k = reachable.index(800)

@@ -302,7 +302,7 @@ The loop with its first drawn ring was read and run again in a clean clone, with
 Findings of the review of the tracking bias
 -------------------------------------------
 
-The plan's section on swing and the crossings was rewritten around a reference current that follows 1/R of rppd, and reviewed again by reading, small scripts and single-device DC runs of the kit's models. The tracking reference is not built yet, so these rows are open.
+The plan's section on swing and the crossings was rewritten around a reference current that follows 1/R of rppd, and reviewed again by reading, small scripts and single-device DC runs of the kit's models. The tracking reference is now built, and each row says what covers it and what is still missed.
 
 .. list-table::
    :header-rows: 1
@@ -316,18 +316,18 @@ The plan's section on swing and the crossings was rewritten around a reference c
    * - E1
      - A V_SG/R reference falls when hot, so the passive crossings (ss, bcs, -40 C and ff, wcs, 125 C, both at 1.14 V) spread iref_dac by 1.79 and band 0 code 0 by 1.43 to 1.69, against the 1.54 that the band plan covers.
      - high
-     - Open, for the tracking change. The band plan will be derived from all seven points with extraction, and the spread bought down in the bias before the plan widens.
-     - ``ringdac`` at the three corners and the two crossing rows in CI, and at the four passive crossings by hand. ``crossings_ring`` and the crossing range rows stand in ``signoff/pending``.
+     - The DAC's reference is V_SG/R of rppd (note on the V_SG/R reference). The band plan, 1.19 a band and 34 % of fine span in the master current, is derived from all seven points on the schematic with the drawing's wire estimates. Over the seven points band 7 code 63 spreads by 1.27 and band 0 code 0 by 1.72: at fast and hot the ring goes as the 0.57 power of its current at band 0, which one reference density cannot follow at both ends of the range. Every range and overlap row holds at the corners and crossing rows. fast_wcs_hot ends band 7 at 791.4 MHz, 1.1 % short, and keeps ``crossings_ring`` listed.
+     - ``ringdac`` at the three corners and two crossing rows in CI; the ringdac runs by hand on the schematic with the drawing's wire estimates (crossings document, section on the V_SG/R reference), at the four passive crossings too.
    * - E2
      - rsil in the reference resistor adds about 0.1 to the five-point spread for every 10 % of the resistor, and the constant-gm core's half-and-half split would give 1.80.
      - medium
-     - Open, for the tracking change, whose reference resistor is rppd only. The present constant-gm core keeps half of its resistor in rsil (N3) until then.
-     - ``bias`` prints iref_dac at every corner; the crossing rows of ``ringdac``.
+     - Done: the reference resistor Rref is rppd only (1u by 96u). The constant-gm core, which keeps half of its resistor in rsil, now sets only iref_sw and iref_mod.
+     - ``bias`` prints iref_dac at every corner; the note on the V_SG/R reference gives it at the seven points and both other passive crossings (12.06 to 25.95 uA, 2.15 times, as V_SG/R must).
    * - E3
      - At ss, bcs, -40 C and 1.14 V, band 7 code 63 with alpha up, the stage's cascode keeps -22 to +9 mV against its V_DSsat under the new reference.
      - medium
-     - Open, for the tracking change: every device of the stack 50 mV from triode at that point and at the slow and cold crossing, with vcas not rising with iref_sw there.
-     - ``ringdac``'s operating-point print of the stack margins, to come with the tracking change, and the passive crossings by hand.
+     - vcas is a wide-swing bias that follows the cascode's V_GS at the stages' own current and no longer iref_sw alone (note on the ring's room and pushing). The 50 mV aim is not met: at band 7 code 63 with up on, the stage's cascode sits 76 mV below saturation at slow_cold and 99 mV at slow_bcs_cold. There T, under the pair, is 0.17 to 0.18 V, less than two V_DSsat.
+     - ``ringdac``'s stack print (``stack_margin_min_mv``, ``stack_margin_stage_mv`` and their devices) at every corner and crossing row; the ringdac runs by hand on the schematic with the drawing's wire estimates (crossings document, section on the V_SG/R reference).
 
 Findings of the review of the swing and crossings change
 --------------------------------------------------------
@@ -351,8 +351,8 @@ The landed tree with the matched swing mirror was read again, and its whole CI r
    * - T2
      - The frequency follows the tail current and the tail current follows the constant-gm core's 1/(mu R^2), so band 7 code 63 gives 665 MHz at the slow and cold crossing and band 0 code 0 528 MHz at the fast and hot one.
      - high
-     - Open, for the tracking change (E1 to E3): a reference current that follows 1/R of rppd alone and a band plan from seven points with extraction.
-     - The crossing rows of ``ringdac``; ``range_high_slow_cold``, ``range_low_fast_hot`` and ``band_overlap_fast_hot`` stand in ``signoff/pending``.
+     - Done in part: the V_SG/R reference (E1). range_high_slow_cold (822.3 MHz), range_low_fast_hot (393.0 MHz) and band_overlap_fast_hot (5.74 %) are met on the schematic with the drawing's wire estimates.
+     - The crossing rows of ``ringdac`` in CI; the ringdac runs by hand on the schematic with the drawing's wire estimates (crossings document, section on the V_SG/R reference).
    * - T3
      - Pushing at the crossings was judged on the operating points in range, so pushing_slow_cold was met at 0.114 %/% over 400 to 600 MHz while its worst point, 800 MHz, was left out.
      - medium
@@ -371,13 +371,13 @@ The landed tree with the matched swing mirror was read again, and its whole CI r
    * - T6
      - The swing change landed at 23 of 32 rows met, with five ring rows still listed that share one cause (T2).
      - low
-     - The five rows stay listed with their figures and attempts, and wait on the tracking change, which follows the ring's control redesign. This change claims no more than its own rows, listed in the README.
-     - ``signoff/pending``.
+     - The tracking change takes the six ring rows together. All six are met on the schematic with the drawing's wire estimates (range at both crossings, overlap at fast_hot, pushing at every corner and both crossings). Still listed: ``jitter_rms``, ``crossings_ring`` (fast_wcs_hot) and the first cut's rows.
+     - ``signoff/pending`` and the README's table, from the clean-clone CI.
 
 Findings of the review of the quiet-control change
 --------------------------------------------------
 
-The ring on current-source loads was read again with its whole CI run once in a clean clone, and the plan's section "Room and wiring at 1.14 V" that followed was reviewed before it was filed. These rows are open: the changes that answer them, on the ring's bias, wiring and stacks and then on the vtail path, are not built yet, and each row says what covers it.
+The ring on current-source loads was read again with its whole CI run once in a clean clone, and the plan's section "Room and wiring at 1.14 V" that followed was reviewed before it was filed. The change on the ring's bias, wiring and stacks answers Q1, Q3, Q4, F2, F4 and F5, in full or with the misses that each row gives. Q2, Q5, Q6, Q7, F1 and F3 wait on the vtail path, the drawn ring and the release, and each row says what covers it.
 
 .. list-table::
    :header-rows: 1
@@ -391,8 +391,8 @@ The ring on current-source loads was read again with its whole CI run once in a 
    * - Q1
      - At slow, band 7 code 63, the stage tail runs at a V_DS of 0.267 V against a V_DSAT of 0.271 V, which gives 0.424 %/% of pushing at 800 MHz, and the degeneration that took jitter to 14.0 ps put it further into triode.
      - high
-     - Open, for the change of the ring's bias, wiring and stacks. Every device of the stage's column, the DAC's output path and the fine and band cells keeps 50 mV between V_DS and V_DSAT, with the planned degeneration in place, at slow, at the slow and cold crossing and at ss with bcs passives at -40 C. The tail's cascode stays (F2).
-     - ``ringdac``'s print of the smallest margin and its device at every corner and crossing row, to come with that change; ``pushing`` stands in ``signoff/pending``.
+     - Room was sought in the stack, and pushing traced to its cause (note on the ring's room and pushing). The stage's tail current, not its loads or capacitances, carried the ring's pushing. vcas moved by 0.30 of any supply change, because its 4u by 4u mirror sat in triode. The kept design runs the tails and the master at a quarter of their density, widens the cascode to 120u by 0.26u and biases it from a wide-swing diode fed by an eighth-size copy of the vbp diode. The ring's own pushing on an ideal vtail is now 0.090 and 0.104 %/% at typ and slow, and ``pushing`` is met at every corner and crossing. The 50 mV aim is not met: the stage's column is 58 mV short at slow and 76 to 99 mV short at the cold points. dac_tail's PMOS mirror and proportional cascodes are 20 to 154 mV short. Seven recorded attempts are in the note.
+     - ``ringdac``'s stack print at every corner and crossing row, and its pushing with the DAC's own share beside it; the ringdac runs by hand on the schematic with the drawing's wire estimates (crossings document, section on the V_SG/R reference).
    * - Q2
      - Three current-mirror stages after the band filter (sum diode, PMOS mirror, master), each near a gm/I of 9 /V, give 17.6 of the vtail path's 18.7 ps at typ.
      - high
@@ -401,13 +401,13 @@ The ring on current-source loads was read again with its whole CI run once in a 
    * - Q3
      - The schematic's wire estimates on the ring (4 to 15 fF) are a tenth of the drawn first cut's measured 33.5 to 53.6 fF.
      - medium
-     - Open, for the change of the ring's bias, wiring and stacks: the schematic carries the first cut's measured wiring, scaled up for the larger devices, on every net of the ring block, and the output capacitors are re-cut.
-     - ``ringdac``, the model and the jitter estimate on that schematic.
+     - Done: spice/ring.spice and the three ring leaf cells carry the first cut's extracted wiring on every net, scaled by drain or gate fingers where the devices grew (stage nodes 67 to 91 fF, vbp 214 fF; table on the ring page). The output cap_cmim is gone, and the range is set by devices and wiring, with the tail current raised to suit.
+     - ``ringdac``, ``model`` and the jitter estimate on that schematic; the drawn ring must keep each net within its estimate (F3).
    * - Q4
      - The README still described the old ring with its replica's amplifier and swing mirror, and gave no transistor counts for the bias, DAC and ring.
      - medium
-     - The README's block table now describes the landed cells, with the transistor count of each block from its netlists. The replica bias in the specification's sense, the tracking reference's diode with the vbp diode, comes with the change of the ring's bias.
-     - Reading the README against the leaf cells.
+     - Done: the ring page says how the V_SG/R reference and the vbp diode make the replica bias. The current follows V_SG of a diode of the loads' length over rppd, and the swing is one V_SG of the load diode, so the frequency follows 1/(R·C). The README's block table gives the landed cells and their transistor counts.
+     - Reading the ring page and the README against the leaf cells.
    * - Q5
      - ck's duty cycle is 44.4 % at 800 MHz at the fast and hot crossing.
      - medium
@@ -431,8 +431,8 @@ The ring on current-source loads was read again with its whole CI run once in a 
    * - F2
      - An uncascoded ring tail would add about 0.27 %/% of pushing at typ.
      - high
-     - The tail's cascode stays; the room of Q1 comes from elsewhere, recorded with pushing at typ and fast and tau at band 0.
-     - ``ringdac``'s pushing at every corner and crossing row.
+     - The tail's cascode stays. The room came from a quarter of the tails' and master's density, a wider cascode and a wide-swing vcas. Pushing is 0.167 and 0.139 %/% at typ and fast (0.200 at slow), and the DAC's tau at band 0 code 0 is 27.2 ns at typ on the new plan (dac bench by hand).
+     - ``ringdac``'s pushing at every corner and crossing row; ``dac``'s tau; the ringdac runs by hand on the schematic with the drawing's wire estimates (crossings document, section on the V_SG/R reference).
    * - F3
      - A drawing 3 % slower than the schematic would end band 7 near 793.5 MHz and a lock at 800 MHz would end in ``cal_fail``.
      - high
@@ -441,10 +441,10 @@ The ring on current-source loads was read again with its whole CI run once in a 
    * - F4
      - 50 mV of margin does not hold the degeneration that the jitter step needs.
      - medium
-     - Open: the 50 mV margin of Q1 is met with the planned degeneration drops in place, or 120 mV where the resistors will go.
-     - ``ringdac``'s margin print, to come.
+     - Not met. Even without the resistors, the stage's column and dac_tail's mirror lack the 50 mV at slow and the cold points, so the 120 mV for degeneration is not there either (note on the ring's room and pushing).
+     - ``ringdac``'s stack print.
    * - F5
      - The band cells are on no margin list, and the band-1 switch dropped 0.46 V at ss, bcs, 125 C.
      - medium
-     - Open, for the change of the ring's bias: the band cells' switches, bases and cascodes join the margin list, and the band-1 switch becomes a transmission gate or moves to the supply side.
-     - ``ringdac``'s margin print; the band steps at the seven points in the crossings document.
+     - Done: the band cells are on ringdac's stack list, and the band-1 switch is a transmission gate (M11 with the PMOS M24). It drops at most 11.1 mV at the seven points, where the old 1u NMOS dropped 526 mV at slow_cold. The stage C cascodes have a bias of their own. The band cells keep 50 mV or more at typ, slow, slow_cold and slow_bcs_cold, and fall to -16 mV at slow_bcs_rc and -13 mV at fast_wcs_hot.
+     - ``ringdac``'s stack print (``stack_margin_band_mv``); the dac bench's band steps by hand at typ, slow, fast, slow_bcs_rc and slow_bcs_cold (doc on the DAC); the ringdac runs by hand on the schematic with the drawing's wire estimates (crossings document, section on the V_SG/R reference).

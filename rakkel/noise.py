@@ -535,7 +535,11 @@ def held_stage(ports, devices, connections, prefix, ammeters):
             lines += [f"vam_{label} drain_{label} {drain} 0",
                       f"hsense_{label} sense_{label} 0 vam_{label} 1"]
             sensed.append((label, drain, nodes[2]))
-        lines.append(" ".join([f"x{label}"] + nodes + [model] + params))
+        # a subcircuit instance keeps its x; a capacitor (the stage's wire estimates) keeps its c
+        letter = name[0].lower()
+        if letter not in "xc":
+            raise SimulationError(f"{name}: the held stage takes subcircuit instances and capacitors only")
+        lines.append(" ".join([f"{letter}{label}"] + nodes + [model] + params))
     return lines, sensed
 
 

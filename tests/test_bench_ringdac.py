@@ -536,3 +536,226 @@ def test_clock_shape_garbled_input_raises(garble):
 
     with pytest.raises(SimulationError):
         ringdac.clock_shape(time, voltage, 1.2, window, cycles)
+
+
+# stack margins
+
+# an NMOS source and a PMOS source in two groups, a switch on and a switch off
+STACK_ROWS = [
+    ("stage", "xring.xstage1", "nmos", "source", "XMtail"),
+    ("dac_tail", "xdac.xtail", "pmos", "source", "XM13"),
+    ("dac_tail", "xdac.xtail", "nmos", "switch", "XM6 XM7"),
+]
+STACK_VALUES = {
+    "stage_xmtail": {"vds": 0.30, "vdss": 0.20, "ids": 480e-6},
+    "dac_tail_xm13": {"vds": 0.25, "vdss": 0.30, "ids": 176e-6},
+    "dac_tail_xm6": {"vds": 0.11, "vgs": 0.71, "vth": 0.51, "ids": 18e-6},
+    "dac_tail_xm7": {"vds": 0.71, "vgs": -0.49, "vth": 0.51, "ids": 1e-12},
+}
+
+
+def stack_results(values=STACK_VALUES):
+    return {f"{device}_{quantity}": value for device, readings in values.items()
+            for quantity, value in readings.items()}
+
+
+def stack_of(values=STACK_VALUES, rows=STACK_ROWS):
+    devices = ringdac.stack_devices(rows)
+    return devices, ringdac.stack_readings(stack_results(values), devices)
+
+
+def by_name(mapping):
+    return {device.name: value for device, value in mapping.items()}
+
+
+def test_stack_margin_is_drain_source_less_saturation_for_nmos_and_pmos():
+    # the PMOS is 50 mV into triode, so its margin is negative
+    _, readings = stack_of()
+
+    assert by_name(ringdac.stack_margins(readings)) == {"XMtail": pytest.approx(0.10, abs=1e-12),
+                                                        "XM13": pytest.approx(-0.05, abs=1e-12)}
+
+
+def test_stack_switches_are_not_judged_and_an_off_switch_is_left_out():
+    _, readings = stack_of()
+    drops, off = ringdac.switch_drops(readings)
+
+    assert by_name(drops) == {"XM6": pytest.approx(0.11, abs=1e-12)}
+    assert [device.name for device in off] == ["XM7"]
+    assert "XM6" not in by_name(ringdac.stack_margins(readings))
+
+
+def test_stack_switch_off_by_its_gate_not_its_current():
+    # a gate below threshold is off however much leakage the switch shows
+    values = {**STACK_VALUES, "dac_tail_xm6": {"vds": 0.11, "vgs": 0.50, "vth": 0.51, "ids": 18e-6}}
+    drops, off = ringdac.switch_drops(stack_of(values)[1])
+
+    assert drops == {} and sorted(device.name for device in off) == ["XM6", "XM7"]
+
+
+@pytest.mark.parametrize("tail, master", [(0.03, 0.08), (0.08, 0.03), (-0.01, 0.02), (0.02, -0.01)])
+def test_stack_smallest_margin_and_its_device_in_either_order(tail, master):
+    values = {**STACK_VALUES,
+              "stage_xmtail": {"vds": 0.20 + tail, "vdss": 0.20, "ids": 480e-6},
+              "dac_tail_xm13": {"vds": 0.30 + master, "vdss": 0.30, "ids": 176e-6}}
+    margins = ringdac.stack_margins(stack_of(values)[1])
+
+    device, margin = ringdac.smallest_margin(margins)
+
+    assert device.name == ("XMtail" if tail < master else "XM13")
+    assert margin == pytest.approx(min(tail, master), abs=1e-12)
+
+
+@pytest.mark.parametrize("first, second", [(0.04, 0.09), (0.09, 0.04)])
+def test_stack_smallest_margin_of_each_group_in_either_order(first, second):
+    rows = STACK_ROWS + [("dac_tail", "xdac.xtail", "nmos", "source", "XM2")]
+    values = {**STACK_VALUES,
+              "dac_tail_xm13": {"vds": 0.30 + first, "vdss": 0.30, "ids": 176e-6},
+              "dac_tail_xm2": {"vds": 0.20 + second, "vdss": 0.20, "ids": 49e-6}}
+    margins = ringdac.stack_margins(stack_of(values, rows)[1])
+
+    smallest = ringdac.group_margins(margins, groups=("stage", "dac_tail"))
+
+    assert {group: (device.name, margin) for group, (device, margin) in smallest.items()} == {
+        "stage": ("XMtail", pytest.approx(0.10, abs=1e-12)),
+        "dac_tail": ("XM13" if first < second else "XM2", pytest.approx(min(first, second), abs=1e-12))}
+
+
+def test_stack_group_without_a_source_raises():
+    margins = ringdac.stack_margins(stack_of()[1])
+
+    with pytest.raises(SimulationError):
+        ringdac.group_margins(margins)
+    with pytest.raises(SimulationError):
+        ringdac.stack_margins({})
+
+
+@pytest.mark.parametrize("drop", ["stage_xmtail_vds", "stage_xmtail_vdss", "dac_tail_xm13_vdss",
+                                  "dac_tail_xm13_ids", "dac_tail_xm7_vgs", "dac_tail_xm6_vth", "dac_tail_xm6_vds"])
+def test_stack_missing_device_value_raises(drop):
+    # a device of the table that the netlist lacks prints no value
+    results = stack_results()
+    del results[drop]
+
+    with pytest.raises(SimulationError):
+        ringdac.stack_readings(results, ringdac.stack_devices(STACK_ROWS))
+
+
+@pytest.mark.parametrize("name, value", [("stage_xmtail_vds", math.nan), ("dac_tail_xm13_vdss", math.inf),
+                                         ("stage_xmtail_vds", 0.0), ("dac_tail_xm13_vds", -0.2),
+                                         ("dac_tail_xm13_ids", math.nan), ("dac_tail_xm7_vgs", math.nan),
+                                         ("dac_tail_xm6_vth", -math.inf)])
+def test_stack_garbled_device_value_raises(name, value):
+    results = stack_results()
+    results[name] = value
+
+    with pytest.raises(SimulationError):
+        ringdac.stack_readings(results, ringdac.stack_devices(STACK_ROWS))
+
+
+@pytest.mark.parametrize("row", [
+    ("stage", "xring.xstage1", "nmos", "source"),
+    ("ring", "xring.xstage1", "nmos", "source", "XMtail"),
+    ("stage", "xring.xstage1", "nfet", "source", "XMtail"),
+    ("stage", "xring.xstage1", "nmos", "load", "XMtail"),
+])
+def test_stack_malformed_row_raises(row):
+    with pytest.raises(SimulationError):
+        ringdac.stack_devices([row])
+
+
+def test_stack_device_twice_or_no_device_raises():
+    with pytest.raises(SimulationError):
+        ringdac.stack_devices(STACK_ROWS + [("stage", "xring.xstage1", "nmos", "source", "xmtail")])
+    with pytest.raises(SimulationError):
+        ringdac.stack_devices([("stage", "xring.xstage1", "nmos", "source", "")])
+
+
+def test_stack_table_judges_every_group_and_leaves_switches_out():
+    devices = ringdac.stack_devices()
+    sources = [device for device in devices if device.role == "source"]
+    switches = {(device.group, device.name) for device in devices if device.role == "switch"}
+
+    assert {device.group for device in sources} == set(ringdac.STACK_GROUPS)
+    assert len(sources) == 8 + 11 + 16 + 15
+    assert {("dac_tail", "XM6"), ("fine", "XM29"), ("band", "XM11"), ("band", "XM24")} <= switches and len(switches) == 23
+
+
+def test_stack_steps_read_each_device_from_its_model_with_the_step_on():
+    devices = ringdac.stack_devices(STACK_ROWS)
+    lines = ringdac.stack_steps(1.2, devices)
+
+    assert lines.count("op") == 1
+    assert lines.index("alter vup dc = 1.2") < lines.index("op")
+    assert lines.index("alter vdn dc = 0") < lines.index("op")
+    assert set(ringdac.set_code(1.2, 7, 63)) == {f"alter v{bit} dc = 1.2" for bit in ringdac.BITS}
+    assert set(ringdac.set_code(1.2, 7, 63)) <= set(lines[:lines.index("op")])
+    assert "let stage_xmtail_vds = @n.xring.xstage1.xmtail.nsg13_lv_nmos[vds]" in lines
+    assert "let dac_tail_xm13_vdss = @n.xdac.xtail.xm13.nsg13_lv_pmos[vdss]" in lines
+    assert "let dac_tail_xm7_vgs = @n.xdac.xtail.xm7.nsg13_lv_nmos[vgs]" in lines
+    assert "print dac_tail_xm6_vth" in lines
+    # every value the readings need is printed
+    printed = {line.split()[1]: 1.0 for line in lines if line.startswith("print ")}
+    assert set(printed) == set(stack_results())
+
+
+# the DAC's share of pushing
+
+def master_results(*points):
+    results = {}
+    for k, (nominal, low, high) in enumerate(points):
+        results.update({f"p{k}_nominal_im": nominal, f"p{k}_low_im": low, f"p{k}_high_im": high})
+    return results
+
+
+@pytest.mark.parametrize("low, high", [(99.9e-6, 100.2e-6), (99.8e-6, 100.1e-6), (100.2e-6, 99.9e-6)])
+def test_dac_pushing_of_a_known_current_change(low, high):
+    # the larger change is 0.2 % for 2 % of supply, so 0.1 % per %
+    pushing, worst = ringdac.dac_pushing(master_results((100e-6, low, high)), [800])
+
+    assert pushing == {800: pytest.approx(0.1, rel=1e-9)}
+    assert worst == 800
+
+
+@pytest.mark.parametrize("first, second", [(0.3, 0.6), (0.6, 0.3)])
+def test_dac_pushing_worst_point_in_either_order(first, second):
+    points = [(50e-6, 50e-6, 50e-6 * (1 + first / 100)), (150e-6, 150e-6 * (1 - second / 100), 150e-6)]
+
+    pushing, worst = ringdac.dac_pushing(master_results(*points), [400, 800])
+
+    assert pushing == {400: pytest.approx(first / 2, rel=1e-9), 800: pytest.approx(second / 2, rel=1e-9)}
+    assert worst == (400 if first > second else 800)
+
+
+@pytest.mark.parametrize("garble", ["p1_low_im", "p0_high_im", "p1_nominal_im", "nan", "zero", "negative"])
+def test_dac_pushing_missing_or_garbled_current_raises(garble):
+    results = master_results((50e-6, 49.9e-6, 50.1e-6), (150e-6, 149.9e-6, 150.1e-6))
+    if garble == "nan":
+        results["p1_high_im"] = math.nan
+    elif garble == "zero":
+        results["p0_nominal_im"] = 0.0
+    elif garble == "negative":
+        results["p0_low_im"] = -49.9e-6
+    else:
+        del results[garble]
+
+    with pytest.raises(SimulationError):
+        ringdac.dac_pushing(results, [400, 800])
+
+
+def test_dac_pushing_without_operating_points_raises():
+    with pytest.raises(SimulationError):
+        ringdac.dac_pushing(master_results((50e-6, 49.9e-6, 50.1e-6)), [])
+
+
+def test_supply_pushing_of_frequency_takes_the_larger_side():
+    assert ringdac.supply_pushing(800.0, 796.0, 802.0) == pytest.approx(0.25, rel=1e-12)
+    assert ringdac.supply_pushing(800.0, 798.0, 804.0) == pytest.approx(0.25, rel=1e-12)
+    with pytest.raises(SimulationError):
+        ringdac.supply_pushing(800.0, math.nan, 802.0)
+
+
+def test_master_current_reads_the_copy_at_an_operating_point():
+    # vread sources the copy's current, so its own current is negative
+    assert ringdac.master_current("p2_high_im") == ["op", "let p2_high_im = -i(vread)", "print p2_high_im",
+                                                    "destroy all"]

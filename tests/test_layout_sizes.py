@@ -69,9 +69,9 @@ def size_mismatches(script_text, netlists):
 
 def test_sizes_follow_the_schematic():
     netlists = {}
-    # the drawn ring is the first cut, whose stage and replica are kept beside the layout
+    # the drawn ring is the first cut, whose stage, replica and buffer are kept beside the layout
     for cell, folder in (("ring_stage", "build/layout/first_cut"), ("ring_replica", "build/layout/first_cut"),
-                         ("ring_buffer", "build/xschem")):
+                         ("ring_buffer", "build/layout/first_cut")):
         path = ROOT / folder / f"{cell}.spice"
         # make test builds the netlists first; a missing one is a failure, not a skip
         assert path.exists(), f"{path} not built (make netlists layout)"

@@ -626,6 +626,7 @@ XMtail ctail vtail VSS VSS sg13_lv_nmos w=5u l=0.5u ng=1 m=6
 XMinp outn inp ctail VSS sg13_lv_nmos w=60u l=0.26u ng=8 m=1
 XMload_n outn VSS VDD VDD sg13_lv_pmos w=12u l=0.26u ng=2 m=1
 XCout_n outn VSS cap_cmim w=6u l=6u m=1
+Cwire_ctail ctail VSS 58f m=1
 .ends
 """
 
@@ -640,6 +641,16 @@ def test_held_stage_puts_an_ammeter_in_each_transistor_drain(tmp_path):
     assert "vam_s2_minp drain_s2_minp b_n 0" in lines
     assert "xs2_minp drain_s2_minp a_p s2_ctail 0 sg13_lv_nmos w=60u l=0.26u ng=8 m=1" in lines
     assert "xs2_cout_n b_n 0 cap_cmim w=6u l=6u m=1" in lines
+    # a wire estimate stays a capacitor, with no ammeter
+    assert "cs2_wire_ctail s2_ctail 0 58f m=1" in lines
+    assert not any(label == "s2_wire_ctail" for label, _, _ in sensed)
+
+
+def test_held_stage_refuses_an_element_it_cannot_rename(tmp_path):
+    (tmp_path / "ring_stage.spice").write_text(STAGE.replace("Cwire_ctail ctail VSS 58f m=1", "Rwire ctail VSS 1k m=1"))
+    ports, devices = noise.stage_netlist(tmp_path / "ring_stage.spice")
+    with pytest.raises(SimulationError):
+        noise.held_stage(ports, devices, ["a_p", "a_n", "vtail", "VSS", "b_p", "b_n", "VDD", "VSS"], "s2", True)
 
 
 def test_held_stage_refuses_a_wrong_port_count(tmp_path):

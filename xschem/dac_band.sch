@@ -42,20 +42,20 @@ C {lab_pin.sym} 1320 170 0 0 {name=l13 lab=base_a}
 C {lab_pin.sym} 1280 200 0 0 {name=l14 lab=input_quiet}
 C {lab_pin.sym} 1320 230 0 0 {name=l15 lab=VSS}
 C {lab_pin.sym} 1320 200 0 0 {name=l16 lab=VSS}
-T {cascode, long against DIBL} -60 490 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 440 0 0 {name=M3 l=2u w=52u ng=13 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {cascode, long against DIBL; 8u fingers, so its low V_GS leaves M2 50 mV at slow} -60 490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 440 0 0 {name=M3 l=2u w=104u ng=13 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 410 0 0 {name=l17 lab=stage_a}
 C {lab_pin.sym} -20 440 0 0 {name=l18 lab=iref_dac}
 C {lab_pin.sym} 20 470 0 0 {name=l19 lab=base_a}
 C {lab_pin.sym} 20 440 0 0 {name=l20 lab=VSS}
-T {2 fingers, x1.165 with band0} 200 490 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 440 0 0 {name=M4 l=2u w=2.145u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {2 fingers of 1.275u, x1.196 with band0} 200 490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 440 0 0 {name=M4 l=2u w=2.55u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 410 0 0 {name=l21 lab=extra_a}
 C {lab_pin.sym} 240 440 0 0 {name=l22 lab=input_quiet}
 C {lab_pin.sym} 280 470 0 0 {name=l23 lab=VSS}
 C {lab_pin.sym} 280 440 0 0 {name=l24 lab=VSS}
-T {cascode} 460 490 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 440 0 0 {name=M5 l=2u w=8.58u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {cascode, eight times M4 as M3 is of M2} 460 490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 440 0 0 {name=M5 l=2u w=20.4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 410 0 0 {name=l25 lab=switch_a}
 C {lab_pin.sym} 500 440 0 0 {name=l26 lab=iref_dac}
 C {lab_pin.sym} 540 470 0 0 {name=l27 lab=extra_a}
@@ -84,62 +84,68 @@ C {lab_pin.sym} 20 710 0 0 {name=l41 lab=stage_b}
 C {lab_pin.sym} -20 680 0 0 {name=l42 lab=stage_a}
 C {lab_pin.sym} 20 650 0 0 {name=l43 lab=VDD}
 C {lab_pin.sym} 20 680 0 0 {name=l44 lab=VDD}
-T {18 fingers, x1.373 with band1} 200 730 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 680 0 0 {name=M10 l=4u w=19.4u ng=18 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {22 fingers of 1.185u, x1.501 with band1: 1.19 squared and 6.0 % for what the fine DAC and tail lose on its steps} 200 730 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 680 0 0 {name=M10 l=4u w=26.07u ng=22 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 710 0 0 {name=l45 lab=extra_b}
 C {lab_pin.sym} 240 680 0 0 {name=l46 lab=stage_a}
 C {lab_pin.sym} 280 650 0 0 {name=l47 lab=VDD}
 C {lab_pin.sym} 280 680 0 0 {name=l48 lab=VDD}
-T {NMOS steer, stage_b sits low} 460 730 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 680 0 0 {name=M11 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {NMOS half of the band1 transmission gate, 2u} 460 730 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 680 0 0 {name=M11 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 650 0 0 {name=l49 lab=extra_b}
 C {lab_pin.sym} 500 680 0 0 {name=l50 lab=band1}
 C {lab_pin.sym} 540 710 0 0 {name=l51 lab=stage_b}
 C {lab_pin.sym} 540 680 0 0 {name=l52 lab=VSS}
-T {dump} 720 730 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 680 0 0 {name=M12 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {dump, 2u as M11's NMOS half; its source is VSS, so it needs no PMOS half} 720 730 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 680 0 0 {name=M12 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 650 0 0 {name=l53 lab=extra_b}
 C {lab_pin.sym} 760 680 0 0 {name=l54 lab=band1_n}
 C {lab_pin.sym} 800 710 0 0 {name=l55 lab=VSS}
 C {lab_pin.sym} 800 680 0 0 {name=l56 lab=VSS}
-T {stage B diode, 31 fingers} 980 730 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 680 0 0 {name=M13 l=8u w=15.5u ng=31 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {stage B diode, 31 fingers of 2u by 4u: a quarter of the old density, for the V_DSAT of M14, M16 and M20} 980 730 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 680 0 0 {name=M13 l=4u w=62u ng=31 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 650 0 0 {name=l57 lab=stage_b}
 C {lab_pin.sym} 1020 680 0 0 {name=l58 lab=stage_b}
 C {lab_pin.sym} 1060 710 0 0 {name=l59 lab=VSS}
 C {lab_pin.sym} 1060 680 0 0 {name=l60 lab=VSS}
-T {stage C base, 2:1} 1240 730 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 680 0 0 {name=M14 l=8u w=31u ng=62 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {stage C base, 2:1, fingers as M13} 1240 730 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 680 0 0 {name=M14 l=4u w=124u ng=62 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 650 0 0 {name=l61 lab=base_c}
 C {lab_pin.sym} 1280 680 0 0 {name=l62 lab=stage_b}
 C {lab_pin.sym} 1320 710 0 0 {name=l63 lab=VSS}
 C {lab_pin.sym} 1320 680 0 0 {name=l64 lab=VSS}
+T {PMOS half of the band1 transmission gate, 4u: stage_b sits up to 0.36 V high, where the NMOS half alone conducts poorly} 1500 730 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 680 0 0 {name=M24 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1580 650 0 0 {name=l214 lab=extra_b}
+C {lab_pin.sym} 1540 680 0 0 {name=l215 lab=band1_n}
+C {lab_pin.sym} 1580 710 0 0 {name=l216 lab=stage_b}
+C {lab_pin.sym} 1580 680 0 0 {name=l217 lab=VDD}
 T {cascode} -60 970 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 920 0 0 {name=M15 l=1u w=124u ng=62 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 890 0 0 {name=l65 lab=band_current}
-C {lab_pin.sym} -20 920 0 0 {name=l66 lab=cascode_low}
+C {lab_pin.sym} -20 920 0 0 {name=l66 lab=cascode_c}
 C {lab_pin.sym} 20 950 0 0 {name=l67 lab=base_c}
 C {lab_pin.sym} 20 920 0 0 {name=l68 lab=VSS}
-T {49 fingers, x1.849 with band2} 200 970 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 920 0 0 {name=M16 l=8u w=26.33u ng=49 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {62 fingers of 2.225u, x2.112 with band2: 1.19 to the fourth and 5.3 % for the compression after it} 200 970 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 920 0 0 {name=M16 l=4u w=137.95u ng=62 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 890 0 0 {name=l69 lab=extra_c}
 C {lab_pin.sym} 240 920 0 0 {name=l70 lab=stage_b}
 C {lab_pin.sym} 280 950 0 0 {name=l71 lab=VSS}
 C {lab_pin.sym} 280 920 0 0 {name=l72 lab=VSS}
-T {cascode} 460 970 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 920 0 0 {name=M17 l=1u w=105.3u ng=49 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {cascode on cascode_c, M16's fingers at 1u} 460 970 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 920 0 0 {name=M17 l=1u w=137.95u ng=62 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 890 0 0 {name=l73 lab=switch_c}
-C {lab_pin.sym} 500 920 0 0 {name=l74 lab=cascode_low}
+C {lab_pin.sym} 500 920 0 0 {name=l74 lab=cascode_c}
 C {lab_pin.sym} 540 950 0 0 {name=l75 lab=extra_c}
 C {lab_pin.sym} 540 920 0 0 {name=l76 lab=VSS}
-T {steer, up to 20 uA} 720 970 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 920 0 0 {name=M18 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {steer, up to 47 uA: 10u keeps its drop under 40 mV} 720 970 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 920 0 0 {name=M18 l=0.13u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 890 0 0 {name=l77 lab=band_current}
 C {lab_pin.sym} 760 920 0 0 {name=l78 lab=band2}
 C {lab_pin.sym} 800 950 0 0 {name=l79 lab=switch_c}
 C {lab_pin.sym} 800 920 0 0 {name=l80 lab=VSS}
-T {dump} 980 970 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 920 0 0 {name=M19 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {dump, as M18} 980 970 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 920 0 0 {name=M19 l=0.13u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 890 0 0 {name=l81 lab=VDD}
 C {lab_pin.sym} 1020 920 0 0 {name=l82 lab=band2_n}
 C {lab_pin.sym} 1060 950 0 0 {name=l83 lab=switch_c}
@@ -150,6 +156,24 @@ C {lab_pin.sym} 1320 950 0 0 {name=l85 lab=cascode_low}
 C {lab_pin.sym} 1280 920 0 0 {name=l86 lab=stage_a}
 C {lab_pin.sym} 1320 890 0 0 {name=l87 lab=VDD}
 C {lab_pin.sym} 1320 920 0 0 {name=l88 lab=VDD}
+T {0.8 uA for the stage C cascode gate, as M22} 1500 970 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 920 0 0 {name=M25 l=4u w=4u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1580 950 0 0 {name=l218 lab=cascode_c}
+C {lab_pin.sym} 1540 920 0 0 {name=l219 lab=stage_a}
+C {lab_pin.sym} 1580 890 0 0 {name=l220 lab=VDD}
+C {lab_pin.sym} 1580 920 0 0 {name=l221 lab=VDD}
+T {0.5u by 5u diode, dense, upper half of the stage C cascode gate} 1760 970 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1820 920 0 0 {name=M26 l=5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1840 890 0 0 {name=l222 lab=cascode_c}
+C {lab_pin.sym} 1800 920 0 0 {name=l223 lab=cascode_c}
+C {lab_pin.sym} 1840 950 0 0 {name=l224 lab=stack_c}
+C {lab_pin.sym} 1840 920 0 0 {name=l225 lab=VSS}
+T {0.5u by 2u, gate on cascode_c: in triode under M26, so its V_DS and the stage C mirrors' V_DS rise when hot, where their V_DSAT is largest} 2020 970 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2080 920 0 0 {name=M27 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2100 890 0 0 {name=l226 lab=stack_c}
+C {lab_pin.sym} 2060 920 0 0 {name=l227 lab=cascode_c}
+C {lab_pin.sym} 2100 950 0 0 {name=l228 lab=VSS}
+C {lab_pin.sym} 2100 920 0 0 {name=l229 lab=VSS}
 T {stacked weak-inversion diodes} -60 1210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1160 0 0 {name=M23 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1130 0 0 {name=l89 lab=cascode_low}
@@ -162,13 +186,13 @@ C {lab_pin.sym} 280 1130 0 0 {name=l93 lab=stack_low}
 C {lab_pin.sym} 240 1160 0 0 {name=l94 lab=stack_low}
 C {lab_pin.sym} 280 1190 0 0 {name=l95 lab=VSS}
 C {lab_pin.sym} 280 1160 0 0 {name=l96 lab=VSS}
-T {fine cascode bias, 7 fingers} 460 1210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 1160 0 0 {name=M20 l=8u w=3.5u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {fine cascode bias, 2 fingers of 1.7u by 1u: short, so its V_DSAT is low and its current falls when cold} 460 1210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 1160 0 0 {name=M20 l=1u w=3.4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 1130 0 0 {name=l97 lab=cascode_current}
 C {lab_pin.sym} 500 1160 0 0 {name=l98 lab=stage_b}
 C {lab_pin.sym} 540 1190 0 0 {name=l99 lab=VSS}
 C {lab_pin.sym} 540 1160 0 0 {name=l100 lab=VSS}
-T {Stages A, B and C multiply by 1.165, 1.373 and 1.849. The last two are the square and fourth power of 1.165 with 1.2 and 0.4 % added for the compression in the diodes that follow, so every band step comes out near 1.117 in frequency on a ring that goes as its tail current to the 0.72 (ringdac by hand, typ). The stage A cascodes sit on R1 above the input diode and the others on M21 and M23, so no drain follows VDD.} 720 1160 0 0 0.2 0.2 {}
+T {Stages A, B and C multiply by 1.196, 1.501 and 2.112: 1.19, its square and its fourth power with 0.5, 6.0 and 5.3 % added for the compression in the fine DAC and the tail, so every band step of the master current comes out at 1.19 (dac bench, typ, slow and fast). The stage A cascodes sit on R1 above the input diode, the stage C cascodes on M26 and M27, and cascode_low, which the tail uses, on M21 and M23, so no drain follows VDD.} 720 1160 0 0 0.2 0.2 {}
 T {reference low-pass, about 7 kHz with Cfilter} 1500 1400 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1560 1360 0 0 {name=Rfilter w=0.5u l=3000u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1560 1330 0 0 {name=l200 lab=input}

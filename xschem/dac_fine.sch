@@ -16,14 +16,14 @@ C {opin.sym} -300 240 0 0 {name=p9 lab=sum}
 C {iopin.sym} -300 270 0 0 {name=p10 lab=VDD}
 C {iopin.sym} -300 300 0 0 {name=p11 lab=VSS}
 C {ipin.sym} -300 330 0 0 {name=p12 lab=band_bypass}
-T {reference diode, 232 units} -60 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=M1 l=10u w=116u ng=232 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {reference diode, 184 units of 1u by 10u: one unit is 1/184 of the band current, so the 63 units add 34 % and the band overlap holds at fast and hot, where the ring goes as the 0.57 power of its current; 1u fingers halve the density of 0.5u ones, so band_current sits higher at slow} -60 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=M1 l=10u w=184u ng=184 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 230 0 0 {name=l1 lab=band_current}
 C {lab_pin.sym} -20 200 0 0 {name=l2 lab=band_current}
 C {lab_pin.sym} 20 170 0 0 {name=l3 lab=VDD}
 C {lab_pin.sym} 20 200 0 0 {name=l4 lab=VDD}
-T {unit density, sets unit Vsd} 200 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 200 0 0 {name=M2 l=10u w=17.5u ng=35 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {unit density, sets unit Vsd; 1u fingers as the units} 200 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 200 0 0 {name=M2 l=10u w=35u ng=35 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 230 0 0 {name=l5 lab=stack}
 C {lab_pin.sym} 240 200 0 0 {name=l6 lab=stack}
 C {lab_pin.sym} 280 170 0 0 {name=l7 lab=VDD}
@@ -34,27 +34,27 @@ C {lab_pin.sym} 540 230 0 0 {name=l9 lab=cascode_current}
 C {lab_pin.sym} 500 200 0 0 {name=l10 lab=cascode_current}
 C {lab_pin.sym} 540 170 0 0 {name=l11 lab=stack}
 C {lab_pin.sym} 540 200 0 0 {name=l12 lab=VDD}
-T {main leg, 232 units, always on} 720 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 200 0 0 {name=M4 l=10u w=116u ng=232 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {main leg, 184 units as the reference, always on: the band current itself at code 0} 720 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 200 0 0 {name=M4 l=10u w=184u ng=184 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 800 230 0 0 {name=l13 lab=main_source}
 C {lab_pin.sym} 760 200 0 0 {name=l14 lab=band_quiet}
 C {lab_pin.sym} 800 170 0 0 {name=l15 lab=VDD}
 C {lab_pin.sym} 800 200 0 0 {name=l16 lab=VDD}
-T {cascode} 980 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 200 0 0 {name=M5 l=1u w=116u ng=232 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {cascode, 1u fingers} 980 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 200 0 0 {name=M5 l=1u w=184u ng=184 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 230 0 0 {name=l17 lab=sum}
 C {lab_pin.sym} 1020 200 0 0 {name=l18 lab=cascode_current}
 C {lab_pin.sym} 1060 170 0 0 {name=l19 lab=main_source}
 C {lab_pin.sym} 1060 200 0 0 {name=l20 lab=VDD}
-T {One unit is 1/232 of the band current, so the 63 units add 27.2 % at the sum, for a fine span of about 18 % in frequency on a ring whose frequency goes as its tail current to the 0.72.} 1240 200 0 0 0.2 0.2 {}
-T {1 unit, long for matching} -60 490 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 440 0 0 {name=M6 l=10u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {One unit is 1/200 of the band current, so the 63 units add 31.5 % at the sum and 29 to 30.5 % in the master current, which the tail compresses (dac bench, typ, slow and fast).} 1240 200 0 0 0.2 0.2 {}
+T {1 unit, 1u by 10u, long for matching} -60 490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 440 0 0 {name=M6 l=10u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 470 0 0 {name=l21 lab=source0}
 C {lab_pin.sym} -20 440 0 0 {name=l22 lab=band_quiet}
 C {lab_pin.sym} 20 410 0 0 {name=l23 lab=VDD}
 C {lab_pin.sym} 20 440 0 0 {name=l24 lab=VDD}
-T {cascode} 200 490 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 440 0 0 {name=M7 l=1u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {cascode, 1u by 1u} 200 490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 440 0 0 {name=M7 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 470 0 0 {name=l25 lab=drain0}
 C {lab_pin.sym} 240 440 0 0 {name=l26 lab=cascode_current}
 C {lab_pin.sym} 280 410 0 0 {name=l27 lab=source0}
@@ -76,13 +76,13 @@ C {sg13g2_stdcells/sg13g2_inv_1.sym} 1040 440 0 0 {name=x1 VDD=VDD VSS=VSS prefi
 C {lab_pin.sym} 1000 440 0 0 {name=l37 lab=code0}
 C {lab_pin.sym} 1080 440 0 0 {name=l38 lab=code0_n}
 T {2 units, long for matching} 1240 490 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 440 0 0 {name=M10 l=10u w=1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 440 0 0 {name=M10 l=10u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 470 0 0 {name=l39 lab=source1}
 C {lab_pin.sym} 1280 440 0 0 {name=l40 lab=band_quiet}
 C {lab_pin.sym} 1320 410 0 0 {name=l41 lab=VDD}
 C {lab_pin.sym} 1320 440 0 0 {name=l42 lab=VDD}
-T {cascode} -60 730 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 680 0 0 {name=M11 l=1u w=1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {cascode, 1u fingers} -60 730 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 680 0 0 {name=M11 l=1u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 710 0 0 {name=l43 lab=drain1}
 C {lab_pin.sym} -20 680 0 0 {name=l44 lab=cascode_current}
 C {lab_pin.sym} 20 650 0 0 {name=l45 lab=source1}
@@ -104,13 +104,13 @@ C {sg13g2_stdcells/sg13g2_inv_1.sym} 780 680 0 0 {name=x2 VDD=VDD VSS=VSS prefix
 C {lab_pin.sym} 740 680 0 0 {name=l55 lab=code1}
 C {lab_pin.sym} 820 680 0 0 {name=l56 lab=code1_n}
 T {4 units, long for matching} 980 730 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 680 0 0 {name=M14 l=10u w=2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 680 0 0 {name=M14 l=10u w=4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 710 0 0 {name=l57 lab=source2}
 C {lab_pin.sym} 1020 680 0 0 {name=l58 lab=band_quiet}
 C {lab_pin.sym} 1060 650 0 0 {name=l59 lab=VDD}
 C {lab_pin.sym} 1060 680 0 0 {name=l60 lab=VDD}
-T {cascode} 1240 730 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 680 0 0 {name=M15 l=1u w=2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {cascode, 1u fingers} 1240 730 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 680 0 0 {name=M15 l=1u w=4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 710 0 0 {name=l61 lab=drain2}
 C {lab_pin.sym} 1280 680 0 0 {name=l62 lab=cascode_current}
 C {lab_pin.sym} 1320 650 0 0 {name=l63 lab=source2}
@@ -132,13 +132,13 @@ C {sg13g2_stdcells/sg13g2_inv_1.sym} 520 920 0 0 {name=x3 VDD=VDD VSS=VSS prefix
 C {lab_pin.sym} 480 920 0 0 {name=l73 lab=code2}
 C {lab_pin.sym} 560 920 0 0 {name=l74 lab=code2_n}
 T {8 units, long for matching} 720 970 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 920 0 0 {name=M18 l=10u w=4u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 920 0 0 {name=M18 l=10u w=8u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 800 950 0 0 {name=l75 lab=source3}
 C {lab_pin.sym} 760 920 0 0 {name=l76 lab=band_quiet}
 C {lab_pin.sym} 800 890 0 0 {name=l77 lab=VDD}
 C {lab_pin.sym} 800 920 0 0 {name=l78 lab=VDD}
-T {cascode} 980 970 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 920 0 0 {name=M19 l=1u w=4u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {cascode, 1u fingers} 980 970 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 920 0 0 {name=M19 l=1u w=8u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 950 0 0 {name=l79 lab=drain3}
 C {lab_pin.sym} 1020 920 0 0 {name=l80 lab=cascode_current}
 C {lab_pin.sym} 1060 890 0 0 {name=l81 lab=source3}
@@ -160,25 +160,25 @@ C {sg13g2_stdcells/sg13g2_inv_1.sym} 260 1160 0 0 {name=x4 VDD=VDD VSS=VSS prefi
 C {lab_pin.sym} 220 1160 0 0 {name=l91 lab=code3}
 C {lab_pin.sym} 300 1160 0 0 {name=l92 lab=code3_n}
 T {16 units, long for matching} 460 1210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 1160 0 0 {name=M22 l=10u w=8u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 1160 0 0 {name=M22 l=10u w=16u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 1190 0 0 {name=l93 lab=source4}
 C {lab_pin.sym} 500 1160 0 0 {name=l94 lab=band_quiet}
 C {lab_pin.sym} 540 1130 0 0 {name=l95 lab=VDD}
 C {lab_pin.sym} 540 1160 0 0 {name=l96 lab=VDD}
-T {cascode} 720 1210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 1160 0 0 {name=M23 l=1u w=8u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {cascode, 1u fingers} 720 1210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 1160 0 0 {name=M23 l=1u w=16u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 800 1190 0 0 {name=l97 lab=drain4}
 C {lab_pin.sym} 760 1160 0 0 {name=l98 lab=cascode_current}
 C {lab_pin.sym} 800 1130 0 0 {name=l99 lab=source4}
 C {lab_pin.sym} 800 1160 0 0 {name=l100 lab=VDD}
-T {NMOS steer, sum sits low} 980 1210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1160 0 0 {name=M24 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {NMOS steer, 4u: four units a micron, as M20} 980 1210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1160 0 0 {name=M24 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 1130 0 0 {name=l101 lab=drain4}
 C {lab_pin.sym} 1020 1160 0 0 {name=l102 lab=code4}
 C {lab_pin.sym} 1060 1190 0 0 {name=l103 lab=sum}
 C {lab_pin.sym} 1060 1160 0 0 {name=l104 lab=VSS}
-T {dump} 1240 1210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1160 0 0 {name=M25 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {dump, as M24} 1240 1210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1160 0 0 {name=M25 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 1130 0 0 {name=l105 lab=drain4}
 C {lab_pin.sym} 1280 1160 0 0 {name=l106 lab=code4_n}
 C {lab_pin.sym} 1320 1190 0 0 {name=l107 lab=dump}
@@ -188,25 +188,25 @@ C {sg13g2_stdcells/sg13g2_inv_1.sym} 0 1400 0 0 {name=x5 VDD=VDD VSS=VSS prefix=
 C {lab_pin.sym} -40 1400 0 0 {name=l109 lab=code4}
 C {lab_pin.sym} 40 1400 0 0 {name=l110 lab=code4_n}
 T {32 units, long for matching} 200 1450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 1400 0 0 {name=M26 l=10u w=16u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 1400 0 0 {name=M26 l=10u w=32u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 1430 0 0 {name=l111 lab=source5}
 C {lab_pin.sym} 240 1400 0 0 {name=l112 lab=band_quiet}
 C {lab_pin.sym} 280 1370 0 0 {name=l113 lab=VDD}
 C {lab_pin.sym} 280 1400 0 0 {name=l114 lab=VDD}
-T {cascode} 460 1450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 1400 0 0 {name=M27 l=1u w=16u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {cascode, 1u fingers} 460 1450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 1400 0 0 {name=M27 l=1u w=32u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 1430 0 0 {name=l115 lab=drain5}
 C {lab_pin.sym} 500 1400 0 0 {name=l116 lab=cascode_current}
 C {lab_pin.sym} 540 1370 0 0 {name=l117 lab=source5}
 C {lab_pin.sym} 540 1400 0 0 {name=l118 lab=VDD}
-T {NMOS steer, sum sits low} 720 1450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 1400 0 0 {name=M28 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {NMOS steer, 8u: four units a micron, so it drops under 50 mV at slow and cold} 720 1450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 1400 0 0 {name=M28 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 1370 0 0 {name=l119 lab=drain5}
 C {lab_pin.sym} 760 1400 0 0 {name=l120 lab=code5}
 C {lab_pin.sym} 800 1430 0 0 {name=l121 lab=sum}
 C {lab_pin.sym} 800 1400 0 0 {name=l122 lab=VSS}
-T {dump} 980 1450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1400 0 0 {name=M29 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {dump, as M28} 980 1450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1400 0 0 {name=M29 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 1370 0 0 {name=l123 lab=drain5}
 C {lab_pin.sym} 1020 1400 0 0 {name=l124 lab=code5_n}
 C {lab_pin.sym} 1060 1430 0 0 {name=l125 lab=dump}
@@ -215,14 +215,14 @@ T {switch complement} 1240 1430 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 1300 1400 0 0 {name=x6 VDD=VDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} 1260 1400 0 0 {name=l127 lab=code5}
 C {lab_pin.sym} 1340 1400 0 0 {name=l128 lab=code5_n}
-T {dump leg, 64 units, keeps the dump diode on at code 63} -60 1690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1640 0 0 {name=M30 l=10u w=32u ng=64 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {dump leg, 48 units, keeps the dump diode on at code 63 and matches sum's density at code 51} -60 1690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1640 0 0 {name=M30 l=10u w=48u ng=48 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1670 0 0 {name=l129 lab=dump_source}
 C {lab_pin.sym} -20 1640 0 0 {name=l130 lab=band_quiet}
 C {lab_pin.sym} 20 1610 0 0 {name=l131 lab=VDD}
 C {lab_pin.sym} 20 1640 0 0 {name=l132 lab=VDD}
-T {cascode} 200 1690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 1640 0 0 {name=M31 l=1u w=32u ng=64 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {cascode, 1u fingers} 200 1690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 1640 0 0 {name=M31 l=1u w=48u ng=48 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 1670 0 0 {name=l133 lab=dump}
 C {lab_pin.sym} 240 1640 0 0 {name=l134 lab=cascode_current}
 C {lab_pin.sym} 280 1610 0 0 {name=l135 lab=dump_source}
@@ -258,13 +258,13 @@ C {lab_pin.sym} 760 1880 0 0 {name=l154 lab=code3_n}
 C {lab_pin.sym} 800 1910 0 0 {name=l155 lab=sum}
 C {lab_pin.sym} 800 1880 0 0 {name=l156 lab=VSS}
 T {dummy, half of M24 on code4_n, cancels the charge M24 moves on sum when code4 switches} 980 1930 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1880 0 0 {name=M37 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1880 0 0 {name=M37 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 1850 0 0 {name=l157 lab=sum}
 C {lab_pin.sym} 1020 1880 0 0 {name=l158 lab=code4_n}
 C {lab_pin.sym} 1060 1910 0 0 {name=l159 lab=sum}
 C {lab_pin.sym} 1060 1880 0 0 {name=l160 lab=VSS}
 T {dummy, half of M28 on code5_n, cancels the charge M28 moves on sum when code5 switches} 1240 1930 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1880 0 0 {name=M38 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1880 0 0 {name=M38 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 1850 0 0 {name=l161 lab=sum}
 C {lab_pin.sym} 1280 1880 0 0 {name=l162 lab=code5_n}
 C {lab_pin.sym} 1320 1910 0 0 {name=l163 lab=sum}

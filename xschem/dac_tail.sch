@@ -110,8 +110,8 @@ C {lab_pin.sym} 1060 710 0 0 {name=l61 lab=vtail}
 C {lab_pin.sym} 1020 680 0 0 {name=l62 lab=pcascode}
 C {lab_pin.sym} 1060 650 0 0 {name=l63 lab=master_source}
 C {lab_pin.sym} 1060 680 0 0 {name=l64 lab=VDD}
-T {tail master, two units, so its own noise is a smaller share of the six units of each stage tail} 1240 730 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 680 0 0 {name=M14 l=0.5u w=5u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+T {tail master, two units of 20u, so its own noise is a smaller share of the six 24u units of each stage tail; 20u by 0.5u runs the tails at a quarter of the 5u unit's density, for room under the ring's cascode} 1240 730 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 680 0 0 {name=M14 l=0.5u w=20u ng=4 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 650 0 0 {name=l65 lab=vtail}
 C {lab_pin.sym} 1280 680 0 0 {name=l66 lab=vtail}
 C {lab_pin.sym} 1320 710 0 0 {name=l67 lab=VSS}

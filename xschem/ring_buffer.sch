@@ -10,8 +10,8 @@ C {ipin.sym} -300 -360 0 0 {name=p3 lab=vtail}
 C {opin.sym} -300 -390 0 0 {name=p4 lab=ck}
 C {iopin.sym} -300 -420 0 0 {name=p5 lab=VDD}
 C {iopin.sym} -300 -450 0 0 {name=p6 lab=VSS}
-T {two master copies, 40 to 130 uA} 30 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=Mtail l=0.5u w=5u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+T {two master copies of 20u, as the stage tail's unit density} 30 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=Mtail l=0.5u w=20u ng=4 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 0 0 0 {name=l1 lab=vtail}
 C {lab_pin.sym} 20 0 0 0 {name=l2 lab=VSS}
 C {lab_pin.sym} 20 -30 0 0 {name=l3 lab=btail}
@@ -60,3 +60,23 @@ T {tile load and divider} 480 230 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_8.sym} 520 200 0 0 {name=xout VDD=VDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} 480 200 0 0 {name=l31 lab=drive}
 C {lab_pin.sym} 560 200 0 0 {name=l32 lab=ck}
+T {wire estimate: first cut's buffer node} 20 1990 0 0 0.2 0.2 {}
+C {capa.sym} 0 2000 0 0 {name=Cwire_btail m=1 value=9.4f}
+C {lab_pin.sym} 0 1970 0 0 {name=lw_Cwire_btail_p lab=btail}
+C {lab_pin.sym} 0 2030 0 0 {name=lw_Cwire_btail_m lab=VSS}
+T {wire estimate: first cut's buffer node} 1060 2290 0 0 0.2 0.2 {}
+C {capa.sym} 1040 2300 0 0 {name=Cwire_amp m=1 value=10f}
+C {lab_pin.sym} 1040 2270 0 0 {name=lw_Cwire_amp_p lab=amp}
+C {lab_pin.sym} 1040 2330 0 0 {name=lw_Cwire_amp_m lab=VSS}
+T {wire estimate: first cut's buffer node} 540 2190 0 0 0.2 0.2 {}
+C {capa.sym} 520 2200 0 0 {name=Cwire_mirror m=1 value=8.4f}
+C {lab_pin.sym} 520 2170 0 0 {name=lw_Cwire_mirror_p lab=mirror}
+C {lab_pin.sym} 520 2230 0 0 {name=lw_Cwire_mirror_m lab=VSS}
+T {wire estimate: first cut's buffer node} 280 1990 0 0 0.2 0.2 {}
+C {capa.sym} 260 2000 0 0 {name=Cwire_square m=1 value=7f}
+C {lab_pin.sym} 260 1970 0 0 {name=lw_Cwire_square_p lab=square}
+C {lab_pin.sym} 260 2030 0 0 {name=lw_Cwire_square_m lab=VSS}
+T {wire estimate: first cut's buffer node} 280 890 0 0 0.2 0.2 {}
+C {capa.sym} 260 900 0 0 {name=Cwire_drive m=1 value=4.6f}
+C {lab_pin.sym} 260 870 0 0 {name=lw_Cwire_drive_p lab=drive}
+C {lab_pin.sym} 260 930 0 0 {name=lw_Cwire_drive_m lab=VSS}

@@ -14,14 +14,14 @@ C {opin.sym} -300 -480 0 0 {name=p7 lab=outp}
 C {opin.sym} -300 -510 0 0 {name=p8 lab=outn}
 C {iopin.sym} -300 -540 0 0 {name=p9 lab=VDD}
 C {iopin.sym} -300 -570 0 0 {name=p10 lab=VSS}
-T {tail, six copies of the DAC master} 30 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=Mtail l=0.5u w=5u ng=1 m=6 model=sg13_lv_nmos spiceprefix=X}
+T {tail, six units of 24u: 3.6 times the master's 20u, for the current that the drawn ring's wiring needs at 800 MHz; four times the width of the 6u unit for a quarter of its density, so V_DSsat falls by a third and the cascode above keeps room} 30 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=Mtail l=0.5u w=24u ng=4 m=6 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 0 0 0 {name=l1 lab=vtail}
 C {lab_pin.sym} 20 0 0 0 {name=l2 lab=VSS}
 C {lab_pin.sym} 20 -30 0 0 {name=l3 lab=ctail}
 C {lab_pin.sym} 20 30 0 0 {name=l4 lab=VSS}
-T {cascode, holds the tail off the supply} 290 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 0 0 0 {name=Mcascode l=0.5u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {cascode, holds the tail off the supply; 120u by 0.26u for a V_DSsat near 0.14 V at typ, so tail and cascode share the 0.36 V under the pair} 290 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 0 0 0 {name=Mcascode l=0.26u w=120u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 240 0 0 0 {name=l5 lab=vcas}
 C {lab_pin.sym} 280 0 0 0 {name=l6 lab=VSS}
 C {lab_pin.sym} 280 -30 0 0 {name=l7 lab=tail}
@@ -74,11 +74,11 @@ C {lab_pin.sym} 760 200 0 0 {name=l37 lab=VSS}
 C {lab_pin.sym} 800 200 0 0 {name=l38 lab=VSS}
 C {lab_pin.sym} 800 170 0 0 {name=l39 lab=outp}
 C {lab_pin.sym} 800 230 0 0 {name=l40 lab=VSS}
-T {linear part of the node load, sets the range} 1070 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1040 200 0 0 {name=Cout_p model=cap_cmim w=3.5u l=3.5u m=1 spiceprefix=X}
-C {lab_pin.sym} 1040 170 0 0 {name=l41 lab=outp}
-C {lab_pin.sym} 1040 230 0 0 {name=l42 lab=VSS}
-T {linear part of the node load, sets the range} 1330 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1300 200 0 0 {name=Cout_n model=cap_cmim w=3.5u l=3.5u m=1 spiceprefix=X}
-C {lab_pin.sym} 1300 170 0 0 {name=l43 lab=outn}
-C {lab_pin.sym} 1300 230 0 0 {name=l44 lab=VSS}
+T {wire estimate: first cut 31 fF, 1.5x for the longer row} 20 590 0 0 0.2 0.2 {}
+C {capa.sym} 0 600 0 0 {name=Cwire_tail m=1 value=47f}
+C {lab_pin.sym} 0 570 0 0 {name=lw_Cwire_tail_p lab=tail}
+C {lab_pin.sym} 0 630 0 0 {name=lw_Cwire_tail_m lab=VSS}
+T {wire estimate: first cut 39 fF, 1.5x for the longer row} 280 590 0 0 0.2 0.2 {}
+C {capa.sym} 260 600 0 0 {name=Cwire_ctail m=1 value=58f}
+C {lab_pin.sym} 260 570 0 0 {name=lw_Cwire_ctail_p lab=ctail}
+C {lab_pin.sym} 260 630 0 0 {name=lw_Cwire_ctail_m lab=VSS}

@@ -13,6 +13,35 @@ Each block's shortest bench was run once at four crossings, outside CI. They are
 
 The detector, the detector with the counter, the ring on its DAC and ring_step were run at all four. The bias, dac and divider benches were run at the two passive crossings, because their temperature crossings are already in the notes "Bias at the crossings" and "DAC at the crossings" and in the divider's page. Every figure is from the schematic. Each run folder is under `/work/runs/crossings/`, named `<bench>-<crossing>`, and CPU times are those of the bench's own ngspice runs (for a bench that stopped, the user time of its process).
 
+## Ring on the V_SG/R reference, with the drawing's wiring
+
+The DAC's reference now follows V_SG/R of rppd (note on the V_SG/R reference). The ring carries the first drawn cut's wiring as estimates and has no cap_cmim on its outputs (ring page). The band plan is 1.19 a band and 34 % of fine span in the master current. This section replaces the tables below for the ring. Two crossings were added for the new reference, at the temperatures that are worst for it:
+
+| crossing | transistors | supply | temperature | resistors, capacitors |
+|---|---|---|---|---|
+| `slow_bcs_cold` | ss | 1.14 V | -40 C | bcs |
+| `fast_wcs_hot` | ff | 1.14 V | 125 C | wcs |
+
+The ringdac bench was run once at each of the three corners, the two crossing rows, these two and the other two passive combinations, all on the schematic, one deck at a time (`RAKKEL_CORES=1` or 2). Folders are /work/dev/runs/m2/rd_<point>. The seven points of the band plan are the first seven rows.
+
+| point | band 0 code 0 (MHz) | band 7 code 63 (MHz) | overlap min | pushing (DAC's share) | code of 800 MHz in band 7 | code of 400 MHz in band 0 | stage gain min | smallest stack margin | CPU |
+|---|---|---|---|---|---|---|---|---|---|
+| typ | 296.3 | 920.9 | 7.97 % | 0.167 (0.079) %/% | 18.3 | band 0 below 400 | 6.35 | -20.0 mV, dac_tail M12 | 390 s |
+| slow | 295.3 | 834.6 | 7.01 % | 0.200 (0.133) %/% | 46.7 | band 0 below 400 | 5.48 | -107.2 mV, dac_tail M12 | 386 s |
+| fast | 315.5 | 1001.0 | 7.96 % | 0.139 (0.072) %/% | band 7 above 800 | band 0 below 400 | 6.43 | +10.6 mV, stage tail | 423 s |
+| slow_cold | 229.2 | 822.3 | 7.80 % | 0.233 (0.164) %/% | 54.4 | band 0 below 400 | 9.06 | -120.6 mV, dac_tail M5 | 400 s |
+| fast_hot | 393.0 | 922.2 | 5.74 % | 0.181 (0.138) %/% | 3.7 | 5.8 | 4.17 | -140.8 mV, dac_tail M12 | 363 s |
+| slow_bcs_cold | 282.2 | 993.3 | 7.75 % | 0.245 (0.178) %/% | 1.6 | band 0 below 400 | 9.53 | -153.6 mV, dac_tail M5 | 422 s |
+| fast_wcs_hot | 334.2 | 791.4 | 5.78 % | none: 800 MHz out of range; 0.179 (0.133) %/% over 400 to 700 MHz | band 7 below 800 | band 0 below 400 | 4.25 | -121.3 mV, dac_tail M12 | 337 s |
+| slow_bcs_rc | 353.9 | 979.8 | 6.77 % | 0.221 (0.137) %/% | band 7 above 800 | 38.1 | 5.43 | -133.1 mV, dac_tail M12 | 376 s |
+| fast_wcs_rc | 258.6 | 834.3 | 8.11 % | 0.141 (0.071) %/% | 49.2 | band 0 below 400 | 6.60 | +7.9 mV, stage tail | 422 s |
+
+Over the seven points, band 0 code 0 spreads by 1.72 (229.2 MHz at slow_cold to 393.0 MHz at fast_hot), and band 7 code 63 by 1.27 (791.4 MHz at fast_wcs_hot to 1001.0 MHz at fast). Before this change the spreads were 3.5 and 2.4. Band 7 is within the 1.55 that the plan allows. Band 0 is not. At fast and hot the load diode's V_SG at band 0's current is mostly overdrive, so the ring goes only as the 0.57 power of its current there (the band steps in frequency are 1.10 to 1.12, against 1.14 at typ). The reference's V_SG, taken at one density, cannot follow both ends of the range.
+
+Every row of the limits is met at the three corners and both crossing rows: range, overlap (5 % or more) and pushing (0.3 %/% or less). The passive crossings hold except fast_wcs_hot. There band 7 code 63 gives 791.4 MHz, 1.1 % short of 800, so that point keeps `crossings_ring` in the pending list. The plan's own aims, 800 MHz at code 54 or below and 400 MHz at code 9 or above, are missed by 0.4 code at slow_cold (54.4) and at fast_hot (5.8). The range between the hot-fast points, 1.54 from fast_hot's band 0 to fast_wcs_hot's band 7 relative to typ, takes the whole plan. A wider plan would need a larger fine span, and the model's limit-cycle sweep already rose with this one (datasheet). The stack margins are in the note on the ring's room and pushing. The stage's column has no 50 mV at slow and at the cold points, and dac_tail's PMOS mirror and proportional cascodes are below saturation at band 7 code 63 with up on.
+
+The duty cycle of ck at 400 MHz is 35.5 % at fast_hot and 35.9 % at fast_wcs_hot, outside 45 to 55 % (Q5, for the drawn ring's buffer).
+
 ## Ring with the matched swing mirror
 
 The ring's swing mirror is now matched to its reference and half of the bias core's resistor is rsil (see the ring and bias pages). slow_cold and fast_hot are rows of the limits since then, so signoff runs the ringdac and detector benches there at the slow and fast corners with the crossing's temperature and supply. The passive crossings are run by hand. The figures below are from the benches run by hand on the schematic, one deck at a time (folders `/work/runs/rd2/<crossing>`, `/work/runs/rd1/<corner>` and `/work/runs/det2/<crossing>`). The ringdac bench now prints its range figures before the operating points and leaves out a target that lies outside the range, so it finishes at every crossing.

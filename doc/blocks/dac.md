@@ -13,23 +13,37 @@ The dac turns band[2:0], code[5:0], up and dn into the tail master current I_m, 
 | vtail | out | gate and drain of the tail master (two units of 5u by 0.5u) with its cap_cmim |
 | VDD, VSS | supply | 1.2 V |
 
-`dac_band` multiplies the 20 uA by the band factor in three mirror stages in a row. Each stage has a base leg and an extra leg that band0, band1 or band2 steers into the next diode or into a dump at the supply, so every mirror stays on. The extras give 1.165, 1.373 and 1.849, which are 1.165 and its square and fourth power with 1.2 and 0.4 % added for the compression further down (ringdac by hand on the ring on current-source loads), so the eight bands form one geometric series of finger ratios. The output, 20 uA at band 0, goes into the fine DAC's reference diode.
+`dac_band` multiplies the 20 uA by the band factor in three mirror stages in a row. Each stage has a base leg and an extra leg that band0, band1 or band2 steers into the next diode or into a dump at the supply, so every mirror stays on. The extras give 1.196, 1.501 and 2.112 (2 fingers of 1.275u beside 13 of 1u, 22 of 1.185u beside 52 of 1u, and 62 of 2.225u beside 62 of 2u), which are 1.19 and its square and fourth power with 0.5, 6.0 and 5.3 % added for the compression in the fine DAC and the tail, so the eight bands form one geometric series in the master current. The output, 20 uA at band 0, goes into the fine DAC's reference diode.
+
+The band step is 1.19 instead of 1.165, because the ring now goes as its tail current to about the 0.74 and its range must span more. The corrections were set on the dac bench's steps between the bands' code 0 at typ, slow and fast, where the master steps by 1.187 to 1.200 and its read copy by 1.172 to 1.185 (dac bench by hand on the schematic, run folders `/work/dev/helper_dac/final_<corner>`). Band1 takes the largest correction because the tail compresses its steps most; stage B's current also sets cascode_current, which is the likely reason but was not isolated. At slow_bcs_cold the band 3 to 4 step falls to 1.169 in the read copy (same runs), and to 1.168 at slow_cold (operating points of the dac bench's circuit, run folders `/work/dev/helper_dac/runs/fin_<corner>`), because stage C's mirrors then run at about 0.15 V less V_DS than their diode (see the paragraph on headroom).
+
+The band1 switch is a transmission gate: M11 (NMOS, 2u) and M24 (PMOS, 4u, gate on band1_n) in parallel. stage_b sits 0.15 to 0.36 V up, and the 1u NMOS alone dropped 0.32 to 0.46 V at slow_bcs_rc (note on the DAC at the passive crossings) and 0.53 V at slow_cold with the bias core's V_SG/R reference (`/work/dev/helper_dac/runs/base_slow_cold`), which took the extra leg M10 out of saturation. The gate drops at most 11 mV over the nine corners and crossings, and M10 keeps at least 0.63 V of margin (operating points of the dac bench's circuit, run folders `/work/dev/helper_dac/runs/fin_<corner>`). The dump M12 is 2u, as M11's NMOS half; its source is VSS, where an NMOS has the full gate drive (at most 3 mV), so it needs no PMOS half.
+
+Every current source in dac_band and dac_fine keeps at least 50 mV between V_DS and V_DSAT at band 7 code 63 with up high at typ, slow, slow_cold and slow_bcs_cold; the smallest are 97, 56, 80 and 55 mV (operating points of the dac bench's circuit, run folders `/work/dev/helper_dac/runs/fin_<corner>`). Stage B and C's NMOS (M13, M14, M16) are 2u by 4u fingers instead of 0.5u by 8u, a quarter of the density, so their V_DSAT fell from 0.27 to 0.17 V at slow. The stage C cascodes M15 and M17 sit on their own gate, cascode_c, fed with 0.8 uA by M25 from stage A into a 0.5u by 5u diode (M26) over a 0.5u by 2u device in triode with its gate on cascode_c (M27): the mirrors' V_DS then rises with temperature (0.19 V at -40 C to 0.28 V at slow) where their V_DSAT is largest, while the two diodes on cascode_low gave 0.34 to 0.35 V cold, which left M17 no room under band_current. cascode_low stays as it was for the tail, whose leg currents follow it. M20 is 3.4u by 1u in two fingers, whose current falls when cold, so cascode_current stays above 0.15 V at -40 C and M20 keeps its margin. M18 and M19 are 10u, and the stage A cascodes M3 and M5 are twice as wide, so the base M2 keeps its margin at slow. The price is in the tail, which the check does not cover: at band 7 code 63 its PMOS mirror into the master (M12, M13) is 18 mV short at typ and 107 mV at slow, where cascode_current now sits 0.33 to 0.35 V up, and its up and dn cascodes (M5, M9) are 122 and 156 mV short at slow_cold and slow_bcs_cold (103 and 129 mV with the old plan on the same bias), with about a third more master current at band 7 code 63 in the new plan.
 
 The input diode's gate reaches the first stage's mirrors through a low-pass of about 7 kHz, an rppd of 0.5u by 3000u (1.56 MOhm) and a cap_cmim of 100u by 100u (15 pF), so the noise of the bias core and of the input diode stays out of the loop band. A transmission gate of 2u devices shorts the resistor while ref_bypass is high, which the controller holds from reset until three REF edges after ring_rst falls, so the filter charges with the bias (a time constant of about 50 ns) and band search counts on a settled reference. The mirrors' gate leakage through the resistor leaves the filtered gate 8 to 25 uV below the diode's at slow to fast, which is a few hundredths of an LSB. The bias bench releases the bypass 131 cycles after the supply ramp and prints the step on vtail.
 
-`dac_fine` mirrors the band current into a main leg of 232 units and six binary legs of 1 to 32 units, all cascoded PMOS of 0.5u by 10u fingers. Each binary leg is steered by NMOS switches into the sum node or into a dump node. One unit is therefore 1/232 of the band current at every band, so the 63 units add 27.2 %, and the binary weights are finger counts of one device each. The ring on current-source loads goes as its tail current to about the 0.72, so the fine span and band ratio were raised from 23.5 % and 1.154 to keep the band overlap (note on the ring on current-source loads).
+`dac_fine` mirrors the band current into a main leg of 200 units and six binary legs of 1 to 32 units, all cascoded PMOS of 1u by 10u fingers under 1u by 1u cascodes. Each binary leg is steered by NMOS switches into the sum node or into a dump node. One unit is therefore 1/200 of the band current at every band, so the 63 units add 31.5 %, and the binary weights are finger counts of one device each. The ring on current-source loads went as its tail current to about the 0.72, so the fine span and band ratio were raised from 23.5 % and 1.154 to 27.2 % and 1.165 (note on the ring on current-source loads).
+
+The main leg and the reference diode went from 232 to 200 units with the 1.19 band step, which keeps the band overlap: the tail compresses the span as it does the band steps, so the master current spans 29.0 to 30.5 % within a band at typ, slow and fast, and its read copy 26.5 to 28.5 % (dac bench by hand on the schematic, run folders `/work/dev/helper_dac/final_<corner>`). The reference diode has the main leg's 200 units, so band 0 code 0 carries the band current as before (22.6 uA in the read copy at typ against 22.4 uA with the 232-unit legs on the same bias, `/work/dev/helper_dac/borig_typ`).
+
+The fingers are 1u wide instead of 0.5u at the same length, half the current density for about the same mismatch in current, because the area doubles as gm/I rises by about the square root of two. At the same current at slow, the reference diode's V_SG is then about 0.13 V lower, which band_current needs for stage C's cascodes at the larger top current, and the fine mirrors' V_DSAT falls from 0.38 to 0.29 V (operating points of the dac bench's circuit on the committed bias core, `/work/dev/helper_dac/runs/v1_slow` and `v2_slow`). The gates on band_quiet grow from 1795 to 3110 um2, and the bias bench's release of both bypasses still moves vtail by -19.9, -5.9 and -36.9 uV at typ, slow and fast, under a quarter of an LSB (bias bench by hand on the schematic, `/work/dev/helper_dac/biasbench_<corner>`, with the working tree's bias core).
 
 The legs' gates reach the reference diode through a second low-pass of the same rppd and cap_cmim, with the capacitor on VDD as the PMOS gates it holds, so the band mirrors' noise stays out of the loop band. Its node moves with the band, so a transmission gate of 8u devices shorts it while band_bypass is high, which the controller's bypass_band holds through band search, band moves and mode changes. At 2u the filter had not followed the band's start-up when released, and vtail moved by 153 uV; at 8u the bias bench's release of both bypasses moves it by 43.0 uV, under a quarter of an LSB (88 uV).
 
-The dump node is held near the sum voltage, so that a leg's drain hardly moves when its bit switches. With the off side at VSS, a leg that was switched on had to charge its drain up to the sum voltage from sum itself, and every code step of several bits lengthened the ck period for about 30 ns (see the code-step note). A dump leg of 64 units, mirrored and cascoded like the binary legs, always feeds the dump, and a diode of five fingers of the sum diode's size (2u by 4u) holds it. The dump then carries 127 - code units in five fingers against 232 + code units in the sum diode's 21 (the match below was measured with the 268-unit main leg), so the two current densities are equal at code 51, and the leg keeps the diode on at code 63, where no bit is off. Because the dump's current falls as the code rises, the match holds only near code 51. At typ the dump lies within 2 mV of sum from code 48 to 52 and within 20 mV from code 40 to 63, and it rises to 74 mV above sum at code 0 (band 7). The dump leaves sum's currents alone and adds 64 units to the supply current.
+The dump node is held near the sum voltage, so that a leg's drain hardly moves when its bit switches. With the off side at VSS, a leg that was switched on had to charge its drain up to the sum voltage from sum itself, and every code step of several bits lengthened the ck period for about 30 ns (see the code-step note). A dump leg of 48 units, mirrored and cascoded like the binary legs, always feeds the dump, and a diode of five fingers of the sum diode's size (2u by 4u) holds it. The dump then carries 111 - code units in five fingers against 200 + code units in the sum diode's 21 (the match below was measured with the 268-unit main leg and a 64-unit dump leg), so the two current densities are equal at code 51, and the leg keeps the diode on at code 63, where no bit is off. Because the dump's current falls as the code rises, the match holds only near code 51. At typ the dump lies within 2 mV of sum from code 48 to 52 and within 20 mV from code 40 to 63, and it rises to 74 mV above sum at code 0 (band 7). The dump leaves sum's currents alone and adds 48 units to the supply current.
 
-Each sum-side switch also has a dummy of half its width on sum, with drain and source tied and its gate on the bit's complement (0.5u for bits 0 to 2, 1u for bits 3 to 5). A switch that turns off releases its channel charge, and about half of it goes into sum, while the dummy turns on at the same moment and takes that charge back. Without the dummies a step such as 47 to 48, where 5u of switches turn off and only 2u turn on, still pulled sum down by 2 mV (see the note on the sum node's dummy switches).
+Each sum-side switch also has a dummy of half its width on sum, with drain and source tied and its gate on the bit's complement (0.5u for bits 0 to 2, 1u, 2u and 4u for bits 3 to 5). A switch that turns off releases its channel charge, and about half of it goes into sum, while the dummy turns on at the same moment and takes that charge back. Without the dummies a step such as 47 to 48, where 5u of switches turn off and only 2u turn on, still pulled sum down by 2 mV (see the note on the sum node's dummy switches).
 
-`dac_tail` takes the sum into a weak-inversion NMOS diode of 21 fingers of 2u. Seventeen fingers of 1.826u always feed the PMOS mirror into the master, four fingers of 2.75u are added while up is high, and four are removed while dn is high, so the step is 11u/42u = 0.262 of the sum, raised from 0.21 because the ring on current-source loads answers its tail current to about the 0.72. The legs at rest add up to 42.035u against the diode's 42u, so the tail current at rest is 0.08 % above the sum. The PMOS mirror (32u into 66u) feeds a master of two units of 5u by 0.5u, so the master's own noise is a smaller share of each stage tail's six units; it is cascoded from the fine DAC's cascode bias, so vtail does not reach the mirror's drain. The master's cap_cmim is 96u by 96u (about 14 pF), twice the area for twice the master's gm, so tau stays near 27 ns at band 0 code 0.
+The bit 4 and bit 5 switches and their dump partners are 4u and 8u, four units a micron as bit 3's, where 2u dropped 0.2 and 0.5 V at slow_bcs_cold at band 7 code 63 (`/work/dev/helper_dac/runs/v6n_slow_bcs_cold`) and took their legs' cascodes and mirrors out of saturation. The six switches now drop at most 52 mV (bit 2) over the nine corners and crossings (operating points of the dac bench's circuit, run folders `/work/dev/helper_dac/runs/fin_<corner>`). The code-step glitch was not measured again with the wider switches.
+
+`dac_tail` takes the sum into a weak-inversion NMOS diode of 21 fingers of 2u. Seventeen fingers of 1.826u always feed the PMOS mirror into the master, four fingers of 2.75u are added while up is high, and four are removed while dn is high, so the step is 11u/42u = 0.262 of the sum. The legs at rest add up to 42.035u against the diode's 42u, so the tail current at rest is 0.08 % above the sum. The PMOS mirror (32u into 66u) feeds a master of two units of 20u by 0.5u. The ring's tails are six 24u units a stage, so the master and the tails run at a quarter of the former 5u unit's density, for room under the ring's cascode (note on the ring's room and pushing). The master is cascoded from the fine DAC's cascode bias, so vtail does not reach the mirror's drain. The master's cap_cmim is 96u by 96u (about 14 pF). At band 7 code 63 with up on, the PMOS mirror and the proportional legs' cascodes lack the 50 mV that the review asks for, at slow (-107 mV) and at the crossings (ringdac's stack print). A redesign of their cascode gates met it on the earlier tree, but it moved band 0 code 0 at fast_hot above 400 MHz on this one, so it was not kept (note on dac_tail's headroom).
 
 The device ratios sit about 10 % above the loop values because the master's own DIBL compresses every step in a copy at a fixed drain voltage, see the dac-master-compression note.
 
 ## Results
+
+The plan of 1.19 a band and 200 units was measured in the dac bench by hand on the schematic at typ, slow, fast, slow_bcs_rc and slow_bcs_cold (run folders `/work/dev/helper_dac/final_<corner>`, with the working tree's bias core and its V_SG/R reference); nothing below includes it.
 
 The tables below were measured before the ring on current-source loads, with the 268-unit main leg, a band ratio of 1.154, alpha of 0.21 and a master of one unit; the DAC bench's own rows in the clean-clone CI run are in the datasheet.
 

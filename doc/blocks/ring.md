@@ -1,8 +1,10 @@
 # Ring
 
-The ring is three source-coupled NMOS stages in a loop, with the wrap crossed so that the loop inverts. Each stage has a tail of six copies of a DAC master unit (5u by 0.5u) under a cascode, a 40u pair, and on each side a diode-connected PMOS and a PMOS current source with its gate on vbp, both 40u by 0.26u. A cap_cmim of 3.5u by 3.5u on every output sets the range.
+The ring is three source-coupled NMOS stages in a loop, with the wrap crossed so that the loop inverts. Each stage has a tail of six units of 24u by 0.5u (together 3.6 times the DAC's master of two 20u units) under a 120u by 0.26u cascode, a 40u pair, and on each side a diode-connected PMOS and a PMOS current source with its gate on vbp, both 40u by 0.26u. The outputs carry no cap_cmim: the devices and the drawing's wiring, which the schematic carries as estimates (below), set the range.
 
-vbp is the gate of a third 40u by 0.26u PMOS diode, fed by three master copies under a cascode, so each current source carries half of a stage tail as a device ratio and follows every change of the master current at once. The conducting side's current splits evenly between its diode and its current source, so the low level is one V_SG of the diode at half the tail current, 0.38 to 0.47 V over the range at typ, and the rise and fall currents are both half the tail. At a fixed vbp, more tail current goes into the diode and the swing grows only as its V_SG, so the ring speeds up: its frequency rises with its tail current with no loop in between, and goes as about the 0.72 power of it (note on the ring on current-source loads). vbp hangs from VDD through its diode, so it follows a fast supply step with the loads' sources. The replica block keeps only this vbp diode and the cascode bias, which comes from iref_sw through a PMOS mirror into a 4u by 4u diode at 80 uA, decoupled by 1 pF. The replica's amplifier, swing resistor and swing filter of the symmetric-load ring are gone, and with them its ref_bypass input.
+vbp is the gate of a third 40u by 0.26u PMOS diode, fed by three tail units under a cascode, so each current source carries half of a stage tail as a device ratio and follows every change of the master current at once. The conducting side's current splits evenly between its diode and its current source, so the low level is one V_SG of the diode at half the tail current, and the rise and fall currents are both half the tail. At a fixed vbp, more tail current goes into the diode and the swing grows only as its V_SG, so the ring speeds up: its frequency rises with its tail current with no loop in between, and goes as about the 0.8 power of it. vbp hangs from VDD through its diode, so it follows a fast supply step with the loads' sources.
+
+The ring's replica bias is this vbp diode together with the DAC's reference. The swing is one V_SG of a 40u by 0.26u load diode, and the frequency is about the tail current over the node capacitance and that swing. The DAC's reference current is V_SG/R of a PMOS diode of the loads' length across rppd (note on the V_SG/R reference). So the ratio of current to swing, and with it the frequency at one band and code, follows 1/(R·C) rather than the transistors' corner. Over the three corners and the four crossings that bound it, it spreads by about 1.5 at band 0 code 0 and 1.3 at band 7 code 63 (the crossings document). The replica block holds the vbp diode and the cascode bias. vcas is a wide-swing bias: a 2u by 0.26u diode carries 20 uA from iref_sw through a W/L-8 PMOS mirror, plus an eighth-size copy of the vbp diode (a sixteenth of a stage tail). So vcas follows the cascode's V_GS at the stages' own current, and the tail keeps its V_DSsat over the bands and corners (note on the ring's room and pushing).
 
 ring_rst drives a 2u NMOS that pulls stage 1's outn towards VSS, which stops the ring with stage 1 low on outn and the other stages following. The buffer is an NMOS pair with a PMOS mirror load, tailed by two master copies, followed by a small inverter, sg13g2_inv_2 and sg13g2_inv_8.
 
@@ -19,21 +21,39 @@ ring_rst drives a 2u NMOS that pulls stage 1's outn towards VSS, which stops the
 
 | device | W / L | fingers, copies | why |
 |---|---|---|---|
-| tail | 5u / 0.5u | m = 6 | six master unit copies |
-| cascode | 40u / 0.5u | ng = 4 | holds the tail's drain off the supply |
+| tail | 24u / 0.5u | ng = 4, m = 6 | 3.6 times the master; a quarter of the 6u unit's density, so V_DSsat is about 0.15 V at typ |
+| cascode | 120u / 0.26u | ng = 12 | holds the tail's drain off the supply; V_DSsat about 0.14 V at typ |
 | pair | 40u / 0.26u | ng = 8 | twice minimum length; 40u keeps the next stage's gate load down |
 | diode load | 40u / 0.26u | ng = 8 | carries half the tail and sets the swing at its V_SG; twice minimum length, four times the first cut's load area with the current source |
 | current-source load | 40u / 0.26u | ng = 8 | a copy of the vbp diode, half the tail at once |
 | reset, dummy | 2u / 0.13u | | reset on outn, matching drain on outp |
-| output cap | 3.5u x 3.5u cap_cmim | | about 19 fF per output, sets the range |
 
 | replica device | W / L | fingers, copies | why |
 |---|---|---|---|
-| feed-forward copies | 5u / 0.5u | m = 3 | half a stage tail from the master |
-| their cascode | 20u / 0.5u | ng = 2 | the stage tails' density, so the copies' drains sit as theirs |
+| feed-forward copies | 24u / 0.5u | ng = 4, m = 3 | half a stage tail from the master |
+| their cascode | 60u / 0.26u | ng = 6 | the stage cascodes' density, so the copies' drains sit as theirs |
 | vbp diode | 40u / 0.26u | ng = 8 | matched to the stage current sources |
-| cascode bias mirror and diode | 4u / 4u | m = 1 to 4 | 80 uA into vcas near 0.8 V |
+| cascode bias floor | 4u / 4u NMOS, 32u / 4u PMOS | ng = 4 | 20 uA from iref_sw; W/L 8 keeps the PMOS source saturated at 1.14 V, so vcas does not follow the supply |
+| cascode bias copy | 5u / 0.26u | | an eighth of the vbp diode: a sixteenth of a stage tail into vcas |
+| vcas diode | 2u / 0.26u | | the cascode's length at about eight times its density: vcas near 0.56 V at typ, band 7 code 63 |
 | vcas capacitor | 26u x 26u cap_cmim | | 1 pF against the tail edges |
+
+## Wire estimates
+
+The schematic carries the first drawn cut's extracted wiring (Magic, capacitance only) on every net of the ring block, scaled where the present devices are larger. The drawing must keep each net within its estimate.
+
+| net | first cut | estimate | scale |
+|---|---|---|---|
+| stage nodes | 33.5 to 45.4 fF | 67 to 91 fF | 2, for 24 drain fingers on each node against 12 |
+| vbp | 53.6 fF | 214 fF | 4, for 56 gate fingers against 14 |
+| vcas | 68.8 fF | 103 fF | 1.5, tracks along a row that the loads lengthen |
+| vtail (ring part) | 58.6 fF | 88 fF | 1.5 |
+| iref_sw | 48.5 fF | 73 fF | 1.5 |
+| ring_rst | 19.9 fF | 30 fF | 1.5 |
+| ck | 3.7 fF | 6 fF | 1.5 |
+| stage tail (pair's source), cascode's source | 31.1, 38.9 fF | 47, 58 fF | 1.5, in ring_stage |
+| replica's mirror node, copies' drain | 35.5, 17.5 fF | 36, 18 fF | 1, in ring_replica |
+| buffer's tail, amplifier, mirror, square, drive | 9.4, 9.9, 8.4, 7.0, 4.6 fF | the same | 1, in ring_buffer |
 
 ## Results
 
