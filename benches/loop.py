@@ -571,11 +571,17 @@ def analog_start(ctx, fit, preset):
     return bias_nodes(ctx.run("settle_op", fit_circuit(ctx) + ringdac.control(steps)))
 
 
+# The V_SG/R reference's own loop (amplifier, sinks, start-up and output diode) is left to the
+# solver: with these nodes held by .ic, the settling deck's transient operating point failed
+# with the time step too small at typ, and without them it finds the same currents.
+VSG_REFERENCE_NODES = {f"xbias.xcore.{node}" for node in ("a", "d", "g", "o", "pd", "pref", "s", "t", "x")}
+
+
 def bias_nodes(values):
     """Bias and DAC node voltages of the fit circuit, named as in the settling deck."""
     nodes = {}
     for name, value in values.items():
-        if "#" in name or name.endswith((".dt", ".1")):
+        if "#" in name or name.endswith((".dt", ".1")) or name in VSG_REFERENCE_NODES:
             continue
         if name.startswith(("xbias.", "xdac.")):
             nodes[f"xcore.{name}"] = value

@@ -548,7 +548,7 @@ def test_fit_measures_over_the_model_tables_edges():
 def test_bias_nodes_named_as_in_the_settling_deck():
     values = {"xdac.cascode_low": 0.604, "xbias.net3": 0.71, "vtail": 0.5388, "iref_sw": 0.62,
               "iref_dac": 0.8, "xdac.xtail.xc1.1": 0.5, "n.xdac.xm3.nsg13_lv_nmos#gp": 0.3,
-              "xring.stage1_n": 0.4, "ck": 0.0}
+              "xring.stage1_n": 0.4, "ck": 0.0, "xbias.xcore.o": 0.69, "xbias.xcore.pref": 0.68}
     nodes = loop.bias_nodes(values)
 
     assert nodes == {"xcore.xdac.cascode_low": 0.604, "xcore.xbias.net3": 0.71, "vtail": 0.5388,

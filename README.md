@@ -16,15 +16,15 @@ Figures marked schematic come from transistors with junction areas and estimated
 
 | row | limit | typ | slow | fast | source, bench | status |
 |---|---|---|---|---|---|---|
-| lowest frequency, band 0 code 0 | at most 400 MHz | 339.6 | 379.1 | 350.1 | schematic, ringdac | met |
-| highest frequency, band 7 code 63 | at least 800 MHz | 846.7 | 868.0 | 876.2 | schematic, ringdac | met |
-| band overlap | at least 5 % | 6.15 | 5.49 | 6.37 | schematic, ringdac | met |
-| pushing at a fixed code | at most 0.3 %/% | 0.287 | 0.424 | 0.198 | schematic, ringdac | pending at slow |
-| smallest bandwidth over the five points | at least 1.5 MHz | 2.11 | 1.90 | 2.04 | model, model | met |
-| largest bandwidth over the five points | at most 3 MHz | 2.64 | 2.55 | 2.55 | model, model | met |
-| smallest phase margin | at least 50 degrees | 67.5 | 63.5 | 70.2 | model, model | met |
-| longest relock to 0.5 %, presets stored at typ and 10 and 20 codes off | at most 3 us (stretch 1.5) | 1.24 | 0.40 | 1.22 | model, model | met, stretch met |
-| random jitter, 10 kHz to 25 MHz at 800 MHz | at most 15 ps rms (stretch 10) | 19.8 | 19.8 | 19.8 | model, estimate from .noise and the impulse sensitivity function; slow and fast for information | pending |
+| lowest frequency, band 0 code 0 | at most 400 MHz | 296.3 | 295.3 | 315.5 | schematic, ringdac | met |
+| highest frequency, band 7 code 63 | at least 800 MHz | 920.9 | 834.6 | 1001.0 | schematic, ringdac | met |
+| band overlap | at least 5 % | 7.97 | 7.01 | 7.96 | schematic, ringdac | met |
+| pushing at a fixed code | at most 0.3 %/% | 0.167 | 0.200 | 0.139 | schematic, ringdac | met |
+| smallest bandwidth over the five points | at least 1.5 MHz | 2.02 | 1.87 | 2.03 | model, model | met |
+| largest bandwidth over the five points | at most 3 MHz | 2.48 | 2.41 | 2.44 | model, model | met |
+| smallest phase margin | at least 50 degrees | 71.5 | 68.7 | 72.7 | model, model | met |
+| longest relock to 0.5 %, presets stored at typ and 10 and 20 codes off | at most 3 us (stretch 1.5) | 2.32 | 2.22 | 1.92 | model, model | met, stretch not met |
+| random jitter, 10 kHz to 25 MHz at 800 MHz | at most 15 ps rms (stretch 10) | 18.1 | 18.4 | 18.0 | model, estimate from .noise and the impulse sensitivity function; slow and fast for information | pending |
 | dead zone, worse sign | at most 60 ps | 31 | 41 | 22 | schematic, detector | met |
 | dead zone, 8 mismatch samples | at most 60 ps | 29 to 42 | | | schematic, detector | met |
 | fine DAC step less one LSB, 8 mismatch samples | at least -0.5 LSB | -0.095 worst | | | schematic, dac | met |
@@ -45,13 +45,13 @@ The rows at the crossings of the specification's ranges run the ringdac and dete
 
 | row | limit | slow, -40 C | fast, 125 C, 1.14 V | source, bench | status |
 |---|---|---|---|---|---|
-| lowest frequency, band 0 code 0 | at most 400 MHz | 177.6 | 627.0 | schematic, ringdac | pending at fast |
-| highest frequency, band 7 code 63 | at least 800 MHz | 515.3 | 1245.1 | schematic, ringdac | pending at slow |
-| band overlap | at least 5 % | 6.93 | 4.99 | schematic, ringdac | pending at fast |
-| pushing at a fixed code, over the five targets | at most 0.3 %/% | not printed | not printed | schematic, ringdac | not measured at either, pending |
-| dead zone, worse sign | at most 60 ps | 46 | 29 | schematic, detector | met |
+| lowest frequency, band 0 code 0 | at most 400 MHz | 229.2 | 393.0 | schematic, ringdac | met |
+| highest frequency, band 7 code 63 | at least 800 MHz | 822.3 | 922.2 | schematic, ringdac | met |
+| band overlap | at least 5 % | 7.80 | 5.74 | schematic, ringdac | met |
+| pushing at a fixed code, over the five targets | at most 0.3 %/% | 0.233 | 0.181 | schematic, ringdac | met |
+| dead zone, worse sign | at most 60 ps | 47 | 29 | schematic, detector | met |
 
-At each crossing three of the five targets lie outside the range, so the ringdac bench prints no pushing for the row; over the targets within the range it gives 0.288 and 0.268 %/%, which no row judges. The spread between the corners at one band and code is wider than with the old replica (667.4 and 528.7 MHz at the same ends), because the ring's swing is now one V_SG of its load diode, which rises when cold, while the tail current still follows the constant-gm core. The reference that follows 1/R, planned for the crossings, is the fix.
+The DAC's reference now follows V_SG/R of rppd, so the frequency at one band and code follows 1/(R·C). Over the three corners, these two crossings and the passive crossings at the temperatures worst for that reference, band 7 code 63 spreads by 1.27 and band 0 code 0 by 1.72, against 2.4 and 3.5 before. The schematic carries the first drawn cut's wiring as estimates on every net of the ring. The passive crossings by hand hold their rows except one: fast transistors with wcs passives at 125 C end band 7 at 791.4 MHz, which keeps `crossings_ring` listed. The stack margins (ringdac's stack print) lack the 50 mV aim at slow and the cold points. The figures, the attempts and why are in the crossings document and the note on the ring's room and pushing.
 
 Three faults are planted in copies of the project by the `.ci/run` of commit cf0029b, and each is caught. Detector catch flip-flops clocked two inverters later are caught by the dead zone, an inverted band-search comparison by the controller bench, and a proportional branch of half its size in dac_tail by the smallest bandwidth (0.82 to 0.92 MHz over the corners).
 

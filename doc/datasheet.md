@@ -224,7 +224,7 @@ These benches are run by hand (`make blocks CORNER=...`) and are not part of CI,
 | bias | start-up from VDD = 0 | 17.8 cycles | 23.2 cycles | 12.0 cycles |
 | bias | step on vtail when both bypasses are released, 259 cycles after a 1 us ramp | −11.3 uV | −1.4 uV | −24.4 uV |
 
-The ring_step rows, ring_supply at slow and fast, the bias rows and ctrl_smoke are hand runs (`/work/runs/s24`) on the ring on current-source loads with the master of two units and the start-up hold of 256 cycles (the document "Ring", section Tail step). The ring_supply figure at typ is a hand run of commit df3cc49 (the document "Ring", section Supply step). The counter, divider and detector_counter rows were not re-run on the ring on current-source loads and come from runs on the earlier symmetric-load ring.
+On the ring with the drawing's wire estimates and the V_SG/R reference, hand runs of ring_step give a vbp pole of 290.1 and 357.4 MHz at typ and slow, settling in 5.45 and 6.24 ns, and the right sign from the first sample (right_sign_periods 0; f_start 728.1 and 756.2 MHz at the table's master currents). ring_supply at typ gives a kick of +0.565 %/%, a static gain of 0.125 %/%, settling in 135 ns and 6.21 ps per mV. The bias bench at typ settles in 9.5 cycles, and releasing the bypasses moves vtail by -13.1 uV (folders /work/dev/runs/m4/<bench>_<corner>). The table itself predates that change. The ring_step rows, ring_supply at slow and fast, the bias rows and ctrl_smoke are hand runs (`/work/runs/s24`) on the ring on current-source loads with the master of two units and the start-up hold of 256 cycles (the document "Ring", section Tail step). The ring_supply figure at typ is a hand run of commit df3cc49 (the document "Ring", section Supply step). The counter, divider and detector_counter rows were not re-run on the ring on current-source loads and come from runs on the earlier symmetric-load ring.
 
 The crossings of the specification's ranges (slow and cold, fast and hot at low supply, and the passives against the transistors) were run once for every block bench on the earlier ring, and are in the document "Crossings of the specification's ranges". The detector and counter work at all four.
 

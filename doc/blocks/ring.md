@@ -61,31 +61,29 @@ The schematic carries the first drawn cut's extracted wiring (Magic, capacitance
 
 The nominal runs of the 400 and 800 MHz points also write ck at the tile load, and the bench reads its duty cycle at half supply and its mean 10 to 90 % rise and fall times over the same ten cycles (duty_400_pct, rise_400_ps, fall_400_ps and the same at 800). A point outside the range prints none of these. We aim for a duty cycle of 45 to 55 % at every corner and crossing, which no row checks yet. At 50 steps a cycle an edge gets only four or five time points, and at 800 MHz and typ the edges read 3 to 5 % longer than at 250 steps a cycle (a hand run of that point alone), while the duty cycle moves by less than 0.05 percentage points.
 
-The tables come from the ringdac bench run by hand on the schematic of the ring on current-source loads as landed, with RAKKEL_CORES=3 beside other benches (folders `/work/runs/p3/ringdac_*`, kept outside the project). The crossings below are of the same ring with a master of one unit (`/work/runs/p1`), which ran about 2 % faster. The clean-clone CI run's figures are in the datasheet.
+The tables come from the ringdac bench run by hand on the schematic with the drawing's wire estimates, the V_SG/R reference and the band plan of 1.19 a band and 34 % of fine span, one deck at a time (folders /work/dev/runs/m2/rd_<corner>, kept outside the project). The crossings and the passive crossings are in the crossings document. The clean-clone CI's figures are in the README and the datasheet.
 
 | figure | typ | slow | fast |
 |---|---|---|---|
-| f_low_mhz (band 0, code 0) | 339.6 | 380.2 | 350.2 |
-| f_high_mhz (band 7, code 63) | 846.8 | 869.8 | 876.2 |
-| overlap_min_pct | 6.16 | 5.49 | 6.38 |
-| pushing_pct_per_pct | 0.286 | 0.425 (fails) | 0.199 |
-| stage_gain_min | 6.63 | 5.97 | 6.46 |
-| power_mw at 800 MHz | 2.57 | 2.47 | 2.67 |
+| f_low_mhz (band 0, code 0) | 296.3 | 295.3 | 315.5 |
+| f_high_mhz (band 7, code 63) | 920.9 | 834.6 | 1001.0 |
+| overlap_min_pct | 7.97 | 7.01 | 7.96 |
+| pushing_pct_per_pct (DAC's share) | 0.167 (0.079) | 0.200 (0.133) | 0.139 (0.072) |
+| stage_gain_min | 6.35 | 5.48 | 6.43 |
+| power_mw at 800 MHz | 3.18 | 3.09 | 3.19 |
 
 | band | typ, codes 0 / 32 / 63 (MHz) | slow | fast |
 |---|---|---|---|
-| 0 | 339.6 / 372.0 / 402.5 | 380.2 / 413.9 / 445.1 | 350.2 / 384.4 / 416.5 |
-| 1 | 379.2 / 415.4 / 449.3 | 421.6 / 458.7 / 493.2 | 391.4 / 429.5 / 465.1 |
-| 2 | 421.3 / 461.6 / 499.1 | 463.7 / 504.5 / 542.2 | 435.8 / 478.0 / 517.5 |
-| 3 | 470.1 / 514.9 / 556.7 | 513.2 / 558.0 / 599.3 | 486.5 / 533.3 / 576.9 |
-| 4 | 519.9 / 569.6 / 615.9 | 565.0 / 614.0 / 659.1 | 538.0 / 589.8 / 638.0 |
-| 5 | 579.6 / 634.7 / 686.2 | 624.2 / 677.7 / 726.6 | 599.6 / 656.8 / 710.1 |
-| 6 | 643.4 / 704.5 / 761.3 | 684.1 / 741.6 / 793.7 | 666.1 / 729.4 / 788.3 |
-| 7 | 716.3 / 783.7 / 846.8 | 752.4 / 814.1 / 869.8 | 741.0 / 810.8 / 876.2 |
+| 0 | 296.3 / 332.6 / 366.4 | 295.3 / 328.2 / 358.6 | 315.5 / 355.4 / 392.6 |
+| 1 | 339.3 / 380.9 / 419.4 | 334.5 / 371.8 / 406.2 | 361.9 / 407.4 / 449.6 |
+| 2 | 388.5 / 436.0 / 480.1 | 377.6 / 419.9 / 458.7 | 416.5 / 468.7 / 517.2 |
+| 3 | 444.4 / 498.4 / 548.5 | 427.6 / 475.2 / 519.1 | 476.7 / 536.1 / 591.3 |
+| 4 | 505.1 / 566.5 / 623.4 | 483.0 / 536.9 / 586.3 | 543.7 / 611.3 / 674.0 |
+| 5 | 576.4 / 646.1 / 710.5 | 545.8 / 606.4 / 661.9 | 620.6 / 697.3 / 768.4 |
+| 6 | 658.0 / 737.2 / 810.2 | 614.7 / 681.7 / 741.8 | 711.7 / 799.3 / 880.3 |
+| 7 | 748.9 / 838.2 / 920.9 | 693.2 / 767.8 / 834.6 | 810.4 / 909.3 / 1001.0 |
 
-The slow corner gives the highest frequencies at band 0, because the constant-gm core gives about 40 % more current there while the swing, one V_SG, grows less; it sets the margin of the lowest-frequency row (380.2 against 400 MHz).
-
-At the crossings, with one master unit, slow transistors at -40 C give 179.5 to 522.8 MHz and fast transistors at 125 C and 1.14 V give 651.2 to 1317.1 MHz, with overlaps of 6.84 and 3.95 % and pushing over the points in range of 0.282 and 0.273 %/%. The swing is one V_SG of a PMOS diode, which rises when cold and at the slow corner, while the tail current still follows the constant-gm core, so the spread between corners is wider than with the old replica (667.4 and 528.7 MHz at the same ends). The reference that follows 1/R is the fix; the rows stay on the pending list.
+With the reference following V_SG/R, band 0 code 0 now sits within 7 % over the three corners, and the slow corner no longer gives the highest frequency there. The ring goes as about the 0.8 power of its tail current at typ, as low as the 0.57 power at fast and hot, where the load diode's V_SG at band 0's current is mostly overdrive. That sets the band overlap there (5.74 %). The tables below this point, on the tail step and the supply step, were measured on the ring before the wire estimates and the V_SG/R reference, with 5u tail units and output capacitors. The ring_step bench by hand on this tree answers a tail step with the right sign at once at typ and slow (right_sign_periods 0, folders /work/dev/runs/m4/ring_step_typ and ring_step_slow).
 
 ### Tail step
 

@@ -40,4 +40,4 @@ So nearly all of the ring's own pushing is its tail current, not its capacitance
 
 R7 keeps the column's room where it costs least. The tails and the master run at a quarter of their former density, so V_DSsat falls from 0.23 to 0.15 V at typ. The cascode is three times wider and half as long. vcas follows the cascode's V_GS at the stages' own current, so the tail keeps its V_DSsat over the bands and corners, and vcas no longer moves with the supply (0.026 of a supply change at typ, 0.036 at slow). The cost is the gm/I of the tails and the master, about 1.4 times higher, which raises the vtail path's noise (jitter figures in the datasheet's run). The other costs are about 2 pF more gate on vtail, which the master's higher gm offsets in tau, and three times the cascode's area.
 
-The ring's own pushing on an ideal vtail fell from 0.148 and 0.354 %/% to 0.090 and 0.104 %/% at typ and slow. The remaining misses are listed: the stage's margin at slow (-12 mV), slow_cold (-59 mV) and slow_bcs_cold (-83 mV), and the F4 allowance. The column needs a lower threshold in its pair or load to close them.
+On the whole ring on its DAC, pushing is 0.167 %/% at typ, 0.200 at slow and 0.139 at fast, with the DAC's share 0.079, 0.133 and 0.072 (ringdac by hand, folders /work/dev/runs/m2/rd_<corner>). The DAC's tau at band 0 code 0 is 20.5 ns at typ (dac bench by hand, /work/dev/runs/m4/dac_typ), against 27.2 ns before, because the wider master has more gm for the same cap_cmim. The ring's own pushing on an ideal vtail fell from 0.148 and 0.354 %/% to 0.090 and 0.104 %/% at typ and slow. The remaining misses are listed: the stage's margin at slow (-12 mV), slow_cold (-59 mV) and slow_bcs_cold (-83 mV), and the F4 allowance. The column needs a lower threshold in its pair or load to close them.
