@@ -12,7 +12,7 @@ Rakkel is a per-tile clock generator for IHP SG13G2 with 1.2 V sg13_lv devices. 
 
 ## Results
 
-Figures marked schematic come from transistors with junction areas and estimated wire loads. The ring has a first drawn cut of its earlier symmetric-load design, judged on its own (below); every figure of this table comes from the schematic ring on current-source loads. Figures marked model come from the phase-domain model fitted at that corner by its own block simulations. Random jitter is an estimate from .noise and the impulse sensitivity function, with the reference taken as ideal. Every figure comes from the `.ci/run` of commit f4f20aa in a clean clone on 8 cores, whose `signoff run signoff/rakkel.toml` ended its spec check OPEN with 22 of 32 items passed and every miss on the pending list. Its planted fault on the proportional branch did not apply to the new DAC tail, so that run failed. The `.ci/run` of commit cf0029b, with the patch made again against the landed tail and the waveform reader mended (datasheet, CPU time), gave the same figure in every row, caught all 3 planted faults and passed, in 2,911 s and 297.0 + 1.4 CPU minutes. The `.ci/run` of commit 6abf866, with the controller's start-up hold of 256 cycles and the benches' parallel runs, gave the same figure in every row of this table, caught all 3 faults and passed, in 2,902 s and 315.2 + 1.6 CPU minutes. The `.ci/run` of commit 1221719, with the controller through the kit's stock OpenROAD flow and its bound on band moves, gave the same figure in every row of the loop, met the three flow rows (spec check OPEN with 25 of 32 items passed), ran 58 logic cases with no failure, caught all 3 faults and passed, in 2,520 s and 274.9 + 1.5 CPU minutes. Against the `.ci/run` of commit ca3526d, band overlap at slow and pushing at typ are now met, relock is shorter, period jitter fell from 11.03 to 7.76 ps at typ, and the random jitter estimate fell from 82.8 to 19.8 ps. The full tables, with every corner and the CPU time of each run, are in the [datasheet](doc/datasheet.md).
+Figures marked schematic come from transistors with junction areas and estimated wire loads. The ring has a first drawn cut of its earlier symmetric-load design, judged on its own (below); every figure of this table comes from the schematic ring on current-source loads. Figures marked model come from the phase-domain model fitted at that corner by its own block simulations. Random jitter is an estimate from .noise and the impulse sensitivity function, with the reference taken as ideal. The ring, model, detector and DAC rows come from the `.ci/run` of commit dca6dd7 in a clean clone on 8 cores, on the schematic with the drawing's wire estimates, the DAC's V_SG/R reference and the band plan of 1.19 a band and 34 % fine span. Its loop bench stopped on a transient operating point that the settling deck could not find with the V_SG/R reference's nodes held, so that run ended in error. The loop rows come from the `.ci/run` of commit aa19605, which leaves those nodes to the solver: its spec check ended OPEN with 31 of 32 items passed, the only miss, random jitter, on the pending list. It caught all 3 planted faults and passed, in 3,971 s and 376.0 + 2.3 CPU minutes. The logic and flow rows are from the `.ci/run` of commit 1221719; the controller did not change. Against the `.ci/run` of commit f4f20aa, the six ring rows that were listed are now met: the range at both crossings, the band overlap at the fast and hot crossing, and pushing at slow and at both crossings. Random jitter fell from 19.8 to 18.1 ps at typ, and relock rose from 1.24 to 2.32 us, within its row and above its 1.5 us stretch. The full tables, with every corner and the CPU time of each run, are in the [datasheet](doc/datasheet.md).
 
 | row | limit | typ | slow | fast | source, bench | status |
 |---|---|---|---|---|---|---|
@@ -30,16 +30,16 @@ Figures marked schematic come from transistors with junction areas and estimated
 | fine DAC step less one LSB, 8 mismatch samples | at least -0.5 LSB | -0.095 worst | | | schematic, dac | met |
 | lock at 800 MHz, typ | locked = 1 | 1 | | | schematic, loop (settling and transistor runs) | met |
 | lock at 800 MHz, every corner | locked = 1 | 1 | 1 | 1 | schematic, loop | met |
-| period jitter, noiseless ten-cycle transistor run | at most 12 ps | 7.76 | 7.74 | 7.46 | schematic, loop transistor run | met |
-| power at 800 MHz | at most 10 mW | 2.78 | | | schematic, loop transistor run | met |
-| model against the settling run, share of the 3 ns step | at most 20 % | 7.5 | 9.2 | 4.1 | model and schematic, loop | met |
+| period jitter, noiseless ten-cycle transistor run | at most 12 ps | 9.72 | 8.85 | 9.84 | schematic, loop transistor run | met |
+| power at 800 MHz | at most 10 mW | 3.39 | | | schematic, loop transistor run | met |
+| model against the settling run, share of the 3 ns step | at most 20 % | 8.5 | 7.1 | 8.7 | model and schematic, loop | met |
 | failed cases of the controller bench and reset test | 0 | 0 | | | RTL in Icarus around the model, logic (`.ci/run` of commit 1221719) | met |
 | cases run | at least 8 | 58 | | | RTL in Icarus around the model, logic (`.ci/run` of commit 1221719) | met |
 | routing violations of the routed controller | 0 | 0 | | | controller through the stock OpenROAD flow, flow (`.ci/run` of commit 1221719) | met |
 | setup slack of the routed controller, 5 % derate | at least 0 ns | | +2.629 | +3.738 | routed controller, kit Liberty at 1.08 V, 125 C and 1.32 V, -40 C, RCX at one nominal corner, flow | met |
 | hold slack of the routed controller, 5 % derate | at least 0 ns | | +0.240 | +0.097 | as above, flow | met |
 
-The random jitter at typ splits into 6.3 ps from the ring's own devices, 18.7 ps from the vtail path and 1.0 ps from vbp, against the plan's budget of 8, 5 and 7 ps. The three totals at typ, slow and fast agree to 0.05 % by chance; their splits differ (vbp gives 6.0 ps at slow).
+The random jitter at typ splits into 5.1 ps from the ring's own devices, 16.6 ps from the vtail path and 5.1 ps from the replica and vbp, against the plan's budget of 8, 5 and 7 ps. The limit cycle of the model's sweep over all five points is 13.5 ps at typ and 13.9 ps at fast, at 400 MHz (N = 8, code 9), above the period-jitter limit that the loop row judges at 800 MHz; it is listed in `signoff/pending`.
 
 The rows at the crossings of the specification's ranges run the ringdac and detector benches at the slow corner at -40 C and at the fast corner at 125 C and 1.14 V.
 

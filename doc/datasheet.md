@@ -19,7 +19,7 @@ The IP is the analog core of `spice/rakkel.spice` with the controller of `rtl/ra
 | status[7:0] | out | the STATUS register |
 | VDD, VSS | supply | 1.2 V within 5 % |
 
-At the tile load, ck's duty cycle at half supply is 46.3 % at 400 MHz and 48.6 % at 800 MHz at typ, 46.8 and 50.2 % at slow, and 45.0 and 47.1 % at fast (schematic, ringdac bench in the `.ci/run` of commit f4f20aa). No row judges it.
+At the tile load, ck's duty cycle at half supply is 44.8 % at 400 MHz and 47.2 % at 800 MHz at typ, 45.2 and 49.4 % at slow, and 43.5 and 45.5 % at fast; at the fast and hot crossing it is 35.5 % at 400 MHz (schematic, ringdac bench in the `.ci/run` of commit dca6dd7). No row judges it; the buffer is to be sized for 45 to 55 % with the drawn ring (review row Q5).
 
 ## Registers
 
@@ -88,32 +88,32 @@ Two runs then go side by side.
 
 Before the transistor run, a short deck measures the detector's own skew, the delay between a REF edge and the divider's FB edge at which the detector sees no error (FB leaves the divider's output flip-flop with a slow edge, 252 ps at slow against 35 ps for REF). The first error is planned 60 ps past that point, on the code above the lock, with the pre-counter empty (set by .ic on the counter's latches with load low), so that a step each way falls inside the ten cycles. The scaling of the fit by a deck at the transistor run's time step removed the 0.14 % fit error that fast had shown. While both runs go, the model is fitted at the corner (`fit.corner_parameters` at N = 16, in the fit's band alone) and started from the settling run's start state. The model's fit takes the ring points and the divider's count and delay from the block fits rather than simulating them again (see the note "Block runs shared by the fit and the model"): the block fits also run their band's codes 0, 32 and 63, so the model's table needs no ring run of its own, and the model's band search, band move and start stay in that band. `model_error_pct` is the largest difference between the model's and the settling run's FB error on every REF cycle of the first 1.5 us after the loop closes, as a share of the 3 ns start error.
 
-Figures of the `.ci/run` of commit f4f20aa (schematic, and model for the last two rows).
+Figures of the `.ci/run` of commit aa19605 (schematic, and model for the last two rows).
 
 | figure | typ | slow | fast |
 |---|---|---|---|
-| block fits: band taken and fitted lock code | 7, 39.6 | 7, 25.0 | 7, 26.6 |
-| block fits: scaling by the deck at the transistor run's time step | 0.081 % | 0.085 % | 0.087 % |
-| settling run: step limit that reached the end | 90 ps | 90 ps | 90 ps |
-| settling run: first error after the loop closes, and DIR | +2.83 ns, up | +2.91 ns, up | +2.99 ns, up |
-| settling run: release to the nearest ring edge (half a period is 625 ps) | 454 ps | 532 ps | 605 ps |
-| settling run: lock declared after the loop closed | 1.46 us | 1.40 us | 1.44 us |
-| settling run: code and span over the last 80 cycles | 40, 1 | 26, 1 | 27, 1 |
-| settling run: worst FB error over the last 80 cycles | -109 ps | -128 ps | -140 ps |
-| settling run: frequency error over the last 80 cycles | +14 ppm | -11 ppm | -39 ppm |
+| block fits: band taken and fitted lock code | 7, 17.9 | 7, 46.4 | 6, 32.0 |
+| block fits: scaling by the deck at the transistor run's time step | 0.070 % | 0.078 % | 0.080 % |
+| settling run: step limit that reached the end | 90 ps | 90 ps | 80 ps |
+| settling run: first error after the loop closes, and DIR | +2.99 ns, up | +3.00 ns, up | +2.89 ns, up |
+| settling run: release to the nearest ring edge (half a period is 625 ps) | 608 ps | 618 ps | 520 ps |
+| settling run: lock declared after the loop closed | 1.32 us | 1.38 us | 1.36 us |
+| settling run: code and span over the last 80 cycles | 18, 1 | 48, 1 | 32, 1 |
+| settling run: worst FB error over the last 80 cycles | -119 ps | 136 ps | 115 ps |
+| settling run: frequency error over the last 80 cycles | -19 ppm | +133 ppm | +125 ppm |
 | detector skew, REF to FB | 46.0 ps | 64.8 ps | 30.7 ps |
-| transistor run: start code | 40 | 25 | 27 |
-| transistor run: ring with hold high against the fit (`fit_error_pct`) | -0.0060 % | -0.0152 % | -0.0013 % |
-| transistor run: first FB error, planned | -123.4 ps, -106.0 ps | -130.9 ps, -124.8 ps | -111.5 ps, -90.7 ps |
-| transistor run: worst FB error | +146 ps | +305 ps | +119 ps |
+| transistor run: start code | 18 | 47 | 33 |
+| transistor run: ring with hold high against the fit (`fit_error_pct`) | -0.0018 % | -0.0010 % | -0.0133 % |
+| transistor run: first FB error, planned | -123.6 ps, -106.0 ps | -135.3 ps, -124.8 ps | -119.8 ps, -90.7 ps |
+| transistor run: worst FB error | +166 ps | +142 ps | -125 ps |
 | transistor run: code steps up and down | 1, 1 | 1, 1 | 1, 1 |
-| transistor run: MODIFY pulses, all in the right direction | 9 | 9 | 9 |
-| period jitter, peak-to-peak over the ten cycles | 7.76 ps | 7.74 ps | 7.46 ps |
-| power of the PLL at 800 MHz | 2.78 mW | 2.64 mW | 2.91 mW |
-| model against the settling run (`model_error_pct`) | 7.5 % | 9.2 % | 4.1 % |
-| model against the transistor run, not judged | 1.3 % | 4.7 % | 0.8 % |
+| transistor run: MODIFY pulses, all in the right direction | 10 | 9 | 8 |
+| period jitter, peak-to-peak over the ten cycles | 9.72 ps | 8.85 ps | 9.84 ps |
+| power of the PLL at 800 MHz | 3.39 mW | 3.27 mW | 3.43 mW |
+| model against the settling run (`model_error_pct`) | 8.5 % | 7.1 % | 8.7 % |
+| model against the transistor run, not judged | 1.3 % | 2.5 % | 4.4 % |
 
-Against the `.ci/run` of commit ca3526d, whose ring still had symmetric loads and a replica amplifier, the fitted lock moved from band 7 code 20.1, band 7 code 42.1 and band 6 code 44.2 to band 7 codes 39.6, 25.0 and 26.6, the period jitter fell from 11.03, 9.03 and 8.99 ps to 7.76, 7.74 and 7.46 ps, and the model agreement went from 7.8, 8.9 and 5.7 % to 7.5, 9.2 and 4.1 %. Both figures are sensitive to the fit at the level of a few hundredths of a percent. The transistor run's ring agrees with the fit within 0.02 % at every corner.
+With the wider band plan and the drawing's wire estimates, the fitted lock moved to band 7 codes 17.9, 46.4 and 32.0 at typ, slow and fast. The period jitter is 9.72, 8.85 and 9.84 ps, against 7.76, 7.74 and 7.46 ps in the `.ci/run` of commit f4f20aa. Each code is a larger step now, and the 10 % margin that the plan's widening asks for (10.8 ps) holds. Power rose from 2.78 to 3.39 mW at typ with the ring's larger current. Against the `.ci/run` of commit ca3526d, whose ring still had symmetric loads and a replica amplifier, the fitted lock moved from band 7 code 20.1, band 7 code 42.1 and band 6 code 44.2 to band 7 codes 39.6, 25.0 and 26.6, the period jitter fell from 11.03, 9.03 and 8.99 ps to 7.76, 7.74 and 7.46 ps, and the model agreement went from 7.8, 8.9 and 5.7 % to 7.5, 9.2 and 4.1 %. Both figures are sensitive to the fit at the level of a few hundredths of a percent. The transistor run's ring agrees with the fit within 0.02 % at every corner.
 
 In the `.ci/run` of commit f4f20aa the first error of the settling run lies between 169 ps (typ) and 13 ps (fast) short of the planned 3 ns. The first pass fixes the ring's phase, but the moved phase also moves the solver's time points, so the second pass does not repeat the first exactly. The model starts from the run's own first error, so the comparison is not affected.
 
@@ -127,27 +127,26 @@ At slow the model agreed with the circuit to only 26.8 % of the step in the `.ci
 
 | figure | typ | slow | fast |
 |---|---|---|---|
-| bandwidth, smallest and largest over the five points | 2.11, 2.64 MHz | 1.90, 2.55 MHz | 2.04, 2.55 MHz |
-| phase margin, smallest | 67.5° | 63.5° | 70.2° |
-| bandwidth range and smallest phase margin with the feed-forward ratio at 0.95 and 1.05, not judged | 2.08 to 2.68 MHz, 67.3° | 1.82 to 2.64 MHz, 62.9° | 2.03 to 2.57 MHz, 70.1° |
-| relock to 0.5 %, worst of the 20 moves from presets stored at typ and 10 and 20 codes off (the row) | 1.24 us (N 12 to 16) | 0.40 us (N 16 to 8) | 1.22 us (N 10 to 8) |
-| the same, presets as stored | 0.28 us | 0.40 us | 1.16 us |
-| the same, presets 10 and 20 codes off | 1.24 us | 0.40 us | 1.22 us |
-| relock until every FB edge is within 1 ns, presets as stored, and off | 2.74, 3.46 us | 1.04, 2.64 us | 2.68, 2.84 us |
-| relock from presets stored at the corner itself | 0.32 us | 0.40 us | 0.28 us |
-| relock with band0's share of each band step lagging by 200 ns, and to FB within 1 ns, not judged | 1.22, 3.46 us | 1.16, 2.64 us | 1.44, 2.92 us |
-| limit cycle: worst period jitter at 800 MHz, and over all five points | 5.3, 10.3 ps | 4.4, 9.3 ps | 5.3, 10.9 ps |
-| limit cycle over all five points: at the lock codes, at code 9, at code 54 | 9.9, 10.3, 8.8 ps | 9.1, 9.3, 7.9 ps | 10.9, 10.8, 9.1 ps |
-| alpha (UP, DN) | 0.196, 0.207 | 0.177, 0.191 | 0.196, 0.208 |
-| epsilon, mean | 0.264 % | 0.245 % | 0.265 % |
-| dead zone, MODIFY period | 31 ps, 10.0 ns | 41 ps, 10.7 ns | 22 ps, 8.5 ns |
-| tail lag at 800 MHz, pole of vbp's diode | 12.8 ns, 406 MHz | 18.1 ns, 379 MHz | 9.8 ns, 411 MHz |
-| ring gain, d ln f / d ln I | 0.68 | 0.59 | 0.65 |
-| direct term, d ln f / d ln I with vbp held, not judged | 0.77 | 0.43 | 0.90 |
+| bandwidth, smallest and largest over the five points | 2.02, 2.48 MHz | 1.87, 2.41 MHz | 2.03, 2.44 MHz |
+| phase margin, smallest | 71.5° | 68.7° | 72.7° |
+| bandwidth range and smallest phase margin with the feed-forward ratio at 0.95 and 1.05, not judged | 1.97 to 2.54 MHz, 71.3° | 1.80 to 2.49 MHz, 68.2° | 2.00 to 2.49 MHz, 72.6° |
+| relock to 0.5 %, worst of the 20 moves from presets stored at typ and 10 and 20 codes off (the row) | 2.32 us (N 8 to 12) | 2.22 us (N 8 to 12) | 1.92 us (N 8 to 10) |
+| the same, presets as stored | 0.74 us | 1.02 us | 1.46 us |
+| the same, presets 10 and 20 codes off | 2.32 us | 2.22 us | 1.92 us |
+| relock until every FB edge is within 1 ns, presets as stored, and off | 0.80, 2.32 us | 2.00, 2.32 us | 2.12, 1.68 us |
+| relock from presets stored at the corner itself | 0.30 us | 0.32 us | 0.28 us |
+| relock with band0's share of each band step lagging by 200 ns, and to FB within 1 ns, not judged | 2.32, 2.32 us | 2.38, 3.00 us | 2.72, 2.84 us |
+| limit cycle: worst period jitter at 800 MHz, and over all five points | 7.1, 13.5 ps | 6.3, 11.9 ps | 8.2, 13.9 ps |
+| limit cycle over all five points: at the lock codes, at code 9, at code 54 | 11.2, 13.5, 11.0 ps | 9.8, 11.9, 9.9 ps | 12.9, 13.9, 11.4 ps |
+| alpha (UP, DN) | 0.197, 0.208 | 0.180, 0.192 | 0.201, 0.213 |
+| epsilon, mean | 0.328 % | 0.294 % | 0.336 % |
+| MODIFY period | 10.0 ns | 10.7 ns | 8.5 ns |
+| pole of vbp's diode | 290 MHz | 357 MHz | 303 MHz |
+| ring gain, d ln f / d ln I | 0.71 | 0.65 | 0.73 |
 
-The bandwidth over the three corners runs from 1.90 MHz (slow) to 2.64 MHz (typ), a ratio of about 1.4, so the rows hold with 26 % of margin to the lower limit and 12 % to the upper one. In the `.ci/run` of commit ca3526d it ran from 2.06 to 2.68 MHz with a phase margin of 67.9° or more, so the slow corner has lost some bandwidth and phase margin with the new ring. Mismatch and extraction can use up part of these margins. With the feed-forward onto vbp 5 % off its ratio, the bandwidth still lies within 1.82 to 2.68 MHz.
+Figures of the `.ci/run` of commit dca6dd7, on the ring with the drawing's wire estimates, the V_SG/R reference and the band plan of 1.19 a band and 34 % fine span. The bandwidth over the three corners runs from 1.87 MHz (slow) to 2.48 MHz (typ), so the rows hold with 25 % of margin to the lower limit and 17 % to the upper one. The relock row holds (2.32 us against 3), but the 1.5 us stretch is now missed. The presets 10 and 20 codes off are a larger step of frequency at the wider fine span, and the slowest move, N 8 to 12, runs through two bands.
 
-Every swept code stays within two codes (span 1). The worst limit cycle over all five points, 10.3 ps at typ and 10.9 ps at fast, lies at N = 8 in band 1, at code 9 at typ and at the lock code 7 at fast, where the fine step is the largest share of the frequency. That is above the 10 ps that the loop equations of the architecture set, and within the 12 ps row of the loop bench.
+Every swept code stays within two codes (span 1). The worst limit cycle over all five points is now 13.5 ps at typ and 13.9 ps at fast, at N = 8 in band 1 at code 9, against 10.3 and 10.9 ps with the narrower plan. The fine span went from 27 to 34 % for the band overlap at the fast and hot crossing, and each code is the larger step there. At 800 MHz the limit cycle is 6.3 to 8.2 ps. No row judges the model's sweep: the period-jitter row is the loop's transistor run at 800 MHz. The 12 ps of the specification is missed at 400 MHz in the model. It is listed in `signoff/pending` as `limit_cycle_all_points`.
 
 The controller's acquisition gear drops the pre-counter to P = 1 while the code walks one way at the detector's top rate, and returns to P = 4 at the first reversal (see the note on the acquisition gear). In the `.ci/run` of commit f4f20aa the worst relock is 1.24 us at typ, on the move from N = 12 to 16 with the presets 10 and 20 codes off, and 1.22 us at fast, so every corner meets the 3 us row and the 1.5 us stretch row, which the fast corner had missed at 2.56 us in the run of commit ca3526d. At slow, three of the five presets stored at typ lie in bands that do not reach their targets, so the bench replaces them by the corner's own (`presets_replaced`). Relock until every FB edge lies within 1 ns takes longer, up to 2.74 us at typ with the presets as stored and 3.46 us with them off, and no row judges it. On a mode change that moves the band, the DAC's cascode bias dips and recovers with a time constant of about 200 ns at slow (see the note on model agreement at slow). The model does not hold that recovery, so relocks across bands may be a little longer than the model's figures. The bench also repeats the relock sweep with the band-change lag measured at slow (see the note "Band changes at the slow corner"), which the row does not judge, and its worst move takes 1.44 us, at fast.
 
@@ -157,17 +156,17 @@ The controller's acquisition gear drops the pre-counter to P = 1 while the code 
 
 | source, jitter 10 kHz to 25 MHz | typ | slow | fast | budget |
 |---|---|---|---|---|
-| ring | 6.27 ps rms | 6.46 ps rms | 6.20 ps rms | 8 ps |
-| DAC and bias, through vtail and vbp | 18.8 ps rms | 18.7 ps rms | 18.8 ps rms | 8.6 ps (5 and 7 ps below) |
-| of which the vtail path | 18.7 ps rms | 17.7 ps rms | 18.8 ps rms | 5 ps |
-| of which the bias core, within the vtail path | 1.06 ps rms | 0.78 ps rms | 1.30 ps rms | |
-| of which the replica and vbp | 1.03 ps rms | 6.00 ps rms | 0.48 ps rms | 7 ps |
-| total | 19.8 ps rms | 19.8 ps rms | 19.8 ps rms | 12 ps (the row's limit is 15 ps) |
+| ring | 5.12 ps rms | 5.64 ps rms | 4.95 ps rms | 8 ps |
+| DAC and bias, through vtail and vbp | 17.3 ps rms | 17.5 ps rms | 17.3 ps rms | 8.6 ps (5 and 7 ps below) |
+| of which the vtail path | 16.6 ps rms | 16.2 ps rms | 16.9 ps rms | 5 ps |
+| of which the bias core, within the vtail path | 0.98 ps rms | 1.31 ps rms | 0.78 ps rms | |
+| of which the replica and vbp | 5.07 ps rms | 6.72 ps rms | 3.68 ps rms | 7 ps |
+| total | 18.1 ps rms | 18.4 ps rms | 18.0 ps rms | 12 ps (the row's limit is 15 ps) |
 | supply, per mV rms of white supply noise | 4.23 ps rms (3.76 from the static gain alone) | 13.5 ps rms, static gain alone | 4.02 ps rms, static gain alone | |
 
-The budget column is the plan's split of the 15 ps row at typ, 12 ps in all. The DAC and bias parts add as variances, not as sums. At typ the vtail path carries 99.5 % of their variance and vbp 0.3 %, and at slow vbp carries 10.3 %. Within the vtail path at typ, the DAC tail (its master, mirrors and capacitor) gives 17.6 ps, the fine DAC 5.9 ps, the band mirrors 2.5 ps and the bias core 1.1 ps, and the largest single devices are the tail's xm14, xm12 and xm13 with 10.6, 9.6 and 6.7 ps. The ring's own part and the replica and vbp part meet their budgets at every corner, and the vtail path misses its 5 ps. The three totals agree within 0.05 % by chance, and their splits differ. The free-running ring's phase noise at 1 MHz is -94.5 dBc/Hz at typ in the bench's noise table (-94.9 at slow and -94.4 at fast). The supply figure at typ goes through the supply step that the bench fits at its own 800 MHz point (60.2 MHz/V static, a kick of 0.101 %/%), and at slow and fast it comes from the static supply gain alone.
+The budget column is the plan's split of the 15 ps row at typ, 12 ps in all. The DAC and bias parts add as variances, not as sums. At typ the vtail path carries 91 % of their variance and vbp 9 %, and at slow vbp carries 15 %. The split within the vtail path by device was not read for this run. The ring's own part and the replica and vbp part meet their budgets at every corner, and the vtail path misses its 5 ps. The free-running ring's phase noise at 1 MHz and the supply figure below are from the `.ci/run` of commit f4f20aa. The free-running ring's phase noise at 1 MHz is -94.5 dBc/Hz at typ in the bench's noise table (-94.9 at slow and -94.4 at fast). The supply figure at typ goes through the supply step that the bench fits at its own 800 MHz point (60.2 MHz/V static, a kick of 0.101 %/%), and at slow and fast it comes from the static supply gain alone.
 
-Against the `.ci/run` of commit ca3526d, on the symmetric-load ring with its replica amplifier, the total at typ fell from 82.8 to 19.8 ps, the replica and vbp part from 63.8 to 1.0 ps and the ring's own part from 18.2 to 6.3 ps.
+The rows above are from the `.ci/run` of commit dca6dd7, on the ring with the drawing's wire estimates, the V_SG/R reference and the tails and master at a quarter of their former density; the supply row below them is from the earlier run named in the note on the supply step. Against the `.ci/run` of commit f4f20aa (19.8 ps at typ), the ring's own part fell from 6.3 to 5.1 ps with more current in the ring, and the vtail path's from 18.7 to 16.6 ps, while the replica and vbp part rose from 1.0 to 5.1 ps. Against the `.ci/run` of commit ca3526d, on the symmetric-load ring with its replica amplifier, the total at typ fell from 82.8 to 19.8 ps, the replica and vbp part from 63.8 to 1.0 ps and the ring's own part from 18.2 to 6.3 ps.
 
 The total misses its row and its stretch row and is listed in `signoff/pending`. The plot below was made from the typ table of the `.ci/run` of commit f4f20aa with `doc/plots/phase_noise.py` (model, an estimate from .noise and the impulse sensitivity function).
 
@@ -179,9 +178,9 @@ The total misses its row and its stretch row and is listed in `signoff/pending`.
 
 | figure | typ | slow | fast |
 |---|---|---|---|
-| f_high, band 7 code 63 | 858.4 MHz | 706.8 MHz (misses 800) | 977.9 MHz |
+| f_high, band 7 code 63 | 284.0 MHz | 240.4 MHz (misses 800) | 324.2 MHz |
 
-On the present bias and DAC the same drawing runs 3.8 to 4.8 % faster than in the `.ci/run` of commit ca3526d, which gave 819.2, 674.6 and 941.7 MHz. The loop's benches use the schematic of the ring on current-source loads, which is not drawn yet, and its drawing follows once its tail and master sizes settle. The floor plan, the matching arrays and the rules met are in the note on the layout's first cut.
+Figures of the `.ci/run` of commit dca6dd7. The first cut's tails are 5u units, drawn for a 5u master, and the DAC's master is now two 20u units, so on the present DAC the first cut carries about a quarter of the current that it was drawn for and runs at a third of its former frequency (858.4, 706.8 and 977.9 MHz in the `.ci/run` of commit f4f20aa). The loop's benches use the schematic ring with the drawing's wire estimates, and its own drawing follows.
 
 ![Ring layout, first cut](plots/ring_layout.png)
 
@@ -228,22 +227,20 @@ On the ring with the drawing's wire estimates and the V_SG/R reference, hand run
 
 The crossings of the specification's ranges (slow and cold, fast and hot at low supply, and the passives against the transistors) were run once for every block bench on the earlier ring, and are in the document "Crossings of the specification's ranges". The detector and counter work at all four.
 
-Signoff also runs the ringdac and detector benches at two of the crossings: slow transistors and wcs passives at 1.14 V and -40 C, and fast transistors and bcs passives at 1.14 V and 125 C. The ring on its DAC oscillates over every band at both. Figures of the `.ci/run` of commit f4f20aa (schematic):
+Signoff also runs the ringdac and detector benches at two of the crossings: slow transistors and wcs passives at 1.14 V and -40 C, and fast transistors and bcs passives at 1.14 V and 125 C. Figures of the `.ci/run` of commit dca6dd7 (schematic with the drawing's wire estimates):
 
 | figure | limit | slow, -40 C | fast, 125 C, 1.14 V |
 |---|---|---|---|
-| band 0 code 0 | at most 400 MHz | 177.6 MHz | 627.0 MHz (missed) |
-| band 7 code 63 | at least 800 MHz | 515.3 MHz (missed) | 1245.1 MHz |
-| band overlap | at least 5 % | 6.93 % | 4.99 % (missed) |
-| pushing over the five targets | at most 0.3 %/% | not printed (missed) | not printed (missed) |
-| pushing over the two targets within the range, not judged | | 0.288 %/% | 0.268 %/% |
-| stage gain at band 7 code 63 | | 10.22 | 4.16 |
-| duty cycle of ck at 400 and 800 MHz, not judged | | 49.8 %, out of range | out of range, 44.4 % |
-| dead zone, worse sign | at most 60 ps | 46 ps | 29 ps |
+| band 0 code 0 | at most 400 MHz | 229.2 MHz | 393.0 MHz |
+| band 7 code 63 | at least 800 MHz | 822.3 MHz | 922.2 MHz |
+| band overlap | at least 5 % | 7.80 % | 5.74 % |
+| pushing over the five targets | at most 0.3 %/% | 0.233 %/% | 0.181 %/% |
+| stage gain at band 7 code 63 | | 9.06 | 4.17 |
+| smallest stack margin at band 7 code 63, up on, not judged | | -120.6 mV | -140.8 mV |
+| duty cycle of ck at 400 and 800 MHz, not judged | | 48.3 %, 50.4 % | 35.5 %, 43.6 % |
+| dead zone, worse sign | at most 60 ps | 47 ps | 29 ps |
 
-Three of the five targets lie outside the range at each crossing (600, 700 and 800 MHz when slow and cold, 400, 500 and 600 MHz when fast and hot), so the ringdac bench prints no pushing for the row there and gives the pushing of the two targets within the range apart.
-
-The ring's frequency at one band and code spreads by 2.4 between the two crossings at band 7 code 63 and by 3.5 at band 0 code 0, against 1.74 and 2.8 in the `.ci/run` of commit ca3526d. The swing is now one V_SG of the load diode, which rises when cold and at the slow corner, while the tail current still follows the constant-gm core and its resistor corner (see the note "Ring on current-source loads, and the vtail path's filters"). The band overlap at the fast crossing rose from 3.64 to 4.99 %, still short of 5 %. The five missed rows are listed in `signoff/pending`, and the reference that follows 1/R is the planned fix.
+The DAC's reference follows V_SG/R of rppd, so the frequency at one band and code follows 1/(R·C). Over the three corners, these two crossings and the passive crossings at -40 C with bcs passives and at 125 C with wcs passives (all at 1.14 V), band 7 code 63 spreads by 1.27 and band 0 code 0 by 1.72, against 2.4 and 3.5 in the `.ci/run` of commit f4f20aa. The passive crossings, run by hand, are in the document "Crossings of the specification's ranges".
 
 ## CPU time
 
