@@ -26,6 +26,13 @@ CODES = (0, 32, 63)
 TOP_CODES = (48, 54)
 TARGETS_MHZ = (400, 500, 600, 700, 800)
 SHAPE_TARGETS_MHZ = (400, 800)
+# The controller counts FB over SEARCH_WINDOW reference cycles at code 32 with the fine DAC's band
+# filter shorted, and releases the filter once the loop is closed, so the chosen band must reach
+# the target in both states.
+SEARCH_TARGETS_MHZ = (400, 800)
+SEARCH_CODE = 32
+SEARCH_WINDOW = 64
+SEARCH_STATES = ("shorted", "settled")
 POINT_CYCLES = 10
 SUPPLY_STEP = 0.02
 # The ring starts from its balanced operating point with reset low, kicked by a short reset
@@ -89,7 +96,7 @@ def circuit(ctx):
              f"vlogic logic 0 {ctx.vdd:g}",
              f"vtile tile 0 {ctx.vdd:g}",
              "xbias iref_dac iref_sw iref_mod vdd 0 bias",
-             "xdac iref_dac band2 band1 band0 code5 code4 code3 code2 code1 code0 up dn ref_bypass ref_bypass vtail vdd 0 dac",
+             "xdac iref_dac band2 band1 band0 code5 code4 code3 code2 code1 code0 up dn ref_bypass band_bypass vtail vdd 0 dac",
              "xring vtail iref_sw ring_rst ck vdd 0 ring",
              "",
              "* detector reference on the third bias output",
@@ -105,8 +112,9 @@ def circuit(ctx):
              "xdivider_in divider_out ck tile 0 sg13g2_inv_1",
              "",
              "* control bits and reset through kit buffers"]
-    # the reference filters start charged at the operating point, so their bypass stays open
-    for bit in BITS + ["up", "dn", "ref_bypass"]:
+    # the reference filters start charged at the operating point, so their bypasses stay open
+    # unless a run shorts the band filter as the controller does through band search
+    for bit in BITS + ["up", "dn", "ref_bypass", "band_bypass"]:
         lines += [f"v{bit} {bit}_level 0 dc 0",
                   f"xbuf_{bit} {bit} {bit}_level logic 0 sg13g2_buf_1"]
     kick_top = KICK_AT + KICK_EDGE
@@ -335,6 +343,55 @@ def dac_pushing(results, targets):
     return pushing, max(pushing, key=pushing.get)
 
 
+def shorted(vdd, lines):
+    """A job with the fine DAC's band filter shorted, as through band search and lock."""
+    return [f"alter vband_bypass dc = {vdd:g}"] + lines
+
+
+def search_count(f_mhz, target_mhz, window=SEARCH_WINDOW):
+    """FB edges that the controller counts in window reference cycles, with N = target / f_ref."""
+    if not (np.isfinite(f_mhz) and f_mhz > 0 and np.isfinite(target_mhz) and target_mhz > 0):
+        raise SimulationError(f"no search count for {f_mhz} MHz against {target_mhz} MHz")
+    return math.floor(window * f_mhz / target_mhz)
+
+
+def band_search(counts, window=SEARCH_WINDOW):
+    """Band that the controller keeps from its counts at code 32, bands taken from 0 upwards.
+
+    It stops at the first band whose count reaches the window, or at band 7, and keeps that band
+    or the one below, whichever count lies nearer the window; a tie keeps the lower band.
+    """
+    best_band, best_distance = None, None
+    for band in range(8):
+        if band not in counts:
+            raise SimulationError(f"band search reached band {band}, which has no count")
+        count = counts[band]
+        if isinstance(count, bool) or not isinstance(count, int) or count < 0:
+            raise SimulationError(f"band {band}: {count!r} is not a count")
+        distance = abs(count - window)
+        nearer = best_band is None or distance < best_distance
+        if count >= window or band == 7:
+            return band if nearer else best_band
+        if nearer:
+            best_band, best_distance = band, distance
+    raise AssertionError("unreachable")
+
+
+def search_misses(states, targets):
+    """(target, state, side) for every target that its chosen band does not reach in a state.
+
+    states maps a state to the chosen band's curve (code to MHz) for each target; side is "below"
+    or "above" the band.
+    """
+    misses = []
+    for target in targets:
+        for state, curves in states.items():
+            _, side = code_at(curves[target], target)
+            if side:
+                misses.append((target, state, side))
+    return misses
+
+
 def control(lines):
     return "\n".join([".control", "set noaskquit"] + lines + ["quit", ".endc", ".end", ""])
 
@@ -561,6 +618,8 @@ def main():
     emit("f_high_mhz", curves[7][63])
     emit("overlap_min_pct", overlap_pct(curves))
 
+    search_figures(ctx, base, vdd, curves)
+
     # band plan against the saturation rule, not gated yet
     for figure, band, target in (("code_800_band7", 7, 800), ("code_400_band0", 0, 400)):
         code, side = code_at(bands[band], target)
@@ -638,6 +697,51 @@ def main():
         emit(f"fall_{target}_ps", 1e12 * fall)
 
     print_cpu(ctx)
+
+
+def search_figures(ctx, base, vdd, curves):
+    """Band search at code 32 on the shorted band filter, then the chosen band in both states."""
+    jobs = [shorted(vdd, set_code(vdd, band, SEARCH_CODE)
+                    + measure(f"s_b{band}_c{SEARCH_CODE}", vdd, curves[band][SEARCH_CODE], FIRST_EDGE, 8, 0.15))
+            for band in range(8)]
+    results = run_side_by_side(ctx, base, "ringdac_search", jobs)
+    at_search = {band: need(results, f"s_b{band}_c{SEARCH_CODE}") / 1e6 for band in range(8)}
+    chosen = {}
+    for target in SEARCH_TARGETS_MHZ:
+        counts = {band: search_count(f, target) for band, f in at_search.items()}
+        chosen[target] = band_search(counts)
+        print(f"band search for {target} MHz: counts {[counts[band] for band in range(8)]}, "
+              f"band {chosen[target]}")
+
+    ends = sorted({(band, code) for band in chosen.values() for code in (0, 63)})
+    jobs = [shorted(vdd, set_code(vdd, band, code)
+                    + measure(f"s_b{band}_c{code}", vdd, curves[band][code], FIRST_EDGE, 8, 0.15))
+            for band, code in ends]
+    results.update(run_side_by_side(ctx, base, "ringdac_search_ends", jobs))
+    states = {"shorted": {}, "settled": {}}
+    for target, band in chosen.items():
+        states["shorted"][target] = {code: need(results, f"s_b{band}_c{code}") / 1e6 for code in CODES}
+        states["settled"][target] = curves[band]
+        for state, curve in states.items():
+            code, side = code_at(curve[target], target)
+            where = f"lies {side} it" if side else f"is reached at code {code:.1f}"
+            print(f"{target} MHz, band {band}, filter {state}: {curve[target][0]:.2f} to "
+                  f"{curve[target][63]:.2f} MHz, the target {where}")
+
+    # the release moves the ring by the settled filter's offset
+    shifts = {}
+    for band in range(8):
+        lsb = (curves[band][63] - curves[band][0]) / 63
+        shifts[band] = (curves[band][SEARCH_CODE] - at_search[band]) / lsb
+        print(f"band {band} code {SEARCH_CODE}: {at_search[band]:.2f} MHz shorted, "
+              f"{curves[band][SEARCH_CODE]:.2f} MHz settled, {shifts[band]:+.2f} LSB")
+    worst = max(shifts, key=lambda band: abs(shifts[band]))
+    emit("release_shift_lsb", shifts[worst])
+    print(f"release_shift_lsb is set at band {worst}")
+    misses = search_misses(states, SEARCH_TARGETS_MHZ)
+    for target, state, side in misses:
+        print(f"band search miss: {target} MHz lies {side} band {chosen[target]} with the filter {state}")
+    emit("band_search_misses", len(misses))
 
 
 def print_cpu(ctx):

@@ -23,6 +23,7 @@ CORNERS = {
     # crossings of the specification's ranges, run by hand
     "slow_cold": dict(process="ss", vdd=1.14, temp=-40, res="wcs", cap="wcs", hbt="wcs"),
     "fast_hot": dict(process="ff", vdd=1.14, temp=125, res="bcs", cap="bcs", hbt="bcs"),
+    "fast_hot_high": dict(process="ff", vdd=1.26, temp=125, res="bcs", cap="bcs", hbt="bcs"),
     "slow_bcs_rc": dict(process="ss", vdd=1.14, temp=125, res="bcs", cap="bcs", hbt="bcs"),
     "fast_wcs_rc": dict(process="ff", vdd=1.26, temp=-40, res="wcs", cap="wcs", hbt="wcs"),
     # passive crossings at the temperatures worst for a reference that follows 1/R

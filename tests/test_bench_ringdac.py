@@ -759,3 +759,72 @@ def test_master_current_reads_the_copy_at_an_operating_point():
     # vread sources the copy's current, so its own current is negative
     assert ringdac.master_current("p2_high_im") == ["op", "let p2_high_im = -i(vread)", "print p2_high_im",
                                                     "destroy all"]
+
+
+# band search as the controller runs it
+
+@pytest.mark.parametrize("f_mhz, target, count", [(800.0, 800, 64), (812.4, 800, 64), (812.6, 800, 65),
+                                                  (787.6, 800, 63), (400.0, 800, 32), (800.0, 400, 128)])
+def test_search_count_of_known_frequencies(f_mhz, target, count):
+    # 64 reference cycles of 20 ns at N = target / 50 MHz: 64 * f / target edges, rounded down
+    assert ringdac.search_count(f_mhz, target) == count
+
+
+@pytest.mark.parametrize("f_mhz, target", [(math.nan, 800), (-800.0, 800), (800.0, 0), (0.0, 400)])
+def test_search_count_garbled_raises(f_mhz, target):
+    with pytest.raises(SimulationError):
+        ringdac.search_count(f_mhz, target)
+
+
+def counts_of(*values):
+    return dict(enumerate(values))
+
+
+@pytest.mark.parametrize("counts, band", [
+    # stops at band 5, whose 67 lies 3 above against band 4's 2 below
+    (counts_of(40, 45, 50, 55, 62, 67, 72, 80), 4),
+    # band 5's 65 lies nearer than band 4's 60
+    (counts_of(40, 45, 50, 55, 60, 65, 72, 80), 5),
+    # a tie keeps the lower band
+    (counts_of(40, 45, 50, 55, 61, 67, 72, 80), 4),
+    # exactly on the window
+    (counts_of(40, 45, 50, 55, 60, 64, 72, 80), 5),
+    # band 0 already above the target
+    (counts_of(70, 80, 90, 100, 110, 120, 130, 140), 0),
+    # band 7 still below the target
+    (counts_of(20, 22, 25, 30, 35, 40, 45, 50), 7),
+])
+def test_band_search_keeps_nearer_of_the_last_two(counts, band):
+    assert ringdac.band_search(counts) == band
+
+
+def test_band_search_stops_before_bands_it_does_not_reach():
+    # band 3 reaches the window, so bands 4 to 7 are never counted
+    assert ringdac.band_search(counts_of(50, 55, 60, 66)) == 3
+
+
+@pytest.mark.parametrize("counts", [counts_of(40, 45, 50), counts_of(40, 45, 50.0, 70), counts_of(40, -1, 70),
+                                    counts_of(40, True, 70), {}])
+def test_band_search_garbled_counts_raise(counts):
+    with pytest.raises(SimulationError):
+        ringdac.band_search(counts)
+
+
+def test_search_misses_names_target_state_and_side():
+    states = {"shorted": {400: {0: 409.0, 32: 470.0, 63: 540.0}, 800: {0: 700.0, 32: 778.0, 63: 850.0}},
+              "settled": {400: {0: 392.8, 32: 450.0, 63: 520.0}, 800: {0: 660.0, 32: 730.0, 63: 789.2}}}
+
+    assert ringdac.search_misses(states, (400, 800)) == [(400, "shorted", "below"), (800, "settled", "above")]
+
+
+def test_search_misses_none_when_both_states_reach():
+    curve = {0: 380.0, 32: 440.0, 63: 820.0}
+    states = {"shorted": {400: curve, 800: curve}, "settled": {400: curve, 800: curve}}
+
+    assert ringdac.search_misses(states, (400, 800)) == []
+
+
+@pytest.mark.parametrize("curve", [{0: 380.0, 63: math.nan}, {0: 380.0, 32: 370.0, 63: 420.0}, {32: 400.0}])
+def test_search_misses_garbled_curve_raises(curve):
+    with pytest.raises(SimulationError):
+        ringdac.search_misses({"settled": {400: curve}}, (400,))
