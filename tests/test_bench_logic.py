@@ -447,25 +447,43 @@ def test_bypassed_band_node_follows_a_band_move_at_once():
     params = nominal()
     plant = charged_plant(params)
 
-    # 400 ns, 15 times the master's lag
+    # 400 ns, 15 times the master's lag; the table is the ring on the settled filter
     frequency = run_plant(plant, replace(HELD, band=5), 20)
 
-    assert frequency == pytest.approx(params.table_frequency(5, 32), rel=1e-4)
+    shorted = params.table_frequency(5, 32) / (1 + filters.Filters().band_offset)
+    assert frequency == pytest.approx(shorted, rel=1e-4)
 
 
 def test_released_band_node_lags_a_band_move_with_its_time_constant():
     params = nominal()
-    plant = charged_plant(params)
+    tau = filters.Filters().band_tau
+    # the node's lag alone, without the release's step and offset
+    plant = filters.FilteredPlant(params, filters.Filters(release_step=0.0, band_offset=0.0))
+    run_plant(plant, HELD, 150)
     run_plant(plant, HELD, 10, bypass=(1, 0))
     start = math.log(params.table_frequency(3, 32) / params.table_frequency(5, 32))
     moved = replace(HELD, band=5)
 
-    soon = run_plant(plant, moved, 10)
-    # half the filter's time constant later, 25 us
-    later = run_plant(plant, moved, 1240)
+    soon = run_plant(plant, moved, 1)
+    # half the filter's time constant later
+    later = run_plant(plant, moved, round(0.5 * tau / params.period))
 
     assert math.log(soon / params.table_frequency(5, 32)) == pytest.approx(start, rel=0.01)
     assert math.log(later / params.table_frequency(5, 32)) == pytest.approx(start * math.exp(-0.5), rel=0.02)
+
+
+def test_released_band_node_settles_at_the_filter_offset():
+    params = nominal()
+    offset = filters.Filters().band_offset
+    plant = charged_plant(params)
+    before = run_plant(plant, HELD, 10)
+
+    # ten time constants of the band filter, the static node still bypassed
+    settled = run_plant(plant, HELD, round(10 * filters.Filters().band_tau / params.period), bypass=(1, 0))
+
+    assert settled / before - 1 == pytest.approx(offset, rel=0.01)
+    assert settled == pytest.approx(params.table_frequency(3, 32), rel=1e-3)
+    assert offset < 0
 
 
 def test_static_node_released_before_it_charged_leaves_a_frequency_error():
@@ -474,17 +492,20 @@ def test_static_node_released_before_it_charged_leaves_a_frequency_error():
     run_plant(plant, HELD, 2)
 
     # The node keeps the bias of one period (0.095) at the release and charges towards 1 for
-    # 147 periods of its 50 us, a little less while the bias itself still rises.
+    # 147 periods of its time constant, a little less while the bias itself still rises.
     frequency = run_plant(plant, HELD, 148, bypass=(0, 1))
 
-    charged = 1 - math.exp(-0.1) * math.exp(-147 * 20e-9 / 50e-6)
-    assert frequency / params.table_frequency(3, 32) == pytest.approx(charged, rel=0.05)
+    charged = 1 - math.exp(-0.1) * math.exp(-147 * 20e-9 / filters.Filters().static_tau)
+    shorted = params.table_frequency(3, 32) / (1 + filters.Filters().band_offset)
+    assert frequency / shorted == pytest.approx(charged, rel=0.05)
 
 
 def test_each_release_steps_the_ring_by_the_filter_step():
     params = nominal()
     step = filters.Filters().release_step
-    plant = charged_plant(params)
+    # the step alone, without the band node's drift to its offset
+    plant = filters.FilteredPlant(params, filters.Filters(band_offset=0.0))
+    run_plant(plant, HELD, 150)
     before = run_plant(plant, HELD, 10)
 
     static = run_plant(plant, HELD, 10, bypass=(0, 1))

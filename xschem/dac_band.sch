@@ -48,14 +48,14 @@ C {lab_pin.sym} 20 410 0 0 {name=l17 lab=stage_a}
 C {lab_pin.sym} -20 440 0 0 {name=l18 lab=iref_dac}
 C {lab_pin.sym} 20 470 0 0 {name=l19 lab=base_a}
 C {lab_pin.sym} 20 440 0 0 {name=l20 lab=VSS}
-T {2 fingers of 1.275u, x1.196 with band0} 200 490 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 440 0 0 {name=M4 l=2u w=2.55u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {2 fingers of 1.244u, x1.191 with band0} 200 490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 440 0 0 {name=M4 l=2u w=2.488u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 410 0 0 {name=l21 lab=extra_a}
 C {lab_pin.sym} 240 440 0 0 {name=l22 lab=input_quiet}
 C {lab_pin.sym} 280 470 0 0 {name=l23 lab=VSS}
 C {lab_pin.sym} 280 440 0 0 {name=l24 lab=VSS}
 T {cascode, eight times M4 as M3 is of M2} 460 490 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 440 0 0 {name=M5 l=2u w=20.4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 440 0 0 {name=M5 l=2u w=19.9u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 410 0 0 {name=l25 lab=switch_a}
 C {lab_pin.sym} 500 440 0 0 {name=l26 lab=iref_dac}
 C {lab_pin.sym} 540 470 0 0 {name=l27 lab=extra_a}
@@ -84,8 +84,8 @@ C {lab_pin.sym} 20 710 0 0 {name=l41 lab=stage_b}
 C {lab_pin.sym} -20 680 0 0 {name=l42 lab=stage_a}
 C {lab_pin.sym} 20 650 0 0 {name=l43 lab=VDD}
 C {lab_pin.sym} 20 680 0 0 {name=l44 lab=VDD}
-T {22 fingers of 1.185u, x1.501 with band1: 1.19 squared and 6.0 % for what the fine DAC and tail lose on its steps} 200 730 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 680 0 0 {name=M10 l=4u w=26.07u ng=22 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {22 fingers of 1.2877u, x1.545 with band1} 200 730 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 680 0 0 {name=M10 l=4u w=28.33u ng=22 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 710 0 0 {name=l45 lab=extra_b}
 C {lab_pin.sym} 240 680 0 0 {name=l46 lab=stage_a}
 C {lab_pin.sym} 280 650 0 0 {name=l47 lab=VDD}
@@ -126,14 +126,14 @@ C {lab_pin.sym} 20 890 0 0 {name=l65 lab=band_current}
 C {lab_pin.sym} -20 920 0 0 {name=l66 lab=cascode_c}
 C {lab_pin.sym} 20 950 0 0 {name=l67 lab=base_c}
 C {lab_pin.sym} 20 920 0 0 {name=l68 lab=VSS}
-T {62 fingers of 2.225u, x2.112 with band2: 1.19 to the fourth and 5.3 % for the compression after it} 200 970 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 920 0 0 {name=M16 l=4u w=137.95u ng=62 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {62 fingers of 2.3152u, x2.158 with band2} 200 970 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 920 0 0 {name=M16 l=4u w=143.54u ng=62 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 890 0 0 {name=l69 lab=extra_c}
 C {lab_pin.sym} 240 920 0 0 {name=l70 lab=stage_b}
 C {lab_pin.sym} 280 950 0 0 {name=l71 lab=VSS}
 C {lab_pin.sym} 280 920 0 0 {name=l72 lab=VSS}
 T {cascode on cascode_c, M16's fingers at 1u} 460 970 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 920 0 0 {name=M17 l=1u w=137.95u ng=62 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 920 0 0 {name=M17 l=1u w=143.54u ng=62 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 890 0 0 {name=l73 lab=switch_c}
 C {lab_pin.sym} 500 920 0 0 {name=l74 lab=cascode_c}
 C {lab_pin.sym} 540 950 0 0 {name=l75 lab=extra_c}
@@ -192,28 +192,18 @@ C {lab_pin.sym} 540 1130 0 0 {name=l97 lab=cascode_current}
 C {lab_pin.sym} 500 1160 0 0 {name=l98 lab=stage_b}
 C {lab_pin.sym} 540 1190 0 0 {name=l99 lab=VSS}
 C {lab_pin.sym} 540 1160 0 0 {name=l100 lab=VSS}
-T {Stages A, B and C multiply by 1.196, 1.501 and 2.112: 1.19, its square and its fourth power with 0.5, 6.0 and 5.3 % added for the compression in the fine DAC and the tail, so every band step of the master current comes out at 1.19 (dac bench, typ, slow and fast). The stage A cascodes sit on R1 above the input diode, the stage C cascodes on M26 and M27, and cascode_low, which the tail uses, on M21 and M23, so no drain follows VDD.} 720 1160 0 0 0.2 0.2 {}
-T {reference low-pass, about 7 kHz with Cfilter} 1500 1400 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1560 1360 0 0 {name=Rfilter w=0.5u l=3000u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {Stages A, B and C multiply by 1.191, 1.545 and 2.158, set on the ring on its DAC at the seven corners and crossings: the product spans band 0 to band 7, and each stage is trimmed against the overlaps it sets at fast and hot, where the ring compresses most (band 6 to 7 for stage A, 1 to 2 and 5 to 6 for stage B, 3 to 4 for stage C). The stage A cascodes sit on R1 above the input diode, the stage C cascodes on M26 and M27, and cascode_low, which the tail uses, on M21 and M23, so no drain follows VDD.} 720 1160 0 0 0.2 0.2 {}
+T {reference low-pass, about 3.4 kHz with Cfilter: twice the old resistor, so it carries less noise current into the capacitor, while the few NMOS gates behind it draw little gate current} 1500 1400 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1560 1360 0 0 {name=Rfilter w=0.5u l=6000u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1560 1330 0 0 {name=l200 lab=input}
 C {lab_pin.sym} 1560 1390 0 0 {name=l201 lab=input_quiet}
 T {15 pF} 1760 1400 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1820 1360 0 0 {name=Cfilter model=cap_cmim w=100u l=100u m=1 spiceprefix=X}
 C {lab_pin.sym} 1820 1330 0 0 {name=l202 lab=input_quiet}
 C {lab_pin.sym} 1820 1390 0 0 {name=l203 lab=VSS}
-T {bypass while ring_rst is high, so the filter charges with the bias} 2020 1400 0 0 0.2 0.2 {}
+T {bypass while ring_rst is high, so the filter charges with the bias; NMOS alone, because input sits low, and a PMOS half's drain junction leaked about 0.2 nA into input_quiet at 125 C} 2020 1400 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2080 1360 0 0 {name=Mbypass_n l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2100 1330 0 0 {name=l204 lab=input}
 C {lab_pin.sym} 2060 1360 0 0 {name=l205 lab=ref_bypass}
 C {lab_pin.sym} 2100 1390 0 0 {name=l206 lab=input_quiet}
 C {lab_pin.sym} 2100 1360 0 0 {name=l207 lab=VSS}
-T {bypass, PMOS half} 2280 1400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2340 1360 0 0 {name=Mbypass_p l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2360 1330 0 0 {name=l208 lab=input}
-C {lab_pin.sym} 2320 1360 0 0 {name=l209 lab=ref_bypass_n}
-C {lab_pin.sym} 2360 1390 0 0 {name=l210 lab=input_quiet}
-C {lab_pin.sym} 2360 1360 0 0 {name=l211 lab=VDD}
-T {bypass complement} 2540 1400 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 2600 1360 0 0 {name=x4 VDD=VDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} 2560 1360 0 0 {name=l212 lab=ref_bypass}
-C {lab_pin.sym} 2640 1360 0 0 {name=l213 lab=ref_bypass_n}

@@ -16,8 +16,8 @@ C {opin.sym} -300 240 0 0 {name=p9 lab=sum}
 C {iopin.sym} -300 270 0 0 {name=p10 lab=VDD}
 C {iopin.sym} -300 300 0 0 {name=p11 lab=VSS}
 C {ipin.sym} -300 330 0 0 {name=p12 lab=band_bypass}
-T {reference diode, 184 units of 1u by 10u: one unit is 1/184 of the band current, so the 63 units add 34 % and the band overlap holds at fast and hot, where the ring goes as the 0.57 power of its current; 1u fingers halve the density of 0.5u ones, so band_current sits higher at slow} -60 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=M1 l=10u w=184u ng=184 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {reference diode, 193 units of 1u by 10u against the main leg's 176, so band 0 code 0 reaches 400 MHz at fast and hot; 1u fingers halve the density of 0.5u ones, so band_current sits higher at slow} -60 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=M1 l=10u w=193u ng=193 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 230 0 0 {name=l1 lab=band_current}
 C {lab_pin.sym} -20 200 0 0 {name=l2 lab=band_current}
 C {lab_pin.sym} 20 170 0 0 {name=l3 lab=VDD}
@@ -34,19 +34,19 @@ C {lab_pin.sym} 540 230 0 0 {name=l9 lab=cascode_current}
 C {lab_pin.sym} 500 200 0 0 {name=l10 lab=cascode_current}
 C {lab_pin.sym} 540 170 0 0 {name=l11 lab=stack}
 C {lab_pin.sym} 540 200 0 0 {name=l12 lab=VDD}
-T {main leg, 184 units as the reference, always on: the band current itself at code 0} 720 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 200 0 0 {name=M4 l=10u w=184u ng=184 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {main leg, 176 units, always on: the 63 units add 35.8 % to it, so the bands overlap at fast and hot, where the ring goes as the 0.57 power of its current} 720 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 200 0 0 {name=M4 l=10u w=176u ng=176 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 800 230 0 0 {name=l13 lab=main_source}
 C {lab_pin.sym} 760 200 0 0 {name=l14 lab=band_quiet}
 C {lab_pin.sym} 800 170 0 0 {name=l15 lab=VDD}
 C {lab_pin.sym} 800 200 0 0 {name=l16 lab=VDD}
 T {cascode, 1u fingers} 980 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 200 0 0 {name=M5 l=1u w=184u ng=184 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 200 0 0 {name=M5 l=1u w=176u ng=176 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 230 0 0 {name=l17 lab=sum}
 C {lab_pin.sym} 1020 200 0 0 {name=l18 lab=cascode_current}
 C {lab_pin.sym} 1060 170 0 0 {name=l19 lab=main_source}
 C {lab_pin.sym} 1060 200 0 0 {name=l20 lab=VDD}
-T {One unit is 1/200 of the band current, so the 63 units add 31.5 % at the sum and 29 to 30.5 % in the master current, which the tail compresses (dac bench, typ, slow and fast).} 1240 200 0 0 0.2 0.2 {}
+T {One unit is 1/193 of the band current at every band, so the fine step is a fixed share of the band's frequency.} 1240 200 0 0 0.2 0.2 {}
 T {1 unit, 1u by 10u, long for matching} -60 490 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 440 0 0 {name=M6 l=10u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 470 0 0 {name=l21 lab=source0}
@@ -215,10 +215,10 @@ T {switch complement} 1240 1430 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 1300 1400 0 0 {name=x6 VDD=VDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} 1260 1400 0 0 {name=l127 lab=code5}
 C {lab_pin.sym} 1340 1400 0 0 {name=l128 lab=code5_n}
-T {dump leg, 48 units, keeps the dump diode on at code 63 and matches sum's density at code 51} -60 1690 0 0 0.2 0.2 {}
+T {dump leg, 48 units, keeps the dump diode on at code 63 and matches sum's density near code 56; its gate sits ahead of the filter, because its current never reaches sum and its gate current would only add to the filter's offset} -60 1690 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1640 0 0 {name=M30 l=10u w=48u ng=48 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1670 0 0 {name=l129 lab=dump_source}
-C {lab_pin.sym} -20 1640 0 0 {name=l130 lab=band_quiet}
+C {lab_pin.sym} -20 1640 0 0 {name=l130 lab=band_current}
 C {lab_pin.sym} 20 1610 0 0 {name=l131 lab=VDD}
 C {lab_pin.sym} 20 1640 0 0 {name=l132 lab=VDD}
 T {cascode, 1u fingers} 200 1690 0 0 0.2 0.2 {}
@@ -227,7 +227,7 @@ C {lab_pin.sym} 280 1670 0 0 {name=l133 lab=dump}
 C {lab_pin.sym} 240 1640 0 0 {name=l134 lab=cascode_current}
 C {lab_pin.sym} 280 1610 0 0 {name=l135 lab=dump_source}
 C {lab_pin.sym} 280 1640 0 0 {name=l136 lab=VDD}
-T {dump diode, 5 fingers of the sum diode, same density as sum at code 51} 460 1690 0 0 0.2 0.2 {}
+T {dump diode, 5 fingers of the sum diode, same density as sum near code 56} 460 1690 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 1640 0 0 {name=M32 l=4u w=10u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 1610 0 0 {name=l137 lab=dump}
 C {lab_pin.sym} 500 1640 0 0 {name=l138 lab=dump}
@@ -269,15 +269,15 @@ C {lab_pin.sym} 1320 1850 0 0 {name=l161 lab=sum}
 C {lab_pin.sym} 1280 1880 0 0 {name=l162 lab=code5_n}
 C {lab_pin.sym} 1320 1910 0 0 {name=l163 lab=sum}
 C {lab_pin.sym} 1320 1880 0 0 {name=l164 lab=VSS}
-T {band reference low-pass, about 7 kHz with Cband: the band mirrors' noise stays out of the loop band} 1500 1400 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1560 1360 0 0 {name=Rband w=0.5u l=3000u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {band reference low-pass, 195 kOhm into 30 pF and the gates it holds, about 10 us: the band mirrors' noise stays out of the loop band. The gates draw 6 to 16 nA of gate current through the resistor, which leaves band_quiet 0.5 to 2.7 mV above band_current at band 7 once settled, so the resistor is kept short and the capacitor carries the filtering.} 1500 1400 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1560 1360 0 0 {name=Rband w=0.5u l=375u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1560 1330 0 0 {name=l300 lab=band_current}
 C {lab_pin.sym} 1560 1390 0 0 {name=l301 lab=band_quiet}
 T {15 pF to VDD, as the PMOS gates it holds} 1760 1400 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1820 1360 0 0 {name=Cband model=cap_cmim w=100u l=100u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1820 1360 0 0 {name=Cband model=cap_cmim w=141u l=141u m=1 spiceprefix=X}
 C {lab_pin.sym} 1820 1330 0 0 {name=l302 lab=band_quiet}
 C {lab_pin.sym} 1820 1390 0 0 {name=l303 lab=VDD}
-T {bypass through band search, band moves and mode changes; 8u so the 15 pF follows the band within the hold} 2020 1400 0 0 0.2 0.2 {}
+T {bypass through band search, band moves and mode changes; 8u so the 30 pF follows the band within the hold} 2020 1400 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2080 1360 0 0 {name=Mbypass_n l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2100 1330 0 0 {name=l304 lab=band_current}
 C {lab_pin.sym} 2060 1360 0 0 {name=l305 lab=band_bypass}

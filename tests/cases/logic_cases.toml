@@ -20,7 +20,7 @@ kind = "points"
 plant = "logic_fast.toml"
 moves = false
 
-# target above band 7 at code 63 (N = 16) or below band 0 at code 0 (N = 8)
+# target above band 7 at code 63 (N = 16) or below band 0 at code 0 (N = 8), on the shorted band filter
 [[group]]
 name = "above_band7_0p5pct"
 kind = "beyond"
@@ -165,11 +165,13 @@ offset = 4
 engage = false
 restart_errors_ns = [3, -3]
 
-# a calibration at N = 14 from reset, with a centring move, through the plant's filtered nodes
+# a calibration at N = 14 from reset, with a centring move, through the plant's filtered nodes;
+# the ring at 0.985 of the nominal plant puts the lock on the shorted band filter near code 57 of band 5
 [[group]]
 name = "bypass_cold_start"
 kind = "bypass_start"
 plant = "logic_nominal.toml"
+ring_scale = 0.985
 n = 14
 
 # loss of lock after the ring runs 10 % slow at 600 MHz, and the band move that follows

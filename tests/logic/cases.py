@@ -12,6 +12,7 @@ import cocotb
 from case_list import CASES, OPERATING_N, case_names, load_groups, ordered_moves
 from closed_loop import (ADDRESS_CTRL, ADDRESS_STATUS, BYPASS_WATCH, PSEL_P1, PSEL_P4, PSEL_P16, Loop,
                          Twin, control_word, point_word, unsigned)
+from filters import Filters
 from rakkel.model import SEQUENCE, Parameters, msel_for, settle_time
 from sweep_plan import (FbSource, count_between, count_frequencies, gray, nearest_rise, resolve,
                         sweep_targets)
@@ -88,7 +89,11 @@ class Verdict:
 # plant views
 
 def plant_for(group):
-    return Parameters.load(CASES / group["plant"])
+    params = Parameters.load(CASES / group["plant"])
+    # a case that needs its target at a given place in a band scales the plant's ring
+    if "ring_scale" in group:
+        params = scaled(params, 1.0, group["ring_scale"])
+    return params
 
 
 def target_of(n, params):
@@ -228,7 +233,9 @@ def judge_calibration(loop, verdict, params, n, first_edge, stored):
         verdict.require(False, "the loop never closed")
         return
     searched = releases[0].band
-    distances = [abs(params.table_frequency(b, 32) - target) for b in range(8)]
+    # the search counts on the shorted band filter, above the settled tables
+    shorted = 1 / (1 + loop.plant.filters.band_offset)
+    distances = [abs(shorted * params.table_frequency(b, 32) - target) for b in range(8)]
     verdict.require(distances[searched] <= min(distances) + SEARCH_TOLERANCE * target,
                     f"search took band {searched}, nearest is {distances.index(min(distances))}")
     msel, band, code = stored
@@ -308,7 +315,9 @@ async def beyond_group(dut, group, results):
     else:
         n, band, code, factor, end_band = 8, 0, 0, 1 - margin, 0
     target = target_of(n, base)
-    params = scaled(base, base.table_frequency(band, code) * factor, target)
+    # outside the band as the search and the first lock see it, on the shorted band filter
+    shorted = 1 / (1 + Filters().band_offset)
+    params = scaled(base, base.table_frequency(band, code) * shorted * factor, target)
     loop, first, taken, verdict = await calibrate_from_reset(dut, params, n)
     records = loop.since(first)
     last = records[-1]

@@ -10,13 +10,17 @@ LEVEL_CODE = 32
 
 @dataclass(frozen=True)
 class Filters:
-    # a few kHz, the low-pass on the ring's references
-    static_tau: float = 50e-6
-    band_tau: float = 50e-6
+    # the band DAC's reference low-pass, about 3.4 kHz, and the fine DAC's band low-pass
+    static_tau: float = 47e-6
+    band_tau: float = 10e-6
     # the bias within 0.1 % after 1.4 us, about the 64 cycles that the settle count doubles
     bias_tau: float = 200e-9
     # each release steps the ring by 0.05 %, about 0.17 LSB at code 32
     release_step: float = -5e-4
+    # The mirrors' gate current through the band filter's resistor leaves the released node
+    # off its source, so the ring settles 0.26 to 0.80 % slower than with the bypass on (ringdac
+    # at band 7 code 32 over the corners and crossings); the plant takes the largest.
+    band_offset: float = -8e-3
 
 
 class FilteredPlant(Plant):
@@ -25,7 +29,9 @@ class FilteredPlant(Plant):
     The static node carries the bias reference, which rises from power-up, and scales the
     frequency. The band node carries the log of the band's own frequency, and the ring runs off
     by the node's distance from the band in use. A bypassed node follows at once, a released one
-    with its time constant, and a release steps the node by release_step of the frequency.
+    with its time constant, and a release steps the node by release_step of the frequency. The
+    fitted tables are those of the settled filter, so a bypassed band node sits band_offset of
+    the frequency above its band's level, and a released one settles at the level.
     Each node is held for a whole REF period, which is 2500 times shorter than its filter.
     """
 
@@ -55,6 +61,7 @@ class FilteredPlant(Plant):
         static, band = self.bypass
         static_before, band_before = self._bypass_before
         level = self.band_level(controls.band)
+        shorted = level - math.log1p(filters.band_offset)
 
         # nodes for this period
         if static:
@@ -62,10 +69,10 @@ class FilteredPlant(Plant):
         elif static_before:
             self.static_node *= 1 + filters.release_step
         if band:
-            self.band_node = level
+            self.band_node = shorted
         elif band_before:
             self.band_node += math.log1p(filters.release_step)
-        self.factor = self.static_node * (1.0 if band else math.exp(self.band_node - level))
+        self.factor = self.static_node * math.exp(self.band_node - level)
 
         cycle = super().advance(controls)
 

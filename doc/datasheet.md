@@ -63,7 +63,7 @@ Edges are REF rising edges, counted from the first one after rst_n rises for the
 | band filters released | 13 after go | 0 | 0 | 0 | 0 | 4 | 0 | 0 |
 | lock declared | 37 or later after go | 0 | 0 | 0 | 0 | P in lock | 0 | 0 |
 
-bypass_static drives the analog core's ref_bypass, which shorts the 7 kHz low-pass on the band DAC's reference, so it charges with the bias (about 50 ns through the bypass) and band search counts on a settled reference. With calibration, the search's first count comes 11 cycles after the release. bypass_band drives the analog core's band_bypass, which shorts the 7 kHz low-pass on the fine DAC's band reference, a node that moves with the band, through band search, every band move and every mode change. The bias bench releases both bypasses together 259 cycles after a 1 us supply ramp, and vtail moves by −11.3, −1.4 and −24.4 uV at typ, slow and fast, and by 16.5 uV at slow process and −40 C, each under a quarter of an LSB (88 uV) (schematic, hand runs `/work/runs/s24/bias256_*`). With the earlier hold of 128 cycles it moved by 257.5 uV at slow, because the fine DAC's reference diode was still settling (see the note on the start-up hold).
+bypass_static drives the analog core's ref_bypass, which shorts the 3.4 kHz low-pass on the band DAC's reference, so it charges with the bias (about 50 ns through the bypass) and band search counts on a settled reference. With calibration, the search's first count comes 11 cycles after the release. bypass_band drives the analog core's band_bypass, which shorts the low-pass on the fine DAC's band reference (τ about 10 us), a node that moves with the band, through band search, every band move and every mode change. The bias bench releases both bypasses together 259 cycles after a 1 us supply ramp, and vtail steps by −13.1, −0.7 and −23.5 uV at typ, slow and fast within the next 0.7 us (schematic, hand runs `/work/dev/runs/z_bias_<corner>`). Once the band filter has settled, the ring runs RELEASE_RANGE slower than on the shorted filter, because the fine DAC's mirrors draw gate current through the filter's resistor (ringdac's `release_shift_lsb`, schematic, hand runs `/work/dev/runs/z_ringdac_<point>`). The band search and the first lock run on the shorted ring, and the loop follows the drift after the release.
 
 Lock is declared when the agreed code stays within a window of five codes for 32 cycles without saturation. The 256 cycles of the start-up are 5.12 us. The bias bench ramps VDD from zero in 1 us with its real loads, and its three currents settle within 2 % in 18, 22 and 13 reference cycles at typ, slow and fast, and in 19 at slow process and -40 C (schematic, `benches/bias.py` run at each corner by hand). A band search adds 80 REF cycles (1.6 us) for each band searched.
 
@@ -221,9 +221,9 @@ These benches are run by hand (`make blocks CORNER=...`) and are not part of CI,
 | detector_counter | errors of alternating sign at t_dz + 10 and + 100 ps, P = 1 | not run | code alternates on all 8 cycles | not run |
 | ctrl_smoke | controller sequence through d_cosim | 27 of 27 pass | 27 of 27 pass | 27 of 27 pass |
 | bias | start-up from VDD = 0 | 17.8 cycles | 23.2 cycles | 12.0 cycles |
-| bias | step on vtail when both bypasses are released, 259 cycles after a 1 us ramp | −11.3 uV | −1.4 uV | −24.4 uV |
+| bias | step on vtail when both bypasses are released, 259 cycles after a 1 us ramp | −13.1 uV | −0.7 uV | −23.5 uV |
 
-On the ring with the drawing's wire estimates and the V_SG/R reference, hand runs of ring_step give a vbp pole of 290.1 and 357.4 MHz at typ and slow, settling in 5.45 and 6.24 ns, and the right sign from the first sample (right_sign_periods 0; f_start 728.1 and 756.2 MHz at the table's master currents). ring_supply at typ gives a kick of +0.565 %/%, a static gain of 0.125 %/%, settling in 135 ns and 6.21 ps per mV. The bias bench at typ settles in 9.5 cycles, and releasing the bypasses moves vtail by -13.1 uV (folders /work/dev/runs/m4/<bench>_<corner>). The table itself predates that change. The ring_step rows, ring_supply at slow and fast, the bias rows and ctrl_smoke are hand runs (`/work/runs/s24`) on the ring on current-source loads with the master of two units and the start-up hold of 256 cycles (the document "Ring", section Tail step). The ring_supply figure at typ is a hand run of commit df3cc49 (the document "Ring", section Supply step). The counter, divider and detector_counter rows were not re-run on the ring on current-source loads and come from runs on the earlier symmetric-load ring.
+On the ring with the drawing's wire estimates and the V_SG/R reference, hand runs of ring_step give a vbp pole of 290.1 and 357.4 MHz at typ and slow, settling in 5.45 and 6.24 ns, and the right sign from the first sample (right_sign_periods 0; f_start 728.1 and 756.2 MHz at the table's master currents). ring_supply at typ gives a kick of +0.565 %/%, a static gain of 0.125 %/%, settling in 135 ns and 6.21 ps per mV. The bias bench at typ settles in 9.5 cycles, and releasing the bypasses moves vtail by -13.1 uV (folders /work/dev/runs/m4/<bench>_<corner>). The table itself predates that change. The bias release row is from hand runs on the present DAC (`/work/dev/runs/z_bias_<corner>`). The ring_step rows, ring_supply at slow and fast, the bias start-up row and ctrl_smoke are hand runs (`/work/runs/s24`) on the ring on current-source loads with the master of two units and the start-up hold of 256 cycles (the document "Ring", section Tail step). The ring_supply figure at typ is a hand run of commit df3cc49 (the document "Ring", section Supply step). The counter, divider and detector_counter rows were not re-run on the ring on current-source loads and come from runs on the earlier symmetric-load ring.
 
 The crossings of the specification's ranges (slow and cold, fast and hot at low supply, and the passives against the transistors) were run once for every block bench on the earlier ring, and are in the document "Crossings of the specification's ranges". The detector and counter work at all four.
 

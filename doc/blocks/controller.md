@@ -56,13 +56,13 @@ The divider is released and the loop closed on the same edge. The first FB edge 
 
 ## Filter bypasses
 
-The ring's static references are to be filtered by low-pass filters of a few kHz, which keep their noise out of the loop band and have τ of 32 to 80 us. The 256-cycle settle is only 5.12 us, so a filter left to charge by itself would still be at 6 to 15 % of its value when the band search counts, and every power-up would end in `cal_fail`. The controller therefore shorts the filters while it holds the ring and releases them just before they are needed.
+The DAC's static reference and its band reference sit behind low-pass filters, which keep their noise out of the loop band and have τ of about 50 and 10 us. The 256-cycle settle is only 5.12 us, so a filter left to charge by itself would still be far from its value when the band search counts, and a power-up could end in `cal_fail`. The controller therefore shorts the filters while it holds the ring and releases them just before they are needed.
 
 `bypass_static` is high from reset and falls `STATIC_RELEASE` edges (3) after `ring_rst`, on edge 259. By then the bias has settled (in 18 to 23 cycles) and vtail is within a quarter of an LSB of its final value at every corner and at slow process and −40 C (bias bench, by hand). The hold was 128 cycles before, which at slow left the fine DAC's reference diode still settling at the release (see the note on the start-up hold). The release waits these three cycles so that the references take the step of the ring's starting current while they are still bypassed, and recover from it at once. The release comes before the band search's first count in a calibration, and before the loop closes on edge 260 in a start without one. It rises again only with the next reset.
 
 `bypass_band` serves filtered nodes that move with the band: the fine DAC's band reference, through the analog core's band_bypass. Such a node would take tens of microseconds to follow a band change, while a relock must finish within 3 us. The bypass is high from reset through the settle and the band search, and rises again on the edge that raises hold for every go, band move (centring, failed lock and loss of lock) and relock. It falls `BAND_RELEASE` edges (8) after the loop closes, so the loop is already acquiring when the node goes back behind its filter, and it is always low in lock, since lock takes at least 32 cycles from the release. A `cal_fail` also clears it.
 
-Releasing a bypass must move the ring by less than a quarter of an LSB. The band search's count starts 16 edges after the ring and reads FB two edges late, so 11 cycles (220 ns) lie between the static release and the count. The ring answers the release's step through the master's τ of about 28 ns, well within that time. Elaboration fails if `STATIC_RELEASE` leaves less than 8 cycles here, or if `BAND_RELEASE` is not between 1 and `LOCK_CYCLES` − 1.
+Releasing a bypass moves the ring in two ways. The switch's charge steps it at once, by at most 24 uV on vtail, about a quarter of an LSB (bias bench by hand at typ, slow and fast). The gate current of the fine DAC's mirrors then flows through the band filter's resistor, so the released ring settles 0.23 to 0.80 % (0.6 to 3.3 LSB) slower than on the shorted filter, with a time constant of about 10 us, most at fast transistors and 125 C (ringdac's `release_shift_lsb` by hand at the corners and crossings, note on the band filter's offset). The search and the first lock therefore run on the faster, shorted ring, and the loop tracks the drift after the release. ringdac checks that the band that the search takes reaches 400 and 800 MHz on both. The band search's count starts 16 edges after the ring and reads FB two edges late, so 11 cycles (220 ns) lie between the static release and the count. The ring answers the release's step through the master's τ of about 28 ns, well within that time. Elaboration fails if `STATIC_RELEASE` leaves less than 8 cycles here, or if `BAND_RELEASE` is not between 1 and `LOCK_CYCLES` − 1.
 
 | parameter | value | meaning |
 |---|---|---|
@@ -182,7 +182,7 @@ The register port's figures count from REF's mean arrival at the controller's re
 
 Two cases disturb the loop on purpose. In the target sweep each relock from a stored point starts with a set error: `Plant.set_start_error` moves the divider's target phase as the plant releases the divider, so that the first FB edge comes 5 ns after or before the next REF edge. The band-search count case drives FB itself and reads the controller's FB count and search step. Where an FB edge lies within 3 ps of a REF edge, the bench then overwrites the first synchroniser flop and leaves each bit that was changing at its old or new value at random, as a real flop can settle either way. A Gray count changes one bit an edge, so the count can then be off by one. A binary count or a single flop was run as a check in place of the controller's (not kept) and failed the case with 23 and 85 wrong counts.
 
-The plant of the bench (`tests/logic/filters.py`) adds two filtered nodes to the model's ring. The static node carries the bias reference, which rises from power-up with τ of 200 ns, and scales the ring's frequency. The band node carries the level of the band in use, and the ring runs off by the node's distance from that level, so after a band change a lagging node keeps the ring near the old band's frequency. A bypassed node follows at once. A released node follows with τ of 50 us (3.2 kHz), and each release steps the ring by −0.05 % (0.17 LSB at code 32). Driven as the controller drives them, the nodes add only these two steps to what the cases see. Every case also fails if either bypass is high on an edge in lock.
+The plant of the bench (`tests/logic/filters.py`) adds two filtered nodes to the model's ring. The static node carries the bias reference, which rises from power-up with τ of 200 ns, and scales the ring's frequency. The band node carries the level of the band in use, and the ring runs off by the node's distance from that level, so after a band change a lagging node keeps the ring near the old band's frequency. A bypassed node follows at once. A released node follows with τ of 47 us on the static node and 10 us on the band node, and each release steps the ring by −0.05 % (0.17 LSB at code 32). The plant's tables are those of the settled filters, so a bypassed band node runs the ring 0.8 % faster, and a released one drifts back to the table, the largest shift that ringdac measured. The search and lock therefore see the shorted ring, as in the circuit, and the judge of every calibration takes the nearest band on it. The cold-start case runs its plant's ring at 0.985 of the nominal tables, so that its lock lies near code 57 of band 5 and a centring move follows. Every case also fails if either bypass is high on an edge in lock.
 
 Three scratch copies of the controller with a wrong sequence were run as a check (not kept). With `bypass_band` falling with `ring_rst`, so that the search counts on a lagging node, the bench reported 11 failures of 56 (at N = 8 the search took band 7 instead of 1). With `bypass_band` not raised for a go or a band move, it reported 39, among them 18 of the 20 moves between points with no lock within 400 cycles. With `bypass_static` falling three edges after the reset synchroniser, before the bias had settled, it reported 48.
 
