@@ -448,3 +448,21 @@ The ring on current-source loads was read again with its whole CI run once in a 
      - medium
      - Done: the band cells are on ringdac's stack list, and the band-1 switch is a transmission gate (M11 with the PMOS M24). It drops at most 11.1 mV at the seven points, where the old 1u NMOS dropped 526 mV at slow_cold. The stage C cascodes have a bias of their own. The band cells keep 50 mV or more at typ, slow, slow_cold and slow_bcs_cold, and fall to -16 mV at slow_bcs_rc and -13 mV at fast_wcs_hot.
      - ``ringdac``'s stack print (``stack_margin_band_mv``); the dac bench's band steps by hand at typ, slow, fast, slow_bcs_rc and slow_bcs_cold (doc on the DAC); the ringdac runs by hand on the schematic with the drawing's wire estimates (crossings document, section on the V_SG/R reference).
+
+Findings after the tracking change
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+   * - G1
+     - Gate current across the fine DAC's band filter settled it 23 mV off; 400 MHz ended in cal_fail at fast and hot.
+     - high
+     - 195 kOhm filter, dump leg ahead of it, band plan re-cut.
+     - ``ringdac``'s ``band_search`` rows.

@@ -18,7 +18,7 @@ class Filters:
     # each release steps the ring by 0.05 %, about 0.17 LSB at code 32
     release_step: float = -5e-4
     # The mirrors' gate current through the band filter's resistor leaves the released node
-    # off its source, so the ring settles 0.26 to 0.80 % slower than with the bypass on (ringdac
+    # off its source, so the ring settles 0.23 to 0.80 % slower than with the bypass on (ringdac
     # at band 7 code 32 over the corners and crossings); the plant takes the largest.
     band_offset: float = -8e-3
 

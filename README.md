@@ -100,7 +100,7 @@ The project needs the `signoff` command, the tool that judges it. Its last line 
 | block | leaf cells | transistors | notes |
 |---|---|---|---|
 | bias | bias_core | 45 | V_SG/R reference for the DAC: a PMOS diode of the ring loads' length across rppd, held by an amplifier, with start-up (19.5 uA at typ); constant-gm core with half of its resistor in rppd and half in rsil for the ring's cascode floor and the detector (20 and 10 uA); cascoded outputs |
-| dac | dac_band, dac_fine, dac_tail | 112 | band DAC's reference behind a 7 kHz low-pass with a bypass for start-up, three cascaded band mirrors (1.19 a band in the master current) with a transmission gate for band 1 and their own cascode bias, 6-bit fine DAC of 63 units on a 184-unit main leg (34 % span) whose band reference sits behind its own 7 kHz low-pass and bypass, a dump node for the off currents and dummy switches on its sum node, proportional step of 11u/42u at the sum diode, PMOS mirror into a master of two 20u units with a 96u by 96u cap_cmim |
+| dac | dac_band, dac_fine, dac_tail | 109 | band DAC's reference behind a 3.4 kHz low-pass with an NMOS bypass for start-up, three cascaded band mirrors (1.191, 1.545 and 2.158) with a transmission gate for band 1 and their own cascode bias, 6-bit fine DAC of 63 units on a 176-unit main leg against a 193-unit reference diode (35.8 % span) whose band reference sits behind its own low-pass of 195 kOhm and 30 pF and bypass, with the dump leg's gate ahead of it, a dump node for the off currents and dummy switches on its sum node, proportional step of 11u/42u at the sum diode, PMOS mirror into a master of two 20u units with a 96u by 96u cap_cmim |
 | ring | ring_stage, ring_replica, ring_buffer | 68 | three stages, each with a tail of six 24u units under a 120u cascode and each side loaded by a PMOS diode that sets the swing and a PMOS current source on vbp; no output capacitor, the drawing's wire estimates on every net; ring_replica holds the vbp diode fed by three tail units and a wide-swing cascode bias; reset, differential-to-CMOS buffer |
 | detector | det_pfd, det_dirlatch, det_modosc | 225 | PFD of sg13g2_dfrbp_1 with delayed reset, latched direction, gated MODIFY ring of about 10 ns whose ramps end at Schmitt triggers |
 | counter | cnt_bit, cnt_carry | 390 | one 10-bit synchronous up/down count (4-bit pre-counter and 6-bit code) with a static Manchester chain |

@@ -13,9 +13,28 @@ Each block's shortest bench was run once at four crossings, outside CI. They are
 
 The detector, the detector with the counter, the ring on its DAC and ring_step were run at all four. The bias, dac and divider benches were run at the two passive crossings, because their temperature crossings are already in the notes "Bias at the crossings" and "DAC at the crossings" and in the divider's page. Every figure is from the schematic. Each run folder is under `/work/runs/crossings/`, named `<bench>-<crossing>`, and CPU times are those of the bench's own ngspice runs (for a bench that stopped, the user time of its process).
 
+## Ring after the band filter's repair
+
+The fine DAC's band filter now leaves its node 0.5 to 2.7 mV off its source instead of 3 to 23 mV, and the band plan was re-cut for the faster settled ring (193-unit reference diode against a 176-unit main leg, stages of 1.191, 1.545 and 2.158; note on the band filter's offset). The ringdac bench also runs the controller's band search on the shorted band filter and prints the release's settled shift and the targets that the chosen band misses. It was run by hand at the three corners, the seven points of the band plan, the other two passive combinations and fast transistors with bcs passives at 1.26 V and 125 C (`fast_hot_high`), three benches at a time on the schematic (folders /work/dev/runs/z_ringdac_<point>).
+
+| point | band 0 code 0 (MHz) | band 7 code 63 (MHz) | overlap min | pushing (DAC's share) | code of 800 MHz in band 7 | code of 400 MHz in band 0 | stage gain min | smallest stack margin | release shift (LSB) | band search misses | CPU |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| typ | 283.7 | 936.4 | 6.35 % | 0.163 (0.080) %/% | 15.1 | band 0 below 400 | 6.34 | -22.6 mV, dac_tail M12 | -1.46 | 0 | 1417 s |
+| slow | 281.0 | 832.3 | 6.20 % | 0.199 (0.130) %/% | 48.2 | band 0 below 400 | 5.48 | -103.3 mV, dac_tail M12 | -0.85 | 0 | 1366 s |
+| fast | 304.1 | 1027.3 | 6.39 % | 0.140 (0.073) %/% | band 7 above 800 | band 0 below 400 | 6.41 | +5.8 mV, dac_tail M12 | -1.84 | 0 | 1431 s |
+| slow_cold | 216.3 | 821.0 | 6.69 % | 0.233 (0.164) %/% | 55.1 | band 0 below 400 | 9.05 | -120.2 mV, dac_tail M5 | -0.72 | 0 | 1416 s |
+| fast_hot | 385.5 | 954.0 | 5.65 % | 0.178 (0.140) %/% | band 7 above 800 | 11.7 | 4.15 | -153.9 mV, dac_tail M12 | -3.01 | 0 | 1251 s |
+| slow_bcs_cold | 266.1 | 989.0 | 6.58 % | 0.241 (0.178) %/% | 4.6 | band 0 below 400 | 9.64 | -152.7 mV, dac_tail M5 | -0.65 | 0 | 1167 s |
+| fast_wcs_hot | 328.7 | 822.1 | 5.50 % | 0.180 (0.141) %/% | 50.3 | band 0 below 400 | 4.23 | -133.9 mV, dac_tail M12 | -3.23 | 0 | 1054 s |
+| slow_bcs_rc | 336.7 | 976.3 | 6.07 % | 0.219 (0.135) %/% | band 7 above 800 | 53.5 | 5.43 | -128.1 mV, dac_tail M12 | -0.78 | 0 | 1100 s |
+| fast_wcs_rc | 250.0 | 860.8 | 6.50 % | 0.143 (0.072) %/% | 40.2 | band 0 below 400 | 6.58 | +6.9 mV, stage Mtail | -2.02 | 0 | 1213 s |
+| fast_hot_high | 391.7 | 971.3 | 5.78 % | 0.167 (0.127) %/% | band 7 above 800 | 6.6 | 4.10 | -145.9 mV, dac_tail M12 | -3.03 | 0 | 1283 s |
+
+Every row of the limits holds at every point, the four passive crossings included, and the band search reaches 400 and 800 MHz on the shorted and on the settled filter everywhere. fast_wcs_hot now ends band 7 at 822.1 MHz, because the offset had slowed it most there. Over the seven points band 0 code 0 spreads by 1.78 (216.3 MHz at slow_cold to 385.5 MHz at fast_hot) and band 7 code 63 by 1.25. The plan's aims are met at fast_hot (400 MHz at code 11.7) and missed at slow_cold (800 MHz at code 55.1 against 54). The duty cycle of ck at 400 MHz is 35.5 % at fast_hot and 29.7 % at fast_hot_high (Q5, for the drawn ring's buffer). The section below is the ring before the repair.
+
 ## Ring on the V_SG/R reference, with the drawing's wiring
 
-The DAC's reference now follows V_SG/R of rppd (note on the V_SG/R reference). The ring carries the first drawn cut's wiring as estimates and has no cap_cmim on its outputs (ring page). The band plan is 1.19 a band and 34 % of fine span in the master current. This section replaces the tables below for the ring. Two crossings were added for the new reference, at the temperatures that are worst for it:
+The DAC's reference now follows V_SG/R of rppd (note on the V_SG/R reference). The ring carries the first drawn cut's wiring as estimates and has no cap_cmim on its outputs (ring page). The band plan is 1.19 a band and 34 % of fine span in the master current. This section replaced the tables below it for the ring. Two crossings were added for the new reference, at the temperatures that are worst for it:
 
 | crossing | transistors | supply | temperature | resistors, capacitors |
 |---|---|---|---|---|

@@ -63,7 +63,7 @@ Edges are REF rising edges, counted from the first one after rst_n rises for the
 | band filters released | 13 after go | 0 | 0 | 0 | 0 | 4 | 0 | 0 |
 | lock declared | 37 or later after go | 0 | 0 | 0 | 0 | P in lock | 0 | 0 |
 
-bypass_static drives the analog core's ref_bypass, which shorts the 3.4 kHz low-pass on the band DAC's reference, so it charges with the bias (about 50 ns through the bypass) and band search counts on a settled reference. With calibration, the search's first count comes 11 cycles after the release. bypass_band drives the analog core's band_bypass, which shorts the low-pass on the fine DAC's band reference (τ about 10 us), a node that moves with the band, through band search, every band move and every mode change. The bias bench releases both bypasses together 259 cycles after a 1 us supply ramp, and vtail steps by −13.1, −0.7 and −23.5 uV at typ, slow and fast within the next 0.7 us (schematic, hand runs `/work/dev/runs/z_bias_<corner>`). Once the band filter has settled, the ring runs RELEASE_RANGE slower than on the shorted filter, because the fine DAC's mirrors draw gate current through the filter's resistor (ringdac's `release_shift_lsb`, schematic, hand runs `/work/dev/runs/z_ringdac_<point>`). The band search and the first lock run on the shorted ring, and the loop follows the drift after the release.
+bypass_static drives the analog core's ref_bypass, which shorts the 3.4 kHz low-pass on the band DAC's reference, so it charges with the bias (about 50 ns through the bypass) and band search counts on a settled reference. With calibration, the search's first count comes 11 cycles after the release. bypass_band drives the analog core's band_bypass, which shorts the low-pass on the fine DAC's band reference (τ about 10 us), a node that moves with the band, through band search, every band move and every mode change. The bias bench releases both bypasses together 259 cycles after a 1 us supply ramp, and vtail steps by −13.1, −0.7 and −23.5 uV at typ, slow and fast within the next 0.7 us (schematic, hand runs `/work/dev/runs/z_bias_<corner>`). Once the band filter has settled, the ring runs 0.23 to 0.80 % (0.65 to 3.2 LSB) slower than on the shorted filter, because the fine DAC's mirrors draw gate current through the filter's resistor (ringdac's `release_shift_lsb`, schematic, hand runs `/work/dev/runs/z_ringdac_<point>`). The band search and the first lock run on the shorted ring, and the loop follows the drift after the release.
 
 Lock is declared when the agreed code stays within a window of five codes for 32 cycles without saturation. The 256 cycles of the start-up are 5.12 us. The bias bench ramps VDD from zero in 1 us with its real loads, and its three currents settle within 2 % in 18, 22 and 13 reference cycles at typ, slow and fast, and in 19 at slow process and -40 C (schematic, `benches/bias.py` run at each corner by hand). A band search adds 80 REF cycles (1.6 us) for each band searched.
 

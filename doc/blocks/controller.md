@@ -62,7 +62,7 @@ The DAC's static reference and its band reference sit behind low-pass filters, w
 
 `bypass_band` serves filtered nodes that move with the band: the fine DAC's band reference, through the analog core's band_bypass. Such a node would take tens of microseconds to follow a band change, while a relock must finish within 3 us. The bypass is high from reset through the settle and the band search, and rises again on the edge that raises hold for every go, band move (centring, failed lock and loss of lock) and relock. It falls `BAND_RELEASE` edges (8) after the loop closes, so the loop is already acquiring when the node goes back behind its filter, and it is always low in lock, since lock takes at least 32 cycles from the release. A `cal_fail` also clears it.
 
-Releasing a bypass moves the ring in two ways. The switch's charge steps it at once, by at most 24 uV on vtail, about a quarter of an LSB (bias bench by hand at typ, slow and fast). The gate current of the fine DAC's mirrors then flows through the band filter's resistor, so the released ring settles 0.23 to 0.80 % (0.6 to 3.3 LSB) slower than on the shorted filter, with a time constant of about 10 us, most at fast transistors and 125 C (ringdac's `release_shift_lsb` by hand at the corners and crossings, note on the band filter's offset). The search and the first lock therefore run on the faster, shorted ring, and the loop tracks the drift after the release. ringdac checks that the band that the search takes reaches 400 and 800 MHz on both. The band search's count starts 16 edges after the ring and reads FB two edges late, so 11 cycles (220 ns) lie between the static release and the count. The ring answers the release's step through the master's τ of about 28 ns, well within that time. Elaboration fails if `STATIC_RELEASE` leaves less than 8 cycles here, or if `BAND_RELEASE` is not between 1 and `LOCK_CYCLES` − 1.
+Releasing a bypass moves the ring in two ways. The switch's charge steps it at once, by at most 24 uV on vtail, about a quarter of an LSB (bias bench by hand at typ, slow and fast). The gate current of the fine DAC's mirrors then flows through the band filter's resistor, so the released ring settles 0.23 to 0.80 % (0.65 to 3.2 LSB) slower than on the shorted filter, with a time constant of about 10 us, most at fast transistors and 125 C (ringdac's `release_shift_lsb` by hand at the corners and crossings, note on the band filter's offset). The search and the first lock therefore run on the faster, shorted ring, and the loop tracks the drift after the release. ringdac checks that the band that the search takes reaches 400 and 800 MHz on both. The band search's count starts 16 edges after the ring and reads FB two edges late, so 11 cycles (220 ns) lie between the static release and the count. The ring answers the release's step through the master's τ of about 28 ns, well within that time. Elaboration fails if `STATIC_RELEASE` leaves less than 8 cycles here, or if `BAND_RELEASE` is not between 1 and `LOCK_CYCLES` − 1.
 
 | parameter | value | meaning |
 |---|---|---|

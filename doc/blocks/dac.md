@@ -13,23 +13,21 @@ The dac turns band[2:0], code[5:0], up and dn into the tail master current I_m, 
 | vtail | out | gate and drain of the tail master (two units of 5u by 0.5u) with its cap_cmim |
 | VDD, VSS | supply | 1.2 V |
 
-`dac_band` multiplies the 20 uA by the band factor in three mirror stages in a row. Each stage has a base leg and an extra leg that band0, band1 or band2 steers into the next diode or into a dump at the supply, so every mirror stays on. The extras give 1.196, 1.501 and 2.112 (2 fingers of 1.275u beside 13 of 1u, 22 of 1.185u beside 52 of 1u, and 62 of 2.225u beside 62 of 2u), which are 1.19 and its square and fourth power with 0.5, 6.0 and 5.3 % added for the compression in the fine DAC and the tail, so the eight bands form one geometric series in the master current. The output, 20 uA at band 0, goes into the fine DAC's reference diode.
+`dac_band` multiplies the 20 uA by the band factor in three mirror stages in a row. Each stage has a base leg and an extra leg that band0, band1 or band2 steers into the next diode or into a dump at the supply, so every mirror stays on. The extras give 1.191, 1.545 and 2.158 (2 fingers of 1.244u beside 13 of 1u, 22 of 1.2877u beside 52 of 1u, and 62 of 2.3152u beside 62 of 2u). Their product sets the range from band 0 to band 7, and each stage is trimmed against the band overlaps that it sets at fast transistors and 125 C, where the ring compresses most: band 6 to 7 for stage A, 1 to 2 and 5 to 6 for stage B, and 3 to 4 for stage C. The output, 20 uA at band 0, goes into the fine DAC's reference diode.
 
-The band step is 1.19 instead of 1.165, because the ring now goes as its tail current to about the 0.74 and its range must span more. The corrections were set on the dac bench's steps between the bands' code 0 at typ, slow and fast, where the master steps by 1.187 to 1.200 and its read copy by 1.172 to 1.185 (dac bench by hand on the schematic, run folders `/work/dev/helper_dac/final_<corner>`). Band1 takes the largest correction because the tail compresses its steps most; stage B's current also sets cascode_current, which is the likely reason but was not isolated. At slow_bcs_cold the band 3 to 4 step falls to 1.169 in the read copy (same runs), and to 1.168 at slow_cold (operating points of the dac bench's circuit, run folders `/work/dev/helper_dac/runs/fin_<corner>`), because stage C's mirrors then run at about 0.15 V less V_DS than their diode (see the paragraph on headroom).
+The factors and the fine DAC's main leg were set with ringdac at the seven corners and crossings and at fast transistors with bcs passives at 1.26 V and 125 C, after the band filter's offset was removed (note on the band filter's offset). With the filter's offset, the plan had 1.196, 1.501 and 2.112 and a main leg of 184 units. In the dac bench at typ by hand, the read copy's band steps at code 0 run from 1.172 to 1.210 and its fine span is 29.9 % at band 0 and 31.0 % at band 7 (`/work/dev/runs/f_dac_typ`). The dac bench was not run by hand at the other corners on this plan.
 
 The band1 switch is a transmission gate: M11 (NMOS, 2u) and M24 (PMOS, 4u, gate on band1_n) in parallel. stage_b sits 0.15 to 0.36 V up, and the 1u NMOS alone dropped 0.32 to 0.46 V at slow_bcs_rc (note on the DAC at the passive crossings) and 0.53 V at slow_cold with the bias core's V_SG/R reference (`/work/dev/helper_dac/runs/base_slow_cold`), which took the extra leg M10 out of saturation. The gate drops at most 11 mV over the nine corners and crossings, and M10 keeps at least 0.63 V of margin (operating points of the dac bench's circuit, run folders `/work/dev/helper_dac/runs/fin_<corner>`). The dump M12 is 2u, as M11's NMOS half; its source is VSS, where an NMOS has the full gate drive (at most 3 mV), so it needs no PMOS half.
 
-Every current source in dac_band and dac_fine keeps at least 50 mV between V_DS and V_DSAT at band 7 code 63 with up high at typ, slow, slow_cold and slow_bcs_cold; the smallest are 97, 56, 80 and 55 mV (operating points of the dac bench's circuit, run folders `/work/dev/helper_dac/runs/fin_<corner>`). Stage B and C's NMOS (M13, M14, M16) are 2u by 4u fingers instead of 0.5u by 8u, a quarter of the density, so their V_DSAT fell from 0.27 to 0.17 V at slow. The stage C cascodes M15 and M17 sit on their own gate, cascode_c, fed with 0.8 uA by M25 from stage A into a 0.5u by 5u diode (M26) over a 0.5u by 2u device in triode with its gate on cascode_c (M27): the mirrors' V_DS then rises with temperature (0.19 V at -40 C to 0.28 V at slow) where their V_DSAT is largest, while the two diodes on cascode_low gave 0.34 to 0.35 V cold, which left M17 no room under band_current. cascode_low stays as it was for the tail, whose leg currents follow it. M20 is 3.4u by 1u in two fingers, whose current falls when cold, so cascode_current stays above 0.15 V at -40 C and M20 keeps its margin. M18 and M19 are 10u, and the stage A cascodes M3 and M5 are twice as wide, so the base M2 keeps its margin at slow. The price is in the tail, which the check does not cover: at band 7 code 63 its PMOS mirror into the master (M12, M13) is 18 mV short at typ and 107 mV at slow, where cascode_current now sits 0.33 to 0.35 V up, and its up and dn cascodes (M5, M9) are 122 and 156 mV short at slow_cold and slow_bcs_cold (103 and 129 mV with the old plan on the same bias), with about a third more master current at band 7 code 63 in the new plan.
+At band 7 code 63 with up high, every current source in dac_band keeps at least 50 mV between V_DS and V_DSAT at typ, slow and slow_cold (94, 53 and 77 mV), and every one in dac_fine at typ and slow_cold (114 and 128 mV), but the fine DAC's main leg and dump leg (XM4, XM30) keep only 48 mV at slow, 2 mV short of the aim, and sit at their V_DSAT at fast and 125 C (ringdac's stack print by hand, `/work/dev/runs/z_ringdac_<point>`). Stage B and C's NMOS (M13, M14, M16) are 2u by 4u fingers instead of 0.5u by 8u, a quarter of the density, so their V_DSAT fell from 0.27 to 0.17 V at slow. The stage C cascodes M15 and M17 sit on their own gate, cascode_c, fed with 0.8 uA by M25 from stage A into a 0.5u by 5u diode (M26) over a 0.5u by 2u device in triode with its gate on cascode_c (M27): the mirrors' V_DS then rises with temperature where their V_DSAT is largest, while the two diodes on cascode_low gave 0.34 to 0.35 V cold, which left M17 no room under band_current. cascode_low stays as it was for the tail, whose leg currents follow it. M20 is 3.4u by 1u in two fingers, whose current falls when cold, so cascode_current stays above 0.15 V at -40 C and M20 keeps its margin. M18 and M19 are 10u, and the stage A cascodes M3 and M5 are twice as wide, so the base M2 keeps its margin at slow. The tail is short of the aim: at band 7 code 63 its PMOS mirror into the master (M12) is 23 mV short at typ, 103 mV at slow and 154 mV at fast and 125 C, and its up and dn cascode (M5) 120 mV at slow_cold (same runs).
 
-The input diode's gate reaches the first stage's mirrors through a low-pass of about 7 kHz, an rppd of 0.5u by 3000u (1.56 MOhm) and a cap_cmim of 100u by 100u (15 pF), so the noise of the bias core and of the input diode stays out of the loop band. A transmission gate of 2u devices shorts the resistor while ref_bypass is high, which the controller holds from reset until three REF edges after ring_rst falls, so the filter charges with the bias (a time constant of about 50 ns) and band search counts on a settled reference. The mirrors' gate leakage through the resistor leaves the filtered gate 8 to 25 uV below the diode's at slow to fast, which is a few hundredths of an LSB. The bias bench releases the bypass 131 cycles after the supply ramp and prints the step on vtail.
+The input diode's gate reaches the first stage's mirrors through a low-pass of about 3.4 kHz, an rppd of 0.5u by 6000u (3.1 MOhm) and a cap_cmim of 100u by 100u (15 pF), so the noise of the bias core and of the input diode stays out of the loop band. An NMOS switch of 2u shorts the resistor while ref_bypass is high, which the controller holds from reset until three REF edges after ring_rst falls, so the filter charges with the bias and band search counts on a settled reference. The input sits low enough for the NMOS alone. A PMOS half, which the switch had before, leaked about 0.2 nA from its drain junction into the filtered gate at 125 C and raised it by 0.27 mV with the former 1.56 MOhm. The mirrors' gate current now leaves the filtered gate 13 to 76 uV below the diode's over the corners and crossings (DC operating points by hand, `/work/dev/offset/band_f_<point>`). The bias bench releases the bypass 259 cycles after the supply ramp and prints the step on vtail.
 
-`dac_fine` mirrors the band current into a main leg of 200 units and six binary legs of 1 to 32 units, all cascoded PMOS of 1u by 10u fingers under 1u by 1u cascodes. Each binary leg is steered by NMOS switches into the sum node or into a dump node. One unit is therefore 1/200 of the band current at every band, so the 63 units add 31.5 %, and the binary weights are finger counts of one device each. The ring on current-source loads went as its tail current to about the 0.72, so the fine span and band ratio were raised from 23.5 % and 1.154 to 27.2 % and 1.165 (note on the ring on current-source loads).
+`dac_fine` mirrors the band current from a reference diode of 193 units into a main leg of 176 units and six binary legs of 1 to 32 units, all cascoded PMOS of 1u by 10u fingers under 1u by 1u cascodes. Each binary leg is steered by NMOS switches into the sum node or into a dump node. One unit is therefore 1/193 of the band current at every band, so the 63 units add 35.8 % to the main leg and the fine step is a fixed share of the band's frequency. The main leg carries 176/193 of the band current at code 0, which puts band 0 code 0 below 400 MHz at fast transistors and 125 C.
 
-The main leg and the reference diode went from 232 to 200 units with the 1.19 band step, which keeps the band overlap: the tail compresses the span as it does the band steps, so the master current spans 29.0 to 30.5 % within a band at typ, slow and fast, and its read copy 26.5 to 28.5 % (dac bench by hand on the schematic, run folders `/work/dev/helper_dac/final_<corner>`). The reference diode has the main leg's 200 units, so band 0 code 0 carries the band current as before (22.6 uA in the read copy at typ against 22.4 uA with the 232-unit legs on the same bias, `/work/dev/helper_dac/borig_typ`).
+The fingers are 1u wide instead of 0.5u at the same length, half the current density for about the same mismatch in current, because the area doubles as gm/I rises by about the square root of two. At the same current at slow, the reference diode's V_SG is then about 0.13 V lower, which band_current needs for stage C's cascodes at the larger top current, and the fine mirrors' V_DSAT falls from 0.38 to 0.29 V (operating points of the dac bench's circuit on the committed bias core, `/work/dev/helper_dac/runs/v1_slow` and `v2_slow`).
 
-The fingers are 1u wide instead of 0.5u at the same length, half the current density for about the same mismatch in current, because the area doubles as gm/I rises by about the square root of two. At the same current at slow, the reference diode's V_SG is then about 0.13 V lower, which band_current needs for stage C's cascodes at the larger top current, and the fine mirrors' V_DSAT falls from 0.38 to 0.29 V (operating points of the dac bench's circuit on the committed bias core, `/work/dev/helper_dac/runs/v1_slow` and `v2_slow`). The gates on band_quiet grow from 1795 to 3110 um2, and the bias bench's release of both bypasses still moves vtail by -19.9, -5.9 and -36.9 uV at typ, slow and fast, under a quarter of an LSB (bias bench by hand on the schematic, `/work/dev/helper_dac/biasbench_<corner>`, with the working tree's bias core).
-
-The legs' gates reach the reference diode through a second low-pass of the same rppd and cap_cmim, with the capacitor on VDD as the PMOS gates it holds, so the band mirrors' noise stays out of the loop band. Its node moves with the band, so a transmission gate of 8u devices shorts it while band_bypass is high, which the controller's bypass_band holds through band search, band moves and mode changes. At 2u the filter had not followed the band's start-up when released, and vtail moved by 153 uV; at 8u the bias bench's release of both bypasses moves it by 43.0 uV, under a quarter of an LSB (88 uV).
+The legs' gates reach the reference diode through a second low-pass, an rppd of 0.5u by 375u (195 kOhm) into a cap_cmim of 141u by 141u (30 pF) on VDD, as the PMOS gates it holds, so the band mirrors' noise stays out of the loop band. With the gates the node settles to 63 % in 9.7 us at typ. Its node moves with the band, so a transmission gate of 8u devices shorts it while band_bypass is high, which the controller's bypass_band holds through band search, band moves and mode changes. The main leg and the units hold 2,390 um2 of gate on the node, which draws 2.3 to 14 nA of gate current through the resistor at band 7 and leaves the node 0.5 to 2.7 mV above the reference diode's gate once the filter has settled (0.15 to 0.74 mV at band 0). The dump leg takes its gate from the diode's side, because its current never reaches sum. The settled ring therefore runs 0.65 to 3.2 LSB (0.23 to 0.80 %) slower than on the shorted filter, most at fast transistors and 125 C, where the gate current is largest (ringdac's `release_shift_lsb` by hand, `/work/dev/runs/z_ringdac_<point>`). The band search and the first lock run on the shorted ring, and ringdac checks that the band the search takes reaches 400 and 800 MHz in both states. The resistor is short because the offset is the gate current times the resistance, and the capacitor is as large as the band step's lag allows: after a band step at slow, 40 % of the master's step is still missing 320 ns later, against 33 % with the former 15 pF (note on the band filter's offset). The immediate step of the release, from the switches' charge, is what the bias bench prints.
 
 The dump node is held near the sum voltage, so that a leg's drain hardly moves when its bit switches. With the off side at VSS, a leg that was switched on had to charge its drain up to the sum voltage from sum itself, and every code step of several bits lengthened the ck period for about 30 ns (see the code-step note). A dump leg of 48 units, mirrored and cascoded like the binary legs, always feeds the dump, and a diode of five fingers of the sum diode's size (2u by 4u) holds it. The dump then carries 111 - code units in five fingers against 200 + code units in the sum diode's 21 (the match below was measured with the 268-unit main leg and a 64-unit dump leg), so the two current densities are equal at code 51, and the leg keeps the diode on at code 63, where no bit is off. Because the dump's current falls as the code rises, the match holds only near code 51. At typ the dump lies within 2 mV of sum from code 48 to 52 and within 20 mV from code 40 to 63, and it rises to 74 mV above sum at code 0 (band 7). The dump leaves sum's currents alone and adds 48 units to the supply current.
 
@@ -43,7 +41,7 @@ The device ratios sit about 10 % above the loop values because the master's own 
 
 ## Results
 
-The plan of 1.19 a band and 200 units was measured in the dac bench by hand on the schematic at typ, slow, fast, slow_bcs_rc and slow_bcs_cold (run folders `/work/dev/helper_dac/final_<corner>`, with the working tree's bias core and its V_SG/R reference); nothing below includes it.
+The present plan (193 and 176 units, stages of 1.191, 1.545 and 2.158) was run in the dac bench by hand at typ only: DNL of -0.019 and +0.022 LSB, alpha_up and alpha_dn of 0.244 and 0.252 at band 0, and 29.9 and 31.0 % of fine span at bands 0 and 7 in the read copy (`/work/dev/runs/f_dac_typ`). Nothing below includes it.
 
 The tables below were measured before the ring on current-source loads, with the 268-unit main leg, a band ratio of 1.154, alpha of 0.21 and a master of one unit; the DAC bench's own rows in the clean-clone CI run are in the datasheet.
 

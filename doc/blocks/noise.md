@@ -99,7 +99,7 @@ The bias core is the largest single part, although its noise reaches vtail and t
 
 ### With the reference filters
 
-The tables above are of the ring before its references were filtered. The band DAC's input and the replica's swing mirror now sit behind 7 kHz low-passes (doc/blocks/dac.md), which filter the bias core's noise on both paths alike. The model bench at typ on the netlists of commit d85f287 (run by hand, folder /work/runs/check/model_typ) gives the figures below, and the stand-alone estimate at the model's nominal loop went from 135.2 to 99.1 ps on the same ring (folders /work/runs/n13/noise_typ and /work/runs/filt/noise_typ).
+The tables above are of the ring before its references were filtered. The band DAC's input and the replica's swing mirror were then put behind 7 kHz low-passes, which filter the bias core's noise on both paths alike. The replica's mirror has since gone with its amplifier, and the DAC's filters are those of the DAC's page. The model bench at typ on the netlists of commit d85f287 (run by hand, folder /work/runs/check/model_typ) gives the figures below, and the stand-alone estimate at the model's nominal loop went from 135.2 to 99.1 ps on the same ring (folders /work/runs/n13/noise_typ and /work/runs/filt/noise_typ).
 
 | model bench figure at typ (ps rms) | before the filters (commit 9f9fdec, swing resistor 34u) | with the filters |
 |---|---|---|

@@ -35,4 +35,4 @@ With the offset gone the settled ring runs at the shorted ring's frequency, up t
 | 2: 193 units, stage A 1 % and stage C 1.5 % lower, stage B 1.25 % higher | 395.4 | 808.7 | 5.73 % |
 | 3: as 2, stage B 0.4 % and stage C 1.2 % higher (kept) | 395.4 | 820.8 | 5.64 % |
 
-The largest release after the fix is -3.3 LSB (-0.80 % of frequency) at fast transistors with wcs passives at 125 C, and -0.7 LSB at the cold points. The release no longer meets the plan's quarter of an LSB. It is tracked by the loop, and the band search row holds at every corner and crossing.
+The largest release after the fix is -3.2 LSB (-0.80 % of frequency) at fast transistors with wcs passives at 125 C, and -0.65 to -0.72 LSB at the cold points (`/work/dev/runs/z_ringdac_<point>`). The release no longer meets the plan's quarter of an LSB. It is tracked by the loop, and the band search row holds at every corner and crossing.
