@@ -51,7 +51,7 @@ The rows at the crossings of the specification's ranges run the ringdac and dete
 | pushing at a fixed code, over the five targets | at most 0.3 %/% | 0.233 | 0.181 | schematic, ringdac | met |
 | dead zone, worse sign | at most 60 ps | 47 | 29 | schematic, detector | met |
 
-The DAC's reference now follows V_SG/R of rppd, so the frequency at one band and code follows 1/(R·C). Over the three corners, these two crossings and the passive crossings at the temperatures worst for that reference, band 7 code 63 spreads by 1.27 and band 0 code 0 by 1.72, against 2.4 and 3.5 before. The schematic carries the first drawn cut's wiring as estimates on every net of the ring. The passive crossings by hand hold their rows except one: fast transistors with wcs passives at 125 C end band 7 at 791.4 MHz, which keeps `crossings_ring` listed. The stack margins (ringdac's stack print) lack the 50 mV aim at slow and the cold points. The figures, the attempts and why are in the crossings document and the note on the ring's room and pushing.
+The DAC's reference follows V_SG/R of rppd, so the frequency at one band and code follows 1/(R·C). The fine DAC's band filter leaves its node 0.5 to 2.7 mV off its source once settled, so the ring settles 0.23 to 0.80 % (0.65 to 3.2 LSB) slower than on the shorted filter on which the controller searches and locks. ringdac runs that search and checks that the chosen band reaches 400 and 800 MHz in both states, at every corner and crossing row and at fast transistors at 1.26 V and 125 C. Over the three corners, these crossings and the passive crossings at the temperatures worst for the reference, band 7 code 63 spreads by 1.25 and band 0 code 0 by 1.78 (ringdac by hand on the schematic, crossings document). The schematic carries the first drawn cut's wiring as estimates on every net of the ring. Every passive crossing holds its range, overlap, pushing and band search. The stack margins (ringdac's stack print) lack the 50 mV aim at slow and the cold points, and the fine DAC's main leg keeps 48 mV at slow. The figures, the attempts and why are in the crossings document, the note on the band filter's offset and the note on the ring's room and pushing.
 
 Three faults are planted in copies of the project by the `.ci/run` of commit cf0029b, and each is caught. Detector catch flip-flops clocked two inverters later are caught by the dead zone, an inverted band-search comparison by the controller bench, and a proportional branch of half its size in dac_tail by the smallest bandwidth (0.82 to 0.92 MHz over the corners).
 
