@@ -33,7 +33,7 @@ FIT_CODES = (0, 8, 16, 24, 32, 40, 48, 56, 63)
 CODE_BITS = ["code5", "code4", "code3", "code2", "code1", "code0"]
 SETTLE_PROBES = ["ref", "fb", "vtail", "ca_locked", "hold", "psel1", "psel0",
                  *CODE_BITS, "sat_hi", "sat_lo", "xcore.dir", "xcore.modify"]
-START_PROBES = ["ref", "fb", "hold"]
+START_PROBES = ["ref", "fb", "hold", "vtail"]
 TRANSISTOR_PROBES = ["ref", "fb", "ck", *CODE_BITS]
 TRANSISTOR_INNER = {"modify": "xpll.xcore.modify", "dir": "xpll.xcore.dir", "vtail": "xpll.vtail",
                     "qup": "xpll.xcore.xdetector.qup", "qdn": "xpll.xcore.xdetector.qdn"}
@@ -241,6 +241,7 @@ def main():
     emit("divider_delay_ps", fit.divider_delay * 1e12)
     emit("fit_step_correction_pct", (fit.step_correction - 1) * 100)
     emit("settle_step_ps", settle["step"] * 1e12)
+    emit("settle_reference_held", settle["reference_held"])
     emit("settle_locked", int(settle["locked"]))
     emit("settle_phase_worst_ps", settle["phase_worst"] * 1e12)
     emit("settle_freq_error_ppm", settle["freq_error"] * 1e6)
@@ -566,22 +567,39 @@ def analog_start(ctx, fit, preset):
     cascode gate bias (two weak-inversion diodes) tens of millivolts low. At slow that node
     recovers with a time constant of about 200 ns, and vtail with it, so the ring would still
     be about one code slow when the loop closes.
+
+    Returns the node sets to try in turn: without, then with, the V_SG/R reference's nodes.
     """
     steps = ringdac.set_code(ctx.vdd, fit.band, preset) + ["save all", "op", "print all"]
-    return bias_nodes(ctx.run("settle_op", fit_circuit(ctx) + ringdac.control(steps)))
+    values = ctx.run("settle_op", fit_circuit(ctx) + ringdac.control(steps))
+    return [bias_nodes(values), bias_nodes(values, reference=True)]
 
 
-# The V_SG/R reference's own loop (amplifier, sinks, start-up and output diode) is left to the
-# solver: with these nodes held by .ic, the settling deck's transient operating point failed
-# with the time step too small at typ, and without them it finds the same currents.
+def start_kept(data, nodes):
+    """Whether a settling deck began on the fit circuit's vtail."""
+    if data["vtail"].size == 0:
+        raise SimulationError("the settling deck wrote no vtail")
+    return abs(float(data["vtail"][0]) - nodes["vtail"]) <= START_VTAIL_TOLERANCE
+
+
+# The V_SG/R reference's own loop (amplifier, sinks, start-up and output diode) is first left
+# to the solver: with these nodes held by .ic, the settling deck's operating point missed the
+# held values at typ, and without them it finds the same currents. At slow the opposite holds
+# (the first pass of the clean-clone CI of the band filter's repair began with vtail 147 mV
+# low), so a start that does not keep vtail is run again with these nodes held as well.
 VSG_REFERENCE_NODES = {f"xbias.xcore.{node}" for node in ("a", "d", "g", "o", "pd", "pref", "s", "t", "x")}
+# vtail at time 0 of a settling deck may differ from the fit circuit's by this much at most
+START_VTAIL_TOLERANCE = 1e-3
 
 
-def bias_nodes(values):
-    """Bias and DAC node voltages of the fit circuit, named as in the settling deck."""
+def bias_nodes(values, reference=False):
+    """Bias and DAC node voltages of the fit circuit, named as in the settling deck.
+
+    reference also takes the V_SG/R reference's own nodes.
+    """
     nodes = {}
     for name, value in values.items():
-        if "#" in name or name.endswith((".dt", ".1")) or name in VSG_REFERENCE_NODES:
+        if "#" in name or name.endswith((".dt", ".1")) or (name in VSG_REFERENCE_NODES and not reference):
             continue
         if name.startswith(("xbias.", "xdac.")):
             nodes[f"xcore.{name}"] = value
@@ -671,20 +689,28 @@ def settling_run(ctx, fit):
     vdd = ctx.vdd
     preset = preset_code(fit)
     delay = start_release_delay(fit, preset)
-    nodes = analog_start(ctx, fit, preset)
+    node_sets = analog_start(ctx, fit, preset)
     first_pass = first_comparison_edge() + PHASE_ERROR + T_REF / 2
 
     def passes(step):
-        ctx.run("settle_start", settling_deck(ctx, fit, preset, nodes, delay, 0.0, first_pass,
-                                              START_PROBES, "settle_start", step))
-        data = read_table(ctx.dir / "settle_start.dat", START_PROBES)
-        ring, released = ring_events(read_vcd(ctx.dir / "settle_start.vcd"))
-        start = start_timing(data, vdd, ring, released, delay)
-        ctx.run("settle", settling_deck(ctx, fit, preset, nodes, start["release_delay"],
-                                        start["init_phase"], settling_stop(), SETTLE_PROBES, "settle",
-                                        step),
-                timeout_s=3 * 3600)
-        return start
+        for k, nodes in enumerate(node_sets):
+            ctx.run("settle_start", settling_deck(ctx, fit, preset, nodes, delay, 0.0, first_pass,
+                                                  START_PROBES, "settle_start", step))
+            data = read_table(ctx.dir / "settle_start.dat", START_PROBES)
+            if not start_kept(data, nodes):
+                continue
+            ring, released = ring_events(read_vcd(ctx.dir / "settle_start.vcd"))
+            start = start_timing(data, vdd, ring, released, delay)
+            ctx.run("settle", settling_deck(ctx, fit, preset, nodes, start["release_delay"],
+                                            start["init_phase"], settling_stop(), SETTLE_PROBES,
+                                            "settle", step),
+                    timeout_s=3 * 3600)
+            if not start_kept(read_table(ctx.dir / "settle.dat", settle_columns()), nodes):
+                continue
+            start["reference_held"] = k
+            return start
+        raise SimulationError("no settling deck began on the fit circuit's vtail, with or without "
+                              "the V_SG/R reference's nodes held")
 
     start, step = with_step_retry(ctx, passes, ("settle_start", "settle"))
     data = read_table(ctx.dir / "settle.dat", settle_columns())

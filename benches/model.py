@@ -27,8 +27,10 @@ FEED_FORWARD = {"low": 0.95, "high": 1.05}
 # Band-change lag of the DAC at slow, from ringdac runs with the band stepped at code 32: band0's
 # share of the step comes about 80 ns late and settles with 124 ns, about 200 ns of area in all.
 BAND_LAG = dict(band_lag=1.0, band_lag_time=200e-9, band_lag_bits=0b001)
-# the specification sets random jitter at typ; slow and fast are printed for information
-JITTER_CORNERS = ("typ", "slow", "fast")
+# The specification sets random jitter at typ, so the noise estimate runs there alone: at slow
+# and fast it cost about 1,900 CPU seconds of each whole CI, twice (spec check and the planted
+# proportional-branch fault), for figures that no row judges.
+JITTER_CORNERS = ("typ",)
 # the supply step runs where the jitter row is judged; elsewhere the supply figure is the static gain's
 SUPPLY_CORNER = "typ"
 

@@ -553,9 +553,20 @@ def test_bias_nodes_named_as_in_the_settling_deck():
 
     assert nodes == {"xcore.xdac.cascode_low": 0.604, "xcore.xbias.net3": 0.71, "vtail": 0.5388,
                      "iref_sw": 0.62, "xcore.iref_dac": 0.8}
+    held = loop.bias_nodes(values, reference=True)
+    assert held == {**nodes, "xcore.xbias.xcore.o": 0.69, "xcore.xbias.xcore.pref": 0.68}
     del values["xdac.cascode_low"]
     with pytest.raises(loop.SimulationError):
         loop.bias_nodes(values)
+
+
+def test_start_kept_compares_vtail_at_time_zero():
+    nodes = {"vtail": 0.3637}
+    assert loop.start_kept({"vtail": np.array([0.3641, 0.30])}, nodes)
+    assert not loop.start_kept({"vtail": np.array([0.2166, 0.3637])}, nodes)
+    assert not loop.start_kept({"vtail": np.array([0.3757, 0.3637])}, nodes)
+    with pytest.raises(loop.SimulationError):
+        loop.start_kept({"vtail": np.array([])}, nodes)
 
 
 def test_static_operating_lines_drive_band_and_preset_from_the_start():

@@ -670,8 +670,8 @@ def test_missing_or_empty_stage_netlist_fails(tmp_path):
 
 # model bench
 
-@pytest.mark.parametrize("corner, runs", [("typ", True), ("slow", True), ("fast", True), ("slow_cold", False)])
-def test_model_bench_prints_jitter_by_source_at_typ_slow_and_fast(tmp_path, monkeypatch, corner, runs):
+@pytest.mark.parametrize("corner, runs", [("typ", True), ("slow", False), ("fast", False), ("slow_cold", False)])
+def test_model_bench_prints_jitter_by_source_at_typ_alone(tmp_path, monkeypatch, corner, runs):
     import model as bench
     from rakkel.model import Parameters
 

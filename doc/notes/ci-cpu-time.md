@@ -70,6 +70,8 @@ The clean-clone `.ci/run` of commit 6abf866, alone on the machine, took 2,902 s 
 
 The clean-clone `.ci/run` of commit 1221719, alone on the machine, added the controller's flow bench (423 CPU s) and two logic cases, and took 2,520 s and 274.9 + 1.5 CPU minutes (spec check 1,752 s, faults 733 s), with the same figure in every row of the loop. Its benches of unchanged work took 7 to 14 % less CPU time than in the run of commit f4f20aa, so this run's state of the host, not a change of work, brought the wall time under 45 minutes. The 200-minute target is still missed by about a third.
 
+The `.ci/run` of commit 8ffa121 on record took 6,549 s and 717 + 3.5 CPU minutes (spec check 4,686 s, faults 1,798 s), close to CI's 120-minute stop, with its loop bench at slow stopped 9 minutes in. In its clean-clone run on this machine ringdac took 885 to 1,321 CPU s at each of six points, where it now also runs the controller's band search on the shorted and settled band filter, the loop bench 4,572 and 4,838 s at typ and fast, and the model bench 2,711 to 3,389 s, of which the noise estimate 911 to 1,565 s. The noise estimate now runs at typ alone, where its row is judged; at slow and fast it gave figures for information only, and it ran there twice in each CI, in the spec check and in the three model benches of the planted proportional-branch fault, about 3,700 CPU s in all.
+
 ## What is left
 
 The 200-minute target needed about a third less work than the configuration asked for before the balanced start; after it, about a fifth less still, and the CPU time that CI measures moves by up to a third with the load, so the target is met only with margin. The 45-minute target needs the spec check's CPU time over 8 cores, about 32 minutes, plus the faults, so it needs less work too, or the loop bench's rows ahead of the samples' rows in the limits file, which is locked. What remains is needed by a row: the settling run's 160 cycles after the loop closes (see the note on the settle window), the model fit at every corner for the bandwidth rows and their fault, and the ringdac bench at the two crossings. The ring decks themselves were looked at. Starting the count at edge 30 instead of 40 after a reset release left the ring up to 0.17 % fast at slow, band 7, code 63 (`/work/runs/settle_probe`); the balanced start above replaced that release. Driving the static code bits from ideal sources instead of kit buffers saved only 1.5 % of one deck at typ (`/work/runs/prof`), so it was not done. Two larger parts wait on the ring's control redesign: with a quiet, fast-settling control the ring runs could start earlier still, and with random jitter met, the model fault could move the jitter row, which is judged at typ alone, instead of the bandwidth row, which runs the model bench at all three corners (about 50 CPU minutes).
