@@ -12,44 +12,46 @@ Rakkel is a per-tile clock generator for IHP SG13G2 with 1.2 V sg13_lv devices. 
 
 ## Results
 
-Figures marked schematic come from transistors with junction areas and estimated wire loads. The ring has a first drawn cut of its earlier symmetric-load design, judged on its own (below); every figure of this table comes from the schematic ring on current-source loads. Figures marked model come from the phase-domain model fitted at that corner by its own block simulations. Random jitter is an estimate from .noise and the impulse sensitivity function, with the reference taken as ideal. The ring, model, detector and DAC rows come from the `.ci/run` of commit dca6dd7 in a clean clone on 8 cores, on the schematic with the drawing's wire estimates, the DAC's V_SG/R reference and the band plan of 1.19 a band and 34 % fine span. Its loop bench stopped on a transient operating point that the settling deck could not find with the V_SG/R reference's nodes held, so that run ended in error. The loop rows come from the `.ci/run` of commit aa19605, which leaves those nodes to the solver: its spec check ended OPEN with 31 of 32 items passed, the only miss, random jitter, on the pending list. It caught all 3 planted faults and passed, in 3,971 s and 376.0 + 2.3 CPU minutes. The logic and flow rows are from the `.ci/run` of commit 1221719; the controller did not change. Against the `.ci/run` of commit f4f20aa, the six ring rows that were listed are now met: the range at both crossings, the band overlap at the fast and hot crossing, and pushing at slow and at both crossings. Random jitter fell from 19.8 to 18.1 ps at typ, and relock rose from 1.24 to 2.32 us, within its row and above its 1.5 us stretch. The full tables, with every corner and the CPU time of each run, are in the [datasheet](doc/datasheet.md).
+Figures marked schematic come from transistors with junction areas and estimated wire loads. The ring has a first drawn cut of its earlier symmetric-load design, judged on its own (below); every figure of this table comes from the schematic ring on current-source loads. Figures marked model come from the phase-domain model fitted at that corner by its own block simulations. Random jitter is an estimate from .noise and the impulse sensitivity function, with the reference taken as ideal. The ring, model, detector, DAC and logic rows and the loop rows at typ and fast come from the clean-clone `.ci/run` of commit 8ffa121 on 8 cores, on the schematic with the drawing's wire estimates, the DAC's V_SG/R reference, the repaired band filter and the band plan re-cut for it (stages 1.191, 1.545 and 2.158). Its loop bench at slow stopped before its settling run, whose operating point there had not kept the fit circuit's bias and DAC nodes (the note on the settling deck's start). The loop rows at slow come from the loop bench by hand at slow after its repair, on commit 93d837f (run folder `/work/dev/runs/z_loop_slow`). Apart from those three loop rows at slow, the spec check passed every item but random jitter, which is on the pending list, and the run caught all 3 planted faults. The flow rows are from the `.ci/run` of commit 1221719; the controller did not change. Against the `.ci/run` of commit dca6dd7, random jitter rose from 18.1 to 18.8 ps at typ and relock from 2.32 to 2.56 us, within its row and above its 1.5 us stretch. The model bench now makes the noise estimate at typ alone, where its row is judged; the slow and fast jitter figures are from the run of commit 8ffa121. The full tables, with every corner and the CPU time of each run, are in the [datasheet](doc/datasheet.md).
 
 | row | limit | typ | slow | fast | source, bench | status |
 |---|---|---|---|---|---|---|
-| lowest frequency, band 0 code 0 | at most 400 MHz | 296.3 | 295.3 | 315.5 | schematic, ringdac | met |
-| highest frequency, band 7 code 63 | at least 800 MHz | 920.9 | 834.6 | 1001.0 | schematic, ringdac | met |
-| band overlap | at least 5 % | 7.97 | 7.01 | 7.96 | schematic, ringdac | met |
-| pushing at a fixed code | at most 0.3 %/% | 0.167 | 0.200 | 0.139 | schematic, ringdac | met |
+| lowest frequency, band 0 code 0 | at most 400 MHz | 283.7 | 281.0 | 304.1 | schematic, ringdac | met |
+| highest frequency, band 7 code 63 | at least 800 MHz | 936.4 | 832.3 | 1027.3 | schematic, ringdac | met |
+| band overlap | at least 5 % | 6.35 | 6.20 | 6.39 | schematic, ringdac | met |
+| pushing at a fixed code | at most 0.3 %/% | 0.163 | 0.199 | 0.140 | schematic, ringdac | met |
+| band search misses at 400 and 800 MHz, shorted and settled band filter | 0 | 0 | 0 | 0 | schematic, ringdac | met |
 | smallest bandwidth over the five points | at least 1.5 MHz | 2.02 | 1.87 | 2.03 | model, model | met |
-| largest bandwidth over the five points | at most 3 MHz | 2.48 | 2.41 | 2.44 | model, model | met |
-| smallest phase margin | at least 50 degrees | 71.5 | 68.7 | 72.7 | model, model | met |
-| longest relock to 0.5 %, presets stored at typ and 10 and 20 codes off | at most 3 us (stretch 1.5) | 2.32 | 2.22 | 1.92 | model, model | met, stretch not met |
-| random jitter, 10 kHz to 25 MHz at 800 MHz | at most 15 ps rms (stretch 10) | 18.1 | 18.4 | 18.0 | model, estimate from .noise and the impulse sensitivity function; slow and fast for information | pending |
+| largest bandwidth over the five points | at most 3 MHz | 2.49 | 2.41 | 2.44 | model, model | met |
+| smallest phase margin | at least 50 degrees | 71.1 | 68.7 | 72.7 | model, model | met |
+| longest relock to 0.5 %, presets stored at typ and 10 and 20 codes off | at most 3 us (stretch 1.5) | 2.56 | 2.06 | 2.40 | model, model | met, stretch not met |
+| random jitter, 10 kHz to 25 MHz at 800 MHz | at most 15 ps rms (stretch 10) | 18.8 | 19.0 | 18.9 | model, estimate from .noise and the impulse sensitivity function; slow and fast for information | pending |
 | dead zone, worse sign | at most 60 ps | 31 | 41 | 22 | schematic, detector | met |
-| dead zone, 8 mismatch samples | at most 60 ps | 29 to 42 | | | schematic, detector | met |
-| fine DAC step less one LSB, 8 mismatch samples | at least -0.5 LSB | -0.095 worst | | | schematic, dac | met |
+| dead zone, 8 mismatch samples | at most 60 ps | 27 to 40 | | | schematic, detector | met |
+| fine DAC step less one LSB, 8 mismatch samples | at least -0.5 LSB | -0.097 worst | | | schematic, dac | met |
 | lock at 800 MHz, typ | locked = 1 | 1 | | | schematic, loop (settling and transistor runs) | met |
-| lock at 800 MHz, every corner | locked = 1 | 1 | 1 | 1 | schematic, loop | met |
-| period jitter, noiseless ten-cycle transistor run | at most 12 ps | 9.72 | 8.85 | 9.84 | schematic, loop transistor run | met |
-| power at 800 MHz | at most 10 mW | 3.39 | | | schematic, loop transistor run | met |
-| model against the settling run, share of the 3 ns step | at most 20 % | 8.5 | 7.1 | 8.7 | model and schematic, loop | met |
-| failed cases of the controller bench and reset test | 0 | 0 | | | RTL in Icarus around the model, logic (`.ci/run` of commit 1221719) | met |
-| cases run | at least 8 | 58 | | | RTL in Icarus around the model, logic (`.ci/run` of commit 1221719) | met |
+| lock at 800 MHz, every corner | locked = 1 | 1 | 1 | 1 | schematic, loop (slow by hand) | met |
+| period jitter, noiseless ten-cycle transistor run | at most 12 ps | 9.69 | 8.72 | 10.15 | schematic, loop transistor run (slow by hand) | met |
+| power at 800 MHz | at most 10 mW | 3.40 | | | schematic, loop transistor run | met |
+| model against the settling run, share of the 3 ns step | at most 20 % | 5.6 | 8.2 | 4.7 | model and schematic, loop (slow by hand) | met |
+| failed cases of the controller bench and reset test | 0 | 0 | | | RTL in Icarus around the model, logic | met |
+| cases run | at least 8 | 58 | | | RTL in Icarus around the model, logic | met |
 | routing violations of the routed controller | 0 | 0 | | | controller through the stock OpenROAD flow, flow (`.ci/run` of commit 1221719) | met |
 | setup slack of the routed controller, 5 % derate | at least 0 ns | | +2.629 | +3.738 | routed controller, kit Liberty at 1.08 V, 125 C and 1.32 V, -40 C, RCX at one nominal corner, flow | met |
 | hold slack of the routed controller, 5 % derate | at least 0 ns | | +0.240 | +0.097 | as above, flow | met |
 
-The random jitter at typ splits into 5.1 ps from the ring's own devices, 16.6 ps from the vtail path and 5.1 ps from the replica and vbp, against the plan's budget of 8, 5 and 7 ps. The limit cycle of the model's sweep over all five points is 13.5 ps at typ and 13.9 ps at fast, at 400 MHz (N = 8, code 9), above the period-jitter limit that the loop row judges at 800 MHz; it is listed in `signoff/pending`.
+The random jitter at typ splits into 5.1 ps from the ring's own devices, 17.4 ps from the vtail path and 5.0 ps from the replica and vbp, against the plan's budget of 8, 5 and 7 ps. The limit cycle of the model's sweep over all five points is 14.4 ps at typ and 14.5 ps at fast, at 400 MHz (N = 8, band 1, code 9), above the period-jitter limit that the loop row judges at 800 MHz; it is listed in `signoff/pending`.
 
-The rows at the crossings of the specification's ranges run the ringdac and detector benches at the slow corner at -40 C and at the fast corner at 125 C and 1.14 V.
+The rows at the crossings of the specification's ranges run the ringdac and detector benches at the slow corner at -40 C and at the fast corner at 125 C and 1.14 V, and ringdac's band search also at the fast corner at 125 C and 1.26 V (clean-clone `.ci/run` of commit 8ffa121).
 
-| row | limit | slow, -40 C | fast, 125 C, 1.14 V | source, bench | status |
-|---|---|---|---|---|---|
-| lowest frequency, band 0 code 0 | at most 400 MHz | 229.2 | 393.0 | schematic, ringdac | met |
-| highest frequency, band 7 code 63 | at least 800 MHz | 822.3 | 922.2 | schematic, ringdac | met |
-| band overlap | at least 5 % | 7.80 | 5.74 | schematic, ringdac | met |
-| pushing at a fixed code, over the five targets | at most 0.3 %/% | 0.233 | 0.181 | schematic, ringdac | met |
-| dead zone, worse sign | at most 60 ps | 47 | 29 | schematic, detector | met |
+| row | limit | slow, -40 C | fast, 125 C, 1.14 V | fast, 125 C, 1.26 V | source, bench | status |
+|---|---|---|---|---|---|---|
+| lowest frequency, band 0 code 0 | at most 400 MHz | 216.3 | 385.5 | | schematic, ringdac | met |
+| highest frequency, band 7 code 63 | at least 800 MHz | 821.0 | 954.0 | | schematic, ringdac | met |
+| band overlap | at least 5 % | 6.69 | 5.65 | | schematic, ringdac | met |
+| pushing at a fixed code, over the five targets | at most 0.3 %/% | 0.233 | 0.178 | | schematic, ringdac | met |
+| band search misses at 400 and 800 MHz, shorted and settled band filter | 0 | 0 | 0 | 0 | schematic, ringdac | met |
+| dead zone, worse sign | at most 60 ps | 47 | 29 | | schematic, detector | met |
 
 The DAC's reference follows V_SG/R of rppd, so the frequency at one band and code follows 1/(R·C). The fine DAC's band filter leaves its node 0.5 to 2.7 mV off its source once settled, so the ring settles 0.23 to 0.80 % (0.65 to 3.2 LSB) slower than on the shorted filter on which the controller searches and locks. ringdac runs that search and checks that the chosen band reaches 400 and 800 MHz in both states, at every corner and crossing row and at fast transistors at 1.26 V and 125 C. Over the three corners, these crossings and the passive crossings at the temperatures worst for the reference, band 7 code 63 spreads by 1.25 and band 0 code 0 by 1.78 (ringdac by hand on the schematic, crossings document). The schematic carries the first drawn cut's wiring as estimates on every net of the ring. Every passive crossing holds its range, overlap, pushing and band search. The stack margins (ringdac's stack print) lack the 50 mV aim at slow and the cold points, and the fine DAC's main leg keeps 48 mV at slow. The figures, the attempts and why are in the crossings document, the note on the band filter's offset and the note on the ring's room and pushing.
 
@@ -73,7 +75,7 @@ make test      # pytest: measurement code, deck pieces and each bench's measurem
 make flow      # the controller through the kit's stock OpenROAD flow, in build/flow
 ```
 
-CI (`.ci/run`) checks for the tools of the machine image, runs `make test`, then runs `signoff run` whole on both configurations side by side, `signoff/rakkel.toml` (the loop, kind models) and `signoff/ring.toml` (the drawn ring, kind analog), and prints the pending list. The clean-clone `.ci/run` of commit 1221719 took 2,520 s of wall time and 276 CPU minutes on 8 cores, alone on the machine (that of commit 6abf866 2,902 s and 317 minutes, that of commit 191f32e 5,798 s and 558 minutes on a slower host), against targets of 45 minutes and 200 CPU minutes: it meets the first and misses the second (see the datasheet's CPU section and `signoff/pending`). signoff runs one bench a core, and every bench but the loop runs its ngspice at niceness 10, because the loop's chain of runs is the longest.
+CI (`.ci/run`) checks for the tools of the machine image, runs `make test`, then runs `signoff run` whole on both configurations side by side, `signoff/rakkel.toml` (the loop, kind models) and `signoff/ring.toml` (the drawn ring, kind analog), and prints the pending list. The `.ci/run` of commit 8ffa121 on record took 6,549 s of wall time and 717 CPU minutes on 8 cores, with its loop bench at slow stopped early (the clean-clone run of commit 1221719 took 2,520 s and 276 minutes), against targets of 45 minutes and 200 CPU minutes: it misses both (see the datasheet's CPU section and `signoff/pending`). signoff runs one bench a core, and every bench but the loop runs its ngspice at niceness 10, because the loop's chain of runs is the longest.
 
 ### Sign-off
 

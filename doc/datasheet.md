@@ -19,7 +19,7 @@ The IP is the analog core of `spice/rakkel.spice` with the controller of `rtl/ra
 | status[7:0] | out | the STATUS register |
 | VDD, VSS | supply | 1.2 V within 5 % |
 
-At the tile load, ck's duty cycle at half supply is 44.8 % at 400 MHz and 47.2 % at 800 MHz at typ, 45.2 and 49.4 % at slow, and 43.5 and 45.5 % at fast; at the fast and hot crossing it is 35.5 % at 400 MHz (schematic, ringdac bench in the `.ci/run` of commit dca6dd7). No row judges it; the buffer is to be sized for 45 to 55 % with the drawn ring (review row Q5).
+At the tile load, ck's duty cycle at half supply is 44.8 % at 400 MHz and 47.2 % at 800 MHz at typ, 45.2 and 49.4 % at slow, and 43.5 and 45.5 % at fast; at the fast and hot crossing it is 35.5 % at 400 MHz at 1.14 V and 29.7 % at 1.26 V (schematic, ringdac bench in the clean-clone `.ci/run` of commit 8ffa121). No row judges it; the buffer is to be sized for 45 to 55 % with the drawn ring (review row Q5).
 
 ## Registers
 
@@ -88,32 +88,33 @@ Two runs then go side by side.
 
 Before the transistor run, a short deck measures the detector's own skew, the delay between a REF edge and the divider's FB edge at which the detector sees no error (FB leaves the divider's output flip-flop with a slow edge, 252 ps at slow against 35 ps for REF). The first error is planned 60 ps past that point, on the code above the lock, with the pre-counter empty (set by .ic on the counter's latches with load low), so that a step each way falls inside the ten cycles. The scaling of the fit by a deck at the transistor run's time step removed the 0.14 % fit error that fast had shown. While both runs go, the model is fitted at the corner (`fit.corner_parameters` at N = 16, in the fit's band alone) and started from the settling run's start state. The model's fit takes the ring points and the divider's count and delay from the block fits rather than simulating them again (see the note "Block runs shared by the fit and the model"): the block fits also run their band's codes 0, 32 and 63, so the model's table needs no ring run of its own, and the model's band search, band move and start stay in that band. `model_error_pct` is the largest difference between the model's and the settling run's FB error on every REF cycle of the first 1.5 us after the loop closes, as a share of the 3 ns start error.
 
-Figures of the `.ci/run` of commit aa19605 (schematic, and model for the last two rows).
+Figures of the clean-clone `.ci/run` of commit 8ffa121 at typ and fast, and of the loop bench by hand at slow on commit 93d837f (`/work/dev/runs/z_loop_slow`), whose settling deck kept its start only with the V_SG/R reference's nodes held (see the note on the settling deck's start); schematic, and model for the last two rows.
 
 | figure | typ | slow | fast |
 |---|---|---|---|
-| block fits: band taken and fitted lock code | 7, 17.9 | 7, 46.4 | 6, 32.0 |
-| block fits: scaling by the deck at the transistor run's time step | 0.070 % | 0.078 % | 0.080 % |
-| settling run: step limit that reached the end | 90 ps | 90 ps | 80 ps |
-| settling run: first error after the loop closes, and DIR | +2.99 ns, up | +3.00 ns, up | +2.89 ns, up |
-| settling run: release to the nearest ring edge (half a period is 625 ps) | 608 ps | 618 ps | 520 ps |
-| settling run: lock declared after the loop closed | 1.32 us | 1.38 us | 1.36 us |
-| settling run: code and span over the last 80 cycles | 18, 1 | 48, 1 | 32, 1 |
-| settling run: worst FB error over the last 80 cycles | -119 ps | 136 ps | 115 ps |
-| settling run: frequency error over the last 80 cycles | -19 ppm | +133 ppm | +125 ppm |
+| block fits: band taken and fitted lock code | 7, 14.7 | 7, 47.9 | 6, 25.8 |
+| block fits: scaling by the deck at the transistor run's time step | 0.068 % | 0.078 % | 0.084 % |
+| settling run: V_SG/R reference's nodes held at the start | no | yes | no |
+| settling run: step limit that reached the end | 90 ps | 90 ps | 90 ps |
+| settling run: first error after the loop closes, and DIR | +2.88 ns, up | +2.90 ns, up | +2.96 ns, up |
+| settling run: release to the nearest ring edge (half a period is 625 ps) | 500 ps | 523 ps | 580 ps |
+| settling run: lock declared after the loop closed | 1.36 us | 1.38 us | 1.42 us |
+| settling run: code and span over the last 80 cycles | 15, 1 | 49, 0 | 26, 1 |
+| settling run: worst FB error over the last 80 cycles | -154 ps | 133 ps | -119 ps |
+| settling run: frequency error over the last 80 cycles | +34 ppm | +100 ppm | +50 ppm |
 | detector skew, REF to FB | 46.0 ps | 64.8 ps | 30.7 ps |
-| transistor run: start code | 18 | 47 | 33 |
-| transistor run: ring with hold high against the fit (`fit_error_pct`) | -0.0018 % | -0.0010 % | -0.0133 % |
-| transistor run: first FB error, planned | -123.6 ps, -106.0 ps | -135.3 ps, -124.8 ps | -119.8 ps, -90.7 ps |
-| transistor run: worst FB error | +166 ps | +142 ps | -125 ps |
+| transistor run: start code | 15 | 48 | 26 |
+| transistor run: ring with hold high against the fit (`fit_error_pct`) | +0.0025 % | -0.0001 % | -0.0167 % |
+| transistor run: first FB error, planned | -123.5 ps, -106.0 ps | -135.1 ps, -124.8 ps | -120.7 ps, -90.7 ps |
+| transistor run: worst FB error | +132 ps | +208 ps | +155 ps |
 | transistor run: code steps up and down | 1, 1 | 1, 1 | 1, 1 |
-| transistor run: MODIFY pulses, all in the right direction | 10 | 9 | 8 |
-| period jitter, peak-to-peak over the ten cycles | 9.72 ps | 8.85 ps | 9.84 ps |
-| power of the PLL at 800 MHz | 3.39 mW | 3.27 mW | 3.43 mW |
-| model against the settling run (`model_error_pct`) | 8.5 % | 7.1 % | 8.7 % |
-| model against the transistor run, not judged | 1.3 % | 2.5 % | 4.4 % |
+| transistor run: MODIFY pulses, all in the right direction | 10 | 9 | 10 |
+| period jitter, peak-to-peak over the ten cycles | 9.69 ps | 8.72 ps | 10.15 ps |
+| power of the PLL at 800 MHz | 3.40 mW | 3.27 mW | 3.44 mW |
+| model against the settling run (`model_error_pct`) | 5.6 % | 8.2 % | 4.7 % |
+| model against the transistor run, not judged | 1.2 % | 3.7 % | 1.3 % |
 
-With the wider band plan and the drawing's wire estimates, the fitted lock moved to band 7 codes 17.9, 46.4 and 32.0 at typ, slow and fast. The period jitter is 9.72, 8.85 and 9.84 ps, against 7.76, 7.74 and 7.46 ps in the `.ci/run` of commit f4f20aa. Each code is a larger step now, and the 10 % margin that the plan's widening asks for (10.8 ps) holds. Power rose from 2.78 to 3.39 mW at typ with the ring's larger current. Against the `.ci/run` of commit ca3526d, whose ring still had symmetric loads and a replica amplifier, the fitted lock moved from band 7 code 20.1, band 7 code 42.1 and band 6 code 44.2 to band 7 codes 39.6, 25.0 and 26.6, the period jitter fell from 11.03, 9.03 and 8.99 ps to 7.76, 7.74 and 7.46 ps, and the model agreement went from 7.8, 8.9 and 5.7 % to 7.5, 9.2 and 4.1 %. Both figures are sensitive to the fit at the level of a few hundredths of a percent. The transistor run's ring agrees with the fit within 0.02 % at every corner.
+With the band plan re-cut for the repaired band filter, the fitted lock moved to band 7 codes 14.7 and 47.9 at typ and slow and band 6 code 25.8 at fast, from band 7 codes 17.9, 46.4 and 32.0 in the `.ci/run` of commit aa19605. The period jitter is 9.69, 8.72 and 10.15 ps, against 9.72, 8.85 and 9.84 ps there and 7.76, 7.74 and 7.46 ps in the `.ci/run` of commit f4f20aa. Each code is a larger step now, and the 10 % margin that the plan's widening asks for (10.8 ps) holds. Power is 3.40 mW at typ, against 2.78 mW before the ring's larger current. Against the `.ci/run` of commit ca3526d, whose ring still had symmetric loads and a replica amplifier, the fitted lock moved from band 7 code 20.1, band 7 code 42.1 and band 6 code 44.2 to band 7 codes 39.6, 25.0 and 26.6, the period jitter fell from 11.03, 9.03 and 8.99 ps to 7.76, 7.74 and 7.46 ps, and the model agreement went from 7.8, 8.9 and 5.7 % to 7.5, 9.2 and 4.1 %. Both figures are sensitive to the fit at the level of a few hundredths of a percent. The transistor run's ring agrees with the fit within 0.02 % at every corner.
 
 In the `.ci/run` of commit f4f20aa the first error of the settling run lies between 169 ps (typ) and 13 ps (fast) short of the planned 3 ns. The first pass fixes the ring's phase, but the moved phase also moves the solver's time points, so the second pass does not repeat the first exactly. The model starts from the run's own first error, so the comparison is not affected.
 
@@ -123,50 +124,50 @@ At slow the model agreed with the circuit to only 26.8 % of the step in the `.ci
 
 ## Loop dynamics (model)
 
-`benches/model.py` fits the model at each corner from its own block simulations (detector, ring on its DAC with UP and DN held, neighbouring codes at each operating point, the ring's tail step with vbp free and with vbp held, and the divider) and then runs the linear part for bandwidth and phase margin, the relock sweep and the limit-cycle sweep. The limit-cycle sweep places the target at each point's lock code and also at codes 9 and 54, the ends of the window in which the controller keeps a lock without a band move (see the note "Limit cycle at the ends of the centring window"). The model and its fit are described in the document "Phase-domain model". Figures of the `.ci/run` of commit f4f20aa (model).
+`benches/model.py` fits the model at each corner from its own block simulations (detector, ring on its DAC with UP and DN held, neighbouring codes at each operating point, the ring's tail step with vbp free and with vbp held, and the divider) and then runs the linear part for bandwidth and phase margin, the relock sweep and the limit-cycle sweep. The limit-cycle sweep places the target at each point's lock code and also at codes 9 and 54, the ends of the window in which the controller keeps a lock without a band move (see the note "Limit cycle at the ends of the centring window"). The model and its fit are described in the document "Phase-domain model". Figures of the clean-clone `.ci/run` of commit 8ffa121 (model), on the repaired band filter.
 
 | figure | typ | slow | fast |
 |---|---|---|---|
-| bandwidth, smallest and largest over the five points | 2.02, 2.48 MHz | 1.87, 2.41 MHz | 2.03, 2.44 MHz |
-| phase margin, smallest | 71.5° | 68.7° | 72.7° |
-| bandwidth range and smallest phase margin with the feed-forward ratio at 0.95 and 1.05, not judged | 1.97 to 2.54 MHz, 71.3° | 1.80 to 2.49 MHz, 68.2° | 2.00 to 2.49 MHz, 72.6° |
-| relock to 0.5 %, worst of the 20 moves from presets stored at typ and 10 and 20 codes off (the row) | 2.32 us (N 8 to 12) | 2.22 us (N 8 to 12) | 1.92 us (N 8 to 10) |
-| the same, presets as stored | 0.74 us | 1.02 us | 1.46 us |
-| the same, presets 10 and 20 codes off | 2.32 us | 2.22 us | 1.92 us |
-| relock until every FB edge is within 1 ns, presets as stored, and off | 0.80, 2.32 us | 2.00, 2.32 us | 2.12, 1.68 us |
+| bandwidth, smallest and largest over the five points | 2.02, 2.49 MHz | 1.87, 2.41 MHz | 2.03, 2.44 MHz |
+| phase margin, smallest | 71.1° | 68.7° | 72.7° |
+| bandwidth range and smallest phase margin with the feed-forward ratio at 0.95 and 1.05, not judged | 1.97 to 2.55 MHz, 70.8° | 1.81 to 2.49 MHz, 68.3° | 2.00 to 2.49 MHz, 72.5° |
+| relock to 0.5 %, worst of the 20 moves from presets stored at typ and 10 and 20 codes off (the row) | 2.56 us (N 8 to 14) | 2.06 us (N 10 to 12) | 2.40 us (N 8 to 10) |
+| the same, presets as stored | 0.96 us | 1.26 us | 2.40 us |
+| the same, presets 10 and 20 codes off | 2.56 us | 2.06 us | 1.90 us |
+| relock until every FB edge is within 1 ns, presets as stored, and off | 0.78, 2.38 us | 2.14, 2.32 us | 2.22, 2.08 us |
 | relock from presets stored at the corner itself | 0.30 us | 0.32 us | 0.28 us |
-| relock with band0's share of each band step lagging by 200 ns, and to FB within 1 ns, not judged | 2.32, 2.32 us | 2.38, 3.00 us | 2.72, 2.84 us |
-| limit cycle: worst period jitter at 800 MHz, and over all five points | 7.1, 13.5 ps | 6.3, 11.9 ps | 8.2, 13.9 ps |
-| limit cycle over all five points: at the lock codes, at code 9, at code 54 | 11.2, 13.5, 11.0 ps | 9.8, 11.9, 9.9 ps | 12.9, 13.9, 11.4 ps |
-| alpha (UP, DN) | 0.197, 0.208 | 0.180, 0.192 | 0.201, 0.213 |
-| epsilon, mean | 0.328 % | 0.294 % | 0.336 % |
+| relock with band0's share of each band step lagging by 200 ns, and to FB within 1 ns, not judged | 2.32, 2.14 us | 2.06, 2.34 us | 2.40, 2.22 us |
+| limit cycle: worst period jitter at 800 MHz, and over all five points | 7.4, 14.4 ps | 6.5, 12.5 ps | 8.6, 14.5 ps |
+| limit cycle over all five points: at the lock codes, at code 9, at code 54 | 11.3, 14.4, 11.5 ps | 11.6, 12.5, 10.3 ps | 12.9, 14.5, 11.8 ps |
+| alpha (UP, DN) | 0.196, 0.208 | 0.180, 0.192 | 0.201, 0.213 |
+| epsilon, mean | 0.354 % | 0.310 % | 0.361 % |
 | MODIFY period | 10.0 ns | 10.7 ns | 8.5 ns |
 | pole of vbp's diode | 290 MHz | 357 MHz | 303 MHz |
 | ring gain, d ln f / d ln I | 0.71 | 0.65 | 0.73 |
 
-Figures of the `.ci/run` of commit dca6dd7, on the ring with the drawing's wire estimates, the V_SG/R reference and the band plan of 1.19 a band and 34 % fine span. The bandwidth over the three corners runs from 1.87 MHz (slow) to 2.48 MHz (typ), so the rows hold with 25 % of margin to the lower limit and 17 % to the upper one. The relock row holds (2.32 us against 3), but the 1.5 us stretch is now missed. The presets 10 and 20 codes off are a larger step of frequency at the wider fine span, and the slowest move, N 8 to 12, runs through two bands.
+The bandwidth over the three corners runs from 1.87 MHz (slow) to 2.49 MHz (typ), so the rows hold with 25 % of margin to the lower limit and 17 % to the upper one. The relock row holds (2.56 us against 3), and the 1.5 us stretch is missed. The presets 10 and 20 codes off are a large step of frequency at the 34 % fine span, and the slowest move, N 8 to 14 at typ, runs through several bands.
 
-Every swept code stays within two codes (span 1). The worst limit cycle over all five points is now 13.5 ps at typ and 13.9 ps at fast, at N = 8 in band 1 at code 9, against 10.3 and 10.9 ps with the narrower plan. The fine span went from 27 to 34 % for the band overlap at the fast and hot crossing, and each code is the larger step there. At 800 MHz the limit cycle is 6.3 to 8.2 ps. No row judges the model's sweep: the period-jitter row is the loop's transistor run at 800 MHz. The 12 ps of the specification is missed at 400 MHz in the model. It is listed in `signoff/pending` as `limit_cycle_all_points`.
+Every swept code stays within two codes (span 1). The worst limit cycle over all five points is 14.4 ps at typ and 14.5 ps at fast, at N = 8 in band 1 at code 9 (12.5 ps at slow, in band 2). The fine span is 34 % for the band overlap at the fast and hot crossing, and each code is the larger step at the low end of a band. At 800 MHz the limit cycle is 6.5 to 8.6 ps. No row judges the model's sweep: the period-jitter row is the loop's transistor run at 800 MHz. The 12 ps of the specification is missed at 400 MHz in the model. It is listed in `signoff/pending` as `limit_cycle_all_points`.
 
 The controller's acquisition gear drops the pre-counter to P = 1 while the code walks one way at the detector's top rate, and returns to P = 4 at the first reversal (see the note on the acquisition gear). In the `.ci/run` of commit f4f20aa the worst relock is 1.24 us at typ, on the move from N = 12 to 16 with the presets 10 and 20 codes off, and 1.22 us at fast, so every corner meets the 3 us row and the 1.5 us stretch row, which the fast corner had missed at 2.56 us in the run of commit ca3526d. At slow, three of the five presets stored at typ lie in bands that do not reach their targets, so the bench replaces them by the corner's own (`presets_replaced`). Relock until every FB edge lies within 1 ns takes longer, up to 2.74 us at typ with the presets as stored and 3.46 us with them off, and no row judges it. On a mode change that moves the band, the DAC's cascode bias dips and recovers with a time constant of about 200 ns at slow (see the note on model agreement at slow). The model does not hold that recovery, so relocks across bands may be a little longer than the model's figures. The bench also repeats the relock sweep with the band-change lag measured at slow (see the note "Band changes at the slow corner"), which the row does not judge, and its worst move takes 1.44 us, at fast.
 
 ## Random jitter (estimate)
 
-`rakkel/noise.py` estimates random jitter at the 800 MHz point from .noise and the impulse sensitivity function (37 charge kicks in one transient, and .noise of the ring's devices held at 16 instants of the cycle), with the DAC and bias noise taken by .noise at vtail and at vbp. The method is described in the document "Random jitter estimate". The reference is taken as ideal. Figures of the model bench in the `.ci/run` of commit f4f20aa (model, an estimate from .noise and the impulse sensitivity function). The row is judged at typ, where the 800 MHz point lies in band 7 at code 40 (fitted lock 39.98), at which the ring runs at 800.5 MHz. The bench also runs the estimate at slow (band 7 code 25, 799.6 MHz) and fast (band 7 code 27, 800.6 MHz) for information.
+`rakkel/noise.py` estimates random jitter at the 800 MHz point from .noise and the impulse sensitivity function (37 charge kicks in one transient, and .noise of the ring's devices held at 16 instants of the cycle), with the DAC and bias noise taken by .noise at vtail and at vbp. The method is described in the document "Random jitter estimate". The reference is taken as ideal. Figures of the model bench in the clean-clone `.ci/run` of commit 8ffa121 (model, an estimate from .noise and the impulse sensitivity function). The row is judged at typ, where the 800 MHz point lies in band 7 at code 15 (fitted lock 14.95), at which the ring runs at 800.7 MHz. That run also made the estimate at slow (band 7 code 48, 800.1 MHz) and fast (band 6 code 26, 800.2 MHz) for information; the bench now runs it at typ alone, where the row is judged, because at slow and fast it cost about 1,900 CPU seconds of each CI twice (the spec check and the planted proportional-branch fault).
 
 | source, jitter 10 kHz to 25 MHz | typ | slow | fast | budget |
 |---|---|---|---|---|
-| ring | 5.12 ps rms | 5.64 ps rms | 4.95 ps rms | 8 ps |
-| DAC and bias, through vtail and vbp | 17.3 ps rms | 17.5 ps rms | 17.3 ps rms | 8.6 ps (5 and 7 ps below) |
-| of which the vtail path | 16.6 ps rms | 16.2 ps rms | 16.9 ps rms | 5 ps |
-| of which the bias core, within the vtail path | 0.98 ps rms | 1.31 ps rms | 0.78 ps rms | |
-| of which the replica and vbp | 5.07 ps rms | 6.72 ps rms | 3.68 ps rms | 7 ps |
-| total | 18.1 ps rms | 18.4 ps rms | 18.0 ps rms | 12 ps (the row's limit is 15 ps) |
-| supply, per mV rms of white supply noise | 4.23 ps rms (3.76 from the static gain alone) | 13.5 ps rms, static gain alone | 4.02 ps rms, static gain alone | |
+| ring | 5.13 ps rms | 5.64 ps rms | 4.94 ps rms | 8 ps |
+| DAC and bias, through vtail and vbp | 18.1 ps rms | 18.1 ps rms | 18.3 ps rms | 8.6 ps (5 and 7 ps below) |
+| of which the vtail path | 17.4 ps rms | 16.8 ps rms | 17.9 ps rms | 5 ps |
+| of which the bias core, within the vtail path | 1.26 ps rms | 1.49 ps rms | 1.19 ps rms | |
+| of which the replica and vbp | 5.03 ps rms | 6.65 ps rms | 3.68 ps rms | 7 ps |
+| total | 18.8 ps rms | 19.0 ps rms | 18.9 ps rms | 12 ps (the row's limit is 15 ps) |
+| supply, per mV rms of white supply noise | 5.53 ps rms (4.34 from the static gain alone) | 6.22 ps rms, static gain alone | 3.60 ps rms, static gain alone | |
 
-The budget column is the plan's split of the 15 ps row at typ, 12 ps in all. The DAC and bias parts add as variances, not as sums. At typ the vtail path carries 91 % of their variance and vbp 9 %, and at slow vbp carries 15 %. The split within the vtail path by device was not read for this run. The ring's own part and the replica and vbp part meet their budgets at every corner, and the vtail path misses its 5 ps. The free-running ring's phase noise at 1 MHz and the supply figure below are from the `.ci/run` of commit f4f20aa. The free-running ring's phase noise at 1 MHz is -94.5 dBc/Hz at typ in the bench's noise table (-94.9 at slow and -94.4 at fast). The supply figure at typ goes through the supply step that the bench fits at its own 800 MHz point (60.2 MHz/V static, a kick of 0.101 %/%), and at slow and fast it comes from the static supply gain alone.
+The budget column is the plan's split of the 15 ps row at typ, 12 ps in all. The DAC and bias parts add as variances, not as sums. At typ the vtail path carries 92 % of their variance and vbp 8 %, and at slow vbp carries 13 %. The split within the vtail path by device was not read for this run. The ring's own part and the replica and vbp part meet their budgets at every corner, and the vtail path misses its 5 ps. The free-running ring's phase noise at 1 MHz is -95.9 dBc/Hz at typ in the bench's noise table (-95.8 at slow and -96.1 at fast). The supply figure at typ goes through the supply step that the bench fits at its own 800 MHz point (72.6 MHz/V static, a kick of 0.590 %/%), and at slow and fast it comes from the static supply gain alone.
 
-The rows above are from the `.ci/run` of commit dca6dd7, on the ring with the drawing's wire estimates, the V_SG/R reference and the tails and master at a quarter of their former density; the supply row below them is from the earlier run named in the note on the supply step. Against the `.ci/run` of commit f4f20aa (19.8 ps at typ), the ring's own part fell from 6.3 to 5.1 ps with more current in the ring, and the vtail path's from 18.7 to 16.6 ps, while the replica and vbp part rose from 1.0 to 5.1 ps. Against the `.ci/run` of commit ca3526d, on the symmetric-load ring with its replica amplifier, the total at typ fell from 82.8 to 19.8 ps, the replica and vbp part from 63.8 to 1.0 ps and the ring's own part from 18.2 to 6.3 ps.
+Against the `.ci/run` of commit dca6dd7 (18.1 ps at typ), the total rose by 0.7 ps at typ: the 800 MHz point moved to code 15 with the band plan re-cut for the repaired band filter, and the vtail path's part rose from 16.6 to 17.4 ps. The cause of that rise was not analysed. Against the `.ci/run` of commit f4f20aa (19.8 ps at typ), the ring's own part fell from 6.3 to 5.1 ps with more current in the ring, and the vtail path's from 18.7 to 16.6 ps, while the replica and vbp part rose from 1.0 to 5.1 ps. Against the `.ci/run` of commit ca3526d, on the symmetric-load ring with its replica amplifier, the total at typ fell from 82.8 to 19.8 ps, the replica and vbp part from 63.8 to 1.0 ps and the ring's own part from 18.2 to 6.3 ps.
 
 The total misses its row and its stretch row and is listed in `signoff/pending`. The plot below was made from the typ table of the `.ci/run` of commit f4f20aa with `doc/plots/phase_noise.py` (model, an estimate from .noise and the impulse sensitivity function).
 
@@ -227,20 +228,22 @@ On the ring with the drawing's wire estimates and the V_SG/R reference, hand run
 
 The crossings of the specification's ranges (slow and cold, fast and hot at low supply, and the passives against the transistors) were run once for every block bench on the earlier ring, and are in the document "Crossings of the specification's ranges". The detector and counter work at all four.
 
-Signoff also runs the ringdac and detector benches at two of the crossings: slow transistors and wcs passives at 1.14 V and -40 C, and fast transistors and bcs passives at 1.14 V and 125 C. Figures of the `.ci/run` of commit dca6dd7 (schematic with the drawing's wire estimates):
+Signoff also runs the ringdac and detector benches at two of the crossings, slow transistors and wcs passives at 1.14 V and -40 C and fast transistors and bcs passives at 1.14 V and 125 C, and ringdac alone at fast transistors and bcs passives at 1.26 V and 125 C, where only the band search is judged. Figures of the clean-clone `.ci/run` of commit 8ffa121 (schematic with the drawing's wire estimates):
 
-| figure | limit | slow, -40 C | fast, 125 C, 1.14 V |
-|---|---|---|---|
-| band 0 code 0 | at most 400 MHz | 229.2 MHz | 393.0 MHz |
-| band 7 code 63 | at least 800 MHz | 822.3 MHz | 922.2 MHz |
-| band overlap | at least 5 % | 7.80 % | 5.74 % |
-| pushing over the five targets | at most 0.3 %/% | 0.233 %/% | 0.181 %/% |
-| stage gain at band 7 code 63 | | 9.06 | 4.17 |
-| smallest stack margin at band 7 code 63, up on, not judged | | -120.6 mV | -140.8 mV |
-| duty cycle of ck at 400 and 800 MHz, not judged | | 48.3 %, 50.4 % | 35.5 %, 43.6 % |
-| dead zone, worse sign | at most 60 ps | 47 ps | 29 ps |
+| figure | limit | slow, -40 C | fast, 125 C, 1.14 V | fast, 125 C, 1.26 V |
+|---|---|---|---|---|
+| band 0 code 0 | at most 400 MHz | 216.3 MHz | 385.5 MHz | 391.7 MHz, not judged |
+| band 7 code 63 | at least 800 MHz | 821.0 MHz | 954.0 MHz | 971.3 MHz, not judged |
+| band overlap | at least 5 % | 6.69 % | 5.65 % | 5.78 %, not judged |
+| pushing over the five targets | at most 0.3 %/% | 0.233 %/% | 0.178 %/% | 0.167 %/%, not judged |
+| band search misses at 400 and 800 MHz, shorted and settled | 0 | 0 | 0 | 0 |
+| settled release shift at band 7 code 32, not judged | | -0.72 LSB | -3.01 LSB | -3.03 LSB |
+| stage gain at band 7 code 63 | | 9.05 | 4.15 | 4.10 |
+| smallest stack margin at band 7 code 63, up on, not judged | | -120.2 mV (dac_tail XM5) | -153.9 mV (dac_tail XM12) | -145.9 mV (dac_tail XM12) |
+| duty cycle of ck at 400 and 800 MHz, not judged | | 48.3 %, 50.4 % | 35.5 %, 43.6 % | 29.7 %, 40.2 % |
+| dead zone, worse sign | at most 60 ps | 47 ps | 29 ps | not run |
 
-The DAC's reference follows V_SG/R of rppd, so the frequency at one band and code follows 1/(R·C). Over the three corners, these two crossings and the passive crossings at -40 C with bcs passives and at 125 C with wcs passives (all at 1.14 V), band 7 code 63 spreads by 1.27 and band 0 code 0 by 1.72, against 2.4 and 3.5 in the `.ci/run` of commit f4f20aa. The passive crossings, run by hand, are in the document "Crossings of the specification's ranges".
+The DAC's reference follows V_SG/R of rppd, so the frequency at one band and code follows 1/(R·C). Over the three corners, these crossings and the passive crossings at the temperatures worst for the reference, band 7 code 63 spreads by 1.25 and band 0 code 0 by 1.78 (ringdac by hand on the schematic, document "Crossings of the specification's ranges"). The passive crossings, run by hand, are in the document "Crossings of the specification's ranges".
 
 ## CPU time
 
@@ -291,7 +294,9 @@ CPU seconds of each bench in the `.ci/run` of commit f4f20aa, at one bench a cor
 | ring, extracted (ring configuration) | 31 | 30 | 33 | |
 | planted faults | | | | detector 81 (typ), 60 (slow), 68 (fast); logic 222; the proportional-branch fault's model benches did not run |
 
-The model bench runs the noise estimate at every corner, and at typ it also runs the supply step, which took 231 s of its noise step.
+In these runs the model bench ran the noise estimate at every corner, and at typ it also ran the supply step, which took 231 s of its noise step. It now runs the estimate at typ alone.
+
+The `.ci/run` of commit 8ffa121 on record took 6,549 s (spec check 4,686 s, faults 1,798 s) and 717.2 + 3.5 CPU minutes, with its loop bench at slow stopped 9 minutes in (see the note on the settling deck's start). In the clean-clone run of the same commit on this machine its benches printed these CPU seconds: ringdac 1,300, 1,242 and 1,321 at typ, slow and fast and 1,282, 974 and 885 at the three crossings, of which the band search on the shorted filter and its ends are 12 of each point's 39 transients; model 3,389, 2,711 and 2,837, of which the noise estimate 1,565, 911 and 947; loop 4,572 at typ and 4,838 at fast (settling run 2,019 and 2,048, transistor run 1,497 and 1,522); detector 119 to 159 a run over 13 runs; dac 153 to 203 a sample; logic 310; flow 1,119. Against the run of commit aa19605 (378 CPU minutes), the whole nearly doubled; the runs that grew were not compared bench by bench.
 
 The project's own block benches took the following CPU seconds in their last runs.
 
