@@ -705,15 +705,15 @@ def settling_run(ctx, fit):
                                             start["init_phase"], settling_stop(), SETTLE_PROBES,
                                             "settle", step),
                     timeout_s=3 * 3600)
-            if not start_kept(read_table(ctx.dir / "settle.dat", settle_columns()), nodes):
+            data = read_table(ctx.dir / "settle.dat", settle_columns())
+            if not start_kept(data, nodes):
                 continue
             start["reference_held"] = k
-            return start
+            return start, data
         raise SimulationError("no settling deck began on the fit circuit's vtail, with or without "
                               "the V_SG/R reference's nodes held")
 
-    start, step = with_step_retry(ctx, passes, ("settle_start", "settle"))
-    data = read_table(ctx.dir / "settle.dat", settle_columns())
+    (start, data), step = with_step_retry(ctx, passes, ("settle_start", "settle"))
     data["_vdd"] = vdd
     result = judge_settling(data, vdd)
     ring, released = ring_events(read_vcd(ctx.dir / "settle.vcd"))
