@@ -466,3 +466,8 @@ Findings after the tracking change
      - high
      - 195 kOhm filter, dump leg ahead of it, band plan re-cut.
      - ``ringdac``'s ``band_search`` rows.
+   * - G2
+     - Period-jitter figures named no P in lock (P = 4 fails at 800 MHz) and claimed a margin from one lock position.
+     - medium
+     - Figures name P = 16; the margin holds in these runs only.
+     - ``loop`` transistor run.

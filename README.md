@@ -31,7 +31,7 @@ Figures marked schematic come from transistors with junction areas and estimated
 | fine DAC step less one LSB, 8 mismatch samples | at least -0.5 LSB | -0.097 worst | | | schematic, dac | met |
 | lock at 800 MHz, typ | locked = 1 | 1 | | | schematic, loop (settling and transistor runs) | met |
 | lock at 800 MHz, every corner | locked = 1 | 1 | 1 | 1 | schematic, loop (slow by hand) | met |
-| period jitter, noiseless ten-cycle transistor run | at most 12 ps | 9.69 | 8.72 | 10.15 | schematic, loop transistor run (slow by hand) | met |
+| period jitter with P = 16, noiseless ten-cycle transistor run | at most 12 ps | 9.69 | 8.72 | 10.15 | schematic, loop transistor run (slow by hand) | met |
 | power at 800 MHz | at most 10 mW | 3.40 | | | schematic, loop transistor run | met |
 | model against the settling run, share of the 3 ns step | at most 20 % | 5.6 | 8.2 | 4.7 | model and schematic, loop (slow by hand) | met |
 | failed cases of the controller bench and reset test | 0 | 0 | | | RTL in Icarus around the model, logic | met |

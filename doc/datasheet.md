@@ -36,7 +36,7 @@ A write is taken on the REF edge at which reg_write is high. Addresses 7 to 15 r
 | | | 3 | go, cleared when taken | 0 |
 | | | 4 | calibrate, cleared when taken | strap_calibrate |
 | | | 5 | auto band | strap_auto_band |
-| | | 7:6 | P in lock (01: 4, 10: 16) | strap_p_lock |
+| | | 7:6 | P in lock (10: 16, which the period-jitter figures use; 01: 4, which fails the 12 ps period-jitter limit at 800 MHz) | strap_p_lock |
 | 6 | STATUS, read only | 0 | lock | 0 |
 | | | 1 | loss of lock, held until the next go | 0 |
 | | | 2 | busy | 1 |
@@ -109,12 +109,14 @@ Figures of the clean-clone `.ci/run` of commit 8ffa121 at typ and fast, and of t
 | transistor run: worst FB error | +132 ps | +208 ps | +155 ps |
 | transistor run: code steps up and down | 1, 1 | 1, 1 | 1, 1 |
 | transistor run: MODIFY pulses, all in the right direction | 10 | 9 | 10 |
-| period jitter, peak-to-peak over the ten cycles | 9.69 ps | 8.72 ps | 10.15 ps |
+| period jitter with P = 16, peak-to-peak over the ten cycles | 9.69 ps | 8.72 ps | 10.15 ps |
 | power of the PLL at 800 MHz | 3.40 mW | 3.27 mW | 3.44 mW |
 | model against the settling run (`model_error_pct`) | 5.6 % | 8.2 % | 4.7 % |
 | model against the transistor run, not judged | 1.2 % | 3.7 % | 1.3 % |
 
-With the band plan re-cut for the repaired band filter, the fitted lock moved to band 7 codes 14.7 and 47.9 at typ and slow and band 6 code 25.8 at fast, from band 7 codes 17.9, 46.4 and 32.0 in the `.ci/run` of commit aa19605. The period jitter is 9.69, 8.72 and 10.15 ps, against 9.72, 8.85 and 9.84 ps there and 7.76, 7.74 and 7.46 ps in the `.ci/run` of commit f4f20aa. Each code is a larger step now, and the 10 % margin that the plan's widening asks for (10.8 ps) holds. Power is 3.40 mW at typ, against 2.78 mW before the ring's larger current. Against the `.ci/run` of commit ca3526d, whose ring still had symmetric loads and a replica amplifier, the fitted lock moved from band 7 code 20.1, band 7 code 42.1 and band 6 code 44.2 to band 7 codes 39.6, 25.0 and 26.6, the period jitter fell from 11.03, 9.03 and 8.99 ps to 7.76, 7.74 and 7.46 ps, and the model agreement went from 7.8, 8.9 and 5.7 % to 7.5, 9.2 and 4.1 %. Both figures are sensitive to the fit at the level of a few hundredths of a percent. The transistor run's ring agrees with the fit within 0.02 % at every corner.
+The limit cycle's period jitter depends on where the target falls between two codes, so these ten-cycle figures from one lock position are not its worst case.
+
+With the band plan re-cut for the repaired band filter, the fitted lock moved to band 7 codes 14.7 and 47.9 at typ and slow and band 6 code 25.8 at fast, from band 7 codes 17.9, 46.4 and 32.0 in the `.ci/run` of commit aa19605. The period jitter is 9.69, 8.72 and 10.15 ps, against 9.72, 8.85 and 9.84 ps there and 7.76, 7.74 and 7.46 ps in the `.ci/run` of commit f4f20aa. Each code is a larger step now, and the 10 % margin that the plan's widening asks for (10.8 ps) holds in these runs. Power is 3.40 mW at typ, against 2.78 mW before the ring's larger current. Against the `.ci/run` of commit ca3526d, whose ring still had symmetric loads and a replica amplifier, the fitted lock moved from band 7 code 20.1, band 7 code 42.1 and band 6 code 44.2 to band 7 codes 39.6, 25.0 and 26.6, the period jitter fell from 11.03, 9.03 and 8.99 ps to 7.76, 7.74 and 7.46 ps, and the model agreement went from 7.8, 8.9 and 5.7 % to 7.5, 9.2 and 4.1 %. Both figures are sensitive to the fit at the level of a few hundredths of a percent. The transistor run's ring agrees with the fit within 0.02 % at every corner.
 
 In the `.ci/run` of commit f4f20aa the first error of the settling run lies between 169 ps (typ) and 13 ps (fast) short of the planned 3 ns. The first pass fixes the ring's phase, but the moved phase also moves the solver's time points, so the second pass does not repeat the first exactly. The model starts from the run's own first error, so the comparison is not affected.
 
