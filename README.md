@@ -75,7 +75,7 @@ make test      # pytest: measurement code, deck pieces and each bench's measurem
 make flow      # the controller through the kit's stock OpenROAD flow, in build/flow
 ```
 
-CI (`.ci/run`) checks for the tools of the machine image, runs `make test`, then runs `signoff run` whole on both configurations side by side, `signoff/rakkel.toml` (the loop, kind models) and `signoff/ring.toml` (the drawn ring, kind analog), and prints the pending list. The clean-clone `.ci/run` of commit 268616a took 5,704 s of wall time and 664 CPU minutes on 8 cores, alone on the machine, with every loop row at every corner run and the same figures as above (that of commit 1221719 took 2,520 s and 276 minutes), against targets of 45 minutes and 200 CPU minutes: it misses both (see the datasheet's CPU section and `signoff/pending`). signoff runs one bench a core, and every bench but the loop runs its ngspice at niceness 10, because the loop's chain of runs is the longest.
+CI (`.ci/run`) checks for the tools of the machine image, runs `make test`, then runs `signoff run` whole on both configurations side by side, `signoff/rakkel.toml` (the loop, kind models) and `signoff/ring.toml` (the drawn ring, kind analog), and prints the pending list. The clean-clone `.ci/run` of commit 268616a took 5,704 s of wall time and 664 CPU minutes on 8 cores, alone on the machine, with every loop row at every corner run and the same loop figures as above (that of commit 1221719 took 2,520 s and 276 minutes), against targets of 45 minutes and 200 CPU minutes: it misses both (see the datasheet's CPU section and `signoff/pending`). signoff runs one bench a core, and every bench but the loop runs its ngspice at niceness 10, because the loop's chain of runs is the longest.
 
 ### Sign-off
 

@@ -298,7 +298,7 @@ CPU seconds of each bench in the `.ci/run` of commit f4f20aa, at one bench a cor
 
 In these runs the model bench ran the noise estimate at every corner, and at typ it also ran the supply step, which took 231 s of its noise step. It now runs the estimate at typ alone.
 
-The `.ci/run` of commit 8ffa121 on record took 6,549 s (spec check 4,686 s, faults 1,798 s) and 717.2 + 3.5 CPU minutes, with its loop bench at slow stopped 9 minutes in (see the note on the settling deck's start). In the clean-clone run of the same commit on this machine its benches printed these CPU seconds: ringdac 1,300, 1,242 and 1,321 at typ, slow and fast and 1,282, 974 and 885 at the three crossings, of which the band search on the shorted filter and its ends are 12 of each point's 39 transients; model 3,389, 2,711 and 2,837, of which the noise estimate 1,565, 911 and 947; loop 4,572 at typ and 4,838 at fast (settling run 2,019 and 2,048, transistor run 1,497 and 1,522); detector 119 to 159 a run over 13 runs; dac 153 to 203 a sample; logic 310; flow 1,119. Against the run of commit aa19605 (378 CPU minutes), the whole nearly doubled; the runs that grew were not compared bench by bench. The clean-clone `.ci/run` of commit b7aab77, alone on the machine, with the settling deck's start check and the noise estimate at typ alone, ran the loop bench at all three corners (slow 4,523 CPU s, with the V_SG/R reference's nodes held) and took 5,678 s (spec check 4,331 s, faults 1,272 s) and 655.2 + 3.2 CPU minutes, with the figures of the tables above in every judged row, SIGNOFF OPEN for both configurations and all 3 faults caught. The clean-clone run of commit d85758b failed after 5,622 s: signoff stopped the detector bench at slow and -40 C at its 20-minute time-out beside the loop bench (note on parallel runs and time-outs). That of commit 268616a, with the detector's time-out at 70 minutes, took 5,704 s (spec check 4,354 s, faults 1,279 s) and 660.7 + 3.2 CPU minutes, with the same figures in every judged row; the detector took 19 minutes there at slow and -40 C.
+The `.ci/run` of commit 8ffa121 on record took 6,549 s (spec check 4,686 s, faults 1,798 s) and 717.2 + 3.5 CPU minutes, with its loop bench at slow stopped 9 minutes in (see the note on the settling deck's start). In the clean-clone run of the same commit on this machine its benches printed these CPU seconds: ringdac 1,300, 1,242 and 1,321 at typ, slow and fast and 1,282, 974 and 885 at the three crossings, of which the band search on the shorted filter and its ends are 12 of each point's 39 transients; model 3,389, 2,711 and 2,837, of which the noise estimate 1,565, 911 and 947; loop 4,572 at typ and 4,838 at fast (settling run 2,019 and 2,048, transistor run 1,497 and 1,522); detector 119 to 159 a run over 13 runs; dac 153 to 203 a sample; logic 310; flow 1,119. Against the run of commit aa19605 (378 CPU minutes), the whole nearly doubled; the runs that grew were not compared bench by bench. The clean-clone `.ci/run` of commit b7aab77, alone on the machine, with the settling deck's start check and the noise estimate at typ alone, ran the loop bench at all three corners (slow 4,523 CPU s, with the V_SG/R reference's nodes held) and took 5,678 s (spec check 4,331 s, faults 1,272 s) and 655.2 + 3.2 CPU minutes, with the figures of the tables above in every judged row, SIGNOFF OPEN for both configurations and all 3 faults caught. The clean-clone run of commit d85758b failed after 5,622 s: signoff stopped the detector bench at slow and -40 C at its 20-minute time-out beside the loop bench (note on parallel runs and time-outs). That of commit 268616a, with the detector's time-out at 70 minutes, took 5,704 s (spec check 4,354 s, faults 1,279 s) and 660.7 + 3.2 CPU minutes, with the same loop figures as the Loop runs table at all three corners, the same detector figures at slow and -40 C as the hand run, and no other row compared; the detector took 19 minutes there at slow and -40 C.
 
 The project's own block benches took the following CPU seconds in their last runs.
 

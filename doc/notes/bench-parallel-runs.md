@@ -27,7 +27,7 @@ Each `[[bench]]` in `signoff/rakkel.toml` has `minutes` of at least three times 
 | loop | 35 | under 100 | 300 |
 | logic | 1.5 | about 6 | 20 |
 
-The detector's and DAC's ngspice runs are niced (`niceness` in `rakkel/spice.py`), and the loop bench's are not. In the clean-clone `.ci/run` of commit d85758b the detector's run at slow and -40 C started three minutes after the three loop benches and was stopped at its time-out of 20 minutes in its last deck, so the spec check failed with no dead-zone figure for that crossing. Alone on the machine the same bench at the same corner took 1.9 minutes (111 CPU seconds, dead zone 47 ps, hand run `/work/dev/runs/det_slowcold`, schematic), and the first of its decks took 16 s there against 5 minutes in that CI. Beside the loop's runs it gets a small share of a core, so its wall time follows the loop's and not its own work. The detector's time-out is now 70 minutes, three times the 21 minutes seen, and the DAC's 40, since its samples are niced the same way and took up to 4 minutes in that run with the loop only starting.
+The detector's and DAC's ngspice runs are niced (`niceness` in `rakkel/spice.py`), and the loop bench's are not. In the clean-clone `.ci/run` of commit d85758b the detector's run at slow and -40 C started three minutes after the three loop benches and was stopped at its time-out of 20 minutes in its last deck, so the spec check failed with no dead-zone figure for that crossing. Alone on the machine the same bench at the same corner took 1.9 minutes (111 CPU seconds, dead zone 47 ps, hand run `/work/dev/runs/det_slowcold`, schematic), and the first of its decks took 16 s there against 5 minutes in that CI. Beside the loop's runs it gets a small share of a core, so its wall time follows the loop's and not its own work. The detector's time-out is now 70 minutes, over three times the 20 minutes at which it was stopped (19 minutes to its end in the `.ci/run` of commit 268616a), and the DAC's 40, since its samples are niced the same way and took up to 4 minutes in that run with the loop only starting.
 
 On 2 cores a bench runs one deck at a time, so its wall time there is close to its CPU time (7.5 minutes for ringdac, 16 for model at typ, 35 for loop), well inside these.
 
