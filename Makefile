@@ -8,7 +8,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists cosim test signoff loop blocks plots clean layout flow
+.PHONY: all netlists cosim test signoff loop lock-turn blocks plots clean layout flow
 
 all: netlists cosim layout
 
@@ -39,6 +39,13 @@ signoff: all $(PYTHON_STAMP)
 
 loop: all $(PYTHON_STAMP)
 	signoff sim signoff/rakkel.toml loop --corner typ
+
+# whole PLL and controller on transistors from power-up through lock and its first turns,
+# too long for CI (TURN_CORNER=fast|typ|slow)
+TURN_CORNER ?= fast
+lock-turn: netlists $(PYTHON_STAMP)
+	$(MAKE) -C cosim turn
+	RAKKEL_CORNER=$(TURN_CORNER) RAKKEL_RUN=build/lock_turn-$(TURN_CORNER) $(PYTHON) benches/lock_turn.py
 
 # controller through the kit's stock OpenROAD flow, in build/flow
 flow: $(PYTHON_STAMP)

@@ -7,10 +7,14 @@ SOURCES := $(ROOT)/rtl/rakkel_ctrl.sv $(ROOT)/rtl/rakkel_ctrl_cosim.sv
 # product build and the loop bench's short-settle build
 PARAMETERS_cosim :=
 PARAMETERS_loop := -GSETTLE_CYCLES=8
+# run from power-up through lock, built by make lock-turn alone
+PARAMETERS_turn := -GSETTLE_CYCLES=96
 
-.PHONY: all clean
+.PHONY: all turn clean
 
 all: $(BUILD)/rakkel_ctrl_cosim.so $(BUILD)/rakkel_ctrl_loop.so
+
+turn: $(BUILD)/rakkel_ctrl_turn.so
 
 # vlnggen names its output after the first argument ending in .v and writes
 # it to the current folder, so the wrapper is linked in as a .v file and each

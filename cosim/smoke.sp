@@ -74,7 +74,8 @@ ACTRL [ref_d rst_d fb_d sat_hi_d sat_lo_d
 + msel2_d msel1_d msel0_d band2_d band1_d band0_d
 + preset5_d preset4_d preset3_d preset2_d preset1_d preset0_d
 + locked_d fb_active_d
-+ code_seen5_d code_seen4_d code_seen3_d code_seen2_d code_seen1_d code_seen0_d]
++ code_seen5_d code_seen4_d code_seen3_d code_seen2_d code_seen1_d code_seen0_d
++ bypass_static_d bypass_band_d]
 + null controller
 * delay stands in for the clock-to-output time of the synthesised flops
 .model controller d_cosim simulation="@LIBRARY@" delay=100p

@@ -9,6 +9,8 @@ from .spice import ROOT
 CONTROLLER_LIBRARY = ROOT / "build/cosim/rakkel_ctrl_cosim.so"
 # same controller with an 8-cycle settle, for decks that start with the bias settled
 CONTROLLER_LOOP_LIBRARY = ROOT / "build/cosim/rakkel_ctrl_loop.so"
+# and with a 96-cycle settle, for the run from power-up through lock
+CONTROLLER_TURN_LIBRARY = ROOT / "build/cosim/rakkel_ctrl_turn.so"
 
 # fitted divider's output: bridge ramp, and the kit buffer's delay into the detector (typ)
 FB_RAMP = 10e-12
@@ -23,7 +25,7 @@ CONTROLLER_OUTPUTS = ["ring_rst", "div_rst", "load", "hold", "psel1", "psel0",
                       "preset5", "preset4", "preset3", "preset2", "preset1", "preset0",
                       "locked", "fb_active",
                       "code_seen5", "code_seen4", "code_seen3", "code_seen2",
-                      "code_seen1", "code_seen0"]
+                      "code_seen1", "code_seen0", "bypass_static", "bypass_band"]
 # outputs that drive the PLL, each through a kit buffer
 DRIVEN = CONTROLLER_OUTPUTS[:18]
 

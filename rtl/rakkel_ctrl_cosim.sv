@@ -7,7 +7,7 @@ module rakkel_ctrl_cosim #(
     parameter int SETTLE_CYCLES = 256
 ) (
     input  logic [24:0] din,
-    output logic [25:0] dout
+    output logic [27:0] dout
 );
 
     /* verilator lint_off PINCONNECTEMPTY */
@@ -31,20 +31,19 @@ module rakkel_ctrl_cosim #(
         .reg_write       (1'b0),
         .reg_read_data   (),
         .status          (),
-        // the circuit's filters are not in the loop's netlist yet
-        .bypass_static   (),
-        .bypass_band     (),
-        .ring_rst        (dout[25]),
-        .div_rst         (dout[24]),
-        .load            (dout[23]),
-        .hold            (dout[22]),
-        .psel            (dout[21:20]),
-        .msel            (dout[19:17]),
-        .band            (dout[16:14]),
-        .preset          (dout[13:8]),
-        .locked          (dout[7]),
-        .fb_active       (dout[6]),
-        .code_seen       (dout[5:0])
+        .ring_rst        (dout[27]),
+        .div_rst         (dout[26]),
+        .load            (dout[25]),
+        .hold            (dout[24]),
+        .psel            (dout[23:22]),
+        .msel            (dout[21:19]),
+        .band            (dout[18:16]),
+        .preset          (dout[15:10]),
+        .locked          (dout[9]),
+        .fb_active       (dout[8]),
+        .code_seen       (dout[7:2]),
+        .bypass_static   (dout[1]),
+        .bypass_band     (dout[0])
     );
     /* verilator lint_on PINCONNECTEMPTY */
 

@@ -1,10 +1,10 @@
 # Controller in ngspice through d_cosim
 
-The controller joins an ngspice transient as an XSPICE `d_cosim` instance running a Verilator model of `rtl/rakkel_ctrl.sv`. vlnggen reorders the ports of the top module, so the wrapper `rtl/rakkel_ctrl_cosim.sv` packs every input into `din[24:0]` and every output into `dout[25:0]`. The wrapper passes OP0 and P in lock to the controller's straps and ties auto band and calibrate low, so the controller runs OP0 after reset with no band search and no band moves. Its register port is tied off, and STATUS, the read data and both filter bypasses are left unconnected. The circuit's filters are not in the loop's netlist yet.
+The controller joins an ngspice transient as an XSPICE `d_cosim` instance running a Verilator model of `rtl/rakkel_ctrl.sv`. vlnggen reorders the ports of the top module, so the wrapper `rtl/rakkel_ctrl_cosim.sv` packs every input into `din[24:0]` and every output into `dout[27:0]`. The wrapper passes OP0 and P in lock to the controller's straps and ties auto band and calibrate low, so the controller runs OP0 after reset with no band search and no band moves. Its register port is tied off, and STATUS and the read data are left unconnected. Both filter bypasses come out at the bottom of `dout`, where the run from power-up (`make lock-turn`) drives the core's ref_bypass and band_bypass from them. The loop bench's settling and transistor runs leave them unused and hold both filters charged from the operating point.
 
 ## Bit order
 
-d_cosim maps the first node of each XSPICE vector to the most significant bit, so the instance lists the nodes from bit 24 (or 25) down to bit 0. Multi-bit fields are listed most significant bit first.
+d_cosim maps the first node of each XSPICE vector to the most significant bit, so the instance lists the nodes from bit 24 (or 27) down to bit 0. Multi-bit fields are listed most significant bit first.
 
 | positions | din bits | signal |
 |---|---|---|
@@ -21,19 +21,21 @@ d_cosim maps the first node of each XSPICE vector to the most significant bit, s
 
 | positions | dout bits | signal |
 |---|---|---|
-| 1 | 25 | ring_rst |
-| 2 | 24 | div_rst |
-| 3 | 23 | load |
-| 4 | 22 | hold |
-| 5 to 6 | 21:20 | psel[1:0] |
-| 7 to 9 | 19:17 | msel[2:0] |
-| 10 to 12 | 16:14 | band[2:0] |
-| 13 to 18 | 13:8 | preset[5:0] |
-| 19 | 7 | locked |
-| 20 | 6 | fb_active |
-| 21 to 26 | 5:0 | code_seen[5:0] |
+| 1 | 27 | ring_rst |
+| 2 | 26 | div_rst |
+| 3 | 25 | load |
+| 4 | 24 | hold |
+| 5 to 6 | 23:22 | psel[1:0] |
+| 7 to 9 | 21:19 | msel[2:0] |
+| 10 to 12 | 18:16 | band[2:0] |
+| 13 to 18 | 15:10 | preset[5:0] |
+| 19 | 9 | locked |
+| 20 | 8 | fb_active |
+| 21 to 26 | 7:2 | code_seen[5:0] |
+| 27 | 1 | bypass_static |
+| 28 | 0 | bypass_band |
 
-Neither vector may pass 32 bits, because the shim moves each through a 32-bit word; `din` has seven bits to spare and `dout` six. The register port alone (17 inputs) would not fit, which is why the wrapper uses the straps. The loop closes with P = 4, so the acquisition P is no longer an input.
+Neither vector may pass 32 bits, because the shim moves each through a 32-bit word; `din` has seven bits to spare and `dout` four. The register port alone (17 inputs) would not fit, which is why the wrapper uses the straps. The loop closes with P = 4, so the acquisition P is no longer an input.
 
 ## Build
 
@@ -81,7 +83,8 @@ ACTRL [ref_d rst_n_d fb_d sat_hi_d sat_lo_d code5_d code4_d code3_d code2_d code
 + p_lock1_d p_lock0_d]
 + [ring_rst_d div_rst_d load_d hold_d psel1_d psel0_d msel2_d msel1_d msel0_d
 + band2_d band1_d band0_d preset5_d preset4_d preset3_d preset2_d preset1_d preset0_d
-+ locked_d fb_active_d code_seen5_d code_seen4_d code_seen3_d code_seen2_d code_seen1_d code_seen0_d]
++ locked_d fb_active_d code_seen5_d code_seen4_d code_seen3_d code_seen2_d code_seen1_d code_seen0_d
++ bypass_static_d bypass_band_d]
 + null controller
 .model controller d_cosim simulation="/work/main/build/cosim/rakkel_ctrl_cosim.so" delay=100p
 
