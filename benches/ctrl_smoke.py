@@ -93,10 +93,14 @@ def main():
     edge_check("locked_rise", "locked_rise", LOCK_EDGE)
     edge_check("psel1_rise", "psel1_rise", LOCK_EDGE)
     edge_check("psel0_fall", "psel0_fall", LOCK_EDGE)
+    edge_check("load_lock_rise", "load_lock_rise", LOCK_EDGE)
+    edge_check("load_lock_fall", "load_lock_fall", LOCK_EDGE + 1)
 
     # psel while acquiring and in lock
     acquire_psel = 2 * (results["acquire_psel1"] > half) + (results["acquire_psel0"] > half)
     checks.check("psel_acquire", acquire_psel == 0b01, f"{acquire_psel:02b}")
+    acquire_preset = word(results, "acquire_preset", 6, half)
+    checks.check("preset_acquire", acquire_preset == OP_PRESET, f"{acquire_preset} against {OP_PRESET}")
     end_psel = 2 * (results["end_psel1"] > half) + (results["end_psel0"] > half)
     checks.check("psel_lock", end_psel == 0b10, f"{end_psel:02b}")
 
@@ -105,9 +109,9 @@ def main():
         value = results[f"end_{name}"]
         checks.check(f"end_{name}", (value > half) == bool(expected), f"{value:.3f} V")
 
-    # Operating point and code
+    # Operating point and code; lock loads the held code, since no step came before it
     for prefix, bits, expected in (("end_msel", 3, OP_N), ("end_band", 3, OP_BAND),
-                                   ("end_preset", 6, OP_PRESET), ("end_code_seen", 6, CODE)):
+                                   ("end_preset", 6, CODE), ("end_code_seen", 6, CODE)):
         value = word(results, prefix, bits, half)
         checks.check(prefix[4:], value == expected, f"{value} against {expected}")
 

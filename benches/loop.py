@@ -612,12 +612,14 @@ def bias_nodes(values, reference=False):
     return nodes
 
 
-def static_operating_lines(deck, vdd, band, preset):
+def static_operating_lines(deck, vdd, band, preset, handover):
     """The controller's band and preset lines driven from time 0 at the values it will load.
 
     The controller loads them about 90 ns into the run, and the step from band 0 to the
     operating band pulls the DAC's cascode bias down by about 50 mV at slow, which then
-    takes over 0.5 us to recover. The drivers and their loads stay the same.
+    takes over 0.5 us to recover. The drivers and their loads stay the same. The preset
+    lines go back to the controller at handover, when it has held the same preset for many
+    edges, because lock loads a preset of its own.
     """
     levels = {f"band{k}": (band >> k) & 1 for k in range(3)}
     levels.update({f"preset{k}": (preset >> k) & 1 for k in range(6)})
@@ -625,8 +627,17 @@ def static_operating_lines(deck, vdd, band, preset):
         line = f"xdrive_{name} {name} ca_{name} VDD VSS sg13g2_buf_1"
         if line not in deck:
             raise SimulationError(f"the controller deck has no driver for {name}")
+        if name.startswith("band"):
+            deck = deck.replace(line, f"vheld_{name} held_{name} 0 {vdd * level:g}\n"
+                                      f"xdrive_{name} {name} held_{name} VDD VSS sg13g2_buf_1")
+            continue
         deck = deck.replace(line, f"vheld_{name} held_{name} 0 {vdd * level:g}\n"
-                                  f"xdrive_{name} {name} held_{name} VDD VSS sg13g2_buf_1")
+                                  f"xpick_{name} picked_{name} held_{name} ca_{name} preset_own VDD VSS sg13g2_mux2_1\n"
+                                  f"xdrive_{name} {name} picked_{name} VDD VSS sg13g2_buf_1")
+    deck += f"""\
+* preset lines held until the handover, and the controller's after it
+vpreset_own preset_own 0 pwl(0 0 {handover:.6g} 0 {handover + 50e-12:.6g} {vdd:g})
+"""
     return deck
 
 
@@ -642,7 +653,7 @@ xreset_driver rst_n reset_source VDD 0 sg13g2_buf_1
 """
     controller = decks.controller(vdd, MSEL, fit.band, preset, P_LOCK,
                                   library=decks.CONTROLLER_LOOP_LIBRARY)
-    deck += static_operating_lines(controller, vdd, fit.band, preset)
+    deck += static_operating_lines(controller, vdd, fit.band, preset, closing_edge())
     deck += """\
 xcore ref fb band2 band1 band0 preset5 preset4 preset3 preset2 preset1 preset0
 + load psel1 psel0 hold ref_bypass band_bypass code5 code4 code3 code2 code1 code0 sat_hi sat_lo vtail iref_sw VDD 0

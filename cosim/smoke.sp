@@ -157,6 +157,9 @@ meas tran locked_rise when v(locked)=$&half rise=1
 meas tran psel1_rise when v(psel1)=$&half rise=1
 meas tran psel0_fall when v(psel0)=$&half fall=1
 meas tran fb_active_rise when v(fb_active)=$&half rise=1
+* load for one edge as lock is declared
+meas tran load_lock_rise when v(load)=$&half rise=last
+meas tran load_lock_fall when v(load)=$&half fall=last
 
 * Levels in reset
 meas tran reset_ring_rst find v(ring_rst) at=30n
@@ -169,6 +172,12 @@ meas tran reset_locked find v(locked) at=30n
 let acquire_time = hold_fall + 100e-9
 meas tran acquire_psel1 find v(psel1) at=$&acquire_time
 meas tran acquire_psel0 find v(psel0) at=$&acquire_time
+meas tran acquire_preset5 find v(preset5) at=$&acquire_time
+meas tran acquire_preset4 find v(preset4) at=$&acquire_time
+meas tran acquire_preset3 find v(preset3) at=$&acquire_time
+meas tran acquire_preset2 find v(preset2) at=$&acquire_time
+meas tran acquire_preset1 find v(preset1) at=$&acquire_time
+meas tran acquire_preset0 find v(preset0) at=$&acquire_time
 
 * Levels before FB starts
 meas tran before_fb_active find v(fb_active) at=1.5u

@@ -471,3 +471,8 @@ Findings after the tracking change
      - medium
      - Figures name P = 16; the margin holds in these runs only.
      - ``loop`` transistor run.
+   * - G3
+     - Lock kept the pre-counter, so the first turn at P = 16 took up to 15 pulses: 14.6 ps period jitter at fast.
+     - high
+     - Lock loads the upper code, pre-counter cleared.
+     - ``make lock-turn``; logic bench.

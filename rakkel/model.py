@@ -921,6 +921,12 @@ class Sequencer:
                 self._restart(self.seen)
             elif self.edge > release_edge and not self.locked:
                 c = replace(c, psel=self._acquire())
+                if self.locked:
+                    # the upper code of the limit cycle, with the pre-counter cleared
+                    upper = self.seen if self._run_up or self.seen == CODE_MAX else self.seen + 1
+                    c = replace(c, load=1, preset=upper)
+            elif self.locked and c.load:
+                c = replace(c, load=0)
         self.controls = c
         cycle = self.plant.advance(c)
         self.sample(cycle.code)

@@ -430,6 +430,17 @@ module rakkel_ctrl #(
 
     assign move_past_end = move_up ? (band == 3'd7) : (band == 3'd0);
 
+    // Preset loaded as lock is declared
+    // P in lock only steps the code at the pre-counter's 4-bit boundary, and the
+    // pre-counter leaves the acquisition anywhere, so the first turn after the
+    // switch could take up to 15 pulses one way. Load clears the pre-counter,
+    // the state just after an up step, so we load the upper code of the limit
+    // cycle: the code itself after a step up, one above it after a step down.
+    // The next turn, down, then steps at its first pulse.
+    logic [5:0] preset_lock;
+
+    assign preset_lock = (run_up || code_seen == 6'd63) ? code_seen : code_seen + 6'd1;
+
     // Lock, failed lock and loss of lock
     logic settle_end;
     logic lock_complete;
@@ -680,6 +691,7 @@ module rakkel_ctrl #(
                             acquire_count  <= '0;
                             saturation_run <= '0;
                             run_length     <= '0;
+                            run_up         <= 1'b1;
                             step_gap       <= '0;
                             gear           <= 1'b0;
                             gear_spent     <= 1'b0;
@@ -717,6 +729,8 @@ module rakkel_ctrl #(
                             gear            <= 1'b0;
                             busy            <= 1'b0;
                             psel            <= p_lock;
+                            load            <= 1'b1;
+                            preset          <= preset_lock;
                             calibrating     <= 1'b0;
                             after_move      <= 1'b0;
                             failed_once     <= 1'b0;
@@ -740,6 +754,7 @@ module rakkel_ctrl #(
                     // FB counted in windows of 32 cycles from the lock
                     LOCKED: begin
                         psel       <= p_lock;
+                        load       <= 1'b0;
                         step_count <= step_count + 8'd1;
                         if (fb_window_end)
                             window_fb_start <= fb_count;

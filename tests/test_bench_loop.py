@@ -571,16 +571,22 @@ def test_start_kept_compares_vtail_at_time_zero():
 
 def test_static_operating_lines_drive_band_and_preset_from_the_start():
     controller = "\n".join(f"xdrive_{name} {name} ca_{name} VDD VSS sg13g2_buf_1" for name in decks.DRIVEN)
-    deck = loop.static_operating_lines(controller, VDD, 7, 44)
+    deck = loop.static_operating_lines(controller, VDD, 7, 44, 250 * NS)
 
-    for name, level in (("band2", 1), ("band1", 1), ("band0", 1), ("preset5", 1), ("preset4", 0),
-                        ("preset3", 1), ("preset2", 1), ("preset1", 0), ("preset0", 0)):
+    for name, level in (("band2", 1), ("band1", 1), ("band0", 1)):
         assert f"vheld_{name} held_{name} 0 {VDD * level:g}" in deck
         assert f"xdrive_{name} {name} held_{name} VDD VSS sg13g2_buf_1" in deck
+    for name, level in (("preset5", 1), ("preset4", 0), ("preset3", 1), ("preset2", 1), ("preset1", 0),
+                        ("preset0", 0)):
+        assert f"vheld_{name} held_{name} 0 {VDD * level:g}" in deck
+        assert f"xpick_{name} picked_{name} held_{name} ca_{name} preset_own VDD VSS sg13g2_mux2_1" in deck
+        assert f"xdrive_{name} {name} picked_{name} VDD VSS sg13g2_buf_1" in deck
+    # the preset lines go to the controller at the handover
+    assert f"vpreset_own preset_own 0 pwl(0 0 2.5e-07 0 2.5005e-07 {VDD:g})" in deck
     # the other lines stay with the controller
     assert "xdrive_hold hold ca_hold VDD VSS sg13g2_buf_1" in deck
     with pytest.raises(loop.SimulationError):
-        loop.static_operating_lines(deck, VDD, 7, 44)
+        loop.static_operating_lines(deck, VDD, 7, 44, 250 * NS)
 
 
 def test_start_release_delay_known_answer():

@@ -2,6 +2,7 @@ import copy
 import math
 from dataclasses import replace
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -304,6 +305,62 @@ def test_sequencer_edges():
         assert (seen[edge].hold, seen[edge].load, seen[edge].div_rst) == (1, 1, 1)
         assert (seen[edge].band, seen[edge].preset, seen[edge].msel, seen[edge].psel) == (4, 20, 2, 1)
     assert (seen[5].hold, seen[5].load, seen[5].div_rst) == (0, 0, 0)
+
+
+class ScriptedPlant:
+    """A plant whose sampled code follows a script, one entry a period."""
+
+    def __init__(self, codes, start):
+        self.controls = Controls(band=3, preset=start, load=1, hold=1, div_rst=1)
+        self.counter = Counter(code=start)
+        self.codes = iter(codes)
+        self.applied = []
+
+    def advance(self, controls):
+        self.applied.append(replace(controls))
+        return SimpleNamespace(code=next(self.codes))
+
+
+def lock_controls(codes, start=40):
+    """The controls on the lock edge and the edge after it, for a scripted code."""
+    plant = ScriptedPlant(codes + [codes[-1]] * 80, start)
+    sequencer = Sequencer(plant)
+    sequencer.go(3, start, 16)
+    while sequencer.lock_edge is None:
+        sequencer.step()
+    sequencer.step()
+    return plant.applied[-2], plant.applied[-1]
+
+
+@pytest.mark.parametrize("codes, upper", [
+    ([40] * 12 + [41] * 12 + [40] * 6, 41),      # last step down: the code above
+    ([40] * 12 + [39] * 12 + [40] * 6, 40),      # last step up: the code itself
+    ([40] * 30, 40),                             # no step since the release
+    ([40] * 8 + [42] * 3 + [43] * 12, 43),       # up, then up again
+])
+def test_sequencer_loads_the_upper_code_on_the_lock_edge(codes, upper):
+    declared, after = lock_controls(codes)
+
+    assert (declared.load, declared.preset, declared.psel) == (1, upper, PSEL_P16)
+    assert (after.load, after.psel) == (0, PSEL_P16)
+
+
+def test_sequencer_lock_load_clears_the_pre_counter():
+    params = Parameters.nominal()
+    band = params.search_band(800e6)
+    plant = Plant(params, seed=1)
+    sequencer = Sequencer(plant)
+    sequencer.go(band, int(params.code_for(band, 800e6)) + 4, 16)
+    before = None
+    while sequencer.lock_edge is None:
+        before = copy.deepcopy(sequencer)
+        sequencer.step()
+    before.plant.counter.prescaler = 9
+    before.step()
+
+    assert before.lock_edge is not None
+    assert before.plant.counter.prescaler == 0
+    assert before.plant.counter.code == before.controls.preset
 
 
 # relock timing

@@ -885,7 +885,18 @@ async def sequence_group(dut, group, results):
                         f"codes {min(window)} to {max(window)} in the lock window")
         verdict.require(records[lock_edge].psel == PSEL_P16 and records[lock_edge - 1].psel == PSEL_P4,
                         "psel did not change with lock")
-        verdict.note(f"lock {lock_edge - go_edge} edges after the write")
+        # lock loads the upper code of the limit cycle, with the pre-counter cleared
+        await loop.run(2)
+        records = {r.edge: r for r in loop.since(go_edge - 1)}
+        seen = records[lock_edge].code_seen
+        changes = [records[e].code_seen for e in range(release_edge, lock_edge)
+                   if records[e].code_seen != seen]
+        upper = seen + 1 if changes and changes[-1] > seen and seen < 63 else seen
+        declared = records[lock_edge]
+        verdict.require(declared.load and declared.preset == upper,
+                        f"lock edge: load {declared.load} preset {declared.preset}, expected 1 and {upper}")
+        verdict.require(not records[lock_edge + 1].load, "load stayed high after the lock edge")
+        verdict.note(f"lock {lock_edge - go_edge} edges after the write, code {seen}, preset {upper}")
     results.record(group["name"], verdict.passed, verdict.detail())
 
 

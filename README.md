@@ -31,9 +31,10 @@ Figures marked schematic come from transistors with junction areas and estimated
 | fine DAC step less one LSB, 8 mismatch samples | at least -0.5 LSB | -0.097 worst | | | schematic, dac | met |
 | lock at 800 MHz, typ | locked = 1 | 1 | | | schematic, loop (settling and transistor runs) | met |
 | lock at 800 MHz, every corner | locked = 1 | 1 | 1 | 1 | schematic, loop (slow by hand) | met |
-| period jitter with P = 16, noiseless ten-cycle transistor run | at most 12 ps | 9.69 | 8.72 | 10.15 | schematic, loop transistor run (slow by hand) | met |
+| period jitter with P = 16 from the lock declaration, first turn included | at most 12 ps | 10.99 | not run | 10.58 | schematic, noiseless run from power-up, `make lock-turn` by hand | met at typ and fast |
+| period jitter with P = 16 over ten cycles started in lock, no first turn (the signoff row) | at most 12 ps | 9.69 | 8.72 | 10.15 | schematic, loop transistor run (slow by hand) | met |
 | power at 800 MHz | at most 10 mW | 3.40 | | | schematic, loop transistor run | met |
-| model against the settling run, share of the 3 ns step | at most 20 % | 5.6 | 8.2 | 4.7 | model and schematic, loop (slow by hand) | met |
+| model against the settling run, share of the 3 ns step | at most 20 % | 8.3 | 9.9 | 7.1 | model and schematic, loop by hand after the lock edge's load (datasheet, Loop runs) | met |
 | failed cases of the controller bench and reset test | 0 | 0 | | | RTL in Icarus around the model, logic | met |
 | cases run | at least 8 | 58 | | | RTL in Icarus around the model, logic | met |
 | routing violations of the routed controller | 0 | 0 | | | controller through the stock OpenROAD flow, flow (`.ci/run` of commit 1221719) | met |
@@ -67,12 +68,13 @@ Rows that are not met or not built yet are listed, with their reasons, in [signo
 
 ## Using it
 
-Two commands do all the set-up and work. Each installs the Python packages of requirements.txt first (behind a stamp in build/) and builds everything from source (xschem netlists of the leaf cells and the controller's two Verilator libraries). The first then runs the closed loop at the typical corner, and the second runs the test suite. `make flow` runs the controller through the kit's stock OpenROAD flow and prints its routing and slack figures, in about 7 CPU minutes. The project's own block benches (bias, counter, divider, ring_step, ring_supply, detector_counter, ctrl_smoke) take about 25 CPU minutes a corner and run by hand with `make blocks CORNER=typ`; their last results are in the datasheet.
+Two commands do all the set-up and work. Each installs the Python packages of requirements.txt first (behind a stamp in build/) and builds everything from source (xschem netlists of the leaf cells and the controller's two Verilator libraries). The first then runs the closed loop at the typical corner, and the second runs the test suite. `make flow` runs the controller through the kit's stock OpenROAD flow and prints its routing and slack figures, in about 7 CPU minutes. `make lock-turn` runs the whole PLL and controller on transistors from power-up through lock and on past the first turns of its limit cycle at one corner (`TURN_CORNER`, fast by default), in about 6,000 CPU s, which is too long for CI; its last results are in the datasheet's section on the run from power-up. The project's own block benches (bias, counter, divider, ring_step, ring_supply, detector_counter, ctrl_smoke) take about 25 CPU minutes a corner and run by hand with `make blocks CORNER=typ`; their last results are in the datasheet.
 
 ```
 make loop      # the loop bench at typ: block fits, settling run, transistor run
 make test      # pytest: measurement code, deck pieces and each bench's measurement functions
 make flow      # the controller through the kit's stock OpenROAD flow, in build/flow
+make lock-turn # whole PLL and controller from power-up through lock, TURN_CORNER=fast by default
 ```
 
 CI (`.ci/run`) checks for the tools of the machine image, runs `make test`, then runs `signoff run` whole on both configurations side by side, `signoff/rakkel.toml` (the loop, kind models) and `signoff/ring.toml` (the drawn ring, kind analog), and prints the pending list. The clean-clone `.ci/run` of commit 268616a took 5,704 s of wall time and 664 CPU minutes on 8 cores, alone on the machine, with every loop row at every corner run and the same loop figures as above (that of commit 1221719 took 2,520 s and 276 minutes), against targets of 45 minutes and 200 CPU minutes: it misses both (see the datasheet's CPU section and `signoff/pending`). signoff runs one bench a core, and every bench but the loop runs its ngspice at niceness 10, because the loop's chain of runs is the longest.
@@ -91,7 +93,7 @@ The project needs the `signoff` command, the tool that judges it. Its last line 
 | rtl/ | controller, and the one-vector wrapper that d_cosim loads |
 | flow/ | the controller's configuration, SDC and Tcl hooks for the stock OpenROAD flow, and the script that reports its slack at the slow and fast corners |
 | cosim/ | Verilator build of the controller for ngspice (vlnggen) |
-| benches/ | bench scripts: detector, dac, ringdac, model, loop, logic and flow for signoff; the project's own bias, counter, divider, ring_step, ring_supply, detector_counter and ctrl_smoke |
+| benches/ | bench scripts: detector, dac, ringdac, model, loop, logic and flow for signoff; the project's own bias, counter, divider, ring_step, ring_supply, detector_counter, ctrl_smoke and lock_turn |
 | rakkel/ | Python package: ngspice runner, measurement code, shared deck pieces, the phase-domain model, its fit, the noise estimate and the ring's supply transfer |
 | tests/ | pytest; tests/cases holds inputs written here, tests/fixtures files from elsewhere |
 | signoff/ | configuration, the copied limits and the pending list |

@@ -57,15 +57,15 @@ Edges are REF rising edges, counted from the first one after rst_n rises for the
 | reference filters released | 259 | 0 | 1 | 1 | 1 | 4 | 0 | 1 |
 | divider released and loop closed on one edge | 260 | 0 | 0 | 0 | 0 | 4 | 0 | 1 |
 | band filters released | 268 | 0 | 0 | 0 | 0 | 4 | 0 | 0 |
-| lock declared | 292 or later | 0 | 0 | 0 | 0 | P in lock | 0 | 0 |
+| lock declared, upper code loaded | 292 or later | 0 | 0 | 1 for one edge | 0 | P in lock | 0 | 0 |
 | mode change: new N, band and preset loaded | 1 after go | 0 | 1 | 1 | 1 | 4 | 0 | 1 |
 | divider released and loop closed | 5 after go | 0 | 0 | 0 | 0 | 4 | 0 | 1 |
 | band filters released | 13 after go | 0 | 0 | 0 | 0 | 4 | 0 | 0 |
-| lock declared | 37 or later after go | 0 | 0 | 0 | 0 | P in lock | 0 | 0 |
+| lock declared, upper code loaded | 37 or later after go | 0 | 0 | 1 for one edge | 0 | P in lock | 0 | 0 |
 
 bypass_static drives the analog core's ref_bypass, which shorts the 3.4 kHz low-pass on the band DAC's reference, so it charges with the bias (about 50 ns through the bypass) and band search counts on a settled reference. With calibration, the search's first count comes 11 cycles after the release. bypass_band drives the analog core's band_bypass, which shorts the low-pass on the fine DAC's band reference (τ about 10 us), a node that moves with the band, through band search, every band move and every mode change. The bias bench releases both bypasses together 259 cycles after a 1 us supply ramp, and vtail steps by −13.1, −0.7 and −23.5 uV at typ, slow and fast within the next 0.7 us (schematic, hand runs `/work/dev/runs/z_bias_<corner>`). Once the band filter has settled, the ring runs 0.23 to 0.80 % (0.65 to 3.2 LSB) slower than on the shorted filter, because the fine DAC's mirrors draw gate current through the filter's resistor (ringdac's `release_shift_lsb`, schematic, hand runs `/work/dev/runs/z_ringdac_<point>`). The band search and the first lock run on the shorted ring, and the loop follows the drift after the release.
 
-Lock is declared when the agreed code stays within a window of five codes for 32 cycles without saturation. The 256 cycles of the start-up are 5.12 us. The bias bench ramps VDD from zero in 1 us with its real loads, and its three currents settle within 2 % in 18, 22 and 13 reference cycles at typ, slow and fast, and in 19 at slow process and -40 C (schematic, `benches/bias.py` run at each corner by hand). A band search adds 80 REF cycles (1.6 us) for each band searched.
+Lock is declared when the agreed code stays within a window of five codes for 32 cycles without saturation. On the same edge the controller loads the upper code of the limit cycle with the pre-counter cleared (the agreed code after a step up, the code above it after a step down), so that the first turn at P in lock steps at its first pulse down, as the later turns do. The 256 cycles of the start-up are 5.12 us. The bias bench ramps VDD from zero in 1 us with its real loads, and its three currents settle within 2 % in 18, 22 and 13 reference cycles at typ, slow and fast, and in 19 at slow process and -40 C (schematic, `benches/bias.py` run at each corner by hand). A band search adds 80 REF cycles (1.6 us) for each band searched.
 
 ## Results against the specification
 
@@ -81,7 +81,7 @@ First it fits the blocks. The ring on its DAC, loaded as in the PLL (tile buffer
 
 Two runs then go side by side.
 
-- The settling run has the detector, counter, DAC and bias on transistors, the controller in SystemVerilog through d_cosim, and the real ring held in reset as the load on vtail and iref_sw. The ring and divider are replaced by an XSPICE oscillator at the fitted f(vtail) and a ripple counter by 16, whose edges are events (see the note "Fitted oscillator in the settling run"). The controller is built with an 8-cycle settle, so the loop closes on REF edge 12 with vtail at the preset, four codes from the fitted lock. The oscillator's table also holds the ring with UP held at its top code and DN held at its bottom one, so that no pulse drives it past its table. The band and preset lines are driven from time 0 at the values that the controller loads, and the bias and DAC nodes start from an operating point of the fit circuit, so that vtail is at the preset's level when the loop closes. The run is made in two passes of the same deck: the first runs just past the first comparison and records the ring's edges, and the second releases the divider half-way between two ring edges with the ring's phase moved so that the first FB edge comes 3 ns late (see the note "Model agreement at slow"). It stops 160 REF cycles after the loop closes. It steps at most 90 ps; if a pass stops with the time step too small, both passes are made again at 80 ps, and `settle_step_ps` prints the limit that reached the end (note "Settling run stops after the loop closes"). It is judged over its last 80 cycles: every FB edge within 1 ns of its REF edge and the mean frequency within 0.05 % of 800 MHz. The window starts well after lock is declared and holds several limit cycles, because a shorter one can start and end on different sides of an excursion of the code (see the note "Settling run judged over too short a window at typ").
+- The settling run has the detector, counter, DAC and bias on transistors, the controller in SystemVerilog through d_cosim, and the real ring held in reset as the load on vtail and iref_sw. The ring and divider are replaced by an XSPICE oscillator at the fitted f(vtail) and a ripple counter by 16, whose edges are events (see the note "Fitted oscillator in the settling run"). The controller is built with an 8-cycle settle, so the loop closes on REF edge 12 with vtail at the preset, four codes from the fitted lock. The oscillator's table also holds the ring with UP held at its top code and DN held at its bottom one, so that no pulse drives it past its table. The band and preset lines are driven from time 0 at the values that the controller loads, the preset lines only until the loop closes, since the lock edge loads a preset of the controller's own, and the bias and DAC nodes start from an operating point of the fit circuit, so that vtail is at the preset's level when the loop closes. The run is made in two passes of the same deck: the first runs just past the first comparison and records the ring's edges, and the second releases the divider half-way between two ring edges with the ring's phase moved so that the first FB edge comes 3 ns late (see the note "Model agreement at slow"). It stops 160 REF cycles after the loop closes. It steps at most 90 ps; if a pass stops with the time step too small, both passes are made again at 80 ps, and `settle_step_ps` prints the limit that reached the end (note "Settling run stops after the loop closes"). It is judged over its last 80 cycles: every FB edge within 1 ns of its REF edge and the mean frequency within 0.05 % of 800 MHz. The window starts well after lock is declared and holds several limit cycles, because a shorter one can start and end on different sides of an excursion of the code (see the note "Settling run judged over too short a window at typ").
 - The transistor run has the whole PLL on transistors, with the controller's outputs held as they are in lock (P = 16). It starts from a snapshot of the ring on its DAC at the upper code of the limit cycle (every ring node and vtail at a ck edge after edge 28, given as .ic), with the pre-counter empty. The ring runs 16 cycles with hold high, and its frequency is compared with the fit (`fit_error_pct`). The divider is then released halfway between two ck edges, and REF is placed so that the first comparison lies 60 ps past the detector's zero on the DN side, so that it borrows from the pre-counter at once. It lasts ten reference cycles, with 200 steps a ck cycle, and is judged on every FB edge within 1 ns, 16 ck edges between FB edges and the direction of every counted MODIFY pulse. Period jitter is taken over the whole judged window, and power over the same window.
 
 `loop.locked` is 1 only when both runs show lock.
@@ -116,6 +116,8 @@ Figures of the clean-clone `.ci/run` of commit 8ffa121 at typ and fast, and of t
 
 The limit cycle's period jitter depends on where the target falls between two codes, so these ten-cycle figures from one lock position are not its worst case.
 
+The settling figures above come from before the lock edge loaded the upper code. With that load, the loop bench by hand gave, at typ, slow and fast, a worst FB error over the last 80 cycles of −137, −71 and −127 ps and `model_error_pct` of 8.3, 9.9 and 7.1 %, with lock in every run and the transistor run's figures unchanged (run folders `/work/dev/runs/loop_typ_fix2`, `loop_slow_fix4` and `loop_fast_fix4`; typ with an earlier handover of the preset lines, see the note on the first turn after lock).
+
 With the band plan re-cut for the repaired band filter, the fitted lock moved to band 7 codes 14.7 and 47.9 at typ and slow and band 6 code 25.8 at fast, from band 7 codes 17.9, 46.4 and 32.0 in the `.ci/run` of commit aa19605. The period jitter is 9.69, 8.72 and 10.15 ps, against 9.72, 8.85 and 9.84 ps there and 7.76, 7.74 and 7.46 ps in the `.ci/run` of commit f4f20aa. Each code is a larger step now, and the 10 % margin that the plan's widening asks for (10.8 ps) holds in these runs. Power is 3.40 mW at typ, against 2.78 mW before the ring's larger current. Against the `.ci/run` of commit ca3526d, whose ring still had symmetric loads and a replica amplifier, the fitted lock moved from band 7 code 20.1, band 7 code 42.1 and band 6 code 44.2 to band 7 codes 39.6, 25.0 and 26.6, the period jitter fell from 11.03, 9.03 and 8.99 ps to 7.76, 7.74 and 7.46 ps, and the model agreement went from 7.8, 8.9 and 5.7 % to 7.5, 9.2 and 4.1 %. Both figures are sensitive to the fit at the level of a few hundredths of a percent. The transistor run's ring agrees with the fit within 0.02 % at every corner.
 
 In the `.ci/run` of commit f4f20aa the first error of the settling run lies between 169 ps (typ) and 13 ps (fast) short of the planned 3 ns. The first pass fixes the ring's phase, but the moved phase also moves the solver's time points, so the second pass does not repeat the first exactly. The model starts from the run's own first error, so the comparison is not affected.
@@ -123,6 +125,27 @@ In the `.ci/run` of commit f4f20aa the first error of the settling run lies betw
 Before the dump node, each code step that switched several bits of the fine DAC (three at typ's 51/52, five at fast's 47/48) pulled the DAC's sum node down by 5 to 7 mV, because a bit switched off steered its current to ground and its switch node had to charge back to the sum voltage when the bit came on. The ring's period then grew by up to 2 % for about 30 ns. With the off sides on a dump node held at the sum voltage by its own diode, the dip on 48 to 47 fell from 6.5 to 0.2 mV and on 47 to 48 from 5.4 to 2.1 mV (see the code-step note). The period jitter is that of a noiseless run: it is the limit cycle of the code and the proportional kicks, not random jitter.
 
 At slow the model agreed with the circuit to only 26.8 % of the step in the `.ci/run` of commit 828cab1. The bench was at fault twice: the fitted ring was clamped at the top of its table while UP pulses lifted vtail past it, and the first error depended on the free-running fitted ring's phase at the release. With both mended, and the bias and DAC started from the fit circuit's operating point, the figure was 14.3 % in the `.ci/run` of commit c299fcc, 10.2 % in that of commit 191f32e, 9.9 % in that of commit 5fe380a, 8.9 % in that of commit ca3526d and 9.2 % in that of commit f4f20aa. Most of what is left at slow is the detector's reset pulse, during which UP and DN are both on for 0.78 ns, and which the model does not hold (see the note on model agreement at slow).
+
+## Run from power-up through lock
+
+`make lock-turn` (`benches/lock_turn.py`) runs the whole PLL on transistors with the controller through d_cosim, from a 20 ns supply ramp with no initial conditions, at 800 MHz with P in lock 16. The controller is a build with a 96-cycle settle, runs OP0 from its straps with no band search or band moves, and drives both filter bypasses. Band and preset lie ten codes above the loop bench's fitted lock at the corner. REF is a 50 MHz pulse with 100 ps edges through 200 Ohm into an sg13g2_buf_2, and ck drives an sg13g2_buf_8, 100 fF and the divider. The run steps at most 20 ps and stops at 4.8 us, and the period jitter is taken over every ck period from the lock declaration to the end, which holds the first turn after the switch to P = 16 and several after it. These are the period-jitter figures that include the first turn after lock. The loop bench's ten cycles started in lock do not, and are what the signoff row judges. The run takes about 6,000 CPU s, so it is not part of CI.
+
+Figures of the runs by hand on the commit of the repair of the first turn (run folders `/work/dev/runs/turn_fix_typ` and `turn_fix_fast`), schematic, noiseless. The slow corner was not run.
+
+| figure | typ | fast |
+|---|---|---|
+| band and preset | 7, 25 | 6, 35 |
+| lock declared after the loop closed | 1.62 us | 1.66 us |
+| agreed code before lock, and the code that lock loaded | 14 after a step down, 15 | 26 after a step up, 26 |
+| REF cycles from the declaration to the first code step | 1 | 1 |
+| code steps after the declaration | 8 | 8 |
+| FB error after the declaration | −176 to +59 ps | −144 to +42 ps |
+| ck periods, and their mean frequency | 919, 800.04 MHz | 887, 800.02 MHz |
+| period jitter from the declaration to the end, P = 16 | 10.99 ps | 10.58 ps |
+| the same from 0.6 us after the declaration | 10.45 ps | 10.13 ps |
+| CPU time | 5,888 s | 6,033 s |
+
+Before the repair, at fast (commit 0a23d7a, `/work/dev/runs/turn_fault`), the same run declared lock at the same time and code, but the code stayed at 26 for 13 REF cycles after it while FB ran to −288 ps, and the period jitter from the declaration was 14.57 ps against the 12 ps limit (10.08 ps from 0.6 us after it). The note on the first turn after lock has the cause and the rules compared. How much the 20 ps step alone spreads the period was not measured here.
 
 ## Loop dynamics (model)
 

@@ -44,11 +44,11 @@ Edges are REF rising edges. For start-up they are counted from the first one aft
 | static release | 259 | 0 | 1 | 1 | 1 | 01 | frozen | 0 | 1 |
 | acquire | 260 | 0 | 0 | 0 | 0 | 01, 00 in gear | frozen | 0 | 1 |
 | band release | 268 | 0 | 0 | 0 | 0 | 01, 00 in gear | frozen | 0 | 0 |
-| lock | 292 or later | 0 | 0 | 0 | 0 | P in lock | frozen | 0 | 0 |
+| lock | 292 or later | 0 | 0 | 1 for this edge | 0 | P in lock | preset of the upper code | 0 | 0 |
 | go taken | 1 | 0 | 1 | 1 | 1 | 01 | the new point | 0 | 1 |
 | acquire | 5 | 0 | 0 | 0 | 0 | 01, 00 in gear | frozen | 0 | 1 |
 | band release | 13 | 0 | 0 | 0 | 0 | 01, 00 in gear | frozen | 0 | 0 |
-| lock | 37 or later | 0 | 0 | 0 | 0 | P in lock | frozen | 0 | 0 |
+| lock | 37 or later | 0 | 0 | 1 for this edge | 0 | P in lock | preset of the upper code | 0 | 0 |
 
 The synchroniser releases the internal reset after edge 2, so these two edges count towards the 256. The straps are loaded on edge 3. Every band move and relock uses the same hold and release as a mode change, starting on the edge that decides it.
 
@@ -71,7 +71,7 @@ Releasing a bypass moves the ring in two ways. The switch's charge steps it at o
 
 ## Start-up straps
 
-The straps give the controller a point to run without any register write. OP0 takes `strap_n`, `strap_band` and `strap_preset`, and CTRL takes P in lock, auto band and calibrate, with select 0. With `strap_calibrate` high the start-up runs the band search for OP0 in place of its band and preset. In the d_cosim wrapper auto band and calibrate are tied low, so the loop bench's controller runs OP0 straight away, never moves the band and keeps the edges of the table (ring_rst at 128, or 8 in its short-settle build, and the release four edges later). The wrapper leaves both bypasses unconnected, because the circuit's filters are not in the loop's netlist yet.
+The straps give the controller a point to run without any register write. OP0 takes `strap_n`, `strap_band` and `strap_preset`, and CTRL takes P in lock, auto band and calibrate, with select 0. With `strap_calibrate` high the start-up runs the band search for OP0 in place of its band and preset. In the d_cosim wrapper auto band and calibrate are tied low, so the loop bench's controller runs OP0 straight away, never moves the band and keeps the edges of the table (ring_rst at 128, or 8 in its short-settle build, and the release four edges later). The wrapper brings both bypasses out for the run from power-up, and the loop bench's runs leave them unused.
 
 ## Band search
 
@@ -86,6 +86,8 @@ A count at code 32 cannot tell whether a target lies within band 7's fine span, 
 The code and both saturation flags are sampled together on the falling edge of REF, when nothing moves in lock. A sample is used only when it equals the one before it, and `code_seen` holds the last agreed code.
 
 From the release, a 32-cycle window collects the lowest and highest agreed code. An agreed cycle that would take the spread past 4 (a code outside ±2 of the window's middle), or that has counted saturation, restarts the window at that code. A cycle whose samples disagree neither counts nor restarts it. When 32 agreed cycles fit, lock is declared and `psel` switches to P in lock on the same edge. With a steady code this is 32 cycles after the release.
+
+The same edge raises `load` for one cycle with `preset` set to the upper code of the limit cycle, which clears the pre-counter. With P = 16 the code steps only at the pre-counter's 4-bit boundary, and the acquisition at P = 4 leaves the pre-counter anywhere, so without the load the first turn after lock could need up to 15 MODIFY pulses one way, one a REF cycle, while the phase error runs out to the proportional path's balance point. A cleared pre-counter is the state just after a step up, where the next pulse down steps at once. We take the last step seen as the side of the limit cycle: after a step up the agreed code is the upper code and is loaded as it is, and after a step down the code above it is loaded, which is the step that the loop would take next. With no step since the release the agreed code is loaded. The counter ignores MODIFY while `load` is high, so one REF cycle's pulses are lost, and the proportional path keeps working.
 
 A code at 63 or 0 counts as saturation only after 16 agreed cycles in a row, because a healthy limit cycle next to either end visits it.
 
