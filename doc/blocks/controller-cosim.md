@@ -58,7 +58,7 @@ The loop library adds `-GSETTLE_CYCLES=8` and is moved to `rakkel_ctrl_loop.so`.
 
 ### Short settle for the loop bench
 
-The loop bench's settling run starts with the bias already at its operating point, so the product's settle cycles (128 then, 256 now) only wait, and the 128 took about half of the run's time points. The loop bench therefore loads `rakkel_ctrl_loop.so`. In it the ring starts on edge 8, the divider is released and the loop closed on edge 12, and lock is declared on edge 44 with a steady code. The count was 32 for a while, because band and preset leave reset at 0 and reach the DAC only on the first edges of the sequence, and vtail then settled through the tail master's capacitor for about 250 ns (typ); with a count of 8 the loop closed with vtail still 3 % low. The settling deck now drives band and preset from time 0 and starts the bias and DAC from an operating point, so the count is 8 again (note "Loop closed before vtail reached the preset"). `START_CYCLES` stays at 4 in both builds, so the ring runs 80 ns (64 cycles at 800 MHz) before the release, more than the 40 cycles over which the product ring's frequency still moves after its reset release (note "Ring benches started from the balanced point"). The bias start-up is covered by the bias bench and the full 128-cycle sequence by the ctrl_smoke bench, which both keep the product count.
+The loop bench's settling run starts with the bias already at its operating point, so the product's settle cycles (128 then, 256 now) only wait, and the 128 took about half of the run's time points. The loop bench therefore loads `rakkel_ctrl_loop.so`. In it the ring starts on edge 8, the divider is released and the loop closed on edge 12, and lock is declared on edge 44 with a steady code. The count was 32 for a while, because band and preset leave reset at 0 and reach the DAC only on the first edges of the sequence, and vtail then settled through the tail master's capacitor for about 250 ns (typ); with a count of 8 the loop closed with vtail still 3 % low. The settling deck now drives band and preset from time 0 (the preset lines through an sg13g2_mux2_1 that hands them to the controller when the loop closes, because the lock edge loads a preset of its own) and starts the bias and DAC from an operating point, so the count is 8 again (note "Loop closed before vtail reached the preset"). `START_CYCLES` stays at 4 in both builds, so the ring runs 80 ns (64 cycles at 800 MHz) before the release, more than the 40 cycles over which the product ring's frequency still moves after its reset release (note "Ring benches started from the balanced point"). The bias start-up is covered by the bias bench and the full 128-cycle sequence by the ctrl_smoke bench, which both keep the product count.
 
 ## Instance
 
@@ -122,7 +122,7 @@ XBP0 preset0 preset0_bridge VDD VSS sg13g2_buf_1
 
 ## Smoke run
 
-`benches/ctrl_smoke.py` fills `cosim/smoke.sp` with the corner header and the library path, runs it once and prints `failures`, `checks` and `cpu_s`. The deck drives REF at 50 MHz, releases `rst_n` at 47 ns, holds code 40 with no saturation, and starts a stand-in FB at 2 us; it runs 3.5 us with `set num_threads=1`. REF, `rst_n`, FB, code and the saturation flags pass through `sg13g2_buf_1` cells, and each output that drives a block passes through one and a 5 fF wire estimate. psel while acquiring is read 100 ns after hold falls, so the deck serves both builds.
+`benches/ctrl_smoke.py` fills `cosim/smoke.sp` with the corner header and the library path, runs it once and prints `failures`, `checks` and `cpu_s`. The deck drives REF at 50 MHz, releases `rst_n` at 47 ns, holds code 40 with no saturation, and starts a stand-in FB at 2 us; it runs 6.06 us with `set num_threads=1`. REF, `rst_n`, FB, code and the saturation flags pass through `sg13g2_buf_1` cells, and each output that drives a block passes through one and a 5 fF wire estimate. psel while acquiring is read 100 ns after hold falls, so the deck serves both builds.
 
 | check | expected | typ | slow | fast |
 |---|---|---|---|---|
@@ -133,13 +133,15 @@ XBP0 preset0 preset0_bridge VDD VSS sg13g2_buf_1
 | psel becomes p_lock | after REF edge 292 | 208 to 211 ps after | 230 to 233 ps after | 189 to 191 ps after |
 | locked rises | after REF edge 292 | 143 ps after | 142 ps after | 139 ps after |
 | psel while acquiring, in lock | 01, 10 | 01, 10 | 01, 10 | 01, 10 |
-| msel, band, preset, code_seen at the end | 3, 5, 38, 40 | 3, 5, 38, 40 | 3, 5, 38, 40 | 3, 5, 38, 40 |
+| msel, band, code_seen at the end | 3, 5, 40 | 3, 5, 40 | 3, 5, 40 | 3, 5, 40 |
+| preset while acquiring, and at the end after the lock edge's load | 38, 40 | 38, 40 | not run | not run |
+| load high for the lock edge | rises after REF edge 292, falls after 293 | 208 ps, 212 ps after | not run | not run |
 | fb_active before FB | low | low | low | low |
 | fb_active rises | within 4 cycles of FB | 57 ns | 57 ns | 57 ns |
-| failures of 27 checks | 0 | 0 | 0 | 0 |
-| CPU time | | 47 s | 45 s | 45 s |
+| failures | 0 | 0 of 30 | 0 of 27 | 0 of 27 |
+| CPU time | | 43 s | 45 s | 45 s |
 
-These figures are from the controller with its register block, band search and band moves, through the wrapper's straps, with the hold of 256 cycles (hand runs `/work/runs/s24/smoke_*`, on a machine shared with other runs). Every edge delay is the same as it was with the start-up-only controller.
+The slow and fast columns are from the controller with its register block, band search and band moves, through the wrapper's straps, with the hold of 256 cycles, before lock loaded a preset (hand runs `/work/runs/s24/smoke_*`, on a machine shared with other runs); their preset at the end was the strapped 38. The typ column is from the run by hand on the commit that added the lock edge's load (`/work/dev/runs/smoke`), and slow and fast were not run again. Every edge delay is the same as it was with the start-up-only controller.
 
 `locked` has no output buffer, which is why its edge comes 50 to 90 ps before the others. The edge checks were also run against two scratch copies of the controller at typ. With `START_CYCLES` set to 5 the bench reported 6 failures (the load, div_rst, hold, locked and both psel edges), and with hold falling one edge after the release it reported 4 (hold, locked and both psel edges).
 
