@@ -34,7 +34,7 @@ Figures marked schematic come from transistors with junction areas and estimated
 | period jitter with P = 16 from the lock declaration, first turn included | at most 12 ps | 10.99 | not run | 10.58 | schematic, noiseless run from power-up, `make lock-turn` by hand | met at typ and fast |
 | period jitter with P = 16 over ten cycles started in lock, no first turn (the signoff row) | at most 12 ps | 9.69 | 8.72 | 10.15 | schematic, loop transistor run (slow by hand) | met |
 | power at 800 MHz | at most 10 mW | 3.40 | | | schematic, loop transistor run | met |
-| model against the settling run, share of the 3 ns step | at most 20 % | 8.3 | 9.9 | 7.1 | model and schematic, loop by hand after the lock edge's load (datasheet, Loop runs) | met |
+| model against the settling run, share of the 3 ns step | at most 20 % | 9.7 | 9.9 | 7.1 | model and schematic, loop (clean-clone `.ci/run` of commit 70badd0, with the lock edge's load) | met |
 | failed cases of the controller bench and reset test | 0 | 0 | | | RTL in Icarus around the model, logic | met |
 | cases run | at least 8 | 58 | | | RTL in Icarus around the model, logic | met |
 | routing violations of the routed controller | 0 | 0 | | | controller through the stock OpenROAD flow, flow (`.ci/run` of commit 1221719) | met |
@@ -77,7 +77,7 @@ make flow      # the controller through the kit's stock OpenROAD flow, in build/
 make lock-turn # whole PLL and controller from power-up through lock, TURN_CORNER=fast by default
 ```
 
-CI (`.ci/run`) checks for the tools of the machine image, runs `make test`, then runs `signoff run` whole on both configurations side by side, `signoff/rakkel.toml` (the loop, kind models) and `signoff/ring.toml` (the drawn ring, kind analog), and prints the pending list. The clean-clone `.ci/run` of commit 268616a took 5,704 s of wall time and 664 CPU minutes on 8 cores, alone on the machine, with every loop row at every corner run and the same loop figures as above (that of commit 1221719 took 2,520 s and 276 minutes), against targets of 45 minutes and 200 CPU minutes: it misses both (see the datasheet's CPU section and `signoff/pending`). signoff runs one bench a core, and every bench but the loop runs its ngspice at niceness 10, because the loop's chain of runs is the longest.
+CI (`.ci/run`) checks for the tools of the machine image, runs `make test`, then runs `signoff run` whole on both configurations side by side, `signoff/rakkel.toml` (the loop, kind models) and `signoff/ring.toml` (the drawn ring, kind analog), and prints the pending list. The clean-clone `.ci/run` of commit 70badd0 took 2,998 s of wall time and 345 CPU minutes on 8 cores, alone on the machine, and that of commit 268616a 5,704 s and 664 CPU minutes, with every loop row at every corner run and the same loop figures as above (that of commit 1221719 took 2,520 s and 276 minutes), against targets of 45 minutes and 200 CPU minutes: it misses both (see the datasheet's CPU section and `signoff/pending`). signoff runs one bench a core, and every bench but the loop runs its ngspice at niceness 10, because the loop's chain of runs is the longest.
 
 ### Sign-off
 

@@ -116,7 +116,7 @@ Figures of the clean-clone `.ci/run` of commit 8ffa121 at typ and fast, and of t
 
 The limit cycle's period jitter depends on where the target falls between two codes, so these ten-cycle figures from one lock position are not its worst case.
 
-The settling figures above come from before the lock edge loaded the upper code. With that load, the loop bench by hand gave, at typ, slow and fast, a worst FB error over the last 80 cycles of −137, −71 and −127 ps and `model_error_pct` of 8.3, 9.9 and 7.1 %, with lock in every run and the transistor run's figures unchanged (run folders `/work/dev/runs/loop_typ_fix2`, `loop_slow_fix4` and `loop_fast_fix4`; typ with an earlier handover of the preset lines, see the note on the first turn after lock).
+The settling figures above come from before the lock edge loaded the upper code. With that load, the loop bench in the clean-clone `.ci/run` of commit 70badd0 gave, at typ, slow and fast, a worst FB error over the last 80 cycles of −137, −71 and −127 ps, lock declared 1.40, 1.38 and 1.42 us after the loop closed, and `model_error_pct` of 9.7, 9.9 and 7.1 %, with lock in every run and the same transistor-run figures as the table.
 
 With the band plan re-cut for the repaired band filter, the fitted lock moved to band 7 codes 14.7 and 47.9 at typ and slow and band 6 code 25.8 at fast, from band 7 codes 17.9, 46.4 and 32.0 in the `.ci/run` of commit aa19605. The period jitter is 9.69, 8.72 and 10.15 ps, against 9.72, 8.85 and 9.84 ps there and 7.76, 7.74 and 7.46 ps in the `.ci/run` of commit f4f20aa. Each code is a larger step now, and the 10 % margin that the plan's widening asks for (10.8 ps) holds in these runs. Power is 3.40 mW at typ, against 2.78 mW before the ring's larger current. Against the `.ci/run` of commit ca3526d, whose ring still had symmetric loads and a replica amplifier, the fitted lock moved from band 7 code 20.1, band 7 code 42.1 and band 6 code 44.2 to band 7 codes 39.6, 25.0 and 26.6, the period jitter fell from 11.03, 9.03 and 8.99 ps to 7.76, 7.74 and 7.46 ps, and the model agreement went from 7.8, 8.9 and 5.7 % to 7.5, 9.2 and 4.1 %. Both figures are sensitive to the fit at the level of a few hundredths of a percent. The transistor run's ring agrees with the fit within 0.02 % at every corner.
 
@@ -321,7 +321,7 @@ CPU seconds of each bench in the `.ci/run` of commit f4f20aa, at one bench a cor
 
 In these runs the model bench ran the noise estimate at every corner, and at typ it also ran the supply step, which took 231 s of its noise step. It now runs the estimate at typ alone.
 
-The `.ci/run` of commit 8ffa121 on record took 6,549 s (spec check 4,686 s, faults 1,798 s) and 717.2 + 3.5 CPU minutes, with its loop bench at slow stopped 9 minutes in (see the note on the settling deck's start). In the clean-clone run of the same commit on this machine its benches printed these CPU seconds: ringdac 1,300, 1,242 and 1,321 at typ, slow and fast and 1,282, 974 and 885 at the three crossings, of which the band search on the shorted filter and its ends are 12 of each point's 39 transients; model 3,389, 2,711 and 2,837, of which the noise estimate 1,565, 911 and 947; loop 4,572 at typ and 4,838 at fast (settling run 2,019 and 2,048, transistor run 1,497 and 1,522); detector 119 to 159 a run over 13 runs; dac 153 to 203 a sample; logic 310; flow 1,119. Against the run of commit aa19605 (378 CPU minutes), the whole nearly doubled; the runs that grew were not compared bench by bench. The clean-clone `.ci/run` of commit b7aab77, alone on the machine, with the settling deck's start check and the noise estimate at typ alone, ran the loop bench at all three corners (slow 4,523 CPU s, with the V_SG/R reference's nodes held) and took 5,678 s (spec check 4,331 s, faults 1,272 s) and 655.2 + 3.2 CPU minutes, with the figures of the tables above in every judged row, SIGNOFF OPEN for both configurations and all 3 faults caught. The clean-clone run of commit d85758b failed after 5,622 s: signoff stopped the detector bench at slow and -40 C at its 20-minute time-out beside the loop bench (note on parallel runs and time-outs). That of commit 268616a, with the detector's time-out at 70 minutes, took 5,704 s (spec check 4,354 s, faults 1,279 s) and 660.7 + 3.2 CPU minutes, with the same loop figures as the Loop runs table at all three corners, the same detector figures at slow and -40 C as the hand run, and no other row compared; the detector took 19 minutes there at slow and -40 C.
+The `.ci/run` of commit 8ffa121 on record took 6,549 s (spec check 4,686 s, faults 1,798 s) and 717.2 + 3.5 CPU minutes, with its loop bench at slow stopped 9 minutes in (see the note on the settling deck's start). In the clean-clone run of the same commit on this machine its benches printed these CPU seconds: ringdac 1,300, 1,242 and 1,321 at typ, slow and fast and 1,282, 974 and 885 at the three crossings, of which the band search on the shorted filter and its ends are 12 of each point's 39 transients; model 3,389, 2,711 and 2,837, of which the noise estimate 1,565, 911 and 947; loop 4,572 at typ and 4,838 at fast (settling run 2,019 and 2,048, transistor run 1,497 and 1,522); detector 119 to 159 a run over 13 runs; dac 153 to 203 a sample; logic 310; flow 1,119. Against the run of commit aa19605 (378 CPU minutes), the whole nearly doubled; the runs that grew were not compared bench by bench. The clean-clone `.ci/run` of commit b7aab77, alone on the machine, with the settling deck's start check and the noise estimate at typ alone, ran the loop bench at all three corners (slow 4,523 CPU s, with the V_SG/R reference's nodes held) and took 5,678 s (spec check 4,331 s, faults 1,272 s) and 655.2 + 3.2 CPU minutes, with the figures of the tables above in every judged row, SIGNOFF OPEN for both configurations and all 3 faults caught. The clean-clone run of commit d85758b failed after 5,622 s: signoff stopped the detector bench at slow and -40 C at its 20-minute time-out beside the loop bench (note on parallel runs and time-outs). That of commit 268616a, with the detector's time-out at 70 minutes, took 5,704 s (spec check 4,354 s, faults 1,279 s) and 660.7 + 3.2 CPU minutes, with the same loop figures as the Loop runs table at all three corners, the same detector figures at slow and -40 C as the hand run, and no other row compared; the detector took 19 minutes there at slow and -40 C. The clean-clone run of commit 70badd0, which added the lock edge's load, took 2,998 s (spec check 2,304 s, faults 644 s) and 342.8 + 1.8 CPU minutes, alone on the machine, with SIGNOFF OPEN for both configurations and all 3 faults caught; its benches were not compared with those of the runs above one by one.
 
 The project's own block benches took the following CPU seconds in their last runs.
 

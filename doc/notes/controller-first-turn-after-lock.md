@@ -34,4 +34,4 @@ The mean of the window lags when lock is declared while the code still drifts, a
 
 ## Settling run
 
-The loop bench's settling run drives the band and preset lines from fixed sources from time 0, so that the DAC starts at the preset. With the load on the lock edge, its first pass at fast loaded that fixed preset (30) four codes above the lock, and the run failed its lock checks (worst FB error −913 ps over the last 80 cycles). The preset lines now pass through an sg13g2_mux2_1 ahead of their drivers, which selects the fixed level until the loop closes and the controller's output after it. The controller holds the same preset over the whole span, so the change of source moves nothing. Two other ways of changing source failed at slow, where the deck finds its operating point by a short transient. With XSPICE gates the run began with vtail at 0.206 V and the code at 8, and it never locked (code 63 at the end). With a behavioural source vtail began at 0.209 V, against the fit circuit's 0.364 V, and the start check refused both node sets. With the mux, vtail begins at 0.364 V as it does with the fixed sources (operating-point decks by hand at slow, `/work/dev/runs/optest`). The loop bench by hand after the repair (run folders `/work/dev/runs/loop_slow_fix4` and `loop_fast_fix4`, with the mux) locked at slow and fast, with a worst FB error over the last 80 cycles of −71 and −127 ps and `model_error_pct` of 9.9 and 7.1 % (8.2 and 4.7 % before). At typ it was run with the gates, whose start held there, and gave −137 ps and 8.3 % (`/work/dev/runs/loop_typ_fix2`).
+The loop bench's settling run drives the band and preset lines from fixed sources from time 0, so that the DAC starts at the preset. With the load on the lock edge, its first pass at fast loaded that fixed preset (30) four codes above the lock, and the run failed its lock checks (worst FB error −913 ps over the last 80 cycles). The preset lines now pass through an sg13g2_mux2_1 ahead of their drivers, which selects the fixed level until the loop closes and the controller's output after it. The controller holds the same preset over the whole span, so the change of source moves nothing. Two other ways of changing source failed at slow, where the deck finds its operating point by a short transient. With XSPICE gates the run began with vtail at 0.206 V and the code at 8, and it never locked (code 63 at the end). With a behavioural source vtail began at 0.209 V, against the fit circuit's 0.364 V, and the start check refused both node sets. With the mux, vtail begins at 0.364 V as it does with the fixed sources (operating-point decks by hand at slow, `/work/dev/runs/optest`). The clean-clone `.ci/run` of commit 70badd0 then locked the settling run at typ, slow and fast, with a worst FB error over the last 80 cycles of −137, −71 and −127 ps and `model_error_pct` of 9.7, 9.9 and 7.1 % (5.6, 8.2 and 4.7 % before the load).
