@@ -9,7 +9,7 @@ HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent))
 sys.path.insert(0, str(HERE))
 
-from loop import CODE_BITS, MSEL, P_LOCK, T_REF, code_of, read_table  # noqa: E402
+from loop import CODE_BITS, MSEL, P_LOCK, T_REF, code_of, edges_if_any, read_table  # noqa: E402
 from rakkel import decks, fit as model_fit, meas  # noqa: E402
 from rakkel.spice import Context, SimulationError, bench_main, emit  # noqa: E402
 
@@ -79,8 +79,7 @@ def judge(data, vdd):
     """Lock declaration, and period jitter, FB error and code steps from it to the end of the run."""
     t = data["time"]
     half = vdd / 2
-    declared = meas.crossings(t, data["ca_locked"], half, "rise") if np.ptp(data["ca_locked"]) > half \
-        else np.array([])
+    declared = edges_if_any(t, data["ca_locked"], half, "rise")
     if declared.size == 0:
         raise SimulationError("the controller never declared lock")
     if np.min(data["ca_locked"][t > declared[0] + 1e-9]) < half:

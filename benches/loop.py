@@ -627,13 +627,12 @@ def static_operating_lines(deck, vdd, band, preset, handover):
         line = f"xdrive_{name} {name} ca_{name} VDD VSS sg13g2_buf_1"
         if line not in deck:
             raise SimulationError(f"the controller deck has no driver for {name}")
+        held = f"vheld_{name} held_{name} 0 {vdd * level:g}\n"
         if name.startswith("band"):
-            deck = deck.replace(line, f"vheld_{name} held_{name} 0 {vdd * level:g}\n"
-                                      f"xdrive_{name} {name} held_{name} VDD VSS sg13g2_buf_1")
-            continue
-        deck = deck.replace(line, f"vheld_{name} held_{name} 0 {vdd * level:g}\n"
-                                  f"xpick_{name} picked_{name} held_{name} ca_{name} preset_own VDD VSS sg13g2_mux2_1\n"
-                                  f"xdrive_{name} {name} picked_{name} VDD VSS sg13g2_buf_1")
+            deck = deck.replace(line, held + f"xdrive_{name} {name} held_{name} VDD VSS sg13g2_buf_1")
+        else:
+            deck = deck.replace(line, held + f"xpick_{name} picked_{name} held_{name} ca_{name} preset_own VDD VSS sg13g2_mux2_1\n"
+                                      f"xdrive_{name} {name} picked_{name} VDD VSS sg13g2_buf_1")
     deck += f"""\
 * preset lines held until the handover, and the controller's after it
 vpreset_own preset_own 0 pwl(0 0 {handover:.6g} 0 {handover + 50e-12:.6g} {vdd:g})
